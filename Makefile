@@ -1,0 +1,40 @@
+# Ugvane receiver: one target per question a designer asks.
+#   make        every bench long, all corners, the datasheet (sign-off)
+#   make test   short benches, CI corners, fixed-seed Monte Carlo, planted faults
+# Settings come from the command line, e.g. make dc CORNER=ss TEMP=85 VC=0.24 ID=3.5
+# Each area adds its targets in mk/<area>.mk to TEST_TARGETS, LONG_TARGETS and
+# FAULT_TARGETS; the checker then holds every record against spec/table.tcl.
+
+SHELL   := /bin/bash
+JOBS    ?= $(shell nproc)
+TCLSH   ?= tclsh
+B       := build
+TEST_TARGETS  :=
+LONG_TARGETS  :=
+FAULT_TARGETS :=
+
+.PHONY: all test long datasheet clean tools
+all: long datasheet
+
+include $(sort $(wildcard mk/*.mk))
+
+tools:
+	@$(TCLSH) checks/need_tools.tcl
+
+# short form: every figure at the CI corners, then the checker
+test: tools
+	@mkdir -p $(B)/meas/test $(B)/fault $(B)/log
+	@rm -f $(B)/meas/test/*.meas $(B)/fault/*.fault
+	-@$(MAKE) --no-print-directory -k -j$(JOBS) $(TEST_TARGETS) $(FAULT_TARGETS)
+	@$(TCLSH) checks/spec_check.tcl spec/plan_test.tcl $(B)/meas/test $(B)/fault | tee $(B)/test_report.txt; exit $${PIPESTATUS[0]}
+
+long: tools
+	@mkdir -p $(B)/meas/long $(B)/log
+	-@$(MAKE) --no-print-directory -k -j$(JOBS) $(LONG_TARGETS)
+	@$(TCLSH) checks/spec_check.tcl spec/plan_long.tcl $(B)/meas/long | tee $(B)/long_report.txt; true
+
+datasheet:
+	@$(TCLSH) checks/datasheet.tcl $(B)/meas/long docs/datasheet.md
+
+clean:
+	rm -rf $(B)

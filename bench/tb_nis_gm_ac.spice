@@ -1,0 +1,38 @@
+* tb_nis_gm_ac: input match (S11, 100 ohm differential) and noise figure of nis_gm
+* Outputs held at the TIA common mode by ideal sources (the TIA virtual
+* ground); their differential current is read as a voltage by a bench CCVS.
+.lib @PDKLIB@ @LIB@
+.temp @TEMP@
+@CELL:nis_gm@
+.param vdd=1.8 vocm=0.9 idma=@ID@ vc=@VC@ vclin=0.25 nl=@NL@
+.param ivc_nl={nl*vc/2000} ivc_lin={(1-nl)*vclin/2000}
+VDDA vdda 0 {vdd}
+VSSA vssa 0 0
+VBN  vbn_rf 0 0
+VBP  vbp_rf vdda 0
+IID  vdda iref_id {idma*1e-3/40}
+ICG  vdda iref_cg 100u
+IVN  vdda ivc_nl {ivc_nl}
+IVL  vdda ivc_lin {ivc_lin}
+VEP  ep ct dc 0 ac 0.5
+EEN  en ct ep ct -1
+RCT  ct 0 1e9 noisy=0
+RSP  ep rfp 50
+RSN  en rfn 50
+VOP  outp 0 {vocm}
+VON  outn 0 {vocm}
+HD   nd 0 poly(2) VOP VON 0 1 -1
+X1 rfp rfn outp outn vdda vssa vbn_rf vbp_rf iref_id iref_cg ivc_nl ivc_lin nis_gm
+.control
+ac lin 51 0.4e9 0.9e9
+* source EMF is 1 V differential (0.5 per side): input current i(VEP) flows out of ep
+let zin = v(rfp,rfn) / (-i(VEP))
+let s11 = db(abs((zin - 100) / (zin + 100)))
+let gm = abs(v(nd))
+wrdata @OUT@/s11.tsv s11 gm
+noise v(nd) VEP lin 1 0.8e9 0.8e9
+setplot noise1
+let nf = 10*log10(inoise_spectrum^2 / (1.380649e-23 * (@TEMP@ + 273.15) * 100))
+wrdata @OUT@/nf.tsv nf
+.endc
+.end

@@ -1,0 +1,117 @@
+# bench.tcl: run one ngspice bench deck with settings from the command line.
+#
+# A bench in bench/ is a template: @KEY@ is replaced by a setting, and
+# @CELL:name@ by the .include of that cell's netlist for the chosen VIEW
+# (sch: cells/name.spice, or CELLDIR/name.spice for a planted fault;
+#  pex: build/pex/name.spice, which must exist).
+# Every run gets its own folder build/run/<tag>/ with the deck, the log and the
+# data the deck writes; a failed or non-converged run stops with the cause.
+
+set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
+source [file join $::ROOT spec conventions.tcl]
+
+namespace eval bench {
+    variable lib "$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice"
+
+    proc need_tools {} {
+        if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/sky130A]} {
+            error "PDK missing: \$PDK_ROOT/sky130A not found (set PDK_ROOT)"
+        }
+        if {[auto_execok ngspice] eq ""} { error "tool missing: ngspice not on PATH" }
+    }
+
+    # parse KEY=VALUE words into a dict; check the common keys
+    proc settings {words {defaults {}}} {
+        set d [dict merge {CORNER tt TEMP 27 VIEW sch LEN short} $defaults]
+        foreach w $words {
+            if {![regexp {^([A-Z_0-9]+)=(.*)$} $w -> k v]} { error "bad setting '$w' (want KEY=VALUE)" }
+            dict set d $k $v
+        }
+        conv::check_value CORNER [dict get $d CORNER] $conv::corners
+        conv::check_value VIEW   [dict get $d VIEW]   $conv::views
+        conv::check_value LEN    [dict get $d LEN]    $conv::lens
+        conv::check_number TEMP  [dict get $d TEMP]
+        if {[dict exists $d MODE]} { conv::check_value MODE [dict get $d MODE] $conv::modes }
+        foreach k {VC ID LO FW FB PW PB} {
+            if {[dict exists $d $k]} { conv::check_number $k [dict get $d $k] }
+        }
+        if {![dict exists $d LIB]} { dict set d LIB [dict get $d CORNER] }
+        if {[dict exists $d MODE]} { dict set d NL [expr {[dict get $d MODE] eq "nl"}] }
+        return $d
+    }
+
+    proc cell_path {name d} {
+        if {[dict get $d VIEW] eq "pex"} {
+            set p [file join $::ROOT build pex $name.spice]
+            if {![file exists $p]} { error "VIEW=pex: extracted netlist $p missing (run make pex)" }
+            return $p
+        }
+        if {[dict exists $d CELLDIR]} {
+            set p [file join [dict get $d CELLDIR] $name.spice]
+            if {[file exists $p]} { return [file normalize $p] }
+        }
+        set p [file join $::ROOT cells $name.spice]
+        if {![file exists $p]} { error "cell netlist $p missing" }
+        return $p
+    }
+
+    # run bench template $name with settings dict $d in build/run/$tag
+    proc run {name d tag} {
+        variable lib
+        need_tools
+        set tpl [file join $::ROOT bench $name.spice]
+        if {![file exists $tpl]} { error "bench $tpl missing" }
+        set f [open $tpl]; set text [read $f]; close $f
+        set dir [file join $::ROOT build run $tag]
+        file delete -force $dir
+        file mkdir $dir
+        dict set d OUT $dir
+        dict set d PDKLIB $lib
+        # cells first, then settings
+        while {[regexp {@CELL:([a-z0-9_]+)@} $text -> cell]} {
+            set text [string map [list "@CELL:$cell@" ".include [cell_path $cell $d]"] $text]
+        }
+        dict for {k v} $d { set text [string map [list "@$k@" $v] $text] }
+        if {[regexp {@[A-Z_0-9:a-z]+@} $text missing]} {
+            error "bench $name: setting $missing not given"
+        }
+        set deck [file join $dir deck.spice]
+        set f [open $deck w]; puts $f $text; close $f
+        set f [open [file join $dir .spiceinit] w]
+        puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+        close $f
+        set log [file join $dir ngspice.log]
+        set rc [catch {exec sh -c "cd '$dir' && ngspice -b deck.spice > ngspice.log 2>&1"} msg]
+        set f [open $log]; set lt [read $f]; close $f
+        foreach pat {{[Tt]imestep too small} {doAnalyses:.*} {no convergence} {[Ss]ingular matrix} {Error:.*} {could not find a valid modelname}} {
+            if {[regexp -- $pat $lt hit]} {
+                error "bench $name ($tag): ngspice: '$hit' (see $log)"
+            }
+        }
+        if {$rc} { error "bench $name ($tag): ngspice failed: $msg (see $log)" }
+        return $dir
+    }
+
+    # read a wrdata table: list of rows of numbers (columns as written)
+    proc table {file} {
+        if {![file exists $file] || [file size $file] == 0} {
+            error "measurement missing: $file was not written"
+        }
+        set rows {}
+        set f [open $file]
+        while {[gets $f line] >= 0} {
+            set line [string trim $line]
+            if {$line eq "" || ![string is double -strict [lindex $line 0]]} continue
+            lappend rows $line
+        }
+        close $f
+        if {![llength $rows]} { error "measurement missing: $file holds no data" }
+        return $rows
+    }
+
+    # a measurement record line for the checker
+    proc record {fh id d value {extra ""}} {
+        puts $fh [format "%s corner=%s temp=%s view=%s value=%s %s" $id \
+            [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $value $extra]
+    }
+}

@@ -1,0 +1,44 @@
+# Port, level and bench conventions, used by every bench and analysis script.
+#
+# RF input: differential, 50 ohm per side (100 ohm differential), driven in
+# benches by a 100 ohm differential source, as from an off-chip balun fed by a
+# 50 ohm generator. The balun's centre tap is left floating (it passes no
+# common-mode current), so the cell sets its own input common mode.
+# A level in dBm is the generator's available power. Available power P into a
+# matched 100 ohm differential load from a differential EMF of peak E is
+# P = E^2 / (8 * 100 ohm): 0 dBm is E = 0.894 V peak differential EMF, and
+# 0.447 V peak differential at a matched input.
+# A_LS (blocker amplitude) and every DC-transfer abscissa are differential
+# EMF in volts peak unless the file name says _v (voltage at the pins).
+
+namespace eval conv {
+    variable rsrc_diff 100.0
+    # values every bench accepts, and the sets make test / make use
+    variable corners  {tt ss ff sf fs}
+    variable views    {sch pex}
+    variable lens     {short long}
+    variable modes    {lin nl}
+    # CI corners: typical and the two extremes that matter (slow hot, fast cold)
+    variable ci_pvt   {{tt 27} {ss 85} {ff -40}}
+    variable long_pvt {}
+    foreach c {tt ss ff sf fs} { foreach t {-40 27 85} { lappend long_pvt [list $c $t] } }
+
+    proc dbm_to_emf {dbm} {
+        variable rsrc_diff
+        return [expr {sqrt(8.0 * $rsrc_diff * 1e-3 * pow(10.0, $dbm / 10.0))}]
+    }
+    proc emf_to_dbm {emf} {
+        variable rsrc_diff
+        return [expr {10.0 * log10($emf * $emf / (8.0 * $rsrc_diff) / 1e-3)}]
+    }
+    proc check_value {name value allowed} {
+        if {[lsearch -exact $allowed $value] < 0} {
+            error "unknown $name '$value' (allowed: [join $allowed {, }])"
+        }
+    }
+    proc check_number {name value} {
+        if {![string is double -strict $value]} {
+            error "$name '$value' is not a number"
+        }
+    }
+}

@@ -1,0 +1,88 @@
+# Specification table of the Ugvane receiver, as data.
+# One row per figure. Fields:
+#   brief   the customer's figure (operator and number), printed beside ours forever
+#   limit   our limit (operator and number); equal to brief unless revised
+#   reason  the written engineering reason for a revision (empty unless revised);
+#           a limit may be revised once, at milestone 1 (docs/milestone1.md), never after
+#   unit    unit of value and limit
+#   def     the exact definition we measure
+#   alt     where the brief leaves the definition open: the alternative we print beside it
+# The table is read by checks/spec_check.tcl; nothing else holds a limit.
+
+namespace eval spec {
+    variable rows {}
+    proc row {id args} {
+        variable rows
+        variable R
+        set d [dict create brief {} limit {} reason {} unit {} def {} alt {}]
+        foreach {k v} $args {
+            if {![dict exists $d $k]} { error "spec row $id: unknown field '$k'" }
+            dict set d $k $v
+        }
+        foreach k {brief limit unit def} {
+            if {[dict get $d $k] eq ""} { error "spec row $id: field '$k' is empty" }
+        }
+        foreach k {brief limit} {
+            if {![regexp {^(<=|>=|<|>) ?(-?[0-9.eE+-]+)$} [dict get $d $k] -> op num]} {
+                error "spec row $id: $k '[dict get $d $k]' is not <op> <number>"
+            }
+        }
+        lappend rows $id
+        set R($id) $d
+    }
+}
+
+spec::row s11 \
+    brief {< -10} limit {< -10} unit dB \
+    def {Worst (largest) differential S11 of the input, 100 ohm differential reference, over 0.4-0.9 GHz (.ac, 51 points). Cell benches: nis_gm alone with its outputs at the TIA common-mode; receiver benches: rx_top with the mixer attached.} \
+    alt {none: the brief fixes it}
+
+spec::row gain_lin \
+    brief {>= 25} limit {>= 25} unit dB \
+    def {Linear-mode voltage conversion gain, differential I output of the TIA (V peak) over the available-power EMF of the generator at the wanted frequency (V peak, differential), no blocker, LO 0.4/0.65/0.9 GHz; the worst LO is reported.} \
+    alt {gain referred to the voltage at the matched input pins (6 dB higher).}
+
+spec::row supp_blk \
+    brief {>= 20} limit {>= 20} unit dB \
+    def {Blocker suppression at 0 dBm available blocker power: 20log10(|G_LS,lin| / |G_LS,nl|), the large-signal gain seen by the blocker in linear mode over the same in nonlinear mode, both at the same blocker level and code set for that corner. Predicted from the source-in-the-loop DC transfer (analysis), measured end to end in the SIR bench.} \
+    alt {suppression referred to the linear-mode small-signal gain G_SS,lin(A=0) (printed beside it: it includes the compression the linear front end already suffers).}
+
+spec::row gss_drop \
+    brief {<= 6} limit {<= 6} unit dB \
+    def {Drop of the wanted-signal gain in nonlinear mode with the 0 dBm blocker present: 20log10(G_lin,0 / |G_SS,nl|), G_lin,0 the linear-mode small-signal gain with no blocker.} \
+    alt {drop referred to the linear-mode G_SS with the same blocker present (smaller, since linear mode is already compressed).}
+
+spec::row nf_gm \
+    brief {<= 8} limit {<= 8} unit dB \
+    def {Noise figure of the transconductor, .noise with the mixer switches held static (on), at 0.8 GHz, output noise current at the differential output into the TIA virtual ground, source 100 ohm differential, linear mode, no blocker.} \
+    alt {NF taken at the differential output voltage across a kit-resistor load (same figure for a pure current output).}
+
+spec::row i_rf \
+    brief {<= 10} limit {<= 10} unit mA \
+    def {DC current from the RF analog supply VDDA into nis_gm (and later the mixer/TIA on VDDA), worst of linear and nonlinear mode at the code set for the corner.} \
+    alt {none}
+
+spec::row i_lo_ctrl \
+    brief {<= 4} limit {<= 4} unit mA \
+    def {Average current from the LO supply (divider, AND gates, drivers) plus the digital supply (control register) at LO 0.9 GHz.} \
+    alt {none}
+
+spec::row quad_phase \
+    brief {<= 1} limit {<= 1} unit deg \
+    def {Worst absolute I-to-Q phase error over the Monte Carlo samples (mismatch, fixed seeds), from the 50% crossing times of the quadrature phases at the switch gates.} \
+    alt {3-sigma of the phase error over the same samples (printed in the datasheet).}
+
+spec::row dsup_coup \
+    brief {<= -40} limit {<= -40} unit dB \
+    def {Level of the 1 MHz component at the differential IF output over the 10 mV 1 MHz tone on the digital supply, while receiving (absolute transfer, V/V).} \
+    alt {referred to the signal gain (coupling minus gain_lin), i.e. input-referred.}
+
+spec::row asup_rej \
+    brief {>= 30} limit {>= 30} unit dB \
+    def {Rejection of a 10 mV 1 MHz tone on the analog supply at the differential IF output: 20log10(10 mV / V_IF(1 MHz)) (absolute).} \
+    alt {referred to the signal gain: gain_lin + absolute rejection (PSRR in the usual sense).}
+
+spec::row area \
+    brief {<= 0.3} limit {<= 0.3} unit mm2 \
+    def {Bounding box of the rx_top layout.} \
+    alt {none}

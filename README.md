@@ -1,0 +1,38 @@
+# Ugvane: sub-GHz NIS receiver front end on SKY130
+
+A receiver front end that keeps a weak wanted signal alive next to a strong
+blocker a few MHz away: a nonlinear-interference-suppression (NIS)
+transconductor with a 50 ohm common-gate input (`cells/nis_gm.spice`), a
+4-phase 25% passive mixer with TIA, a divide-by-2 quadrature LO path with AND
+gates, and a serial control register from sky130_fd_sc_hd cells. Everything is
+hand-written SPICE on sky130A (`sky130_fd_pr`), ngspice control scripts, Magic
+Tcl layout and tclsh checks. The customer's statement of work is
+`../shared/BRIEF.md`; the specification table is `spec/table.tcl`.
+
+## On a fresh machine
+
+Main job (every bench long, all corners, the datasheet `docs/datasheet.md`):
+
+    make
+
+Tests (short benches, CI corners, fixed-seed Monte Carlo, planted faults):
+
+    make test
+
+Needs ngspice (45), tclsh 8.6, Magic, Netgen and the sky130A kit under
+`$PDK_ROOT`; `make tools` says what is missing. `.ci/run` calls `make test`.
+
+## Where things are
+
+    spec/       specification table (Tcl data), conventions, plans of what each run measures
+    cells/      netlists, one .subckt per file
+    bench/      ngspice bench templates (@KEY@ settings from the command line)
+    analysis/   tclsh hand analysis (Fourier G_LS / G_SS)
+    checks/     bench runner, measurement scripts, spec checker, fault planting
+    docs/       datasheet and milestone reports
+    tests/cases inputs the project writes itself
+    build/      generated (git-ignored)
+
+Bench settings: CORNER (tt ss ff sf fs), TEMP, VIEW (sch, pex), LEN (short,
+long), and for RF benches LO, FW, FB, PW, PB, MODE (lin, nl), VC, ID. An
+unknown value stops the bench with a message.
