@@ -36,3 +36,12 @@ Needs ngspice (45), tclsh 8.6, Magic, Netgen and the sky130A kit under
 Bench settings: CORNER (tt ss ff sf fs), TEMP, VIEW (sch, pex), LEN (short,
 long), and for RF benches LO, FW, FB, PW, PB, MODE (lin, nl), VC, ID. An
 unknown value stops the bench with a message.
+
+## Control block (serial register and bias DACs)
+
+`cells/ctrl_reg.spice` (sky130_fd_sc_hd cells), its XSPICE view
+`cells/sc_hd_xspice.spice`, and `cells/ctrl_dac.spice`; word format and
+design in `docs/ctrl.md`, measured ranges in `docs/ctrl_results.md`. Code
+widths live in `spec/ctrl_word.tcl` (`make ctrl_gen` after a change). Checks:
+`make ctrl_reg_test ctrl_dac_test ctrl_fault` (part of `make test`),
+`make ctrl_reg_long ctrl_dac_long ctrl_doc` for every case and corner.
