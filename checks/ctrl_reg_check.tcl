@@ -194,20 +194,19 @@ proc run_case {case args} {
         set tprev $t; set iprev $i
     }
     set iavg [expr {$iavg / $tprev}]
-    set irest [lindex $rows end end]
     file mkdir [file join $root build ctrl]
     set f [open [file join $root build ctrl $tag.words] w]
     foreach w $words { puts $f $w }
     close $f
     set f [open [file join $root build ctrl $tag.time] w]
-    puts $f "case=$case view=$view writes=[llength $ops] tsim=[format %.3g $tstop] wall_s=$wall iddd_avg_ua=[format %.2f [expr {$iavg*1e6}]] iddd_rest_ua=[format %.4f [expr {$irest*1e6}]] tck=[dict get $d TCK]"
+    puts $f "case=$case view=$view writes=[llength $ops] tsim=[format %.3g $tstop] wall_s=$wall iddd_avg_ua=[format %.2f [expr {$iavg*1e6}]] tck=[dict get $d TCK]"
     close $f
     if {[llength $errs]} {
         foreach e $errs { puts stderr "REGCHECK FAIL case=$case view=$view: $e" }
         exit 1
     }
     close [open [file join $root build ctrl $tag.pass] w]
-    puts "REGCHECK case=$case view=$view corner=[dict get $d CORNER]: [llength $ops] writes, every bit as expected (sim [format %.3g $tstop] s in $wall s wall, vddd avg [format %.1f [expr {$iavg*1e6}]] uA, at rest [format %.3f [expr {$irest*1e6}]] uA, sclk [format %.3g [expr {1/[dict get $d TCK]}]] Hz)"
+    puts "REGCHECK case=$case view=$view corner=[dict get $d CORNER]: [llength $ops] writes, every bit as expected (sim [format %.3g $tstop] s in $wall s wall, vddd avg [format %.1f [expr {$iavg*1e6}]] uA, sclk [format %.3g [expr {1/[dict get $d TCK]}]] Hz)"
 }
 
 # row of the wrdata table at time ts (the last row at or before ts)
