@@ -27,7 +27,7 @@ lappend o "" "## Register check runs (same write sequence, both views)" "" "| ru
 foreach f [lsort [glob -nocomplain -directory $B *.time]] {
     set fh [open $f]; set l [string trim [read $fh]]; close $fh
     set tag [file rootname [file tail $f]]
-    lappend o "| $tag | $l [expr {[file exists [file join $B $tag.pass]] ? "PASS" : "FAIL"}] |"
+    lappend o "| $tag | $l [expr {[file exists [file join $B $tag.pass]] ? "PASS" : "FAIL"}][expr {[string match fault_* $tag] ? " (planted fault: must FAIL)" : ""}] |"
 }
 set fh [open [file join $root docs ctrl_results.md] w]; puts $fh [join $o \n]; close $fh
 puts "ctrl_doc: docs/ctrl_results.md"

@@ -20,5 +20,5 @@ Written by `make ctrl_doc` from build/ctrl/ (checks/ctrl_doc.tcl); regenerate, d
 | ctrl_ctrl_short_tr | case=ctrl_short view=tr writes=7 tsim=3.95e-07 wall_s=71.979 iddd_avg_ua=59.07 tck=5e-9 PASS |
 | ctrl_ctrl_short_xs | case=ctrl_short view=xs writes=7 tsim=3.95e-07 wall_s=0.417 iddd_avg_ua=0.00 tck=5e-9 PASS |
 | ctrl_ctrl_words_xs | case=ctrl_words view=xs writes=7 tsim=4.05e-07 wall_s=0.381 iddd_avg_ua=0.00 tck=5e-9 PASS |
-| fault_vc_bit_flip_tr | case=ctrl_fault view=tr writes=2 tsim=1.05e-07 wall_s=22.471 iddd_avg_ua=45.43 tck=5e-9 FAIL |
-| fault_vc_bit_flip_xs | case=ctrl_short view=xs writes=7 tsim=3.95e-07 wall_s=0.409 iddd_avg_ua=0.00 tck=5e-9 FAIL |
+| fault_vc_bit_flip_tr | case=ctrl_fault view=tr writes=2 tsim=1.05e-07 wall_s=22.471 iddd_avg_ua=45.43 tck=5e-9 FAIL (planted fault: must FAIL) |
+| fault_vc_bit_flip_xs | case=ctrl_short view=xs writes=7 tsim=3.95e-07 wall_s=0.409 iddd_avg_ua=0.00 tck=5e-9 FAIL (planted fault: must FAIL) |
