@@ -1,0 +1,379 @@
+#!/usr/bin/env tclsh
+# lo_bench.tcl: benches and checks of the quadrature LO path (lo_div2 + lo_and4).
+#
+# usage: tclsh checks/lo_bench.tcl JOB KEY=VALUE ...
+#   sweep   nominal corner: LO 0.4 / 0.65 / 0.9 GHz at the lab level, the slow
+#           edge (LO 0.4 GHz at the lowest level), start-up from forced bad
+#           states; records i_lo_ctrl (LO 0.9 GHz) and quad_phase (nominal)
+#   mc      Monte Carlo with mismatch (LIB=<corner>_mm), NMC samples at LO 0.9
+#           GHz, seeds SEED0.. ; records quad_phase per sample and a summary
+#   one     a single run at LO, CKDBM (for bad-input tests and by hand)
+#   fault   planted fault: one latch device of lo_div2 at a quarter width;
+#           writes build/fault/lo_div_w4.fault
+#   badin   bad input: a clock out of range and a missing clock must stop
+#           with a message; writes build/fault/lo_clk_range.fault and
+#           build/fault/lo_no_clock.fault
+#   libcheck  the trimmed model library against the kit's full one (one run)
+#   report  gather the per-run lines into build/lo/report_<LEN>.txt and print
+# Settings: CORNER TEMP VIEW LEN (bench.tcl), VDD (V), LO (GHz), CKDBM (dBm,
+# available power of the generator per side, or "off"), NMC, SEED0.
+#
+# The clock: a differential sine from a 50 ohm generator per side. The lab
+# level is 0 dBm per side (0.632 V EMF peak, 0.316 V peak at the matched pin),
+# what any bench signal generator gives; the divider is specified down to
+# -10 dBm, checked at the slowest clock (0.8 GHz), the slowest edge it accepts.
+#
+# Run length: LEN=short settles 3 LO periods and measures 3 (Monte Carlo: 2
+# and 2), LEN=long settles 3 and measures 8. The runs start from the operating
+# point ngspice picks.
+#
+# Model library: the kit's combined sky130.lib.spice takes ~5 s to load per
+# run; the runs here load build/lo/sky130_lo.lib.spice instead, written below
+# from the kit's own files (the same .param switches and continuous/ model
+# files, without the legacy corners/ discrete models the LO path does not use).
+# `libcheck` compares one run against the full library.
+
+set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
+source [file join $::ROOT checks bench.tcl]
+source [file join $::ROOT checks lo_meas.tcl]
+source [file join $::ROOT spec table.tcl]
+
+namespace eval lob {
+    variable lorange {0.4 0.9}        ;# GHz, the brief's LO band
+    variable dbmrange {-10 10}        ;# dBm per side, the level range we verify
+    variable lab_dbm 0
+    variable slow_dbm -10
+    # overlap limit at mid-swing of the switch gates: the 25% phases must not
+    # overlap at all. While two adjacent phases are both above vdd/2 an I and
+    # a Q switch conduct together and short the I and Q paths of the mixer.
+    variable ovl_limit 0.0
+    variable trim [file join $::ROOT build lo sky130_lo.lib.spice]
+}
+
+proc lob::die {msg} { puts stderr "lo_bench: $msg"; exit 1 }
+
+# dBm available per side from a 50 ohm generator -> EMF peak per side
+proc lob::emf {dbm} {
+    if {$dbm eq "off"} { return 0 }
+    return [expr {sqrt(8.0 * 50.0 * 1e-3 * pow(10.0, $dbm / 10.0))}]
+}
+
+# stop on a clock the divider is not specified for
+proc lob::check_clock {d} {
+    variable lorange; variable dbmrange
+    if {![dict exists $d LO]} { error "clock missing: no LO frequency given (LO=<GHz>)" }
+    set lo [dict get $d LO]
+    lassign $lorange a b
+    if {$lo < $a || $lo > $b} {
+        error "clock out of range: LO=$lo GHz (clock [expr {2*$lo}] GHz); the divider is specified for LO $a to $b GHz (clock [expr {2*$a}] to [expr {2*$b}] GHz)"
+    }
+    set p [dict get $d CKDBM]
+    if {$p eq "off"} { return }
+    conv::check_number CKDBM $p
+    lassign $dbmrange a b
+    if {$p < $a || $p > $b} {
+        error "clock level out of range: CKDBM=$p dBm per side; verified from $a to $b dBm"
+    }
+}
+
+# the trimmed library, written once per build (atomically: make runs jobs in parallel)
+proc lob::trimlib {} {
+    variable trim
+    if {[file exists $trim]} { return $trim }
+    set k "$::env(PDK_ROOT)/sky130A/libs.tech/combined"
+    set txt "* written by checks/lo_bench.tcl from $k/sky130.lib.spice: the\n* .param switches and continuous/ models of each section, no legacy corners/ models\n"
+    foreach c $conv::corners {
+        foreach mm {0 1} {
+            set name [expr {$mm ? "${c}_mm" : $c}]
+            append txt ".lib $name\n.param MC_MM_SWITCH=$mm\n.param MC_PR_SWITCH=0\n"
+            append txt ".param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n"
+            foreach f [list parameters_fet_$c parameters_res_nom parameters_cap_nom models_global \
+                           models_fet models_resistors models_capacitors] {
+                append txt ".include $k/continuous/$f.spice\n"
+            }
+            append txt ".include $k/rescap/res_typical__cap_typical.spice\n.endl $name\n"
+        }
+    }
+    file mkdir [file dirname $trim]
+    set tmp $trim.[pid]
+    set f [open $tmp w]; puts -nonewline $f $txt; close $f
+    file rename -force $tmp $trim
+    return $trim
+}
+
+# one ngspice run of tb_lo_tran; returns the list of table files
+#   ic: {} or a list of node value pairs forced at the start
+proc lob::run {d tag {ic {}} {fulllib 0}} {
+    variable trim
+    if {!$fulllib} { set bench::lib [trimlib] }
+    set lo [expr {[dict get $d LO] * 1e9}]
+    set nmeas [expr {[dict get $d LEN] eq "long" ? 8 : 3}]
+    set nset 3
+    if {[dict exists $d NMEAS]} { set nmeas [dict get $d NMEAS] }
+    if {[dict exists $d NSET]} { set nset [dict get $d NSET] }
+    set T [expr {1.0 / $lo}]
+    dict set d FCK [expr {2.0 * $lo}]
+    dict set d CKEMF [emf [dict get $d CKDBM]]
+    dict set d TSTOP [expr {($nset + $nmeas) * $T}]
+    # max step: 1/450 of the LO period (2.5 ps at 0.9 GHz); crossings are interpolated
+    if {![dict exists $d TMAX]} { dict set d TMAX [format %.3gp [expr {$T * 1e12 / 450.0}]] }
+    set icl "* start from the operating point"
+    if {[llength $ic]} {
+        set icl ".ic"
+        foreach {n v} $ic { append icl " v($n)=$v" }
+    }
+    dict set d IC $icl
+    foreach {k v} {NMC 1 MC 0 SEED0 1} { if {![dict exists $d $k]} { dict set d $k $v } }
+    set t0 [clock milliseconds]
+    set dir [bench::run tb_lo_tran $d $tag]
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set files {}
+    for {set k 0} {$k < [dict get $d NMC]} {incr k} { lappend files [file join $dir tran$k.tsv] }
+    return [list $files $nmeas $dt]
+}
+
+proc lob::limit {id} {
+    lassign [dict get $::spec::R($id) limit] op n
+    return $n
+}
+
+proc lob::fmt {R} {
+    format "I/Q %.3f deg (single-ended worst %.3f, rising edges %.3f)  duty %.1f..%.1f%%  overlap %+.1f ps (at vdd/4 %+.1f ps)  rise %.1f ps  fall %.1f ps  I(vddlo) %.3f mA" \
+        [dict get $R phase_err] [dict get $R phase_err_se] [dict get $R phase_err_rise] \
+        [expr {100*[dict get $R duty_min]}] [expr {100*[dict get $R duty_max]}] \
+        [expr {1e12*[dict get $R overlap]}] [expr {1e12*[dict get $R overlap_vt]}] \
+        [expr {1e12*[dict get $R trise]}] [expr {1e12*[dict get $R tfall]}] [expr {1e3*[dict get $R idd]}]
+}
+
+proc lob::outdirs {d} {
+    set len [dict get $d LEN]
+    set meas [file join $::ROOT build meas [expr {$len eq "long" ? "long" : "test"}]]
+    set rep [file join $::ROOT build lo $len]
+    file mkdir $meas $rep
+    return [list $meas $rep]
+}
+
+proc lob::pvt {d} { return "[dict get $d CORNER] [dict get $d TEMP]C [dict get $d VDD] V" }
+
+# ---------------------------------------------------------------- jobs
+proc lob::sweep {d} {
+    variable lab_dbm; variable slow_dbm; variable ovl_limit
+    lassign [outdirs $d] measdir repdir
+    set tagb "lo_[dict get $d CORNER]_[dict get $d TEMP]_[dict get $d VDD]_[dict get $d LEN]"
+    set lines {}; set fails {}; set recs {}
+    set vdd [dict get $d VDD]
+    # the LO band at the lab level, then the slow edge
+    foreach {lo dbm what} [list 0.4 $lab_dbm lab 0.65 $lab_dbm lab 0.9 $lab_dbm lab 0.4 $slow_dbm slow-edge] {
+        set dd [dict merge $d [list LO $lo CKDBM $dbm]]
+        check_clock $dd
+        lassign [run $dd ${tagb}_${lo}_$what] files nmeas dt
+        if {[catch {lo::analyse [lindex $files 0] [expr {$lo*1e9}] $vdd $nmeas} R]} {
+            lappend fails "LO $lo GHz $dbm dBm: $R"
+            lappend lines [format "%-16s LO %.2f GHz %+3d dBm  FAIL: %s" [pvt $d] $lo $dbm $R]
+            continue
+        }
+        lappend lines [format "%-16s LO %.2f GHz %+3d dBm  %s  (%.1f s)" [pvt $d] $lo $dbm [fmt $R] $dt]
+        if {[dict get $R overlap] > $ovl_limit} {
+            lappend fails [format "overlap %.1f ps at LO %s GHz exceeds the limit %.1f ps (overlapping phases short the I and Q paths of the mixer)" \
+                [expr {1e12*[dict get $R overlap]}] $lo $ovl_limit]
+        }
+        lappend recs [list quad_phase [dict get $R phase_err] "lo=$lo vdd=$vdd ckdbm=$dbm kind=nominal source=$what"]
+        if {$lo == 0.9 && $what eq "lab"} {
+            lappend recs [list i_lo_ctrl [expr {1e3*[dict get $R idd]}] "lo=$lo vdd=$vdd ckdbm=$dbm part=lo source=lo_path"]
+        }
+    }
+    # start-up from forced bad states at LO 0.9 GHz: it must divide cleanly
+    set h [expr {$vdd/2.0}]
+    foreach {st ic} [list mid [list i $h q $h ib $h qb $h] low {i 0 q 0 ib 0 qb 0} high [list i $vdd q $vdd ib $vdd qb $vdd]] {
+        set dd [dict merge $d [list LO 0.9 CKDBM $lab_dbm]]
+        lassign [run $dd ${tagb}_start_$st $ic] files nmeas dt
+        if {[catch {lo::analyse [lindex $files 0] 0.9e9 $vdd $nmeas} R]} {
+            lappend fails "start-up from $st state: $R"
+            lappend lines [format "%-16s start-up from i,q,ib,qb all %-4s FAIL: %s" [pvt $d] $st $R]
+            continue
+        }
+        lappend lines [format "%-16s start-up from i,q,ib,qb all %-4s valid quadrature within 3 LO periods: %s  (%.1f s)" [pvt $d] $st [fmt $R] $dt]
+    }
+    set f [open [file join $repdir $tagb.txt] w]; puts $f [join $lines \n]; close $f
+    puts [join $lines \n]
+    set fh [open [file join $measdir $tagb.meas] w]
+    if {[llength $fails]} {
+        # a failed overlap or start-up check leaves the figures missing
+        foreach id {quad_phase i_lo_ctrl} { bench::record $fh $id $d missing "vdd=$vdd reason=lo_check_failed" }
+        close $fh
+        lob::die "LO checks failed at [pvt $d]:\n  [join $fails "\n  "]"
+    }
+    foreach r $recs { lassign $r id v x; bench::record $fh $id $d [format %.5g $v] $x }
+    close $fh
+}
+
+proc lob::mc {d} {
+    variable lab_dbm; variable ovl_limit
+    lassign [outdirs $d] measdir repdir
+    set vdd [dict get $d VDD]
+    foreach {k v} [list NMC [expr {[dict get $d LEN] eq "long" ? 200 : 30}] SEED0 1 LO 0.9 CKDBM $lab_dbm] {
+        if {![dict exists $d $k]} { dict set d $k $v }
+    }
+    check_clock $d
+    dict set d LIB "[dict get $d CORNER]_mm"
+    dict set d MC 1
+    # mismatch is static: 2 periods to settle (start-up is checked within 3
+    # by the sweep) and 2 to measure keep 30 samples near 1.5 s each
+    if {[dict get $d LEN] eq "short"} { dict set d NSET 2; dict set d NMEAS 2 }
+    set tag "lomc_[dict get $d CORNER]_[dict get $d TEMP]_${vdd}_[dict get $d LEN]_[dict get $d SEED0]"
+    lassign [run $d $tag] files nmeas dt
+    set errs {}; set vals {}; set worst 0; set wseed ""; set fails {}; set ovl -1
+    set seed [dict get $d SEED0]
+    foreach f $files {
+        if {[catch {lo::analyse $f [expr {[dict get $d LO]*1e9}] $vdd $nmeas} R]} {
+            lappend fails "seed $seed: $R"
+        } else {
+            lappend errs [dict get $R phase_iq_signed]
+            lappend vals [list $seed [dict get $R phase_err] [dict get $R phase_err_se]]
+            if {[dict get $R phase_err] >= $worst} { set worst [dict get $R phase_err]; set wseed $seed }
+            set ovl [expr {max($ovl, [dict get $R overlap])}]
+        }
+        incr seed
+    }
+    set n [llength $errs]
+    set lines {}
+    if {$n} {
+        set m [lo::mean $errs]; set s 0.0
+        foreach e $errs { set s [expr {$s + ($e-$m)*($e-$m)}] }
+        set sd [expr {$n > 1 ? sqrt($s/($n-1)) : 0.0}]
+        set se 0.0; foreach v $vals { set se [expr {max($se, [lindex $v 2])}] }
+        lappend lines [format "%-16s MC %3d samples (seeds %d..%d, LO %.2f GHz): I/Q error worst %.3f deg (seed %s), mean %+.3f, 3 sigma %.3f deg; single-ended worst %.3f deg; worst overlap %+.1f ps  (%.1f s, %.2f s/sample)" \
+            [pvt $d] $n [dict get $d SEED0] [expr {$seed-1}] [dict get $d LO] $worst $wseed $m [expr {3*$sd}] $se [expr {1e12*$ovl}] $dt [expr {$dt/[llength $files]}]]
+    }
+    foreach x $fails { lappend lines [format "%-16s MC FAIL %s" [pvt $d] $x] }
+    if {$ovl > $ovl_limit} { lappend fails [format "overlap %.1f ps in a Monte Carlo sample exceeds the limit %.1f ps" [expr {1e12*$ovl}] $ovl_limit] }
+    set f [open [file join $repdir $tag.txt] w]; puts $f [join $lines \n]; close $f
+    puts [join $lines \n]
+    set fh [open [file join $measdir $tag.meas] w]
+    if {[llength $fails] || !$n} {
+        bench::record $fh quad_phase $d missing "vdd=$vdd kind=mc reason=lo_check_failed"
+        close $fh
+        lob::die "LO Monte Carlo failed at [pvt $d]:\n  [join $fails "\n  "]"
+    }
+    foreach v $vals {
+        lassign $v sd pe
+        bench::record $fh quad_phase $d [format %.5g $pe] "lo=[dict get $d LO] vdd=$vdd kind=mc seed=$sd source=mc_seed$sd"
+    }
+    bench::record $fh quad_phase $d [format %.5g $worst] [format "lo=%s vdd=%s kind=mc_summary n=%d mean=%.4f sigma3=%.4f worst_seed=%s source=mc_worst" \
+        [dict get $d LO] $vdd $n $m [expr {3*$sd}] $wseed]
+    close $fh
+}
+
+proc lob::one {d} {
+    check_clock $d
+    lassign [run $d "lo_one_[pid]"] files nmeas dt
+    set R [lo::analyse [lindex $files 0] [expr {[dict get $d LO]*1e9}] [dict get $d VDD] $nmeas]
+    puts "[pvt $d] LO [dict get $d LO] GHz [dict get $d CKDBM] dBm: [fmt $R]"
+    return $R
+}
+
+proc lob::writefault {name line} {
+    set dir [file join $::ROOT build fault]
+    file mkdir $dir
+    set f [open [file join $dir $name.fault] w]; puts $f $line; close $f
+    puts $line
+}
+
+# planted fault: latch A's data nfet on the i side (XAN1) at a quarter width
+proc lob::fault {d} {
+    set name lo_div_w4
+    set dir [file join $::ROOT build fault $name]
+    file mkdir $dir
+    set f [open [file join $::ROOT cells lo_div2.spice]]; set txt [read $f]; close $f
+    if {![regexp -line {^(XAN1 .* W=)([0-9.]+)( .*)$} $txt -> a w b]} {
+        writefault $name "FAULT $name NOT caught (device XAN1 not found in lo_div2)"; return
+    }
+    regsub -line {^XAN1 .*$} $txt "$a[expr {$w/4.0}]$b" txt
+    set f [open [file join $dir lo_div2.spice] w]; puts -nonewline $f $txt; close $f
+    dict set d CELLDIR $dir
+    set lim [limit quad_phase]
+    set how ""
+    # the same checks as the sweep: start-up from mid-rail, then the phase at LO 0.9 GHz
+    set h [expr {[dict get $d VDD]/2.0}]
+    foreach {st ic} [list op {} mid [list i $h q $h ib $h qb $h]] {
+        set dd [dict merge $d {LO 0.9 CKDBM 0}]
+        lassign [run $dd lofault_$st $ic] files nmeas dt
+        if {[catch {lo::analyse [lindex $files 0] 0.9e9 [dict get $d VDD] $nmeas} R]} {
+            set how "startup_check ($st: $R)"; break
+        }
+        puts "fault $name, start $st: [fmt $R]"
+        if {[dict get $R phase_err] > $lim} {
+            set how [format "quad_phase (%.3f deg > %s deg)" [dict get $R phase_err] $lim]; break
+        }
+    }
+    if {$how ne ""} {
+        writefault $name "FAULT $name caught by [lindex $how 0] [lrange $how 1 end]"
+    } else {
+        writefault $name "FAULT $name NOT caught"
+    }
+}
+
+# bad input: each case must stop with the right message and report no phase
+proc lob::badin {d} {
+    # clock above the band
+    set dd [dict merge $d {LO 1.2 CKDBM 0}]
+    if {[catch {one $dd} msg] && [string match "clock out of range*" $msg]} {
+        writefault lo_clk_range "FAULT lo_clk_range caught by clock_check ($msg)"
+    } else {
+        writefault lo_clk_range "FAULT lo_clk_range NOT caught (got: $msg)"
+    }
+    # no clock at all (generator off): the waveform check must refuse the phase
+    set dd [dict merge $d {LO 0.9 CKDBM off}]
+    if {[catch {one $dd} msg] && [string match "no valid LO*" $msg]} {
+        writefault lo_no_clock "FAULT lo_no_clock caught by waveform_check ($msg)"
+    } else {
+        writefault lo_no_clock "FAULT lo_no_clock NOT caught (got: $msg)"
+    }
+}
+
+# the trimmed library against the kit's full one: same figures
+proc lob::libcheck {d} {
+    lassign [outdirs $d] measdir repdir
+    set dd [dict merge $d {LO 0.9 CKDBM 0}]
+    lassign [run $dd locheck_trim] f1 nmeas dt1
+    lassign [run $dd locheck_full {} 1] f2 nmeas dt2
+    set A [lo::analyse [lindex $f1 0] 0.9e9 [dict get $d VDD] $nmeas]
+    set B [lo::analyse [lindex $f2 0] 0.9e9 [dict get $d VDD] $nmeas]
+    set line [format "%-16s library check, trimmed (%.1f s) vs kit's full library (%.1f s): I/Q %.4f / %.4f deg, I(vddlo) %.4f / %.4f mA, rise %.2f / %.2f ps" \
+        [pvt $d] $dt1 $dt2 [dict get $A phase_err] [dict get $B phase_err] [expr {1e3*[dict get $A idd]}] [expr {1e3*[dict get $B idd]}] \
+        [expr {1e12*[dict get $A trise]}] [expr {1e12*[dict get $B trise]}]]
+    set f [open [file join $repdir libcheck.txt] w]; puts $f $line; close $f
+    puts $line
+    if {abs([dict get $A idd]/[dict get $B idd] - 1) > 0.002 || abs([dict get $A phase_err] - [dict get $B phase_err]) > 0.01} {
+        lob::die "the trimmed model library does not reproduce the full one"
+    }
+}
+
+proc lob::report {d} {
+    lassign [outdirs $d] measdir repdir
+    set out {}
+    foreach f [lsort [glob -nocomplain -directory $repdir *.txt]] {
+        set h [open $f]; append out [string trimright [read $h]] \n; close $h
+    }
+    set rf [file join $::ROOT build lo report_[dict get $d LEN].txt]
+    set h [open $rf w]
+    puts $h "Quadrature LO path (lo_div2 + lo_and4), load per phase: one nfet_01v8 W=20 L=0.15 nf=4 (planned mixer switch)"
+    puts $h "I/Q = phase of the differential Q drive (lo1,lo3) minus that of I (lo0,lo2) minus 90 deg, from pulse centres at vdd/2"
+    puts $h "overlap: adjacent 25% phases both above vdd/2 (limit $lob::ovl_limit ps); negative = gap"
+    puts -nonewline $h $out
+    close $h
+    set h [open $rf]; puts -nonewline [read $h]; close $h
+}
+
+# ---------------------------------------------------------------- main
+if {[llength $argv] < 1} { lob::die "usage: lo_bench.tcl sweep|mc|one|fault|badin|libcheck|report KEY=VALUE ..." }
+set job [lindex $argv 0]
+if {[catch {
+    set d [bench::settings [lrange $argv 1 end] {VDD 1.8 CKDBM 0}]
+    conv::check_number VDD [dict get $d VDD]
+    if {[dict get $d VDD] < 1.6 || [dict get $d VDD] > 2.0} { error "VDD=[dict get $d VDD] V: the LO supply is 1.8 V +-5%" }
+    if {$job ni {sweep mc one fault badin libcheck report}} { error "unknown job '$job'" }
+    lob::$job $d
+} msg]} {
+    lob::die $msg
+}
