@@ -1,0 +1,61 @@
+# Quadrature LO path (lo_div2 + lo_and4): benches, Monte Carlo, planted fault.
+#   make lo-test    short form: CI corners, 30-sample Monte Carlo (make test runs it)
+#   make lo-long    sign-off: all corners x temperatures x supplies, 200 samples
+#   make lo-fault   planted fault (a latch device at a quarter width)
+#   make lo-badin   bad input (clock out of range, clock missing)
+# Each CI corner runs at the supply that makes it worst: ss 85C at 1.71 V
+# (slowest), ff -40C at 1.89 V (most current), tt at 1.8 V.
+# Figures: build/lo/report_<short|long>.txt; records: build/meas/<test|long>/.
+
+LO_TCL       := $(TCLSH) checks/lo_bench.tcl
+LO_TEST_PVT  := tt:27:1.8 ss:85:1.71 ff:-40:1.89
+LO_LONG_PVT  := $(foreach c,tt ss ff sf fs,$(foreach t,-40 27 85,$(foreach v,1.71 1.8 1.89,$(c):$(t):$(v))))
+LO_LONG_MC   := tt:27:1.8 ss:85:1.71 ff:-40:1.89 sf:27:1.8 fs:27:1.8
+lo_args = CORNER=$(word 1,$(subst :, ,$(1))) TEMP=$(word 2,$(subst :, ,$(1))) VDD=$(word 3,$(subst :, ,$(1)))
+lo_name = $(subst :,_,$(1))
+
+LO_TEST_PIECES := $(foreach p,$(LO_TEST_PVT),lo-s-sweep-$(call lo_name,$(p)) lo-s-mc-$(call lo_name,$(p)))
+LO_LONG_PIECES := $(foreach p,$(LO_LONG_PVT),lo-l-sweep-$(call lo_name,$(p))) \
+                  $(foreach p,$(LO_LONG_MC),lo-l-mc-$(call lo_name,$(p))) lo-l-libcheck
+
+define lo_piece
+lo-s-sweep-$(call lo_name,$(1)):
+	@$(LO_TCL) sweep $(call lo_args,$(1)) LEN=short > $(B)/log/$$@.log 2>&1 || { cat $(B)/log/$$@.log; exit 1; }
+lo-s-mc-$(call lo_name,$(1)):
+	@$(LO_TCL) mc $(call lo_args,$(1)) LEN=short NMC=30 SEED0=1 > $(B)/log/$$@.log 2>&1 || { cat $(B)/log/$$@.log; exit 1; }
+lo-l-sweep-$(call lo_name,$(1)):
+	@$(LO_TCL) sweep $(call lo_args,$(1)) LEN=long > $(B)/log/$$@.log 2>&1 || { cat $(B)/log/$$@.log; exit 1; }
+lo-l-mc-$(call lo_name,$(1)):
+	@$(LO_TCL) mc $(call lo_args,$(1)) LEN=long NMC=200 SEED0=1 > $(B)/log/$$@.log 2>&1 || { cat $(B)/log/$$@.log; exit 1; }
+endef
+$(foreach p,$(sort $(LO_TEST_PVT) $(LO_LONG_PVT)),$(eval $(call lo_piece,$(p))))
+
+lo-l-libcheck:
+	@$(LO_TCL) libcheck LEN=long > $(B)/log/$@.log 2>&1 || { cat $(B)/log/$@.log; exit 1; }
+
+.PHONY: lo-test lo-long lo-fault lo-badin $(LO_TEST_PIECES) $(LO_LONG_PIECES)
+# the pieces run in parallel; the report is printed even when one fails, and
+# the target then fails
+lo-test:
+	@mkdir -p $(B)/log $(B)/meas/test; rm -rf $(B)/lo/short
+	@st=0; $(MAKE) --no-print-directory -k $(LO_TEST_PIECES) || st=1; \
+	 $(LO_TCL) report LEN=short; \
+	 if [ $$st != 0 ]; then echo "lo-test: LO checks FAILED (see above and $(B)/log/lo-s-*.log)"; fi; exit $$st
+
+lo-long:
+	@mkdir -p $(B)/log $(B)/meas/long; rm -rf $(B)/lo/long
+	@st=0; $(MAKE) --no-print-directory -k $(LO_LONG_PIECES) || st=1; \
+	 $(LO_TCL) report LEN=long; \
+	 if [ $$st != 0 ]; then echo "lo-long: LO checks FAILED (see above and $(B)/log/lo-l-*.log)"; fi; exit $$st
+
+lo-fault:
+	@mkdir -p $(B)/log $(B)/fault
+	@$(LO_TCL) fault > $(B)/log/$@.log 2>&1; tail -1 $(B)/log/$@.log
+
+lo-badin:
+	@mkdir -p $(B)/log $(B)/fault
+	@$(LO_TCL) badin > $(B)/log/$@.log 2>&1; tail -2 $(B)/log/$@.log
+
+TEST_TARGETS  += lo-test
+LONG_TARGETS  += lo-long
+FAULT_TARGETS += lo-fault lo-badin
