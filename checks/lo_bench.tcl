@@ -8,8 +8,9 @@
 #   mc      Monte Carlo with mismatch (LIB=<corner>_mm), NMC samples at LO 0.9
 #           GHz, seeds SEED0.. ; records quad_phase per sample and a summary
 #   one     a single run at LO, CKDBM (for bad-input tests and by hand)
-#   fault   planted fault: one latch device of lo_div2 at a quarter width;
-#           writes build/fault/lo_div_w4.fault
+#   fault   planted faults: one latch device of lo_div2 at a quarter width
+#           (build/fault/lo_div_w4.fault), the latch keepers at a third
+#           (build/fault/lo_keeper_weak.fault)
 #   badin   bad input: a clock out of range and a missing clock must stop
 #           with a message; writes build/fault/lo_clk_range.fault and
 #           build/fault/lo_no_clock.fault
@@ -279,37 +280,63 @@ proc lob::writefault {name line} {
     puts $line
 }
 
-# planted fault: latch A's data nfet on the i side (XAN1) at a quarter width
+# planted faults in a copy of lo_div2 (build/fault/<name>/), checked with the
+# same checks as the sweep: start-up from the operating point and from
+# mid-rail, then the I/Q error at LO 0.9 GHz
+#   lo_div_w4        latch A's data nfet on the i side (XAN1) at a quarter width
+#                    (the issue's fault), at tt 27C 1.8 V
+#   lo_keeper_weak   all latch keepers at 1/3 width (the first cut of the design),
+#                    at ss 85C 1.71 V: the start-up check must see it stick
+#   lo_nor_weak      the NOR nfets of lo_and4 at a quarter width: each phase
+#                    falls late, the overlap check must see it
 proc lob::fault {d} {
-    set name lo_div_w4
-    set dir [file join $::ROOT build fault $name]
-    file mkdir $dir
-    set f [open [file join $::ROOT cells lo_div2.spice]]; set txt [read $f]; close $f
-    if {![regexp -line {^(XAN1 .* W=)([0-9.]+)( .*)$} $txt -> a w b]} {
-        writefault $name "FAULT $name NOT caught (device XAN1 not found in lo_div2)"; return
-    }
-    regsub -line {^XAN1 .*$} $txt "$a[expr {$w/4.0}]$b" txt
-    set f [open [file join $dir lo_div2.spice] w]; puts -nonewline $f $txt; close $f
-    dict set d CELLDIR $dir
-    set lim [limit quad_phase]
-    set how ""
-    # the same checks as the sweep: start-up from mid-rail, then the phase at LO 0.9 GHz
-    set h [expr {[dict get $d VDD]/2.0}]
-    foreach {st ic} [list op {} mid [list i $h q $h ib $h qb $h]] {
-        set dd [dict merge $d {LO 0.9 CKDBM 0}]
-        lassign [run $dd lofault_$st $ic] files nmeas dt
-        if {[catch {lo::analyse [lindex $files 0] 0.9e9 [dict get $d VDD] $nmeas} R]} {
-            set how "startup_check ($st: $R)"; break
+    variable ovl_limit
+    foreach {name cell pat scale pvt} {
+        lo_div_w4      lo_div2 {^XAN1 }         0.25      {CORNER tt TEMP 27 VDD 1.8 LIB tt}
+        lo_keeper_weak lo_div2 {^X[AB]K[1-4] }  0.3333333 {CORNER ss TEMP 85 VDD 1.71 LIB ss}
+        lo_nor_weak    lo_and4 {^XR[0-3]N[12] } 0.25      {CORNER tt TEMP 27 VDD 1.8 LIB tt}
+    } {
+        set dir [file join $::ROOT build fault $name]
+        file mkdir $dir
+        set f [open [file join $::ROOT cells $cell.spice]]; set lines [split [read $f] \n]; close $f
+        set n 0; set out {}
+        foreach l $lines {
+            if {[regexp $pat $l] && [regexp {^(.* W=)([0-9.]+)( L=\S+ nf=)([0-9]+)(.*)$} $l -> a w b nf c]} {
+                # fewer fingers where a finger would fall below the 0.42 um minimum
+                set w [expr {$w*$scale}]
+                set nf [expr {max(1, min($nf, int(floor($w/0.42 + 1e-9))))}]
+                set l "$a[format %.3g $w]$b$nf$c"; incr n
+            }
+            lappend out $l
         }
-        puts "fault $name, start $st: [fmt $R]"
-        if {[dict get $R phase_err] > $lim} {
-            set how [format "quad_phase (%.3f deg > %s deg)" [dict get $R phase_err] $lim]; break
+        if {!$n} { writefault $name "FAULT $name NOT caught (no device matches '$pat' in $cell)"; continue }
+        set f [open [file join $dir $cell.spice] w]; puts -nonewline $f [join $out \n]; close $f
+        set dd [dict merge $d $pvt [list CELLDIR $dir LO 0.9 CKDBM 0]]
+        set lim [limit quad_phase]
+        set how ""
+        set h [expr {[dict get $dd VDD]/2.0}]
+        foreach {st ic} [list op {} mid [list i $h q $h ib $h qb $h]] {
+            if {[catch {run $dd ${name}_$st $ic} res]} {
+                # a run that does not simulate proves nothing about the checks
+                set how ""; puts "fault $name: $res"; break
+            }
+            lassign $res files nmeas dt
+            if {[catch {lo::analyse [lindex $files 0] 0.9e9 [dict get $dd VDD] $nmeas} R]} {
+                set how "startup_check ($st start: $R)"; break
+            }
+            puts "fault $name, start $st: [fmt $R]"
+            if {[dict get $R overlap] > $ovl_limit} {
+                set how [format "overlap_check (%.1f ps > %.1f ps)" [expr {1e12*[dict get $R overlap]}] $ovl_limit]; break
+            }
+            if {[dict get $R phase_err] > $lim} {
+                set how [format "quad_phase (%.3f deg > %s deg)" [dict get $R phase_err] $lim]; break
+            }
         }
-    }
-    if {$how ne ""} {
-        writefault $name "FAULT $name caught by [lindex $how 0] [lrange $how 1 end]"
-    } else {
-        writefault $name "FAULT $name NOT caught"
+        if {$how ne ""} {
+            writefault $name "FAULT $name caught by $how"
+        } else {
+            writefault $name "FAULT $name NOT caught"
+        }
     }
 }
 

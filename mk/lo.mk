@@ -1,7 +1,7 @@
 # Quadrature LO path (lo_div2 + lo_and4): benches, Monte Carlo, planted fault.
 #   make lo-test    short form: CI corners, 30-sample Monte Carlo (make test runs it)
 #   make lo-long    sign-off: all corners x temperatures x supplies, 200 samples
-#   make lo-fault   planted fault (a latch device at a quarter width)
+#   make lo-fault   planted faults (a latch device at 1/4 width; keepers at 1/3; NOR nfets at 1/4)
 #   make lo-badin   bad input (clock out of range, clock missing)
 # Each CI corner runs at the supply that makes it worst: ss 85C at 1.71 V
 # (slowest), ff -40C at 1.89 V (most current), tt at 1.8 V.
@@ -50,7 +50,7 @@ lo-long:
 
 lo-fault:
 	@mkdir -p $(B)/log $(B)/fault
-	@$(LO_TCL) fault > $(B)/log/$@.log 2>&1; tail -1 $(B)/log/$@.log
+	@$(LO_TCL) fault > $(B)/log/$@.log 2>&1; grep ^FAULT $(B)/log/$@.log
 
 lo-badin:
 	@mkdir -p $(B)/log $(B)/fault

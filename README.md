@@ -45,3 +45,19 @@ design in `docs/ctrl.md`, measured ranges in `docs/ctrl_results.md`. Code
 widths live in `spec/ctrl_word.tcl` (`make ctrl_gen` after a change). Checks:
 `make ctrl_reg_test ctrl_dac_test ctrl_fault` (part of `make test`),
 `make ctrl_reg_long ctrl_dac_long ctrl_doc` for every case and corner.
+
+## Quadrature LO path (divide-by-2, 25% phases, switch drivers)
+
+`cells/lo_div2.spice` (clock input, two-latch divide-by-2) and
+`cells/lo_and4.spice` (four 25% phases and the drivers of the mixer switch
+gates), transistor level on sky130_fd_pr, on their own supply `vddlo`/`vsslo`.
+Until the mixer exists each phase is loaded by one
+`sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4` (the planned switch), in the bench.
+Bench `bench/tb_lo_tran.spice`, driver `checks/lo_bench.tcl`, measurements
+`checks/lo_meas.tcl`. `make lo-test` (part of `make test`) runs the CI corners
+and 30 Monte Carlo samples, `make lo-long` (part of `make`) every corner,
+temperature and supply with 200 samples, `make lo-fault lo-badin` the planted
+faults and the bad-input cases; per-phase figures land in
+`build/lo/report_<short|long>.txt`. The LO runs load a model library trimmed
+from the kit's own files (`build/lo/sky130_lo.lib.spice`, 0.1 s to load instead
+of 5 s); `make lo-long` compares it against the full library.
