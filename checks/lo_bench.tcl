@@ -41,7 +41,7 @@ source [file join $::ROOT spec table.tcl]
 
 namespace eval lob {
     variable lorange {0.4 0.9}        ;# GHz, the brief's LO band
-    variable dbmrange {-10 10}        ;# dBm per side, the level range we verify
+    variable dbmrange {-10 0}         ;# dBm per side: the levels the sweep simulates (0 lab, -10 slow edge)
     variable lab_dbm 0
     variable slow_dbm -10
     # overlap limit at mid-swing of the switch gates: the 25% phases must not
