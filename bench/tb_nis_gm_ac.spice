@@ -4,14 +4,15 @@
 .lib @PDKLIB@ @LIB@
 .temp @TEMP@
 @CELL:nis_gm@
-.param vdd=1.8 vocm=0.9 idma=@ID@ vc=@VC@ vclin=0.25 nl=@NL@
-.param ivc_nl={nl*vc/2000} ivc_lin={(1-nl)*vclin/2000}
+.param vdd=1.8 vocm=0.9 idma=@ID@ vc=@VC@ vclin=0.30 nl=@NL@ rls=4000
+.param ivc_nl={nl*vc/rls} ivc_lin={(1-nl)*vclin/rls}
 VDDA vdda 0 {vdd}
 VSSA vssa 0 0
 VBN  vbn_rf 0 0
 VBP  vbp_rf vdda 0
 IID  vdda iref_id {idma*1e-3/40}
 ICG  vdda iref_cg 100u
+ILS  vdda iref_ls 100u
 IVN  vdda ivc_nl {ivc_nl}
 IVL  vdda ivc_lin {ivc_lin}
 VEP  ep ct dc 0 ac 0.5
@@ -22,7 +23,7 @@ RSN  en rfn 50
 VOP  outp 0 {vocm}
 VON  outn 0 {vocm}
 HD   nd 0 poly(2) VOP VON 0 1 -1
-X1 rfp rfn outp outn vdda vssa vbn_rf vbp_rf iref_id iref_cg ivc_nl ivc_lin nis_gm
+X1 rfp rfn outp outn vdda vssa vbn_rf vbp_rf iref_id iref_cg iref_ls ivc_nl ivc_lin nis_gm
 .control
 ac lin 51 0.4e9 0.9e9
 * source EMF is 1 V differential (0.5 per side): input current i(VEP) flows out of ep

@@ -1,38 +1,60 @@
-* tb_nis_gm_dc: static V-I transfer of nis_gm, swept in differential source EMF
-* RSRC = 50 ohm per side: the 100 ohm differential source in the loop (_emf);
-* RSRC = 1 mohm: voltage-driven at the pins (_v). The balun centre tap floats.
+* tb_nis_gm_dc: static V-I transfer of nis_gm in both modes, swept in
+* differential source EMF with the 100 ohm differential source in the loop
+* (emf) and voltage-driven at the pins (v). The balun centre tap floats.
+* Writes dc_<mode>_<src>.tsv: VEP (EMF/2) and the differential output current
+* (outp minus outn, out of the cell into the TIA virtual ground), and op_*.txt
+* with the supply current.
 .lib @PDKLIB@ @LIB@
 .temp @TEMP@
+.option seed=@SEED@
 @CELL:nis_gm@
-.param vdd=1.8 vocm=0.9 idma=@ID@ vc=@VC@ vclin=0.25 nl=@NL@ rsrc=@RSRC@
-.param ivc_nl={nl*vc/2000} ivc_lin={(1-nl)*vclin/2000}
-VDDA vdda 0 {vdd}
+VDDA vdda 0 1.8
 VSSA vssa 0 0
 VBN  vbn_rf 0 0
 VBP  vbp_rf vdda 0
-IID  vdda iref_id {idma*1e-3/40}
+IID  vdda iref_id @IREFID@
 ICG  vdda iref_cg 100u
-IVN  vdda ivc_nl {ivc_nl}
-IVL  vdda ivc_lin {ivc_lin}
-* balun: floating centre tap ct, EMF e split +-e/2
+ILS  vdda iref_ls 100u
+IVN  vdda ivc_nl 0
+IVL  vdda ivc_lin 0
 VEP  ep ct dc 0
 EEN  en ct ep ct -1
 RCT  ct 0 1e9
-RSP  ep rfp {rsrc}
-RSN  en rfn {rsrc}
-* outputs held at the TIA common mode
-VOP  outp 0 {vocm}
-VON  outn 0 {vocm}
-X1 rfp rfn outp outn vdda vssa vbn_rf vbp_rf iref_id iref_cg ivc_nl ivc_lin nis_gm
+RSP  ep rfp 50
+RSN  en rfn 50
+VOP  outp 0 0.9
+VON  outn 0 0.9
+X1 rfp rfn outp outn vdda vssa vbn_rf vbp_rf iref_id iref_cg iref_ls ivc_nl ivc_lin nis_gm
 .control
-op
-let idd = -i(VDDA)
-echo "op idd_ma=$&idd" > @OUT@/op.txt
-print v(rfp) v(x1.stp) v(x1.sbp) v(x1.ap) v(x1.bp) v(iref_cg) v(x1.rr) v(iref_id) v(x1.pbias) i(VOP) i(VON) idd
-dc VEP -0.9 0.9 0.0025
-
-let iout = i(VOP) - i(VON)
-let idd = -i(VDDA)
-wrdata @OUT@/dc.tsv iout idd
+set wr_singlescale
+* mode 0 = lin, 1 = nl; src 0 = emf (50 ohm per side), 1 = v (pins driven)
+foreach m 0 1
+  if $m = 0
+    set mode = lin
+    alter IVN dc = 0
+    alter IVL dc = @IVCLIN@
+  else
+    set mode = nl
+    alter IVN dc = @IVCNL@
+    alter IVL dc = 0
+  end
+  foreach s 0 1
+    if $s = 0
+      set src = emf
+      alter RSP 50
+      alter RSN 50
+    else
+      set src = v
+      alter RSP 1e-3
+      alter RSN 1e-3
+    end
+    op
+    let idd = -i(VDDA)
+    echo "idd $&idd" > @OUT@/op_{$mode}_{$src}.txt
+    dc VEP -0.9 0.9 @STEP@
+    let iout = i(VOP) - i(VON)
+    wrdata @OUT@/dc_{$mode}_{$src}.tsv iout
+  end
+end
 .endc
 .end

@@ -83,7 +83,7 @@ namespace eval bench {
         set log [file join $dir ngspice.log]
         set rc [catch {exec sh -c "cd '$dir' && ngspice -b deck.spice > ngspice.log 2>&1"} msg]
         set f [open $log]; set lt [read $f]; close $f
-        foreach pat {{[Tt]imestep too small} {doAnalyses:.*} {no convergence} {[Ss]ingular matrix} {Error:.*} {could not find a valid modelname}} {
+        foreach pat {{[Tt]imestep too small} {doAnalyses:[^\n]*} {no convergence} {[Ss]ingular matrix} {Error[^\n]*} {could not find a valid modelname}} {
             if {[regexp -- $pat $lt hit]} {
                 error "bench $name ($tag): ngspice: '$hit' (see $log)"
             }

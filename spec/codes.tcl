@@ -1,0 +1,29 @@
+# Control codes per corner: the word the control register holds for a 0 dBm
+# blocker at LO 0.8 GHz. Found by analysis/nis_tune.tcl (make tune), which
+# prints the table lines below from the DC transfer and the Fourier analysis:
+# among the Vc codes that suppress at least 6 dB more than the limit, the one
+# that costs the wanted signal least (margin for mismatch and the code step).
+#   vc   nominal Vc of the Vc code (V) = Ivc x 4 kohm, 5 mV per LSB (milestone 1)
+#   id   tail current Id (mA) = 40 x Iref_id
+# vc_lin: magnitude of the fixed negative Vc of linear mode (V).
+namespace eval codes {
+    variable vc_lin 0.30
+    variable vc_lsb 0.005
+    variable table {
+        {tt -40} {0.230 2.5}   {tt 27} {0.225 2.5}   {tt 85} {0.215 2.5}
+        {ss -40} {0.230 2.5}   {ss 27} {0.225 2.5}   {ss 85} {0.210 2.5}
+        {ff -40} {0.230 2.5}   {ff 27} {0.225 2.5}   {ff 85} {0.230 2.5}
+        {sf -40} {0.240 2.5}   {sf 27} {0.225 2.5}   {sf 85} {0.210 2.5}
+        {fs -40} {0.235 2.5}   {fs 27} {0.225 2.5}   {fs 85} {0.225 2.5}
+    }
+    proc lookup {corner temp} {
+        variable table
+        foreach {k v} $table {
+            if {[lindex $k 0] eq $corner && [lindex $k 1] == $temp} { return $v }
+        }
+        # mismatch libraries use the code of their process corner
+        regsub {_mm$} $corner {} base
+        if {$base ne $corner} { return [lookup $base $temp] }
+        error "no control code for corner $corner at $temp C in spec/codes.tcl (run make tune)"
+    }
+}
