@@ -25,8 +25,12 @@ tools:
 test: tools
 	@mkdir -p $(B)/meas/test $(B)/fault $(B)/log
 	@rm -f $(B)/meas/test/*.meas $(B)/fault/*.fault
-	-@$(MAKE) --no-print-directory -k -j$(JOBS) $(TEST_TARGETS) $(FAULT_TARGETS)
-	@$(TCLSH) checks/spec_check.tcl spec/plan_test.tcl $(B)/meas/test $(B)/fault | tee $(B)/test_report.txt; exit $${PIPESTATUS[0]}
+	@st=0; start=$$(date +%s); \
+	 $(MAKE) --no-print-directory -k -j$(JOBS) $(TEST_TARGETS) $(FAULT_TARGETS) || st=1; \
+	 echo "make test: benches and faults took $$(( $$(date +%s) - start )) s"; \
+	 $(TCLSH) checks/spec_check.tcl spec/plan_test.tcl $(B)/meas/test $(B)/fault | tee $(B)/test_report.txt; ck=$${PIPESTATUS[0]}; \
+	 if [ $$st != 0 ]; then echo "make test: FAIL: a bench or check target failed (see the messages above)"; fi; \
+	 exit $$(( st || ck ))
 
 long: tools
 	@mkdir -p $(B)/meas/long $(B)/log

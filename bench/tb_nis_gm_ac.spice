@@ -1,20 +1,21 @@
 * tb_nis_gm_ac: input match (S11, 100 ohm differential) and noise figure of nis_gm
+* Linear mode unless the settings give the nonlinear Vc current (MODE=nl).
 * Outputs held at the TIA common mode by ideal sources (the TIA virtual
 * ground); their differential current is read as a voltage by a bench CCVS.
 .lib @PDKLIB@ @LIB@
 .temp @TEMP@
 @CELL:nis_gm@
-.param vdd=1.8 vocm=0.9 idma=@ID@ vc=@VC@ vclin=0.30 nl=@NL@ rls=4000
-.param ivc_nl={nl*vc/rls} ivc_lin={(1-nl)*vclin/rls}
+.option seed=@SEED@
+.param vdd=1.8 vocm=0.9
 VDDA vdda 0 {vdd}
 VSSA vssa 0 0
 VBN  vbn_rf 0 0
 VBP  vbp_rf vdda 0
-IID  vdda iref_id {idma*1e-3/40}
+IID  vdda iref_id @IREFID@
 ICG  vdda iref_cg 100u
 ILS  vdda iref_ls 100u
-IVN  vdda ivc_nl {ivc_nl}
-IVL  vdda ivc_lin {ivc_lin}
+IVN  vdda ivc_nl @IVN@
+IVL  vdda ivc_lin @IVL@
 VEP  ep ct dc 0 ac 0.5
 EEN  en ct ep ct -1
 RCT  ct 0 1e9 noisy=0

@@ -1,0 +1,47 @@
+#!/usr/bin/env tclsh
+# nis_ac.tcl: input match and noise figure of nis_gm (.ac, .noise).
+#   s11   worst differential S11 over 0.4-0.9 GHz (100 ohm reference), linear mode
+#         (also printed for nonlinear mode with no blocker)
+#   nf_gm NF at 0.8 GHz, linear mode, no blocker, outputs at the TIA virtual ground
+# usage: tclsh analysis/nis_ac.tcl CORNER=tt TEMP=27 VIEW=sch LEN=short [VC= ID=] [MEAS=file]
+
+source [file join [file dirname [info script]] nis_dc.tcl]
+
+proc run_ac {d mode} {
+    set dd $d
+    if {$mode eq "nl"} {
+        dict set dd IVN [dict get $d IVCNL]; dict set dd IVL 0
+    } else {
+        dict set dd IVN 0; dict set dd IVL [dict get $d IVCLIN]
+    }
+    set dir [bench::run tb_nis_gm_ac $dd "nis_ac_${mode}_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]"]
+    set s11 -1e9; set gm {}
+    foreach r [bench::table $dir/s11.tsv] {
+        lassign $r f s f2 g
+        if {$s > $s11} { set s11 $s }
+        lappend gm $g
+    }
+    set nfr [bench::table $dir/nf.tsv]
+    set nf [lindex [lindex $nfr 0] 1]
+    if {![string is double -strict $nf] || ![string is double -strict $s11]} {
+        error "measurement missing: S11 or NF not numeric in $dir"
+    }
+    return [list $s11 $nf [lindex $gm 0]]
+}
+
+if {[catch {
+    set d [nis::settings $argv]
+    lassign [run_ac $d lin] s11 nf gm
+    lassign [run_ac $d nl] s11n nfn gmn
+    puts [format "nis_ac %s %sC %s: linear mode S11 worst %.2f dB, NF %.2f dB, Gm %.2f mS (EMF-referred); nonlinear mode (no blocker) S11 %.2f dB, NF %.2f dB" \
+        [dict get $d LIB] [dict get $d TEMP] [dict get $d VIEW] $s11 $nf [expr {$gm*1e3}] $s11n $nfn]
+    if {[dict exists $d MEAS]} {
+        set fh [open [dict get $d MEAS] w]
+        bench::record $fh s11 $d [format %.3f [expr {max($s11, $s11n)}]] "lin=[format %.2f $s11] nl=[format %.2f $s11n]"
+        bench::record $fh nf_gm $d [format %.3f $nf] "mode=lin nl_noblocker=[format %.2f $nfn]"
+        close $fh
+    }
+} msg]} {
+    puts stderr "nis_ac: $msg"
+    exit 1
+}

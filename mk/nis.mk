@@ -1,0 +1,60 @@
+# NIS transconductor (issue 2): DC transfer + Fourier analysis, S11/NF, mismatch
+# Monte Carlo of the suppression, the halved-offset-pair fault, the code search.
+#   make nis-dc.ss.85        one corner: transfer, G_LS/G_SS, supp_blk, gss_drop, i_rf
+#   make nis-ac.ss.85        S11 and NF at one corner
+#   make nis-mc              fixed-seed mismatch Monte Carlo (tt_mm), short: 20 samples
+#   make nis-fault           planted fault: the offset devices of one offset pair at half width
+#   make nis-halfpair        the pair transistors of one offset pair at half width (measured, long run)
+#   make tune                code search at every corner (prints the lines of spec/codes.tcl)
+# Records: build/meas/<test|long>/nis_*.meas; transfers: build/dc/*.tsv
+
+NIS_TEST_PVT := tt.27 ss.85 ff.-40
+NIS_LONG_PVT := $(foreach c,tt ss ff sf fs,$(foreach t,-40 27 85,$(c).$(t)))
+NIS_TEST_MC  := $(shell seq 1 20)
+NIS_LONG_MC  := $(shell seq 1 200)
+nis_c = $(word 1,$(subst ., ,$(1)))
+nis_t = $(word 2,$(subst ., ,$(1)))
+
+define nis_pvt
+nis-dc.$(1):
+	@mkdir -p $(B)/meas/test $(B)/log
+	@$(TCLSH) analysis/nis_dc.tcl CORNER=$(call nis_c,$(1)) TEMP=$(call nis_t,$(1)) LEN=short MEAS=$(B)/meas/test/nis_dc_$(1).meas
+nis-ac.$(1):
+	@mkdir -p $(B)/meas/test
+	@$(TCLSH) analysis/nis_ac.tcl CORNER=$(call nis_c,$(1)) TEMP=$(call nis_t,$(1)) LEN=short MEAS=$(B)/meas/test/nis_ac_$(1).meas
+nis-dc-long.$(1):
+	@mkdir -p $(B)/meas/long
+	@$(TCLSH) analysis/nis_dc.tcl CORNER=$(call nis_c,$(1)) TEMP=$(call nis_t,$(1)) LEN=long MEAS=$(B)/meas/long/nis_dc_$(1).meas
+nis-ac-long.$(1):
+	@mkdir -p $(B)/meas/long
+	@$(TCLSH) analysis/nis_ac.tcl CORNER=$(call nis_c,$(1)) TEMP=$(call nis_t,$(1)) LEN=long MEAS=$(B)/meas/long/nis_ac_$(1).meas
+tune.$(1):
+	@$(TCLSH) analysis/nis_tune.tcl CORNER=$(call nis_c,$(1)) TEMP=$(call nis_t,$(1)) VCMIN=0.15 VCMAX=0.30 | tail -2
+endef
+$(foreach p,$(NIS_LONG_PVT),$(eval $(call nis_pvt,$(p))))
+
+nis-mc.%:
+	@mkdir -p $(B)/meas/test
+	@$(TCLSH) analysis/nis_dc.tcl CORNER=tt TEMP=27 LIB=tt_mm SEED=$* LEN=short MEAS=$(B)/meas/test/nis_mc_$*.meas | head -1
+nis-mc-long.%:
+	@mkdir -p $(B)/meas/long
+	@$(TCLSH) analysis/nis_dc.tcl CORNER=tt TEMP=27 LIB=tt_mm SEED=$* LEN=long MEAS=$(B)/meas/long/nis_mc_$*.meas | head -1
+
+nis-fault:
+	@mkdir -p $(B)/fault
+	@$(TCLSH) checks/nis_fault.tcl offset_half
+# the customer's literal fault (pair transistors at half width): measured in the
+# long run and reported; see docs/milestone1.md
+nis-halfpair:
+	@mkdir -p $(B)/fault/long
+	@$(TCLSH) checks/nis_fault.tcl halfpair
+
+.PHONY: nis-test nis-long nis-mc tune nis-fault nis-halfpair
+nis-mc: $(addprefix nis-mc.,$(NIS_TEST_MC))
+nis-test: $(addprefix nis-dc.,$(NIS_TEST_PVT)) $(addprefix nis-ac.,$(NIS_TEST_PVT)) nis-mc
+nis-long: $(addprefix nis-dc-long.,$(NIS_LONG_PVT)) $(addprefix nis-ac-long.,$(NIS_LONG_PVT)) $(addprefix nis-mc-long.,$(NIS_LONG_MC))
+tune: $(addprefix tune.,$(NIS_LONG_PVT))
+
+TEST_TARGETS  += $(addprefix nis-dc.,$(NIS_TEST_PVT)) $(addprefix nis-ac.,$(NIS_TEST_PVT)) $(addprefix nis-mc.,$(NIS_TEST_MC))
+LONG_TARGETS  += nis-long nis-halfpair
+FAULT_TARGETS += nis-fault
