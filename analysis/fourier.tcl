@@ -3,8 +3,9 @@
 #   G_LS(A) = 1/(pi A) * integral_{-pi}^{pi} f(A sin t) sin t dt
 #   G_SS(A) = integral_{-A}^{A} f'(x) PDF_sine(x) dx
 #           = 1/pi * integral_{-pi/2}^{pi/2} f'(A sin t) dt   (x = A sin t)
-# f is a table of {x y} pairs, x increasing; it is interpolated linearly and
-# its derivative is taken as the slope of each table segment.
+# f is a table of {x y} pairs, x increasing, taken as piecewise linear:
+# G_LS by the midpoint rule in t (f is continuous), G_SS exactly per segment
+# (f' has steps, which a sampled integral would miss).
 
 namespace eval fourier {
     variable N 4000
@@ -74,16 +75,25 @@ namespace eval fourier {
         return [expr {$s * (2.0*$pi/$N) / ($pi * $A)}]
     }
 
+    # exact for the piecewise-linear table: each segment of slope s_i
+    # contributes s_i * (asin(x1/A) - asin(x0/A)) / pi over its part in [-A, A]
     proc gss {xy A} {
-        variable N
         if {$A <= 0} { error "G_SS: amplitude must be > 0" }
+        lassign $xy xs ys
+        if {-$A < [lindex $xs 0] - 1e-12 || $A > [lindex $xs end] + 1e-12} {
+            error "amplitude outside the swept range: A=$A not in \[[lindex $xs 0], [lindex $xs end]\]"
+        }
         set pi [expr {acos(-1)}]
         set s 0.0
-        for {set k 0} {$k < $N} {incr k} {
-            set t [expr {-$pi/2 + $pi * ($k + 0.5) / $N}]
-            set s [expr {$s + [df $xy [expr {$A*sin($t)}]]}]
+        set n [llength $xs]
+        for {set i 0} {$i < $n - 1} {incr i} {
+            set x0 [lindex $xs $i]; set x1 [lindex $xs [expr {$i+1}]]
+            if {$x1 <= -$A || $x0 >= $A} continue
+            set a0 [expr {max($x0, -$A) / $A}]; set a1 [expr {min($x1, $A) / $A}]
+            set slope [expr {([lindex $ys [expr {$i+1}]] - [lindex $ys $i]) / ($x1 - $x0)}]
+            set s [expr {$s + $slope * (asin(min(1.0,$a1)) - asin(max(-1.0,$a0)))}]
         }
-        return [expr {$s / $N}]
+        return [expr {$s / $pi}]
     }
 
     # small-signal slope at x = 0 (no blocker)

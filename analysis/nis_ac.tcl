@@ -14,7 +14,7 @@ proc run_ac {d mode} {
     } else {
         dict set dd IVN 0; dict set dd IVL [dict get $d IVCLIN]
     }
-    set dir [bench::run tb_nis_gm_ac $dd "nis_ac_${mode}_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]"]
+    set dir [bench::run tb_nis_gm_ac $dd "nis_ac_${mode}_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_p[pid]"]
     set s11 -1e9; set gm {}
     foreach r [bench::table $dir/s11.tsv] {
         lassign $r f s f2 g

@@ -33,7 +33,7 @@ namespace eval nis {
         if {[dict get $d ID] <= 0 || [dict get $d ID] > 5} { error "ID [dict get $d ID] mA outside 0..5 mA" }
         if {[dict get $d VC] < 0 || [dict get $d VC] > 0.6} { error "VC [dict get $d VC] V outside 0..0.6 V" }
         if {![dict exists $d TAG]} {
-            dict set d TAG "nis_dc_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_s[dict get $d SEED]"
+            dict set d TAG "nis_dc_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_s[dict get $d SEED]_p[pid]"
         }
         dict set d IREFID [expr {[dict get $d ID] * 1e-3 / 40.0}]
         dict set d IVCNL  [expr {[dict get $d VC] / $nis::rls}]

@@ -35,10 +35,10 @@ $(foreach p,$(NIS_LONG_PVT),$(eval $(call nis_pvt,$(p))))
 
 nis-mc.%:
 	@mkdir -p $(B)/meas/test
-	@$(TCLSH) analysis/nis_dc.tcl CORNER=tt TEMP=27 LIB=tt_mm SEED=$* LEN=short MEAS=$(B)/meas/test/nis_mc_$*.meas | head -1
+	@$(TCLSH) analysis/nis_dc.tcl CORNER=tt TEMP=27 LIB=tt_mm SEED=$* LEN=short MEAS=$(B)/meas/test/nis_mc_$*.meas
 nis-mc-long.%:
 	@mkdir -p $(B)/meas/long
-	@$(TCLSH) analysis/nis_dc.tcl CORNER=tt TEMP=27 LIB=tt_mm SEED=$* LEN=long MEAS=$(B)/meas/long/nis_mc_$*.meas | head -1
+	@$(TCLSH) analysis/nis_dc.tcl CORNER=tt TEMP=27 LIB=tt_mm SEED=$* LEN=long MEAS=$(B)/meas/long/nis_mc_$*.meas
 
 nis-fault:
 	@mkdir -p $(B)/fault
@@ -58,3 +58,9 @@ tune: $(addprefix tune.,$(NIS_LONG_PVT))
 TEST_TARGETS  += $(addprefix nis-dc.,$(NIS_TEST_PVT)) $(addprefix nis-ac.,$(NIS_TEST_PVT)) $(addprefix nis-mc.,$(NIS_TEST_MC))
 LONG_TARGETS  += nis-long nis-halfpair
 FAULT_TARGETS += nis-fault
+
+# the Fourier analysis on transfers with known answers (tests/cases/fourier_*.tsv)
+.PHONY: fourier-selftest
+fourier-selftest:
+	@$(TCLSH) checks/fourier_selftest.tcl | tail -1
+TEST_TARGETS += fourier-selftest
