@@ -1,5 +1,5 @@
-# Word format of the control register (ctrl_reg) and its DAC (ctrl_dac).
-# The one place the code widths live: change vc_bits / id_bits here, then
+# Word format of the control register (ctrl_reg) and its DACs (ctrl_dac).
+# The one place the code widths and LSBs live: change them here, then
 # `make ctrl_gen` rewrites cells/ctrl_reg.spice and cells/ctrl_dac.spice
 # (make test fails while the committed netlists differ from the generator).
 #
@@ -7,22 +7,32 @@
 # low, one bit per rising sclk edge; the rising edge of csn loads it into the
 # holding register, only if exactly N sclk edges came while csn was low.
 #   bit N-1                  mode: 1 = nonlinear (Vc current to ivc_nl),
-#                                  0 = linear (fixed current to ivc_lin)
+#                                  0 = linear (fixed lin_ua to ivc_lin)
 #   bits N-2 .. vc_bits      id code, MSB first: Iref_id = id_base + code*id_lsb
 #   bits vc_bits-1 .. 0      vc code, MSB first: Ivc_nl  = code*vc_lsb (mode nl)
 # Reset (rst_n low) clears the holding register: linear mode, id 0, vc 0.
-# Widths are a first guess (issue 4); the NIS milestone may revise them.
+#
+# Milestone-1 steps, through nis_gm (cells/nis_gm.spice header):
+#   Id = id_gain x Iref_id: LSB 0.25 mA, id 0..15 = 1.25..5.00 mA (needed 1.5..5)
+#   Vc = Ivc x vc_ohm:      LSB 5 mV,    vc 0..63 = 0..0.315 V
+#   linear mode: Vc = -lin_ua x vc_ohm = -0.30 V
+# Fixed outputs (no code): iref_cg, iref_ls.
 
 namespace eval ctrlword {
     variable vc_bits 6
     variable id_bits 4
     # nominal DAC currents (uA), set by the unit devices in ctrl_dac
-    variable id_base 50.0
-    variable id_lsb  5.0
-    variable vc_lsb  3.125
-    variable lin_ua  125.0
+    variable id_base 31.25
+    variable id_lsb  6.25
+    variable vc_lsb  1.25
+    variable lin_ua  75.0
+    variable cg_ua   100.0
+    variable ls_ua   100.0
     # reference current into ctrl_dac pin ibias (uA), from outside the block
     variable ibias_ua 10.0
+    # nis_gm conversion: Id (mA) = id_gain * Iref (mA); Vc (V) = Ivc (A) * vc_ohm
+    variable id_gain 40.0
+    variable vc_ohm  4000.0
 
     proc nbits {} { variable vc_bits; variable id_bits; expr {1 + $id_bits + $vc_bits} }
     # word (integer) from fields
@@ -52,5 +62,23 @@ namespace eval ctrlword {
     proc tostr {w} {
         lassign [unpack $w] nl id vc
         format "%s id=%d vc=%d" [expr {$nl ? "nl" : "lin"}] $id $vc
+    }
+    # nominal bias of a code: Vc (V) of a vc code, Id (mA) of an id code
+    proc vc_of {code} { variable vc_lsb; variable vc_ohm; expr {$code * $vc_lsb * 1e-6 * $vc_ohm} }
+    proc id_of {code} { variable id_base; variable id_lsb; variable id_gain
+        expr {($id_base + $code * $id_lsb) * 1e-3 * $id_gain} }
+    # code of a bias value; error unless the value is on the code grid and in range
+    proc code_of {what value} {
+        variable vc_bits; variable id_bits
+        if {![string is double -strict $value]} { error "$what '$value' is not a number" }
+        set bits [expr {$what eq "vc" ? $vc_bits : $id_bits}]
+        set step [expr {$what eq "vc" ? [vc_of 1] : [id_of 1] - [id_of 0]}]
+        set zero [expr {$what eq "vc" ? 0.0 : [id_of 0]}]
+        set c [expr {($value - $zero) / $step}]
+        set k [expr {round($c)}]
+        if {abs($c - $k) > 1e-6 || $k < 0 || $k >= (1 << $bits)} {
+            error "$what $value is not a $what code (grid $zero + k x $step, k 0..[expr {(1 << $bits) - 1}])"
+        }
+        return $k
     }
 }
