@@ -12,7 +12,7 @@
 
 CTRL_REG   := $(TCLSH) checks/ctrl_reg_check.tcl
 CTRL_DAC   := $(TCLSH) checks/ctrl_dac_check.tcl
-CTRL_CASES := ctrl_short ctrl_words ctrl_bad
+CTRL_CASES := ctrl_short ctrl_words ctrl_bad ctrl_corners
 CORNER ?= tt
 TEMP   ?= 27
 
