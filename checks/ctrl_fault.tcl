@@ -2,54 +2,104 @@
 # ctrl_fault.tcl: planted fault "vc_bit_flip": one Vc code bit of the control
 # logic flipped. A copy of cells/ctrl_reg.spice in build/fault/vc_bit_flip/
 # has the holding flop of vc<FB> with Q and Q_N swapped, so the register
-# drives the inverted bit. The register check must fail on it in both views,
-# naming that bit; the good netlist must pass (the make prerequisite
-# ctrl_reg_test; its result files are read here).
-# Writes build/fault/vc_bit_flip_register.fault:
-#   FAULT vc_bit_flip caught by register_check | FAULT vc_bit_flip NOT caught
+# drives the inverted bit. Caught only if BOTH
+#   1. the register check fails on it in both views, naming that bit (the good
+#      netlist must pass: build/ctrl/ctrl_ctrl_short_{tr,xs}.pass, make
+#      prerequisites), and
+#   2. the suppression check fails: the word the faulty register leaves for
+#      the tt 27 word of spec/codes.tcl (write f1 of tests/cases/ctrl_fault.seq,
+#      transistor level) drives ctrl_dac into nis_gm (bench/tb_ctrl_supp.spice,
+#      checks/ctrl_supp.tcl), and supp_blk must miss its limit in spec/table.tcl,
+#      while the word the good register leaves (write g1 of ctrl_short, the
+#      same tt 27 word) meets it in the same bench.
+# Writes build/fault/vc_bit_flip.fault:
+#   FAULT vc_bit_flip caught by register_check+supp_blk | FAULT vc_bit_flip NOT caught (...)
 #
-# For the suppression half (needs nis_gm, not wired yet): with FB=2 the
-# ivc_nl current is off by 4 LSB = 12.5 uA (Vc off by 25 mV through the
-# 2 kohm of nis_gm): +12.5 uA when the word has vc2=0, -12.5 uA when vc2=1,
-# in nonlinear mode only (in linear mode ivc_nl is gated off). Wire it as
-# ctrl_reg (CELLDIR=build/fault/vc_bit_flip) -> ctrl_dac -> nis_gm with the
-# corner's Vc code and require the suppression bench to fail.
+# Which bit: the tt 27 word is vc=45 (0.225 V, 101101). Inverting vc3 (weight
+# 8 LSB = 40 mV) gives vc=37 (0.185 V). vc2 (20 mV) would give vc=41 (0.205 V),
+# which still meets 20 dB at tt 27 (20.1 dB with ideal bias currents in
+# analysis/nis_dc.tcl): not a meaningful fault. vc4 (80 mV) gives 0.305 V,
+# where the zig-zag collapses (shape check) - caught, but by a coarser effect.
+# The sweep step is 0.01 V of EMF/2 (STEP, make-test cost); at tt 27 it moved
+# supp_blk by < 0.05 dB against the 0.005 V step.
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root spec ctrl_word.tcl]
-set fb 2
+source [file join [file dirname [info script]] ctrl_supp.tcl]
+source [file join $::ROOT spec table.tcl]
+set fb 3
 set bit vc$fb
-set fdir [file join $root build fault vc_bit_flip]
+set corner tt; set temp 27
+set fdir [file join $::ROOT build fault vc_bit_flip]
 file mkdir $fdir
-set out [file join $root build fault vc_bit_flip_register.fault]
+set out [file join $::ROOT build fault vc_bit_flip.fault]
 
 proc verdict {ok why} {
     global out
     set f [open $out w]
-    puts $f [expr {$ok ? "FAULT vc_bit_flip caught by register_check" : "FAULT vc_bit_flip NOT caught"}]
+    puts $f [expr {$ok ? "FAULT vc_bit_flip caught by register_check+supp_blk" : "FAULT vc_bit_flip NOT caught ($why)"}]
     close $f
     puts "FAULTCHECK vc_bit_flip: [expr {$ok ? "caught" : "NOT caught"}] ($why)"
     exit 0
 }
+proc words_of {tag} {
+    set p [file join $::ROOT build ctrl $tag.words]
+    if {![file exists $p]} { verdict 0 "no register result $p" }
+    set f [open $p]; set w [split [string trim [read $f]] \n]; close $f
+    set r {}
+    foreach l $w { dict set r [lindex $l 0] [lindex $l 1] }
+    return $r
+}
+proc limit_ok {value} {
+    regexp {^(<=|>=|<|>) ?(.*)$} [dict get $::spec::R(supp_blk) limit] -> op n
+    if {![string is double -strict $value]} { return 0 }
+    return [expr "\$value $op \$n"]
+}
 
-# the good netlist must have passed the register check in both views
-foreach v {tr xs} {
-    if {![file exists [file join $root build ctrl ctrl_ctrl_short_$v.pass]]} {
-        verdict 0 "the register check did not pass on the good netlist in view $v"
+if {[catch {
+    # the good netlist must have passed the register check in both views
+    foreach v {tr xs} {
+        if {![file exists [file join $::ROOT build ctrl ctrl_ctrl_short_$v.pass]]} {
+            verdict 0 "the register check did not pass on the good netlist in view $v"
+        }
     }
-}
+    lassign [codes::lookup $corner $temp] cvc cid
+    set want [format %0[ctrlword::nbits]b [ctrlword::pack 1 [ctrlword::code_of id $cid] [ctrlword::code_of vc $cvc]]]
+    set good [dict get [words_of ctrl_ctrl_short_tr] g1]
+    if {$good ne $want} { verdict 0 "write g1 of ctrl_short left $good, not the $corner $temp word $want" }
+    if {[string index $want [expr {[ctrlword::nbits] - 1 - $fb}]] ne "1"} {
+        verdict 0 "the $corner $temp word $want has $bit = 0: the flip would raise Vc; re-pick the bit"
+    }
 
-set f [open [file join $root cells ctrl_reg.spice]]; set t [read $f]; close $f
-set n [regsub -line "^(XH\\d+ \[^\n\]* )$bit ${bit}_b (sky130_fd_sc_hd__dfrbp_1)\$" $t "\\1${bit}_b $bit \\2" t]
-if {$n != 1} { verdict 0 "could not plant: holding flop of $bit not found in cells/ctrl_reg.spice" }
-set f [open [file join $fdir ctrl_reg.spice] w]; puts -nonewline $f $t; close $f
+    set f [open [file join $::ROOT cells ctrl_reg.spice]]; set t [read $f]; close $f
+    set n [regsub -line "^(XH\\d+ \[^\n\]* )$bit ${bit}_b (sky130_fd_sc_hd__dfrbp_1)\$" $t "\\1${bit}_b $bit \\2" t]
+    if {$n != 1} { verdict 0 "could not plant: holding flop of $bit not found in cells/ctrl_reg.spice" }
+    set f [open [file join $fdir ctrl_reg.spice] w]; puts -nonewline $f $t; close $f
 
-set caught {}
-foreach {v case} {xs ctrl_short tr ctrl_fault} {
-    set rc [catch {exec [info nameofexecutable] [file join $root checks ctrl_reg_check.tcl] run $case DVIEW=$v \
-        CELLDIR=$fdir TAG=fault_vc_bit_flip_$v TCK=5e-9 2>@1} msg]
-    if {!$rc} { verdict 0 "register check passed with $bit flipped (view $v)" }
-    if {![regexp "bit $bit " $msg]} { verdict 0 "register check failed in view $v but not on $bit: [lindex [split $msg \n] 0]" }
-    lappend caught "$v: [lindex [regexp -inline -line "^.*bit $bit .*\$" $msg] 0]"
+    set caught {}
+    foreach {v case} {xs ctrl_short tr ctrl_fault} {
+        set rc [catch {exec [info nameofexecutable] [file join $::ROOT checks ctrl_reg_check.tcl] run $case DVIEW=$v \
+            CELLDIR=$fdir TAG=fault_vc_bit_flip_$v TCK=5e-9 2>@1} msg]
+        if {!$rc} { verdict 0 "register check passed with $bit flipped (view $v)" }
+        if {![regexp "bit $bit " $msg]} { verdict 0 "register check failed in view $v but not on $bit: [lindex [split $msg \n] 0]" }
+        lappend caught "$v: [lindex [regexp -inline -line "^.*bit $bit .*\$" $msg] 0]"
+    }
+    puts "register check: [join $caught "; "]"
+    # the word the faulty register left for the tt 27 word
+    set bad [dict get [words_of fault_vc_bit_flip_tr] f1]
+    set badxs [dict get [words_of fault_vc_bit_flip_xs] g1]
+    if {$bad ne $badxs} { verdict 0 "faulty register: views differ for the $corner $temp word: tr $bad, xs $badxs" }
+    if {![regexp {^[01]+$} $bad]} { verdict 0 "faulty register left an undefined word '$bad'" }
+
+    set d [bench::settings [list CORNER=$corner TEMP=$temp TAG=fault_vc_bit_flip_supp]]
+    dict set d STEP 0.01
+    set r [ctrlsupp::run $d [list [list good $good] [list faulty $bad]]]
+    foreach w {good faulty} { puts [ctrlsupp::line $w [dict get $r $w]] }
+    set sg [dict get $r good supp]; set sb [dict get $r faulty supp]
+    set lim [dict get $::spec::R(supp_blk) limit]
+    set nums [format "good %s: %s dB, faulty %s (Vc %.4f V from the DAC): %s dB, limit %s" \
+        [dict get $r good code] $sg [dict get $r faulty code] [dict get $r faulty vc_dac] $sb $lim]
+    if {![limit_ok $sg]} { verdict 0 "the good word fails supp_blk too: $nums" }
+    if {[limit_ok $sb]} { verdict 0 "supp_blk meets its limit with the flipped bit: $nums" }
+    verdict 1 "register check names $bit in tr and xs; supp_blk $nums"
+} msg]} {
+    verdict 0 "the fault run failed: $msg"
 }
-verdict 1 [join $caught "; "]

@@ -45,9 +45,12 @@ ctrl_dac.%: ctrl_gen_check
 ctrl_dac_test: ctrl_dac.tt.27 ctrl_dac.ss.85 ctrl_dac.ff.-40
 ctrl_dac_long: $(foreach c,tt ss ff sf fs,$(foreach t,-40 27 85,ctrl_dac.$(c).$(t)))
 
-# planted fault: Q and Q_N of the vc2 holding flop swapped (the bit leaves
+# planted fault: Q and Q_N of the vc3 holding flop swapped (the bit leaves
 # inverted). Caught only if the register check passes on the good netlist
-# (build/ctrl/*.pass of ctrl_short) and fails on the faulty one in both views, naming vc2.
+# (build/ctrl/*.pass of ctrl_short) and fails on the faulty one in both views,
+# naming vc3, AND supp_blk (ctrl_dac into nis_gm, tb_ctrl_supp) misses its limit
+# with the word the faulty register leaves for the tt 27 word, while the good
+# word meets it. Writes build/fault/vc_bit_flip.fault.
 ctrl_fault: ctrl_reg.tr.ctrl_short ctrl_reg.xs.ctrl_short
 	@$(TCLSH) checks/ctrl_fault.tcl
 
