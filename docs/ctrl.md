@@ -1,22 +1,31 @@
 # Control block: serial register, its XSPICE view, the code-to-bias DACs
 
-Issue 4. Measured figures are in `docs/ctrl_results.md` (`make ctrl_doc`).
+Issue 4. Measured figures are in `docs/ctrl_results.md` (`make ctrl_doc`,
+after `make ctrl_dac_long ctrl_reg_long`).
 
 ## Word format
 
-Defined once, in `spec/ctrl_word.tcl` (`vc_bits`, `id_bits`); `make ctrl_gen`
-rewrites `cells/ctrl_reg.spice` and `cells/ctrl_dac.spice` from it, and
-`make test` fails while the committed netlists differ from the generator.
-Now: 11 bits, sent MSB first on `sdi`, one bit per rising `sclk` edge while
-`csn` is low; the rising edge of `csn` loads the word.
+Defined once, in `spec/ctrl_word.tcl` (widths, LSBs, fixed currents, the
+nis_gm conversions); `make ctrl_gen` rewrites `cells/ctrl_reg.spice` and
+`cells/ctrl_dac.spice` from it, and `make test` fails while the committed
+netlists differ from the generator. 11 bits, sent MSB first on `sdi`, one bit
+per rising `sclk` edge while `csn` is low; the rising edge of `csn` loads the word.
 
 | word bit | 10 | 9..6 | 5..0 |
 |---|---|---|---|
 | field | nl (1 nonlinear, 0 linear) | id3..id0 | vc5..vc0 |
-| DAC | nl: Vc current to ivc_nl, else 125 uA to ivc_lin | Iref_id = 50 uA + code x 5 uA (Id = 40 x: 2.0..5.0 mA) | Ivc_nl = code x 3.125 uA (Vc = 0..0.394 V, 6.25 mV/step through 2 kohm) |
+| DAC current | nl: Vc current to ivc_nl; lin: 75 uA to ivc_lin (Vc = -0.30 V) | Iref_id = 31.25 uA + code x 6.25 uA | Ivc_nl = code x 1.25 uA (nl only) |
+| bias in nis_gm | | Id = 40 x Iref = 1.25 + code x 0.25 mA (1.25..5.00 mA) | Vc = Ivc x 4 kohm = code x 5 mV (0..0.315 V) |
 
-- Reset (`rst_n` low): linear mode, id 0, vc 0 (lowest Id, no offset). A frame
-  sent while `rst_n` is low is lost.
+- Milestone 1 asks for Id 1.5..5 mA in 0.25 mA and Vc 0..0.315 V in 5 mV.
+  id 0 (1.25 mA) is the reset value, one step below the needed range.
+- Fixed outputs, no code: iref_cg 100 uA, iref_ls 100 uA.
+- The per-corner words of `spec/codes.tcl`: all nl, id=5 (2.5 mA), vc 42..48
+  (0.210..0.240 V): tt 27 and every 27 C corner vc=45; tt/ss/ff -40 and
+  ff 85 vc=46; tt 85 vc=43; ss 85 and sf 85 vc=42; sf -40 vc=48; fs -40 vc=47;
+  fs 85 vc=45. All are written in `tests/cases/ctrl_corners.seq`.
+- Reset (`rst_n` low): linear mode, id 0, vc 0. A frame sent while `rst_n`
+  is low is lost.
 - A frame with other than exactly 11 `sclk` edges is refused in hardware: a
   4-bit frame counter (cleared while `csn` is high, saturating at 15, so no
   wrap-around) enables the load only at count 11; otherwise the holding
@@ -36,43 +45,83 @@ Now: 11 bits, sent MSB first on `sdi`, one bit per rising `sclk` edge while
 - `cells/sc_hd_xspice.spice`: our XSPICE view of those cells (same names and pin
   order; adc_bridge in, d_ models, dac_bridge out). The register bench includes
   either it or the kit netlists (`DVIEW=xs|tr`): the one switch.
-- `cells/ctrl_dac.spice`: on vdda/vssa only. Per bit: xhigh_po resistor
-  (~0.57 Mohm) + 0.8 pF MIM to vssa, then two vdda inverters (the bits are
-  static; the switches see vdda rails only). Current-steering binary DACs from
-  PMOS unit sources (L=1) mirrored from a 10 uA reference into pin `ibias`
-  (ideal in the bench; a bandgap/reference is not part of this issue). The Vc
-  bits are ANDed with the mode in vdda NANDs, so no second switch sits in
-  series with the Vc current (the ivc_nl pin sits up to 1.68 V).
-- `iref_cg` is not supplied: nis_gm holds that pin at 1.71 V (tt), which leaves
-  no room for a PMOS source from 1.8 V.
+- `cells/ctrl_dac.spice`, on vdda/vssa only:
+  - per bit: xhigh_po resistor (~0.57 Mohm) + 0.8 pF MIM to vssa, then two
+    vdda inverters (static bits; the switches see vdda rails only);
+  - reference 10 uA into pin `ibias` (ideal in the benches; a bandgap is not
+    part of this issue) into a cascoded NMOS mirror: nfet_01v8 W=2 L=2 units
+    under nfet_01v8_lvt W=16 L=1 cascodes whose gates are also at `ibias`;
+    the reference has the same stack, so the mirror devices all sit at the
+    same Vds whatever the PMOS diodes do (without it the mirror lost 2.5% at
+    ss -40 C);
+  - three PMOS diodes (Id domain 6.25 uA units W=16 L=2, Vc domain 1.25 uA
+    units W=2 L=2, CG domain 6.25 uA units W=100 L=2 in weak inversion). Each
+    diode is its unit device under a pfet_01v8_lvt diode, which puts the unit's
+    drain near where the nis_gm pins hold the output units' drains (Vsd
+    matched within ~0.1 V);
+  - every source is m= copies of one unit device: merging units as nf=
+    fingers mismatched by ~0.7% in the models (finger-count stress effects);
+  - binary current steering with pfet_01v8_lvt switches (to the pin or to
+    vssa); the Vc bits are ANDed with the mode in vdda NANDs, so no second
+    switch sits in series; the linear-mode 75 uA (12 Id units) is steered by
+    the mode bit; iref_cg (16 CG units) and iref_ls (16 Id units) have no switch.
+- The DAC outputs drive nis_gm's reference pins directly: iref_id, ivc_nl,
+  ivc_lin, iref_cg, iref_ls.
 
 ## Checks (mk/ctrl.mk)
 
-- `ctrl_reg_test` (make test): `tests/cases/ctrl_short.seq` at transistor level
-  (tt), and ctrl_short, ctrl_words, ctrl_bad in the XSPICE view; each write's
-  resulting word is compared bit for bit with the expected word; then the two
-  views' words are compared write for write. `ctrl_reg_long`: every case in
-  both views.
-- `ctrl_dac_test` (tt 27, ss 85, ff -40) / `ctrl_dac_long` (5 corners x 3
-  temperatures): every code into kit dummy loads (iref_id: nfet W=4 L=0.25
-  diode; Vc pins: nfet W=2 L=1 diodes). Fails unless every code step rises,
-  the deselected mode pin carries < 1 uA, code 0 is within 10% and full scale
-  within 15% of nominal. Also prints the 1 MHz ac transfer from the bit
-  inputs (standing for vddd ripple on the register outputs) to Vc.
-- `ctrl_fault` (make test): vc2's holding flop with Q/Q_N swapped in a copy in
-  build/fault/vc_bit_flip/; writes build/fault/vc_bit_flip_register.fault.
-  Suppression half, to be wired when nis_gm is ready: the flip moves ivc_nl by
-  4 LSB = 12.5 uA (Vc by 25 mV) in nonlinear mode: +12.5 uA for words with
-  vc2=0, -12.5 uA for vc2=1; nothing in linear mode (ivc_nl gated off).
+- `ctrl_reg_test` (make test): `ctrl_short` at transistor level (tt), and
+  ctrl_short, ctrl_words, ctrl_bad, ctrl_corners in the XSPICE view; each
+  write's word is compared bit for bit with the expected word, then the two
+  views' words write for write. `ctrl_reg_long`: every case in both views.
+  `ctrl_short` writes the tt 27 word (nl id=5 vc=45).
+- `ctrl_dac_test` (tt 27, ss 85, ff -40) / `ctrl_dac_long` (5 corners x -40,
+  27, 85 C): `checks/ctrl_dac_check.tcl`, ctrl_dac driving nis_gm itself
+  (RF pins terminated as in tb_nis_gm_dc). Fails, naming the code, unless:
+  every Vc and Id step rises and no step is off by more than 0.5 LSB; every
+  Vc code gives Ivc x 4 kohm within 2.5 mV of code x 5 mV and every Id code
+  gives 40 x Iref within 2% of its Id; the deselected mode pin carries
+  < 0.125 uA; ivc_lin, iref_cg, iref_ls are within 3% of nominal; with each
+  output 50 mV above its pin (a series source; top codes) the current moves
+  < 1% (headroom); the corner's word of `spec/codes.tcl` gives its Vc within
+  2.5 mV and its Id within 2%, and is one of the writes of
+  `tests/cases/ctrl_corners.seq`. Tolerances are settings (VCTOL, IDTOL,
+  FIXTOL, DNLMAX, HR). Also prints the 1 MHz ac transfer from the bit inputs
+  (standing for vddd ripple on the register outputs) to Vc.
+- `ctrl_fault` (make test): planted `vc_bit_flip`, `checks/ctrl_fault.tcl`.
+  vc3's holding flop has Q/Q_N swapped in a copy in build/fault/vc_bit_flip/.
+  Caught only if (1) the register check fails in both views naming vc3 and
+  (2) the word the faulty register leaves for the tt 27 word (write f1 of
+  `ctrl_fault.seq`, transistor level; the XSPICE run must leave the same word)
+  drives ctrl_dac into nis_gm (`bench/tb_ctrl_supp.spice`,
+  `checks/ctrl_supp.tcl`: supp_blk computed as analysis/nis_dc.tcl does,
+  source-in-the-loop sweep, with its zig-zag shape check) and misses the
+  supp_blk limit of spec/table.tcl, while the good register's word for the
+  same corner meets it in the same bench. Writes
+  `build/fault/vc_bit_flip.fault`.
+  - Why vc3: the tt 27 word is vc=45 = 101101. vc3 has weight 8 LSB = 40 mV:
+    inverted, vc=37 (0.185 V). vc2 (20 mV, the earlier choice) gives vc=41
+    (0.205 V), measured 20.5 dB through the DAC (20.1 dB with ideal currents):
+    it passes the 20 dB limit, so that fault could not be caught by the
+    suppression check. vc4 (80 mV) gives 0.305 V, where the zig-zag collapses.
+  - The sweep step there is 0.01 V of EMF/2 (make-test cost; the DAC makes
+    each DC point ~3x more expensive); against 0.005 V it moved supp_blk by
+    < 0.05 dB at tt 27.
+- `tclsh checks/ctrl_supp.tcl CORNER=.. TEMP=.. WORDS=name:bits,...`: supp_blk
+  of any nl words through the DAC (the linear reference is the first word
+  with nl cleared).
 
 ## Known limits
 
-- The Vc dummy load (nfet W=2 L=1 diode) needs 1.58 V at 190 uA (tt) and
-  1.68 V at ss/fs 85C; the PMOS sources then have ~0.1 V and full scale drops
-  to 178 uA (-10%). A wider Vc reference diode in nis_gm would fix it.
 - Vc = Ivc x R uses nis_gm's poly resistor and an external current: Vc follows
   the resistor corner unless the reference current is made as V/R with the
-  same resistor type.
+  same resistor type. The checks hold the DAC current to the analysis's
+  assumption (Ivc x 4 kohm), not the offset actually built inside nis_gm.
+- The iref_id pin rises to ~1.5 V at id 15 (5 mA, ss 85 C); the Id DAC keeps
+  within 1.1% there, but this is where its headroom is smallest (-0.54% for
+  +50 mV). iref_cg at ss -40 C (pin 1.61 V): -0.78% for +50 mV.
 - The digital-supply current in the XSPICE view is zero (ideal models); at
   transistor level it is printed per run (REGCHECK line); it belongs in
   i_lo_ctrl once the LO path measures that row.
+- ibias is an ideal 10 uA in every bench; its own accuracy and noise are
+  outside this block.
