@@ -26,7 +26,7 @@ if {[catch {
     dict set d IVCLIST $ivcs
     dict set d STEP 0.005
     set c [dict get $d CORNER]; set t [dict get $d TEMP]
-    set dir [bench::run tb_nis_gm_vcsweep $d tune_${c}_${t}_id[dict get $d ID]]
+    set dir [bench::run tb_nis_gm_vcsweep $d tune_${c}_${t}_id[dict get $d ID]_p[pid]]
     proc tf {file} {
         set tab {}
         foreach r [bench::table $file] { lappend tab [list [expr {2.0*[lindex $r 0]}] [lindex $r 1]] }

@@ -3,9 +3,10 @@
 * Clock: differential sine, 50 ohm source per side, EMF amplitude CKEMF per side
 * (the checks script converts the generator's available power CKDBM to it);
 * ckn in antiphase. The LO supply vddlo/vsslo is the only supply here.
-* Load: per phase one sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 (the planned
-* mixer switch; the mixer does not exist yet), source/drain/body at vsslo: the
-* gate then sees its whole channel charge over the swing (worst case).
+* Load: per phase the gates of the two mixer4 switches it drives (W=60 L=0.15
+* nf=12 each: the switch size the nis_gm output needs, spec/conventions.tcl),
+* drawn as one nfet_01v8 W=120 L=0.15 nf=24 with source/drain/body at vsslo:
+* the gate then sees its whole channel charge over the swing (worst case).
 * NMC samples in one run (mismatch from LIB=<corner>_mm): sample k uses seed
 * SEED0+k; NMC=1 with a plain corner library is the nominal run.
 .lib @PDKLIB@ @LIB@
@@ -21,10 +22,10 @@ RGP gp ckp 50
 RGN gn ckn 50
 XDIV ckp ckn i q ib qb vddlo vsslo lo_div2
 XAND i q ib qb lo0 lo1 lo2 lo3 vddlo vsslo lo_and4
-XL0 vsslo lo0 vsslo vsslo sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4
-XL1 vsslo lo1 vsslo vsslo sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4
-XL2 vsslo lo2 vsslo vsslo sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4
-XL3 vsslo lo3 vsslo vsslo sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4
+XL0 vsslo lo0 vsslo vsslo sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=24
+XL1 vsslo lo1 vsslo vsslo sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=24
+XL2 vsslo lo2 vsslo vsslo sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=24
+XL3 vsslo lo3 vsslo vsslo sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=24
 @IC@
 .control
 set wr_singlescale

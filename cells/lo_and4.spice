@@ -27,7 +27,7 @@
 * The rise input sits at the pfet next to the output node of the NOR.
 *
 * Load (until the mixer exists): the benches put on each phase one
-* sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4, the planned mixer switch.
+* sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=24 per phase (two mixer4 switches of W=60).
 * Sizes: W, L in um (the kit sets scale=1u); W is total width.
 .subckt lo_and4 i q ib qb lo0 lo1 lo2 lo3 vddlo vsslo
 

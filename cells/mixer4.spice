@@ -9,13 +9,13 @@
 * I/Q crosstalk) and the conversion gain of the current is 2*sqrt(2)/pi per
 * channel.
 *
-* Switch size: each phase drives two switches of W=10 L=0.15 nf=2, i.e. the
-* same gate area as the single W=20 L=0.15 nf=4 dummy the LO path was checked
-* with (bench/tb_lo_tran.spice), so the lo_and4 drivers see the load they were
-* verified with. Ron ~ 150 ohm at Vgs = 0.9 V (source at the 0.9 V TIA
-* virtual ground): small against the TIA input impedance at IF, and the RF
-* side is a current (nis_gm output impedance >> Ron). Minimum L for the
-* lowest Ron x C (gate charge that the LO must move).
+* Switch size: nfet_01v8_lvt W=60 L=0.15 nf=12 (Ron about 12 ohm with the
+* source at the 0.8 V TIA virtual ground). The nis_gm transfer is judged with
+* this switch in series with its output (spec/conventions.tcl): a 150 ohm
+* switch (the first cut, W=10) let the output swing push the offset pairs out
+* of saturation, and the G_SS drop at tt grew from 6 to more than 9 dB
+* (analysis/nis_tune.tcl with WSW). Each phase drives two switches, 120 um of
+* gate; the LO path is checked with that load (bench/tb_lo_tran.spice).
 *
 * Pins
 *   rfp rfn          RF current in (nis_gm outp/outn), DC at the TIA virtual ground ~0.9 V
@@ -23,12 +23,12 @@
 *   lo0 lo1 lo2 lo3  25% LO phases from lo_and4 (vsslo..vddlo)
 *   vbn              body of the switches (p-well; vssa now, the RF deep-n-well p-well in layout)
 .subckt mixer4 rfp rfn ip in qp qn lo0 lo1 lo2 lo3 vbn
-XS0P rfp lo0 ip vbn sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2
-XS0N rfn lo0 in vbn sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2
-XS1P rfp lo1 qp vbn sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2
-XS1N rfn lo1 qn vbn sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2
-XS2P rfp lo2 in vbn sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2
-XS2N rfn lo2 ip vbn sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2
-XS3P rfp lo3 qn vbn sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2
-XS3N rfn lo3 qp vbn sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2
+XS0P rfp lo0 ip vbn sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=12
+XS0N rfn lo0 in vbn sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=12
+XS1P rfp lo1 qp vbn sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=12
+XS1N rfn lo1 qn vbn sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=12
+XS2P rfp lo2 in vbn sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=12
+XS2N rfn lo2 ip vbn sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=12
+XS3P rfp lo3 qn vbn sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=12
+XS3N rfn lo3 qp vbn sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=12
 .ends mixer4

@@ -22,7 +22,7 @@ namespace eval bench {
 
     # parse KEY=VALUE words into a dict; check the common keys
     proc settings {words {defaults {}}} {
-        set d [dict merge {CORNER tt TEMP 27 VIEW sch LEN short} $defaults]
+        set d [dict merge {CORNER tt TEMP 27 VIEW sch LEN short} $conv::load $defaults]
         foreach w $words {
             if {![regexp {^([A-Z_0-9]+)=(.*)$} $w -> k v]} { error "bad setting '$w' (want KEY=VALUE)" }
             dict set d $k $v

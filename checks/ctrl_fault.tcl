@@ -15,11 +15,11 @@
 # Writes build/fault/vc_bit_flip.fault:
 #   FAULT vc_bit_flip caught by register_check+supp_blk | FAULT vc_bit_flip NOT caught (...)
 #
-# Which bit: the tt 27 word is vc=45 (0.225 V, 101101). Inverting vc3 (weight
-# 8 LSB = 40 mV) gives vc=37 (0.185 V). vc2 (20 mV) would give vc=41 (0.205 V),
-# which still meets 20 dB at tt 27 (20.1 dB with ideal bias currents in
-# analysis/nis_dc.tcl): not a meaningful fault. vc4 (80 mV) gives 0.305 V,
-# where the zig-zag collapses (shape check) - caught, but by a coarser effect.
+# Which bit: the tt 27 word is vc=40 (0.200 V, 101000), id=7. Inverting vc3
+# (weight 8 LSB = 40 mV) gives vc=32 (0.160 V), where the code search at tt 27
+# predicts about 13 dB (build/tune/nis_tt_27.txt): a fault the suppression
+# check must see. vc2 is 0 in this word; flipping it (+20 mV, 0.220 V) leaves
+# about 20 dB, at the limit: not a meaningful fault.
 # The sweep step is 0.01 V of EMF/2 (STEP, make-test cost); at tt 27 it moved
 # supp_blk by < 0.05 dB against the 0.005 V step.
 

@@ -11,8 +11,16 @@
 # A_LS (blocker amplitude) and every DC-transfer abscissa are differential
 # EMF in volts peak unless the file name says _v (voltage at the pins).
 
+# Load of nis_gm in every cell bench: each output through a static mixer
+# switch (nfet_01v8_lvt W=60 L=0.15 nf=12, gate at VDDA: the mixer4 switch when
+# its LO phase is high) into the TIA virtual ground at VOCM = 0.8 V. 0.8 V sits
+# midway between the PMOS and NMOS offset-pair sources (about 1.16 and 0.42 V
+# at tt), which gives both pairs the same drain headroom; the switch's
+# resistance (about 12 ohm) is part of the load the transfer is judged with.
+
 namespace eval conv {
     variable rsrc_diff 100.0
+    variable load {VOCM 0.8 WSW 60 NFSW 12 SWDEV sky130_fd_pr__nfet_01v8_lvt}
     # values every bench accepts, and the sets make test / make use
     variable corners  {tt ss ff sf fs}
     variable views    {sch pex}
