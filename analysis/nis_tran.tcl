@@ -50,8 +50,27 @@ if {[catch {
     set supp [expr {20*log10($ibl/$ibn)}]
     set drop [expr {20*log10($iw0/$iwn)}]
     set r [nis::analyse $d]
-    puts [format "nis_tran %s %sC: transient supp_blk %.1f dB (Fourier %.1f), gss_drop %.2f dB (Fourier %.2f); G_lin,0 %.2f mS at RF" \
-        [dict get $d LIB] [dict get $d TEMP] $supp [dict get $r emf supp] $drop [dict get $r emf drop] [expr {1e3*$iw0/$aw}]]
+    set fs [dict get $r emf supp]; set fd [dict get $r emf drop]
+    puts [format "nis_tran %s %sC FB=%s: transient supp_blk %.1f dB (Fourier %.1f), gss_drop %.2f dB (Fourier %.2f); G_lin,0 %.2f mS at RF" \
+        [dict get $d LIB] [dict get $d TEMP] [dict get $d FB] $supp $fs $drop $fd [expr {1e3*$iw0/$aw}]]
+    # the check (CHECK=1): the transient meets the suppression limit, and in
+    # the quasi-static regime (FB well below the RF band) agrees with the
+    # Fourier prediction: supp within 6 dB (the notch is about 1 dB per mV of
+    # Vc deep in the null, so small differences between the swept and the
+    # driven circuit show large in dB) and gss_drop within 1.5 dB
+    if {[dict exists $d CHECK] && [dict get $d CHECK]} {
+        set bad {}
+        if {$supp < 20.0} { lappend bad [format "transient supp_blk %.1f dB < 20 dB" $supp] }
+        if {[dict get $d FB] < 200e6} {
+            if {$fs - $supp > 6.0} { lappend bad [format "supp_blk %.1f dB more than 6 dB below the prediction %.1f dB" $supp $fs] }
+            if {abs($drop - $fd) > 1.5} { lappend bad [format "gss_drop %.2f dB differs from the prediction %.2f dB by more than 1.5 dB" $drop $fd] }
+        }
+        if {[llength $bad]} {
+            puts "XCHECK nis_tran [dict get $d LIB] [dict get $d TEMP] FB=[dict get $d FB]: FAIL: [join $bad {; }]"
+            exit 1
+        }
+        puts "XCHECK nis_tran [dict get $d LIB] [dict get $d TEMP] FB=[dict get $d FB]: PASS"
+    }
 } msg]} {
     puts stderr "nis_tran: $msg"
     exit 1

@@ -64,3 +64,13 @@ FAULT_TARGETS += nis-fault
 fourier-selftest:
 	@$(TCLSH) checks/fourier_selftest.tcl | tail -1
 TEST_TARGETS += fourier-selftest
+
+# transient cross-check of the Fourier prediction at tt (nis_gm alone, loaded by
+# the mixer switch): quasi-static (90 MHz blocker) and at the band (0.79 GHz)
+.PHONY: nis-xcheck nis-xcheck-qs nis-xcheck-rf
+nis-xcheck-qs:
+	@$(TCLSH) analysis/nis_tran.tcl CORNER=tt TEMP=27 FB=90e6 FW=100e6 CHECK=1 | tail -2
+nis-xcheck-rf:
+	@$(TCLSH) analysis/nis_tran.tcl CORNER=tt TEMP=27 FB=790e6 FW=800e6 CHECK=1 | tail -2
+nis-xcheck: nis-xcheck-qs nis-xcheck-rf
+TEST_TARGETS += nis-xcheck-qs nis-xcheck-rf
