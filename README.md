@@ -35,7 +35,28 @@ Needs ngspice (45), tclsh 8.6, Magic, Netgen and the sky130A kit under
 
 Bench settings: CORNER (tt ss ff sf fs), TEMP, VIEW (sch, pex), LEN (short,
 long), and for RF benches LO, FW, FB, PW, PB, MODE (lin, nl), VC, ID. An
-unknown value stops the bench with a message.
+unknown value stops the bench with a message. Conventions (the 100 ohm
+differential source, dBm as available power, the mixer-switch load every cell
+bench puts on nis_gm) are in `spec/conventions.tcl`; the per-corner control
+codes in `spec/codes.tcl`.
+
+## NIS transconductor (milestone 1)
+
+`cells/nis_gm.spice`: complementary folded Gilbert NIS transconductor with a
+50 ohm common-gate input (header: pins, topology, modes). `make nis-dc.tt.27`
+(DC transfer both ways, Fourier G_LS/G_SS, supp_blk, gss_drop, i_rf),
+`make nis-ac.tt.27` (S11, NF), `make nis-mc` (mismatch Monte Carlo),
+`make nis-xcheck` (transient cross-check at 90 MHz and 0.79 GHz),
+`make nis-fault` (planted fault), `make tune` (code search at every corner).
+The milestone report with every row's decision is `docs/milestone1.md`.
+
+## Plots
+
+`make datasheet` writes `docs/datasheet.md` and draws its plots as SVG from
+Tcl (`checks/plot.tcl`), then turns them into PNG with ImageMagick's
+`convert`, which is on this machine (the brief names no plotting tool; gnuplot
+and matplotlib are not installed, and the project's language is Tcl). Without
+ImageMagick the SVG stays and the datasheet links it.
 
 ## Control block (serial register and bias DACs)
 
