@@ -113,6 +113,7 @@ proc readtsv {f {xc 0} {yc 1} {xs 1.0} {ys 1.0}} {
     close $fh
     return $pts
 }
+proc absy {pts} { set o {}; foreach {x y} $pts { lappend o $x [expr {abs($y)}] }; return $o }
 lassign [codes::lookup tt 27] vc id
 set lin [file join $dc "nis_gm_tt_27_vc-${codes::vc_lin}_id${id}_emf.tsv"]
 set nl  [file join $dc "nis_gm_tt_27_vc${vc}_id${id}_emf.tsv"]
@@ -126,9 +127,9 @@ if {[file exists $lin] && [file exists $nl] && [file exists $gain]} {
               [list "0 dBm blocker +-A" "#888" [list -$A0 0 $A0 0]]]
     plot::lines [file join $img nis_gain_tt.svg] "G_LS and G_SS versus blocker level, tt 27 C" \
         "available blocker power (dBm)" "|gain| (mS, EMF-referred)" \
-        [list [list "G_LS linear" "#1f77b4" [lmap v [readtsv $gain 0 2 1.0 1e3] {expr {abs($v)}}]] \
-              [list "G_LS nonlinear" "#d62728" [lmap v [readtsv $gain 0 4 1.0 1e3] {expr {abs($v)}}]] \
-              [list "G_SS nonlinear" "#2ca02c" [lmap v [readtsv $gain 0 5 1.0 1e3] {expr {abs($v)}}]]] {xmin -12}
+        [list [list "G_LS linear" "#1f77b4" [absy [readtsv $gain 0 2 1.0 1e3]]] \
+              [list "G_LS nonlinear" "#d62728" [absy [readtsv $gain 0 4 1.0 1e3]]] \
+              [list "G_SS nonlinear" "#2ca02c" [absy [readtsv $gain 0 5 1.0 1e3]]]] {xmin -12}
     foreach p {nis_dc_tt nis_gain_tt} {
         set png [plot::png [file join $img $p.svg] [file join $img $p.png]]
         set pic [expr {$png ne "" ? "img/$p.png" : "img/$p.svg"}]

@@ -116,11 +116,11 @@ DAC output of each corner's word to these values (2.5 mV, 2 %).
 
 ## Mismatch
 
-tt_mm, 20 fixed seeds (make test): supp_blk worst 23.0 dB, gss_drop worst
-2.98 dB in an earlier iteration of the cell (Id 2.5 mA); the run of this
-milestone's cell is in the datasheet. The suppression is the figure mismatch
-moves: one code per corner has to survive the offset of four pairs, which is
-why the code search keeps 6 dB of margin. make runs 200 seeds.
+tt_mm, 20 fixed seeds (make test, this cell, tt code): supp_blk worst 22.8 dB
+(limit 20), gss_drop worst 6.39 dB (limit 6: **fails**, the nominal 6.00 dB
+has no margin). The suppression is the figure mismatch moves most (23 to 48
+dB over the seeds): one code per corner has to survive the offsets of four
+pairs, which is why the code search keeps 6 dB of margin. make runs 200 seeds.
 
 ## The transient cross-check
 
@@ -152,7 +152,7 @@ band is 2.6 dB at tt, which is the main risk this milestone leaves open.
 | s11 | < -10 dB | confirmed | Rin = 1/(gm_n + gm_p) per side at 1 mA: 50 ohm needs 20 mS per side, met with lvt CG devices in moderate inversion; the input capacitance (CG Cgs and the bypass chains of four pair gates per pin) limits the top of the band. Measured worst over 0.4-0.9 GHz, linear mode: -15.0 to -17.5 dB over 15 corners (nonlinear, no blocker: -14.6 to -21.2 dB). |
 | gain_lin | >= 25 dB | confirmed | Gm about 10 mS referred to the EMF; a 25 % 4-phase current mixer passes 2 sqrt(2)/pi of it per channel; 25 dB (x17.8) then needs about 2 kohm of TIA transimpedance per side, a few kohm of kit poly with margin. Not measured at this milestone (the receiver bench of issue 5 measures it). |
 | supp_blk | >= 20 dB | confirmed | The thesis reports 38 dB at 0-9.6 dBm, printed beside ours for comparison only. Our prediction 26.2-39.0 dB at every corner with 6 dB of designed margin; 22.6 dB in the transient at 0.79 GHz (tt). The limit is meaningful and reachable; it is not loosened for the RF loss. |
-| gss_drop | <= 6 dB | confirmed, **not met at 5 corners** | The ideal zig-zag sits on 6.02 dB; our transfer clears that with an ideal load (steep offset-pair transition) but the mixer-switch load and the hot corners (softer transition, higher Ron) bring it to 7.3-10.5 dB at tt 85, ss 85, ff 27, ff 85, fs 85. A revision to pass is not allowed and would not be honest: the analysis shows the row is reachable with a stiffer output (the ideal load gives 2.5 dB). Open work: output headroom of the folded quad (the outputs must sit inside the 0.74 V between the folded nodes), a lower-resistance mixer switch within the LO current budget, Id/Vc per corner at the hot corners. |
+| gss_drop | <= 6 dB | confirmed, **not met at 5 of 15 corners and over mismatch** | The ideal zig-zag sits on 6.02 dB; our transfer clears that with an ideal load (steep offset-pair transition) but the mixer-switch load and the hot corners (softer transition, higher Ron) bring it to 7.3-10.5 dB at tt 85, ss 85, ff 27, ff 85, fs 85. A revision to pass is not allowed and would not be honest: the analysis shows the row is reachable with a stiffer output (the ideal load gives 2.5 dB). Open work: output headroom of the folded quad (the outputs must sit inside the 0.74 V between the folded nodes), a lower-resistance mixer switch within the LO current budget, Id/Vc per corner at the hot corners. |
 | nf_gm | <= 8 dB | confirmed, **not met at fs 85 C (8.13 dB)** | F = 1 + (CG, about gamma) + (tail sources, 4kT/R_deg each, straight to the output because the pair is switched in linear mode) + (offset pairs). Resistor degeneration of the tails (a kit poly resistor under each) took NF from 10.3 dB to 6.3-7.5 dB; measured 6.27-8.13 dB over 15 corners, linear mode, 0.8 GHz. Nonlinear mode with no blocker (printed beside it): 10.1-33.8 dB. |
 | i_rf | <= 10 mA | confirmed | nis_gm draws 2 Id + level shifts + references: 5.4-7.2 mA over the corners at their codes; the mixer is passive; the TIA budget is what remains (about 3 mA). |
 | i_lo_ctrl | <= 4 mA | confirmed | LO path at 0.9 GHz 2.6-2.9 mA with the first switch load (W=20 per phase), 3.6 mA at tt with the W=60 mixer switches (two per phase): 0.4 mA of margin, the register adds about 0.06 mA. To be re-measured at all corners with the new load. |
