@@ -15,7 +15,7 @@
 # Writes build/fault/vc_bit_flip.fault:
 #   FAULT vc_bit_flip caught by register_check+supp_blk | FAULT vc_bit_flip NOT caught (...)
 #
-# Which bit: the tt 27 word is vc=40 (0.200 V, 101000), id=7. Inverting vc3
+# Which bit: the tt 27 word is vc=40 (0.200 V, 101000), id=11. Inverting vc3
 # (weight 8 LSB = 40 mV) gives vc=32 (0.160 V), where the code search at tt 27
 # predicts about 13 dB (build/tune/nis_tt_27.txt): a fault the suppression
 # check must see. vc2 is 0 in this word; flipping it (+20 mV, 0.220 V) leaves

@@ -13,7 +13,10 @@
 # Reset (rst_n low) clears the holding register: linear mode, id 0, vc 0.
 #
 # Milestone-1 steps, through nis_gm (cells/nis_gm.spice header):
-#   Id = id_gain x Iref_id: LSB 0.25 mA, id 0..15 = 1.25..5.00 mA (needed 1.5..5)
+#   Id = id_gain x Iref_id: LSB 0.25 mA, id 0..15 = 0.25..4.00 mA: the corner
+#   codes use 2.5..3.5 mA; above about 4.25 mA nis_gm alone would break the
+#   10 mA i_rf budget (2 Id + about 1.5 mA), and above 4 mA the iref_id pin
+#   of nis_gm rises past the DAC headroom at ss 85 C (1.60 V at 5 mA, measured)
 #   Vc = Ivc x vc_ohm:      LSB 5 mV,    vc 0..63 = 0..0.315 V
 #   linear mode: Vc = -lin_ua x vc_ohm = -0.30 V
 # Fixed outputs (no code): iref_cg, iref_ls.
@@ -22,7 +25,7 @@ namespace eval ctrlword {
     variable vc_bits 6
     variable id_bits 4
     # nominal DAC currents (uA), set by the unit devices in ctrl_dac
-    variable id_base 31.25
+    variable id_base 6.25
     variable id_lsb  6.25
     variable vc_lsb  1.25
     variable lin_ua  75.0

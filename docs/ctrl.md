@@ -14,13 +14,15 @@ per rising `sclk` edge while `csn` is low; the rising edge of `csn` loads the wo
 | word bit | 10 | 9..6 | 5..0 |
 |---|---|---|---|
 | field | nl (1 nonlinear, 0 linear) | id3..id0 | vc5..vc0 |
-| DAC current | nl: Vc current to ivc_nl; lin: 75 uA to ivc_lin (Vc = -0.30 V) | Iref_id = 31.25 uA + code x 6.25 uA | Ivc_nl = code x 1.25 uA (nl only) |
-| bias in nis_gm | | Id = 40 x Iref = 1.25 + code x 0.25 mA (1.25..5.00 mA) | Vc = Ivc x 4 kohm = code x 5 mV (0..0.315 V) |
+| DAC current | nl: Vc current to ivc_nl; lin: 75 uA to ivc_lin (Vc = -0.30 V) | Iref_id = 6.25 uA + code x 6.25 uA | Ivc_nl = code x 1.25 uA (nl only) |
+| bias in nis_gm | | Id = 40 x Iref = 0.25 + code x 0.25 mA (0.25..4.00 mA) | Vc = Ivc x 4 kohm = code x 5 mV (0..0.315 V) |
 
 - Milestone 1 asks for Id 1.5..5 mA in 0.25 mA and Vc 0..0.315 V in 5 mV.
-  id 0 (1.25 mA) is the reset value, one step below the needed range.
+  id 0 (0.25 mA) is the reset value. The range stops at 4 mA: above about
+  4.25 mA nis_gm alone breaks the 10 mA i_rf budget, and the iref_id pin of
+  nis_gm (1.60 V at 5 mA, ss 85 C) leaves the DAC no headroom.
 - Fixed outputs, no code: iref_cg 100 uA, iref_ls 100 uA.
-- The per-corner words of `spec/codes.tcl`: all nl, id=5 (2.5 mA), vc 42..48
+- The per-corner words of `spec/codes.tcl`: all nl, id=9/11/13 (2.5/3.0/3.5 mA), vc 38..47
   (0.210..0.240 V): tt 27 and every 27 C corner vc=45; tt/ss/ff -40 and
   ff 85 vc=46; tt 85 vc=43; ss 85 and sf 85 vc=42; sf -40 vc=48; fs -40 vc=47;
   fs 85 vc=45. All are written in `tests/cases/ctrl_corners.seq`.
@@ -74,7 +76,7 @@ per rising `sclk` edge while `csn` is low; the rising edge of `csn` loads the wo
   ctrl_short, ctrl_words, ctrl_bad, ctrl_corners in the XSPICE view; each
   write's word is compared bit for bit with the expected word, then the two
   views' words write for write. `ctrl_reg_long`: every case in both views.
-  `ctrl_short` writes the tt 27 word (nl id=5 vc=45).
+  `ctrl_short` writes the tt 27 word (nl id=11 vc=40).
 - `ctrl_dac_test` (tt 27, ss 85, ff -40) / `ctrl_dac_long` (5 corners x -40,
   27, 85 C): `checks/ctrl_dac_check.tcl`, ctrl_dac driving nis_gm itself
   (RF pins terminated as in tb_nis_gm_dc). Fails, naming the code, unless:
