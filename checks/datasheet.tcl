@@ -82,12 +82,18 @@ foreach id $::spec::rows {
 lappend o ""
 lappend o "## Monte Carlo (mismatch, fixed seeds)"
 lappend o ""
+lappend o "Signed values where the measurement is signed; the spec line holds the worst magnitude."
+lappend o ""
 lappend o "| id | corner | samples | mean | sigma | mean - 3 sigma / + 3 sigma | worst |"
 lappend o "|---|---|---|---|---|---|---|"
 foreach k $keys {
     if {[llength $groups($k)] < 2} continue
+    # only the mismatch samples: records marked kind=nominal are the corner runs
     set vals {}
-    foreach kv $groups($k) { set v [dict get $kv value]; if {[string is double -strict $v]} { lappend vals $v } }
+    foreach kv $groups($k) {
+        if {[dict exists $kv kind] && [dict get $kv kind] ne "mc"} continue
+        set v [dict get $kv value]; if {[string is double -strict $v]} { lappend vals $v }
+    }
     set n [llength $vals]
     if {$n < 2} continue
     set m [expr {[tcl::mathop::+ {*}$vals] / double($n)}]
