@@ -134,6 +134,22 @@ apart, coherent single-bin DFT over 100 ns. tt 27, code of the table:
 | 90 MHz (quasi-static) | 27.8 dB | 31.2 dB | 4.94 dB | 5.47 dB |
 | 790 MHz (the band) | 25.6 dB | 31.2 dB | 5.39 dB | 5.47 dB |
 
+At the band, other corners (their codes; one run each, after the milestone's
+make test run):
+
+| corner | supp_blk 0.79 GHz | Fourier | gss_drop 0.79 GHz | Fourier |
+|---|---|---|---|---|
+| ss 85 | 27.2 dB | 28.5 dB | 5.58 dB | 6.73 dB |
+| ff -40 | 24.7 dB | 27.2 dB | 4.77 dB | 3.55 dB |
+| tt 85 | 36.3 dB | 27.1 dB | 7.99 dB | 8.41 dB |
+| ff 85 | 22.2 dB | 27.7 dB | 9.25 dB | 9.99 dB |
+
+The suppression meets 20 dB at the band at every corner run. The G_SS drop at
+the band follows the prediction within 1.2 dB; at ss 85 it comes out 5.58 dB
+in the transient against 6.73 dB predicted, but the table is judged on the
+prediction until the end-to-end SIR bench (issue 5) replaces it, and the
+prediction fails there.
+
 Tolerance: in the quasi-static regime the transient must be within 6 dB of
 the predicted suppression (about 1 dB per mV of Vc deep in the null: a few mV
 of difference between the swept and the driven circuit show as several dB)
