@@ -6,6 +6,8 @@
 # FAULT_TARGETS; the checker then holds every record against spec/table.tcl.
 
 SHELL   := /bin/bash
+# a check piped into tail or tee must still fail its target
+.SHELLFLAGS := -o pipefail -c
 JOBS    ?= $(shell nproc)
 TCLSH   ?= tclsh
 B       := build
