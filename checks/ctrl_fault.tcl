@@ -48,11 +48,7 @@ proc words_of {tag} {
     foreach l $w { dict set r [lindex $l 0] [lindex $l 1] }
     return $r
 }
-proc limit_ok {value} {
-    regexp {^(<=|>=|<|>) ?(.*)$} [dict get $::spec::R(supp_blk) limit] -> op n
-    if {![string is double -strict $value]} { return 0 }
-    return [expr "\$value $op \$n"]
-}
+proc limit_ok {value} { spec::meets supp_blk $value }
 
 if {[catch {
     # the good netlist must have passed the register check in both views

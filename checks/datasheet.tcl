@@ -28,8 +28,6 @@ foreach f [lsort [glob -directory $measdir *.meas]] {
     }
     close $fh
 }
-proc lim {s} { regexp {^(<=|>=|<|>) ?(.*)$} $s -> op n; list $op $n }
-proc ok {op v n} { if {![string is double -strict $v]} { return 0 }; expr "\$v $op \$n" }
 
 set o {}
 lappend o "# Ugvane receiver: datasheet"
@@ -63,7 +61,7 @@ foreach id $::spec::rows {
     foreach k [lsort -index 1 $keys] {
         if {[lindex $k 0] ne $id} continue
         set r $::spec::R($id)
-        lassign [lim [dict get $r limit]] op n
+        lassign [spec::bound $id] op n
         set vals {}
         foreach kv $groups($k) { lappend vals [dict get $kv value] }
         set worst [lindex $vals 0]
@@ -76,7 +74,7 @@ foreach id $::spec::rows {
         dict for {kk vv} $first { if {$kk ni {id corner temp view value}} { lappend notes "$kk=$vv" } }
         if {[llength $vals] > 1} { set notes [list "worst of [llength $vals] samples"] }
         set v [expr {[string is double -strict $worst] ? [format %.3g $worst] : $worst}]
-        lappend o "| $id | [lindex $k 1] | [lindex $k 2] | [lindex $k 3] | $v | [dict get $r unit] | [dict get $r limit] | [dict get $r brief] | [expr {[ok $op $worst $n] ? "PASS" : "FAIL"}] | [join $notes {, }] |"
+        lappend o "| $id | [lindex $k 1] | [lindex $k 2] | [lindex $k 3] | $v | [dict get $r unit] | [dict get $r limit] | [dict get $r brief] | [expr {[spec::holds $op $worst $n] ? "PASS" : "FAIL"}] | [join $notes {, }] |"
     }
 }
 lappend o ""
@@ -98,7 +96,7 @@ foreach k $keys {
     if {$n < 2} continue
     set m [expr {[tcl::mathop::+ {*}$vals] / double($n)}]
     set s 0.0; foreach v $vals { set s [expr {$s + ($v-$m)*($v-$m)}] }; set s [expr {sqrt($s/($n-1))}]
-    lassign [lim [dict get $::spec::R([lindex $k 0]) limit]] op lim
+    lassign [spec::bound [lindex $k 0]] op lim
     set w [expr {$op in {< <=} ? [tcl::mathfunc::max {*}$vals] : [tcl::mathfunc::min {*}$vals]}]
     lappend o [format "| %s | %s | %d | %.3g | %.3g | %.3g / %.3g | %.3g |" [lindex $k 0] [lindex $k 1] $n $m $s [expr {$m-3*$s}] [expr {$m+3*$s}] $w]
 }

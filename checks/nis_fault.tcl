@@ -10,15 +10,6 @@
 source [file join [file dirname [info script]] .. analysis nis_dc.tcl]
 source [file join $::ROOT spec table.tcl]
 
-proc limit_of {id} {
-    regexp {^(<=|>=|<|>) ?(.*)$} [dict get $::spec::R($id) limit] -> op n
-    return [list $op $n]
-}
-proc passes {id value} {
-    lassign [limit_of $id] op n
-    if {![string is double -strict $value]} { return 0 }
-    return [expr "\$value $op \$n"]
-}
 
 # copy $src to $dst, scaling the W (and nf) of the named devices by $k
 proc plant_scale {src dst devices k} {
@@ -52,8 +43,8 @@ proc supp_fault {name devices k} {
         if {[dict get $r emf zc_nl] != 3} { set b missing }
         puts [format "nis fault %s at %s %s C: supp_blk good %.1f dB, faulty %s dB" $name $c $t $g \
             [expr {[string is double -strict $b] ? [format %.1f $b] : $b}]]
-        if {![passes supp_blk $g]} { set goodok 0 }
-        if {![passes supp_blk $b]} { lappend caught "$c $t" }
+        if {![spec::meets supp_blk $g]} { set goodok 0 }
+        if {![spec::meets supp_blk $b]} { lappend caught "$c $t" }
     }
     return [list $goodok $caught]
 }

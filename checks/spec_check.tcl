@@ -66,16 +66,6 @@ foreach f [lsort [glob -nocomplain -directory $measdir *.meas]] {
     close $fh
 }
 
-proc passes {op value limit} {
-    switch -- $op {
-        <  { return [expr {$value <  $limit}] }
-        <= { return [expr {$value <= $limit}] }
-        >  { return [expr {$value >  $limit}] }
-        >= { return [expr {$value >= $limit}] }
-    }
-    error "bad operator $op"
-}
-proc split_lim {s} { regexp {^(<=|>=|<|>) ?(.*)$} $s -> op n; return [list $op $n] }
 
 set npass 0; set nfail 0
 if {[info exists ::badrec]} { incr nfail $::badrec }
@@ -84,8 +74,8 @@ foreach k $order { if {[lsearch -exact $keys $k] < 0} { lappend keys $k } }
 foreach key $keys {
     lassign $key id c t v
     set row $::spec::R($id)
-    lassign [split_lim [dict get $row limit]] op lim
-    lassign [split_lim [dict get $row brief]] bop blim
+    lassign [spec::bound $id limit] op lim
+    lassign [spec::bound $id brief] bop blim
     set unit [dict get $row unit]
     set value missing; set ok 0; set extra ""
     if {[info exists rec($key)]} {
@@ -98,7 +88,7 @@ foreach key $keys {
                 set extra [expr {[dict exists $kv source] ? " source=[dict get $kv source]" : ""}]
             }
         }
-        if {$value ne "missing"} { set ok [passes $op $value $lim] }
+        if {$value ne "missing"} { set ok [spec::holds $op $value $lim] }
     }
     set verdict [expr {$ok ? "PASS" : "FAIL"}]
     if {$ok} { incr npass } else { incr nfail }

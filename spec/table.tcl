@@ -30,6 +30,29 @@ namespace eval spec {
         lappend rows $id
         set R($id) $d
     }
+    # {op number} of a row's field (limit or brief)
+    proc bound {id {field limit}} {
+        variable R
+        if {![info exists R($id)]} { error "no spec row '$id'" }
+        regexp {^(<=|>=|<|>) ?(.*)$} [dict get $R($id) $field] -> op n
+        return [list $op $n]
+    }
+    # does a value meet an {op number}? a non-number never does
+    proc holds {op value n} {
+        if {![string is double -strict $value]} { return 0 }
+        switch -- $op {
+            <  { return [expr {$value <  $n}] }
+            <= { return [expr {$value <= $n}] }
+            >  { return [expr {$value >  $n}] }
+            >= { return [expr {$value >= $n}] }
+        }
+        error "bad operator '$op'"
+    }
+    # does a value meet row id's limit?
+    proc meets {id value} {
+        lassign [bound $id] op n
+        return [holds $op $value $n]
+    }
 }
 
 spec::row s11 \
