@@ -116,12 +116,14 @@ DAC output of each corner's word to these values (2.5 mV, 2 %).
 
 ## Mismatch
 
-tt_mm, 20 fixed seeds (make test, this cell, tt code): see the datasheet's
-Monte Carlo table (the run before the last change of the tails: supp_blk
-worst 22.8 dB, gss_drop worst 6.39 dB; with the L = 0.25 tails both pass in
-make test). The suppression is the figure mismatch moves most (23 to 48
-dB over the seeds): one code per corner has to survive the offsets of four
-pairs, which is why the code search keeps 6 dB of margin. make runs 200 seeds.
+tt_mm, 20 fixed seeds (make test, this cell, tt code; the datasheet's Monte
+Carlo table): supp_blk worst 22.6 dB, mean 30.5 dB, sigma 6.7 dB; gss_drop
+worst 5.89 dB, mean 5.53 dB. The suppression is the figure mismatch moves:
+one code per corner has to survive the offsets of four pairs, which is why the
+code search keeps 6 dB of margin. The distribution is skewed (the notch), but a
+mean - 3 sigma of 10.6 dB warns that the 200 samples of make may find dies
+below 20 dB at the fixed corner code (not run this session).
+
 
 ## The transient cross-check
 
