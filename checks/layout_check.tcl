@@ -1,0 +1,108 @@
+#!/usr/bin/env tclsh
+# layout_check.tcl: build one cell's layout from its Magic Tcl, then DRC and LVS.
+#
+# usage: tclsh checks/layout_check.tcl CELL ?SRC=layout/CELL.tcl? ?OUT=build/layout/CELL?
+#                                         ?SCH=cells/CELL.spice?
+#   One Magic run builds the cell (OUT/CELL.mag and the device cells, OUT/CELL.gds),
+#   runs DRC with the kit's full deck (drc style drc(full); OUT/drc.txt) and
+#   extracts it (ext2spice lvs; OUT/CELL_lay.spice). Netgen then compares the
+#   extraction with the schematic using the kit's sky130A_setup.tcl (OUT/lvs.rpt).
+# Prints one verdict line per check:
+#   LAYOUT <cell> drc: <n> errors (drc(full), <s> s) PASS|FAIL
+#   LAYOUT <cell> lvs: <what netgen said> (<s> s) PASS|FAIL
+# LVS passes only on "Circuits match uniquely" with no property errors and
+# equivalent pin lists. Exit status 1 if a check fails, 2 if a tool, the kit or
+# a file is missing (the message names it).
+# No record goes to build/meas/: spec/table.tcl has no DRC or LVS row (yet);
+# the make target's exit status carries the verdict into make test.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+proc stop {msg} { puts "LAYOUT: cannot run: $msg"; exit 2 }
+
+set cell [lindex $argv 0]
+if {$cell eq ""} { puts stderr "usage: layout_check.tcl CELL ?SRC=..? ?OUT=..? ?SCH=..?"; exit 2 }
+set opt [dict create SRC [file join $root layout $cell.tcl] \
+                     OUT [file join $root build layout $cell] \
+                     SCH [file join $root cells $cell.spice]]
+foreach a [lrange $argv 1 end] {
+    if {![regexp {^([A-Z]+)=(.*)$} $a -> k v] || ![dict exists $opt $k]} { stop "unknown argument '$a'" }
+    dict set opt $k [file normalize $v]
+}
+set src [dict get $opt SRC]; set out [dict get $opt OUT]; set sch [dict get $opt SCH]
+
+# --- tools and kit ---
+if {![info exists ::env(PDK_ROOT)]} { stop "PDK_ROOT is not set (the sky130A kit)" }
+set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+set nsetup  [file join $::env(PDK_ROOT) sky130A libs.tech netgen sky130A_setup.tcl]
+foreach f [list $magicrc $nsetup] { if {![file exists $f]} { stop "kit file $f not found" } }
+foreach t {magic netgen} { if {[auto_execok $t] eq ""} { stop "tool '$t' not on PATH" } }
+foreach f [list $src $sch] { if {![file exists $f]} { stop "$f not found" } }
+
+# --- build, DRC, extraction in one Magic run ---
+file delete -force $out
+file mkdir $out
+set script [file join $out run.tcl]
+set fh [open $script w]
+puts $fh [string map [list @SRC@ $src @CELL@ $cell] {
+source @SRC@
+writeall force
+gds write @CELL@.gds
+set n [lay::drc_full]
+set f [open drc.txt w]; puts $f "drc(full) errors: $n"
+foreach {why boxes} [drc listall why] { puts $f "$why: [llength $boxes]" }
+close $f
+puts "DRCCOUNT $n"
+load @CELL@
+select top cell
+extract all
+ext2spice lvs
+ext2spice -o @CELL@_lay.spice
+quit -noprompt
+}]
+close $fh
+
+set t0 [clock milliseconds]
+cd $out
+set st [catch {exec magic -dnull -noconsole -rcfile $magicrc $script > magic.log 2>@1} msg]
+set tm [expr {([clock milliseconds] - $t0) / 1000.0}]
+set fh [open magic.log]; set mlog [read $fh]; close $fh
+set fail 0
+if {![regexp {DRCCOUNT (\d+)} $mlog -> ndrc]} {
+    set last [lindex [regexp -all -inline {[^\n]*(?:rror|ERROR)[^\n]*} $mlog] 0]
+    puts "LAYOUT $cell drc: no result, the Magic build failed ($last; see $out/magic.log) FAIL"
+    exit 1
+}
+puts [format "LAYOUT %s drc: %d errors (drc(full), build+drc+extract %.1f s) %s" $cell $ndrc $tm \
+    [expr {$ndrc == 0 ? "PASS" : "FAIL"}]]
+if {$ndrc != 0} {
+    set fh [open drc.txt]; puts -nonewline [read $fh]; close $fh
+    set fail 1
+}
+
+# --- LVS ---
+set lay [file join $out ${cell}_lay.spice]
+if {![file exists $lay]} {
+    puts "LAYOUT $cell lvs: no extracted netlist (see $out/magic.log) FAIL"
+    exit 1
+}
+set t0 [clock milliseconds]
+catch {exec netgen -batch lvs "$lay $cell" "$sch $cell" $nsetup lvs.rpt > netgen.log 2>@1}
+set tm [expr {([clock milliseconds] - $t0) / 1000.0}]
+set fh [open lvs.rpt]; set rpt [read $fh]; close $fh
+set match [regexp {Circuits match uniquely\.} $rpt]
+set prop  [regexp {Property errors were found} $rpt]
+# the last pin comparison is the top cell's
+set pins  [regexp {equivalent} [lindex [regexp -all -inline {Cell pin lists[^\n]*} $rpt] end]]
+if {$match && !$prop && $pins} {
+    set what "Circuits match uniquely, no property errors, pins equivalent"
+    set ok 1
+} else {
+    set what [expr {$match ? "Circuits match uniquely" : "circuits do NOT match"}]
+    if {$prop} { append what ", property errors" }
+    if {!$pins} { append what ", pin lists differ" }
+    set ok 0
+}
+puts [format "LAYOUT %s lvs: %s (%.1f s, %s) %s" $cell $what $tm $out/lvs.rpt [expr {$ok ? "PASS" : "FAIL"}]]
+if {!$ok} { set fail 1 }
+exit $fail

@@ -1,0 +1,255 @@
+# route.tcl: placement and channel routing shared by the layout cells (not a
+# cell; each layout/<cell>.tcl sources it). Runs inside Magic (sky130A tech).
+#
+# The scheme, kept simple so that every cell can be rebuilt from Tcl and read:
+#  - devices come from the kit's generators (magic::gencell), each with its own
+#    tap guard ring, placed left to right in one row, centred on y = 0;
+#  - every source/drain column gets a via1 and a vertical metal2 stub, either up
+#    to the top channel or down to the bottom channel; gates are strapped on
+#    metal1 at the top and bottom poly pads and leave through a metal1 vertical
+#    left of the device; the guard ring (the body) leaves down on metal2;
+#  - each channel holds one horizontal metal3 track per net; a net that appears
+#    in both channels gets a metal2 feedthrough at the right end of the row;
+#  - pins are labelled on their metal3 track.
+# All coordinates in um; everything is snapped to the 5 nm grid.
+
+namespace eval lay {
+    variable req {}      ;# connection requests: {chan net x y0 kind}
+    variable cursor 0.0  ;# next free x in the row
+    variable top 0.0     ;# highest device edge
+    variable bot 0.0     ;# lowest device edge
+    variable gap 1.6     ;# between device boxes: nwell-nwell spacing is 1.27
+    variable pitch 0.48  ;# source/drain column pitch of the L=0.15 generator
+    variable tw 0.5      ;# metal3 track width
+    variable tp 1.0      ;# metal3 track pitch
+    variable sw 0.3      ;# metal2 stub width
+    variable wires {}    ;# named wires for the record: {net layer x1 y1 x2 y2}
+}
+
+# open a new cell; box values are read in internal units (5 nm)
+proc lay::begin {name} {
+    variable cell $name
+    load $name
+    snap internal
+    box 0 0 0 0
+}
+
+proc lay::q {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+proc lay::setbox {x1 y1 x2 y2} {
+    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+}
+proc lay::rect {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+# a square contact of size s centred at x y
+proc lay::cut {layer x y s} {
+    set h [expr {$s / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# via1 (m2c) with metal1 and metal2 landings long enough in y for via.5a/met2.5
+proc lay::via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.165}] [expr {$x + 0.13}] [expr {$y + 0.165}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.165}] [expr {$x + 0.13}] [expr {$y + 0.165}]
+    cut m2c $x $y 0.26
+}
+# via2 (m3c) with a metal2 landing 0.045 beyond the drawn contact in y
+proc lay::via2 {x y} {
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.19}] [expr {$x + 0.15}] [expr {$y + 0.19}]
+    cut m3c $x $y 0.28
+}
+
+# the metal1 shapes (metal1 with its mcon) of a generated device cell, merged
+# into bounding boxes in um relative to the cell origin
+proc lay::m1shapes {def} {
+    set f [open $def.mag]; set t [read $f]; close $f
+    set rs {}
+    set on 0
+    foreach line [split $t \n] {
+        if {[regexp {^<< (\S+) >>} $line -> l]} { set on [expr {$l in {metal1 viali}}]; continue }
+        if {$on && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            lappend rs [list [expr {$a*0.005}] [expr {$b*0.005}] [expr {$c*0.005}] [expr {$d*0.005}]]
+        }
+    }
+    # merge touching rectangles until nothing changes
+    set changed 1
+    while {$changed} {
+        set changed 0
+        set out {}
+        foreach r $rs {
+            set merged 0
+            for {set i 0} {$i < [llength $out]} {incr i} {
+                lassign [lindex $out $i] a b c d
+                lassign $r e f g h
+                if {$e <= $c + 1e-6 && $g >= $a - 1e-6 && $f <= $d + 1e-6 && $h >= $b - 1e-6} {
+                    lset out $i [list [expr {min($a,$e)}] [expr {min($b,$f)}] [expr {max($c,$g)}] [expr {max($d,$h)}]]
+                    set merged 1; set changed 1; break
+                }
+            }
+            if {!$merged} { lappend out $r }
+        }
+        set rs $out
+    }
+    return $rs
+}
+
+# place one MOSFET from the kit's generator and ask for its connections.
+#   name  instance name (as in the netlist)
+#   type  n | p (sky130_fd_pr__nfet_01v8 / pfet_01v8)
+#   w nf  total width and fingers, as in the netlist (w per finger = w/nf)
+#   a b   nets of the even and the odd source/drain columns
+#   g     gate net;   body  body net
+#   adir bdir  where the even / odd columns go: up | down
+proc lay::fet {name type w nf a b g body {adir up} {bdir down}} {
+    variable cursor; variable pitch; variable top; variable bot
+    set wf [expr {$w / double($nf)}]
+    set dev [expr {$type eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
+    setbox $cursor 0 $cursor 0
+    magic::gencell sky130::$dev $name w [q $wf] l 0.15 nf $nf guard 1
+    # move the instance so that its box starts at the cursor, centred on y=0
+    select cell $name
+    set units 0.005
+    lassign [box values] x1 y1 x2 y2
+    set bw [expr {($x2 - $x1) * $units}]; set bh [expr {($y2 - $y1) * $units}]
+    select cell $name
+    move to [q $cursor]um [q [expr {-$bh / 2.0}]]um
+    set cx [expr {$cursor + $bw / 2.0}]
+    set hx [expr {$bw / 2.0}]; set hy [expr {$bh / 2.0}]
+    set top [expr {max($top, $hy)}]; set bot [expr {min($bot, -$hy)}]
+    set cursor [expr {$cursor + $bw + $::lay::gap}]
+
+    # the device cell is written once so that its metal1 can be read back
+    set def [instance list celldef $name]
+    if {![file exists $def.mag]} { writeall force $def }
+    set strips {}; set tpads {}; set bpads {}
+    foreach r [m1shapes $def] {
+        lassign $r a1 b1 a2 b2
+        set yc [expr {($b1 + $b2) / 2.0}]
+        if {abs($yc) < 0.01} { lappend strips $r } elseif {$yc > 0} { lappend tpads $r } else { lappend bpads $r }
+    }
+    set strips [lsort -real -index 0 $strips]
+    if {[llength $strips] != $nf + 1} { error "$name: found [llength $strips] source/drain strips, expected [expr {$nf+1}]" }
+
+    # source/drain columns: via1 on each strip, metal2 stub to the channel
+    set k 0
+    foreach r $strips {
+        set x [expr {$cx + ([lindex $r 0] + [lindex $r 2]) / 2.0}]
+        set net [expr {$k % 2 ? $b : $a}]
+        set dir [expr {$k % 2 ? $bdir : $adir}]
+        via1 $x 0
+        lappend ::lay::req [list $dir $net $x 0 m2]
+        incr k
+    }
+    # gate: metal1 rails through the top and the bottom poly pads, joined by a
+    # metal1 vertical left of the guard ring that continues to the top channel
+    set xg [expr {$cx - $hx + 0.18 - 0.45}]
+    set ylo {}
+    foreach pads [list $tpads $bpads] {
+        if {![llength $pads]} continue
+        set py1 [lindex $pads 0 1]; set py2 [lindex $pads 0 3]
+        set px2 -1e9
+        foreach p $pads { set px2 [expr {max($px2, $cx + [lindex $p 2])}] }
+        rect metal1 [expr {$xg - 0.15}] $py1 $px2 $py2
+        lappend ylo $py1
+    }
+    set yg [tcl::mathfunc::min {*}$ylo]
+    rect metal1 [expr {$xg - 0.15}] $yg [expr {$xg + 0.15}] [expr {$hy - 0.2}]
+    lappend ::lay::req [list up $g $xg [expr {$hy - 0.2}] m1]
+    # body: mcon + via1 on the middle of the ring's right side, metal2 down
+    set xb [expr {$cx + $hx - 0.18 - 0.085}]
+    cut mcon $xb 0 0.17
+    rect metal1 [expr {$xb - 0.16}] -0.2 [expr {$xb + 0.16}] 0.2
+    via1 $xb 0
+    lappend ::lay::req [list down $body $xb 0 m2]
+}
+
+# finish: tracks, stubs, feedthroughs, pins
+proc lay::route {pins} {
+    variable req; variable top; variable bot; variable tw; variable tp; variable sw
+    variable cursor
+    # nets per channel, in order of first use
+    set tn {}; set bn {}
+    foreach r $req {
+        lassign $r dir net
+        if {$dir eq "up"} { if {$net ni $tn} { lappend tn $net } } else { if {$net ni $bn} { lappend bn $net } }
+    }
+    # pins sit in the top channel: give a pin that only appears below a top track
+    foreach p $pins { if {$p ni $tn} { lappend tn $p } }
+    set y0t [expr {$top + 1.5}]
+    set y0b [expr {$bot - 1.5}]
+    set i 0; foreach n $tn { set yt($n) [expr {$y0t + $i * $tp}]; incr i }
+    set i 0; foreach n $bn { set yb($n) [expr {$y0b - $i * $tp}]; incr i }
+    # feedthroughs for nets in both channels
+    set x $cursor
+    foreach n $bn {
+        if {[info exists yt($n)]} {
+            lappend req [list feed $n $x 0 feed]
+            set x [expr {$x + 0.9}]
+        }
+    }
+    set xmax $x
+    foreach r $req {
+        lassign $r dir net x y0 kind
+        switch $kind {
+            m2 {
+                set yy [expr {$dir eq "up" ? $yt($net) : $yb($net)}]
+                set h [expr {$sw / 2.0}]
+                rect metal2 [expr {$x - $h}] [expr {min($y0, $yy) - 0.13}] [expr {$x + $h}] [expr {max($y0, $yy) + 0.13}]
+                via2 $x $yy
+                set span($net,$dir) [lappend span($net,$dir) $x]
+            }
+            m1 {
+                set yy $yt($net)
+                rect metal1 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] [expr {$yy - 0.3}]
+                via1 $x [expr {$yy - 0.5}]
+                rect metal2 [expr {$x - 0.15}] [expr {$yy - 0.6}] [expr {$x + 0.15}] [expr {$yy + 0.15}]
+                via2 $x $yy
+                lappend span($net,up) $x
+            }
+            feed {
+                rect metal2 [expr {$x - 0.15}] [expr {$yb($net) - 0.15}] [expr {$x + 0.15}] [expr {$yt($net) + 0.15}]
+                via2 $x $yb($net)
+                via2 $x $yt($net)
+                lappend span($net,up) $x
+                lappend span($net,down) $x
+            }
+        }
+    }
+    # tracks; a pin's track runs to the left edge of the cell so the pin is easy to reach
+    set h [expr {$tw / 2.0}]
+    foreach n $tn {
+        set xs [expr {[info exists span($n,up)] ? $span($n,up) : {}}]
+        if {$n in $pins} { lappend xs -1.0 }
+        set x1 [tcl::mathfunc::min {*}$xs]; set x2 [tcl::mathfunc::max {*}$xs]
+        rect metal3 [expr {$x1 - 0.3}] [expr {$yt($n) - $h}] [expr {$x2 + 0.3}] [expr {$yt($n) + $h}]
+        lappend ::lay::wires [list $n metal3 $x1 $yt($n) $x2 $yt($n)]
+    }
+    foreach n $bn {
+        set xs $span($n,down)
+        set x1 [tcl::mathfunc::min {*}$xs]; set x2 [tcl::mathfunc::max {*}$xs]
+        rect metal3 [expr {$x1 - 0.3}] [expr {$yb($n) - $h}] [expr {$x2 + 0.3}] [expr {$yb($n) + $h}]
+    }
+    # pins, in the netlist's order, on the left end of their top track
+    set idx 1
+    foreach p $pins {
+        setbox -1.3 [expr {$yt($p) - $h}] -0.7 [expr {$yt($p) + $h}]
+        label $p c metal3
+        port make $idx
+        incr idx
+    }
+}
+
+# DRC (full deck) on the open cell; returns the error count and prints the why
+proc lay::drc_full {} {
+    drc style drc(full)
+    select top cell
+    drc check
+    drc catchup
+    set n 0
+    foreach {why boxes} [drc listall why] {
+        puts "DRC: $why ([llength $boxes])"
+        incr n [llength $boxes]
+    }
+    return $n
+}

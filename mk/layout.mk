@@ -1,0 +1,24 @@
+# Layout (issue 6): each cell built from layout/<cell>.tcl into build/layout/<cell>/,
+# Magic DRC with the full deck, extraction, netgen LVS against cells/<cell>.spice.
+#   make layout              every laid-out cell
+#   make layout-<cell>       one cell: build + DRC + LVS (checks/layout_check.tcl)
+#   make layout-fault        planted layout faults, each on a copy in build/fault/
+# Generated files (.mag, .gds, .ext, extracted netlists) stay in build/.
+
+LAYOUT_CELLS := lo_and4 lo_div2
+LAYOUT_TCL   := $(TCLSH) checks/layout_check.tcl
+
+LAYOUT_TARGETS := $(addprefix layout-,$(LAYOUT_CELLS))
+.PHONY: layout layout-fault $(LAYOUT_TARGETS)
+
+$(LAYOUT_TARGETS): layout-%:
+	@mkdir -p $(B)/log
+	@$(LAYOUT_TCL) $* > $(B)/log/$@.log 2>&1 || { cat $(B)/log/$@.log; exit 1; }; grep ^LAYOUT $(B)/log/$@.log
+
+layout: $(LAYOUT_TARGETS)
+
+layout-fault:
+	@mkdir -p $(B)/log $(B)/fault
+	@$(TCLSH) checks/layout_fault.tcl > $(B)/log/$@.log 2>&1; grep ^FAULT $(B)/log/$@.log
+
+TEST_TARGETS  += layout-lo_and4
