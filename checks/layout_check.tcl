@@ -4,8 +4,8 @@
 # usage: tclsh checks/layout_check.tcl CELL ?SRC=layout/CELL.tcl? ?OUT=build/layout/CELL?
 #                                         ?SCH=cells/CELL.spice?
 #   One Magic run builds the cell (OUT/CELL.mag and the device cells, OUT/CELL.gds),
-#   runs DRC with the kit's full deck (drc style drc(full); OUT/drc.txt) and
-#   extracts it (ext2spice lvs; OUT/CELL_lay.spice). Netgen then compares the
+#   runs DRC with the kit's full deck (drc style drc(full); OUT/drc.txt); a
+#   second, fresh Magic extracts it (ext2spice lvs; OUT/CELL_lay.spice). Netgen then compares the
 #   extraction with the schematic using the kit's sky130A_setup.tcl (OUT/lvs.rpt).
 # Prints one verdict line per check:
 #   LAYOUT <cell> drc: <n> errors (drc(full), <s> s) PASS|FAIL
@@ -53,6 +53,14 @@ set f [open drc.txt w]; puts $f "drc(full) errors: $n"
 foreach {why boxes} [drc listall why] { puts $f "$why: [llength $boxes]" }
 close $f
 puts "DRCCOUNT $n"
+quit -noprompt
+}]
+close $fh
+# extraction in a fresh Magic: extracted in the session that generated the
+# cells, the xhigh_po resistors came out without their device (seen 2026-12)
+set escript [file join $out ext.tcl]
+set fh [open $escript w]
+puts $fh [string map [list @CELL@ $cell] {
 load @CELL@
 select top cell
 extract all
@@ -66,6 +74,9 @@ set t0 [clock milliseconds]
 cd $out
 set st [catch {exec magic -dnull -noconsole -rcfile $magicrc $script > magic.log 2>@1} msg]
 set tm [expr {([clock milliseconds] - $t0) / 1000.0}]
+set t0 [clock milliseconds]
+catch {exec magic -dnull -noconsole -rcfile $magicrc $escript > extract.log 2>@1}
+set tx [expr {([clock milliseconds] - $t0) / 1000.0}]
 set fh [open magic.log]; set mlog [read $fh]; close $fh
 set fail 0
 if {![regexp {DRCCOUNT (\d+)} $mlog -> ndrc]} {
@@ -73,7 +84,7 @@ if {![regexp {DRCCOUNT (\d+)} $mlog -> ndrc]} {
     puts "LAYOUT $cell drc: no result, the Magic build failed ($last; see $out/magic.log) FAIL"
     exit 1
 }
-puts [format "LAYOUT %s drc: %d errors (drc(full), build+drc+extract %.1f s) %s" $cell $ndrc $tm \
+puts [format "LAYOUT %s drc: %d errors (drc(full), build+drc %.1f s) %s" $cell $ndrc $tm \
     [expr {$ndrc == 0 ? "PASS" : "FAIL"}]]
 if {$ndrc != 0} {
     set fh [open drc.txt]; puts -nonewline [read $fh]; close $fh
@@ -83,9 +94,26 @@ if {$ndrc != 0} {
 # --- LVS ---
 set lay [file join $out ${cell}_lay.spice]
 if {![file exists $lay]} {
-    puts "LAYOUT $cell lvs: no extracted netlist (see $out/magic.log) FAIL"
+    puts "LAYOUT $cell lvs: no extracted netlist (see $out/extract.log) FAIL"
     exit 1
 }
+# The kit's generator draws a poly resistor of a fixed width as its own device,
+# e.g. sky130_fd_pr__res_xhigh_po_0p35 (no w), which the kit's model library
+# defines as sky130_fd_pr__res_xhigh_po with w=0.35. Our netlists name the base
+# device with its w, so the extraction is written the same way (into
+# CELL_lvs.spice), and netgen then compares w and l like any other size.
+proc fixed_width_res {text} {
+    foreach {suffix w} {0p35 0.35 0p69 0.69 1p41 1.41 2p85 2.85 5p73 5.73} {
+        foreach base {sky130_fd_pr__res_xhigh_po sky130_fd_pr__res_high_po} {
+            set text [regsub -all "${base}_$suffix\\M" $text "$base w=$w"]
+        }
+    }
+    return $text
+}
+set fh [open $lay]; set ltext [read $fh]; close $fh
+set lay [file join $out ${cell}_lvs.spice]
+set fh [open $lay w]; puts -nonewline $fh [fixed_width_res $ltext]; close $fh
+
 set t0 [clock milliseconds]
 catch {exec netgen -batch lvs "$lay $cell" "$sch $cell" $nsetup lvs.rpt > netgen.log 2>@1}
 set tm [expr {([clock milliseconds] - $t0) / 1000.0}]
@@ -103,6 +131,6 @@ if {$match && !$prop && $pins} {
     if {!$pins} { append what ", pin lists differ" }
     set ok 0
 }
-puts [format "LAYOUT %s lvs: %s (%.1f s, %s) %s" $cell $what $tm $out/lvs.rpt [expr {$ok ? "PASS" : "FAIL"}]]
+puts [format "LAYOUT %s lvs: %s (extract %.1f s, netgen %.1f s, %s) %s" $cell $what $tx $tm $out/lvs.rpt [expr {$ok ? "PASS" : "FAIL"}]]
 if {!$ok} { set fail 1 }
 exit $fail

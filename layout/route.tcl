@@ -19,11 +19,9 @@ namespace eval lay {
     variable top 0.0     ;# highest device edge
     variable bot 0.0     ;# lowest device edge
     variable gap 1.6     ;# between device boxes: nwell-nwell spacing is 1.27
-    variable pitch 0.48  ;# source/drain column pitch of the L=0.15 generator
     variable tw 0.5      ;# metal3 track width
     variable tp 1.0      ;# metal3 track pitch
     variable sw 0.3      ;# metal2 stub width
-    variable wires {}    ;# named wires for the record: {net layer x1 y1 x2 y2}
 }
 
 # open a new cell; box values are read in internal units (5 nm)
@@ -94,6 +92,34 @@ proc lay::m1shapes {def} {
     return $rs
 }
 
+# place an instance from one of the kit's generators at the cursor, centred on
+# y = 0; returns {cx hx hy}: its centre x and half sizes (um)
+proc lay::place {name gen args} {
+    variable cursor; variable top; variable bot
+    setbox $cursor 0 $cursor 0
+    magic::gencell sky130::$gen $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set bw [expr {($x2 - $x1) * 0.005}]; set bh [expr {($y2 - $y1) * 0.005}]
+    select cell $name
+    move to [q $cursor]um [q [expr {-$bh / 2.0}]]um
+    set cx [expr {$cursor + $bw / 2.0}]
+    set hx [expr {$bw / 2.0}]; set hy [expr {$bh / 2.0}]
+    set top [expr {max($top, $hy)}]; set bot [expr {min($bot, -$hy)}]
+    set cursor [expr {$cursor + $bw + $::lay::gap}]
+    return [list $cx $hx $hy]
+}
+
+# the guard ring (a tap ring on li) leaves on metal2 from the middle of its
+# right side: mcon, metal1, via1; goes to channel dir (down unless told)
+proc lay::ringtap {net cx hx {dir down}} {
+    set xb [expr {$cx + $hx - 0.18 - 0.085}]
+    cut mcon $xb 0 0.17
+    rect metal1 [expr {$xb - 0.16}] -0.2 [expr {$xb + 0.16}] 0.2
+    via1 $xb 0
+    lappend ::lay::req [list $dir $net $xb 0 m2]
+}
+
 # place one MOSFET from the kit's generator and ask for its connections.
 #   name  instance name (as in the netlist)
 #   type  n | p (sky130_fd_pr__nfet_01v8 / pfet_01v8)
@@ -102,22 +128,9 @@ proc lay::m1shapes {def} {
 #   g     gate net;   body  body net
 #   adir bdir  where the even / odd columns go: up | down
 proc lay::fet {name type w nf a b g body {adir up} {bdir down}} {
-    variable cursor; variable pitch; variable top; variable bot
     set wf [expr {$w / double($nf)}]
     set dev [expr {$type eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
-    setbox $cursor 0 $cursor 0
-    magic::gencell sky130::$dev $name w [q $wf] l 0.15 nf $nf guard 1
-    # move the instance so that its box starts at the cursor, centred on y=0
-    select cell $name
-    set units 0.005
-    lassign [box values] x1 y1 x2 y2
-    set bw [expr {($x2 - $x1) * $units}]; set bh [expr {($y2 - $y1) * $units}]
-    select cell $name
-    move to [q $cursor]um [q [expr {-$bh / 2.0}]]um
-    set cx [expr {$cursor + $bw / 2.0}]
-    set hx [expr {$bw / 2.0}]; set hy [expr {$bh / 2.0}]
-    set top [expr {max($top, $hy)}]; set bot [expr {min($bot, -$hy)}]
-    set cursor [expr {$cursor + $bw + $::lay::gap}]
+    lassign [place $name $dev w [q $wf] l 0.15 nf $nf guard 1] cx hx hy
 
     # the device cell is written once so that its metal1 can be read back
     set def [instance list celldef $name]
@@ -156,12 +169,48 @@ proc lay::fet {name type w nf a b g body {adir up} {bdir down}} {
     set yg [tcl::mathfunc::min {*}$ylo]
     rect metal1 [expr {$xg - 0.15}] $yg [expr {$xg + 0.15}] [expr {$hy - 0.2}]
     lappend ::lay::req [list up $g $xg [expr {$hy - 0.2}] m1]
-    # body: mcon + via1 on the middle of the ring's right side, metal2 down
-    set xb [expr {$cx + $hx - 0.18 - 0.085}]
-    cut mcon $xb 0 0.17
-    rect metal1 [expr {$xb - 0.16}] -0.2 [expr {$xb + 0.16}] 0.2
-    via1 $xb 0
-    lappend ::lay::req [list down $body $xb 0 m2]
+    ringtap $body $cx $hx
+}
+
+# a poly resistor from the kit's generator, standing upright; its end contacts
+# are metal1 on the axis; the top end goes up, the bottom end down
+#   gen    sky130_fd_pr__res_generic_po | sky130_fd_pr__res_xhigh_po_0p35 ...
+#   params the generator's parameters (w l ...)
+proc lay::res {name gen params ntop nbot body} {
+    lassign [place $name $gen {*}$params] cx hx hy
+    set def [instance list celldef $name]
+    if {![file exists $def.mag]} { writeall force $def }
+    set ends [lsort -real -index 1 [m1shapes $def]]
+    if {[llength $ends] != 2} { error "$name: found [llength $ends] metal1 ends, expected 2" }
+    lassign [lindex $ends 0] a1 b1 a2 b2
+    via1 $cx [expr {$b1 + 0.3}]
+    lappend ::lay::req [list down $nbot $cx [expr {$b1 + 0.3}] m2]
+    lassign [lindex $ends 1] a1 b1 a2 b2
+    via1 $cx [expr {$b2 - 0.3}]
+    lappend ::lay::req [list up $ntop $cx [expr {$b2 - 0.3}] m2]
+    ringtap $body $cx $hx
+}
+
+# a MiM capacitor (metal3 bottom plate, capm top plate under metal4) from the
+# kit's generator; both plates leave upward on metal4: the top plate from the
+# middle of its upper edge, the bottom plate from the generator's metal4 strip
+# over its via3 row on the right
+proc lay::mim {name w l ntop nbot} {
+    lassign [place $name sky130_fd_pr__cap_mim_m3_1 w $w l $l] cx hx hy
+    set def [instance list celldef $name]
+    if {![file exists $def.mag]} { writeall force $def }
+    set f [open $def.mag]; set t [read $f]; close $f
+    # the metal4 strip over via3: the via3 box
+    regexp {<< via3 >>\nrect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $t -> a b c d
+    set xs [expr {$cx + ($a + $c) * 0.0025}]
+    set ys [expr {$d * 0.005 - 0.3}]
+    rect metal4 [expr {$xs - 0.2}] [expr {$ys - 0.3}] [expr {$xs + 0.2}] $ys
+    lappend ::lay::req [list up $nbot $xs $ys m4]
+    # the top plate: its metal4 reaches to about 0.3 um inside the capm edge
+    regexp {<< mimcapcontact >>\nrect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $t -> a b c d
+    set xt [expr {$cx + ($a + $c) * 0.0025}]
+    set yt [expr {$d * 0.005 - 0.5}]
+    lappend ::lay::req [list up $ntop $xt $yt m4]
 }
 
 # finish: tracks, stubs, feedthroughs, pins
@@ -207,6 +256,13 @@ proc lay::route {pins} {
                 via2 $x $yy
                 lappend span($net,up) $x
             }
+            m4 {
+                set yy $yt($net)
+                rect metal4 [expr {$x - 0.5}] $y0 [expr {$x + 0.5}] [expr {$yy + 0.25}]
+                rect metal3 [expr {$x - 0.25}] [expr {$yy - 0.25}] [expr {$x + 0.25}] [expr {$yy + 0.25}]
+                cut via3 $x $yy 0.32
+                lappend span($net,up) $x
+            }
             feed {
                 rect metal2 [expr {$x - 0.15}] [expr {$yb($net) - 0.15}] [expr {$x + 0.15}] [expr {$yt($net) + 0.15}]
                 via2 $x $yb($net)
@@ -223,7 +279,6 @@ proc lay::route {pins} {
         if {$n in $pins} { lappend xs -1.0 }
         set x1 [tcl::mathfunc::min {*}$xs]; set x2 [tcl::mathfunc::max {*}$xs]
         rect metal3 [expr {$x1 - 0.3}] [expr {$yt($n) - $h}] [expr {$x2 + 0.3}] [expr {$yt($n) + $h}]
-        lappend ::lay::wires [list $n metal3 $x1 $yt($n) $x2 $yt($n)]
     }
     foreach n $bn {
         set xs $span($n,down)

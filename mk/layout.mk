@@ -2,7 +2,11 @@
 # Magic DRC with the full deck, extraction, netgen LVS against cells/<cell>.spice.
 #   make layout              every laid-out cell
 #   make layout-<cell>       one cell: build + DRC + LVS (checks/layout_check.tcl)
-#   make layout-fault        planted layout faults, each on a copy in build/fault/
+#   make layout-fault        planted layout faults, each on a copy in build/fault/:
+#                            lo0 opened in lo_and4 (LVS), a latch nfet of lo_div2 at
+#                            half width (LVS property error), an n-well gap in lo_and4
+#                            cut below 1.27 um (DRC); checks/layout_fault.tcl
+# Measured on 2 cores: make layout -j2 about 7 s for both cells, layout-fault about 30 s.
 # Generated files (.mag, .gds, .ext, extracted netlists) stay in build/.
 
 LAYOUT_CELLS := lo_and4 lo_div2
@@ -21,4 +25,5 @@ layout-fault:
 	@mkdir -p $(B)/log $(B)/fault
 	@$(TCLSH) checks/layout_fault.tcl > $(B)/log/$@.log 2>&1; grep ^FAULT $(B)/log/$@.log
 
-TEST_TARGETS  += layout-lo_and4
+TEST_TARGETS  += layout-lo_and4 layout-lo_div2
+FAULT_TARGETS += layout-fault

@@ -1,0 +1,85 @@
+#!/usr/bin/env tclsh
+# layout_fault.tcl: planted layout faults, each on a copy of the cell's Tcl in
+# build/fault/layout_<name>/, each required to fail its check.
+#   and4_open     lo_and4: the drain of the lo0 driver nfet (XD0N) on a track of
+#                 its own, i.e. lo0 opened between the driver's pfet and nfet:
+#                 LVS must fail
+#   div2_missize  lo_div2: the clocked nfet of latch A's true side (XAN2) drawn
+#                 at half width (3 um instead of 6): LVS must fail (property error)
+#   and4_spacing  lo_and4: the gap between the first two pfets (XR0P2, XR0P1)
+#                 cut from 1.6 to 0.6 um, below the n-well spacing (nwell.2a,
+#                 1.27 um): DRC must fail
+# usage: tclsh checks/layout_fault.tcl ?NAME ...?   (default: all)
+# Writes build/fault/layout_<name>.fault with one line
+#   FAULT layout_<name> caught by layout_<drc|lvs> | FAULT layout_<name> NOT caught (...)
+# A fault counts as caught only if the unmodified cell passes the same check
+# in the same run.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set check [file join $root checks layout_check.tcl]
+
+# name -> {cell check {from to ...}}: text substitutions on the cell's Tcl
+set faults [dict create \
+    and4_open [list lo_and4 lvs [list \
+        {lay::fet XD${k}N  n 18 6  lo$k} \
+        {lay::fet XD${k}N  n 18 6  [expr {$k == 0 ? "lo0_open" : "lo$k"}]}]] \
+    div2_missize [list lo_div2 lvs [list \
+        {lay::fet ${X}N2 n 6 3} \
+        {lay::fet ${X}N2 n [expr {$X eq "XA" ? 3 : 6}] 3}]] \
+    and4_spacing [list lo_and4 drc [list \
+        {    lay::fet XR${k}P2} \
+        "    set lay::gap \[expr {\$k == 0 ? 0.6 : 1.6}\]\n    lay::fet XR\${k}P2" \
+        {    lay::fet XR${k}P1} \
+        "    set lay::gap 1.6\n    lay::fet XR\${k}P1"]] \
+]
+
+# run layout_check.tcl; returns a dict drc -> PASS|FAIL|none, lvs -> ...
+proc run_check {cell args} {
+    catch {exec tclsh $::check $cell {*}$args 2>@1} out
+    set r [dict create drc none lvs none text $out]
+    foreach line [split $out \n] {
+        if {[regexp {^LAYOUT \S+ (drc|lvs): .* (PASS|FAIL)$} $line -> k v]} { dict set r $k $v }
+    }
+    return $r
+}
+
+set names [expr {[llength $argv] ? $argv : [dict keys $faults]}]
+file mkdir [file join $root build fault]
+set good [dict create]
+foreach name $names {
+    set res [file join $root build fault layout_$name.fault]
+    if {[catch {
+        if {![dict exists $faults $name]} { error "unknown fault '$name'" }
+        lassign [dict get $faults $name] cell what subs
+        # the unmodified cell, once per cell
+        if {![dict exists $good $cell]} {
+            dict set good $cell [run_check $cell OUT=[file join $root build fault layout_good $cell]]
+        }
+        set g [dict get $good $cell]
+        # the faulty copy: the cell's Tcl and route.tcl side by side
+        set dir [file join $root build fault layout_$name]
+        file delete -force $dir; file mkdir $dir
+        file copy [file join $root layout route.tcl] $dir
+        set fh [open [file join $root layout $cell.tcl]]; set t [read $fh]; close $fh
+        foreach {from to} $subs {
+            if {[string first $from $t] < 0} { error "fault not planted: '$from' not in layout/$cell.tcl" }
+            set t [string map [list $from $to] $t]
+        }
+        set fh [open [file join $dir $cell.tcl] w]; puts -nonewline $fh $t; close $fh
+        set b [run_check $cell SRC=[file join $dir $cell.tcl] OUT=[file join $dir out]]
+        puts "layout fault $name ($cell, $what): good drc [dict get $g drc] lvs [dict get $g lvs]; faulty drc [dict get $b drc] lvs [dict get $b lvs]"
+        if {[dict get $g $what] ne "PASS"} {
+            set line "FAULT layout_$name NOT caught (the good $cell fails layout_$what too)"
+        } elseif {[dict get $b $what] eq "FAIL" && ($what eq "drc" || [dict get $b drc] eq "PASS")} {
+            # an LVS fault must come from a layout that built and passed DRC
+            set line "FAULT layout_$name caught by layout_$what"
+        } else {
+            set line "FAULT layout_$name NOT caught"
+            puts [dict get $b text]
+        }
+    } msg]} {
+        set line "FAULT layout_$name NOT caught (the fault run failed: $msg)"
+    }
+    set fh [open $res w]; puts $fh $line; close $fh
+    puts $line
+}
