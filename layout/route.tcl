@@ -285,6 +285,17 @@ proc lay::route {pins} {
         set x1 [tcl::mathfunc::min {*}$xs]; set x2 [tcl::mathfunc::max {*}$xs]
         rect metal3 [expr {$x1 - 0.3}] [expr {$yb($n) - $h}] [expr {$x2 + 0.3}] [expr {$yb($n) + $h}]
     }
+    # internal nets keep their netlist names in the extraction (easier to read,
+    # and post-layout benches can probe them): one label per net, on its track
+    foreach n [concat $tn $bn] {
+        if {$n in $pins || [info exists named($n)]} continue
+        set named($n) 1
+        set y [expr {[info exists yt($n)] ? $yt($n) : $yb($n)}]
+        set dir [expr {[info exists yt($n)] ? "up" : "down"}]
+        set x [lindex $span($n,$dir) 0]
+        setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        label $n c metal3
+    }
     # pins, in the netlist's order, on the left end of their top track
     set idx 1
     foreach p $pins {
