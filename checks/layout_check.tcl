@@ -99,9 +99,11 @@ if {![file exists $lay]} {
 }
 # The kit's generator draws a poly resistor of a fixed width as its own device,
 # e.g. sky130_fd_pr__res_xhigh_po_0p35 (no w), which the kit's model library
-# defines as sky130_fd_pr__res_xhigh_po with w=0.35. Our netlists name the base
-# device with its w, so the extraction is written the same way (into
-# CELL_lvs.spice), and netgen then compares w and l like any other size.
+# defines as sky130_fd_pr__res_xhigh_po with w=0.35. Most of our netlists name
+# the base device with its w, so the extraction is written the same way (into
+# CELL_lvs.spice), and netgen then compares w and l like any other size. A
+# netlist that names the fixed-width device (ctrl_dac: res_xhigh_po_0p35 l=..)
+# is rewritten the same way into CELL_sch.spice: both sides in one form.
 proc fixed_width_res {text} {
     foreach {suffix w} {0p35 0.35 0p69 0.69 1p41 1.41 2p85 2.85 5p73 5.73} {
         foreach base {sky130_fd_pr__res_xhigh_po sky130_fd_pr__res_high_po} {
@@ -113,6 +115,9 @@ proc fixed_width_res {text} {
 set fh [open $lay]; set ltext [read $fh]; close $fh
 set lay [file join $out ${cell}_lvs.spice]
 set fh [open $lay w]; puts -nonewline $fh [fixed_width_res $ltext]; close $fh
+set fh [open $sch]; set stext [read $fh]; close $fh
+set sch [file join $out ${cell}_sch.spice]
+set fh [open $sch w]; puts -nonewline $fh [fixed_width_res $stext]; close $fh
 
 set t0 [clock milliseconds]
 catch {exec netgen -batch lvs "$lay $cell" "$sch $cell" $nsetup lvs.rpt > netgen.log 2>@1}

@@ -9,6 +9,12 @@
 #   and4_spacing  lo_and4: the gap between the first two pfets (XR0P2, XR0P1)
 #                 cut from 1.6 to 0.6 um, below the n-well spacing (nwell.2a,
 #                 1.27 um): DRC must fail
+#   dac_dig_short ctrl_dac: the nl bit pin (a register output, vddd levels:
+#                 the only digital-domain nets in this cell, which has no vddd
+#                 pin) strapped to vdda left of the pins (metal3 stubs, a metal2
+#                 bar, two via2): LVS must fail. The brief's vddd-to-vdda short
+#                 needs a cell holding both supplies (the control block's top or
+#                 rx_top), which is not laid out yet.
 # usage: tclsh checks/layout_fault.tcl ?NAME ...?   (default: all)
 # Writes build/fault/layout_<name>.fault with one line
 #   FAULT layout_<name> caught by layout_<drc|lvs> | FAULT layout_<name> NOT caught (...)
@@ -31,6 +37,13 @@ set faults [dict create \
         "    set lay::gap \[expr {\$k == 0 ? 0.6 : 1.6}\]\n    lay::fet XR\${k}P2" \
         {    lay::fet XR${k}P1} \
         "    set lay::gap 1.6\n    lay::fet XR\${k}P1"]] \
+    dac_dig_short [list ctrl_dac lvs [list \
+        {lay::route $pins} {lay::route $pins
+foreach n {nl vdda} {
+    lay::rect metal3 -3.3 [expr {$lay::ytop($n) - 0.25}] -1.3 [expr {$lay::ytop($n) + 0.25}]
+    lay::via2 -3.0 $lay::ytop($n)
+}
+lay::rect metal2 -3.15 $lay::ytop(nl) -2.85 $lay::ytop(vdda)}]] \
 ]
 
 # run layout_check.tcl; returns a dict drc -> PASS|FAIL|none, lvs -> ...

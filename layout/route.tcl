@@ -122,15 +122,17 @@ proc lay::ringtap {net cx hx {dir down}} {
 
 # place one MOSFET from the kit's generator and ask for its connections.
 #   name  instance name (as in the netlist)
-#   type  n | p (sky130_fd_pr__nfet_01v8 / pfet_01v8)
+#   type  n | p (sky130_fd_pr__nfet_01v8 / pfet_01v8), nlvt | plvt (the _lvt devices)
 #   w nf  total width and fingers, as in the netlist (w per finger = w/nf)
+#   l     gate length (default the 1.8 V minimum, 0.15)
 #   a b   nets of the even and the odd source/drain columns
 #   g     gate net;   body  body net
 #   adir bdir  where the even / odd columns go: up | down
-proc lay::fet {name type w nf a b g body {adir up} {bdir down}} {
+proc lay::fet {name type w nf a b g body {adir up} {bdir down} {l 0.15}} {
     set wf [expr {$w / double($nf)}]
-    set dev [expr {$type eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
-    lassign [place $name $dev w [q $wf] l 0.15 nf $nf guard 1] cx hx hy
+    set dev [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8
+        nlvt sky130_fd_pr__nfet_01v8_lvt plvt sky130_fd_pr__pfet_01v8_lvt} $type]
+    lassign [place $name $dev w [q $wf] l $l nf $nf guard 1] cx hx hy
 
     # the device cell is written once so that its metal1 can be read back
     set def [instance list celldef $name]
@@ -229,6 +231,8 @@ proc lay::route {pins} {
     set y0b [expr {$bot - 1.5}]
     set i 0; foreach n $tn { set yt($n) [expr {$y0t + $i * $tp}]; incr i }
     set i 0; foreach n $bn { set yb($n) [expr {$y0b - $i * $tp}]; incr i }
+    # kept for what a cell (or a planted fault) draws after the routing
+    variable ytop; array set ytop [array get yt]
     # feedthroughs for nets in both channels
     set x $cursor
     foreach n $bn {

@@ -5,11 +5,14 @@
 #   make layout-fault        planted layout faults, each on a copy in build/fault/:
 #                            lo0 opened in lo_and4 (LVS), a latch nfet of lo_div2 at
 #                            half width (LVS property error), an n-well gap in lo_and4
-#                            cut below 1.27 um (DRC); checks/layout_fault.tcl
-# Measured on 2 cores: make layout -j2 about 7 s for both cells, layout-fault about 30 s.
+#                            cut below 1.27 um (DRC); the nl bit pin of ctrl_dac
+#                            strapped to vdda (LVS); checks/layout_fault.tcl
+# Measured on 2 cores: make layout -j2 about 7 s for the two LO cells;
+# layout-ctrl_dac about 27 s alone (build+drc 21 s, extract 5.5 s, netgen 0.1 s);
+# layout-fault about 100 s (two ctrl_dac runs, good and faulty, about 55 s).
 # Generated files (.mag, .gds, .ext, extracted netlists) stay in build/.
 
-LAYOUT_CELLS := lo_and4 lo_div2
+LAYOUT_CELLS := lo_and4 lo_div2 ctrl_dac
 LAYOUT_TCL   := $(TCLSH) checks/layout_check.tcl
 
 LAYOUT_TARGETS := $(addprefix layout-,$(LAYOUT_CELLS))
@@ -25,5 +28,5 @@ layout-fault:
 	@mkdir -p $(B)/log $(B)/fault
 	@$(TCLSH) checks/layout_fault.tcl > $(B)/log/$@.log 2>&1; grep ^FAULT $(B)/log/$@.log
 
-TEST_TARGETS  += layout-lo_and4 layout-lo_div2
+TEST_TARGETS  += layout-lo_and4 layout-lo_div2 layout-ctrl_dac
 FAULT_TARGETS += layout-fault
