@@ -82,3 +82,14 @@ faults and the bad-input cases; per-phase figures land in
 `build/lo/report_<short|long>.txt`. The LO runs load a model library trimmed
 from the kit's own files (`build/lo/sky130_lo.lib.spice`, 0.1 s to load instead
 of 5 s); `make lo-long` compares it against the full library.
+
+## Layout (Magic Tcl, one cell per file)
+
+`layout/<cell>.tcl` builds each cell from the kit's device generators into
+`build/layout/<cell>/` (generated views are never committed); `layout/route.tcl`
+holds the placement and routing procs the cells share. `make layout-<cell>`
+builds one cell, runs Magic DRC with `drc(full)` (zero errors required),
+extracts it in a fresh Magic and compares it with `cells/<cell>.spice` in
+netgen with the kit's `sky130A_setup.tcl` (pass only on a unique match with no
+property errors). `make layout-fault` plants the layout faults on copies in
+`build/fault/`. Laid out and in `make test` so far: lo_and4, lo_div2, ctrl_dac.
