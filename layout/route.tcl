@@ -22,6 +22,8 @@ namespace eval lay {
     variable tw 0.5      ;# metal3 track width
     variable tp 1.0      ;# metal3 track pitch
     variable sw 0.3      ;# metal2 stub width
+    variable ghy 0.0     ;# half height of the tallest device in a dnwell pocket
+    variable dnw {}      ;# deep n-well pockets drawn: {x1 y1 x2 y2 kind}
 }
 
 # open a new cell; box values are read in internal units (5 nm)
@@ -106,6 +108,8 @@ proc lay::place {name gen args} {
     set cx [expr {$cursor + $bw / 2.0}]
     set hx [expr {$bw / 2.0}]; set hy [expr {$bh / 2.0}]
     set top [expr {max($top, $hy)}]; set bot [expr {min($bot, -$hy)}]
+    # the tallest device of the current deep n-well pocket (lay::dnw_begin)
+    set ::lay::ghy [expr {max($::lay::ghy, $hy)}]
     set cursor [expr {$cursor + $bw + $::lay::gap}]
     return [list $cx $hx $hy]
 }
@@ -150,7 +154,8 @@ proc lay::fet {name type w nf a b g body {adir up} {bdir down} {l 0.15}} {
     set k 0
     foreach r $strips {
         set x [expr {$cx + ([lindex $r 0] + [lindex $r 2]) / 2.0}]
-        set net [expr {$k % 2 ? $b : $a}]
+        # not expr: a net named nan or inf would come back as a number
+        if {$k % 2} { set net $b } else { set net $a }
         set dir [expr {$k % 2 ? $bdir : $adir}]
         via1 $x 0
         lappend ::lay::req [list $dir $net $x 0 m2]
@@ -197,8 +202,10 @@ proc lay::res {name gen params ntop nbot body} {
 # kit's generator; both plates leave upward on metal4: the top plate from the
 # middle of its upper edge, the bottom plate from the generator's metal4 strip
 # over its via3 row on the right
-proc lay::mim {name w l ntop nbot} {
-    lassign [place $name sky130_fd_pr__cap_mim_m3_1 w $w l $l] cx hx hy
+# (extra generator parameters may follow, e.g. wmax 64 lmax 64: the kit's
+# generator clamps w and l to 30 um by default)
+proc lay::mim {name w l ntop nbot args} {
+    lassign [place $name sky130_fd_pr__cap_mim_m3_1 w $w l $l {*}$args] cx hx hy
     set def [instance list celldef $name]
     if {![file exists $def.mag]} { writeall force $def }
     set f [open $def.mag]; set t [read $f]; close $f
@@ -213,6 +220,63 @@ proc lay::mim {name w l ntop nbot} {
     set xt [expr {$cx + ($a + $c) * 0.0025}]
     set yt [expr {$d * 0.005 - 0.5}]
     lappend ::lay::req [list up $ntop $xt $yt m4]
+}
+
+# deep n-well pockets (RF devices): the devices placed between lay::dnw_begin
+# and lay::dnw_end sit in one deep n-well.
+#  kind p: PMOS pocket, the whole pocket is n-well (the devices' own n-wells
+#          merge with it; their guard rings tie it to their body net);
+#  kind n: NMOS pocket, an isolated p-well (the devices' tap guard rings are
+#          its body) inside an n-well ring (0.4 um outside, 1.5 um inside the
+#          deep n-well edge, nwell.5a/7) with an n-tap ring on li, tied to net.
+# Spacing: 6.5 um outside the deep n-well edge (dnwell.3 6.3 um to another
+# pocket, nwell.7 4.5 um to any other n-well); devices 2.5 um inside it.
+proc lay::dnw_begin {} {
+    variable cursor; variable gap; variable dnwx1
+    set dnwx1 [expr {$cursor - $gap + 6.5}]
+    set cursor [expr {$dnwx1 + 2.5}]
+    set ::lay::ghy 0.0
+}
+proc lay::dnw_end {kind {net {}}} {
+    variable cursor; variable gap; variable dnwx1; variable ghy; variable top; variable bot
+    set x1 $dnwx1
+    set x2 [expr {$cursor - $gap + 2.5}]
+    set y1 [expr {-$ghy - 2.5}]; set y2 [expr {$ghy + 2.5}]
+    rect dnwell $x1 $y1 $x2 $y2
+    if {$kind eq "p"} {
+        rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    } else {
+        set o 0.4; set i 1.5
+        rect nwell [expr {$x1 - $o}] [expr {$y1 - $o}] [expr {$x1 + $i}] [expr {$y2 + $o}]
+        rect nwell [expr {$x2 - $i}] [expr {$y1 - $o}] [expr {$x2 + $o}] [expr {$y2 + $o}]
+        rect nwell [expr {$x1 - $o}] [expr {$y1 - $o}] [expr {$x2 + $o}] [expr {$y1 + $i}]
+        rect nwell [expr {$x1 - $o}] [expr {$y2 - $i}] [expr {$x2 + $o}] [expr {$y2 + $o}]
+        # n-tap ring (0.5 um) with li over it, centred in the n-well ring
+        set c [expr {($i - $o) / 2.0}]
+        set a1 [expr {$x1 + $c - 0.25}]; set a2 [expr {$x2 - $c + 0.25}]
+        set b1 [expr {$y1 + $c - 0.25}]; set b2 [expr {$y2 - $c + 0.25}]
+        foreach {l} {nsubdiff locali} {
+            rect $l $a1 $b1 [expr {$a1 + 0.5}] $b2
+            rect $l [expr {$a2 - 0.5}] $b1 $a2 $b2
+            rect $l $a1 $b1 $a2 [expr {$b1 + 0.5}]
+            rect $l $a1 [expr {$b2 - 0.5}] $a2 $b2
+        }
+        # contacts along the left and right sides (li only: the devices'
+        # metal1 and metal2 cross the ring freely)
+        for {set y [expr {$b1 + 0.5}]} {$y < $b2 - 0.5} {set y [expr {$y + 0.6}]} {
+            cut nsubdiffcont [expr {$a1 + 0.25}] $y 0.17
+            cut nsubdiffcont [expr {$a2 - 0.25}] $y 0.17
+        }
+        # one metal1/via1 tap on the left side, down to the bottom channel
+        set xt [expr {$a1 + 0.25}]
+        cut mcon $xt 0.3 0.17
+        rect metal1 [expr {$xt - 0.16}] 0.1 [expr {$xt + 0.16}] 0.5
+        via1 $xt 0.3
+        lappend ::lay::req [list down $net $xt 0.3 m2]
+    }
+    lappend ::lay::dnw [list $x1 $y1 $x2 $y2 $kind]
+    set top [expr {max($top, $y2 + 0.4)}]; set bot [expr {min($bot, $y1 - 0.4)}]
+    set cursor [expr {$x2 + 6.5}]
 }
 
 # finish: tracks, stubs, feedthroughs, pins
