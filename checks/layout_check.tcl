@@ -63,6 +63,8 @@ set fh [open $escript w]
 puts $fh [string map [list @CELL@ $cell] {
 load @CELL@
 select top cell
+# every .ext here, also those of the kit's cells (never into the kit)
+extract path .
 extract all
 ext2spice lvs
 ext2spice -o @CELL@_lay.spice
@@ -116,6 +118,21 @@ set fh [open $lay]; set ltext [read $fh]; close $fh
 set lay [file join $out ${cell}_lvs.spice]
 set fh [open $lay w]; puts -nonewline $fh [fixed_width_res $ltext]; close $fh
 set fh [open $sch]; set stext [read $fh]; close $fh
+# A netlist of sky130_fd_sc_hd cells (ctrl_reg): the kit's own transistor
+# netlists of the cells it uses follow it in CELL_sch.spice, so netgen compares
+# each kit cell's extracted layout (the kit's mag view) with the kit's netlist
+# and then the instances, hierarchically: no cell is a black box.
+set used [lsort -unique [regexp -all -inline {\msky130_fd_sc_hd__\w+} $stext]]
+if {[llength $used]} {
+    set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    if {![file exists $kit]} { stop "kit netlist $kit not found" }
+    set fh [open $kit]; set ktext [read $fh]; close $fh
+    foreach c $used {
+        set re [format {\n(\.subckt %s .*?\n\.ends\M[^\n]*)} $c]
+        if {![regexp $re $ktext -> sub]} { stop "$c not in $kit" }
+        append stext "\n* from the kit: $kit\n$sub\n"
+    }
+}
 set sch [file join $out ${cell}_sch.spice]
 set fh [open $sch w]; puts -nonewline $fh [fixed_width_res $stext]; close $fh
 

@@ -9,12 +9,13 @@
 #                            strapped to vdda (LVS); checks/layout_fault.tcl
 # Measured on 2 cores: make layout -j2 about 7 s for the two LO cells;
 # layout-ctrl_dac about 27 s alone (build+drc 21 s, extract 5.5 s, netgen 0.1 s);
-# layout-fault about 100 s (two ctrl_dac runs, good and faulty, about 55 s).
+# layout-ctrl_reg about 12 s (kit sc_hd cells placed from the kit, netgen against
+# the kit's cell netlists); layout-fault about 100 s (two ctrl_dac runs, about 55 s).
 # layout-nis_gm about 14 s alone (build+drc 7-10 s with the eight 64 x 64 um
 # MiMs, extract 3-4 s, netgen 0.1 s).
 # Generated files (.mag, .gds, .ext, extracted netlists) stay in build/.
 
-LAYOUT_CELLS := lo_and4 lo_div2 ctrl_dac nis_gm
+LAYOUT_CELLS := lo_and4 lo_div2 ctrl_dac nis_gm ctrl_reg
 LAYOUT_TCL   := $(TCLSH) checks/layout_check.tcl
 
 LAYOUT_TARGETS := $(addprefix layout-,$(LAYOUT_CELLS))
@@ -30,5 +31,5 @@ layout-fault:
 	@mkdir -p $(B)/log $(B)/fault
 	@$(TCLSH) checks/layout_fault.tcl > $(B)/log/$@.log 2>&1; grep ^FAULT $(B)/log/$@.log
 
-TEST_TARGETS  += layout-lo_and4 layout-lo_div2 layout-ctrl_dac layout-nis_gm
+TEST_TARGETS  += layout-lo_and4 layout-lo_div2 layout-ctrl_dac layout-nis_gm layout-ctrl_reg
 FAULT_TARGETS += layout-fault
