@@ -274,3 +274,12 @@ tt 27, the table's code) is 20.4 dB, down from 25.6 dB: the RF null now sits
 about 5 mV of Vc below the DC null (23.2 dB at Vc = 0.195 V), and the gate-delay
 resistors are still at their optimum (9-16 squares tried: 19.0-20.2 dB). That
 margin is thin; the SIR bench (issue 5) must measure it end to end.
+
+Next step measured but not taken this session (the nis_gm layout was drawn
+on the cell above the same hour): wider bottom sinks MBS (W 160 -> 320, the
+reference 4 -> 8 so Id = 40 Iref holds) give fs 85 5.67 dB and ff 85 5.07 dB
+but NF 8.19/8.26 dB at sf 27/sf 85; with the bottom degeneration back at
+l = 20 they give fs 85 6.20 dB, ff 85 5.60 dB and NF 7.72/7.78 dB at sf 27/85
+(more NF margin than now, fs 85 still 0.2 dB over). The fs 85 row needs one
+more degree of freedom than the headroom budget at 1.8 V leaves; candidates:
+per-corner dn (a code bit), or a lower-resistance mixer switch.
