@@ -15,10 +15,13 @@
 #   the NMOS reference and mirror stacks, the three PMOS diodes;
 #   the unit current sources with their steering switches: Id DAC, Vc DAC,
 #   linear-mode reference, fixed iref_ls and iref_cg.
-# Every m= source of the netlist is m separate unit devices (each with its own
-# guard ring), not fingers of one device: the netlist's units are m= copies on
-# purpose (merging them as nf fingers moved the current by ~0.7% in the models),
-# and the extraction must give the post-layout benches the same devices.
+# Every m= source of the netlist is m separate unit devices, not fingers of one
+# device: the netlist's units are m= copies on purpose (merging them as nf
+# fingers moved the current by ~0.7% in the models), and the extraction must
+# give the post-layout benches the same devices. The units of one source are
+# rows of one generator call (its m), stacked in y inside one guard ring: the
+# row is ~100 um tall for the bit filters' resistors anyway, so the stacks cost
+# no height, and the cell is about a third as long as with one ring per unit.
 
 source [file join [file dirname [info script]] route.tcl]
 
@@ -32,10 +35,17 @@ set cmim  20         ;# bit filter MiM, 20 x 20 um (0.8 pF)
 # Vc switch widths per bit (W nf), lvt, L 0.35
 set vsw {0 {1 1} 1 {1 1} 2 {1.6 1} 3 {3.2 1} 4 {6.4 2} 5 {12.8 4}}
 
-# m unit devices in parallel: name_1 .. name_m, each the netlist's device
+# m unit devices in parallel: the generator's m rows in one guard ring
+# (lay::fetm), as many rows per instance (name_1, name_2 ...) as fit in the
+# height the bit filters' 100 um resistors give the row anyway
+set hmax 98.0
 proc units {name m type w nf l a b g body} {
-    for {set i 1} {$i <= $m} {incr i} {
-        lay::fet ${name}_$i $type $w $nf $a $b $g $body up down $l
+    set per [expr {max(1, int(($::hmax - 1.5) / ($w / double($nf) + 1.35)))}]
+    set k 0
+    while {$m > 0} {
+        set n [expr {min($per, $m)}]
+        lay::fetm ${name}_[incr k] $type $w $nf $n $a $b $g $body up down $l
+        incr m -$n
     }
 }
 

@@ -179,6 +179,58 @@ proc lay::fet {name type w nf a b g body {adir up} {bdir down} {l 0.15}} {
     ringtap $body $cx $hx
 }
 
+# m copies of one MOSFET in a single generator call (its m parameter): the
+# copies are rows stacked in y inside one guard ring, each its own device in
+# the extraction, as m= units of a netlist are (not fingers of one device).
+# Same arguments as lay::fet, plus m. The source/drain columns line up from row
+# to row: each column gets a via1 on every row's strip and one metal2 stub that
+# runs along the column to the channel; the gate rails through every row's
+# poly pads join on the metal1 vertical left of the ring.
+proc lay::fetm {name type w nf m a b g body {adir up} {bdir down} {l 0.15}} {
+    set wf [expr {$w / double($nf)}]
+    set dev [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8
+        nlvt sky130_fd_pr__nfet_01v8_lvt plvt sky130_fd_pr__pfet_01v8_lvt} $type]
+    lassign [place $name $dev w [q $wf] l $l nf $nf m $m guard 1] cx hx hy
+    set def [instance list celldef $name]
+    if {![file exists $def.mag]} { writeall force $def }
+    # strips stand upright (taller than wide), gate pads lie flat
+    set cols [dict create]; set pads {}
+    foreach r [m1shapes $def] {
+        lassign $r a1 b1 a2 b2
+        if {$b2 - $b1 > $a2 - $a1} {
+            dict lappend cols [format %.3f [expr {($a1 + $a2) / 2.0}]] [expr {($b1 + $b2) / 2.0}]
+        } else {
+            lappend pads $r
+        }
+    }
+    set xs [lsort -real [dict keys $cols]]
+    if {[llength $xs] != $nf + 1} { error "$name: found [llength $xs] source/drain columns, expected [expr {$nf+1}]" }
+    set k 0
+    foreach xr $xs {
+        set ys [lsort -real [dict get $cols $xr]]
+        if {[llength $ys] != $m} { error "$name: column at $xr has [llength $ys] strips, expected $m" }
+        set x [expr {$cx + $xr}]
+        if {$k % 2} { set net $b } else { set net $a }
+        set dir [expr {$k % 2 ? $bdir : $adir}]
+        foreach y $ys { via1 $x $y }
+        # the stub starts at the far end of the column, so it covers every strip
+        set y0 [expr {$dir eq "up" ? [lindex $ys 0] : [lindex $ys end]}]
+        rect metal2 [expr {$x - 0.15}] [lindex $ys 0] [expr {$x + 0.15}] [lindex $ys end]
+        lappend ::lay::req [list $dir $net $x $y0 m2]
+        incr k
+    }
+    set xg [expr {$cx - $hx + 0.18 - 0.45}]
+    set ylo 1e9
+    foreach p $pads {
+        lassign $p a1 b1 a2 b2
+        rect metal1 [expr {$xg - 0.15}] $b1 [expr {$cx + $a2}] $b2
+        set ylo [expr {min($ylo, $b1)}]
+    }
+    rect metal1 [expr {$xg - 0.15}] $ylo [expr {$xg + 0.15}] [expr {$hy - 0.2}]
+    lappend ::lay::req [list up $g $xg [expr {$hy - 0.2}] m1]
+    ringtap $body $cx $hx
+}
+
 # a poly resistor from the kit's generator, standing upright; its end contacts
 # are metal1 on the axis; the top end goes up, the bottom end down
 #   gen    sky130_fd_pr__res_generic_po | sky130_fd_pr__res_xhigh_po_0p35 ...

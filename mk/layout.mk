@@ -8,9 +8,9 @@
 #                            cut below 1.27 um (DRC); the nl bit pin of ctrl_dac
 #                            strapped to vdda (LVS); checks/layout_fault.tcl
 # Measured on 2 cores: make layout -j2 about 7 s for the two LO cells;
-# layout-ctrl_dac about 27 s alone (build+drc 21 s, extract 5.5 s, netgen 0.1 s);
+# layout-ctrl_dac about 25 s alone (build+drc 17 s, extract 6-7 s, netgen 0.1 s);
 # layout-ctrl_reg about 12 s (kit sc_hd cells placed from the kit, netgen against
-# the kit's cell netlists); layout-fault about 100 s (two ctrl_dac runs, about 55 s).
+# the kit's cell netlists); layout-fault 70-95 s (two ctrl_dac runs, about 50 s).
 # layout-nis_gm about 14 s alone (build+drc 7-10 s with the eight 64 x 64 um
 # MiMs, extract 3-4 s, netgen 0.1 s).
 # Generated files (.mag, .gds, .ext, extracted netlists) stay in build/.
