@@ -92,4 +92,7 @@ builds one cell, runs Magic DRC with `drc(full)` (zero errors required),
 extracts it in a fresh Magic and compares it with `cells/<cell>.spice` in
 netgen with the kit's `sky130A_setup.tcl` (pass only on a unique match with no
 property errors). `make layout-fault` plants the layout faults on copies in
-`build/fault/`. Laid out and in `make test` so far: lo_and4, lo_div2, ctrl_dac.
+`build/fault/`. Laid out and in `make test` so far: nis_gm (RF devices in deep n-well),
+lo_and4, lo_div2, ctrl_dac, ctrl_reg (the kit's sky130_fd_sc_hd cells placed
+from `$PDK_ROOT`, read-only: nothing is written back into the kit). mixer4,
+tia and rx_top are not laid out yet.
