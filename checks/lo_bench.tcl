@@ -256,9 +256,10 @@ proc lob::mc {d} {
         close $fh
         lob::die "LO Monte Carlo failed at [pvt $d]:\n  [join $fails "\n  "]"
     }
+    # (the loop's seed must not reuse sd, the standard deviation recorded below)
     foreach v $vals {
-        lassign $v sd pe
-        bench::record $fh quad_phase $d [format %.5g $pe] "lo=[dict get $d LO] vdd=$vdd kind=mc seed=$sd source=mc_seed$sd"
+        lassign $v sseed pe
+        bench::record $fh quad_phase $d [format %.5g $pe] "lo=[dict get $d LO] vdd=$vdd kind=mc seed=$sseed source=mc_seed$sseed"
     }
     bench::record $fh quad_phase $d [format %.5g $worst] [format "lo=%s vdd=%s kind=mc_summary n=%d mean=%.4f sigma3=%.4f worst_seed=%s source=mc_worst" \
         [dict get $d LO] $vdd $n $m [expr {3*$sd}] $wseed]
