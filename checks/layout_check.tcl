@@ -10,6 +10,8 @@
 # Prints one verdict line per check:
 #   LAYOUT <cell> drc: <n> errors (drc(full), <s> s) PASS|FAIL
 #   LAYOUT <cell> lvs: <what netgen said> (<s> s) PASS|FAIL
+#   LAYOUT <cell> dnw: <RF devices in deep n-well and guard ring> (<s> s) PASS|FAIL
+#     (only for a cell with RF devices listed in checks/layout_dnw.tcl)
 # LVS passes only on "Circuits match uniquely" with no property errors and
 # equivalent pin lists. Exit status 1 if a check fails, 2 if a tool, the kit or
 # a file is missing (the message names it).
@@ -155,4 +157,18 @@ if {$match && !$prop && $pins} {
 }
 puts [format "LAYOUT %s lvs: %s (extract %.1f s, netgen %.1f s, %s) %s" $cell $what $tx $tm $out/lvs.rpt [expr {$ok ? "PASS" : "FAIL"}]]
 if {!$ok} { set fail 1 }
+
+# --- deep n-well: the RF devices in deep n-well and their guard rings, read
+# from the layout just built (checks/layout_dnw.tcl; a cell without RF devices
+# listed there is not checked and prints no dnw line) ---
+set t0 [clock milliseconds]
+set st [catch {exec tclsh [file join $root checks layout_dnw.tcl] $cell OUT=$out 2>@1} dout opts]
+set code [expr {$st ? [lindex [dict get $opts -errorcode] end] : 0}]
+if {$code != 3} {
+    set td [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set lines [split $dout \n]
+    puts [regsub { (PASS|FAIL)$} [lindex $lines 0] [format " (%.1f s) \\1" $td]]
+    foreach l [lrange $lines 1 end] { puts $l }
+    if {$code != 0} { set fail 1 }
+}
 exit $fail

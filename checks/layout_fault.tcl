@@ -15,9 +15,21 @@
 #                 bar, two via2): LVS must fail. The brief's vddd-to-vdda short
 #                 needs a cell holding both supplies (the control block's top or
 #                 rx_top), which is not laid out yet.
+#   nis_dnw_deleted nis_gm: every deep n-well pocket (the rects recorded in
+#                 lay::dnw) erased after the routing: the deep n-well check
+#                 (checks/layout_dnw.tcl, read from the built .mag) must fail
+#   nis_ring_spacing nis_gm: in the PMOS deep n-well pocket, the offset-pair
+#                 half XMPA2_1 placed 0.15 um over XMPA1_1's box (gap -0.15
+#                 instead of 1.6), so the two n-tap guard rings come 0.21 um
+#                 apart, below the diffusion spacing (diff/tap.3, 0.27 um):
+#                 DRC must fail (it also trips met1.2 where XMPA2_1's gate
+#                 strap meets XMPA1_1's ring tap; seen 2026-12-16: 5 diff/tap.3,
+#                 12 met1.2). Moving the CG replica XMRCN towards its NMOS
+#                 pocket's n-well ring gives only "Can't overlap those layers"
+#                 (its p-well is its whole box), not a spacing rule.
 # usage: tclsh checks/layout_fault.tcl ?NAME ...?   (default: all)
 # Writes build/fault/layout_<name>.fault with one line
-#   FAULT layout_<name> caught by layout_<drc|lvs> | FAULT layout_<name> NOT caught (...)
+#   FAULT layout_<name> caught by layout_<drc|lvs|dnw> | FAULT layout_<name> NOT caught (...)
 # A fault counts as caught only if the unmodified cell passes the same check
 # in the same run.
 
@@ -44,14 +56,26 @@ foreach n {nl vdda} {
     lay::via2 -3.0 $lay::ytop($n)
 }
 lay::rect metal2 -3.15 $lay::ytop(nl) -2.85 $lay::ytop(vdda)}]] \
+    nis_dnw_deleted [list nis_gm dnw [list \
+        {lay::route $pins} {lay::route $pins
+foreach d $lay::dnw {
+    lassign $d x1 y1 x2 y2
+    lay::setbox $x1 $y1 $x2 $y2
+    erase dnwell
+}}]] \
+    nis_ring_spacing [list nis_gm drc [list \
+        {    lay::fet ${X1}_1 plvt} \
+        "    set lay::gap \[expr {\$X1 eq \"XMPA1\" ? -0.15 : 1.6}\]\n    lay::fet \${X1}_1 plvt" \
+        {    lay::fet ${X2}_1 plvt} \
+        "    set lay::gap 1.6\n    lay::fet \${X2}_1 plvt"]] \
 ]
 
 # run layout_check.tcl; returns a dict drc -> PASS|FAIL|none, lvs -> ...
 proc run_check {cell args} {
     catch {exec tclsh $::check $cell {*}$args 2>@1} out
-    set r [dict create drc none lvs none text $out]
+    set r [dict create drc none lvs none dnw none text $out]
     foreach line [split $out \n] {
-        if {[regexp {^LAYOUT \S+ (drc|lvs): .* (PASS|FAIL)$} $line -> k v]} { dict set r $k $v }
+        if {[regexp {^LAYOUT \S+ (drc|lvs|dnw): .* (PASS|FAIL)$} $line -> k v]} { dict set r $k $v }
     }
     return $r
 }
@@ -80,11 +104,14 @@ foreach name $names {
         }
         set fh [open [file join $dir $cell.tcl] w]; puts -nonewline $fh $t; close $fh
         set b [run_check $cell SRC=[file join $dir $cell.tcl] OUT=[file join $dir out]]
-        puts "layout fault $name ($cell, $what): good drc [dict get $g drc] lvs [dict get $g lvs]; faulty drc [dict get $b drc] lvs [dict get $b lvs]"
+        puts "layout fault $name ($cell, $what): good drc [dict get $g drc] lvs [dict get $g lvs] dnw [dict get $g dnw]; faulty drc [dict get $b drc] lvs [dict get $b lvs] dnw [dict get $b dnw]"
         if {[dict get $g $what] ne "PASS"} {
             set line "FAULT layout_$name NOT caught (the good $cell fails layout_$what too)"
-        } elseif {[dict get $b $what] eq "FAIL" && ($what eq "drc" || [dict get $b drc] eq "PASS")} {
-            # an LVS fault must come from a layout that built and passed DRC
+        } elseif {[dict get $b $what] eq "FAIL" && ($what eq "drc" || [dict get $b drc] eq "PASS"
+                   || ($what eq "dnw" && [dict get $b drc] ne "none"))} {
+            # an LVS fault must come from a layout that built and passed DRC;
+            # a deep n-well fault from one that built (a pocket without its
+            # deep n-well may break DRC rules as well)
             set line "FAULT layout_$name caught by layout_$what"
         } else {
             set line "FAULT layout_$name NOT caught"

@@ -7,19 +7,27 @@
 #                            half width (LVS property error), an n-well gap in lo_and4
 #                            cut below 1.27 um (DRC); the nl bit pin of ctrl_dac
 #                            strapped to vdda (LVS); checks/layout_fault.tcl
+#   make layout-fault-nis_gm the deep n-well of nis_gm erased (deep n-well check,
+#                            checks/layout_dnw.tcl), two n-tap guard rings of its
+#                            PMOS pocket 0.21 um apart (DRC diff/tap.3)
+# layout-<cell> also runs the deep n-well check (checks/layout_dnw.tcl) for a cell
+# with RF devices listed there (nis_gm: the CG devices, CG replicas and offset
+# pairs, read from the built .mag: instance boxes against the dnwell rects, and
+# each device's tap guard ring closed around it); about 1 s.
 # Measured on 2 cores: make layout -j2 about 7 s for the two LO cells;
 # layout-ctrl_dac about 25 s alone (build+drc 17 s, extract 6-7 s, netgen 0.1 s);
 # layout-ctrl_reg about 12 s (kit sc_hd cells placed from the kit, netgen against
 # the kit's cell netlists); layout-fault 70-95 s (two ctrl_dac runs, about 50 s).
 # layout-nis_gm about 14 s alone (build+drc 7-10 s with the eight 64 x 64 um
-# MiMs, extract 3-4 s, netgen 0.1 s).
+# MiMs, extract 3-4 s, netgen 0.1 s); with the dnw check about 17 s (2026-12-16).
+# layout-fault-nis_gm about 80 s (good nis_gm once, two faulty copies).
 # Generated files (.mag, .gds, .ext, extracted netlists) stay in build/.
 
 LAYOUT_CELLS := lo_and4 lo_div2 ctrl_dac nis_gm ctrl_reg
 LAYOUT_TCL   := $(TCLSH) checks/layout_check.tcl
 
 LAYOUT_TARGETS := $(addprefix layout-,$(LAYOUT_CELLS))
-.PHONY: layout layout-fault $(LAYOUT_TARGETS)
+.PHONY: layout layout-fault layout-fault-nis_gm $(LAYOUT_TARGETS)
 
 $(LAYOUT_TARGETS): layout-%:
 	@mkdir -p $(B)/log
@@ -29,7 +37,12 @@ layout: $(LAYOUT_TARGETS)
 
 layout-fault:
 	@mkdir -p $(B)/log $(B)/fault
-	@$(TCLSH) checks/layout_fault.tcl > $(B)/log/$@.log 2>&1; grep ^FAULT $(B)/log/$@.log
+	@$(TCLSH) checks/layout_fault.tcl and4_open div2_missize and4_spacing dac_dig_short > $(B)/log/$@.log 2>&1; grep ^FAULT $(B)/log/$@.log
+
+# nis_gm faults, a target of their own so that make -j2 runs them beside layout-fault
+layout-fault-nis_gm:
+	@mkdir -p $(B)/log $(B)/fault
+	@$(TCLSH) checks/layout_fault.tcl nis_dnw_deleted nis_ring_spacing > $(B)/log/$@.log 2>&1; grep ^FAULT $(B)/log/$@.log
 
 TEST_TARGETS  += layout-lo_and4 layout-lo_div2 layout-ctrl_dac layout-nis_gm layout-ctrl_reg
-FAULT_TARGETS += layout-fault
+FAULT_TARGETS += layout-fault layout-fault-nis_gm
