@@ -56,9 +56,11 @@ foreach {X t b} {XRGPA1 pap pap_xmpa1  XRGPA2 pbn pbn_xmpa2  XRGPB1 pbp pbp_xmpb
 # --- level-shift and Vc mirrors: {name type W nf d g s/body}, L = 1 ---
 foreach {X type w nf d g s} {
     XMLS0 n 8 2 iref_ls iref_ls vssa   XMLSQ n 8 2 vpls iref_ls vssa
-    XMLSP p 16 2 vpls vpls vdda        XMLSE p 4 1 nap vpls vdda
-    XMLSF p 4 1 nbp vpls vdda          XMLSG p 4 1 nan vpls vdda
-    XMLSH p 4 1 nbn vpls vdda
+    XMLSP p 16 2 vpls vpls vdda        XMLSE p 8 1 nap vpls vdda
+    XMLSF p 8 1 nbp vpls vdda          XMLSG p 8 1 nan vpls vdda
+    XMLSH p 8 1 nbn vpls vdda
+    XMLSA n 3 1 pap iref_ls vssa       XMLSB n 3 1 pbp iref_ls vssa
+    XMLSC n 3 1 pan iref_ls vssa       XMLSD n 3 1 pbn iref_ls vssa
     XMVN0 n 4 1 ivc_nl ivc_nl vssa     XMVNA n 4 1 pap ivc_nl vssa
     XMVNB n 4 1 nap ivc_nl vssa        XMVNC n 4 1 pan ivc_nl vssa
     XMVND n 4 1 nan ivc_nl vssa        XMVNQ n 4 1 vpnl ivc_nl vssa

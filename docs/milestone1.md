@@ -211,75 +211,69 @@ The table in `spec/table.tcl` is fixed from here: every limit equals the
 brief's figure, with the definitions written there. The conventions (source,
 levels, load) are in `spec/conventions.tcl`, the codes in `spec/codes.tcl`.
 
-## Addendum (second session, 2026-12-16): the hot-corner G_SS found and mostly fixed
+## Addendum (second session, 2026-12-16): the hot-corner G_SS, cause and a partial fix
 
 No limit changes here: the table stays as this milestone fixed it (every
 limit the brief's figure). What changed is the circuit.
 
-**Cause.** Node voltages of the source-in-the-loop `.dc` at ss 85 C (old cell,
-its code) showed where the hot-corner G_SS went. A switched offset pair's
-source follows its ON gate, and the gates are copies of the pins, which swing
-about +-0.3 V per side in nonlinear mode at 0 dBm. At the blocker peak stn fell
-to 0.56 V and sbp rose to 0.83 V, on the wrong side of the outputs (0.8 V):
-those pairs were reversed, and the bottom tail sinks MBS had 0.13 V of
-drain-source voltage at rest. The outer branch of the zig-zag, whose steep
-negative slope near the blocker peak is what holds |G_SS| up, clipped early
-(-2.4 mA instead of -3.4 mA with an ideal load). Hence the sensitivity to the
-mixer-switch resistance that this milestone measured (ss 85: 6.73 dB with
-W=60, 5.17 dB with W=240, 4.78 dB with W=1200), and why wider offset pairs or
-a larger CG gm did not help (measured, both worse).
+**Cause.** Node voltages of the source-in-the-loop `.dc` at ss 85 C (first
+cell, its code) showed where the hot-corner G_SS went. A switched offset
+pair's source follows its ON gate, and the gates are copies of the pins,
+which swing about +-0.3 V per side in nonlinear mode at 0 dBm. At the blocker
+peak stn fell to 0.56 V and sbp rose to 0.83 V, on the wrong side of the
+outputs (0.8 V), and the bottom tail sinks MBS had 0.13 V of drain-source
+voltage at rest. The outer branch of the zig-zag, whose steep negative slope
+near the blocker peak holds |G_SS| up, clipped early (-2.4 mA against -3.4 mA
+with an ideal load). Hence the sensitivity to the mixer-switch resistance
+this milestone measured (ss 85: 6.73 dB with W=60, 5.17 with W=240, 4.78 with
+W=1200), and why wider offset pairs or more CG gm did not help (measured,
+both worse).
 
-**Change** (`cells/nis_gm.spice`): the PMOS-pair gates take no fixed
-down-shift (dp 0.15 -> 0 V, stp/stn 0.15 V higher), the NMOS-pair shift is
-halved (dn 0.2 -> 0.1 V), and the bottom tail degeneration is halved
-(generic poly l 30 -> 15, reference likewise, so Id = 40 Iref still holds).
-Each knob was tried alone and together (about 25 variants, code search at the
-hot corners: scratch runs of `analysis/nis_tune.tcl` with CELLDIR pointing
-at a variant netlist outside the tree, not kept). Two further steps that also fixed fs 85 were rejected on
-measurement: PMOS pairs at W=240 plus a shorter top resistor (gss_drop <= 5.8 dB
-at all 15 corners) cost NF (8.26 dB at ff 85, 8.36 at fs 85) and 10 dB of
-suppression at 0.79 GHz (17.6 dB at tt, transient); a larger dn helped fs 85 and
-hurt ff 85.
+**Change** (`cells/nis_gm.spice`): the bottom tail degeneration halved
+(generic poly l 30 -> 15, the reference likewise so Id = 40 Iref holds).
 
-**Codes.** `make tune`'s search, now over Id 2.5, 3.0 and 3.5 mA at every
-corner, keeping the Id whose chosen code costs the wanted signal least
-(`spec/codes.tcl`). Per corner, this cell, 0 dBm, source in the loop, mixer
-switch load; NF and S11 from `analysis/nis_ac.tcl LEN=long`, linear mode:
+**Judged at the band, not only at DC.** About 30 variants were measured
+(code search at the hot corners with `analysis/nis_tune.tcl CELLDIR=...`,
+NF with `analysis/nis_ac.tcl`, and the 0.79 GHz transient of
+`analysis/nis_tran.tcl`; scratch netlists outside the tree, not kept). The
+variant that also drops the PMOS-pair shift dp and halves dn met gss_drop at
+14 of 15 corners at DC (fs 85 6.32 dB) and was committed for an hour, but at
+0.79 GHz with the table's codes it suppressed only 20.4 (tt 27), 19.5 (ss 85),
+16.0 (ff -40), 19.7 (ff 85) and 15.0 dB (fs 85), against 24.5-25.6 dB for the
+first cell and this one; dp was the cause (tt 27: dp alone 20.4 dB, the bottom
+resistor alone 24.5 dB). A fix that holds only in the DC prediction is no fix
+for a receiver, so it was reverted. Wider PMOS pairs or a shorter top
+resistor fixed fs 85 at DC too, but cost NF (8.26-8.36 dB at 85 C) and
+suppression at the band (17.6 dB at tt).
 
-| corner | Vc (V) | Id (mA) | supp_blk (dB) | gss_drop (dB) | NF (dB) | S11 worst (dB) |
-|---|---|---|---|---|---|---|
-| tt -40 | 0.215 | 3.0 | 31.5 | 2.53 | 7.46 | -15.2 |
-| tt 27 | 0.200 | 3.0 | 26.4 | 3.50 | 7.53 | -16.7 |
-| tt 85 | 0.200 | 3.0 | 30.6 | 5.25 | 7.55 | -16.8 |
-| ss -40 | 0.215 | 3.5 | 27.3 | 2.66 | 7.63 | -14.7 |
-| ss 27 | 0.230 | 2.5 | 28.9 | 3.99 | 7.71 | -16.5 |
-| ss 85 | 0.210 | 2.5 | 28.6 | 5.08 | 7.78 | -16.9 |
-| ff -40 | 0.200 | 3.5 | 37.1 | 1.82 | 7.39 | -15.8 |
-| ff 27 | 0.195 | 3.5 | 30.6 | 3.84 | 7.39 | -16.7 |
-| ff 85 | 0.205 | 3.0 | 27.7 | 5.58 | 7.73 | -16.7 |
-| sf -40 | 0.220 | 3.5 | 27.6 | 0.75 | 7.91 | -15.6 |
-| sf 27 | 0.210 | 3.5 | 68.1 | 1.68 | 7.99 | -17.1 |
-| sf 85 | 0.205 | 3.5 | 34.2 | 3.36 | 7.98 | -17.4 |
-| fs -40 | 0.210 | 3.0 | 37.6 | 3.83 | 6.87 | -14.7 |
-| fs 27 | 0.220 | 2.5 | 31.8 | 5.29 | 7.24 | -15.5 |
-| fs 85 | 0.215 | 2.5 | 29.4 | **6.32** | 7.71 | -15.9 |
+**This cell, per corner** (0 dBm, source in the loop, mixer-switch load; code
+search over Id 2.5/3.0/3.5 mA, `spec/codes.tcl`; 0.79 GHz transient where run):
 
-**Where this leaves the rows.** gss_drop meets 6 dB at 14 of 15 corners
-(before: 10 of 15, worst 9.99 dB); fs 85 C misses by 0.32 dB at every Id
-searched (2.0-3.5 mA: 6.32-11.3 dB). NF meets 8 dB everywhere but now with
-0.01-0.02 dB to spare at sf 27 and sf 85 (the halved bottom degeneration adds
-tail noise; before, the tightest was fs 85 at 7.98). Both are open work on
-issue 2, not candidates for a revision. The suppression at 0.79 GHz (transient,
-tt 27, the table's code) is 20.4 dB, down from 25.6 dB: the RF null now sits
-about 5 mV of Vc below the DC null (23.2 dB at Vc = 0.195 V), and the gate-delay
-resistors are still at their optimum (9-16 squares tried: 19.0-20.2 dB). That
-margin is thin; the SIR bench (issue 5) must measure it end to end.
+| corner | Vc (V) | Id (mA) | supp_blk (dB) | gss_drop (dB) | supp at 0.79 GHz (dB) |
+|---|---|---|---|---|---|
+| tt -40 | 0.215 | 3.0 | 31.0 | 2.12 | |
+| tt 27 | 0.200 | 3.0 | 32.3 | 4.27 | 24.5 (30.8 one code lower) |
+| tt 85 | 0.200 | 3.0 | 28.1 | **6.86** | |
+| ss -40 | 0.215 | 3.5 | 32.6 | 0.90 | |
+| ss 27 | 0.205 | 3.5 | 29.8 | 2.91 | |
+| ss 85 | 0.200 | 3.0 | 27.8 | 5.19 | 24.7 at Id 2.5 (30.1 one code lower) |
+| ff -40 | 0.190 | 3.5 | 27.8 | 2.47 | 22.4 (27.1 one code lower) |
+| ff 27 | 0.200 | 3.5 | 30.1 | 5.20 | |
+| ff 85 | 0.215 | 3.0 | 31.1 | **8.46** | |
+| sf -40 | 0.220 | 3.5 | 34.2 | -0.10 | |
+| sf 27 | 0.210 | 3.5 | 32.1 | 1.03 | |
+| sf 85 | 0.205 | 3.5 | 28.6 | 3.19 | |
+| fs -40 | 0.215 | 3.0 | 27.2 | 2.77 | |
+| fs 27 | 0.205 | 3.0 | 30.2 | 4.19 | |
+| fs 85 | 0.215 | 2.5 | 26.6 | **6.07** | |
 
-Next step measured but not taken this session (the nis_gm layout was drawn
-on the cell above the same hour): wider bottom sinks MBS (W 160 -> 320, the
-reference 4 -> 8 so Id = 40 Iref holds) give fs 85 5.67 dB and ff 85 5.07 dB
-but NF 8.19/8.26 dB at sf 27/sf 85; with the bottom degeneration back at
-l = 20 they give fs 85 6.20 dB, ff 85 5.60 dB and NF 7.72/7.78 dB at sf 27/85
-(more NF margin than now, fs 85 still 0.2 dB over). The fs 85 row needs one
-more degree of freedom than the headroom budget at 1.8 V leaves; candidates:
-per-corner dn (a code bit), or a lower-resistance mixer switch.
+**Where this leaves the rows.** gss_drop meets 6 dB at 12 of 15 corners
+(first cell: 10 of 15); it misses at tt 85 (6.86), ff 85 (8.46, was 9.99) and
+fs 85 (6.07, was 7.25). The RF null sits one Vc code (5 mV) below the DC null
+at every corner run: a code table found at the band would gain 5-6 dB of
+suppression. NF, S11 and i_rf at the CI corners are in the datasheet of this
+run; the 15-corner NF of this cell was not run this session (the variant
+above measured 6.9-7.99 dB with the same bottom resistor).
+Open work on issue 2: the hot fast corners (more headroom without dp, e.g. a
+per-corner dn code, or a lower-resistance mixer switch), and the code search
+at the band instead of at DC.
