@@ -271,9 +271,17 @@ search over Id 2.5/3.0/3.5 mA, `spec/codes.tcl`; 0.79 GHz transient where run):
 (first cell: 10 of 15); it misses at tt 85 (6.86), ff 85 (8.46, was 9.99) and
 fs 85 (6.07, was 7.25). The RF null sits one Vc code (5 mV) below the DC null
 at every corner run: a code table found at the band would gain 5-6 dB of
-suppression. NF, S11 and i_rf at the CI corners are in the datasheet of this
-run; the 15-corner NF of this cell was not run this session (the variant
-above measured 6.9-7.99 dB with the same bottom resistor).
+suppression. **NF got worse**: the halved bottom resistor degenerates the sinks less, and
+their noise reaches the output. `analysis/nis_ac.tcl LEN=long`, linear mode,
+0.8 GHz, this cell: tt -40/27/85 7.66/7.90/**8.04**, ss 7.73/7.78/7.97,
+ff 7.77/7.91/**8.45**, sf 7.93/**8.08**/**8.19**, fs 7.47/7.62/**8.58** dB
+(first cell: 6.30-7.98 dB, all met). S11 -15.1 to -17.5 dB. So this cell
+trades NF at five corners (by 0.04-0.58 dB) for G_SS at two (tt 85 and ss 85
+now met, ff 85 and fs 85 closer); neither cell signs off the table at all 15
+corners, and the CI corners (tt 27, ss 85, ff -40) meet every row with NF
+margins of 0.03-0.23 dB. The next step is to recover the sink noise without
+the headroom, e.g. longer sinks at the same Vdsat (wider) with the resistor
+back at l = 20 (measured with dp = 0: NF 7.72/7.78 dB at sf 27/85).
 Open work on issue 2: the hot fast corners (more headroom without dp, e.g. a
 per-corner dn code, or a lower-resistance mixer switch), and the code search
 at the band instead of at DC.
