@@ -276,8 +276,8 @@ their noise reaches the output. `analysis/nis_ac.tcl LEN=long`, linear mode,
 0.8 GHz, this cell: tt -40/27/85 7.66/7.90/**8.04**, ss 7.73/7.78/7.97,
 ff 7.77/7.91/**8.45**, sf 7.93/**8.08**/**8.19**, fs 7.47/7.62/**8.58** dB
 (first cell: 6.30-7.98 dB, all met). S11 -15.1 to -17.5 dB. So this cell
-trades NF at five corners (by 0.04-0.58 dB) for G_SS at two (tt 85 and ss 85
-now met, ff 85 and fs 85 closer); neither cell signs off the table at all 15
+trades NF at five corners (by 0.04-0.58 dB) for G_SS at two (ss 85 and ff 27
+now met; tt 85, ff 85 and fs 85 closer but still over); neither cell signs off the table at all 15
 corners, and the CI corners (tt 27, ss 85, ff -40) meet every row with NF
 margins of 0.03-0.23 dB. The next step is to recover the sink noise without
 the headroom, e.g. longer sinks at the same Vdsat (wider) with the resistor
