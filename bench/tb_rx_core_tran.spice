@@ -1,21 +1,25 @@
-* tb_rx_core_tran: nis_gm + mixer4 + 2 x tia with IDEAL LO phases (bench sources), the SIR short form; see tb_rx_top_tran for the full chain.
-* tia, lo_div2 + lo_and4) for the SIR, gain and supply-coupling benches.
+* tb_rx_core_tran: RF transient of the receiver for the SIR, gain and supply
+* benches: rx_core (ctrl_dac, nis_gm, mixer4, two tia) with the LO phases either
+* ideal bench pulses (LOPATH=ideal) or made by lo_div2 + lo_and4 from a clock at
+* 2 x LO (LOPATH=real), wired as in rx_top.
+* Bias: nis_gm's five reference currents, set from the word read back after
+* writing it through the register of rx_top (checks/rx_bench.tcl write) by the
+* DAC law of spec/ctrl_word.tcl (ctrl_dac's currents against that law are the
+* DAC check's business): word @WORDBITS@.
 * RF: 100 ohm differential generator (50 ohm per side, centre tap floating),
 *   wanted tone (EMF EW V peak differential, at FW Hz) plus blocker (EMF EB,
 *   at FB Hz); both start at t=0 from the operating point.
-* Clock: differential sine at 2 x LO, 50 ohm per side, EMF CKEMF per side.
 * Supplies: vdda, vddlo, vddd 1.8 V; a tone of SUPA (V peak) at 1 MHz on vdda
 *   and SUPD on vddd (0 for none).
-* nis_gm biases: bench currents (IREFID, IVCNL, IVCLIN), as analysis/nis_dc.tcl.
-* Writes tran.tsv: time, v(ifip)-v(ifin), v(ifqp)-v(ifqn), i(vdda), i(vddlo),
-*   resampled on a uniform grid of TLIN (an integer fraction of the LO period, so
-*   LO ripple aliases onto multiples of the LO and not onto the IF tones),
-*   from TSTART to TSTOP.
+* Writes tran_raw.tsv: time, v(ifip)-v(ifin), v(ifqp)-v(ifqn), i(vdda), i(vddlo)
+*   on a uniform grid of TMAX (1/64 of the LO period).
 .lib @PDKLIB@ @LIB@
 .temp @TEMP@
 @CELL:nis_gm@
 @CELL:mixer4@
 @CELL:tia@
+@CELL:rx_core@
+@LOCELLS@
 
 
 
@@ -28,8 +32,8 @@ VSSLO vsslo 0 0
 VDDD  vddd 0 dc 1.8 sin(1.8 @SUPD@ 1meg 0 0 0)
 VSSD  vssd 0 0
 IID   vdda iref_id @IREFID@
-ICG   vdda iref_cg 100u
-ILS   vdda iref_ls 100u
+ICG   vdda iref_cg @IREFCG@
+ILS   vdda iref_ls @IREFLS@
 IVN   vdda ivc_nl @IVCNL@
 IVL   vdda ivc_lin @IVCLIN@
 * RF generator: half of each tone on each side, antiphase
@@ -40,15 +44,9 @@ VBLN w2  ct dc 0 sin(0 {@EB@/2} @FB@ 0 0 180)
 RCT  ct 0 1e9
 RSP  ep rfp 50
 RSN  en rfn 50
-* ideal 25% LO phases (vsslo..vddlo), rise/fall TEDGE, non-overlapping by construction
-VLO0 lo0 0 pulse(0 1.8 {0/(4*@LO@)} @TEDGE@ @TEDGE@ {1/(4*@LO@)-2*@TEDGE@} {1/@LO@})
-VLO1 lo1 0 pulse(0 1.8 {1/(4*@LO@)} @TEDGE@ @TEDGE@ {1/(4*@LO@)-2*@TEDGE@} {1/@LO@})
-VLO2 lo2 0 pulse(0 1.8 {2/(4*@LO@)} @TEDGE@ @TEDGE@ {1/(4*@LO@)-2*@TEDGE@} {1/@LO@})
-VLO3 lo3 0 pulse(0 1.8 {3/(4*@LO@)} @TEDGE@ @TEDGE@ {1/(4*@LO@)-2*@TEDGE@} {1/@LO@})
-XGM  rfp rfn gop gon vdda vssa vbn_rf vbp_rf iref_id iref_cg iref_ls ivc_nl ivc_lin nis_gm
-XMIX gop gon bip bin bqp bqn lo0 lo1 lo2 lo3 vssa mixer4
-XTI  bip bin ifip ifin vdda vssa tia
-XTQ  bqp bqn ifqp ifqn vdda vssa tia
+@LOPHASES@
+X1 rfp rfn ifip ifin ifqp ifqn lo0 lo1 lo2 lo3
++ iref_id iref_cg iref_ls ivc_nl ivc_lin vdda vssa vbn_rf vbp_rf rx_core
 .control
 set wr_singlescale
 tran @TMAX@ @TSTOP@ 0 @TMAX@
@@ -56,7 +54,7 @@ linearize
 let vi = v(ifip) - v(ifin)
 let vq = v(ifqp) - v(ifqn)
 let idda = -i(VDDA)
-let idlo = 0*vi
+let idlo = -i(VDDLO)
 wrdata @OUT@/tran_raw.tsv vi vq idda idlo
 .endc
 .end

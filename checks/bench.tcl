@@ -83,8 +83,14 @@ namespace eval bench {
         set log [file join $dir ngspice.log]
         set rc [catch {exec sh -c "cd '$dir' && ngspice -b deck.spice > ngspice.log 2>&1"} msg]
         set f [open $log]; set lt [read $f]; close $f
+        # a singular matrix met on the way to the operating point is a warning
+        # when a later stepping method completed it (ngspice then goes on)
+        set lc $lt
+        if {[regexp {stepping completed} $lt]} {
+            regsub -all {Warning: singular matrix:[^\n]*} $lc {} lc
+        }
         foreach pat {{[Tt]imestep too small} {doAnalyses:[^\n]*} {no convergence} {[Ss]ingular matrix} {Error[^\n]*} {could not find a valid modelname}} {
-            if {[regexp -- $pat $lt hit]} {
+            if {[regexp -- $pat $lc hit]} {
                 error "bench $name ($tag): ngspice: '$hit' (see $log)"
             }
         }

@@ -246,11 +246,14 @@ proc agree {cases} {
     exit $bad
 }
 
-set cmd [lindex $argv 0]
-if {$cmd eq "run" && [llength $argv] >= 2} {
-    if {[catch {run_case {*}[lrange $argv 1 end]} msg]} { fail $msg }
-} elseif {$cmd eq "agree"} {
-    agree [lrange $argv 1 end]
-} else {
-    puts stderr "usage: ctrl_reg_check.tcl run CASE DVIEW=tr|xs ... | agree CASE ..."; exit 2
+# run as a script (rx_bench.tcl sources this file for its stimulus procs)
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    set cmd [lindex $argv 0]
+    if {$cmd eq "run" && [llength $argv] >= 2} {
+        if {[catch {run_case {*}[lrange $argv 1 end]} msg]} { fail $msg }
+    } elseif {$cmd eq "agree"} {
+        agree [lrange $argv 1 end]
+    } else {
+        puts stderr "usage: ctrl_reg_check.tcl run CASE DVIEW=tr|xs ... | agree CASE ..."; exit 2
+    }
 }

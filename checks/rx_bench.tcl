@@ -18,6 +18,8 @@
 source [file join [file dirname [info script]] bench.tcl]
 source [file join $::ROOT checks rx_fit.tcl]
 source [file join $::ROOT spec codes.tcl]
+source [file join $::ROOT spec ctrl_word.tcl]
+source [file join $::ROOT checks ctrl_reg_check.tcl]
 
 namespace eval rx {
     variable rls 4000.0
@@ -32,15 +34,7 @@ namespace eval rx {
         foreach k {SUPA SUPD} { conv::check_number $k [dict get $d $k] }
         conv::check_value LOPATH [dict get $d LOPATH] {real ideal}
         if {$lo < 0.4e9 || $lo > 0.9e9} { error "LO $lo Hz outside the band 0.4-0.9 GHz" }
-        lassign [codes::lookup [dict get $d LIB] [dict get $d TEMP]] vc id
-        if {[dict exists $d VC]} { set vc [dict get $d VC] }
-        if {[dict exists $d ID]} { set id [dict get $d ID] }
-        dict set d IREFID [expr {$id * 1e-3 / 40.0}]
-        if {[dict get $d MODE] eq "nl"} {
-            dict set d IVCNL [expr {$vc / $rx::rls}]; dict set d IVCLIN 0
-        } else {
-            dict set d IVCNL 0; dict set d IVCLIN [expr {$codes::vc_lin / $rx::rls}]
-        }
+        dict set d IBIAS [expr {$ctrlword::ibias_ua * 1e-6}]
         dict set d EW [conv::dbm_to_emf [dict get $d PW]]
         conv::check_value BLK [dict get $d BLK] {0 1}
         dict set d EB [expr {[dict get $d BLK] ? [conv::dbm_to_emf [dict get $d PB]] : 0}]
@@ -52,7 +46,7 @@ namespace eval rx {
         if {![dict exists $d TWIN]} { dict set d TWIN [expr {$long ? 8e-6 : 1.5e-6}] }
         dict set d TSTOP [expr {[dict get $d TSET] + [dict get $d TWIN]}]
         # max step and the linearize grid: 1/64 of the LO period
-        dict set d TMAX [format %.6g [expr {1.0 / $lo / 64.0}]]
+        if {![dict exists $d TMAX]} { dict set d TMAX [format %.6g [expr {1.0 / $lo / 64.0}]] }
         return $d
     }
 
@@ -82,13 +76,180 @@ namespace eval rx {
         return [list $fw $fb [lsort -real $f]]
     }
 
+
+    # the register word for a corner's code (spec/codes.tcl) in mode MODE:
+    # Iref_id = id_base + id x id_lsb = Id / id_gain; Vc = vc x vc_lsb x vc_ohm
+    proc word {d} {
+        lassign [codes::lookup [dict get $d LIB] [dict get $d TEMP]] vc id
+        if {[dict exists $d VC]} { set vc [dict get $d VC] }
+        if {[dict exists $d ID]} { set id [dict get $d ID] }
+        set idc [expr {round(($id * 1e3 / $ctrlword::id_gain - $ctrlword::id_base) / $ctrlword::id_lsb)}]
+        set vcc [expr {round($vc / ($ctrlword::vc_lsb * 1e-6 * $ctrlword::vc_ohm))}]
+        return [ctrlword::pack [expr {[dict get $d MODE] eq "nl"}] $idc $vcc]
+    }
+    proc wordfile {d} {
+        file join $::ROOT build rx [dict get $d LEN] "[dict get $d CORNER]_[dict get $d TEMP]_[dict get $d VIEW]_word_[dict get $d MODE].txt"
+    }
+    # write the corner's word through the register of rx_top (DVIEW tr: kit
+    # transistor cells, xs: XSPICE views), read back the register outputs and
+    # ctrl_dac's regenerated bits at the end of the run. The word the DAC holds
+    # is written to the word file whatever it is (the RF runs receive with the
+    # word the chip holds); exit 1 if it is not the word that was sent.
+    proc write {d} {
+        set N [ctrlword::nbits]
+        set want [word $d]
+        set bits [format %0${N}b $want]
+        set ops [list [list reset reset {} 0 reset] [list write w $bits 0 [ctrlword::tostr $want]]]
+        set tck 5e-9
+        lassign [stimulus $ops $tck] stim tend
+        set view [dict get $d DVIEW]
+        if {$view eq "tr"} {
+            set sc "$::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+            if {![file exists $sc]} { error "kit cell netlists $sc missing" }
+            dict set d DLIB ".include $sc"
+        } else {
+            dict set d DLIB ".include [file join $::ROOT cells sc_hd_xspice.spice]"
+        }
+        set vreg {}; set vdac {}
+        for {set i [expr {$N - 1}]} {$i >= 0} {incr i -1} {
+            set b [ctrlword::bitname $i]
+            lappend vreg v(x1.$b); lappend vdac v(x1.xdac.${b}_p)
+        }
+        dict set d STIM $stim
+        dict set d VREG [join $vreg]
+        dict set d VDAC [join $vdac]
+        dict set d IBIAS [expr {$ctrlword::ibias_ua * 1e-6}]
+        # 3 us after the frame: 6.5 time constants of ctrl_dac's bit filters
+        dict set d TSTOP [expr {$tend + 3e-6}]
+        dict set d TSTEP [expr {$tck / 20.0}]
+        dict set d TMAXW 10e-9
+        set tag "rxw_[dict get $d LEN]_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_[dict get $d MODE]_$view"
+        set t0 [clock milliseconds]
+        set dir [bench::run tb_rx_top_write $d $tag]
+        set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+        set rows [bench::table [file join $dir write.tsv]]
+        set last [lindex $rows end]
+        if {[lindex $last 0] < 0.999 * [dict get $d TSTOP]} { error "write run $tag stopped at [lindex $last 0] s" }
+        # columns: t v pairs: N register outputs, N DAC bits, idda, iddd
+        set got(reg) ""; set got(dac) ""
+        for {set k 0} {$k < 2 * $N} {incr k} {
+            set v [lindex $last [expr {2 * $k + 1}]]
+            set b [expr {$v > 1.2 ? 1 : ($v < 0.6 ? 0 : "x")}]
+            append got([expr {$k < $N ? "reg" : "dac"}]) $b
+        }
+        set idda [lindex $last [expr {4 * $N + 1}]]
+        set f [wordfile $d]; file mkdir [file dirname $f]
+        set fh [open $f w]; puts $fh "$got(dac) sent=$bits reg=$got(reg) view=$view"; close $fh
+        set ok [expr {$got(reg) eq $bits && $got(dac) eq $bits}]
+        puts [format "REGWRITE %s %sC mode=%s view=%s: sent %s (%s), register %s, ctrl_dac %s: %s (I_vdda %.2f mA at rest, sim %.2g s in %.0f s wall)" \
+            [dict get $d LIB] [dict get $d TEMP] [dict get $d MODE] $view $bits [ctrlword::tostr $want] \
+            $got(reg) $got(dac) [expr {$ok ? "read back" : "DIFFERS"}] [expr {1e3 * $idda}] [dict get $d TSTOP] $wall]
+        if {!$ok} { error "the word read back from rx_top is not the word sent ($bits): register $got(reg), ctrl_dac $got(dac)" }
+    }
+
+    # the word of a run: WORD=<bits> given, or the one read back by 'write'
+    proc readword {d} {
+        if {[dict exists $d WORD]} {
+            set bits [dict get $d WORD]
+        } else {
+            set f [wordfile $d]
+            if {![file exists $f]} { error "no word read back for this corner and mode: $f missing (run 'rx_bench.tcl write' first)" }
+            set fh [open $f]; set bits [lindex [read $fh] 0]; close $fh
+        }
+        set N [ctrlword::nbits]
+        if {![regexp "^\[01\]{$N}\$" $bits]} { error "control word '$bits' is not $N bits of 0/1" }
+        scan $bits %b w
+        dict set d WORD $bits
+        dict set d WORDBITS "$bits ([ctrlword::tostr $w])"
+        return $d
+    }
+    # nis_gm's five bias currents for the word, by the DAC law (spec/ctrl_word.tcl)
+    proc biases {d} {
+        scan [dict get $d WORD] %b w
+        lassign [ctrlword::unpack $w] nl idc vcc
+        dict set d IREFID [expr {($ctrlword::id_base + $idc * $ctrlword::id_lsb) * 1e-6}]
+        dict set d IVCNL  [expr {$nl ? $vcc * $ctrlword::vc_lsb * 1e-6 : 0}]
+        dict set d IVCLIN [expr {$nl ? 0 : $ctrlword::lin_ua * 1e-6}]
+        dict set d IREFCG [expr {$ctrlword::cg_ua * 1e-6}]
+        dict set d IREFLS [expr {$ctrlword::ls_ua * 1e-6}]
+        return $d
+    }
+    # the bit pins of ctrl_dac tied as the static register outputs hold them
+    proc bitties {d} {
+        set N [ctrlword::nbits]
+        set bits [dict get $d WORD]
+        set bl {}
+        for {set i [expr {$N - 1}]} {$i >= 0} {incr i -1} {
+            lappend bl "VW_[ctrlword::bitname $i] [ctrlword::bitname $i] [expr {[string index $bits [expr {$N - 1 - $i}]] ? "vddd" : "vssd"}] 0"
+        }
+        return [join $bl \n]
+    }
+    # small-signal benches with the bias chain (bench/tb_rx_ac.spice): returns
+    # dict s11 (worst over 0.4-0.9 GHz), asup_i/asup_q, dsup_i/dsup_q (V/V at
+    # 1 MHz per V on the supply), idda (mA, rx_core + ctrl_dac)
+    proc ac {d} {
+        set d [readword $d]
+        dict set d BITS [bitties $d]
+        dict set d IBIAS [expr {$ctrlword::ibias_ua * 1e-6}]
+        if {![dict exists $d SEED]} { dict set d SEED 1 }
+        set out [dict create]
+        foreach port {rf vdda vddd} {
+            dict set d ACR [expr {$port eq "rf" ? 0.5 : 0}]
+            dict set d ACA [expr {$port eq "vdda" ? 1 : 0}]
+            dict set d ACD [expr {$port eq "vddd" ? 1 : 0}]
+            if {$port eq "rf"} {
+                dict set d ACCMD "ac lin 51 0.4e9 0.9e9\nlet zin = v(rfp,rfn) / (-i(VEP))\nlet s11 = db(abs((zin - 100) / (zin + 100)))\nwrdata [file join @OUT@ ac.tsv] s11"
+            } else {
+                dict set d ACCMD "ac lin 1 1e6 1e6\nlet hi = abs(v(ifip) - v(ifin))\nlet hq = abs(v(ifqp) - v(ifqn))\nwrdata [file join @OUT@ ac.tsv] hi hq"
+            }
+            set tag "rxac_[dict get $d LEN]_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_[dict get $d MODE]_s[dict get $d SEED]_$port"
+            set dir [bench::run tb_rx_ac $d $tag]
+            set rows [bench::table [file join $dir ac.tsv]]
+            if {$port eq "rf"} {
+                set w -999
+                foreach r $rows { set w [expr {max($w, [lindex $r 1])}] }
+                dict set out s11 $w
+                set op [bench::table [file join $dir op.tsv]]
+                dict set out idda [expr {1e3 * [lindex $op 0 1]}]
+            } else {
+                set k [expr {$port eq "vdda" ? "asup" : "dsup"}]
+                dict set out ${k}_i [lindex $rows 0 1]
+                dict set out ${k}_q [lindex $rows 0 3]
+            }
+        }
+        return $out
+    }
+
     proc resfile {d case} {
         file join $::ROOT build rx [dict get $d LEN] "[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_$case.res"
     }
 
     # one transient + fit; writes the result file and returns its dict
     proc run {case d} {
-        set tb [expr {[dict get $d LOPATH] eq "real" ? "tb_rx_top_tran" : "tb_rx_core_tran"}]
+        set tb tb_rx_core_tran
+        set d [biases [readword $d]]
+        # ideal phases: the complement of a 75% low pulse, so all four are high
+        # at t=0: the operating point has every switch on, each nis_gm output
+        # shared by the four TIA inputs, which is the DC average of 25%
+        # switching; the transient then starts near its periodic steady state
+        # (with every switch off at t=0 the TIA sat 0.2 V off and took ~1 us).
+        # Non-overlapping from the end of the first LO period.
+        if {[dict get $d LOPATH] eq "ideal"} {
+            dict set d LOCELLS ""
+            set ph {}
+            for {set k 0} {$k < 4} {incr k} {
+                lappend ph "VLO$k lo$k 0 pulse(1.8 0 {[expr {$k + 1}]/(4*@LO@)} @TEDGE@ @TEDGE@ {3/(4*@LO@)-2*@TEDGE@} {1/@LO@})"
+            }
+            dict set d LOPHASES [string map [list @LO@ [dict get $d LO] @TEDGE@ [dict get $d TEDGE]] [join $ph \n]]
+        } else {
+            dict set d LOCELLS ".include [bench::cell_path lo_div2 $d]\n.include [bench::cell_path lo_and4 $d]"
+            dict set d LOPHASES [string map [list @LO@ [dict get $d LO] @CK@ [dict get $d CKEMF]] {VGP gp 0 dc 0 sin(0 @CK@ {2*@LO@} 0 0 0)
+VGN gn 0 dc 0 sin(0 @CK@ {2*@LO@} 0 0 180)
+RGP gp ckp 50
+RGN gn ckn 50
+XDIV ckp ckn li lq lib lqb vddlo vsslo lo_div2
+XAND li lq lib lqb lo0 lo1 lo2 lo3 vddlo vsslo lo_and4}]
+        }
         set tag "rx_[dict get $d LEN]_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_$case"
         set t0 [clock milliseconds]
         set dir [bench::run $tb $d $tag]
@@ -114,7 +275,7 @@ namespace eval rx {
             idda_ma [expr {1e3 * $idda / $nn}] idlo_ma [expr {1e3 * $idlo / $nn}] \
             dc_i [dict get $fi dc] res_i [dict get $fi rms_res] rms_i [dict get $fi rms] \
             wanted_i [dict get $fi amp $fw] wanted_q [dict get $fq amp $fw] \
-            settings [dict filter $d key CORNER TEMP LIB VIEW LEN LO FW FB PW PB MODE LOPATH SUPA SUPD TSET TWIN TMAX]]
+            settings [dict filter $d key CORNER TEMP LIB VIEW LEN LO FW FB PW PB MODE LOPATH SUPA SUPD TSET TWIN TMAX WORDBITS]]
         if {[dict get $d EB] > 0} {
             dict set res blocker_i [dict get $fi amp $fb]
         }
@@ -175,13 +336,45 @@ proc rx_main {argv} {
                 bench::record $fh gss_drop $d [format %.3f $drop] $x
                 set irf 0
                 foreach r [list $r0 $rl $rn] { set irf [expr {max($irf, [dict get $r idda_ma])}] }
-                bench::record $fh i_rf $d [format %.3f $irf] "source=rx_top_tran"
-                if {[dict exists $r0 sup_i] && [dict get $d SUPA] != 0} {
-                    set rej [expr {20.0 * log10([dict get $d SUPA] / [dict get $r0 sup_i])}]
-                    bench::record $fh asup_rej $d [format %.2f $rej] "source=rx_tran tone=1MHz"
-                }
+                bench::record $fh i_rf $d [format %.3f $irf] "source=rx_tran"
                 close $fh
             }
+        }
+        ac {
+            # s11, asup_rej, dsup_coup, i_rf of the receiver with its bias chain;
+            # SEEDS=n: n fixed mismatch seeds (LIB=<corner>_mm), the worst counts
+            set d [rx::settings [lrange $argv 1 end]]
+            set seeds [expr {[dict exists $d SEEDS] ? [dict get $d SEEDS] : 1}]
+            conv::check_number SEEDS $seeds
+            set tone 0.01
+            set w [dict create s11 -999 asup 999 dsup -999 idda 0]
+            for {set sd 1} {$sd <= $seeds} {incr sd} {
+                dict set d SEED $sd
+                set r [rx::ac $d]
+                set as [expr {-20.0 * log10(max([dict get $r asup_i], [dict get $r asup_q]))}]
+                set ds [expr {20.0 * log10(max([dict get $r dsup_i], [dict get $r dsup_q]))}]
+                puts [format "RXAC %s %sC mode=%s seed=%d: S11 worst %.2f dB, vdda->IF %.1f dB (asup_rej %.1f dB), vddd->IF %.1f dB, I_vdda %.2f mA" \
+                    [dict get $d LIB] [dict get $d TEMP] [dict get $d MODE] $sd [dict get $r s11] [expr {-$as}] $as $ds [dict get $r idda]]
+                dict set w s11 [expr {max([dict get $w s11], [dict get $r s11])}]
+                dict set w asup [expr {min([dict get $w asup], $as)}]
+                dict set w dsup [expr {max([dict get $w dsup], $ds)}]
+                dict set w idda [expr {max([dict get $w idda], [dict get $r idda])}]
+            }
+            if {[dict exists $d MEAS]} {
+                set fh [open [dict get $d MEAS] a]
+                set x "mode=[dict get $d MODE] seeds=$seeds source=rx_ac"
+                bench::record $fh s11 $d [format %.2f [dict get $w s11]] $x
+                bench::record $fh asup_rej $d [format %.2f [dict get $w asup]] "$x tone=1MHz"
+                bench::record $fh dsup_coup $d [format %.2f [dict get $w dsup]] "$x tone=1MHz"
+                bench::record $fh i_rf $d [format %.3f [dict get $w idda]] $x
+                close $fh
+            }
+        }
+        write {
+            set d [rx::settings [lrange $argv 1 end]]
+            if {![dict exists $d DVIEW]} { dict set d DVIEW [expr {[dict get $d LEN] eq "long" ? "xs" : "tr"}] }
+            conv::check_value DVIEW [dict get $d DVIEW] {tr xs}
+            rx::write $d
         }
         gain {
             # cases g<LO in MHz>: linear, no blocker, real LO path; worst LO counts
@@ -194,14 +387,15 @@ proc rx_main {argv} {
                 puts [format "GAIN %s %sC LO %.0f MHz: %.2f dB (I), Q %.2f dB" [dict get $d LIB] [dict get $d TEMP] \
                     [expr {$lo / 1e6}] $g [expr {20.0 * log10([dict get $r wanted_q] / $ew)}]]
                 set worst [expr {min($worst, $g)}]
+                set s [dict get $r settings]
                 if {[dict exists $d MEAS]} {
                     set fh [open [dict get $d MEAS] a]
-                    bench::record $fh gain_lin $d [format %.3f $g] "lo=$lo source=rx_top_tran"
+                    bench::record $fh gain_lin $d [format %.3f $g] "lo=$lo lopath=[dict get $s LOPATH] source=rx_tran"
                     close $fh
                 }
             }
         }
-        default { error "usage: rx_bench.tcl run CASE ... | sir ... | gain ..." }
+        default { error "usage: rx_bench.tcl write|run CASE|sir|gain|ac KEY=VAL ..." }
     }
 }
 if {[catch {rx_main $argv} msg]} { puts stderr "rx_bench: $msg"; exit 1 }

@@ -79,8 +79,20 @@ foreach key $keys {
     set unit [dict get $row unit]
     set value missing; set ok 0; set extra ""
     if {[info exists rec($key)]} {
+        # a figure measured end to end (source=sir, the receiver's SIR bench)
+        # replaces its prediction (source=analysis, nis_gm's DC transfer): the
+        # prediction is printed as a note, not judged
+        set recs $rec($key)
+        set meas {}; set pred {}
+        foreach kv $recs {
+            if {[dict exists $kv source] && [dict get $kv source] eq "analysis"} { lappend pred $kv } else { lappend meas $kv }
+        }
+        if {[llength $pred] && [llength $meas] && [lsearch -glob $meas "*source sir*"] >= 0} {
+            foreach kv $pred { puts "NOTE $id corner=$c temp=$t view=$v predicted=[dict get $kv value] (replaced by the end-to-end measurement)" }
+            set recs $meas
+        }
         # repeated records of one figure (Monte Carlo, several LOs): the worst counts
-        foreach kv $rec($key) {
+        foreach kv $recs {
             set x [dict get $kv value]
             if {![string is double -strict $x]} { set value missing; break }
             if {$value eq "missing" || ($op in {< <=} && $x > $value) || ($op in {> >=} && $x < $value)} {

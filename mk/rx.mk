@@ -1,24 +1,59 @@
-# Receiver (issue 5): end-to-end transient benches of rx_top / the receiver core.
-#   make rx-run.<corner>.<temp>.<case>   one transient + tone fit (build/rx/<len>/*.res)
-#   make rx-sir.<corner>.<temp>          SIR lines and supp_blk / gss_drop (source=sir), i_rf, asup_rej
-# Cases of the SIR bench (ideal bench LO phases, LOPATH=ideal, see README):
-#   lin0  linear, no blocker, 10 mV 1 MHz on vdda (G_lin,0 and asup_rej)
-#   lin_0 nl_0   linear / nonlinear with the 0 dBm blocker 10 MHz below the LO
-# NOT yet in TEST_TARGETS: the chain is a first cut (issue 5 work in progress);
-# each short run costs ~5 min of one core.
+# Receiver (issue 5): end-to-end benches of the whole receiver.
+#   make rx-write.<corner>.<temp>.<mode>  the corner's word written through the
+#                                         register of rx_top and read back (REGWRITE)
+#   make rx-run.<corner>.<temp>.<case>    one RF transient + tone fit (build/rx/<len>/*.res)
+#   make rx-sir.<corner>.<temp>           SIR lines at 0 dBm; supp_blk, gss_drop,
+#                                         i_rf (source=sir)
+#   make rx-ac.<corner>.<temp>            s11, asup_rej, dsup_coup, i_rf of rx_core with
+#                                         ctrl_dac (small signal, RXSEEDS mismatch seeds)
+#   make rx-sir53.<corner>.<temp>         SIR lines at 5.3 dBm (thesis comparison, no limit)
+#   make rx-gain.<corner>.<temp>          gain_lin at LO 0.4/0.65/0.9 GHz
+# Cases (checks/rx_bench.tcl; LOPATH ideal unless said):
+#   lin0          linear, no blocker (G_lin,0)
+#   lin_<pb> nl_<pb>  linear / nonlinear, blocker <pb> dBm 10 MHz below the LO
+#   g<MHz>        linear, no blocker, LO <MHz>, real LO path (lo_div2 + lo_and4
+#                 from the 2 x LO clock)
+# RXLEN=long gives the long form (2 + 8 us window, XSPICE register view).
 RX_TCL := $(TCLSH) checks/rx_bench.tcl
+RXLEN  ?= short
 rx_c = $(word 1,$(subst ., ,$(1)))
 rx_t = $(word 2,$(subst ., ,$(1)))
 rx_k = $(word 3,$(subst ., ,$(1)))
-rx_case_args = $(if $(filter lin0,$(1)),MODE=lin BLK=0 SUPA=0.01,$(if $(filter nl_%,$(1)),MODE=nl PB=$(patsubst nl_%,%,$(1)),MODE=lin PB=$(patsubst lin_%,%,$(1))))
+rx_mode = $(if $(filter nl_%,$(1)),nl,lin)
+rx_case_args = $(strip \
+  $(if $(filter lin0,$(1)),MODE=lin BLK=0, \
+  $(if $(filter g%,$(1)),MODE=lin BLK=0 LOPATH=real LO=$(patsubst g%,%,$(1))e6, \
+  $(if $(filter nl_%,$(1)),MODE=nl PB=$(patsubst nl_%,%,$(1)),MODE=lin PB=$(patsubst lin_%,%,$(1))))))
 
-.PHONY: rx-sir-test
-rx-run.%:
+.PHONY: rx-test
+rx-write.%:
 	@mkdir -p $(B)/log
-	@$(RX_TCL) run $(call rx_k,$*) CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(or $(RXLEN),short) $(call rx_case_args,$(call rx_k,$*)) > $(B)/log/rx-run.$*.log 2>&1 || { cat $(B)/log/rx-run.$*.log; exit 1; }
+	@$(RX_TCL) write CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) MODE=$(call rx_k,$*) > $(B)/log/rx-write.$*.log 2>&1; rc=$$?; cat $(B)/log/rx-write.$*.log; exit $$rc
+
+# a run needs the word of its mode written first (rx-write); the .res file it
+# leaves is what rx-sir / rx-gain read, and they fail if it is missing
+.SECONDEXPANSION:
+rx-run.%: rx-write.$$(call rx_c,$$*).$$(call rx_t,$$*).$$(call rx_mode,$$(call rx_k,$$*))
+	@mkdir -p $(B)/log
+	@$(RX_TCL) run $(call rx_k,$*) CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) $(call rx_case_args,$(call rx_k,$*)) > $(B)/log/rx-run.$*.log 2>&1; rc=$$?; cat $(B)/log/rx-run.$*.log; exit $$rc
 
 rx-sir.%: rx-run.%.lin0 rx-run.%.lin_0 rx-run.%.nl_0
 	@mkdir -p $(B)/meas/test
-	@$(RX_TCL) sir CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(or $(RXLEN),short) PB=0 SUPA=0.01 MEAS=$(B)/meas/test/rx_sir_$*.meas
+	@rm -f $(B)/meas/test/rx_sir_$*.meas
+	@$(RX_TCL) sir CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) PB=0 MEAS=$(B)/meas/test/rx_sir_$*.meas
 
-rx-sir-test: rx-sir.tt.27 rx-sir.ss.85 rx-sir.ff.-40
+rx-sir53.%: rx-run.%.lin0 rx-run.%.lin_5.3 rx-run.%.nl_5.3
+	@$(RX_TCL) sir CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) PB=5.3
+
+rx-gain.%: rx-run.%.g400 rx-run.%.g650 rx-run.%.g900
+	@mkdir -p $(B)/meas/test
+	@rm -f $(B)/meas/test/rx_gain_$*.meas
+	@$(RX_TCL) gain CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) LOS="400e6 650e6 900e6" MEAS=$(B)/meas/test/rx_gain_$*.meas
+
+RXSEEDS ?= 5
+rx-ac.%: rx-write.%.nl
+	@mkdir -p $(B)/meas/test $(B)/log
+	@rm -f $(B)/meas/test/rx_ac_$*.meas
+	@$(RX_TCL) ac CORNER=$(call rx_c,$*) LIB=$(call rx_c,$*)_mm TEMP=$(call rx_t,$*) LEN=$(RXLEN) MODE=nl SEEDS=$(RXSEEDS) MEAS=$(B)/meas/test/rx_ac_$*.meas
+
+rx-test: rx-sir.tt.27 rx-sir.ss.85 rx-sir.ff.-40 rx-sir53.tt.27 rx-gain.tt.27 rx-gain.ss.85 rx-gain.ff.-40 rx-ac.tt.27 rx-ac.ss.85 rx-ac.ff.-40

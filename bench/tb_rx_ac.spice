@@ -1,0 +1,48 @@
+* tb_rx_ac: small-signal benches of the receiver with its bias chain: ctrl_dac
+* (eleven bit pins tied to vddd for a 1 and vssd for a 0, the levels of the
+* static register outputs, word @WORDBITS@ read back after writing it through
+* the register of rx_top) driving rx_core, LO phases lo0 and lo1 held on, lo2
+* and lo3 off: outp feeds ip and qp, outn feeds in and qn. Each TIA input then
+* takes half of one nis_gm output, the share it takes on average under 25%
+* switching (a quarter of each output), so the baseband paths from the
+* supplies to the IF outputs see the operating point they see while
+* receiving, and no switch pair shorts a TIA's two inputs (all four phases on
+* would, and the TIA would then run open loop differentially). At RF the input
+* sees nis_gm loaded by the mixer and two TIA inputs.
+* PORT selects the AC source: rf (S11, 100 ohm differential, 0.4-0.9 GHz),
+* vdda or vddd (1 V AC on that supply: transfer to the differential I and Q
+* outputs at 1 MHz).
+.lib @PDKLIB@ @LIB@
+.temp @TEMP@
+.option seed=@SEED@
+@CELL:ctrl_dac@
+@CELL:nis_gm@
+@CELL:mixer4@
+@CELL:tia@
+@CELL:rx_core@
+VDDA  vdda 0 dc 1.8 ac @ACA@
+VSSA  vssa 0 0
+VBN   vbn_rf 0 0
+VBP   vbp_rf vdda 0
+VDDD  vddd 0 dc 1.8 ac @ACD@
+VSSD  vssd 0 0
+IB    vdda ibias @IBIAS@
+@BITS@
+VEP  ep ct dc 0 ac @ACR@
+EEN  en ct ep ct -1
+RCT  ct 0 1e9
+RSP  ep rfp 50
+RSN  en rfn 50
+VLO  lon 0 1.8
+VLF  lof 0 0
+XDAC nl id3 id2 id1 id0 vc5 vc4 vc3 vc2 vc1 vc0 ibias iref_id ivc_nl ivc_lin iref_cg iref_ls
++ vdda vssa ctrl_dac
+X1 rfp rfn ifip ifin ifqp ifqn lon lon lof lof
++ iref_id iref_cg iref_ls ivc_nl ivc_lin vdda vssa vbn_rf vbp_rf rx_core
+.control
+op
+let idda = -i(VDDA)
+wrdata @OUT@/op.tsv idda
+@ACCMD@
+.endc
+.end
