@@ -21,7 +21,8 @@
 *   rfp rfn          RF current in (nis_gm outp/outn), DC at the TIA virtual ground ~0.9 V
 *   ip in qp qn      to the I and Q TIA inputs (virtual grounds)
 *   lo0 lo1 lo2 lo3  25% LO phases from lo_and4 (vsslo..vddlo)
-*   vbn              body of the switches (p-well; vssa now, the RF deep-n-well p-well in layout)
+*   vbn              body of the switches: the substrate (p-tap rings of layout/mixer4.tcl,
+*                    no deep n-well pocket); vssa at the top level
 .subckt mixer4 rfp rfn ip in qp qn lo0 lo1 lo2 lo3 vbn
 XS0P rfp lo0 ip vbn sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=12
 XS0N rfn lo0 in vbn sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=12
