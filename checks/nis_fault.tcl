@@ -49,31 +49,34 @@ proc supp_fault {name devices k} {
     return [list $goodok $caught]
 }
 
-set name [lindex $argv 0]
-set res [file join $::ROOT build fault [expr {$name eq "halfpair" ? "long/" : ""}]nis_$name.fault]
-file mkdir [file dirname $res]
-if {[catch {
-    # the devices each fault halves
-    set devices [dict create \
-        offset_half {XMVNA XMVPC} \
-        halfpair    {XMPA1 XMPA2 XMNB1 XMNB2}]
-    # offset_half: the devices that make the offset of one offset pair (the Vc
-    #   sink on pap and the Vc source into pbn: the gates of the pair on stp)
-    # halfpair: the customer's wording, the transistors of one offset pair
-    #   (the -2Vc pair, PMOS on stp and NMOS on sbn). Measured and printed;
-    #   see docs/milestone1.md for why the suppression does not move (scaling
-    #   both devices of a pair leaves its offset unchanged).
-    if {![dict exists $devices $name]} { error "unknown fault '$name'" }
-    lassign [supp_fault $name [dict get $devices $name] 0.5] goodok caught
-    if {!$goodok} {
-        set line "FAULT $name NOT caught (the good cell fails supp_blk too)"
-    } elseif {[llength $caught]} {
-        set line "FAULT $name caught by supp_blk"
-    } else {
-        set line "FAULT $name NOT caught"
+# run as a script (rx_fault.tcl sources this file for plant_scale)
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    set name [lindex $argv 0]
+    set res [file join $::ROOT build fault [expr {$name eq "halfpair" ? "long/" : ""}]nis_$name.fault]
+    file mkdir [file dirname $res]
+    if {[catch {
+        # the devices each fault halves
+        set devices [dict create \
+            offset_half {XMVNA XMVPC} \
+            halfpair    {XMPA1 XMPA2 XMNB1 XMNB2}]
+        # offset_half: the devices that make the offset of one offset pair (the Vc
+        #   sink on pap and the Vc source into pbn: the gates of the pair on stp)
+        # halfpair: the customer's wording, the transistors of one offset pair
+        #   (the -2Vc pair, PMOS on stp and NMOS on sbn). Measured and printed;
+        #   see docs/milestone1.md for why the suppression does not move (scaling
+        #   both devices of a pair leaves its offset unchanged).
+        if {![dict exists $devices $name]} { error "unknown fault '$name'" }
+        lassign [supp_fault $name [dict get $devices $name] 0.5] goodok caught
+        if {!$goodok} {
+            set line "FAULT $name NOT caught (the good cell fails supp_blk too)"
+        } elseif {[llength $caught]} {
+            set line "FAULT $name caught by supp_blk"
+        } else {
+            set line "FAULT $name NOT caught"
+        }
+    } msg]} {
+        set line "FAULT $name NOT caught (the fault run failed: $msg)"
     }
-} msg]} {
-    set line "FAULT $name NOT caught (the fault run failed: $msg)"
+    set f [open $res w]; puts $f $line; close $f
+    puts $line
 }
-set f [open $res w]; puts $f $line; close $f
-puts $line

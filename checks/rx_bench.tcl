@@ -1,19 +1,34 @@
 #!/usr/bin/env tclsh
 # rx_bench.tcl: end-to-end benches of the receiver (issue 5).
 #
-# usage: tclsh checks/rx_bench.tcl run  CASE KEY=VAL ...   one transient, fit, result file
-#        tclsh checks/rx_bench.tcl sir  KEY=VAL ...        combine the SIR cases of a corner
-#        tclsh checks/rx_bench.tcl gain KEY=VAL ...        combine the gain cases of a corner
-# Keys: CORNER TEMP VIEW LEN (bench.tcl), LO (Hz), FW FB (Hz), PW PB (dBm),
-#       MODE lin|nl, LOPATH real|ideal, SUPA SUPD (V peak, 1 MHz tone), MEAS file.
-# Cases (CASE names the result file build/rx/<LEN>/<corner>_<temp>_<CASE>.res):
-#   any name; the keys say what runs.
+# usage: tclsh checks/rx_bench.tcl write KEY=VAL ...      write the corner's word through rx_top's
+#                                                         register, read it back (REGWRITE)
+#        tclsh checks/rx_bench.tcl run CASE KEY=VAL ...   one RF transient of rx_core, tone fit, .res file
+#        tclsh checks/rx_bench.tcl sir  KEY=VAL ...       SIR lines and supp_blk / gss_drop / i_rf
+#        tclsh checks/rx_bench.tcl gain KEY=VAL ...       gain_lin over LOS
+#        tclsh checks/rx_bench.tcl ac   KEY=VAL ...       s11, asup_rej, dsup_coup, i_rf (small signal,
+#                                                         rx_core with ctrl_dac, SEEDS mismatch seeds)
+# Keys: CORNER TEMP VIEW LEN LIB (bench.tcl), LO (Hz), FW FB (Hz), PW PB (dBm), RXNAME
+#       (prefix of the word, result and run names: planted-fault runs),
+#       BLK 0|1, MODE lin|nl, LOPATH real|ideal, DVIEW tr|xs (register view of
+#       'write'; default tr in the short form, xs in the long), WORD=<bits> (run
+#       with this word instead of the read-back one), TSET TWIN TMAX, MEAS file.
+#
+# The flow of a corner: 'write' runs rx_top whole (register, DACs, LO path at
+# rest, rx_core) while a reset and one frame are clocked in, and reads back the
+# register outputs and ctrl_dac's regenerated bits; the word ctrl_dac holds is
+# what the receiver receives with. 'run' then drives rx_core's bias pins with
+# that word's currents (DAC law of spec/ctrl_word.tcl) and runs the RF
+# transient; the register and the DACs are static while receiving and would
+# only triple the run time (see cells/rx_core.spice).
+#
 # The IF levels are least-squares fits of the known tones (checks/rx_fit.tcl)
 # to the differential I output over a window after settling: short form
-# TSET + TWIN = 0.5 + 1.5 us, long form 2 + 8 us. The long window holds
-# 5.6 periods of the 0.7 MHz wanted tone; the short one 1.05, which a fit of
-# known frequencies resolves (no leakage: the model is exact up to noise-free
-# simulator error); make rx-agree compares the two at tt.
+# TSET + TWIN = 0.3 + 1.0 us, long form 2 + 8 us. The long window holds 5.6
+# periods of the 0.7 MHz wanted tone, the short one 0.7; a fit of known
+# frequencies resolves it as long as the model holds every tone present, and
+# the fit residual is printed to show how far it does. The short form's
+# agreement with the long one is measured at tt (docs/receiver.md).
 
 source [file join [file dirname [info script]] bench.tcl]
 source [file join $::ROOT checks rx_fit.tcl]
@@ -27,7 +42,8 @@ namespace eval rx {
     variable thesis_supp 38.5
 
     proc settings {argv} {
-        set d [bench::settings $argv {LO 0.8e9 PW -54 PB 0 BLK 1 MODE lin LOPATH ideal SUPA 0 SUPD 0}]
+        set d [bench::settings $argv {LO 0.8e9 PW -54 PB 0 BLK 1 MODE lin LOPATH ideal SUPA 0 SUPD 0 RXNAME {}}]
+        if {![regexp {^[a-z0-9_]*$} [dict get $d RXNAME]]} { error "RXNAME '[dict get $d RXNAME]': lower-case letters, digits, _ only" }
         set lo [dict get $d LO]
         if {![dict exists $d FW]} { dict set d FW [expr {$lo + 0.7e6}] }
         if {![dict exists $d FB]} { dict set d FB [expr {$lo - 10e6}] }
@@ -42,8 +58,8 @@ namespace eval rx {
         dict set d CKEMF [expr {sqrt(8.0 * 50.0 * 1e-3)}]
         dict set d TEDGE 40p
         set long [expr {[dict get $d LEN] eq "long"}]
-        if {![dict exists $d TSET]} { dict set d TSET [expr {$long ? 2e-6 : 0.5e-6}] }
-        if {![dict exists $d TWIN]} { dict set d TWIN [expr {$long ? 8e-6 : 1.5e-6}] }
+        if {![dict exists $d TSET]} { dict set d TSET [expr {$long ? 2e-6 : 0.3e-6}] }
+        if {![dict exists $d TWIN]} { dict set d TWIN [expr {$long ? 8e-6 : 1.0e-6}] }
         dict set d TSTOP [expr {[dict get $d TSET] + [dict get $d TWIN]}]
         # max step and the linearize grid: 1/64 of the LO period
         if {![dict exists $d TMAX]} { dict set d TMAX [format %.6g [expr {1.0 / $lo / 64.0}]] }
@@ -80,7 +96,7 @@ namespace eval rx {
     # the register word for a corner's code (spec/codes.tcl) in mode MODE:
     # Iref_id = id_base + id x id_lsb = Id / id_gain; Vc = vc x vc_lsb x vc_ohm
     proc word {d} {
-        lassign [codes::lookup [dict get $d LIB] [dict get $d TEMP]] vc id
+        lassign [codes::rx_lookup [dict get $d CORNER] [dict get $d TEMP]] vc id
         if {[dict exists $d VC]} { set vc [dict get $d VC] }
         if {[dict exists $d ID]} { set id [dict get $d ID] }
         set idc [expr {round(($id * 1e3 / $ctrlword::id_gain - $ctrlword::id_base) / $ctrlword::id_lsb)}]
@@ -88,7 +104,7 @@ namespace eval rx {
         return [ctrlword::pack [expr {[dict get $d MODE] eq "nl"}] $idc $vcc]
     }
     proc wordfile {d} {
-        file join $::ROOT build rx [dict get $d LEN] "[dict get $d CORNER]_[dict get $d TEMP]_[dict get $d VIEW]_word_[dict get $d MODE].txt"
+        file join $::ROOT build rx [dict get $d LEN] "[dict get $d RXNAME][dict get $d CORNER]_[dict get $d TEMP]_[dict get $d VIEW]_word_[dict get $d MODE].txt"
     }
     # write the corner's word through the register of rx_top (DVIEW tr: kit
     # transistor cells, xs: XSPICE views), read back the register outputs and
@@ -123,7 +139,7 @@ namespace eval rx {
         dict set d TSTOP [expr {$tend + 3e-6}]
         dict set d TSTEP [expr {$tck / 20.0}]
         dict set d TMAXW 10e-9
-        set tag "rxw_[dict get $d LEN]_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_[dict get $d MODE]_$view"
+        set tag "rxw_[dict get $d RXNAME][dict get $d LEN]_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_[dict get $d MODE]_$view"
         set t0 [clock milliseconds]
         set dir [bench::run tb_rx_top_write $d $tag]
         set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
@@ -221,7 +237,7 @@ namespace eval rx {
     }
 
     proc resfile {d case} {
-        file join $::ROOT build rx [dict get $d LEN] "[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_$case.res"
+        file join $::ROOT build rx [dict get $d LEN] "[dict get $d RXNAME][dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_$case.res"
     }
 
     # one transient + fit; writes the result file and returns its dict
@@ -250,7 +266,7 @@ RGN gn ckn 50
 XDIV ckp ckn li lq lib lqb vddlo vsslo lo_div2
 XAND li lq lib lqb lo0 lo1 lo2 lo3 vddlo vsslo lo_and4}]
         }
-        set tag "rx_[dict get $d LEN]_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_$case"
+        set tag "rx_[dict get $d RXNAME][dict get $d LEN]_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_$case"
         set t0 [clock milliseconds]
         set dir [bench::run $tb $d $tag]
         set wall [expr {([clock milliseconds] - $t0) / 1000.0}]

@@ -50,10 +50,29 @@ rx-gain.%: rx-run.%.g400 rx-run.%.g650 rx-run.%.g900
 	@rm -f $(B)/meas/test/rx_gain_$*.meas
 	@$(RX_TCL) gain CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) LOS="400e6 650e6 900e6" MEAS=$(B)/meas/test/rx_gain_$*.meas
 
+# gain at the worst LO of tt only (0.9 GHz, docs/receiver.md): the short form at ss/ff
+rx-gain900.%: rx-run.%.g900
+	@mkdir -p $(B)/meas/test
+	@rm -f $(B)/meas/test/rx_gain_$*.meas
+	@$(RX_TCL) gain CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) LOS="900e6" MEAS=$(B)/meas/test/rx_gain_$*.meas
+
 RXSEEDS ?= 5
 rx-ac.%: rx-write.%.nl
 	@mkdir -p $(B)/meas/test $(B)/log
 	@rm -f $(B)/meas/test/rx_ac_$*.meas
 	@$(RX_TCL) ac CORNER=$(call rx_c,$*) LIB=$(call rx_c,$*)_mm TEMP=$(call rx_t,$*) LEN=$(RXLEN) MODE=nl SEEDS=$(RXSEEDS) MEAS=$(B)/meas/test/rx_ac_$*.meas
 
-rx-test: rx-sir.tt.27 rx-sir.ss.85 rx-sir.ff.-40 rx-sir53.tt.27 rx-gain.tt.27 rx-gain.ss.85 rx-gain.ff.-40 rx-ac.tt.27 rx-ac.ss.85 rx-ac.ff.-40
+# the whole receiver at the CI corners (not yet in make test: see docs/receiver.md)
+rx-test: rx-sir.tt.27 rx-sir.ss.85 rx-sir.ff.-40 rx-sir53.tt.27 rx-gain.tt.27 rx-gain900.ss.85 rx-gain900.ff.-40 rx-ac.tt.27 rx-ac.ss.85 rx-ac.ff.-40 rx-fault
+
+# planted faults caught end to end (checks/rx_fault.tcl), at tt 27 C:
+#   rx_offset_half  one offset pair's offset devices at half width -> supp_blk (SIR bench)
+#   rx_vc_bit_flip  vc3 of the register inverted -> REGWRITE read-back and supp_blk (SIR bench)
+.PHONY: rx-fault
+rx-fault-offset_half: rx-sir.tt.27
+	@mkdir -p $(B)/fault
+	@$(TCLSH) checks/rx_fault.tcl offset_half
+rx-fault-vc_bit_flip: rx-sir.tt.27 ctrl_fault
+	@mkdir -p $(B)/fault
+	@$(TCLSH) checks/rx_fault.tcl vc_bit_flip
+rx-fault: rx-fault-offset_half rx-fault-vc_bit_flip

@@ -29,4 +29,27 @@ namespace eval codes {
         if {$base ne $corner} { return [lookup $base $temp] }
         error "no control code for corner $corner at $temp C in spec/codes.tcl (run make tune)"
     }
+    # The receiver's words (the codes the register holds in rx_top): the Vc code
+    # searched end to end in the SIR bench (checks/rx_bench.tcl, nonlinear run
+    # with the 0 dBm blocker at a few codes, the deepest blocker level kept;
+    # Id as above). In the receiver the null sits below the DC-transfer code
+    # above: the mixer and the TIA input load nis_gm's outputs at RF and at the
+    # blocker's IF (docs/receiver.md has the searches). Corners not yet searched
+    # have no receiver code, and a receiver bench there stops with that message.
+    # Searched (blocker IF level in dBV, nonlinear, 0 dBm; TIA with Cf 20 pF):
+    #   tt 27:  vc 35 -19.4, 36 -21.4, 37 -20.0 (40, the DC code: -10.6)
+    #   ss 85:  vc 34 -19.3, 36 -26.4, 38 -29.0, 40 -19.7
+    #   ff -40: vc 32 -14.5, 33 -16.5, 34 -17.4, 35 -16.4, 36 -14.4
+    variable rx_table {
+        {tt 27} {0.180 3.0}   {ss 85} {0.190 3.0}   {ff -40} {0.170 3.5}
+    }
+    proc rx_lookup {corner temp} {
+        variable rx_table
+        foreach {k v} $rx_table {
+            if {[lindex $k 0] eq $corner && [lindex $k 1] == $temp} { return $v }
+        }
+        regsub {_mm$} $corner {} base
+        if {$base ne $corner} { return [rx_lookup $base $temp] }
+        error "no receiver code for corner $corner at $temp C in spec/codes.tcl (search it with the SIR bench, docs/receiver.md)"
+    }
 }
