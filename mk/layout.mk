@@ -22,10 +22,12 @@
 # MiMs, extract 3-4 s, netgen 0.1 s); with the dnw check about 17 s (2026-12-16).
 # layout-mixer4 about 4.5 s alone (build+drc 2.8 s, extract 1.3 s, netgen 0.0 s;
 # 2026-12-16, 8 cores); no dnw check: the switches sit in the substrate (vbn).
+# layout-tia about 11 s alone (build+drc 7 s, extract 3 s, netgen 0.1 s; 2026-12-16);
+# no dnw check: no RF devices.
 # layout-fault-nis_gm about 80 s (good nis_gm once, two faulty copies).
 # Generated files (.mag, .gds, .ext, extracted netlists) stay in build/.
 
-LAYOUT_CELLS := lo_and4 lo_div2 ctrl_dac nis_gm ctrl_reg mixer4
+LAYOUT_CELLS := lo_and4 lo_div2 ctrl_dac nis_gm ctrl_reg mixer4 tia
 LAYOUT_TCL   := $(TCLSH) checks/layout_check.tcl
 
 LAYOUT_TARGETS := $(addprefix layout-,$(LAYOUT_CELLS))
@@ -46,5 +48,5 @@ layout-fault-nis_gm:
 	@mkdir -p $(B)/log $(B)/fault
 	@$(TCLSH) checks/layout_fault.tcl nis_dnw_deleted nis_ring_spacing > $(B)/log/$@.log 2>&1; grep ^FAULT $(B)/log/$@.log
 
-TEST_TARGETS  += layout-lo_and4 layout-lo_div2 layout-ctrl_dac layout-nis_gm layout-ctrl_reg layout-mixer4
+TEST_TARGETS  += layout-lo_and4 layout-lo_div2 layout-ctrl_dac layout-nis_gm layout-ctrl_reg layout-mixer4 layout-tia
 FAULT_TARGETS += layout-fault layout-fault-nis_gm
