@@ -1,34 +1,64 @@
 * tia: differential transimpedance amplifier for one IF channel (I or Q), kit devices only
 *
-* Two-stage Miller op-amp with output common-mode feedback, RC feedback from kit
-* high-resistance poly and MIM caps, and an input common-mode current loop.
+* Two-stage Miller op-amp with class-AB output stages and output common-mode
+* feedback, RC feedback from kit high-resistance poly and MIM caps, and an
+* input common-mode current loop (PI: slow OTA + capacitive feed-forward).
+* Every bias gate sits behind an RC low-pass, so at 1 MHz the bias currents do
+* not follow vdda.
 *
-*  - Transimpedance: Rf = res_high_po_0p69 l=16 (8.3 kohm) per side, Cf = 12.7 pF
-*    (MIM 30x30 x7) per side: one IF pole at ~1.5 MHz (Rf raised from 5.2k: the
-*    first chain run gave 22.7 dB conversion gain at tt, below the 25 dB limit). The wanted tone at
-*    0.7 MHz loses ~0.4 dB; the 10 MHz blocker sits ~16 dB down the response.
+*  - Transimpedance: Rf = res_high_po_0p69 l=16 (8.3 kohm) per side, Cf = MIM
+*    30x30 x11 per side (~20 pF): one IF pole at ~1 MHz (was 1.5 MHz with x7).
+*    Linear-mode gain at tt 27 C (rx_bench run, lin, no blocker, vc=35 word):
+*    wanted -26.46 dBV, ~28.2 dB over the generator EMF (was -25.65 dBV, 29 dB).
 *    Differential input current i (into inp, out of inn) gives
 *    V(outp) - V(outn) = +i * Rf at low frequency.
-*  - Cin: 11 pF across the inputs and 5.5 pF from each to vssa: the RF-rate
-*    current of the passive mixer (LO harmonics, the sum products) returns
-*    there instead of through the op-amp.
-*  - Op-amp: NMOS lvt input pair (the inputs sit at 0.9 V; lvt leaves the tail
-*    0.3-0.4 V), PMOS loads set by the CMFB, PMOS common-source output stages
-*    (200 uA each) with NMOS sinks, Miller caps with nulling resistors.
+*  - Cin: MIM 30x30 x30 across the inputs (~54 pF) and x3 from each input to
+*    vssa; the 18 pF CM feed-forward caps (below) add ~9 pF across the inputs.
+*    The RF-rate mixer current and part of the 10 MHz blocker return there
+*    instead of through the op-amp.
+*  - Blocker (rx_bench run, tt 27 C, vc=35 word): nonlinear mode wanted
+*    -32.47 dBV, blocker -18.78 dBV (gss_drop 6.01 dB); linear with blocker
+*    -0.22 dBV (supp_blk 18.6 dB). The ideal TIA gives a 5.46 dB drop there.
+*  - Op-amp: NMOS lvt input pair (inputs at 0.9 V), PMOS loads set by the
+*    CMFB, PMOS common-source output stages (~180 uA each at tt). The NMOS sink
+*    of each output stage is driven from the same first-stage node as its PMOS,
+*    through a 2 x MIM 30x30 coupling cap, with its DC gate bias (nbab) through
+*    xhigh_po l=60: push-pull at IF, so the ~0.35 mA blocker current does not
+*    slew a class-A sink. In a bench with the TIA alone (ideal 250 uA sinks and
+*    1 kohm // 5 pF Norton per input, 350 uA differential at 10 MHz) the wanted
+*    tone drops 0.23 dB; the previous class-A cell dropped 1.8 dB there.
+*    Miller caps with nulling resistors as before.
 *  - Output CMFB: outputs averaged by two xhigh-po resistors, compared with
-*    vref = vdda/2 (poly divider) by an NMOS pair whose diode mirrors onto the
-*    first-stage loads.
-*  - Input CM loop: nis_gm's DC output currents are not balanced (top and
-*    bottom tails differ by up to ~0.9 mA at sf/fs). That common-mode current
-*    would flow through Rf and move the input (or output) CM by up to 1 V.
-*    Here each input gets a fixed PMOS source (~250 uA) and an NMOS sink set by
-*    a slow 5-transistor OTA that holds the input CM at vref: range about
-*    -250..+250 uA per input, i.e. +-1 mA over the 4 inputs of I and Q.
-*    The sinks are degenerated (poly) to keep their noise and the loop gain
-*    low; 20 pF on the OTA output makes it the dominant pole (~10 kHz).
+*    vref by an NMOS pair whose diode mirrors onto the first-stage loads.
+*  - Input CM loop: nis_gm's DC output currents are not balanced; at tt 27 C
+*    each TIA input has to source ~240 uA net into the mixer (ff -40: ~140;
+*    fs 27: ~-90; sf 27: more than 370 uA). Each input gets a fixed PMOS source
+*    (W=96 L=2, ~370 uA, gate from pbias) and a degenerated NMOS sink whose
+*    gate vsink is set by a slow 5-transistor OTA (2.5 uA tail) holding the
+*    input CM at vref. Net range per input: +370 uA (sinks off) down to
+*    -90 uA measured at fs 27 C (sinks 460 uA, vsink 1.44 V, near its top).
+*    At sf 27 C the range is not enough: the input CM falls to ~0.42 V (the
+*    previous cell, with 250 uA sources, failed there too).
+*    18 pF MIM from each input to vsink (3.6 pF to vssa) make the sinks follow
+*    the input CM directly at IF: a resistive CM admittance in parallel with the
+*    OTA's integral path (the bare OTA loop looked inductive and resonated
+*    with the input capacitance near 0.6-1 MHz).
 *  - Bias: 20 uA from vdda through an xhigh-po resistor into an NMOS diode
-*    (nbias); everything is mirrored from it. The bias follows vdda (about
-*    1:1 in current), which moves only the common mode.
+*    (nbr). nbias (first-stage tail, CMFB tail, OTA tail) and nbab (class-AB
+*    gates) are copies of nbr through xhigh_po l=200 and NMOS gate caps to vssa;
+*    pbias (PMOS CM sources) is a 40 uA PMOS diode through xhigh_po l=200 and a
+*    PMOS gate cap to vdda; vref = vdda/2 from an xhigh_po l=150 divider with an
+*    NMOS gate cap. The currents still follow vdda at DC (~1:1), not at 1 MHz.
+*    (A beta multiplier was tried first: with these sizes its PMOS gate-source
+*    voltage moved 0.5 V per V of vdda even at DC, so it was dropped.)
+*  - Supply rejection (tt 27 C): rx_bench run, 10 mV 1 MHz on vdda: 0.66 mV at
+*    the I output, asup_rej 23.6 dB (previous cell 21.9 dB). rx_bench ac tt_mm,
+*    seeds 1-3: asup_rej 17.0 / 15.8 / 9.7 dB (previous cell 3.4 / -2.8 /
+*    -6.6 dB). Neither meets 30 dB, and the TIA is not what limits it: with a
+*    behavioural ideal TIA (same Rf, 20 pF Cf, input CM clamped) the same
+*    benches give 19.5 dB and 14.0 / 23.3 / 16.0 dB. The remaining 1 MHz
+*    signal comes from nis_gm's own supply injection (estimated ~0.7 mA/V of CM
+*    current per output; its mismatch turns part of it into differential).
 *
 * Pins
 *   inp inn      current inputs (virtual grounds, 0.9 V)
@@ -38,12 +68,20 @@
 .subckt tia inp inn outp outn vdda vssa
 
 * --- bias ---
-XRB   vdda nbias vssa sky130_fd_pr__res_xhigh_po_0p69 l=19
-XMNB  nbias nbias vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=1
-* vref = vdda / 2
-XRV1  vdda vref vssa sky130_fd_pr__res_xhigh_po_0p69 l=30
-XRV2  vref vssa vssa sky130_fd_pr__res_xhigh_po_0p69 l=30
-XCV   vref vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=2
+XRB   vdda nbr vssa sky130_fd_pr__res_xhigh_po_0p69 l=19
+XMNB  nbr nbr vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=1
+XRNF  nbr nbias vssa sky130_fd_pr__res_xhigh_po_0p69 l=200
+XCNF  vssa nbias vssa vssa sky130_fd_pr__nfet_01v8 W=10 L=10 m=8
+XRNF2 nbr nbab vssa sky130_fd_pr__res_xhigh_po_0p69 l=200
+XCNF2 vssa nbab vssa vssa sky130_fd_pr__nfet_01v8 W=10 L=10 m=4
+XMNP  pbr nbias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=1
+XMPB  pbr pbr vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2
+XRPF  pbr pbias vssa sky130_fd_pr__res_xhigh_po_0p69 l=200
+XCPF  vdda pbias vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=10 m=8
+* vref = vdda / 2, filtered
+XRV1  vdda vref vssa sky130_fd_pr__res_xhigh_po_0p69 l=150
+XRV2  vref vssa vssa sky130_fd_pr__res_xhigh_po_0p69 l=150
+XCV   vssa vref vssa vssa sky130_fd_pr__nfet_01v8 W=10 L=10 m=20
 
 * --- first stage ---
 XMT   tail nbias vssa vssa sky130_fd_pr__nfet_01v8 W=10 L=1
@@ -54,9 +92,13 @@ XMP2  x1p vcmfb vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=1 nf=2
 
 * --- output stages: x1p drives outn (fed back to inp), x1n drives outp ---
 XMOP  outn x1p vdda vdda sky130_fd_pr__pfet_01v8 W=40 L=1 nf=8
-XMON  outn nbias vssa vssa sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4
+XMON  outn ngn vssa vssa sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4
+XCAB1 x1p ngn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=2
+XRAB1 ngn nbab vssa sky130_fd_pr__res_xhigh_po_0p69 l=60
 XMOP2 outp x1n vdda vdda sky130_fd_pr__pfet_01v8 W=40 L=1 nf=8
-XMON2 outp nbias vssa vssa sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4
+XMON2 outp ngp vssa vssa sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4
+XCAB2 x1n ngp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=2
+XRAB2 ngp nbab vssa sky130_fd_pr__res_xhigh_po_0p69 l=60
 XRZ1  x1p cz1 vssa sky130_fd_pr__res_high_po_0p69 l=2
 XCC1  cz1 outn sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XRZ2  x1n cz2 vssa sky130_fd_pr__res_high_po_0p69 l=2
@@ -73,26 +115,26 @@ XMCD2 cdr   cdr   vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=1
 
 * --- transimpedance feedback ---
 XRF1  inp outn vssa sky130_fd_pr__res_high_po_0p69 l=16
-XCF1  inp outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=7
+XCF1  inp outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=11
 XRF2  inn outp vssa sky130_fd_pr__res_high_po_0p69 l=16
-XCF2  inn outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=7
-XCIN  inp inn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6
+XCF2  inn outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=11
+XCIN  inp inn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=30
 XCIP  inp vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=3
 XCIM  inn vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=3
 
 * --- input common-mode current loop ---
-XMPB  pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=1
-XMNP  pbias nbias vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=1
-XMSP1 inp pbias vdda vdda sky130_fd_pr__pfet_01v8 W=45 L=1 nf=9
-XMSP2 inn pbias vdda vdda sky130_fd_pr__pfet_01v8 W=45 L=1 nf=9
+XMSP1 inp pbias vdda vdda sky130_fd_pr__pfet_01v8 W=96 L=2 nf=16
+XMSP2 inn pbias vdda vdda sky130_fd_pr__pfet_01v8 W=96 L=2 nf=16
 XRI1  inp vicm vssa sky130_fd_pr__res_xhigh_po_0p69 l=30
 XRI2  inn vicm vssa sky130_fd_pr__res_xhigh_po_0p69 l=30
-XMET  etail nbias vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=1
-XME1  edia vicm etail vssa sky130_fd_pr__nfet_01v8_lvt W=1 L=2
-XME2  vsink vref etail vssa sky130_fd_pr__nfet_01v8_lvt W=1 L=2
-XMED  edia edia vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=2
-XMEM  vsink edia vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=2
-XCE   vsink vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=11
+XMET  etail nbias vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=4
+XME1  edia vicm etail vssa sky130_fd_pr__nfet_01v8_lvt W=2 L=1
+XME2  vsink vref etail vssa sky130_fd_pr__nfet_01v8_lvt W=2 L=1
+XMED  edia edia vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=1
+XMEM  vsink edia vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=1
+XCE   vsink vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=2
+XCS1  inp vsink sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=10
+XCS2  inn vsink sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=10
 XMS1  inp vsink ds1 vssa sky130_fd_pr__nfet_01v8 W=48 L=1 nf=8
 XRD1  ds1 vssa vssa sky130_fd_pr__res_high_po_0p69 l=1
 XMS2  inn vsink ds2 vssa sky130_fd_pr__nfet_01v8 W=48 L=1 nf=8
