@@ -7,6 +7,8 @@
 #   runs DRC with the kit's full deck (drc style drc(full); OUT/drc.txt); a
 #   second, fresh Magic extracts it (ext2spice lvs; OUT/CELL_lay.spice). Netgen then compares the
 #   extraction with the schematic using the kit's sky130A_setup.tcl (OUT/lvs.rpt).
+#   A schematic that instantiates other project cells (rx_top) gets their
+#   cells/<sub>.spice appended (OUT/CELL_sch.spice): a hierarchical LVS.
 # Prints one verdict line per check:
 #   LAYOUT <cell> drc: <n> errors (drc(full), <s> s) PASS|FAIL
 #   LAYOUT <cell> lvs: <what netgen said> (<s> s) PASS|FAIL
@@ -120,6 +122,31 @@ set fh [open $lay]; set ltext [read $fh]; close $fh
 set lay [file join $out ${cell}_lvs.spice]
 set fh [open $lay w]; puts -nonewline $fh [fixed_width_res $ltext]; close $fh
 set fh [open $sch]; set stext [read $fh]; close $fh
+# A netlist of project cells (rx_top, rx_core): each cell it instantiates that
+# cells/ holds (cells/<name>.spice) follows it in CELL_sch.spice, and theirs in
+# turn, so netgen gets the whole hierarchy. Subcircuit names are the last
+# token (without '=') of X lines; a leaf cell's kit devices have no file here.
+proc used_subckts {text} {
+    set names {}
+    foreach line [split [regsub -all {\n\+} $text " "] \n] {
+        if {![regexp {^[xX]\S*\s} $line]} continue
+        # not expr: a net named nan or inf would come back as a number
+        set last ""
+        foreach t [regexp -all -inline {\S+} $line] { if {[string first = $t] < 0} { set last $t } }
+        lappend names $last
+    }
+    return [lsort -unique $names]
+}
+set more 1
+while {$more} {
+    set more 0
+    foreach c [used_subckts $stext] {
+        set f [file join $root cells $c.spice]
+        if {[regexp -nocase "\n\\.subckt\\s+$c\\s" "\n$stext"] || ![file exists $f]} continue
+        set fh [open $f]; append stext "\n* from $f\n" [read $fh]; close $fh
+        set more 1
+    }
+}
 # A netlist of sky130_fd_sc_hd cells (ctrl_reg): the kit's own transistor
 # netlists of the cells it uses follow it in CELL_sch.spice, so netgen compares
 # each kit cell's extracted layout (the kit's mag view) with the kit's netlist

@@ -15,6 +15,10 @@
 #                 bar, two via2): LVS must fail. The brief's vddd-to-vdda short
 #                 needs a cell holding both supplies (the control block's top or
 #                 rx_top), which is not laid out yet.
+#   dig_ana_short rx_top: the vddd rail (ctrl_reg's, left edge) strapped to the
+#                 vdda rail (the spine) by an L of metal5 with a via4 on each:
+#                 the brief's "digital supply shorted to analog", literally:
+#                 LVS must fail (the leaf cells come from layout/ as usual)
 #   nis_dnw_deleted nis_gm: every deep n-well pocket (the rects recorded in
 #                 lay::dnw) erased after the routing: the deep n-well check
 #                 (checks/layout_dnw.tcl, read from the built .mag) must fail
@@ -63,6 +67,17 @@ foreach d $lay::dnw {
     lay::setbox $x1 $y1 $x2 $y2
     erase dnwell
 }}]] \
+    dig_ana_short [list rx_top lvs [list \
+        {set here [file dirname [file normalize [info script]]]} \
+        "set here [list [file join $root layout]]" \
+        {# --- pins, in the netlist's order ---} {# planted: the vddd rail strapped to the vdda rail on metal5 (unused
+# elsewhere): via4 on each rail, an L of metal5 over ctrl_reg and ctrl_dac (2 um: via4 1.2 + metal5 enclosure)
+set y0 [expr {[lindex $rB 1] + 10.0}]
+set y1 [expr {[top::py XDAC vdda] + 10.0}]
+foreach {x y} [list 3.0 $y0 $xs(vdda) $y1] { lay::rect via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}] }
+lay::rect metal5 2.0 [expr {$y0 - 1.0}] [expr {$xs(vdda) + 1.0}] [expr {$y0 + 1.0}]
+lay::rect metal5 [expr {$xs(vdda) - 1.0}] [expr {$y0 - 1.0}] [expr {$xs(vdda) + 1.0}] [expr {$y1 + 1.0}]
+# --- pins, in the netlist's order ---}]] \
     nis_ring_spacing [list nis_gm drc [list \
         {    lay::fet ${X1}_1 plvt} \
         "    set lay::gap \[expr {\$X1 eq \"XMPA1\" ? -0.15 : 1.6}\]\n    lay::fet \${X1}_1 plvt" \

@@ -94,5 +94,10 @@ netgen with the kit's `sky130A_setup.tcl` (pass only on a unique match with no
 property errors). `make layout-fault` plants the layout faults on copies in
 `build/fault/`. Laid out and in `make test` so far: nis_gm (RF devices in deep n-well),
 lo_and4, lo_div2, ctrl_dac, ctrl_reg (the kit's sky130_fd_sc_hd cells placed
-from `$PDK_ROOT`, read-only: nothing is written back into the kit). mixer4,
-tia and rx_top are not laid out yet.
+from `$PDK_ROOT`, read-only: nothing is written back into the kit), mixer4,
+tia and rx_top (`layout/rx_top.tcl`: the seven leaf cells built in one Magic
+session and placed as subcells, no separate rx_core layout; LVS hierarchical
+against `cells/rx_top.spice`, to which `checks/layout_check.tcl` appends every
+`cells/<sub>.spice` it instantiates; the LO cells and ctrl_reg sit in deep
+n-well pockets so that vsslo and vssd are not the substrate, which is vssa;
+1844 x 923 um = 1.70 mm2, about 90 s).
