@@ -10,6 +10,10 @@
 * currents of vdda and vddd.
 .lib @PDKLIB@ @LIB@
 .temp @TEMP@
+* gmin 1e-10 S (100x the default, 10 Gohm per node): at ff -40 C the operating
+* point of the whole chip (register, DACs, LO path, rx_core) failed every
+* stepping method at the default and completes with dynamic gmin stepping here
+.options gmin=1e-10
 @DLIB@
 @CELL:ctrl_reg@
 @CELL:ctrl_dac@

@@ -334,9 +334,10 @@ proc rx_main {argv} {
             # cases lin0 (linear, no blocker), lin_<pb>, nl_<pb> at PB
             set d [rx::settings [lrange $argv 1 end]]
             set pb [dict get $d PB]
+            set pn [string map {. p} $pb]
             set r0 [rx::load $d lin0]
-            set rl [rx::load $d lin_$pb]
-            set rn [rx::load $d nl_$pb]
+            set rl [rx::load $d lin_$pn]
+            set rn [rx::load $d nl_$pn]
             set g0 [rxfit::db [dict get $r0 wanted_i]]
             set sl [rx::sirline $d $rl]
             set sn [rx::sirline $d $rn]

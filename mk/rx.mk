@@ -10,7 +10,8 @@
 #   make rx-gain.<corner>.<temp>          gain_lin at LO 0.4/0.65/0.9 GHz
 # Cases (checks/rx_bench.tcl; LOPATH ideal unless said):
 #   lin0          linear, no blocker (G_lin,0)
-#   lin_<pb> nl_<pb>  linear / nonlinear, blocker <pb> dBm 10 MHz below the LO
+#   lin_<pb> nl_<pb>  linear / nonlinear, blocker <pb> dBm 10 MHz below the LO (p for the
+#                 decimal point: nl_5p3 is 5.3 dBm; a dot would split the target name)
 #   g<MHz>        linear, no blocker, LO <MHz>, real LO path (lo_div2 + lo_and4
 #                 from the 2 x LO clock)
 # RXLEN=long gives the long form (2 + 8 us window, XSPICE register view).
@@ -23,12 +24,16 @@ rx_mode = $(if $(filter nl_%,$(1)),nl,lin)
 rx_case_args = $(strip \
   $(if $(filter lin0,$(1)),MODE=lin BLK=0, \
   $(if $(filter g%,$(1)),MODE=lin BLK=0 LOPATH=real LO=$(patsubst g%,%,$(1))e6, \
-  $(if $(filter nl_%,$(1)),MODE=nl PB=$(patsubst nl_%,%,$(1)),MODE=lin PB=$(patsubst lin_%,%,$(1))))))
+  $(if $(filter nl_%,$(1)),MODE=nl PB=$(subst p,.,$(patsubst nl_%,%,$(1))),MODE=lin PB=$(subst p,.,$(patsubst lin_%,%,$(1)))))))
 
 .PHONY: rx-test
+# register view of the write: transistor for the nonlinear word, XSPICE for the
+# linear one in the short form (RXDVIEW_lin), both XSPICE in the long form
+RXDVIEW_nl  ?= $(if $(filter long,$(RXLEN)),xs,tr)
+RXDVIEW_lin ?= xs
 rx-write.%:
 	@mkdir -p $(B)/log
-	@$(RX_TCL) write CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) MODE=$(call rx_k,$*) > $(B)/log/rx-write.$*.log 2>&1; rc=$$?; cat $(B)/log/rx-write.$*.log; exit $$rc
+	@$(RX_TCL) write CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) MODE=$(call rx_k,$*) DVIEW=$(RXDVIEW_$(call rx_k,$*)) > $(B)/log/rx-write.$*.log 2>&1; rc=$$?; cat $(B)/log/rx-write.$*.log; exit $$rc
 
 # a run needs the word of its mode written first (rx-write); the .res file it
 # leaves is what rx-sir / rx-gain read, and they fail if it is missing
@@ -42,7 +47,7 @@ rx-sir.%: rx-run.%.lin0 rx-run.%.lin_0 rx-run.%.nl_0
 	@rm -f $(B)/meas/test/rx_sir_$*.meas
 	@$(RX_TCL) sir CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) PB=0 MEAS=$(B)/meas/test/rx_sir_$*.meas
 
-rx-sir53.%: rx-run.%.lin0 rx-run.%.lin_5.3 rx-run.%.nl_5.3
+rx-sir53.%: rx-run.%.lin0 rx-run.%.lin_5p3 rx-run.%.nl_5p3
 	@$(RX_TCL) sir CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) PB=5.3
 
 rx-gain.%: rx-run.%.g400 rx-run.%.g650 rx-run.%.g900
@@ -64,6 +69,11 @@ rx-ac.%: rx-write.%.nl
 
 # the whole receiver at the CI corners (not yet in make test: see docs/receiver.md)
 rx-test: rx-sir.tt.27 rx-sir.ss.85 rx-sir.ff.-40 rx-sir53.tt.27 rx-gain.tt.27 rx-gain900.ss.85 rx-gain900.ff.-40 rx-ac.tt.27 rx-ac.ss.85 rx-ac.ff.-40 rx-fault
+
+# the part of the receiver in make test (spec/plan/test_rx.tcl)
+.PHONY: rx-gate
+rx-gate: rx-write.tt.27.nl rx-write.ss.85.nl rx-write.ff.-40.nl rx-gain.tt.27 rx-gain900.ss.85 rx-gain900.ff.-40
+TEST_TARGETS += rx-gate
 
 # planted faults caught end to end (checks/rx_fault.tcl), at tt 27 C:
 #   rx_offset_half  one offset pair's offset devices at half width -> supp_blk (SIR bench)

@@ -101,3 +101,16 @@ against `cells/rx_top.spice`, to which `checks/layout_check.tcl` appends every
 `cells/<sub>.spice` it instantiates; the LO cells and ctrl_reg sit in deep
 n-well pockets so that vsslo and vssd are not the substrate, which is vssa;
 1844 x 923 um = 1.70 mm2, about 90 s).
+
+## The receiver end to end
+
+`cells/rx_top.spice` (register, DACs, LO path and `cells/rx_core.spice`:
+nis_gm, mixer4, two tia), driver `checks/rx_bench.tcl`, targets in
+`mk/rx.mk`. `make rx-write.<corner>.<temp>.<mode>` writes the corner's word
+(`spec/codes.tcl`, receiver table) through rx_top's register and reads it
+back; `make rx-sir.<c>.<t>` (SIR lines, supp_blk, gss_drop),
+`rx-gain.<c>.<t>`, `rx-ac.<c>.<t>` (S11, supply coupling over mismatch seeds),
+`rx-fault` (planted faults end to end); `make rx-test` runs all of them at the
+CI corners. Only `rx-gate` (the register write at the CI corners and gain_lin)
+is part of `make test` so far; what fails end to end and why is in
+`docs/receiver.md`.
