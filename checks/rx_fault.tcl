@@ -67,7 +67,13 @@ if {[catch {
             set dir [file join $::ROOT build fault rx_$name]
             plant_scale [file join $::ROOT cells nis_gm.spice] [file join $dir nis_gm.spice] {XMVNA XMVPC} 0.5
             set p f${name}_
-            foreach {case args} {lin_0 {MODE=lin PB=0} nl_0 {MODE=nl PB=0}} {
+            # the register is not faulted: the words the good run read back
+            foreach m {lin nl} {
+                set wf [file join $::ROOT build rx short tt_27_sch_word_$m.txt]
+                if {![file exists $wf]} { verdict 0 "no word read back for the good receiver: $wf" }
+                set f [open $wf]; set word($m) [lindex [read $f] 0]; close $f
+            }
+            foreach {case args} [list lin_0 "MODE=lin PB=0 WORD=$word(lin)" nl_0 "MODE=nl PB=0 WORD=$word(nl)"] {
                 lassign [rxrun run $case {*}$at {*}$args CELLDIR=$dir RXNAME=$p] rc msg
                 if {$rc} { verdict 0 "the faulty $case run failed: [lindex [split $msg \n] end]" }
             }

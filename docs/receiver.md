@@ -40,50 +40,71 @@
   symmetric netlist the differential coupling is -150 to -200 dB, so only
   mismatch gives a figure.
 
-## Measured (tt 27, ss 85, ff -40; TIA with Cf 20 pF, Cin 55 pF, doubled output stages)
+## Measured with the landed cells (make rx-test, TIA of b0325b2)
 
 Levels are of the differential I output in dBV; the wanted tone -54 dBm at
-LO + 0.7 MHz, the blocker 0 dBm at LO - 10 MHz, LO 0.8 GHz. Wall times are
-with 7-9 runs sharing 8 cores.
+LO + 0.7 MHz, the blocker 0 dBm at LO - 10 MHz, LO 0.8 GHz, short form
+(0.3 + 1.0 us). Each run took 18-32 min of wall time with 9-12 runs sharing
+the 8 cores (about 4-5 min alone).
 
-| corner | code (nl) | G_lin,0 wanted | lin blocker | nl blocker | nl wanted | supp_blk | gss_drop | I_vdda | verdict |
-|---|---|---|---|---|---|---|---|---|---|
-| tt 27 | vc 36 id 11 | -26.67 | -1.20 | -21.43 | -32.34 | 20.2 | 5.67 | 9.0-9.3 mA | meets both by 0.2 / 0.3 dB |
-| ss 85 | vc 38 id 11 | -26.30 | -0.69 | -29.02 | -35.46 | 28.3 | 9.16 | 8.8-9.3 mA | gss_drop FAILS |
-| ss 85 | vc 40 id 11 | -26.30 | -0.69 | -19.73 | -33.47 | 19.0 | 7.17 | | both FAIL |
-| ff -40 | vc 34 id 13 | -26.24 | -0.87 | -17.44 | -31.80 | 16.6 | 5.56 | 9.6-9.9 mA | supp_blk FAILS, i_rf 0.1 mA from its limit |
+| corner | word (nl) | G_lin,0 wanted | lin blocker | nl blocker | nl wanted | supp_blk (>= 20) | gss_drop (<= 6) | I_vdda (<= 10) |
+|---|---|---|---|---|---|---|---|---|
+| tt 27 | vc 36 id 11 | -26.54 | -0.22 | -22.44 | -32.00 | 22.2 PASS | 5.46 PASS | 8.6-9.1 mA; 9.20 rx_top at rest |
+| ss 85 | vc 38 id 11 | -26.76 | -0.45 | -38.19 | -33.60 | 37.7 PASS | 6.84 FAIL | 8.5-8.9 mA |
+| ff -40 | vc 34 id 13 | -26.09 | +0.33 | -17.87 | -30.97 | 18.2 FAIL | 4.88 PASS | 9.6-9.9 mA; 9.86 rx_top at rest (lin) |
 
-With the DC-transfer codes of spec/codes.tcl (vc 40 at tt) the chain gives
-supp_blk 10.7 dB and gss_drop 6.9 dB at tt: the null sits 20 mV lower in the
-receiver than in the source-in-the-loop DC transfer of nis_gm alone.
+Every word above was first written through rx_top's register (transistor
+view) and read back (REGWRITE) before its runs.
 
-Where the loss is, at tt (runs with 0 V sources between nis_gm and the mixer):
-nis_gm's blocker current at 790 MHz is 3.45 mA peak linear, 0.39 mA nonlinear
-(19 dB); its output swings 0.65 V peak (linear) and 75 mV (nonlinear)
-differentially at the blocker, from about 190 ohm differential at LO - 10 MHz
-(switch on-resistance plus the TIA input at 10 MHz). A TIA with an ideal
-op-amp (the helper's reference run) still gave a 5.5 dB drop at tt, so most of
-the drop is nis_gm under that load, not the TIA.
+SIR lines (tt 27, 0 dBm): linear wanted -20.45 blocker -0.22 (SIR -20.2 dB),
+nonlinear wanted -32.00 blocker -22.44 (SIR -9.6 dB), improvement 10.7 dB.
+At 5.3 dBm: linear -20.66 / +0.13, nonlinear -25.24 / -5.29: blocker
+suppression 5.4 dB, SIR improvement 5.2 dB, against the thesis's 38.5 and
+78.5 dB (printed for comparison only; at 5.3 dBm the code is still the 0 dBm
+one). The linear-mode wanted level with the blocker is not a clean tone
+measurement: the TIA output is clipped by the blocker (0 dBV, 1 V peak) and
+the fit residual is only 20 dB below it; it reads higher than with no
+blocker. The SIR improvement inherits that; supp_blk and gss_drop do not use it.
 
-Gain (linear, no blocker, real LO path, tt 27): 26.7 / 26.9 / 27.0 / 27.0 dB
-at LO 0.4 / 0.65 / 0.8 / 0.9 GHz (limit 25); the ideal phases give 28.3 dB at
-0.8 GHz, so the real LO path costs 1.3 dB. The real-path runs leave a
-component near 2-3 MHz in the fit residual (-40 dBV against a -28 dBV tone);
-not yet explained.
+With the DC-transfer codes (vc 40 at tt) the chain gave 10.7 dB of
+suppression: in the receiver the null sits about 20 mV lower than in the
+source-in-the-loop DC transfer of nis_gm alone, at all three CI corners
+(spec/codes.tcl, receiver table, lists the searched codes; that search used
+an intermediate TIA).
 
-Supply: vdda -> differential IF at 1 MHz, tt_mm seeds 1-2: -3.1 and -4.4 dB
-(asup_rej 3-4 dB, limit 30: FAILS). The TIA's input common mode moves 2.7 V per
-V of vdda at 1 MHz: its input-CM current sources follow vdda and its CM loop
-is a 10 kHz loop. vddd -> IF: -147 to -157 dB (the register outputs reach the
-analog domain only through ctrl_dac's RC filters and vdda inverters).
-S11 of the receiver with the mixer attached: -19.1 to -19.4 dB worst over
-0.4-0.9 GHz (limit -10).
+Where the loss is, at tt (runs with 0 V sources between nis_gm and the mixer,
+earlier TIA): nis_gm's blocker current at 790 MHz is 3.45 mA peak linear,
+0.39 mA nonlinear (19 dB); its output swings 0.65 V peak (linear) and 75 mV
+(nonlinear) differentially at the blocker, from about 190 ohm differential at
+LO - 10 MHz. A TIA with an ideal op-amp gave a 5.46 dB drop at tt, the same
+as the landed TIA: the drop is nis_gm's under that load, not the TIA's. At
+ss 85 nis_gm alone (DC transfer) already drops 5.19 dB.
+
+Gain (linear, no blocker, real LO path lo_div2 + lo_and4): tt 27 29.24 /
+29.19 / 29.15 dB at LO 0.4 / 0.65 / 0.9 GHz, ss 85 28.05 dB and ff -40
+29.41 dB at 0.9 GHz (limit 25). Fit residual -57 to -61 dBV against -26 dBV
+tones.
+
+Supply (small signal, 5 mismatch seeds per corner, nonlinear word):
+vdda -> differential IF at 1 MHz gives asup_rej 7.3-17.3 dB at tt_mm, 6.6-13.8
+dB at ss_mm 85, 4.9-16.1 dB at ff_mm -40 (limit 30: FAILS). The TIA alone
+is not what limits it: with an ideal TIA (input CM clamped) the same bench
+gave 14.0 / 23.3 / 16.0 dB at tt_mm seeds 1-3; nis_gm injects about 0.7 mA/V
+of common-mode current per output at 1 MHz, and its mismatch turns it
+differential. vddd -> IF: -151 to -167 dB (the register outputs reach the
+analog domain only through ctrl_dac's RC filters and vdda inverters): meets
+-40 dB with a wide margin. S11 of the receiver with the mixer attached:
+-17.6 to -19.7 dB worst over 0.4-0.9 GHz (limit -10). One ff_mm seed (2) found
+a wrong operating point (I_vdda -32 mA) in the small-signal bench; its figure
+is not a measurement and the bench does not yet refuse it.
 
 ## Open
 
 - gss_drop at ss 85 and supp_blk at ff -40 fail end to end. The cause is in
   nis_gm under the mixer's load (headroom of the offset pairs, issue 2), not in
   the TIA alone.
-- asup_rej fails: the TIA's bias and input-CM loop (being redesigned).
+- asup_rej fails at every CI corner: nis_gm's supply injection (see above).
+- The small-signal bench must refuse an operating point with a negative
+  supply current (ff_mm seed 2).
 - The long-form agreement (2 + 8 us) at tt is not yet run on this circuit.
 - Receiver codes exist for the CI corners only (spec/codes.tcl rx_table).
