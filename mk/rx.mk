@@ -23,7 +23,7 @@ rx_k = $(word 3,$(subst ., ,$(1)))
 rx_mode = $(if $(filter nl_%,$(1)),nl,lin)
 rx_case_args = $(strip \
   $(if $(filter lin0,$(1)),MODE=lin BLK=0, \
-  $(if $(filter g%,$(1)),MODE=lin BLK=0 LOPATH=real LO=$(patsubst g%,%,$(1))e6, \
+  $(if $(filter g%,$(1)),MODE=lin BLK=0 LOPATH=real LO=$(patsubst g%,%,$(1))e6 $(if $(filter long,$(RXLEN)),,TWIN=0.7e-6), \
   $(if $(filter nl_%,$(1)),MODE=nl PB=$(subst p,.,$(patsubst nl_%,%,$(1))),MODE=lin PB=$(subst p,.,$(patsubst lin_%,%,$(1)))))))
 
 .PHONY: rx-test
@@ -55,7 +55,13 @@ rx-gain.%: rx-run.%.g400 rx-run.%.g650 rx-run.%.g900
 	@rm -f $(B)/meas/test/rx_gain_$*.meas
 	@$(RX_TCL) gain CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) LOS="400e6 650e6 900e6" MEAS=$(B)/meas/test/rx_gain_$*.meas
 
-# gain at the worst LO of tt only (0.9 GHz, docs/receiver.md): the short form at ss/ff
+# gain at the band edges only (make test), and at the top edge only at ss/ff:
+# at tt 27 the three LOs gave 29.24 / 29.19 / 29.15 dB (docs/receiver.md)
+rx-gain49.%: rx-run.%.g400 rx-run.%.g900
+	@mkdir -p $(B)/meas/test
+	@rm -f $(B)/meas/test/rx_gain_$*.meas
+	@$(RX_TCL) gain CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) LOS="400e6 900e6" MEAS=$(B)/meas/test/rx_gain_$*.meas
+
 rx-gain900.%: rx-run.%.g900
 	@mkdir -p $(B)/meas/test
 	@rm -f $(B)/meas/test/rx_gain_$*.meas
@@ -72,7 +78,9 @@ rx-test: rx-sir.tt.27 rx-sir.ss.85 rx-sir.ff.-40 rx-sir53.tt.27 rx-gain.tt.27 rx
 
 # the part of the receiver in make test (spec/plan/test_rx.tcl)
 .PHONY: rx-gate
-rx-gate: rx-write.tt.27.nl rx-write.ss.85.nl rx-write.ff.-40.nl rx-gain.tt.27 rx-gain900.ss.85 rx-gain900.ff.-40
+# (the CI budget: the transistor-view write at tt, gain at LO 0.4 and 0.9 GHz at
+# tt and 0.9 GHz at ss 85 / ff -40 over a 0.7 us window; rx-test does the rest)
+rx-gate: rx-write.tt.27.nl rx-gain49.tt.27 rx-gain900.ss.85 rx-gain900.ff.-40
 TEST_TARGETS += rx-gate
 
 # planted faults caught end to end (checks/rx_fault.tcl), at tt 27 C:
