@@ -108,3 +108,16 @@ is not a measurement and the bench does not yet refuse it.
   supply current (ff_mm seed 2).
 - The long-form agreement (2 + 8 us) at tt is not yet run on this circuit.
 - Receiver codes exist for the CI corners only (spec/codes.tcl rx_table).
+
+## Layout of rx_top
+
+![rx_top](img/rx_top.png)
+
+rx_top as built by `make layout-rx_top` (layout/rx_top.tcl): 1844 x 923 um =
+1.70 mm2 (limit 0.3 mm2: not met; the leaf cells alone are 1.01 mm2, of which
+the two TIAs are 0.51 and ctrl_dac 0.24). drc(full) 0, LVS hierarchical
+unique match. Drawn for this page by hand, not by make: `gds write` of the
+built rx_top in Magic, then KLayout's LayoutView `save_image` in batch (-zz).
+Top to bottom: TIA_I (flipped), nis_gm, TIA_Q, ctrl_dac; left: the spine,
+mixer4 between the TIA inputs, lo_and4 / lo_div2 in a deep n-well pocket
+(vsslo), ctrl_reg bottom left in its own pocket (vssd).
