@@ -76,11 +76,12 @@ rx-ac.%: rx-write.%.nl
 # the whole receiver at the CI corners (not yet in make test: see docs/receiver.md)
 rx-test: rx-sir.tt.27 rx-sir.ss.85 rx-sir.ff.-40 rx-sir53.tt.27 rx-gain.tt.27 rx-gain900.ss.85 rx-gain900.ff.-40 rx-ac.tt.27 rx-ac.ss.85 rx-ac.ff.-40 rx-fault
 
-# the part of the receiver in make test (spec/plan/test_rx.tcl)
+# the part of the receiver in make test: the nonlinear word written through
+# rx_top's register (transistor view) and read back at tt 27. The end-to-end
+# gain runs (real LO path) measured 15-27 min of one core each at 1 us, so
+# gain_lin stays in rx-test until the CI budget has room (docs/receiver.md).
 .PHONY: rx-gate
-# (the CI budget: the transistor-view write at tt, gain at LO 0.4 and 0.9 GHz at
-# tt and 0.9 GHz at ss 85 / ff -40 over a 0.7 us window; rx-test does the rest)
-rx-gate: rx-write.tt.27.nl rx-gain49.tt.27 rx-gain900.ss.85 rx-gain900.ff.-40
+rx-gate: rx-write.tt.27.nl
 TEST_TARGETS += rx-gate
 
 # planted faults caught end to end (checks/rx_fault.tcl), at tt 27 C:

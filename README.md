@@ -111,6 +111,6 @@ nis_gm, mixer4, two tia), driver `checks/rx_bench.tcl`, targets in
 back; `make rx-sir.<c>.<t>` (SIR lines, supp_blk, gss_drop),
 `rx-gain.<c>.<t>`, `rx-ac.<c>.<t>` (S11, supply coupling over mismatch seeds),
 `rx-fault` (planted faults end to end); `make rx-test` runs all of them at the
-CI corners. Only `rx-gate` (the register write at the CI corners and gain_lin)
+CI corners. Only `rx-gate` (the register write through rx_top at tt 27)
 is part of `make test` so far; what fails end to end and why is in
 `docs/receiver.md`.
