@@ -98,6 +98,19 @@ analog domain only through ctrl_dac's RC filters and vdda inverters): meets
 a wrong operating point (I_vdda -32 mA) in the small-signal bench; its figure
 is not a measurement and the bench does not yet refuse it.
 
+## What is in make test
+
+Only the write of the tt 27 nonlinear word through rx_top's register
+(transistor view, read back: about 2 min of one core). Everything else above
+runs in `make rx-test` (about 60 min of wall time on 8 cores, mostly loaded):
+the end-to-end figures that fail cannot be in the gate, and the real-LO-path
+gain runs took 15 min (LO 0.4 GHz) to 27 min (0.9 GHz) of one core per
+microsecond on the 2-core CI machine, which the 60 min budget does not hold
+next to the rest. Planted faults end to end (make rx-fault, tt 27):
+rx_vc_bit_flip caught by register_check+supp_blk (REGWRITE read back vc 44 for
+vc 36; supp_blk 8.18 dB against 22.22 good); rx_offset_half caught by
+supp_blk (14.34 dB against 22.22 good).
+
 ## Open
 
 - gss_drop at ss 85 and supp_blk at ff -40 fail end to end. The cause is in
