@@ -19,15 +19,20 @@ namespace eval codes {
         {sf -40} {0.220 3.5}   {sf 27} {0.210 3.5}   {sf 85} {0.205 3.5}
         {fs -40} {0.215 3.0}   {fs 27} {0.205 3.0}   {fs 85} {0.215 2.5}
     }
-    proc lookup {corner temp} {
-        variable table
-        foreach {k v} $table {
+    # {vc id} of a corner in a table; mismatch libraries use their process corner's
+    proc find {tab corner temp} {
+        foreach {k v} $tab {
             if {[lindex $k 0] eq $corner && [lindex $k 1] == $temp} { return $v }
         }
-        # mismatch libraries use the code of their process corner
         regsub {_mm$} $corner {} base
-        if {$base ne $corner} { return [lookup $base $temp] }
-        error "no control code for corner $corner at $temp C in spec/codes.tcl (run make tune)"
+        if {$base ne $corner} { return [find $tab $base $temp] }
+        return {}
+    }
+    proc lookup {corner temp} {
+        variable table
+        set v [find $table $corner $temp]
+        if {$v eq ""} { error "no control code for corner $corner at $temp C in spec/codes.tcl (run make tune)" }
+        return $v
     }
     # The receiver's words (the codes the register holds in rx_top): the Vc code
     # searched end to end in the SIR bench (checks/rx_bench.tcl, nonlinear run
@@ -45,11 +50,8 @@ namespace eval codes {
     }
     proc rx_lookup {corner temp} {
         variable rx_table
-        foreach {k v} $rx_table {
-            if {[lindex $k 0] eq $corner && [lindex $k 1] == $temp} { return $v }
-        }
-        regsub {_mm$} $corner {} base
-        if {$base ne $corner} { return [rx_lookup $base $temp] }
-        error "no receiver code for corner $corner at $temp C in spec/codes.tcl (search it with the SIR bench, docs/receiver.md)"
+        set v [find $rx_table $corner $temp]
+        if {$v eq ""} { error "no receiver code for corner $corner at $temp C in spec/codes.tcl (search it with the SIR bench, docs/receiver.md)" }
+        return $v
     }
 }
