@@ -42,7 +42,9 @@ X1 rfp rfn ifip ifin ifqp ifqn lon lon lof lof
 .control
 op
 let idda = -i(VDDA)
-wrdata @OUT@/op.tsv idda
+let vgop = v(x1.gop)
+let vgon = v(x1.gon)
+wrdata @OUT@/op.tsv idda vgop vgon ifip ifin ifqp ifqn
 @ACCMD@
 .endc
 .end

@@ -203,6 +203,28 @@ namespace eval rx {
     # small-signal benches with the bias chain (bench/tb_rx_ac.spice): returns
     # dict s11 (worst over 0.4-0.9 GHz), asup_i/asup_q, dsup_i/dsup_q (V/V at
     # 1 MHz per V on the supply), idda (mA, rx_core + ctrl_dac)
+    # the small-signal figures mean something only at the receiving operating
+    # point: .op with mismatch has found a second solution (ff_mm -40 seed 2,
+    # 2026-12-16: -32 mA from vdda). Refuse anything outside the ranges below:
+    # supply current 1-20 mA, nis_gm outputs (the TIA input CM, held near
+    # vref) 0.5-1.3 V, TIA outputs 0.4-1.4 V.
+    proc opcheck {rows tag} {
+        if {[llength $rows] == 0 || [llength [lindex $rows 0]] < 14} {
+            error "rx ac $tag: operating point not written (op.tsv incomplete)"
+        }
+        set r [lindex $rows 0]
+        set idda [expr {1e3 * [lindex $r 1]}]
+        set bad {}
+        if {$idda < 1 || $idda > 20} { lappend bad "I_vdda [format %.2f $idda] mA" }
+        foreach {k col lo hi} {gop 3 0.5 1.3 gon 5 0.5 1.3 ifip 7 0.4 1.4 ifin 9 0.4 1.4 ifqp 11 0.4 1.4 ifqn 13 0.4 1.4} {
+            set v [lindex $r $col]
+            if {$v < $lo || $v > $hi} { lappend bad "$k [format %.3f $v] V" }
+        }
+        if {[llength $bad]} {
+            error "rx ac $tag: not the receiving operating point ([join $bad {, }]); no figure taken"
+        }
+    }
+
     proc ac {d} {
         set d [readword $d]
         dict set d BITS [bitties $d]
@@ -221,6 +243,7 @@ namespace eval rx {
             set tag "rxac_[dict get $d LEN]_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_[dict get $d MODE]_s[dict get $d SEED]_$port"
             set dir [bench::run tb_rx_ac $d $tag]
             set rows [bench::table [file join $dir ac.tsv]]
+            opcheck [bench::table [file join $dir op.tsv]] $tag
             if {$port eq "rf"} {
                 set w -999
                 foreach r $rows { set w [expr {max($w, [lindex $r 1])}] }
@@ -412,7 +435,15 @@ proc rx_main {argv} {
                 }
             }
         }
-        default { error "usage: rx_bench.tcl write|run CASE|sir|gain|ac KEY=VAL ..." }
+        opcheck {
+            # opcheck FILE: the operating-point check of 'ac' on a written op.tsv
+            # (tests/cases/rx_op_*.tsv: one receiving point, one wrong one)
+            set f [lindex $argv 1]
+            if {$f eq "" || ![file exists $f]} { error "opcheck: no op file '$f'" }
+            rx::opcheck [bench::table $f] [file tail $f]
+            puts "RXOP [file tail $f]: receiving operating point"
+        }
+        default { error "usage: rx_bench.tcl write|run CASE|sir|gain|ac|opcheck KEY=VAL ..." }
     }
 }
 if {[catch {rx_main $argv} msg]} { puts stderr "rx_bench: $msg"; exit 1 }

@@ -95,3 +95,16 @@ rx-fault-vc_bit_flip: rx-sir.tt.27 ctrl_fault
 	@mkdir -p $(B)/fault
 	@$(TCLSH) checks/rx_fault.tcl vc_bit_flip
 rx-fault: rx-fault-offset_half rx-fault-vc_bit_flip
+
+# the small-signal bench's operating-point check (checks/rx_bench.tcl opcheck):
+# a receiving point it must accept and the wrong one .op once found at
+# ff_mm -40 seed 2 (-32 mA from vdda, nis_gm output at 0.21 V), which it must
+# refuse; tests/cases/rx_op_good.tsv, rx_op_wrong.tsv. Under 1 s.
+.PHONY: rx-opcheck
+rx-opcheck:
+	@mkdir -p $(B)/fault
+	@$(RX_TCL) opcheck tests/cases/rx_op_good.tsv
+	@if $(RX_TCL) opcheck tests/cases/rx_op_wrong.tsv 2>$(B)/fault/rx_wrong_op.msg; then \
+	   echo "FAULT rx_wrong_op NOT caught" | tee $(B)/fault/rx_wrong_op.fault; \
+	 else cat $(B)/fault/rx_wrong_op.msg; echo "FAULT rx_wrong_op caught by rx_opcheck" | tee $(B)/fault/rx_wrong_op.fault; fi
+FAULT_TARGETS += rx-opcheck
