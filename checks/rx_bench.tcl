@@ -231,7 +231,12 @@ namespace eval rx {
         dict set d IBIAS [expr {$ctrlword::ibias_ua * 1e-6}]
         if {![dict exists $d SEED]} { dict set d SEED 1 }
         set out [dict create]
-        foreach port {rf vdda vddd} {
+        # PORTS: which AC sources to run (default all three: rf vdda vddd)
+        set ports [expr {[dict exists $d PORTS] ? [split [dict get $d PORTS] ,] : {rf vdda vddd}}]
+        foreach p $ports {
+            if {$p ni {rf vdda vddd}} { error "PORTS: unknown port '$p' (rf, vdda, vddd)" }
+        }
+        foreach port $ports {
             dict set d ACR [expr {$port eq "rf" ? 0.5 : 0}]
             dict set d ACA [expr {$port eq "vdda" ? 1 : 0}]
             dict set d ACD [expr {$port eq "vddd" ? 1 : 0}]
@@ -240,16 +245,17 @@ namespace eval rx {
             } else {
                 dict set d ACCMD "ac lin 1 1e6 1e6\nlet hi = abs(v(ifip) - v(ifin))\nlet hq = abs(v(ifqp) - v(ifqn))\nwrdata [file join @OUT@ ac.tsv] hi hq"
             }
-            set tag "rxac_[dict get $d LEN]_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_[dict get $d MODE]_s[dict get $d SEED]_$port"
+            set tag "rxac_[dict get $d RXNAME][dict get $d LEN]_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_[dict get $d MODE]_s[dict get $d SEED]_$port"
             set dir [bench::run tb_rx_ac $d $tag]
             set rows [bench::table [file join $dir ac.tsv]]
-            opcheck [bench::table [file join $dir op.tsv]] $tag
+            set op [bench::table [file join $dir op.tsv]]
+            opcheck $op $tag
+            dict set out idda [expr {1e3 * [lindex $op 0 1]}]
             if {$port eq "rf"} {
                 set w -999
                 foreach r $rows { set w [expr {max($w, [lindex $r 1])}] }
                 dict set out s11 $w
-                set op [bench::table [file join $dir op.tsv]]
-                dict set out idda [expr {1e3 * [lindex $op 0 1]}]
+
             } else {
                 set k [expr {$port eq "vdda" ? "asup" : "dsup"}]
                 dict set out ${k}_i [lindex $rows 0 1]
@@ -387,25 +393,37 @@ proc rx_main {argv} {
             set seeds [expr {[dict exists $d SEEDS] ? [dict get $d SEEDS] : 1}]
             conv::check_number SEEDS $seeds
             set tone 0.01
-            set w [dict create s11 -999 asup 999 dsup -999 idda 0]
+            set w [dict create]
             for {set sd 1} {$sd <= $seeds} {incr sd} {
                 dict set d SEED $sd
                 set r [rx::ac $d]
-                set as [expr {-20.0 * log10(max([dict get $r asup_i], [dict get $r asup_q]))}]
-                set ds [expr {20.0 * log10(max([dict get $r dsup_i], [dict get $r dsup_q]))}]
-                puts [format "RXAC %s %sC mode=%s seed=%d: S11 worst %.2f dB, vdda->IF %.1f dB (asup_rej %.1f dB), vddd->IF %.1f dB, I_vdda %.2f mA" \
-                    [dict get $d LIB] [dict get $d TEMP] [dict get $d MODE] $sd [dict get $r s11] [expr {-$as}] $as $ds [dict get $r idda]]
-                dict set w s11 [expr {max([dict get $w s11], [dict get $r s11])}]
-                dict set w asup [expr {min([dict get $w asup], $as)}]
-                dict set w dsup [expr {max([dict get $w dsup], $ds)}]
-                dict set w idda [expr {max([dict get $w idda], [dict get $r idda])}]
+                set line [format "RXAC %s %sC mode=%s seed=%d:" [dict get $d LIB] [dict get $d TEMP] [dict get $d MODE] $sd]
+                set v [dict create idda [dict get $r idda]]
+                if {[dict exists $r s11]} {
+                    dict set v s11 [dict get $r s11]
+                    append line [format " S11 worst %.2f dB," [dict get $r s11]]
+                }
+                if {[dict exists $r asup_i]} {
+                    dict set v asup [expr {-20.0 * log10(max([dict get $r asup_i], [dict get $r asup_q]))}]
+                    append line [format " vdda->IF %.1f dB (asup_rej %.1f dB)," [expr {-[dict get $v asup]}] [dict get $v asup]]
+                }
+                if {[dict exists $r dsup_i]} {
+                    dict set v dsup [expr {20.0 * log10(max([dict get $r dsup_i], [dict get $r dsup_q]))}]
+                    append line [format " vddd->IF %.1f dB," [dict get $v dsup]]
+                }
+                puts [format "%s I_vdda %.2f mA" $line [dict get $r idda]]
+                # worst over the seeds: the largest S11, coupling and current, the smallest rejection
+                dict for {k x} $v {
+                    if {![dict exists $w $k]} { dict set w $k $x; continue }
+                    dict set w $k [expr {$k eq "asup" ? min([dict get $w $k], $x) : max([dict get $w $k], $x)}]
+                }
             }
             if {[dict exists $d MEAS]} {
                 set fh [open [dict get $d MEAS] a]
                 set x "mode=[dict get $d MODE] seeds=$seeds source=rx_ac"
-                bench::record $fh s11 $d [format %.2f [dict get $w s11]] $x
-                bench::record $fh asup_rej $d [format %.2f [dict get $w asup]] "$x tone=1MHz"
-                bench::record $fh dsup_coup $d [format %.2f [dict get $w dsup]] "$x tone=1MHz"
+                if {[dict exists $w s11]}  { bench::record $fh s11 $d [format %.2f [dict get $w s11]] $x }
+                if {[dict exists $w asup]} { bench::record $fh asup_rej $d [format %.2f [dict get $w asup]] "$x tone=1MHz" }
+                if {[dict exists $w dsup]} { bench::record $fh dsup_coup $d [format %.2f [dict get $w dsup]] "$x tone=1MHz" }
                 bench::record $fh i_rf $d [format %.3f [dict get $w idda]] $x
                 close $fh
             }

@@ -73,6 +73,14 @@ rx-ac.%: rx-write.%.nl
 	@rm -f $(B)/meas/test/rx_ac_$*.meas
 	@$(RX_TCL) ac CORNER=$(call rx_c,$*) LIB=$(call rx_c,$*)_mm TEMP=$(call rx_t,$*) LEN=$(RXLEN) MODE=nl SEEDS=$(RXSEEDS) MEAS=$(B)/meas/test/rx_ac_$*.meas
 
+# in make test: the same small-signal bench without the vdda tone (asup_rej
+# fails, docs/receiver.md, and stays in rx-ac / rx-test until the circuit
+# meets it): receiver S11, dsup_coup, I_vdda over 3 mismatch seeds
+rx-acd.%: rx-write.%.nl
+	@mkdir -p $(B)/meas/test $(B)/log
+	@rm -f $(B)/meas/test/rx_acd_$*.meas
+	@$(RX_TCL) ac CORNER=$(call rx_c,$*) LIB=$(call rx_c,$*)_mm TEMP=$(call rx_t,$*) LEN=$(RXLEN) MODE=nl SEEDS=3 PORTS=rf,vddd MEAS=$(B)/meas/test/rx_acd_$*.meas
+
 # the whole receiver at the CI corners (not yet in make test: see docs/receiver.md)
 rx-test: rx-sir.tt.27 rx-sir.ss.85 rx-sir.ff.-40 rx-sir53.tt.27 rx-gain.tt.27 rx-gain900.ss.85 rx-gain900.ff.-40 rx-ac.tt.27 rx-ac.ss.85 rx-ac.ff.-40 rx-fault
 
@@ -81,7 +89,7 @@ rx-test: rx-sir.tt.27 rx-sir.ss.85 rx-sir.ff.-40 rx-sir53.tt.27 rx-gain.tt.27 rx
 # gain runs (real LO path) measured 15-27 min of one core each at 1 us, so
 # gain_lin stays in rx-test until the CI budget has room (docs/receiver.md).
 .PHONY: rx-gate
-rx-gate: rx-write.tt.27.nl
+rx-gate: rx-write.tt.27.nl rx-acd.tt.27 rx-acd.ss.85 rx-acd.ff.-40
 TEST_TARGETS += rx-gate
 
 # planted faults caught end to end (checks/rx_fault.tcl), at tt 27 C:
