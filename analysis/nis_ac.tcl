@@ -3,6 +3,7 @@
 #   s11   worst differential S11 over 0.4-0.9 GHz (100 ohm reference), linear mode
 #         (also printed for nonlinear mode with no blocker)
 #   nf_gm NF at 0.8 GHz, linear mode, no blocker, outputs at the TIA virtual ground
+#   i_rf  vdda current at the bench's operating point, worse of the two modes
 # usage: tclsh analysis/nis_ac.tcl CORNER=tt TEMP=27 VIEW=sch LEN=short [VC= ID=] [MEAS=file]
 
 source [file join [file dirname [info script]] nis_dc.tcl]
@@ -26,19 +27,24 @@ proc run_ac {d mode} {
     if {![string is double -strict $nf] || ![string is double -strict $s11]} {
         error "measurement missing: S11 or NF not numeric in $dir"
     }
-    return [list $s11 $nf [lindex $gm 0]]
+    set fh [open $dir/op.txt]; set l [read $fh]; close $fh
+    if {![regexp {idd\s+(\S+)} $l -> idd] || ![string is double -strict $idd]} {
+        error "measurement missing: supply current not in $dir/op.txt"
+    }
+    return [list $s11 $nf [lindex $gm 0] [expr {1e3 * $idd}]]
 }
 
 if {[catch {
     set d [nis::settings $argv]
-    lassign [run_ac $d lin] s11 nf gm
-    lassign [run_ac $d nl] s11n nfn gmn
+    lassign [run_ac $d lin] s11 nf gm irf
+    lassign [run_ac $d nl] s11n nfn gmn irfn
     puts [format "nis_ac %s %sC %s: linear mode S11 worst %.2f dB, NF %.2f dB, Gm %.2f mS (EMF-referred); nonlinear mode (no blocker) S11 %.2f dB, NF %.2f dB" \
         [dict get $d LIB] [dict get $d TEMP] [dict get $d VIEW] $s11 $nf [expr {$gm*1e3}] $s11n $nfn]
     if {[dict exists $d MEAS]} {
         set fh [open [dict get $d MEAS] w]
         bench::record $fh s11 $d [format %.3f [expr {max($s11, $s11n)}]] "lin=[format %.2f $s11] nl=[format %.2f $s11n]"
         bench::record $fh nf_gm $d [format %.3f $nf] "mode=lin nl_noblocker=[format %.2f $nfn]"
+        bench::record $fh i_rf $d [format %.3f [expr {max($irf, $irfn)}]] "source=nis_ac_op lin=[format %.3f $irf] nl=[format %.3f $irfn]"
         close $fh
     }
 } msg]} {

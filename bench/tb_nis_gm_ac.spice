@@ -30,6 +30,11 @@ VON  tian 0 @VOCM@
 HD   nd 0 poly(2) VOP VON 0 1 -1
 X1 rfp rfn outp outn vdda vssa vbn_rf vbp_rf iref_id iref_cg iref_ls ivc_nl ivc_lin nis_gm
 .control
+* the supply current at this operating point (i_rf, the same figure the DC
+* bench records; here it also comes out for VIEW=pex, where the DC sweeps are slow)
+op
+let idd = -i(VDDA)
+echo "idd $&idd" > @OUT@/op.txt
 ac lin 51 0.4e9 0.9e9
 * source EMF is 1 V differential (0.5 per side): input current i(VEP) flows out of ep
 let zin = v(rfp,rfn) / (-i(VEP))

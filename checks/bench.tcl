@@ -88,6 +88,11 @@ namespace eval bench {
         set lc $lt
         if {[regexp {stepping completed} $lt]} {
             regsub -all {Warning: singular matrix:[^\n]*} $lc {} lc
+            # likewise an overflow in a kit resistor's body expression on an
+            # early Newton step of the operating point (seen on the extracted
+            # tia, VIEW=pex: 'Error: 2.6e+179, 2 out of range for ^ in line
+            # ...brbody'), when the stepping then completed the operating point
+            regsub -all {Error: [-+0-9.e]+, [-+0-9.e]+ out of range for \^\s*in line [^\n]*} $lc {} lc
         }
         foreach pat {{[Tt]imestep too small} {doAnalyses:[^\n]*} {no convergence} {[Ss]ingular matrix} {Error[^\n]*} {could not find a valid modelname}} {
             if {[regexp -- $pat $lc hit]} {

@@ -149,18 +149,21 @@ proc lob::fmt {R} {
 proc lob::outdirs {d} {
     set len [dict get $d LEN]
     set meas [file join $::ROOT build meas [expr {$len eq "long" ? "long" : "test"}]]
-    set rep [file join $::ROOT build lo $len]
+    # VIEW=pex runs beside the schematic ones (make test runs both at once):
+    # their own report folder, and their tags end in _pex (lob::vsfx)
+    set rep [file join $::ROOT build lo $len[vsfx $d]]
     file mkdir $meas $rep
     return [list $meas $rep]
 }
 
+proc lob::vsfx {d} { return [expr {[dict get $d VIEW] eq "sch" ? "" : "_[dict get $d VIEW]"}] }
 proc lob::pvt {d} { return "[dict get $d CORNER] [dict get $d TEMP]C [dict get $d VDD] V" }
 
 # ---------------------------------------------------------------- jobs
 proc lob::sweep {d} {
     variable lab_dbm; variable slow_dbm; variable ovl_limit
     lassign [outdirs $d] measdir repdir
-    set tagb "lo_[dict get $d CORNER]_[dict get $d TEMP]_[dict get $d VDD]_[dict get $d LEN]"
+    set tagb "lo_[dict get $d CORNER]_[dict get $d TEMP]_[dict get $d VDD]_[dict get $d LEN][vsfx $d]"
     set lines {}; set fails {}; set recs {}
     set vdd [dict get $d VDD]
     # the LO band at the lab level, then the slow edge
@@ -221,7 +224,7 @@ proc lob::mc {d} {
     # mismatch is static: 2 periods to settle (start-up is checked within 3
     # by the sweep) and 2 to measure keep 30 samples near 1.5 s each
     if {[dict get $d LEN] eq "short"} { dict set d NSET 2; dict set d NMEAS 2 }
-    set tag "lomc_[dict get $d CORNER]_[dict get $d TEMP]_${vdd}_[dict get $d LEN]_[dict get $d SEED0]"
+    set tag "lomc_[dict get $d CORNER]_[dict get $d TEMP]_${vdd}_[dict get $d LEN]_[dict get $d SEED0][vsfx $d]"
     lassign [run $d $tag] files nmeas dt
     set errs {}; set vals {}; set worst 0; set wseed ""; set fails {}; set ovl -1
     set seed [dict get $d SEED0]
@@ -383,7 +386,7 @@ proc lob::report {d} {
     foreach f [lsort [glob -nocomplain -directory $repdir *.txt]] {
         set h [open $f]; append out [string trimright [read $h]] \n; close $h
     }
-    set rf [file join $::ROOT build lo report_[dict get $d LEN].txt]
+    set rf [file join $::ROOT build lo report_[dict get $d LEN][vsfx $d].txt]
     set h [open $rf w]
     puts $h "Quadrature LO path (lo_div2 + lo_and4), load per phase: one nfet_01v8 W=120 L=0.15 nf=24 (the two mixer4 switches of W=60 it drives)"
     puts $h "I/Q = phase of the differential Q drive (lo1,lo3) minus that of I (lo0,lo2) minus 90 deg, from pulse centres at vdd/2"

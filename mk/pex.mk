@@ -1,0 +1,140 @@
+# Parasitic extraction (issue 7): VIEW=pex, the extracted netlists every bench
+# takes instead of cells/<cell>.spice (checks/bench.tcl cell_path).
+#   make pex                 every cell: build/pex/<cell>.spice
+#   make pex-<cell>          one cell: its layout built and LVS-checked (layout-<cell>),
+#                            then extracted by checks/pex.tcl; fails with the cause
+#                            (layout not LVS-clean, ports missing or extra, no devices,
+#                            a net without its resistance, negative or zero R/C,
+#                            caps on an unlabelled substrate, a floating node)
+#   make pex-test            the pex benches of make test (below)
+#   make pex-long            the pex benches of make (the main job)
+# What is extracted and why: the header of checks/pex.tcl. In short: C everywhere
+# (ext2spice cthresh 0, the cell flattened), R only on the RF input of nis_gm
+# (rfp rfn), its offset-pair source nodes (stp stn sbp sbn), the LO lines
+# (lo_and4 outputs, mixer4 gates) and the mixer's channels, and the TIA's feedback
+# nets. rx_core and rx_top have no layout of their own in the benches: their pex
+# netlist is their schematic (connectivity), which instantiates the extracted
+# leaf cells; the routing between the leaf cells in rx_top is not in the view.
+# The extraction reads build/layout/<cell>/ (made by layout-<cell>, which make
+# test runs anyway) and writes build/pex/<cell>/ and build/pex/<cell>.spice only.
+#
+# Benches at VIEW=pex in make test, CI corners tt 27, ss 85, ff -40 (records
+# build/meas/test/*_pex_*.meas, plan spec/plan/test_pex.tcl):
+#   nis-ac-pex.<c>.<t>   s11, nf_gm, i_rf of nis_gm (bench tb_nis_gm_ac; i_rf at
+#                        its operating point: the DC sweeps of nis-dc took 460 s
+#                        at pex, tt, on a loaded machine, against ~20 s for this)
+#   lo-pex-mc.<c>.<t>    quad_phase, short Monte Carlo of PEXLO_NMC samples at
+#                        LO 0.9 GHz (lo_bench mc; ~7 s a sample at pex, 0.3 s at sch)
+#   rx-ac-pex.<c>.<t>    s11, asup_rej, dsup_coup, i_rf of the receiver with its
+#                        bias chain (rx_bench ac) over PEXSEEDS mismatch seeds, with
+#                        the nonlinear word written through rx_top's register
+#                        (XSPICE view, rx-pex-word.<c>.<t>.nl, ~47 s) at sch: the
+#                        register and its write are digital and not extracted here
+# Measured on this machine (2026-12-16, 8 cores shared with other jobs, so
+# upper bounds for the 2-core CI): see docs/pex.md for the table.
+#
+# In make (LONG_TARGETS, the main job), at tt 27 and the CI corners:
+#   rx-sir-pex.<c>.<t>   SIR bench at pex (lin0, lin_0, nl_0 transients): supp_blk,
+#                        gss_drop, i_rf; rx-gain-pex.<c>.<t> gain_lin at LO 0.4/0.65/0.9
+#                        GHz through the real LO path. Each transient is slower
+#                        than at sch (15-27 min of one core at sch for a gain run),
+#                        which is why they are not in make test; measured times in
+#                        docs/pex.md.
+#   nis-ac-pex-long.*    s11 / nf_gm / i_rf at all 15 corners, lo-pex-mc-long.* 30
+#                        samples, rx-ac-pex-long.* 5 seeds.
+
+PEX_TCL    := $(TCLSH) checks/pex.tcl
+PEX_LEAF   := nis_gm mixer4 tia lo_div2 lo_and4 ctrl_dac ctrl_reg
+PEX_LEAF_T := $(addprefix pex-,$(PEX_LEAF))
+PEXLO_NMC  ?= 10
+PEXSEEDS   ?= 2
+PEX_CI     := tt.27 ss.85 ff.-40
+pex_c = $(word 1,$(subst ., ,$(1)))
+pex_t = $(word 2,$(subst ., ,$(1)))
+pex_k = $(word 3,$(subst ., ,$(1)))
+# the LO Monte Carlo runs each corner at the supply that makes it worst (mk/lo.mk)
+pex_vdd = $(if $(filter ss,$(1)),1.71,$(if $(filter ff,$(1)),1.89,1.8))
+
+.PHONY: pex pex-test pex-long pex-rx_core pex-rx_top $(PEX_LEAF_T)
+
+$(PEX_LEAF_T): pex-%: layout-%
+	@mkdir -p $(B)/log $(B)/pex
+	@$(PEX_TCL) $* > $(B)/log/$@.log 2>&1 || { cat $(B)/log/$@.log; exit 1; }; grep ^PEX $(B)/log/$@.log
+
+# glue netlists: the schematic connectivity of the extracted leaf cells
+pex-rx_core: pex-nis_gm pex-mixer4 pex-tia
+	@$(PEX_TCL) rx_core
+pex-rx_top: pex-rx_core $(PEX_LEAF_T)
+	@$(PEX_TCL) rx_top
+
+pex: $(PEX_LEAF_T) pex-rx_core pex-rx_top
+
+# --- make test ---
+define pex_pvt
+nis-ac-pex.$(1): pex-nis_gm
+	@mkdir -p $(B)/meas/test
+	@$(TCLSH) analysis/nis_ac.tcl CORNER=$(call pex_c,$(1)) TEMP=$(call pex_t,$(1)) VIEW=pex LEN=short MEAS=$(B)/meas/test/nis_ac_pex_$(1).meas
+nis-ac-pex-long.$(1): pex-nis_gm
+	@mkdir -p $(B)/meas/long
+	@$(TCLSH) analysis/nis_ac.tcl CORNER=$(call pex_c,$(1)) TEMP=$(call pex_t,$(1)) VIEW=pex LEN=long MEAS=$(B)/meas/long/nis_ac_pex_$(1).meas
+endef
+$(foreach p,$(NIS_LONG_PVT),$(eval $(call pex_pvt,$(p))))
+
+lo-pex-mc.%: pex-lo_div2 pex-lo_and4
+	@mkdir -p $(B)/log $(B)/meas/test
+	@$(TCLSH) checks/lo_bench.tcl mc CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VDD=$(call pex_vdd,$(call pex_c,$*)) VIEW=pex LEN=short NMC=$(PEXLO_NMC) SEED0=1 > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; exit $$rc
+lo-pex-mc-long.%: pex-lo_div2 pex-lo_and4
+	@mkdir -p $(B)/log $(B)/meas/long
+	@$(TCLSH) checks/lo_bench.tcl mc CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VDD=$(call pex_vdd,$(call pex_c,$*)) VIEW=pex LEN=long NMC=30 SEED0=1 > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; exit $$rc
+
+# the corner's word for <mode> written through rx_top's register (XSPICE view, at
+# sch) and read back; its own name (RXNAME=pexw) so it never races rx-write.*
+rx-pex-word.%:
+	@mkdir -p $(B)/log
+	@$(TCLSH) checks/rx_bench.tcl write CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) LEN=short MODE=$(call pex_k,$*) DVIEW=xs RXNAME=pexw > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; exit $$rc
+# the read-back word (first field of the word file rx_bench wrote)
+pex_word = $$(cut -d' ' -f1 $(B)/rx/short/pexw$(call pex_c,$(1))_$(call pex_t,$(1))_sch_word_$(2).txt)
+
+rx-ac-pex.%: rx-pex-word.%.nl pex-rx_core pex-ctrl_dac
+	@mkdir -p $(B)/meas/test $(B)/log
+	@rm -f $(B)/meas/test/rx_ac_pex_$*.meas
+	@$(TCLSH) checks/rx_bench.tcl ac CORNER=$(call pex_c,$*) LIB=$(call pex_c,$*)_mm TEMP=$(call pex_t,$*) VIEW=pex LEN=short MODE=nl SEEDS=$(PEXSEEDS) WORD=$(call pex_word,$*,nl) MEAS=$(B)/meas/test/rx_ac_pex_$*.meas
+rx-ac-pex-long.%: rx-pex-word.%.nl pex-rx_core pex-ctrl_dac
+	@mkdir -p $(B)/meas/long $(B)/log
+	@rm -f $(B)/meas/long/rx_ac_pex_$*.meas
+	@$(TCLSH) checks/rx_bench.tcl ac CORNER=$(call pex_c,$*) LIB=$(call pex_c,$*)_mm TEMP=$(call pex_t,$*) VIEW=pex LEN=short MODE=nl SEEDS=5 WORD=$(call pex_word,$*,nl) MEAS=$(B)/meas/long/rx_ac_pex_$*.meas
+
+PEX_TEST := $(addprefix nis-ac-pex.,$(PEX_CI)) $(addprefix lo-pex-mc.,$(PEX_CI)) $(addprefix rx-ac-pex.,$(PEX_CI))
+pex-test: $(PEX_TEST)
+
+# --- make (the main job): the slow transient receiver benches at pex ---
+# ($$ in the prerequisites of rx-run-pex: mk/rx.mk's .SECONDEXPANSION comes after
+# this file, and secondary expansion applies to the rules that follow it)
+.SECONDEXPANSION:
+# one RF transient of rx_core at pex (ideal LO phases, or the real LO path for g<MHz>),
+# with the word read back at sch (rx-pex-word)
+rx-run-pex.%: pex-rx_core pex-lo_div2 pex-lo_and4 rx-pex-word.$$(call pex_c,$$*).$$(call pex_t,$$*).$$(call rx_mode,$$(call pex_k,$$*))
+	@mkdir -p $(B)/log
+	@$(RX_TCL) run $(call pex_k,$*) CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) LEN=short VIEW=pex $(call rx_case_args,$(call pex_k,$*)) WORD=$(call pex_word,$*,$(call rx_mode,$(call pex_k,$*))) > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; exit $$rc
+rx-sir-pex.%: rx-run-pex.%.lin0 rx-run-pex.%.lin_0 rx-run-pex.%.nl_0
+	@mkdir -p $(B)/meas/long
+	@rm -f $(B)/meas/long/rx_sir_pex_$*.meas
+	@$(RX_TCL) sir CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) LEN=short VIEW=pex PB=0 MEAS=$(B)/meas/long/rx_sir_pex_$*.meas
+rx-gain-pex.%: rx-run-pex.%.g400 rx-run-pex.%.g650 rx-run-pex.%.g900
+	@mkdir -p $(B)/meas/long
+	@rm -f $(B)/meas/long/rx_gain_pex_$*.meas
+	@$(RX_TCL) gain CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) LEN=short VIEW=pex LOS="400e6 650e6 900e6" MEAS=$(B)/meas/long/rx_gain_pex_$*.meas
+
+pex-long: $(addprefix nis-ac-pex-long.,$(NIS_LONG_PVT)) $(addprefix lo-pex-mc-long.,$(PEX_CI)) \
+          $(addprefix rx-ac-pex-long.,$(PEX_CI)) $(addprefix rx-sir-pex.,$(PEX_CI)) $(addprefix rx-gain-pex.,$(PEX_CI))
+
+TEST_TARGETS += $(PEX_TEST)
+LONG_TARGETS += pex-long
+
+# planted fault: mixer4's layout copy without the lo3 port label must fail the
+# extraction's port check (checks/pex_fault.tcl, ~5 s)
+.PHONY: pex-fault
+pex-fault: layout-mixer4
+	@mkdir -p $(B)/fault $(B)/log
+	@$(TCLSH) checks/pex_fault.tcl > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; exit $$rc
+FAULT_TARGETS += pex-fault
