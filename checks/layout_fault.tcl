@@ -13,8 +13,7 @@
 #                 the only digital-domain nets in this cell, which has no vddd
 #                 pin) strapped to vdda left of the pins (metal3 stubs, a metal2
 #                 bar, two via2): LVS must fail. The brief's vddd-to-vdda short
-#                 needs a cell holding both supplies (the control block's top or
-#                 rx_top), which is not laid out yet.
+#                 itself is dig_ana_short below, on rx_top.
 #   dig_ana_short rx_top: the vddd rail (ctrl_reg's, left edge) strapped to the
 #                 vdda rail (the spine) by an L of metal5 with a via4 on each:
 #                 the brief's "digital supply shorted to analog", literally:
