@@ -33,6 +33,12 @@ set rf [dict create nis_gm {
     XMPA1 XMPA2 XMPB1 XMPB2
     XMNA1 XMNA2 XMNB1 XMNB2
 }]
+# pockets: whole cell instances that the parent puts in deep n-well with the
+# n-tap guard ring drawn in the parent itself (layout/rx_top.tcl top::pocket):
+# the LO cells (p-well vsslo) and the register (p-well vssd) of rx_top, whose
+# p-wells would otherwise be the substrate, i.e. vssa. For these the ring is
+# looked for among the parent's own n-tap rects inside the covering dnwell.
+set pockets [dict create rx_top {XDIV XAND XREG}]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 proc stop {msg} { puts "LAYOUT: dnw check cannot run: $msg"; exit 2 }
@@ -44,8 +50,9 @@ foreach a [lrange $argv 1 end] {
     if {![regexp {^OUT=(.*)$} $a -> v]} { stop "unknown argument '$a'" }
     set out [file normalize $v]
 }
-if {![dict exists $rf $cell]} { puts "LAYOUT $cell dnw: no RF devices listed, not checked"; exit 3 }
-set devs [dict get $rf $cell]
+if {![dict exists $rf $cell] && ![dict exists $pockets $cell]} { puts "LAYOUT $cell dnw: no RF devices listed, not checked"; exit 3 }
+set devs [expr {[dict exists $rf $cell] ? [dict get $rf $cell] : {}}]
+set pocks [expr {[dict exists $pockets $cell] ? [dict get $pockets $cell] : {}}]
 
 # Magic .mag: magscale 1 2, one unit is 5 nm
 set unit 0.005
@@ -171,11 +178,50 @@ foreach u $uses {
     if {!$ndev} { lappend bad "$inst: no device diffusion in $def" }
     if {$outside} { lappend bad "$inst: $outside diffusion/gate shapes outside its guard ring" }
 }
-set missing [lmap d $devs {expr {[dict exists $found $d] ? [continue] : $d}}]
+# pockets: the instance box under deep n-well, and a closed n-tap ring of the
+# parent around it inside that dnwell
+set toptaps {}
+foreach l {nsubdiff nsubdiffcont} { if {[dict exists $top $l]} { lappend toptaps {*}[dict get $top $l] } }
+foreach u $uses {
+    lassign $u def inst tr box
+    if {$inst ni $pocks} continue
+    dict set found $inst 1
+    incr n
+    set bb [xform $tr $box]
+    set left [uncovered $bb $dnw]
+    if {[llength $left]} {
+        lappend bad "$inst ($def): [format %.2f [expr {[area $left]*$unit*$unit}]] um2 of its [format %.2f [expr {[area [list $bb]]*$unit*$unit}]] um2 box outside deep n-well"
+        continue
+    }
+    # the dnwell rect holding the box, and the parent's n-taps inside it
+    set home {}
+    foreach c $dnw { if {![llength [uncovered $bb [list $c]]]} { set home $c; break } }
+    if {$home eq ""} { lappend bad "$inst ($def): covered by several dnwell rects, no single pocket"; continue }
+    lassign $home hx1 hy1 hx2 hy2
+    set taps {}
+    foreach r $toptaps {
+        lassign $r a b c d
+        if {$a >= $hx1 && $b >= $hy1 && $c <= $hx2 && $d <= $hy2} { lappend taps $r }
+    }
+    if {![llength $taps]} { lappend bad "$inst ($def): no n-tap ring in its pocket"; continue }
+    set tx1 [tcl::mathfunc::min {*}[lmap r $taps {lindex $r 0}]]
+    set ty1 [tcl::mathfunc::min {*}[lmap r $taps {lindex $r 1}]]
+    set tx2 [tcl::mathfunc::max {*}[lmap r $taps {lindex $r 2}]]
+    set ty2 [tcl::mathfunc::max {*}[lmap r $taps {lindex $r 3}]]
+    set sides [list [list $tx1 $ty1 $tx2 [expr {$ty1+1}]] [list $tx1 [expr {$ty2-1}] $tx2 $ty2] \
+                    [list $tx1 $ty1 [expr {$tx1+1}] $ty2] [list [expr {$tx2-1}] $ty1 $tx2 $ty2]]
+    set open 0
+    foreach sd $sides { if {[llength [uncovered $sd $taps]]} { set open 1 } }
+    if {$open} { lappend bad "$inst ($def): the n-tap ring of its pocket is not closed"; continue }
+    lassign $bb x1 y1 x2 y2
+    if {$x1 <= $tx1 || $y1 <= $ty1 || $x2 >= $tx2 || $y2 >= $ty2} { lappend bad "$inst ($def): reaches outside the n-tap ring of its pocket"; continue }
+    set minm [expr {min($minm, $x1 - $hx1, $y1 - $hy1, $hx2 - $x2, $hy2 - $y2)}]
+}
+set missing [lmap d [concat $devs $pocks] {expr {[dict exists $found $d] ? [continue] : $d}}]
 if {[llength $missing]} { lappend bad "RF devices not found in the layout: $missing" }
 
 if {![llength $bad]} {
-    puts [format "LAYOUT %s dnw: %d RF instances in deep n-well (%d dnwell rects) and inside a closed guard ring, min dnwell margin %.2f um PASS" \
+    puts [format "LAYOUT %s dnw: %d RF instances / pockets in deep n-well (%d dnwell rects) and inside a closed guard ring, min dnwell margin %.2f um PASS" \
         $cell $n [llength $dnw] [expr {$minm*$unit}]]
     exit 0
 }

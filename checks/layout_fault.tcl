@@ -18,6 +18,9 @@
 #                 vdda rail (the spine) by an L of metal5 with a via4 on each:
 #                 the brief's "digital supply shorted to analog", literally:
 #                 LVS must fail (the leaf cells come from layout/ as usual)
+#   rx_pocket_deleted rx_top: the deep n-well of ctrl_reg's pocket erased (its
+#                 n-well and n-tap ring kept): the deep n-well check must fail
+#                 (the pocket's p-well, vssd, would be the substrate, vssa)
 #   nis_dnw_deleted nis_gm: every deep n-well pocket (the rects recorded in
 #                 lay::dnw) erased after the routing: the deep n-well check
 #                 (checks/layout_dnw.tcl, read from the built .mag) must fail
@@ -77,6 +80,13 @@ foreach {x y} [list 3.0 $y0 $xs(vdda) $y1] { lay::rect via4 [expr {$x - 0.6}] [e
 lay::rect metal5 2.0 [expr {$y0 - 1.0}] [expr {$xs(vdda) + 1.0}] [expr {$y0 + 1.0}]
 lay::rect metal5 [expr {$xs(vdda) - 1.0}] [expr {$y0 - 1.0}] [expr {$xs(vdda) + 1.0}] [expr {$y1 + 1.0}]
 # --- pins, in the netlist's order ---}]] \
+    rx_pocket_deleted [list rx_top dnw [list \
+        {set here [file dirname [file normalize [info script]]]} \
+        "set here [list [file join $root layout]]" \
+        {# --- spine verticals (x) ---} {# planted: the deep n-well of ctrl_reg's pocket erased (ring kept)
+lay::setbox [expr {$xL - 4}] [expr {[lindex $rB 1] - 4}] [expr {[lindex $rB 2] + 4}] [expr {[lindex $rB 3] + 4}]
+erase dnwell
+# --- spine verticals (x) ---}]] \
     nis_ring_spacing [list nis_gm drc [list \
         {    lay::fet ${X1}_1 plvt} \
         "    set lay::gap \[expr {\$X1 eq \"XMPA1\" ? -0.15 : 1.6}\]\n    lay::fet \${X1}_1 plvt" \

@@ -28,7 +28,9 @@
 # layout-rx_top about 86 s alone, one core (build of all seven leaf cells + top
 # drc(full) 51 s, extract 33 s, netgen 0.8 s; 2026-12-16); LVS hierarchical against
 # cells/rx_top.spice with the cells it instantiates appended by layout_check.tcl.
-# layout-fault-rx_top: vddd rail strapped to vdda rail (LVS), two rx_top runs.
+# layout-fault-rx_top: vddd rail strapped to vdda rail (LVS); ctrl_reg's pocket
+# dnwell erased (dnw check: rx_top's pockets, the LO cells and ctrl_reg, must sit
+# in deep n-well inside the n-tap ring drawn around them; about 5 s); three rx_top runs.
 # Generated files (.mag, .gds, .ext, extracted netlists) stay in build/.
 
 LAYOUT_CELLS := lo_and4 lo_div2 ctrl_dac nis_gm ctrl_reg mixer4 tia rx_top
@@ -52,11 +54,12 @@ layout-fault-nis_gm:
 	@mkdir -p $(B)/log $(B)/fault
 	@$(TCLSH) checks/layout_fault.tcl nis_dnw_deleted nis_ring_spacing > $(B)/log/$@.log 2>&1; grep ^FAULT $(B)/log/$@.log
 
-# rx_top: vddd strapped to vdda (two rx_top runs, about 3 min: its own target,
-# so that make -j runs it beside the others)
+# rx_top: vddd strapped to vdda, and ctrl_reg's pocket without its deep n-well
+# (three rx_top runs, about 4.5 min of one core: its own target, so that make -j
+# runs it beside the others)
 layout-fault-rx_top:
 	@mkdir -p $(B)/log $(B)/fault
-	@$(TCLSH) checks/layout_fault.tcl dig_ana_short > $(B)/log/$@.log 2>&1; grep ^FAULT $(B)/log/$@.log
+	@$(TCLSH) checks/layout_fault.tcl dig_ana_short rx_pocket_deleted > $(B)/log/$@.log 2>&1; grep ^FAULT $(B)/log/$@.log
 
 TEST_TARGETS  += layout-lo_and4 layout-lo_div2 layout-ctrl_dac layout-nis_gm layout-ctrl_reg layout-mixer4 layout-tia layout-rx_top
 FAULT_TARGETS += layout-fault layout-fault-nis_gm layout-fault-rx_top
