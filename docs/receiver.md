@@ -100,10 +100,22 @@ is not a measurement and the bench does not yet refuse it.
 
 ## What is in make test
 
-Only the write of the tt 27 nonlinear word through rx_top's register
-(transistor view, read back: about 2 min of one core). Everything else above
-runs in `make rx-test` (about 60 min of wall time on 8 cores, mostly loaded):
-the end-to-end figures that fail cannot be in the gate, and the real-LO-path
+- The write of the tt 27 nonlinear word through rx_top's register (transistor
+  view, read back: about 2 min of one core).
+- The small-signal bench without the vdda tone (`make rx-acd.<c>.<t>`,
+  PORTS=rf,vddd, 3 mismatch seeds) at tt 27, ss 85 and ff -40, each after the
+  corner's word is written and read back: receiver S11, dsup_coup and I_vdda.
+  tt 27 (2026-12-16): S11 -18.96 dB, vddd->IF -154.9 dB, I_vdda 8.73 mA
+  worst of 3 seeds; about 2.5 min of one core per corner plus the write.
+- The operating-point check of that bench (`make rx-opcheck`): every .op is
+  refused unless I_vdda is 1-20 mA, nis_gm's outputs 0.5-1.3 V and the TIA
+  outputs 0.4-1.4 V; the planted wrong point (the -32 mA solution found once
+  at ff_mm -40 seed 2, tests/cases/rx_op_wrong.tsv) must be refused
+  (FAULT rx_wrong_op).
+
+Everything else above runs in `make rx-test` (about 60 min of wall time on 8
+cores, mostly loaded): the end-to-end figures that fail cannot be in the gate
+(asup_rej is therefore measured only there), and the real-LO-path
 gain runs took 15 min (LO 0.4 GHz) to 27 min (0.9 GHz) of one core per
 microsecond on the 2-core CI machine, which the 60 min budget does not hold
 next to the rest. Planted faults end to end (make rx-fault, tt 27):
@@ -117,8 +129,6 @@ supp_blk (14.34 dB against 22.22 good).
   nis_gm under the mixer's load (headroom of the offset pairs, issue 2), not in
   the TIA alone.
 - asup_rej fails at every CI corner: nis_gm's supply injection (see above).
-- The small-signal bench must refuse an operating point with a negative
-  supply current (ff_mm seed 2).
 - The long-form agreement (2 + 8 us) at tt is not yet run on this circuit.
 - Receiver codes exist for the CI corners only (spec/codes.tcl rx_table).
 
