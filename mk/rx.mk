@@ -17,6 +17,8 @@
 # RXLEN=long gives the long form (2 + 8 us window, XSPICE register view).
 RX_TCL := $(TCLSH) checks/rx_bench.tcl
 RXLEN  ?= short
+# where the figures go: make test reads build/meas/test, make (long) build/meas/long
+RXMEAS ?= $(B)/meas/test
 rx_c = $(word 1,$(subst ., ,$(1)))
 rx_t = $(word 2,$(subst ., ,$(1)))
 rx_k = $(word 3,$(subst ., ,$(1)))
@@ -43,43 +45,43 @@ rx-run.%: rx-write.$$(call rx_c,$$*).$$(call rx_t,$$*).$$(call rx_mode,$$(call r
 	@$(RX_TCL) run $(call rx_k,$*) CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) $(call rx_case_args,$(call rx_k,$*)) > $(B)/log/rx-run.$*.log 2>&1; rc=$$?; cat $(B)/log/rx-run.$*.log; exit $$rc
 
 rx-sir.%: rx-run.%.lin0 rx-run.%.lin_0 rx-run.%.nl_0
-	@mkdir -p $(B)/meas/test
-	@rm -f $(B)/meas/test/rx_sir_$*.meas
-	@$(RX_TCL) sir CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) PB=0 MEAS=$(B)/meas/test/rx_sir_$*.meas
+	@mkdir -p $(RXMEAS)
+	@rm -f $(RXMEAS)/rx_sir_$*.meas
+	@$(RX_TCL) sir CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) PB=0 MEAS=$(RXMEAS)/rx_sir_$*.meas
 
 rx-sir53.%: rx-run.%.lin0 rx-run.%.lin_5p3 rx-run.%.nl_5p3
 	@$(RX_TCL) sir CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) PB=5.3
 
 rx-gain.%: rx-run.%.g400 rx-run.%.g650 rx-run.%.g900
-	@mkdir -p $(B)/meas/test
-	@rm -f $(B)/meas/test/rx_gain_$*.meas
-	@$(RX_TCL) gain CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) LOS="400e6 650e6 900e6" MEAS=$(B)/meas/test/rx_gain_$*.meas
+	@mkdir -p $(RXMEAS)
+	@rm -f $(RXMEAS)/rx_gain_$*.meas
+	@$(RX_TCL) gain CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) LOS="400e6 650e6 900e6" MEAS=$(RXMEAS)/rx_gain_$*.meas
 
 # gain at the band edges only (make test), and at the top edge only at ss/ff:
 # at tt 27 the three LOs gave 29.24 / 29.19 / 29.15 dB (docs/receiver.md)
 rx-gain49.%: rx-run.%.g400 rx-run.%.g900
-	@mkdir -p $(B)/meas/test
-	@rm -f $(B)/meas/test/rx_gain_$*.meas
-	@$(RX_TCL) gain CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) LOS="400e6 900e6" MEAS=$(B)/meas/test/rx_gain_$*.meas
+	@mkdir -p $(RXMEAS)
+	@rm -f $(RXMEAS)/rx_gain_$*.meas
+	@$(RX_TCL) gain CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) LOS="400e6 900e6" MEAS=$(RXMEAS)/rx_gain_$*.meas
 
 rx-gain900.%: rx-run.%.g900
-	@mkdir -p $(B)/meas/test
-	@rm -f $(B)/meas/test/rx_gain_$*.meas
-	@$(RX_TCL) gain CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) LOS="900e6" MEAS=$(B)/meas/test/rx_gain_$*.meas
+	@mkdir -p $(RXMEAS)
+	@rm -f $(RXMEAS)/rx_gain_$*.meas
+	@$(RX_TCL) gain CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) LOS="900e6" MEAS=$(RXMEAS)/rx_gain_$*.meas
 
 RXSEEDS ?= 5
 rx-ac.%: rx-write.%.nl
-	@mkdir -p $(B)/meas/test $(B)/log
-	@rm -f $(B)/meas/test/rx_ac_$*.meas
-	@$(RX_TCL) ac CORNER=$(call rx_c,$*) LIB=$(call rx_c,$*)_mm TEMP=$(call rx_t,$*) LEN=$(RXLEN) MODE=nl SEEDS=$(RXSEEDS) MEAS=$(B)/meas/test/rx_ac_$*.meas
+	@mkdir -p $(RXMEAS) $(B)/log
+	@rm -f $(RXMEAS)/rx_ac_$*.meas
+	@$(RX_TCL) ac CORNER=$(call rx_c,$*) LIB=$(call rx_c,$*)_mm TEMP=$(call rx_t,$*) LEN=$(RXLEN) MODE=nl SEEDS=$(RXSEEDS) MEAS=$(RXMEAS)/rx_ac_$*.meas
 
 # in make test: the same small-signal bench without the vdda tone (asup_rej
 # fails, docs/receiver.md, and stays in rx-ac / rx-test until the circuit
 # meets it): receiver S11, dsup_coup, I_vdda over 3 mismatch seeds
 rx-acd.%: rx-write.%.nl
-	@mkdir -p $(B)/meas/test $(B)/log
-	@rm -f $(B)/meas/test/rx_acd_$*.meas
-	@$(RX_TCL) ac CORNER=$(call rx_c,$*) LIB=$(call rx_c,$*)_mm TEMP=$(call rx_t,$*) LEN=$(RXLEN) MODE=nl SEEDS=3 PORTS=rf,vddd MEAS=$(B)/meas/test/rx_acd_$*.meas
+	@mkdir -p $(RXMEAS) $(B)/log
+	@rm -f $(RXMEAS)/rx_acd_$*.meas
+	@$(RX_TCL) ac CORNER=$(call rx_c,$*) LIB=$(call rx_c,$*)_mm TEMP=$(call rx_t,$*) LEN=$(RXLEN) MODE=nl SEEDS=3 PORTS=rf,vddd MEAS=$(RXMEAS)/rx_acd_$*.meas
 
 # the whole receiver at the CI corners (not yet in make test: see docs/receiver.md)
 rx-test: rx-sir.tt.27 rx-sir.ss.85 rx-sir.ff.-40 rx-sir53.tt.27 rx-gain.tt.27 rx-gain900.ss.85 rx-gain900.ff.-40 rx-ac.tt.27 rx-ac.ss.85 rx-ac.ff.-40 rx-fault
@@ -116,3 +118,21 @@ rx-opcheck:
 	   echo "FAULT rx_wrong_op NOT caught" | tee $(B)/fault/rx_wrong_op.fault; \
 	 else cat $(B)/fault/rx_wrong_op.msg; echo "FAULT rx_wrong_op caught by rx_opcheck" | tee $(B)/fault/rx_wrong_op.fault; fi
 FAULT_TARGETS += rx-opcheck
+
+# make (the main job): the receiver in the long form (2 + 8 us windows, XSPICE
+# register view) at the corners that have a receiver code (tt 27, ss 85,
+# ff -40; spec/codes.tcl rx_table), gain at LO 0.4/0.65/0.9 GHz through the
+# real LO path, the small-signal bench over 5 seeds, and the area of the rx_top
+# layout. The real-LO gain runs are the long pole: 15-27 min of one core per
+# simulated microsecond, i.e. hours each in the long form.
+.PHONY: rx-long rx-area
+rx-long:
+	@mkdir -p $(B)/meas/long
+	@$(MAKE) --no-print-directory -k RXLEN=long RXMEAS=$(B)/meas/long \
+	  rx-sir.tt.27 rx-sir.ss.85 rx-sir.ff.-40 rx-gain.tt.27 rx-gain.ss.85 rx-gain.ff.-40 \
+	  rx-ac.tt.27 rx-ac.ss.85 rx-ac.ff.-40
+rx-area: layout-rx_top
+	@mkdir -p $(B)/meas/long
+	@rm -f $(B)/meas/long/area.meas
+	@$(TCLSH) checks/area.tcl $(B)/meas/long/area.meas
+LONG_TARGETS += rx-long rx-area
