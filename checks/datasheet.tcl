@@ -77,6 +77,81 @@ foreach id $::spec::rows {
         lappend o "| $id | [lindex $k 1] | [lindex $k 2] | [lindex $k 3] | $v | [dict get $r unit] | [dict get $r limit] | [dict get $r brief] | [expr {[spec::holds $op $worst $n] ? "PASS" : "FAIL"}] | [join $notes {, }] |"
     }
 }
+
+# --- schematic beside extracted: every {id corner temp} measured at both views
+# (the worst record of each), the difference, and what the layout cost ---
+proc ds_worst {recs id} {
+    lassign [spec::bound $id] op n
+    set w ""
+    foreach kv $recs {
+        set v [dict get $kv value]
+        if {![string is double -strict $v]} { return missing }
+        if {$w eq "" || ($op in {< <=} && $v > $w) || ($op in {> >=} && $v < $w)} { set w $v }
+    }
+    return $w
+}
+# the difference pex - sch, in dB: a dB figure as it stands, any other as the
+# ratio 20 log10(pex/sch) (both of one sign), and its sign towards "worse"
+proc ds_diff {id s p} {
+    if {![string is double -strict $s] || ![string is double -strict $p]} { return [list "" 0] }
+    lassign [spec::bound $id] op n
+    set unit [dict get $::spec::R($id) unit]
+    set worse [expr {$op in {< <=} ? $p - $s : $s - $p}]
+    if {$unit eq "dB"} {
+        return [list [format "%+.2f dB" [expr {$p - $s}]] $worse]
+    }
+    if {$s * $p > 0} {
+        return [list [format "%+.3g %s (%+.2f dB)" [expr {$p - $s}] $unit [expr {20.0 * log10(double($p) / $s)}]] $worse]
+    }
+    return [list [format "%+.3g %s" [expr {$p - $s}] $unit] $worse]
+}
+set pexrows {}
+foreach id $::spec::rows {
+    foreach k [lsort -index 1 $keys] {
+        lassign $k kid c t v
+        if {$kid ne $id || $v ne "pex"} continue
+        set ks [list $id $c $t sch]
+        lappend pexrows [list $id $c $t [expr {[info exists groups($ks)] ? [ds_worst $groups($ks) $id] : "not run"}] [ds_worst $groups($k) $id] $groups($k)]
+    }
+}
+if {[llength $pexrows]} {
+    lappend o ""
+    lappend o "## Schematic and extracted (VIEW=pex)"
+    lappend o ""
+    lappend o "The same benches on \`cells/<cell>.spice\` (sch) and on the netlists \`make pex\` extracts from the layouts (pex; what is extracted: \`checks/pex.tcl\`, the report \`docs/pex.md\`). Worst record of each view; the difference is pex minus sch, in dB for a dB figure and as 20 log10(pex/sch) beside the plain difference for any other."
+    lappend o ""
+    lappend o "| id | corner | temp (C) | sch | pex | difference | unit | ours | pex verdict |"
+    lappend o "|---|---|---|---|---|---|---|---|---|"
+    array set pexcost {}
+    foreach r $pexrows {
+        lassign $r id c t s p precs
+        lassign [spec::bound $id] op n
+        lassign [ds_diff $id $s $p] dtxt worse
+        set fs [expr {[string is double -strict $s] ? [format %.3g $s] : $s}]
+        set fp [expr {[string is double -strict $p] ? [format %.3g $p] : $p}]
+        set verdict [expr {[string is double -strict $p] && [spec::holds $op $p $n] ? "PASS" : "FAIL"}]
+        lappend o "| $id | $c | $t | $fs | $fp | $dtxt | [dict get $::spec::R($id) unit] | $op$n | $verdict |"
+        if {![string is double -strict $p]} {
+            set why ""
+            foreach kv $precs { if {[dict exists $kv reason]} { set why " ([dict get $kv reason])" } }
+            lappend pexcost($id) [list 1e9 "no figure at $c $t C$why"]
+        } elseif {$dtxt ne "" && $worse > 0} {
+            lappend pexcost($id) [list $worse "$dtxt at $c $t C ($fs -> $fp)"]
+        }
+    }
+    lappend o ""
+    lappend o "What the layout cost (the largest change for the worse of each figure, from the table above; causes in \`docs/pex.md\`):"
+    lappend o ""
+    set any 0
+    foreach id $::spec::rows {
+        if {![info exists pexcost($id)]} continue
+        set worst [lindex [lsort -real -decreasing -index 0 $pexcost($id)] 0]
+        lappend o "- $id: [lindex $worst 1]"
+        set any 1
+    }
+    if {!$any} { lappend o "- nothing got worse" }
+}
+
 lappend o ""
 lappend o "## Monte Carlo (mismatch, fixed seeds)"
 lappend o ""

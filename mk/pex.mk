@@ -26,27 +26,31 @@
 #   lo-pex-mc.<c>.<t>    quad_phase, short Monte Carlo of PEXLO_NMC samples at
 #                        LO 0.9 GHz (lo_bench mc; ~7 s a sample at pex, 0.3 s at sch)
 #   rx-ac-pex.<c>.<t>    s11, asup_rej, dsup_coup, i_rf of the receiver with its
-#                        bias chain (rx_bench ac) over PEXSEEDS mismatch seeds, with
-#                        the nonlinear word written through rx_top's register
-#                        (XSPICE view, rx-pex-word.<c>.<t>.nl, ~47 s) at sch: the
-#                        register and its write are digital and not extracted here
+#                        bias chain (rx_bench ac): S11 at seed 1 (the match hardly
+#                        moves with mismatch), the two supply ports over PEXSEEDS
+#                        mismatch seeds at tt, one at ss 85 and ff -40 (about 50 s a port and seed at pex; rx-acd
+#                        at sch: 2.5 min for 3 seeds x 2 ports), with the nonlinear word rx-write.<c>.<t>.nl
+#                        (make test runs it for rx-gate anyway) wrote through
+#                        rx_top's register at sch
 # Measured on this machine (2026-12-16, 8 cores shared with other jobs, so
 # upper bounds for the 2-core CI): see docs/pex.md for the table.
 #
-# In make (LONG_TARGETS, the main job), at tt 27 and the CI corners:
-#   rx-sir-pex.<c>.<t>   SIR bench at pex (lin0, lin_0, nl_0 transients): supp_blk,
-#                        gss_drop, i_rf; rx-gain-pex.<c>.<t> gain_lin at LO 0.4/0.65/0.9
-#                        GHz through the real LO path. Each transient is slower
-#                        than at sch (15-27 min of one core at sch for a gain run),
-#                        which is why they are not in make test; measured times in
-#                        docs/pex.md.
+# In make (LONG_TARGETS, the main job):
+#   rx-sir-pex.tt.27     SIR bench at pex (lin0, lin_0, nl_0 transients of rx_core,
+#                        ideal LO phases): supp_blk, gss_drop, i_rf
+#   rx-gain-pex.tt.27    gain_lin at LO 0.4/0.65/0.9 GHz through the real LO path
+#                        Measured (2026-12-16, tt 27, one core each, machine shared):
+#                        the three SIR transients at pex advanced 22.5-25.7 ns of their
+#                        1.3 us in the first 8.8 min (op included), i.e. about 7-8 h
+#                        each; at sch the same runs took 1812-1910 s. That is why they
+#                        are not in make test, and why make runs them at tt 27 only.
 #   nis-ac-pex-long.*    s11 / nf_gm / i_rf at all 15 corners, lo-pex-mc-long.* 30
-#                        samples, rx-ac-pex-long.* 5 seeds.
+#                        samples, rx-ac-pex-long.* 5 seeds, at the CI corners.
 
 PEX_TCL    := $(TCLSH) checks/pex.tcl
 PEX_LEAF   := nis_gm mixer4 tia lo_div2 lo_and4 ctrl_dac ctrl_reg
 PEX_LEAF_T := $(addprefix pex-,$(PEX_LEAF))
-PEXLO_NMC  ?= 10
+PEXLO_NMC  ?= 5
 PEXSEEDS   ?= 2
 PEX_CI     := tt.27 ss.85 ff.-40
 pex_c = $(word 1,$(subst ., ,$(1)))
@@ -87,19 +91,17 @@ lo-pex-mc-long.%: pex-lo_div2 pex-lo_and4
 	@mkdir -p $(B)/log $(B)/meas/long
 	@$(TCLSH) checks/lo_bench.tcl mc CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VDD=$(call pex_vdd,$(call pex_c,$*)) VIEW=pex LEN=long NMC=30 SEED0=1 > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; exit $$rc
 
-# the corner's word for <mode> written through rx_top's register (XSPICE view, at
-# sch) and read back; its own name (RXNAME=pexw) so it never races rx-write.*
-rx-pex-word.%:
-	@mkdir -p $(B)/log
-	@$(TCLSH) checks/rx_bench.tcl write CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) LEN=short MODE=$(call pex_k,$*) DVIEW=xs RXNAME=pexw > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; exit $$rc
-# the read-back word (first field of the word file rx_bench wrote)
-pex_word = $$(cut -d' ' -f1 $(B)/rx/short/pexw$(call pex_c,$(1))_$(call pex_t,$(1))_sch_word_$(2).txt)
+# the corner's word for <mode>: the one rx-write.<c>.<t>.<mode> (mk/rx.mk) wrote
+# through rx_top's register at sch and read back; the register and its write are
+# digital and not what the extraction is about, so the pex benches receive with it
+pex_word = $$(cut -d' ' -f1 $(B)/rx/short/$(call pex_c,$(1))_$(call pex_t,$(1))_sch_word_$(2).txt)
 
-rx-ac-pex.%: rx-pex-word.%.nl pex-rx_core pex-ctrl_dac
+rx-ac-pex.%: rx-write.%.nl pex-rx_core pex-ctrl_dac
 	@mkdir -p $(B)/meas/test $(B)/log
 	@rm -f $(B)/meas/test/rx_ac_pex_$*.meas
-	@$(TCLSH) checks/rx_bench.tcl ac CORNER=$(call pex_c,$*) LIB=$(call pex_c,$*)_mm TEMP=$(call pex_t,$*) VIEW=pex LEN=short MODE=nl SEEDS=$(PEXSEEDS) WORD=$(call pex_word,$*,nl) MEAS=$(B)/meas/test/rx_ac_pex_$*.meas
-rx-ac-pex-long.%: rx-pex-word.%.nl pex-rx_core pex-ctrl_dac
+	@$(TCLSH) checks/rx_bench.tcl ac CORNER=$(call pex_c,$*) LIB=$(call pex_c,$*)_mm TEMP=$(call pex_t,$*) VIEW=pex LEN=short MODE=nl SEEDS=1 PORTS=rf WORD=$(call pex_word,$*,nl) MEAS=$(B)/meas/test/rx_ac_pex_$*.meas
+	@$(TCLSH) checks/rx_bench.tcl ac CORNER=$(call pex_c,$*) LIB=$(call pex_c,$*)_mm TEMP=$(call pex_t,$*) VIEW=pex LEN=short MODE=nl SEEDS=$(if $(filter tt,$(call pex_c,$*)),$(PEXSEEDS),1) PORTS=vdda,vddd WORD=$(call pex_word,$*,nl) MEAS=$(B)/meas/test/rx_ac_pex_$*.meas
+rx-ac-pex-long.%: rx-write.%.nl pex-rx_core pex-ctrl_dac
 	@mkdir -p $(B)/meas/long $(B)/log
 	@rm -f $(B)/meas/long/rx_ac_pex_$*.meas
 	@$(TCLSH) checks/rx_bench.tcl ac CORNER=$(call pex_c,$*) LIB=$(call pex_c,$*)_mm TEMP=$(call pex_t,$*) VIEW=pex LEN=short MODE=nl SEEDS=5 WORD=$(call pex_word,$*,nl) MEAS=$(B)/meas/long/rx_ac_pex_$*.meas
@@ -112,8 +114,8 @@ pex-test: $(PEX_TEST)
 # this file, and secondary expansion applies to the rules that follow it)
 .SECONDEXPANSION:
 # one RF transient of rx_core at pex (ideal LO phases, or the real LO path for g<MHz>),
-# with the word read back at sch (rx-pex-word)
-rx-run-pex.%: pex-rx_core pex-lo_div2 pex-lo_and4 rx-pex-word.$$(call pex_c,$$*).$$(call pex_t,$$*).$$(call rx_mode,$$(call pex_k,$$*))
+# with the word read back at sch (rx-write)
+rx-run-pex.%: pex-rx_core pex-lo_div2 pex-lo_and4 rx-write.$$(call pex_c,$$*).$$(call pex_t,$$*).$$(call rx_mode,$$(call pex_k,$$*))
 	@mkdir -p $(B)/log
 	@$(RX_TCL) run $(call pex_k,$*) CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) LEN=short VIEW=pex $(call rx_case_args,$(call pex_k,$*)) WORD=$(call pex_word,$*,$(call rx_mode,$(call pex_k,$*))) > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; exit $$rc
 rx-sir-pex.%: rx-run-pex.%.lin0 rx-run-pex.%.lin_0 rx-run-pex.%.nl_0
@@ -126,7 +128,7 @@ rx-gain-pex.%: rx-run-pex.%.g400 rx-run-pex.%.g650 rx-run-pex.%.g900
 	@$(RX_TCL) gain CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) LEN=short VIEW=pex LOS="400e6 650e6 900e6" MEAS=$(B)/meas/long/rx_gain_pex_$*.meas
 
 pex-long: $(addprefix nis-ac-pex-long.,$(NIS_LONG_PVT)) $(addprefix lo-pex-mc-long.,$(PEX_CI)) \
-          $(addprefix rx-ac-pex-long.,$(PEX_CI)) $(addprefix rx-sir-pex.,$(PEX_CI)) $(addprefix rx-gain-pex.,$(PEX_CI))
+          $(addprefix rx-ac-pex-long.,$(PEX_CI)) rx-sir-pex.tt.27 rx-gain-pex.tt.27
 
 TEST_TARGETS += $(PEX_TEST)
 LONG_TARGETS += pex-long

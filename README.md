@@ -114,3 +114,19 @@ back; `make rx-sir.<c>.<t>` (SIR lines, supp_blk, gss_drop),
 CI corners. Only `rx-gate` (the register write through rx_top at tt 27)
 is part of `make test` so far; what fails end to end and why is in
 `docs/receiver.md`.
+
+## Parasitic extraction (VIEW=pex)
+
+`make pex` extracts every laid-out cell with Magic into `build/pex/<cell>.spice`
+(`checks/pex.tcl`; never committed): the layout `make layout-<cell>` built and
+LVS-matched, flattened, capacitance everywhere (`ext2spice cthresh 0`) and
+resistance (extresist) on the nets where it matters: nis_gm's RF input and
+offset-pair source nodes, the LO lines (lo_and4 outputs, mixer4 gates) and the
+mixer channels, the TIA feedback nets. The extracted `.subckt` keeps the cell's
+name and port order, so `VIEW=pex` on any bench swaps it in (rx_core and
+rx_top stay their schematic connectivity around the extracted leaf cells).
+`make pex-test` (part of `make test`) runs S11, NF, I_RF, the LO Monte Carlo and
+the receiver's small-signal bench at pex at the CI corners; the SIR and gain
+transients at pex are in `make` (tt 27 only: hours per run). `make pex-fault`
+plants a lost pin. What was extracted and the schematic-vs-extracted figures:
+`docs/pex.md`; side by side in `docs/datasheet.md`.
