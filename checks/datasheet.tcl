@@ -111,7 +111,7 @@ foreach id $::spec::rows {
         lassign $k kid c t v
         if {$kid ne $id || $v ne "pex"} continue
         set ks [list $id $c $t sch]
-        lappend pexrows [list $id $c $t [expr {[info exists groups($ks)] ? [ds_worst $groups($ks) $id] : "not run"}] [ds_worst $groups($k) $id] $groups($k)]
+        lappend pexrows [list $id $c $t [expr {[info exists groups($ks)] ? [ds_worst $groups($ks) $id] : "no record"}] [ds_worst $groups($k) $id] $groups($k)]
     }
 }
 if {[llength $pexrows]} {
