@@ -11,7 +11,10 @@ source [file join [file dirname [info script]] route.tcl]
 
 # --- parameters: the netlist's devices, slice by slice ---
 #   {name type W nf evencols oddcols gate body}
-# the series pfets put their shared node (m_k) on the odd columns, which go down
+# the series pfets put their shared node (m_k) on the odd columns, which go
+# down on both pfets: m_k stays in the bottom channel (when one pfet sent it up
+# it got a feedthrough at the far end of the row: 27-75 fF of wiring per m_k at
+# pex, 8-9 fF now)
 set pins {i q ib qb lo0 lo1 lo2 lo3 vddlo vsslo}
 set slices {
     {0 ib q}
@@ -24,7 +27,7 @@ lay::begin lo_and4
 foreach s $slices {
     lassign $s k rise fall
     # NOR: series pfets vddlo - m_k - n_k, parallel nfets n_k - vsslo
-    lay::fet XR${k}P2 p 12 6 vddlo m$k $fall vddlo down up
+    lay::fet XR${k}P2 p 12 6 vddlo m$k $fall vddlo up down
     lay::fet XR${k}P1 p 12 6 n$k   m$k $rise vddlo up   down
     lay::fet XR${k}N1 n 6  3 n$k   vsslo $rise vsslo up down
     lay::fet XR${k}N2 n 6  3 n$k   vsslo $fall vsslo up down
