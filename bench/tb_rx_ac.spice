@@ -39,6 +39,13 @@ XDAC nl id3 id2 id1 id0 vc5 vc4 vc3 vc2 vc1 vc0 ibias iref_id ivc_nl ivc_lin ire
 + vdda vssa ctrl_dac
 X1 rfp rfn ifip ifin ifqp ifqn lon lon lof lof
 + iref_id iref_cg iref_ls ivc_nl ivc_lin vdda vssa vbn_rf vbp_rf rx_core
+* .nodeset: the first Newton guess of the receiving point (TIA inputs and
+* outputs near their 0.9 V CM). Without it .op at ff_mm -40 seed 2 converged,
+* through gmin stepping, to a point with the Q outputs at 4.0 and -1.7 V and
+* -32 mA from vdda (outside the rails: not a state of the circuit). A guess
+* only: the operating-point check (rx_bench.tcl opcheck) still judges the result.
+.nodeset v(ifip)=0.9 v(ifin)=0.9 v(ifqp)=0.9 v(ifqn)=0.9 v(x1.gop)=0.88 v(x1.gon)=0.88
++ v(x1.bip)=0.9 v(x1.bin)=0.9 v(x1.bqp)=0.9 v(x1.bqn)=0.9
 .control
 op
 let idda = -i(VDDA)
