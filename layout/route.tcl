@@ -11,6 +11,12 @@
 #  - each channel holds one horizontal metal3 track per net; a net that appears
 #    in both channels gets a metal2 feedthrough at the right end of the row;
 #  - pins are labelled on their metal3 track.
+# Options for RF nets, off unless a cell sets them (only nis_gm does; with
+# them off every cell is drawn exactly as before): lay::strap / lay::riser
+# (wide local bars near the devices instead of channel tracks), lay::twn /
+# lay::tpad (per-net track width and clearance), lay::tfirst (innermost top
+# tracks), lay::feedx / lay::feedgap (a feedthrough in the row instead of at
+# its end), lay::v1long (via1 along whole source/drain strips).
 # All coordinates in um; everything is snapped to the 5 nm grid.
 
 namespace eval lay {
@@ -24,6 +30,63 @@ namespace eval lay {
     variable sw 0.3      ;# metal2 stub width
     variable ghy 0.0     ;# half height of the tallest device in a dnwell pocket
     variable dnw {}      ;# deep n-well pockets drawn: {x1 y1 x2 y2 kind}
+    # options for RF nets (nis_gm); empty by default, which leaves every
+    # other cell's layout exactly as before:
+    variable twn         ;# array net -> channel track width (default tw)
+    array unset twn
+    array set twn {}
+    variable straps {}   ;# local straps, lay::strap
+    variable risers {}   ;# strap-to-track risers, lay::riser
+    variable feedx       ;# array net -> x of its feedthrough (default: the row's end)
+    array unset feedx
+    array set feedx {}
+    variable tfirst {}   ;# nets that take the innermost top tracks, in this order
+    variable v1long 0    ;# 1: lay::fet puts via1 along each whole source/drain strip
+    variable tpad        ;# array net -> extra clearance (um) each side of its tracks
+    array unset tpad
+    array set tpad {}
+}
+
+# room for n feedthroughs (lay::feedx) at the cursor, 0.9 um apart; returns
+# their x positions
+proc lay::feedgap {n} {
+    variable cursor
+    set xs {}
+    for {set i 0} {$i < $n} {incr i} { lappend xs [expr {$cursor + 0.45 + 0.9 * $i}] }
+    set cursor [expr {$cursor + 0.9 * $n + 1.0}]
+    return $xs
+}
+
+# A local strap: a wide metal3 bar of net at height y (centre) and width w,
+# close to the devices instead of in the channel. Every metal2 stub of net
+# that goes dir (up | down) from a column with x1 <= x <= x2 ends on the strap
+# (via2) instead of running on to the channel track: short stubs and a wide,
+# short bar instead of long 0.3 um stubs and a 0.5 um track, for the nets
+# where a few ohm count (the RF input, the tail nodes). The bar runs from the
+# first to the last of its stubs (and risers). It must lie clear of the
+# channel and of any metal3 in the row (MiM bottom plates).
+proc lay::strap {net dir y w x1 x2} {
+    lappend ::lay::straps [list $net $dir $y $w $x1 $x2]
+}
+# A riser: a metal4 vertical of width w at x from the strap of net (the first
+# one whose x range holds x) to the net's channel track in dir, via3 over the
+# whole overlap at both ends.
+proc lay::riser {net x w dir} {
+    lappend ::lay::risers [list $net $x $w $dir]
+}
+proc lay::strapof {net dir x} {
+    foreach s $::lay::straps {
+        lassign $s n d y w x1 x2
+        if {$n eq $net && $d eq $dir && $x >= $x1 && $x <= $x2} { return $s }
+    }
+    return {}
+}
+proc lay::strapat {net x} {
+    foreach s $::lay::straps {
+        lassign $s n d y w x1 x2
+        if {$n eq $net && $x >= $x1 && $x <= $x2} { return $s }
+    }
+    return {}
 }
 
 # open a new cell; box values are read in internal units (5 nm)
@@ -157,8 +220,19 @@ proc lay::fet {name type w nf a b g body {adir up} {bdir down} {l 0.15}} {
         # not expr: a net named nan or inf would come back as a number
         if {$k % 2} { set net $b } else { set net $a }
         set dir [expr {$k % 2 ? $bdir : $adir}]
-        via1 $x 0
-        lappend ::lay::req [list $dir $net $x 0 m2]
+        if {$::lay::v1long} {
+            # via1 cuts along the whole metal1 strip (lay::v1long), and the
+            # stub over all of them: the column's current does not crowd
+            # through one cut and the middle of the strip
+            set y1 [expr {[lindex $r 1] + 0.2}]; set y2 [expr {[lindex $r 3] - 0.2}]
+            rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.035}] [expr {$x + 0.13}] [expr {$y2 + 0.035}]
+            rect metal2 [expr {$x - 0.15}] [expr {$y1 - 0.035}] [expr {$x + 0.15}] [expr {$y2 + 0.035}]
+            rect m2c [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+            lappend ::lay::req [list $dir $net $x [expr {$dir eq "up" ? $y1 : $y2}] m2]
+        } else {
+            via1 $x 0
+            lappend ::lay::req [list $dir $net $x 0 m2]
+        }
         incr k
     }
     # gate: metal1 rails through the top and the bottom poly pads, joined by a
@@ -336,23 +410,96 @@ proc lay::route {pins} {
     variable req; variable top; variable bot; variable tw; variable tp; variable sw
     variable cursor
     # nets per channel, in order of first use
+    variable twn; variable straps; variable risers
+    # metal2 stubs that end on a local strap (lay::strap) are drawn here and
+    # take no channel track
+    set chreq {}
+    foreach r $req {
+        lassign $r dir net x y0 kind
+        if {$kind eq "m2" && [llength [set s [strapof $net $dir $x]]]} {
+            set ys [lindex $s 2]
+            set h [expr {$sw / 2.0}]
+            set ws [lindex $s 3]
+            # via2 cuts along the strap's width (one cut of 0.28 on a narrow strap)
+            set hv [expr {max(0.14, $ws / 2.0 - 0.2)}]
+            rect metal2 [expr {$x - $h}] [expr {min($y0, $ys - $hv) - 0.13}] [expr {$x + $h}] [expr {max($y0, $ys + $hv) + 0.13}]
+            rect m3c [expr {$x - 0.14}] [expr {$ys - $hv}] [expr {$x + 0.14}] [expr {$ys + $hv}]
+            lappend sspan($s) $x
+        } else {
+            lappend chreq $r
+        }
+    }
+    set req $chreq
     set tn {}; set bn {}
     foreach r $req {
         lassign $r dir net
         if {$dir eq "up"} { if {$net ni $tn} { lappend tn $net } } else { if {$net ni $bn} { lappend bn $net } }
     }
+    foreach r $risers {
+        lassign $r net x w dir
+        if {$dir eq "up"} { if {$net ni $tn} { lappend tn $net } } else { if {$net ni $bn} { lappend bn $net } }
+    }
     # pins sit in the top channel: give a pin that only appears below a top track
     foreach p $pins { if {$p ni $tn} { lappend tn $p } }
+    variable tfirst
+    set f {}
+    foreach n $tfirst { if {$n in $tn} { lappend f $n } }
+    foreach n $tn { if {$n ni $f} { lappend f $n } }
+    set tn $f
     set y0t [expr {$top + 1.5}]
     set y0b [expr {$bot - 1.5}]
-    set i 0; foreach n $tn { set yt($n) [expr {$y0t + $i * $tp}]; incr i }
-    set i 0; foreach n $bn { set yb($n) [expr {$y0b - $i * $tp}]; incr i }
+    # track centres; a wider track (twn) moves the ones beyond it out, so with
+    # every width tw this is y0 +- i * tp
+    variable tpad
+    set y $y0t; set wp {}
+    foreach n $tn {
+        set w [expr {([info exists twn($n)] ? $twn($n) : $tw) + 2.0 * ([info exists tpad($n)] ? $tpad($n) : 0.0)}]
+        if {$wp ne {}} { set y [expr {$y + $tp + ($wp - $tw) / 2.0}] }
+        set y [expr {$y + ($w - $tw) / 2.0}]
+        set yt($n) $y; set wp $w
+    }
+    set y $y0b; set wp {}
+    foreach n $bn {
+        set w [expr {([info exists twn($n)] ? $twn($n) : $tw) + 2.0 * ([info exists tpad($n)] ? $tpad($n) : 0.0)}]
+        if {$wp ne {}} { set y [expr {$y - $tp - ($wp - $tw) / 2.0}] }
+        set y [expr {$y - ($w - $tw) / 2.0}]
+        set yb($n) $y; set wp $w
+    }
+    # risers: metal4 from the strap to the track, via3 over both overlaps
+    foreach r $risers {
+        lassign $r net x w dir
+        set s [strapat $net $x]
+        if {![llength $s]} { error "riser of $net at $x: no strap of $net there" }
+        lassign $s - - ys ws
+        set yy [expr {$dir eq "up" ? $yt($net) : $yb($net)}]
+        set wt [expr {[info exists twn($net)] ? $twn($net) : $tw}]
+        set hw [expr {$w / 2.0}]
+        rect metal4 [expr {$x - $hw}] [expr {min($ys - $ws / 2.0, $yy - $wt / 2.0)}] [expr {$x + $hw}] [expr {max($ys + $ws / 2.0, $yy + $wt / 2.0)}]
+        foreach {yc wc} [list $ys $ws $yy $wt] {
+            rect metal3 [expr {$x - $hw}] [expr {$yc - $wc / 2.0}] [expr {$x + $hw}] [expr {$yc + $wc / 2.0}]
+            rect via3 [expr {$x - $hw + 0.09}] [expr {$yc - $wc / 2.0 + 0.09}] [expr {$x + $hw - 0.09}] [expr {$yc + $wc / 2.0 - 0.09}]
+        }
+        lappend sspan($s) [expr {$x - $hw + 0.3}] [expr {$x + $hw - 0.3}]
+        lappend span($net,$dir) [expr {$x - $hw + 0.3}] [expr {$x + $hw - 0.3}]
+    }
+    # the straps themselves
+    foreach s $straps {
+        if {![info exists sspan($s)]} continue
+        lassign $s net dir ys ws
+        set x1 [tcl::mathfunc::min {*}$sspan($s)]; set x2 [tcl::mathfunc::max {*}$sspan($s)]
+        rect metal3 [expr {$x1 - 0.3}] [expr {$ys - $ws / 2.0}] [expr {$x2 + 0.3}] [expr {$ys + $ws / 2.0}]
+    }
     # kept for what a cell (or a planted fault) draws after the routing
     variable ytop; array set ytop [array get yt]
     # feedthroughs for nets in both channels
     set x $cursor
+    variable feedx
     foreach n $bn {
         if {[info exists yt($n)]} {
+            if {[info exists feedx($n)]} {
+                lappend req [list feed $n $feedx($n) 0 feed]
+                continue
+            }
             lappend req [list feed $n $x 0 feed]
             set x [expr {$x + 0.9}]
         }
@@ -398,12 +545,14 @@ proc lay::route {pins} {
         set xs [expr {[info exists span($n,up)] ? $span($n,up) : {}}]
         if {$n in $pins} { lappend xs -1.0 }
         set x1 [tcl::mathfunc::min {*}$xs]; set x2 [tcl::mathfunc::max {*}$xs]
-        rect metal3 [expr {$x1 - 0.3}] [expr {$yt($n) - $h}] [expr {$x2 + 0.3}] [expr {$yt($n) + $h}]
+        set hn [expr {[info exists twn($n)] ? $twn($n) / 2.0 : $h}]
+        rect metal3 [expr {$x1 - 0.3}] [expr {$yt($n) - $hn}] [expr {$x2 + 0.3}] [expr {$yt($n) + $hn}]
     }
     foreach n $bn {
         set xs $span($n,down)
         set x1 [tcl::mathfunc::min {*}$xs]; set x2 [tcl::mathfunc::max {*}$xs]
-        rect metal3 [expr {$x1 - 0.3}] [expr {$yb($n) - $h}] [expr {$x2 + 0.3}] [expr {$yb($n) + $h}]
+        set hn [expr {[info exists twn($n)] ? $twn($n) / 2.0 : $h}]
+        rect metal3 [expr {$x1 - 0.3}] [expr {$yb($n) - $hn}] [expr {$x2 + 0.3}] [expr {$yb($n) + $hn}]
     }
     # internal nets keep their netlist names in the extraction (easier to read,
     # and post-layout benches can probe them): one label per net, on its track
