@@ -36,6 +36,13 @@
 # upper bounds for the 2-core CI): see docs/pex.md for the table.
 #
 # In make (LONG_TARGETS, the main job):
+#   nis-dc-pex.<c>.<t>   the DC transfer of nis_gm at pex (analysis/nis_dc.tcl: shape,
+#                        supp_blk, gss_drop, i_rf); about 8 min a corner on a loaded
+#                        machine against ~20 s at sch, hence not in make test; in make
+#                        at the CI corners. Measured 2026-12-17 (machine shared):
+#                        tt 27 supp_blk 35.2 dB, gss_drop 4.33 dB (475 s); ss 85
+#                        27.1 / 5.37 dB (485 s); ff -40 30.6 / 2.48 dB (691 s);
+#                        3 zero crossings each (sch: 32.3/4.27, 27.8/5.19, 27.8/2.47)
 #   rx-sir-pex.tt.27     SIR bench at pex (lin0, lin_0, nl_0 transients of rx_core,
 #                        ideal LO phases): supp_blk, gss_drop, i_rf
 #   rx-gain-pex.tt.27    gain_lin at LO 0.4/0.65/0.9 GHz through the real LO path
@@ -78,6 +85,9 @@ define pex_pvt
 nis-ac-pex.$(1): pex-nis_gm
 	@mkdir -p $(B)/meas/test
 	@$(TCLSH) analysis/nis_ac.tcl CORNER=$(call pex_c,$(1)) TEMP=$(call pex_t,$(1)) VIEW=pex LEN=short MEAS=$(B)/meas/test/nis_ac_pex_$(1).meas
+nis-dc-pex.$(1): pex-nis_gm
+	@mkdir -p $(B)/meas/long
+	@$(TCLSH) analysis/nis_dc.tcl CORNER=$(call pex_c,$(1)) TEMP=$(call pex_t,$(1)) VIEW=pex LEN=short MEAS=$(B)/meas/long/nis_dc_pex_$(1).meas
 nis-ac-pex-long.$(1): pex-nis_gm
 	@mkdir -p $(B)/meas/long
 	@$(TCLSH) analysis/nis_ac.tcl CORNER=$(call pex_c,$(1)) TEMP=$(call pex_t,$(1)) VIEW=pex LEN=long MEAS=$(B)/meas/long/nis_ac_pex_$(1).meas
@@ -127,7 +137,7 @@ rx-gain-pex.%: rx-run-pex.%.g400 rx-run-pex.%.g650 rx-run-pex.%.g900
 	@rm -f $(B)/meas/long/rx_gain_pex_$*.meas
 	@$(RX_TCL) gain CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) LEN=short VIEW=pex LOS="400e6 650e6 900e6" MEAS=$(B)/meas/long/rx_gain_pex_$*.meas
 
-pex-long: $(addprefix nis-ac-pex-long.,$(NIS_LONG_PVT)) $(addprefix lo-pex-mc-long.,$(PEX_CI)) \
+pex-long: $(addprefix nis-ac-pex-long.,$(NIS_LONG_PVT)) $(addprefix nis-dc-pex.,$(PEX_CI)) $(addprefix lo-pex-mc-long.,$(PEX_CI)) \
           $(addprefix rx-ac-pex-long.,$(PEX_CI)) rx-sir-pex.tt.27 rx-gain-pex.tt.27
 
 TEST_TARGETS += $(PEX_TEST)
