@@ -2,10 +2,13 @@
 * benches: rx_core (ctrl_dac, nis_gm, mixer4, two tia) with the LO phases either
 * ideal bench pulses (LOPATH=ideal) or made by lo_div2 + lo_and4 from a clock at
 * 2 x LO (LOPATH=real), wired as in rx_top.
-* Bias: nis_gm's five reference currents, set from the word read back after
-* writing it through the register of rx_top (checks/rx_bench.tcl write) by the
-* DAC law of spec/ctrl_word.tcl (ctrl_dac's currents against that law are the
-* DAC check's business): word @WORDBITS@.
+* Bias (BIAS=law): nis_gm's five reference currents, set from the word read
+* back after writing it through the register of rx_top (checks/rx_bench.tcl
+* write) by the DAC law of spec/ctrl_word.tcl (ctrl_dac's currents against that
+* law are the DAC check's business); BIAS=dac: ctrl_dac itself on vdda, its
+* bit pins tied to vddd / vssd as the static register holds them (the supply
+* benches: the DAC's own path from vdda counts). Word @WORDBITS@.
+* SEED: the mismatch seed for LIB=<corner>_mm.
 * RF: 100 ohm differential generator (50 ohm per side, centre tap floating),
 *   wanted tone (EMF EW V peak differential, at FW Hz) plus blocker (EMF EB,
 *   at FB Hz); both start at t=0 from the operating point.
@@ -15,6 +18,7 @@
 *   on a uniform grid of TMAX (1/64 of the LO period).
 .lib @PDKLIB@ @LIB@
 .temp @TEMP@
+.option seed=@SEED@
 @CELL:nis_gm@
 @CELL:mixer4@
 @CELL:tia@
@@ -31,11 +35,7 @@ VDDLO vddlo 0 1.8
 VSSLO vsslo 0 0
 VDDD  vddd 0 dc 1.8 sin(1.8 @SUPD@ 1meg 0 0 0)
 VSSD  vssd 0 0
-IID   vdda iref_id @IREFID@
-ICG   vdda iref_cg @IREFCG@
-ILS   vdda iref_ls @IREFLS@
-IVN   vdda ivc_nl @IVCNL@
-IVL   vdda ivc_lin @IVCLIN@
+@BIASSRC@
 * RF generator: half of each tone on each side, antiphase
 VWP  ep  w1 dc 0 sin(0 {@EW@/2} @FW@ 0 0 0)
 VBLP w1  ct dc 0 sin(0 {@EB@/2} @FB@ 0 0 0)

@@ -42,7 +42,9 @@ namespace eval rx {
     variable thesis_supp 38.5
 
     proc settings {argv} {
-        set d [bench::settings $argv {LO 0.8e9 PW -54 PB 0 BLK 1 MODE lin LOPATH ideal SUPA 0 SUPD 0 RXNAME {}}]
+        set d [bench::settings $argv {LO 0.8e9 PW -54 PB 0 BLK 1 MODE lin LOPATH ideal SUPA 0 SUPD 0 RXNAME {} BIAS law SEED 1}]
+        conv::check_value BIAS [dict get $d BIAS] {law dac}
+        conv::check_number SEED [dict get $d SEED]
         if {![regexp {^[a-z0-9_]*$} [dict get $d RXNAME]]} { error "RXNAME '[dict get $d RXNAME]': lower-case letters, digits, _ only" }
         set lo [dict get $d LO]
         if {![dict exists $d FW]} { dict set d FW [expr {$lo + 0.7e6}] }
@@ -183,11 +185,21 @@ namespace eval rx {
     proc biases {d} {
         scan [dict get $d WORD] %b w
         lassign [ctrlword::unpack $w] nl idc vcc
-        dict set d IREFID [expr {($ctrlword::id_base + $idc * $ctrlword::id_lsb) * 1e-6}]
-        dict set d IVCNL  [expr {$nl ? $vcc * $ctrlword::vc_lsb * 1e-6 : 0}]
-        dict set d IVCLIN [expr {$nl ? 0 : $ctrlword::lin_ua * 1e-6}]
-        dict set d IREFCG [expr {$ctrlword::cg_ua * 1e-6}]
-        dict set d IREFLS [expr {$ctrlword::ls_ua * 1e-6}]
+        if {[dict get $d BIAS] eq "dac"} {
+            set pins {}
+            for {set i [expr {[ctrlword::nbits] - 1}]} {$i >= 0} {incr i -1} { lappend pins [ctrlword::bitname $i] }
+            dict set d BIASSRC ".include [bench::cell_path ctrl_dac $d]\nIB vdda ibias [dict get $d IBIAS]\n[bitties $d]\nXDAC $pins ibias iref_id ivc_nl ivc_lin iref_cg iref_ls vdda vssa ctrl_dac"
+            return $d
+        }
+        set src {}
+        foreach {n pin v} [list IID iref_id [expr {($ctrlword::id_base + $idc * $ctrlword::id_lsb) * 1e-6}] \
+                                IVN ivc_nl [expr {$nl ? $vcc * $ctrlword::vc_lsb * 1e-6 : 0}] \
+                                IVL ivc_lin [expr {$nl ? 0 : $ctrlword::lin_ua * 1e-6}] \
+                                ICG iref_cg [expr {$ctrlword::cg_ua * 1e-6}] \
+                                ILS iref_ls [expr {$ctrlword::ls_ua * 1e-6}]] {
+            lappend src "$n vdda $pin $v"
+        }
+        dict set d BIASSRC [join $src \n]
         return $d
     }
     # the bit pins of ctrl_dac tied as the static register outputs hold them
@@ -451,6 +463,65 @@ proc rx_main {argv} {
                     bench::record $fh gain_lin $d [format %.3f $g] "lo=$lo lopath=[dict get $s LOPATH] source=rx_tran"
                     close $fh
                 }
+            }
+        }
+        asup {
+            # asup_rej while receiving: the LO switching (ideal phases unless
+            # LOPATH=real), nonlinear word, the wanted tone on, ctrl_dac on vdda
+            # (BIAS=dac), a tone of SUPA (default 10 mV) at 1 MHz on vdda. Two
+            # transients per seed, with and without the tone; their difference
+            # is fitted at 1 MHz. Why the difference: with mismatch the TIA
+            # outputs start from the all-switches-on point and settle by 0.1-0.3 V
+            # over the first ~1 us (tt_mm seed 1: -0.16 V -> +0.16 V), and a fit
+            # of one run puts part of that settling on the 1 MHz term (it read
+            # 26 mV for the 10 mV tone); the settling is the same in both runs.
+            # The static bench (ac, lo0 lo1 held on) passes nis_gm's baseband
+            # current straight to the IF, which the commutating mixer does not.
+            set d [rx::settings [concat [lrange $argv 1 end] BIAS=dac MODE=nl BLK=0]]
+            set seeds [expr {[dict exists $d SEEDS] ? [dict get $d SEEDS] : 1}]
+            conv::check_number SEEDS $seeds
+            set supa [expr {[dict exists $d SUPAMP] ? [dict get $d SUPAMP] : 0.01}]
+            conv::check_number SUPAMP $supa
+            if {$supa <= 0} { error "SUPAMP must be > 0" }
+            set worst 1e9; set irf 0
+            for {set sd 1} {$sd <= $seeds} {incr sd} {
+                set w {}
+                foreach a [list 0 $supa] k {0 1} {
+                    set dd $d
+                    dict set dd SEED $sd
+                    dict set dd SUPA $a
+                    set r [rx::run sup${k}_s$sd $dd]
+                    set irf [expr {max($irf, [dict get $r idda_ma])}]
+                    set tag "rx_[dict get $d RXNAME][dict get $d LEN]_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_sup${k}_s$sd"
+                    lappend w [bench::table [file join $::ROOT build run $tag tran_raw.tsv]]
+                }
+                lassign $w r0 r1
+                if {[llength $r0] != [llength $r1]} { error "asup seed $sd: the two runs have different time grids ([llength $r0] / [llength $r1] points)" }
+                set tset [dict get $d TSET]
+                set di {}; set dq {}; set k 0
+                foreach a $r0 b $r1 {
+                    set t [lindex $a 0]
+                    if {abs($t - [lindex $b 0]) > 1e-13} { error "asup seed $sd: time grids differ at $t s" }
+                    if {$t < $tset} continue
+                    if {$k % 8 == 0} {
+                        lappend di [list $t [expr {[lindex $b 1] - [lindex $a 1]}]]
+                        lappend dq [list $t [expr {[lindex $b 2] - [lindex $a 2]}]]
+                    }
+                    incr k
+                }
+                set fi [rxfit::fit $di {1e6}]
+                set fq [rxfit::fit $dq {1e6}]
+                set ai [dict get $fi amp 1e6]; set aq [dict get $fq amp 1e6]
+                set rej [expr {20.0 * log10($supa / max($ai, $aq))}]
+                puts [format "RXASUP %s %sC seed=%d lopath=%s: %.2f mV tone on vdda -> I %.4f mV, Q %.4f mV at 1 MHz (residual %.1f dBV): asup_rej %.1f dB" \
+                    [dict get $d LIB] [dict get $d TEMP] $sd [dict get $d LOPATH] [expr {1e3 * $supa}] [expr {1e3 * $ai}] [expr {1e3 * $aq}] \
+                    [rxfit::db [dict get $fi rms_res]] $rej]
+                set worst [expr {min($worst, $rej)}]
+            }
+            if {[dict exists $d MEAS]} {
+                set fh [open [dict get $d MEAS] a]
+                bench::record $fh asup_rej $d [format %.2f $worst] "mode=nl seeds=$seeds lopath=[dict get $d LOPATH] tone=1MHz source=rx_tran"
+                close $fh
             }
         }
         opcheck {

@@ -45,8 +45,16 @@ namespace eval codes {
     #   tt 27:  vc 35 -19.4, 36 -21.4, 37 -20.0 (40, the DC code: -10.6)
     #   ss 85:  vc 34 -19.3, 36 -26.4, 38 -29.0, 40 -19.7
     #   ff -40: vc 32 -14.5, 33 -16.5, 34 -17.4, 35 -16.4, 36 -14.4
+    # Searched again with the landed TIA (b0325b2), Id as well as Vc, 2026-12-16
+    # (nonlinear, 0 dBm: wanted / blocker at the I output, dBV):
+    #   ss 85:  id 11 (3.0 mA) vc 38 gave gss_drop 6.84 dB (fails); id 10 (2.75 mA)
+    #           vc 38 -32.53 / -37.49; id 11 vc 39 -32.81 / -24.95; id 12 vc 38
+    #           -36.90 / -35.9; id 12 vc 39 -36.16 / -28.03: a lower Id keeps more
+    #           of the wanted gain (the pairs' headroom at the hot, slow corner)
+    #   ff -40: id 12 vc 33 -31.23 / -14.59, vc 34 -30.59 / -16.98; id 13 vc 34
+    #           -30.97 / -17.87; id 14 vc 34 -32.21 / -18.44, vc 35 -31.12 / -17.66
     variable rx_table {
-        {tt 27} {0.180 3.0}   {ss 85} {0.190 3.0}   {ff -40} {0.170 3.5}
+        {tt 27} {0.180 3.0}   {ss 85} {0.190 2.75}   {ff -40} {0.170 3.5}
     }
     proc rx_lookup {corner temp} {
         variable rx_table
