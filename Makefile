@@ -5,7 +5,9 @@
 # Each area adds its targets in mk/<area>.mk to TEST_TARGETS, LONG_TARGETS and
 # FAULT_TARGETS; the checker then holds every record against spec/table.tcl.
 
-SHELL   := /bin/bash
+# recipes run in bash (checks/timed_sh, which also logs each recipe's time
+# while make test runs, for the time budget per stage printed at its end)
+SHELL    = $(CURDIR)/checks/timed_sh @$@
 # a check piped into tail or tee must still fail its target
 .SHELLFLAGS := -o pipefail -c
 JOBS    ?= $(shell nproc)
@@ -26,11 +28,12 @@ tools:
 # short form: every figure at the CI corners, then the checker
 test: tools
 	@mkdir -p $(B)/meas/test $(B)/fault $(B)/log
-	@rm -f $(B)/meas/test/*.meas $(B)/fault/*.fault
+	@rm -f $(B)/meas/test/*.meas $(B)/fault/*.fault $(B)/log/test_time.log
 	@st=0; start=$$(date +%s); \
-	 $(MAKE) --no-print-directory -k -j$(JOBS) $(TEST_TARGETS) $(FAULT_TARGETS) || st=1; \
+	 UGV_TIMELOG=$(CURDIR)/$(B)/log/test_time.log $(MAKE) --no-print-directory -k -j$(JOBS) $(TEST_TARGETS) $(FAULT_TARGETS) || st=1; \
 	 echo "make test: benches and faults took $$(( $$(date +%s) - start )) s"; \
 	 $(TCLSH) checks/spec_check.tcl spec/plan_test.tcl $(B)/meas/test $(B)/fault | tee $(B)/test_report.txt; ck=$${PIPESTATUS[0]}; \
+	 $(TCLSH) checks/time_report.tcl $(B)/log/test_time.log $$start | tee $(B)/test_time.txt || st=1; \
 	 if [ $$st != 0 ]; then echo "make test: FAIL: a bench or check target failed (see the messages above)"; fi; \
 	 exit $$(( st || ck ))
 

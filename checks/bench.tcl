@@ -94,7 +94,7 @@ namespace eval bench {
             # ...brbody'), when the stepping then completed the operating point
             regsub -all {Error: [-+0-9.e]+, [-+0-9.e]+ out of range for \^\s*in line [^\n]*} $lc {} lc
         }
-        foreach pat {{[Tt]imestep too small} {doAnalyses:[^\n]*} {no convergence} {[Ss]ingular matrix} {Error[^\n]*} {could not find a valid modelname}} {
+        foreach pat {{[Tt]imestep too small} {doAnalyses:[^\n]*} {no convergence} {[Ss]ingular matrix} {Error[^\n]*} {could not find a valid modelname} {simulation\(s\) aborted}} {
             if {[regexp -- $pat $lc hit]} {
                 error "bench $name ($tag): ngspice: '$hit' (see $log)"
             }
