@@ -16,6 +16,16 @@ source [file join [file dirname [info script]] route.tcl]
 # it got a feedthrough at the far end of the row: 27-75 fF of wiring per m_k at
 # pex, 8-9 fF now)
 set pins {i q ib qb lo0 lo1 lo2 lo3 vddlo vsslo}
+# device sizes {W nf} as in cells/lo_and4.spice (W total, um); the driver nfet
+# XD<k>N is drawn literally at 18 6: the planted layout fault and4_open
+# (checks/layout_fault.tcl) edits that text
+array set sz {
+    norp {12 6}
+    norn {6 3}
+    bufp {12 6}
+    bufn {3 3}
+    drvp {24 12}
+}
 set slices {
     {0 ib q}
     {1 qb ib}
@@ -27,14 +37,14 @@ lay::begin lo_and4
 foreach s $slices {
     lassign $s k rise fall
     # NOR: series pfets vddlo - m_k - n_k, parallel nfets n_k - vsslo
-    lay::fet XR${k}P2 p 12 6 vddlo m$k $fall vddlo up down
-    lay::fet XR${k}P1 p 12 6 n$k   m$k $rise vddlo up   down
-    lay::fet XR${k}N1 n 6  3 n$k   vsslo $rise vsslo up down
-    lay::fet XR${k}N2 n 6  3 n$k   vsslo $fall vsslo up down
+    lay::fet XR${k}P2 p {*}$sz(norp) vddlo m$k $fall vddlo up down
+    lay::fet XR${k}P1 p {*}$sz(norp) n$k   m$k $rise vddlo up   down
+    lay::fet XR${k}N1 n {*}$sz(norn) n$k   vsslo $rise vsslo up down
+    lay::fet XR${k}N2 n {*}$sz(norn) n$k   vsslo $fall vsslo up down
     # driver: two inverters
-    lay::fet XB${k}P  p 12 6 p$k   vddlo n$k vddlo up down
-    lay::fet XB${k}N  n 3  3 p$k   vsslo n$k vsslo up down
-    lay::fet XD${k}P  p 24 12 lo$k vddlo p$k vddlo up down
+    lay::fet XB${k}P  p {*}$sz(bufp) p$k   vddlo n$k vddlo up down
+    lay::fet XB${k}N  n {*}$sz(bufn) p$k   vsslo n$k vsslo up down
+    lay::fet XD${k}P  p {*}$sz(drvp) lo$k vddlo p$k vddlo up down
     lay::fet XD${k}N  n 18 6  lo$k vsslo p$k vsslo up down
 }
 lay::route $pins

@@ -44,6 +44,26 @@ source [file join [file dirname [info script]] route.tcl]
 
 set pins {ckp ckn i q ib qb vddlo vsslo}
 
+# --- parameters: device sizes {W nf} as in cells/lo_div2.spice (W total, um);
+# the clocked latch nfets (XAN2 XBN2) are drawn literally in proc latch at 6 3:
+# the planted layout fault div2_missize (checks/layout_fault.tcl) edits that text
+array set sz {
+    latp {15 6}
+    latn {6 3}
+    keepp {4.5 9}
+    keepn {3.78 9}
+    in1p {6 2}
+    in1n {2 1}
+    in2p {6 2}
+    in2n {2 1}
+    xcp {1.5 1}
+    xcn {0.5 1}
+    drvp {24 8}
+    drvn {8 4}
+    ckxp {9 4}
+    ckxn {3 2}
+}
+
 namespace eval div2 {
     variable feedx       ;# net -> x of its local feedthrough (bottom to top)
     array set feedx {}
@@ -58,22 +78,23 @@ lay::begin lo_div2
 # rail device: source on the rail, drain = mid node (down); clock device:
 # source = mid node (down), drain = out (up); gates up ---
 proc latch {X ck ckb dn dp o ob} {
+    variable ::sz
     # true side: out o from data dn
     set m [string tolower $X]
-    lay::fet ${X}P1 p 15 6 vddlo ${m}p1 $dn vddlo down down
-    lay::fet ${X}P2 p 15 6 ${m}p1 $o $ckb vddlo down up
+    lay::fet ${X}P1 p {*}$sz(latp) vddlo ${m}p1 $dn vddlo down down
+    lay::fet ${X}P2 p {*}$sz(latp) ${m}p1 $o $ckb vddlo down up
     lay::fet ${X}N2 n 6 3 $o ${m}n1 $ck vsslo up down
-    lay::fet ${X}N1 n 6 3 vsslo ${m}n1 $dn vsslo down down
+    lay::fet ${X}N1 n {*}$sz(latn) vsslo ${m}n1 $dn vsslo down down
     # keepers of the true side (drive o from ob), then of the complement side
-    lay::fet ${X}K3 p 4.5 9 $o vddlo $ob vddlo up down
-    lay::fet ${X}K4 n 3.78 9 $o vsslo $ob vsslo up down
-    lay::fet ${X}K2 n 3.78 9 $ob vsslo $o vsslo up down
-    lay::fet ${X}K1 p 4.5 9 $ob vddlo $o vddlo up down
+    lay::fet ${X}K3 p {*}$sz(keepp) $o vddlo $ob vddlo up down
+    lay::fet ${X}K4 n {*}$sz(keepn) $o vsslo $ob vsslo up down
+    lay::fet ${X}K2 n {*}$sz(keepn) $ob vsslo $o vsslo up down
+    lay::fet ${X}K1 p {*}$sz(keepp) $ob vddlo $o vddlo up down
     # complement side: out ob from data dp, mirror order
-    lay::fet ${X}N3 n 6 3 vsslo ${m}n3 $dp vsslo down down
+    lay::fet ${X}N3 n {*}$sz(latn) vsslo ${m}n3 $dp vsslo down down
     lay::fet ${X}N4 n 6 3 $ob ${m}n3 $ck vsslo up down
-    lay::fet ${X}P4 p 15 6 ${m}p3 $ob $ckb vddlo down up
-    lay::fet ${X}P3 p 15 6 vddlo ${m}p3 $dp vddlo down down
+    lay::fet ${X}P4 p {*}$sz(latp) ${m}p3 $ob $ckb vddlo down up
+    lay::fet ${X}P3 p {*}$sz(latp) vddlo ${m}p3 $dp vddlo down down
 }
 # latch A: transparent while ck high, data q (true side) / qb; outputs i / ib
 latch XA ck ckb q qb i ib
@@ -86,20 +107,18 @@ lay::fet XLKB n 0.42 1 ib vddlo vsslo vsslo up down
 
 # --- clock path: {name type W nf out in}; every stage is out = inverter(in),
 # the p device with its source on vddlo, the n device on vsslo ---
-set ckp_side {
-    {XM1P p 6 2 bp ap}   {XM1N n 2 1 bp ap}
-    {XM3P p 6 2 cp bp}   {XM3N n 2 1 cp bp}
-    {XM6P p 1.5 1 cp cn} {XM6N n 0.5 1 cp cn}
-    {XM8P p 24 8 ckb cp} {XM8N n 8 4 ckb cp}
-    {XM9P p 9 4 ckb ck}  {XM9N n 3 2 ckb ck}
-}
-set ckn_side {
-    {XM2P p 6 2 bn an}   {XM2N n 2 1 bn an}
-    {XM4P p 6 2 cn bn}   {XM4N n 2 1 cn bn}
-    {XM5P p 1.5 1 cn cp} {XM5N n 0.5 1 cn cp}
-    {XM7P p 24 8 ck cn}  {XM7N n 8 4 ck cn}
-    {XM10P p 9 4 ck ckb} {XM10N n 3 2 ck ckb}
-}
+set ckp_side [list \
+    [list XM1P p {*}$sz(in1p) bp ap]   [list XM1N n {*}$sz(in1n) bp ap] \
+    [list XM3P p {*}$sz(in2p) cp bp]   [list XM3N n {*}$sz(in2n) cp bp] \
+    [list XM6P p {*}$sz(xcp) cp cn]    [list XM6N n {*}$sz(xcn) cp cn] \
+    [list XM8P p {*}$sz(drvp) ckb cp]  [list XM8N n {*}$sz(drvn) ckb cp] \
+    [list XM9P p {*}$sz(ckxp) ckb ck]  [list XM9N n {*}$sz(ckxn) ckb ck]]
+set ckn_side [list \
+    [list XM2P p {*}$sz(in1p) bn an]   [list XM2N n {*}$sz(in1n) bn an] \
+    [list XM4P p {*}$sz(in2p) cn bn]   [list XM4N n {*}$sz(in2n) cn bn] \
+    [list XM5P p {*}$sz(xcp) cn cp]    [list XM5N n {*}$sz(xcn) cn cp] \
+    [list XM7P p {*}$sz(drvp) ck cn]   [list XM7N n {*}$sz(drvn) ck cn] \
+    [list XM10P p {*}$sz(ckxp) ck ckb] [list XM10N n {*}$sz(ckxn) ck ckb]]
 proc inv {d} {
     lassign $d name type w nf out in
     set rail [expr {$type eq "p" ? "vddlo" : "vsslo"}]

@@ -271,3 +271,88 @@ asup_rej at sch is not in make test (it fails there; another designer's work).
   extracted, about 48 ohm by hand for a 5 um p-diffusion strip) and on the RF
   track (177 ohm extracted, 94-101 ohm by hand for the metal3 alone); the
   difference was not chased further.
+
+## LO path at pex, 2026-12-16 (evening): where the current and the speed go; not fixed yet
+
+Measured with `checks/lo_bench.tcl one` (0 dBm clock) on the committed cells
+and layouts, and with a throw-away deck that gives each block of the two
+cells its own supply (so the split below is measured, not estimated).
+
+Committed design (unchanged tonight), LO 0.9 GHz unless said:
+
+| view | corner | divides at 0.9 GHz | I/Q (deg) | I(vddlo) (mA) |
+|---|---|---|---|---|
+| sch | tt 27 1.8 V | yes | 0.005 | 3.609 |
+| sch | ss 85 1.71 V | yes | 0.029 | 3.363 |
+| pex | tt 27 1.8 V | no (0.8 GHz: yes, 0.891 deg, 5.413 mA) | | |
+| pex | ss 85 1.71 V | no | | |
+| pex | ff -40 1.89 V | yes | 0.750 (MC 5 samples: worst 0.844, mean +0.581) | 6.489 |
+
+lo-test (sch, make -j2, 2026-12-16): passes in 130 s; MC 30 samples worst
+0.389 / 0.581 / 0.277 deg (tt / ss 85 / ff -40). lo-pex-mc.tt.27 and
+lo-pex-mc.ss.85 fail (divider stuck, 37 s and 28 s); lo-pex-mc.ff.-40 passes
+(31 s including the extraction).
+
+Supply current per block, tt 27 C 1.8 V (mA):
+
+| block | sch 0.9 GHz | sch 0.8 GHz | pex 0.8 GHz |
+|---|---|---|---|
+| clock input stages XM1-XM6 (self-biased, class A near the trip point) | 0.449 | 0.406 | 0.652 |
+| clock drivers XM7-XM10 (ck, ckb at 2xLO) | 0.576 | 0.512 | 1.064 |
+| latches (stacks + always-on keepers) | 0.746 | 0.664 | 1.473 |
+| lo_and4 NORs | 0.273 | 0.244 | 0.427 |
+| lo_and4 first inverters | 0.407 | 0.362 | 0.532 |
+| lo_and4 drivers (the four switch-gate loads) | 1.157 | 1.030 | 1.265 |
+| total | 3.61 | 3.22 | 5.41 |
+
+The drivers' share is the load itself (1.157 mA = 178 fF per phase at
+1.8 V, 0.9 GHz); the extraction adds most in the latches and the clock
+drivers (x2.2 and x2.1). The schematic FETs carry no ad/as/pd/ps (the kit's
+defaults are 0), so the schematic has no junction capacitance at all; the
+extracted devices do.
+
+Why the extracted divider stops (waveforms at pex tt 0.9 GHz): ck and ckb
+are rail to rail; the latch output i takes about 190 ps from 0.1 to 1.0 V
+against a half clock period of 278 ps, so the ring falls behind. Extracted
+wiring C per latch output: 46.5 / 56.5 / 50.8 / 55.5 fF (i ib q qb) inside
+lo_div2 plus 28.3 / 17.2 / 31.5 / 22.5 fF inside lo_and4, about 75 fF a node
+(the tracks run over the whole latch block of one 24-device row), against
+about 60 fF of gates. ck 60.1 fF, ckb 57.3 fF.
+
+Tried tonight and reverted (pex tt 27 0.9 GHz unless said; none committed):
+
+- Everything about half size (latch pfets 15 -> 8, keeper p 4.5 -> 2.4,
+  clock drivers 24/8 -> 14/5 and cross pair 9/3 -> 4.5/1.5, input stage 1
+  6/2 -> 3/1, stage 2 -> 4/1.4, NOR 12/6 -> 6/3, inverter 12/3 -> 8/2,
+  driver p 24 -> 16): sch 2.68 mA, I/Q 0.036 deg; pex: the clock chain
+  itself broke at tt and ss (cp swung 0.9-1.7 V); ff -40: 4.94 mA, overlap
+  +15 ps. Two lessons: stage 2 must have stage 1's trip point (same
+  geometry per finger, since stage 1's self-bias sets stage 2's input DC),
+  and the weak cross pair XM5/XM6 must stay at about 1/4 of stage 2 (at
+  1/0.42 against 3/1 it latched cp/cn).
+- The same with the clock input as committed: clock fine, latches too slow,
+  tt and ss do not divide; ff -40 5.06 mA.
+- Clocked (C2MOS) keepers, off while the latch is transparent, to remove the
+  keeper-versus-stack fight: even the schematic stays in the common-mode
+  state (i = ib, q = qb) from the operating point, as the netlist header
+  warns; not usable without a separate start-up asymmetry.
+- lo_and4 alone smaller (NOR 6/3 and 3/3, inverter 8/2, driver p 16): sch
+  3.20 mA but duty 18.4-18.8 % at tt, 15.6-16.1 % at ss 85 (committed 21.5-21.9
+  / 19.7-20.1 %); pex still does not divide; ff -40 5.84 mA.
+
+So shrinking alone does not get there: the latch outputs' load is mostly
+wiring, which does not shrink with the devices. What is left to try: a
+shorter latch block (two rows, the four outputs short and equal), the latch
+outputs buffered before lo_and4 (the NOR inputs and lo_and4's input tracks
+off the latch nodes), keepers narrower relative to the stack with an
+explicit start-up asymmetry, and only then the clock drivers and the input
+stages sized down to what ck/ckb then carry.
+
+Constraint for whoever sizes these cells: checks/layout_fault.tcl plants its
+faults by text substitution on literal lines of the layout files
+(`lay::fet ${X}N2 n 6 3` in layout/lo_div2.tcl, `lay::fet XD${k}N  n 18 6  lo$k`
+and `    lay::fet XR${k}P2` / `P1` in layout/lo_and4.tcl). Changing the size of
+the clocked latch nfets or the driver nfets needs that file changed too.
+layout/lo_div2.tcl and layout/lo_and4.tcl now take every other size from an
+`sz` array at the top (geometry identical to before: the .mag files match
+the previous ones apart from timestamps).
