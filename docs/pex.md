@@ -356,3 +356,48 @@ the clocked latch nfets or the driver nfets needs that file changed too.
 layout/lo_div2.tcl and layout/lo_and4.tcl now take every other size from an
 `sz` array at the top (geometry identical to before: the .mag files match
 the previous ones apart from timestamps).
+
+### Second round, same evening: a buffered latch, compaction, the real load (none committed)
+
+Each row: cells and layouts changed together, `make pex-lo_div2
+pex-lo_and4` (DRC 0 and LVS clean each time), `lo_bench.tcl one` at LO
+0.9 GHz, 0 dBm; mA is I(vddlo). "no" = the extracted path does not give
+four valid phases.
+
+| variant | pex tt 27 | pex ss 85 1.71 V | pex ff -40 1.89 V | sch tt 27 |
+|---|---|---|---|---|
+| committed sizes, fewer and wider fingers (last lo_div2 device at x 302 -> 255 um, wiring C 0.79 -> 0.68 pF) | 1.090 deg, 5.80 mA | no (divider stuck) | 0.702 deg, 6.22 mA | 0.006 deg, 3.62 mA |
+| + output inverter after each latch node (latch nodes light, lo_and4 and the output wiring on the inverters), lo_and4 smaller | no (phases below 90 % of vdd) | no (divider divides, phases do not) | 0.223 deg, 5.87 mA | 0.010 deg, 3.37 mA |
+| buffered latch, stack p 8 / n 6, keeper p 4 / n 1.3, lo_and4 as committed | 0.710 deg, 5.62 mA | no (periods 1163 ps) | 0.142 deg, 6.08 mA | 0.017 deg, 3.48 mA |
+| the same, stack p 12 | 0.566 deg, 5.78 mA | no (a phase below 90 %) | 0.253 deg, 6.19 mA | 0.009 deg, 3.56 mA (ss 85: start-up too slow) |
+
+Per block in the third row (pex tt, mA): input stages 0.69, clock drivers
+1.09, latches with their output inverters 1.21, keepers 0.24, NOR 0.48,
+first inverters 0.58, drivers 1.32. ff -40 1.89 V drew 7-8 % more than tt in
+every row. By hand from these figures: every block but the drivers at half
+its current gives 3.5 mA at tt and 3.75 mA at ff, with no margin. Meeting the
+4 mA row at pex means less wiring as well as smaller devices.
+
+- Clock duty at pex: in the three buffered variants timed at tt, ck was high
+  259.5-262 ps and ckb 272-273 ps of the 555.6 ps clock period. That
+  difference is where the systematic I/Q error (1.26-2.09 deg) comes from. With the C lines of the input-stage
+  nets (ap an bp bn cp cn ckp ckn) taken out of the extracted netlist, 271.6 /
+  273.6 ps; with only those of bp bn taken out, 269.5 / 271.5 ps. Putting
+  each pair in neighbouring track rows made it worse (2.09 deg). The input
+  stages' wiring has to be made symmetric before the latches are shrunk.
+- Always-on keepers against the stack: at ss 85 pex the latch node rises
+  only after the other side has fallen and released the keeper. Clocked
+  keepers remove the fight but leave the common-mode state (i = ib) stable
+  even at sch. A weak nfet keeper with a strong pfet keeper (one latch
+  leaving each common-mode state is enough) started from the operating
+  point at sch tt and ss 85; the forced start-up states were not run.
+  The planted fault lo_keeper_weak (keepers at 1/3 must stick at ss 85)
+  assumes that the design depends on keeper strength; a design without the
+  fight will not fail it.
+- The switch load. The bench puts one nfet_01v8 W=120 nf=24 on each phase,
+  with source and drain at vsslo. mixer4 has two nfet_01v8_lvt W=60 nf=12,
+  with source and drain at the TIA virtual ground (0.8-0.9 V, mixer4.spice).
+  Committed cells, sch tt 27, drivers' current: 1.158 mA with the bench's
+  load, 1.158 mA with the two lvt switches at 0 V, 0.871 mA at 0.8 V and
+  0.837 mA at 0.9 V. Total: 3.609, 3.323 and 3.290 mA. The bench was not
+  changed; whether it should carry mixer4's real bias is the lead's call.
