@@ -44,6 +44,26 @@
 #                        plates add R in the loop)
 #    lo_div2, ctrl_dac, ctrl_reg: capacitance only (the divider's internal
 #    nodes are short; the DAC and register are static while receiving).
+# Source/drain diffusion of the FETs on the R nets (correction, 2026-12-16):
+#    the kit's FET models hold the diffusion between the gate and the middle
+#    of the contact column themselves (nrd = nrs = 0.14/w, "distance of the
+#    contact middle to the gate", times the model's rsh: 12.9 ohm for a 5 um
+#    nfet_01v8(_lvt) finger side, 43.7 ohm for a pfet); the foundry's
+#    extraction table (skywater-pdk docs/rules/rcx, "All Periphery FETs":
+#    modeled RX diff(min), no contacts; CAD RX licon/mcon/vias, diff(ext))
+#    leaves exactly that piece to the model and the contacts to the
+#    extraction. Magic's extresist splits the S/D diffusion from the gate edge
+#    to the contact middle as well: measured on a one-finger w 5 device
+#    (analysis/nis_pex_sd.tcl, make nis-pex-sd) it put 3.48 ohm (n) / 5.71 ohm
+#    (p) of diffusion per column side beside 13.2 / 41.8 ohm of licon (the
+#    kit deck's 185 / 585 ohm per cut, which are the documented values), i.e.
+#    the diffusion piece twice. So the R nets are extracted with the 1.8 V
+#    S/D diffusion sheet (ndiff/pdiff and their contacts, 120 / 197 ohm/sq in
+#    the kit deck) set to 1 mohm/sq in a copy of the kit's tech file
+#    (OUT/<cell>/sky130A_sdmodel.tech, made here; the kit is not written);
+#    contacts, li, metals and vias keep the kit's values. The capacitance is
+#    unchanged (same .ext totals). Cost of the double count it removes: under
+#    0.05 dB of nis_gm NF (docs/pex.md, 2026-12-16).
 # Glue cells (rx_core, rx_top): netlists of project cells only. Their pex
 # view is their schematic netlist, which then instantiates the extracted
 # leaf cells. The routing between the leaf cells in rx_top's layout is NOT in
@@ -147,10 +167,32 @@ if {[dict get $opt RNETS] ne "default"} {
 }
 set inc ""
 foreach n $nets { append inc "extresist include $n\n" }
+# the tech copy for the R nets (see the header: S/D diffusion to the contact
+# middle is the model's); every line changed is counted, so a kit whose deck
+# moved on stops here instead of extracting silently with its own values
+set techload ""
+if {[llength $nets]} {
+    set ktech [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
+    if {![file exists $ktech]} { stop "kit file $ktech not found" }
+    set tt [slurp $ktech]
+    set nch 0
+    set out_t {}
+    foreach line [split $tt \n] {
+        if {[regexp {^(\s*resist\s+\((\*ndiff,nsd|\*pdiff,\*psd)\)/active\s+)(\d+)\s*$} $line -> pre lay v]} {
+            set line "${pre}1"; incr nch
+        }
+        lappend out_t $line
+    }
+    if {$nch < 2} { stop "kit tech $ktech: the S/D diffusion resist lines were not found (changed $nch)" }
+    set techf [file join $work sky130A_sdmodel.tech]
+    set fh [open $techf w]; puts -nonewline $fh [join $out_t \n]; close $fh
+    set techload "tech load $techf -noprompt"
+}
 # run 1: flatten, extract, split the listed nets into R networks
 set script [file join $work pex_run.tcl]
 set fh [open $script w]
-puts $fh [string map [list @CELL@ $cell @INC@ $inc @RES@ [expr {[llength $nets] > 0}]] {
+puts $fh [string map [list @CELL@ $cell @INC@ $inc @RES@ [expr {[llength $nets] > 0}] @TECH@ $techload] {
+@TECH@
 load @CELL@
 select top cell
 # flat: extresist follows a net only inside one cell, and the generators put

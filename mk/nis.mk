@@ -6,6 +6,11 @@
 #   make nis-fault           planted fault: the offset devices of one offset pair at half width
 #   make nis-halfpair        the pair transistors of one offset pair at half width (measured, long run)
 #   make tune                code search at every corner (prints the lines of spec/codes.tcl)
+#   make nis-noise.tt.27     where the NF comes from: per-device shares of the output noise
+#                            (analysis/nis_noise.tcl; nis-noise-pex.<c>.<t> in mk/pex.mk), ~5 s
+#   make nis-pex-sd          S/D resistance of a test FET: the model's own against Magic's
+#                            extresist, three ways (analysis/nis_pex_sd.tcl; the evidence for
+#                            the S/D correction in checks/pex.tcl), ~30 s
 # Records: build/meas/<test|long>/nis_*.meas; transfers: build/dc/*.tsv
 
 NIS_TEST_PVT := tt.27 ss.85 ff.-40
@@ -28,6 +33,8 @@ nis-dc-long.$(1):
 nis-ac-long.$(1):
 	@mkdir -p $(B)/meas/long
 	@$(TCLSH) analysis/nis_ac.tcl CORNER=$(call nis_c,$(1)) TEMP=$(call nis_t,$(1)) LEN=long MEAS=$(B)/meas/long/nis_ac_$(1).meas
+nis-noise.$(1):
+	@$(TCLSH) analysis/nis_noise.tcl CORNER=$(call nis_c,$(1)) TEMP=$(call nis_t,$(1)) VIEW=sch
 tune.$(1):
 	@$(TCLSH) analysis/nis_tune.tcl CORNER=$(call nis_c,$(1)) TEMP=$(call nis_t,$(1)) VCMIN=0.15 VCMAX=0.30 | tail -2
 endef
@@ -49,7 +56,9 @@ nis-halfpair:
 	@mkdir -p $(B)/fault/long
 	@$(TCLSH) checks/nis_fault.tcl halfpair
 
-.PHONY: nis-test nis-long nis-mc tune nis-fault nis-halfpair
+.PHONY: nis-test nis-long nis-mc tune nis-fault nis-halfpair nis-pex-sd
+nis-pex-sd:
+	@$(TCLSH) analysis/nis_pex_sd.tcl
 nis-mc: $(addprefix nis-mc.,$(NIS_TEST_MC))
 nis-test: $(addprefix nis-dc.,$(NIS_TEST_PVT)) $(addprefix nis-ac.,$(NIS_TEST_PVT)) nis-mc
 nis-long: $(addprefix nis-dc-long.,$(NIS_LONG_PVT)) $(addprefix nis-ac-long.,$(NIS_LONG_PVT)) $(addprefix nis-mc-long.,$(NIS_LONG_MC))

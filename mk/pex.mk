@@ -85,6 +85,8 @@ define pex_pvt
 nis-ac-pex.$(1): pex-nis_gm
 	@mkdir -p $(B)/meas/test
 	@$(TCLSH) analysis/nis_ac.tcl CORNER=$(call pex_c,$(1)) TEMP=$(call pex_t,$(1)) VIEW=pex LEN=short MEAS=$(B)/meas/test/nis_ac_pex_$(1).meas
+nis-noise-pex.$(1): pex-nis_gm
+	@$(TCLSH) analysis/nis_noise.tcl CORNER=$(call pex_c,$(1)) TEMP=$(call pex_t,$(1)) VIEW=pex
 nis-dc-pex.$(1): pex-nis_gm
 	@mkdir -p $(B)/meas/long
 	@$(TCLSH) analysis/nis_dc.tcl CORNER=$(call pex_c,$(1)) TEMP=$(call pex_t,$(1)) VIEW=pex LEN=short MEAS=$(B)/meas/long/nis_dc_pex_$(1).meas
@@ -118,8 +120,9 @@ rx-ac-pex-long.%: rx-write.%.nl pex-rx_core pex-ctrl_dac
 
 # In make test only what the extracted view meets (2026-12-16): the receiver's
 # S11, I_vdda and vddd->IF coupling at pex. What it does not meet runs in make
-# (pex-long) and is printed there: nf_gm at pex 8.98-9.68 dB (limit 8; the
-# devices' own extracted contact R and C alone give 7.94-8.05), the extracted
+# (pex-long) and is printed there: nf_gm at pex 8.96-9.67 dB (limit 8; the
+# bottom tail sinks' noise and the signal the input loses to the extracted
+# wiring, not the devices' contacts: docs/pex.md 2026-12-16 evening), the extracted
 # divider stops at LO 0.9 GHz at tt and ss (quad_phase has no figure), and
 # asup_rej (fails at sch as well). docs/pex.md has the figures.
 PEX_TEST := $(addprefix rx-ac-pex.,$(PEX_CI))
