@@ -87,11 +87,14 @@ rx-acd.%: rx-write.%.nl
 rx-test: rx-sir.tt.27 rx-sir.ss.85 rx-sir.ff.-40 rx-sir53.tt.27 rx-gain.tt.27 rx-gain900.ss.85 rx-gain900.ff.-40 rx-ac.tt.27 rx-ac.ss.85 rx-ac.ff.-40 rx-fault
 
 # the part of the receiver in make test: the nonlinear word written through
-# rx_top's register (transistor view) and read back at tt 27. The end-to-end
-# gain runs (real LO path) measured 15-27 min of one core each at 1 us, so
-# gain_lin stays in rx-test until the CI budget has room (docs/receiver.md).
+# rx_top's register (transistor view) and read back at tt 27; the small-signal
+# bench at the CI corners; gain_lin end to end through the real LO path
+# (lo_div2 + lo_and4 from the 2 x LO clock, 0.3 + 0.7 us) at the band edges at
+# tt 27 and at the top edge, the worst at tt (docs/receiver.md), at ss 85 and
+# ff -40. One gain run measured 7.4 min of one core (LO 0.9 GHz, tt 27,
+# 2026-12-16, with the machine loaded); make test had room for four.
 .PHONY: rx-gate
-rx-gate: rx-write.tt.27.nl rx-acd.tt.27 rx-acd.ss.85 rx-acd.ff.-40
+rx-gate: rx-write.tt.27.nl rx-acd.tt.27 rx-acd.ss.85 rx-acd.ff.-40 rx-gain49.tt.27 rx-gain900.ss.85 rx-gain900.ff.-40
 TEST_TARGETS += rx-gate
 
 # planted faults caught end to end (checks/rx_fault.tcl), at tt 27 C:

@@ -3,3 +3,8 @@
 foreach {c t} {tt 27 ss 85 ff -40} {
     need dsup_coup $c $t sch
 }
+# gain_lin end to end (rx-gate: rx-gain49.tt.27, rx-gain900.ss.85 / .ff.-40),
+# real LO path, short window; worst LO of those run
+foreach {c t} {tt 27 ss 85 ff -40} {
+    need gain_lin $c $t sch
+}
