@@ -111,8 +111,10 @@ nis_gm, mixer4, two tia), driver `checks/rx_bench.tcl`, targets in
 back; `make rx-sir.<c>.<t>` (SIR lines, supp_blk, gss_drop),
 `rx-gain.<c>.<t>`, `rx-ac.<c>.<t>` (S11, supply coupling over mismatch seeds),
 `rx-fault` (planted faults end to end); `make rx-test` runs all of them at the
-CI corners. Only `rx-gate` (the register write through rx_top at tt 27)
-is part of `make test` so far; what fails end to end and why is in
+CI corners. `rx-gate` is the part in `make test`: the register write
+through rx_top at tt 27, the small-signal bench (S11, vddd->IF, I_vdda) and
+gain_lin through the real LO path at the CI corners. The SIR bench and the
+vdda tone run in `rx-test` and `make`; what fails end to end and why is in
 `docs/receiver.md`.
 
 ## Parasitic extraction (VIEW=pex)
@@ -130,3 +132,18 @@ the receiver's small-signal bench at pex at the CI corners; the SIR and gain
 transients at pex are in `make` (tt 27 only: hours per run). `make pex-fault`
 plants a lost pin. What was extracted and the schematic-vs-extracted figures:
 `docs/pex.md`; side by side in `docs/datasheet.md`.
+
+## The CI gate
+
+`.ci/run` checks for ngspice, tclsh, make and `$PDK_ROOT/sky130A`, then runs
+`make test`. `make test` runs every test and fault target with `-j$(nproc)`,
+holds each record against `spec/table.tcl` (`checks/spec_check.tcl`: one `SPEC`
+line per figure, a planned figure with no record is `value=missing` and FAILs,
+every row of the brief printed with our limit beside it, the `FAULT` lines,
+`N passed, M failed`) and prints the time budget per stage at the end
+(`TIME <stage> start= end= busy=` and the total: `checks/timed_sh`, the recipe
+shell, logs each recipe's start and end; `checks/time_report.tcl` sums them per
+area). `make badin` (in `make test`) plants bad input: an unknown CORNER, VIEW
+or LEN, a malformed setting, a deck whose operating point cannot converge
+(`tests/cases/badin/`), a figure not measured; each must stop with a message
+naming its cause (`FAULT badin_<case> caught by ...`).
