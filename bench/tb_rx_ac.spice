@@ -44,6 +44,12 @@ X1 rfp rfn ifip ifin ifqp ifqn lon lon lof lof
 * through gmin stepping, to a point with the Q outputs at 4.0 and -1.7 V and
 * -32 mA from vdda (outside the rails: not a state of the circuit). A guess
 * only: the operating-point check (rx_bench.tcl opcheck) still judges the result.
+* The TIA input CM loop and nis_gm's bottom tails too: on this machine .op at tt_mm
+* 27 seed 1 (2026-12-16) otherwise found a point with both TIA CM loops off
+* (vsink 0 V), nis_gm's outputs and the TIA inputs at 0.1 V, sbp at 0.095 V
+* and I_vdda 8.86 mA, which the operating-point check refused; with these four
+* guesses it finds the receiving point (inputs 0.90 V, vsink 0.73 V).
+.nodeset v(x1.xti.vsink)=0.8 v(x1.xtq.vsink)=0.8 v(x1.xgm.sbp)=0.35 v(x1.xgm.sbn)=0.35
 .nodeset v(ifip)=0.9 v(ifin)=0.9 v(ifqp)=0.9 v(ifqn)=0.9 v(x1.gop)=0.88 v(x1.gon)=0.88
 + v(x1.bip)=0.9 v(x1.bin)=0.9 v(x1.bqp)=0.9 v(x1.bqn)=0.9
 .control

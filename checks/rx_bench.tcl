@@ -406,7 +406,10 @@ proc rx_main {argv} {
             conv::check_number SEEDS $seeds
             set tone 0.01
             set w [dict create]
-            for {set sd 1} {$sd <= $seeds} {incr sd} {
+            # SEEDFROM=k: start at seed k (one seed of interest: SEEDFROM=k SEEDS=k)
+            set sd0 [expr {[dict exists $d SEEDFROM] ? [dict get $d SEEDFROM] : 1}]
+            conv::check_number SEEDFROM $sd0
+            for {set sd $sd0} {$sd <= $seeds} {incr sd} {
                 dict set d SEED $sd
                 set r [rx::ac $d]
                 set line [format "RXAC %s %sC mode=%s seed=%d:" [dict get $d LIB] [dict get $d TEMP] [dict get $d MODE] $sd]
@@ -432,7 +435,7 @@ proc rx_main {argv} {
             }
             if {[dict exists $d MEAS]} {
                 set fh [open [dict get $d MEAS] a]
-                set x "mode=[dict get $d MODE] seeds=$seeds source=rx_ac"
+                set x "mode=[dict get $d MODE] seeds=[expr {$sd0 == 1 ? $seeds : "$sd0-$seeds"}] source=rx_ac"
                 if {[dict exists $w s11]}  { bench::record $fh s11 $d [format %.2f [dict get $w s11]] $x }
                 if {[dict exists $w asup]} { bench::record $fh asup_rej $d [format %.2f [dict get $w asup]] "$x tone=1MHz" }
                 if {[dict exists $w dsup]} { bench::record $fh dsup_coup $d [format %.2f [dict get $w dsup]] "$x tone=1MHz" }
@@ -484,7 +487,10 @@ proc rx_main {argv} {
             conv::check_number SUPAMP $supa
             if {$supa <= 0} { error "SUPAMP must be > 0" }
             set worst 1e9; set irf 0
-            for {set sd 1} {$sd <= $seeds} {incr sd} {
+            # SEEDFROM=k: start at seed k (one seed of interest: SEEDFROM=k SEEDS=k)
+            set sd0 [expr {[dict exists $d SEEDFROM] ? [dict get $d SEEDFROM] : 1}]
+            conv::check_number SEEDFROM $sd0
+            for {set sd $sd0} {$sd <= $seeds} {incr sd} {
                 set w {}
                 foreach a [list 0 $supa] k {0 1} {
                     set dd $d
@@ -520,7 +526,7 @@ proc rx_main {argv} {
             }
             if {[dict exists $d MEAS]} {
                 set fh [open [dict get $d MEAS] a]
-                bench::record $fh asup_rej $d [format %.2f $worst] "mode=nl seeds=$seeds lopath=[dict get $d LOPATH] tone=1MHz source=rx_tran"
+                bench::record $fh asup_rej $d [format %.2f $worst] "mode=nl seeds=[expr {$sd0 == 1 ? $seeds : "$sd0-$seeds"}] lopath=[dict get $d LOPATH] tone=1MHz source=rx_tran"
                 close $fh
             }
         }

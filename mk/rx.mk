@@ -139,3 +139,19 @@ rx-area: layout-rx_top
 	@rm -f $(B)/meas/long/area.meas
 	@$(TCLSH) checks/area.tcl $(B)/meas/long/area.meas
 LONG_TARGETS += rx-long rx-area
+
+# where a vdda ripple enters the IF (row asup_rej), by superposition: the
+# small-signal bench at mismatch seed ASUPSEED (that seed only), then
+# analysis/asup_budget.tcl moves one group of vdda terminals at a time onto a
+# second supply (nis_gm tails, level shifts, Vc mirrors, RF PMOS bodies,
+# ctrl_dac, TIA I, TIA Q) and prints each group's share of the differential IF
+# and their sum; analysis/asup_probe.tcl prints every branch current per V of
+# vdda and the p/n differences (docs/receiver.md, Supply). About 11 s for
+# the bench plus 9 runs of ~8 s (and the write, ~1.5 min).
+ASUPSEED ?= 1
+rx-asup-budget.%: rx-write.%.nl
+	@mkdir -p $(B)/asup
+	@$(RX_TCL) ac CORNER=$(call rx_c,$*) LIB=$(call rx_c,$*)_mm TEMP=$(call rx_t,$*) LEN=$(RXLEN) MODE=nl SEEDFROM=$(ASUPSEED) SEEDS=$(ASUPSEED) PORTS=vdda RXNAME=asupbud \
+	  WORD=$$(cut -d' ' -f1 $(B)/rx/$(RXLEN)/$(call rx_c,$*)_$(call rx_t,$*)_sch_word_nl.txt)
+	@$(TCLSH) analysis/asup_budget.tcl $(B)/run/rxac_asupbud$(RXLEN)_$(call rx_c,$*)_mm_$(call rx_t,$*)_sch_nl_s$(ASUPSEED)_vdda/deck.spice $(B)/asup/budget_$*_s$(ASUPSEED)
+	@NTOP=30 $(TCLSH) analysis/asup_probe.tcl $(B)/run/rxac_asupbud$(RXLEN)_$(call rx_c,$*)_mm_$(call rx_t,$*)_sch_nl_s$(ASUPSEED)_vdda/deck.spice $(B)/asup/probe_$*_s$(ASUPSEED)
