@@ -26,8 +26,8 @@
 * and one "fall" input, so the four paths see the same loads.
 * The rise input sits at the pfet next to the output node of the NOR.
 *
-* Load (until the mixer exists): the benches put on each phase one
-* sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=24 per phase (two mixer4 switches of W=60).
+* Load: bench/tb_lo_tran.spice puts mixer4 itself on the four phases (two
+* nfet_01v8_lvt W=60 switches per phase, channels at the 0.9 V TIA input CM).
 * Sizes: W, L in um (the kit sets scale=1u); W is total width.
 .subckt lo_and4 i q ib qb lo0 lo1 lo2 lo3 vddlo vsslo
 

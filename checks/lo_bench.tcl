@@ -388,7 +388,7 @@ proc lob::report {d} {
     }
     set rf [file join $::ROOT build lo report_[dict get $d LEN][vsfx $d].txt]
     set h [open $rf w]
-    puts $h "Quadrature LO path (lo_div2 + lo_and4), load per phase: one nfet_01v8 W=120 L=0.15 nf=24 (the two mixer4 switches of W=60 it drives)"
+    puts $h "Quadrature LO path (lo_div2 + lo_and4), load: mixer4 itself (two nfet_01v8_lvt W=60 switches per phase, channels at the 0.9 V TIA input common mode)"
     puts $h "I/Q = phase of the differential Q drive (lo1,lo3) minus that of I (lo0,lo2) minus 90 deg, from pulse centres at vdd/2"
     puts $h "overlap: adjacent 25% phases both above vdd/2 (limit $lob::ovl_limit ps); negative = gap"
     puts -nonewline $h $out

@@ -96,10 +96,10 @@ nis-ac-pex-long.$(1): pex-nis_gm
 endef
 $(foreach p,$(NIS_LONG_PVT),$(eval $(call pex_pvt,$(p))))
 
-lo-pex-mc.%: pex-lo_div2 pex-lo_and4
+lo-pex-mc.%: pex-lo_div2 pex-lo_and4 pex-mixer4
 	@mkdir -p $(B)/log $(B)/meas/test
 	@$(TCLSH) checks/lo_bench.tcl mc CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VDD=$(call pex_vdd,$(call pex_c,$*)) VIEW=pex LEN=short NMC=$(PEXLO_NMC) SEED0=1 > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; exit $$rc
-lo-pex-mc-long.%: pex-lo_div2 pex-lo_and4
+lo-pex-mc-long.%: pex-lo_div2 pex-lo_and4 pex-mixer4
 	@mkdir -p $(B)/log $(B)/meas/long
 	@$(TCLSH) checks/lo_bench.tcl mc CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VDD=$(call pex_vdd,$(call pex_c,$*)) VIEW=pex LEN=long NMC=30 SEED0=1 > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; exit $$rc
 
