@@ -72,8 +72,8 @@ widths live in `spec/ctrl_word.tcl` (`make ctrl_gen` after a change). Checks:
 `cells/lo_div2.spice` (clock input, two-latch divide-by-2) and
 `cells/lo_and4.spice` (four 25% phases and the drivers of the mixer switch
 gates), transistor level on sky130_fd_pr, on their own supply `vddlo`/`vsslo`.
-Until the mixer exists each phase is loaded by one
-`sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=24` (the two mixer4 switches of W=60 each phase drives), in the bench.
+The bench loads the four phases with `cells/mixer4.spice` itself (its
+extracted netlist at VIEW=pex), channels at the 0.9 V TIA input common mode.
 Bench `bench/tb_lo_tran.spice`, driver `checks/lo_bench.tcl`, measurements
 `checks/lo_meas.tcl`. `make lo-test` (part of `make test`) runs the CI corners
 and 30 Monte Carlo samples, `make lo-long` (part of `make`) every corner,
