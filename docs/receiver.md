@@ -173,6 +173,6 @@ cap_mim_m4_2, over cap_mim_m3_1 doubles the capacitance per area); ctrl_dac
 (0.24 mm2 for eleven bits of static bias) and nis_gm (a 1.36 mm row) need
 two-dimensional floorplans instead of one row with channel tracks; and rx_top
 needs a floorplan in which the cells tile rather than share a row length.
-None of that was attempted in this session (2026-12-16, third session): the
+None of that was attempted on 2026-12-16: the
 receiver's figures (NF and the LO path at pex, the vdda rejection) came
 first.
