@@ -23,6 +23,10 @@
 # 'all' is the plain run (AC on vdda itself), the figure rx_bench ac reports.
 
 source [file join [file dirname [info script]] asup_probe.tcl]
+set ::argv_budget $argv
+set argv {}
+source [file join [file dirname [info script]] .. checks bench.tcl]
+set argv $::argv_budget
 
 proc movevdda {src dst insts} {
     # insts: instance names whose vdda terminals move to vq ({*} for all)
@@ -119,6 +123,19 @@ if {[info exists argv0] && [file tail $argv0] eq "asup_budget.tcl"} {
             puts [format "%-9s %10.2f %7.1f %10.2f %7.1f" $name [expr {1e3 * [cabs $hi]}] [cph $hi] [expr {1e3 * [cabs $hq]}] [cph $hq]]
         }
         puts [format "%-9s %10.2f %7.1f %10.2f %7.1f" sum [expr {1e3 * [cabs $sumi]}] [cph $sumi] [expr {1e3 * [cabs $sumq]}] [cph $sumq]]
+        # the plain run must reproduce the bench's own figure: with mismatch
+        # .op has more than one solution (docs/receiver.md), and the extra
+        # source can steer it to another (tt_mm 27 seed 5: 1.4 dB here
+        # against 7.3 dB in the bench); then no share is valid
+        set ref [file join [file dirname $deck] ac.tsv]
+        if {[file exists $ref]} {
+            set r [lindex [bench::table $ref] 0]
+            foreach got [list [cabs $toti] [cabs $totq]] want [list [lindex $r 1] [lindex $r 3]] ch {I Q} {
+                if {abs(20 * log10($got / $want)) > 0.2} {
+                    error [format "the plain run gives %s %.2f mV/V, the bench %.2f mV/V: another operating point (see %s/all); no budget" $ch [expr {1e3 * $got}] [expr {1e3 * $want}] $outdir]
+                }
+            }
+        }
         puts [format "%-9s %10.2f %7.1f %10.2f %7.1f   asup_rej %.1f dB" vdda [expr {1e3 * [cabs $toti]}] [cph $toti] [expr {1e3 * [cabs $totq]}] [cph $totq] [expr {-max([db $toti], [db $totq])}]]
     } msg]} { puts stderr "asup_budget: $msg"; exit 1 }
 }
