@@ -39,7 +39,7 @@
 #   nis-dc-pex.<c>.<t>   the DC transfer of nis_gm at pex (analysis/nis_dc.tcl: shape,
 #                        supp_blk, gss_drop, i_rf); about 8 min a corner on a loaded
 #                        machine against ~20 s at sch, hence not in make test; in make
-#                        at the CI corners. Measured 2026-12-17 (machine shared):
+#                        at the CI corners. Measured 2026-12-16 (machine shared):
 #                        tt 27 supp_blk 35.2 dB, gss_drop 4.33 dB (475 s); ss 85
 #                        27.1 / 5.37 dB (485 s); ff -40 30.6 / 2.48 dB (691 s);
 #                        3 zero crossings each (sch: 32.3/4.27, 27.8/5.19, 27.8/2.47)
