@@ -22,6 +22,7 @@ proc stage {t} {
         nis-* - fourier-* - tune* { return nis_gm }
         lo-*           { return lo_path }
         ctrl*          { return control }
+        badin          { return gate }
         default        { return other }
     }
 }
