@@ -220,12 +220,20 @@ budget target shows the effect of each.
   at ff_mm -40 seed 2, tests/cases/rx_op_wrong.tsv) must be refused
   (FAULT rx_wrong_op).
 
-Everything else above runs in `make rx-test` (about 60 min of wall time on 8
-cores, mostly loaded): the end-to-end figures that fail cannot be in the gate
-(asup_rej is therefore measured only there), and the real-LO-path
-gain runs took 15 min (LO 0.4 GHz) to 27 min (0.9 GHz) of one core per
-microsecond on the 2-core CI machine, which the 60 min budget does not hold
-next to the rest. Planted faults end to end (make rx-fault, tt 27):
+- gain_lin end to end through the real LO path (lo_div2 + lo_and4 from the
+  2 x LO clock, 0.3 + 0.7 us window): LO 0.4 and 0.9 GHz at tt 27, 0.9 GHz
+  (the worst LO at tt) at ss 85 and ff -40. Measured in a clean-clone CI run
+  on 2 cores (taskset, machine loaded, 2026-12-16): 28.72 / 28.39 / 28.95 dB at
+  tt 27 / ss 85 / ff -40 (limit 25). One run at LO 0.9 GHz took 7.4 min of one
+  pinned core (earlier estimates of 15-27 min were on a more loaded machine).
+  make test took 35 min on 2 cores with them (61 passed, 0 failed).
+
+Everything else above runs in `make rx-test`: the end-to-end figures that fail
+cannot be in the gate (asup_rej is therefore measured only there, and
+supp_blk at ff -40), and the SIR bench would add three transients of about
+9 min of one core each per corner (nl_0 at tt 27: 530 s on one pinned core,
+wanted -32.00 dBV, blocker -22.44 dBV, the same as the earlier run), which the
+60 min budget does not hold at three corners next to the rest. Planted faults end to end (make rx-fault, tt 27):
 rx_vc_bit_flip caught by register_check+supp_blk (REGWRITE read back vc 44 for
 vc 36; supp_blk 8.18 dB against 22.22 good); rx_offset_half caught by
 supp_blk (14.34 dB against 22.22 good).
