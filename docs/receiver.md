@@ -246,7 +246,28 @@ supp_blk (14.34 dB against 22.22 good).
 - asup_rej fails at every CI corner (worst 7.3 / 7.3 / 4.9 dB): the budget above
   (every vdda group over the limit on its own; the CM at the shared TIA inputs
   and the TIAs' own output stages convert it).
-- The long-form agreement (2 + 8 us) at tt is not yet run on this circuit.
+- The long form does not yet confirm the short one within 0.5 dB for
+  supp_blk: measured 2026-12-16 at tt 27 (`make rx-sir.tt.27 RXLEN=long`,
+  2 + 8 us, XSPICE register view, ideal LO phases; three transients in
+  parallel, 60-65 min wall each on a shared machine), against the short form
+  (0.3 + 1.0 us, transistor-view register) of the same words:
+
+  | tt 27, 0 dBm | short | long | long - short |
+  |---|---|---|---|
+  | lin0 wanted (G_lin,0), dBV | -26.54 | -26.57 | -0.03 |
+  | lin_0 blocker, dBV | -0.22 | -0.48 | -0.26 |
+  | nl_0 blocker, dBV | -22.44 | -22.01 | +0.43 |
+  | nl_0 wanted, dBV | -32.00 | -31.87 | +0.13 |
+  | supp_blk, dB | 22.22 | 21.53 | -0.69 |
+  | gss_drop, dB | 5.46 | 5.30 | -0.16 |
+
+  gss_drop agrees within 0.2 dB; supp_blk is 0.69 dB optimistic in the short
+  form (both the compressed linear-mode blocker and the nonlinear one move),
+  so the short form's figure carries that uncertainty, and tt keeps 1.5 dB of
+  margin in the long form. The lin_0 fit residual is -38.6 dBV long (the TIA
+  clips the linear-mode blocker): that run's wanted level (-39.07 dBV long,
+  -20.45 short) is not a tone measurement, and the SIR improvement built on
+  it (28.73 dB long) is not either.
 - Receiver codes exist for the CI corners only (spec/codes.tcl rx_table).
 
 ## Layout of rx_top
