@@ -73,7 +73,7 @@ foreach id $::spec::rows {
         set first [lindex $groups($k) 0]
         dict for {kk vv} $first { if {$kk ni {id corner temp view value}} { lappend notes "$kk=$vv" } }
         if {[llength $vals] > 1} { set notes [list "worst of [llength $vals] samples"] }
-        set v [expr {[string is double -strict $worst] ? [format %.3g $worst] : $worst}]
+        set v [expr {[string is double -strict $worst] ? [format %.4g $worst] : $worst}]
         lappend o "| $id | [lindex $k 1] | [lindex $k 2] | [lindex $k 3] | $v | [dict get $r unit] | [dict get $r limit] | [dict get $r brief] | [expr {[spec::holds $op $worst $n] ? "PASS" : "FAIL"}] | [join $notes {, }] |"
     }
 }
@@ -127,8 +127,8 @@ if {[llength $pexrows]} {
         lassign $r id c t s p precs
         lassign [spec::bound $id] op n
         lassign [ds_diff $id $s $p] dtxt worse
-        set fs [expr {[string is double -strict $s] ? [format %.3g $s] : $s}]
-        set fp [expr {[string is double -strict $p] ? [format %.3g $p] : $p}]
+        set fs [expr {[string is double -strict $s] ? [format %.4g $s] : $s}]
+        set fp [expr {[string is double -strict $p] ? [format %.4g $p] : $p}]
         set verdict [expr {[string is double -strict $p] && [spec::holds $op $p $n] ? "PASS" : "FAIL"}]
         lappend o "| $id | $c | $t | $fs | $fp | $dtxt | [dict get $::spec::R($id) unit] | $op$n | $verdict |"
         if {![string is double -strict $p]} {
