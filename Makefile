@@ -16,31 +16,51 @@ B       := build
 TEST_TARGETS  :=
 LONG_TARGETS  :=
 FAULT_TARGETS :=
+# goals make test starts first (the long transients: mk/rx.mk), so that the
+# short ones fill the cores at the end
+TEST_FIRST    :=
 
-.PHONY: all test long datasheet clean tools
-all: long datasheet
+.PHONY: all test long long-check datasheet clean tools release
+# the main job: every bench long, all corners, the datasheet, then the checker
+all: long
 
 include $(sort $(wildcard mk/*.mk))
 
 tools:
 	@$(TCLSH) checks/need_tools.tcl
 
-# short form: every figure at the CI corners, then the checker
+# short form: every figure at the CI corners, then the checker, the time per
+# stage and the simulation budget (counts: checks/sim_budget.tcl, spec/budget.tcl)
 test: tools
 	@mkdir -p $(B)/meas/test $(B)/fault $(B)/log
-	@rm -f $(B)/meas/test/*.meas $(B)/fault/*.fault $(B)/log/test_time.log
+	@rm -f $(B)/meas/test/*.meas $(B)/fault/*.fault $(B)/log/test_time.log $(B)/log/sim_counts_test.log
 	@st=0; start=$$(date +%s); \
-	 UGV_TIMELOG=$(CURDIR)/$(B)/log/test_time.log $(MAKE) --no-print-directory -k -j$(JOBS) $(TEST_TARGETS) $(FAULT_TARGETS) || st=1; \
+	 UGV_TIMELOG=$(CURDIR)/$(B)/log/test_time.log UGV_SIMLOG=$(CURDIR)/$(B)/log/sim_counts_test.log \
+	   $(MAKE) --no-print-directory -k -j$(JOBS) $(TEST_FIRST) $(TEST_TARGETS) $(FAULT_TARGETS) || st=1; \
 	 echo "make test: benches and faults took $$(( $$(date +%s) - start )) s"; \
 	 $(TCLSH) checks/spec_check.tcl spec/plan_test.tcl $(B)/meas/test $(B)/fault | tee $(B)/test_report.txt; ck=$${PIPESTATUS[0]}; \
 	 $(TCLSH) checks/time_report.tcl $(B)/log/test_time.log $$start | tee $(B)/test_time.txt || st=1; \
+	 $(TCLSH) checks/sim_budget.tcl $(B)/log/sim_counts_test.log | tee -a $(B)/test_time.txt; [ $${PIPESTATUS[0]} = 0 ] || { st=1; echo "make test: FAIL: the simulation budget (spec/budget.tcl) is exceeded"; }; \
 	 if [ $$st != 0 ]; then echo "make test: FAIL: a bench or check target failed (see the messages above)"; fi; \
 	 exit $$(( st || ck ))
 
+# the main job: every long bench (a failing bench does not stop the others),
+# the datasheet from what they measured, then the checker on the long plan:
+# make exits non-zero on any FAIL that is not on the unmet list (spec/unmet.tcl)
 long: tools
 	@mkdir -p $(B)/meas/long $(B)/log
-	-@$(MAKE) --no-print-directory -k -j$(JOBS) $(LONG_TARGETS)
-	@$(TCLSH) checks/spec_check.tcl spec/plan_long.tcl $(B)/meas/long | tee $(B)/long_report.txt; true
+	@rm -f $(B)/log/sim_counts_long.log
+	-@UGV_SIMLOG=$(CURDIR)/$(B)/log/sim_counts_long.log $(MAKE) --no-print-directory -k -j$(JOBS) $(LONG_TARGETS)
+	-@$(TCLSH) checks/datasheet.tcl $(B)/meas/long docs/datasheet.md
+	@$(MAKE) --no-print-directory long-check
+
+long-check:
+	@$(TCLSH) checks/spec_check.tcl spec/plan_long.tcl $(B)/meas/long | tee $(B)/long_report.txt; exit $${PIPESTATUS[0]}
+
+# a release is cut only from a clean tree whose unmet list is empty and whose
+# make test and make reports both passed (checks/release.tcl)
+release:
+	@$(TCLSH) checks/release.tcl
 
 datasheet:
 	@$(TCLSH) checks/datasheet.tcl $(B)/meas/long docs/datasheet.md

@@ -51,7 +51,8 @@ proc runcase {deck outdir name edits} {
     regsub -line {^(VDDA\s+vdda\s+0\s+dc\s+\S+\s+ac)\s+\S+} $text [expr {$name eq "all" ? {\1 1} : {\1 0}}] text
     regsub -line {^(VDDD\s+vddd\s+0\s+dc\s+\S+\s+ac)\s+\S+} $text {\1 0} text
     regsub -line {^(VEP\s+ep\s+ct\s+dc\s+0\s+ac)\s+\S+} $text {\1 0} text
-    set text [string map [list "\nVDDA " "\nVQ vq 0 dc 1.8 ac 1\n.global vq\nVDDA "] $text]
+    if {![regexp -line {^VDDA\s+vdda\s+0\s+dc\s+([0-9.]+)} $text -> vdd]} { error "asup_budget: no VDDA line in $deck" }
+    set text [string map [list "\nVDDA " "\nVQ vq 0 dc $vdd ac 1\n.global vq\nVDDA "] $text]
     foreach e $edits {
         lassign $e cell insts
         if {$cell eq ""} {
@@ -127,7 +128,7 @@ if {[info exists argv0] && [file tail $argv0] eq "asup_budget.tcl"} {
         # .op has more than one solution (docs/receiver.md), and the extra
         # source can steer it to another (tt_mm 27 seed 5: 1.4 dB here
         # against 7.3 dB in the bench); then no share is valid
-        set ref [file join [file dirname $deck] ac.tsv]
+        set ref [file join [file dirname $deck] ac_vdda.tsv]
         if {[file exists $ref]} {
             set r [lindex [bench::table $ref] 0]
             foreach got [list [cabs $toti] [cabs $totq]] want [list [lindex $r 1] [lindex $r 3]] ch {I Q} {

@@ -114,6 +114,10 @@ namespace eval nis {
         set r [dict create]
         set stem [file join $::ROOT build dc "nis_gm_[dict get $d LIB]_${t}_s[dict get $d SEED]"]
         if {[dict get $d LIB] eq $c} { set stem [file join $::ROOT build dc "nis_gm_${c}_${t}"] }
+        # one run, one name: the extracted view and planted-fault copies
+        # (CELLDIR) write under their own names, never the nominal schematic's
+        if {[dict get $d VIEW] ne "sch"} { append stem "_[dict get $d VIEW]" }
+        if {[dict exists $d CELLDIR]} { append stem "_[dict get $d TAG]" }
         foreach src {emf v} {
             set lin [transfer $dir lin $src]
             set nl  [transfer $dir nl $src]

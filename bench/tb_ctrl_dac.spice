@@ -10,7 +10,7 @@
 .temp @TEMP@
 @CELL:ctrl_dac@
 @CELL:nis_gm@
-VDDA vdda 0 1.8
+VDDA vdda 0 @VDD@
 VSSA vssa 0 0
 IB   vdda ibias @IBIAS@
 @BITS@

@@ -5,7 +5,7 @@
 @DLIB@
 @CELL:ctrl_reg@
 .temp @TEMP@
-VDDD vddd 0 1.8
+VDDD vddd 0 @VDD@
 VSSD vssd 0 0
 @STIM@
 X1 sdi sclk csn rst_n @PORTS@ vddd vssd ctrl_reg

@@ -6,7 +6,7 @@
 .temp @TEMP@
 @CELL:nis_gm@
 .option seed=@SEED@
-.param vdd=1.8 vocm=0.9
+.param vdd=@VDD@ vocm=0.9
 VDDA vdda 0 {vdd}
 VSSA vssa 0 0
 VBN  vbn_rf 0 0

@@ -7,7 +7,7 @@
 .temp @TEMP@
 .option seed=@SEED@
 @CELL:nis_gm@
-VDDA vdda 0 1.8
+VDDA vdda 0 @VDD@
 VSSA vssa 0 0
 VBN  vbn_rf 0 0
 VBP  vbp_rf vdda 0

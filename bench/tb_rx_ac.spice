@@ -20,11 +20,11 @@
 @CELL:mixer4@
 @CELL:tia@
 @CELL:rx_core@
-VDDA  vdda 0 dc 1.8 ac @ACA@
+VDDA  vdda 0 dc @VDD@ ac @ACA@
 VSSA  vssa 0 0
 VBN   vbn_rf 0 0
 VBP   vbp_rf vdda 0
-VDDD  vddd 0 dc 1.8 ac @ACD@
+VDDD  vddd 0 dc @VDD@ ac @ACD@
 VSSD  vssd 0 0
 IB    vdda ibias @IBIAS@
 @BITS@

@@ -27,13 +27,13 @@
 
 
 
-VDDA  vdda 0 dc 1.8 sin(1.8 @SUPA@ 1meg 0 0 0)
+VDDA  vdda 0 dc @VDD@ sin(@VDD@ @SUPA@ 1meg 0 0 0)
 VSSA  vssa 0 0
 VBN   vbn_rf 0 0
 VBP   vbp_rf vdda 0
-VDDLO vddlo 0 1.8
+VDDLO vddlo 0 @VDD@
 VSSLO vsslo 0 0
-VDDD  vddd 0 dc 1.8 sin(1.8 @SUPD@ 1meg 0 0 0)
+VDDD  vddd 0 dc @VDD@ sin(@VDD@ @SUPD@ 1meg 0 0 0)
 VSSD  vssd 0 0
 @BIASSRC@
 * RF generator: half of each tone on each side, antiphase

@@ -24,13 +24,13 @@
 @CELL:lo_and4@
 @CELL:rx_core@
 @CELL:rx_top@
-VDDA  vdda 0 1.8
+VDDA  vdda 0 @VDD@
 VSSA  vssa 0 0
 VBN   vbn_rf 0 0
 VBP   vbp_rf vdda 0
-VDDLO vddlo 0 1.8
+VDDLO vddlo 0 @VDD@
 VSSLO vsslo 0 0
-VDDD  vddd 0 1.8
+VDDD  vddd 0 @VDD@
 VSSD  vssd 0 0
 IB    vdda ibias @IBIAS@
 RSP   rfp ct 50

@@ -45,7 +45,7 @@ set rc [catch {bench::run ../tests/cases/badin/nonconv $d badin_nonconv} msg]
 set ok [expr {$rc && [regexp {ngspice: '} $msg]}]
 verdict nonconv convergence_check $ok [expr {$rc ? [string range $msg 0 140] : "returned data from $msg"}]
 # a figure not measured, and one measured as 'missing': both FAIL, not skip
-lassign [tcl_run [file join $::ROOT checks spec_check.tcl] [file join $::ROOT tests cases badin plan.tcl] [file join $::ROOT tests cases badin meas]] rc out
-set nmiss [regexp -all -line {^SPEC (s11|nf_gm) .*value=missing .*FAIL$} $out]
+lassign [tcl_run [file join $::ROOT checks spec_check.tcl] -unmet [file join $::ROOT tests cases badin unmet.tcl] [file join $::ROOT tests cases badin plan.tcl] [file join $::ROOT tests cases badin meas]] rc out
+set nmiss [regexp -all -line {^SPEC (s11|nf_gm) .*value=missing \S+ limit=\S+ brief=\S+ FAIL} $out]
 set ok [expr {$rc != 0 && $nmiss == 2}]
 verdict missing spec_check $ok "exit $rc, $nmiss of 2 unmeasured figures FAIL"

@@ -36,6 +36,10 @@ namespace eval bench {
             if {[dict exists $d $k]} { conv::check_number $k [dict get $d $k] }
         }
         if {![dict exists $d LIB]} { dict set d LIB [dict get $d CORNER] }
+        # the corner's supply (spec/conventions.tcl) unless given
+        if {![dict exists $d VDD]} { dict set d VDD [conv::vdd [dict get $d CORNER]] }
+        conv::check_number VDD [dict get $d VDD]
+        if {[dict get $d VDD] < 1.6 || [dict get $d VDD] > 1.95} { error "VDD [dict get $d VDD] V outside 1.6-1.95 V (1.8 V devices)" }
         if {[dict exists $d MODE]} { dict set d NL [expr {[dict get $d MODE] eq "nl"}] }
         return $d
     }
@@ -75,14 +79,23 @@ namespace eval bench {
         if {[regexp {@[A-Z_0-9:a-z]+@} $text missing]} {
             error "bench $name: setting $missing not given"
         }
+        # the run's work in counts (time points, Newton iterations), printed
+        # at the end of the log and kept in the ledger (sim_budget.tcl)
+        set k [string last "\n.endc" $text]
+        if {$k >= 0} {
+            set text "[string range $text 0 $k]rusage totiter traniter tranpoints\n[string range $text [expr {$k + 1}] end]"
+        }
         set deck [file join $dir deck.spice]
         set f [open $deck w]; puts $f $text; close $f
         set f [open [file join $dir .spiceinit] w]
         puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
         close $f
         set log [file join $dir ngspice.log]
+        set t0 [clock milliseconds]
         set rc [catch {exec sh -c "cd '$dir' && ngspice -b deck.spice > ngspice.log 2>&1"} msg]
+        set sec [expr {([clock milliseconds] - $t0) / 1000.0}]
         set f [open $log]; set lt [read $f]; close $f
+        ledger $name $tag $lt $sec
         # a singular matrix met on the way to the operating point is a warning
         # when a later stepping method completed it (ngspice then goes on)
         set lc $lt
@@ -101,6 +114,23 @@ namespace eval bench {
         }
         if {$rc} { error "bench $name ($tag): ngspice failed: $msg (see $log)" }
         return $dir
+    }
+
+    # one line per ngspice run in the ledger (UGV_SIMLOG, default
+    # build/log/sim_counts.log): the make target (UGV_TARGET, set by
+    # checks/timed_sh), tag, bench, time points, iterations, wall seconds.
+    # Appended whole in one write, so parallel runs do not interleave.
+    proc ledger {name tag lt sec} {
+        set pts 0; set it 0; set tit 0
+        regexp {Transient timepoints = (\d+)} $lt -> pts
+        regexp {Total iterations = (\d+)} $lt -> it
+        regexp {Transient iterations = (\d+)} $lt -> tit
+        set file [expr {[info exists ::env(UGV_SIMLOG)] ? $::env(UGV_SIMLOG) : [file join $::ROOT build log sim_counts.log]}]
+        set tgt [expr {[info exists ::env(UGV_TARGET)] && $::env(UGV_TARGET) ne "" ? $::env(UGV_TARGET) : "-"}]
+        file mkdir [file dirname $file]
+        set f [open $file a]
+        puts $f [format "%s %s %s points=%d iters=%d traniters=%d sec=%.2f" $tgt $tag $name $pts $it $tit $sec]
+        close $f
     }
 
     # read a wrdata table: list of rows of numbers (columns as written)

@@ -37,7 +37,7 @@ proc setword {w} {
     global N
     set s ""
     for {set i 0} {$i < $N} {incr i} {
-        append s "alter V_[ctrlword::bitname $i] dc=[expr {(($w >> $i) & 1) * 1.8}]\n"
+        append s "alter V_[ctrlword::bitname $i] dc=[expr {(($w >> $i) & 1) * $::VDDBIT}]\n"
     }
     return $s
 }
@@ -59,6 +59,8 @@ proc point {tag code w out {src ""} {hr 0}} {
 
 if {[catch {
     set d [bench::settings $argv {HR 0.05 VCTOL 0.0025 IDTOL 0.02 FIXTOL 0.03 DNLMAX 0.5}]
+    # a 1 bit is the register output at the corner's supply
+    set ::VDDBIT [dict get $d VDD]
     foreach k {HR VCTOL IDTOL FIXTOL DNLMAX} {
         conv::check_number $k [dict get $d $k]
         if {[dict get $d $k] <= 0} { error "$k must be > 0, got [dict get $d $k]" }

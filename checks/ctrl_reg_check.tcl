@@ -85,9 +85,8 @@ proc expect {ops} {
 }
 
 # --- PWL stimulus
-proc stimulus {ops tck} {
+proc stimulus {ops tck {h 1.8}} {
     set N [ctrlword::nbits]
-    set h 1.8
     set tr [expr {$tck / 20.0}]
     set t [expr {2 * $tck}]
     set ev(sdi) {0 0}; set ev(sclk) {0 0}; set ev(csn) [list 0 $h]; set ev(rst_n) [list 0 $h]
@@ -140,7 +139,7 @@ proc run_case {case args} {
     set view [dict get $d DVIEW]
     set ops [read_seq [file join $root tests cases $case.seq]]
     set exp [expect $ops]
-    lassign [stimulus $ops [dict get $d TCK]] stim tstop samples
+    lassign [stimulus $ops [dict get $d TCK] [dict get $d VDD]] stim tstop samples
     if {$view eq "tr"} {
         set sc "$::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
         set lib ".lib $bench::lib [dict get $d LIB]\n.include $sc"

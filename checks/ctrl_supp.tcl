@@ -43,7 +43,7 @@ namespace eval ctrlsupp {
         foreach t $todo {
             lassign $t name v
             for {set i 0} {$i < $N} {incr i} {
-                append s "alter V_[ctrlword::bitname $i] dc=[expr {(($v >> $i) & 1) * 1.8}]\n"
+                append s "alter V_[ctrlword::bitname $i] dc=[expr {(($v >> $i) & 1) * [dict get $d VDD]}]\n"
             }
             append s "op\nlet a1 = i(VMI)\nlet a2 = i(VMN)\nlet a3 = i(VML)\n"
             append s "echo \"\$&a1 \$&a2 \$&a3\" > $out/op_$name.txt\n"

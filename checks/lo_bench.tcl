@@ -38,6 +38,7 @@ set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::ROOT checks bench.tcl]
 source [file join $::ROOT checks lo_meas.tcl]
 source [file join $::ROOT spec table.tcl]
+source [file join $::ROOT spec ctrl_word.tcl]
 
 namespace eval lob {
     variable lorange {0.4 0.9}        ;# GHz, the brief's LO band
@@ -51,7 +52,10 @@ namespace eval lob {
     variable trim [file join $::ROOT build lo sky130_lo.lib.spice]
 }
 
-proc lob::die {msg} { puts stderr "lo_bench: $msg"; exit 1 }
+# exit 1: the bench could not run (bad input, a tool or file missing);
+# exit 3: it ran, a check failed and its figures are recorded as missing
+# (the spec checker judges them: mk recipes accept 3)
+proc lob::die {msg {code 1}} { puts stderr "lo_bench: $msg"; exit $code }
 
 # dBm available per side from a 50 ohm generator -> EMF peak per side
 proc lob::emf {dbm} {
@@ -159,6 +163,27 @@ proc lob::outdirs {d} {
 proc lob::vsfx {d} { return [expr {[dict get $d VIEW] eq "sch" ? "" : "_[dict get $d VIEW]"}] }
 proc lob::pvt {d} { return "[dict get $d CORNER] [dict get $d TEMP]C [dict get $d VDD] V" }
 
+# the control register's vddd current while receiving (bench/tb_ctrl_reg_iddq:
+# kit transistor cells, inputs held, .op) at the corner, temperature and
+# supply of d, in A. The register is on vddd, not on the LO supply, but the
+# i_lo_ctrl row counts both. The full model library (the cells use devices the
+# trimmed LO library leaves out).
+proc lob::regiddq {d tag} {
+    set keep $bench::lib
+    set bench::lib [file normalize "$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice"]
+    set sc "$::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if {![file exists $sc]} { set bench::lib $keep; error "kit cell netlists $sc missing" }
+    set N [ctrlword::nbits]; set p {}
+    for {set i [expr {$N-1}]} {$i >= 0} {incr i -1} { lappend p [ctrlword::bitname $i] }
+    set dd [dict merge $d [list DLIB ".lib $bench::lib [dict get $d CORNER]\n.include $sc" PORTS [join $p]]]
+    set rc [catch {bench::run tb_ctrl_reg_iddq $dd $tag} dir]
+    set bench::lib $keep
+    if {$rc} { error $dir }
+    set v [lindex [bench::table [file join $dir iddq.tsv]] 0 1]
+    if {![string is double -strict $v] || $v < 0 || $v > 1e-3} { error "register vddd current '$v' A from $dir is not a quiescent current" }
+    return $v
+}
+
 # ---------------------------------------------------------------- jobs
 proc lob::sweep {d} {
     variable lab_dbm; variable slow_dbm; variable ovl_limit
@@ -183,7 +208,11 @@ proc lob::sweep {d} {
         }
         lappend recs [list quad_phase [dict get $R phase_err] "lo=$lo vdd=$vdd ckdbm=$dbm kind=nominal source=$what"]
         if {$lo == 0.9 && $what eq "lab"} {
-            lappend recs [list i_lo_ctrl [expr {1e3*[dict get $R idd]}] "lo=$lo vdd=$vdd ckdbm=$dbm part=lo source=lo_path"]
+            # the row: LO path (vddlo) + the control register (vddd, at rest)
+            set ireg [regiddq $d ${tagb}_regiddq]
+            set ilo [expr {1e3*[dict get $R idd]}]
+            lappend recs [list i_lo_ctrl [expr {$ilo + 1e3*$ireg}] [format "lo=%s vdd=%s ckdbm=%s lo_ma=%.5g reg_ma=%.3g source=lo_path+reg" $lo $vdd $dbm $ilo [expr {1e3*$ireg}]]]
+            lappend lines [format "%-16s i_lo_ctrl at LO 0.9 GHz: LO path %.3f mA + register (vddd, at rest) %.3g mA = %.3f mA" [pvt $d] $ilo [expr {1e3*$ireg}] [expr {$ilo + 1e3*$ireg}]]
         }
     }
     # start-up from forced bad states at LO 0.9 GHz: it must divide cleanly
@@ -205,7 +234,7 @@ proc lob::sweep {d} {
         # a failed overlap or start-up check leaves the figures missing
         foreach id {quad_phase i_lo_ctrl} { bench::record $fh $id $d missing "vdd=$vdd reason=lo_check_failed" }
         close $fh
-        lob::die "LO checks failed at [pvt $d]:\n  [join $fails "\n  "]"
+        lob::die "LO checks failed at [pvt $d]:\n  [join $fails "\n  "]" 3
     }
     foreach r $recs { lassign $r id v x; bench::record $fh $id $d [format %.5g $v] $x }
     close $fh
@@ -257,7 +286,7 @@ proc lob::mc {d} {
     if {[llength $fails] || !$n} {
         bench::record $fh quad_phase $d missing "vdd=$vdd kind=mc reason=lo_check_failed"
         close $fh
-        lob::die "LO Monte Carlo failed at [pvt $d]:\n  [join $fails "\n  "]"
+        lob::die "LO Monte Carlo failed at [pvt $d]:\n  [join $fails "\n  "]" 3
     }
     # (the loop's seed must not reuse sd, the standard deviation recorded below)
     foreach v $vals {
@@ -400,7 +429,7 @@ proc lob::report {d} {
 if {[llength $argv] < 1} { lob::die "usage: lo_bench.tcl sweep|mc|one|fault|badin|libcheck|report KEY=VALUE ..." }
 set job [lindex $argv 0]
 if {[catch {
-    set d [bench::settings [lrange $argv 1 end] {VDD 1.8 CKDBM 0}]
+    set d [bench::settings [lrange $argv 1 end] {CKDBM 0}]
     conv::check_number VDD [dict get $d VDD]
     if {[dict get $d VDD] < 1.6 || [dict get $d VDD] > 2.0} { error "VDD=[dict get $d VDD] V: the LO supply is 1.8 V +-5%" }
     if {$job ni {sweep mc one fault badin libcheck report}} { error "unknown job '$job'" }

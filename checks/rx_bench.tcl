@@ -119,7 +119,7 @@ namespace eval rx {
         set bits [format %0${N}b $want]
         set ops [list [list reset reset {} 0 reset] [list write w $bits 0 [ctrlword::tostr $want]]]
         set tck 5e-9
-        lassign [stimulus $ops $tck] stim tend
+        lassign [stimulus $ops $tck [dict get $d VDD]] stim tend
         set view [dict get $d DVIEW]
         if {$view eq "tr"} {
             set sc "$::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -248,26 +248,36 @@ namespace eval rx {
         foreach p $ports {
             if {$p ni {rf vdda vddd}} { error "PORTS: unknown port '$p' (rf, vdda, vddd)" }
         }
+        # one ngspice run per seed: the operating point once, then one .ac per
+        # port with only that port's source carrying AC (alter), each written
+        # to ac_<port>.tsv (the ports share the receiving point)
+        set tel [dict create rf {0.5 0 0} vdda {0 1 0} vddd {0 0 1}]
+        lassign [dict get $tel [lindex $ports 0]] r0 a0 d0
+        dict set d ACR $r0; dict set d ACA $a0; dict set d ACD $d0
+        set cmd {}
         foreach port $ports {
-            dict set d ACR [expr {$port eq "rf" ? 0.5 : 0}]
-            dict set d ACA [expr {$port eq "vdda" ? 1 : 0}]
-            dict set d ACD [expr {$port eq "vddd" ? 1 : 0}]
-            if {$port eq "rf"} {
-                dict set d ACCMD "ac lin 51 0.4e9 0.9e9\nlet zin = v(rfp,rfn) / (-i(VEP))\nlet s11 = db(abs((zin - 100) / (zin + 100)))\nwrdata [file join @OUT@ ac.tsv] s11"
-            } else {
-                dict set d ACCMD "ac lin 1 1e6 1e6\nlet hi = abs(v(ifip) - v(ifin))\nlet hq = abs(v(ifqp) - v(ifqn))\nwrdata [file join @OUT@ ac.tsv] hi hq"
+            lassign [dict get $tel $port] r a dd
+            if {[llength $ports] > 1} {
+                lappend cmd "alter @VEP\[acmag\] = $r" "alter @VDDA\[acmag\] = $a" "alter @VDDD\[acmag\] = $dd"
             }
-            set tag "rxac_[dict get $d RXNAME][dict get $d LEN]_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_[dict get $d MODE]_s[dict get $d SEED]_$port"
-            set dir [bench::run tb_rx_ac $d $tag]
-            set rows [bench::table [file join $dir ac.tsv]]
-            set op [bench::table [file join $dir op.tsv]]
-            opcheck $op $tag
-            dict set out idda [expr {1e3 * [lindex $op 0 1]}]
+            if {$port eq "rf"} {
+                lappend cmd "ac lin 51 0.4e9 0.9e9" "let zin = v(rfp,rfn) / (-i(VEP))" "let s11 = db(abs((zin - 100) / (zin + 100)))" "wrdata [file join @OUT@ ac_rf.tsv] s11"
+            } else {
+                lappend cmd "ac lin 1 1e6 1e6" "let hi = abs(v(ifip) - v(ifin))" "let hq = abs(v(ifqp) - v(ifqn))" "wrdata [file join @OUT@ ac_$port.tsv] hi hq"
+            }
+        }
+        dict set d ACCMD [join $cmd \n]
+        set tag "rxac_[dict get $d RXNAME][dict get $d LEN]_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_[dict get $d MODE]_s[dict get $d SEED]_[join $ports _]"
+        set dir [bench::run tb_rx_ac $d $tag]
+        set op [bench::table [file join $dir op.tsv]]
+        opcheck $op $tag
+        dict set out idda [expr {1e3 * [lindex $op 0 1]}]
+        foreach port $ports {
+            set rows [bench::table [file join $dir ac_$port.tsv]]
             if {$port eq "rf"} {
                 set w -999
                 foreach r $rows { set w [expr {max($w, [lindex $r 1])}] }
                 dict set out s11 $w
-
             } else {
                 set k [expr {$port eq "vdda" ? "asup" : "dsup"}]
                 dict set out ${k}_i [lindex $rows 0 1]
@@ -295,9 +305,9 @@ namespace eval rx {
             dict set d LOCELLS ""
             set ph {}
             for {set k 0} {$k < 4} {incr k} {
-                lappend ph "VLO$k lo$k 0 pulse(1.8 0 {[expr {$k + 1}]/(4*@LO@)} @TEDGE@ @TEDGE@ {3/(4*@LO@)-2*@TEDGE@} {1/@LO@})"
+                lappend ph "VLO$k lo$k 0 pulse(@VDD@ 0 {[expr {$k + 1}]/(4*@LO@)} @TEDGE@ @TEDGE@ {3/(4*@LO@)-2*@TEDGE@} {1/@LO@})"
             }
-            dict set d LOPHASES [string map [list @LO@ [dict get $d LO] @TEDGE@ [dict get $d TEDGE]] [join $ph \n]]
+            dict set d LOPHASES [string map [list @LO@ [dict get $d LO] @TEDGE@ [dict get $d TEDGE] @VDD@ [dict get $d VDD]] [join $ph \n]]
         } else {
             dict set d LOCELLS ".include [bench::cell_path lo_div2 $d]\n.include [bench::cell_path lo_and4 $d]"
             dict set d LOPHASES [string map [list @LO@ [dict get $d LO] @CK@ [dict get $d CKEMF]] {VGP gp 0 dc 0 sin(0 @CK@ {2*@LO@} 0 0 0)

@@ -14,18 +14,7 @@ if {$log eq "" || ![string is double -strict $start]} {
     puts stderr "usage: time_report.tcl LOG START"; exit 2
 }
 if {![file exists $log]} { puts stderr "time_report: no time log $log (was make test run with checks/timed_sh as SHELL?)"; exit 1 }
-proc stage {t} {
-    switch -glob -- $t {
-        *-pex* - pex-* { return pex }
-        layout-*       { return layout }
-        rx-*           { return receiver }
-        nis-* - fourier-* - tune* { return nis_gm }
-        lo-*           { return lo_path }
-        ctrl*          { return control }
-        badin          { return gate }
-        default        { return other }
-    }
-}
+source [file join [file dirname [info script]] stages.tcl]
 set f [open $log]
 set iv [dict create]
 foreach l [split [read $f] \n] {

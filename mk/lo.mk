@@ -6,6 +6,10 @@
 # Each CI corner runs at the supply that makes it worst: ss 85C at 1.71 V
 # (slowest), ff -40C at 1.89 V (most current), tt at 1.8 V.
 # Figures: build/lo/report_<short|long>.txt; records: build/meas/<test|long>/.
+# i_lo_ctrl is the LO path's vddlo current at LO 0.9 GHz plus the control
+# register's vddd current at rest (checks/lo_bench.tcl regiddq).
+# lo_bench exits 3 when a check failed and its figures were recorded as
+# missing (the spec checker then judges them); the pieces accept that.
 
 LO_TCL       := $(TCLSH) checks/lo_bench.tcl
 LO_TEST_PVT  := tt:27:1.8 ss:85:1.71 ff:-40:1.89
@@ -20,13 +24,13 @@ LO_LONG_PIECES := $(foreach p,$(LO_LONG_PVT),lo-l-sweep-$(call lo_name,$(p))) \
 
 define lo_piece
 lo-s-sweep-$(call lo_name,$(1)):
-	@$(LO_TCL) sweep $(call lo_args,$(1)) LEN=short > $(B)/log/$$@.log 2>&1 || { cat $(B)/log/$$@.log; exit 1; }
+	@$(LO_TCL) sweep $(call lo_args,$(1)) LEN=short > $(B)/log/$$@.log 2>&1; rc=$$$$?; [ $$$$rc = 0 ] || { cat $(B)/log/$$@.log; [ $$$$rc = 3 ]; }
 lo-s-mc-$(call lo_name,$(1)):
-	@$(LO_TCL) mc $(call lo_args,$(1)) LEN=short NMC=30 SEED0=1 > $(B)/log/$$@.log 2>&1 || { cat $(B)/log/$$@.log; exit 1; }
+	@$(LO_TCL) mc $(call lo_args,$(1)) LEN=short NMC=30 SEED0=1 > $(B)/log/$$@.log 2>&1; rc=$$$$?; [ $$$$rc = 0 ] || { cat $(B)/log/$$@.log; [ $$$$rc = 3 ]; }
 lo-l-sweep-$(call lo_name,$(1)):
-	@$(LO_TCL) sweep $(call lo_args,$(1)) LEN=long > $(B)/log/$$@.log 2>&1 || { cat $(B)/log/$$@.log; exit 1; }
+	@$(LO_TCL) sweep $(call lo_args,$(1)) LEN=long > $(B)/log/$$@.log 2>&1; rc=$$$$?; [ $$$$rc = 0 ] || { cat $(B)/log/$$@.log; [ $$$$rc = 3 ]; }
 lo-l-mc-$(call lo_name,$(1)):
-	@$(LO_TCL) mc $(call lo_args,$(1)) LEN=long NMC=200 SEED0=1 > $(B)/log/$$@.log 2>&1 || { cat $(B)/log/$$@.log; exit 1; }
+	@$(LO_TCL) mc $(call lo_args,$(1)) LEN=long NMC=200 SEED0=1 > $(B)/log/$$@.log 2>&1; rc=$$$$?; [ $$$$rc = 0 ] || { cat $(B)/log/$$@.log; [ $$$$rc = 3 ]; }
 endef
 $(foreach p,$(sort $(LO_TEST_PVT) $(LO_LONG_PVT)),$(eval $(call lo_piece,$(p))))
 

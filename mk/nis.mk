@@ -4,7 +4,7 @@
 #   make nis-ac.ss.85        S11 and NF at one corner
 #   make nis-mc              fixed-seed mismatch Monte Carlo (tt_mm), short: 20 samples
 #   make nis-fault           planted fault: the offset devices of one offset pair at half width
-#   make nis-halfpair        the pair transistors of one offset pair at half width (measured, long run)
+#   make nis-halfpair        the pair transistors of one offset pair at half width (also in nis-fault)
 #   make tune                code search at every corner (prints the lines of spec/codes.tcl)
 #   make nis-noise.tt.27     where the NF comes from: per-device shares of the output noise
 #                            (analysis/nis_noise.tcl; nis-noise-pex.<c>.<t> in mk/pex.mk), ~5 s
@@ -47,13 +47,15 @@ nis-mc-long.%:
 	@mkdir -p $(B)/meas/long
 	@$(TCLSH) analysis/nis_dc.tcl CORNER=tt TEMP=27 LIB=tt_mm SEED=$* LEN=long MEAS=$(B)/meas/long/nis_mc_$*.meas
 
+# both planted faults of nis_gm in one run (the good cell once): offset_half
+# (the Vc devices of one offset pair at half width) and halfpair (the
+# customer's wording, the pair transistors at half width: NOT caught in this
+# topology, docs/milestone1.md; on the unmet list, spec/unmet.tcl)
 nis-fault:
 	@mkdir -p $(B)/fault
-	@$(TCLSH) checks/nis_fault.tcl offset_half
-# the customer's literal fault (pair transistors at half width): measured in the
-# long run and reported; see docs/milestone1.md
+	@$(TCLSH) checks/nis_fault.tcl offset_half halfpair
 nis-halfpair:
-	@mkdir -p $(B)/fault/long
+	@mkdir -p $(B)/fault
 	@$(TCLSH) checks/nis_fault.tcl halfpair
 
 .PHONY: nis-test nis-long nis-mc tune nis-fault nis-halfpair nis-pex-sd
@@ -65,7 +67,7 @@ nis-long: $(addprefix nis-dc-long.,$(NIS_LONG_PVT)) $(addprefix nis-ac-long.,$(N
 tune: $(addprefix tune.,$(NIS_LONG_PVT))
 
 TEST_TARGETS  += $(addprefix nis-dc.,$(NIS_TEST_PVT)) $(addprefix nis-ac.,$(NIS_TEST_PVT)) $(addprefix nis-mc.,$(NIS_TEST_MC))
-LONG_TARGETS  += nis-long nis-halfpair
+LONG_TARGETS  += nis-long
 FAULT_TARGETS += nis-fault
 
 # the Fourier analysis on transfers with known answers (tests/cases/fourier_*.tsv)

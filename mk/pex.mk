@@ -63,8 +63,7 @@ PEX_CI     := tt.27 ss.85 ff.-40
 pex_c = $(word 1,$(subst ., ,$(1)))
 pex_t = $(word 2,$(subst ., ,$(1)))
 pex_k = $(word 3,$(subst ., ,$(1)))
-# the LO Monte Carlo runs each corner at the supply that makes it worst (mk/lo.mk)
-pex_vdd = $(if $(filter ss,$(1)),1.71,$(if $(filter ff,$(1)),1.89,1.8))
+# every bench runs at its corner's supply (spec/conventions.tcl conv::vdd)
 
 .PHONY: pex pex-test pex-long pex-rx_core pex-rx_top $(PEX_LEAF_T)
 
@@ -96,12 +95,21 @@ nis-ac-pex-long.$(1): pex-nis_gm
 endef
 $(foreach p,$(NIS_LONG_PVT),$(eval $(call pex_pvt,$(p))))
 
+# the LO path at pex: exit 3 from lo_bench is a check that failed with its
+# figures recorded as missing (the divider not dividing at a corner): the
+# spec checker judges those; any other non-zero exit fails the target
+lo-pex-sweep.%: pex-lo_div2 pex-lo_and4 pex-mixer4 pex-ctrl_reg
+	@mkdir -p $(B)/log $(B)/meas/test
+	@$(TCLSH) checks/lo_bench.tcl sweep CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VIEW=pex LEN=short > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; [ $$rc = 0 ] || [ $$rc = 3 ]
 lo-pex-mc.%: pex-lo_div2 pex-lo_and4 pex-mixer4
 	@mkdir -p $(B)/log $(B)/meas/test
-	@$(TCLSH) checks/lo_bench.tcl mc CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VDD=$(call pex_vdd,$(call pex_c,$*)) VIEW=pex LEN=short NMC=$(PEXLO_NMC) SEED0=1 > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; exit $$rc
+	@$(TCLSH) checks/lo_bench.tcl mc CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VIEW=pex LEN=short NMC=$(PEXLO_NMC) SEED0=1 > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; [ $$rc = 0 ] || [ $$rc = 3 ]
 lo-pex-mc-long.%: pex-lo_div2 pex-lo_and4 pex-mixer4
 	@mkdir -p $(B)/log $(B)/meas/long
-	@$(TCLSH) checks/lo_bench.tcl mc CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VDD=$(call pex_vdd,$(call pex_c,$*)) VIEW=pex LEN=long NMC=30 SEED0=1 > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; exit $$rc
+	@$(TCLSH) checks/lo_bench.tcl mc CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VIEW=pex LEN=long NMC=30 SEED0=1 > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; [ $$rc = 0 ] || [ $$rc = 3 ]
+lo-pex-sweep-long.%: pex-lo_div2 pex-lo_and4 pex-mixer4 pex-ctrl_reg
+	@mkdir -p $(B)/log $(B)/meas/long
+	@$(TCLSH) checks/lo_bench.tcl sweep CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VIEW=pex LEN=long > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; [ $$rc = 0 ] || [ $$rc = 3 ]
 
 # the corner's word for <mode>: the one rx-write.<c>.<t>.<mode> (mk/rx.mk) wrote
 # through rx_top's register at sch and read back; the register and its write are
@@ -111,21 +119,19 @@ pex_word = $$(cut -d' ' -f1 $(B)/rx/short/$(call pex_c,$(1))_$(call pex_t,$(1))_
 rx-ac-pex.%: rx-write.%.nl pex-rx_core pex-ctrl_dac
 	@mkdir -p $(B)/meas/test $(B)/log
 	@rm -f $(B)/meas/test/rx_ac_pex_$*.meas
-	@$(TCLSH) checks/rx_bench.tcl ac CORNER=$(call pex_c,$*) LIB=$(call pex_c,$*)_mm TEMP=$(call pex_t,$*) VIEW=pex LEN=short MODE=nl SEEDS=1 PORTS=rf WORD=$(call pex_word,$*,nl) MEAS=$(B)/meas/test/rx_ac_pex_$*.meas
-	@$(TCLSH) checks/rx_bench.tcl ac CORNER=$(call pex_c,$*) LIB=$(call pex_c,$*)_mm TEMP=$(call pex_t,$*) VIEW=pex LEN=short MODE=nl SEEDS=$(if $(filter tt,$(call pex_c,$*)),$(PEXSEEDS),1) PORTS=vddd WORD=$(call pex_word,$*,nl) MEAS=$(B)/meas/test/rx_ac_pex_$*.meas
+	@$(TCLSH) checks/rx_bench.tcl ac CORNER=$(call pex_c,$*) LIB=$(call pex_c,$*)_mm TEMP=$(call pex_t,$*) VIEW=pex LEN=short MODE=nl SEEDS=$(PEXSEEDS) WORD=$(call pex_word,$*,nl) MEAS=$(B)/meas/test/rx_ac_pex_$*.meas
 rx-ac-pex-long.%: rx-write.%.nl pex-rx_core pex-ctrl_dac
 	@mkdir -p $(B)/meas/long $(B)/log
 	@rm -f $(B)/meas/long/rx_ac_pex_$*.meas
 	@$(TCLSH) checks/rx_bench.tcl ac CORNER=$(call pex_c,$*) LIB=$(call pex_c,$*)_mm TEMP=$(call pex_t,$*) VIEW=pex LEN=short MODE=nl SEEDS=5 WORD=$(call pex_word,$*,nl) MEAS=$(B)/meas/long/rx_ac_pex_$*.meas
 
-# In make test only what the extracted view meets (2026-12-16): the receiver's
-# S11, I_vdda and vddd->IF coupling at pex. What it does not meet runs in make
-# (pex-long) and is printed there: nf_gm at pex 8.96-9.67 dB (limit 8; the
-# bottom tail sinks' noise and the signal the input loses to the extracted
-# wiring, not the devices' contacts: docs/pex.md 2026-12-16 evening), the extracted
-# divider stops at LO 0.9 GHz at tt and ss (quad_phase has no figure), and
-# asup_rej (fails at sch as well). docs/pex.md has the figures.
-PEX_TEST := $(addprefix rx-ac-pex.,$(PEX_CI))
+# In make test at the CI corners (spec/plan/test_pex.tcl): nis_gm's S11, NF and
+# I_RF (nis-ac-pex), the LO path's sweep and a short Monte Carlo (quad_phase,
+# i_lo_ctrl with the extracted register's vddd current), and the receiver's
+# small-signal bench over PEXSEEDS seeds (S11, asup_rej, dsup_coup, I_vdda).
+# What fails there is on the unmet list (spec/unmet.tcl), not left out.
+PEX_TEST := $(addprefix nis-ac-pex.,$(PEX_CI)) $(addprefix lo-pex-sweep.,$(PEX_CI)) \
+            $(addprefix lo-pex-mc.,$(PEX_CI)) $(addprefix rx-ac-pex.,$(PEX_CI))
 pex-test: $(PEX_TEST)
 
 # --- make (the main job): the slow transient receiver benches at pex ---
@@ -146,7 +152,7 @@ rx-gain-pex.%: rx-run-pex.%.g400 rx-run-pex.%.g650 rx-run-pex.%.g900
 	@rm -f $(B)/meas/long/rx_gain_pex_$*.meas
 	@$(RX_TCL) gain CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) LEN=short VIEW=pex LOS="400e6 650e6 900e6" MEAS=$(B)/meas/long/rx_gain_pex_$*.meas
 
-pex-long: $(addprefix nis-ac-pex-long.,$(NIS_LONG_PVT)) $(addprefix nis-dc-pex.,$(PEX_CI)) $(addprefix lo-pex-mc-long.,$(PEX_CI)) \
+pex-long: $(addprefix nis-ac-pex-long.,$(NIS_LONG_PVT)) $(addprefix nis-dc-pex.,$(PEX_CI)) $(addprefix lo-pex-mc-long.,$(PEX_CI)) $(addprefix lo-pex-sweep-long.,$(PEX_CI)) \
           $(addprefix rx-ac-pex-long.,$(PEX_CI)) rx-sir-pex.tt.27 rx-gain-pex.tt.27
 
 TEST_TARGETS += $(PEX_TEST)

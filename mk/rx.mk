@@ -69,32 +69,43 @@ rx-gain900.%: rx-run.%.g900
 	@rm -f $(RXMEAS)/rx_gain_$*.meas
 	@$(RX_TCL) gain CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) LOS="900e6" MEAS=$(RXMEAS)/rx_gain_$*.meas
 
+# small-signal bench over RXSEEDS fixed mismatch seeds, all three ports in one
+# run per seed (S11, vdda -> IF, vddd -> IF; about 7 s a seed at sch, tt)
 RXSEEDS ?= 5
 rx-ac.%: rx-write.%.nl
 	@mkdir -p $(RXMEAS) $(B)/log
 	@rm -f $(RXMEAS)/rx_ac_$*.meas
 	@$(RX_TCL) ac CORNER=$(call rx_c,$*) LIB=$(call rx_c,$*)_mm TEMP=$(call rx_t,$*) LEN=$(RXLEN) MODE=nl SEEDS=$(RXSEEDS) MEAS=$(RXMEAS)/rx_ac_$*.meas
 
-# in make test: the same small-signal bench without the vdda tone (asup_rej
-# fails, docs/receiver.md, and stays in rx-ac / rx-test until the circuit
-# meets it): receiver S11, dsup_coup, I_vdda over 3 mismatch seeds
-rx-acd.%: rx-write.%.nl
-	@mkdir -p $(RXMEAS) $(B)/log
-	@rm -f $(RXMEAS)/rx_acd_$*.meas
-	@$(RX_TCL) ac CORNER=$(call rx_c,$*) LIB=$(call rx_c,$*)_mm TEMP=$(call rx_t,$*) LEN=$(RXLEN) MODE=nl SEEDS=3 PORTS=rf,vddd MEAS=$(RXMEAS)/rx_acd_$*.meas
-
-# the whole receiver at the CI corners (not yet in make test: see docs/receiver.md)
+# the whole receiver at the CI corners, with the thesis comparison at 5.3 dBm,
+# gain at three LOs and the end-to-end faults (make rx-test; not all in make test)
 rx-test: rx-sir.tt.27 rx-sir.ss.85 rx-sir.ff.-40 rx-sir53.tt.27 rx-gain.tt.27 rx-gain900.ss.85 rx-gain900.ff.-40 rx-ac.tt.27 rx-ac.ss.85 rx-ac.ff.-40 rx-fault
 
-# the part of the receiver in make test: the nonlinear word written through
-# rx_top's register (transistor view) and read back at tt 27; the small-signal
-# bench at the CI corners; gain_lin end to end through the real LO path
-# (lo_div2 + lo_and4 from the 2 x LO clock, 0.3 + 0.7 us) at the band edges at
-# tt 27 and at the top edge, the worst at tt (docs/receiver.md), at ss 85 and
-# ff -40. One gain run measured 7.4 min of one core (LO 0.9 GHz, tt 27,
-# 2026-12-16, with the machine loaded); make test had room for four.
+# the area row from the rx_top layout make test builds
+.PHONY: rx-area-test
+rx-area-test: layout-rx_top
+	@mkdir -p $(B)/meas/test
+	@rm -f $(B)/meas/test/area.meas
+	@$(TCLSH) checks/area.tcl $(B)/meas/test/area.meas
+
+# the receiver in make test (issue 13: every row measured at the CI corners):
+#   the nonlinear and linear words written through rx_top's register and read
+#   back (transistor view for nl, XSPICE for lin), at each corner's supply;
+#   the SIR bench end to end, short form (lin0, lin_0, nl_0 at 0 dBm; supp_blk,
+#   gss_drop, i_rf; SIRSUM lines), at tt 27, ss 85 and ff -40;
+#   gain_lin through the real LO path at LO 0.4 and 0.9 GHz at tt 27 and at
+#   0.9 GHz (the worst LO at tt, docs/receiver.md) at ss 85 and ff -40;
+#   the small-signal bench over 5 mismatch seeds (s11, asup_rej, dsup_coup,
+#   i_rf) and the area of the rx_top layout.
+# The transients are the cost (about 5 min of one core each for the SIR runs,
+# 7 for the real-LO gain runs): they are put first in make test's goals, so
+# that make -j starts them first (the Makefile's test target).
+RX_GATE_LONGRUNS := $(foreach p,tt.27 ss.85 ff.-40,rx-run.$(p).g900) rx-run.tt.27.g400 \
+                    $(foreach p,tt.27 ss.85 ff.-40,rx-run.$(p).nl_0 rx-run.$(p).lin_0 rx-run.$(p).lin0)
 .PHONY: rx-gate
-rx-gate: rx-write.tt.27.nl rx-acd.tt.27 rx-acd.ss.85 rx-acd.ff.-40 rx-gain49.tt.27 rx-gain900.ss.85 rx-gain900.ff.-40
+rx-gate: rx-write.tt.27.nl rx-sir.tt.27 rx-sir.ss.85 rx-sir.ff.-40 rx-ac.tt.27 rx-ac.ss.85 rx-ac.ff.-40 \
+         rx-gain49.tt.27 rx-gain900.ss.85 rx-gain900.ff.-40 rx-area-test
+TEST_FIRST   += $(RX_GATE_LONGRUNS)
 TEST_TARGETS += rx-gate
 
 # planted faults caught end to end (checks/rx_fault.tcl), at tt 27 C:

@@ -30,6 +30,19 @@ namespace eval conv {
     variable ci_pvt   {{tt 27} {ss 85} {ff -40}}
     variable long_pvt {}
     foreach c {tt ss ff sf fs} { foreach t {-40 27 85} { lappend long_pvt [list $c $t] } }
+    # Supply of a process corner (vdda, vddlo and vddd alike), the value every
+    # bench applies unless VDD is given: the slow corner at the low end of the
+    # 1.8 V +-5 % range, the fast corner at the high end (the corners the CI
+    # gate judges are ss 85 C at 1.71 V and ff -40 C at 1.89 V), typical and the
+    # skewed corners at 1.8 V. The LO path is also swept over all three supplies
+    # at every corner in make (mk/lo.mk), where the worst supply counts.
+    variable vdd_of {tt 1.8 ss 1.71 ff 1.89 sf 1.8 fs 1.8}
+    proc vdd {corner} {
+        variable vdd_of
+        regsub {_mm$} $corner {} c
+        if {![dict exists $vdd_of $c]} { error "no supply for corner '$corner' (spec/conventions.tcl vdd_of)" }
+        return [dict get $vdd_of $c]
+    }
 
     proc dbm_to_emf {dbm} {
         variable rsrc_diff

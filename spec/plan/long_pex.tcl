@@ -1,6 +1,9 @@
-# make (long), extracted view (mk/pex.mk pex-long): the CI corners at VIEW=pex
+# make (long), extracted view (mk/pex.mk pex-long): the CI corners at VIEW=pex,
+# the same figures as make test's (spec/plan/test_pex.tcl) with more samples;
+# the SIR and gain transients at pex run at tt 27 only (hours each): ss 85 and
+# ff -40 are value=missing and on the unmet list (issue 21)
 foreach {c t} {tt 27 ss 85 ff -40} {
-    foreach id {s11 nf_gm i_rf quad_phase asup_rej dsup_coup supp_blk gss_drop} { need $id $c $t pex }
+    foreach id {s11 nf_gm i_rf i_lo_ctrl quad_phase asup_rej dsup_coup} { need $id $c $t pex }
+    foreach id {supp_blk gss_drop} { need $id $c $t pex sir }
+    need gain_lin $c $t pex
 }
-need supp_blk tt 27 pex
-need gain_lin tt 27 pex

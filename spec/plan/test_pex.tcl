@@ -1,10 +1,16 @@
 # make test, extracted view (mk/pex.mk pex-test): the CI corners at VIEW=pex
-#   s11 i_rf dsup_coup  the receiver's small-signal bench (rx-ac-pex; extracted
-#                       nis_gm, mixer4, tia, ctrl_dac; the inter-cell wiring of
-#                       rx_top is not in the extracted view)
-# nf_gm, quad_phase, asup_rej and the transient figures at pex run in make (the
-# main job; spec/plan/long_pex.tcl), where they do not all meet the table yet
-# (docs/pex.md).
+#   s11 nf_gm i_rf        nis_gm alone (nis-ac-pex)
+#   quad_phase i_lo_ctrl  the LO path at pex: the sweep (nominal, LO 0.4-0.9 GHz,
+#                         start-up; i_lo_ctrl at 0.9 GHz) and a short Monte Carlo
+#   s11 i_rf asup_rej dsup_coup  the receiver's small-signal bench (rx-ac-pex;
+#                         extracted nis_gm, mixer4, tia, ctrl_dac; the inter-cell
+#                         wiring of rx_top is not in the extracted view)
+#   supp_blk gss_drop gain_lin  the end-to-end transients at pex: not run in
+#                         make test yet (hours each, issue 21), value=missing and
+#                         on the unmet list until then
 foreach {c t} {tt 27 ss 85 ff -40} {
-    foreach id {s11 i_rf dsup_coup} { need $id $c $t pex }
+    foreach id {s11 nf_gm i_rf i_lo_ctrl quad_phase dsup_coup asup_rej} { need $id $c $t pex }
+    foreach id {supp_blk gss_drop} { need $id $c $t pex sir }
+    need gain_lin $c $t pex
 }
+fault pex_port_lost

@@ -1,10 +1,14 @@
-# make test, receiver (mk/rx.mk, rx-gate): the small-signal bench of rx_core with
-# ctrl_dac at the CI corners, 3 fixed mismatch seeds each (the worst counts)
+# make test, receiver (mk/rx.mk rx-gate) at the CI corners, each at its
+# corner's supply and with its receiver word written through rx_top's register:
+#   supp_blk gss_drop  the SIR bench end to end, short form (source=sir: lin0,
+#                      lin_0, nl_0 transients, ideal LO phases, 0 dBm blocker)
+#   gain_lin           real LO path (lo_div2 + lo_and4), worst LO of those run
+#   s11 asup_rej dsup_coup i_rf  the small-signal bench over 5 fixed mismatch
+#                      seeds (the worst counts); i_rf also from the transients
+#   area               the rx_top layout make test builds (layout-rx_top)
 foreach {c t} {tt 27 ss 85 ff -40} {
-    need dsup_coup $c $t sch
+    foreach id {supp_blk gss_drop} { need $id $c $t sch sir }
+    foreach id {gain_lin s11 asup_rej dsup_coup i_rf} { need $id $c $t sch }
 }
-# gain_lin end to end (rx-gate: rx-gain49.tt.27, rx-gain900.ss.85 / .ff.-40),
-# real LO path, short window; worst LO of those run
-foreach {c t} {tt 27 ss 85 ff -40} {
-    need gain_lin $c $t sch
-}
+need area tt 27 layout
+fault rx_wrong_op

@@ -1,0 +1,5 @@
+# make test, the gate's own checks (mk/gate.mk): bad input, each case a planted
+# fault (checks/badin.tcl)
+foreach f {corner view len setting nonconv missing} { fault badin_$f }
+# the unmet list's own rules (checks/unmet_test.tcl)
+foreach f {fail_unlisted listed_passes fault_caught bad_row no_field no_plan no_fault release} { fault unmet_$f }

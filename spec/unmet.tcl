@@ -1,0 +1,74 @@
+# The one list of figures not yet met (issue 13), read by checks/spec_check.tcl
+# (make test, make) and checks/release.tcl (make release refuses while it holds
+# a row). Nothing else may be skipped anywhere: every figure stays in its plan
+# (spec/plan/*.tcl) and prints its SPEC line, a FAIL stays FAIL; a FAIL that is
+# listed here counts as neither passed nor failed, a FAIL that is not fails the
+# run, and a listed figure that PASSes fails the run too (take it off: the
+# list only shrinks). The same for a planted fault NOT caught.
+#
+#   figure <row id> corner <c> temp <t> view <sch|pex|layout> value <last measured> \
+#          reason <one line> issue <n>
+#   fault  <name> value {NOT caught} reason <one line> issue <n>
+#
+# value: the figure as last measured (make test, 2026-12-16, unless said), or
+# 'missing' where no figure could be taken. issue: the open issue that carries it.
+
+# --- analog-supply rejection: fails at every corner (issue 17) ---
+figure asup_rej corner tt temp 27 view sch value 7.25 issue 17 \
+    reason {vdda reaches the IF as nis_gm tail and TIA common mode converted to differential by mismatch (docs/receiver.md budget); worst of 5 seeds}
+figure asup_rej corner ss temp 85 view sch value 7.33 issue 17 \
+    reason {as at tt: no common-mode loop with gain at 1 MHz at the TIA inputs, class-AB current follows vdda; worst of 5 seeds}
+figure asup_rej corner ff temp -40 view sch value 4.53 issue 17 \
+    reason {as at tt, worst at fast cold; worst of 5 seeds}
+figure asup_rej corner tt temp 27 view pex value 10.14 issue 17 \
+    reason {the schematic's supply paths, extracted; worst of 2 seeds}
+figure asup_rej corner ss temp 85 view pex value 14.13 issue 17 \
+    reason {the schematic's supply paths, extracted; worst of 2 seeds}
+figure asup_rej corner ff temp -40 view pex value 8.19 issue 17 \
+    reason {the schematic's supply paths, extracted; worst of 2 seeds}
+
+# --- blocker suppression end to end, and what the corner supply does (issue 15) ---
+figure supp_blk corner ff temp -40 view sch value 16.584 issue 15 \
+    reason {SIR bench at 1.89 V (18.2 dB at 1.8 V, same code vc 34 id 13): the code was searched at 1.8 V and the null is narrow}
+figure gss_drop corner ss temp 85 view sch value 7.92 issue 15 \
+    reason {SIR bench at 1.71 V (5.67 dB at 1.8 V, same code vc 38 id 10): the offset pairs lose headroom at slow hot under the mixer load}
+figure i_rf corner ff temp -40 view sch value 10.449 issue 15 \
+    reason {linear mode with the 0 dBm blocker at 1.89 V (rx_tran average): Id 3.5 mA of the ff -40 code plus the TIAs; 9.8 mA at rest}
+fault halfpair value {NOT caught} issue 15 \
+    reason {one offset pair's transistors at half width keep their offset (set by the level shifters): supp_blk does not move (docs/milestone1.md)}
+
+# --- transconductor noise after extraction (issue 16) ---
+figure nf_gm corner tt temp 27 view pex value 9.306 issue 16 \
+    reason {bottom tail sinks' noise and the source Gm lost to the extracted input wiring (docs/pex.md); 7.90 dB at sch}
+figure nf_gm corner ss temp 85 view pex value 9.742 issue 16 \
+    reason {as at tt, at 1.71 V}
+figure nf_gm corner ff temp -40 view pex value 8.887 issue 16 \
+    reason {as at tt, at 1.89 V}
+
+# --- the LO path after extraction (issue 18) ---
+figure quad_phase corner tt temp 27 view pex value missing issue 18 \
+    reason {the extracted divider does not divide at LO 0.9 GHz (wiring capacitance doubles the latch and driver loads, docs/pex.md)}
+figure i_lo_ctrl corner tt temp 27 view pex value missing issue 18 \
+    reason {no valid LO at 0.9 GHz at pex, so no current figure (lo_check_failed)}
+figure quad_phase corner ss temp 85 view pex value missing issue 18 \
+    reason {the extracted divider does not divide at LO 0.9 GHz at 1.71 V}
+figure i_lo_ctrl corner ss temp 85 view pex value missing issue 18 \
+    reason {no valid LO at 0.9 GHz at pex, so no current figure (lo_check_failed)}
+figure quad_phase corner ff temp -40 view pex value 1.0018 issue 18 \
+    reason {divides at 1.89 V but the worst of 5 mismatch samples is 1.002 deg}
+figure i_lo_ctrl corner ff temp -40 view pex value 6.392 issue 18 \
+    reason {latches and clock drivers draw about twice their schematic current into the extracted wiring capacitance}
+
+# --- end-to-end transients at pex: not run in make test yet (issue 21) ---
+foreach {c t} {tt 27 ss 85 ff -40} {
+    foreach id {supp_blk gss_drop} {
+        figure $id corner $c temp $t view pex value missing issue 21 \
+            reason {the SIR transients at pex take 7-8 h each (docs/pex.md); not yet reduced to fit make test}
+    }
+    figure gain_lin corner $c temp $t view pex value missing issue 21 \
+        reason {the real-LO gain transients at pex take hours each (docs/pex.md); not yet reduced to fit make test}
+}
+
+# --- area (issue 20) ---
+figure area corner tt temp 27 view layout value 1.71 issue 20 \
+    reason {every cell drawn as one long row; the TIAs' 0.16 mm2 of MIM and ctrl_dac's 0.24 mm2 (docs/receiver.md, Area)}

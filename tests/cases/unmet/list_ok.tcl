@@ -1,0 +1,3 @@
+# the FAIL and the fault NOT caught are listed: the run passes
+figure nf_gm corner tt temp 27 view sch value 9.0 reason {case: a listed FAIL} issue 16
+fault halfpair value {NOT caught} reason {case: a listed fault} issue 15

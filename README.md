@@ -21,6 +21,9 @@ Tests (short benches, CI corners, fixed-seed Monte Carlo, planted faults):
 
 Needs ngspice (45), tclsh 8.6, Magic, Netgen and the sky130A kit under
 `$PDK_ROOT`; `make tools` says what is missing. `.ci/run` calls `make test`.
+`make release` cuts a release (a `git archive` of HEAD into `build/release/`)
+and refuses while the unmet list `spec/unmet.tcl` holds a row, the tree is
+dirty, or the last `make test` / `make` reports are missing or failed.
 
 ## Where things are
 
@@ -34,8 +37,10 @@ Needs ngspice (45), tclsh 8.6, Magic, Netgen and the sky130A kit under
     build/      generated (git-ignored)
 
 Bench settings: CORNER (tt ss ff sf fs), TEMP, VIEW (sch, pex), LEN (short,
-long), and for RF benches LO, FW, FB, PW, PB, MODE (lin, nl), VC, ID. An
-unknown value stops the bench with a message. Conventions (the 100 ohm
+long), VDD (default: the corner's supply, `spec/conventions.tcl`: 1.71 V at
+ss, 1.89 V at ff, 1.8 V at tt, sf, fs; every supply of the bench), and for RF
+benches LO, FW, FB, PW, PB, MODE (lin, nl), VC, ID. An unknown value stops
+the bench with a message. Conventions (the 100 ohm
 differential source, dBm as available power, the mixer-switch load every cell
 bench puts on nis_gm) are in `spec/conventions.tcl`; the per-corner control
 codes in `spec/codes.tcl`.
@@ -111,10 +116,13 @@ nis_gm, mixer4, two tia), driver `checks/rx_bench.tcl`, targets in
 back; `make rx-sir.<c>.<t>` (SIR lines, supp_blk, gss_drop),
 `rx-gain.<c>.<t>`, `rx-ac.<c>.<t>` (S11, supply coupling over mismatch seeds),
 `rx-fault` (planted faults end to end); `make rx-test` runs all of them at the
-CI corners. `rx-gate` is the part in `make test`: the register write
-through rx_top at tt 27, the small-signal bench (S11, vddd->IF, I_vdda) and
-gain_lin through the real LO path at the CI corners. The SIR bench and the
-vdda tone run in `rx-test` and `make`; what fails end to end and why is in
+CI corners. `rx-gate` is the part in `make test`, at the three CI corners:
+the words written through rx_top's register and read back, the SIR bench end
+to end (short form: supp_blk, gss_drop, SIRSUM lines), gain_lin through the
+real LO path, the small-signal bench over 5 mismatch seeds (S11, asup_rej,
+dsup_coup, I_vdda; the three ports share one operating point per seed) and the
+area of the rx_top layout. The thesis comparison at 5.3 dBm and the
+end-to-end faults run in `rx-test`; what fails end to end and why is in
 `docs/receiver.md`.
 
 ## Parasitic extraction (VIEW=pex)
@@ -134,6 +142,34 @@ plants a lost pin. What was extracted and the schematic-vs-extracted figures:
 `docs/pex.md`; side by side in `docs/datasheet.md`.
 
 ## The CI gate
+
+### The unmet list
+
+`spec/unmet.tcl` is the one list of figures not yet met: one entry per
+figure (row, corner, temperature, view, the value last measured, the reason
+in one line, the issue that carries it) or planted fault NOT caught. Every
+figure stays in its plan (`spec/plan/*.tcl`) and prints its `SPEC` line; a
+FAIL stays FAIL. The checker then prints the list, one `UNMET` line per entry
+with this run's value, and `UNMET: <k> rows`. A FAIL not on the list fails the
+run; a listed figure that now PASSes fails it too (take it off: the list only
+shrinks); a malformed entry stops the checker with a message. A listed figure
+counts in neither `passed` nor `failed`. The plans also name the source that
+stands for a row where more than one bench measures it (supp_blk and gss_drop:
+the receiver's SIR bench, `source=sir`); other records of it print as
+`PREDICT` lines. `make unmet-test` (in make test) plants each rule's breach.
+`make` (the main job) ends with the same checker on the long plan and exits
+non-zero on a FAIL that is not on the list.
+
+### Time and the simulation budget
+
+Every ngspice run appends its counts (time points, Newton iterations, wall
+seconds) to a ledger (`checks/bench.tcl`, `build/log/sim_counts_test.log`);
+at the end of make test `checks/sim_budget.tcl` prints them per stage with
+the seconds per iteration beside them and fails past the per-stage limits of
+`spec/budget.tcl`, set from a measured run. make test starts the long
+transients first (`TEST_FIRST`, mk/rx.mk).
+
+### What .ci/run does
 
 `.ci/run` checks for ngspice, tclsh, make and `$PDK_ROOT/sky130A`, then runs
 `make test`. `make test` runs every test and fault target with `-j$(nproc)`,

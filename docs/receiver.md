@@ -205,38 +205,38 @@ triode (owner of nis_gm: the tails are resistors from vdda today). The
 budget target shows the effect of each.
 
 
-## What is in make test
+## What is in make test (issue 13: every row at the CI corners)
 
-- The write of the tt 27 nonlinear word through rx_top's register (transistor
-  view, read back: about 2 min of one core).
-- The small-signal bench without the vdda tone (`make rx-acd.<c>.<t>`,
-  PORTS=rf,vddd, 3 mismatch seeds) at tt 27, ss 85 and ff -40, each after the
-  corner's word is written and read back: receiver S11, dsup_coup and I_vdda.
-  tt 27 (2026-12-16): S11 -18.96 dB, vddd->IF -154.9 dB, I_vdda 8.73 mA
-  worst of 3 seeds; about 2.5 min of one core per corner plus the write.
-- The operating-point check of that bench (`make rx-opcheck`): every .op is
-  refused unless I_vdda is 1-20 mA, nis_gm's outputs 0.5-1.3 V and the TIA
-  outputs 0.4-1.4 V; the planted wrong point (the -32 mA solution found once
-  at ff_mm -40 seed 2, tests/cases/rx_op_wrong.tsv) must be refused
-  (FAULT rx_wrong_op).
+Each corner at its own supply (spec/conventions.tcl: tt 27 at 1.8 V, ss 85 at
+1.71 V, ff -40 at 1.89 V; before 2026-12-16 every receiver bench ran at 1.8 V),
+with its words written through rx_top's register and read back:
 
-- gain_lin end to end through the real LO path (lo_div2 + lo_and4 from the
-  2 x LO clock, 0.3 + 0.7 us window): LO 0.4 and 0.9 GHz at tt 27, 0.9 GHz
-  (the worst LO at tt) at ss 85 and ff -40. Measured in a clean-clone CI run
-  on 2 cores (taskset, machine loaded, 2026-12-16): 28.72 / 28.39 / 28.95 dB at
-  tt 27 / ss 85 / ff -40 (limit 25). One run at LO 0.9 GHz took 7.4 min of one
-  pinned core (earlier estimates of 15-27 min were on a more loaded machine).
-  make test took 35 min on 2 cores with them (61 passed, 0 failed).
+- the SIR bench end to end, short form (lin0, lin_0, nl_0 at 0 dBm; SIRSUM
+  lines): supp_blk, gss_drop, i_rf; nis_gm's DC prediction prints beside them
+  as PREDICT lines and no longer stands for the row;
+- gain_lin through the real LO path: LO 0.4 and 0.9 GHz at tt 27, 0.9 GHz at
+  ss 85 and ff -40;
+- the small-signal bench over 5 mismatch seeds, the three ports (rf, vdda,
+  vddd) in one run per seed on one operating point: S11, asup_rej,
+  dsup_coup, I_vdda;
+- the area of the rx_top layout make test builds;
+- the operating-point check's planted wrong point (FAULT rx_wrong_op).
 
-Everything else above runs in `make rx-test`: the end-to-end figures that fail
-cannot be in the gate (asup_rej is therefore measured only there, and
-supp_blk at ff -40), and the SIR bench would add three transients of about
-9 min of one core each per corner (nl_0 at tt 27: 530 s on one pinned core,
-wanted -32.00 dBV, blocker -22.44 dBV, the same as the earlier run), which the
-60 min budget does not hold at three corners next to the rest. Planted faults end to end (make rx-fault, tt 27):
-rx_vc_bit_flip caught by register_check+supp_blk (REGWRITE read back vc 44 for
-vc 36; supp_blk 8.18 dB against 22.22 good); rx_offset_half caught by
-supp_blk (14.34 dB against 22.22 good).
+Measured in make test (2026-12-16, working tree, 6 jobs on 8 cores; each SIR
+transient 281-344 s of wall time, each real-LO gain run 190-290 s):
+
+| corner (supply) | supp_blk (>= 20) | gss_drop (<= 6) | gain_lin (>= 25) | asup_rej (>= 30), 5 seeds | dsup_coup (<= -40) | i_rf (<= 10) |
+|---|---|---|---|---|---|---|
+| tt 27 (1.8 V) | 22.22 PASS | 5.46 PASS | 28.72 (0.9 GHz; 28.99 at 0.4) | 7.25 FAIL | -154.9 | 9.12 |
+| ss 85 (1.71 V) | 25.82 PASS | **7.92 FAIL** | 26.42 | 7.33 FAIL | -148.5 | 8.14 |
+| ff -40 (1.89 V) | **16.58 FAIL** | 3.96 PASS | 28.81 | 4.53 FAIL | -158.3 | **10.45 FAIL** |
+
+At 1.8 V the same words gave 22.2 / 5.67 (issue 15's figures) and 18.2 / 4.88
+dB at ss 85 and ff -40: the slow corner's lower supply costs the wanted signal
+2.3 dB more, the fast corner's higher one 1.6 dB of suppression (the codes were
+searched at 1.8 V), and at 1.89 V the receiver draws 10.45 mA in linear mode
+with the blocker. Every FAIL is on the unmet list (spec/unmet.tcl) with the
+issue that carries it.
 
 ## Open
 
