@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # spec_check.tcl: hold every measured figure against the specification table.
 #
-# usage: tclsh checks/spec_check.tcl ?-unmet LIST? PLAN MEASDIR ?FAULTDIR?
+# usage: tclsh checks/spec_check.tcl ?-table TABLE? ?-unmet LIST? PLAN MEASDIR ?FAULTDIR?
 #   PLAN     spec/plan_test.tcl or spec/plan_long.tcl: the figures this run must
 #            have measured ({id corner temp view} rows, `need`) and the planted
 #            faults it must have run (`fault`); a planned figure with no record
@@ -24,9 +24,15 @@
 # failed.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root spec table.tcl]
+# -table FILE: another table (the gate cases' four-operator table)
+set tablefile [file join $root spec table.tcl]
+if {[lindex $argv 0] eq "-table"} {
+    set tablefile [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
+source $tablefile
 
-proc usage {} { puts stderr "usage: spec_check.tcl ?-unmet LIST? PLAN MEASDIR ?FAULTDIR?"; exit 2 }
+proc usage {} { puts stderr "usage: spec_check.tcl ?-table TABLE? ?-unmet LIST? PLAN MEASDIR ?FAULTDIR?"; exit 2 }
 proc stop {msg} { puts stderr "spec_check: $msg"; exit 2 }
 set unmetfile [file join $root spec unmet.tcl]
 if {[lindex $argv 0] eq "-unmet"} {
@@ -38,14 +44,14 @@ lassign $argv planfile measdir faultdir
 
 # --- the plans: this run's, and both of the project's (an entry of the unmet
 # list must name a figure some plan measures) ---
-proc loadplan {file} {
-    set ::P {}; set ::PF {}; set ::PS [dict create]
+proc loadplan {file {strict 1}} {
+    set ::P {}; set ::PF {}; set ::PS [dict create]; set ::STRICT $strict
     namespace eval plan {}
     # need <id> <corners> <temps> <views> ?<source glob>?
     #   source: the only records that stand for the figure (e.g. sir: the
     #   receiver's SIR bench); other records of it are printed as PREDICT lines
     proc plan::need {id corners temps views {src *}} {
-        if {![info exists ::spec::R($id)]} { error "plan: unknown spec id '$id'" }
+        if {$::STRICT && ![info exists ::spec::R($id)]} { error "plan: unknown spec id '$id'" }
         foreach c $corners { foreach t $temps { foreach v $views {
             set k [list $id $c $t $v]
             if {[lsearch -exact $::P $k] < 0} { lappend ::P $k }
@@ -63,7 +69,7 @@ proc loadplan {file} {
 lassign [loadplan $planfile] plan planfaults plansrc
 set allfig {}; set allfault {}
 foreach pf [list [file join $root spec plan_test.tcl] [file join $root spec plan_long.tcl]] {
-    lassign [loadplan $pf] p f
+    lassign [loadplan $pf 0] p f
     set allfig [concat $allfig $p]; set allfault [concat $allfault $f]
 }
 
@@ -160,10 +166,17 @@ foreach k $order { if {[lsearch -exact $keys $k] < 0} { lappend keys $k } }
 set judged [dict create]
 # a measured value: a finite number (NaN, Inf, text and empty are not)
 proc finite {x} { expr {[string is double -strict $x] && $x == $x && abs($x) < 1e300} }
-proc fmtv {v} {
-    if {![string is double -strict $v]} { return $v }
-    # enough digits that a PASS and a FAIL never print as the same number
-    set s [format %.6g $v]
+proc fmtv {v {lim ""}} {
+    if {![finite $v]} { return $v }
+    # enough digits that a PASS and a FAIL never print as the same number:
+    # more than 6 where the value would print equal to the limit it is not
+    set p 6
+    set s [format %.${p}g $v]
+    if {[finite $lim]} {
+        while {$v != $lim && $s eq [format %.${p}g $lim] && $p < 17} {
+            incr p; set s [format %.${p}g $v]
+        }
+    }
     return $s
 }
 foreach key $keys {
@@ -211,7 +224,7 @@ foreach key $keys {
             set note " (unmet, issue [dict get $listed $key issue])"
         }
     } elseif {$ok} { incr npass } else { incr nfail; lappend failmsg "$key FAILs and is not on the unmet list" }
-    puts "SPEC $id corner=$c temp=$t view=$v value=[fmtv $value] $unit limit=$op$lim brief=$bop$blim $verdict$extra$note"
+    puts "SPEC $id corner=$c temp=$t view=$v value=[fmtv $value $lim] $unit limit=$op$lim brief=$bop$blim $verdict$extra$note"
 }
 
 puts ""
@@ -255,11 +268,13 @@ if {$faultdir ne "" || [llength $planfaults]} {
 }
 puts "$npass passed, $nfail failed"
 
-# --- the list: every entry, with this run's value where this run measured it ---
+# --- the list: the entries this run measured, with this run's value; the
+# entries only another run measures (make's corners) are counted, not printed ---
 puts ""
 set nthis 0; set nother 0
 foreach e $unmet::E {
     lassign $e kind key d
+    if {![dict exists $judged $key]} { incr nother; continue }
     if {$kind eq "figure"} {
         lassign $key id c t v
         lassign [spec::bound $id limit] op lim
@@ -269,18 +284,15 @@ foreach e $unmet::E {
         set head "UNMET fault=$key"
         set lim "limit=caught"
     }
-    if {[dict exists $judged $key]} {
-        lassign [dict get $judged $key] val verdict
-        set tail ""
-        if {$verdict eq "PASS"} { set tail " NOW MET: take it off spec/unmet.tcl" }
-        incr nthis
-        puts "$head value=[fmtv $val] $lim issue=[dict get $d issue]$tail  # [dict get $d reason]"
-    } else {
-        incr nother
-        puts "$head value=[fmtv [dict get $d value]] $lim issue=[dict get $d issue] (not measured by this run: last measured value)  # [dict get $d reason]"
-    }
+    lassign [dict get $judged $key] val verdict
+    set tail [expr {$verdict eq "PASS" ? " NOW MET: take it off spec/unmet.tcl" : ""}]
+    incr nthis
+    puts "$head value=[fmtv $val] $lim issue=[dict get $d issue]$tail  # [dict get $d reason]"
 }
-puts "UNMET: [llength $unmet::E] rows ($nthis measured by this run, $nother by other runs; $nunmet failed as listed)"
+puts "UNMET: $nthis rows"
+if {$nother} {
+    puts "(spec/unmet.tcl holds [llength $unmet::E] rows in all: $nother more are figures this run's plan does not measure; the run that measures them prints them)"
+}
 if {[llength $failmsg]} {
     puts "spec_check: FAIL: [join $failmsg {; }]"
 }
