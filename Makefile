@@ -67,3 +67,7 @@ datasheet:
 
 clean:
 	rm -rf $(B)
+
+# the value of a make variable, for checks/spec_test.tcl: make -s print-NIS_TEST_PVT
+print-%:
+	@echo '$($*)'

@@ -2,7 +2,8 @@
 # nis_ac.tcl: input match and noise figure of nis_gm (.ac, .noise).
 #   s11   worst differential S11 over 0.4-0.9 GHz (100 ohm reference), linear mode
 #         (also printed for nonlinear mode with no blocker)
-#   nf_gm NF at 0.8 GHz, linear mode, no blocker, outputs at the TIA virtual ground
+#   nf_gm NF, worst over 0.4-0.9 GHz, source at T0 = 290 K, linear mode, no blocker,
+#         outputs at the TIA virtual ground
 #   i_rf  vdda current at the bench's operating point, worse of the two modes
 # usage: tclsh analysis/nis_ac.tcl CORNER=tt TEMP=27 VIEW=sch LEN=short [VC= ID=] [MEAS=file]
 
@@ -15,6 +16,7 @@ proc run_ac {d mode} {
     } else {
         dict set dd IVN 0; dict set dd IVL [dict get $d IVCLIN]
     }
+    dict set dd NFPTS [expr {[dict get $d LEN] eq "long" ? 26 : 11}]
     set dir [bench::run tb_nis_gm_ac $dd "nis_ac_${mode}_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_p[pid]"]
     set s11 -1e9; set gm {}
     foreach r [bench::table $dir/s11.tsv] {
@@ -22,8 +24,13 @@ proc run_ac {d mode} {
         if {$s > $s11} { set s11 $s }
         lappend gm $g
     }
-    set nfr [bench::table $dir/nf.tsv]
-    set nf [lindex [lindex $nfr 0] 1]
+    # worst NF over the band (the source at 290 K)
+    set nf -1e9; set fnf 0
+    foreach r [bench::table $dir/nf.tsv] {
+        lassign $r f v
+        if {![string is double -strict $v]} { error "measurement missing: NF not numeric in $dir" }
+        if {$v > $nf} { set nf $v; set fnf $f }
+    }
     if {![string is double -strict $nf] || ![string is double -strict $s11]} {
         error "measurement missing: S11 or NF not numeric in $dir"
     }
@@ -31,19 +38,19 @@ proc run_ac {d mode} {
     if {![regexp {idd\s+(\S+)} $l -> idd] || ![string is double -strict $idd]} {
         error "measurement missing: supply current not in $dir/op.txt"
     }
-    return [list $s11 $nf [lindex $gm 0] [expr {1e3 * $idd}]]
+    return [list $s11 $nf [lindex $gm 0] [expr {1e3 * $idd}] $fnf]
 }
 
 if {[catch {
     set d [nis::settings $argv]
-    lassign [run_ac $d lin] s11 nf gm irf
-    lassign [run_ac $d nl] s11n nfn gmn irfn
-    puts [format "nis_ac %s %sC %s: linear mode S11 worst %.2f dB, NF %.2f dB, Gm %.2f mS (EMF-referred); nonlinear mode (no blocker) S11 %.2f dB, NF %.2f dB" \
-        [dict get $d LIB] [dict get $d TEMP] [dict get $d VIEW] $s11 $nf [expr {$gm*1e3}] $s11n $nfn]
+    lassign [run_ac $d lin] s11 nf gm irf fnf
+    lassign [run_ac $d nl] s11n nfn gmn irfn fnfn
+    puts [format "nis_ac %s %sC %s: linear mode S11 worst %.2f dB, NF %.2f dB (worst, at %.2f GHz; source at 290 K), Gm %.2f mS (EMF-referred); nonlinear mode (no blocker) S11 %.2f dB, NF %.2f dB" \
+        [dict get $d LIB] [dict get $d TEMP] [dict get $d VIEW] $s11 $nf [expr {$fnf/1e9}] [expr {$gm*1e3}] $s11n $nfn]
     if {[dict exists $d MEAS]} {
         set fh [open [dict get $d MEAS] w]
         bench::record $fh s11 $d [format %.3f [expr {max($s11, $s11n)}]] "lin=[format %.2f $s11] nl=[format %.2f $s11n]"
-        bench::record $fh nf_gm $d [format %.3f $nf] "mode=lin nl_noblocker=[format %.2f $nfn]"
+        bench::record $fh nf_gm $d [format %.3f $nf] "mode=lin worst_at=[format %.3g $fnf] t0=290K nl_noblocker=[format %.2f $nfn]"
         bench::record $fh i_rf $d [format %.3f [expr {max($irf, $irfn)}]] "source=nis_ac_op lin=[format %.3f $irf] nl=[format %.3f $irfn]"
         close $fh
     }

@@ -28,7 +28,7 @@ namespace eval noise {
     # the NF deck of tb_nis_gm_ac with the per-element summary (pts_per_summary 1)
     proc deck {d dir} {
         set t [slurp [file join $::ROOT bench tb_nis_gm_ac.spice]]
-        set old "noise v(nd) VEP lin 1 0.8e9 0.8e9\n"
+        set old "noise v(nd) VEP lin @NFPTS@ 0.4e9 0.9e9\n"
         if {[string first $old $t] < 0} { error "bench/tb_nis_gm_ac.spice: its noise line changed; update nis_noise.tcl" }
         set t [string map [list $old "noise v(nd) VEP lin 1 0.8e9 0.8e9 1\n"] $t]
         set old "wrdata @OUT@/nf.tsv nf\n"
@@ -41,7 +41,7 @@ namespace eval noise {
             append probe "echo \"MBS vsbp \$&v(x1.sbp)\" >> @OUT@/op_mbs.txt\n"
         }
         set t [string map [list $old "wrdata @OUT@/nf.tsv nf\n$probe"] $t]
-        set t [string map [list "@CELL:nis_gm@" ".include [bench::cell_path nis_gm $d]"] $t]
+        set t [string map [list "@CELL:nis_gm@" ".include [bench::cell_path nis_gm $d]" "@NFPTS@" 1] $t]
         dict set d OUT $dir
         dict set d PDKLIB $bench::lib
         dict for {k v} $d { set t [string map [list "@$k@" $v] $t] }

@@ -2,6 +2,7 @@
 * Linear mode unless the settings give the nonlinear Vc current (MODE=nl).
 * Outputs held at the TIA common mode by ideal sources (the TIA virtual
 * ground); their differential current is read as a voltage by a bench CCVS.
+* NF: the source resistors at T0 = 290 K, worst over 0.4-0.9 GHz (issue 14).
 .lib @PDKLIB@ @LIB@
 .temp @TEMP@
 @CELL:nis_gm@
@@ -19,8 +20,10 @@ IVL  vdda ivc_lin @IVL@
 VEP  ep ct dc 0 ac 0.5
 EEN  en ct ep ct -1
 RCT  ct 0 1e9 noisy=0
-RSP  ep rfp 50
-RSN  en rfn 50
+* the source resistors at T0 = 290 K (16.85 C), whatever the simulation
+* temperature: NF is referred to a source at the standard temperature
+RSP  ep rfp 50 temp=16.85
+RSN  en rfn 50 temp=16.85
 * outputs: each through a static mixer switch (the planned mixer4 switch, on)
 * into the TIA virtual ground at VOCM
 XSWP outp vdda tiap vssa @SWDEV@ W=@WSW@ L=0.15 nf=@NFSW@
@@ -41,9 +44,12 @@ let zin = v(rfp,rfn) / (-i(VEP))
 let s11 = db(abs((zin - 100) / (zin + 100)))
 let gm = abs(v(nd))
 wrdata @OUT@/s11.tsv s11 gm
-noise v(nd) VEP lin 1 0.8e9 0.8e9
+* NF over the band (NFPTS points, 0.4-0.9 GHz), the source at T0 = 290 K:
+* F = input-referred noise of the 1 V differential EMF (2 x VEP) over the
+* source's own 4 k T0 100 ohm
+noise v(nd) VEP lin @NFPTS@ 0.4e9 0.9e9
 setplot noise1
-let nf = 10*log10(inoise_spectrum^2 / (1.380649e-23 * (@TEMP@ + 273.15) * 100))
+let nf = 10*log10(inoise_spectrum^2 / (1.380649e-23 * 290 * 100))
 wrdata @OUT@/nf.tsv nf
 .endc
 .end

@@ -7,6 +7,7 @@
 #   view     analysis/nis_ac.tcl VIEW=layout          -> settings_check
 #   len      analysis/nis_ac.tcl LEN=medium           -> settings_check
 #   setting  analysis/nis_ac.tcl CORNER tt (no =)     -> settings_check
+#   nokit    PDK_ROOT pointing at a folder 'nokit' with no sky130A -> kit_check
 #   nonconv  a deck whose operating point cannot converge (tests/cases/badin/)
 #            through checks/bench.tcl                 -> convergence_check
 #   missing  spec_check on a plan whose figure has no record, and a record
@@ -38,6 +39,16 @@ foreach {name arg pat} {
     set ok [expr {$rc != 0 && [string first $pat $out] >= 0 && ![file exists [file join $::ROOT build fault badin_$name.meas]]}]
     verdict $name settings_check $ok "exit $rc: $first"
 }
+# a kit that is not on this machine: PDK_ROOT naming a folder 'nokit' (made
+# empty under build/) must stop before any run, naming the missing kit
+set nokit [file join $::ROOT build badin nokit]
+file mkdir $nokit
+set keep $::env(PDK_ROOT)
+set ::env(PDK_ROOT) $nokit
+lassign [tcl_run $nisac CORNER=tt TEMP=27 MEAS=[file join $::ROOT build fault badin_nokit.meas]] rc out
+set ::env(PDK_ROOT) $keep
+set ok [expr {$rc != 0 && [string first "PDK missing: \$PDK_ROOT/sky130A not found" $out] >= 0 && ![file exists [file join $::ROOT build fault badin_nokit.meas]]}]
+verdict nokit kit_check $ok "exit $rc: [lindex [split $out \n] 0]"
 # a run that cannot converge: the runner must stop, naming ngspice's message
 source [file join $::ROOT checks bench.tcl]
 set d [bench::settings {}]

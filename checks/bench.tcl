@@ -15,7 +15,7 @@ namespace eval bench {
 
     proc need_tools {} {
         if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/sky130A]} {
-            error "PDK missing: \$PDK_ROOT/sky130A not found (set PDK_ROOT)"
+            error "PDK missing: \$PDK_ROOT/sky130A not found ([expr {[info exists ::env(PDK_ROOT)] ? "PDK_ROOT=$::env(PDK_ROOT)" : "PDK_ROOT not set"}]; the project runs on sky130A)"
         }
         if {[auto_execok ngspice] eq ""} { error "tool missing: ngspice not on PATH" }
     }

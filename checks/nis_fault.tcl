@@ -30,14 +30,15 @@ proc plant_scale {src dst devices k} {
     set f [open $dst w]; puts -nonewline $f [join $out \n]; close $f
 }
 
-# supp_blk at the CI corners (at each corner's supply), the good cell once and
+# supp_blk at the CI corners (conv::ci_pvt, at each corner's supply), the good cell once and
 # each fault's copy; a fault is caught if the good cell passes everywhere and
 # the faulty one fails somewhere. faults: {name devices k ...}
 # returns a dict name -> {goodok caught}
 proc supp_faults {faults} {
     set good [dict create]
     set goodok 1
-    foreach {c t} {tt 27 ss 85 ff -40} {
+    foreach ct $conv::ci_pvt {
+        lassign $ct c t
         set g [dict get [nis::analyse [nis::settings [list CORNER=$c TEMP=$t TAG=fault_good_${c}_$t CELLDIR=[file join $::ROOT cells]]]] emf supp]
         dict set good "$c $t" $g
         if {![spec::meets supp_blk $g]} { set goodok 0 }
@@ -47,7 +48,8 @@ proc supp_faults {faults} {
         set dir [file join $::ROOT build fault $name]
         plant_scale [file join $::ROOT cells nis_gm.spice] [file join $dir nis_gm.spice] $devices $k
         set caught {}
-        foreach {c t} {tt 27 ss 85 ff -40} {
+        foreach ct $conv::ci_pvt {
+            lassign $ct c t
             set r [nis::analyse [nis::settings [list CORNER=$c TEMP=$t TAG=fault_${name}_${c}_$t CELLDIR=$dir]]]
             set b [dict get $r emf supp]
             if {[dict get $r emf zc_nl] != 3} { set b missing }

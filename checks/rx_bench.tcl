@@ -158,11 +158,19 @@ namespace eval rx {
         set idda [lindex $last [expr {4 * $N + 1}]]
         set f [wordfile $d]; file mkdir [file dirname $f]
         set fh [open $f w]; puts $fh "$got(dac) sent=$bits reg=$got(reg) view=$view"; close $fh
-        set ok [expr {$got(reg) eq $bits && $got(dac) eq $bits}]
+        set ok [wordcheck $bits $got(reg) $got(dac)]
         puts [format "REGWRITE %s %sC mode=%s view=%s: sent %s (%s), register %s, ctrl_dac %s: %s (I_vdda %.2f mA at rest, sim %.2g s in %.0f s wall)" \
             [dict get $d LIB] [dict get $d TEMP] [dict get $d MODE] $view $bits [ctrlword::tostr $want] \
             $got(reg) $got(dac) [expr {$ok ? "read back" : "DIFFERS"}] [expr {1e3 * $idda}] [dict get $d TSTOP] $wall]
         if {!$ok} { error "the word read back from rx_top is not the word sent ($bits): register $got(reg), ctrl_dac $got(dac)" }
+    }
+
+    # the REGWRITE comparison: the register outputs and ctrl_dac's regenerated
+    # bits must both equal the word sent, bit for bit (a level between the
+    # thresholds reads 'x' and differs)
+    proc wordcheck {sent reg dac} {
+        if {![regexp {^[01]+$} $sent]} { error "wordcheck: sent word '$sent' is not bits" }
+        expr {$reg eq $sent && $dac eq $sent}
     }
 
     # the word of a run: WORD=<bits> given, or the one read back by 'write'
@@ -551,4 +559,7 @@ proc rx_main {argv} {
         default { error "usage: rx_bench.tcl write|run CASE|sir|gain|ac|opcheck KEY=VAL ..." }
     }
 }
-if {[catch {rx_main $argv} msg]} { puts stderr "rx_bench: $msg"; exit 1 }
+# run as a script (checks/spec_test.tcl sources this file for the bench defaults)
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {rx_main $argv} msg]} { puts stderr "rx_bench: $msg"; exit 1 }
+}

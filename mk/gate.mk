@@ -17,3 +17,32 @@ unmet-test:
 	@mkdir -p $(B)/fault
 	@$(TCLSH) checks/unmet_test.tcl
 FAULT_TARGETS += unmet-test
+
+# the brief held against spec/, spec/ against make and the benches
+# (checks/spec_test.tcl: SPECTEST lines; ../shared/BRIEF.md must be beside the
+# project), and the planted errors it must catch on copies (checks/spec_fault.tcl:
+# 25 -> 52 dB, >= -> <=, the blocker 1 MHz below the LO, a CI corner dropped
+# from a plan, a wrong LO supply, a Monte Carlo count); a few seconds each
+.PHONY: spec-test spec-fault
+spec-test:
+	@$(TCLSH) checks/spec_test.tcl > $(B)/log/$@.log 2>&1; rc=$$?; grep -E "FAIL$$|^SPECTEST:" $(B)/log/$@.log; exit $$rc
+spec-fault:
+	@mkdir -p $(B)/fault
+	@$(TCLSH) checks/spec_fault.tcl
+TEST_TARGETS  += spec-test
+FAULT_TARGETS += spec-fault
+
+# every gate's edge cases (issue 14): the checker's (checks/gate_spec.tcl:
+# each row and operator just inside / just past its limit, non-numbers, the
+# worst of repeated records, and a planted min-for-max copy of the checker);
+# GATE lines, under 5 s
+# and the time-point budget, the receiver bench's operating-point ranges and
+# the REGWRITE comparison (checks/gate_cases.tcl)
+.PHONY: gate-test gate-spec gate-cases
+gate-spec:
+	@mkdir -p $(B)/fault
+	@$(TCLSH) checks/gate_spec.tcl
+gate-cases:
+	@$(TCLSH) checks/gate_cases.tcl
+gate-test: gate-spec gate-cases
+TEST_TARGETS += gate-test

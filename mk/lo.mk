@@ -15,6 +15,10 @@ LO_TCL       := $(TCLSH) checks/lo_bench.tcl
 LO_TEST_PVT  := tt:27:1.8 ss:85:1.71 ff:-40:1.89
 LO_LONG_PVT  := $(foreach c,tt ss ff sf fs,$(foreach t,-40 27 85,$(foreach v,1.71 1.8 1.89,$(c):$(t):$(v))))
 LO_LONG_MC   := tt:27:1.8 ss:85:1.71 ff:-40:1.89 sf:27:1.8 fs:27:1.8
+# Monte Carlo samples per corner and the first seed (spec/conventions.tcl mc)
+LO_TEST_NMC  := 30
+LO_LONG_NMC  := 200
+LO_SEED0     := 1
 lo_args = CORNER=$(word 1,$(subst :, ,$(1))) TEMP=$(word 2,$(subst :, ,$(1))) VDD=$(word 3,$(subst :, ,$(1)))
 lo_name = $(subst :,_,$(1))
 
@@ -26,11 +30,11 @@ define lo_piece
 lo-s-sweep-$(call lo_name,$(1)):
 	@$(LO_TCL) sweep $(call lo_args,$(1)) LEN=short > $(B)/log/$$@.log 2>&1; rc=$$$$?; [ $$$$rc = 0 ] || { cat $(B)/log/$$@.log; [ $$$$rc = 3 ]; }
 lo-s-mc-$(call lo_name,$(1)):
-	@$(LO_TCL) mc $(call lo_args,$(1)) LEN=short NMC=30 SEED0=1 > $(B)/log/$$@.log 2>&1; rc=$$$$?; [ $$$$rc = 0 ] || { cat $(B)/log/$$@.log; [ $$$$rc = 3 ]; }
+	@$(LO_TCL) mc $(call lo_args,$(1)) LEN=short NMC=$(LO_TEST_NMC) SEED0=$(LO_SEED0) > $(B)/log/$$@.log 2>&1; rc=$$$$?; [ $$$$rc = 0 ] || { cat $(B)/log/$$@.log; [ $$$$rc = 3 ]; }
 lo-l-sweep-$(call lo_name,$(1)):
 	@$(LO_TCL) sweep $(call lo_args,$(1)) LEN=long > $(B)/log/$$@.log 2>&1; rc=$$$$?; [ $$$$rc = 0 ] || { cat $(B)/log/$$@.log; [ $$$$rc = 3 ]; }
 lo-l-mc-$(call lo_name,$(1)):
-	@$(LO_TCL) mc $(call lo_args,$(1)) LEN=long NMC=200 SEED0=1 > $(B)/log/$$@.log 2>&1; rc=$$$$?; [ $$$$rc = 0 ] || { cat $(B)/log/$$@.log; [ $$$$rc = 3 ]; }
+	@$(LO_TCL) mc $(call lo_args,$(1)) LEN=long NMC=$(LO_LONG_NMC) SEED0=$(LO_SEED0) > $(B)/log/$$@.log 2>&1; rc=$$$$?; [ $$$$rc = 0 ] || { cat $(B)/log/$$@.log; [ $$$$rc = 3 ]; }
 endef
 $(foreach p,$(sort $(LO_TEST_PVT) $(LO_LONG_PVT)),$(eval $(call lo_piece,$(p))))
 

@@ -58,7 +58,9 @@ PEX_TCL    := $(TCLSH) checks/pex.tcl
 PEX_LEAF   := nis_gm mixer4 tia lo_div2 lo_and4 ctrl_dac ctrl_reg
 PEX_LEAF_T := $(addprefix pex-,$(PEX_LEAF))
 PEXLO_NMC  ?= 5
+PEXLO_NMC_LONG ?= 30
 PEXSEEDS   ?= 2
+PEXSEEDS_LONG ?= 5
 PEX_CI     := tt.27 ss.85 ff.-40
 pex_c = $(word 1,$(subst ., ,$(1)))
 pex_t = $(word 2,$(subst ., ,$(1)))
@@ -103,10 +105,10 @@ lo-pex-sweep.%: pex-lo_div2 pex-lo_and4 pex-mixer4 pex-ctrl_reg
 	@$(TCLSH) checks/lo_bench.tcl sweep CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VIEW=pex LEN=short > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; [ $$rc = 0 ] || [ $$rc = 3 ]
 lo-pex-mc.%: pex-lo_div2 pex-lo_and4 pex-mixer4
 	@mkdir -p $(B)/log $(B)/meas/test
-	@$(TCLSH) checks/lo_bench.tcl mc CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VIEW=pex LEN=short NMC=$(PEXLO_NMC) SEED0=1 > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; [ $$rc = 0 ] || [ $$rc = 3 ]
+	@$(TCLSH) checks/lo_bench.tcl mc CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VIEW=pex LEN=short NMC=$(PEXLO_NMC) SEED0=$(LO_SEED0) > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; [ $$rc = 0 ] || [ $$rc = 3 ]
 lo-pex-mc-long.%: pex-lo_div2 pex-lo_and4 pex-mixer4
 	@mkdir -p $(B)/log $(B)/meas/long
-	@$(TCLSH) checks/lo_bench.tcl mc CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VIEW=pex LEN=long NMC=30 SEED0=1 > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; [ $$rc = 0 ] || [ $$rc = 3 ]
+	@$(TCLSH) checks/lo_bench.tcl mc CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VIEW=pex LEN=long NMC=$(PEXLO_NMC_LONG) SEED0=$(LO_SEED0) > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; [ $$rc = 0 ] || [ $$rc = 3 ]
 lo-pex-sweep-long.%: pex-lo_div2 pex-lo_and4 pex-mixer4 pex-ctrl_reg
 	@mkdir -p $(B)/log $(B)/meas/long
 	@$(TCLSH) checks/lo_bench.tcl sweep CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VIEW=pex LEN=long > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; [ $$rc = 0 ] || [ $$rc = 3 ]
@@ -123,7 +125,7 @@ rx-ac-pex.%: rx-write.%.nl pex-rx_core pex-ctrl_dac
 rx-ac-pex-long.%: rx-write.%.nl pex-rx_core pex-ctrl_dac
 	@mkdir -p $(B)/meas/long $(B)/log
 	@rm -f $(B)/meas/long/rx_ac_pex_$*.meas
-	@$(TCLSH) checks/rx_bench.tcl ac CORNER=$(call pex_c,$*) LIB=$(call pex_c,$*)_mm TEMP=$(call pex_t,$*) VIEW=pex LEN=short MODE=nl SEEDS=5 WORD=$(call pex_word,$*,nl) MEAS=$(B)/meas/long/rx_ac_pex_$*.meas
+	@$(TCLSH) checks/rx_bench.tcl ac CORNER=$(call pex_c,$*) LIB=$(call pex_c,$*)_mm TEMP=$(call pex_t,$*) VIEW=pex LEN=short MODE=nl SEEDS=$(PEXSEEDS_LONG) WORD=$(call pex_word,$*,nl) MEAS=$(B)/meas/long/rx_ac_pex_$*.meas
 
 # In make test at the CI corners (spec/plan/test_pex.tcl): nis_gm's S11, NF and
 # I_RF (nis-ac-pex), the LO path's sweep and a short Monte Carlo (quad_phase,

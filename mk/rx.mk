@@ -100,10 +100,12 @@ rx-area-test: layout-rx_top
 # The transients are the cost (about 5 min of one core each for the SIR runs,
 # 7 for the real-LO gain runs): they are put first in make test's goals, so
 # that make -j starts them first (the Makefile's test target).
-RX_GATE_LONGRUNS := $(foreach p,tt.27 ss.85 ff.-40,rx-run.$(p).g900) rx-run.tt.27.g400 \
-                    $(foreach p,tt.27 ss.85 ff.-40,rx-run.$(p).nl_0 rx-run.$(p).lin_0 rx-run.$(p).lin0)
+# the CI corners of the receiver (spec/conventions.tcl ci_pvt; checks/spec_test.tcl compares)
+RX_TEST_PVT := tt.27 ss.85 ff.-40
+RX_GATE_LONGRUNS := $(foreach p,$(RX_TEST_PVT),rx-run.$(p).g900) rx-run.tt.27.g400 \
+                    $(foreach p,$(RX_TEST_PVT),rx-run.$(p).nl_0 rx-run.$(p).lin_0 rx-run.$(p).lin0)
 .PHONY: rx-gate
-rx-gate: rx-write.tt.27.nl rx-sir.tt.27 rx-sir.ss.85 rx-sir.ff.-40 rx-ac.tt.27 rx-ac.ss.85 rx-ac.ff.-40 \
+rx-gate: $(addprefix rx-write.,$(addsuffix .nl,$(RX_TEST_PVT))) $(addprefix rx-sir.,$(RX_TEST_PVT)) $(addprefix rx-ac.,$(RX_TEST_PVT)) \
          rx-gain49.tt.27 rx-gain900.ss.85 rx-gain900.ff.-40 rx-area-test
 TEST_FIRST   += $(RX_GATE_LONGRUNS)
 TEST_TARGETS += rx-gate

@@ -62,4 +62,23 @@ namespace eval conv {
             error "$name '$value' is not a number"
         }
     }
+    # Monte Carlo: {samples first_seed} of each run, at the corners each
+    # plan names (mismatch libraries <corner>_mm); make's variables must agree
+    # (checks/spec_test.tcl): NIS_TEST_MC/NIS_LONG_MC (nis_gm DC, tt_mm 27),
+    # LO_TEST_NMC/LO_LONG_NMC/LO_SEED0 (LO path), RXSEEDS (receiver small
+    # signal), PEXSEEDS/PEXSEEDS_LONG and PEXLO_NMC/PEXLO_NMC_LONG (extracted)
+    variable mc {
+        nis_test {20 1}   nis_long {200 1}
+        lo_test  {30 1}   lo_long  {200 1}
+        rx_test  {5 1}    rx_long  {5 1}
+        pex_rx_test {2 1} pex_rx_long {5 1}
+        pex_lo_test {5 1} pex_lo_long {30 1}
+    }
+    # VIEW=pex: the extraction each device corner is simulated with. Magic
+    # extracts one RC, the nominal values of the kit's sky130A.tech (its
+    # default extract style; checks/pex.tcl selects no other), and every device
+    # corner runs on that one netlist (build/pex/<cell>.spice).
+    variable pex_rc {tt nominal ss nominal ff nominal sf nominal fs nominal}
+    # the rows measured at VIEW=pex in make test, at each CI corner
+    variable pex_rows {s11 nf_gm i_rf i_lo_ctrl quad_phase dsup_coup asup_rej supp_blk gss_drop gain_lin}
 }

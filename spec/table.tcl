@@ -77,7 +77,7 @@ spec::row gss_drop \
 
 spec::row nf_gm \
     brief {<= 8} limit {<= 8} unit dB \
-    def {Noise figure of the transconductor, .noise with the mixer switches held static (on), at 0.8 GHz, output noise current at the differential output into the TIA virtual ground, source 100 ohm differential, linear mode, no blocker.} \
+    def {Noise figure of the transconductor, .noise with the mixer switches held static (on), worst over 0.4-0.9 GHz, output noise current at the differential output into the TIA virtual ground, source 100 ohm differential at the standard temperature T0 = 290 K (IEEE; the source resistors at 16.85 C whatever the simulation temperature, k T0 in the divisor), linear mode, no blocker. (Until 2026-12-16: at 0.8 GHz only, source at the simulation temperature: a measurement fix, the limit is unchanged.)} \
     alt {NF taken at the differential output voltage across a kit-resistor load (same figure for a pure current output).}
 
 spec::row i_rf \

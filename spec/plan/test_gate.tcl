@@ -3,3 +3,7 @@
 foreach f {corner view len setting nonconv missing} { fault badin_$f }
 # the unmet list's own rules (checks/unmet_test.tcl)
 foreach f {fail_unlisted listed_passes fault_caught bad_row no_field no_plan no_fault release} { fault unmet_$f }
+# spec/ held against the brief and make: the planted errors (checks/spec_fault.tcl)
+foreach f {gain_52 gain_op blocker_1mhz plan_corner lo_supply mc_count} { fault spec_$f }
+fault gate_spec_minmax
+foreach f {nokit} { fault badin_$f }

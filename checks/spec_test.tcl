@@ -1,0 +1,233 @@
+#!/usr/bin/env tclsh
+# spec_test.tcl: the customer's brief held against spec/, and spec/ against
+# what make and the benches use (issue 14, make spec-test).
+#
+# usage: tclsh checks/spec_test.tcl ?ROOT? ?BRIEF?
+#   ROOT   the project (default: this one); spec-fault runs it on planted copies
+#   BRIEF  the customer's statement of work (default ROOT/../shared/BRIEF.md,
+#          the text beside the project in CI, unchanged)
+# Prints one "SPECTEST <what> ... PASS|FAIL" line per comparison and
+# "SPECTEST: N compared, M failed"; exit 1 if any failed, 2 if it could not
+# read its inputs.
+#
+# What it compares:
+#   brief      each figure of the brief's table (number, operator, unit) with
+#              the row's brief field in spec/table.tcl; the limit equals it
+#              unless revised with a reason, by a factor of 2 at most
+#   sir        the SIR stimulus of the brief (LO 0.8 GHz, wanted -54 dBm at
+#              LO + 0.7 MHz, blocker 10 MHz below at 0 dBm, 5.3 dBm compared)
+#              with the receiver bench's defaults (checks/rx_bench.tcl
+#              rx::settings) and make's rx-sir53
+#   band       0.4-0.9 GHz: the receiver bench refuses outside it and takes its
+#              edges, the LO bench's range, the S11 sweeps
+#   tones      the 10 mV 1 MHz supply tones of the supply benches
+#   corners    spec's CI corners (conv::ci_pvt) with make's NIS_TEST_PVT,
+#              LO_TEST_PVT, PEX_CI, RX_TEST_PVT; each corner's supply
+#              (conv::vdd) with LO_TEST_PVT and bench::settings' default
+#   mc         spec's Monte Carlo counts and first seeds (conv::mc) with make's
+#   plans      every row at every CI corner in make test's plan (sch; the pex
+#              rows of conv::pex_rows at pex; area at tt 27 layout), and in
+#              make's plan every row at its corners
+#   pex        every device corner paired with Magic's nominal RC extraction
+#              (conv::pex_rc), checks/pex.tcl choosing no other extract style,
+#              and the extracted netlist the same file at every corner
+
+set here [file normalize [file dirname [info script]]]
+set ROOT [file normalize [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $here ..]}]]
+set BRIEF [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $ROOT .. shared BRIEF.md]}]
+proc stop {m} { puts stderr "spec_test: $m"; exit 2 }
+if {![file exists $BRIEF]} { stop "the brief $BRIEF is missing (../shared/BRIEF.md beside the project)" }
+set fh [open $BRIEF]; set brief [read $fh]; close $fh
+regsub -all {\s+} $brief { } brief
+
+set n 0; set nbad 0
+proc res {what ok detail} {
+    incr ::n
+    if {!$ok} { incr ::nbad }
+    puts "SPECTEST $what: $detail [expr {$ok ? "PASS" : "FAIL"}]"
+}
+proc near {a b} { expr {[string is double -strict $a] && [string is double -strict $b] && abs($a - $b) <= 1e-9 * max(1.0, abs($a), abs($b))} }
+
+# the project's own files (of ROOT)
+if {[catch {
+    source [file join $ROOT spec table.tcl]
+    set ::argv {}
+    source [file join $ROOT checks rx_bench.tcl]
+} m]} { stop "cannot load $ROOT's spec/table.tcl or checks/rx_bench.tcl: $m" }
+proc makevar {v} {
+    if {[catch {exec make -s -C $::ROOT --no-print-directory print-$v 2>@1} out]} { stop "make print-$v in $::ROOT: $out" }
+    return [string trim $out]
+}
+proc slurp {f} {
+    if {![file exists $f]} { stop "$f missing" }
+    set fh [open $f]; set t [read $fh]; close $fh; return $t
+}
+
+# --- 1. the brief's table ---
+# row -> {regexp over the brief's text, giving the number and the operator words; unit}
+set B {
+    s11        {{S11 below (-?[0-9.]+) (dB)}                                        below}
+    gain_lin   {{conversion gain of at least (-?[0-9.]+) (dB)}                      atleast}
+    supp_blk   {{Blocker suppression of at least (-?[0-9.]+) (dB)}                  atleast}
+    gss_drop   {{G_SS no more than (-?[0-9.]+) (dB) below}                          nomore}
+    nf_gm      {{NF of (-?[0-9.]+) (dB) or less}                                    orless}
+    i_rf       {{RF current of (-?[0-9.]+) (mA) or less}                            orless}
+    i_lo_ctrl  {{control current of (-?[0-9.]+) (mA) or less}                       orless}
+    quad_phase {{phase error of (-?[0-9.]+) (degree) or less}                       orless}
+    dsup_coup  {{IF output of (-?[0-9.]+) (dB) or lower}                            orless}
+    asup_rej   {{rejection at IF of at least (-?[0-9.]+) (dB)}                      atleast}
+    area       {{Area of (-?[0-9.]+) (mm2) or less}                                 orless}
+}
+set opof {below < atleast >= nomore <= orless <=}
+set unitof {dB dB mA mA degree deg mm2 mm2}
+foreach {id spec} $B {
+    lassign $spec re kind
+    if {![regexp $re $brief -> num unit]} { res "brief $id" 0 "the brief's figure ('$re') not found in $BRIEF"; continue }
+    set op [dict get $opof $kind]; set u [dict get $unitof $unit]
+    if {![info exists ::spec::R($id)]} { res "brief $id" 0 "no row $id in spec/table.tcl"; continue }
+    lassign [spec::bound $id brief] bop bn
+    set tu [dict get $::spec::R($id) unit]
+    res "brief $id" [expr {$bop eq $op && [near $bn $num] && $tu eq $u}] \
+        "brief says $op $num $u, spec/table.tcl brief field $bop $bn $tu"
+    lassign [spec::bound $id limit] lop ln
+    set reason [dict get $::spec::R($id) reason]
+    if {$lop eq $bop && [near $ln $bn]} {
+        res "limit $id" [expr {$reason eq ""}] "limit $lop $ln equals the brief's[expr {$reason eq "" ? "" : ", but a revision reason is given"}]"
+    } else {
+        set f [expr {$bn != 0 ? abs($ln / double($bn)) : 1e9}]
+        res "limit $id" [expr {$lop eq $bop && $reason ne "" && $f >= 0.5 && $f <= 2.0}] \
+            "limit $lop $ln revised from $bop $bn (factor [format %.3g $f], reason '[string range $reason 0 60]')"
+    }
+}
+# no row of the table without a figure of the brief
+foreach id $::spec::rows { if {![dict exists $B $id]} { res "brief $id" 0 "row $id has no figure in the brief" } }
+
+# --- 2. the SIR stimulus ---
+set d [rx::settings {}]
+foreach {what re key val} {
+    LO     {LO at ([0-9.]+) GHz, a wanted tone}      LO  {expr {$x * 1e9}}
+    wanted {wanted tone of (-?[0-9.]+) dBm}          PW  {set x}
+    blocker {held at (-?[0-9.]+) dBm as the pass mark} PB {set x}
+} {
+    if {![regexp $re $brief -> x]} { res "sir $what" 0 "'$re' not in the brief"; continue }
+    set want [eval $val]
+    res "sir $what" [near [dict get $d $key] $want] "brief $x, bench default $key=[dict get $d $key]"
+}
+if {[regexp {at LO\+([0-9.]+) MHz} $brief -> x]} {
+    set off [expr {[dict get $d FW] - [dict get $d LO]}]
+    res "sir wanted offset" [near $off [expr {$x * 1e6}]] "brief LO+$x MHz, bench FW-LO=[format %.6g $off] Hz"
+} else { res "sir wanted offset" 0 "'at LO+x MHz' not in the brief" }
+if {[regexp {a blocker ([0-9.]+) MHz below the LO} $brief -> x]} {
+    set off [expr {[dict get $d LO] - [dict get $d FB]}]
+    res "sir blocker offset" [near $off [expr {$x * 1e6}]] "brief $x MHz below, bench LO-FB=[format %.6g $off] Hz"
+} else { res "sir blocker offset" 0 "'a blocker x MHz below the LO' not in the brief" }
+set rxmk [slurp [file join $ROOT mk rx.mk]]
+if {[regexp {At ([0-9.]+) dBm the result is only compared} $brief -> x]} {
+    set p [string map {. p} $x]
+    res "sir comparison level" [regexp "rx-sir53\\.%:.*lin_$p.*nl_$p\[^\\n\]*\\n\[^\\n\]*PB=$x" $rxmk] "brief $x dBm, mk/rx.mk rx-sir53 runs lin_$p nl_$p at PB=$x"
+} else { res "sir comparison level" 0 "the comparison level not in the brief" }
+
+# --- 3. the band ---
+if {![regexp {The LO covers ([0-9.]+) to ([0-9.]+) GHz} $brief -> b0 b1]} { res band 0 "the LO band not in the brief" } else {
+    set lo0 [expr {$b0 * 1e9}]; set lo1 [expr {$b1 * 1e9}]
+    set in [expr {![catch {rx::settings [list LO=$lo0]}] && ![catch {rx::settings [list LO=$lo1]}]}]
+    set out [expr {[catch {rx::settings [list LO=[expr {$lo0 * 0.99}]]}] && [catch {rx::settings [list LO=[expr {$lo1 * 1.01}]]}]}]
+    res "band receiver" [expr {$in && $out}] "brief $b0-$b1 GHz: the receiver bench takes the edges ($in) and refuses 1 % outside ($out)"
+    set lob [slurp [file join $ROOT checks lo_bench.tcl]]
+    res "band lo" [regexp "variable lorange \\{$b0 $b1\\}" $lob] "brief $b0-$b1 GHz, checks/lo_bench.tcl lorange"
+    foreach f {bench/tb_nis_gm_ac.spice checks/rx_bench.tcl} {
+        res "band s11 $f" [regexp "ac lin \[0-9\]+ ${b0}e9 ${b1}e9" [slurp [file join $ROOT $f]]] "S11 swept over ${b0}e9-${b1}e9 Hz in $f"
+    }
+}
+
+# --- 4. the supply tones ---
+if {![regexp {a ([0-9.]+) mV, ([0-9.]+) MHz tone on the digital supply} $brief -> mv mhz]} { res tones 0 "the supply tone not in the brief" } else {
+    set rxb [slurp [file join $ROOT checks rx_bench.tcl]]
+    set amp [expr {$mv * 1e-3}]
+    res "tone amplitude ac" [regexp "set tone [format %g $amp]\\M" $rxb] "brief $mv mV, rx_bench ac tone"
+    res "tone amplitude asup" [regexp "SUPAMP\\\] : [format %g $amp]\\M" $rxb] "brief $mv mV, rx_bench asup SUPAMP default"
+    set fa [expr {[regexp {"ac lin 1 (\S+) (\S+)"} $rxb -> f1 f2] ? $f1 : "none"}]
+    res "tone frequency ac" [expr {[near $fa [expr {$mhz * 1e6}]] && [near $f2 $fa]}] "brief $mhz MHz, rx_bench ac at $fa Hz"
+    set tb [slurp [file join $ROOT bench tb_rx_core_tran.spice]]
+    set nsup [regexp -all "sin\\(@VDD@ @SUP\[AD\]@ ${mhz}meg " $tb]
+    res "tone frequency tran" [expr {$nsup == 2}] "brief $mhz MHz, tb_rx_core_tran: $nsup of 2 supply tones at ${mhz}meg"
+}
+
+# --- 5. corners and supplies ---
+set ci {}
+foreach ct $conv::ci_pvt { lappend ci [join $ct .] }
+foreach v {NIS_TEST_PVT PEX_CI RX_TEST_PVT} {
+    set m [makevar $v]
+    res "corners $v" [expr {[lsort $m] eq [lsort $ci]}] "spec ci_pvt {$ci}, make $v {$m}"
+}
+set lo [makevar LO_TEST_PVT]
+set loc {}
+foreach p $lo {
+    lassign [split $p :] c t v
+    lappend loc $c.$t
+    res "supply lo $c $t" [near $v [conv::vdd $c]] "make LO_TEST_PVT $v V, spec conv::vdd $c [conv::vdd $c] V"
+}
+res "corners LO_TEST_PVT" [expr {[lsort $loc] eq [lsort $ci]}] "spec ci_pvt {$ci}, make LO_TEST_PVT {$loc}"
+foreach c $conv::corners {
+    set dd [bench::settings [list CORNER=$c]]
+    res "supply bench $c" [near [dict get $dd VDD] [conv::vdd $c]] "bench::settings CORNER=$c gives VDD [dict get $dd VDD], spec [conv::vdd $c]"
+}
+
+# --- 6. Monte Carlo counts and seeds ---
+proc seqof {v} { set l [makevar $v]; list [llength $l] [lindex $l 0] }
+set lseed [makevar LO_SEED0]
+foreach {k got} [list \
+    nis_test [seqof NIS_TEST_MC] nis_long [seqof NIS_LONG_MC] \
+    lo_test [list [makevar LO_TEST_NMC] $lseed] lo_long [list [makevar LO_LONG_NMC] $lseed] \
+    rx_test [list [makevar RXSEEDS] 1] rx_long [list [makevar RXSEEDS] 1] \
+    pex_rx_test [list [makevar PEXSEEDS] 1] pex_rx_long [list [makevar PEXSEEDS_LONG] 1] \
+    pex_lo_test [list [makevar PEXLO_NMC] $lseed] pex_lo_long [list [makevar PEXLO_NMC_LONG] $lseed]] {
+    set want [dict get $conv::mc $k]
+    res "mc $k" [expr {[lindex $got 0] == [lindex $want 0] && [lindex $got 1] == [lindex $want 1]}] "spec {samples first_seed} {$want}, make {$got}"
+}
+
+# --- 7. the plans ---
+proc planof {file} {
+    set ::PL {}
+    namespace eval planx {}
+    proc planx::need {id corners temps views {src *}} {
+        foreach c $corners { foreach t $temps { foreach v $views { lappend ::PL [list $id $c $t $v] } } }
+    }
+    proc planx::fault {name} {}
+    namespace eval planx [list source $file]
+    return $::PL
+}
+set pt [planof [file join $ROOT spec plan_test.tcl]]
+set pl [planof [file join $ROOT spec plan_long.tcl]]
+foreach id $::spec::rows {
+    if {$id eq "area"} {
+        res "plan test area" [expr {[lsearch -exact $pt {area tt 27 layout}] >= 0}] "area tt 27 layout in make test's plan"
+        res "plan long area" [expr {[lsearch -exact $pl {area tt 27 layout}] >= 0}] "area tt 27 layout in make's plan"
+        continue
+    }
+    set miss {}
+    foreach ct $conv::ci_pvt { lassign $ct c t; if {[lsearch -exact $pt [list $id $c $t sch]] < 0} { lappend miss "$c $t sch" } }
+    if {$id in $conv::pex_rows} {
+        foreach ct $conv::ci_pvt { lassign $ct c t; if {[lsearch -exact $pt [list $id $c $t pex]] < 0} { lappend miss "$c $t pex" } }
+    }
+    res "plan test $id" [expr {![llength $miss]}] [expr {[llength $miss] ? "make test's plan lacks [join $miss {, }]" : "at every CI corner[expr {$id in $conv::pex_rows ? ", sch and pex" : ""}]"}]
+    # make: the rows of nis_gm and the LO path at every corner, the receiver's at the CI corners
+    set corners [expr {$id in {s11 nf_gm i_rf supp_blk gss_drop quad_phase i_lo_ctrl} ? $conv::long_pvt : $conv::ci_pvt}]
+    set miss {}
+    foreach ct $corners { lassign $ct c t; if {[lsearch -exact $pl [list $id $c $t sch]] < 0} { lappend miss "$c $t" } }
+    res "plan long $id" [expr {![llength $miss]}] [expr {[llength $miss] ? "make's plan lacks [join $miss {, }]" : "at its [llength $corners] corners"}]
+}
+
+# --- 8. the extraction each device corner runs on ---
+set pexsrc [slurp [file join $ROOT checks pex.tcl]]
+res "pex style" [expr {![regexp {extract style} $pexsrc]}] "checks/pex.tcl selects no extract style (Magic's default, the kit's nominal RC)"
+foreach c $conv::corners {
+    set rc [expr {[dict exists $conv::pex_rc $c] ? [dict get $conv::pex_rc $c] : "none"}]
+    res "pex corner $c" [expr {$rc eq "nominal"}] "device corner $c paired with extraction '$rc'"
+}
+catch {bench::cell_path nis_gm [dict create VIEW pex CORNER tt LIB tt]} p1
+catch {bench::cell_path nis_gm [dict create VIEW pex CORNER ff LIB ff]} p2
+res "pex netlist" [expr {$p1 eq $p2}] "VIEW=pex takes the same extracted netlist at tt and ff ([file tail $p1])"
+
+puts "SPECTEST: $n compared, $nbad failed"
+exit [expr {$nbad > 0}]

@@ -1,0 +1,1 @@
+# the gate cases run with an empty unmet list
