@@ -37,12 +37,16 @@ figure i_rf corner ff temp -40 view sch value 10.449 issue 15 \
 fault halfpair value {NOT caught} issue 15 \
     reason {one offset pair's transistors at half width keep their offset (set by the level shifters): supp_blk does not move (docs/milestone1.md)}
 
-# --- transconductor noise after extraction (issue 16) ---
-figure nf_gm corner tt temp 27 view pex value 9.306 issue 16 \
-    reason {bottom tail sinks' noise and the source Gm lost to the extracted input wiring (docs/pex.md); 7.90 dB at sch}
-figure nf_gm corner ss temp 85 view pex value 9.742 issue 16 \
+# --- transconductor noise, the source at T0 = 290 K, worst over the band (issue 16) ---
+figure nf_gm corner tt temp 27 view sch value 8.17 issue 16 \
+    reason {worst at 0.9 GHz with the source at 290 K (7.90 at 0.8 GHz with the source at 27 C): the bottom tail sinks give half the output noise}
+figure nf_gm corner ss temp 85 view sch value 8.86 issue 16 \
+    reason {as at tt, hot and at 1.71 V: the hot corners are the worst}
+figure nf_gm corner tt temp 27 view pex value 9.78 issue 16 \
+    reason {bottom tail sinks' noise and the source Gm lost to the extracted input wiring (9.91 -> 9.15 mS, docs/pex.md)}
+figure nf_gm corner ss temp 85 view pex value 11.02 issue 16 \
     reason {as at tt, at 1.71 V}
-figure nf_gm corner ff temp -40 view pex value 8.887 issue 16 \
+figure nf_gm corner ff temp -40 view pex value 8.34 issue 16 \
     reason {as at tt, at 1.89 V}
 
 # --- the LO path after extraction (issue 18) ---
