@@ -10,7 +10,11 @@
 #   A schematic that instantiates other project cells (rx_top) gets their
 #   cells/<sub>.spice appended (OUT/CELL_sch.spice): a hierarchical LVS.
 # Prints one verdict line per check:
-#   LAYOUT <cell> drc: <n> errors (drc(full), <s> s) PASS|FAIL
+#   LAYOUT <cell> drc: <n> errors (drc(full), <how counted>, <s> s) PASS|FAIL
+#     n is Magic's own total (drc list count total after drc check and drc
+#     catchup, lay::drc_full in layout/route.tcl); the reasons (drc listall
+#     why) are counted beside it and listed in OUT/drc.txt; if the two counts
+#     disagree the larger is n and the line gives both. One error fails.
 #   LAYOUT <cell> lvs: <what netgen said> (<s> s) PASS|FAIL
 #   LAYOUT <cell> dnw: <RF devices in deep n-well and guard ring> (<s> s) PASS|FAIL
 #     (only for a cell with RF devices listed in checks/layout_dnw.tcl)
@@ -53,10 +57,13 @@ source @SRC@
 writeall force
 gds write @CELL@.gds
 set n [lay::drc_full]
-set f [open drc.txt w]; puts $f "drc(full) errors: $n"
-foreach {why boxes} [drc listall why] { puts $f "$why: [llength $boxes]" }
+set r $lay::drcres
+set f [open drc.txt w]
+puts $f "drc(full) errors: $n (Magic total [dict get $r total], listall why [dict get $r listall])"
+puts $f "per cell (drc list count): [dict get $r cells]"
+foreach {why k} [dict get $r why] { puts $f "$why: $k" }
 close $f
-puts "DRCCOUNT $n"
+puts "DRCCOUNT $n TOTAL [dict get $r total] LISTALL [dict get $r listall]"
 quit -noprompt
 }]
 close $fh
@@ -85,12 +92,19 @@ catch {exec magic -dnull -noconsole -rcfile $magicrc $escript > extract.log 2>@1
 set tx [expr {([clock milliseconds] - $t0) / 1000.0}]
 set fh [open magic.log]; set mlog [read $fh]; close $fh
 set fail 0
-if {![regexp {DRCCOUNT (\d+)} $mlog -> ndrc]} {
+if {![regexp {DRCCOUNT (\d+) TOTAL (\d+) LISTALL (\d+)} $mlog -> ndrc ntot nwhy]} {
     set last [lindex [regexp -all -inline {[^\n]*(?:rror|ERROR)[^\n]*} $mlog] 0]
     puts "LAYOUT $cell drc: no result, the Magic build failed ($last; see $out/magic.log) FAIL"
     exit 1
 }
-puts [format "LAYOUT %s drc: %d errors (drc(full), build+drc %.1f s) %s" $cell $ndrc $tm \
+# the count is Magic's own total; the listed reasons beside it; if the two
+# disagree the larger counts (lay::drc_full) and the line says both
+if {$ntot == $nwhy} {
+    set how "Magic total, listall why agrees"
+} else {
+    set how "Magic total $ntot, listall why $nwhy: they disagree, the larger counts"
+}
+puts [format "LAYOUT %s drc: %d errors (drc(full), %s, build+drc %.1f s) %s" $cell $ndrc $how $tm \
     [expr {$ndrc == 0 ? "PASS" : "FAIL"}]]
 if {$ndrc != 0} {
     set fh [open drc.txt]; puts -nonewline [read $fh]; close $fh

@@ -575,16 +575,38 @@ proc lay::route {pins} {
     }
 }
 
-# DRC (full deck) on the open cell; returns the error count and prints the why
+# DRC (full deck) on the open cell, counted the way Magic counts. Two counts:
+#  - total:   Magic's own, `drc list count total` after drc check and drc
+#             catchup in the drc(full) style (the error tiles of the whole
+#             hierarchy; what the sign-off deck says);
+#  - listall: the boxes that `drc listall why` lists per rule (the reasons).
+# They are not the same count and either may be the larger: the listing missed
+# all four nwell.4 errors of rx_top (tap rule, checked tile by tile), and a
+# lone 0.1 um wide metal1 bar (seen 2026-12: total 1, listall 0); it lists a
+# corner-to-corner spacing error as 4 boxes where Magic counts 2 tiles. The
+# larger of the two counts; a disagreement is kept for the caller to print.
+# Returns that count; lay::drcres holds the details (dict: total listall
+# count cells why), e.g. for checks/layout_check.tcl and checks/gate_drc.tcl.
+namespace eval lay { variable drcres {} }
 proc lay::drc_full {} {
+    variable drcres
     drc style drc(full)
     select top cell
     drc check
     drc catchup
-    set n 0
-    foreach {why boxes} [drc listall why] {
-        puts "DRC: $why ([llength $boxes])"
-        incr n [llength $boxes]
+    set total [drc list count total]
+    if {![string is integer -strict $total]} { set total 0 }
+    # per cell (the hierarchy's cells with errors), for the report
+    set cells [drc list count]
+    set listall 0
+    set why {}
+    foreach {w boxes} [drc listall why] {
+        puts "DRC: $w ([llength $boxes])"
+        lappend why $w [llength $boxes]
+        incr listall [llength $boxes]
     }
+    set n [expr {max($total, $listall)}]
+    puts "DRC: Magic total $total, listall why $listall, counted $n"
+    set drcres [dict create total $total listall $listall count $n cells $cells why $why]
     return $n
 }
