@@ -348,13 +348,55 @@ proc lay::mim {name w l ntop nbot args} {
     lappend ::lay::req [list up $ntop $xt $yt m4]
 }
 
+# The n-well ring and n-tap ring of an NMOS deep n-well pocket whose deep
+# n-well is the rect x1 y1 x2 y2 (lay::dnw_end n, and rx_top's pockets drawn
+# around whole cells, top::pocket): n-well 0.4 um outside and 1.5 um inside the
+# deep n-well edge (nwell.5a/7), a 0.5 um n-tap (nsubdiff) ring with li over it
+# centred in the n-well, and n-tap contacts (licon, 0.6 um pitch) along all
+# four sides. The contacts on the top and bottom strips are what nwell.4 asks
+# for ("all nwells must contain metal-connected N+ taps"): Magic checks it
+# region by region of its DRC grid, so the part of the ring inside each region
+# needs a tap of its own. With contacts on the left and right only, rx_top's
+# 300 um wide pockets gave 4 nwell.4 errors (2026-12), one on each top and
+# bottom strip, each x 157.28 .. 314.56 um: the middle region, which holds
+# neither side. li only: the devices' metal1 and metal2 cross the ring freely.
+# Returns the x of the left n-tap strip's left edge (a1).
+proc lay::ntapring {x1 y1 x2 y2} {
+    set o 0.4; set i 1.5
+    rect nwell [expr {$x1 - $o}] [expr {$y1 - $o}] [expr {$x1 + $i}] [expr {$y2 + $o}]
+    rect nwell [expr {$x2 - $i}] [expr {$y1 - $o}] [expr {$x2 + $o}] [expr {$y2 + $o}]
+    rect nwell [expr {$x1 - $o}] [expr {$y1 - $o}] [expr {$x2 + $o}] [expr {$y1 + $i}]
+    rect nwell [expr {$x1 - $o}] [expr {$y2 - $i}] [expr {$x2 + $o}] [expr {$y2 + $o}]
+    set c [expr {($i - $o) / 2.0}]
+    set a1 [expr {$x1 + $c - 0.25}]; set a2 [expr {$x2 - $c + 0.25}]
+    set b1 [expr {$y1 + $c - 0.25}]; set b2 [expr {$y2 - $c + 0.25}]
+    foreach l {nsubdiff locali} {
+        rect $l $a1 $b1 [expr {$a1 + 0.5}] $b2
+        rect $l [expr {$a2 - 0.5}] $b1 $a2 $b2
+        rect $l $a1 $b1 $a2 [expr {$b1 + 0.5}]
+        rect $l $a1 [expr {$b2 - 0.5}] $a2 $b2
+    }
+    # left and right sides
+    for {set y [expr {$b1 + 0.5}]} {$y < $b2 - 0.5} {set y [expr {$y + 0.6}]} {
+        cut nsubdiffcont [expr {$a1 + 0.25}] $y 0.17
+        cut nsubdiffcont [expr {$a2 - 0.25}] $y 0.17
+    }
+    # top and bottom, clear of the corner contacts of the sides
+    for {set x [expr {$a1 + 1.1}]} {$x < $a2 - 1.1} {set x [expr {$x + 0.6}]} {
+        cut nsubdiffcont $x [expr {$b1 + 0.25}] 0.17
+        cut nsubdiffcont $x [expr {$b2 - 0.25}] 0.17
+    }
+    return $a1
+}
+
 # deep n-well pockets (RF devices): the devices placed between lay::dnw_begin
 # and lay::dnw_end sit in one deep n-well.
 #  kind p: PMOS pocket, the whole pocket is n-well (the devices' own n-wells
 #          merge with it; their guard rings tie it to their body net);
 #  kind n: NMOS pocket, an isolated p-well (the devices' tap guard rings are
 #          its body) inside an n-well ring (0.4 um outside, 1.5 um inside the
-#          deep n-well edge, nwell.5a/7) with an n-tap ring on li, tied to net.
+#          deep n-well edge, nwell.5a/7) with an n-tap ring on li, tied to net
+#          (lay::ntapring: contacts on all four sides, nwell.4).
 # Spacing: 6.5 um outside the deep n-well edge (dnwell.3 6.3 um to another
 # pocket, nwell.7 4.5 um to any other n-well); devices 2.5 um inside it.
 proc lay::dnw_begin {} {
@@ -372,27 +414,7 @@ proc lay::dnw_end {kind {net {}}} {
     if {$kind eq "p"} {
         rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
     } else {
-        set o 0.4; set i 1.5
-        rect nwell [expr {$x1 - $o}] [expr {$y1 - $o}] [expr {$x1 + $i}] [expr {$y2 + $o}]
-        rect nwell [expr {$x2 - $i}] [expr {$y1 - $o}] [expr {$x2 + $o}] [expr {$y2 + $o}]
-        rect nwell [expr {$x1 - $o}] [expr {$y1 - $o}] [expr {$x2 + $o}] [expr {$y1 + $i}]
-        rect nwell [expr {$x1 - $o}] [expr {$y2 - $i}] [expr {$x2 + $o}] [expr {$y2 + $o}]
-        # n-tap ring (0.5 um) with li over it, centred in the n-well ring
-        set c [expr {($i - $o) / 2.0}]
-        set a1 [expr {$x1 + $c - 0.25}]; set a2 [expr {$x2 - $c + 0.25}]
-        set b1 [expr {$y1 + $c - 0.25}]; set b2 [expr {$y2 - $c + 0.25}]
-        foreach {l} {nsubdiff locali} {
-            rect $l $a1 $b1 [expr {$a1 + 0.5}] $b2
-            rect $l [expr {$a2 - 0.5}] $b1 $a2 $b2
-            rect $l $a1 $b1 $a2 [expr {$b1 + 0.5}]
-            rect $l $a1 [expr {$b2 - 0.5}] $a2 $b2
-        }
-        # contacts along the left and right sides (li only: the devices'
-        # metal1 and metal2 cross the ring freely)
-        for {set y [expr {$b1 + 0.5}]} {$y < $b2 - 0.5} {set y [expr {$y + 0.6}]} {
-            cut nsubdiffcont [expr {$a1 + 0.25}] $y 0.17
-            cut nsubdiffcont [expr {$a2 - 0.25}] $y 0.17
-        }
+        set a1 [ntapring $x1 $y1 $x2 $y2]
         # one metal1/via1 tap on the left side, down to the bottom channel
         set xt [expr {$a1 + 0.25}]
         cut mcon $xt 0.3 0.17

@@ -50,10 +50,13 @@
 # pocket's p-well is vsslo resp. vssd, its n-well joins the cells' own n-wells
 # (vddlo resp. vddd). The substrate stays vssa.
 
-# State (2026-12-16): drc(full) 0 errors; LVS against cells/rx_top.spice
+# State (2026-12-16): drc(full) 0 errors by Magic's own count (drc list count
+# total; before the pockets' n-tap rings had contacts on all four sides it was
+# 4 nwell.4, which drc listall why did not list); LVS against cells/rx_top.spice
 # (hierarchical: each leaf cell matched, rx_core flattened): circuits match
-# uniquely, no property errors, pins equivalent (make layout-rx_top, about
-# 86 s on one core). Bounding box 1844.3 x 922.9 um = 1.70 mm2 against 1.01 mm2
+# uniquely, no property errors, pins equivalent (make layout-rx_top 58-68 s on
+# one core: build+drc 34-38 s, extract 22-27 s). Bounding box 1832.7 x 932.9 um
+# = 1.71 mm2 against 1.01 mm2
 # of leaf cells: the rows are as long as nis_gm (1372 um) while the TIAs and
 # ctrl_dac are 1000-1050 um, and the left column (lo_div2 312 um, ctrl_reg
 # 379 um wide) stands beside the 253 um TIA rows.
@@ -174,27 +177,14 @@ proc top::pinlabel {name layer x y idx} {
     port make $idx
 }
 
-# the n-well ring, n-tap ring and deep n-well of a pocket (as lay::dnw_end n)
+# the deep n-well of a pocket with its n-well ring and n-tap ring, the ring
+# that lay::dnw_end n draws (lay::ntapring in layout/route.tcl: n-tap contacts
+# on all four sides; contacts on the left and right only left the top and
+# bottom strips of these 300 um wide pockets without a tap in Magic's middle
+# DRC region: 4 nwell.4 errors, which drc listall why did not list)
 proc top::pocket {x1 y1 x2 y2} {
     lay::rect dnwell $x1 $y1 $x2 $y2
-    set o 0.4; set i 1.5
-    lay::rect nwell [expr {$x1 - $o}] [expr {$y1 - $o}] [expr {$x1 + $i}] [expr {$y2 + $o}]
-    lay::rect nwell [expr {$x2 - $i}] [expr {$y1 - $o}] [expr {$x2 + $o}] [expr {$y2 + $o}]
-    lay::rect nwell [expr {$x1 - $o}] [expr {$y1 - $o}] [expr {$x2 + $o}] [expr {$y1 + $i}]
-    lay::rect nwell [expr {$x1 - $o}] [expr {$y2 - $i}] [expr {$x2 + $o}] [expr {$y2 + $o}]
-    set c [expr {($i - $o) / 2.0}]
-    set a1 [expr {$x1 + $c - 0.25}]; set a2 [expr {$x2 - $c + 0.25}]
-    set b1 [expr {$y1 + $c - 0.25}]; set b2 [expr {$y2 - $c + 0.25}]
-    foreach l {nsubdiff locali} {
-        lay::rect $l $a1 $b1 [expr {$a1 + 0.5}] $b2
-        lay::rect $l [expr {$a2 - 0.5}] $b1 $a2 $b2
-        lay::rect $l $a1 $b1 $a2 [expr {$b1 + 0.5}]
-        lay::rect $l $a1 [expr {$b2 - 0.5}] $a2 $b2
-    }
-    for {set y [expr {$b1 + 0.5}]} {$y < $b2 - 0.5} {set y [expr {$y + 0.6}]} {
-        lay::cut nsubdiffcont [expr {$a1 + 0.25}] $y 0.17
-        lay::cut nsubdiffcont [expr {$a2 - 0.25}] $y 0.17
-    }
+    lay::ntapring $x1 $y1 $x2 $y2
 }
 
 foreach c {nis_gm mixer4 tia ctrl_dac lo_div2 lo_and4 ctrl_reg} { top::learn $c }
