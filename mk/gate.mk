@@ -46,3 +46,14 @@ gate-cases:
 	@$(TCLSH) checks/gate_cases.tcl
 gate-test: gate-spec gate-cases
 TEST_TARGETS += gate-test
+# the DRC gate's own check (checks/gate_drc.tcl on tests/cases/gate/): a layout
+# with exactly one drc(full) violation (poly 0.045 um from a p-tap, poly.5)
+# must count 1 with lay::drc_full, the count make layout-<cell> gates on, and
+# the same two rectangles at legal spacing 0; each built in a fresh Magic into
+# build/gate/; FAULT gate_drc_one; a few seconds
+.PHONY: gate-drc
+gate-drc:
+	@mkdir -p $(B)/fault $(B)/log
+	@$(TCLSH) checks/gate_drc.tcl > $(B)/log/$@.log 2>&1; rc=$$?; grep ^FAULT $(B)/log/$@.log; exit $$rc
+FAULT_TARGETS += gate-drc
+gate-test: gate-drc

@@ -7,3 +7,5 @@ foreach f {fail_unlisted listed_passes fault_caught bad_row no_field no_plan no_
 foreach f {gain_52 gain_op blocker_1mhz plan_corner lo_supply mc_count} { fault spec_$f }
 fault gate_spec_minmax
 foreach f {nokit} { fault badin_$f }
+# the DRC gate's own check, one error past its limit (checks/gate_drc.tcl)
+fault gate_drc_one
