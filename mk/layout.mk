@@ -1,36 +1,45 @@
 # Layout (issue 6): each cell built from layout/<cell>.tcl into build/layout/<cell>/,
 # Magic DRC with the full deck, extraction, netgen LVS against cells/<cell>.spice.
+# DRC counts what Magic counts (lay::drc_full in layout/route.tcl): Magic's own
+# total (drc list count total after drc check and drc catchup, drc(full)), with
+# the reasons (drc listall why) counted beside it; if the two disagree the
+# larger counts and the drc line gives both; one error fails. (Summing the
+# listall boxes alone had missed rx_top's 4 nwell.4 errors; make gate-drc,
+# mk/gate.mk, checks the count on a one-error case.)
 #   make layout              every laid-out cell
 #   make layout-<cell>       one cell: build + DRC + LVS (checks/layout_check.tcl)
 #   make layout-fault        planted layout faults, each on a copy in build/fault/:
 #                            lo0 opened in lo_and4 (LVS), a latch nfet of lo_div2 at
 #                            half width (LVS property error), an n-well gap in lo_and4
-#                            cut below 1.27 um (DRC); the nl bit pin of ctrl_dac
+#                            cut below 1.27 um (DRC: Magic total 2, listall why 3,
+#                            nwell.2a and hvi.5); the nl bit pin of ctrl_dac
 #                            strapped to vdda (LVS); checks/layout_fault.tcl
 #   make layout-fault-nis_gm the deep n-well of nis_gm erased (deep n-well check,
 #                            checks/layout_dnw.tcl), two n-tap guard rings of its
-#                            PMOS pocket 0.21 um apart (DRC diff/tap.3)
+#                            PMOS pocket 0.21 um apart (DRC: Magic total 3,
+#                            listall why 21, diff/tap.3 and met1.2)
+#   make layout-fault-rx_top vddd rail strapped to vdda rail (LVS); ctrl_reg's
+#                            pocket dnwell erased (dnw check: rx_top's pockets,
+#                            the LO cells and ctrl_reg, must sit in deep n-well
+#                            inside the n-tap ring drawn around them)
 # layout-<cell> also runs the deep n-well check (checks/layout_dnw.tcl) for a cell
 # with RF devices listed there (nis_gm: the CG devices, CG replicas and offset
 # pairs, read from the built .mag: instance boxes against the dnwell rects, and
-# each device's tap guard ring closed around it); about 1 s.
-# Measured on 2 cores: make layout -j2 about 7 s for the two LO cells;
-# layout-ctrl_dac about 25 s alone (build+drc 17 s, extract 6-7 s, netgen 0.1 s);
-# layout-ctrl_reg about 12 s (kit sc_hd cells placed from the kit, netgen against
-# the kit's cell netlists); layout-fault 70-95 s (two ctrl_dac runs, about 50 s).
-# layout-nis_gm about 14 s alone (build+drc 7-10 s with the eight 64 x 64 um
-# MiMs, extract 3-4 s, netgen 0.1 s); with the dnw check about 17 s (2026-12-16).
-# layout-mixer4 about 4.5 s alone (build+drc 2.8 s, extract 1.3 s, netgen 0.0 s;
-# 2026-12-16, 8 cores); no dnw check: the switches sit in the substrate (vbn).
-# layout-tia about 11 s alone (build+drc 7 s, extract 3 s, netgen 0.1 s; 2026-12-16);
-# no dnw check: no RF devices.
-# layout-fault-nis_gm about 80 s (good nis_gm once, two faulty copies).
-# layout-rx_top about 86 s alone, one core (build of all seven leaf cells + top
-# drc(full) 51 s, extract 33 s, netgen 0.8 s; 2026-12-16); LVS hierarchical against
-# cells/rx_top.spice with the cells it instantiates appended by layout_check.tcl.
-# layout-fault-rx_top: vddd rail strapped to vdda rail (LVS); ctrl_reg's pocket
-# dnwell erased (dnw check: rx_top's pockets, the LO cells and ctrl_reg, must sit
-# in deep n-well inside the n-tap ring drawn around them; about 5 s); three rx_top runs.
+# each device's tap guard ring closed around it; rx_top: its pockets); about 1-3 s.
+# No dnw check for mixer4 (the switches sit in the substrate, vbn) and tia (no
+# RF devices).
+# Measured 2026-12-16, each target alone pinned to one core (taskset -c 7),
+# wall time: layout-lo_and4 4.2 s, layout-lo_div2 4.8 s; layout-ctrl_dac 16.7 s
+# (build+drc 11.1 s, extract 5.5 s, netgen 0.1 s); layout-nis_gm 15.3 s
+# (build+drc 9.3 s with the eight 64 x 64 um MiMs, extract 4.6 s, dnw 1.2 s);
+# layout-ctrl_reg 9.0 s (kit sc_hd cells placed from the kit, netgen against the
+# kit's cell netlists); layout-mixer4 3.6 s; layout-tia 8.4 s (build+drc 5.4 s,
+# extract 2.7 s); layout-rx_top 58-68 s (build of all seven leaf cells + top
+# drc(full) 34-38 s, extract 22-27 s, netgen 0.4-0.7 s; LVS hierarchical
+# against cells/rx_top.spice with the cells it instantiates appended by
+# layout_check.tcl). layout-fault 47 s (two ctrl_dac runs), layout-fault-nis_gm
+# 34 s (good nis_gm once, two faulty copies), layout-fault-rx_top 142 s (three
+# rx_top runs). Other jobs shared the core: a run took up to 1.5 x as long.
 # Generated files (.mag, .gds, .ext, extracted netlists) stay in build/.
 
 LAYOUT_CELLS := lo_and4 lo_div2 ctrl_dac nis_gm ctrl_reg mixer4 tia rx_top

@@ -93,10 +93,13 @@ of 5 s); `make lo-long` compares it against the full library.
 `layout/<cell>.tcl` builds each cell from the kit's device generators into
 `build/layout/<cell>/` (generated views are never committed); `layout/route.tcl`
 holds the placement and routing procs the cells share. `make layout-<cell>`
-builds one cell, runs Magic DRC with `drc(full)` (zero errors required),
-extracts it in a fresh Magic and compares it with `cells/<cell>.spice` in
-netgen with the kit's `sky130A_setup.tcl` (pass only on a unique match with no
-property errors). `make layout-fault` plants the layout faults on copies in
+builds one cell, runs Magic DRC with `drc(full)` (zero errors required,
+counted by Magic's own total, `drc list count total`, with the `drc listall
+why` reasons beside it: the larger counts if they disagree; `make gate-drc`
+checks that a layout with one violation counts exactly one), extracts it in
+a fresh Magic and compares it with `cells/<cell>.spice` in netgen with the
+kit's `sky130A_setup.tcl` (pass only on a unique match with no property
+errors). `make layout-fault` plants the layout faults on copies in
 `build/fault/`. Laid out and in `make test` so far: nis_gm (RF devices in deep n-well),
 lo_and4, lo_div2, ctrl_dac, ctrl_reg (the kit's sky130_fd_sc_hd cells placed
 from `$PDK_ROOT`, read-only: nothing is written back into the kit), mixer4,
@@ -105,7 +108,8 @@ session and placed as subcells, no separate rx_core layout; LVS hierarchical
 against `cells/rx_top.spice`, to which `checks/layout_check.tcl` appends every
 `cells/<sub>.spice` it instantiates; the LO cells and ctrl_reg sit in deep
 n-well pockets so that vsslo and vssd are not the substrate, which is vssa;
-1844 x 923 um = 1.70 mm2, about 90 s).
+the n-tap rings of all deep n-well pockets have contacts on all four sides,
+nwell.4; 1833 x 933 um = 1.71 mm2, about 60-70 s).
 
 ## The receiver end to end
 
