@@ -54,8 +54,8 @@
 # total; before the pockets' n-tap rings had contacts on all four sides it was
 # 4 nwell.4, which drc listall why did not list); LVS against cells/rx_top.spice
 # (hierarchical: each leaf cell matched, rx_core flattened): circuits match
-# uniquely, no property errors, pins equivalent (make layout-rx_top 58-68 s on
-# one core: build+drc 34-38 s, extract 22-27 s). Bounding box 1832.7 x 932.9 um
+# uniquely, no property errors, pins equivalent (make layout-rx_top 47-68 s on
+# one core: build+drc 27-38 s, extract 19-27 s). Bounding box 1832.7 x 932.9 um
 # = 1.71 mm2 against 1.01 mm2
 # of leaf cells: the rows are as long as nis_gm (1372 um) while the TIAs and
 # ctrl_dac are 1000-1050 um, and the left column (lo_div2 312 um, ctrl_reg

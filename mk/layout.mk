@@ -34,8 +34,8 @@
 # (build+drc 9.3 s with the eight 64 x 64 um MiMs, extract 4.6 s, dnw 1.2 s);
 # layout-ctrl_reg 9.0 s (kit sc_hd cells placed from the kit, netgen against the
 # kit's cell netlists); layout-mixer4 3.6 s; layout-tia 8.4 s (build+drc 5.4 s,
-# extract 2.7 s); layout-rx_top 58-68 s (build of all seven leaf cells + top
-# drc(full) 34-38 s, extract 22-27 s, netgen 0.4-0.7 s; LVS hierarchical
+# extract 2.7 s); layout-rx_top 47-68 s (build of all seven leaf cells + top
+# drc(full) 27-38 s, extract 19-27 s, netgen 0.3-0.7 s; LVS hierarchical
 # against cells/rx_top.spice with the cells it instantiates appended by
 # layout_check.tcl). layout-fault 47 s (two ctrl_dac runs), layout-fault-nis_gm
 # 34 s (good nis_gm once, two faulty copies), layout-fault-rx_top 142 s (three
