@@ -30,7 +30,7 @@
 #                 apart, below the diffusion spacing (diff/tap.3, 0.27 um):
 #                 DRC must fail (it also trips met1.2 where XMPA2_1's gate
 #                 strap meets XMPA1_1's ring tap; seen 2026-12-16: 5 diff/tap.3,
-#                 12 met1.2). Moving the CG replica XMRCN towards its NMOS
+#                 16 met1.2). Moving the CG replica XMRCN towards its NMOS
 #                 pocket's n-well ring gives only "Can't overlap those layers"
 #                 (its p-well is its whole box), not a spacing rule.
 # usage: tclsh checks/layout_fault.tcl ?NAME ...?   (default: all)
