@@ -45,7 +45,7 @@ lassign $argv planfile measdir faultdir
 # --- the plans: this run's, and both of the project's (an entry of the unmet
 # list must name a figure some plan measures) ---
 proc loadplan {file {strict 1}} {
-    set ::P {}; set ::PF {}; set ::PS [dict create]; set ::STRICT $strict
+    set ::P {}; set ::PF {}; set ::PX {}; set ::PS [dict create]; set ::STRICT $strict
     namespace eval plan {}
     # need <id> <corners> <temps> <views> ?<source glob>?
     #   source: the only records that stand for the figure (e.g. sir: the
@@ -62,11 +62,18 @@ proc loadplan {file {strict 1}} {
     proc plan::fault {name} {
         if {[lsearch -exact $::PF $name] < 0} { lappend ::PF $name }
     }
+    # xcheck <id> <corner> <temp> <view>: an independent second measurement
+    # of the figure this run must have made (an XCHECK record)
+    proc plan::xcheck {id corner temp view} {
+        if {$::STRICT && ![info exists ::spec::R($id)]} { error "plan: xcheck of unknown spec id '$id'" }
+        set k [list $id $corner $temp $view]
+        if {[lsearch -exact $::PX $k] < 0} { lappend ::PX $k }
+    }
     if {![file exists $file]} { stop "plan $file missing" }
     if {[catch {namespace eval plan [list source $file]} msg]} { stop "plan $file: $msg" }
-    return [list $::P $::PF $::PS]
+    return [list $::P $::PF $::PS $::PX]
 }
-lassign [loadplan $planfile] plan planfaults plansrc
+lassign [loadplan $planfile] plan planfaults plansrc planx
 set allfig {}; set allfault {}
 foreach pf [list [file join $root spec plan_test.tcl] [file join $root spec plan_long.tcl]] {
     lassign [loadplan $pf 0] p f
@@ -264,6 +271,44 @@ if {$faultdir ne "" || [llength $planfaults]} {
             } else { incr nunmet; set note " (unmet, issue [dict get $listed $name issue])" }
         } elseif {$caught} { incr npass } else { incr nfail; lappend failmsg "fault $name NOT caught and not on the unmet list" }
         puts "$line$note"
+    }
+}
+# --- independent second measurements (*.xcheck records in MEASDIR, one line
+# each: <id> corner= temp= view= a=<this figure> b=<the other route>
+# tol=<|a-b| allowed, in the row's unit> how=<the two routes>); each
+# planned one must be there; an XCHECK FAIL fails the run (never listed) ---
+set xk {}
+array set xr {}
+foreach f [lsort [glob -nocomplain -directory $measdir *.xcheck]] {
+    set fh [open $f]
+    while {[gets $fh line] >= 0} {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set kv [dict create]
+        foreach w [lrange $line 1 end] { if {[regexp {^([a-z_0-9]+)=(.*)$} $w -> k v]} { dict set kv $k $v } }
+        set miss {}
+        foreach k {corner temp view a b tol} { if {![dict exists $kv $k]} { lappend miss $k } }
+        if {[llength $miss]} { puts "XCHECK [lindex $line 0]: record in [file tail $f] without [join $miss {, }]: FAIL"; incr nfail; continue }
+        set key [list [lindex $line 0] [dict get $kv corner] [dict get $kv temp] [dict get $kv view]]
+        lappend xr($key) $kv
+        if {[lsearch -exact $xk $key] < 0} { lappend xk $key }
+    }
+    close $fh
+}
+foreach k $planx { if {[lsearch -exact $xk $k] < 0} { lappend xk $k } }
+if {[llength $xk]} { puts "" }
+foreach key $xk {
+    lassign $key id c t v
+    if {![info exists xr($key)]} {
+        puts "XCHECK $id corner=$c temp=$t view=$v a=missing b=missing tol=- FAIL (planned, not measured)"
+        incr nfail; lappend failmsg "XCHECK $key missing"; continue
+    }
+    foreach kv $xr($key) {
+        set a [dict get $kv a]; set b [dict get $kv b]; set tol [dict get $kv tol]
+        set ok [expr {[finite $a] && [finite $b] && [finite $tol] && $tol >= 0 && abs($a - $b) <= $tol}]
+        set how [expr {[dict exists $kv how] ? " ([string map {_ { }} [dict get $kv how]])" : ""}]
+        puts "XCHECK $id corner=$c temp=$t view=$v a=[fmtv $a] b=[fmtv $b] tol=$tol [expr {$ok ? "PASS" : "FAIL"}]$how"
+        if {$ok} { incr npass } else { incr nfail; lappend failmsg "XCHECK $key: |a-b| > tol" }
     }
 }
 puts "$npass passed, $nfail failed"
