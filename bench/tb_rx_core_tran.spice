@@ -14,8 +14,12 @@
 *   at FB Hz); both start at t=0 from the operating point.
 * Supplies: vdda, vddlo, vddd 1.8 V; a tone of SUPA (V peak) at 1 MHz on vdda
 *   and SUPD on vddd (0 for none).
-* Writes tran_raw.tsv: time, v(ifip)-v(ifin), v(ifqp)-v(ifqn), i(vdda), i(vddlo)
-*   on a uniform grid of TMAX (1/64 of the LO period).
+* Writes tran_raw.tsv: time, v(ifip)-v(ifin), v(ifqp)-v(ifqn), i(vdda), i(vddlo),
+*   igd on a uniform grid of TMAX (1/64 of the LO period). igd (VIEW=sch) is
+*   nis_gm's differential output current at RF, the channel currents of the
+*   eight offset-pair devices on its outputs (@RFSAVE@/@RFLET@ from
+*   checks/rx_bench.tcl), for the cross-check of supp_blk and gss_drop at RF;
+*   0 at VIEW=pex, where the extracted devices have other names.
 .lib @PDKLIB@ @LIB@
 .temp @TEMP@
 .option seed=@SEED@
@@ -49,12 +53,14 @@ X1 rfp rfn ifip ifin ifqp ifqn lo0 lo1 lo2 lo3
 + iref_id iref_cg iref_ls ivc_nl ivc_lin vdda vssa vbn_rf vbp_rf rx_core
 .control
 set wr_singlescale
+@RFSAVE@
 tran @TMAX@ @TSTOP@ 0 @TMAX@
 linearize
 let vi = v(ifip) - v(ifin)
 let vq = v(ifqp) - v(ifqn)
 let idda = -i(VDDA)
 let idlo = -i(VDDLO)
-wrdata @OUT@/tran_raw.tsv vi vq idda idlo
+@RFLET@
+wrdata @OUT@/tran_raw.tsv vi vq idda idlo igd
 .endc
 .end

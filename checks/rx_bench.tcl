@@ -325,6 +325,9 @@ RGN gn ckn 50
 XDIV ckp ckn li lq lib lqb vddlo vsslo lo_div2
 XAND li lq lib lqb lo0 lo1 lo2 lo3 vddlo vsslo lo_and4}]
         }
+        lassign [rfprobe $d] rfsave rflet
+        dict set d RFSAVE $rfsave
+        dict set d RFLET $rflet
         set tag "rx_[dict get $d RXNAME][dict get $d LEN]_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_$case"
         set t0 [clock milliseconds]
         set dir [bench::run $tb $d $tag]
@@ -335,14 +338,19 @@ XAND li lq lib lqb lo0 lo1 lo2 lo3 vddlo vsslo lo_and4}]
         if {[lindex $rows end 0] < 0.999 * $tstop} { error "run $tag stopped at [lindex $rows end 0] s before $tstop s" }
         # decimate to 1/8 of the LO period (every 8th point of the 1/64 grid):
         # the LO ripple then aliases onto DC and multiples of the LO only
-        set wi {}; set wq {}; set k 0; set idda 0.0; set idlo 0.0; set nn 0
+        set wi {}; set wq {}; set wg {}; set k 0; set idda 0.0; set idlo 0.0; set nn 0
         foreach r $rows {
-            lassign $r t vi vq ia il
+            lassign $r t vi vq ia il ig
             if {$t < $tset} continue
             set idda [expr {$idda + $ia}]; set idlo [expr {$idlo + $il}]; incr nn
             if {$k % 8 == 0} { lappend wi [list $t $vi]; lappend wq [list $t $vq] }
+            # nis_gm's RF output current, 16 points per LO period (Nyquist 8 x LO:
+            # 8 x LO itself folds onto DC, the tones fitted lie below)
+            if {$k % 4 == 0} { lappend wg [list $t $ig] }
             incr k
         }
+        # the operating point: the first sample (every switch on at t = 0)
+        set idda_op [lindex $rows 0 3]
         lassign [tones $d] fw fb fl
         set fi [rxfit::fit $wi $fl]
         set fq [rxfit::fit $wq $fl]
@@ -351,8 +359,18 @@ XAND li lq lib lqb lo0 lo1 lo2 lo3 vddlo vsslo lo_and4}]
             dc_i [dict get $fi dc] res_i [dict get $fi rms_res] rms_i [dict get $fi rms] \
             wanted_i [dict get $fi amp $fw] wanted_q [dict get $fq amp $fw] \
             settings [dict filter $d key CORNER TEMP LIB VIEW LEN LO FW FB PW PB MODE LOPATH SUPA SUPD TSET TWIN TMAX WORDBITS]]
+        dict set res idda_op_ma [expr {1e3 * $idda_op}]
         if {[dict get $d EB] > 0} {
             dict set res blocker_i [dict get $fi amp $fb]
+        }
+        # nis_gm's output current at the RF blocker and wanted frequencies, in
+        # the same transient (the cross-check of supp_blk and gss_drop at RF)
+        if {[dict get $d RFSAVE] ne ""} {
+            set fr [rxfit::fit $wg [rftones $d]]
+            dict set res rf_wanted [dict get $fr amp [dict get $d FW]]
+            dict set res rf_res [dict get $fr rms_res]
+            dict set res rf_rms [dict get $fr rms]
+            if {[dict get $d EB] > 0} { dict set res rf_blocker [dict get $fr amp [dict get $d FB]] }
         }
         if {[lsearch -real $fl 1e6] >= 0} { dict set res sup_i [dict get $fi amp 1e6] }
         set f [resfile $d $case]
@@ -363,6 +381,34 @@ XAND li lq lib lqb lo0 lo1 lo2 lo3 vddlo vsslo lo_and4}]
             [expr {[dict exists $res blocker_i] ? [format %.2f [rxfit::db [dict get $res blocker_i]]] : "-"}] \
             [rxfit::db [dict get $res res_i]] [rxfit::db [dict get $res rms_i]] [dict get $res idda_ma] $wall]
         return $res
+    }
+
+    # the probe of nis_gm's differential RF output current: the channel
+    # currents of the offset-pair devices on outp minus those on outn
+    # (@m...[id]: into the drain; the output current is minus their sum);
+    # schematic view only (the extracted devices are named otherwise)
+    proc rfprobe {d} {
+        if {[dict get $d VIEW] ne "sch"} { return [list "" "let igd = 0 * v(ifip)"] }
+        set P {xmpa1 pfet xmpb1 pfet xmna1 nfet xmnb1 nfet}
+        set N {xmpa2 pfet xmpb2 pfet xmna2 nfet xmnb2 nfet}
+        set all {}; set sp {}; set sn {}
+        foreach {n t} $P { set v "@m.x1.xgm.$n.msky130_fd_pr__${t}_01v8_lvt\[id\]"; lappend all $v; lappend sp $v }
+        foreach {n t} $N { set v "@m.x1.xgm.$n.msky130_fd_pr__${t}_01v8_lvt\[id\]"; lappend all $v; lappend sn $v }
+        return [list "save all [join $all]" "let igd = ([join $sn { + }]) - ([join $sp { + }])"]
+    }
+    # the tones of nis_gm's RF output current: the blocker, the wanted, the LO
+    # (feedthrough), intermodulation, odd harmonics of the blocker (the zig-zag),
+    # and the products of the commutated load at 4 x LO
+    proc rftones {d} {
+        set lo [dict get $d LO]; set fw [dict get $d FW]; set fb [dict get $d FB]
+        set t [list $fw $lo [expr {2 * $lo}] [expr {4 * $lo}]]
+        if {[dict get $d EB] > 0} {
+            lappend t $fb [expr {2 * $fb - $fw}] [expr {2 * $fw - $fb}] [expr {2 * $fb}] [expr {3 * $fb}] [expr {5 * $fb}] \
+                [expr {4 * $lo - $fb}] [expr {4 * $lo + $fb}] [expr {4 * $lo - 3 * $fb}] [expr {8 * $lo - $fb}] [expr {2 * $lo - $fb}]
+        }
+        set out {}
+        foreach f $t { set dup 0; foreach g $out { if {abs($f - $g) < 1e3} { set dup 1 } }; if {!$dup} { lappend out $f } }
+        return $out
     }
 
     proc load {d case} {
