@@ -15,18 +15,26 @@
 #     catchup, lay::drc_full in layout/route.tcl); the reasons (drc listall
 #     why) are counted beside it and listed in OUT/drc.txt; if the two counts
 #     disagree the larger is n and the line gives both. One error fails.
-#   LAYOUT <cell> lvs: <what netgen said> (<s> s) PASS|FAIL
+#   LAYOUT <cell> lvs: <what netgen said, per cell pair> (<s> s) PASS|FAIL
 #   LAYOUT <cell> dnw: <RF devices in deep n-well and guard ring> (<s> s) PASS|FAIL
 #     (only for a cell with RF devices listed in checks/layout_dnw.tcl)
-# LVS passes only on "Circuits match uniquely" with no property errors and
-# equivalent pin lists. Exit status 1 if a check fails, 2 if a tool, the kit or
-# a file is missing (the message names it).
+# LVS reads every cell pair netgen compares in lvs.rpt, not only the top's
+# (checks/lvs_read.tcl, lvs::read): it passes only if each pair matches
+# uniquely without port or property errors with its pin lists equivalent (a
+# black-box pair: pins equivalent), and the final result is "Circuits match
+# uniquely." with no cell listed with property errors or as failed; the lvs
+# line names each pair that is not clean. A subcircuit's pins are
+# matched by netgen too: a port the extraction gives a subcell and the
+# schematic does not ("with port errors", "altered to match") fails.
+# Exit status 1 if a check fails, 2 if a tool, the kit or a file is missing
+# (the message names it).
 # No record goes to build/meas/: spec/table.tcl has no DRC or LVS row (yet);
 # the make target's exit status carries the verdict into make test.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 proc stop {msg} { puts "LAYOUT: cannot run: $msg"; exit 2 }
+source [file join $root checks lvs_read.tcl]
 
 set cell [lindex $argv 0]
 if {$cell eq ""} { puts stderr "usage: layout_check.tcl CELL ?SRC=..? ?OUT=..? ?SCH=..?"; exit 2 }
@@ -132,9 +140,7 @@ proc fixed_width_res {text} {
     }
     return $text
 }
-set fh [open $lay]; set ltext [read $fh]; close $fh
-set lay [file join $out ${cell}_lvs.spice]
-set fh [open $lay w]; puts -nonewline $fh [fixed_width_res $ltext]; close $fh
+set fh [open $lay]; set ltext [fixed_width_res [read $fh]]; close $fh
 set fh [open $sch]; set stext [read $fh]; close $fh
 # A netlist of project cells (rx_top, rx_core): each cell it instantiates that
 # cells/ holds (cells/<name>.spice) follows it in CELL_sch.spice, and theirs in
@@ -179,22 +185,19 @@ if {[llength $used]} {
 set sch [file join $out ${cell}_sch.spice]
 set fh [open $sch w]; puts -nonewline $fh [fixed_width_res $stext]; close $fh
 
+set lay [file join $out ${cell}_lvs.spice]
+set fh [open $lay w]; puts -nonewline $fh $ltext; close $fh
+
 set t0 [clock milliseconds]
 catch {exec netgen -batch lvs "$lay $cell" "$sch $cell" $nsetup lvs.rpt > netgen.log 2>@1}
 set tm [expr {([clock milliseconds] - $t0) / 1000.0}]
-set fh [open lvs.rpt]; set rpt [read $fh]; close $fh
-set match [regexp {Circuits match uniquely\.} $rpt]
-set prop  [regexp {Property errors were found} $rpt]
-# the last pin comparison is the top cell's
-set pins  [regexp {equivalent} [lindex [regexp -all -inline {Cell pin lists[^\n]*} $rpt] end]]
-if {$match && !$prop && $pins} {
-    set what "Circuits match uniquely, no property errors, pins equivalent"
-    set ok 1
-} else {
-    set what [expr {$match ? "Circuits match uniquely" : "circuits do NOT match"}]
-    if {$prop} { append what ", property errors" }
-    if {!$pins} { append what ", pin lists differ" }
+# every cell pair netgen compared, not only the top's (checks/lvs_read.tcl)
+if {[catch {lvs::read lvs.rpt} r]} {
+    set what "no readable report ($r; see $out/netgen.log)"
     set ok 0
+} else {
+    set what [lvs::summary $r]
+    set ok [dict get $r ok]
 }
 puts [format "LAYOUT %s lvs: %s (extract %.1f s, netgen %.1f s, %s) %s" $cell $what $tx $tm $out/lvs.rpt [expr {$ok ? "PASS" : "FAIL"}]]
 if {!$ok} { set fail 1 }
