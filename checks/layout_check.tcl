@@ -25,7 +25,11 @@
 # uniquely." with no cell listed with property errors or as failed; the lvs
 # line names each pair that is not clean. A subcircuit's pins are
 # matched by netgen too: a port the extraction gives a subcell and the
-# schematic does not ("with port errors", "altered to match") fails.
+# schematic does not ("with port errors", "altered to match") fails. One kind
+# of such port carries no connection and is taken out of the extraction before
+# netgen (named in the lvs line): one with no port label in the subcell that no
+# instance connects to anything; Magic makes these of a subcell's isolated
+# p-wells (nis_gm's rr inside rx_top; see drop_unconnected_ports below).
 # Exit status 1 if a check fails, 2 if a tool, the kit or a file is missing
 # (the message names it).
 # No record goes to build/meas/: spec/table.tcl has no DRC or LVS row (yet);
@@ -185,6 +189,120 @@ if {[llength $used]} {
 set sch [file join $out ${cell}_sch.spice]
 set fh [open $sch w]; puts -nonewline $fh [fixed_width_res $stext]; close $fh
 
+# Ports Magic gives a subcell from a parent "merge" alone (no port label in
+# the subcell) that connect to nothing in the parent. Cause, found on rx_top
+# (2026-12): Magic's hierarchical extraction copies every isolated p-well
+# (p-well inside deep n-well) of the whole hierarchy into each parent's
+# substrate plane and merges it with the subcell's p-well node; ext2spice then
+# makes every subcell net a parent merge reaches a port. nis_gm's CG replica
+# NMOS XMRCN sits in a p-well pocket of its own whose net is rr (body = source,
+# cells/nis_gm.spice), not a pin: nis_gm placed in an empty parent already
+# extracts with a port rr, tied in the parent to a net XGM/rr that nothing else
+# touches. The other pockets' nets (rfp, rfn, vbn_rf) are pins anyway. No
+# layout of that pocket avoids it (the p-well is the device's body) and the
+# schematic is right. Such a port carries no connection: it is taken out of
+# the subcell's port list and of its instance lines (CELL_lvs.spice), only for
+# a subcell the schematic defines too and only if every instance leaves it
+# unconnected; a labelled port or one the parent wires stays, and netgen still
+# compares all remaining pins strictly. The lvs line names what was taken out.
+proc ext_ports {file} {
+    set ports {}
+    if {[file exists $file]} {
+        set fh [open $file]
+        foreach l [split [read $fh] \n] {
+            if {[regexp {^port "([^"]+)"} $l -> p]} { lappend ports $p }
+        }
+        close $fh
+    }
+    return $ports
+}
+proc drop_unconnected_ports {text compared extdir} {
+    # logical lines: {text {physical lines}}
+    set L {}
+    foreach pl [split $text \n] {
+        if {[string index $pl 0] eq "+" && [llength $L]} {
+            lassign [lindex $L end] t ps
+            lset L end [list "$t [string range $pl 1 end]" [concat $ps [list $pl]]]
+        } else {
+            lappend L [list $pl [list $pl]]
+        }
+    }
+    # subcircuits: name -> ports, blocks: parent -> logical line indexes
+    set sub [dict create]; set blk [dict create]; set cur ""
+    for {set i 0} {$i < [llength $L]} {incr i} {
+        set t [lindex $L $i 0]
+        if {[regexp -nocase {^\.subckt\s+(\S+)(.*)$} $t -> n ps]} {
+            set cur $n; dict set sub $n [list $i [regexp -all -inline {\S+} $ps]]; dict set blk $n {}
+        } elseif {[regexp -nocase {^\.ends} $t]} {
+            set cur ""
+        } elseif {$cur ne ""} {
+            dict lappend blk $cur $i
+        }
+    }
+    # node uses per parent (instance terminals; parent ports count as used)
+    # and instances per subcircuit: {parent line nodes}
+    set inst [dict create]; set use [dict create]
+    dict for {p idxs} $blk {
+        foreach n [lindex [dict get $sub $p] 1] { dict incr use "$p\0$n" 2 }
+        foreach i $idxs {
+            set tok [regexp -all -inline {\S+} [lindex $L $i 0]]
+            if {![llength $tok] || [string index [lindex $tok 0] 0] eq "*"} continue
+            set m [llength $tok]
+            while {$m > 1 && [string first = [lindex $tok [expr {$m - 1}]]] >= 0} { incr m -1 }
+            set m [expr {$m - 1}]
+            if {[string match -nocase x* [lindex $tok 0]]} {
+                set nodes [lrange $tok 1 [expr {$m - 1}]]
+                dict lappend inst [lindex $tok $m] [list $p $i $nodes]
+            } else {
+                set nodes [lrange $tok 1 end]
+            }
+            foreach n $nodes { dict incr use "$p\0$n" }
+        }
+    }
+    set dropped {}
+    set edit [dict create]   ;# logical line -> positions (in its node list) to drop
+    foreach s $compared {
+        if {![dict exists $sub $s] || ![dict exists $inst $s]} continue
+        set declared [ext_ports [file join $extdir $s.ext]]
+        if {![llength $declared]} continue
+        lassign [dict get $sub $s] hi ports
+        set drop {}
+        for {set k 0} {$k < [llength $ports]} {incr k} {
+            if {[lindex $ports $k] in $declared} continue
+            set alone 1
+            foreach in [dict get $inst $s] {
+                lassign $in p i nodes
+                if {[llength $nodes] != [llength $ports]} { set alone 0; break }
+                if {[dict get $use "$p\0[lindex $nodes $k]"] != 1} { set alone 0; break }
+            }
+            if {$alone} { lappend drop $k; lappend dropped "$s/[lindex $ports $k]" }
+        }
+        if {![llength $drop]} continue
+        dict set edit $hi [list header $drop]
+        foreach in [dict get $inst $s] { dict set edit [lindex $in 1] [list inst $drop] }
+    }
+    set out {}
+    for {set i 0} {$i < [llength $L]} {incr i} {
+        lassign [lindex $L $i] t ps
+        if {![dict exists $edit $i]} { lappend out {*}$ps; continue }
+        lassign [dict get $edit $i] kind drop
+        set tok [regexp -all -inline {\S+} $t]
+        # header: .subckt name ports...; instance: Xname nodes... subckt: the
+        # nodes start at token 2 resp. 1
+        set off [expr {$kind eq "header" ? 2 : 1}]
+        foreach k [lsort -integer -decreasing $drop] { set tok [lreplace $tok [expr {$k + $off}] [expr {$k + $off}]] }
+        lappend out [join $tok " "]
+    }
+    return [list [join $out \n] $dropped]
+}
+set compared {}
+foreach {- n} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} $stext] {
+    if {$n ne $cell} { lappend compared $n }
+}
+lassign [drop_unconnected_ports $ltext $compared $out] ltext dropped
+if {[llength $dropped]} {
+    puts "layout_check: took out of the extraction, as connected to nothing (no port label; an isolated p-well Magic exports): [join $dropped {, }]"
+}
 set lay [file join $out ${cell}_lvs.spice]
 set fh [open $lay w]; puts -nonewline $fh $ltext; close $fh
 
@@ -199,7 +317,8 @@ if {[catch {lvs::read lvs.rpt} r]} {
     set what [lvs::summary $r]
     set ok [dict get $r ok]
 }
-puts [format "LAYOUT %s lvs: %s (extract %.1f s, netgen %.1f s, %s) %s" $cell $what $tx $tm $out/lvs.rpt [expr {$ok ? "PASS" : "FAIL"}]]
+set note [expr {[llength $dropped] ? ", unconnected extracted port taken out: [join $dropped {, }]" : ""}]
+puts [format "LAYOUT %s lvs: %s (extract %.1f s, netgen %.1f s%s, %s) %s" $cell $what $tx $tm $note $out/lvs.rpt [expr {$ok ? "PASS" : "FAIL"}]]
 if {!$ok} { set fail 1 }
 
 # --- deep n-well: the RF devices in deep n-well and their guard rings, read

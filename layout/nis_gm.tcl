@@ -55,7 +55,13 @@ set xrf0 $lay::cursor
 # via1 along every source/drain strip of the RF devices (one cut per strip
 # otherwise): less series R at the CG terminals and on the tail nodes
 set lay::v1long 1
-# CG replica NMOS: body = source rr
+# CG replica NMOS: body = source rr. Its pocket's isolated p-well is net rr,
+# not a pin: placed in a parent (rx_top), Magic's hierarchical extraction
+# merges every isolated p-well of a subcell with a copy in the parent and so
+# gives nis_gm a port rr that nothing in the parent touches (nis_gm alone in
+# an empty parent does the same); checks/layout_check.tcl takes such an
+# unconnected, unlabelled port out before netgen. The rfp, rfn and vbn_rf
+# pockets' p-wells are pins anyway.
 lay::dnw_begin
 lay::fet XMRCN nlvt 8 2 iref_cg rr iref_cg rr up down 0.15
 lay::dnw_end n vbp_rf
