@@ -57,3 +57,13 @@ gate-drc:
 	@$(TCLSH) checks/gate_drc.tcl > $(B)/log/$@.log 2>&1; rc=$$?; grep ^FAULT $(B)/log/$@.log; exit $$rc
 FAULT_TARGETS += gate-drc
 gate-test: gate-drc
+# the LVS gate's reading of a netgen report (checks/gate_lvs.tcl on
+# tests/cases/gate/): a subcircuit with port errors, one property error in a
+# subcircuit, a subcircuit's pin lists not equivalent, each with the top clean,
+# must fail (FAULT gate_lvs_<case>) while the clean copy passes; under 1 s
+.PHONY: gate-lvs
+gate-lvs:
+	@mkdir -p $(B)/fault
+	@$(TCLSH) checks/gate_lvs.tcl
+FAULT_TARGETS += gate-lvs
+gate-test: gate-lvs

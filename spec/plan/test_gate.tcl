@@ -9,3 +9,5 @@ fault gate_spec_minmax
 foreach f {nokit} { fault badin_$f }
 # the DRC gate's own check, one error past its limit (checks/gate_drc.tcl)
 fault gate_drc_one
+# the LVS gate reads every subcircuit's result (checks/gate_lvs.tcl)
+foreach f {sub_port sub_prop pins} { fault gate_lvs_$f }
