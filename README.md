@@ -98,8 +98,17 @@ counted by Magic's own total, `drc list count total`, with the `drc listall
 why` reasons beside it: the larger counts if they disagree; `make gate-drc`
 checks that a layout with one violation counts exactly one), extracts it in
 a fresh Magic and compares it with `cells/<cell>.spice` in netgen with the
-kit's `sky130A_setup.tcl` (pass only on a unique match with no property
-errors). `make layout-fault` plants the layout faults on copies in
+kit's `sky130A_setup.tcl`. The LVS verdict reads every cell
+pair netgen compares in `lvs.rpt`, not only the top's (`checks/lvs_read.tcl`,
+also `tclsh checks/lvs_read.tcl <lvs.rpt>` on a saved report): each pair must
+match uniquely without port or property errors with its pin lists equivalent,
+and the final result must be a unique match with no cell listed with property
+errors; the lvs line names each pair that is not. A port Magic gives a subcell
+without a port label there and that no instance connects to anything (it does
+so for an isolated p-well: nis_gm's rr inside rx_top) is taken out of the
+extraction before netgen and named in the lvs line. `make gate-lvs` checks
+that reading on edited copies of a clean report (`tests/cases/gate/`).
+`make layout-fault` plants the layout faults on copies in
 `build/fault/`. Laid out and in `make test` so far: nis_gm (RF devices in deep n-well),
 lo_and4, lo_div2, ctrl_dac, ctrl_reg (the kit's sky130_fd_sc_hd cells placed
 from `$PDK_ROOT`, read-only: nothing is written back into the kit), mixer4,
