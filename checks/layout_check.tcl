@@ -301,7 +301,7 @@ foreach {- n} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} $stext] {
 }
 lassign [drop_unconnected_ports $ltext $compared $out] ltext dropped
 if {[llength $dropped]} {
-    puts "layout_check: took out of the extraction, as connected to nothing (no port label; an isolated p-well Magic exports): [join $dropped {, }]"
+    puts "layout_check: took out of the extraction, as connected to nothing in every instance and not a port label of the subcell (Magic makes such ports of isolated p-wells): [join $dropped {, }]"
 }
 set lay [file join $out ${cell}_lvs.spice]
 set fh [open $lay w]; puts -nonewline $fh $ltext; close $fh
