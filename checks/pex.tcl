@@ -151,9 +151,11 @@ if {![file exists [file join $lay $cell.mag]]} {
 }
 set rpt [file join $lay lvs.rpt]
 if {![file exists $rpt]} { stop "no LVS report $rpt: the layout was not checked (make layout-$cell)" }
-set r [slurp $rpt]
-if {![regexp {Circuits match uniquely\.} $r] || [regexp {Property errors were found} $r]} {
-    fail $cell "layout in $lay did not pass LVS ($rpt); not extracted"
+# the same reading as the LVS gate (checks/lvs_read.tcl: every cell pair)
+source [file join [file dirname [info script]] lvs_read.tcl]
+set lr [lvs::read $rpt]
+if {![dict get $lr ok]} {
+    fail $cell "layout in $lay did not pass LVS ($rpt: [lvs::summary $lr]); not extracted"
 }
 
 # --- extraction ---
