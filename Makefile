@@ -33,7 +33,7 @@ tools:
 # stage and the simulation budget (counts: checks/sim_budget.tcl, spec/budget.tcl)
 test: tools
 	@mkdir -p $(B)/meas/test $(B)/fault $(B)/log
-	@rm -f $(B)/meas/test/*.meas $(B)/fault/*.fault $(B)/log/test_time.log $(B)/log/sim_counts_test.log
+	@rm -f $(B)/meas/test/*.meas $(B)/meas/test/*.xcheck $(B)/fault/*.fault $(B)/log/test_time.log $(B)/log/sim_counts_test.log
 	@st=0; start=$$(date +%s); \
 	 UGV_TIMELOG=$(CURDIR)/$(B)/log/test_time.log UGV_SIMLOG=$(CURDIR)/$(B)/log/sim_counts_test.log \
 	   $(MAKE) --no-print-directory -k -j$(JOBS) $(TEST_FIRST) $(TEST_TARGETS) $(FAULT_TARGETS) || st=1; \

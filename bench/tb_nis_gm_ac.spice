@@ -21,9 +21,11 @@ VEP  ep ct dc 0 ac 0.5
 EEN  en ct ep ct -1
 RCT  ct 0 1e9 noisy=0
 * the source resistors at T0 = 290 K (16.85 C), whatever the simulation
+* temperature (dtemp: relative to .temp; ngspice 45 reads an instance temp=
+* as an offset from TNOM, measured: temp=16.85 gave 317 K at every .temp)
 * temperature: NF is referred to a source at the standard temperature
-RSP  ep rfp 50 temp=16.85
-RSN  en rfn 50 temp=16.85
+RSP  ep rfp 50 dtemp={16.85-@TEMP@}
+RSN  en rfn 50 dtemp={16.85-@TEMP@}
 * outputs: each through a static mixer switch (the planned mixer4 switch, on)
 * into the TIA virtual ground at VOCM
 XSWP outp vdda tiap vssa @SWDEV@ W=@WSW@ L=0.15 nf=@NFSW@

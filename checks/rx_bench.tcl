@@ -40,6 +40,9 @@ namespace eval rx {
     variable rls 4000.0
     variable thesis_sir_imp 78.5
     variable thesis_supp 38.5
+    # tolerances of the cross-checks at RF (dB; checks/rx_bench.tcl sir)
+    variable xtol_supp 3.0
+    variable xtol_drop 3.0
 
     proc settings {argv} {
         set d [bench::settings $argv {LO 0.8e9 PW -54 PB 0 BLK 1 MODE lin LOPATH ideal SUPA 0 SUPD 0 RXNAME {} BIAS law SEED 1}]
@@ -254,12 +257,12 @@ namespace eval rx {
         # PORTS: which AC sources to run (default all three: rf vdda vddd)
         set ports [expr {[dict exists $d PORTS] ? [split [dict get $d PORTS] ,] : {rf vdda vddd}}]
         foreach p $ports {
-            if {$p ni {rf vdda vddd}} { error "PORTS: unknown port '$p' (rf, vdda, vddd)" }
+            if {$p ni {rf vdda vddd bb}} { error "PORTS: unknown port '$p' (rf, vdda, vddd, bb)" }
         }
         # one ngspice run per seed: the operating point once, then one .ac per
         # port with only that port's source carrying AC (alter), each written
         # to ac_<port>.tsv (the ports share the receiving point)
-        set tel [dict create rf {0.5 0 0} vdda {0 1 0} vddd {0 0 1}]
+        set tel [dict create rf {0.5 0 0} vdda {0 1 0} vddd {0 0 1} bb {0.5 0 0}]
         lassign [dict get $tel [lindex $ports 0]] r0 a0 d0
         dict set d ACR $r0; dict set d ACA $a0; dict set d ACD $d0
         set cmd {}
@@ -268,7 +271,12 @@ namespace eval rx {
             if {[llength $ports] > 1} {
                 lappend cmd "alter @VEP\[acmag\] = $r" "alter @VDDA\[acmag\] = $a" "alter @VDDD\[acmag\] = $dd"
             }
-            if {$port eq "rf"} {
+            if {$port eq "bb"} {
+                # the chain at the wanted IF with the switches held (lo0, lo1 on):
+                # EMF 1 V differential at FW - LO, the differential I output
+                set fif [expr {[dict get $d FW] - [dict get $d LO]}]
+                lappend cmd "ac lin 1 $fif $fif" "let hi = abs(v(ifip) - v(ifin))" "let hq = abs(v(ifqp) - v(ifqn))" "wrdata [file join @OUT@ ac_bb.tsv] hi hq"
+            } elseif {$port eq "rf"} {
                 lappend cmd "ac lin 51 0.4e9 0.9e9" "let zin = v(rfp,rfn) / (-i(VEP))" "let s11 = db(abs((zin - 100) / (zin + 100)))" "wrdata [file join @OUT@ ac_rf.tsv] s11"
             } else {
                 lappend cmd "ac lin 1 1e6 1e6" "let hi = abs(v(ifip) - v(ifin))" "let hq = abs(v(ifqp) - v(ifqn))" "wrdata [file join @OUT@ ac_$port.tsv] hi hq"
@@ -282,7 +290,9 @@ namespace eval rx {
         dict set out idda [expr {1e3 * [lindex $op 0 1]}]
         foreach port $ports {
             set rows [bench::table [file join $dir ac_$port.tsv]]
-            if {$port eq "rf"} {
+            if {$port eq "bb"} {
+                dict set out bb_i [lindex $rows 0 1]
+            } elseif {$port eq "rf"} {
                 set w -999
                 foreach r $rows { set w [expr {max($w, [lindex $r 1])}] }
                 dict set out s11 $w
@@ -451,14 +461,41 @@ proc rx_main {argv} {
             set imp [expr {$sn - $sl}]
             puts [format "SIRSUM %s %sC pb=%s: blocker suppression %.2f dB (thesis %.1f at 5.3 dBm), wanted drop %.2f dB, SIR improvement %.2f dB (thesis %.1f at 5.3 dBm)" \
                 [dict get $d LIB] [dict get $d TEMP] $pb $supp $rx::thesis_supp $drop $imp $rx::thesis_sir_imp]
+            # the same ratios at RF, from nis_gm's output current in the same
+            # three transients (schematic view: rx::rfprobe)
+            set rfx [expr {[dict exists $rl rf_blocker] && [dict exists $rn rf_blocker] && [dict exists $r0 rf_wanted]}]
+            if {$rfx} {
+                set rsupp [expr {20.0 * log10([dict get $rl rf_blocker] / [dict get $rn rf_blocker])}]
+                set rdrop [expr {20.0 * log10([dict get $r0 rf_wanted] / [dict get $rn rf_wanted])}]
+                puts [format "SIRRF %s %sC pb=%s: at RF (nis_gm output current): blocker %.3f mA linear, %.3f mA nonlinear (suppression %.2f dB); wanted %.2f uA linear no blocker, %.2f uA nonlinear (drop %.2f dB); fit residual %.1f / %.1f / %.1f dB below the current" \
+                    [dict get $d LIB] [dict get $d TEMP] $pb [expr {1e3 * [dict get $rl rf_blocker]}] [expr {1e3 * [dict get $rn rf_blocker]}] $rsupp \
+                    [expr {1e6 * [dict get $r0 rf_wanted]}] [expr {1e6 * [dict get $rn rf_wanted]}] $rdrop \
+                    [expr {20.0 * log10([dict get $r0 rf_rms] / [dict get $r0 rf_res])}] [expr {20.0 * log10([dict get $rl rf_rms] / [dict get $rl rf_res])}] [expr {20.0 * log10([dict get $rn rf_rms] / [dict get $rn rf_res])}]]
+            }
             if {[dict exists $d MEAS] && $pb == 0} {
                 set fh [open [dict get $d MEAS] a]
                 set x "source=sir len=[dict get $d LEN] lopath=[dict get $d LOPATH] sir_imp=[format %.2f $imp]"
                 bench::record $fh supp_blk $d [format %.3f $supp] $x
                 bench::record $fh gss_drop $d [format %.3f $drop] $x
-                set irf 0
-                foreach r [list $r0 $rl $rn] { set irf [expr {max($irf, [dict get $r idda_ma])}] }
+                set irf 0; set irfop 0
+                foreach r [list $r0 $rl $rn] {
+                    if {[dict get $r idda_ma] > $irf} { set irf [dict get $r idda_ma]; set irfop [dict get $r idda_op_ma] }
+                }
                 bench::record $fh i_rf $d [format %.3f $irf] "source=rx_tran"
+                close $fh
+                # independent second measurements (*.xcheck beside the record):
+                #   supp_blk, gss_drop: at the IF against the same ratio at RF
+                #     (nis_gm's output current): tol 3 dB (a factor 2 in the
+                #     voltage ratio is 6 dB; the honest difference is the TIA's
+                #     compression of the linear-mode blocker, docs/receiver.md)
+                #   i_rf: the transient average against the operating point the
+                #     same run starts from: tol 10 % of it (a factor 2 is 100 %)
+                set fh [open "[file rootname [dict get $d MEAS]].xcheck" w]
+                if {$rfx} {
+                    puts $fh [format "supp_blk corner=%s temp=%s view=%s a=%.3f b=%.3f tol=%s how=IF_fit_of_the_SIR_bench_against_nis_gm_output_current_at_RF_same_transients" [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $supp $rsupp $rx::xtol_supp]
+                    puts $fh [format "gss_drop corner=%s temp=%s view=%s a=%.3f b=%.3f tol=%s how=IF_fit_of_the_SIR_bench_against_nis_gm_output_current_at_RF_same_transients" [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $drop $rdrop $rx::xtol_drop]
+                }
+                puts $fh [format "i_rf corner=%s temp=%s view=%s a=%.3f b=%.3f tol=%.3f how=transient_average_against_the_operating_point_of_the_same_run" [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $irf $irfop [expr {0.1 * $irfop}]]
                 close $fh
             }
         }
@@ -530,6 +567,45 @@ proc rx_main {argv} {
                     bench::record $fh gain_lin $d [format %.3f $g] "lo=$lo lopath=[dict get $s LOPATH] source=rx_tran"
                     close $fh
                 }
+            }
+        }
+        gainx {
+            # gain_lin by another route (XCHECK): the chain with the switches
+            # held (tb_rx_ac, lo0 and lo1 on, linear word, no mismatch) at the
+            # wanted IF, times the conversion of the 25 % 4-phase current
+            # commutation against that static split: the I channel takes
+            # sqrt(2)/pi of nis_gm's RF output current amplitude switched, 1/2 of
+            # it held, so 2 sqrt(2)/pi = 0.900 (-0.91 dB). Against the transient
+            # gain at LO=XLO (the record of rx gain in GAINMEAS). Tolerance 2 dB:
+            # a factor 2 is 6 dB; the routes differ by nis_gm's Gm at RF against
+            # at the IF and the real LO phases' shape.
+            set d [rx::settings [concat [lrange $argv 1 end] MODE=lin BLK=0]]
+            foreach k {GAINMEAS XLO} { if {![dict exists $d $k]} { error "gainx: $k not given" } }
+            set gm [dict get $d GAINMEAS]
+            if {![file exists $gm]} { error "gainx: the gain record $gm is missing (run the gain bench first)" }
+            set a ""
+            set fh [open $gm]
+            foreach l [split [read $fh] \n] {
+                if {[lindex $l 0] eq "gain_lin" && [regexp {lo=(\S+)} $l -> lo] && abs($lo - [dict get $d XLO]) < 1e3} {
+                    regexp {value=(\S+)} $l -> a
+                }
+            }
+            close $fh
+            if {$a eq ""} { error "gainx: no gain_lin record at LO [dict get $d XLO] in $gm" }
+            dict set d LO [dict get $d XLO]
+            dict set d FW [expr {[dict get $d XLO] + 0.7e6}]
+            dict set d PORTS bb
+            dict set d SEED 1
+            set r [rx::ac $d]
+            set conv [expr {2.0 * sqrt(2.0) / acos(-1.0)}]
+            set b [expr {20.0 * log10([dict get $r bb_i] * $conv)}]
+            puts [format "GAINX %s %sC LO %.0f MHz: transient %.2f dB; switches held %.2f dB + 20log(2 sqrt2/pi) %.2f dB = %.2f dB" \
+                [dict get $d LIB] [dict get $d TEMP] [expr {[dict get $d XLO] / 1e6}] $a [expr {20.0 * log10([dict get $r bb_i])}] [expr {20.0 * log10($conv)}] $b]
+            if {[dict exists $d XMEAS]} {
+                set fh [open [dict get $d XMEAS] w]
+                puts $fh [format "gain_lin corner=%s temp=%s view=%s a=%s b=%.3f tol=2.0 how=transient_gain_at_LO_%.0f_MHz_against_the_chain_with_switches_held_times_2sqrt2/pi" \
+                    [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $a $b [expr {[dict get $d XLO] / 1e6}]]
+                close $fh
             }
         }
         asup {

@@ -194,6 +194,7 @@ proc planof {file} {
         foreach c $corners { foreach t $temps { foreach v $views { lappend ::PL [list $id $c $t $v] } } }
     }
     proc planx::fault {name} {}
+    proc planx::xcheck {args} {}
     namespace eval planx [list source $file]
     return $::PL
 }
