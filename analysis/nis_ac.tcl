@@ -6,6 +6,9 @@
 #         outputs at the TIA virtual ground
 #   i_rf  vdda current at the bench's operating point, worse of the two modes
 # usage: tclsh analysis/nis_ac.tcl CORNER=tt TEMP=27 VIEW=sch LEN=short [VC= ID=] [MEAS=file]
+# Also copies each mode's tables (S11 and Gm over 0.4-0.9 GHz, NF over the NF
+# grid) to build/ac/nis_ac_<mode>_<lib>_<temp>_<view>_<len>_{s11,nf}.tsv, the
+# data the cross-checks of analysis/nis_xcheck.tcl hold the figures against.
 
 source [file join [file dirname [info script]] nis_dc.tcl]
 
@@ -38,6 +41,13 @@ proc run_ac {d mode} {
     if {![regexp {idd\s+(\S+)} $l -> idd] || ![string is double -strict $idd]} {
         error "measurement missing: supply current not in $dir/op.txt"
     }
+    # the tables the figures came from, for the second routes of
+    # analysis/nis_xcheck.tcl (make nis-xcheck-ac.<c>.<t>): build/ac/
+    set xd [file join $::ROOT build ac]
+    file mkdir $xd
+    set stem [file join $xd "nis_ac_${mode}_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_[dict get $d LEN]"]
+    file copy -force $dir/s11.tsv ${stem}_s11.tsv
+    file copy -force $dir/nf.tsv ${stem}_nf.tsv
     return [list $s11 $nf [lindex $gm 0] [expr {1e3 * $idd}] $fnf]
 }
 
