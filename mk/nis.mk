@@ -11,7 +11,12 @@
 #   make nis-pex-sd          S/D resistance of a test FET: the model's own against Magic's
 #                            extresist, three ways (analysis/nis_pex_sd.tcl; the evidence for
 #                            the S/D correction in checks/pex.tcl), ~30 s
-# Records: build/meas/<test|long>/nis_*.meas; transfers: build/dc/*.tsv
+#   make nis-xcheck-ac.tt.27 S11 and NF of nis-ac.tt.27 by second routes (transient at 0.65 GHz
+#                            and the worst-S11 frequency; NF from the source resistors' share
+#                            of the output noise), XCHECK records, ~4 s of one core after nis-ac
+#   make nis-xfault          planted errors in the reported S11 / NF, on the same data
+# Records: build/meas/<test|long>/nis_*.meas (nis_xcheck_*.xcheck); transfers: build/dc/*.tsv,
+# the .ac / NF tables build/ac/*.tsv
 
 NIS_TEST_PVT := tt.27 ss.85 ff.-40
 NIS_LONG_PVT := $(foreach c,tt ss ff sf fs,$(foreach t,-40 27 85,$(c).$(t)))
@@ -85,3 +90,34 @@ nis-xcheck-rf:
 	@$(TCLSH) analysis/nis_tran.tcl CORNER=tt TEMP=27 FB=790e6 FW=800e6 CHECK=1 | tail -2
 nis-xcheck: nis-xcheck-qs nis-xcheck-rf
 TEST_TARGETS += nis-xcheck-qs nis-xcheck-rf
+
+# second routes to nis-ac's S11 and NF (analysis/nis_xcheck.tcl, one run of
+# bench/tb_nis_gm_xcheck.spice per corner, 1040 time points and ~3200
+# iterations, about 4 s of one core, 2026-12-16): s11 against a transient at
+# 0.65 GHz and at the worst-S11 frequency, nf_gm against the source
+# resistors' share of the output noise (its source at 290 K by dtemp). Each
+# reads the tables of nis-ac at the same corner (build/ac/), hence the
+# prerequisite. tol: s11 0.05 dB (measured transient vs .ac 0.0035-0.0060 dB),
+# nf_gm 0.005 dB (0.000002 dB with the NF bench's source put at 290 K in a
+# local test). The NF
+# bench's source is at 317 K, not 290 K (ngspice 45 takes temp=16.85 as an
+# offset from TNOM): the reported nf_gm is 0.05-0.08 dB high and its XCHECK
+# FAILs until bench/tb_nis_gm_ac.spice puts RSP/RSN at 290 K.
+# nis-xfault recomputes the records from the saved data (no ngspice) with
+# each planted error (analysis/nis_xcheck.tcl header): caught only if the
+# honest record passes and the planted one fails at every corner.
+NIS_XCHECK_PVT := $(NIS_TEST_PVT)
+define nis_xpvt
+nis-xcheck-ac.$(1): nis-ac.$(1)
+	@mkdir -p $(B)/meas/test
+	@rm -f $(B)/meas/test/nis_xcheck_$(1).xcheck
+	@$(TCLSH) analysis/nis_xcheck.tcl CORNER=$(call nis_c,$(1)) TEMP=$(call nis_t,$(1)) LEN=short ACMEAS=$(B)/meas/test/nis_ac_$(1).meas XCHECK=$(B)/meas/test/nis_xcheck_$(1).xcheck | grep -v '^  '
+endef
+$(foreach p,$(NIS_XCHECK_PVT),$(eval $(call nis_xpvt,$(p))))
+.PHONY: nis-xfault $(addprefix nis-xcheck-ac.,$(NIS_XCHECK_PVT))
+nis-xfault: $(addprefix nis-xcheck-ac.,$(NIS_XCHECK_PVT))
+	@mkdir -p $(B)/fault
+	@rm -f $(B)/fault/xcheck_nis_*.fault
+	@$(TCLSH) analysis/nis_xcheck.tcl -fault $(B)/fault $(foreach p,$(NIS_XCHECK_PVT),$(B)/xcheck/nis_$(call nis_c,$(p))_$(call nis_t,$(p))_sch_short.data)
+TEST_TARGETS  += $(addprefix nis-xcheck-ac.,$(NIS_XCHECK_PVT))
+FAULT_TARGETS += nis-xfault

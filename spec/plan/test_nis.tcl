@@ -14,3 +14,17 @@ need gss_drop tt_mm 27 sch analysis
 # planted faults of nis_gm (checks/nis_fault.tcl, both in one run)
 fault offset_half
 fault halfpair
+# second routes to s11 and nf_gm (analysis/nis_xcheck.tcl, mk/nis.mk
+# nis-xcheck-ac.<c>.<t>): s11 against a transient at 0.65 GHz and at the
+# worst-S11 frequency, nf_gm against the source resistors' share of the output
+# noise; and the planted errors in the reported figures they must catch
+# (nis-xfault: |S11| x0.5, the source current's sense reversed, the best
+# frequency for the worst; NF power x0.5, the source resistors at the
+# simulation temperature, k T in the divisor at it, the best frequency)
+# (checks/spec_test.tcl reads the plans for their figures and has no xcheck:
+# there it is a no-op; checks/spec_check.tcl brings its own)
+if {![llength [info commands xcheck]]} { proc xcheck {args} {} }
+foreach {c t} {tt 27 ss 85 ff -40} {
+    foreach id {s11 nf_gm} { xcheck $id $c $t sch }
+}
+foreach e {s11_half s11_sense s11_minmax nf_half nf_tsrc nf_tdiv nf_minmax} { fault xcheck_nis_$e }
