@@ -52,7 +52,16 @@ codes in `spec/codes.tcl`.
 (DC transfer both ways, Fourier G_LS/G_SS, supp_blk, gss_drop, i_rf),
 `make nis-ac.tt.27` (S11, NF), `make nis-mc` (mismatch Monte Carlo),
 `make nis-xcheck` (transient cross-check at 90 MHz and 0.79 GHz),
-`make nis-fault` (planted fault), `make tune` (code search at every corner).
+`make nis-xcheck-ac.tt.27` (S11 and NF of nis-ac by second routes, XCHECK
+records: a transient at 0.65 GHz and at the worst-S11 frequency; NF as the
+output noise over the source resistors' part of it, the source at 290 K;
+`analysis/nis_xcheck.tcl`, at the three CI corners in `make test`),
+`make nis-xfault` (errors planted in the reported S11 and NF that those
+records must catch), `make nis-fault` (planted fault), `make tune` (code
+search at every corner). The NF bench's source resistors (`temp=16.85`) are
+at 317 K, not 290 K: ngspice 45 takes a resistor's `temp=` as an offset from
+TNOM (27 C) for its noise, so the reported nf_gm is 0.05-0.08 dB high at the
+CI corners and its XCHECK FAILs until the bench puts them at 290 K.
 The milestone report with every row's decision is `docs/milestone1.md`.
 
 ## Plots
