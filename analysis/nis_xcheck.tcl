@@ -20,7 +20,8 @@
 #          reported computation (input-referred noise over k T0 100 ohm). The
 #          source resistors here are at T0 = 290 K by dtemp (ngspice 45 takes a
 #          resistor's temp= as an offset from TNOM for its noise: the NF
-#          bench's temp=16.85 is 317 K at every simulation temperature); their
+#          bench's temp=16.85 was 317 K at every simulation temperature, until
+#          it took dtemp as well); their
 #          noise temperature, (rsp^2 + rsn^2) / (4 k 100 |H|^2) with H the .ac
 #          transfer from the 1 V differential EMF, must come out 290 K or the
 #          run stops. The output noise over |H|^2 4 k T0 100 ohm is printed

@@ -58,10 +58,10 @@ output noise over the source resistors' part of it, the source at 290 K;
 `analysis/nis_xcheck.tcl`, at the three CI corners in `make test`),
 `make nis-xfault` (errors planted in the reported S11 and NF that those
 records must catch), `make nis-fault` (planted fault), `make tune` (code
-search at every corner). The NF bench's source resistors (`temp=16.85`) are
-at 317 K, not 290 K: ngspice 45 takes a resistor's `temp=` as an offset from
-TNOM (27 C) for its noise, so the reported nf_gm is 0.05-0.08 dB high at the
-CI corners and its XCHECK FAILs until the bench puts them at 290 K.
+search at every corner). The NF XCHECK found the NF bench's source resistors
+(`temp=16.85`) at 317 K, not 290 K (ngspice 45 takes a resistor's `temp=` as
+an offset from TNOM, 27 C, for its noise): the bench now sets them with
+`dtemp={16.85-TEMP}`, and nf_gm fell 0.05-0.08 dB (tt 27 8.17 -> 8.11 dB).
 The milestone report with every row's decision is `docs/milestone1.md`.
 
 ## Plots
