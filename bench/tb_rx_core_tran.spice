@@ -15,11 +15,10 @@
 * Supplies: vdda, vddlo, vddd 1.8 V; a tone of SUPA (V peak) at 1 MHz on vdda
 *   and SUPD on vddd (0 for none).
 * Writes tran_raw.tsv: time, v(ifip)-v(ifin), v(ifqp)-v(ifqn), i(vdda), i(vddlo),
-*   igd on a uniform grid of TMAX (1/64 of the LO period). igd (VIEW=sch) is
-*   nis_gm's differential output current at RF, the channel currents of the
-*   eight offset-pair devices on its outputs (@RFSAVE@/@RFLET@ from
-*   checks/rx_bench.tcl), for the cross-check of supp_blk and gss_drop at RF;
-*   0 at VIEW=pex, where the extracted devices have other names.
+*   igd on a uniform grid of TMAX (1/64 of the LO period). igd is nis_gm's
+*   differential output at RF, v(gop) - v(gon) across the mixer's input (the
+*   RF save and let lines come from checks/rx_bench.tcl rfprobe), for the
+*   cross-check of supp_blk and gss_drop at RF.
 .lib @PDKLIB@ @LIB@
 .temp @TEMP@
 .option seed=@SEED@
@@ -61,6 +60,6 @@ let vq = v(ifqp) - v(ifqn)
 let idda = -i(VDDA)
 let idlo = -i(VDDLO)
 @RFLET@
-wrdata @OUT@/tran_raw.tsv vi vq idda idlo igd
+wrdata @OUT@/tran_raw.tsv vi vq idda idlo igd isw
 .endc
 .end

@@ -348,15 +348,15 @@ XAND li lq lib lqb lo0 lo1 lo2 lo3 vddlo vsslo lo_and4}]
         if {[lindex $rows end 0] < 0.999 * $tstop} { error "run $tag stopped at [lindex $rows end 0] s before $tstop s" }
         # decimate to 1/8 of the LO period (every 8th point of the 1/64 grid):
         # the LO ripple then aliases onto DC and multiples of the LO only
-        set wi {}; set wq {}; set wg {}; set k 0; set idda 0.0; set idlo 0.0; set nn 0
+        set wi {}; set wq {}; set wg {}; set ws {}; set k 0; set idda 0.0; set idlo 0.0; set nn 0
         foreach r $rows {
-            lassign $r t vi vq ia il ig
+            lassign $r t vi vq ia il ig is
             if {$t < $tset} continue
             set idda [expr {$idda + $ia}]; set idlo [expr {$idlo + $il}]; incr nn
             if {$k % 8 == 0} { lappend wi [list $t $vi]; lappend wq [list $t $vq] }
             # nis_gm's RF output current, 16 points per LO period (Nyquist 8 x LO:
             # 8 x LO itself folds onto DC, the tones fitted lie below)
-            if {$k % 4 == 0} { lappend wg [list $t $ig] }
+            if {$k % 4 == 0} { lappend wg [list $t $ig]; lappend ws [list $t $is] }
             incr k
         }
         # the operating point: the first sample (every switch on at t = 0)
@@ -373,14 +373,20 @@ XAND li lq lib lqb lo0 lo1 lo2 lo3 vddlo vsslo lo_and4}]
         if {[dict get $d EB] > 0} {
             dict set res blocker_i [dict get $fi amp $fb]
         }
-        # nis_gm's output current at the RF blocker and wanted frequencies, in
-        # the same transient (the cross-check of supp_blk and gss_drop at RF)
-        if {[dict get $d RFSAVE] ne ""} {
+        # nis_gm's output at the RF blocker and wanted frequencies, in the same
+        # transient (the cross-check of supp_blk and gss_drop at RF)
+        if {[dict get $d RFLET] ne ""} {
             set fr [rxfit::fit $wg [rftones $d]]
             dict set res rf_wanted [dict get $fr amp [dict get $d FW]]
             dict set res rf_res [dict get $fr rms_res]
             dict set res rf_rms [dict get $fr rms]
             if {[dict get $d EB] > 0} { dict set res rf_blocker [dict get $fr amp [dict get $d FB]] }
+            if {[dict get $d VIEW] eq "sch"} {
+                set fs [rxfit::fit $ws [rftones $d]]
+                dict set res sw_wanted [dict get $fs amp [dict get $d FW]]
+                dict set res sw_res [dict get $fs rms_res]; dict set res sw_rms [dict get $fs rms]
+                if {[dict get $d EB] > 0} { dict set res sw_blocker [dict get $fs amp [dict get $d FB]] }
+            }
         }
         if {[lsearch -real $fl 1e6] >= 0} { dict set res sup_i [dict get $fi amp 1e6] }
         set f [resfile $d $case]
@@ -393,18 +399,25 @@ XAND li lq lib lqb lo0 lo1 lo2 lo3 vddlo vsslo lo_and4}]
         return $res
     }
 
-    # the probe of nis_gm's differential RF output current: the channel
-    # currents of the offset-pair devices on outp minus those on outn
-    # (@m...[id]: into the drain; the output current is minus their sum);
-    # schematic view only (the extracted devices are named otherwise)
+    # the probe of nis_gm's differential RF output: its output voltage across
+    # the mixer's input, v(gop) - v(gon) in rx_core. The mixer and TIA load is
+    # the same in linear and nonlinear mode, so this voltage's ratios between
+    # the modes are those of the current nis_gm delivers into the mixer.
+    # (The offset-pair devices' channel currents, @m...[id], were tried first:
+    # at 0.8 GHz about half of the channel current goes into the output node's
+    # capacitance, so their ratios are not the delivered current's: 17.2 /
+    # 1.8 dB at tt 27 against 22.2 / 5.5 dB at the IF.)
     proc rfprobe {d} {
-        if {[dict get $d VIEW] ne "sch"} { return [list "" "let igd = 0 * v(ifip)"] }
-        set P {xmpa1 pfet xmpb1 pfet xmna1 nfet xmnb1 nfet}
-        set N {xmpa2 pfet xmpb2 pfet xmna2 nfet xmnb2 nfet}
-        set all {}; set sp {}; set sn {}
-        foreach {n t} $P { set v "@m.x1.xgm.$n.msky130_fd_pr__${t}_01v8_lvt\[id\]"; lappend all $v; lappend sp $v }
-        foreach {n t} $N { set v "@m.x1.xgm.$n.msky130_fd_pr__${t}_01v8_lvt\[id\]"; lappend all $v; lappend sn $v }
-        return [list "save all [join $all]" "let igd = ([join $sn { + }]) - ([join $sp { + }])"]
+        # and, schematic view, the channel currents of the mixer's switches on
+        # gop minus those on gon: the current nis_gm delivers into the mixer
+        # (NMOS @m...[id], into the netlist drain, which is the RF side)
+        if {[dict get $d VIEW] ne "sch"} { return [list "" "let igd = v(x1.gop) - v(x1.gon)\nlet isw = 0 * igd"] }
+        set all {}; set terms {}
+        foreach {n sgn} {xs0p + xs1p + xs2p + xs3p + xs0n - xs1n - xs2n - xs3n -} {
+            set v "@m.x1.xmix.$n.msky130_fd_pr__nfet_01v8_lvt\[id\]"
+            lappend all $v; lappend terms "$sgn $v"
+        }
+        return [list "save all [join $all]" "let igd = v(x1.gop) - v(x1.gon)\nlet isw = 0 [join $terms { }]"]
     }
     # the tones of nis_gm's RF output current: the blocker, the wanted, the LO
     # (feedthrough), intermodulation, odd harmonics of the blocker (the zig-zag),
@@ -461,15 +474,21 @@ proc rx_main {argv} {
             set imp [expr {$sn - $sl}]
             puts [format "SIRSUM %s %sC pb=%s: blocker suppression %.2f dB (thesis %.1f at 5.3 dBm), wanted drop %.2f dB, SIR improvement %.2f dB (thesis %.1f at 5.3 dBm)" \
                 [dict get $d LIB] [dict get $d TEMP] $pb $supp $rx::thesis_supp $drop $imp $rx::thesis_sir_imp]
-            # the same ratios at RF, from nis_gm's output current in the same
-            # three transients (schematic view: rx::rfprobe)
+            # the same ratios at RF, from nis_gm's output into the mixer in the
+            # same three transients (rx::rfprobe)
             set rfx [expr {[dict exists $rl rf_blocker] && [dict exists $rn rf_blocker] && [dict exists $r0 rf_wanted]}]
+            if {[dict exists $rl sw_blocker] && [dict exists $rn sw_blocker]} {
+                puts [format "SIRSW %s %sC: the mixer switches' channel current: blocker %.3f / %.3f mA (suppression %.2f dB), wanted %.2f / %.2f uA (drop %.2f dB)" \
+                    [dict get $d LIB] [dict get $d TEMP] [expr {1e3 * [dict get $rl sw_blocker]}] [expr {1e3 * [dict get $rn sw_blocker]}] \
+                    [expr {20.0 * log10([dict get $rl sw_blocker] / [dict get $rn sw_blocker])}] \
+                    [expr {1e6 * [dict get $r0 sw_wanted]}] [expr {1e6 * [dict get $rn sw_wanted]}] [expr {20.0 * log10([dict get $r0 sw_wanted] / [dict get $rn sw_wanted])}]]
+            }
             if {$rfx} {
                 set rsupp [expr {20.0 * log10([dict get $rl rf_blocker] / [dict get $rn rf_blocker])}]
                 set rdrop [expr {20.0 * log10([dict get $r0 rf_wanted] / [dict get $rn rf_wanted])}]
-                puts [format "SIRRF %s %sC pb=%s: at RF (nis_gm output current): blocker %.3f mA linear, %.3f mA nonlinear (suppression %.2f dB); wanted %.2f uA linear no blocker, %.2f uA nonlinear (drop %.2f dB); fit residual %.1f / %.1f / %.1f dB below the current" \
+                puts [format "SIRRF %s %sC pb=%s: at RF (nis_gm's output into the mixer): blocker %.1f mV linear, %.1f mV nonlinear (suppression %.2f dB); wanted %.3f mV linear no blocker, %.3f mV nonlinear (drop %.2f dB); fit residual %.1f / %.1f / %.1f dB below the signal" \
                     [dict get $d LIB] [dict get $d TEMP] $pb [expr {1e3 * [dict get $rl rf_blocker]}] [expr {1e3 * [dict get $rn rf_blocker]}] $rsupp \
-                    [expr {1e6 * [dict get $r0 rf_wanted]}] [expr {1e6 * [dict get $rn rf_wanted]}] $rdrop \
+                    [expr {1e3 * [dict get $r0 rf_wanted]}] [expr {1e3 * [dict get $rn rf_wanted]}] $rdrop \
                     [expr {20.0 * log10([dict get $r0 rf_rms] / [dict get $r0 rf_res])}] [expr {20.0 * log10([dict get $rl rf_rms] / [dict get $rl rf_res])}] [expr {20.0 * log10([dict get $rn rf_rms] / [dict get $rn rf_res])}]]
             }
             if {[dict exists $d MEAS] && $pb == 0} {
@@ -492,8 +511,8 @@ proc rx_main {argv} {
                 #     same run starts from: tol 10 % of it (a factor 2 is 100 %)
                 set fh [open "[file rootname [dict get $d MEAS]].xcheck" w]
                 if {$rfx} {
-                    puts $fh [format "supp_blk corner=%s temp=%s view=%s a=%.3f b=%.3f tol=%s how=IF_fit_of_the_SIR_bench_against_nis_gm_output_current_at_RF_same_transients" [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $supp $rsupp $rx::xtol_supp]
-                    puts $fh [format "gss_drop corner=%s temp=%s view=%s a=%.3f b=%.3f tol=%s how=IF_fit_of_the_SIR_bench_against_nis_gm_output_current_at_RF_same_transients" [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $drop $rdrop $rx::xtol_drop]
+                    puts $fh [format "supp_blk corner=%s temp=%s view=%s a=%.3f b=%.3f tol=%s how=IF_fit_of_the_SIR_bench_against_nis_gm_output_into_the_mixer_at_RF_same_transients" [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $supp $rsupp $rx::xtol_supp]
+                    puts $fh [format "gss_drop corner=%s temp=%s view=%s a=%.3f b=%.3f tol=%s how=IF_fit_of_the_SIR_bench_against_nis_gm_output_into_the_mixer_at_RF_same_transients" [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $drop $rdrop $rx::xtol_drop]
                 }
                 puts $fh [format "i_rf corner=%s temp=%s view=%s a=%.3f b=%.3f tol=%.3f how=transient_average_against_the_operating_point_of_the_same_run" [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $irf $irfop [expr {0.1 * $irfop}]]
                 close $fh
@@ -530,6 +549,7 @@ proc rx_main {argv} {
                 puts [format "%s I_vdda %.2f mA" $line [dict get $r idda]]
                 # worst over the seeds: the largest S11, coupling and current, the smallest rejection
                 dict for {k x} $v {
+                    if {$k eq "asup" && (![dict exists $w $k] || $x < [dict get $w $k])} { dict set w asup_seed $sd }
                     if {![dict exists $w $k]} { dict set w $k $x; continue }
                     dict set w $k [expr {$k eq "asup" ? min([dict get $w $k], $x) : max([dict get $w $k], $x)}]
                 }
@@ -538,7 +558,7 @@ proc rx_main {argv} {
                 set fh [open [dict get $d MEAS] a]
                 set x "mode=[dict get $d MODE] seeds=[expr {$sd0 == 1 ? $seeds : "$sd0-$seeds"}] source=rx_ac"
                 if {[dict exists $w s11]}  { bench::record $fh s11 $d [format %.2f [dict get $w s11]] $x }
-                if {[dict exists $w asup]} { bench::record $fh asup_rej $d [format %.2f [dict get $w asup]] "$x tone=1MHz" }
+                if {[dict exists $w asup]} { bench::record $fh asup_rej $d [format %.2f [dict get $w asup]] "$x tone=1MHz worst_seed=[dict get $w asup_seed]" }
                 if {[dict exists $w dsup]} { bench::record $fh dsup_coup $d [format %.2f [dict get $w dsup]] "$x tone=1MHz" }
                 bench::record $fh i_rf $d [format %.3f [dict get $w idda]] $x
                 close $fh
@@ -667,6 +687,27 @@ proc rx_main {argv} {
             if {[dict exists $d MEAS]} {
                 set fh [open [dict get $d MEAS] a]
                 bench::record $fh asup_rej $d [format %.2f $worst] "mode=nl seeds=[expr {$sd0 == 1 ? $seeds : "$sd0-$seeds"}] lopath=[dict get $d LOPATH] tone=1MHz source=rx_tran"
+                close $fh
+            }
+            # XMEAS: the cross-check of asup_rej (XCHECK): the small-signal
+            # bench (ac, the figure the row reports) at the same seeds against
+            # this transient difference while receiving; tol 3 dB (a factor 2
+            # is 6 dB; measured 10.1 against 11.4 dB at tt_mm 27 seed 4,
+            # docs/receiver.md: the static bench passes nis_gm's baseband
+            # current to the IF, the commutating mixer does not)
+            if {[dict exists $d XMEAS]} {
+                set sworst 1e9
+                for {set sd $sd0} {$sd <= $seeds} {incr sd} {
+                    set dd $d
+                    dict set dd SEED $sd; dict set dd PORTS vdda; dict set dd MODE nl
+                    set r [rx::ac $dd]
+                    set sworst [expr {min($sworst, -20.0 * log10(max([dict get $r asup_i], [dict get $r asup_q])))}]
+                }
+                puts [format "RXASUPX %s %sC seeds %s: small-signal bench %.2f dB, transient difference while receiving %.2f dB" \
+                    [dict get $d LIB] [dict get $d TEMP] "$sd0-$seeds" $sworst $worst]
+                set fh [open [dict get $d XMEAS] w]
+                puts $fh [format "asup_rej corner=%s temp=%s view=%s a=%.3f b=%.3f tol=3.0 how=small-signal_bench_against_the_transient_difference_while_receiving_(seeds_%s_of_%s)" \
+                    [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $sworst $worst "$sd0-$seeds" [dict get $d LIB]]
                 close $fh
             }
         }

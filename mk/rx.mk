@@ -104,10 +104,33 @@ rx-area-test: layout-rx_top
 RX_TEST_PVT := tt.27 ss.85 ff.-40
 RX_GATE_LONGRUNS := $(foreach p,$(RX_TEST_PVT),rx-run.$(p).g900) rx-run.tt.27.g400 \
                     $(foreach p,$(RX_TEST_PVT),rx-run.$(p).nl_0 rx-run.$(p).lin_0 rx-run.$(p).lin0)
+# gain_lin by another route at the CI corners (checks/rx_bench.tcl gainx: the
+# chain with the switches held x 2 sqrt2/pi against the transient at LO 0.9
+# GHz; XCHECK record rx_xgain_<c>.<t>.xcheck); about 10 s each
+rx-xgain.tt.27: rx-gain49.tt.27
+rx-xgain.ss.85: rx-gain900.ss.85
+rx-xgain.ff.-40: rx-gain900.ff.-40
+rx-xgain.%:
+	@$(RX_TCL) gainx CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) XLO=900e6 GAINMEAS=$(RXMEAS)/rx_gain_$*.meas XMEAS=$(RXMEAS)/rx_xgain_$*.xcheck
+# asup_rej by another route at tt 27 (checks/rx_bench.tcl asup XMEAS): the
+# transient difference while receiving (two transients, ideal LO phases,
+# ctrl_dac on vdda, 0.3 + 0.5 us) at the seed the small-signal bench found
+# worst, against that bench at the same seed; XCHECK rx_xasup_tt.27.xcheck
+rx-xasup.%: rx-ac.%
+	@sd=$$(sed -n 's/^asup_rej .*worst_seed=\([0-9]*\).*/\1/p' $(RXMEAS)/rx_ac_$*.meas); [ -n "$$sd" ] || { echo "rx-xasup: no worst seed in $(RXMEAS)/rx_ac_$*.meas"; exit 1; }; \
+	 $(RX_TCL) asup CORNER=$(call rx_c,$*) LIB=$(call rx_c,$*)_mm TEMP=$(call rx_t,$*) LEN=$(RXLEN) SEEDFROM=$$sd SEEDS=$$sd TWIN=0.5e-6 XMEAS=$(RXMEAS)/rx_xasup_$*.xcheck
+# planted errors the receiver's XCHECKs must catch (checks/rx_xfault.tcl, on
+# the records, no new runs)
+.PHONY: rx-xfault
+rx-xfault: $(addprefix rx-sir.,$(RX_TEST_PVT)) $(addprefix rx-xgain.,$(RX_TEST_PVT)) rx-area-test rx-xasup.tt.27
+	@$(TCLSH) checks/rx_xfault.tcl
+FAULT_TARGETS += rx-xfault
+
 .PHONY: rx-gate
-rx-gate: $(addprefix rx-write.,$(addsuffix .nl,$(RX_TEST_PVT))) $(addprefix rx-sir.,$(RX_TEST_PVT)) $(addprefix rx-ac.,$(RX_TEST_PVT)) \
+rx-gate: $(addprefix rx-xgain.,$(RX_TEST_PVT)) rx-xasup.tt.27 \
+ $(addprefix rx-write.,$(addsuffix .nl,$(RX_TEST_PVT))) $(addprefix rx-sir.,$(RX_TEST_PVT)) $(addprefix rx-ac.,$(RX_TEST_PVT)) \
          rx-gain49.tt.27 rx-gain900.ss.85 rx-gain900.ff.-40 rx-area-test
-TEST_FIRST   += $(RX_GATE_LONGRUNS)
+TEST_FIRST   += $(RX_GATE_LONGRUNS) rx-xasup.tt.27
 TEST_TARGETS += rx-gate
 
 # planted faults caught end to end (checks/rx_fault.tcl), at tt 27 C:

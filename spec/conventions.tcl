@@ -71,7 +71,7 @@ namespace eval conv {
         nis_test {20 1}   nis_long {200 1}
         lo_test  {30 1}   lo_long  {200 1}
         rx_test  {5 1}    rx_long  {5 1}
-        pex_rx_test {2 1} pex_rx_long {5 1}
+        pex_rx_test {5 1} pex_rx_long {5 1}
         pex_lo_test {5 1} pex_lo_long {30 1}
     }
     # VIEW=pex: the extraction each device corner is simulated with. Magic

@@ -21,11 +21,11 @@ figure asup_rej corner ss temp 85 view sch value 7.33 issue 17 \
 figure asup_rej corner ff temp -40 view sch value 4.53 issue 17 \
     reason {as at tt, worst at fast cold; worst of 5 seeds}
 figure asup_rej corner tt temp 27 view pex value 10.14 issue 17 \
-    reason {the schematic's supply paths, extracted; worst of 2 seeds}
-figure asup_rej corner ss temp 85 view pex value 14.13 issue 17 \
-    reason {the schematic's supply paths, extracted; worst of 2 seeds}
-figure asup_rej corner ff temp -40 view pex value 8.19 issue 17 \
-    reason {the schematic's supply paths, extracted; worst of 2 seeds}
+    reason {the schematic's supply paths, extracted; worst of 5 seeds}
+figure asup_rej corner ss temp 85 view pex value 12.67 issue 17 \
+    reason {the schematic's supply paths, extracted; worst of 5 seeds}
+figure asup_rej corner ff temp -40 view pex value 7.88 issue 17 \
+    reason {the schematic's supply paths, extracted; worst of 5 seeds}
 
 # --- blocker suppression end to end, and what the corner supply does (issue 15) ---
 figure supp_blk corner ff temp -40 view sch value 16.584 issue 15 \
@@ -34,19 +34,21 @@ figure gss_drop corner ss temp 85 view sch value 7.92 issue 15 \
     reason {SIR bench at 1.71 V (5.67 dB at 1.8 V, same code vc 38 id 10): the offset pairs lose headroom at slow hot under the mixer load}
 figure i_rf corner ff temp -40 view sch value 10.449 issue 15 \
     reason {linear mode with the 0 dBm blocker at 1.89 V (rx_tran average): Id 3.5 mA of the ff -40 code plus the TIAs; 9.8 mA at rest}
+figure i_rf corner ff temp -40 view pex value 10.013 issue 15 \
+    reason {the receiver with ctrl_dac at 1.89 V, extracted, nonlinear word: 9.79-10.01 mA over 5 seeds (seed 4 over)}
 fault halfpair value {NOT caught} issue 15 \
     reason {one offset pair's transistors at half width keep their offset (set by the level shifters): supp_blk does not move (docs/milestone1.md)}
 
 # --- transconductor noise, the source at T0 = 290 K, worst over the band (issue 16) ---
-figure nf_gm corner tt temp 27 view sch value 8.17 issue 16 \
+figure nf_gm corner tt temp 27 view sch value 8.11 issue 16 \
     reason {worst at 0.9 GHz with the source at 290 K (7.90 at 0.8 GHz with the source at 27 C): the bottom tail sinks give half the output noise}
-figure nf_gm corner ss temp 85 view sch value 8.86 issue 16 \
+figure nf_gm corner ss temp 85 view sch value 8.81 issue 16 \
     reason {as at tt, hot and at 1.71 V: the hot corners are the worst}
-figure nf_gm corner tt temp 27 view pex value 9.78 issue 16 \
+figure nf_gm corner tt temp 27 view pex value 9.74 issue 16 \
     reason {bottom tail sinks' noise and the source Gm lost to the extracted input wiring (9.91 -> 9.15 mS, docs/pex.md)}
-figure nf_gm corner ss temp 85 view pex value 11.02 issue 16 \
+figure nf_gm corner ss temp 85 view pex value 10.99 issue 16 \
     reason {as at tt, at 1.71 V}
-figure nf_gm corner ff temp -40 view pex value 8.34 issue 16 \
+figure nf_gm corner ff temp -40 view pex value 8.28 issue 16 \
     reason {as at tt, at 1.89 V}
 
 # --- the LO path after extraction (issue 18) ---
@@ -76,3 +78,105 @@ foreach {c t} {tt 27 ss 85 ff -40} {
 # --- area (issue 20) ---
 figure area corner tt temp 27 view layout value 1.71 issue 20 \
     reason {every cell drawn as one long row; the TIAs' 0.16 mm2 of MIM and ctrl_dac's 0.24 mm2 (docs/receiver.md, Area)}
+
+# --- figures only make (the main job) measures: its corners beyond the CI three ---
+figure quad_phase corner ss temp -40 view sch value missing issue 18 \
+    reason {the schematic divider stops dividing at 1.71 V, cold and slow, at LO 0.65-0.9 GHz (make, lo-long): no valid LO, no figure}
+figure i_lo_ctrl corner ss temp -40 view sch value missing issue 18 \
+    reason {the schematic divider stops dividing at 1.71 V, cold and slow, at LO 0.65-0.9 GHz (make, lo-long): no valid LO, no figure}
+figure quad_phase corner sf temp -40 view sch value missing issue 18 \
+    reason {the schematic divider stops dividing at 1.71 V, cold and slow, at LO 0.65-0.9 GHz (make, lo-long): no valid LO, no figure}
+figure i_lo_ctrl corner sf temp -40 view sch value missing issue 18 \
+    reason {the schematic divider stops dividing at 1.71 V, cold and slow, at LO 0.65-0.9 GHz (make, lo-long): no valid LO, no figure}
+figure supp_blk corner tt temp -40 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure gss_drop corner tt temp -40 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure supp_blk corner tt temp 27 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure gss_drop corner tt temp 27 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure supp_blk corner tt temp 85 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure gss_drop corner tt temp 85 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure nf_gm corner tt temp 85 view sch value 8.96 issue 16 \
+    reason {source at 290 K, worst over the band: the hot and skewed corners, bottom tail sinks' noise (make, nis-ac-long)}
+figure supp_blk corner ss temp -40 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure gss_drop corner ss temp -40 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure supp_blk corner ss temp 27 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure gss_drop corner ss temp 27 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure supp_blk corner ss temp 85 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure gss_drop corner ff temp -40 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure supp_blk corner ff temp 27 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure gss_drop corner ff temp 27 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure nf_gm corner ff temp 27 view sch value 8.13 issue 16 \
+    reason {source at 290 K, worst over the band: the hot and skewed corners, bottom tail sinks' noise (make, nis-ac-long)}
+figure supp_blk corner ff temp 85 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure gss_drop corner ff temp 85 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure nf_gm corner ff temp 85 view sch value 9.286 issue 16 \
+    reason {source at 290 K, worst over the band: the hot and skewed corners, bottom tail sinks' noise (make, nis-ac-long)}
+figure supp_blk corner sf temp -40 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure gss_drop corner sf temp -40 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure supp_blk corner sf temp 27 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure gss_drop corner sf temp 27 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure nf_gm corner sf temp 27 view sch value 8.291 issue 16 \
+    reason {source at 290 K, worst over the band: the hot and skewed corners, bottom tail sinks' noise (make, nis-ac-long)}
+figure supp_blk corner sf temp 85 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure gss_drop corner sf temp 85 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure nf_gm corner sf temp 85 view sch value 9.084 issue 16 \
+    reason {source at 290 K, worst over the band: the hot and skewed corners, bottom tail sinks' noise (make, nis-ac-long)}
+figure supp_blk corner fs temp -40 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure gss_drop corner fs temp -40 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure supp_blk corner fs temp 27 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure gss_drop corner fs temp 27 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure supp_blk corner fs temp 85 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure gss_drop corner fs temp 85 view sch value missing issue 15 \
+    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
+figure nf_gm corner fs temp 85 view sch value 9.594 issue 16 \
+    reason {source at 290 K, worst over the band: the hot and skewed corners, bottom tail sinks' noise (make, nis-ac-long)}
+figure nf_gm corner tt temp -40 view pex value 8.321 issue 16 \
+    reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}
+figure nf_gm corner tt temp 85 view pex value 10.994 issue 16 \
+    reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}
+figure nf_gm corner ss temp -40 view pex value 8.726 issue 16 \
+    reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}
+figure nf_gm corner ss temp 27 view pex value 9.89 issue 16 \
+    reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}
+figure nf_gm corner ff temp 27 view pex value 9.824 issue 16 \
+    reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}
+figure nf_gm corner ff temp 85 view pex value 11.493 issue 16 \
+    reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}
+figure nf_gm corner sf temp -40 view pex value 8.762 issue 16 \
+    reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}
+figure nf_gm corner sf temp 27 view pex value 10.021 issue 16 \
+    reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}
+figure nf_gm corner sf temp 85 view pex value 11.006 issue 16 \
+    reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}
+figure nf_gm corner fs temp -40 view pex value 8.177 issue 16 \
+    reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}
+figure nf_gm corner fs temp 27 view pex value 10.051 issue 16 \
+    reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}
+figure nf_gm corner fs temp 85 view pex value 12.059 issue 16 \
+    reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}

@@ -7,3 +7,7 @@ foreach {c t} {tt 27 ss 85 ff -40} {
     foreach id {supp_blk gss_drop} { need $id $c $t pex sir }
     need gain_lin $c $t pex
 }
+# nis_gm alone at pex at every corner (nis-ac-pex-long: S11, NF, I_RF)
+foreach c {tt ss ff sf fs} { foreach t {-40 27 85} {
+    foreach id {s11 nf_gm i_rf} { need $id $c $t pex }
+}}

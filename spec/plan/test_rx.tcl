@@ -12,3 +12,16 @@ foreach {c t} {tt 27 ss 85 ff -40} {
 }
 need area tt 27 layout
 fault rx_wrong_op
+# independent second measurements (XCHECK, checks/rx_bench.tcl): supp_blk and
+# gss_drop at RF from nis_gm's output current in the same SIR transients, i_rf
+# against the operating point of the same run, gain_lin against the chain with
+# the switches held x 2 sqrt2/pi; and the planted errors they must catch
+foreach {c t} {tt 27 ss 85 ff -40} {
+    foreach id {supp_blk gss_drop i_rf gain_lin} { xcheck $id $c $t sch }
+}
+foreach id {supp_blk gss_drop gain_lin} { foreach e {half sense} { fault xcheck_rx_${id}_$e } }
+fault xcheck_rx_i_rf_half
+xcheck area tt 27 layout
+fault xcheck_rx_area_half
+xcheck asup_rej tt 27 sch
+foreach e {half sense} { fault xcheck_rx_asup_rej_$e }

@@ -182,6 +182,32 @@ the receiver's SIR bench, `source=sir`); other records of it print as
 `make` (the main job) ends with the same checker on the long plan and exits
 non-zero on a FAIL that is not on the list.
 
+### Checks that cannot lie
+
+- `make gate-test` (in make test): every gate's case just past its limit,
+  `GATE` lines: the checker on every row and operator just inside and just
+  past its limit, non-numbers (NaN, +-Inf, empty, text), the worst of
+  repeated records and a planted min-for-max copy (`checks/gate_spec.tcl`);
+  the time-point budget, the receiver bench's operating-point ranges and the
+  REGWRITE comparison (`checks/gate_cases.tcl`); the DRC count (`gate-drc`)
+  and the LVS reading (`gate-lvs`) on `tests/cases/gate/`.
+- `make spec-test` (in make test): `../shared/BRIEF.md` held against
+  `spec/table.tcl` and the bench defaults (each figure's number, operator and
+  unit; the SIR stimulus; the band; the supply tones), and `spec/` against
+  make (CI corners, each corner's supply, Monte Carlo counts and seeds, the
+  plans, the extraction each device corner runs on): `SPECTEST` lines
+  (`checks/spec_test.tcl`); `make spec-fault` plants six errors on copies.
+- `XCHECK` lines: each figure measured a second way (`*.xcheck` records,
+  declared in the plans with `xcheck`, judged by the checker with the
+  tolerance written in the record): S11 by a transient, NF by the source
+  resistors' share of the output noise, supp_blk and gss_drop at RF (nis_gm's
+  output into the mixer in the same SIR transients), gain_lin by the chain
+  with the switches held times 2 sqrt2/pi, i_rf against the operating point,
+  asup_rej by the transient difference while receiving, area against the
+  placed cells' extent, and the LO figures (see the LO section). Each has
+  planted errors (`xcheck_*` faults: a figure halved, a sense swapped, min for
+  max) that must make it FAIL.
+
 ### Time and the simulation budget
 
 Every ngspice run appends its counts (time points, Newton iterations, wall
