@@ -67,3 +67,13 @@ gate-lvs:
 	@$(TCLSH) checks/gate_lvs.tcl
 FAULT_TARGETS += gate-lvs
 gate-test: gate-lvs
+# the deep n-well gate's own cases (checks/gate_dnw.tcl on copies of the built
+# nis_gm layout in build/gate/dnw/<case>/, edited as .mag text): XMCGNP's box
+# one 5 nm step outside its dnwell rect must fail naming it, the dnwell edge on
+# the box edge and one step beyond must pass (the check asks for full cover,
+# margin 0), and a one-step gap in its tap guard ring must fail; the unedited
+# copy must pass or every case is void; GATE lines, about 4 s with the layout built
+.PHONY: gate-dnw
+gate-dnw: layout-nis_gm
+	@$(TCLSH) checks/gate_dnw.tcl
+gate-test: gate-dnw

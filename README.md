@@ -190,7 +190,12 @@ non-zero on a FAIL that is not on the list.
   repeated records and a planted min-for-max copy (`checks/gate_spec.tcl`);
   the time-point budget, the receiver bench's operating-point ranges and the
   REGWRITE comparison (`checks/gate_cases.tcl`); the DRC count (`gate-drc`)
-  and the LVS reading (`gate-lvs`) on `tests/cases/gate/`.
+  and the LVS reading (`gate-lvs`) on `tests/cases/gate/`. `gate-dnw`
+  (`checks/gate_dnw.tcl`) edits copies of the built nis_gm layout's `.mag`:
+  XMCGNP's box one 5 nm step outside its deep n-well, or a 5 nm gap in its
+  tap guard ring, must fail naming it, while the dnwell edge on the box edge
+  or one step beyond must pass (the deep n-well check asks for full cover,
+  no margin).
 - `make spec-test` (in make test): `../shared/BRIEF.md` held against
   `spec/table.tcl` and the bench defaults (each figure's number, operator and
   unit; the SIR stimulus; the band; the supply tones), and `spec/` against
