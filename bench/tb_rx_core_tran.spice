@@ -60,6 +60,6 @@ let vq = v(ifqp) - v(ifqn)
 let idda = -i(VDDA)
 let idlo = -i(VDDLO)
 @RFLET@
-wrdata @OUT@/tran_raw.tsv vi vq idda idlo igd isw
+wrdata @OUT@/tran_raw.tsv vi vq idda idlo igd
 .endc
 .end
