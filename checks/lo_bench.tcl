@@ -16,6 +16,8 @@
 #           build/fault/lo_no_clock.fault
 #   libcheck  the trimmed model library against the kit's full one (one run)
 #   report  gather the per-run lines into build/lo/report_<LEN>.txt and print
+#   xfault  planted errors in the cross-checks (below), on the data sweep and
+#           mc wrote (no simulation): build/fault/xcheck_lo_<error>.fault
 # Settings: CORNER TEMP VIEW LEN (bench.tcl), VDD (V), LO (GHz), CKDBM (dBm,
 # available power of the generator per side, or "off"), NMC, SEED0.
 #
@@ -26,7 +28,40 @@
 #
 # Run length: LEN=short settles 3 LO periods and measures 3 (Monte Carlo: 2
 # and 2), LEN=long settles 3 and measures 8. The runs start from the operating
-# point ngspice picks.
+# point ngspice picks. The settling time is the start-up check: lo::analyse
+# wants an edge of every signal in every period of the window, so a run must
+# give valid quadrature within the first 3 LO periods (lob::nset).
+#
+# Cross-checks (XCHECK records, VIEW=sch LEN=short only: build/meas/test/<tag>.xcheck;
+# the data they are computed from in build/lo/xdata_short/<tag>.tcl):
+#   quad_phase  the reported figure (pulse centres from the 50% crossings)
+#               against the phase of the fitted fundamental of the differential
+#               drives (lo::fit_iq), same run, same window: the sweep's LO 0.9
+#               GHz run, and the Monte Carlo's worst sample (each route takes
+#               its own worst over the samples). tol 0.1 deg. Honest difference
+#               (sch, 2026-12-16): nominal 0.009 / 0.040 / 0.001 deg, MC worst
+#               0.009 / 0.048 / 0.011 deg (tt 27 / ss 85 / ff -40), at most
+#               0.087 deg on any one of the 90 samples (ss); a halved MC worst
+#               is 0.125 deg (ff) or more from b. The nominal figure (0.003-
+#               0.012 deg) is too small for any tolerance to see it halved:
+#               the MC record catches that.
+#   i_lo_ctrl   the transient average of I(vddlo) at LO 0.9 GHz (+ register)
+#               against C*V*f from the netlists (analysis/lo_budget.tcl
+#               lobud::estimate) with the swings the run measured (+ the same
+#               register current, 1e-6..6e-4 mA). tol 15% of b. Honest
+#               difference (sch, 2026-12-16): b - a = +0.7 / +1.7 / -0.4 %
+#               (tt / ss / ff; C*V*f has no crowbar and no static current, its
+#               gate coefficient is an upper one); a halved current, or the LO
+#               band's least, is 50% or more of b away.
+# xfault plants, on the stored data, errors each cross-check must catch (its
+# XCHECK FAILs at every corner while the clean one PASSes there):
+#   phase_half      the reported phase error halved
+#   iq_swap         I and Q swapped (lo0, lo2 <-> lo1, lo3)
+#   rise_for_fall   each pulse's falling crossing replaced by its rising one
+#   min_for_max     the best Monte Carlo sample taken for the worst
+#   idd_half        the supply current halved
+#   idd_sign        the supply current's sense swapped (i(VDDLO) as ngspice gives it)
+#   idd_min_for_max the LO band's least current (LO 0.4 GHz) taken for its most
 #
 # Model library: the kit's combined sky130.lib.spice takes ~5 s to load per
 # run; the runs here load build/lo/sky130_lo.lib.spice instead, written below
@@ -39,6 +74,7 @@ source [file join $::ROOT checks bench.tcl]
 source [file join $::ROOT checks lo_meas.tcl]
 source [file join $::ROOT spec table.tcl]
 source [file join $::ROOT spec ctrl_word.tcl]
+source [file join $::ROOT analysis lo_budget.tcl]
 
 namespace eval lob {
     variable lorange {0.4 0.9}        ;# GHz, the brief's LO band
@@ -50,6 +86,16 @@ namespace eval lob {
     # a Q switch conduct together and short the I and Q paths of the mixer.
     variable ovl_limit 0.0
     variable trim [file join $::ROOT build lo sky130_lo.lib.spice]
+    # start-up: LO periods a run settles before its window (the window must
+    # be valid quadrature from its first period: lo::edges)
+    variable nset 3
+    # cross-check tolerances (header): quad_phase in deg, i_lo_ctrl a fraction of b
+    variable xtol_phase 0.1
+    variable xtol_idd 0.15
+    variable xfaults {
+        phase_half quad_phase rise_for_fall quad_phase iq_swap quad_phase min_for_max quad_phase
+        idd_half i_lo_ctrl idd_sign i_lo_ctrl idd_min_for_max i_lo_ctrl
+    }
 }
 
 # exit 1: the bench could not run (bad input, a tool or file missing);
@@ -113,7 +159,7 @@ proc lob::run {d tag {ic {}} {fulllib 0}} {
     if {!$fulllib} { set bench::lib [trimlib] }
     set lo [expr {[dict get $d LO] * 1e9}]
     set nmeas [expr {[dict get $d LEN] eq "long" ? 8 : 3}]
-    set nset 3
+    set nset $lob::nset
     if {[dict exists $d NMEAS]} { set nmeas [dict get $d NMEAS] }
     if {[dict exists $d NSET]} { set nset [dict get $d NSET] }
     set T [expr {1.0 / $lo}]
@@ -135,6 +181,16 @@ proc lob::run {d tag {ic {}} {fulllib 0}} {
     set files {}
     for {set k 0} {$k < [dict get $d NMC]} {incr k} { lappend files [file join $dir tran$k.tsv] }
     return [list $files $nmeas $dt]
+}
+
+# the overlap check: "" or why the phases overlap
+proc lob::overlap_check {R} {
+    variable ovl_limit
+    if {[dict get $R overlap] > $ovl_limit} {
+        return [format "overlap %.1f ps exceeds the limit %.1f ps (overlapping phases short the I and Q paths of the mixer)" \
+            [expr {1e12*[dict get $R overlap]}] [expr {1e12*$ovl_limit}]]
+    }
+    return ""
 }
 
 proc lob::limit {id} {
@@ -191,6 +247,7 @@ proc lob::sweep {d} {
     set tagb "lo_[dict get $d CORNER]_[dict get $d TEMP]_[dict get $d VDD]_[dict get $d LEN][vsfx $d]"
     set lines {}; set fails {}; set recs {}
     set vdd [dict get $d VDD]
+    set xd [dict create kind nominal corner [dict get $d CORNER] temp [dict get $d TEMP] view [dict get $d VIEW] vdd $vdd lo 0.9]
     # the LO band at the lab level, then the slow edge
     foreach {lo dbm what} [list 0.4 $lab_dbm lab 0.65 $lab_dbm lab 0.9 $lab_dbm lab 0.4 $slow_dbm slow-edge] {
         set dd [dict merge $d [list LO $lo CKDBM $dbm]]
@@ -202,15 +259,18 @@ proc lob::sweep {d} {
             continue
         }
         lappend lines [format "%-16s LO %.2f GHz %+3d dBm  %s  (%.1f s)" [pvt $d] $lo $dbm [fmt $R] $dt]
-        if {[dict get $R overlap] > $ovl_limit} {
-            lappend fails [format "overlap %.1f ps at LO %s GHz exceeds the limit %.1f ps (overlapping phases short the I and Q paths of the mixer)" \
-                [expr {1e12*[dict get $R overlap]}] $lo $ovl_limit]
-        }
+        set om [overlap_check $R]
+        if {$om ne ""} { lappend fails "$om at LO $lo GHz" }
         lappend recs [list quad_phase [dict get $R phase_err] "lo=$lo vdd=$vdd ckdbm=$dbm kind=nominal source=$what"]
+        if {$what eq "lab"} { dict set xd band $lo [dict get $R idd] }
         if {$lo == 0.9 && $what eq "lab"} {
             # the row: LO path (vddlo) + the control register (vddd, at rest)
             set ireg [regiddq $d ${tagb}_regiddq]
             set ilo [expr {1e3*[dict get $R idd]}]
+            dict set xd samples [list [xsample $R 0]]
+            dict set xd idd [dict get $R idd]
+            dict set xd reg $ireg
+            dict set xd est [idd_estimate $dd $R]
             lappend recs [list i_lo_ctrl [expr {$ilo + 1e3*$ireg}] [format "lo=%s vdd=%s ckdbm=%s lo_ma=%.5g reg_ma=%.3g source=lo_path+reg" $lo $vdd $dbm $ilo [expr {1e3*$ireg}]]]
             lappend lines [format "%-16s i_lo_ctrl at LO 0.9 GHz: LO path %.3f mA + register (vddd, at rest) %.3g mA = %.3f mA" [pvt $d] $ilo [expr {1e3*$ireg}] [expr {$ilo + 1e3*$ireg}]]
         }
@@ -238,6 +298,7 @@ proc lob::sweep {d} {
     }
     foreach r $recs { lassign $r id v x; bench::record $fh $id $d [format %.5g $v] $x }
     close $fh
+    xwrite $d $tagb $xd
 }
 
 proc lob::mc {d} {
@@ -255,12 +316,13 @@ proc lob::mc {d} {
     if {[dict get $d LEN] eq "short"} { dict set d NSET 2; dict set d NMEAS 2 }
     set tag "lomc_[dict get $d CORNER]_[dict get $d TEMP]_${vdd}_[dict get $d LEN]_[dict get $d SEED0][vsfx $d]"
     lassign [run $d $tag] files nmeas dt
-    set errs {}; set vals {}; set worst 0; set wseed ""; set fails {}; set ovl -1
+    set errs {}; set vals {}; set worst 0; set wseed ""; set fails {}; set ovl -1; set xs {}
     set seed [dict get $d SEED0]
     foreach f $files {
         if {[catch {lo::analyse $f [expr {[dict get $d LO]*1e9}] $vdd $nmeas} R]} {
             lappend fails "seed $seed: $R"
         } else {
+            lappend xs [xsample $R $seed]
             lappend errs [dict get $R phase_iq_signed]
             lappend vals [list $seed [dict get $R phase_err] [dict get $R phase_err_se]]
             if {[dict get $R phase_err] >= $worst} { set worst [dict get $R phase_err]; set wseed $seed }
@@ -279,7 +341,8 @@ proc lob::mc {d} {
             [pvt $d] $n [dict get $d SEED0] [expr {$seed-1}] [dict get $d LO] $worst $wseed $m [expr {3*$sd}] $se [expr {1e12*$ovl}] $dt [expr {$dt/[llength $files]}]]
     }
     foreach x $fails { lappend lines [format "%-16s MC FAIL %s" [pvt $d] $x] }
-    if {$ovl > $ovl_limit} { lappend fails [format "overlap %.1f ps in a Monte Carlo sample exceeds the limit %.1f ps" [expr {1e12*$ovl}] $ovl_limit] }
+    set om [overlap_check [dict create overlap $ovl]]
+    if {$om ne ""} { lappend fails "in a Monte Carlo sample: $om" }
     set f [open [file join $repdir $tag.txt] w]; puts $f [join $lines \n]; close $f
     puts [join $lines \n]
     set fh [open [file join $measdir $tag.meas] w]
@@ -296,6 +359,8 @@ proc lob::mc {d} {
     bench::record $fh quad_phase $d [format %.5g $worst] [format "lo=%s vdd=%s kind=mc_summary n=%d mean=%.4f sigma3=%.4f worst_seed=%s source=mc_worst" \
         [dict get $d LO] $vdd $n $m [expr {3*$sd}] $wseed]
     close $fh
+    xwrite $d $tag [dict create kind mc corner [dict get $d CORNER] temp [dict get $d TEMP] view [dict get $d VIEW] vdd $vdd lo [dict get $d LO] \
+        samples $xs reported $worst]
 }
 
 proc lob::one {d} {
@@ -358,8 +423,8 @@ proc lob::fault {d} {
                 set how "startup_check ($st start: $R)"; break
             }
             puts "fault $name, start $st: [fmt $R]"
-            if {[dict get $R overlap] > $ovl_limit} {
-                set how [format "overlap_check (%.1f ps > %.1f ps)" [expr {1e12*[dict get $R overlap]}] $ovl_limit]; break
+            if {[overlap_check $R] ne ""} {
+                set how [format "overlap_check (%.1f ps > %.1f ps)" [expr {1e12*[dict get $R overlap]}] [expr {1e12*$ovl_limit}]]; break
             }
             if {[dict get $R phase_err] > $lim} {
                 set how [format "quad_phase (%.3f deg > %s deg)" [dict get $R phase_err] $lim]; break
@@ -419,21 +484,159 @@ proc lob::report {d} {
     set h [open $rf w]
     puts $h "Quadrature LO path (lo_div2 + lo_and4), load: mixer4 itself (two nfet_01v8_lvt W=60 switches per phase, channels at the 0.9 V TIA input common mode)"
     puts $h "I/Q = phase of the differential Q drive (lo1,lo3) minus that of I (lo0,lo2) minus 90 deg, from pulse centres at vdd/2"
-    puts $h "overlap: adjacent 25% phases both above vdd/2 (limit $lob::ovl_limit ps); negative = gap"
+    puts $h "overlap: adjacent 25% phases both above vdd/2 (limit [format %.1f [expr {1e12*$lob::ovl_limit}]] ps); negative = gap"
     puts -nonewline $h $out
     close $h
     set h [open $rf]; puts -nonewline [read $h]; close $h
 }
 
+# ---------------------------------------------------------------- cross-checks
+# what the cross-checks keep of one analysed run: both routes' inputs
+proc lob::xsample {R seed} {
+    set x [dict create seed $seed phase_err [dict get $R phase_err] fit [dict get $R phase_fit_signed]]
+    foreach k {0 1 2 3} { dict set x phi$k [dict get $R phi$k]; dict set x rphi$k [dict get $R rphi$k] }
+    return $x
+}
+
+# C*V*f of the LO path as the run simulated it (A): its netlists, its supply,
+# LO and channel voltage, and the swings of the nodes it wrote
+proc lob::idd_estimate {d R} {
+    set swing {}
+    foreach nm {lo0 lo1 lo2 lo3 i q ib qb} { dict set swing $nm [list [dict get $R vlo_$nm] [dict get $R vhi_$nm]] }
+    set f [open [file join $::ROOT bench tb_lo_tran.spice]]; set b [read $f]; close $f
+    if {![regexp {\mvch=([0-9.]+)} $b -> vch]} { error "bench/tb_lo_tran.spice: no vch parameter" }
+    set E [lobud::estimate [list [bench::cell_path lo_div2 $d] [bench::cell_path lo_and4 $d]] [list [bench::cell_path mixer4 $d]] \
+        [dict get $d VDD] [expr {[dict get $d LO]*1e9}] $vch $swing]
+    return [dict get $E i]
+}
+
+proc lob::xdir {d} { return [file join $::ROOT build lo xdata_[dict get $d LEN]] }
+
+# the data and the XCHECK records of one sweep or Monte Carlo: schematic only
+# (the C*V*f route reads the schematic netlists), LEN=short only (the CI
+# corners make test plans; the honest difference at the other corners and over
+# 200 samples is not measured yet)
+proc lob::xwrite {d tag xd} {
+    if {[dict get $d VIEW] ne "sch" || [dict get $d LEN] ne "short"} return
+    set dir [xdir $d]; file mkdir $dir
+    set f [open [file join $dir $tag.tcl] w]; puts $f $xd; close $f
+    set meas [lindex [outdirs $d] 0]
+    set f [open [file join $meas $tag.xcheck] w]
+    foreach r [xrecords $xd none] { puts $f [xline $xd $r] }
+    close $f
+}
+
+proc lob::xline {xd r} {
+    lassign $r id a b tol how extra
+    format "%s corner=%s temp=%s view=%s a=%.6g b=%.6g tol=%.4g how=%s%s" $id [dict get $xd corner] [dict get $xd temp] [dict get $xd view] $a $b $tol $how $extra
+}
+
+# the cross-check records of one data set with a planted error (none: the
+# real ones): list of {id a b tol how extra}
+proc lob::xrecords {xd fault} {
+    variable xtol_phase; variable xtol_idd
+    set out {}
+    # quad_phase: route a as lo_meas computes it (lo::iq_error), route b the fit
+    set ea {}; set eb {}
+    foreach x [dict get $xd samples] {
+        set p [list [dict get $x phi0] [dict get $x phi1] [dict get $x phi2] [dict get $x phi3]]
+        switch $fault {
+            iq_swap       { lassign $p p0 p1 p2 p3; set p [list $p1 $p0 $p3 $p2] }
+            rise_for_fall { set p [list [dict get $x rphi0] [dict get $x rphi1] [dict get $x rphi2] [dict get $x rphi3]] }
+        }
+        set e [expr {abs([lo::iq_error {*}$p])}]
+        if {$fault eq "none" && abs($e - [dict get $x phase_err]) > 1e-9} {
+            error "cross-check: route a ([format %.6f $e] deg) is not the reported figure ([dict get $x phase_err] deg), seed [dict get $x seed]"
+        }
+        lappend ea [list $e [dict get $x seed]]
+        lappend eb [list [expr {abs([dict get $x fit])}] [dict get $x seed] [dict get $x fit]]
+    }
+    set ea [lsort -real -index 0 $ea]; set eb [lsort -real -index 0 $eb]
+    lassign [expr {$fault eq "min_for_max" ? [lindex $ea 0] : [lindex $ea end]}] a sa
+    if {$fault eq "phase_half"} { set a [expr {$a / 2.0}] }
+    lassign [lindex $eb end] b sb bs
+    if {[dict get $xd kind] eq "mc"} {
+        set how "worst_I-to-Q_error_of_[llength $ea]_Monte_Carlo_samples_at_LO_[dict get $xd lo]_GHz:_50%_crossing_pulse_centres_vs_phase_of_the_fitted_fundamental_of_lo0-lo2_and_lo1-lo3,_each_route_its_own_worst"
+        set extra [format " a_seed=%s b_seed=%s b_signed=%.5f" $sa $sb $bs]
+    } else {
+        set how "I-to-Q_error_at_LO_[dict get $xd lo]_GHz_nominal:_50%_crossing_pulse_centres_vs_phase_of_the_fitted_fundamental_of_lo0-lo2_and_lo1-lo3,_same_window"
+        set extra [format " b_signed=%.5f" $bs]
+    }
+    lappend out [list quad_phase $a $b $xtol_phase $how $extra]
+    # i_lo_ctrl (the sweep only): transient average vs C*V*f, register on both
+    if {[dict exists $xd idd]} {
+        set ilo [dict get $xd idd]
+        switch $fault {
+            idd_half        { set ilo [expr {$ilo / 2.0}] }
+            idd_sign        { set ilo [expr {-$ilo}] }
+            idd_min_for_max { set ilo [tcl::mathfunc::min {*}[dict values [dict get $xd band]]] }
+        }
+        set reg [dict get $xd reg]
+        set a [expr {1e3 * ($ilo + $reg)}]
+        set b [expr {1e3 * ([dict get $xd est] + $reg)}]
+        set how "I(vddlo)_at_LO_[dict get $xd lo]_GHz_+_register:_transient_average_vs_C*V*f_from_the_netlists_(lobud::estimate,_analysis)_with_the_run's_swings"
+        lappend out [list i_lo_ctrl $a $b [format %.3g [expr {$xtol_idd * abs($b)}]] $how [format " reg_ma=%.3g" [expr {1e3*$reg}]]]
+    }
+    return $out
+}
+
+# planted errors in the cross-checks, on the data the last sweep and mc runs
+# wrote (build/lo/xdata_<LEN>/): each must make its check's XCHECK FAIL at
+# every corner where the clean XCHECK PASSes; build/fault/xcheck_lo_<error>.fault,
+# the planted records in build/fault/xcheck_lo/<error>.xcheck
+proc lob::xfault {d} {
+    variable xfaults
+    set files [lsort [glob -nocomplain -directory [xdir $d] *.tcl]]
+    set sets {}
+    foreach fn $files { set f [open $fn]; lappend sets [string trim [read $f]]; close $f }
+    set pdir [file join $::ROOT build fault xcheck_lo]; file mkdir $pdir
+    set nnot 0
+    foreach {name id} $xfaults {
+        set fname xcheck_lo_$name
+        if {![llength $sets]} { writefault $fname "FAULT $fname NOT caught (no cross-check data in [xdir $d]: run make lo-test first)"; incr nnot; continue }
+        # per corner: did the clean check pass, did the planted one fail
+        set corners {}; set notes {}; set bad {}
+        set pf [open [file join $pdir $name.xcheck] w]
+        foreach xd $sets {
+            set c "[dict get $xd corner] [dict get $xd temp]"
+            if {$c ni $corners} { lappend corners $c; set clean($c) 1; set hit($c) 0; set why($c) {} }
+            foreach r0 [xrecords $xd none] r1 [xrecords $xd $name] {
+                if {[lindex $r1 0] ne $id} continue
+                lassign $r0 - a0 b0 t0
+                lassign $r1 - a1 b1 t1
+                puts $pf [xline $xd $r1]
+                if {abs($a0 - $b0) > $t0} { set clean($c) 0 }
+                if {abs($a1 - $b1) > $t1} {
+                    set hit($c) 1
+                    lappend why($c) [format "%s a=%.4g b=%.4g tol=%.3g FAIL" [dict get $xd kind] $a1 $b1 $t1]
+                }
+            }
+        }
+        close $pf
+        foreach c $corners {
+            if {!$clean($c)} { lappend bad "$c: the clean XCHECK fails already" } elseif {!$hit($c)} { lappend bad "$c: XCHECK still PASSes" } else { lappend notes "$c: [join $why($c) {, }]" }
+        }
+        if {[llength $bad]} {
+            writefault $fname "FAULT $fname NOT caught ([join $bad {; }])"; incr nnot
+        } else {
+            writefault $fname "FAULT $fname caught by xcheck_$id ([join $notes {; }]; clean XCHECK PASS at [llength $corners] corners)"
+        }
+    }
+    if {$nnot} { exit 1 }
+}
+
 # ---------------------------------------------------------------- main
-if {[llength $argv] < 1} { lob::die "usage: lo_bench.tcl sweep|mc|one|fault|badin|libcheck|report KEY=VALUE ..." }
-set job [lindex $argv 0]
-if {[catch {
-    set d [bench::settings [lrange $argv 1 end] {CKDBM 0}]
-    conv::check_number VDD [dict get $d VDD]
-    if {[dict get $d VDD] < 1.6 || [dict get $d VDD] > 2.0} { error "VDD=[dict get $d VDD] V: the LO supply is 1.8 V +-5%" }
-    if {$job ni {sweep mc one fault badin libcheck report}} { error "unknown job '$job'" }
-    lob::$job $d
-} msg]} {
-    lob::die $msg
+# run as a script (checks/gate_lo.tcl sources this file for its procs)
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 1} { lob::die "usage: lo_bench.tcl sweep|mc|one|fault|badin|libcheck|report|xfault KEY=VALUE ..." }
+    set job [lindex $argv 0]
+    if {[catch {
+        set d [bench::settings [lrange $argv 1 end] {CKDBM 0}]
+        conv::check_number VDD [dict get $d VDD]
+        if {[dict get $d VDD] < 1.6 || [dict get $d VDD] > 2.0} { error "VDD=[dict get $d VDD] V: the LO supply is 1.8 V +-5%" }
+        if {$job ni {sweep mc one fault badin libcheck report xfault}} { error "unknown job '$job'" }
+        lob::$job $d
+    } msg]} {
+        lob::die $msg
+    }
 }

@@ -3,6 +3,9 @@
 #   make lo-long    sign-off: all corners x temperatures x supplies, 200 samples
 #   make lo-fault   planted faults (a latch device at 1/4 width; keepers at 1/3; NOR nfets at 1/4)
 #   make lo-badin   bad input (clock out of range, clock missing)
+#   make lo-xfault  planted errors in the cross-checks (XCHECK) of quad_phase and
+#                   i_lo_ctrl, on the data lo-test wrote (its prerequisite; no
+#                   ngspice): build/fault/xcheck_lo_<error>.fault
 # Each CI corner runs at the supply that makes it worst: ss 85C at 1.71 V
 # (slowest), ff -40C at 1.89 V (most current), tt at 1.8 V.
 # Figures: build/lo/report_<short|long>.txt; records: build/meas/<test|long>/.
@@ -10,6 +13,11 @@
 # register's vddd current at rest (checks/lo_bench.tcl regiddq).
 # lo_bench exits 3 when a check failed and its figures were recorded as
 # missing (the spec checker then judges them); the pieces accept that.
+# At VIEW=sch LEN=short sweep and mc also write the cross-checks,
+# build/meas/test/<tag>.xcheck (quad_phase: crossings vs the fitted
+# fundamental; i_lo_ctrl: transient average vs C*V*f from the netlists), from
+# the data they keep in build/lo/xdata_short/ (checks/lo_bench.tcl header);
+# lo-test clears both first, so no record of an earlier run is judged.
 
 LO_TCL       := $(TCLSH) checks/lo_bench.tcl
 LO_TEST_PVT  := tt:27:1.8 ss:85:1.71 ff:-40:1.89
@@ -41,11 +49,11 @@ $(foreach p,$(sort $(LO_TEST_PVT) $(LO_LONG_PVT)),$(eval $(call lo_piece,$(p))))
 lo-l-libcheck:
 	@$(LO_TCL) libcheck LEN=long > $(B)/log/$@.log 2>&1 || { cat $(B)/log/$@.log; exit 1; }
 
-.PHONY: lo-test lo-long lo-fault lo-badin $(LO_TEST_PIECES) $(LO_LONG_PIECES)
+.PHONY: lo-test lo-long lo-fault lo-badin lo-xfault $(LO_TEST_PIECES) $(LO_LONG_PIECES)
 # the pieces run in parallel; the report is printed even when one fails, and
 # the target then fails
 lo-test:
-	@mkdir -p $(B)/log $(B)/meas/test; rm -rf $(B)/lo/short
+	@mkdir -p $(B)/log $(B)/meas/test; rm -rf $(B)/lo/short $(B)/lo/xdata_short; rm -f $(B)/meas/test/lo_*.xcheck $(B)/meas/test/lomc_*.xcheck
 	@st=0; $(MAKE) --no-print-directory -k $(LO_TEST_PIECES) || st=1; \
 	 $(LO_TCL) report LEN=short; \
 	 if [ $$st != 0 ]; then echo "lo-test: LO checks FAILED (see above and $(B)/log/lo-s-*.log)"; fi; exit $$st
@@ -64,6 +72,11 @@ lo-badin:
 	@mkdir -p $(B)/log $(B)/fault
 	@$(LO_TCL) badin > $(B)/log/$@.log 2>&1; tail -2 $(B)/log/$@.log
 
+# the cross-checks' planted errors need lo-test's data: it runs after it
+lo-xfault: lo-test
+	@mkdir -p $(B)/log $(B)/fault
+	@$(LO_TCL) xfault LEN=short > $(B)/log/$@.log 2>&1; rc=$$?; grep ^FAULT $(B)/log/$@.log; exit $$rc
+
 TEST_TARGETS  += lo-test
 LONG_TARGETS  += lo-long
-FAULT_TARGETS += lo-fault lo-badin
+FAULT_TARGETS += lo-fault lo-badin lo-xfault
