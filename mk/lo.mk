@@ -6,6 +6,10 @@
 #   make lo-xfault  planted errors in the cross-checks (XCHECK) of quad_phase and
 #                   i_lo_ctrl, on the data lo-test wrote (its prerequisite; no
 #                   ngspice): build/fault/xcheck_lo_<error>.fault
+#   make gate-lo    the LO checks just inside / just past their limits (overlap
+#                   0.0 ps, start-up within 3 LO periods, LO 0.4-0.9 GHz and
+#                   -10..0 dBm) on synthetic waveforms (checks/gate_lo.tcl,
+#                   tests/cases/gate/lo/; no ngspice, under a second)
 # Each CI corner runs at the supply that makes it worst: ss 85C at 1.71 V
 # (slowest), ff -40C at 1.89 V (most current), tt at 1.8 V.
 # Figures: build/lo/report_<short|long>.txt; records: build/meas/<test|long>/.
@@ -49,7 +53,7 @@ $(foreach p,$(sort $(LO_TEST_PVT) $(LO_LONG_PVT)),$(eval $(call lo_piece,$(p))))
 lo-l-libcheck:
 	@$(LO_TCL) libcheck LEN=long > $(B)/log/$@.log 2>&1 || { cat $(B)/log/$@.log; exit 1; }
 
-.PHONY: lo-test lo-long lo-fault lo-badin lo-xfault $(LO_TEST_PIECES) $(LO_LONG_PIECES)
+.PHONY: lo-test lo-long lo-fault lo-badin lo-xfault gate-lo $(LO_TEST_PIECES) $(LO_LONG_PIECES)
 # the pieces run in parallel; the report is printed even when one fails, and
 # the target then fails
 lo-test:
@@ -77,6 +81,9 @@ lo-xfault: lo-test
 	@mkdir -p $(B)/log $(B)/fault
 	@$(LO_TCL) xfault LEN=short > $(B)/log/$@.log 2>&1; rc=$$?; grep ^FAULT $(B)/log/$@.log; exit $$rc
 
-TEST_TARGETS  += lo-test
+gate-lo:
+	@$(TCLSH) checks/gate_lo.tcl
+
+TEST_TARGETS  += lo-test gate-lo
 LONG_TARGETS  += lo-long
 FAULT_TARGETS += lo-fault lo-badin lo-xfault
