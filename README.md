@@ -96,6 +96,20 @@ faults and the bad-input cases; per-phase figures land in
 `build/lo/report_<short|long>.txt`. The LO runs load a model library trimmed
 from the kit's own files (`build/lo/sky130_lo.lib.spice`, 0.1 s to load instead
 of 5 s); `make lo-long` compares it against the full library.
+Start-up: each run settles 3 LO periods and every signal must have both its
+edges in every period of the measured window (valid quadrature within 3 LO
+periods). At VIEW=sch `make lo-test` also writes cross-checks (`*.xcheck`,
+judged by the checker): quad_phase from the 50% crossings against the phase of the
+fitted fundamental of the differential drives (LO 0.9 GHz and the Monte
+Carlo's worst, tol 0.1 deg; measured apart by at most 0.048 deg), i_lo_ctrl's
+transient average against C*V*f from the netlists
+(`analysis/lo_budget.tcl`, tol 15%; measured apart by -0.4 to +1.7%).
+`make lo-xfault` (after lo-test, no simulation) plants errors each cross-check
+must catch (phase halved, I and Q swapped, rising edges for falling, best
+sample for worst; current halved, its sign, the band's least for its most);
+`make gate-lo` holds the overlap (0.0 ps), start-up and clock-range checks
+just inside and just past their limits on synthetic waveforms
+(`checks/gate_lo.tcl`, `tests/cases/gate/lo/`).
 
 ## Layout (Magic Tcl, one cell per file)
 
