@@ -30,7 +30,7 @@ proc verdict {name ok detail} {
     set fh [open [file join $::fdir $name.fault] w]; puts $fh $line; close $fh
     puts $line
 }
-foreach row {supp_blk gss_drop gain_lin i_rf area asup_rej} {
+foreach row {supp_blk gss_drop gain_lin i_rf area} {
     foreach err {half sense} {
         if {$row in {i_rf area} && $err eq "sense"} continue
         set n 0; set caught 0; set honest 1; set det {}

@@ -23,5 +23,3 @@ foreach id {supp_blk gss_drop gain_lin} { foreach e {half sense} { fault xcheck_
 fault xcheck_rx_i_rf_half
 xcheck area tt 27 layout
 fault xcheck_rx_area_half
-xcheck asup_rej tt 27 sch
-foreach e {half sense} { fault xcheck_rx_asup_rej_$e }

@@ -219,11 +219,14 @@ non-zero on a FAIL that is not on the list.
 - `XCHECK` lines: each figure measured a second way (`*.xcheck` records,
   declared in the plans with `xcheck`, judged by the checker with the
   tolerance written in the record): S11 by a transient, NF by the source
-  resistors' share of the output noise, supp_blk and gss_drop at RF (nis_gm's
-  output into the mixer in the same SIR transients), gain_lin by the chain
-  with the switches held times 2 sqrt2/pi, i_rf against the operating point,
-  asup_rej by the transient difference while receiving, area against the
-  placed cells' extent, and the LO figures (see the LO section). Each has
+  resistors' share of the output noise, gss_drop at RF (nis_gm's output into
+  the mixer in the same SIR transients), gain_lin by the chain
+  with the switches held times 2 sqrt2/pi, supp_blk by the Q output (at RF
+  the linear-mode TIA clipping makes the ratio another one: docs/receiver.md),
+  i_rf against the operating point, area against the placed cells' extent,
+  and the LO figures (see the LO section). Not yet: asup_rej and dsup_coup
+  (the transient difference while receiving, `make rx-xasup.tt.27`, differs
+  from the small-signal bench by 10.5 dB at the worst seed: docs/receiver.md). Each has
   planted errors (`xcheck_*` faults: a figure halved, a sense swapped, min for
   max) that must make it FAIL.
 

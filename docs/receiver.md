@@ -314,3 +314,42 @@ needs a floorplan in which the cells tile rather than share a row length.
 None of that was attempted on 2026-12-16: the
 receiver's figures (NF and the LO path at pex, the vdda rejection) came
 first.
+
+## Cross-checks: every figure measured a second way (issue 14, 2026-12-16)
+
+Each make test figure of the receiver has an XCHECK line (`*.xcheck` beside
+its record, judged by checks/spec_check.tcl with the tolerance written in the
+record) and planted errors that must make it FAIL (checks/rx_xfault.tcl: the
+figure halved, the sense swapped). Measured at tt 27 (schematic):
+
+| row | reported (a) | second route (b) | tol | route |
+|---|---|---|---|---|
+| gss_drop | 5.46 dB | 4.85 dB | 3 dB | nis_gm's output into the mixer at RF, v(gop) - v(gon), in the same three SIR transients |
+| supp_blk | 22.22 dB (I output) | 22.39 dB (Q output) | 1.5 dB | the Q output's fit in the same transients |
+| i_rf | 9.12 mA | 8.87 mA | 10 % | the operating point the same transient starts from |
+| gain_lin | 28.72 dB (LO 0.9 GHz, real LO path) | 29.15 dB | 1.5 dB | the chain with the switches held (lo0, lo1 on) at the wanted IF, x 2 sqrt2/pi (-0.91 dB): the 25 % commutation against the static split |
+| area | 1.710 mm2 | 1.677 mm2 | 5 % | the extent of the eight placed leaf cells (their own areas sum to 1.016 mm2) |
+
+supp_blk at RF does not give the IF's ratio, and that is a finding, not a
+tolerance: in linear mode the 0 dBm blocker clips the TIA (about 1 V peak at
+its output) and raises the mixer's input impedance, so nis_gm's output
+voltage at RF reads 640.7 mV linear against 17.9 mV nonlinear (31.1 dB), and
+the mixer switches' channel currents 2.46 against 0.36 mA (16.8 dB), against
+22.2 dB at the IF. No tolerance holds a 9 dB honest difference and still
+catches a factor of 2 (6 dB), so the row's second route is the Q channel.
+The first probe tried, the offset-pair devices' channel currents inside
+nis_gm, gave 17.2 / 1.8 dB: at 0.8 GHz about half of their current goes into
+the output node's capacitance.
+
+asup_rej has no XCHECK in make test yet. The transient difference while
+receiving (`make rx-xasup.tt.27`: two transients with and without 10 mV at
+1 MHz on vdda, ctrl_dac on vdda, ideal LO phases, 0.3 + 0.5 us) at the seed
+the small-signal bench finds worst, tt_mm 27 seed 5, gave 17.79 dB (I 1.290 mV,
+Q 0.103 mV for 10 mV, fit residual -86 dBV) against 7.25 dB from the
+small-signal bench: 10.5 dB apart, where seed 4 was 1.3 dB apart (11.4 against
+10.1 dB, above). The static bench holds lo0 and lo1 on and passes nis_gm's
+baseband differential current straight into the TIAs; switching chops it to
+the LO, and at seed 5 that current is what sets the static figure. Both fail
+the 30 dB row; which one the row should be judged by is issue 17's first
+question. The two transients took 369 and 312 s of one core (ctrl_dac in the
+transient), too much for make test beside what it holds.
