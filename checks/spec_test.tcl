@@ -146,7 +146,7 @@ if {![regexp {a ([0-9.]+) mV, ([0-9.]+) MHz tone on the digital supply} $brief -
     set amp [expr {$mv * 1e-3}]
     res "tone amplitude ac" [regexp "set tone [format %g $amp]\\M" $rxb] "brief $mv mV, rx_bench ac tone"
     res "tone amplitude asup" [regexp "SUPAMP\\\] : [format %g $amp]\\M" $rxb] "brief $mv mV, rx_bench asup SUPAMP default"
-    set fa [expr {[regexp {"ac lin 1 (\S+) (\S+)"} $rxb -> f1 f2] ? $f1 : "none"}]
+    set fa [expr {[regexp {"ac lin 1 ([0-9.eE+-]+) ([0-9.eE+-]+)"} $rxb -> f1 f2] ? $f1 : "none"}]
     res "tone frequency ac" [expr {[near $fa [expr {$mhz * 1e6}]] && [near $f2 $fa]}] "brief $mhz MHz, rx_bench ac at $fa Hz"
     set tb [slurp [file join $ROOT bench tb_rx_core_tran.spice]]
     set nsup [regexp -all "sin\\(@VDD@ @SUP\[AD\]@ ${mhz}meg " $tb]
