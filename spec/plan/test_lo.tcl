@@ -3,10 +3,6 @@
 #             Carlo samples at LO 0.9 GHz (the worst counts)
 # i_lo_ctrl:  LO path (divider, AND gates, drivers) at LO 0.9 GHz plus the
 #             control register's vddd current while receiving (clock held)
-# checks/spec_test.tcl reads the plans with need and fault only: there (and
-# only where the reader defines no xcheck) the xcheck lines are no-ops; the
-# checker (checks/spec_check.tcl plan::xcheck) holds every one of them
-if {[info commands xcheck] eq ""} { proc xcheck {args} {} }
 # xcheck: the same figures by a second route (checks/lo_bench.tcl header):
 #   quad_phase  50% crossings vs the fitted fundamental (LO 0.9 GHz nominal
 #               and the Monte Carlo's worst), tol 0.1 deg

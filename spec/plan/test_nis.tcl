@@ -21,9 +21,6 @@ fault halfpair
 # (nis-xfault: |S11| x0.5, the source current's sense reversed, the best
 # frequency for the worst; NF power x0.5, the source resistors at the
 # simulation temperature, k T in the divisor at it, the best frequency)
-# (checks/spec_test.tcl reads the plans for their figures and has no xcheck:
-# there it is a no-op; checks/spec_check.tcl brings its own)
-if {![llength [info commands xcheck]]} { proc xcheck {args} {} }
 foreach {c t} {tt 27 ss 85 ff -40} {
     foreach id {s11 nf_gm} { xcheck $id $c $t sch }
 }
