@@ -6,14 +6,19 @@
 # thread per run, fixed seeds), the seconds do: the limits are counts, the
 # seconds per iteration are printed beside them.
 #
-# Measured run (2026-12-16, make test, working tree at the issue-13 change,
-# 6 jobs on 8 cores), counts per stage {iterations time_points}:
-#   control   154831   32671      lo_path   228832   73093
-#   nis_gm   1720474  168048      pex       200640   62265
-#   receiver 5629760 1642646      gate           0       0
-#   total    7934537 1978723      (5283 s of ngspice, 0.666 ms per iteration)
-# Limits: the measured counts plus 10 %. The receiver's 13 transients (9 SIR
-# runs, 4 real-LO gain runs) are 71 % of the iterations.
+# Measured runs (2026-12-16), counts per stage {iterations time_points}:
+#   issue 13 (clean clone, 2 cores, CI: 2755 s):
+#     control   154831   32671      lo_path   228832   73093
+#     nis_gm   1720474  168048      pex       199608   62265
+#     receiver 5629760 1642646      gate           0       0
+#     total    7933505 1978723      (5136 s of ngspice, 0.647 ms per iteration)
+#   issue 14 additions (working tree, 4 jobs): nis_gm 1730039 171168 (the S11
+#   and NF cross-checks), pex 217813 62265 (5 mismatch seeds at pex, was 2),
+#   receiver 5634724 1642646 (the gain cross-checks), total 7966239 1981843
+# The pex stage's count moves by about 0.5 % between runs of the same decks
+# (199608 / 200640 at issue 13: the extraction is rerun each time).
+# Limits: the measured counts plus about 10 %. The receiver's 13 transients
+# (9 SIR runs, 4 real-LO gain runs) are 71 % of the iterations.
 #
 # limits: stage {iterations time_points}
 variable limits {
@@ -22,11 +27,11 @@ variable limits {
     layout   {10000    10000}
     lo_path  {252000   81000}
     nis_gm   {1893000  185000}
-    pex      {221000   69000}
+    pex      {240000   69000}
     receiver {6193000  1807000}
     other    {10000    10000}
 }
 variable total_limit 8728000
 # seconds per iteration of the reference run and what it was
-variable ref_s_per_iter 0.666e-3
-variable ref_note "make test, 6 jobs on 8 cores, 2026-12-16"
+variable ref_s_per_iter 0.647e-3
+variable ref_note "make test in a clean clone on 2 cores, 2026-12-16: 2755 s"

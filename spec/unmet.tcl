@@ -92,10 +92,6 @@ figure supp_blk corner tt temp -40 view sch value missing issue 15 \
     reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
 figure gss_drop corner tt temp -40 view sch value missing issue 15 \
     reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure supp_blk corner tt temp 27 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure gss_drop corner tt temp 27 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
 figure supp_blk corner tt temp 85 view sch value missing issue 15 \
     reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
 figure gss_drop corner tt temp 85 view sch value missing issue 15 \
@@ -109,10 +105,6 @@ figure gss_drop corner ss temp -40 view sch value missing issue 15 \
 figure supp_blk corner ss temp 27 view sch value missing issue 15 \
     reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
 figure gss_drop corner ss temp 27 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure supp_blk corner ss temp 85 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure gss_drop corner ff temp -40 view sch value missing issue 15 \
     reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
 figure supp_blk corner ff temp 27 view sch value missing issue 15 \
     reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}

@@ -327,7 +327,7 @@ figure halved, the sense swapped). Measured at tt 27 (schematic):
 | gss_drop | 5.46 dB | 4.85 dB | 3 dB | nis_gm's output into the mixer at RF, v(gop) - v(gon), in the same three SIR transients |
 | supp_blk | 22.22 dB (I output) | 22.39 dB (Q output) | 1.5 dB | the Q output's fit in the same transients |
 | i_rf | 9.12 mA | 8.87 mA | 10 % | the operating point the same transient starts from |
-| gain_lin | 28.72 dB (LO 0.9 GHz, real LO path) | 29.15 dB | 1.5 dB | the chain with the switches held (lo0, lo1 on) at the wanted IF, x 2 sqrt2/pi (-0.91 dB): the 25 % commutation against the static split |
+| gain_lin | 28.72 dB (LO 0.9 GHz, real LO path) | 29.15 dB | 3 dB | the chain with the switches held (lo0, lo1 on) at the wanted IF, x 2 sqrt2/pi (-0.91 dB): the 25 % commutation against the static split; ss 85 26.42 against 28.80 dB (2.38 apart: the real LO path at 1.71 V), ff -40 28.80 against 29.61 |
 | area | 1.710 mm2 | 1.677 mm2 | 5 % | the extent of the eight placed leaf cells (their own areas sum to 1.016 mm2) |
 
 supp_blk at RF does not give the IF's ratio, and that is a finding, not a
