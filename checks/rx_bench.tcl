@@ -485,8 +485,13 @@ proc rx_main {argv} {
                 close $fh
                 # independent second measurements (*.xcheck beside the record):
                 #   gss_drop: at the IF against the same ratio at RF (nis_gm's
-                #     output into the mixer, v(gop) - v(gon)): tol 3 dB (a factor
-                #     2 in the voltage ratio is 6 dB; 5.46 against 4.85 dB at tt 27)
+                #     output into the mixer, v(gop) - v(gon)), tol 3 dB (a factor
+                #     2 in the voltage ratio is 6 dB). Measured 5.46 / 7.92 / 3.96
+                #     dB at the IF against 4.85 / 4.95 / 4.97 dB at RF at tt 27 /
+                #     ss 85 / ff -40 (2026-12-16): at ss 85 (1.71 V) 3 dB of the
+                #     drop is after nis_gm, and a halved figure is caught there
+                #     by 0.05 dB only. The Q output's fit is no second route for
+                #     the wanted tone in the 1 us window: 7.16 / 6.99 / 8.27 dB.
                 #   supp_blk: the I output's fit against the Q output's in the
                 #     same transients, tol 1.5 dB. At RF the ratio is not the
                 #     IF's: in linear mode the blocker clips the TIA and raises

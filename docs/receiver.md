@@ -324,8 +324,8 @@ figure halved, the sense swapped). Measured at tt 27 (schematic):
 
 | row | reported (a) | second route (b) | tol | route |
 |---|---|---|---|---|
-| gss_drop | 5.46 dB | 4.85 dB | 3 dB | nis_gm's output into the mixer at RF, v(gop) - v(gon), in the same three SIR transients |
-| supp_blk | 22.22 dB (I output) | 22.39 dB (Q output) | 1.5 dB | the Q output's fit in the same transients |
+| gss_drop | 5.46 dB | 4.85 dB | 3 dB | nis_gm's output into the mixer at RF, v(gop) - v(gon), in the same three SIR transients; ss 85 7.92 against 4.95 dB (2.97 apart: at 1.71 V 3 dB of the drop is in the mixer and TIA, and a halved figure is caught by 0.05 dB only), ff -40 3.96 against 4.97 |
+| supp_blk | 22.22 dB (I output) | 22.39 dB (Q output) | 1.5 dB | the Q output's fit in the same transients; ss 85 25.82 / 26.00, ff -40 16.58 / 16.74 |
 | i_rf | 9.12 mA | 8.87 mA | 10 % | the operating point the same transient starts from |
 | gain_lin | 28.72 dB (LO 0.9 GHz, real LO path) | 29.15 dB | 3 dB | the chain with the switches held (lo0, lo1 on) at the wanted IF, x 2 sqrt2/pi (-0.91 dB): the 25 % commutation against the static split; ss 85 26.42 against 28.80 dB (2.38 apart: the real LO path at 1.71 V), ff -40 28.80 against 29.61 |
 | area | 1.710 mm2 | 1.677 mm2 | 5 % | the extent of the eight placed leaf cells (their own areas sum to 1.016 mm2) |
@@ -339,7 +339,10 @@ the mixer switches' channel currents 2.46 against 0.36 mA (16.8 dB), against
 catches a factor of 2 (6 dB), so the row's second route is the Q channel.
 The first probe tried, the offset-pair devices' channel currents inside
 nis_gm, gave 17.2 / 1.8 dB: at 0.8 GHz about half of their current goes into
-the output node's capacitance.
+the output node's capacitance. For gss_drop the Q output is no second route:
+its wanted-tone fit in the 1 us window gave 7.16 / 6.99 / 8.27 dB against the
+I output's 5.46 / 7.92 / 3.96 dB (the short window holds 0.7 period of the
+0.7 MHz tone; the long form's agreement with the short one is measured for I).
 
 asup_rej has no XCHECK in make test yet. The transient difference while
 receiving (`make rx-xasup.tt.27`: two transients with and without 10 mV at
