@@ -230,6 +230,10 @@ non-zero on a FAIL that is not on the list.
   planted errors (`xcheck_*` faults: a figure halved, a sense swapped, min for
   max) that must make it FAIL.
 
+- `docs/definitions.md`: each row's definition against what the field
+  expects (reference, output, EMF or pin, spot or band, static or while
+  receiving), and what is still open.
+
 ### Time and the simulation budget
 
 Every ngspice run appends its counts (time points, Newton iterations, wall
