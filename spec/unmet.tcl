@@ -80,95 +80,28 @@ figure area corner tt temp 27 view layout value 1.71 issue 20 \
     reason {every cell drawn as one long row; the TIAs' 0.16 mm2 of MIM and ctrl_dac's 0.24 mm2 (docs/receiver.md, Area)}
 
 # --- figures only make (the main job) measures: its corners beyond the CI three ---
-figure quad_phase corner ss temp -40 view sch value missing issue 18 \
-    reason {the schematic divider stops dividing at 1.71 V, cold and slow, at LO 0.65-0.9 GHz (make, lo-long): no valid LO, no figure}
-figure i_lo_ctrl corner ss temp -40 view sch value missing issue 18 \
-    reason {the schematic divider stops dividing at 1.71 V, cold and slow, at LO 0.65-0.9 GHz (make, lo-long): no valid LO, no figure}
-figure quad_phase corner sf temp -40 view sch value missing issue 18 \
-    reason {the schematic divider stops dividing at 1.71 V, cold and slow, at LO 0.65-0.9 GHz (make, lo-long): no valid LO, no figure}
-figure i_lo_ctrl corner sf temp -40 view sch value missing issue 18 \
-    reason {the schematic divider stops dividing at 1.71 V, cold and slow, at LO 0.65-0.9 GHz (make, lo-long): no valid LO, no figure}
-figure supp_blk corner tt temp -40 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure gss_drop corner tt temp -40 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure supp_blk corner tt temp 85 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure gss_drop corner tt temp 85 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure nf_gm corner tt temp 85 view sch value 8.96 issue 16 \
-    reason {source at 290 K, worst over the band: the hot and skewed corners, bottom tail sinks' noise (make, nis-ac-long)}
-figure supp_blk corner ss temp -40 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure gss_drop corner ss temp -40 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure supp_blk corner ss temp 27 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure gss_drop corner ss temp 27 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure supp_blk corner ff temp 27 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure gss_drop corner ff temp 27 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure nf_gm corner ff temp 27 view sch value 8.13 issue 16 \
-    reason {source at 290 K, worst over the band: the hot and skewed corners, bottom tail sinks' noise (make, nis-ac-long)}
-figure supp_blk corner ff temp 85 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure gss_drop corner ff temp 85 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure nf_gm corner ff temp 85 view sch value 9.286 issue 16 \
-    reason {source at 290 K, worst over the band: the hot and skewed corners, bottom tail sinks' noise (make, nis-ac-long)}
-figure supp_blk corner sf temp -40 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure gss_drop corner sf temp -40 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure supp_blk corner sf temp 27 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure gss_drop corner sf temp 27 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure nf_gm corner sf temp 27 view sch value 8.291 issue 16 \
-    reason {source at 290 K, worst over the band: the hot and skewed corners, bottom tail sinks' noise (make, nis-ac-long)}
-figure supp_blk corner sf temp 85 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure gss_drop corner sf temp 85 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure nf_gm corner sf temp 85 view sch value 9.084 issue 16 \
-    reason {source at 290 K, worst over the band: the hot and skewed corners, bottom tail sinks' noise (make, nis-ac-long)}
-figure supp_blk corner fs temp -40 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure gss_drop corner fs temp -40 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure supp_blk corner fs temp 27 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure gss_drop corner fs temp 27 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure supp_blk corner fs temp 85 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure gss_drop corner fs temp 85 view sch value missing issue 15 \
-    reason {no receiver code at this corner (spec/codes.tcl rx_table holds the CI corners): the SIR bench cannot run}
-figure nf_gm corner fs temp 85 view sch value 9.594 issue 16 \
-    reason {source at 290 K, worst over the band: the hot and skewed corners, bottom tail sinks' noise (make, nis-ac-long)}
-figure nf_gm corner tt temp -40 view pex value 8.321 issue 16 \
-    reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}
-figure nf_gm corner tt temp 85 view pex value 10.994 issue 16 \
-    reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}
-figure nf_gm corner ss temp -40 view pex value 8.726 issue 16 \
-    reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}
-figure nf_gm corner ss temp 27 view pex value 9.89 issue 16 \
-    reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}
-figure nf_gm corner ff temp 27 view pex value 9.824 issue 16 \
-    reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}
-figure nf_gm corner ff temp 85 view pex value 11.493 issue 16 \
-    reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}
-figure nf_gm corner sf temp -40 view pex value 8.762 issue 16 \
-    reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}
-figure nf_gm corner sf temp 27 view pex value 10.021 issue 16 \
-    reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}
-figure nf_gm corner sf temp 85 view pex value 11.006 issue 16 \
-    reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}
-figure nf_gm corner fs temp -40 view pex value 8.177 issue 16 \
-    reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}
-figure nf_gm corner fs temp 27 view pex value 10.051 issue 16 \
-    reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}
-figure nf_gm corner fs temp 85 view pex value 12.059 issue 16 \
-    reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}
+# (make, 2026-12-16: nis-long, nis-ac-pex-long, lo-long; the receiver's long
+# transients were not run: their CI-corner figures are the entries above)
+# nf_gm, the source at 290 K, worst over the band (nis-ac-long / nis-ac-pex-long)
+foreach {ct v} {{tt 85} 8.96 {ff 27} 8.13 {ff 85} 9.286 {sf 27} 8.291 {sf 85} 9.084 {fs 85} 9.594} {
+    figure nf_gm corner [lindex $ct 0] temp [lindex $ct 1] view sch value $v issue 16 \
+        reason {the hot and skewed corners: the bottom tail sinks' noise (make, nis-ac-long)}
+}
+foreach {ct v} {{tt -40} 8.321 {tt 85} 10.994 {ss -40} 8.726 {ss 27} 9.89 {ff 27} 9.824 {ff 85} 11.493 {sf -40} 8.762 {sf 27} 10.021 {sf 85} 11.006 {fs -40} 8.177 {fs 27} 10.051 {fs 85} 12.059} {
+    figure nf_gm corner [lindex $ct 0] temp [lindex $ct 1] view pex value $v issue 16 \
+        reason {extracted nis_gm: the sinks' noise and the source Gm lost to the input wiring (make, nis-ac-pex-long)}
+}
+# the schematic divider at 1.71 V, cold (lo-long): no valid LO, no figure
+foreach {c t} {ss -40 sf -40} {
+    foreach id {quad_phase i_lo_ctrl} {
+        figure $id corner $c temp $t view sch value missing issue 18 \
+            reason {the schematic divider stops dividing at 1.71 V, cold and slow, at LO 0.65-0.9 GHz (make, lo-long)}
+    }
+}
+# no receiver code (spec/codes.tcl rx_table holds the CI corners): no SIR figure
+foreach {c t} {tt -40 tt 85 ss -40 ss 27 ff 27 ff 85 sf -40 sf 27 sf 85 fs -40 fs 27 fs 85} {
+    foreach id {supp_blk gss_drop} {
+        figure $id corner $c temp $t view sch value missing issue 15 \
+            reason {no receiver code at this corner: the SIR bench cannot run}
+    }
+}
