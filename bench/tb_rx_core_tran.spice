@@ -15,13 +15,19 @@
 * Supplies: vdda, vddlo, vddd 1.8 V; a tone of SUPA (V peak) at 1 MHz on vdda
 *   and SUPD on vddd (0 for none).
 * Writes tran_raw.tsv: time, v(ifip)-v(ifin), v(ifqp)-v(ifqn), i(vdda), i(vddlo),
-*   igd on a uniform grid of TMAX (1/64 of the LO period). igd is nis_gm's
+*   igd on a uniform grid of TSAVE (4 x TMAX, 1/16 of the LO period; the step
+*   is at most TMAX = 1/64 of the LO period, the stored points interpolated
+*   onto the TSAVE grid: .options interp keeps a 20 us run's memory small).
+*   NETWR: the nets of checks/rx_bench.tcl slownets written to nets.tsv (long
+*   and reference runs: which nets are still moving). ICS: .ic lines of the
+*   warm start (spec/warm/*.tcl: the slow nets' settled values). igd is nis_gm's
 *   differential output at RF, v(gop) - v(gon) across the mixer's input (the
 *   RF save and let lines come from checks/rx_bench.tcl rfprobe), for the
 *   cross-check of supp_blk and gss_drop at RF.
 .lib @PDKLIB@ @LIB@
 .temp @TEMP@
 .option seed=@SEED@
+.options interp
 @CELL:nis_gm@
 @CELL:mixer4@
 @CELL:tia@
@@ -48,18 +54,19 @@ RCT  ct 0 1e9
 RSP  ep rfp 50
 RSN  en rfn 50
 @LOPHASES@
+@ICS@
 X1 rfp rfn ifip ifin ifqp ifqn lo0 lo1 lo2 lo3
 + iref_id iref_cg iref_ls ivc_nl ivc_lin vdda vssa vbn_rf vbp_rf rx_core
 .control
 set wr_singlescale
-@RFSAVE@
-tran @TMAX@ @TSTOP@ 0 @TMAX@
-linearize
+save @SAVES@
+tran @TSAVE@ @TSTOP@ 0 @TMAX@
 let vi = v(ifip) - v(ifin)
 let vq = v(ifqp) - v(ifqn)
 let idda = -i(VDDA)
 let idlo = -i(VDDLO)
 @RFLET@
 wrdata @OUT@/tran_raw.tsv vi vq idda idlo igd
+@NETWR@
 .endc
 .end

@@ -35,6 +35,8 @@ source [file join $::ROOT checks rx_fit.tcl]
 source [file join $::ROOT spec codes.tcl]
 source [file join $::ROOT spec ctrl_word.tcl]
 source [file join $::ROOT checks ctrl_reg_check.tcl]
+source [file join $::ROOT checks rx_warm.tcl]
+source [file join $::ROOT checks rx_settle.tcl]
 
 namespace eval rx {
     variable rls 4000.0
@@ -43,9 +45,11 @@ namespace eval rx {
     # tolerances of the cross-checks at RF (dB; checks/rx_bench.tcl sir)
     variable xtol_supp 1.5
     variable xtol_drop 3.0
+    # the short form against the 20 us reference (issue 24): 0.5 dB
+    variable xtol_ref 0.5
 
     proc settings {argv} {
-        set d [bench::settings $argv {LO 0.8e9 PW -54 PB 0 BLK 1 MODE lin LOPATH ideal SUPA 0 SUPD 0 RXNAME {} BIAS law SEED 1}]
+        set d [bench::settings $argv {LO 0.8e9 PW -54 PB 0 BLK 1 MODE lin LOPATH real SUPA 0 SUPD 0 RXNAME {} BIAS law SEED 1}]
         conv::check_value BIAS [dict get $d BIAS] {law dac}
         conv::check_number SEED [dict get $d SEED]
         if {![regexp {^[a-z0-9_]*$} [dict get $d RXNAME]]} { error "RXNAME '[dict get $d RXNAME]': lower-case letters, digits, _ only" }
@@ -62,9 +66,17 @@ namespace eval rx {
         # clock 0 dBm per side from 50 ohm: the level the LO checks verify
         dict set d CKEMF [expr {sqrt(8.0 * 50.0 * 1e-3)}]
         dict set d TEDGE 40p
+        # short form: warm start (checks/rx_warm.tcl), 0.3 us to settle the
+        # fast nets, a 1 us window in 2 parts for the settledness gate; long
+        # form: a cold start of 20 us, the window the last 4 periods of the
+        # 0.7 MHz wanted IF (14.29-20 us) in 4 parts, the slow nets written
+        # (NETS) for the warm start and the settling analysis
         set long [expr {[dict get $d LEN] eq "long"}]
-        if {![dict exists $d TSET]} { dict set d TSET [expr {$long ? 2e-6 : 0.3e-6}] }
-        if {![dict exists $d TWIN]} { dict set d TWIN [expr {$long ? 8e-6 : 1.0e-6}] }
+        if {![dict exists $d TSET]} { dict set d TSET [expr {$long ? 14.2857e-6 : 0.3e-6}] }
+        if {![dict exists $d TWIN]} { dict set d TWIN [expr {$long ? 5.7143e-6 : 1.0e-6}] }
+        if {![dict exists $d NPARTS]} { dict set d NPARTS [expr {$long ? 4 : 2}] }
+        if {![dict exists $d WARM]} { dict set d WARM [expr {$long ? 0 : 1}] }
+        if {![dict exists $d NETS]} { dict set d NETS $long }
         dict set d TSTOP [expr {[dict get $d TSET] + [dict get $d TWIN]}]
         # max step and the linearize grid: 1/64 of the LO period
         if {![dict exists $d TMAX]} { dict set d TMAX [format %.6g [expr {1.0 / $lo / 64.0}]] }
@@ -336,12 +348,31 @@ XDIV ckp ckn li lq lib lqb vddlo vsslo lo_div2
 XAND li lq lib lqb lo0 lo1 lo2 lo3 vddlo vsslo lo_and4}]
         }
         lassign [rfprobe $d] rfsave rflet
-        dict set d RFSAVE $rfsave
         dict set d RFLET $rflet
+        # stored grid: TSAVE = 4 x TMAX (interpolated, .options interp); the
+        # IF is sampled every 8 x TMAX (1/8 of the LO period: the LO ripple
+        # aliases onto DC and multiples of the LO only), nis_gm's RF output
+        # every 4 x TMAX (16 points per LO period)
+        dict set d TSAVE [format %.6g [expr {4.0 * [dict get $d TMAX]}]]
+        set saves {v(ifip) v(ifin) v(ifqp) v(ifqn) i(VDDA) i(VDDLO) v(x1.gop) v(x1.gon)}
+        set nets {}
+        if {[dict exists $d NETS] && [dict get $d NETS]} { set nets [slownets] }
+        foreach n $nets { lappend saves "v($n)" }
+        dict set d SAVES [join [concat $saves $rfsave]]
+        dict set d NETWR [expr {[llength $nets] ? "wrdata @OUT@/nets.tsv [join [lmap n $nets {set x v($n)}]]" : ""}]
+        dict set d NETWR [string map [list @OUT@ [file join $::ROOT build run "rx_[dict get $d RXNAME][dict get $d LEN]_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_$case"]] [dict get $d NETWR]]
+        dict set d ICS [warm::ics $d $case]
         set tag "rx_[dict get $d RXNAME][dict get $d LEN]_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_$case"
         set t0 [clock milliseconds]
         set dir [bench::run $tb $d $tag]
         set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+        return [analyse $case $d $dir $tag $wall]
+    }
+
+    # the fits, the settledness gate and the .res file of a run folder (also
+    # 'rx_bench.tcl analyse CASE RUNDIR=...': the same on a folder a run left)
+    proc analyse {case d dir tag wall} {
+        if {![dict exists $d RFLET]} { dict set d RFLET [lindex [rfprobe $d] 1] }
         set rows [bench::table [file join $dir tran_raw.tsv]]
         set tset [dict get $d TSET]
         set tstop [dict get $d TSTOP]
@@ -353,10 +384,10 @@ XAND li lq lib lqb lo0 lo1 lo2 lo3 vddlo vsslo lo_and4}]
             lassign $r t vi vq ia il ig
             if {$t < $tset} continue
             set idda [expr {$idda + $ia}]; set idlo [expr {$idlo + $il}]; incr nn
-            if {$k % 8 == 0} { lappend wi [list $t $vi]; lappend wq [list $t $vq] }
+            if {$k % 2 == 0} { lappend wi [list $t $vi]; lappend wq [list $t $vq] }
             # nis_gm's RF output current, 16 points per LO period (Nyquist 8 x LO:
             # 8 x LO itself folds onto DC, the tones fitted lie below)
-            if {$k % 4 == 0} { lappend wg [list $t $ig] }
+            lappend wg [list $t $ig]
             incr k
         }
         # the operating point: the first sample (every switch on at t = 0)
@@ -368,8 +399,12 @@ XAND li lq lib lqb lo0 lo1 lo2 lo3 vddlo vsslo lo_and4}]
             idda_ma [expr {1e3 * $idda / $nn}] idlo_ma [expr {1e3 * $idlo / $nn}] \
             dc_i [dict get $fi dc] res_i [dict get $fi rms_res] rms_i [dict get $fi rms] \
             wanted_i [dict get $fi amp $fw] wanted_q [dict get $fq amp $fw] \
-            settings [dict filter $d key CORNER TEMP LIB VIEW LEN LO FW FB PW PB MODE LOPATH SUPA SUPD TSET TWIN TMAX WORDBITS]]
+            settings [dict filter $d key CORNER TEMP LIB VIEW LEN LO FW FB PW PB BLK MODE LOPATH SUPA SUPD TSET TWIN TMAX WORDBITS WORD WARM VDD]]
         dict set res idda_op_ma [expr {1e3 * $idda_op}]
+        # what the steady state depends on (checks/rx_warm.tcl): the warm
+        # start and the 20 us reference are held to the same fingerprint
+        dict set res fingerprint [warm::fingerprint $d]
+        dict set res rundir $dir
         if {[dict get $d EB] > 0} {
             dict set res blocker_i [dict get $fi amp $fb]
             dict set res blocker_q [dict get $fq amp $fb]
@@ -385,14 +420,43 @@ XAND li lq lib lqb lo0 lo1 lo2 lo3 vddlo vsslo lo_and4}]
 
         }
         if {[lsearch -real $fl 1e6] >= 0} { dict set res sup_i [dict get $fi amp 1e6] }
+        # the settledness gate (checks/rx_settle.tcl): the tones fitted in
+        # NPARTS consecutive parts of the window must agree; GATE=0 only for
+        # runs whose transient itself is the question (the reference runs
+        # report their stepped windows instead)
+        set np [expr {[dict exists $d NPARTS] ? [dict get $d NPARTS] : 2}]
+        conv::check_number NPARTS $np
+        set pl [settle::parts $wi $fw $fb [expr {[dict get $d EB] > 0}] $np]
+        lassign [settle::verdict $tag $pl] sok sw sb smsg
+        dict set res settle [dict create parts $pl ok $sok drift_w $sw drift_b $sb msg $smsg]
+        puts [settle::line $tag $pl]
         set f [resfile $d $case]
         file mkdir [file dirname $f]
         set fh [open $f w]; puts $fh $res; close $fh
+        if {!$sok && (![dict exists $d GATE] || [dict get $d GATE])} { error $smsg }
         puts [format "RXRUN %s %s %s: wanted %.2f dBV blocker %s dBV residual %.1f dBV (rms %.1f dBV) I_vdda %.2f mA, wall %.0f s" \
             $tag [dict get $d MODE] [dict get $d PB] [rxfit::db [dict get $res wanted_i]] \
             [expr {[dict exists $res blocker_i] ? [format %.2f [rxfit::db [dict get $res blocker_i]]] : "-"}] \
             [rxfit::db [dict get $res res_i]] [rxfit::db [dict get $res rms_i]] [dict get $res idda_ma] $wall]
         return $res
+    }
+
+    # the nets a long run writes (NETS=1) to see which are still moving: every
+    # internal net of both TIAs (bias filters, CMFB, input CM loop, class-AB
+    # gates), the mixer/TIA inputs, and nis_gm's bias, tail and offset-gate nets
+    proc slownets {} {
+        set n {}
+        foreach t {xti xtq} {
+            foreach k {nbr nbias nbab pbr pbias vref tail x1n x1p ngn ngp cz1 cz2 vcmfb vcms ctail cdr vicm etail edia vsink ds1 ds2} {
+                lappend n x1.$t.$k
+            }
+        }
+        foreach k {bip bin bqp bqn gop gon} { lappend n x1.$k }
+        foreach k {rib rib2 pbias rit stp stn tsp tsn sbp sbn bsp bsn rr pap pbp nap nbp pan pbn nan nbn vpls vpnl vplin} {
+            lappend n x1.xgm.$k
+        }
+        foreach k {iref_id iref_cg iref_ls ivc_nl ivc_lin} { lappend n $k }
+        return $n
     }
 
     # the probe of nis_gm's differential RF output: its output voltage across
@@ -421,6 +485,35 @@ XAND li lq lib lqb lo0 lo1 lo2 lo3 vddlo vsslo lo_and4}]
         return $out
     }
 
+    # a run's figures count only if its settledness gate passed (the sir and
+    # gain verbs hold every run they read to it, checks/gate_settle.tcl)
+    proc settled {r name} {
+        if {![dict exists $r settle]} { error "run $name has no settledness verdict (made before the gate, or by another bench): run it again" }
+        set s [dict get $r settle]
+        if {![dict get $s ok]} { error [expr {[dict exists $s msg] && [dict get $s msg] ne "" ? [dict get $s msg] : "run $name not settled"}] }
+        return 1
+    }
+    # the 20 us reference value of figure id (key: the LO in MHz for
+    # gain_lin) from bench/warm/ref20_<lib>_<temp>_<view>.tcl, held only if
+    # every run it came from has the fingerprint of the short run standing for
+    # it (runs: {case res} pairs); returns {value why}: value 'missing' or
+    # 'stale' (the checker FAILs a non-number) with the reason
+    proc refx {d id key runs} {
+        set f [file join $::ROOT bench warm "ref20_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW].tcl"]
+        if {![file exists $f]} { return [list missing "no_reference_[file tail $f]:_make_rx-warm.[dict get $d CORNER].[dict get $d TEMP]"] }
+        set ref [namespace eval refload [list source $f]]
+        namespace delete refload
+        set ref [dict get $ref]
+        set v [expr {$key eq "" ? [dict get $ref $id] : [dict get $ref $id $key]}]
+        foreach cr $runs {
+            lassign $cr c r
+            if {![dict exists $ref fp $c]} { return [list stale "reference_has_no_run_$c"] }
+            if {![dict exists $r fingerprint] || [dict get $r fingerprint] ne [dict get $ref fp $c]} {
+                return [list stale "reference_run_${c}_made_for_other_cells,_code_or_stimulus:_make_rx-warm.[dict get $d CORNER].[dict get $d TEMP]"]
+            }
+        }
+        return [list $v "reference_[file tail $f]"]
+    }
     proc load {d case} {
         set f [resfile $d $case]
         if {![file exists $f]} { error "measurement missing: $f (case $case did not run or failed)" }
@@ -445,6 +538,78 @@ proc rx_main {argv} {
             set d [rx::settings [lrange $argv 2 end]]
             rx::run $case $d
         }
+        analyse {
+            # analyse CASE RUNDIR=<folder> KEY=VAL ...: the fits, the gate and
+            # the .res of CASE from a folder a run of the same settings left
+            # (the 20 us runs of make rx-long, refitted without rerunning them)
+            set case [lindex $argv 1]
+            set d [rx::settings [lrange $argv 2 end]]
+            if {![dict exists $d RUNDIR]} { error "analyse: RUNDIR not given" }
+            set dir [file normalize [dict get $d RUNDIR]]
+            if {![file isdirectory $dir]} { error "analyse: no run folder $dir" }
+            set d [rx::readword $d]
+            set d [dict merge $d [dict create EB [dict get $d EB]]]
+            rx::analyse $case $d $dir [file tail $dir] 0
+        }
+        warm {
+            # warm CASE KEY=VAL ...: the warm start of CASE (bench/warm/,
+            # checks/rx_warm.tcl) from the long run of the same settings: the
+            # slow nets averaged over the last WARMWIN (default 2.857 us: two
+            # periods of the wanted IF, 28.6 of the blocker's) of its 20 us;
+            # REFPFX: the long run's case-name prefix, if any
+            set case [lindex $argv 1]
+            set d [rx::settings [concat [lrange $argv 2 end] LEN=long]]
+            set pfx [expr {[dict exists $d REFPFX] ? [dict get $d REFPFX] : ""}]
+            set r [rx::load $d $pfx$case]
+            rx::settled $r $pfx$case
+            set s [dict get $r settings]
+            set tw [expr {[dict exists $d WARMWIN] ? [dict get $d WARMWIN] : 2.857e-6}]
+            set t1 [expr {[dict get $s TSET] + [dict get $s TWIN]}]
+            set nf [file join [dict get $r rundir] nets.tsv]
+            if {![file exists $nf]} { error "warm: $nf missing (the long run writes it with NETS=1)" }
+            # the warm file is keyed by the short run's settings: the long
+            # run's, whose fingerprint it carries (LEN is not part of it)
+            set f [warm::make $s $case $nf [expr {$t1 - $tw}] $t1 [file tail [dict get $r rundir]] [dict get $r fingerprint]]
+            puts "RXWARM $f: [llength $warm::nets] nets from [file tail [dict get $r rundir]], [format %.3f [expr {1e6 * ($t1 - $tw)}]]-[format %.3f [expr {1e6 * $t1}]] us"
+        }
+        ref {
+            # ref KEY=VAL CASES="lin0 lin_0 nl_0 g900 ...": the 20 us reference
+            # figures of a corner from its long runs (bench/warm/ref20_<c>_<t>.tcl):
+            # supp_blk, gss_drop, gain_lin at each LO, each with the
+            # fingerprints of the runs it came from; the short form's XCHECK
+            # (sir, gain) holds its figures to these within rx::xtol_ref
+            set d [rx::settings [concat [lrange $argv 1 end] LEN=long]]
+            set pfx [expr {[dict exists $d REFPFX] ? [dict get $d REFPFX] : ""}]
+            set out [dict create]
+            foreach case [dict get $d CASES] {
+                set r [rx::load $d $pfx$case]
+                rx::settled $r $pfx$case
+                set run($case) $r
+                dict set out fp $case [dict get $r fingerprint]
+                dict set out run $case [file tail [dict get $r rundir]]
+            }
+            if {[info exists run(lin0)] && [info exists run(lin_0)] && [info exists run(nl_0)]} {
+                dict set out supp_blk [format %.3f [expr {[rxfit::db [dict get $run(lin_0) blocker_i]] - [rxfit::db [dict get $run(nl_0) blocker_i]]}]]
+                dict set out gss_drop [format %.3f [expr {[rxfit::db [dict get $run(lin0) wanted_i]] - [rxfit::db [dict get $run(nl_0) wanted_i]]}]]
+            }
+            foreach case [dict get $d CASES] {
+                if {[regexp {^g(\d+)$} $case -> mhz] || $case eq "lin0"} {
+                    set s [dict get $run($case) settings]
+                    set g [expr {20.0 * log10([dict get $run($case) wanted_i] / [conv::dbm_to_emf [dict get $s PW]])}]
+                    dict set out gain_lin [format %.0f [expr {[dict get $s LO] / 1e6}]] [format %.3f $g]
+                }
+            }
+            set f [file join $::ROOT bench warm "ref20_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW].tcl"]
+            file mkdir [file dirname $f]
+            set fh [open $f w]
+            puts $fh "# 20 us reference figures of the receiver at [dict get $d LIB] [dict get $d TEMP] C [dict get $d VIEW]: cold start, real LO path,"
+            puts $fh "# fitted over the last 5.714 us (4 periods of the wanted IF) of each run and settled there by the"
+            puts $fh "# gate in 4 parts. Written by make rx-warm.[dict get $d CORNER].[dict get $d TEMP] (checks/rx_bench.tcl ref) on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]."
+            puts $fh "# The short form's XCHECK compares with these; fp: the fingerprint of each run (checks/rx_warm.tcl)."
+            puts $fh [list set ref $out]
+            close $fh
+            puts "RXREF $f: [dict filter $out key supp_blk gss_drop gain_lin]"
+        }
         sir {
             # cases lin0 (linear, no blocker), lin_<pb>, nl_<pb> at PB
             set d [rx::settings [lrange $argv 1 end]]
@@ -453,6 +618,7 @@ proc rx_main {argv} {
             set r0 [rx::load $d lin0]
             set rl [rx::load $d lin_$pn]
             set rn [rx::load $d nl_$pn]
+            foreach r [list $r0 $rl $rn] k [list lin0 lin_$pn nl_$pn] { rx::settled $r $k }
             set g0 [rxfit::db [dict get $r0 wanted_i]]
             set sl [rx::sirline $d $rl]
             set sn [rx::sirline $d $rn]
@@ -510,6 +676,14 @@ proc rx_main {argv} {
                     puts $fh [format "gss_drop corner=%s temp=%s view=%s a=%.3f b=%.3f tol=%s how=IF_fit_of_the_SIR_bench_against_nis_gm_output_into_the_mixer_at_RF_same_transients" [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $drop $rdrop $rx::xtol_drop]
                 }
                 puts $fh [format "i_rf corner=%s temp=%s view=%s a=%.3f b=%.3f tol=%.3f how=transient_average_against_the_operating_point_of_the_same_run" [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $irf $irfop [expr {0.1 * $irfop}]]
+                #   supp_blk, gss_drop: against the 20 us reference of the same
+                #     cells, code and stimulus (rx::refx), tol rx::xtol_ref
+                foreach {id a cases} [list supp_blk $supp {lin_0 nl_0} gss_drop $drop {lin0 nl_0}] {
+                    set runs [dict create lin0 $r0 lin_0 $rl nl_0 $rn]
+                    lassign [rx::refx $d $id {} [lmap c $cases {list $c [dict get $runs $c]}]] b why
+                    puts $fh [format "%s corner=%s temp=%s view=%s route=ref20 a=%.3f b=%s tol=%s how=short_form_against_the_20_us_cold_start_with_the_real_LO_path_(%s)" \
+                        $id [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $a $b $rx::xtol_ref $why]
+                }
                 close $fh
             }
         }
@@ -571,6 +745,7 @@ proc rx_main {argv} {
             set worst 1e9
             foreach lo [dict get $d LOS] {
                 set r [rx::load $d g[expr {int($lo / 1e6)}]]
+                rx::settled $r g[expr {int($lo / 1e6)}]
                 set ew [conv::dbm_to_emf [dict get $r settings PW]]
                 set g [expr {20.0 * log10([dict get $r wanted_i] / $ew)}]
                 puts [format "GAIN %s %sC LO %.0f MHz: %.2f dB (I), Q %.2f dB" [dict get $d LIB] [dict get $d TEMP] \
@@ -581,6 +756,15 @@ proc rx_main {argv} {
                     set fh [open [dict get $d MEAS] a]
                     bench::record $fh gain_lin $d [format %.3f $g] "lo=$lo lopath=[dict get $s LOPATH] source=rx_tran"
                     close $fh
+                    # against the 20 us reference at the same LO (every LO run)
+                    if {[dict get $d LEN] eq "short"} {
+                        set mhz [format %.0f [expr {$lo / 1e6}]]
+                        lassign [rx::refx $d gain_lin $mhz [list [list g$mhz $r]]] b why
+                        set fh [open "[file rootname [dict get $d MEAS]]_ref.xcheck" a]
+                        puts $fh [format "gain_lin corner=%s temp=%s view=%s route=ref20 a=%.3f b=%s tol=%s how=short_form_at_LO_%s_MHz_against_the_20_us_cold_start_(%s)" \
+                            [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $g $b $rx::xtol_ref $mhz $why]
+                        close $fh
+                    }
                 }
             }
         }
@@ -636,7 +820,10 @@ proc rx_main {argv} {
             # 26 mV for the 10 mV tone); the settling is the same in both runs.
             # The static bench (ac, lo0 lo1 held on) passes nis_gm's baseband
             # current straight to the IF, which the commutating mixer does not.
-            set d [rx::settings [concat [lrange $argv 1 end] BIAS=dac MODE=nl BLK=0]]
+            # cold starts (no warm start exists per mismatch seed), each run's
+            # own gate off: the difference of the two runs is what is fitted,
+            # and its 1 MHz tone is gated over two halves of the window below
+            set d [rx::settings [concat WARM=0 GATE=0 [lrange $argv 1 end] BIAS=dac MODE=nl BLK=0]]
             set seeds [expr {[dict exists $d SEEDS] ? [dict get $d SEEDS] : 1}]
             conv::check_number SEEDS $seeds
             set supa [expr {[dict exists $d SUPAMP] ? [dict get $d SUPAMP] : 0.01}]
@@ -674,6 +861,21 @@ proc rx_main {argv} {
                 set fi [rxfit::fit $di {1e6}]
                 set fq [rxfit::fit $dq {1e6}]
                 set ai [dict get $fi amp 1e6]; set aq [dict get $fq amp 1e6]
+                # settledness of the difference (issue 24): the 1 MHz tone of I
+                # and Q fitted in the two halves of the window must agree
+                # within 0.3 dB (the wanted tone's limit of the SIR gate)
+                set bad {}
+                foreach nm {I Q} dl [list $di $dq] {
+                    set h [expr {[llength $dl] / 2}]
+                    set a1 [dict get [rxfit::fit [lrange $dl 0 [expr {$h - 1}]] {1e6}] amp 1e6]
+                    set a2 [dict get [rxfit::fit [lrange $dl $h end] {1e6}] amp 1e6]
+                    set dd [expr {20.0 * log10($a2 / $a1)}]
+                    puts [format "SETTLE asup seed %d %s: 1 MHz %.4f mV then %.4f mV (%+.3f dB, limit 0.3)" $sd $nm [expr {1e3 * $a1}] [expr {1e3 * $a2}] $dd]
+                    if {abs($dd) > $settle::tol_w} { lappend bad [format "%s moves %+.3f dB between the halves" $nm $dd] }
+                }
+                if {[llength $bad] && (![dict exists $d XGATE] || [dict get $d XGATE])} {
+                    error "asup seed $sd not settled: [join $bad {; }] (the 1 MHz tone of the difference, limit $settle::tol_w dB)"
+                }
                 set rej [expr {20.0 * log10($supa / max($ai, $aq))}]
                 puts [format "RXASUP %s %sC seed=%d lopath=%s: %.2f mV tone on vdda -> I %.4f mV, Q %.4f mV at 1 MHz (residual %.1f dBV): asup_rej %.1f dB" \
                     [dict get $d LIB] [dict get $d TEMP] $sd [dict get $d LOPATH] [expr {1e3 * $supa}] [expr {1e3 * $ai}] [expr {1e3 * $aq}] \

@@ -37,6 +37,9 @@ foreach row {supp_blk gss_drop gain_lin i_rf area} {
         foreach kv $recs {
             if {[dict get $kv id] ne $row} continue
             set a [dict get $kv a]; set b [dict get $kv b]; set tol [dict get $kv tol]
+            # a record without a number (a reference missing or stale) FAILs
+            # in the checker as it stands: nothing to plant on
+            if {![string is double -strict $b] || ![string is double -strict $a]} { set honest 0; continue }
             if {abs($a - $b) > $tol} { set honest 0 }
             set a2 [switch -- $err {
                 half  { expr {$row in {i_rf area} ? $a / 2.0 : $a - 20.0 * log10(2.0)} }

@@ -64,9 +64,12 @@ proc loadplan {file {strict 1}} {
     }
     # xcheck <id> <corner> <temp> <view>: an independent second measurement
     # of the figure this run must have made (an XCHECK record)
-    proc plan::xcheck {id corner temp view} {
+    # (route: the second route's name where a figure has more than one, e.g.
+    # ref20, the 20 us reference of the SIR and gain benches; records carry
+    # route=<name>, '-' where none is given)
+    proc plan::xcheck {id corner temp view {route -}} {
         if {$::STRICT && ![info exists ::spec::R($id)]} { error "plan: xcheck of unknown spec id '$id'" }
-        set k [list $id $corner $temp $view]
+        set k [list $id $corner $temp $view $route]
         if {[lsearch -exact $::PX $k] < 0} { lappend ::PX $k }
     }
     if {![file exists $file]} { stop "plan $file missing" }
@@ -289,7 +292,7 @@ foreach f [lsort [glob -nocomplain -directory $measdir *.xcheck]] {
         set miss {}
         foreach k {corner temp view a b tol} { if {![dict exists $kv $k]} { lappend miss $k } }
         if {[llength $miss]} { puts "XCHECK [lindex $line 0]: record in [file tail $f] without [join $miss {, }]: FAIL"; incr nfail; continue }
-        set key [list [lindex $line 0] [dict get $kv corner] [dict get $kv temp] [dict get $kv view]]
+        set key [list [lindex $line 0] [dict get $kv corner] [dict get $kv temp] [dict get $kv view] [expr {[dict exists $kv route] ? [dict get $kv route] : "-"}]]
         lappend xr($key) $kv
         if {[lsearch -exact $xk $key] < 0} { lappend xk $key }
     }
@@ -298,16 +301,17 @@ foreach f [lsort [glob -nocomplain -directory $measdir *.xcheck]] {
 foreach k $planx { if {[lsearch -exact $xk $k] < 0} { lappend xk $k } }
 if {[llength $xk]} { puts "" }
 foreach key $xk {
-    lassign $key id c t v
+    lassign $key id c t v rt
+    set rts [expr {$rt eq "-" ? "" : " route=$rt"}]
     if {![info exists xr($key)]} {
-        puts "XCHECK $id corner=$c temp=$t view=$v a=missing b=missing tol=- FAIL (planned, not measured)"
+        puts "XCHECK $id corner=$c temp=$t view=$v$rts a=missing b=missing tol=- FAIL (planned, not measured)"
         incr nfail; lappend failmsg "XCHECK $key missing"; continue
     }
     foreach kv $xr($key) {
         set a [dict get $kv a]; set b [dict get $kv b]; set tol [dict get $kv tol]
         set ok [expr {[finite $a] && [finite $b] && [finite $tol] && $tol >= 0 && abs($a - $b) <= $tol}]
         set how [expr {[dict exists $kv how] ? " ([string map {_ { }} [dict get $kv how]])" : ""}]
-        puts "XCHECK $id corner=$c temp=$t view=$v a=[fmtv $a] b=[fmtv $b] tol=$tol [expr {$ok ? "PASS" : "FAIL"}]$how"
+        puts "XCHECK $id corner=$c temp=$t view=$v$rts a=[fmtv $a] b=[fmtv $b] tol=$tol [expr {$ok ? "PASS" : "FAIL"}]$how"
         if {$ok} { incr npass } else { incr nfail; lappend failmsg "XCHECK $key: |a-b| > tol" }
     }
 }

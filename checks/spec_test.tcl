@@ -127,6 +127,19 @@ if {[regexp {At ([0-9.]+) dBm the result is only compared} $brief -> x]} {
     res "sir comparison level" [regexp "rx-sir53\\.%:.*lin_$p.*nl_$p\[^\\n\]*\\n\[^\\n\]*PB=$x" $rxmk] "brief $x dBm, mk/rx.mk rx-sir53 runs lin_$p nl_$p at PB=$x"
 } else { res "sir comparison level" 0 "the comparison level not in the brief" }
 
+# --- 2b. the steady state of the receiver's transients (issue 24) ---
+set cs $conv::settle
+res "settle tol wanted" [near $settle::tol_w [dict get $cs tol_w]] "spec [dict get $cs tol_w] dB, checks/rx_settle.tcl $settle::tol_w dB"
+res "settle tol blocker" [near $settle::tol_b [dict get $cs tol_b]] "spec [dict get $cs tol_b] dB, checks/rx_settle.tcl $settle::tol_b dB"
+res "settle ref tol" [near $rx::xtol_ref [dict get $cs ref_tol]] "spec [dict get $cs ref_tol] dB, checks/rx_bench.tcl xtol_ref $rx::xtol_ref dB"
+set dl [rx::settings {LEN=long}]
+set tl [expr {[dict get $dl TSET] + [dict get $dl TWIN]}]
+res "settle ref length" [expr {$tl >= [dict get $cs ref_us] * 1e-6 * 0.9999 && [dict get $dl WARM] eq "0"}] "spec >= [dict get $cs ref_us] us cold, long form [format %.4g [expr {$tl * 1e6}]] us WARM=[dict get $dl WARM]"
+foreach len {short long} {
+    set dd [rx::settings [list LEN=$len]]
+    res "settle lopath $len" [expr {[dict get $dd LOPATH] eq [dict get $cs lopath]}] "spec [dict get $cs lopath], $len form LOPATH=[dict get $dd LOPATH]"
+}
+
 # --- 3. the band ---
 if {![regexp {The LO covers ([0-9.]+) to ([0-9.]+) GHz} $brief -> b0 b1]} { res band 0 "the LO band not in the brief" } else {
     set lo0 [expr {$b0 * 1e9}]; set lo1 [expr {$b1 * 1e9}]

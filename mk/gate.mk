@@ -77,3 +77,12 @@ gate-test: gate-lvs
 gate-dnw: layout-nis_gm
 	@$(TCLSH) checks/gate_dnw.tcl
 gate-test: gate-dnw
+# the settledness gate of the receiver's transients (checks/rx_settle.tcl,
+# issue 24) on synthetic SIR sets (checks/gate_settle.tcl,
+# tests/cases/gate/settle/): one run of three with the wanted (0.3 dB) or the
+# blocker (0.2 dB) stepping just inside / just past the limit between parts of
+# the window, both signs, linear and nonlinear; GATE lines, about 7 s
+.PHONY: gate-settle
+gate-settle:
+	@$(TCLSH) checks/gate_settle.tcl
+gate-test: gate-settle

@@ -140,11 +140,13 @@ pex-test: $(PEX_TEST)
 # ($$ in the prerequisites of rx-run-pex: mk/rx.mk's .SECONDEXPANSION comes after
 # this file, and secondary expansion applies to the rules that follow it)
 .SECONDEXPANSION:
-# one RF transient of rx_core at pex (ideal LO phases, or the real LO path for g<MHz>),
-# with the word read back at sch (rx-write)
+# one RF transient of rx_core at pex (the real LO path), with the word read
+# back at sch (rx-write); a cold start (WARM=0): no warm start of the
+# extracted view exists yet (its slow nets are not named in the extraction;
+# issue 21), so the settledness gate will refuse what has not settled in 1.3 us
 rx-run-pex.%: pex-rx_core pex-lo_div2 pex-lo_and4 rx-write.$$(call pex_c,$$*).$$(call pex_t,$$*).$$(call rx_mode,$$(call pex_k,$$*))
 	@mkdir -p $(B)/log
-	@$(RX_TCL) run $(call pex_k,$*) CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) LEN=short VIEW=pex $(call rx_case_args,$(call pex_k,$*)) WORD=$(call pex_word,$*,$(call rx_mode,$(call pex_k,$*))) > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; exit $$rc
+	@$(RX_TCL) run $(call pex_k,$*) CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) LEN=short VIEW=pex WARM=0 $(call rx_case_args,$(call pex_k,$*)) WORD=$(call pex_word,$*,$(call rx_mode,$(call pex_k,$*))) > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; exit $$rc
 rx-sir-pex.%: rx-run-pex.%.lin0 rx-run-pex.%.lin_0 rx-run-pex.%.nl_0
 	@mkdir -p $(B)/meas/long
 	@rm -f $(B)/meas/long/rx_sir_pex_$*.meas

@@ -8,13 +8,19 @@
 #                                         ctrl_dac (small signal, RXSEEDS mismatch seeds)
 #   make rx-sir53.<corner>.<temp>         SIR lines at 5.3 dBm (thesis comparison, no limit)
 #   make rx-gain.<corner>.<temp>          gain_lin at LO 0.4/0.65/0.9 GHz
-# Cases (checks/rx_bench.tcl; LOPATH ideal unless said):
+#   make rx-warm.<corner>.<temp>          the 20 us cold starts of the corner's cases,
+#                                         then their warm starts (bench/warm/rx_*.ic)
+#                                         and reference figures (bench/warm/ref20_*.tcl)
+# Cases (checks/rx_bench.tcl; every case through the real LO path, lo_div2 +
+# lo_and4 from the 2 x LO clock):
 #   lin0          linear, no blocker (G_lin,0)
 #   lin_<pb> nl_<pb>  linear / nonlinear, blocker <pb> dBm 10 MHz below the LO (p for the
 #                 decimal point: nl_5p3 is 5.3 dBm; a dot would split the target name)
-#   g<MHz>        linear, no blocker, LO <MHz>, real LO path (lo_div2 + lo_and4
-#                 from the 2 x LO clock)
-# RXLEN=long gives the long form (2 + 8 us window, XSPICE register view).
+#   g<MHz>        linear, no blocker, LO <MHz>
+# Short form (make test): warm start (checks/rx_warm.tcl), 0.3 + 1 us, the
+# settledness gate over 2 parts of the window (checks/rx_settle.tcl).
+# RXLEN=long gives the long form: a cold start of 20 us, fitted over the last
+# 5.714 us in 4 parts, the slow nets written (XSPICE register view).
 RX_TCL := $(TCLSH) checks/rx_bench.tcl
 RXLEN  ?= short
 # where the figures go: make test reads build/meas/test, make (long) build/meas/long
@@ -25,7 +31,7 @@ rx_k = $(word 3,$(subst ., ,$(1)))
 rx_mode = $(if $(filter nl_%,$(1)),nl,lin)
 rx_case_args = $(strip \
   $(if $(filter lin0,$(1)),MODE=lin BLK=0, \
-  $(if $(filter g%,$(1)),MODE=lin BLK=0 LOPATH=real LO=$(patsubst g%,%,$(1))e6 $(if $(filter long,$(RXLEN)),,TWIN=0.7e-6), \
+  $(if $(filter g%,$(1)),MODE=lin BLK=0 LO=$(patsubst g%,%,$(1))e6, \
   $(if $(filter nl_%,$(1)),MODE=nl PB=$(subst p,.,$(patsubst nl_%,%,$(1))),MODE=lin PB=$(subst p,.,$(patsubst lin_%,%,$(1)))))))
 
 .PHONY: rx-test
@@ -54,19 +60,19 @@ rx-sir53.%: rx-run.%.lin0 rx-run.%.lin_5p3 rx-run.%.nl_5p3
 
 rx-gain.%: rx-run.%.g400 rx-run.%.g650 rx-run.%.g900
 	@mkdir -p $(RXMEAS)
-	@rm -f $(RXMEAS)/rx_gain_$*.meas
+	@rm -f $(RXMEAS)/rx_gain_$*.meas $(RXMEAS)/rx_gain_$*_ref.xcheck
 	@$(RX_TCL) gain CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) LOS="400e6 650e6 900e6" MEAS=$(RXMEAS)/rx_gain_$*.meas
 
 # gain at the band edges only (make test), and at the top edge only at ss/ff:
 # at tt 27 the three LOs gave 29.24 / 29.19 / 29.15 dB (docs/receiver.md)
 rx-gain49.%: rx-run.%.g400 rx-run.%.g900
 	@mkdir -p $(RXMEAS)
-	@rm -f $(RXMEAS)/rx_gain_$*.meas
+	@rm -f $(RXMEAS)/rx_gain_$*.meas $(RXMEAS)/rx_gain_$*_ref.xcheck
 	@$(RX_TCL) gain CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) LOS="400e6 900e6" MEAS=$(RXMEAS)/rx_gain_$*.meas
 
 rx-gain900.%: rx-run.%.g900
 	@mkdir -p $(RXMEAS)
-	@rm -f $(RXMEAS)/rx_gain_$*.meas
+	@rm -f $(RXMEAS)/rx_gain_$*.meas $(RXMEAS)/rx_gain_$*_ref.xcheck
 	@$(RX_TCL) gain CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) LOS="900e6" MEAS=$(RXMEAS)/rx_gain_$*.meas
 
 # small-signal bench over RXSEEDS fixed mismatch seeds, all three ports in one
@@ -194,3 +200,19 @@ rx-asup-budget.%: rx-write.%.nl
 	  WORD=$$(cut -d' ' -f1 $(B)/rx/$(RXLEN)/$(call rx_c,$*)_$(call rx_t,$*)_sch_word_nl.txt)
 	@$(TCLSH) analysis/asup_budget.tcl $(B)/run/rxac_asupbud$(RXLEN)_$(call rx_c,$*)_mm_$(call rx_t,$*)_sch_nl_s$(ASUPSEED)_vdda/deck.spice $(B)/asup/budget_$*_s$(ASUPSEED)
 	@NTOP=30 $(TCLSH) analysis/asup_probe.tcl $(B)/run/rxac_asupbud$(RXLEN)_$(call rx_c,$*)_mm_$(call rx_t,$*)_sch_nl_s$(ASUPSEED)_vdda/deck.spice $(B)/asup/probe_$*_s$(ASUPSEED)
+
+# the warm starts and the 20 us references of a corner (issue 24): the long
+# form's cold runs of the cases make test runs there (RX_WARM_CASES_<c>.<t>),
+# each run's slow nets averaged over its last 2.857 us into
+# bench/warm/rx_<c>_<t>_sch_<case>.ic, and the figures over its last 5.714 us
+# into bench/warm/ref20_<c>_<t>_sch.tcl. Both carry the fingerprint of the
+# cells, word and stimulus (checks/rx_warm.tcl): a short run with other cells
+# or another code stops and names this target. About 80-100 min of one core a
+# run (2026-12-17: five runs at once at tt 27); commit what it writes.
+RX_WARM_CASES = lin0 lin_0 nl_0 g900 $(if $(filter tt.27,$(1)),g400)
+rx-warm.%:
+	@$(MAKE) --no-print-directory RXLEN=long RXMEAS=$(B)/meas/long $(foreach k,$(call RX_WARM_CASES,$*),rx-run.$*.$(k))
+	@for k in $(call RX_WARM_CASES,$*); do \
+	   case $$k in lin0) a="MODE=lin BLK=0";; g*) a="MODE=lin BLK=0 LO=$${k#g}e6";; nl_0) a="MODE=nl PB=0";; *) a="MODE=lin PB=0";; esac; \
+	   $(RX_TCL) warm $$k CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) $$a || exit 1; done
+	@$(RX_TCL) ref CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) CASES="$(call RX_WARM_CASES,$*)"

@@ -1,7 +1,9 @@
 # make test, receiver (mk/rx.mk rx-gate) at the CI corners, each at its
 # corner's supply and with its receiver word written through rx_top's register:
 #   supp_blk gss_drop  the SIR bench end to end, short form (source=sir: lin0,
-#                      lin_0, nl_0 transients, ideal LO phases, 0 dBm blocker)
+#                      lin_0, nl_0 transients through the real LO path, each
+#                      from its warm start and passed by the settledness gate,
+#                      0 dBm blocker)
 #   gain_lin           real LO path (lo_div2 + lo_and4), worst LO of those run
 #   s11 asup_rej dsup_coup i_rf  the small-signal bench over 5 fixed mismatch
 #                      seeds (the worst counts); i_rf also from the transients
@@ -18,6 +20,9 @@ fault rx_wrong_op
 # the switches held x 2 sqrt2/pi; and the planted errors they must catch
 foreach {c t} {tt 27 ss 85 ff -40} {
     foreach id {supp_blk gss_drop i_rf gain_lin} { xcheck $id $c $t sch }
+    # the short form against the 20 us cold-start reference of the same cells,
+    # code and stimulus (bench/warm/ref20_*.tcl, issue 24)
+    foreach id {supp_blk gss_drop gain_lin} { xcheck $id $c $t sch ref20 }
 }
 foreach id {supp_blk gss_drop gain_lin} { foreach e {half sense} { fault xcheck_rx_${id}_$e } }
 fault xcheck_rx_i_rf_half

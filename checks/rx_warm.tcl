@@ -1,0 +1,130 @@
+# rx_warm.tcl: the warm start of the receiver's RF transients (issue 24).
+#
+# The receiver's slow nets (warm::nets, named by analysis/rx_settle.tcl from
+# the 20 us cold-start runs, docs/receiver.md "Settling") take tens of
+# microseconds to reach the state the blocker and the LO switching put them in.
+# A short run cannot wait for that, so it starts them there: the values those
+# nets hold, averaged over the last window of a long cold-start run of the same
+# cells, corner, code and stimulus, are applied as .ic (ngspice holds them
+# while it solves the operating point and releases them at t = 0).
+#
+# Files: bench/warm/rx_<lib>_<temp>_<view>_<case>.ic, one per run case,
+# written by `make rx-warm.<corner>.<temp>` (mk/rx.mk) from the long runs and
+# committed (the long runs take an hour or more each; CI cannot remake them).
+# Each file carries a fingerprint: md5 over the netlists of every cell in the
+# transient and the run's settings (word, supply, LO, tones, mode, LO path).
+# A run whose fingerprint differs stops and names the target that remakes the
+# file: a warm start is never applied to cells or a code it was not made from.
+#
+# WARM setting of rx_bench.tcl run:
+#   1      (default in the short form) the case's warm file, fingerprint checked
+#   0      cold start (the long form and the reference runs)
+#   fault  planted-fault runs: the good receiver's warm file for this corner
+#          and case, its fingerprint not held against the faulty cells or word
+#          (the faulty chip starts where the good one would be; the settledness
+#          gate then says whether the faulty run settled)
+
+namespace eval warm {
+    # the nets started warm: the bias nets and loops that the 20 us runs show
+    # moving after the short form's settling time (analysis/rx_settle.tcl)
+    variable nets {}
+    # the cells of the RF transient (bench/tb_rx_core_tran.spice)
+    variable cells {nis_gm mixer4 tia rx_core lo_div2 lo_and4}
+    variable keys {LIB TEMP VIEW VDD LO FW FB PW PB BLK MODE LOPATH WORD}
+
+    proc file_of {d case} {
+        file join $::ROOT bench warm "rx_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_$case.ic"
+    }
+    # md5 over the cells' netlists (as committed in cells/, or the extracted
+    # ones at VIEW=pex) and the settings that set the steady state
+    proc fingerprint {d} {
+        variable cells; variable keys
+        package require md5
+        set s ""
+        foreach c $cells {
+            set p [expr {[dict get $d VIEW] eq "pex" ? [file join $::ROOT build pex $c.spice] : [file join $::ROOT cells $c.spice]}]
+            if {![file exists $p]} { error "warm start: cell netlist $p missing" }
+            set fh [open $p]; append s "== $c\n" [read $fh]; close $fh
+        }
+        foreach k $keys {
+            set v [expr {[dict exists $d $k] ? [dict get $d $k] : "-"}]
+            if {[string is double -strict $v]} { set v [format %.6g $v] }
+            append s "\n$k=$v"
+        }
+        return [string tolower [md5::md5 -hex $s]]
+    }
+    # the .ic lines for a run (empty for a cold start)
+    proc ics {d case} {
+        set w [expr {[dict exists $d WARM] ? [dict get $d WARM] : 0}]
+        conv::check_value WARM $w {0 1 fault}
+        if {$w eq "0"} { return "" }
+        set f [file_of $d $case]
+        if {![file exists $f]} {
+            error "warm start missing: $f (make rx-warm.[dict get $d CORNER].[dict get $d TEMP] runs the 20 us cold start and writes it)"
+        }
+        set fh [open $f]; set text [read $fh]; close $fh
+        if {![regexp -line {^\* fingerprint (\S+)} $text -> fp]} { error "warm start $f: no fingerprint line" }
+        if {$w eq "1"} {
+            set now [fingerprint $d]
+            if {$now ne $fp} {
+                error "warm start $f is stale: made for other cells, code or stimulus (fingerprint $fp, this run $now); remake it with make rx-warm.[dict get $d CORNER].[dict get $d TEMP]"
+            }
+        }
+        # WARMNETS: only these nets of the file (the runs that show which slow
+        # net moves the figures: one net started warm at a time)
+        set only [expr {[dict exists $d WARMNETS] ? [dict get $d WARMNETS] : "*"}]
+        set ic {}; set seen {}
+        foreach l [split $text \n] {
+            if {[string match .ic* $l]} {
+                if {![regexp {^\.ic v\(([a-z0-9_.]+)\)=([-+0-9.eE]+)$} $l -> net v]} { error "warm start $f: malformed line '$l'" }
+                if {![string is double -strict $v] || !($v == $v) || abs($v) > 10} { error "warm start $f: value out of range in '$l'" }
+                lappend seen $net
+                if {$only ne "*" && $net ni $only} continue
+                lappend ic $l
+            }
+        }
+        if {$only ne "*"} {
+            foreach n $only { if {$n ni $seen} { error "WARMNETS: net $n is not in the warm start $f" } }
+            return "* warm start: [file tail $f], nets $only only\n[join $ic \n]"
+        }
+        if {![llength $ic]} { error "warm start $f holds no .ic line" }
+        return "* warm start: [file tail $f]\n[join $ic \n]"
+    }
+    # write the warm file of one case from a cold run's nets.tsv (columns: time,
+    # then rx::slownets): each net of warm::nets averaged over [t0, t1]
+    proc make {d case netsfile t0 t1 src fp} {
+        variable nets
+        if {![llength $nets]} { error "warm::nets is empty: name the slow nets first (analysis/rx_settle.tcl)" }
+        set all [rx::slownets]
+        set idx {}
+        foreach n $nets {
+            set i [lsearch -exact $all $n]
+            if {$i < 0} { error "warm net $n is not among the nets a long run writes (rx::slownets)" }
+            lappend idx [expr {$i + 1}]
+        }
+        foreach i $idx { set sum($i) 0.0 }
+        set cnt 0
+        set fh [open $netsfile]
+        while {[gets $fh line] >= 0} {
+            set r [string trim $line]
+            if {$r eq ""} continue
+            set t [lindex $r 0]
+            if {$t < $t0 || $t > $t1} continue
+            foreach i $idx { set sum($i) [expr {$sum($i) + [lindex $r $i]}] }
+            incr cnt
+        }
+        close $fh
+        if {$cnt < 100} { error "warm start: $cnt samples of $netsfile in $t0-$t1 s (the run is shorter than its window?)" }
+        set f [file_of $d $case]
+        file mkdir [file dirname $f]
+        set out [open $f w]
+        puts $out "* warm start of the receiver's RF transient, case $case (checks/rx_warm.tcl);"
+        puts $out "* made by make rx-warm.[dict get $d CORNER].[dict get $d TEMP] from the run $src:"
+        puts $out [format "* the nets averaged over %.3f-%.3f us of a cold start, %d samples" [expr {$t0 * 1e6}] [expr {$t1 * 1e6}] $cnt]
+        puts $out "* settings [join [lmap k $warm::keys {expr {[dict exists $d $k] ? "$k=[dict get $d $k]" : "$k=-"}}]]"
+        puts $out "* fingerprint $fp"
+        foreach n $nets i $idx { puts $out [format ".ic v(%s)=%.6f" $n [expr {$sum($i) / $cnt}]] }
+        close $out
+        return $f
+    }
+}

@@ -1,0 +1,44 @@
+# Cases of the receiver's settledness gate (checks/rx_settle.tcl), run by
+# checks/gate_settle.tcl (make gate-settle, part of make gate-test).
+#
+# Each case is one SIR set of three synthetic runs, as the SIR bench makes them
+# (lin0: linear, no blocker; lin_0: linear, 0 dBm blocker; nl_0: nonlinear,
+# 0 dBm blocker), sampled as the short form samples the I output (the fit
+# window 0.3-1.3 us). Levels are the tones' peak amplitudes in dBV, near the
+# ones the receiver gives at tt 27. One run's one tone steps by DRIFT dB at
+# the start of part PART (of NPARTS) while every other tone of every run holds:
+# the gate must refuse the set just past the limit (wanted 0.3 dB, blocker
+# 0.2 dB), on both sides (rising and falling), and accept it just inside.
+#
+# run levels: run -> {wanted_dBV blocker_dBV} (blocker "-" for none)
+variable levels {
+    lin0  {-27.0 -}
+    lin_0 {-40.0 -1.0}
+    nl_0  {-33.0 -21.0}
+}
+# case: name expect run tone drift_dB nparts part
+variable cases {
+    lin0_wanted_up_in      PASS lin0  wanted   0.29 2 2
+    lin0_wanted_up_past    FAIL lin0  wanted   0.31 2 2
+    lin0_wanted_down_in    PASS lin0  wanted  -0.29 2 2
+    lin0_wanted_down_past  FAIL lin0  wanted  -0.31 2 2
+    lin_0_wanted_up_in     PASS lin_0 wanted   0.29 2 2
+    lin_0_wanted_up_past   FAIL lin_0 wanted   0.31 2 2
+    lin_0_wanted_down_in   PASS lin_0 wanted  -0.29 2 2
+    lin_0_wanted_down_past FAIL lin_0 wanted  -0.31 2 2
+    lin_0_blocker_up_in    PASS lin_0 blocker  0.19 2 2
+    lin_0_blocker_up_past  FAIL lin_0 blocker  0.21 2 2
+    lin_0_blocker_down_in  PASS lin_0 blocker -0.19 2 2
+    lin_0_blocker_down_past FAIL lin_0 blocker -0.21 2 2
+    nl_0_wanted_up_in      PASS nl_0  wanted   0.29 2 2
+    nl_0_wanted_up_past    FAIL nl_0  wanted   0.31 2 2
+    nl_0_wanted_down_in    PASS nl_0  wanted  -0.29 2 2
+    nl_0_wanted_down_past  FAIL nl_0  wanted  -0.31 2 2
+    nl_0_blocker_up_in     PASS nl_0  blocker  0.19 2 2
+    nl_0_blocker_up_past   FAIL nl_0  blocker  0.21 2 2
+    nl_0_blocker_down_in   PASS nl_0  blocker -0.19 2 2
+    nl_0_blocker_down_past FAIL nl_0  blocker -0.21 2 2
+    nl_0_blocker_last_of_4_past FAIL nl_0 blocker 0.21 4 4
+    nl_0_blocker_mid_of_4_in    PASS nl_0 blocker 0.19 4 3
+    none_drift             PASS nl_0  wanted   0.0  2 2
+}
