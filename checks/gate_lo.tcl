@@ -7,8 +7,12 @@
 #   startup  a run valid only from the 4th LO period refused, from the 3rd accepted
 #   clock    LO just outside 0.4-0.9 GHz (and a level just outside -10..0 dBm)
 #            refused, the edges accepted
+#   settle   the settledness gate (lo::parts, lo::settle_check: 0.05 deg, 1%
+#            between consecutive parts of the window): one part's I-to-Q
+#            error or supply current moved just past the tolerance refused,
+#            just inside accepted, the other parts held
 # Prints "GATE lo_<case>: ... PASS|FAIL" (PASS: the check did what the case
-# wants); exit 1 if one fails. Under a second.
+# wants); exit 1 if one fails. Under two seconds.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build gate lo]
 file delete -force $work; file mkdir $work
@@ -31,7 +35,11 @@ proc gate {name ok detail} {
 # waveform is periodic from the end of the last pulse it missed)
 # returns the time from which the waveform is the periodic one (the mid-swing
 # crossing ending the last pulse it dropped, or starting the ones it cut)
-proc synth {file flo vdd tstop ov tv {start cut}} {
+# qshift {t0 t1 dt}: the pulses of lo1 and lo3 (the Q drive) whose falling
+# crossing lies in [t0, t1) moved by dt (the I-to-Q error of the pulses
+# ending there moves by 360 dt/T deg); ishift {t0 t1 frac}: the supply
+# current 3 mA, times 1 + frac in [t0, t1) (steps of 1 fs)
+proc synth {file flo vdd tstop ov tv {start cut} {qshift {}} {ishift {}}} {
     set T [expr {1.0 / $flo}]; set tr 20e-12; set valid 0.0
     set pulses [dict create]
     set n [expr {int(ceil($tstop / $T)) + 1}]
@@ -42,6 +50,18 @@ proc synth {file flo vdd tstop ov tv {start cut}} {
         }
         foreach j {0 1 2 3} {
             dict lappend pulses lo$j [list [expr {$t0 + $j*$T/4.0}] [expr {$t0 + ($j+1)*$T/4.0 + $ov}]]
+        }
+    }
+    if {[llength $qshift]} {
+        lassign $qshift q0 q1 dq
+        foreach nm {lo1 lo3} {
+            set pl {}
+            foreach p [dict get $pulses $nm] {
+                lassign $p r f
+                if {$f >= $q0 && $f < $q1} { set p [list [expr {$r + $dq}] [expr {$f + $dq}]] }
+                lappend pl $p
+            }
+            dict set pulses $nm $pl
         }
     }
     # time points: a 5 ps grid and every corner of every edge
@@ -69,6 +89,10 @@ proc synth {file flo vdd tstop ov tv {start cut}} {
         }
         dict set pulses $nm $keep
     }
+    if {[llength $ishift]} {
+        lassign $ishift i0 i1 frac
+        foreach x [list $i0 $i1] { lappend ts [expr {$x - 1e-15}] $x }
+    }
     set ts [lsort -real -unique $ts]
     set fh [open $file w]
     puts $fh " time v(lo0) v(lo1) v(lo2) v(lo3) v(i) v(q) v(ib) v(qb) idd"
@@ -85,7 +109,9 @@ proc synth {file flo vdd tstop ov tv {start cut}} {
             }
             append row " " [format %.15e [expr {$v * $vdd}]]
         }
-        append row " 3.0e-03"
+        set idd 3.0e-03
+        if {[llength $ishift] && $x >= $i0 && $x < $i1} { set idd [expr {3.0e-03 * (1.0 + $frac)}] }
+        append row " " [format %.15e $idd]
         puts $fh $row
     }
     close $fh
@@ -131,6 +157,34 @@ foreach {name c} $lc::cases {
             set got [expr {$rc ? "refused" : "accepted"}]
             gate $name [expr {$got eq $want}] [format "LO %s GHz, %s dBm per side: %s, want %s%s" \
                 [dict get $c lo] [dict get $c dbm] $got $want [expr {$rc ? " ($m)" : ""}]]
+        }
+        settle {
+            # a run of lob::nset settling plus nm measured periods, periodic
+            # but for one part (lo::nparts cuts the window) whose Q pulses
+            # or supply current moved; the parts' largest step must be the
+            # planted one, and a refusal must be the settledness gate's
+            set nm [expr {[dict exists $c nmeas] ? [dict get $c nmeas] : $nmeas}]
+            set ts [expr {($lob::nset + $nm) * $T}]
+            lassign [lo::nparts $nm] np pm
+            set p [dict get $c part]
+            set t0 [expr {$ts - ($np - $p + 1) * $pm * $T}]; set t1 [expr {$t0 + $pm * $T}]
+            set qs {}; set is {}; set what ""
+            if {[dict exists $c dphase]} {
+                set qs [list $t0 $t1 [expr {[dict get $c dphase] / 360.0 * $T}]]
+                set what [format "I-to-Q error of part %d of %d moved %+.4f deg (tolerance %.3f deg)" $p $np [dict get $c dphase] $lo::settle_tol_phase]
+                set pat "*not settled*I-to-Q error moves*"
+            } else {
+                set is [list $t0 $t1 [dict get $c didd]]
+                set what [format "supply current of part %d of %d moved %+.2f%% (tolerance %.1f%%)" $p $np [expr {100.0*[dict get $c didd]}] [expr {100.0*$lo::settle_tol_idd}]]
+                set pat "*not settled*supply current moves*"
+            }
+            set f [file join $work $name.tsv]
+            synth $f $flo $vdd $ts -30e-12 -1.0 cut $qs $is
+            set rc [catch {lo::analyse $f $flo $vdd $nm} R]
+            set got [expr {$rc ? ([string match $pat $R] ? "refused" : "refused for another reason") : "accepted"}]
+            if {!$rc} { append what ", parts: [lo::settle_text [dict get $R settle]]" }
+            gate $name [expr {$got eq $want}] [format "window %d periods in %d parts, %s: %s, want %s%s" \
+                $nm $np $what $got $want [expr {$rc ? " ($R)" : ""}]]
         }
         default { gate $name 0 "unknown check '[dict get $c check]'" }
     }

@@ -31,6 +31,14 @@
 # point ngspice picks. The settling time is the start-up check: lo::analyse
 # wants an edge of every signal in every period of the window, so a run must
 # give valid quadrature within the first 3 LO periods (lob::nset).
+# Settledness (issue 24): lo::analyse then cuts the window into parts of
+# whole LO periods (sweep 3 x 1, Monte Carlo 2 x 1, long 4 x 2) and refuses a
+# run whose consecutive parts differ by more than 0.05 deg in the I-to-Q
+# error or 1% in the supply current ("run ... not settled": the sweep and the
+# Monte Carlo then record their figures as missing, exit 3). Each sweep run
+# prints a SETTLE line with its part values, the Monte Carlo one line with
+# the largest step over its samples (each sample's in the log). No
+# simulation is added (checks/lo_meas.tcl header; tolerances beside them).
 #
 # Cross-checks (XCHECK records, VIEW=sch LEN=short only: build/meas/test/<tag>.xcheck;
 # the data they are computed from in build/lo/xdata_short/<tag>.tcl):
@@ -206,6 +214,11 @@ proc lob::fmt {R} {
         [expr {1e12*[dict get $R trise]}] [expr {1e12*[dict get $R tfall]}] [expr {1e3*[dict get $R idd]}]
 }
 
+# the settledness line of one run (lo::parts, lo::settle_check): its part values
+proc lob::settle_line {d what R} {
+    format "%-16s SETTLE %s: %s" [pvt $d] $what [lo::settle_text [dict get $R settle]]
+}
+
 proc lob::outdirs {d} {
     set len [dict get $d LEN]
     set meas [file join $::ROOT build meas [expr {$len eq "long" ? "long" : "test"}]]
@@ -259,6 +272,7 @@ proc lob::sweep {d} {
             continue
         }
         lappend lines [format "%-16s LO %.2f GHz %+3d dBm  %s  (%.1f s)" [pvt $d] $lo $dbm [fmt $R] $dt]
+        lappend lines [settle_line $d "LO [format %.2f $lo] GHz [format %+3d $dbm] dBm" $R]
         set om [overlap_check $R]
         if {$om ne ""} { lappend fails "$om at LO $lo GHz" }
         lappend recs [list quad_phase [dict get $R phase_err] "lo=$lo vdd=$vdd ckdbm=$dbm kind=nominal source=$what"]
@@ -286,6 +300,7 @@ proc lob::sweep {d} {
             continue
         }
         lappend lines [format "%-16s start-up from i,q,ib,qb all %-4s valid quadrature within 3 LO periods: %s  (%.1f s)" [pvt $d] $st [fmt $R] $dt]
+        lappend lines [settle_line $d "start-up from $st" $R]
     }
     set f [open [file join $repdir $tagb.txt] w]; puts $f [join $lines \n]; close $f
     puts [join $lines \n]
@@ -323,6 +338,10 @@ proc lob::mc {d} {
             lappend fails "seed $seed: $R"
         } else {
             lappend xs [xsample $R $seed]
+            lassign [lo::drifts [dict get $R settle]] sdp - sdi -
+            if {![info exists sw] || abs($sdp) > abs([lindex $sw 0])} { set sw [list $sdp $seed] }
+            if {![info exists si] || abs($sdi) > abs([lindex $si 0])} { set si [list $sdi $seed] }
+            puts [format "%-16s MC seed %d: SETTLE %s" [pvt $d] $seed [lo::settle_text [dict get $R settle]]]
             lappend errs [dict get $R phase_iq_signed]
             lappend vals [list $seed [dict get $R phase_err] [dict get $R phase_err_se]]
             if {[dict get $R phase_err] >= $worst} { set worst [dict get $R phase_err]; set wseed $seed }
@@ -339,6 +358,9 @@ proc lob::mc {d} {
         set se 0.0; foreach v $vals { set se [expr {max($se, [lindex $v 2])}] }
         lappend lines [format "%-16s MC %3d samples (seeds %d..%d, LO %.2f GHz): I/Q error worst %.3f deg (seed %s), mean %+.3f, 3 sigma %.3f deg; single-ended worst %.3f deg; worst overlap %+.1f ps  (%.1f s, %.2f s/sample)" \
             [pvt $d] $n [dict get $d SEED0] [expr {$seed-1}] [dict get $d LO] $worst $wseed $m [expr {3*$sd}] $se [expr {1e12*$ovl}] $dt [expr {$dt/[llength $files]}]]
+        lassign [lo::nparts $nmeas] np pm
+        lappend lines [format "%-16s MC SETTLE %d samples x %d parts of %d LO period(s): largest step I/Q %+.4f deg (seed %s), I(vddlo) %+.3f%% (seed %s) (limits %.2f deg, %.0f%%)" \
+            [pvt $d] $n $np $pm [lindex $sw 0] [lindex $sw 1] [expr {100.0*[lindex $si 0]}] [lindex $si 1] $lo::settle_tol_phase [expr {100.0*$lo::settle_tol_idd}]]
     }
     foreach x $fails { lappend lines [format "%-16s MC FAIL %s" [pvt $d] $x] }
     set om [overlap_check [dict create overlap $ovl]]
@@ -420,7 +442,7 @@ proc lob::fault {d} {
             }
             lassign $res files nmeas dt
             if {[catch {lo::analyse [lindex $files 0] 0.9e9 [dict get $dd VDD] $nmeas} R]} {
-                set how "startup_check ($st start: $R)"; break
+                set how "[expr {[string match "*not settled*" $R] ? "settle_check" : "startup_check"}] ($st start: $R)"; break
             }
             puts "fault $name, start $st: [fmt $R]"
             if {[overlap_check $R] ne ""} {

@@ -11,6 +11,34 @@
 # tests/cases/gate/lo/ hold a divider that starts on a clock edge half a
 # period into the window, which the count and period checks alone passed).
 #
+# Settledness (issue 24's gate, as for the receiver's SIR and gain runs,
+# checks/rx_settle.tcl): after the start-up check the window is cut into
+# consecutive parts of whole LO periods (lo::nparts: one period each up to 4
+# periods, so the sweep's 3 and the Monte Carlo's 2; 4 parts beyond, the long
+# runs' 8 as 4 x 2), the I-to-Q error (the reported figure's route: pulse
+# centres, lo::iq_error) and the mean supply current are computed in each
+# part (lo::parts), and consecutive parts must agree within 0.05 deg and 1%
+# (lo::settle_check; the reasons beside the tolerances below). A run that
+# does not stops as "run <folder> (<table>) not settled", naming the
+# quantity, the parts and the drift, and yields no figure. No simulation is
+# added: the parts are the same window. Measured (sch, make lo-test,
+# 2026-12-17), the largest step between consecutive parts, I-to-Q / current:
+#   tt 27C 1.8 V    LO 0.9 GHz 0.0015 deg / 0.000%, Monte Carlo 0.0010 deg /
+#                   0.001%, LO 0.4-0.65 GHz 0.0023 deg / 0.003%, slow edge
+#                   (0.4 GHz, -10 dBm) 0.0141 deg / 0.001%
+#   ss 85C 1.71 V   0.0006 / 0.001%, MC 0.0013 / 0.003%, 0.0037 / 0.001%,
+#                   slow edge 0.0185 deg / 0.032%
+#   ff -40C 1.89 V  0.0007 / 0.004%, MC 0.0012 / 0.008%, 0.0052 / 0.017%,
+#                   slow edge 0.0113 deg / 0.003%
+# (start-up runs as LO 0.9 GHz): every run settled. The slow edge is the one
+# whose parts still trend (ss: -0.045, -0.026, -0.016 deg); its figure is
+# ~0.02 deg from where it ends (0.003 deg, 16 periods on), far inside 1 deg.
+# Beyond the CI corners (the slow edge at LEN=long, all 45 lo-long PVTs, by
+# `lo_bench.tcl one`): ss -40C 1.71 V is not settled (the divider starts
+# ~2 periods late; I-to-Q -0.140, -0.046 deg in the first two 2-period parts,
+# 0.093 deg apart; short form -0.176, -0.103 deg: 0.073); the other 44 step
+# by 0.041 deg or less (ss -40C 1.8 V 0.040).
+#
 # Two routes to the I-to-Q phase error of one run, the same window:
 #   phase_err (the reported figure, quad_phase): from the 50% crossing times,
 #     pulse centres of lo0..lo3 (lo::iq_error)
@@ -110,6 +138,12 @@ namespace eval lo {
         foreach k {0 1 2 3} {
             lassign [edges lo$k $t [dict get $cols lo$k] $vdd $ta $tb $T] r($k) f($k)
         }
+        # settledness (issue 24): the window's parts must agree; a run that
+        # is dividing but not yet steady stops here, before any figure
+        set pl [parts $cols $vdd $flo $ta $nmeas]
+        set why [settle_check "[file tail [file dirname $file]] ([file rootname [file tail $file]])" $pl]
+        if {$why ne ""} { error $why }
+        dict set R settle $pl
         # pair each rise of lo0 with the pulses of lo1..lo3 that follow it
         set ph {0 {} 1 {} 2 {} 3 {}}
         set rph {0 {} 1 {} 2 {} 3 {}}
@@ -287,5 +321,164 @@ namespace eval lo {
             lappend out [expr {[det3 $Mj] / $D}]
         }
         return $out
+    }
+
+    # ------------------------------------------------------------ settledness
+    # (issue 24's gate, applied to the LO path: header of this file)
+    # Tolerances, |change| between consecutive parts (measured, sch, the CI
+    # corners' make lo-test runs: header).
+    # The phase: 0.05 deg, 2.7 times the largest step measured (0.0185 deg,
+    # ss 85C 1.71 V at LO 0.4 GHz, -10 dBm: the slow edge; the runs at LO 0.9
+    # GHz, whose figures are recorded, and every Monte Carlo sample step by
+    # 0.0015 deg or less, LO 0.4-0.65 GHz at 0 dBm by 0.0052 deg or less).
+    # The slow edge is the one run that still trends: followed for 16
+    # more periods (lo_bench.tcl one ... NMEAS=16) its steps go 0.374, 0.028
+    # (settling), 0.0185, 0.0103 (the window), then 0.006, 0.005, 0.004 and a
+    # floor of +-0.003 deg, ending 0.018 deg, 1.8 times the window's last
+    # step, from the window's last part. A last step at the tolerance that
+    # decays no faster (ratio 0.75 a period: 3 times the step still to come)
+    # leaves 0.15 deg: a third of the smallest margin of quad_phase (the Monte
+    # Carlo worst, 0.543 deg at ss 85C 1.71 V, against the 1 deg limit).
+    # The current: 1%, 30 times the largest step measured (0.032%, the same
+    # run; 0.017% or less in the others). 3 times 1% of the largest current
+    # (3.51 mA, ff -40C 1.89 V) is 0.11 mA: under a quarter of i_lo_ctrl's
+    # margin to the 4 mA limit, and far inside its C*V*f cross-check (15%).
+    variable settle_tol_phase 0.05
+    variable settle_tol_idd   0.01
+
+    # how the window of nmeas LO periods is cut: {nparts periods_per_part};
+    # one period per part up to 4 periods (short: sweep 3, Monte Carlo 2), 4
+    # parts of nmeas/4 periods beyond (long: 8 -> 4 x 2) when that divides
+    proc nparts {nmeas} {
+        if {$nmeas < 2} { error "settledness: a window of $nmeas LO period(s) cannot be cut into 2 parts of whole periods" }
+        if {$nmeas > 4 && $nmeas % 4 == 0} { return [list 4 [expr {$nmeas / 4}]] }
+        return [list $nmeas 1]
+    }
+
+    # the figures of each part of the window [ta, ta + nparts*m*T]:
+    # list of dicts {p t0 t1 phase idd}; phase: the signed I-to-Q error (deg)
+    # by the reported figure's route (pulse centres of lo0..lo3 from their 50%
+    # crossings, lo::iq_error) from the pulses that end in the part (each
+    # centre from its own rise and fall: the widths still creep by ~0.1 ps a
+    # period while the centres hold, so a rise and a fall of different pulses
+    # would mix the width's creep into the phase); idd: the supply current
+    # averaged over the part (A, trapezoid, the boundaries interpolated, so
+    # the parts add up to the window). A pulse ending in the first part may
+    # rise up to a pulse width before the window opens (the table holds the
+    # settling periods too).
+    proc parts {cols vdd flo ta nmeas} {
+        set t [dict get $cols t]
+        set T [expr {1.0 / $flo}]
+        lassign [nparts $nmeas] np m
+        set L [expr {$m * $T}]
+        foreach k {0 1 2 3} {
+            set rl($k) [crossings $t [dict get $cols lo$k] [expr {$vdd/2}] rise]
+            set fl($k) [crossings $t [dict get $cols lo$k] [expr {$vdd/2}] fall]
+        }
+        set out {}
+        for {set p 0} {$p < $np} {incr p} {
+            set pa [expr {$ta + $p * $L}]; set pb [expr {$pa + $L}]
+            foreach k {0 1 2 3} {
+                # centre phases (deg of the LO, window start = 0) of the pulses ending in the part
+                set ph {}; set fp -1.0
+                foreach f $fl($k) {
+                    if {$f >= $pa && $f < $pb} {
+                        set r ""
+                        foreach x $rl($k) { if {$x < $f && $x > $fp} { set r $x } }
+                        if {$r eq ""} {
+                            error "no rising edge of lo$k before its fall at [format %.3f [expr {1e9*$f}]] ns (part [expr {$p+1}])"
+                        }
+                        set v [expr {fmod(360.0 * (($r + $f) / 2.0 - $ta) / $T + 720.0, 360.0)}]
+                        if {[llength $ph]} { set v [expr {[lindex $ph 0] + [wrap [expr {$v - [lindex $ph 0]}]]}] }
+                        lappend ph $v
+                    }
+                    set fp $f
+                }
+                if {![llength $ph]} {
+                    error "no pulse of lo$k ends in part [expr {$p+1}] ([format %.2f [expr {1e9*$pa}]]-[format %.2f [expr {1e9*$pb}]] ns)"
+                }
+                set c($k) [mean $ph]
+            }
+            set phi {}
+            foreach k {0 1 2 3} { lappend phi [expr {90.0 * $k + [wrap [expr {$c($k) - $c(0) - 90.0 * $k}]]}] }
+            lappend out [dict create p [expr {$p + 1}] t0 $pa t1 $pb phase [iq_error {*}$phi] idd [tavg $t [dict get $cols idd] $pa $pb]]
+        }
+        return $out
+    }
+
+    # mean of y(t) over [a, b] (trapezoid; linear interpolation at a and b)
+    proc tavg {t y a b} {
+        set q 0.0; set tp ""; set yp ""
+        foreach x $t v $y {
+            # (a repeated time point adds nothing)
+            if {$tp ne "" && $x > $tp && $x > $a && $tp < $b} {
+                set x0 [expr {max($tp, $a)}]; set x1 [expr {min($x, $b)}]
+                set s [expr {($v - $yp) / ($x - $tp)}]
+                set y0 [expr {$yp + $s * ($x0 - $tp)}]; set y1 [expr {$yp + $s * ($x1 - $tp)}]
+                set q [expr {$q + ($x1 - $x0) * ($y0 + $y1) / 2.0}]
+            }
+            if {$x >= $b} break
+            set tp $x; set yp $v
+        }
+        if {$tp eq "" || [lindex $t 0] > $a || $x < $b - 1e-6 * ($b - $a)} { error "settledness: the table does not cover [format %.4g $a]..[format %.4g $b] s" }
+        return [expr {$q / ($b - $a)}]
+    }
+
+    # the largest change between consecutive parts: {dphase_deg parts dI_fraction parts}
+    # (signed, the one of largest magnitude; parts as "i-j")
+    proc drifts {pl} {
+        set dp 0.0; set dpw ""; set di 0.0; set diw ""
+        for {set i 1} {$i < [llength $pl]} {incr i} {
+            set a [lindex $pl [expr {$i-1}]]; set b [lindex $pl $i]
+            set x [expr {[dict get $b phase] - [dict get $a phase]}]
+            if {$dpw eq "" || abs($x) > abs($dp)} { set dp $x; set dpw "$i-[expr {$i+1}]" }
+            set ia [dict get $a idd]
+            set x [expr {$ia != 0 ? ([dict get $b idd] - $ia) / abs($ia) : 0.0}]
+            if {$diw eq "" || abs($x) > abs($di)} { set di $x; set diw "$i-[expr {$i+1}]" }
+        }
+        return [list $dp $dpw $di $diw]
+    }
+
+    # the gate: "" if every pair of consecutive parts agrees within the
+    # tolerances, else why not (naming the run, the quantity, the parts, the drift)
+    proc settle_check {name pl {tolp ""} {toli ""}} {
+        variable settle_tol_phase; variable settle_tol_idd
+        if {$tolp eq ""} { set tolp $settle_tol_phase }
+        if {$toli eq ""} { set toli $settle_tol_idd }
+        set bad {}
+        for {set i 1} {$i < [llength $pl]} {incr i} {
+            set a [lindex $pl [expr {$i-1}]]; set b [lindex $pl $i]
+            set ia [dict get $a idd]; set ib [dict get $b idd]
+            foreach v [list [dict get $a phase] [dict get $b phase] $ia $ib] {
+                if {![string is double -strict $v] || $v != $v || abs($v) > 1e30} {
+                    lappend bad "a part figure is not finite in parts $i-[expr {$i+1}] ($v)"
+                }
+            }
+            if {[llength $bad]} break
+            set dp [expr {[dict get $b phase] - [dict get $a phase]}]
+            if {abs($dp) > $tolp} {
+                lappend bad [format "I-to-Q error moves %+.3f deg from part %d (%s) to part %d (%s): %+.3f -> %+.3f deg (limit %.3f deg)" \
+                    $dp $i [pspan $a] [expr {$i+1}] [pspan $b] [dict get $a phase] [dict get $b phase] $tolp]
+            }
+            if {$ia <= 0 || $ib <= 0} {
+                lappend bad [format "supply current not positive in parts %d-%d (%.4f, %.4f mA)" $i [expr {$i+1}] [expr {1e3*$ia}] [expr {1e3*$ib}]]
+            } elseif {abs($ib - $ia) > $toli * $ia} {
+                lappend bad [format "supply current moves %+.2f%% from part %d (%s) to part %d (%s): %.4f -> %.4f mA (limit %.1f%%)" \
+                    [expr {100.0 * ($ib - $ia) / $ia}] $i [pspan $a] [expr {$i+1}] [pspan $b] [expr {1e3*$ia}] [expr {1e3*$ib}] [expr {100.0*$toli}]]
+            }
+        }
+        if {![llength $bad]} { return "" }
+        return "run $name not settled: [join $bad {; }]"
+    }
+
+    proc pspan {a} { format "%.2f-%.2f ns" [expr {1e9*[dict get $a t0]}] [expr {1e9*[dict get $a t1]}] }
+
+    # one short text of the part values: "I/Q +0.003 +0.004 +0.003 deg, I 3.290 3.290 3.290 mA"
+    proc settle_text {pl} {
+        set ph {}; set ii {}
+        foreach a $pl { lappend ph [format %+.4f [dict get $a phase]]; lappend ii [format %.4f [expr {1e3*[dict get $a idd]}]] }
+        lassign [drifts $pl] dp dpw di diw
+        format "parts I/Q %s deg, I(vddlo) %s mA; largest step %+.4f deg (parts %s), %+.3f%% (parts %s)" \
+            [join $ph " "] [join $ii " "] $dp $dpw [expr {100.0*$di}] $diw
     }
 }

@@ -823,7 +823,7 @@ proc rx_main {argv} {
             # cold starts (no warm start exists per mismatch seed), each run's
             # own gate off: the difference of the two runs is what is fitted,
             # and its 1 MHz tone is gated over two halves of the window below
-            set d [rx::settings [concat WARM=0 GATE=0 [lrange $argv 1 end] BIAS=dac MODE=nl BLK=0]]
+            set d [rx::settings [concat WARM=0 GATE=0 LOPATH=ideal [lrange $argv 1 end] BIAS=dac MODE=nl BLK=0]]
             set seeds [expr {[dict exists $d SEEDS] ? [dict get $d SEEDS] : 1}]
             conv::check_number SEEDS $seeds
             set supa [expr {[dict exists $d SUPAMP] ? [dict get $d SUPAMP] : 0.01}]

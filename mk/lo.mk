@@ -7,9 +7,10 @@
 #                   i_lo_ctrl, on the data lo-test wrote (its prerequisite; no
 #                   ngspice): build/fault/xcheck_lo_<error>.fault
 #   make gate-lo    the LO checks just inside / just past their limits (overlap
-#                   0.0 ps, start-up within 3 LO periods, LO 0.4-0.9 GHz and
+#                   0.0 ps, start-up within 3 LO periods, settledness 0.05 deg
+#                   and 1 % between parts of the window, LO 0.4-0.9 GHz and
 #                   -10..0 dBm) on synthetic waveforms (checks/gate_lo.tcl,
-#                   tests/cases/gate/lo/; no ngspice, under a second)
+#                   tests/cases/gate/lo/; no ngspice, about 2 s)
 # Each CI corner runs at the supply that makes it worst: ss 85C at 1.71 V
 # (slowest), ff -40C at 1.89 V (most current), tt at 1.8 V.
 # Figures: build/lo/report_<short|long>.txt; records: build/meas/<test|long>/.

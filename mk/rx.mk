@@ -216,3 +216,15 @@ rx-warm.%:
 	   case $$k in lin0) a="MODE=lin BLK=0";; g*) a="MODE=lin BLK=0 LO=$${k#g}e6";; nl_0) a="MODE=nl PB=0";; *) a="MODE=lin PB=0";; esac; \
 	   $(RX_TCL) warm $$k CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) $$a || exit 1; done
 	@$(RX_TCL) ref CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) CASES="$(call RX_WARM_CASES,$*)"
+
+# how the long runs settle (analysis/rx_settle.tcl, issue 24): the I output's
+# wanted and blocker fitted in 1.43 us windows stepped by 0.71 us along each
+# 20 us cold start, and every slow-net candidate's average in the short form's
+# window against its steady state; build/settle/<c>_<t>_<case>.txt, the
+# tables of docs/receiver.md (Settling). No simulation: run after rx-warm
+# (or RXLEN=long rx-run.<c>.<t>.<case>).
+rx-settle.%:
+	@mkdir -p $(B)/settle
+	@for k in $(call RX_WARM_CASES,$*); do d=$(B)/run/rx_$(RXSETTLEPFX)long_$(call rx_c,$*)_$(call rx_t,$*)_sch_$(RXSETTLECASEPFX)$$k; \
+	   [ -d $$d ] || { echo "rx-settle: no long run $$d"; exit 1; }; \
+	   $(TCLSH) analysis/rx_settle.tcl $$d > $(B)/settle/$*_$$k.txt || exit 1; echo "rx-settle: $(B)/settle/$*_$$k.txt"; done

@@ -95,7 +95,7 @@ foreach {ct v} {{tt -40} 8.321 {tt 85} 10.994 {ss -40} 8.726 {ss 27} 9.89 {ff 27
 foreach {c t} {ss -40 sf -40} {
     foreach id {quad_phase i_lo_ctrl} {
         figure $id corner $c temp $t view sch value missing issue 18 \
-            reason {the schematic divider stops dividing at 1.71 V, cold and slow, at LO 0.65-0.9 GHz (make, lo-long)}
+            reason {the schematic divider stops dividing at 1.71 V, cold and slow, at LO 0.65-0.9 GHz (make, lo-long); at ss -40 the slow edge (0.4 GHz, -10 dBm) starts 2 periods late and is not settled (0.093 deg between parts, limit 0.05)}
     }
 }
 # no receiver code (spec/codes.tcl rx_table holds the CI corners): no SIR figure

@@ -16,6 +16,14 @@
 #          quadrature within 3 LO periods
 # clock    lob::check_clock at LO lo GHz, level dbm per side (band 0.4-0.9
 #          GHz, levels -10..0 dBm)
+# settle   the settledness gate (lo::parts, lo::settle_check): the startup
+#          cases' waveform, periodic from the start, in a run of lob::nset
+#          settling plus nmeas measured periods (3 unless given: the sweep;
+#          2 the Monte Carlo, 8 the long runs), cut as lo::nparts cuts it
+#          (3 x 1, 2 x 1, 4 x 2 periods); in part `part` alone the Q pulses
+#          (lo1, lo3) move by dphase deg of the LO (the part's I-to-Q error
+#          moves by that) or the supply current (3 mA) by the fraction didd,
+#          the other parts hold; tolerances 0.05 deg and 1% (checks/lo_meas.tcl)
 variable cases {
     overlap_past       {check overlap ov_ps +0.1 want refused}
     overlap_inside     {check overlap ov_ps -0.1 want accepted}
@@ -35,4 +43,14 @@ variable cases {
     level_low_edge     {check clock lo 0.9 dbm -10 want accepted}
     level_high_edge    {check clock lo 0.9 dbm 0 want accepted}
     level_above        {check clock lo 0.9 dbm 0.1 want refused}
+    settle_phase_inside      {check settle part 3 dphase +0.049 want accepted}
+    settle_phase_past        {check settle part 3 dphase +0.051 want refused}
+    settle_phase_first_past  {check settle part 1 dphase -0.051 want refused}
+    settle_phase_mc_inside   {check settle nmeas 2 part 2 dphase -0.049 want accepted}
+    settle_phase_mc_past     {check settle nmeas 2 part 2 dphase -0.051 want refused}
+    settle_idd_inside        {check settle part 2 didd +0.0099 want accepted}
+    settle_idd_past          {check settle part 2 didd +0.0101 want refused}
+    settle_idd_low_past      {check settle part 3 didd -0.0101 want refused}
+    settle_idd_long_inside   {check settle nmeas 8 part 4 didd -0.0099 want accepted}
+    settle_idd_long_past     {check settle nmeas 8 part 4 didd +0.0101 want refused}
 }

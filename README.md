@@ -107,9 +107,19 @@ transient average against C*V*f from the netlists
 `make lo-xfault` (after lo-test, no simulation) plants errors each cross-check
 must catch (phase halved, I and Q swapped, rising edges for falling, best
 sample for worst; current halved, its sign, the band's least for its most);
-`make gate-lo` holds the overlap (0.0 ps), start-up and clock-range checks
-just inside and just past their limits on synthetic waveforms
-(`checks/gate_lo.tcl`, `tests/cases/gate/lo/`).
+`make gate-lo` holds the overlap (0.0 ps), start-up, settledness and
+clock-range checks just inside and just past their limits on synthetic
+waveforms (`checks/gate_lo.tcl`, `tests/cases/gate/lo/`).
+Settledness (issue 24): after the start-up check, `lo::analyse` cuts each
+run's window into consecutive parts of whole LO periods (3 x 1 in the sweep,
+2 x 1 in the Monte Carlo, 4 x 2 in the long form) and computes in each the
+I-to-Q error (pulse centres, the reported figure's route) and the mean
+I(vddlo); consecutive parts must agree within 0.05 deg and 1 %, or the run
+stops as not settled, naming the run, the quantity, the parts and the drift,
+and its figures are recorded as missing. It reuses the same window: no added
+simulation. Largest steps at the CI corners 0.0185 deg and 0.032 %
+(docs/receiver.md, Settling); the tolerances' reasons are in
+`checks/lo_meas.tcl`.
 
 ## Layout (Magic Tcl, one cell per file)
 
@@ -160,6 +170,29 @@ dsup_coup, I_vdda; the three ports share one operating point per seed) and the
 area of the rx_top layout. The thesis comparison at 5.3 dBm and the
 end-to-end faults run in `rx-test`; what fails end to end and why is in
 `docs/receiver.md`.
+
+Steady state (issue 24). Every RF transient runs through the real LO path
+(lo_div2 + lo_and4 from the 2 x LO clock). The receiver's slow nets (the
+TIA's bias filters and input common-mode loop: `checks/rx_warm.tcl`
+`warm::nets`, named by `analysis/rx_settle.tcl` from 20 us runs) take tens of
+microseconds to settle, so the short form (0.3 + 1 us) starts them where they
+settle: `bench/warm/rx_<c>_<t>_sch_<case>.ic`, their averages over the end of
+a 20 us cold start of the same cells, code and stimulus, applied as `.ic`.
+Each file carries a fingerprint (md5 of the cells' netlists and the run's
+settings); a run whose cells, word or stimulus differ stops and names
+`make rx-warm.<c>.<t>`, which reruns the 20 us cold starts (the long form,
+`RXLEN=long`: 20 us, fitted over the last 5.714 us; 80-100 min of one core a
+run) and rewrites the warm files and the reference figures
+`bench/warm/ref20_<c>_<t>_sch.tcl` (commit both). Every run then passes the
+settledness gate (`checks/rx_settle.tcl`): the tones fitted in consecutive
+parts of its window (2 in the short form, 4 in the long) must agree, the
+wanted within 0.3 dB and the blocker within 0.2 dB, or the run stops as not
+settled, naming the run, the tone and the drift; the sir and gain verbs
+refuse any run without that verdict. `make gate-settle` (in gate-test) holds
+the gate to synthetic SIR sets just inside and past its limits. The short
+form's supp_blk, gss_drop and gain_lin are held to the 20 us reference within
+0.5 dB (XCHECK route=ref20). `make rx-settle.<c>.<t>` prints how the long runs
+settle (stepped tone fits and every slow-net candidate).
 
 ## Parasitic extraction (VIEW=pex)
 
