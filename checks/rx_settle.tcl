@@ -88,7 +88,7 @@ namespace eval settle {
     proc line {name plist} {
         set s "SETTLE $name:"
         foreach p $plist {
-            append s [format " [%.2f-%.2f us] w %.3f" [expr {1e6 * [dict get $p t0]}] [expr {1e6 * [dict get $p t1]}] [rxfit::db [dict get $p wanted]]]
+            append s [format { [%.2f-%.2f us] w %.3f} [expr {1e6 * [dict get $p t0]}] [expr {1e6 * [dict get $p t1]}] [rxfit::db [dict get $p wanted]]]
             if {[dict exists $p blocker]} { append s [format " b %.3f" [rxfit::db [dict get $p blocker]]] }
             append s " dBV;"
         }
