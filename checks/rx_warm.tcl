@@ -32,23 +32,28 @@ namespace eval warm {
     variable cells {nis_gm mixer4 tia rx_core lo_div2 lo_and4}
     variable keys {LIB TEMP VIEW VDD LO FW FB PW PB BLK MODE LOPATH WORD}
 
+    # WARMDIR: another folder for the files (checks/gate_warm.tcl's scratch)
     proc file_of {d case} {
-        file join $::ROOT bench warm "rx_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_$case.ic"
+        set dir [expr {[dict exists $d WARMDIR] ? [dict get $d WARMDIR] : [file join $::ROOT bench warm]}]
+        file join $dir "rx_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_$case.ic"
     }
-    # md5 over the cells' netlists (as committed in cells/, or the extracted
-    # ones at VIEW=pex) and the settings that set the steady state
+    # md5 over the netlists of the cells the run simulates (bench::cell_path:
+    # cells/, CELLDIR for a planted fault, build/pex at VIEW=pex) and the
+    # settings that set the steady state
     proc fingerprint {d} {
         variable cells; variable keys
         package require md5
         set s ""
         foreach c $cells {
-            set p [expr {[dict get $d VIEW] eq "pex" ? [file join $::ROOT build pex $c.spice] : [file join $::ROOT cells $c.spice]}]
-            if {![file exists $p]} { error "warm start: cell netlist $p missing" }
+            set p [bench::cell_path $c $d]
             set fh [open $p]; append s "== $c\n" [read $fh]; close $fh
         }
         foreach k $keys {
             set v [expr {[dict exists $d $k] ? [dict get $d $k] : "-"}]
-            if {[string is double -strict $v]} { set v [format %.6g $v] }
+            # numbers in one spelling (0.8e9 and 800000000.0 are one LO), the
+            # code word as its bits (a word is digits too, and %g would round
+            # 11011100100 and 11011100101 to one number)
+            if {$k ne "WORD" && [string is double -strict $v]} { set v [format %.9g $v] }
             append s "\n$k=$v"
         }
         return [string tolower [md5::md5 -hex $s]]

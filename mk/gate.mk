@@ -86,3 +86,11 @@ gate-test: gate-dnw
 gate-settle:
 	@$(TCLSH) checks/gate_settle.tcl
 gate-test: gate-settle
+# the warm start of the receiver's transients (checks/rx_warm.tcl, issue 24)
+# against stale fingerprints (word, LO, supply, mode, a cell), a missing file,
+# malformed, non-finite and out-of-range values, no .ic line, bad WARM and
+# WARMNETS (checks/gate_warm.tcl, tests/cases/gate/warm/); GATE lines, about 2 s
+.PHONY: gate-warm
+gate-warm:
+	@$(TCLSH) checks/gate_warm.tcl
+gate-test: gate-warm

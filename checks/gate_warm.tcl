@@ -1,0 +1,95 @@
+#!/usr/bin/env tclsh
+# gate_warm.tcl: the warm start of the receiver's transients (checks/rx_warm.tcl,
+# issue 24) against files and settings that must be refused: a stale
+# fingerprint (another word, LO, supply, mode or cell netlist), a missing file,
+# a file without its fingerprint, a malformed or non-finite or out-of-range
+# value, no .ic line, a bad WARM value, an unknown WARMNETS net; and accepted:
+# the good file (its values the averages of the synthetic run), a subset, a
+# cold start, a planted fault's run on another word (WARM=fault).
+# Cases: tests/cases/gate/warm/cases.tcl. Prints "GATE warm_<case>: ... PASS|FAIL"
+# (PASS: the warm start did what the case wants); exit 1 if one does not.
+# Scratch files under build/gate/warm. No ngspice.
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root checks rx_bench.tcl]
+namespace eval wc [list source [file join $root tests cases gate warm cases.tcl]]
+
+set dir [file join $root build gate warm]
+file delete -force $dir
+file mkdir $dir
+set base [rx::settings {CORNER=tt TEMP=27 LEN=short MODE=nl PB=0 WORD=11011100100}]
+dict set base WARMDIR $dir
+set warm::nets {x1.xti.nbias x1.xti.vref}
+set want {x1.xti.nbias 0.612345 x1.xti.vref 0.9}
+
+# a synthetic long run's nets.tsv: every slow net at 0.5 V except the two
+# warm nets, which ramp to their steady value and hold it in the window
+proc synth_nets {path} {
+    global want
+    set all [rx::slownets]
+    set fh [open $path w]
+    for {set k 0} {$k < 800} {incr k} {
+        set t [expr {$k * 25e-9}]
+        set row [list $t]
+        foreach n $all {
+            if {[dict exists $want $n]} {
+                set v [expr {$t < 15e-6 ? 0.0 : [dict get $want $n]}]
+            } else { set v 0.5 }
+            lappend row $v
+        }
+        puts $fh [join $row \t]
+    }
+    close $fh
+}
+proc edit {f re to} {
+    set fh [open $f]; set lines [split [read -nonewline $fh] \n]; close $fh
+    set out {}
+    foreach l $lines {
+        if {[regexp $re $l]} { if {$to ne ""} { lappend out $to } } else { lappend out $l }
+    }
+    set fh [open $f w]; puts $fh [join $out \n]; close $fh
+}
+# a copy of one cell with a comment added, in CELLDIR (the fingerprint reads
+# the netlists the run simulates)
+proc changed_cell {c} {
+    upvar d d
+    global dir root
+    set cd [file join $dir cells]
+    file mkdir $cd
+    set fh [open [file join $root cells $c.spice]]; set t [read $fh]; close $fh
+    set fh [open [file join $cd $c.spice] w]; puts -nonewline $fh "* changed\n$t"; close $fh
+    dict set d CELLDIR $cd
+}
+
+set nbad 0
+set ncase 0
+foreach {name expect change pat} $wc::cases {
+    incr ncase
+    set d $base
+    set nf [file join $dir nets.tsv]
+    synth_nets $nf
+    set f [warm::make $d nl_0 $nf 15e-6 19.95e-6 synthetic [warm::fingerprint $d]]
+    file delete -force [file join $dir cells]
+    set why ""
+    if {[catch {eval $change} m]} { set why "the case's change failed: $m" }
+    if {$why eq "" && [catch {warm::ics $d nl_0} ic]} {
+        set got REFUSE; set why [lindex [split $ic \n] 0]
+        set ok [expr {$expect eq "REFUSE" && [regexp -- $pat $ic]}]
+    } elseif {$why eq ""} {
+        set got ACCEPT
+        set ok [expr {$expect eq "ACCEPT"}]
+        # an accepted warm start must give the averaged values (or nothing cold)
+        set vals {}
+        foreach l [split $ic \n] { if {[regexp {^\.ic v\(([^)]+)\)=(\S+)$} $l -> n v]} { dict set vals $n $v } }
+        set only [expr {[dict exists $d WARMNETS] ? [dict get $d WARMNETS] : [dict keys $want]}]
+        if {[dict get $d WARM] eq "0"} { set only {} }
+        if {[lsort [dict keys $vals]] ne [lsort $only]} { set ok 0; set why "nets [dict keys $vals], wanted $only" }
+        foreach n [dict keys $vals] {
+            if {abs([dict get $vals $n] - [dict get $want $n]) > 1e-6} { set ok 0; append why " $n=[dict get $vals $n] wanted [dict get $want $n]" }
+        }
+        if {$why eq ""} { set why "[dict size $vals] nets started warm" }
+    } else { set got ERROR; set ok 0 }
+    if {!$ok} { incr nbad }
+    puts "GATE warm_$name: warm start says $got, wants $expect ($why) [expr {$ok ? "PASS" : "FAIL"}]"
+}
+puts "gate_warm: $ncase cases, $nbad wrong"
+exit [expr {$nbad > 0}]
