@@ -23,6 +23,10 @@
 #          and case, its fingerprint not held against the faulty cells or word
 #          (the faulty chip starts where the good one would be; the settledness
 #          gate then says whether the faulty run settled)
+#   near   a code search's neighbour codes (another word of the same cells,
+#          corner and stimulus): the table code's warm file, the word not held
+#          against it; the run must still pass the settledness gate, and its
+#          figure counts only then
 
 namespace eval warm {
     # the nets started warm: the bias nets and loops that the 20 us runs show
@@ -61,7 +65,7 @@ namespace eval warm {
     # the .ic lines for a run (empty for a cold start)
     proc ics {d case} {
         set w [expr {[dict exists $d WARM] ? [dict get $d WARM] : 0}]
-        conv::check_value WARM $w {0 1 fault}
+        conv::check_value WARM $w {0 1 fault near}
         if {$w eq "0"} { return "" }
         set f [file_of $d $case]
         if {![file exists $f]} {
@@ -73,6 +77,13 @@ namespace eval warm {
             set now [fingerprint $d]
             if {$now ne $fp} {
                 error "warm start $f is stale: made for other cells, code or stimulus (fingerprint $fp, this run $now); remake it with make rx-warm.[dict get $d CORNER].[dict get $d TEMP]"
+            }
+        } elseif {$w eq "near"} {
+            # the cells and stimulus are held: the fingerprint with the file's word
+            if {![regexp -line {^\* settings .*\mWORD=(\S+)} $text -> fw]} { error "warm start $f: no WORD in its settings line" }
+            set now [fingerprint [dict replace $d WORD $fw]]
+            if {$now ne $fp} {
+                error "warm start $f (WARM=near) is stale: made for other cells or stimulus (fingerprint $fp, this run with the file's word $now); remake it with make rx-warm.[dict get $d CORNER].[dict get $d TEMP]"
             }
         }
         # WARMNETS: only these nets of the file (the runs that show which slow

@@ -16,6 +16,9 @@ variable cases {
     good_subset     ACCEPT {dict set d WARMNETS x1.xti.vref}                 {}
     cold            ACCEPT {dict set d WARM 0}                               {}
     fault_other_word ACCEPT {dict set d WARM fault; dict set d WORD 11011100101} {}
+    near_other_word ACCEPT {dict set d WARM near; dict set d WORD 11011100101} {}
+    near_other_lo   REFUSE {dict set d WARM near; dict set d WORD 11011100101; dict set d LO 0.9e9} {WARM=near.*stale}
+    near_other_cell REFUSE {dict set d WARM near; dict set d WORD 11011100101; changed_cell nis_gm} {WARM=near.*stale}
     stale_word      REFUSE {dict set d WORD 11011100101}                     {stale.*make rx-warm.tt.27}
     stale_lo        REFUSE {dict set d LO 0.9e9}                             {stale}
     stale_supply    REFUSE {dict set d VDD 1.71}                             {stale}
