@@ -25,6 +25,15 @@ set args [switch -glob -- $case {
     g* {list MODE=lin BLK=0 LO=[string range $case 1 end]e6}
     default { puts stderr "rx_hold: unknown case $case"; exit 2 }
 }]
+# the word the short form reads back for this corner and mode (make
+# rx-write.<c>.<t>.<nl|lin>), passed as WORD= since each group runs under its
+# own RXNAME
+set mode [expr {$case eq "nl_0" ? "nl" : "lin"}]
+set wf [file join $::ROOT build rx short ${corner}_${temp}_sch_word_$mode.txt]
+if {![file exists $wf]} { puts stderr "rx_hold: $wf missing (make rx-write.$corner.$temp.$mode)"; exit 2 }
+set fh [open $wf]; set word [lindex [read $fh] 0]; close $fh
+if {![regexp {^[01]+$} $word]} { puts stderr "rx_hold: $wf holds no word"; exit 2 }
+lappend args WORD=$word
 file mkdir [file join $::ROOT build hold]
 set pending {}
 set k 0
@@ -62,6 +71,7 @@ while {[llength $pending] || [llength $running]} {
     }
     set running $still
 }
+set nfail 0
 foreach dd [lsort -integer -index 0 $done] {
     lassign $dd k name out
     set fh [open $out]; set txt [read $fh]; close $fh
@@ -74,6 +84,8 @@ foreach dd [lsort -integer -index 0 $done] {
         if {[dict exists $r blocker_i]} { set b [format %.2f [expr {20 * log10([dict get $r blocker_i])}]] }
         set sw [format %.3f [dict get $r settle drift_w]]; set sb [format %.3f [dict get $r settle drift_b]]
     }
+    if {$w eq "-"} { incr nfail; puts "HOLD $corner $temp $case $name: no result: [lindex [split [string trim $txt] \n] end]" ; continue }
     puts [format "HOLD %s %s %s %-10s wanted %7s dBV blocker %7s dBV drift wanted %s blocker %s dB" $corner $temp $case $name $w $b $sw $sb]
 }
 close $lf
+exit [expr {$nfail > 0}]

@@ -10,8 +10,10 @@
 #          stepped by STEP_US (default WIN_US / 2) along the run
 #   NET    for every net of rx::slownets: its average over the short form's
 #          window (0.3-1.3 us), over the last 20 % of the run (the steady
-#          state), the difference, and the last time its 0.25 us average was
-#          further than 1 mV from the steady state (when it settled)
+#          state), the difference, the last time its average over one period
+#          of the wanted IF was further than 1 mV from its final one (when it settled),
+#          and how far it still moved from 14.29 us (the long form's window) to
+#          the end
 # The nets that move after the short form's settling time are the slow ones;
 # which of them moves the figures is shown by short runs with each started at
 # its steady-state value (docs/receiver.md, Settling).
@@ -72,8 +74,10 @@ proc settle_main {argv} {
     if {![file exists $nf]} { puts "# no nets.tsv (run with NETS=1)"; return }
     set names [rx::slownets]
     set nn [llength $names]
-    # 0.25 us averages of every net
-    set bw 0.25e-6
+    # averages of every net over quarter periods of the wanted IF (0.357 us);
+    # the settling columns use whole periods (4 bins), which the wanted
+    # tone's swing does not move
+    set bw [expr {1.0 / (4 * 0.7e6)}]
     set fh [open $nf]
     while {[gets $fh l] >= 0} {
         set r [string trim $l]
@@ -93,19 +97,33 @@ proc settle_main {argv} {
         set ss 0.0; set c 0
         foreach b [lrange $bins $last end] { set ss [expr {$ss + $acc($b,$i) / $cnt($b)}]; incr c }
         set ss [expr {$ss / $c}]
-        # the short form's window 0.3-1.3 us: bins 1..5 (0.25-1.25 us)
+        # the short form's window 0.3-1.3 us: bins 1..3 (0.36-1.43 us)
         set sh 0.0; set c 0
-        foreach b {1 2 3 4} { if {[info exists cnt($b)]} { set sh [expr {$sh + $acc($b,$i) / $cnt($b)}]; incr c } }
+        foreach b {1 2 3} { if {[info exists cnt($b)]} { set sh [expr {$sh + $acc($b,$i) / $cnt($b)}]; incr c } }
         set sh [expr {$c ? $sh / $c : 0}]
+        # one-period averages ending at bin j
+        set per {}
+        for {set j 3} {$j < $nb} {incr j} {
+            set a 0.0
+            foreach b [lrange $bins [expr {$j - 3}] $j] { set a [expr {$a + $acc($b,$i) / $cnt($b)}] }
+            lappend per [list [lindex $bins $j] [expr {$a / 4.0}]]
+        }
+        # settled: the last period average further than 1 mV from the final
+        # one; moved: the final period average minus the one that starts the
+        # long form's window (14.29-15.71 us), what the net still does in it
+        set fin [lindex $per end 1]
         set tset 0.0
-        foreach b $bins { if {abs($acc($b,$i) / $cnt($b) - $ss) > 1e-3} { set tset [expr {($b + 1) * $bw * 1e6}] } }
+        foreach p $per { if {abs([lindex $p 1] - $fin) > 1e-3} { set tset [expr {([lindex $p 0] + 1) * $bw * 1e6}] } }
+        set j0 [expr {int(round(15.714e-6 / $bw)) - 1}]
+        set mv 0.0
+        foreach p $per { if {[lindex $p 0] == $j0} { set mv [expr {$fin - [lindex $p 1]}] } }
         set start [expr {$acc([lindex $bins 0],$i) / $cnt([lindex $bins 0])}]
-        lappend out [list [lindex $names [expr {$i - 1}]] $start $sh $ss [expr {$sh - $ss}] $tset]
+        lappend out [list [lindex $names [expr {$i - 1}]] $start $sh $ss [expr {$sh - $ss}] $tset $mv]
     }
-    puts "# net  first_0.25us  short_window  steady  short-steady  settled_within_1mV_after"
+    puts "# net  first_0.36us  short_window(0.36-1.43us)  steady(last_20%)  short-steady  within_1mV_of_final_after  moved_14.3us-end (period averages)"
     foreach o [lsort -real -decreasing -index 5 $out] {
-        lassign $o n a sh ss dd ts
-        puts [format "NET %-22s %9.5f %9.5f %9.5f %+9.5f V  %6.2f us" $n $a $sh $ss $dd $ts]
+        lassign $o n a sh ss dd ts mv
+        puts [format "NET %-22s %9.5f %9.5f %9.5f %+9.5f V  %6.2f us  %+8.5f V" $n $a $sh $ss $dd $ts $mv]
     }
 }
 if {[file normalize $::argv0] eq [file normalize [info script]]} {

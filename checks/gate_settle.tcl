@@ -17,14 +17,20 @@ namespace eval sc [list source [file join $root tests cases gate settle cases.tc
 # IF 10 MHz; samples every 1.25 ns (the fit needs no finer grid for tones up
 # to 31 MHz, and the gate then runs in seconds)
 set fw 0.7e6; set fb 10e6
-set tset 0.3e-6; set twin 1.0e-6; set dt 1.25e-9
+# the cases in 2 parts take the short form's window, those in 4 the long form's
+foreach len {short long} {
+    set dl [rx::settings [list LEN=$len]]
+    set win([dict get $dl NPARTS]) [list [dict get $dl TSET] [dict get $dl TWIN]]
+}
+set dt 1.25e-9
 set pi2 [expr {2.0 * acos(-1.0)}]
 
 # one run's I output: DC, wanted, blocker, its 3rd harmonic (-25 dB) and the
 # products fb +- fw (-30 dB below the wanted); tone `drift' stepped by ddb from
 # the first sample of part `part' of nparts on (the gate's own cut: n / nparts)
 proc synth {wdb bdb drift ddb nparts part} {
-    global fw fb tset twin dt pi2
+    global fw fb win dt pi2
+    lassign $win($nparts) tset twin
     set n [expr {int(round($twin / $dt))}]
     set per [expr {$n / $nparts}]
     set aw [expr {pow(10, $wdb / 20.0)}]
@@ -50,7 +56,8 @@ foreach {name expect run tone ddb nparts part} $sc::cases {
         if {$r eq $run} { set dr $tone; set dd $ddb } else { set dr none; set dd 0 }
         set rows [synth $wdb $bdb $dr $dd $nparts $part]
         set pl [settle::parts $rows $fw $fb [expr {$bdb ne "-"}] $nparts]
-        lassign [settle::verdict $r $pl] ok sw sb msg
+        set mode [expr {[string match nl* $r] ? "nl" : "lin"}]
+        lassign [settle::verdict $r $pl {} {} [settle::judged $mode [expr {$bdb ne "-"}]]] ok sw sb msg
         lappend res $r [dict create settle [dict create parts $pl ok $ok drift_w $sw drift_b $sb msg $msg]]
     }
     set got PASS; set why "every run settled"

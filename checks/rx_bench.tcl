@@ -44,7 +44,7 @@ namespace eval rx {
     variable thesis_supp 38.5
     # tolerances of the cross-checks at RF (dB; checks/rx_bench.tcl sir)
     variable xtol_supp 1.5
-    variable xtol_drop 3.0
+    variable xtol_drop 1.5
     # the short form against the 20 us reference (issue 24): 0.5 dB
     variable xtol_ref 0.5
 
@@ -66,14 +66,18 @@ namespace eval rx {
         # clock 0 dBm per side from 50 ohm: the level the LO checks verify
         dict set d CKEMF [expr {sqrt(8.0 * 50.0 * 1e-3)}]
         dict set d TEDGE 40p
-        # short form: warm start (checks/rx_warm.tcl), 0.3 us to settle the
-        # fast nets, a 1 us window in 2 parts for the settledness gate; long
+        # short form: warm start (checks/rx_warm.tcl), 0.7 us for the start-up
+        # of the tones through the TIAs (the IF pole and the mixer's switching
+        # average: at ss 85, warm, the wanted read -29.1 dBV over 0.3-0.8 us
+        # and -36.6 over 0.8-1.3 us in nonlinear mode, -36.0 / -36.1 over
+        # 0.7-1.0 / 1.0-1.3 us; docs/receiver.md, Settling), a 0.6 us window
+        # in 2 parts for the settledness gate, 1.3 us in all as before; long
         # form: a cold start of 20 us, the window the last 4 periods of the
         # 0.7 MHz wanted IF (14.29-20 us) in 4 parts, the slow nets written
         # (NETS) for the warm start and the settling analysis
         set long [expr {[dict get $d LEN] eq "long"}]
-        if {![dict exists $d TSET]} { dict set d TSET [expr {$long ? 14.2857e-6 : 0.3e-6}] }
-        if {![dict exists $d TWIN]} { dict set d TWIN [expr {$long ? 5.7143e-6 : 1.0e-6}] }
+        if {![dict exists $d TSET]} { dict set d TSET [expr {$long ? 14.2857e-6 : [dict get $conv::settle short_tset] * 1e-6}] }
+        if {![dict exists $d TWIN]} { dict set d TWIN [expr {$long ? 5.7143e-6 : [dict get $conv::settle short_twin] * 1e-6}] }
         if {![dict exists $d NPARTS]} { dict set d NPARTS [expr {$long ? 4 : 2}] }
         if {![dict exists $d WARM]} { dict set d WARM [expr {$long ? 0 : 1}] }
         if {![dict exists $d NETS]} { dict set d NETS $long }
@@ -89,7 +93,12 @@ namespace eval rx {
         set fw [expr {abs([dict get $d FW] - $lo)}]
         set fb [expr {abs([dict get $d FB] - $lo)}]
         set f {}
-        set mw [expr {[dict get $d EB] > 0 ? 2 : 1}]
+        # first order in the wanted (m = -1..1): the wanted is -54 dBm and its
+        # own products lie under the fit residual, while 2 fw (1.4 MHz) in the
+        # short form's 0.6 us window is nearly collinear with DC and fw (with
+        # m = -2..2 the ss 85 nonlinear wanted read 0.68 dB below the 20 us
+        # reference, with m = -1..1 0.28 dB)
+        set mw 1
         set nb [expr {[dict get $d EB] > 0 ? 3 : 0}]
         for {set m -$mw} {$m <= $mw} {incr m} {
             for {set n 0} {$n <= $nb} {incr n} {
@@ -427,8 +436,9 @@ XAND li lq lib lqb lo0 lo1 lo2 lo3 vddlo vsslo lo_and4}]
         set np [expr {[dict exists $d NPARTS] ? [dict get $d NPARTS] : 2}]
         conv::check_number NPARTS $np
         set pl [settle::parts $wi $fw $fb [expr {[dict get $d EB] > 0}] $np]
-        lassign [settle::verdict $tag $pl] sok sw sb smsg
-        dict set res settle [dict create parts $pl ok $sok drift_w $sw drift_b $sb msg $smsg]
+        set judge [settle::judged [dict get $d MODE] [expr {[dict get $d EB] > 0}]]
+        lassign [settle::verdict $tag $pl {} {} $judge] sok sw sb smsg
+        dict set res settle [dict create parts $pl ok $sok drift_w $sw drift_b $sb msg $smsg judged $judge]
         puts [settle::line $tag $pl]
         set f [resfile $d $case]
         file mkdir [file dirname $f]
@@ -570,7 +580,7 @@ proc rx_main {argv} {
             # the warm file is keyed by the short run's settings: the long
             # run's, whose fingerprint it carries (LEN is not part of it)
             set f [warm::make $s $case $nf [expr {$t1 - $tw}] $t1 [file tail [dict get $r rundir]] [dict get $r fingerprint]]
-            puts "RXWARM $f: [llength $warm::nets] nets from [file tail [dict get $r rundir]], [format %.3f [expr {1e6 * ($t1 - $tw)}]]-[format %.3f [expr {1e6 * $t1}]] us"
+            puts "RXWARM $f: [llength [warm::netlist]] nets from [file tail [dict get $r rundir]], [format %.3f [expr {1e6 * ($t1 - $tw)}]]-[format %.3f [expr {1e6 * $t1}]] us"
         }
         ref {
             # ref KEY=VAL CASES="lin0 lin_0 nl_0 g900 ...": the 20 us reference
@@ -625,7 +635,7 @@ proc rx_main {argv} {
             set supp [expr {[rxfit::db [dict get $rl blocker_i]] - [rxfit::db [dict get $rn blocker_i]]}]
             set drop [expr {$g0 - [rxfit::db [dict get $rn wanted_i]]}]
             set imp [expr {$sn - $sl}]
-            puts [format "SIRSUM %s %sC pb=%s: blocker suppression %.2f dB (thesis %.1f at 5.3 dBm), wanted drop %.2f dB, SIR improvement %.2f dB (thesis %.1f at 5.3 dBm)" \
+            puts [format "SIRSUM %s %sC pb=%s: blocker suppression %.2f dB (thesis %.1f at 5.3 dBm), wanted drop %.2f dB, SIR improvement %.2f dB (thesis %.1f at 5.3 dBm; from lin_0's wanted beside the clipping blocker, which the settledness gate does not judge: no row reads it)" \
                 [dict get $d LIB] [dict get $d TEMP] $pb $supp $rx::thesis_supp $drop $imp $rx::thesis_sir_imp]
             # the same ratios at RF, from nis_gm's output into the mixer in the
             # same three transients (rx::rfprobe)
@@ -650,14 +660,15 @@ proc rx_main {argv} {
                 bench::record $fh i_rf $d [format %.3f $irf] "source=rx_tran"
                 close $fh
                 # independent second measurements (*.xcheck beside the record):
-                #   gss_drop: at the IF against the same ratio at RF (nis_gm's
-                #     output into the mixer, v(gop) - v(gon)), tol 3 dB (a factor
-                #     2 in the voltage ratio is 6 dB). Measured 5.46 / 7.92 / 3.96
-                #     dB at the IF against 4.85 / 4.95 / 4.97 dB at RF at tt 27 /
-                #     ss 85 / ff -40 (2026-12-16): at ss 85 (1.71 V) 3 dB of the
-                #     drop is after nis_gm, and a halved figure is caught there
-                #     by 0.05 dB only. The Q output's fit is no second route for
-                #     the wanted tone in the 1 us window: 7.16 / 6.99 / 8.27 dB.
+                #   gss_drop: the I output's fit against the Q output's in the
+                #     same transients, tol 1.5 dB (a halved figure is 3 dB or
+                #     more off). Until issue 24 the route was nis_gm's output at
+                #     RF (SIRRF line, still printed), tol 3 dB; at the steady
+                #     state the drop after nis_gm grew (ss 85: 9.83 dB at the IF,
+                #     5.95 at RF), and that route measures only nis_gm's share.
+                #     The Q fit was no route in the cold 0.3 + 1 us window (7.16 /
+                #     6.99 / 8.27 dB against I's 5.46 / 7.92 / 3.96); warm, in
+                #     the 0.7 + 0.6 us window, ss 85 gave I 9.83, Q 10.05 dB.
                 #   supp_blk: the I output's fit against the Q output's in the
                 #     same transients, tol 1.5 dB. At RF the ratio is not the
                 #     IF's: in linear mode the blocker clips the TIA and raises
@@ -672,8 +683,9 @@ proc rx_main {argv} {
                     set qsupp [expr {[rxfit::db [dict get $rl blocker_q]] - [rxfit::db [dict get $rn blocker_q]]}]
                     puts $fh [format "supp_blk corner=%s temp=%s view=%s a=%.3f b=%.3f tol=%s how=I_output_fit_against_the_Q_output_fit_same_transients_(the_RF_ratio_differs_by_the_TIA_clipping_in_linear_mode,_docs/receiver.md)" [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $supp $qsupp $rx::xtol_supp]
                 }
-                if {$rfx} {
-                    puts $fh [format "gss_drop corner=%s temp=%s view=%s a=%.3f b=%.3f tol=%s how=IF_fit_of_the_SIR_bench_against_nis_gm_output_into_the_mixer_at_RF_same_transients" [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $drop $rdrop $rx::xtol_drop]
+                if {[dict exists $r0 wanted_q] && [dict exists $rn wanted_q]} {
+                    set qdrop [expr {[rxfit::db [dict get $r0 wanted_q]] - [rxfit::db [dict get $rn wanted_q]]}]
+                    puts $fh [format "gss_drop corner=%s temp=%s view=%s a=%.3f b=%.3f tol=%s how=I_output_fit_against_the_Q_output_fit_same_transients_(nis_gm's_share_at_RF_is_the_SIRRF_line)" [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $drop $qdrop $rx::xtol_drop]
                 }
                 puts $fh [format "i_rf corner=%s temp=%s view=%s a=%.3f b=%.3f tol=%.3f how=transient_average_against_the_operating_point_of_the_same_run" [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $irf $irfop [expr {0.1 * $irfop}]]
                 #   supp_blk, gss_drop: against the 20 us reference of the same

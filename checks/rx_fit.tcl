@@ -9,9 +9,16 @@
 
 namespace eval rxfit {
     # rows: list of {t x}; freqs: list of Hz (0 not allowed; DC always fitted)
-    # returns dict: amp(f) peak amplitude per frequency, dc, rms residual, rms signal
-    proc fit {rows freqs} {
-        set nb [expr {1 + 2 * [llength $freqs]}]
+    # ramp 1: a straight line (t - the window's middle) fitted beside DC, so
+    # that a DC level still drifting in the window is not read as a tone (a
+    # ramp of r volts over a window of one period of f projects r/pi onto f)
+    # returns dict: amp(f) peak amplitude per frequency, dc, rms residual, rms
+    # signal, and ramp (V over the window) when fitted
+    proc fit {rows freqs {ramp 0}} {
+        set nb [expr {1 + ($ramp ? 1 : 0) + 2 * [llength $freqs]}]
+        set k0 [expr {$ramp ? 2 : 1}]
+        set tw [expr {[lindex $rows end 0] - [lindex $rows 0 0]}]
+        if {$ramp && !($tw > 0)} { error "fit: window of zero length" }
         for {set i 0} {$i < $nb} {incr i} {
             for {set j 0} {$j < $nb} {incr j} { set A($i,$j) 0.0 }
             set B($i) 0.0
@@ -25,6 +32,7 @@ namespace eval rxfit {
             lassign $r t x
             set tt [expr {$t - $t0}]
             set phi [list 1.0]
+            if {$ramp} { lappend phi [expr {$tt / $tw - 0.5}] }
             foreach w $ws { lappend phi [expr {cos($w * $tt)}] [expr {sin($w * $tt)}] }
             for {set i 0} {$i < $nb} {incr i} {
                 set pi [lindex $phi $i]
@@ -64,7 +72,8 @@ namespace eval rxfit {
         foreach r $rows {
             lassign $r t x
             set tt [expr {$t - $t0}]
-            set y $c(0); set i 1
+            set y $c(0); set i $k0
+            if {$ramp} { set y [expr {$y + $c(1) * ($tt / $tw - 0.5)}] }
             foreach w $ws {
                 set y [expr {$y + $c($i) * cos($w * $tt) + $c([expr {$i + 1}]) * sin($w * $tt)}]
                 incr i 2
@@ -72,7 +81,8 @@ namespace eval rxfit {
             set res [expr {$res + ($x - $y) * ($x - $y)}]
         }
         set out [dict create dc $c(0) rms_res [expr {sqrt($res / $n)}] rms [expr {sqrt($ss / $n)}] n $n]
-        set i 1
+        if {$ramp} { dict set out ramp $c(1) }
+        set i $k0
         foreach f $freqs {
             dict set out amp $f [expr {hypot($c($i), $c([expr {$i + 1}]))}]
             incr i 2

@@ -10,6 +10,14 @@
 # 0.5 dB of the steady state). A run whose parts do not agree stops as not
 # settled, naming the run, the tone, the parts and the drift.
 #
+# Which tones are judged (settle::judged): the ones a figure reads. In the
+# linear run with the blocker (lin_<pb>) that is the blocker alone: its wanted
+# tone sits 36 dB under a blocker that clips the TIA, no row reads it, and in
+# the 20 us runs it wandered +-0.5 dB from window to window with no trend
+# (ss 85: -38.1 to -39.1 dBV over 14-20 us; docs/receiver.md, Settling); its
+# drift is still printed. Every other run judges the wanted, and the blocker
+# where there is one.
+#
 # The part fits use the tones of first order in the wanted (m = -1, 0, 1 in
 # m fw + n fb): the wanted is -54 dBm and its own harmonics lie far below the
 # fit residual, while 2 fw (1.4 MHz) over a 0.5 us part is nearly collinear
@@ -59,7 +67,12 @@ namespace eval settle {
     }
     # the verdict over a run's parts: {ok worst_w worst_b msg}; worst_* is the
     # largest |dB change| between consecutive parts (-1 where the tone is absent)
-    proc verdict {name plist {tolw ""} {tolb ""}} {
+    # the tones judged in a run of MODE with (hasb 1) or without the blocker
+    proc judged {mode hasb} {
+        if {$mode eq "lin" && $hasb} { return {blocker} }
+        return {wanted blocker}
+    }
+    proc verdict {name plist {tolw ""} {tolb ""} {judge {wanted blocker}}} {
         variable tol_w; variable tol_b
         if {$tolw eq ""} { set tolw $tol_w }
         if {$tolb eq ""} { set tolb $tol_b }
@@ -68,6 +81,15 @@ namespace eval settle {
             set a [lindex $plist [expr {$i - 1}]]; set b [lindex $plist $i]
             foreach {tone tol} [list wanted $tolw blocker $tolb] {
                 if {![dict exists $a $tone]} continue
+                if {$tone ni $judge} {
+                    # printed, not judged: the drift where it is finite
+                    set x [dict get $a $tone]; set y [dict get $b $tone]
+                    if {$x > 0 && $y > 0 && $x < 1e30 && $y < 1e30} {
+                        set dd [expr {20.0 * log10($y / $x)}]
+                        if {$tone eq "wanted"} { set ww [expr {max($ww, abs($dd))}] } else { set wb [expr {max($wb, abs($dd))}] }
+                    }
+                    continue
+                }
                 set x [dict get $a $tone]; set y [dict get $b $tone]
                 if {!($x > 0) || !($y > 0) || $x != $x || $y != $y || $x > 1e30 || $y > 1e30} {
                     lappend bad "$tone not finite and positive in parts $i-[expr {$i + 1}] ($x, $y)"

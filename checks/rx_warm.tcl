@@ -29,9 +29,20 @@
 #          figure counts only then
 
 namespace eval warm {
-    # the nets started warm: the bias nets and loops that the 20 us runs show
-    # moving after the short form's settling time (analysis/rx_settle.tcl)
-    variable nets {}
+    # the nets started warm: "all" is every slow-net candidate a long run
+    # writes (rx::slownets: the TIAs' bias filters, output CMFB and input CM
+    # loop, the TIA inputs, nis_gm's outputs, tails and level shifters, the
+    # bias pins). The 20 us runs (analysis/rx_settle.tcl, docs/receiver.md
+    # "Settling") show which of them move: the TIAs' input common-mode loop
+    # (vsink, the inputs, ds1/ds2) and what follows it (the output CMFB, nis_gm's
+    # outputs and tails), 0.1-0.2 V over 20 us at ss 85; the bias filters hold
+    # within 1 mV from the start. The others are started warm as well: a
+    # candidate that holds costs nothing, and one list serves every corner.
+    variable nets all
+    proc netlist {} {
+        variable nets
+        return [expr {$nets eq "all" ? [rx::slownets] : $nets}]
+    }
     # the cells of the RF transient (bench/tb_rx_core_tran.spice)
     variable cells {nis_gm mixer4 tia rx_core lo_div2 lo_and4}
     variable keys {LIB TEMP VIEW VDD LO FW FB PW PB BLK MODE LOPATH WORD}
@@ -109,7 +120,7 @@ namespace eval warm {
     # write the warm file of one case from a cold run's nets.tsv (columns: time,
     # then rx::slownets): each net of warm::nets averaged over [t0, t1]
     proc make {d case netsfile t0 t1 src fp} {
-        variable nets
+        set nets [netlist]
         if {![llength $nets]} { error "warm::nets is empty: name the slow nets first (analysis/rx_settle.tcl)" }
         set all [rx::slownets]
         set idx {}

@@ -4,11 +4,14 @@
 # Each case is one SIR set of three synthetic runs, as the SIR bench makes them
 # (lin0: linear, no blocker; lin_0: linear, 0 dBm blocker; nl_0: nonlinear,
 # 0 dBm blocker), sampled as the short form samples the I output (the fit
-# window 0.3-1.3 us). Levels are the tones' peak amplitudes in dBV, near the
+# window of the short form, 2 parts; of the long form, 4 parts). Levels are the tones' peak amplitudes in dBV, near the
 # ones the receiver gives at tt 27. One run's one tone steps by DRIFT dB at
 # the start of part PART (of NPARTS) while every other tone of every run holds:
 # the gate must refuse the set just past the limit (wanted 0.3 dB, blocker
 # 0.2 dB), on both sides (rising and falling), and accept it just inside.
+# The wanted tone of lin_0 (linear, beside the blocker that clips the TIA) is
+# no figure and is not judged (settle::judged): a drift of it past the limit,
+# even 1 dB, is accepted, while lin_0's blocker stays judged.
 #
 # run levels: run -> {wanted_dBV blocker_dBV} (blocker "-" for none)
 variable levels {
@@ -22,10 +25,8 @@ variable cases {
     lin0_wanted_up_past    FAIL lin0  wanted   0.31 2 2
     lin0_wanted_down_in    PASS lin0  wanted  -0.29 2 2
     lin0_wanted_down_past  FAIL lin0  wanted  -0.31 2 2
-    lin_0_wanted_up_in     PASS lin_0 wanted   0.29 2 2
-    lin_0_wanted_up_past   FAIL lin_0 wanted   0.31 2 2
-    lin_0_wanted_down_in   PASS lin_0 wanted  -0.29 2 2
-    lin_0_wanted_down_past FAIL lin_0 wanted  -0.31 2 2
+    lin_0_wanted_up_past_not_judged   PASS lin_0 wanted   0.31 2 2
+    lin_0_wanted_down_1db_not_judged  PASS lin_0 wanted  -1.0  2 2
     lin_0_blocker_up_in    PASS lin_0 blocker  0.19 2 2
     lin_0_blocker_up_past  FAIL lin_0 blocker  0.21 2 2
     lin_0_blocker_down_in  PASS lin_0 blocker -0.19 2 2
