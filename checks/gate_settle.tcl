@@ -17,10 +17,11 @@ namespace eval sc [list source [file join $root tests cases gate settle cases.tc
 # IF 10 MHz; samples every 1.25 ns (the fit needs no finer grid for tones up
 # to 31 MHz, and the gate then runs in seconds)
 set fw 0.7e6; set fb 10e6
-# the cases in 2 parts take the short form's window, those in 4 the long form's
-foreach len {short long} {
+# the cases in 2 parts take the short form's window, those in 4 the long
+# form's (the gate over more parts than the benches use)
+foreach len {short long} n {2 4} {
     set dl [rx::settings [list LEN=$len]]
-    set win([dict get $dl NPARTS]) [list [dict get $dl TSET] [dict get $dl TWIN]]
+    set win($n) [list [dict get $dl TSET] [dict get $dl TWIN]]
 }
 set dt 1.25e-9
 set pi2 [expr {2.0 * acos(-1.0)}]
@@ -49,9 +50,15 @@ proc synth {wdb bdb drift ddb nparts part} {
 }
 
 set nbad 0
-foreach {name expect run tone ddb nparts part} $sc::cases {
+# the SIR sets, then the gain sets (the gain verb's runs at two LOs, linear,
+# no blocker: each judged on its wanted)
+set all {}
+foreach {name expect run tone ddb nparts part} $sc::cases { lappend all [list $name $expect $run $tone $ddb $nparts $part {lin0 lin_0 nl_0}] }
+foreach {name expect run tone ddb nparts part} $sc::gain_cases { lappend all [list $name $expect $run $tone $ddb $nparts $part {g400 g900}] }
+foreach c $all {
+    lassign $c name expect run tone ddb nparts part runs
     set res {}
-    foreach r {lin0 lin_0 nl_0} {
+    foreach r $runs {
         lassign [dict get $sc::levels $r] wdb bdb
         if {$r eq $run} { set dr $tone; set dd $ddb } else { set dr none; set dd 0 }
         set rows [synth $wdb $bdb $dr $dd $nparts $part]
@@ -67,5 +74,5 @@ foreach {name expect run tone ddb nparts part} $sc::cases {
     puts [format "GATE settle_%s: %s %s %+.2f dB (part %d of %d): gate says %s, wants %s (%s) %s" \
         $name $run $tone $ddb $part $nparts $got $expect $why [expr {$ok ? "PASS" : "FAIL"}]]
 }
-puts "gate_settle: [expr {[llength $sc::cases] / 7}] cases, $nbad wrong"
+puts "gate_settle: [llength $all] cases, $nbad wrong"
 exit [expr {$nbad > 0}]

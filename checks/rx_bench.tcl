@@ -73,12 +73,15 @@ namespace eval rx {
         # 0.7-1.0 / 1.0-1.3 us; docs/receiver.md, Settling), a 0.6 us window
         # in 2 parts for the settledness gate, 1.3 us in all as before; long
         # form: a cold start of 20 us, the window the last 4 periods of the
-        # 0.7 MHz wanted IF (14.29-20 us) in 4 parts, the slow nets written
+        # 0.7 MHz wanted IF (14.29-20 us) in 2 parts of 2 periods (in parts of
+        # one period the nonlinear wanted's fit wandered +-0.3 dB at tt 27, I
+        # and Q apart: the fit residual, 22 dB under it, not a settling; in 2
+        # periods 0.23 dB I, 0.28 Q), the slow nets written
         # (NETS) for the warm start and the settling analysis
         set long [expr {[dict get $d LEN] eq "long"}]
         if {![dict exists $d TSET]} { dict set d TSET [expr {$long ? 14.2857e-6 : [dict get $conv::settle short_tset] * 1e-6}] }
         if {![dict exists $d TWIN]} { dict set d TWIN [expr {$long ? 5.7143e-6 : [dict get $conv::settle short_twin] * 1e-6}] }
-        if {![dict exists $d NPARTS]} { dict set d NPARTS [expr {$long ? 4 : 2}] }
+        if {![dict exists $d NPARTS]} { dict set d NPARTS 2 }
         if {![dict exists $d WARM]} { dict set d WARM [expr {$long ? 0 : 1}] }
         if {![dict exists $d NETS]} { dict set d NETS $long }
         dict set d TSTOP [expr {[dict get $d TSET] + [dict get $d TWIN]}]
@@ -614,7 +617,7 @@ proc rx_main {argv} {
             set fh [open $f w]
             puts $fh "# 20 us reference figures of the receiver at [dict get $d LIB] [dict get $d TEMP] C [dict get $d VIEW]: cold start, real LO path,"
             puts $fh "# fitted over the last 5.714 us (4 periods of the wanted IF) of each run and settled there by the"
-            puts $fh "# gate in 4 parts. Written by make rx-warm.[dict get $d CORNER].[dict get $d TEMP] (checks/rx_bench.tcl ref) on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]."
+            puts $fh "# gate in 2 parts. Written by make rx-warm.[dict get $d CORNER].[dict get $d TEMP] (checks/rx_bench.tcl ref) on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]."
             puts $fh "# The short form's XCHECK compares with these; fp: the fingerprint of each run (checks/rx_warm.tcl)."
             puts $fh [list set ref $out]
             close $fh

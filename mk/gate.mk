@@ -81,7 +81,9 @@ gate-test: gate-dnw
 # issue 24) on synthetic SIR sets (checks/gate_settle.tcl,
 # tests/cases/gate/settle/): one run of three with the wanted (0.3 dB) or the
 # blocker (0.2 dB) stepping just inside / just past the limit between parts of
-# the window, both signs, linear and nonlinear; GATE lines, about 7 s
+# the window, both signs, linear and nonlinear; lin_0's wanted (no figure)
+# not judged; the gain sets (LO 0.4 / 0.9 GHz), one run of two drifting;
+# GATE lines, about 10 s
 .PHONY: gate-settle
 gate-settle:
 	@$(TCLSH) checks/gate_settle.tcl

@@ -17,10 +17,10 @@
 #   lin_<pb> nl_<pb>  linear / nonlinear, blocker <pb> dBm 10 MHz below the LO (p for the
 #                 decimal point: nl_5p3 is 5.3 dBm; a dot would split the target name)
 #   g<MHz>        linear, no blocker, LO <MHz>
-# Short form (make test): warm start (checks/rx_warm.tcl), 0.3 + 1 us, the
+# Short form (make test): warm start (checks/rx_warm.tcl), 0.7 + 0.6 us, the
 # settledness gate over 2 parts of the window (checks/rx_settle.tcl).
 # RXLEN=long gives the long form: a cold start of 20 us, fitted over the last
-# 5.714 us in 4 parts, the slow nets written (XSPICE register view).
+# 5.714 us in 2 parts, the slow nets written (XSPICE register view).
 RX_TCL := $(TCLSH) checks/rx_bench.tcl
 RXLEN  ?= short
 # where the figures go: make test reads build/meas/test, make (long) build/meas/long
@@ -167,12 +167,12 @@ rx-opcheck:
 	 else cat $(B)/fault/rx_wrong_op.msg; echo "FAULT rx_wrong_op caught by rx_opcheck" | tee $(B)/fault/rx_wrong_op.fault; fi
 FAULT_TARGETS += rx-opcheck
 
-# make (the main job): the receiver in the long form (2 + 8 us windows, XSPICE
-# register view) at the corners that have a receiver code (tt 27, ss 85,
-# ff -40; spec/codes.tcl rx_table), gain at LO 0.4/0.65/0.9 GHz through the
-# real LO path, the small-signal bench over 5 seeds, and the area of the rx_top
-# layout. The real-LO gain runs are the long pole: 15-27 min of one core per
-# simulated microsecond, i.e. hours each in the long form.
+# make (the main job): the receiver in the long form (20 us cold starts fitted
+# over the last 5.714 us, XSPICE register view) at the corners that have a
+# receiver code (tt 27, ss 85, ff -40; spec/codes.tcl rx_table), gain at LO
+# 0.4/0.65/0.9 GHz, every run through the real LO path, the small-signal bench
+# over 5 seeds, and the area of the rx_top layout. Each 20 us run takes 75-120
+# min of one core (2026-12-17, 8 to 13 runs sharing 8 cores).
 .PHONY: rx-long rx-area
 rx-long:
 	@mkdir -p $(B)/meas/long

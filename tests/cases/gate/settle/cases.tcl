@@ -4,7 +4,9 @@
 # Each case is one SIR set of three synthetic runs, as the SIR bench makes them
 # (lin0: linear, no blocker; lin_0: linear, 0 dBm blocker; nl_0: nonlinear,
 # 0 dBm blocker), sampled as the short form samples the I output (the fit
-# window of the short form, 2 parts; of the long form, 4 parts). Levels are the tones' peak amplitudes in dBV, near the
+# window of the short form in 2 parts as the bench cuts it; the cases in 4
+# parts take the long form's window, the gate over more parts than the
+# benches use). Levels are the tones' peak amplitudes in dBV, near the
 # ones the receiver gives at tt 27. One run's one tone steps by DRIFT dB at
 # the start of part PART (of NPARTS) while every other tone of every run holds:
 # the gate must refuse the set just past the limit (wanted 0.3 dB, blocker
@@ -15,6 +17,8 @@
 #
 # run levels: run -> {wanted_dBV blocker_dBV} (blocker "-" for none)
 variable levels {
+    g400  {-26.2 -}
+    g900  {-26.4 -}
     lin0  {-27.0 -}
     lin_0 {-40.0 -1.0}
     nl_0  {-33.0 -21.0}
@@ -42,4 +46,14 @@ variable cases {
     nl_0_blocker_last_of_4_past FAIL nl_0 blocker 0.21 4 4
     nl_0_blocker_mid_of_4_in    PASS nl_0 blocker 0.19 4 3
     none_drift             PASS nl_0  wanted   0.0  2 2
+}
+# the gain sets (rx_bench.tcl gain: LO 0.4 and 0.9 GHz, linear, no blocker),
+# one run of two drifting: same fields
+variable gain_cases {
+    g900_wanted_up_in      PASS g900 wanted   0.29 2 2
+    g900_wanted_up_past    FAIL g900 wanted   0.31 2 2
+    g900_wanted_down_in    PASS g900 wanted  -0.29 2 2
+    g900_wanted_down_past  FAIL g900 wanted  -0.31 2 2
+    g400_wanted_up_past    FAIL g400 wanted   0.31 2 2
+    g400_wanted_down_in    PASS g400 wanted  -0.29 2 2
 }

@@ -172,27 +172,31 @@ end-to-end faults run in `rx-test`; what fails end to end and why is in
 `docs/receiver.md`.
 
 Steady state (issue 24). Every RF transient runs through the real LO path
-(lo_div2 + lo_and4 from the 2 x LO clock). The receiver's slow nets (the
-TIA's bias filters and input common-mode loop: `checks/rx_warm.tcl`
-`warm::nets`, named by `analysis/rx_settle.tcl` from 20 us runs) take tens of
-microseconds to settle, so the short form (0.3 + 1 us) starts them where they
-settle: `bench/warm/rx_<c>_<t>_sch_<case>.ic`, their averages over the end of
-a 20 us cold start of the same cells, code and stimulus, applied as `.ic`.
-Each file carries a fingerprint (md5 of the cells' netlists and the run's
-settings); a run whose cells, word or stimulus differ stops and names
+(lo_div2 + lo_and4 from the 2 x LO clock). The receiver's slow state is the
+TIAs' input common-mode loop (vsink and the inputs; at ss 85 the inputs
+settle 0.2 V above where a cold start puts them, time constant about 4 us,
+and that moves the null: docs/receiver.md, Settling). The short form starts
+warm: every slow-net candidate (`checks/rx_warm.tcl`, `rx::slownets`) at its
+average over the end of a 20 us cold start of the same cells, code and
+stimulus, `bench/warm/rx_<c>_<t>_sch_<case>.ic`, applied as `.ic`, then 0.7 us
+for the tones' start-up and a 0.6 us fit window. Each warm file carries a
+fingerprint (md5 of the simulated cells' netlists and the run's settings); a
+run whose cells, word or stimulus differ stops and names
 `make rx-warm.<c>.<t>`, which reruns the 20 us cold starts (the long form,
-`RXLEN=long`: 20 us, fitted over the last 5.714 us; 80-100 min of one core a
-run) and rewrites the warm files and the reference figures
+`RXLEN=long`: fitted over the last 5.714 us; 75-120 min of one core a run)
+and rewrites the warm files and the reference figures
 `bench/warm/ref20_<c>_<t>_sch.tcl` (commit both). Every run then passes the
-settledness gate (`checks/rx_settle.tcl`): the tones fitted in consecutive
-parts of its window (2 in the short form, 4 in the long) must agree, the
-wanted within 0.3 dB and the blocker within 0.2 dB, or the run stops as not
-settled, naming the run, the tone and the drift; the sir and gain verbs
-refuse any run without that verdict. `make gate-settle` (in gate-test) holds
-the gate to synthetic SIR sets just inside and past its limits. The short
-form's supp_blk, gss_drop and gain_lin are held to the 20 us reference within
-0.5 dB (XCHECK route=ref20). `make rx-settle.<c>.<t>` prints how the long runs
-settle (stepped tone fits and every slow-net candidate).
+settledness gate (`checks/rx_settle.tcl`): the tones fitted in the two halves
+of its window must agree, the wanted within 0.3 dB and the blocker within
+0.2 dB (in the linear run with the blocker only the blocker: its wanted is no
+figure), or the run stops as not settled, naming the run, the tone and the
+drift; the sir and gain verbs refuse any run without that verdict.
+`make gate-settle` and `make gate-warm` (in gate-test) hold the gate and the
+warm start to synthetic cases just inside and past their limits. The short
+form's supp_blk, gss_drop and gain_lin are held to the 20 us reference
+within 0.5 dB (XCHECK route=ref20). `make rx-settle.<c>.<t>` prints how the
+long runs settle (stepped tone fits and every slow-net candidate);
+`analysis/rx_hold.tcl` runs the short form with one group of nets warm.
 
 ## Parasitic extraction (VIEW=pex)
 

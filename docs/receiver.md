@@ -238,6 +238,146 @@ searched at 1.8 V), and at 1.89 V the receiver draws 10.45 mA in linear mode
 with the blocker. Every FAIL is on the unmet list (spec/unmet.tcl) with the
 issue that carries it.
 
+## Settling: the steady state of the transients (issue 24, 2026-12-17)
+
+Until issue 24 the SIR and gain figures came from a cold start read after
+0.3 us over 1 us. The receiver takes tens of microseconds to settle once the
+blocker and the LO switching are there, so those figures were read off a
+transient (ss 85: supp_blk 25.8 dB printed, 15.9 dB at the steady state).
+Now every RF transient runs through the real LO path (lo_div2 + lo_and4
+from the 2 x LO clock), the short form starts warm, and every SIR and gain
+run must pass a settledness gate.
+
+### The 20 us references
+
+One cold start of 20 us per case at each CI corner (`make rx-warm.<c>.<t>`,
+the long form: XSPICE register view, real LO path, each corner at its
+supply), fitted over the last 5.714 us (four periods of the 0.7 MHz wanted
+IF), the gate over two parts of two periods. Measured once, 13 runs sharing
+8 cores (the wall time of each under that load: @WALL@). The figures
+(bench/warm/ref20_<c>_<t>_sch.tcl, the table the short form's XCHECK reads):
+
+@REFTABLE@
+
+### How the runs settle (analysis/rx_settle.tcl, `make rx-settle.<c>.<t>`)
+
+The I output fitted in 1.43 us windows stepped by 0.71 us along the
+nonlinear runs (dBV; wanted / blocker):
+
+@STEPTABLE@
+
+The nets that move after the short form's window (analysis/rx_settle.tcl:
+the average over 0.36-1.43 us of the cold start against the last 20 % of
+the 20 us run, ss 85 nonlinear):
+
+| net | 0.36-1.43 us | steady | moved |
+|---|---|---|---|
+| TIA input CM (x1.bip/bin/bqp/bqn, xti.vicm) | 0.643 V | 0.845 V | +0.20 V |
+| CM loop OTA output, sink gates (xti/xtq.vsink) | 0.999 V | 0.860 V | -0.14 V |
+| sink degeneration (ds1, ds2) | 0.199 V | 0.122 V | -0.08 V |
+| nis_gm outputs (x1.gop, gon) | 0.598 V | 0.757 / 0.763 V | +0.16 V |
+| TIA first-stage tail, output CMFB (tail, vcmfb, vcms, cdr, edia) | | | 0.07-0.23 V |
+| nis_gm top tails and level shifters (stp/stn, sbp/sbn, pap..nbn) | | | 0.01-0.06 V |
+| TIA bias filters (nbias, nbab, pbias, vref, nbr, pbr) | | | under 1 mV (nbab 7 mV) |
+| bias pins (iref_*, ivc_*) | | | under 4 mV |
+
+So the slow state is the TIAs' input common-mode loop: the 5-transistor OTA
+with its 2.5 uA tail drives the sink gates (vsink) and, through the 18 pF
+feed-forward caps, the charge on the TIA inputs; with the LO switching and
+the blocker the inputs settle 0.2 V above where the cold operating point
+starts them (at tt 27: 0.76 V at 0.7 us, 0.895 V settled, time constant
+about 4 us). The bias filters that issue 24 named as candidates are not slow.
+
+Which of them moves the null: short runs (0.7 + 0.6 us) of ss 85
+nonlinear with one group of nets started at its steady state and the rest
+cold (analysis/rx_hold.tcl; reference -36.42 / -17.90 dBV):
+
+| started warm | wanted dBV | blocker dBV | gate: wanted / blocker drift between 0.7-1.0 and 1.0-1.3 us |
+|---|---|---|---|
+| none (cold) | -34.79 | -18.79 | 0.44 / 0.32 dB: refused |
+| all 81 candidates | -36.70 | -18.03 | 0.13 / 0.18 dB: passes |
+| CM loop and TIA inputs (vsink, inputs, vicm, ds1/ds2) | -36.60 | -17.97 | 0.33 / 0.09 dB: refused, just |
+| vsink only | -52.75 | -39.85 | 0.88 / 0.08 dB: refused |
+| TIA output CMFB nets only | -57.45 | -40.50 | 1.70 / 0.12 dB: refused |
+| nis_gm nets (outputs, tails, shifters) | -34.93 | -18.77 | 0.24 / 0.21 dB: refused |
+| TIA bias filters | -34.88 | -18.78 | 0.29 / 0.32 dB: refused |
+
+The TIA input common mode moves the null: started there alone, the short
+run lands on the reference within 0.2 dB (its wanted still moves 0.33 dB
+between the halves: the rest of the loop, the output CMFB, settles after
+it); the bias filters and nis_gm's own nets change nothing. Started with
+only vsink or only the output CMFB warm, the inputs pass through a common
+mode at which the null is 22 dB deeper (blocker -40 dBV, supp_blk about 38
+dB) and the wanted 20 dB lower: the null depends on the CM the TIAs hold
+nis_gm's outputs at (vref = vdda/2). That is where the old short form's
+25.8 dB at ss 85 came from, and a lead for issue 15. The gate refuses every
+partial start; only the full warm start passes it.
+
+### The short form
+
+Warm start (checks/rx_warm.tcl): all 81 candidate nets (rx::slownets) at
+their average over the last 2.857 us of the case's 20 us run,
+`bench/warm/rx_<c>_<t>_sch_<case>.ic`, with a fingerprint (md5 of the cell
+netlists the run simulates and the settings that set the steady state:
+corner, temperature, view, supply, LO, tones, mode, LO path, word); a run
+whose fingerprint differs stops and names `make rx-warm.<c>.<t>`
+(`make gate-warm`: 20 cases of stale, missing, malformed and good files;
+it found that the fingerprint's %g rounded two code words to one).
+
+Then 0.7 us for the tones' start-up and a 0.6 us window (1.3 us as before).
+With 0.3 us the warm runs' first half still held the start-up of the tones
+through the TIAs (ss 85 nonlinear wanted -29.1 dBV over 0.3-0.8 us, -36.6
+over 0.8-1.3 us; lin0 -27.9 / -26.9); over 0.7-1.0 / 1.0-1.3 us the same
+runs read -36.02 / -36.15 and -26.91 / -26.89.
+
+The fit: first order in the wanted (m = -1..1 in m fw + n fb). With
+m = -2..2 the 0.6 us window's 2 fw term is nearly collinear with DC and fw:
+the ss 85 nonlinear wanted read 0.68 dB under the reference, with m = -1..1
+0.28 dB.
+
+The gate (checks/rx_settle.tcl): the wanted within 0.3 dB and the blocker
+within 0.2 dB between consecutive parts, two in each form; in lin_0 the
+blocker only: its wanted sits 36 dB under a blocker that clips the TIA, no
+row reads it, and over 14-20 us of the 20 us run it wandered -38.1 to -39.1
+dBV with no trend (printed, not judged; the SIR improvement line built on it
+says so). In parts of one wanted period the long form's nonlinear wanted
+wandered +-0.3 dB at tt 27 with I and Q apart (I -33.01 / -33.32 / -33.56 /
+-33.25, Q -33.41 / -32.87 / -32.82 / -32.91 dBV): the fit residual, 22 dB
+under the wanted, not a settling (no slow net moves more than 2 mV about its
+trend there); in two parts of two periods: I 0.23 dB, Q 0.28 dB.
+
+@SHORTTABLE@
+
+### gss_drop's second route
+
+At the steady state the drop after nis_gm grew: ss 85 9.83 dB at the IF
+against 5.95 dB at nis_gm's output (SIRRF), past the 3 dB the old RF
+route allowed, and that route measures nis_gm's share only. The XCHECK is
+now the Q output's fit in the same transients (tol 1.5 dB): @QDROP@. The RF
+ratio still prints (SIRRF).
+
+### The codes
+
+@CODES@
+
+### The other transient benches
+
+- LO path (checks/lo_meas.tcl, helper run 2026-12-17): the I-to-Q error and
+  I(vddlo) in consecutive parts of whole LO periods must agree within 0.05
+  deg and 1 %. Largest steps at the CI corners 0.0185 deg and 0.032 %: settled.
+  ss -40 at 1.71 V, slow edge (0.4 GHz, -10 dBm): the divider starts two
+  periods late and is not settled (0.093 deg between parts in the long form,
+  0.073 in the short); it stays on the unmet list (issue 18).
+- Supply rejection while receiving (`make rx-xasup.tt.27`: two cold
+  transients, ideal LO phases, 0.3 + 0.5 us, tt_mm 27 seed 5): the 1 MHz
+  tone of their difference moved I 1.373 -> 1.426 mV (+0.33 dB) and Q 0.235
+  -> 0.104 mV (-7.0 dB) between the halves: not settled, and the verb stops
+  (limit 0.3 dB, the wanted's). Its figure (17.0 dB from I) is not a steady
+  state; issue 26 redoes this bench while receiving and must give it a warm
+  start and a window that settles.
+- nis_gm's own transient benches (the Fourier cross-checks of the DC
+  transfer) are not gated yet.
+
 ## Open
 
 - gss_drop at ss 85 and supp_blk at ff -40 fail end to end. The cause is in
