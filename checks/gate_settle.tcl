@@ -27,7 +27,9 @@ set dt 1.25e-9
 set pi2 [expr {2.0 * acos(-1.0)}]
 
 # one run's I output: DC, wanted, blocker, its 3rd harmonic (-25 dB) and the
-# products fb +- fw (-30 dB below the wanted); tone `drift' stepped by ddb from
+# products fb +- fw (50 dB under the wanted; measured 36-38 dB under it at tt
+# 27, where in the short form's parts they err the blocker's fit by under 0.03
+# dB: smaller here, so that the cases' 0.01 dB margins stand clear of it); tone `drift' stepped by ddb from
 # the first sample of part `part' of nparts on (the gate's own cut: n / nparts)
 proc synth {wdb bdb drift ddb nparts part} {
     global fw fb win dt pi2
@@ -43,7 +45,7 @@ proc synth {wdb bdb drift ddb nparts part} {
         set w [expr {$aw * ($drift eq "wanted" ? $g : 1.0)}]
         set b [expr {$ab * ($drift eq "blocker" ? $g : 1.0)}]
         set x [expr {0.012 + $w * cos($pi2 * $fw * $t + 0.3) + $b * sin($pi2 * $fb * $t + 1.1) \
-            + 0.056 * $b * cos($pi2 * 3 * $fb * $t) + ($ab > 0 ? 0.03 : 0.0) * $aw * (cos($pi2 * ($fb - $fw) * $t) + sin($pi2 * ($fb + $fw) * $t))}]
+            + 0.056 * $b * cos($pi2 * 3 * $fb * $t) + ($ab > 0 ? 0.003 : 0.0) * $aw * (cos($pi2 * ($fb - $fw) * $t) + sin($pi2 * ($fb + $fw) * $t))}]
         lappend rows [list $t $x]
     }
     return $rows
@@ -64,7 +66,7 @@ foreach c $all {
         set rows [synth $wdb $bdb $dr $dd $nparts $part]
         set pl [settle::parts $rows $fw $fb [expr {$bdb ne "-"}] $nparts]
         set mode [expr {[string match nl* $r] ? "nl" : "lin"}]
-        lassign [settle::verdict $r $pl {} {} [settle::judged $mode [expr {$bdb ne "-"}]]] ok sw sb msg
+        lassign [settle::verdict $r $pl {} {} [settle::judged $mode [expr {$bdb ne "-"}] [expr {[lindex $win($nparts) 1] / $nparts}] $fw]] ok sw sb msg
         lappend res $r [dict create settle [dict create parts $pl ok $ok drift_w $sw drift_b $sb msg $msg]]
     }
     set got PASS; set why "every run settled"

@@ -80,7 +80,13 @@ namespace eval rx {
         # (NETS) for the warm start and the settling analysis
         set long [expr {[dict get $d LEN] eq "long"}]
         if {![dict exists $d TSET]} { dict set d TSET [expr {$long ? 14.2857e-6 : [dict get $conv::settle short_tset] * 1e-6}] }
-        if {![dict exists $d TWIN]} { dict set d TWIN [expr {$long ? 5.7143e-6 : [dict get $conv::settle short_twin] * 1e-6}] }
+        # the nonlinear runs' window is longer: their wanted tone stands only
+        # 26 dB over what the fit does not explain, and over 0.6 us windows
+        # started along the 20 us runs it spread -32.55 to -34.30 dBV at tt 27
+        # (reference -33.29), over 1.0 us windows -32.97 to -33.62 (ss 85 and
+        # ff -40 within 0.36 dB of theirs): 1.0 us holds gss_drop to the
+        # reference within 0.5 dB wherever the window starts
+        if {![dict exists $d TWIN]} { dict set d TWIN [expr {$long ? 5.7143e-6 : [dict get $conv::settle [expr {[dict get $d MODE] eq "nl" ? "short_twin_nl" : "short_twin"}]] * 1e-6}] }
         if {![dict exists $d NPARTS]} { dict set d NPARTS 2 }
         if {![dict exists $d WARM]} { dict set d WARM [expr {$long ? 0 : 1}] }
         if {![dict exists $d NETS]} { dict set d NETS $long }
@@ -439,7 +445,7 @@ XAND li lq lib lqb lo0 lo1 lo2 lo3 vddlo vsslo lo_and4}]
         set np [expr {[dict exists $d NPARTS] ? [dict get $d NPARTS] : 2}]
         conv::check_number NPARTS $np
         set pl [settle::parts $wi $fw $fb [expr {[dict get $d EB] > 0}] $np]
-        set judge [settle::judged [dict get $d MODE] [expr {[dict get $d EB] > 0}]]
+        set judge [settle::judged [dict get $d MODE] [expr {[dict get $d EB] > 0}] [expr {[dict get $d TWIN] / $np}] $fw]
         lassign [settle::verdict $tag $pl {} {} $judge] sok sw sb smsg
         dict set res settle [dict create parts $pl ok $sok drift_w $sw drift_b $sb msg $smsg judged $judge]
         puts [settle::line $tag $pl]

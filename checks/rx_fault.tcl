@@ -26,6 +26,11 @@ set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::ROOT spec table.tcl]
 source [file join $::ROOT checks rx_fit.tcl]
 source [file join $::ROOT checks nis_fault.tcl]
+source [file join $::ROOT spec conventions.tcl]
+# the faulty runs are read for the blocker only (supp_blk): the nonlinear one
+# takes the short form's 0.6 us window, not the 1.0 us the good nonlinear run
+# needs for its wanted tone (checks/rx_bench.tcl settings)
+set twin_blk TWIN=[expr {[dict get $conv::settle short_twin] * 1e-6}]
 
 set name [lindex $argv 0]
 set out [file join $::ROOT build fault rx_$name.fault]
@@ -76,7 +81,7 @@ if {[catch {
                 if {![file exists $wf]} { verdict 0 "no word read back for the good receiver: $wf" }
                 set f [open $wf]; set word($m) [lindex [read $f] 0]; close $f
             }
-            foreach {case args} [list lin_0 "MODE=lin PB=0 WORD=$word(lin)" nl_0 "MODE=nl PB=0 WORD=$word(nl)"] {
+            foreach {case args} [list lin_0 "MODE=lin PB=0 WORD=$word(lin)" nl_0 "MODE=nl PB=0 WORD=$word(nl) $twin_blk"] {
                 lassign [rxrun run $case {*}$at {*}$args CELLDIR=$dir RXNAME=$p WARM=fault] rc msg
                 if {$rc} { verdict 0 "the faulty $case run failed: [lindex [split $msg \n] end]" }
             }
@@ -92,7 +97,7 @@ if {[catch {
             lassign [rxrun write {*}$at MODE=nl CELLDIR=$dir RXNAME=$p] rc msg
             if {!$rc} { verdict 0 "the register check passed with vc3 flipped: $msg" }
             if {![regexp {REGWRITE [^\n]*DIFFERS} $msg hit]} { verdict 0 "the write failed without a read-back: [lindex [split $msg \n] end]" }
-            lassign [rxrun run nl_0 {*}$at MODE=nl PB=0 RXNAME=$p WARM=fault] rc msg
+            lassign [rxrun run nl_0 {*}$at MODE=nl PB=0 RXNAME=$p WARM=fault $twin_blk] rc msg
             if {$rc} { verdict 0 "the nonlinear run with the faulty word failed: [lindex [split $msg \n] end]" }
             set s [expr {[blk [res "" lin_0]] - [blk [res $p nl_0]]}]
             set nums [format "supp_blk %.2f dB with the word the faulty register holds, %.2f dB good, limit %s" $s $gsupp $lim]

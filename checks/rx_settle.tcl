@@ -10,13 +10,24 @@
 # 0.5 dB of the steady state). A run whose parts do not agree stops as not
 # settled, naming the run, the tone, the parts and the drift.
 #
-# Which tones are judged (settle::judged): the ones a figure reads. In the
-# linear run with the blocker (lin_<pb>) that is the blocker alone: its wanted
-# tone sits 36 dB under a blocker that clips the TIA, no row reads it, and in
-# the 20 us runs it wandered +-0.5 dB from window to window with no trend
-# (ss 85: -38.1 to -39.1 dBV over 14-20 us; docs/receiver.md, Settling); its
-# drift is still printed. Every other run judges the wanted, and the blocker
-# where there is one.
+# Which tones are judged (settle::judged): the ones a figure reads, where a
+# part can measure them.
+#  - The linear run with the blocker (lin_<pb>): the blocker alone. Its wanted
+#    sits 36 dB under a blocker that clips the TIA, no row reads it, and in the
+#    20 us runs it wandered +-0.5 dB from window to window with no trend (ss 85:
+#    -38.1 to -39.1 dBV over 14-20 us; docs/receiver.md, Settling).
+#  - The nonlinear run: the blocker, and the wanted only where a part holds at
+#    least one period of it (the long form's parts of two periods). At the
+#    output the wanted stands only 26 dB over what the fit does not explain
+#    (sub-MHz content about -64 dBV at tt 27); in parts shorter than a period
+#    the wanted's fit cannot tell it from DC: on the 20 us runs at their steady
+#    state, halves of 0.3 us disagreed by 1-6 dB and halves of 0.71 us by up to
+#    1.1 dB (tt 27), where the blocker's agreed within 0.1 dB. In the short
+#    form the nonlinear wanted is held to the 20 us reference instead (XCHECK
+#    route=ref20 of gss_drop, 0.5 dB).
+#  - Runs without the blocker (lin0, the gain runs): the wanted (the residual
+#    is 60 dB under it; halves of 0.3 us agreed within 0.02 dB at ss 85).
+# Judged or not, every drift is printed.
 #
 # The part fits use the tones of first order in the wanted (m = -1, 0, 1 in
 # m fw + n fb): the wanted is -54 dBm and its own harmonics lie far below the
@@ -26,12 +37,16 @@
 namespace eval settle {
     variable tol_w 0.3
     variable tol_b 0.2
-    # the tones of a part fit: fw, and n fb, n fb +- fw (n = 1..3) up to 45 MHz
-    proc tones {fw fb hasb} {
+    # the tones of a part fit: fw, and n fb (n = 1..3) up to 45 MHz, and the
+    # products n fb +- fw where a part of length plen (s) tells them from n fb
+    # (plen fw >= 1: at the short form's 0.3 us parts they are collinear with
+    # the blocker, and 35 dB or more under it)
+    proc tones {fw fb hasb {plen 1.0}} {
         set f [list $fw]
+        set ms [expr {$plen * $fw >= 0.999 ? {-1 0 1} : {0}}]
         if {$hasb} {
             foreach n {1 2 3} {
-                foreach m {-1 0 1} {
+                foreach m $ms {
                     set x [expr {abs($m * $fw + $n * $fb)}]
                     if {$x < 1e3 || $x > 45e6} continue
                     set dup 0
@@ -54,7 +69,8 @@ namespace eval settle {
         set n [llength $rows]
         set per [expr {$n / $nparts}]
         if {$per < 16} { error "settle: $n samples in the window: too few for $nparts parts" }
-        set fl [tones $fw $fb $hasb]
+        set plen [expr {([lindex $rows end 0] - [lindex $rows 0 0]) / $nparts}]
+        set fl [tones $fw $fb $hasb $plen]
         set out {}
         for {set p 0} {$p < $nparts} {incr p} {
             set seg [lrange $rows [expr {$p * $per}] [expr {($p + 1) * $per - 1}]]
@@ -67,9 +83,12 @@ namespace eval settle {
     }
     # the verdict over a run's parts: {ok worst_w worst_b msg}; worst_* is the
     # largest |dB change| between consecutive parts (-1 where the tone is absent)
-    # the tones judged in a run of MODE with (hasb 1) or without the blocker
-    proc judged {mode hasb} {
-        if {$mode eq "lin" && $hasb} { return {blocker} }
+    # the tones judged in a run of MODE with (hasb 1) or without the blocker,
+    # in parts of plen seconds, the wanted at fw
+    proc judged {mode hasb plen fw} {
+        if {!$hasb} { return {wanted} }
+        if {$mode eq "lin"} { return {blocker} }
+        if {$plen * $fw < 0.999} { return {blocker} }
         return {wanted blocker}
     }
     proc verdict {name plist {tolw ""} {tolb ""} {judge {wanted blocker}}} {

@@ -135,6 +135,8 @@ res "settle ref tol" [near $rx::xtol_ref [dict get $cs ref_tol]] "spec [dict get
 set dl [rx::settings {LEN=long}]
 set tl [expr {[dict get $dl TSET] + [dict get $dl TWIN]}]
 res "settle ref length" [expr {$tl >= [dict get $cs ref_us] * 1e-6 * 0.9999 && [dict get $dl WARM] eq "0"}] "spec >= [dict get $cs ref_us] us cold, long form [format %.4g [expr {$tl * 1e6}]] us WARM=[dict get $dl WARM]"
+set dn [rx::settings {LEN=short MODE=nl}]
+res "settle short window nl" [expr {[near [dict get $dn TSET] [expr {[dict get $cs short_tset] * 1e-6}]] && [near [dict get $dn TWIN] [expr {[dict get $cs short_twin_nl] * 1e-6}]]}] "spec [dict get $cs short_tset] + [dict get $cs short_twin_nl] us, short form nonlinear [format %.4g [expr {[dict get $dn TSET] * 1e6}]] + [format %.4g [expr {[dict get $dn TWIN] * 1e6}]] us"
 set ds [rx::settings {LEN=short}]
 res "settle short window" [expr {[near [dict get $ds TSET] [expr {[dict get $cs short_tset] * 1e-6}]] && [near [dict get $ds TWIN] [expr {[dict get $cs short_twin] * 1e-6}]] && [dict get $ds WARM] eq "1" && [dict get $ds NPARTS] == 2}] "spec [dict get $cs short_tset] + [dict get $cs short_twin] us warm in 2 parts, short form [format %.4g [expr {[dict get $ds TSET] * 1e6}]] + [format %.4g [expr {[dict get $ds TWIN] * 1e6}]] us WARM=[dict get $ds WARM] NPARTS=[dict get $ds NPARTS]"
 foreach len {short long} {

@@ -78,9 +78,10 @@ namespace eval conv {
     # gate's limits between consecutive parts of a fit window (wanted and
     # blocker, dB), the short form's agreement with the cold-start reference
     # (dB), the reference's length (us) and LO path, and the short form's
-    # settling time and fit window (us; checks/rx_bench.tcl reads them);
+    # settling time and fit window (us; the nonlinear runs' window longer:
+    # checks/rx_bench.tcl reads them and says why);
     # checks/spec_test.tcl holds checks/rx_settle.tcl and checks/rx_bench.tcl to these
-    variable settle {tol_w 0.3 tol_b 0.2 ref_tol 0.5 ref_us 20 lopath real short_tset 0.7 short_twin 0.6}
+    variable settle {tol_w 0.3 tol_b 0.2 ref_tol 0.5 ref_us 20 lopath real short_tset 0.7 short_twin 0.6 short_twin_nl 1.0}
     # VIEW=pex: the extraction each device corner is simulated with. Magic
     # extracts one RC, the nominal values of the kit's sky130A.tech (its
     # default extract style; checks/pex.tcl selects no other), and every device

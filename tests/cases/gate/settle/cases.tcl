@@ -13,7 +13,10 @@
 # 0.2 dB), on both sides (rising and falling), and accept it just inside.
 # The wanted tone of lin_0 (linear, beside the blocker that clips the TIA) is
 # no figure and is not judged (settle::judged): a drift of it past the limit,
-# even 1 dB, is accepted, while lin_0's blocker stays judged.
+# even 1 dB, is accepted, while lin_0's blocker stays judged. The wanted of
+# nl_0 is judged where a part holds a period of it: the cases in 4 parts of
+# the long form's window (1.43 us each); in the short form's 0.3 us halves it
+# is not (held to the 20 us reference instead), and a 1 dB step there passes.
 #
 # run levels: run -> {wanted_dBV blocker_dBV} (blocker "-" for none)
 variable levels {
@@ -35,10 +38,11 @@ variable cases {
     lin_0_blocker_up_past  FAIL lin_0 blocker  0.21 2 2
     lin_0_blocker_down_in  PASS lin_0 blocker -0.19 2 2
     lin_0_blocker_down_past FAIL lin_0 blocker -0.21 2 2
-    nl_0_wanted_up_in      PASS nl_0  wanted   0.29 2 2
-    nl_0_wanted_up_past    FAIL nl_0  wanted   0.31 2 2
-    nl_0_wanted_down_in    PASS nl_0  wanted  -0.29 2 2
-    nl_0_wanted_down_past  FAIL nl_0  wanted  -0.31 2 2
+    nl_0_wanted_up_in      PASS nl_0  wanted   0.29 4 3
+    nl_0_wanted_up_past    FAIL nl_0  wanted   0.31 4 3
+    nl_0_wanted_down_in    PASS nl_0  wanted  -0.29 4 2
+    nl_0_wanted_down_past  FAIL nl_0  wanted  -0.31 4 2
+    nl_0_wanted_short_parts_not_judged PASS nl_0 wanted 1.0 2 2
     nl_0_blocker_up_in     PASS nl_0  blocker  0.19 2 2
     nl_0_blocker_up_past   FAIL nl_0  blocker  0.21 2 2
     nl_0_blocker_down_in   PASS nl_0  blocker -0.19 2 2
