@@ -53,6 +53,22 @@ namespace eval codes {
     #           of the wanted gain (the pairs' headroom at the hot, slow corner)
     #   ff -40: id 12 vc 33 -31.23 / -14.59, vc 34 -30.59 / -16.98; id 13 vc 34
     #           -30.97 / -17.87; id 14 vc 34 -32.21 / -18.44, vc 35 -31.12 / -17.66
+    # Those searches read a cold start after 0.3 us (issue 24). Searched again
+    # at the steady state, 2026-12-17 (short form warm from the table code's
+    # 20 us run, WARM=near, the gate passed; nonlinear blocker at the I output,
+    # dBV, against the linear run's; docs/receiver.md, Settling):
+    #   ss 85 id 10: vc 34 -12.55, 36 -14.81, 38 -18.03, 40 -21.80, 42 -21.63
+    #           (linear -2.05): the null moved up to vc 40-42 and is no deeper
+    #           than 19.8 dB there; gss_drop is 10 dB at every one of them.
+    #           The table keeps vc 38 until issue 15 changes the circuit:
+    #           another code fails both rows too, and costs four new 20 us
+    #           references (make rx-warm.ss.85).
+    #   tt 27 id 11: vc 35 -17.05, 36 -21.35, 37 -28.23: the null moved up by
+    #           at least one step (vc 37 about 7 dB deeper; vc 38 not run).
+    #   ff -40 id 13: vc 33 -14.35, 34 -15.85, 35 -15.31: the null stayed at
+    #           vc 34, 17 dB.
+    #   The table keeps the codes its 20 us references were made for; issue
+    #   15's search (make rx-tune) takes it from here.
     variable rx_table {
         {tt 27} {0.180 3.0}   {ss 85} {0.190 2.75}   {ff -40} {0.170 3.5}
     }

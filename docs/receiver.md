@@ -15,21 +15,19 @@
   with nis_gm's five bias currents set from the read-back word by the DAC law.
   The register and DACs are static while receiving; carrying them through
   every 20 ps step measured 3.5x the run time (78 s against 22 s for 0.1 us at tt).
-  LO phases are ideal pulses (LOPATH=ideal, 40 ps edges) for the SIR runs and
-  lo_div2 + lo_and4 from the 2 x LO clock (LOPATH=real) for the gain runs.
-  The ideal phases start all on, so the operating point is the DC average of
-  25% switching; with every switch off at t=0 the TIA output started 0.2 V off
-  and the fit residual of a 1.5 us window was -34 dBV against a -31 dBV wanted
-  tone; with the all-on start it is -68 to -76 dBV.
-- **Tone fit**: least squares of the known IF tones to the differential I
-  output, sampled at 1/8 LO period, after TSET = 0.3 us over TWIN = 1.0 us
-  (short) or 2 + 8 us (long). Why not a spectrum: a coherent window for the
-  0.7 MHz wanted tone needs whole periods (1.43 us each), and at about 4-5
-  minutes per simulated microsecond on one core the short form has to stay near
-  1 us. With the wanted tone alone the estimate moved 0.15 dB between windows
-  of 0.8 and 1.0 us; in nonlinear mode with the blocker it moved 1.5 dB
-  between 0.8 and 1.0 us, so the short window is not yet shown to agree with
-  the long one within 0.5 dB (the long runs are the open item below).
+  Every run takes its LO phases from lo_div2 + lo_and4 driven by the 2 x LO
+  clock (LOPATH=real; until issue 24 the SIR runs used ideal pulses, which
+  the supply-rejection transients still do), and starts warm: the slow nets
+  at their steady state from a 20 us cold start (Settling, below).
+- **Tone fit**: least squares of the known IF tones (the wanted, the blocker,
+  its harmonics and their first-order products with the wanted) to the
+  differential I output, sampled at 1/8 LO period, after TSET = 0.7 us over
+  TWIN = 0.6 us (1.0 us in nonlinear mode) in the short form, or after
+  14.29 us over 5.71 us of a 20 us cold start in the long form; each run
+  passes the settledness gate over two parts of its window (Settling). Why
+  not a spectrum: a coherent window for the 0.7 MHz wanted tone needs whole
+  periods (1.43 us each), and at 3-5 minutes per simulated microsecond on
+  one core the short form has to stay near 1 us.
 - **Small signal** (`rx_bench.tcl ac`, bench/tb_rx_ac.spice): ctrl_dac with its
   bit pins tied to vddd/vssd per the read-back word, driving rx_core, with lo0
   and lo1 held on (each TIA input then takes the share of nis_gm's output it
@@ -264,7 +262,24 @@ IF), the gate over two parts of two periods. Measured once, 13 runs sharing
 The I output fitted in 1.43 us windows stepped by 0.71 us along the
 nonlinear runs (dBV; wanted / blocker):
 
-@STEPTABLE@
+| window (us) | ss 85 | tt 27 | ff -40 |
+|---|---|---|---|
+| 0-1.43 | -28.03 / -19.05 | -30.13 / -15.46 | -41.55 / -15.95 |
+| 0.71-2.14 | -34.83 / -18.34 | -32.26 / -15.71 | -30.03 / -16.27 |
+| 2.14-3.57 | -35.18 / -17.22 | -32.23 / -16.95 | -30.43 / -16.48 |
+| 4.29-5.71 | -35.66 / -16.53 | -32.96 / -18.86 | -30.40 / -16.21 |
+| 6.43-7.86 | -36.02 / -16.68 | -32.76 / -20.10 | -30.83 / -16.05 |
+| 8.57-10.0 | -36.19 / -17.09 | -33.74 / -20.75 | -30.70 / -15.96 |
+| 10.71-12.14 | -36.14 / -17.45 | -33.02 / -21.08 | -30.61 / -15.93 |
+| 14.29-15.71 | -36.28 / -17.81 | -33.01 / -21.26 | -30.72 / -15.91 |
+| 17.86-19.29 | -36.52 / -17.96 | -33.41 / -21.32 | -30.73 / -15.91 |
+
+At ss 85 the nonlinear blocker rises 2.5 dB over the first 5 us and falls
+back 1.4 dB by 20 us (the null passing by as the TIA inputs' common mode
+rises); at tt 27 it falls 5.9 dB over 20 us, most of it in the first 10 us;
+at ff -40 it is within 0.4 dB from 1 us on. The cold short form (0.3 + 1 us,
+ideal LO phases, all at 1.8 V; table above) had read the nonlinear blocker at
+-38.19 (ss 85), -22.44 (tt 27) and -17.87 dBV (ff -40).
 
 The nets that move after the short form's window (analysis/rx_settle.tcl:
 the average over 0.36-1.43 us of the cold start against the last 20 % of
@@ -336,15 +351,37 @@ the ss 85 nonlinear wanted read 0.68 dB under the reference, with m = -1..1
 0.28 dB.
 
 The gate (checks/rx_settle.tcl): the wanted within 0.3 dB and the blocker
-within 0.2 dB between consecutive parts, two in each form; in lin_0 the
-blocker only: its wanted sits 36 dB under a blocker that clips the TIA, no
-row reads it, and over 14-20 us of the 20 us run it wandered -38.1 to -39.1
-dBV with no trend (printed, not judged; the SIR improvement line built on it
-says so). In parts of one wanted period the long form's nonlinear wanted
-wandered +-0.3 dB at tt 27 with I and Q apart (I -33.01 / -33.32 / -33.56 /
--33.25, Q -33.41 / -32.87 / -32.82 / -32.91 dBV): the fit residual, 22 dB
-under the wanted, not a settling (no slow net moves more than 2 mV about its
-trend there); in two parts of two periods: I 0.23 dB, Q 0.28 dB.
+within 0.2 dB between consecutive parts, two in each form, for the tones a
+part can measure:
+
+- the blocker in every run that has one. A part fits the wanted, the blocker
+  and its harmonics; the blocker's products with the wanted (fb +- fw, 36-38
+  dB under the wanted) only in parts of a wanted period or more: in the short
+  form's 0.3 us parts they cannot be told from the blocker, and with them in
+  the fit the blocker's halves disagreed by up to 1.3 dB at the 20 us runs'
+  steady state; without them, within 0.1 dB (0.002-0.008 dB in the short runs);
+- the wanted in the runs without the blocker (lin0, gain; halves within 0.02
+  dB at ss 85);
+- the nonlinear run's wanted in the long form only (parts of two periods). At
+  the output it stands 26 dB over what the fit does not explain (sub-MHz
+  content about -64 dBV at tt 27), and in parts shorter than its period the
+  fit cannot tell it from DC: on the 20 us runs at their steady state, halves
+  of 0.3 us disagreed by 1 to 6 dB and halves of 0.71 us by up to 1.1 dB (tt
+  27). In parts of one period it wandered +-0.3 dB at tt 27 with I and Q
+  apart (I -33.01 / -33.32 / -33.56 / -33.25, Q -33.41 / -32.87 / -32.82 /
+  -32.91 dBV): not a settling (no slow net moves more than 2 mV about its
+  trend there); in parts of two periods I 0.23 dB, Q 0.28 dB. In the short
+  form it is held to the 20 us reference instead (gss_drop's XCHECK route=ref20);
+- not lin_0's wanted: it sits 36 dB under a blocker that clips the TIA, no
+  row reads it, and over 14-20 us of the 20 us run it wandered -38.1 to -39.1
+  dBV with no trend (printed, not judged; the SIR improvement line built on
+  it says so).
+
+The same noise sets the nonlinear run's window: its wanted fitted over 0.6 us
+windows started along the 20 us runs spread -32.55 to -34.30 dBV at tt 27
+(reference -33.29), over 1.0 us windows -32.97 to -33.62 (ss 85 and ff -40
+within 0.36 dB of their references). The nonlinear runs take 0.7 + 1.0 us,
+the others 0.7 + 0.6 us.
 
 @SHORTTABLE@
 
@@ -358,7 +395,28 @@ ratio still prints (SIRRF).
 
 ### The codes
 
-@CODES@
+The codes were searched with the cold short form, so the null they were
+chosen for was a transient's. Searched again at the steady state
+(2026-12-17): the nonlinear run of neighbouring Vc codes, started warm from
+the table code's 20 us run (WARM=near: the word differs, the cells and
+stimulus are held by the fingerprint), each passing the gate (blocker halves
+within 0.01 dB), 0.7 + 0.6 us; the nonlinear blocker at the I output, dBV
+(spec/codes.tcl keeps the list):
+
+| corner (Id code) | vc 33 | 34 | 35 | 36 | 37 | 38 | 40 | 42 | linear |
+|---|---|---|---|---|---|---|---|---|---|
+| ss 85 (10) | | -12.55 | | -14.81 | | **-18.03** | -21.80 | -21.63 | -2.05 |
+| tt 27 (11) | | | -17.05 | **-21.35** | -28.23 | | | | @TTLIN@ |
+| ff -40 (13) | -14.35 | **-15.85** | -15.31 | | | | | | @FFLIN@ |
+
+(bold: the table's code.) The null moved up at ss 85 (from vc 38 to 40-42,
+where it gives 19.6-19.8 dB: no code of this Id meets 20 dB, and the wanted
+drops about 10 dB at every one) and at tt 27 (vc 37 is 7 dB deeper than the
+table's vc 36); at ff -40 it stayed at vc 34, 17 dB. The table is not
+changed here: each change of a code needs new 20 us references at that
+corner (about two hours of the machine for its five runs), ss 85 fails
+with every code of this Id, and issue 15 (`make rx-tune`, the circuit work
+on the common mode the null depends on) searches them with this bench.
 
 ### The other transient benches
 
@@ -380,34 +438,15 @@ ratio still prints (SIRRF).
 
 ## Open
 
-- gss_drop at ss 85 and supp_blk at ff -40 fail end to end. The cause is in
-  nis_gm under the mixer's load (headroom of the offset pairs, issue 2), not in
-  the TIA alone.
+- At the steady state (Settling) supp_blk fails at ss 85 and ff -40 and
+  gss_drop at ss 85 (the list has the figures). The null depends on the common
+  mode the TIAs hold nis_gm's outputs at (the hold runs above), and the codes
+  were searched on a transient: issue 15.
 - asup_rej fails at every CI corner (worst 7.3 / 7.3 / 4.9 dB): the budget above
   (every vdda group over the limit on its own; the CM at the shared TIA inputs
   and the TIAs' own output stages convert it).
-- The long form does not yet confirm the short one within 0.5 dB for
-  supp_blk: measured 2026-12-16 at tt 27 (`make rx-sir.tt.27 RXLEN=long`,
-  2 + 8 us, XSPICE register view, ideal LO phases; three transients in
-  parallel, 60-65 min wall each on a shared machine), against the short form
-  (0.3 + 1.0 us, transistor-view register) of the same words:
-
-  | tt 27, 0 dBm | short | long | long - short |
-  |---|---|---|---|
-  | lin0 wanted (G_lin,0), dBV | -26.54 | -26.57 | -0.03 |
-  | lin_0 blocker, dBV | -0.22 | -0.48 | -0.26 |
-  | nl_0 blocker, dBV | -22.44 | -22.01 | +0.43 |
-  | nl_0 wanted, dBV | -32.00 | -31.87 | +0.13 |
-  | supp_blk, dB | 22.22 | 21.53 | -0.69 |
-  | gss_drop, dB | 5.46 | 5.30 | -0.16 |
-
-  gss_drop agrees within 0.2 dB; supp_blk is 0.69 dB optimistic in the short
-  form (both the compressed linear-mode blocker and the nonlinear one move),
-  so the short form's figure carries that uncertainty, and tt keeps 1.5 dB of
-  margin in the long form. The lin_0 fit residual is -38.6 dBV long (the TIA
-  clips the linear-mode blocker): that run's wanted level (-39.07 dBV long,
-  -20.45 short) is not a tone measurement, and the SIR improvement built on
-  it (28.73 dB long) is not either.
+- The long form's agreement with the short one (an open item here until
+  2026-12-17) is now measured and held in make test: Settling, above.
 - Receiver codes exist for the CI corners only (spec/codes.tcl rx_table).
 
 ## Layout of rx_top
