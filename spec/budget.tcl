@@ -19,6 +19,13 @@
 # (199608 / 200640 at issue 13: the extraction is rerun each time).
 # Limits: the measured counts plus about 10 %. The receiver's 13 transients
 # (9 SIR runs, 4 real-LO gain runs) are 71 % of the iterations.
+#   issue 24 (2026-12-17): every SIR run through the real LO path, warm, 0.7 +
+#   0.6 us (nonlinear 0.7 + 1.0 us). The short runs' own counts (ledger of the
+#   verification runs, iterations per run): ss 85 340-352k (nonlinear 445k),
+#   tt 27 395k (517k), ff -40 476k (622k): the 13 transients about 5.64M
+#   iterations and 1.30M time points, against about 5.1M before. Receiver
+#   limit raised by 0.7M iterations (and the total with it); make test's
+#   ledger replaces the estimate (docs/receiver.md, Settling).
 #
 # limits: stage {iterations time_points}
 variable limits {
@@ -28,10 +35,10 @@ variable limits {
     lo_path  {252000   81000}
     nis_gm   {1893000  185000}
     pex      {240000   69000}
-    receiver {6193000  1807000}
+    receiver {6900000  1900000}
     other    {10000    10000}
 }
-variable total_limit 8728000
+variable total_limit 9430000
 # seconds per iteration of the reference run and what it was
 variable ref_s_per_iter 0.647e-3
 variable ref_note "make test in a clean clone on 2 cores, 2026-12-16: 2755 s"
