@@ -29,10 +29,12 @@ figure asup_rej corner ff temp -40 view pex value 7.88 issue 17 \
 
 # --- blocker suppression end to end, and what the corner supply does (issue 15) ---
 figure supp_blk corner ff temp -40 view sch value 16.96 issue 15 \
-    reason {at the steady state (issue 24: warm short form; 20 us reference @FFREF@ dB), 1.89 V, code vc 34 id 13: the null stays at vc 34 (vc 33 / 35 worse) and is 17 dB deep}
-figure gss_drop corner ss temp 85 view sch value 9.83 issue 15 \
+    reason {at the steady state (issue 24: warm short form; 20 us reference 17.01 dB), 1.89 V, code vc 34 id 13: the null stays at vc 34 (vc 33 / 35 worse) and is 17 dB deep}
+figure gss_drop corner ss temp 85 view sch value 9.92 issue 15 \
     reason {at the steady state (issue 24: warm short form; 20 us reference 9.55 dB), code vc 38 id 10 at 1.71 V: the TIA inputs settle at 0.845 V and nis_gm's outputs 0.16 V higher than the cold short form read them; 5.95 dB of it at nis_gm's output (SIRRF)}
-figure supp_blk corner ss temp 85 view sch value 15.98 issue 15 \
+figure gss_drop corner tt temp 27 view sch value 6.81 issue 15 \
+    reason {at the steady state (issue 24: warm short form; 20 us reference 6.64 dB; the cold 0.3 + 1 us form read 5.46), code vc 36 id 11: the wanted falls as the TIA inputs' common mode settles higher than the cold start put it (docs/receiver.md, Settling)}
+figure supp_blk corner ss temp 85 view sch value 15.95 issue 15 \
     reason {at the steady state (issue 24: warm short form; 20 us reference 15.92 dB; the cold 0.3 + 1 us form read 25.82): the null moves with the TIA input CM, deep (about 38 dB) near 0.65-0.75 V and shallow at the settled 0.845 V (docs/receiver.md, Settling)}
 figure i_rf corner ff temp -40 view sch value 10.33 issue 15 \
     reason {linear mode with the 0 dBm blocker at 1.89 V (rx_tran average, warm short form; 10.00 mA in the 20 us run's window): Id 3.5 mA of the ff -40 code plus the TIAs; 9.8 mA at rest}

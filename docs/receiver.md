@@ -229,6 +229,10 @@ transient 281-344 s of wall time, each real-LO gain run 190-290 s):
 | ss 85 (1.71 V) | 25.82 PASS | **7.92 FAIL** | 26.42 | 7.33 FAIL | -148.5 | 8.14 |
 | ff -40 (1.89 V) | **16.58 FAIL** | 3.96 PASS | 28.81 | 4.53 FAIL | -158.3 | **10.45 FAIL** |
 
+Those SIR and gain figures came from cold starts read after 0.3 us and are
+superseded: the steady-state figures make test now prints are in Settling
+(below), with the list updated to them.
+
 At 1.8 V the same words gave 22.2 / 5.67 (issue 15's figures) and 18.2 / 4.88
 dB at ss 85 and ff -40: the slow corner's lower supply costs the wanted signal
 2.3 dB more, the fast corner's higher one 1.6 dB of suppression (the codes were
@@ -252,10 +256,20 @@ One cold start of 20 us per case at each CI corner (`make rx-warm.<c>.<t>`,
 the long form: XSPICE register view, real LO path, each corner at its
 supply), fitted over the last 5.714 us (four periods of the 0.7 MHz wanted
 IF), the gate over two parts of two periods. Measured once, 13 runs sharing
-8 cores (the wall time of each under that load: @WALL@). The figures
+8 cores (the wall time of each under that load: ss 85 4523-4786 s, tt 27 5295-10387 s, ff -40 7014-11486 s; with 8 runs on the 8 cores, ss 85 ran at 3.2-3.4 min of wall time per simulated microsecond; each run took 4.2-7.7 M iterations and 1.0-1.7 M time points 4.2-7.7 M iterations and 1.0-1.7 M time points each). The figures
 (bench/warm/ref20_<c>_<t>_sch.tcl, the table the short form's XCHECK reads):
 
-@REFTABLE@
+| corner (supply), code | lin0 wanted | lin_0 blocker | nl_0 wanted / blocker | supp_blk (>= 20) | gss_drop (<= 6) | gain_lin (>= 25), LO 0.9 GHz |
+|---|---|---|---|---|---|---|
+| tt 27 (1.8 V), vc 36 id 11 | -26.65 | -0.83 | -33.29 / -21.32 | 20.49 | 6.64 | 28.09 (28.93 at 0.4 GHz) |
+| ss 85 (1.71 V), vc 38 id 10 | -26.87 | -1.98 | -36.42 / -17.90 | 15.92 | 9.55 | 27.91 |
+| ff -40 (1.89 V), vc 34 id 13 | -26.03 | +1.10 | -30.79 / -15.91 | 17.01 | 4.76 | 28.76 |
+
+(levels in dBV at the I output; gain_lin also at LO 0.8 GHz from lin0: tt
+28.32, ss 28.09, ff 28.94 dB.) Where each run stood at 20 us: the
+blocker's two-period parts within 0.12 dB (tt 27 lin_0, still falling
+slowly; 0.04 dB or less in the others), the wanted's within 0.23 dB (tt 27
+nl_0) and 0.05 dB elsewhere, except lin_0's (not judged, below).
 
 ### How the runs settle (analysis/rx_settle.tcl, `make rx-settle.<c>.<t>`)
 
@@ -383,14 +397,31 @@ windows started along the 20 us runs spread -32.55 to -34.30 dBV at tt 27
 within 0.36 dB of their references). The nonlinear runs take 0.7 + 1.0 us,
 the others 0.7 + 0.6 us.
 
-@SHORTTABLE@
+The short form against the 20 us reference (2026-12-17, the runs make test
+runs, each started alone or a few at a time on the shared machine; XCHECK
+route=ref20, tol 0.5 dB):
+
+| corner | supp_blk short / 20 us | gss_drop short / 20 us | gain_lin 0.9 GHz short / 20 us | verdicts at the steady state |
+|---|---|---|---|---|
+| tt 27 | 20.41 / 20.49 | 6.81 / 6.64 | 28.11 / 28.09 (0.4 GHz 28.91 / 28.93) | supp_blk PASS (0.4 dB margin), gss_drop FAIL, gain PASS |
+| ss 85 | 15.95 / 15.92 | 9.92 / 9.55 | 27.91 / 27.91 | supp_blk FAIL, gss_drop FAIL, gain PASS |
+| ff -40 | 16.96 / 17.01 | 4.44 / 4.77 | 28.77 / 28.76 | supp_blk FAIL, gss_drop PASS, gain PASS |
+
+Every figure within 0.37 dB of its reference. Against the cold short form
+make test printed before (22.22 / 25.82 / 16.58 dB supp_blk, 5.46 / 7.92 /
+3.96 dB gss_drop, 28.72 / 26.42 / 28.81 dB gain at tt / ss / ff): ss 85 read
+9.9 dB too much suppression and 2.0 dB too little drop, tt 27 1.8 dB and 1.4
+dB; ss 85's gain was 1.5 dB low. Each short run took 236-432 s of wall time
+with 2-4 runs on the machine (the nonlinear ones, 1.7 us, 711-832 s with 13
+runs sharing 8 cores).
 
 ### gss_drop's second route
 
 At the steady state the drop after nis_gm grew: ss 85 9.83 dB at the IF
 against 5.95 dB at nis_gm's output (SIRRF), past the 3 dB the old RF
 route allowed, and that route measures nis_gm's share only. The XCHECK is
-now the Q output's fit in the same transients (tol 1.5 dB): @QDROP@. The RF
+now the Q output's fit in the same transients (tol 1.5 dB): tt 27 6.81
+against 6.24 dB, ss 85 9.92 against 9.35, ff -40 4.44 against 4.93. The RF
 ratio still prints (SIRRF).
 
 ### The codes
@@ -406,8 +437,8 @@ within 0.01 dB), 0.7 + 0.6 us; the nonlinear blocker at the I output, dBV
 | corner (Id code) | vc 33 | 34 | 35 | 36 | 37 | 38 | 40 | 42 | linear |
 |---|---|---|---|---|---|---|---|---|---|
 | ss 85 (10) | | -12.55 | | -14.81 | | **-18.03** | -21.80 | -21.63 | -2.05 |
-| tt 27 (11) | | | -17.05 | **-21.35** | -28.23 | | | | @TTLIN@ |
-| ff -40 (13) | -14.35 | **-15.85** | -15.31 | | | | | | @FFLIN@ |
+| tt 27 (11) | | | -17.05 | **-21.35** | -28.23 | | | | -0.94 |
+| ff -40 (13) | -14.35 | **-15.85** | -15.31 | | | | | | +1.07 |
 
 (bold: the table's code.) The null moved up at ss 85 (from vc 38 to 40-42,
 where it gives 19.6-19.8 dB: no code of this Id meets 20 dB, and the wanted
