@@ -22,10 +22,9 @@
 #   issue 24 (2026-12-17): every SIR run through the real LO path, warm, 0.7 +
 #   0.6 us (nonlinear 0.7 + 1.0 us). The short runs' own counts (ledger of the
 #   verification runs, iterations per run): ss 85 340-352k (nonlinear 445k),
-#   tt 27 395k (517k), ff -40 476k (622k): the 13 transients about 5.64M
-#   iterations and 1.30M time points, against about 5.1M before. Receiver
-#   limit raised by 0.7M iterations (and the total with it); make test's
-#   ledger replaces the estimate (docs/receiver.md, Settling).
+#   tt 27 395k (517k), ff -40 476k (622k). make test of 6caed81 (working
+#   tree, 6 jobs): receiver 5676603 1296518 (37 runs), total 8008117 1635715;
+#   the other stages as at issue 14. Receiver limits from it plus 10 %.
 #
 # limits: stage {iterations time_points}
 variable limits {
@@ -35,10 +34,10 @@ variable limits {
     lo_path  {252000   81000}
     nis_gm   {1893000  185000}
     pex      {240000   69000}
-    receiver {6900000  1900000}
+    receiver {6245000  1427000}
     other    {10000    10000}
 }
-variable total_limit 9430000
+variable total_limit 8810000
 # seconds per iteration of the reference run and what it was
 variable ref_s_per_iter 0.647e-3
 variable ref_note "make test in a clean clone on 2 cores, 2026-12-16: 2755 s"
