@@ -52,13 +52,12 @@ proc synth {wdb bdb drift ddb nparts part} {
 }
 
 set nbad 0
-# the SIR sets, then the gain sets (the gain verb's runs at two LOs, linear,
-# no blocker: each judged on its wanted)
-set all {}
-foreach {name expect run tone ddb nparts part} $sc::cases { lappend all [list $name $expect $run $tone $ddb $nparts $part {lin0 lin_0 nl_0}] }
-foreach {name expect run tone ddb nparts part} $sc::gain_cases { lappend all [list $name $expect $run $tone $ddb $nparts $part {g400 g900}] }
-foreach c $all {
-    lassign $c name expect run tone ddb nparts part runs
+# a case drifts one run of its set: the SIR set, or the gain set (the gain
+# verb's runs at two LOs, linear, no blocker: each judged on its wanted)
+set ncase 0
+foreach {name expect run tone ddb nparts part} $sc::cases {
+    incr ncase
+    set runs [expr {[string match g* $run] ? {g400 g900} : {lin0 lin_0 nl_0}}]
     set res {}
     foreach r $runs {
         lassign [dict get $sc::levels $r] wdb bdb
@@ -76,5 +75,5 @@ foreach c $all {
     puts [format "GATE settle_%s: %s %s %+.2f dB (part %d of %d): gate says %s, wants %s (%s) %s" \
         $name $run $tone $ddb $part $nparts $got $expect $why [expr {$ok ? "PASS" : "FAIL"}]]
 }
-puts "gate_settle: [llength $all] cases, $nbad wrong"
+puts "gate_settle: $ncase cases, $nbad wrong"
 exit [expr {$nbad > 0}]

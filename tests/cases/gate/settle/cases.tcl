@@ -18,6 +18,9 @@
 # the long form's window (1.43 us each); in the short form's 0.3 us halves it
 # is not (held to the 20 us reference instead), and a 1 dB step there passes.
 #
+# A case whose run is g400 or g900 is a gain set instead (rx_bench.tcl gain:
+# LO 0.4 and 0.9 GHz, linear, no blocker), one run of the two drifting.
+#
 # run levels: run -> {wanted_dBV blocker_dBV} (blocker "-" for none)
 variable levels {
     g400  {-26.2 -}
@@ -50,10 +53,6 @@ variable cases {
     nl_0_blocker_last_of_4_past FAIL nl_0 blocker 0.21 4 4
     nl_0_blocker_mid_of_4_in    PASS nl_0 blocker 0.19 4 3
     none_drift             PASS nl_0  wanted   0.0  2 2
-}
-# the gain sets (rx_bench.tcl gain: LO 0.4 and 0.9 GHz, linear, no blocker),
-# one run of two drifting: same fields
-variable gain_cases {
     g900_wanted_up_in      PASS g900 wanted   0.29 2 2
     g900_wanted_up_past    FAIL g900 wanted   0.31 2 2
     g900_wanted_down_in    PASS g900 wanted  -0.29 2 2
