@@ -1,7 +1,8 @@
 # Ugvane receiver: one target per question a designer asks.
 #   make        every bench long, all corners, the datasheet (sign-off)
 #   make test   short benches, CI corners, fixed-seed Monte Carlo, planted faults
-# Settings come from the command line, e.g. make dc CORNER=ss TEMP=85 VC=0.24 ID=3.5
+# A bench's corner is part of its name (make nis-dc.ss.85); other settings come
+# from the command line, e.g. make ctrl_reg.xs.ctrl_words CORNER=ss TEMP=85
 # Each area adds its targets in mk/<area>.mk to TEST_TARGETS, LONG_TARGETS and
 # FAULT_TARGETS; the checker then holds every record against spec/table.tcl.
 
@@ -55,10 +56,13 @@ long: tools
 	@$(MAKE) --no-print-directory long-check
 
 long-check:
+	@mkdir -p $(B)
 	@$(TCLSH) checks/spec_check.tcl spec/plan_long.tcl $(B)/meas/long | tee $(B)/long_report.txt; exit $${PIPESTATUS[0]}
 
-# a release is cut only from a clean tree whose unmet list is empty and whose
-# make test and make reports both passed (checks/release.tcl)
+# a release is cut only from a clean tree whose make test and make (long) reports
+# both passed and whose unmet list holds no row except rows shown out of reach
+# (three recorded attempts and an analysis section each; a cell or bench not
+# built always refuses) (checks/release.tcl)
 release:
 	@$(TCLSH) checks/release.tcl
 

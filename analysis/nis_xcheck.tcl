@@ -27,7 +27,8 @@
 #          run stops. The output noise over |H|^2 4 k T0 100 ohm is printed
 #          beside it, and the record names the source temperature a - b
 #          implies in the NF bench, T0 (1 + Fa - Fb).
-# Tolerances (row units, dB): s11 0.05, nf_gm 0.005. Measured 2026-12-16 at
+# Tolerances (row units, dB; declared in spec/plan/test_nis.tcl, read through
+# checks/xtol.tcl): s11 0.05, nf_gm 0.005. Measured 2026-12-16 at
 # tt 27, ss 85, ff -40 (sch, short): the transient against the .ac 0.0035 to
 # 0.0060 dB (the 64-point time step: 0.0002-0.0004 dB at 128 points, tt 27;
 # 8 periods of settling instead of 4 change nothing; 5 or 80 mV EMF instead
@@ -57,9 +58,9 @@
 #       records pass at every corner given and the planted one fails at each.
 
 source [file join [file dirname [info script]] nis_dc.tcl]
+source [file join [file dirname [info script]] .. checks xtol.tcl]
 
 namespace eval xc {
-    variable tol    {s11 0.05 nf_gm 0.005}
     # transient: EMF (V peak, differential), fixed frequency, samples per
     # period, settling and fitted periods
     variable ae     0.02
@@ -223,7 +224,7 @@ namespace eval xc {
 
     # the records from the data, with planted error $err in the a= side
     proc records {data err} {
-        variable tol; variable frf; variable T0; variable ae; variable nset; variable nper; variable spp
+        variable frf; variable T0; variable ae; variable nset; variable nper; variable spp
         set T [expr {[dict get $data temp] + 273.15}]
         set s11ac {}
         foreach p [dict get $data s11ac] {
@@ -253,13 +254,13 @@ namespace eval xc {
         foreach t [dict get $data tran] { if {[lindex $t 1] > [lindex $tw 1]} { set tw $t } }
         lassign $tw fb b zr zi
         set fl [join [lmap t [dict get $data tran] {g [lindex $t 0]}] ,]
-        lappend out [list s11 $a $b [dict get $tol s11] \
+        lappend out [list s11 $a $b [xtol::abs s11 [dict get $data corner] [dict get $data temp] [dict get $data view] - $b] \
             [format "a=.ac_S11_worst_over_0.4-0.9GHz_(lin,_the_reported_figure)_at_%sGHz;_b=transient_S11_worse_of_%sGHz_(%.0fmV_EMF,_LS_fit_of_v(rfp,rfn)_and_-i(VEP)_over_%d_periods_after_%d,_%d_samples_per_period)_at_%sGHz,_Zin_%.2f%+.2fj_ohm" \
                 [g $fa] $fl [expr {$ae * 1e3}] $nper $nset $spp [g $fb] $zr $zi]]
         foreach t [dict get $data tran] {
             lassign $t f b zr zi
             if {abs($f - $frf) > 1e3} continue
-            lappend out [list s11 [at $s11ac $f] $b [dict get $tol s11] \
+            lappend out [list s11 [at $s11ac $f] $b [xtol::abs s11 [dict get $data corner] [dict get $data temp] [dict get $data view] - $b] \
                 [format "a=.ac_S11_at_%sGHz_(not_the_worst);_b=transient_S11_at_%sGHz,_Zin_%.2f%+.2fj_ohm" [g $f] [g $f] $zr $zi]]
         }
         # nf_gm: the reported figure against the source's share of the output noise
@@ -268,7 +269,7 @@ namespace eval xc {
         # the source temperature a - b implies in the NF bench, T0 (1 + Fa - Fb)
         set Fa [expr {pow(10.0, $a / 10.0)}]
         set Fb [expr {pow(10.0, [at [dict get $data nfsrc] $fa] / 10.0)}]
-        lappend out [list nf_gm $a $b [dict get $tol nf_gm] \
+        lappend out [list nf_gm $a $b [xtol::abs nf_gm [dict get $data corner] [dict get $data temp] [dict get $data view] - $b] \
             [format "a=reported_NF_(input_noise_over_kT0_100ohm,_.noise)_worst_at_%sGHz;_b=output_noise_over_its_part_from_the_source_resistors_at_290K_(per-element_.noise,_no_kT0R,_no_EMF_convention)_worst_at_%sGHz;_a-b_implies_the_NF_bench_source_at_%.1fK" \
                 [g $fa] [g $fb] [expr {$T0 * (1.0 + $Fa - $Fb)}]]]
         return $out
@@ -276,7 +277,7 @@ namespace eval xc {
 
     proc line {data r} {
         lassign $r id a b tol how
-        format "%s corner=%s temp=%s view=%s a=%.4f b=%.4f tol=%s how=%s" $id [dict get $data corner] [dict get $data temp] [dict get $data view] $a $b $tol $how
+        format "%s corner=%s temp=%s view=%s a=%.4f b=%.4f how=%s" $id [dict get $data corner] [dict get $data temp] [dict get $data view] $a $b $how
     }
     proc ok {r} { lassign $r id a b tol; expr {abs($a - $b) <= $tol} }
 

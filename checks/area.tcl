@@ -27,7 +27,7 @@ close $fh
 # leaf cells' boxes (lines "RXTOP cell <inst> <cell> x1 y1 x2 y2", um), which
 # with the sum of the cells' own areas shows what the floorplan adds. The
 # box may exceed the cells' extent only by the pins and wiring at the edges:
-# tol 5 % of the extent (a factor 2 in either is far outside)
+# tol 5 % of the extent, declared in spec/plan/test_rx.tcl (a factor 2 in either is far outside)
 set cx1 1e9; set cy1 1e9; set cx2 -1e9; set cy2 -1e9; set sum 0.0; set n 0
 foreach {- inst cell x1c y1c x2c y2c} [regexp -all -inline -line {^RXTOP cell (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $t] {
     set cx1 [expr {min($cx1, $x1c)}]; set cy1 [expr {min($cy1, $y1c)}]
@@ -40,5 +40,5 @@ set ext [expr {($cx2 - $cx1) * ($cy2 - $cy1) * 1e-6}]
 puts [format "AREA rx_top: %d leaf cells %.3f mm2, their extent %.1f x %.1f um = %.3f mm2 (the floorplan adds %.3f mm2 between them), the box %.3f mm2" \
     $n $sum [expr {$cx2 - $cx1}] [expr {$cy2 - $cy1}] $ext [expr {$ext - $sum}] $a]
 set fh [open "[file rootname $meas].xcheck" w]
-puts $fh [format "area corner=tt temp=27 view=layout a=%.4f b=%.4f tol=%.4f how=bounding_box_against_the_extent_of_the_%d_placed_leaf_cells_(sum_of_cells_%.3f_mm2)" $a $ext [expr {0.05 * $ext}] $n $sum]
+puts $fh [format "area corner=tt temp=27 view=layout a=%.4f b=%.4f how=bounding_box_against_the_extent_of_the_%d_placed_leaf_cells_(sum_of_cells_%.3f_mm2)" $a $ext $n $sum]
 close $fh

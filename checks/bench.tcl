@@ -134,6 +134,12 @@ namespace eval bench {
     }
 
     # read a wrdata table: list of rows of numbers (columns as written)
+    # A row whose first field is not a number is a header (skipped). A data
+    # row with a field that is not a finite number (nan, inf, -nan, text:
+    # Tcl's `string is double` takes nan and inf) stops the measurement
+    # (issue 25), naming the file, the line, the column (and its header name)
+    # and the row's first value. Cheap: one scan of the data rows for any
+    # character a finite number cannot hold; a row is looked at only on a hit.
     proc table {file} {
         if {![file exists $file] || [file size $file] == 0} {
             error "measurement missing: $file was not written"
@@ -147,7 +153,30 @@ namespace eval bench {
         }
         close $f
         if {![llength $rows]} { error "measurement missing: $file holds no data" }
+        if {[regexp -nocase {[^-+0-9.e \t\n]} [join $rows \n]]} { nonfinite $file }
         return $rows
+    }
+
+    # the first field of a data row of file that is not a finite number: error
+    proc nonfinite {file} {
+        set f [open $file]; set n 0; set head {}
+        while {[gets $f line] >= 0} {
+            incr n
+            set line [string trim $line]
+            if {$line eq ""} continue
+            if {![string is double -strict [lindex $line 0]]} { set head $line; continue }
+            set j 0
+            foreach x $line {
+                incr j
+                if {[regexp -nocase {[^-+0-9.e]} $x] || ![string is double -strict $x]} {
+                    close $f
+                    set nm [expr {[llength $head] == [llength $line] ? " ([lindex $head [expr {$j-1}]])" : ""}]
+                    error "measurement $file: line $n, column $j$nm holds '$x', not a finite number (at [lindex $line 0], the row's first value)"
+                }
+            }
+        }
+        close $f
+        error "measurement $file: a data row holds something that is not a finite number"
     }
 
     # a measurement record line for the checker

@@ -22,13 +22,37 @@ proc gate {name ok detail} {
 # --- budget ---
 set bdir [file join $root tests cases gate budget]
 namespace eval bc [list source [file join $bdir cases.tcl]]
-foreach {name want lines} $bc::cases {
-    set led [file join $work ledger_$name.log]
-    set fh [open $led w]; foreach l $lines { puts $fh $l }; close $fh
-    set rc [catch {exec tclsh [file join $root checks sim_budget.tcl] $led [file join $bdir budget.tcl] 2>@1} out]
-    set code [expr {$rc ? ([lindex $::errorCode 0] eq "CHILDSTATUS" ? [lindex $::errorCode 2] : -1) : 0}]
-    gate budget_$name [expr {$code == $want}] "sim_budget exit $code (want $want)"
+proc budget_cases {checker {report 1}} {
+    global work bdir root
+    set nwrong 0
+    foreach {name want lines} $bc::cases {
+        set led [file join $work ledger_$name.log]
+        set fh [open $led w]; foreach l $lines { puts $fh $l }; close $fh
+        set rc [catch {exec tclsh $checker $led [file join $bdir budget.tcl] 2>@1} out]
+        set code [expr {$rc ? ([lindex $::errorCode 0] eq "CHILDSTATUS" ? [lindex $::errorCode 2] : -1) : 0}]
+        if {$code != $want} { incr nwrong }
+        if {$report} { gate budget_$name [expr {$code == $want}] "sim_budget exit $code (want $want)" }
+    }
+    return $nwrong
 }
+set bwrong [budget_cases [file join $root checks sim_budget.tcl]]
+# planted: the total taken as the largest stage instead of the sum of the
+# stages (the total's aggregator, max for sum) must get total_only wrong
+set fh [open [file join $root checks sim_budget.tcl]]; set src [read $fh]; close $fh
+set from {foreach k {runs points iters sec} { dict set tot $k [expr {[dict get $tot $k] + [dict get $r $k]}] }}
+set to   {foreach k {runs points iters sec} { dict set tot $k [expr {max([dict get $tot $k], [dict get $r $k])}] }}
+if {[string first $from $src] < 0} {
+    set line "FAULT gate_budget_total NOT caught (the total's sum not found in checks/sim_budget.tcl: the planted copy could not be made)"
+} else {
+    set src [string map [list $from $to {[file dirname [info script]]} [list [file join $root checks]]] $src]
+    set mut [file join $work sim_budget_max.tcl]
+    set fh [open $mut w]; puts -nonewline $fh $src; close $fh
+    set mw [budget_cases $mut 0]
+    set line [expr {$mw && !$bwrong ? "FAULT gate_budget_total caught by gate_cases ($mw case(s) judged wrong with the total as the largest stage)" : "FAULT gate_budget_total NOT caught"}]
+}
+file mkdir [file join $root build fault]
+set fh [open [file join $root build fault gate_budget_total.fault] w]; puts $fh $line; close $fh
+puts $line
 # --- opcheck ---
 set ::argv {}
 source [file join $root checks rx_bench.tcl]
@@ -48,15 +72,25 @@ foreach {name col lo hi sc} {idda 1 1 20 1e-3 gop 3 0.5 1.3 1 gon 5 0.5 1.3 1 if
     }
     gate opcheck_$name [expr {$ok && ![llength $wrong]}] "$name $lo..$hi: 0.1 % inside each bound accepted, 0.1 % past refused[expr {[llength $wrong] ? ": [join $wrong {; }]" : ""}]"
 }
-# --- the REGWRITE comparison: one bit off, in either read-back, or one level
-# undetermined, is refused; the word itself accepted ---
-set sent 11011100100
-set cases [list same $sent $sent 1 reg_lsb 11011100101 $sent 0 reg_msb 01011100100 $sent 0 \
-    dac_bit $sent 11011110100 0 reg_x 1101110x100 $sent 0 dac_short [string range $sent 1 end] $sent 0]
-set wrong {}
-foreach {name reg dac want} $cases {
-    set got [rx::wordcheck $sent $reg $dac]
-    if {$got != $want} { lappend wrong "$name: [expr {$got ? "accepted" : "refused"}]" }
+# --- the REGWRITE comparison over the bits: each bit of the word flipped
+# alone (0 -> 1 and 1 -> 0: the words of the CI corners hold both at each
+# position between them) in the register's read-back and in ctrl_dac's, or
+# one level undetermined, or a word one bit short or long, is refused; the
+# word itself accepted ---
+set wrong {}; set n 0
+foreach sent {11011100100 01011100110 00100011011} {
+    set cases [list same $sent $sent 1 reg_x "[string range $sent 0 4]x[string range $sent 6 end]" $sent 0 \
+        dac_x $sent "x[string range $sent 1 end]" 0 dac_short [string range $sent 1 end] $sent 0 reg_long $sent$sent $sent 0 \
+        reg_long1 ${sent}0 $sent 0]
+    for {set k 0} {$k < [string length $sent]} {incr k} {
+        set flip [string replace $sent $k $k [expr {[string index $sent $k] eq "1" ? 0 : 1}]]
+        lappend cases reg_bit$k $flip $sent 0 dac_bit$k $sent $flip 0
+    }
+    foreach {name reg dac want} $cases {
+        incr n
+        set got [rx::wordcheck $sent $reg $dac]
+        if {$got != $want} { lappend wrong "$sent $name: [expr {$got ? "accepted" : "refused"}]" }
+    }
 }
-gate regwrite [expr {![llength $wrong]}] "word $sent: the same read back accepted; one bit off (LSB, MSB, in ctrl_dac), an undetermined level, a short word refused[expr {[llength $wrong] ? ": [join $wrong {; }]" : ""}]"
+gate regwrite [expr {![llength $wrong]}] "$n cases over 3 words: the same read back accepted; each bit flipped alone in the register's or ctrl_dac's read-back, an undetermined level, a short or long word refused[expr {[llength $wrong] ? ": [join $wrong {; }]" : ""}]"
 exit [expr {$nbad > 0}]

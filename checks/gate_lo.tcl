@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
 # gate_lo.tcl: the LO path's checks at their limits (tests/cases/gate/lo/cases.tcl),
-# on the procs the benches use (checks/lo_meas.tcl lo::analyse, checks/lo_bench.tcl
-# lob::overlap_check, lob::check_clock, lob::nset), with synthetic waveforms
-# written to build/gate/lo/ (no ngspice):
+# on the procs the benches use (checks/lo_meas.tcl lo::analyse, lo::iq_figures,
+# checks/lo_bench.tcl lob::overlap_check, lob::check_clock, lob::mc_aggregate,
+# lob::nset, checks/bench.tcl bench::table), with synthetic waveforms written
+# to build/gate/lo/ (no ngspice):
 #   overlap  +0.1 ps of overlap of adjacent 25% phases refused, -0.1 ps accepted
 #   startup  a run valid only from the 4th LO period refused, from the 3rd accepted
 #   clock    LO just outside 0.4-0.9 GHz (and a level just outside -10..0 dBm)
@@ -11,19 +12,50 @@
 #            between consecutive parts of the window): one part's I-to-Q
 #            error or supply current moved just past the tolerance refused,
 #            just inside accepted, the other parts held
+#   valid    (issue 25) the validity checks of lo::analyse item by item: one
+#            pulse, one period or one phase just past a limit while the rest
+#            pass, refused by that check (its message), and its twin just
+#            inside accepted: the overlap in the window's first, middle and
+#            last periods (the 2-period Monte Carlo window too), the period
+#            of each edge (too long, too short; 25% and 50% phases, first
+#            and last period), a divider that stops (low or high) before the
+#            window ends, the order of the phases (early, late)
+#   quad     quad_phase of one run: one phase moved so that the I-to-Q error
+#            is just past / inside 1 deg (both signs), and the single-ended
+#            worst spacing (lo::iq_figures) that spacing
+#   mc       the Monte Carlo's aggregates (lob::mc_aggregate) over samples
+#            analysed from the cases above: one sample just past 1 deg (or
+#            -1 deg: the worst is by magnitude) or overlapping, first or last,
+#            among samples that pass; the worst's seed, the single-ended
+#            worst and the largest settledness steps must be the planted one
+#   nonfinite  nan / inf / -nan in one cell of a table (a phase, the supply
+#            current, the time) stops lo::analyse naming the file, the line
+#            and the column (bench::table)
 # Prints "GATE lo_<case>: ... PASS|FAIL" (PASS: the check did what the case
-# wants); exit 1 if one fails. Under two seconds.
+# wants); exit 1 if one fails.
+# Planted (FAULT gate_lo_minmax): copies of lo_meas.tcl and lo_bench.tcl,
+# each with one aggregator's max taken as min (or its "larger than" as
+# "smaller than"), written to build/gate/lo/, rerun on the cases of that
+# aggregator (tables reused): each must get a case wrong. About 4 s.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build gate lo]
-file delete -force $work; file mkdir $work
+if {![info exists ::lo_gate_procs_only]} {
+    file delete -force $work; file mkdir $work [file join $root build fault]
+}
 set argv {}
 source [file join $root checks lo_bench.tcl]
 namespace eval lc [list source [file join $root tests cases gate lo cases.tcl]]
 
-set nbad 0
-proc gate {name ok detail} {
-    if {!$ok} { incr ::nbad }
-    puts "GATE lo_$name: $detail [expr {$ok ? "PASS" : "FAIL"}]"
+set flo 0.9e9; set vdd 1.8; set nmeas 3
+set T [expr {1.0 / $flo}]
+
+# a length in seconds from a case: <x>T (LO periods), <x>ps, <x>deg (of the LO)
+proc units {v} {
+    global T
+    if {[regexp {^([-+]?[0-9.]+)(T|ps|deg)$} $v -> x u]} {
+        switch $u { T { return [expr {$x * $T}] } ps { return [expr {$x * 1e-12}] } deg { return [expr {$x / 360.0 * $T}] } }
+    }
+    error "gate_lo: bad length '$v' (want <number>T, ps or deg)"
 }
 
 # a synthetic lo_bench table (time lo0 lo1 lo2 lo3 i q ib qb idd): LO flo,
@@ -35,12 +67,23 @@ proc gate {name ok detail} {
 # waveform is periodic from the end of the last pulse it missed)
 # returns the time from which the waveform is the periodic one (the mid-swing
 # crossing ending the last pulse it dropped, or starting the ones it cut)
-# qshift {t0 t1 dt}: the pulses of lo1 and lo3 (the Q drive) whose falling
-# crossing lies in [t0, t1) moved by dt (the I-to-Q error of the pulses
-# ending there moves by 360 dt/T deg); ishift {t0 t1 frac}: the supply
-# current 3 mA, times 1 + frac in [t0, t1) (steps of 1 fs)
-proc synth {file flo vdd tstop ov tv {start cut} {qshift {}} {ishift {}}} {
+# opts (dict):
+#   start    cut | whole (above; cut unless given)
+#   qshift {t0 t1 dt}: the pulses of lo1 and lo3 (the Q drive) whose falling
+#            crossing lies in [t0, t1) moved by dt (the I-to-Q error of the
+#            pulses ending there moves by 360 dt/T deg)
+#   ishift {t0 t1 frac}: the supply current 3 mA, times 1 + frac in [t0, t1)
+#            (steps of 1 fs)
+#   edits    list of
+#            {shift SIG AT DR DF}: the pulses of SIG whose rise is due at AT
+#              LO periods (within 1/8 period; * every pulse) rise DR and fall
+#              DF later (lengths as units reads them; DF "never": the pulse
+#              stays high to the end)
+#            {drop SIG FROM}: the pulses of SIG due at FROM periods or later
+#              are gone (the signal stays low)
+proc synth {file flo vdd tstop ov tv {opts {}}} {
     set T [expr {1.0 / $flo}]; set tr 20e-12; set valid 0.0
+    set start [expr {[dict exists $opts start] ? [dict get $opts start] : "cut"}]
     set pulses [dict create]
     set n [expr {int(ceil($tstop / $T)) + 1}]
     for {set k -1} {$k <= $n} {incr k} {
@@ -52,8 +95,8 @@ proc synth {file flo vdd tstop ov tv {start cut} {qshift {}} {ishift {}}} {
             dict lappend pulses lo$j [list [expr {$t0 + $j*$T/4.0}] [expr {$t0 + ($j+1)*$T/4.0 + $ov}]]
         }
     }
-    if {[llength $qshift]} {
-        lassign $qshift q0 q1 dq
+    if {[dict exists $opts qshift]} {
+        lassign [dict get $opts qshift] q0 q1 dq
         foreach nm {lo1 lo3} {
             set pl {}
             foreach p [dict get $pulses $nm] {
@@ -64,9 +107,38 @@ proc synth {file flo vdd tstop ov tv {start cut} {qshift {}} {ishift {}}} {
             dict set pulses $nm $pl
         }
     }
-    # time points: a 5 ps grid and every corner of every edge
-    set ts {}
-    for {set x 0.0} {$x <= $tstop} {set x [expr {$x + 5e-12}]} { lappend ts $x }
+    if {[dict exists $opts edits]} {
+        foreach e [dict get $opts edits] {
+            set sig [lindex $e 1]
+            if {![dict exists $pulses $sig]} { error "gate_lo: edit '$e': no signal $sig" }
+            set pl {}; set hit 0
+            foreach p [dict get $pulses $sig] {
+                lassign $p r f
+                switch [lindex $e 0] {
+                    shift {
+                        lassign $e - - at dr df
+                        if {$at eq "*" || abs($r - $at*$T) < $T/8.0} {
+                            set r [expr {$r + [units $dr]}]
+                            set f [expr {$df eq "never" ? 1.0 : $f + [units $df]}]
+                            set p [list $r $f]; incr hit
+                        }
+                    }
+                    drop {
+                        if {$r >= ([lindex $e 2] - 0.125) * $T} { incr hit; continue }
+                    }
+                    default { error "gate_lo: unknown edit '$e'" }
+                }
+                lappend pl $p
+            }
+            if {!$hit} { error "gate_lo: edit '$e' meets no pulse" }
+            dict set pulses $sig $pl
+        }
+    }
+    # time points: a 20 ps grid, tstop (the window ends there) and every
+    # corner of every edge (the waveform is straight between corners: its
+    # crossings are exact)
+    set ts [list $tstop]
+    for {set x 0.0} {$x <= $tstop} {set x [expr {$x + 20e-12}]} { lappend ts $x }
     dict for {nm pl} $pulses {
         set keep {}
         foreach p $pl {
@@ -89,52 +161,78 @@ proc synth {file flo vdd tstop ov tv {start cut} {qshift {}} {ishift {}}} {
         }
         dict set pulses $nm $keep
     }
-    if {[llength $ishift]} {
-        lassign $ishift i0 i1 frac
+    if {[dict exists $opts ishift]} {
+        lassign [dict get $opts ishift] i0 i1 frac
         foreach x [list $i0 $i1] { lappend ts [expr {$x - 1e-15}] $x }
+    } else {
+        set i0 1.0; set i1 1.0; set frac 0.0
     }
     set ts [lsort -real -unique $ts]
+    # each signal's values: every pulse over the points it spans
+    set np [llength $ts]
+    foreach nm {lo0 lo1 lo2 lo3 i q ib qb} {
+        set v [lrepeat $np 0.0]
+        foreach p [dict get $pulses $nm] {
+            lassign $p r f
+            set a [expr {max(0, [lsearch -sorted -real -bisect $ts [expr {$r - $tr}]])}]
+            for {set j $a} {$j < $np} {incr j} {
+                set x [lindex $ts $j]
+                if {$x > $f + $tr} break
+                if {$x < $r - $tr} continue
+                set up [expr {min(1.0, max(0.0, ($x - $r) / $tr + 0.5))}]
+                set dn [expr {min(1.0, max(0.0, ($f - $x) / $tr + 0.5))}]
+                lset v $j [expr {max([lindex $v $j], min($up, $dn))}]
+            }
+        }
+        set val($nm) $v
+    }
     set fh [open $file w]
     puts $fh " time v(lo0) v(lo1) v(lo2) v(lo3) v(i) v(q) v(ib) v(qb) idd"
+    set j 0
     foreach x $ts {
         set row [format %.15e $x]
         foreach nm {lo0 lo1 lo2 lo3 i q ib qb} {
-            set v 0.0
-            foreach p [dict get $pulses $nm] {
-                lassign $p r f
-                if {$x < $r - $tr || $x > $f + $tr} continue
-                set up [expr {min(1.0, max(0.0, ($x - $r) / $tr + 0.5))}]
-                set dn [expr {min(1.0, max(0.0, ($f - $x) / $tr + 0.5))}]
-                set v [expr {max($v, min($up, $dn))}]
-            }
-            append row " " [format %.15e [expr {$v * $vdd}]]
+            append row " " [format %.15e [expr {[lindex $val($nm) $j] * $vdd}]]
         }
         set idd 3.0e-03
-        if {[llength $ishift] && $x >= $i0 && $x < $i1} { set idd [expr {3.0e-03 * (1.0 + $frac)}] }
+        if {$x >= $i0 && $x < $i1} { set idd [expr {3.0e-03 * (1.0 + $frac)}] }
         append row " " [format %.15e $idd]
         puts $fh $row
+        incr j
     }
     close $fh
     return $valid
 }
 
-set flo 0.9e9; set vdd 1.8; set nmeas 3
-set T [expr {1.0 / $flo}]
-set tstop [expr {($lob::nset + $nmeas) * $T}]
-foreach {name c} $lc::cases {
-    set want [dict get $c want]
+# the end of a run of ns settling and nm measured LO periods: 2 ps short of
+# whole periods (the table's last point: the window's end), so that no edge
+# falls on either end of the window
+proc tend {ns nm} { expr {($ns + $nm) / $::flo - 2e-12} }
+
+# a case's field, or a default
+proc field {c k {def ""}} { expr {[dict exists $c $k] ? [dict get $c $k] : $def} }
+
+# the run of a valid / quad / nonfinite case: {nset nmeas tstop opts}
+proc vrun {c} {
+    global T
+    set nm [field $c nmeas 3]; set ns [field $c nset $lob::nset]
+    set opts [dict create edits [field $c edits {}]]
+    if {[dict exists $c tend]} {
+        # the window ends at tend LO periods (the table's last point)
+        set ts [expr {[dict get $c tend] * $T}]
+    } else {
+        set ts [tend $ns $nm]
+    }
+    return [list $ns $nm $ts $opts]
+}
+
+# write the table(s) of one case; returns what the verdict's text wants to know
+proc build {name c} {
+    global work flo vdd nmeas T
+    set f [file join $work $name.tsv]
     switch [dict get $c check] {
         overlap {
-            set ov [expr {[dict get $c ov_ps] * 1e-12}]
-            set f [file join $work $name.tsv]
-            synth $f $flo $vdd $tstop $ov -1.0
-            if {[catch {lo::analyse $f $flo $vdd $nmeas} R]} {
-                gate $name 0 "synthetic run not analysed ($R)"; continue
-            }
-            set m [lob::overlap_check $R]
-            set got [expr {$m eq "" ? "accepted" : "refused"}]
-            gate $name [expr {$got eq $want}] [format "overlap %+.2f ps (limit %.1f ps) %s, want %s%s" \
-                [expr {1e12*[dict get $R overlap]}] [expr {1e12*$lob::ovl_limit}] $got $want [expr {$m eq "" ? "" : " ($m)"}]]
+            synth $f $flo $vdd [tend $lob::nset $nmeas] [expr {[dict get $c ov_ps] * 1e-12}] -1.0
         }
         startup {
             # valid_from: stuck low, the periodic waveform from there on;
@@ -144,50 +242,269 @@ foreach {name c} $lc::cases {
             } else {
                 set st cut; set tv [expr {[dict get $c valid_from] * $T}]
             }
-            set f [file join $work $name.tsv]
-            set tvalid [synth $f $flo $vdd $tstop -30e-12 $tv $st]
-            set rc [catch {lo::analyse $f $flo $vdd $nmeas} R]
-            if {!$rc && [lob::overlap_check $R] ne ""} { set rc 1; set R [lob::overlap_check $R] }
-            set got [expr {$rc ? "refused" : "accepted"}]
-            gate $name [expr {$got eq $want}] [format "valid from %.2f LO periods (%s), window %d..%d periods: %s, want %s%s" \
-                [expr {$tvalid/$T}] [expr {$st eq "whole" ? "stuck low, whole pulses from [format %.2f [expr {$tv/$T}]]" : "stuck low, periodic from there"}] $lob::nset [expr {$lob::nset + $nmeas}] $got $want [expr {$rc ? " ($R)" : ""}]]
-        }
-        clock {
-            set rc [catch {lob::check_clock [dict create LO [dict get $c lo] CKDBM [dict get $c dbm]]} m]
-            set got [expr {$rc ? "refused" : "accepted"}]
-            gate $name [expr {$got eq $want}] [format "LO %s GHz, %s dBm per side: %s, want %s%s" \
-                [dict get $c lo] [dict get $c dbm] $got $want [expr {$rc ? " ($m)" : ""}]]
+            return [list tvalid [synth $f $flo $vdd [tend $lob::nset $nmeas] -30e-12 $tv [dict create start $st]] st $st tv $tv]
         }
         settle {
             # a run of lob::nset settling plus nm measured periods, periodic
             # but for one part (lo::nparts cuts the window) whose Q pulses
-            # or supply current moved; the parts' largest step must be the
-            # planted one, and a refusal must be the settledness gate's
-            set nm [expr {[dict exists $c nmeas] ? [dict get $c nmeas] : $nmeas}]
-            set ts [expr {($lob::nset + $nm) * $T}]
+            # or supply current moved
+            set nm [field $c nmeas $nmeas]
+            set ts [tend $lob::nset $nm]
             lassign [lo::nparts $nm] np pm
             set p [dict get $c part]
             set t0 [expr {$ts - ($np - $p + 1) * $pm * $T}]; set t1 [expr {$t0 + $pm * $T}]
-            set qs {}; set is {}; set what ""
+            set o {}
             if {[dict exists $c dphase]} {
-                set qs [list $t0 $t1 [expr {[dict get $c dphase] / 360.0 * $T}]]
+                dict set o qshift [list $t0 $t1 [expr {[dict get $c dphase] / 360.0 * $T}]]
+            } else {
+                dict set o ishift [list $t0 $t1 [dict get $c didd]]
+            }
+            synth $f $flo $vdd $ts -30e-12 -1.0 $o
+        }
+        valid - quad - nonfinite {
+            lassign [vrun $c] ns nm ts opts
+            synth $f $flo $vdd $ts [units [field $c ov -30ps]] -1.0 $opts
+            if {[dict get $c check] eq "nonfinite"} {
+                # one cell replaced: column col (a header name) in the row
+                # nearest at LO periods (or the last row)
+                set fh [open $f]; set lines [split [string trimright [read $fh] \n] \n]; close $fh
+                set col [lsearch -exact [lindex $lines 0] [dict get $c col]]
+                if {$col < 0} { error "gate_lo: $name: no column [dict get $c col]" }
+                if {[dict get $c at] eq "last"} {
+                    set k [expr {[llength $lines] - 1}]
+                } else {
+                    set want [expr {[dict get $c at] * $T}]; set k 1; set best 1.0
+                    for {set j 1} {$j < [llength $lines]} {incr j} {
+                        set d [expr {abs([lindex $lines $j 0] - $want)}]
+                        if {$d < $best} { set best $d; set k $j }
+                    }
+                }
+                set row [lindex $lines $k]; lset row $col [dict get $c val]
+                lset lines $k [join $row " "]
+                set fh [open $f w]; puts $fh [join $lines \n]; close $fh
+                return [list line [expr {$k + 1}] column [expr {$col + 1}]]
+            }
+        }
+    }
+    return {}
+}
+
+# a case's table analysed (once; the Monte Carlo cases take samples from it)
+proc analysed {name} {
+    global work flo vdd Rof
+    if {[info exists Rof($name)]} { return $Rof($name) }
+    if {![dict exists $lc::cases $name]} { error "no case '$name'" }
+    set c [dict get $lc::cases $name]
+    set nm [expr {[dict get $c check] eq "overlap" ? $::nmeas : [field $c nmeas $::nmeas]}]
+    set Rof($name) [lo::analyse [file join $work $name.tsv] $flo $vdd $nm]
+}
+
+# the verdict of one case: {ok detail}; b: what build returned
+proc judge {name c {b {}}} {
+    global work flo vdd nmeas T
+    set want [dict get $c want]
+    set f [file join $work $name.tsv]
+    switch [dict get $c check] {
+        overlap {
+            if {[catch {analysed $name} R]} { return [list 0 "synthetic run not analysed ($R)"] }
+            set m [lob::overlap_check $R]
+            set got [expr {$m eq "" ? "accepted" : "refused"}]
+            return [list [expr {$got eq $want}] [format "overlap %+.2f ps (limit %.1f ps) %s, want %s%s" \
+                [expr {1e12*[dict get $R overlap]}] [expr {1e12*$lob::ovl_limit}] $got $want [expr {$m eq "" ? "" : " ($m)"}]]]
+        }
+        startup {
+            set rc [catch {analysed $name} R]
+            if {!$rc && [lob::overlap_check $R] ne ""} { set rc 1; set R [lob::overlap_check $R] }
+            set got [expr {$rc ? "refused" : "accepted"}]
+            set st [field $b st ?]; set tv [field $b tv 0]; set tvalid [field $b tvalid 0]
+            return [list [expr {$got eq $want}] [format "valid from %.2f LO periods (%s), window %d..%d periods: %s, want %s%s" \
+                [expr {$tvalid/$T}] [expr {$st eq "whole" ? "stuck low, whole pulses from [format %.2f [expr {$tv/$T}]]" : "stuck low, periodic from there"}] $lob::nset [expr {$lob::nset + $nmeas}] $got $want [expr {$rc ? " ($R)" : ""}]]]
+        }
+        clock {
+            set rc [catch {lob::check_clock [dict create LO [dict get $c lo] CKDBM [dict get $c dbm]]} m]
+            set got [expr {$rc ? "refused" : "accepted"}]
+            return [list [expr {$got eq $want}] [format "LO %s GHz, %s dBm per side: %s, want %s%s" \
+                [dict get $c lo] [dict get $c dbm] $got $want [expr {$rc ? " ($m)" : ""}]]]
+        }
+        settle {
+            # the parts' largest step must be the planted one, and a refusal
+            # must be the settledness gate's
+            set nm [field $c nmeas $nmeas]
+            lassign [lo::nparts $nm] np pm
+            set p [dict get $c part]
+            if {[dict exists $c dphase]} {
                 set what [format "I-to-Q error of part %d of %d moved %+.4f deg (tolerance %.3f deg)" $p $np [dict get $c dphase] $lo::settle_tol_phase]
                 set pat "*not settled*I-to-Q error moves*"
             } else {
-                set is [list $t0 $t1 [dict get $c didd]]
                 set what [format "supply current of part %d of %d moved %+.2f%% (tolerance %.1f%%)" $p $np [expr {100.0*[dict get $c didd]}] [expr {100.0*$lo::settle_tol_idd}]]
                 set pat "*not settled*supply current moves*"
             }
-            set f [file join $work $name.tsv]
-            synth $f $flo $vdd $ts -30e-12 -1.0 cut $qs $is
-            set rc [catch {lo::analyse $f $flo $vdd $nm} R]
+            set rc [catch {analysed $name} R]
             set got [expr {$rc ? ([string match $pat $R] ? "refused" : "refused for another reason") : "accepted"}]
             if {!$rc} { append what ", parts: [lo::settle_text [dict get $R settle]]" }
-            gate $name [expr {$got eq $want}] [format "window %d periods in %d parts, %s: %s, want %s%s" \
-                $nm $np $what $got $want [expr {$rc ? " ($R)" : ""}]]
+            return [list [expr {$got eq $want}] [format "window %d periods in %d parts, %s: %s, want %s%s" \
+                $nm $np $what $got $want [expr {$rc ? " ($R)" : ""}]]]
         }
-        default { gate $name 0 "unknown check '[dict get $c check]'" }
+        valid {
+            # refused: by lo::analyse or lob::overlap_check, with the message
+            # of the check the case targets (why, a glob pattern)
+            lassign [vrun $c] ns nm ts
+            set rc [catch {analysed $name} R]
+            if {!$rc} {
+                set m [lob::overlap_check $R]
+                if {$m ne ""} { set rc 1; set R $m }
+            }
+            set why [field $c why]
+            set got [expr {$rc ? ($why ne "" && [string match $why $R] ? "refused" : "refused for another reason") : "accepted"}]
+            set txt [format "window %.3f..%.3f LO periods, %s%s: %s, want %s" [expr {$ts/$T - $nm}] [expr {$ts/$T}] \
+                [join [field $c edits {}] ", "] [expr {[dict exists $c ov] ? ", base overlap [dict get $c ov]" : ""}] $got $want]
+            if {$rc} { append txt " ($R)" } else { append txt [format " (overlap %+.2f ps)" [expr {1e12*[dict get $R overlap]}]] }
+            return [list [expr {$got eq $want}] $txt]
+        }
+        quad {
+            # quad_phase of the run (the spec row's limit), and the
+            # single-ended worst spacing: the planted one (se, deg)
+            if {[catch {analysed $name} R]} { return [list 0 "synthetic run not analysed ($R)"] }
+            if {[lob::overlap_check $R] ne ""} { return [list 0 "refused for another reason ([lob::overlap_check $R])"] }
+            set pe [dict get $R phase_err]
+            lassign [spec::bound quad_phase] op lim
+            set got [expr {[spec::meets quad_phase $pe] ? "accepted" : "refused"}]
+            set se [dict get $R phase_err_se]
+            set seok [expr {abs($se - [dict get $c se]) < 1e-6}]
+            return [list [expr {$got eq $want && $seok}] [format "%s: I-to-Q %+.4f deg (quad_phase %.4f, limit %s %s) %s, want %s; single-ended worst %.4f deg, want %.4f" \
+                [join [dict get $c edits] ", "] [dict get $R phase_iq_signed] $pe $op $lim $got $want $se [dict get $c se]]]
+        }
+        mc {
+            # samples {case count ...}: seeds 1.. in order; judged: quad_phase
+            # (the worst against the spec row) and the overlap check (the
+            # largest overlap); the planted sample's seed must be the worst's
+            # (seed), the single-ended worst se, the largest settledness
+            # steps sw / si {step seed} where given
+            set samples {}; set s 0
+            foreach {ref cnt} [dict get $c samples] {
+                if {[catch {analysed $ref} R]} { return [list 0 "sample table $ref not analysed ($R)"] }
+                for {set j 0} {$j < $cnt} {incr j} { lappend samples [list [incr s] $R] }
+            }
+            set A [lob::mc_aggregate $samples]
+            set q [spec::meets quad_phase [dict get $A worst]]
+            set om [lob::overlap_check [dict create overlap [dict get $A ovl]]]
+            set got [expr {$q && $om eq "" ? "accepted" : "refused"}]
+            # (the sample tables' waveforms: 3 parts of 1 period, the Monte
+            # Carlo's window aside; the aggregates do not depend on it)
+            set bad {}
+            if {[dict exists $c seed] && [dict get $A wseed] != [dict get $c seed]} { lappend bad "worst seed [dict get $A wseed], want [dict get $c seed]" }
+            if {[dict exists $c se] && abs([dict get $A se] - [dict get $c se]) > 1e-6} { lappend bad [format "single-ended worst %.4f, want %.4f" [dict get $A se] [dict get $c se]] }
+            foreach k {sw si} {
+                if {![dict exists $c $k]} continue
+                lassign [dict get $A $k] st sd; lassign [dict get $c $k] wst wsd
+                if {abs($st - $wst) > 1e-4 * max(abs($wst), 1e-9) + 1e-9 || $sd != $wsd} { lappend bad "$k {$st $sd}, want {$wst $wsd}" }
+            }
+            return [list [expr {$got eq $want && ![llength $bad]}] [format "%d samples (%s): worst |I-to-Q| %.4f deg (seed %s)%s, single-ended worst %.4f deg, largest overlap %+.2f ps%s, largest settledness steps %+.4f deg (seed %s), %+.4f%% (seed %s): %s, want %s%s" \
+                [dict get $A n] [dict get $c samples] [dict get $A worst] [dict get $A wseed] [expr {$q ? "" : " past the limit"}] [dict get $A se] \
+                [expr {1e12*[dict get $A ovl]}] [expr {$om eq "" ? "" : " ($om)"}] {*}[dict get $A sw] [expr {100.0*[lindex [dict get $A si] 0]}] [lindex [dict get $A si] 1] \
+                $got $want [expr {[llength $bad] ? "; [join $bad {; }]" : ""}]]]
+        }
+        nonfinite {
+            # must stop, naming the file, the line and the column
+            set rc [catch {analysed $name} R]
+            set pat "*[file tail $f]: line [field $b line ?], column [field $b column ?] *not a finite number*"
+            set got [expr {$rc ? ([string match $pat $R] ? "refused" : "refused for another reason") : "accepted"}]
+            return [list [expr {$got eq $want}] [format "%s in column %s at %s: %s, want %s%s" [dict get $c val] [dict get $c col] [dict get $c at] $got $want [expr {$rc ? " ($R)" : ""}]]]
+        }
+        default { return [list 0 "unknown check '[dict get $c check]'"] }
     }
 }
+# (a planted copy's run sources this file for its procs only)
+if {[info exists ::lo_gate_procs_only]} return
+
+set nbad 0
+set wrong0 {}
+foreach {name c} $lc::cases {
+    if {[catch {build $name $c} b]} { set ok 0; set detail "table not written ($b)" } else { lassign [judge $name $c $b] ok detail }
+    if {!$ok} { incr nbad; lappend wrong0 $name }
+    puts "GATE lo_$name: $detail [expr {$ok ? "PASS" : "FAIL"}]"
+}
 puts "gate_lo: [expr {[llength $lc::cases]/2 - $nbad}] of [expr {[llength $lc::cases]/2}] cases as wanted"
+
+# --- planted: one aggregator's max taken as min, in a copy of its file ---
+# {name file from to cases}: the cases (glob patterns of names) its copy reruns
+set plants {
+    overlap_max checks/lo_meas.tcl
+        {dict set R overlap [tcl::mathfunc::max {*}$ovl]}
+        {dict set R overlap [tcl::mathfunc::min {*}$ovl]}
+        {overlap_* valid_ovl_*}
+    spacing_worst checks/lo_meas.tcl
+        {if {abs($e) > abs($worst)} { set worst $e }}
+        {if {abs($e) < abs($worst)} { set worst $e }}
+        {quad_*}
+    drift_worst checks/lo_meas.tcl
+        {if {$dpw eq "" || abs($x) > abs($dp)} { set dp $x; set dpw "$i-[expr {$i+1}]" }}
+        {if {$dpw eq "" || abs($x) < abs($dp)} { set dp $x; set dpw "$i-[expr {$i+1}]" }}
+        {mc_*}
+    mc_worst checks/lo_bench.tcl
+        {if {$wseed eq "" || abs($e) >= $worst} { set worst [expr {abs($e)}]; set wseed $seed }}
+        {if {$wseed eq "" || abs($e) <= $worst} { set worst [expr {abs($e)}]; set wseed $seed }}
+        {mc_*}
+    mc_overlap checks/lo_bench.tcl
+        {set ovl [expr {max($ovl, [dict get $R overlap])}]}
+        {set ovl [expr {min($ovl, [dict get $R overlap])}]}
+        {mc_*}
+    mc_spacing checks/lo_bench.tcl
+        {set se [expr {max($se, [dict get $R phase_err_se])}]}
+        {set se [expr {min($se, [dict get $R phase_err_se])}]}
+        {mc_*}
+    mc_settle_phase checks/lo_bench.tcl
+        {if {[lindex $sw 1] eq "" || abs($sdp) > abs([lindex $sw 0])} { set sw [list $sdp $seed] }}
+        {if {[lindex $sw 1] eq "" || abs($sdp) < abs([lindex $sw 0])} { set sw [list $sdp $seed] }}
+        {mc_*}
+    mc_settle_idd checks/lo_bench.tcl
+        {if {[lindex $si 1] eq "" || abs($sdi) > abs([lindex $si 0])} { set si [list $sdi $seed] }}
+        {if {[lindex $si 1] eq "" || abs($sdi) < abs([lindex $si 0])} { set si [list $sdi $seed] }}
+        {mc_*}
+}
+set caught {}; set missed {}
+foreach {pn file from to pats} $plants {
+    set fh [open [file join $root $file]]; set src [read $fh]; close $fh
+    set nfound [expr {([string length $src] - [string length [string map [list $from {}] $src]]) / [string length $from]}]
+    if {$nfound != 1} { lappend missed "$pn: the line to plant found $nfound times in $file"; continue }
+    set src [string map [list $from $to] $src]
+    if {[file tail $file] eq "lo_bench.tcl"} {
+        set src [string map [list {[file normalize [file join [file dirname [info script]] ..]]} [list $root]] $src]
+    }
+    set mut [file join $work [file rootname [file tail $file]]_minmax_$pn.tcl]
+    set fh [open $mut w]; puts -nonewline $fh $src; close $fh
+    # a fresh interpreter: the real files, then the planted copy over them
+    set s [interp create]
+    if {[catch {
+        $s eval [list set ::lo_gate_procs_only 1]
+        $s eval [list set ::argv0 [info script]]
+        $s eval [list source [file join $root checks gate_lo.tcl]]
+        $s eval [list source $mut]
+    } m]} {
+        interp delete $s
+        lappend missed "$pn: the planted copy $mut does not load ($m)"; continue
+    }
+    set wrong {}
+    foreach {name c} $lc::cases {
+        set hit 0; foreach p $pats { if {[string match $p $name]} { set hit 1 } }
+        if {!$hit} continue
+        if {[catch {$s eval [list judge $name $c]} r]} { set r [list 0 $r] }
+        if {![lindex $r 0]} { lappend wrong $name }
+    }
+    interp delete $s
+    if {[llength $wrong]} {
+        lappend caught "$pn ([llength $wrong] case(s) wrong, e.g. [lindex $wrong 0])"
+    } else {
+        lappend missed "$pn: every case of [join $pats {, }] still right"
+    }
+}
+if {[llength $wrong0]} {
+    set line "FAULT gate_lo_minmax NOT caught (the real code gets [llength $wrong0] case(s) wrong already: [join $wrong0 {, }])"
+} elseif {[llength $missed]} {
+    set line "FAULT gate_lo_minmax NOT caught ([join $missed {; }])"
+} else {
+    set line "FAULT gate_lo_minmax caught by gate_lo (min for max in [llength $caught] aggregators: [join $caught {; }])"
+}
+set fh [open [file join $root build fault gate_lo_minmax.fault] w]; puts $fh $line; close $fh
+puts $line
 exit [expr {$nbad > 0}]

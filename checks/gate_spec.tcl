@@ -112,6 +112,102 @@ proc worstcase {checker} {
 set wrong [worstcase [file join $root checks spec_check.tcl]]
 gate worst [expr {![llength $wrong]}] "repeated records keep the largest for < and <=, the smallest for > and >=[expr {[llength $wrong] ? ": [join $wrong {; }]" : ""}]"
 
+# --- supp_blk and gss_drop over corners and sources: one corner of three
+# just past while the others are inside, each side; records of the SIR bench
+# (the plan's source) judged, another source's (the DC proxy) printed as
+# PREDICT and never judged, past or inside ---
+source [file join $root spec table.tcl]
+set cdir [file join $work corners]
+file mkdir [file join $cdir meas]
+set pf [open [file join $cdir plan.tcl] w]
+set mf [open [file join $cdir meas case.meas] w]
+set want {}
+foreach id {supp_blk gss_drop} {
+    lassign [spec::bound $id] op lim
+    set s [expr {$op in {< <=} ? 1 : -1}]
+    foreach bad {tt ss ff} {
+        foreach side {past inside} {
+            set c ${bad}_$side
+            foreach cc {tt ss ff} {
+                set v [expr {$cc eq $bad ? $lim + ($side eq "past" ? 1 : -1) * $s * 1e-3 : $lim - $s * 2.0}]
+                puts $pf "need $id ${c}_$cc 27 sch sir"
+                puts $mf "$id corner=${c}_$cc temp=27 view=sch value=$v source=sir"
+                # the DC proxy's record at the same corner, the other side of the limit
+                puts $mf "$id corner=${c}_$cc temp=27 view=sch value=[expr {$lim + ($v > $lim ? -1 : 1) * 5.0}] source=analysis"
+                lappend want [list $id ${c}_$cc [expr {$cc eq $bad && $side eq "past" ? "FAIL" : "PASS"}]]
+            }
+        }
+    }
+}
+close $pf; close $mf
+set rc [catch {exec tclsh [file join $root checks spec_check.tcl] -unmet [file join $cases unmet_empty.tcl] \
+    [file join $cdir plan.tcl] [file join $cdir meas] 2>@1} out]
+set wrong {}
+foreach w $want {
+    lassign $w id c exp
+    lassign [verdict $out $id $c] vd v
+    if {$vd ne $exp} { lappend wrong "$id $c: $vd at $v (want $exp)" }
+    if {![regexp -line "^PREDICT $id corner=$c temp=27 view=sch .* source=analysis" $out]} { lappend wrong "$id $c: the proxy's record not printed as PREDICT" }
+}
+gate corners_sources [expr {![llength $wrong] && $rc == 1}] "[llength $want] figures: supp_blk and gss_drop with one corner of three 1e-3 dB past (FAIL, the others PASS) or inside (all PASS); the DC proxy's record on the other side of the limit printed as PREDICT, not judged (exit $rc)[expr {[llength $wrong] ? ": [join [lrange $wrong 0 5] {; }]" : ""}]"
+
+# planted: a copy of the checker that judges every source's record (the
+# source filter dropped) must get a corner wrong: FAULT gate_spec_source
+set fh [open [file join $root checks spec_check.tcl]]; set src [read $fh]; close $fh
+set from {if {[string match $src $s]} { lappend meas $kv }}
+if {[string first $from $src] < 0} {
+    set line "FAULT gate_spec_source NOT caught (the checker's source filter not found: the planted copy could not be made)"
+} else {
+    set src [string map [list $from {if {1} { lappend meas $kv }} {[file join [file dirname [info script]] ..]} [list $root]] $src]
+    set mut [file join $work spec_check_anysource.tcl]
+    set fh [open $mut w]; puts -nonewline $fh $src; close $fh
+    catch {exec tclsh $mut -unmet [file join $cases unmet_empty.tcl] [file join $cdir plan.tcl] [file join $cdir meas] 2>@1} mout
+    set mw 0
+    foreach w $want { lassign $w id c exp; if {[lindex [verdict $mout $id $c] 0] ne $exp} { incr mw } }
+    set line [expr {$mw && ![llength $wrong] ? "FAULT gate_spec_source caught by gate_spec_corners_sources ($mw of [llength $want] figures judged wrong with the proxy's records judged)" : "FAULT gate_spec_source NOT caught"}]
+}
+set fh [open [file join $root build fault gate_spec_source.fault] w]; puts $fh $line; close $fh
+puts $line
+
+# --- XCHECK tolerances at their edge, one case per declaration of the
+# project's plans (checks/xtol.tcl; every kind: each row, route, absolute
+# and relative tolerance): |a-b| just inside the tolerance PASSes and just
+# past it FAILs, a above b and below; a record that brings its own tol= and
+# one no plan declares FAIL ---
+source [file join $root checks xtol.tcl]
+xtol::load
+set xd [file join $work xtol]
+file mkdir [file join $xd meas]
+set fh [open [file join $xd meas case.xcheck] w]
+set want {}
+dict for {key tspec} $xtol::T {
+    lassign $key id c t v rt
+    set b [expr {$id in {i_rf i_lo_ctrl area} ? 7.5 : -12.25}]
+    set tol [xtol::value $tspec $b]
+    set rts [expr {$rt eq "-" ? "" : " route=$rt"}]
+    foreach {what f exp} {inside_above 0.999999 PASS inside_below -0.999999 PASS past_above 1.000001 FAIL past_below -1.000001 FAIL} {
+        puts $fh [format "%s corner=%s temp=%s view=%s%s a=%.12g b=%.12g how=gate_%s" $id $c $t $v $rts [expr {$b + $f * $tol}] $b $what]
+        lappend want [list $key $what $exp]
+    }
+}
+puts $fh "s11 corner=tt temp=27 view=sch a=-12 b=-12 tol=1 how=gate_own_tol"
+puts $fh "s11 corner=zz temp=27 view=sch a=-12 b=-12 how=gate_undeclared"
+close $fh
+set rc [catch {exec tclsh [file join $root checks spec_check.tcl] -unmet [file join $cases unmet_empty.tcl] \
+    [file join $root spec plan_test.tcl] [file join $xd meas] 2>@1} out]
+set wrong {}
+foreach w $want {
+    lassign $w key what exp
+    lassign $key id c t v rt
+    set rts [expr {$rt eq "-" ? "" : " route=$rt"}]
+    set re "^XCHECK [string map {. \\.} $id] corner=$c temp=$t view=$v$rts a=\\S+ b=\\S+ tol=\\S+ (PASS|FAIL) \\(gate [string map {_ { }} $what]\\)"
+    if {![regexp -line $re $out -> vd]} { set vd none }
+    if {$vd ne $exp} { lappend wrong "$key $what: $vd (want $exp)" }
+}
+if {![regexp -line {^XCHECK s11: record in case.xcheck brings its own tol=1: .*FAIL$} $out]} { lappend wrong "a record with its own tol= not refused" }
+if {![regexp -line {^XCHECK s11 corner=zz temp=27 view=sch a=-12 b=-12 tol=none FAIL} $out]} { lappend wrong "a record no plan declares not refused" }
+gate xtol_edges [expr {![llength $wrong]}] "[llength $want] records over [dict size $xtol::T] XCHECK declarations of spec/plan_test.tcl and plan_long.tcl (just inside the plan's tolerance PASS, just past FAIL, a above and below b; own tol= and undeclared FAIL)[expr {[llength $wrong] ? ": [join [lrange $wrong 0 5] {; }]" : ""}]"
+
 # --- planted: min taken for max in a copy of the checker ---
 set fh [open [file join $root checks spec_check.tcl]]; set src [read $fh]; close $fh
 set from {($op in {< <=} && $x > $value) || ($op in {> >=} && $x < $value)}

@@ -62,14 +62,22 @@ proc readmag {file} {
     set fh [open $file]; set t [read $fh]; close $fh
     set layers [dict create]; set uses {}
     set layer ""; set use {}
+    # each regexp behind a string match of its literal start, and a rect line
+    # read by scan when it is written plainly ("rect" and four integers, one
+    # space apart, as Magic writes them), else by the regexp: the same
+    # reading, about ten times faster on nis_gm.mag's 14000 rect lines (a
+    # regexp with captures costs ~17 us a line), for the deep n-well gate's
+    # cases (checks/gate_dnw.tcl)
     foreach line [split $t \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
-        if {[regexp {^use (\S+)\s+(\S+)} $line -> d i]} { set use [list $d $i]; set layer ""; continue }
-        if {[llength $use] && [regexp {^transform (.*)$} $line -> tr]} { lappend use $tr; continue }
-        if {[llength $use] && [regexp {^box (.*)$} $line -> bx]} {
+        if {[string match {<< *} $line] && [regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[string match {use *} $line] && [regexp {^use (\S+)\s+(\S+)} $line -> d i]} { set use [list $d $i]; set layer ""; continue }
+        if {[llength $use] && [string match {transform *} $line] && [regexp {^transform (.*)$} $line -> tr]} { lappend use $tr; continue }
+        if {[llength $use] && [string match {box *} $line] && [regexp {^box (.*)$} $line -> bx]} {
             lappend use $bx; lappend uses $use; set use {}; continue
         }
-        if {$layer ne "" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+        if {$layer ne "" && [string match {rect *} $line]} {
+            if {!([scan $line {rect %d %d %d %d%n} a b c d k] == 5 && [string equal -length $k $line "rect $a $b $c $d"])
+                && ![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} continue
             dict lappend layers $layer [list $a $b $c $d]
         }
     }

@@ -83,6 +83,7 @@ source [file join $::ROOT checks lo_meas.tcl]
 source [file join $::ROOT spec table.tcl]
 source [file join $::ROOT spec ctrl_word.tcl]
 source [file join $::ROOT analysis lo_budget.tcl]
+source [file join $::ROOT checks xtol.tcl]
 
 namespace eval lob {
     variable lorange {0.4 0.9}        ;# GHz, the brief's LO band
@@ -97,9 +98,9 @@ namespace eval lob {
     # start-up: LO periods a run settles before its window (the window must
     # be valid quadrature from its first period: lo::edges)
     variable nset 3
-    # cross-check tolerances (header): quad_phase in deg, i_lo_ctrl a fraction of b
-    variable xtol_phase 0.1
-    variable xtol_idd 0.15
+    # cross-check tolerances: declared in spec/plan/test_lo.tcl beside the
+    # xcheck lines (quad_phase 0.1 deg, i_lo_ctrl 15 % of b), read through
+    # checks/xtol.tcl
     variable xfaults {
         phase_half quad_phase rise_for_fall quad_phase iq_swap quad_phase min_for_max quad_phase
         idd_half i_lo_ctrl idd_sign i_lo_ctrl idd_min_for_max i_lo_ctrl
@@ -316,6 +317,41 @@ proc lob::sweep {d} {
     xwrite $d $tagb $xd
 }
 
+# the Monte Carlo's figures over its analysed samples, a list of {seed R}
+# (R from lo::analyse), as a dict:
+#   n         the number of samples
+#   worst     the largest |I-to-Q error| (deg; by magnitude, from
+#             phase_iq_signed: the quad_phase summary record), wseed its seed
+#             (the later one on a tie)
+#   mean sd   mean and standard deviation of the signed I-to-Q error (deg)
+#   se        the largest single-ended spacing error (deg; report only)
+#   ovl       the largest overlap (s; -1 without samples): the overlap check's input
+#   sw si     {step seed}: the largest settledness step of the phase (deg)
+#             and of the current (fraction) over the samples (report only)
+# (checks/gate_lo.tcl feeds it samples one just past a limit, and a planted
+# copy with min for max)
+proc lob::mc_aggregate {samples} {
+    set errs {}; set worst 0.0; set wseed ""; set se 0.0; set ovl -1; set sw {0.0 ""}; set si {0.0 ""}
+    foreach s $samples {
+        lassign $s seed R
+        set e [dict get $R phase_iq_signed]
+        lappend errs $e
+        if {$wseed eq "" || abs($e) >= $worst} { set worst [expr {abs($e)}]; set wseed $seed }
+        set se [expr {max($se, [dict get $R phase_err_se])}]
+        set ovl [expr {max($ovl, [dict get $R overlap])}]
+        lassign [lo::drifts [dict get $R settle]] sdp - sdi -
+        if {[lindex $sw 1] eq "" || abs($sdp) > abs([lindex $sw 0])} { set sw [list $sdp $seed] }
+        if {[lindex $si 1] eq "" || abs($sdi) > abs([lindex $si 0])} { set si [list $sdi $seed] }
+    }
+    set n [llength $errs]; set m 0.0; set sd 0.0
+    if {$n} {
+        set m [lo::mean $errs]; set s 0.0
+        foreach e $errs { set s [expr {$s + ($e-$m)*($e-$m)}] }
+        set sd [expr {$n > 1 ? sqrt($s/($n-1)) : 0.0}]
+    }
+    return [dict create n $n worst $worst wseed $wseed mean $m sd $sd se $se ovl $ovl sw $sw si $si]
+}
+
 proc lob::mc {d} {
     variable lab_dbm; variable ovl_limit
     lassign [outdirs $d] measdir repdir
@@ -331,31 +367,24 @@ proc lob::mc {d} {
     if {[dict get $d LEN] eq "short"} { dict set d NSET 2; dict set d NMEAS 2 }
     set tag "lomc_[dict get $d CORNER]_[dict get $d TEMP]_${vdd}_[dict get $d LEN]_[dict get $d SEED0][vsfx $d]"
     lassign [run $d $tag] files nmeas dt
-    set errs {}; set vals {}; set worst 0; set wseed ""; set fails {}; set ovl -1; set xs {}
+    set fails {}; set xs {}; set good {}
     set seed [dict get $d SEED0]
     foreach f $files {
         if {[catch {lo::analyse $f [expr {[dict get $d LO]*1e9}] $vdd $nmeas} R]} {
             lappend fails "seed $seed: $R"
         } else {
             lappend xs [xsample $R $seed]
-            lassign [lo::drifts [dict get $R settle]] sdp - sdi -
-            if {![info exists sw] || abs($sdp) > abs([lindex $sw 0])} { set sw [list $sdp $seed] }
-            if {![info exists si] || abs($sdi) > abs([lindex $si 0])} { set si [list $sdi $seed] }
+            lappend good [list $seed $R]
             puts [format "%-16s MC seed %d: SETTLE %s" [pvt $d] $seed [lo::settle_text [dict get $R settle]]]
-            lappend errs [dict get $R phase_iq_signed]
-            lappend vals [list $seed [dict get $R phase_err] [dict get $R phase_err_se]]
-            if {[dict get $R phase_err] >= $worst} { set worst [dict get $R phase_err]; set wseed $seed }
-            set ovl [expr {max($ovl, [dict get $R overlap])}]
         }
         incr seed
     }
-    set n [llength $errs]
+    # the figures over the samples (lob::mc_aggregate, issue 25: gate-lo feeds it)
+    set A [mc_aggregate $good]
+    foreach k {n worst wseed se ovl sw si} { set $k [dict get $A $k] }
+    set m [dict get $A mean]; set sd [dict get $A sd]
     set lines {}
     if {$n} {
-        set m [lo::mean $errs]; set s 0.0
-        foreach e $errs { set s [expr {$s + ($e-$m)*($e-$m)}] }
-        set sd [expr {$n > 1 ? sqrt($s/($n-1)) : 0.0}]
-        set se 0.0; foreach v $vals { set se [expr {max($se, [lindex $v 2])}] }
         lappend lines [format "%-16s MC %3d samples (seeds %d..%d, LO %.2f GHz): I/Q error worst %.3f deg (seed %s), mean %+.3f, 3 sigma %.3f deg; single-ended worst %.3f deg; worst overlap %+.1f ps  (%.1f s, %.2f s/sample)" \
             [pvt $d] $n [dict get $d SEED0] [expr {$seed-1}] [dict get $d LO] $worst $wseed $m [expr {3*$sd}] $se [expr {1e12*$ovl}] $dt [expr {$dt/[llength $files]}]]
         lassign [lo::nparts $nmeas] np pm
@@ -374,9 +403,9 @@ proc lob::mc {d} {
         lob::die "LO Monte Carlo failed at [pvt $d]:\n  [join $fails "\n  "]" 3
     }
     # (the loop's seed must not reuse sd, the standard deviation recorded below)
-    foreach v $vals {
-        lassign $v sseed pe
-        bench::record $fh quad_phase $d [format %.5g $pe] "lo=[dict get $d LO] vdd=$vdd kind=mc seed=$sseed source=mc_seed$sseed"
+    foreach v $good {
+        lassign $v sseed R
+        bench::record $fh quad_phase $d [format %.5g [dict get $R phase_err]] "lo=[dict get $d LO] vdd=$vdd kind=mc seed=$sseed source=mc_seed$sseed"
     }
     bench::record $fh quad_phase $d [format %.5g $worst] [format "lo=%s vdd=%s kind=mc_summary n=%d mean=%.4f sigma3=%.4f worst_seed=%s source=mc_worst" \
         [dict get $d LO] $vdd $n $m [expr {3*$sd}] $wseed]
@@ -550,14 +579,14 @@ proc lob::xwrite {d tag xd} {
 
 proc lob::xline {xd r} {
     lassign $r id a b tol how extra
-    format "%s corner=%s temp=%s view=%s a=%.6g b=%.6g tol=%.4g how=%s%s" $id [dict get $xd corner] [dict get $xd temp] [dict get $xd view] $a $b $tol $how $extra
+    format "%s corner=%s temp=%s view=%s a=%.6g b=%.6g how=%s%s" $id [dict get $xd corner] [dict get $xd temp] [dict get $xd view] $a $b $how $extra
 }
 
 # the cross-check records of one data set with a planted error (none: the
 # real ones): list of {id a b tol how extra}
 proc lob::xrecords {xd fault} {
-    variable xtol_phase; variable xtol_idd
     set out {}
+    set xk [list [dict get $xd corner] [dict get $xd temp] [dict get $xd view] -]
     # quad_phase: route a as lo_meas computes it (lo::iq_error), route b the fit
     set ea {}; set eb {}
     foreach x [dict get $xd samples] {
@@ -584,7 +613,7 @@ proc lob::xrecords {xd fault} {
         set how "I-to-Q_error_at_LO_[dict get $xd lo]_GHz_nominal:_50%_crossing_pulse_centres_vs_phase_of_the_fitted_fundamental_of_lo0-lo2_and_lo1-lo3,_same_window"
         set extra [format " b_signed=%.5f" $bs]
     }
-    lappend out [list quad_phase $a $b $xtol_phase $how $extra]
+    lappend out [list quad_phase $a $b [xtol::abs quad_phase {*}$xk $b] $how $extra]
     # i_lo_ctrl (the sweep only): transient average vs C*V*f, register on both
     if {[dict exists $xd idd]} {
         set ilo [dict get $xd idd]
@@ -597,7 +626,7 @@ proc lob::xrecords {xd fault} {
         set a [expr {1e3 * ($ilo + $reg)}]
         set b [expr {1e3 * ([dict get $xd est] + $reg)}]
         set how "I(vddlo)_at_LO_[dict get $xd lo]_GHz_+_register:_transient_average_vs_C*V*f_from_the_netlists_(lobud::estimate,_analysis)_with_the_run's_swings"
-        lappend out [list i_lo_ctrl $a $b [format %.3g [expr {$xtol_idd * abs($b)}]] $how [format " reg_ma=%.3g" [expr {1e3*$reg}]]]
+        lappend out [list i_lo_ctrl $a $b [xtol::abs i_lo_ctrl {*}$xk $b] $how [format " reg_ma=%.3g" [expr {1e3*$reg}]]]
     }
     return $out
 }

@@ -11,6 +11,25 @@
 # tests/cases/gate/lo/ hold a divider that starts on a clock edge half a
 # period into the window, which the count and period checks alone passed).
 #
+# Every item of the window is judged (issue 25), each by its own check:
+#   each signal (i q ib qb lo0..lo3): the count of its rising and falling
+#     edges, an edge of each kind in the window's first and last period
+#     (start-up; a divider that stops), every period between consecutive
+#     edges of a kind within 2% of the LO period (lo::edges)
+#   each lo0 cycle in the window, the last included (it used to stop one
+#     short: an overlap or a misplaced pulse in the window's last period went
+#     unseen): lo_k rising k/4 period after lo0, +-1/8 (the order)
+#   each pair of adjacent 25% phases whose overlap (or gap) ends in the
+#     window, its first and last periods included: the overlap, the largest
+#     of them (lob::overlap_check holds it to 0.0 ps)
+#   each cell of the table: a finite number (bench::table stops naming the
+#     file, the line and the column)
+# The duty cycles (duty_min, duty_max), rise and fall times and the vdd/4
+# overlap are reported, not judged. checks/gate_lo.tcl (make gate-lo) plants
+# one item just past and just inside each limit, in the first, a middle and
+# the last period, and feeds the figures' aggregators (lo::iq_figures,
+# lob::mc_aggregate) samples one just past quad_phase's limit.
+#
 # Settledness (issue 24's gate, as for the receiver's SIR and gain runs,
 # checks/rx_settle.tcl): after the start-up check the window is cut into
 # consecutive parts of whole LO periods (lo::nparts: one period each up to 4
@@ -92,8 +111,11 @@ namespace eval lo {
             # an edge in every period of the window: a signal that starts (or
             # stops) dividing inside the window leaves a period without one
             set g0 [expr {[lindex $l 0] - $ta}]; set g1 [expr {$tb - [lindex $l end]}]
-            if {$g0 > 1.02 * $T || $g1 > 1.02 * $T} {
-                error "no valid LO on $name: no $what edge in the [expr {$g0 > 1.02*$T ? "first" : "last"}] [format %.0f [expr {1e12*max($g0,$g1)}]] ps of the window (one per [format %.1f [expr {$T*1e12}]] ps period expected: not dividing from the start of the window, start-up too slow)"
+            if {$g0 > 1.02 * $T} {
+                error "no valid LO on $name: no $what edge in the first [format %.0f [expr {1e12*$g0}]] ps of the window (one per [format %.1f [expr {$T*1e12}]] ps period expected: not dividing from the start of the window, start-up too slow)"
+            }
+            if {$g1 > 1.02 * $T} {
+                error "no valid LO on $name: no $what edge in the last [format %.0f [expr {1e12*$g1}]] ps of the window (one per [format %.1f [expr {$T*1e12}]] ps period expected: stopped dividing before the window ends)"
             }
             for {set k 1} {$k < [llength $l]} {incr k} {
                 set p [expr {[lindex $l $k] - [lindex $l [expr {$k-1}]]}]
@@ -144,37 +166,46 @@ namespace eval lo {
         set why [settle_check "[file tail [file dirname $file]] ([file rootname [file tail $file]])" $pl]
         if {$why ne ""} { error $why }
         dict set R settle $pl
-        # pair each rise of lo0 with the pulses of lo1..lo3 that follow it
+        # every period of the window (issue 25; it used to stop one lo0 cycle
+        # short, so a bad pulse or an overlap in the window's last period went
+        # unseen): a cycle per rise of lo0 in the window, the last included.
+        # lo_k must rise k quarter periods after lo0 (+-1/8 period) wherever
+        # that rise is due before the window closes; a cycle whose pulses run
+        # past the window's end (a rise due after it, or a pulse not fallen
+        # when the table ends) gives no phase or duty, and only complete
+        # cycles do (their means below)
         set ph {0 {} 1 {} 2 {} 3 {}}
         set rph {0 {} 1 {} 2 {} 3 {}}
         set duty {0 {} 1 {} 2 {} 3 {}}
-        set ovl {}
-        foreach r0 [lrange $r(0) 0 end-1] {
-            set rise() {}
+        foreach r0 $r(0) {
+            set cyc {}
             foreach k {0 1 2 3} {
                 # first rise of lo_k at or after r0, and the fall after it
                 set rk ""; foreach x $r($k) { if {$x >= $r0 - 0.05*$T} { set rk $x; break } }
-                if {$rk eq ""} { set rk -1 }
-                set fk ""; foreach x $f($k) { if {$x > $rk} { set fk $x; break } }
-                if {$rk < 0 || $fk eq ""} break
+                if {$rk eq ""} {
+                    if {$r0 + (0.25*$k + 0.125) * $T < $tb} {
+                        error "LO phases out of order: lo$k does not rise within [expr {0.25*$k}] +- 0.125 periods after lo0 (lo0 rises at [format %.4f [expr {1e9*$r0}]] ns, the window ends at [format %.4f [expr {1e9*$tb}]] ns)"
+                    }
+                    break
+                }
                 set off [expr {($rk - $r0) / $T}]
                 # lo_k must rise about k quarter periods after lo0
                 if {abs($off - 0.25*$k) > 0.125} {
-                    error "LO phases out of order: lo$k rises [format %.3f $off] periods after lo0, [expr {0.25*$k}] expected"
+                    error "LO phases out of order: lo$k rises [format %.3f $off] periods after lo0 (at [format %.4f [expr {1e9*$r0}]] ns), [expr {0.25*$k}] expected"
                 }
-                set ck [expr {($rk + $fk) / 2.0}]
-                if {$k == 0} { set c0 $ck }
-                dict lappend ph $k [expr {($ck - $c0) / $T * 360.0}]
-                dict lappend rph $k [expr {($rk - $r0) / $T * 360.0}]
-                dict lappend duty $k [expr {($fk - $rk) / $T}]
-                set rise($k) $rk; set fall($k) $fk
+                set fk ""; foreach x $f($k) { if {$x > $rk} { set fk $x; break } }
+                if {$fk eq ""} break
+                dict set cyc $k [list $rk $fk]
             }
-            if {[array size rise] < 5} continue
-            # overlap of lo_k with lo_k+1 at mid-swing (positive: both above vdd/2)
-            foreach k {0 1 2} { lappend ovl [expr {$fall($k) - $rise([expr {$k+1}])}] }
-            # lo3 with the next lo0
-            foreach x $r(0) { if {$x > $rise(3)} { lappend ovl [expr {$fall(3) - $x}]; break } }
-            array unset rise; array unset fall
+            if {[dict size $cyc] < 4} continue
+            lassign [dict get $cyc 0] q0 g0
+            set c0 [expr {($q0 + $g0) / 2.0}]
+            dict for {k rf} $cyc {
+                lassign $rf rk fk
+                dict lappend ph $k [expr {(($rk + $fk) / 2.0 - $c0) / $T * 360.0}]
+                dict lappend rph $k [expr {($rk - $q0) / $T * 360.0}]
+                dict lappend duty $k [expr {($fk - $rk) / $T}]
+            }
         }
         if {![llength [dict get $ph 3]]} { error "LO phases: no complete cycle of four pulses in the window" }
         foreach k {0 1 2 3} {
@@ -182,24 +213,34 @@ namespace eval lo {
             dict set R rphi$k [mean [dict get $rph $k]]
             dict set R duty$k [mean [dict get $duty $k]]
         }
-        # quadrature error: spacing of adjacent pulse centres minus 90 degrees
-        set worst 0.0; set rworst 0.0
+        # overlap of lo_k with lo_k+1 at mid-swing (positive: both above
+        # vdd/2 that long; negative: a gap), every pair that touches the
+        # window (issue 25: the window's first and last periods included):
+        # each pulse of lo_k (its rise anywhere in the table) with the first
+        # rise of lo_k+1 after its rise, fall minus that rise, kept if the
+        # later of the two is in the window or after it. A pulse still high
+        # when the table ends, lo_k+1 risen before: the table's end minus
+        # that rise (both high at least that long: a lower bound, and
+        # positive). No rise of lo_k+1 after it before the table ends: lo_k
+        # fell first, a gap that does not end in the window, no item.
+        set ovl {}
         foreach k {0 1 2 3} {
             set n [expr {($k+1) % 4}]
-            set e [expr {[dict get $R phi$n] + ($n == 0 ? 360.0 : 0.0) - [dict get $R phi$k] - 90.0}]
-            set re [expr {[dict get $R rphi$n] + ($n == 0 ? 360.0 : 0.0) - [dict get $R rphi$k] - 90.0}]
-            dict set R err$k $e
-            if {abs($e) > abs($worst)} { set worst $e }
-            if {abs($re) > abs($rworst)} { set rworst $re }
+            set rka [crossings $t [dict get $cols lo$k] [expr {$vdd/2}] rise]
+            set fka [crossings $t [dict get $cols lo$k] [expr {$vdd/2}] fall]
+            set rna [crossings $t [dict get $cols lo$n] [expr {$vdd/2}] rise]
+            foreach rk $rka {
+                set rn ""; foreach x $rna { if {$x > $rk} { set rn $x; break } }
+                if {$rn eq ""} continue
+                set fk ""; foreach x $fka { if {$x > $rk} { set fk $x; break } }
+                set fe [expr {$fk eq "" ? $tb : $fk}]
+                if {max($fe, $rn) < $ta} continue
+                lappend ovl [expr {$fe - $rn}]
+            }
         }
-        # single-ended: worst spacing of adjacent pulses (report only)
-        dict set R phase_err_se [expr {abs($worst)}]
-        dict set R phase_err_rise [expr {abs($rworst)}]
-        # I to Q (the spec figure): phase of the differential Q drive (lo1, lo3)
-        # minus that of the differential I drive (lo0, lo2), minus 90 degrees
-        set e [iq_error [dict get $R phi0] [dict get $R phi1] [dict get $R phi2] [dict get $R phi3]]
-        dict set R phase_iq_signed $e
-        dict set R phase_err [expr {abs($e)}]
+        if {![llength $ovl]} { error "LO phases: no pair of adjacent pulses in the window" }
+        # the I-to-Q error (the spec figure) and the spacings (lo::iq_figures)
+        set R [iq_figures $R]
         # the same by the fitted fundamentals (the cross-check's route)
         set R [dict merge $R [fit_iq $cols $flo $ta $tb]]
         dict set R overlap [tcl::mathfunc::max {*}$ovl]
@@ -245,6 +286,33 @@ namespace eval lo {
             dict set R vlo_$nm $lo
             dict set R vhi_$nm $hi
         }
+        return $R
+    }
+
+    # the I-to-Q figures of one run from its mean phases in R (deg, lo0 = 0):
+    # phi0..3 of the pulse centres, rphi0..3 of the rising edges. Adds err0..3
+    # (spacing of adjacent pulse centres minus 90 deg), phase_err_se and
+    # phase_err_rise (the worst adjacent spacing by magnitude, of the centres
+    # and of the rises: single-ended, report only), phase_iq_signed (I to Q,
+    # lo::iq_error) and phase_err, its magnitude: the spec figure quad_phase
+    # of the run (checks/gate_lo.tcl feeds it phases one just past 1 deg)
+    proc iq_figures {R} {
+        set worst 0.0; set rworst 0.0
+        foreach k {0 1 2 3} {
+            set n [expr {($k+1) % 4}]
+            set e [expr {[dict get $R phi$n] + ($n == 0 ? 360.0 : 0.0) - [dict get $R phi$k] - 90.0}]
+            set re [expr {[dict get $R rphi$n] + ($n == 0 ? 360.0 : 0.0) - [dict get $R rphi$k] - 90.0}]
+            dict set R err$k $e
+            if {abs($e) > abs($worst)} { set worst $e }
+            if {abs($re) > abs($rworst)} { set rworst $re }
+        }
+        dict set R phase_err_se [expr {abs($worst)}]
+        dict set R phase_err_rise [expr {abs($rworst)}]
+        # I to Q: phase of the differential Q drive (lo1, lo3) minus that of
+        # the differential I drive (lo0, lo2), minus 90 degrees
+        set e [iq_error [dict get $R phi0] [dict get $R phi1] [dict get $R phi2] [dict get $R phi3]]
+        dict set R phase_iq_signed $e
+        dict set R phase_err [expr {abs($e)}]
         return $R
     }
 

@@ -117,7 +117,9 @@ proc lvs::parse {text} {
             dict set P($cur) pins [string tolower $how 0 0]; continue
         }
         if {[regexp {^Unable to equate device classes (\S+) and (\S+)} $line -> a b]} {
-            set n [lvs::pair P order $a $b]
+            # netgen ends the line with a period ("... classes A and B."):
+            # not part of the name, else a new pair "A/B." is made
+            set n [lvs::pair P order $a [string trimright $b .]]
             dict lappend P($n) problems "device classes not equated"; continue
         }
         if {[regexp {^\s*Flattening non-matched subcircuits (\S+)} $line -> a]} {

@@ -42,11 +42,55 @@ namespace eval rx {
     variable rls 4000.0
     variable thesis_sir_imp 78.5
     variable thesis_supp 38.5
-    # tolerances of the cross-checks at RF (dB; checks/rx_bench.tcl sir)
-    variable xtol_supp 1.5
-    variable xtol_drop 1.5
-    # the short form against the 20 us reference (issue 24): 0.5 dB
-    variable xtol_ref 0.5
+    # the cross-checks' tolerances are declared in spec/plan/test_rx.tcl
+    # beside their xcheck lines (checks/xtol.tcl), not here: the records
+    # carry a and b, the checker judges them
+
+    # a value an aggregator takes: a finite number, or the bench stops
+    proc finite {x what} {
+        if {![string is double -strict $x] || $x != $x || abs($x) > 1e300} { error "measurement not finite: $what is '$x'" }
+    }
+    # the aggregators (issue 25: each fed one item just past its limit by
+    # checks/gate_rx.tcl, and a copy with min for max must be caught):
+    # i_rf over the runs of a bench: the largest transient average counts;
+    # returns {irf op case} with op the operating point of that run
+    proc irf_worst {runs} {
+        set irf ""; set op ""; set cw ""
+        foreach {case r} $runs {
+            set x [dict get $r idda_ma]
+            rx::finite $x "i_rf of run $case"
+            if {$irf eq "" || $x > $irf} { set irf $x; set op [dict get $r idda_op_ma]; set cw $case }
+        }
+        return [list $irf $op $cw]
+    }
+    # rejection and coupling of one seed, worst of the I and Q outputs
+    # (V/V of the 10 mV tone at the IF): asup_rej the smaller rejection,
+    # dsup_coup the larger coupling
+    proc asup_db {ai aq} { expr {-20.0 * log10(max($ai, $aq))} }
+    proc dsup_db {di dq} { expr {20.0 * log10(max($di, $dq))} }
+    # worst over the seeds of the small-signal bench: the largest S11,
+    # coupling and current, the smallest rejection; seeds: list of
+    # {seed dict} with keys s11 asup dsup idda (each optional but idda);
+    # returns a dict of the worst values and asup_seed
+    proc ac_worst {seeds} {
+        set w [dict create]
+        foreach {sd v} $seeds {
+            dict for {k x} $v {
+                rx::finite $x "$k of seed $sd"
+                if {$k eq "asup" && (![dict exists $w $k] || $x < [dict get $w $k])} { dict set w asup_seed $sd }
+                if {![dict exists $w $k]} { dict set w $k $x; continue }
+                dict set w $k [expr {$k eq "asup" ? min([dict get $w $k], $x) : max([dict get $w $k], $x)}]
+            }
+        }
+        return $w
+    }
+    # the records of the small-signal bench from its worst dict
+    proc ac_records {fh d w x} {
+        if {[dict exists $w s11]}  { bench::record $fh s11 $d [format %.4f [dict get $w s11]] $x }
+        if {[dict exists $w asup]} { bench::record $fh asup_rej $d [format %.4f [dict get $w asup]] "$x tone=1MHz worst_seed=[dict get $w asup_seed]" }
+        if {[dict exists $w dsup]} { bench::record $fh dsup_coup $d [format %.4f [dict get $w dsup]] "$x tone=1MHz" }
+        bench::record $fh i_rf $d [format %.4f [dict get $w idda]] $x
+    }
 
     proc settings {argv} {
         set d [bench::settings $argv {LO 0.8e9 PW -54 PB 0 BLK 1 MODE lin LOPATH real SUPA 0 SUPD 0 RXNAME {} BIAS law SEED 1}]
@@ -523,7 +567,9 @@ XAND li lq lib lqb lo0 lo1 lo2 lo3 vddlo vsslo lo_and4}]
         set ref [namespace eval refload [list source $f]]
         namespace delete refload
         set ref [dict get $ref]
-        set v [expr {$key eq "" ? [dict get $ref $id] : [dict get $ref $id $key]}]
+        set rk [expr {$key eq "" ? [list $id] : [list $id $key]}]
+        if {![dict exists $ref {*}$rk]} { return [list missing "reference_[file tail $f]_has_no_[join $rk _]"] }
+        set v [dict get $ref {*}$rk]
         foreach cr $runs {
             lassign $cr c r
             if {![dict exists $ref fp $c]} { return [list stale "reference_has_no_run_$c"] }
@@ -596,7 +642,7 @@ proc rx_main {argv} {
             # figures of a corner from its long runs (bench/warm/ref20_<c>_<t>.tcl):
             # supp_blk, gss_drop, gain_lin at each LO, each with the
             # fingerprints of the runs it came from; the short form's XCHECK
-            # (sir, gain) holds its figures to these within rx::xtol_ref
+            # (sir, gain) holds its figures to these within the ref20 tolerance of spec/plan/test_rx.tcl
             set d [rx::settings [concat [lrange $argv 1 end] LEN=long]]
             set pfx [expr {[dict exists $d REFPFX] ? [dict get $d REFPFX] : ""}]
             set out [dict create]
@@ -660,13 +706,11 @@ proc rx_main {argv} {
             if {[dict exists $d MEAS] && $pb == 0} {
                 set fh [open [dict get $d MEAS] a]
                 set x "source=sir len=[dict get $d LEN] lopath=[dict get $d LOPATH] sir_imp=[format %.2f $imp]"
-                bench::record $fh supp_blk $d [format %.3f $supp] $x
-                bench::record $fh gss_drop $d [format %.3f $drop] $x
-                set irf 0; set irfop 0
-                foreach r [list $r0 $rl $rn] {
-                    if {[dict get $r idda_ma] > $irf} { set irf [dict get $r idda_ma]; set irfop [dict get $r idda_op_ma] }
-                }
-                bench::record $fh i_rf $d [format %.3f $irf] "source=rx_tran"
+                bench::record $fh supp_blk $d [format %.4f $supp] $x
+                bench::record $fh gss_drop $d [format %.4f $drop] $x
+                set runs [list lin0 $r0 lin_$pn $rl nl_$pn $rn]
+                lassign [rx::irf_worst $runs] irf irfop irfcase
+                bench::record $fh i_rf $d [format %.4f $irf] "source=rx_tran worst_run=$irfcase"
                 close $fh
                 # independent second measurements (*.xcheck beside the record):
                 #   gss_drop: the I output's fit against the Q output's in the
@@ -685,25 +729,35 @@ proc rx_main {argv} {
                 #     gave 31.1 dB and the switches' channel current 16.8 dB
                 #     against 22.2 dB at the IF (tt 27, 2026-12-16): no
                 #     tolerance holds that and still catches a factor of 2.
-                #   i_rf: the transient average against the operating point the
-                #     same run starts from: tol 10 % of it (a factor 2 is 100 %)
+                #   i_rf: each run's transient average against the operating
+                #     point the same run starts from, and the worst run's (the
+                #     record) against the largest operating point of the three,
+                #     found by its own loop: tol 10 % of b (a factor 2 is 100 %)
+                # (the tolerances: spec/plan/test_rx.tcl)
                 set fh [open "[file rootname [dict get $d MEAS]].xcheck" w]
                 if {[dict exists $rl blocker_q] && [dict exists $rn blocker_q]} {
                     set qsupp [expr {[rxfit::db [dict get $rl blocker_q]] - [rxfit::db [dict get $rn blocker_q]]}]
-                    puts $fh [format "supp_blk corner=%s temp=%s view=%s a=%.3f b=%.3f tol=%s how=I_output_fit_against_the_Q_output_fit_same_transients_(the_RF_ratio_differs_by_the_TIA_clipping_in_linear_mode,_docs/receiver.md)" [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $supp $qsupp $rx::xtol_supp]
+                    puts $fh [format "supp_blk corner=%s temp=%s view=%s a=%.3f b=%.3f how=I_output_fit_against_the_Q_output_fit_same_transients_(the_RF_ratio_differs_by_the_TIA_clipping_in_linear_mode,_docs/receiver.md)" [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $supp $qsupp]
                 }
                 if {[dict exists $r0 wanted_q] && [dict exists $rn wanted_q]} {
                     set qdrop [expr {[rxfit::db [dict get $r0 wanted_q]] - [rxfit::db [dict get $rn wanted_q]]}]
-                    puts $fh [format "gss_drop corner=%s temp=%s view=%s a=%.3f b=%.3f tol=%s how=I_output_fit_against_the_Q_output_fit_same_transients_(nis_gm's_share_at_RF_is_the_SIRRF_line)" [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $drop $qdrop $rx::xtol_drop]
+                    puts $fh [format "gss_drop corner=%s temp=%s view=%s a=%.3f b=%.3f how=I_output_fit_against_the_Q_output_fit_same_transients_(nis_gm's_share_at_RF_is_the_SIRRF_line)" [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $drop $qdrop]
                 }
-                puts $fh [format "i_rf corner=%s temp=%s view=%s a=%.3f b=%.3f tol=%.3f how=transient_average_against_the_operating_point_of_the_same_run" [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $irf $irfop [expr {0.1 * $irfop}]]
+                set opmax ""
+                foreach {c r} $runs {
+                    puts $fh [format "i_rf corner=%s temp=%s view=%s a=%.3f b=%.3f how=run_%s:_transient_average_against_the_operating_point_of_the_same_run" [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] [dict get $r idda_ma] [dict get $r idda_op_ma] $c]
+                    if {$opmax eq "" || [dict get $r idda_op_ma] > $opmax} { set opmax [dict get $r idda_op_ma] }
+                }
+                puts $fh [format "i_rf corner=%s temp=%s view=%s a=%.3f b=%.3f how=the_record_(worst_run_%s)_against_the_largest_operating_point_of_the_%d_runs" [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $irf $opmax $irfcase [expr {[llength $runs] / 2}]]
                 #   supp_blk, gss_drop: against the 20 us reference of the same
-                #     cells, code and stimulus (rx::refx), tol rx::xtol_ref
+                #     cells, code and stimulus (rx::refx); a swap of the runs
+                #     (lin0 for nl_0) is caught here: the reference holds each
+                #     run's fingerprint
                 foreach {id a cases} [list supp_blk $supp {lin_0 nl_0} gss_drop $drop {lin0 nl_0}] {
                     set runs [dict create lin0 $r0 lin_0 $rl nl_0 $rn]
                     lassign [rx::refx $d $id {} [lmap c $cases {list $c [dict get $runs $c]}]] b why
-                    puts $fh [format "%s corner=%s temp=%s view=%s route=ref20 a=%.3f b=%s tol=%s how=short_form_against_the_20_us_cold_start_with_the_real_LO_path_(%s)" \
-                        $id [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $a $b $rx::xtol_ref $why]
+                    puts $fh [format "%s corner=%s temp=%s view=%s route=ref20 a=%.3f b=%s how=short_form_against_the_20_us_cold_start_with_the_real_LO_path_(%s)" \
+                        $id [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $a $b $why]
                 }
                 close $fh
             }
@@ -715,7 +769,7 @@ proc rx_main {argv} {
             set seeds [expr {[dict exists $d SEEDS] ? [dict get $d SEEDS] : 1}]
             conv::check_number SEEDS $seeds
             set tone 0.01
-            set w [dict create]
+            set perseed {}
             # SEEDFROM=k: start at seed k (one seed of interest: SEEDFROM=k SEEDS=k)
             set sd0 [expr {[dict exists $d SEEDFROM] ? [dict get $d SEEDFROM] : 1}]
             conv::check_number SEEDFROM $sd0
@@ -729,28 +783,21 @@ proc rx_main {argv} {
                     append line [format " S11 worst %.2f dB," [dict get $r s11]]
                 }
                 if {[dict exists $r asup_i]} {
-                    dict set v asup [expr {-20.0 * log10(max([dict get $r asup_i], [dict get $r asup_q]))}]
+                    dict set v asup [rx::asup_db [dict get $r asup_i] [dict get $r asup_q]]
                     append line [format " vdda->IF %.1f dB (asup_rej %.1f dB)," [expr {-[dict get $v asup]}] [dict get $v asup]]
                 }
                 if {[dict exists $r dsup_i]} {
-                    dict set v dsup [expr {20.0 * log10(max([dict get $r dsup_i], [dict get $r dsup_q]))}]
+                    dict set v dsup [rx::dsup_db [dict get $r dsup_i] [dict get $r dsup_q]]
                     append line [format " vddd->IF %.1f dB," [dict get $v dsup]]
                 }
                 puts [format "%s I_vdda %.2f mA" $line [dict get $r idda]]
-                # worst over the seeds: the largest S11, coupling and current, the smallest rejection
-                dict for {k x} $v {
-                    if {$k eq "asup" && (![dict exists $w $k] || $x < [dict get $w $k])} { dict set w asup_seed $sd }
-                    if {![dict exists $w $k]} { dict set w $k $x; continue }
-                    dict set w $k [expr {$k eq "asup" ? min([dict get $w $k], $x) : max([dict get $w $k], $x)}]
-                }
+                lappend perseed $sd $v
             }
+            # worst over the seeds (rx::ac_worst)
+            set w [rx::ac_worst $perseed]
             if {[dict exists $d MEAS]} {
                 set fh [open [dict get $d MEAS] a]
-                set x "mode=[dict get $d MODE] seeds=[expr {$sd0 == 1 ? $seeds : "$sd0-$seeds"}] source=rx_ac"
-                if {[dict exists $w s11]}  { bench::record $fh s11 $d [format %.2f [dict get $w s11]] $x }
-                if {[dict exists $w asup]} { bench::record $fh asup_rej $d [format %.2f [dict get $w asup]] "$x tone=1MHz worst_seed=[dict get $w asup_seed]" }
-                if {[dict exists $w dsup]} { bench::record $fh dsup_coup $d [format %.2f [dict get $w dsup]] "$x tone=1MHz" }
-                bench::record $fh i_rf $d [format %.3f [dict get $w idda]] $x
+                rx::ac_records $fh $d $w "mode=[dict get $d MODE] seeds=[expr {$sd0 == 1 ? $seeds : "$sd0-$seeds"}] source=rx_ac"
                 close $fh
             }
         }
@@ -761,9 +808,9 @@ proc rx_main {argv} {
             rx::write $d
         }
         gain {
-            # cases g<LO in MHz>: linear, no blocker, real LO path; worst LO counts
+            # cases g<LO in MHz>: linear, no blocker, real LO path; one record
+            # per LO, the checker takes the worst (checks/spec_check.tcl)
             set d [rx::settings [lrange $argv 1 end]]
-            set worst 1e9
             foreach lo [dict get $d LOS] {
                 set r [rx::load $d g[expr {int($lo / 1e6)}]]
                 rx::settled $r g[expr {int($lo / 1e6)}]
@@ -771,19 +818,18 @@ proc rx_main {argv} {
                 set g [expr {20.0 * log10([dict get $r wanted_i] / $ew)}]
                 puts [format "GAIN %s %sC LO %.0f MHz: %.2f dB (I), Q %.2f dB" [dict get $d LIB] [dict get $d TEMP] \
                     [expr {$lo / 1e6}] $g [expr {20.0 * log10([dict get $r wanted_q] / $ew)}]]
-                set worst [expr {min($worst, $g)}]
                 set s [dict get $r settings]
                 if {[dict exists $d MEAS]} {
                     set fh [open [dict get $d MEAS] a]
-                    bench::record $fh gain_lin $d [format %.3f $g] "lo=$lo lopath=[dict get $s LOPATH] source=rx_tran"
+                    bench::record $fh gain_lin $d [format %.4f $g] "lo=$lo lopath=[dict get $s LOPATH] source=rx_tran"
                     close $fh
                     # against the 20 us reference at the same LO (every LO run)
                     if {[dict get $d LEN] eq "short"} {
                         set mhz [format %.0f [expr {$lo / 1e6}]]
                         lassign [rx::refx $d gain_lin $mhz [list [list g$mhz $r]]] b why
                         set fh [open "[file rootname [dict get $d MEAS]]_ref.xcheck" a]
-                        puts $fh [format "gain_lin corner=%s temp=%s view=%s route=ref20 a=%.3f b=%s tol=%s how=short_form_at_LO_%s_MHz_against_the_20_us_cold_start_(%s)" \
-                            [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $g $b $rx::xtol_ref $mhz $why]
+                        puts $fh [format "gain_lin corner=%s temp=%s view=%s route=ref20 a=%.3f b=%s how=short_form_at_LO_%s_MHz_against_the_20_us_cold_start_(%s)" \
+                            [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $g $b $mhz $why]
                         close $fh
                     }
                 }
@@ -796,36 +842,45 @@ proc rx_main {argv} {
             # commutation against that static split: the I channel takes
             # sqrt(2)/pi of nis_gm's RF output current amplitude switched, 1/2 of
             # it held, so 2 sqrt(2)/pi = 0.900 (-0.91 dB). Against the transient
-            # gain at LO=XLO (the record of rx gain in GAINMEAS). Tolerance 3 dB:
-            # a factor 2 is 6 dB; the routes differ by nis_gm's Gm at RF against
-            # at the IF and the real LO phases' shape: measured 0.42 / 2.38 /
-            # 0.81 dB at tt 27 / ss 85 (1.71 V) / ff -40 (2026-12-16).
+            # gain at every LO the gain bench ran (each gain_lin record in
+            # GAINMEAS; XLO=<Hz>: that LO only). Tolerance (spec/plan/test_rx.tcl)
+            # 3 dB: a factor 2 is 6 dB; the routes differ by nis_gm's Gm at RF
+            # against at the IF and the real LO phases' shape: measured 0.42 /
+            # 2.38 / 0.81 dB at tt 27 / ss 85 (1.71 V) / ff -40 at 0.9 GHz
+            # (2026-12-16).
             set d [rx::settings [concat [lrange $argv 1 end] MODE=lin BLK=0]]
-            foreach k {GAINMEAS XLO} { if {![dict exists $d $k]} { error "gainx: $k not given" } }
+            if {![dict exists $d GAINMEAS]} { error "gainx: GAINMEAS not given" }
             set gm [dict get $d GAINMEAS]
             if {![file exists $gm]} { error "gainx: the gain record $gm is missing (run the gain bench first)" }
-            set a ""
+            set recs {}
             set fh [open $gm]
             foreach l [split [read $fh] \n] {
-                if {[lindex $l 0] eq "gain_lin" && [regexp {lo=(\S+)} $l -> lo] && abs($lo - [dict get $d XLO]) < 1e3} {
-                    regexp {value=(\S+)} $l -> a
-                }
+                if {[lindex $l 0] ne "gain_lin"} continue
+                if {![regexp {lo=(\S+)} $l -> lo] || ![regexp {value=(\S+)} $l -> a]} { error "gainx: gain_lin record without lo= or value= in $gm: $l" }
+                rx::finite $a "gain_lin at LO $lo in $gm"
+                if {[dict exists $d XLO] && abs($lo - [dict get $d XLO]) >= 1e3} continue
+                lappend recs $lo $a
             }
             close $fh
-            if {$a eq ""} { error "gainx: no gain_lin record at LO [dict get $d XLO] in $gm" }
-            dict set d LO [dict get $d XLO]
-            dict set d FW [expr {[dict get $d XLO] + 0.7e6}]
-            dict set d PORTS bb
-            dict set d SEED 1
-            set r [rx::ac $d]
+            if {![llength $recs]} { error "gainx: no gain_lin record[expr {[dict exists $d XLO] ? " at LO [dict get $d XLO]" : ""}] in $gm" }
             set conv [expr {2.0 * sqrt(2.0) / acos(-1.0)}]
-            set b [expr {20.0 * log10([dict get $r bb_i] * $conv)}]
-            puts [format "GAINX %s %sC LO %.0f MHz: transient %.2f dB; switches held %.2f dB + 20log(2 sqrt2/pi) %.2f dB = %.2f dB" \
-                [dict get $d LIB] [dict get $d TEMP] [expr {[dict get $d XLO] / 1e6}] $a [expr {20.0 * log10([dict get $r bb_i])}] [expr {20.0 * log10($conv)}] $b]
+            set lines {}
+            foreach {lo a} $recs {
+                set dd $d
+                dict set dd LO $lo
+                dict set dd FW [expr {$lo + 0.7e6}]
+                dict set dd PORTS bb
+                dict set dd SEED 1
+                set r [rx::ac $dd]
+                set b [expr {20.0 * log10([dict get $r bb_i] * $conv)}]
+                puts [format "GAINX %s %sC LO %.0f MHz: transient %.2f dB; switches held %.2f dB + 20log(2 sqrt2/pi) %.2f dB = %.2f dB" \
+                    [dict get $d LIB] [dict get $d TEMP] [expr {$lo / 1e6}] $a [expr {20.0 * log10([dict get $r bb_i])}] [expr {20.0 * log10($conv)}] $b]
+                lappend lines [format "gain_lin corner=%s temp=%s view=%s a=%s b=%.3f how=transient_gain_at_LO_%.0f_MHz_against_the_chain_with_switches_held_times_2sqrt2/pi" \
+                    [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $a $b [expr {$lo / 1e6}]]
+            }
             if {[dict exists $d XMEAS]} {
                 set fh [open [dict get $d XMEAS] w]
-                puts $fh [format "gain_lin corner=%s temp=%s view=%s a=%s b=%.3f tol=3.0 how=transient_gain_at_LO_%.0f_MHz_against_the_chain_with_switches_held_times_2sqrt2/pi" \
-                    [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $a $b [expr {[dict get $d XLO] / 1e6}]]
+                foreach l $lines { puts $fh $l }
                 close $fh
             }
         }
@@ -925,7 +980,7 @@ proc rx_main {argv} {
                 puts [format "RXASUPX %s %sC seeds %s: small-signal bench %.2f dB, transient difference while receiving %.2f dB" \
                     [dict get $d LIB] [dict get $d TEMP] "$sd0-$seeds" $sworst $worst]
                 set fh [open [dict get $d XMEAS] w]
-                puts $fh [format "asup_rej corner=%s temp=%s view=%s a=%.3f b=%.3f tol=3.0 how=small-signal_bench_against_the_transient_difference_while_receiving_(seeds_%s_of_%s)" \
+                puts $fh [format "asup_rej corner=%s temp=%s view=%s a=%.3f b=%.3f how=small-signal_bench_against_the_transient_difference_while_receiving_(seeds_%s_of_%s)" \
                     [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $sworst $worst "$sd0-$seeds" [dict get $d LIB]]
                 close $fh
             }

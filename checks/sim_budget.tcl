@@ -35,6 +35,10 @@ foreach l [split [read $f] \n] {
         if {![dict exists $kv $k] || ![string is double -strict [dict get $kv $k]]} {
             puts stderr "sim_budget: malformed ledger line (no $k): $l"; exit 2
         }
+        set x [dict get $kv $k]
+        if {$x != $x || $x < 0 || $x > 1e300} {
+            puts stderr "sim_budget: $ledger: $k=$x is not a finite count >= 0: $l"; exit 2
+        }
     }
     set st [stage [lindex $l 0]]
     foreach k {runs points iters sec} {

@@ -19,6 +19,11 @@ proc copy {name} {
     set dst [file join $base $name]
     file mkdir $dst
     foreach f {Makefile mk spec checks bench} { file copy [file join $root $f] $dst }
+    # nis_gm's extracted netlist, which spec_test's pex comparison reads from
+    # the copy (make spec-fault builds it: pex-nis_gm); without it the
+    # unmodified copy fails and every case is void
+    set pn [file join $root build pex nis_gm.spice]
+    if {[file exists $pn]} { file mkdir [file join $dst build pex]; file copy $pn [file join $dst build pex] }
     return $dst
 }
 proc edit {dir file from to} {

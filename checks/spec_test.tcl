@@ -131,7 +131,13 @@ if {[regexp {At ([0-9.]+) dBm the result is only compared} $brief -> x]} {
 set cs $conv::settle
 res "settle tol wanted" [near $settle::tol_w [dict get $cs tol_w]] "spec [dict get $cs tol_w] dB, checks/rx_settle.tcl $settle::tol_w dB"
 res "settle tol blocker" [near $settle::tol_b [dict get $cs tol_b]] "spec [dict get $cs tol_b] dB, checks/rx_settle.tcl $settle::tol_b dB"
-res "settle ref tol" [near $rx::xtol_ref [dict get $cs ref_tol]] "spec [dict get $cs ref_tol] dB, checks/rx_bench.tcl xtol_ref $rx::xtol_ref dB"
+# the reference route's tolerance lives in the plans (xcheck ... ref20 tol x,
+# checks/xtol.tcl): every ref20 declaration must carry the convention's
+source [file join $ROOT checks xtol.tcl]
+xtol::load
+set rt {}
+dict for {k tol} $xtol::T { if {[lindex $k 4] eq "ref20"} { lappend rt $tol } }
+res "settle ref tol" [expr {[llength $rt] > 0 && [llength [lsearch -all -not -exact $rt [dict get $cs ref_tol]]] == 0}] "spec [dict get $cs ref_tol] dB, the plans' ref20 xcheck tolerances: [lsort -unique $rt] ([llength $rt] declarations)"
 set dl [rx::settings {LEN=long}]
 set tl [expr {[dict get $dl TSET] + [dict get $dl TWIN]}]
 res "settle ref length" [expr {$tl >= [dict get $cs ref_us] * 1e-6 * 0.9999 && [dict get $dl WARM] eq "0"}] "spec >= [dict get $cs ref_us] us cold, long form [format %.4g [expr {$tl * 1e6}]] us WARM=[dict get $dl WARM]"
@@ -243,9 +249,15 @@ foreach c $conv::corners {
     set rc [expr {[dict exists $conv::pex_rc $c] ? [dict get $conv::pex_rc $c] : "none"}]
     res "pex corner $c" [expr {$rc eq "nominal"}] "device corner $c paired with extraction '$rc'"
 }
-catch {bench::cell_path nis_gm [dict create VIEW pex CORNER tt LIB tt]} p1
-catch {bench::cell_path nis_gm [dict create VIEW pex CORNER ff LIB ff]} p2
-res "pex netlist" [expr {$p1 eq $p2}] "VIEW=pex takes the same extracted netlist at tt and ff ([file tail $p1])"
+# (the netlist must exist: make spec-test builds it first, make pex-nis_gm;
+# a missing one is a FAIL naming it, not two equal error messages)
+set e1 [catch {bench::cell_path nis_gm [dict create VIEW pex CORNER tt LIB tt]} p1]
+set e2 [catch {bench::cell_path nis_gm [dict create VIEW pex CORNER ff LIB ff]} p2]
+if {$e1 || $e2} {
+    res "pex netlist" 0 "[expr {$e1 ? $p1 : $p2}]: cannot compare (run make pex-nis_gm; make spec-test runs it)"
+} else {
+    res "pex netlist" [expr {$p1 eq $p2}] "VIEW=pex takes the same extracted netlist at tt and ff ([file tail $p1], [file tail $p2])"
+}
 
 puts "SPECTEST: $n compared, $nbad failed"
 exit [expr {$nbad > 0}]

@@ -11,7 +11,10 @@ FAULT_TARGETS += badin
 
 # the unmet list's rules (checks/unmet_test.tcl on tests/cases/unmet/): a FAIL
 # not listed, a listed figure that passes, a listed fault caught, malformed
-# entries, and make release with a row listed must each be caught; under 2 s
+# entries (listed twice, a bad value, an unknown field, a cell or bench that
+# exists, malformed attempts or analysis), cells and benches not built and
+# out-of-reach rows printed, and make release refusing a row without analysis
+# and attempts (not one out of reach alone) must each be caught; under 2 s
 .PHONY: unmet-test
 unmet-test:
 	@mkdir -p $(B)/fault
@@ -22,11 +25,15 @@ FAULT_TARGETS += unmet-test
 # (checks/spec_test.tcl: SPECTEST lines; ../shared/BRIEF.md must be beside the
 # project), and the planted errors it must catch on copies (checks/spec_fault.tcl:
 # 25 -> 52 dB, >= -> <=, the blocker 1 MHz below the LO, a CI corner dropped
-# from a plan, a wrong LO supply, a Monte Carlo count); a few seconds each
+# from a plan, a wrong LO supply, a Monte Carlo count); a few seconds each.
+# Both need nis_gm's extracted netlist (the pex comparison: the same file at
+# every corner), pex-nis_gm (mk/pex.mk; about 12 s on a fresh clone, built in
+# make test anyway)
 .PHONY: spec-test spec-fault
-spec-test:
+spec-test: pex-nis_gm
+	@mkdir -p $(B)/log
 	@$(TCLSH) checks/spec_test.tcl > $(B)/log/$@.log 2>&1; rc=$$?; grep -E "FAIL$$|^SPECTEST:" $(B)/log/$@.log; exit $$rc
-spec-fault:
+spec-fault: pex-nis_gm
 	@mkdir -p $(B)/fault
 	@$(TCLSH) checks/spec_fault.tcl
 TEST_TARGETS  += spec-test
@@ -46,21 +53,37 @@ gate-cases:
 	@$(TCLSH) checks/gate_cases.tcl
 gate-test: gate-spec gate-cases
 TEST_TARGETS += gate-test
-# the DRC gate's own check (checks/gate_drc.tcl on tests/cases/gate/): a layout
-# with exactly one drc(full) violation (poly 0.045 um from a p-tap, poly.5)
-# must count 1 with lay::drc_full, the count make layout-<cell> gates on, and
-# the same two rectangles at legal spacing 0; each built in a fresh Magic into
-# build/gate/; FAULT gate_drc_one; a few seconds
+# the DRC gate's own cases (checks/gate_drc.tcl on tests/cases/gate/drc_*.tcl
+# and tests/cases/gate/drc/, issue 25), each counted with lay::drc_full (the
+# count make layout-<cell> gates on) in a fresh Magic into build/gate/drc/:
+# one drc(full) error just past its rule while the rest are at theirs, flat
+# (poly 0.045 um from a p-tap, poly.5: 1), inside a subcell (1), that subcell
+# twice (2), between two clean subcells at the parent (1), in one of four
+# subcells (1), on one layer of five (li.3, 0.165 um: 2), a lone metal1 bar
+# 0.135 um wide (met1.1: Magic total 1, listall why 0: 1); each with its twin
+# at the rule counting 0 (FAULT gate_drc_<case>); and lay::drc_full with min
+# for max (FAULT gate_drc_minmax: m1w_one counts 0); 28 Magic runs two at a
+# time, about 15 s
 .PHONY: gate-drc
 gate-drc:
 	@mkdir -p $(B)/fault $(B)/log
-	@$(TCLSH) checks/gate_drc.tcl > $(B)/log/$@.log 2>&1; rc=$$?; grep ^FAULT $(B)/log/$@.log; exit $$rc
+	@$(TCLSH) checks/gate_drc.tcl > $(B)/log/$@.log 2>&1; rc=$$?; grep -E '^(GATE|FAULT)' $(B)/log/$@.log; exit $$rc
 FAULT_TARGETS += gate-drc
 gate-test: gate-drc
 # the LVS gate's reading of a netgen report (checks/gate_lvs.tcl on
-# tests/cases/gate/): a subcircuit with port errors, one property error in a
-# subcircuit, a subcircuit's pin lists not equivalent, each with the top clean,
-# must fail (FAULT gate_lvs_<case>) while the clean copy passes; under 1 s
+# tests/cases/gate/lvs_*.rpt and tests/cases/gate/lvs/, issue 25): copies of
+# the clean rx_top report with one cell pair or one final-result term not
+# clean while the rest are (a subcircuit with port errors, a property error,
+# pins altered / not matching / missing / an empty cell, a net mismatch, a
+# device-count mismatch, local-not-global, symmetries, no result line, device
+# classes not equated, a one-sided black box, the top with port errors; the
+# final result missing, "Netlists do not match.", "Top level cell failed pin
+# matching.", "Subcell(s) failed matching.", symmetries, "Property errors were
+# found.", port errors, the property and failed-subcell lists; no pair at
+# all) and reports netgen wrote on small netlists (lvs/netgen/) must fail
+# naming exactly those items (FAULT gate_lvs_<case>) while the clean copies
+# pass; the verdict read as "any item clean" for "all" must get cases wrong
+# (FAULT gate_lvs_minmax); under 1 s
 .PHONY: gate-lvs
 gate-lvs:
 	@mkdir -p $(B)/fault
@@ -68,13 +91,22 @@ gate-lvs:
 FAULT_TARGETS += gate-lvs
 gate-test: gate-lvs
 # the deep n-well gate's own cases (checks/gate_dnw.tcl on copies of the built
-# nis_gm layout in build/gate/dnw/<case>/, edited as .mag text): XMCGNP's box
-# one 5 nm step outside its dnwell rect must fail naming it, the dnwell edge on
-# the box edge and one step beyond must pass (the check asks for full cover,
-# margin 0), and a one-step gap in its tap guard ring must fail; the unedited
-# copy must pass or every case is void; GATE lines, about 4 s with the layout built
+# nis_gm and rx_top layouts in build/gate/dnw/<case>/, edited as .mag text,
+# issue 25): the box of XMCGNP, XMCGNN or XMRCN one 5 nm step outside its
+# dnwell rect on each side must fail naming it alone, the edge on the box edge
+# must pass; a one-step slit in a shared rect just inside / just outside
+# XMPA2_1's and XMNA2_2's box; a one-step gap in a tap guard ring (four
+# devices, each side) fails, the rect split without a gap passes; a diffusion
+# shape on / one step inside the ring's outline; a cell without taps or
+# without diffusion; a device not found; rx_top's pockets (XREG, XAND): dnwell
+# side past the box and past the n-tap ring's outline, a gap in the ring, no
+# ring, the box on / inside the ring, the pocket in two dnwell rects, XDIV not
+# found; the unedited copies must pass or every case is void; GATE lines; the
+# verdict read as "any device fine" must pass a failing case (FAULT
+# gate_dnw_minmax); about 10 s with the layouts built
 .PHONY: gate-dnw
-gate-dnw: layout-nis_gm
+gate-dnw: layout-nis_gm layout-rx_top
+	@mkdir -p $(B)/fault
 	@$(TCLSH) checks/gate_dnw.tcl
 gate-test: gate-dnw
 # the settledness gate of the receiver's transients (checks/rx_settle.tcl,
@@ -96,3 +128,26 @@ gate-test: gate-settle
 gate-warm:
 	@$(TCLSH) checks/gate_warm.tcl
 gate-test: gate-warm
+# the benches' aggregators fed one item just past its limit (issue 25,
+# checks/gate_agg.tcl on tests/cases/gate/agg/cases.tcl): S11 and NF over
+# nis_gm's frequencies and modes (a nan entry must stop it naming the file and
+# line), S11 / asup_rej / dsup_coup / i_rf over 5 seeds and the I and Q
+# outputs, supp_blk / gss_drop / i_rf over the three SIR runs (the bench's own
+# sir command on synthetic runs), gain_lin over the LOs; each through the
+# checker. Planted min for max in each aggregator (FAULT gate_agg_*_minmax);
+# GATE lines, about 1 s
+.PHONY: gate-agg
+gate-agg:
+	@mkdir -p $(B)/fault
+	@$(TCLSH) checks/gate_agg.tcl
+gate-test: gate-agg
+# every target named in README.md, in the Makefile's and mk/*.mk's comments and
+# in .ci/run exists (issue 25, checks/targets_test.tcl): each dry-run (-n) in a
+# copy of the Makefile and mk/ under build/targets_test/ (other files empty,
+# nothing built); a planted comment naming a made-up target must FAIL
+# (FAULT targets_missing); TARGETS lines, about 2 s
+.PHONY: targets-test
+targets-test:
+	@mkdir -p $(B)/fault $(B)/log
+	@$(TCLSH) checks/targets_test.tcl > $(B)/log/$@.log 2>&1; rc=$$?; grep -E "FAIL$$|^TARGETS:|^FAULT" $(B)/log/$@.log; exit $$rc
+gate-test: targets-test

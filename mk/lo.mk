@@ -10,7 +10,19 @@
 #                   0.0 ps, start-up within 3 LO periods, settledness 0.05 deg
 #                   and 1 % between parts of the window, LO 0.4-0.9 GHz and
 #                   -10..0 dBm) on synthetic waveforms (checks/gate_lo.tcl,
-#                   tests/cases/gate/lo/; no ngspice, about 2 s)
+#                   tests/cases/gate/lo/; no ngspice, about 4 s); issue 25:
+#                   one item past while the rest pass, each side of each
+#                   limit, and its twin just inside: the overlap in the
+#                   window's first, a middle and last period (the Monte
+#                   Carlo's 2-period window too), each edge's period (+-2 %),
+#                   a divider that stops before the window ends, the order of
+#                   the phases (+-1/8 period), quad_phase of a run (one phase
+#                   moved, I-to-Q +-1.001 / 0.999 deg) and over Monte Carlo
+#                   samples (lob::mc_aggregate: one sample past, first, middle
+#                   or last, by magnitude), nan / inf in one cell of a table
+#                   (stops naming file, line, column); planted copies with
+#                   min for max in each aggregator: FAULT gate_lo_minmax;
+#                   part of make gate-test
 # Each CI corner runs at the supply that makes it worst: ss 85C at 1.71 V
 # (slowest), ff -40C at 1.89 V (most current), tt at 1.8 V.
 # Figures: build/lo/report_<short|long>.txt; records: build/meas/<test|long>/.
@@ -84,6 +96,7 @@ lo-xfault: lo-test
 
 gate-lo:
 	@$(TCLSH) checks/gate_lo.tcl
+gate-test: gate-lo
 
 TEST_TARGETS  += lo-test gate-lo
 LONG_TARGETS  += lo-long

@@ -111,13 +111,14 @@ RX_TEST_PVT := tt.27 ss.85 ff.-40
 RX_GATE_LONGRUNS := $(foreach p,$(RX_TEST_PVT),rx-run.$(p).g900) rx-run.tt.27.g400 \
                     $(foreach p,$(RX_TEST_PVT),rx-run.$(p).nl_0 rx-run.$(p).lin_0 rx-run.$(p).lin0)
 # gain_lin by another route at the CI corners (checks/rx_bench.tcl gainx: the
-# chain with the switches held x 2 sqrt2/pi against the transient at LO 0.9
-# GHz; XCHECK record rx_xgain_<c>.<t>.xcheck); about 10 s each
+# chain with the switches held x 2 sqrt2/pi against the transient at every LO
+# the gain bench ran: 0.4 and 0.9 GHz at tt 27, 0.9 GHz at ss 85 and ff -40;
+# XCHECK records rx_xgain_<c>.<t>.xcheck); about 10 s per LO
 rx-xgain.tt.27: rx-gain49.tt.27
 rx-xgain.ss.85: rx-gain900.ss.85
 rx-xgain.ff.-40: rx-gain900.ff.-40
 rx-xgain.%:
-	@$(RX_TCL) gainx CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) XLO=900e6 GAINMEAS=$(RXMEAS)/rx_gain_$*.meas XMEAS=$(RXMEAS)/rx_xgain_$*.xcheck
+	@$(RX_TCL) gainx CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) GAINMEAS=$(RXMEAS)/rx_gain_$*.meas XMEAS=$(RXMEAS)/rx_xgain_$*.xcheck
 # asup_rej by another route (checks/rx_bench.tcl asup XMEAS): the transient
 # difference while receiving (two transients, ideal LO phases, ctrl_dac on
 # vdda, 0.3 + 0.5 us) at the seed the small-signal bench found worst, against

@@ -7,11 +7,25 @@
 # list only shrinks). The same for a planted fault NOT caught.
 #
 #   figure <row id> corner <c> temp <t> view <sch|pex|layout> value <last measured> \
-#          reason <one line> issue <n>
-#   fault  <name> value {NOT caught} reason <one line> issue <n>
+#          reason <one line> issue <n> ?attempts {...}? ?analysis <doc section>?
+#   fault  <name> value {NOT caught} reason <one line> issue <n> ?attempts ..? ?analysis ..?
+#   cell   <name> value {not built} reason <one line> issue <n|none yet>
+#   bench  <name> value {not built} reason <one line> issue <n|none yet>
 #
 # value: the figure as last measured (make test, 2026-12-16, unless said), or
 # 'missing' where no figure could be taken. issue: the open issue that carries it.
+# cell, bench: a cell (cells/<name>.spice, layout/<name>.tcl) or bench
+# (bench/<name>.spice) of the brief not built yet; every run prints it, none
+# passes it, and the checker stops once it exists (built: take it off).
+# Out of reach: a figure or fault that analysis and three recorded attempts
+# show out of reach carries
+#   attempts {{<change tried> <figure it gave> <record>} {..} {..}}
+#            record: a commit (7-40 hex) or a dated note
+#            (docs/<file>.md#<section> YYYY-MM-DD)
+#   analysis docs/<file>.md#<section>   the section that shows it out of reach
+# and prints as "UNMET ... out_of_reach best=<figure>" with the attempts; it
+# stays on the list, but make release no longer refuses for it alone. An entry
+# without both (and every cell and bench) refuses make release.
 
 # --- analog-supply rejection: fails at every corner (issue 17) ---
 figure asup_rej corner tt temp 27 view sch value 7.25 issue 17 \
@@ -109,3 +123,19 @@ foreach {c t} {tt -40 tt 85 ss -40 ss 27 ff 27 ff 85 sf -40 sf 27 sf 85 fs -40 f
             reason {no receiver code at this corner: the SIR bench cannot run}
     }
 }
+
+# --- phase 2 of the brief: not built yet ---
+# ("What later": the thesis's envelope detector closing Vc against the blocker,
+# and the second paper's 2:3:2 scaled 8-phase harmonic-rejection transconductor)
+cell env_det value {not built} issue {none yet} \
+    reason {the thesis's envelope detector: a full-wave rectifier with second-harmonic cancellation (quadrature generation, sin^2 + cos^2), closing Vc automatically against the blocker; Vc is set through the serial register today}
+cell hr_gm value {not built} issue {none yet} \
+    reason {the second paper's harmonic-rejection transconductor: common-gate V-I blocks scaled 2:3:2 (1 : sqrt2 : 1) for 3rd and 5th harmonic rejection; nis_gm is the only transconductor today}
+cell lo_8ph value {not built} issue {none yet} \
+    reason {the eight 12.5 % LO phases over 0.4-0.9 GHz that an 8-phase harmonic-rejection transconductor is switched by; the LO path today (lo_div2, lo_and4) gives four 25 % phases}
+cell mixer8 value {not built} issue {none yet} \
+    reason {the 8-phase switching mixer the 2:3:2 blocks drive (the second paper); mixer4 is 4-phase 25 % today}
+bench tb_rx_env_loop value {not built} issue {none yet} \
+    reason {closed-loop suppression over blocker level: env_det closing Vc, supp_blk and gss_drop (SIR bench stimulus) swept over the blocker level}
+bench tb_rx_hr_mc value {not built} issue {none yet} \
+    reason {HR3 and HR5 of the hr_gm path (tones at 3 and 5 times the LO against the wanted) over Monte Carlo, the 2:3:2 ratio's mismatch}

@@ -5,13 +5,15 @@
 #             control register's vddd current while receiving (clock held)
 # xcheck: the same figures by a second route (checks/lo_bench.tcl header):
 #   quad_phase  50% crossings vs the fitted fundamental (LO 0.9 GHz nominal
-#               and the Monte Carlo's worst), tol 0.1 deg
-#   i_lo_ctrl   transient average vs C*V*f from the netlists, tol 15%
+#               and the Monte Carlo's worst), tol 0.1 deg: a tenth of the
+#               limit; measured gaps 0.01-0.05 deg (2026-12-16)
+#   i_lo_ctrl   transient average vs C*V*f from the netlists, tol 15 % of the
+#               estimate: a halved current is 50 % off; measured gaps 0.4-1.7 %
 foreach {c t} {tt 27 ss 85 ff -40} {
     need quad_phase $c $t sch
     need i_lo_ctrl  $c $t sch
-    xcheck quad_phase $c $t sch
-    xcheck i_lo_ctrl  $c $t sch
+    xcheck quad_phase $c $t sch tol 0.1
+    xcheck i_lo_ctrl  $c $t sch tol 15%
 }
 fault lo_div_w4
 fault lo_keeper_weak
@@ -22,3 +24,6 @@ fault lo_no_clock
 foreach e {phase_half iq_swap rise_for_fall min_for_max idd_half idd_sign idd_min_for_max} {
     fault xcheck_lo_$e
 }
+# the LO gate's aggregators (mk/lo.mk gate-lo, checks/gate_lo.tcl): a copy of
+# lo_meas.tcl / lo_bench.tcl with one max taken as min must get a case wrong
+fault gate_lo_minmax

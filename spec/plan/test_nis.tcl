@@ -20,8 +20,12 @@ fault halfpair
 # noise; and the planted errors in the reported figures they must catch
 # (nis-xfault: |S11| x0.5, the source current's sense reversed, the best
 # frequency for the worst; NF power x0.5, the source resistors at the
-# simulation temperature, k T in the divisor at it, the best frequency)
+# simulation temperature, k T in the divisor at it, the best frequency).
+# Tolerances (analysis/nis_xcheck.tcl header): s11 0.05 dB (measured gaps
+# 0.0035-0.0060 dB, planted errors 4.6 dB or more off), nf_gm 0.005 dB
+# (measured 0.000002 dB; the smallest planted error 0.023 dB off)
 foreach {c t} {tt 27 ss 85 ff -40} {
-    foreach id {s11 nf_gm} { xcheck $id $c $t sch }
+    xcheck s11 $c $t sch tol 0.05
+    xcheck nf_gm $c $t sch tol 0.005
 }
 foreach e {s11_half s11_sense s11_minmax nf_half nf_tsrc nf_tdiv nf_minmax} { fault xcheck_nis_$e }

@@ -14,17 +14,31 @@ foreach {c t} {tt 27 ss 85 ff -40} {
 }
 need area tt 27 layout
 fault rx_wrong_op
-# independent second measurements (XCHECK, checks/rx_bench.tcl): supp_blk and
-# gss_drop at RF from nis_gm's output current in the same SIR transients, i_rf
-# against the operating point of the same run, gain_lin against the chain with
-# the switches held x 2 sqrt2/pi; and the planted errors they must catch
+# independent second measurements (XCHECK, checks/rx_bench.tcl), each with
+# its tolerance (checks/xtol.tcl; a factor 2 is 6.02 dB on a dB row, 100 % on
+# a current, and the sense swapped flips a dB figure's sign):
+#   supp_blk, gss_drop  the I output's fit against the Q output's in the same
+#               SIR transients, tol 1.5 dB (measured gaps 0.01-0.58 dB at the
+#               steady state, 2026-12-17)
+#   i_rf        each run's transient average against its own operating point,
+#               and the worst run's against the worst operating point of the
+#               three, tol 10 % (measured 0.5-4.4 %)
+#   gain_lin    the chain with the switches held x 2 sqrt2/pi, at every LO the
+#               gain bench ran, tol 3 dB (measured 0.42-2.38 dB)
+#   ref20       supp_blk, gss_drop and gain_lin (every LO) against the 20 us
+#               cold-start reference of the same cells, code and stimulus
+#               (bench/warm/ref20_*.tcl, issue 24), tol 0.5 dB (measured <= 0.37)
 foreach {c t} {tt 27 ss 85 ff -40} {
-    foreach id {supp_blk gss_drop i_rf gain_lin} { xcheck $id $c $t sch }
-    # the short form against the 20 us cold-start reference of the same cells,
-    # code and stimulus (bench/warm/ref20_*.tcl, issue 24)
-    foreach id {supp_blk gss_drop gain_lin} { xcheck $id $c $t sch ref20 }
+    foreach id {supp_blk gss_drop} { xcheck $id $c $t sch tol 1.5 }
+    xcheck i_rf $c $t sch tol 10%
+    xcheck gain_lin $c $t sch tol 3.0
+    foreach id {supp_blk gss_drop gain_lin} { xcheck $id $c $t sch ref20 tol 0.5 }
 }
 foreach id {supp_blk gss_drop gain_lin} { foreach e {half sense} { fault xcheck_rx_${id}_$e } }
 fault xcheck_rx_i_rf_half
-xcheck area tt 27 layout
+# the lin0 and nl_0 runs exchanged in the SIR bench itself (both routes of the
+# I/Q check share it): the 20 us reference route must catch it
+fault xcheck_rx_gss_drop_swap
+# area: the bounding box against the extent of the placed leaf cells, tol 5 %
+xcheck area tt 27 layout tol 5%
 fault xcheck_rx_area_half

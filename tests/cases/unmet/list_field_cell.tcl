@@ -1,0 +1,5 @@
+# a cell not built with attempts (what is not built is not out of reach): the checker stops
+figure nf_gm corner tt temp 27 view sch value 9.0 reason {case: a listed FAIL} issue 16
+fault halfpair value {NOT caught} reason {case: a listed fault} issue 15
+cell unmet_case_cell value {not built} issue {none yet} reason {case: a cell not built} \
+    attempts {{a} {b} {c}}

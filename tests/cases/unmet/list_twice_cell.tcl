@@ -1,0 +1,5 @@
+# a cell listed twice: the checker stops
+figure nf_gm corner tt temp 27 view sch value 9.0 reason {case: a listed FAIL} issue 16
+fault halfpair value {NOT caught} reason {case: a listed fault} issue 15
+cell unmet_case_cell value {not built} issue {none yet} reason {case: a cell not built}
+cell unmet_case_cell value {not built} issue {none yet} reason {case: the same cell again}

@@ -1,0 +1,4 @@
+# a figure listed twice: the checker stops
+figure nf_gm corner tt temp 27 view sch value 9.0 reason {case: a listed FAIL} issue 16
+fault halfpair value {NOT caught} reason {case: a listed fault} issue 15
+figure nf_gm corner tt temp 27 view sch value 9.1 reason {case: the same figure again} issue 16

@@ -22,8 +22,9 @@ Tests (short benches, CI corners, fixed-seed Monte Carlo, planted faults):
 Needs ngspice (45), tclsh 8.6, Magic, Netgen and the sky130A kit under
 `$PDK_ROOT`; `make tools` says what is missing. `.ci/run` calls `make test`.
 `make release` cuts a release (a `git archive` of HEAD into `build/release/`)
-and refuses while the unmet list `spec/unmet.tcl` holds a row, the tree is
-dirty, or the last `make test` / `make` reports are missing or failed.
+and refuses while the unmet list `spec/unmet.tcl` holds a row not shown out of
+reach (every cell or bench not built, every entry without analysis and three
+recorded attempts) or does not pass the checker, the tree is dirty, or the last `make test` / `make` reports are missing or failed.
 
 ## Where things are
 
@@ -229,39 +230,76 @@ shrinks); a malformed entry stops the checker with a message. A listed figure
 counts in neither `passed` nor `failed`. The plans also name the source that
 stands for a row where more than one bench measures it (supp_blk and gss_drop:
 the receiver's SIR bench, `source=sir`); other records of it print as
-`PREDICT` lines. `make unmet-test` (in make test) plants each rule's breach.
+`PREDICT` lines. The list also holds every cell and bench of the brief not
+built yet (`cell <name>` / `bench <name> value {not built} reason .. issue <n|none yet>`:
+phase 2's envelope detector, the 2:3:2 harmonic-rejection transconductor with
+its 8-phase LO and mixer, their benches); every run prints them as
+`UNMET cell=<name> value=not_built limit=built ...`, counts them, never passes
+them, and stops once the cell (`cells/<name>.spice`, `layout/<name>.tcl`) or
+bench (`bench/<name>.spice`) exists. A figure or fault that analysis and three
+recorded attempts show out of reach carries `attempts {{change figure record}
+x3}` (record: a commit, or a dated note `docs/<file>.md#<section> YYYY-MM-DD`)
+and `analysis docs/<file>.md#<section>`; it prints as `UNMET ... out_of_reach
+best=<figure>` (the best of the attempts and this run, by the row's direction)
+with its attempts, and stays on the list. An entry listed twice, a value that is
+no number (`12,3`, `nan`), an unknown field, malformed attempts (not three, no
+figure, a commit not in the history, an attempt that met the limit) or an
+analysis section that does not exist stop the checker naming the entry.
+`make unmet-test` (in make test) plants each rule's breach.
 `make` (the main job) ends with the same checker on the long plan and exits
 non-zero on a FAIL that is not on the list.
 
 ### Checks that cannot lie
 
 - `make gate-test` (in make test): every gate's case just past its limit,
-  `GATE` lines: the checker on every row and operator just inside and just
-  past its limit, non-numbers (NaN, +-Inf, empty, text), the worst of
-  repeated records and a planted min-for-max copy (`checks/gate_spec.tcl`);
-  the time-point budget, the receiver bench's operating-point ranges and the
-  REGWRITE comparison (`checks/gate_cases.tcl`); the DRC count (`gate-drc`)
-  and the LVS reading (`gate-lvs`) on `tests/cases/gate/`. `gate-dnw`
-  (`checks/gate_dnw.tcl`) edits copies of the built nis_gm layout's `.mag`:
-  XMCGNP's box one 5 nm step outside its deep n-well, or a 5 nm gap in its
-  tap guard ring, must fail naming it, while the dnwell edge on the box edge
-  or one step beyond must pass (the deep n-well check asks for full cover,
-  no margin).
+  and, for every check over several items, one item just past while the rest
+  pass, each side of the limit and each term of the verdict (issue 25), as
+  `GATE` lines; a planted copy of each aggregator with min for max must get a
+  case wrong (`FAULT gate_*_minmax` and kin):
+  - the checker (`checks/gate_spec.tcl`): every row and operator just inside
+    and just past, non-numbers, the worst of repeated records, supp_blk and
+    gss_drop with one corner of three past and another source's record on the
+    other side (printed as PREDICT, not judged), and every XCHECK declaration
+    of the plans at its tolerance's edge;
+  - the benches' aggregators (`checks/gate_agg.tcl`, `tests/cases/gate/agg/`):
+    S11 and NF over nis_gm's frequencies and modes, S11 / asup_rej /
+    dsup_coup / i_rf over the seeds and the I and Q outputs, supp_blk /
+    gss_drop / i_rf over the SIR runs (the bench's own `sir` on synthetic
+    runs), gain_lin over the LOs; a nan in a table stops the bench naming the
+    file and line;
+  - the time-point budget over stages and the total alone, the operating-point
+    ranges, REGWRITE with each bit flipped alone (`checks/gate_cases.tcl`);
+  - the LO checks (`checks/gate_lo.tcl`): overlap in the first, a middle and
+    the last period, period, order, a divider that stops, quad_phase over
+    phases and Monte Carlo samples, non-finite table entries;
+  - DRC (`gate-drc`): an error flat, in a subcell, in a subcell placed twice,
+    at the parent between clean subcells, in one of four cells, on one layer
+    of several; LVS (`gate-lvs`): one cell pair with a net, device, pin or
+    class mismatch, each term of netgen's final result, and reports netgen
+    wrote; deep n-well (`gate-dnw`, copies of the built nis_gm and rx_top
+    layouts): each side of three devices' dnwell, shared dnwell rects, ring
+    gaps, the rx_top pockets;
+  - the named targets (`targets-test`): every make target that README.md,
+    docs/ or a Makefile comment names exists.
 - `make spec-test` (in make test): `../shared/BRIEF.md` held against
   `spec/table.tcl` and the bench defaults (each figure's number, operator and
   unit; the SIR stimulus; the band; the supply tones), and `spec/` against
   make (CI corners, each corner's supply, Monte Carlo counts and seeds, the
-  plans, the extraction each device corner runs on): `SPECTEST` lines
+  plans, the extraction each device corner runs on, the one extracted
+  netlist of nis_gm at every corner, which it builds first with pex-nis_gm,
+  about 12 s on a fresh clone): `SPECTEST` lines
   (`checks/spec_test.tcl`); `make spec-fault` plants six errors on copies.
-- `XCHECK` lines: each figure measured a second way (`*.xcheck` records,
-  declared in the plans with `xcheck`, judged by the checker with the
-  tolerance written in the record): S11 by a transient, NF by the source
-  resistors' share of the output noise, gss_drop at RF (nis_gm's output into
-  the mixer in the same SIR transients), gain_lin by the chain
-  with the switches held times 2 sqrt2/pi, supp_blk by the Q output (at RF
-  the linear-mode TIA clipping makes the ratio another one: docs/receiver.md),
-  i_rf against the operating point, area against the placed cells' extent,
-  and the LO figures (see the LO section). Not yet: asup_rej and dsup_coup
+- `XCHECK` lines: each figure measured a second way (`*.xcheck` records
+  with a and b; the tolerance is declared in the plan beside the `xcheck`
+  line, `tol <x>` or `tol <n>%` of b (`checks/xtol.tcl`), never in the
+  record, and a record that brings one FAILs): S11 by a transient, NF by the
+  source resistors' share of the output noise, supp_blk and gss_drop by the Q
+  output and by the 20 us reference (which also catches lin0 and nl_0
+  exchanged in the bench, `xcheck_rx_gss_drop_swap`), gain_lin at every LO by
+  the chain with the switches held times 2 sqrt2/pi and by the reference,
+  i_rf of each SIR run against its own operating point and the worst run
+  against the largest operating point, area against the placed cells'
+  extent, and the LO figures (see the LO section). Not yet: asup_rej and dsup_coup
   (the transient difference while receiving, `make rx-xasup.tt.27`, differs
   from the small-signal bench by 10.5 dB at the worst seed: docs/receiver.md). Each has
   planted errors (`xcheck_*` faults: a figure halved, a sense swapped, min for

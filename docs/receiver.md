@@ -446,8 +446,9 @@ drops about 10 dB at every one) and at tt 27 (vc 37 is 7 dB deeper than the
 table's vc 36); at ff -40 it stayed at vc 34, 17 dB. The table is not
 changed here: each change of a code needs new 20 us references at that
 corner (about two hours of the machine for its five runs), ss 85 fails
-with every code of this Id, and issue 15 (`make rx-tune`, the circuit work
-on the common mode the null depends on) searches them with this bench.
+with every code of this Id, and issue 15 (the circuit work on the common
+mode the null depends on, and a code search with this bench, planned as a
+target rx-tune that is not written yet) searches them.
 
 ### The other transient benches
 
@@ -528,9 +529,15 @@ first.
 ## Cross-checks: every figure measured a second way (issue 14, 2026-12-16)
 
 Each make test figure of the receiver has an XCHECK line (`*.xcheck` beside
-its record, judged by checks/spec_check.tcl with the tolerance written in the
-record) and planted errors that must make it FAIL (checks/rx_xfault.tcl: the
-figure halved, the sense swapped). Measured at tt 27 (schematic):
+its record, judged by checks/spec_check.tcl; since issue 25 with the
+tolerance declared in spec/plan/test_rx.tcl beside the `xcheck` line, no
+longer the one the record wrote) and planted errors that must make it FAIL
+(checks/rx_xfault.tcl: the figure halved, the sense swapped, and lin0 and
+nl_0 exchanged where the bench forms gss_drop, which only the 20 us reference
+route sees). Since issue 25 i_rf is compared run by run (each SIR run's
+average against its own operating point, and the worst run against the
+largest operating point) and gain_lin's switches-held route at every LO the
+gain bench ran. Measured at tt 27 (schematic), at issue 14:
 
 | row | reported (a) | second route (b) | tol | route |
 |---|---|---|---|---|
