@@ -93,4 +93,24 @@ foreach sent {11011100100 01011100110 00100011011} {
     }
 }
 gate regwrite [expr {![llength $wrong]}] "$n cases over 3 words: the same read back accepted; each bit flipped alone in the register's or ctrl_dac's read-back, an undetermined level, a short or long word refused[expr {[llength $wrong] ? ": [join $wrong {; }]" : ""}]"
+# planted: the two read-backs' verdicts combined with 'or' (one read-back
+# that holds the word passes the other's flipped bit) must get a case wrong
+set body [info body rx::wordcheck]
+set from {$reg eq $sent && $dac eq $sent}
+if {[string first $from $body] < 0} {
+    set line "FAULT gate_regwrite_any NOT caught (the comparison not found in rx::wordcheck: the planted copy could not be made)"
+} else {
+    proc rx::wordcheck {sent reg dac} [string map [list $from {$reg eq $sent || $dac eq $sent}] $body]
+    set mw 0
+    foreach sent {11011100100} {
+        for {set k 0} {$k < [string length $sent]} {incr k} {
+            set flip [string replace $sent $k $k [expr {[string index $sent $k] eq "1" ? 0 : 1}]]
+            if {[rx::wordcheck $sent $flip $sent] || [rx::wordcheck $sent $sent $flip]} { incr mw }
+        }
+    }
+    proc rx::wordcheck {sent reg dac} $body
+    set line [expr {$mw && ![llength $wrong] ? "FAULT gate_regwrite_any caught by gate_cases_regwrite ($mw flipped bits accepted with the read-backs combined by 'or')" : "FAULT gate_regwrite_any NOT caught"}]
+}
+set fh [open [file join $root build fault gate_regwrite_any.fault] w]; puts $fh $line; close $fh
+puts $line
 exit [expr {$nbad > 0}]

@@ -905,7 +905,7 @@ proc rx_main {argv} {
             set supa [expr {[dict exists $d SUPAMP] ? [dict get $d SUPAMP] : 0.01}]
             conv::check_number SUPAMP $supa
             if {$supa <= 0} { error "SUPAMP must be > 0" }
-            set worst 1e9; set irf 0
+            set irf 0; set perseed {}
             # SEEDFROM=k: start at seed k (one seed of interest: SEEDFROM=k SEEDS=k)
             set sd0 [expr {[dict exists $d SEEDFROM] ? [dict get $d SEEDFROM] : 1}]
             conv::check_number SEEDFROM $sd0
@@ -952,20 +952,26 @@ proc rx_main {argv} {
                 if {[llength $bad] && (![dict exists $d XGATE] || [dict get $d XGATE])} {
                     error "asup seed $sd not settled: [join $bad {; }] (the 1 MHz tone of the difference, limit $settle::tol_w dB)"
                 }
-                set rej [expr {20.0 * log10($supa / max($ai, $aq))}]
+                # the worse of I and Q (rx::asup_db, gated by checks/gate_agg.tcl)
+                set rej [rx::asup_db [expr {$ai / $supa}] [expr {$aq / $supa}]]
                 puts [format "RXASUP %s %sC seed=%d lopath=%s: %.2f mV tone on vdda -> I %.4f mV, Q %.4f mV at 1 MHz (residual %.1f dBV): asup_rej %.1f dB" \
                     [dict get $d LIB] [dict get $d TEMP] $sd [dict get $d LOPATH] [expr {1e3 * $supa}] [expr {1e3 * $ai}] [expr {1e3 * $aq}] \
                     [rxfit::db [dict get $fi rms_res]] $rej]
-                set worst [expr {min($worst, $rej)}]
+                lappend perseed $sd [dict create asup $rej]
             }
+            # the worst over the seeds (rx::ac_worst, gated by checks/gate_agg.tcl)
+            set worst [dict get [rx::ac_worst $perseed] asup]
             if {[dict exists $d MEAS]} {
                 set fh [open [dict get $d MEAS] a]
-                bench::record $fh asup_rej $d [format %.2f $worst] "mode=nl seeds=[expr {$sd0 == 1 ? $seeds : "$sd0-$seeds"}] lopath=[dict get $d LOPATH] tone=1MHz source=rx_tran"
+                bench::record $fh asup_rej $d [format %.4f $worst] "mode=nl seeds=[expr {$sd0 == 1 ? $seeds : "$sd0-$seeds"}] lopath=[dict get $d LOPATH] tone=1MHz source=rx_tran"
                 close $fh
             }
             # XMEAS: the cross-check of asup_rej (XCHECK): the small-signal
             # bench (ac, the figure the row reports) at the same seeds against
-            # this transient difference while receiving; tol 3 dB (a factor 2
+            # this transient difference while receiving. Run by make
+            # rx-xasup (rx-test) only, which no plan checks yet, so no plan
+            # declares its tolerance: the checker FAILs the record until one
+            # does (issue 26); 3 dB was meant (a factor 2
             # is 6 dB; measured 10.1 against 11.4 dB at tt_mm 27 seed 4,
             # docs/receiver.md: the static bench passes nis_gm's baseband
             # current to the IF, the commutating mixer does not)

@@ -14,5 +14,7 @@ fault gate_spec_source
 # budget's total taken as its largest stage (checks/gate_cases.tcl)
 foreach f {nis_minmax seed_minmax iq_minmax run_minmax} { fault gate_agg_$f }
 fault gate_budget_total
+# REGWRITE's two read-backs combined by 'or' (checks/gate_cases.tcl)
+fault gate_regwrite_any
 foreach f {nokit} { fault badin_$f }
 # the DRC, LVS and deep n-well gates' own cases: spec/plan/test_glayout.tcl
