@@ -5,6 +5,7 @@
 #
 # usage: tclsh analysis/nis_dc.tcl CORNER=tt TEMP=27 VIEW=sch LEN=short \
 #            [VC=<V>] [ID=<mA>] [LIB=tt_mm SEED=n] [CELLDIR=dir] [TAG=name] [MEAS=file]
+#            [VOCM=<V>] [RLOAD=<ohm>]
 # VC and ID default to the code table spec/codes.tcl for the corner.
 # VC is the nominal Vc of the code (Ivc x 4 kohm); linear mode uses VC_LIN.
 # Writes build/dc/nis_gm_<corner>_<temp>_vc<VC>_id<ID>_<emf|v>.tsv (x, i) per
@@ -21,7 +22,13 @@ namespace eval nis {
     for {set p -20.0} {$p <= 5.31} {set p [expr {$p + 0.25}]} { lappend curve_dbm $p }
 
     proc settings {argv} {
-        set d [bench::settings $argv {SEED 1}]
+        # RLOAD: ohm in series with each output's switch (the load proxy of
+        # issue 15; 1 mohm, none, by default); VOCM (conventions) the TIA
+        # virtual ground's common mode
+        set d [bench::settings $argv {SEED 1 RLOAD 0.001}]
+        conv::check_number RLOAD [dict get $d RLOAD]
+        if {[dict get $d RLOAD] <= 0} { error "RLOAD [dict get $d RLOAD] ohm must be > 0" }
+        conv::check_number VOCM [dict get $d VOCM]
         set key [list [dict get $d CORNER] [dict get $d TEMP]]
         if {![dict exists $d VC] || ![dict exists $d ID]} {
             lassign [codes::lookup [dict get $d CORNER] [dict get $d TEMP]] vc id

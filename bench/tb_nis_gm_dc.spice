@@ -23,11 +23,15 @@ RCT  ct 0 1e9
 RSP  ep rfp 50
 RSN  en rfn 50
 * outputs: each through a static mixer switch (the planned mixer4 switch, on)
-* into the TIA virtual ground at VOCM
+* and RLOAD (default 1 mohm: none; issue 15's proxy of the load the mixer and
+* the TIA inputs put on nis_gm at the blocker's IF) into the TIA virtual
+* ground at VOCM
 XSWP outp vdda tiap vssa @SWDEV@ W=@WSW@ L=0.15 nf=@NFSW@
 XSWN outn vdda tian vssa @SWDEV@ W=@WSW@ L=0.15 nf=@NFSW@
-VOP  tiap 0 @VOCM@
-VON  tian 0 @VOCM@
+RLP  tiap tiapr @RLOAD@
+RLN  tian tianr @RLOAD@
+VOP  tiapr 0 @VOCM@
+VON  tianr 0 @VOCM@
 X1 rfp rfn outp outn vdda vssa vbn_rf vbp_rf iref_id iref_cg iref_ls ivc_nl ivc_lin nis_gm
 .control
 set wr_singlescale

@@ -141,6 +141,10 @@ rx-gate: $(addprefix rx-xgain.,$(RX_TEST_PVT)) \
  $(addprefix rx-write.,$(addsuffix .nl,$(RX_TEST_PVT))) $(addprefix rx-sir.,$(RX_TEST_PVT)) $(addprefix rx-ac.,$(RX_TEST_PVT)) \
          rx-gain49.tt.27 rx-gain900.ss.85 rx-gain900.ff.-40 rx-area-test
 TEST_FIRST   += $(RX_GATE_LONGRUNS)
+# then the extracted receiver's small-signal benches (mk/pex.mk, about 200 s
+# of one core each for 5 seeds): in the clean-clone CI of e693ea2 the last of
+# them ran alone for its 200 s at the end while the other core idled
+TEST_FIRST   += $(addprefix rx-ac-pex.,$(RX_TEST_PVT))
 TEST_TARGETS += rx-gate
 
 # planted faults caught end to end (checks/rx_fault.tcl), at tt 27 C:
@@ -229,3 +233,23 @@ rx-settle.%:
 	@for k in $(call RX_WARM_CASES,$*); do d=$(B)/run/rx_$(RXSETTLEPFX)long_$(call rx_c,$*)_$(call rx_t,$*)_sch_$(RXSETTLECASEPFX)$$k; \
 	   [ -d $$d ] || { echo "rx-settle: no long run $$d"; exit 1; }; \
 	   $(TCLSH) analysis/rx_settle.tcl $$d > $(B)/settle/$*_$$k.txt || exit 1; echo "rx-settle: $(B)/settle/$*_$$k.txt"; done
+
+# the receiver code of a corner searched with the SIR bench itself, at the
+# steady state (issue 15; analysis/rx_tune.tcl): the nonlinear 0 dBm run of
+# each Vc code of TUNE_VCS (default: the table's code -3 .. +4) at the table's
+# Id, warm from the table code's 20 us run (WARM=near), gated; supp_blk and
+# gss_drop against the table's linear runs; the best code and its
+# spec/codes.tcl line (build/tune/rx_tune_<c>_<t>.txt). Not in make test:
+# 5-10 min of one core a code. A new table code needs new 20 us references
+# (make rx-warm.<c>.<t>) before make test can run it.
+#   e.g. make rx-tune.ss.85 TUNE_VCS=40
+TUNE_VCS ?=
+TUNE_IDS ?=
+# (the codes' runs are prerequisites, listed by the script when the goal is
+# asked for; a run that fails leaves no .res, and the report names it)
+rx-tune.%: rx-run.%.lin0 rx-run.%.lin_0 $$(shell $(TCLSH) analysis/rx_tune.tcl list CORNER=$$(call rx_c,$$*) TEMP=$$(call rx_t,$$*) VCS="$(TUNE_VCS)" IDS="$(TUNE_IDS)")
+	@mkdir -p $(B)/tune
+	@$(TCLSH) analysis/rx_tune.tcl report CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) VCS="$(TUNE_VCS)" IDS="$(TUNE_IDS)"
+rx-tunerun.%:
+	@mkdir -p $(B)/log
+	@$(TCLSH) analysis/rx_tune.tcl run CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) ID=$(word 3,$(subst ., ,$*)) VC=$(word 4,$(subst ., ,$*)) > $(B)/log/rx-tunerun.$*.log 2>&1 || echo "rx-tunerun.$*: the run failed ($(B)/log/rx-tunerun.$*.log)"; tail -2 $(B)/log/rx-tunerun.$*.log

@@ -69,6 +69,11 @@ namespace eval codes {
     #           vc 34, 17 dB.
     #   The table keeps the codes its 20 us references were made for; issue
     #   15's search (make rx-tune) takes it from here.
+    # make rx-tune (analysis/rx_tune.tcl, 2026-12-17; supp_blk / gss_drop in dB
+    # against the table's linear runs, docs/receiver.md "Toward issue 15"):
+    #   tt 27 id 11: vc 36 20.41 / 6.81 (table), 37 27.34 / 6.73, 38 25.06 / 6.84
+    #   ss 85 id 10: vc 38 15.95 / 9.92 (table), 41 20.43 / 10.01, 43 17.82 / 9.53
+    #   No code meets gss_drop at either corner: the table is not changed.
     variable rx_table {
         {tt 27} {0.180 3.0}   {ss 85} {0.190 2.75}   {ff -40} {0.170 3.5}
     }

@@ -198,6 +198,14 @@ form's supp_blk, gss_drop and gain_lin are held to the 20 us reference
 within 0.5 dB (XCHECK route=ref20). `make rx-settle.<c>.<t>` prints how the
 long runs settle (stepped tone fits and every slow-net candidate);
 `analysis/rx_hold.tcl` runs the short form with one group of nets warm.
+`make rx-tune.<c>.<t>` (not in make test, 6-7 min of one core per code)
+searches the receiver code with the SIR bench at the steady state: the
+nonlinear run of each Vc code of `TUNE_VCS` (default: the table's code -3 ..
++4), warm from the table code's 20 us run (WARM=near), gated, held against
+the table's linear runs; it prints each code's supp_blk and gss_drop and the
+best code's spec/codes.tcl entry (build/tune/). `analysis/nis_dc.tcl` takes
+`VOCM=` and `RLOAD=` for the DC proxy at the receiver's common mode and with a
+load at its outputs (docs/receiver.md, "Toward issue 15").
 
 ## Parasitic extraction (VIEW=pex)
 
