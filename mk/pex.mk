@@ -26,7 +26,8 @@
 #   lo-pex-mc.<c>.<t>    quad_phase, short Monte Carlo of PEXLO_NMC samples at
 #                        LO 0.9 GHz (lo_bench mc; ~7 s a sample at pex, 0.3 s at sch)
 #   rx-ac-pex.<c>.<t>    s11, asup_rej, dsup_coup, i_rf of the receiver with its
-#                        bias chain (rx_bench ac): S11 at seed 1 (the match hardly
+#                        bias chain (rx_bench ac; one target per seed,
+#                        rx-ac-pex-seed.<c>.<t>.<k>): S11 at seed 1 (the match hardly
 #                        moves with mismatch), the two supply ports over PEXSEEDS
 #                        mismatch seeds at tt, one at ss 85 and ff -40 (about 50 s a port and seed at pex; rx-acd
 #                        at sch: 2.5 min for 3 seeds x 2 ports), with the nonlinear word rx-write.<c>.<t>.nl
@@ -118,10 +119,6 @@ lo-pex-sweep-long.%: pex-lo_div2 pex-lo_and4 pex-mixer4 pex-ctrl_reg
 # digital and not what the extraction is about, so the pex benches receive with it
 pex_word = $$(cut -d' ' -f1 $(B)/rx/short/$(call pex_c,$(1))_$(call pex_t,$(1))_sch_word_$(2).txt)
 
-rx-ac-pex.%: rx-write.%.nl pex-rx_core pex-ctrl_dac
-	@mkdir -p $(B)/meas/test $(B)/log
-	@rm -f $(B)/meas/test/rx_ac_pex_$*.meas
-	@$(TCLSH) checks/rx_bench.tcl ac CORNER=$(call pex_c,$*) LIB=$(call pex_c,$*)_mm TEMP=$(call pex_t,$*) VIEW=pex LEN=short MODE=nl SEEDS=$(PEXSEEDS) WORD=$(call pex_word,$*,nl) MEAS=$(B)/meas/test/rx_ac_pex_$*.meas
 rx-ac-pex-long.%: rx-write.%.nl pex-rx_core pex-ctrl_dac
 	@mkdir -p $(B)/meas/long $(B)/log
 	@rm -f $(B)/meas/long/rx_ac_pex_$*.meas
@@ -147,6 +144,18 @@ pex-test: $(PEX_TEST)
 rx-run-pex.%: pex-rx_core pex-lo_div2 pex-lo_and4 rx-write.$$(call pex_c,$$*).$$(call pex_t,$$*).$$(call rx_mode,$$(call pex_k,$$*))
 	@mkdir -p $(B)/log
 	@$(RX_TCL) run $(call pex_k,$*) CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) LEN=short VIEW=pex WARM=0 $(call rx_case_args,$(call pex_k,$*)) WORD=$(call pex_word,$*,$(call rx_mode,$(call pex_k,$*))) > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; exit $$rc
+# the receiver's small-signal bench at pex in make test, one target per
+# mismatch seed (15-55 s of one core each at the CI corners), so that make -j
+# spreads the seeds instead of one target running five in a row: in the CI of
+# 4548392 the last corner's five seeds ran alone for 222 s at the end while
+# the other core idled. Each seed writes its own records; the checker takes
+# the worst over them (checks/spec_check.tcl), as over the seeds of one file.
+rx-ac-pex.%: $$(foreach k,$$(shell seq 1 $(PEXSEEDS)),rx-ac-pex-seed.$$*.$$(k))
+	@echo "rx-ac-pex.$*: $(PEXSEEDS) seeds ($(B)/meas/test/rx_ac_pex_$*.<seed>.meas)"
+rx-ac-pex-seed.%: rx-write.$$(call pex_c,$$*).$$(call pex_t,$$*).nl pex-rx_core pex-ctrl_dac
+	@mkdir -p $(B)/meas/test $(B)/log
+	@rm -f $(B)/meas/test/rx_ac_pex_$*.meas
+	@$(TCLSH) checks/rx_bench.tcl ac CORNER=$(call pex_c,$*) LIB=$(call pex_c,$*)_mm TEMP=$(call pex_t,$*) VIEW=pex LEN=short MODE=nl SEEDFROM=$(word 3,$(subst ., ,$*)) SEEDS=$(word 3,$(subst ., ,$*)) WORD=$(call pex_word,$*,nl) MEAS=$(B)/meas/test/rx_ac_pex_$*.meas
 rx-sir-pex.%: rx-run-pex.%.lin0 rx-run-pex.%.lin_0 rx-run-pex.%.nl_0
 	@mkdir -p $(B)/meas/long
 	@rm -f $(B)/meas/long/rx_sir_pex_$*.meas

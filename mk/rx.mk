@@ -141,10 +141,6 @@ rx-gate: $(addprefix rx-xgain.,$(RX_TEST_PVT)) \
  $(addprefix rx-write.,$(addsuffix .nl,$(RX_TEST_PVT))) $(addprefix rx-sir.,$(RX_TEST_PVT)) $(addprefix rx-ac.,$(RX_TEST_PVT)) \
          rx-gain49.tt.27 rx-gain900.ss.85 rx-gain900.ff.-40 rx-area-test
 TEST_FIRST   += $(RX_GATE_LONGRUNS)
-# then the extracted receiver's small-signal benches (mk/pex.mk, about 200 s
-# of one core each for 5 seeds): in the clean-clone CI of e693ea2 the last of
-# them ran alone for its 200 s at the end while the other core idled
-TEST_FIRST   += $(addprefix rx-ac-pex.,$(RX_TEST_PVT))
 TEST_TARGETS += rx-gate
 
 # planted faults caught end to end (checks/rx_fault.tcl), at tt 27 C:
