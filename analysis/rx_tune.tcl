@@ -47,13 +47,7 @@ proc tune_settings {args} {
     }
     return $d
 }
-proc bits {id vc} {
-    set w [ctrlword::pack 1 $id $vc]
-    set n [ctrlword::nbits]
-    set s ""
-    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} { append s [expr {($w >> $i) & 1}] }
-    return $s
-}
+proc bits {id vc} { ctrlword::bitstr [ctrlword::pack 1 $id $vc] }
 proc pfx {id vc} { return "tune${id}v${vc}_" }
 # the verdict column: both rows met, or the rows that fail
 proc verdict {ok supp drop} {

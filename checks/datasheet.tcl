@@ -212,11 +212,36 @@ if {[file exists $lin] && [file exists $nl] && [file exists $gain]} {
     foreach p {nis_dc_tt nis_gain_tt} {
         set png [plot::png [file join $img $p.svg] [file join $img $p.png]]
         set pic [expr {$png ne "" ? "img/$p.png" : "img/$p.svg"}]
-        lappend o "![string map {_ { }} $p]($pic)"
+        lappend o "!\[[string map {_ { }} $p]\]($pic)"
         lappend o ""
     }
 } else {
     lappend o "(no tt 27 C transfer in build/dc from this run: plots not drawn)"
+}
+# the notch over blocker level (make rx-notch.<c>.<t>, analysis/rx_notch.tcl):
+# suppression against level per code, and its RXNOTCH / RXLEVEL lines
+foreach ct {{tt 27} {ss 85} {ff -40}} {
+    lassign $ct c t
+    set base [file join $root build notch rx_notch_${c}_$t]
+    if {![file exists $base.txt]} {
+        lappend o "(no notch run at $c $t C in build/notch from this run: make rx-notch.$c.$t)"
+        lappend o ""
+        continue
+    }
+    set fh [open $base.txt]; set lines [split [read -nonewline $fh] \n]; close $fh
+    lappend o "Notch width at $c $t C (SIR bench over blocker level):"
+    lappend o ""
+    foreach l $lines { if {[regexp {^RX(NOTCH|LEVEL) } $l]} { lappend o "    $l" } }
+    lappend o ""
+    if {[file exists $base.svg]} {
+        set p rx_notch_${c}_$t
+        file copy -force $base.svg [file join $img $p.svg]
+        if {[file exists $base.mvg]} { file copy -force $base.mvg [file join $img $p.mvg] }
+        set png [plot::png [file join $img $p.svg] [file join $img $p.png]]
+        set pic [expr {$png ne "" ? "img/$p.png" : "img/$p.svg"}]
+        lappend o "!\[[string map {_ { }} $p]\]($pic)"
+        lappend o ""
+    }
 }
 foreach extra [lsort [glob -nocomplain -directory [file join $root docs] datasheet_*.md]] {
     lappend o ""

@@ -244,7 +244,10 @@ namespace eval lo {
         # the same by the fitted fundamentals (the cross-check's route)
         set R [dict merge $R [fit_iq $cols $flo $ta $tb]]
         dict set R overlap [tcl::mathfunc::max {*}$ovl]
-        # the same at vdd/4, about the threshold of the switches (report only)
+        # the same at vdd/4 (report only). Not the switches' turn-on level:
+        # their sources sit at the TIA inputs' 0.85-0.9 V, so they conduct
+        # from about 0.72 vdd up, where the handover's gap is wider than at
+        # vdd/2 (docs/receiver.md, issue 15 second part; issue 18)
         set ov {}
         foreach k {0 1 2 3} {
             set n [expr {($k+1) % 4}]

@@ -27,6 +27,10 @@
 #          corner and stimulus): the table code's warm file, the word not held
 #          against it; the run must still pass the settledness gate, and its
 #          figure counts only then
+#   level  another blocker level (the notch width, analysis/rx_notch.tcl): the
+#          warm file of the same mode's 0 dBm case (lin_0 or nl_0), its blocker
+#          level and word not held against the run (the cells and the rest of
+#          the stimulus are); the settledness gate decides, as for near
 
 namespace eval warm {
     # the nets started warm: "all" is every slow-net candidate a long run
@@ -76,8 +80,12 @@ namespace eval warm {
     # the .ic lines for a run (empty for a cold start)
     proc ics {d case} {
         set w [expr {[dict exists $d WARM] ? [dict get $d WARM] : 0}]
-        conv::check_value WARM $w {0 1 fault near}
+        conv::check_value WARM $w {0 1 fault near level}
         if {$w eq "0"} { return "" }
+        if {$w eq "level"} {
+            if {[dict get $d MODE] ni {lin nl}} { error "WARM=level: MODE [dict get $d MODE] has no 0 dBm case" }
+            set case "[dict get $d MODE]_0"
+        }
         set f [file_of $d $case]
         if {![file exists $f]} {
             error "warm start missing: $f (make rx-warm.[dict get $d CORNER].[dict get $d TEMP] runs the 20 us cold start and writes it)"
@@ -95,6 +103,15 @@ namespace eval warm {
             set now [fingerprint [dict replace $d WORD $fw]]
             if {$now ne $fp} {
                 error "warm start $f (WARM=near) is stale: made for other cells or stimulus (fingerprint $fp, this run with the file's word $now); remake it with make rx-warm.[dict get $d CORNER].[dict get $d TEMP]"
+            }
+        } elseif {$w eq "level"} {
+            # the cells and the rest of the stimulus are held: the fingerprint
+            # with the file's word and blocker level
+            if {![regexp -line {^\* settings .*\mWORD=(\S+)} $text -> fw]} { error "warm start $f: no WORD in its settings line" }
+            if {![regexp -line {^\* settings .*\mPB=(\S+)} $text -> fpb]} { error "warm start $f: no PB in its settings line" }
+            set now [fingerprint [dict replace $d WORD $fw PB $fpb]]
+            if {$now ne $fp} {
+                error "warm start $f (WARM=level) is stale: made for other cells or stimulus (fingerprint $fp, this run with the file's word and level $now); remake it with make rx-warm.[dict get $d CORNER].[dict get $d TEMP]"
             }
         }
         # WARMNETS: only these nets of the file (the runs that show which slow

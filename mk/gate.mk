@@ -123,11 +123,20 @@ gate-test: gate-settle
 # the warm start of the receiver's transients (checks/rx_warm.tcl, issue 24)
 # against stale fingerprints (word, LO, supply, mode, a cell), a missing file,
 # malformed, non-finite and out-of-range values, no .ic line, bad WARM and
-# WARMNETS (checks/gate_warm.tcl, tests/cases/gate/warm/); GATE lines, about 2 s
+# WARMNETS, and another blocker level (WARM=level: accepted with the cells
+# held, refused with another cell or LO) (checks/gate_warm.tcl,
+# tests/cases/gate/warm/); GATE lines, about 2 s
 .PHONY: gate-warm
 gate-warm:
 	@$(TCLSH) checks/gate_warm.tcl
 gate-test: gate-warm
+# the notch width over blocker level (analysis/rx_notch.tcl, issue 15) on
+# planted verdicts: edges, gaps, unjudged levels, 0 dBm failing
+# (tests/cases/notch/cases.tcl); GATE lines, no ngspice
+.PHONY: gate-notch
+gate-notch:
+	@$(TCLSH) analysis/rx_notch.tcl selftest
+gate-test: gate-notch
 # the benches' aggregators fed one item just past its limit (issue 25,
 # checks/gate_agg.tcl on tests/cases/gate/agg/cases.tcl): S11 and NF over
 # nis_gm's frequencies and modes (a nan entry must stop it naming the file and

@@ -185,6 +185,12 @@ rx-area: layout-rx_top
 	@rm -f $(B)/meas/long/area.meas
 	@$(TCLSH) checks/area.tcl $(B)/meas/long/area.meas
 LONG_TARGETS += rx-long rx-area
+# and the notch over blocker level at the CI corners (the rx-notch target
+# below; the datasheet plots it): 22 short runs a corner, warm from the 20 us
+# runs' files (bench/warm), so independent of rx-long's own runs
+.PHONY: rx-notch-long
+rx-notch-long: rx-notch.tt.27 rx-notch.ss.85 rx-notch.ff.-40
+LONG_TARGETS += rx-notch-long
 
 # where a vdda ripple enters the IF (row asup_rej), by superposition: the
 # small-signal bench at mismatch seed ASUPSEED (that seed only), then
@@ -249,3 +255,23 @@ rx-tune.%: rx-run.%.lin0 rx-run.%.lin_0 $$(shell $(TCLSH) analysis/rx_tune.tcl l
 rx-tunerun.%:
 	@mkdir -p $(B)/log
 	@$(TCLSH) analysis/rx_tune.tcl run CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) ID=$(word 3,$(subst ., ,$*)) VC=$(word 4,$(subst ., ,$*)) > $(B)/log/rx-tunerun.$*.log 2>&1 || echo "rx-tunerun.$*: the run failed ($(B)/log/rx-tunerun.$*.log)"; tail -2 $(B)/log/rx-tunerun.$*.log
+
+# the width of the suppression notch over blocker level (issue 15;
+# analysis/rx_notch.tcl): at each level of NOTCH_PBS (default -5 .. 6 dBm) the
+# linear run and the nonlinear run of each Vc code of NOTCH_VCS (default the
+# receiver table's), short form warm from the same mode's 0 dBm 20 us run
+# (WARM=level), gated; supp_blk per level and code, the range of levels that
+# meets its limit, the thesis's beside, and the code that holds each level
+# (build/notch/rx_notch_<c>_<t>.txt, .svg). Not in make test: 22 runs of
+# 6-9 min of one core at the defaults. 0 dBm at the table code is make test's
+# own run.   e.g. make -j6 rx-notch.tt.27 NOTCH_VCS=37
+NOTCH_PBS ?=
+NOTCH_VCS ?=
+rx-notch.%: rx-run.%.lin0 rx-run.%.lin_0 rx-run.%.nl_0 $$(shell $(TCLSH) analysis/rx_notch.tcl list CORNER=$$(call rx_c,$$*) TEMP=$$(call rx_t,$$*) PBS="$(NOTCH_PBS)" VCS="$(NOTCH_VCS)")
+	@mkdir -p $(B)/notch
+	@$(TCLSH) analysis/rx_notch.tcl report CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) PBS="$(NOTCH_PBS)" VCS="$(NOTCH_VCS)"
+# rx-notchrun.<c>.<t>.<mode>.<vc>.<level tag> (- as m, . as p); the linear
+# word must have been written (rx-write.<c>.<t>.lin, also a prerequisite of lin0)
+rx-notchrun.%: rx-write.$$(word 1,$$(subst ., ,$$*)).$$(word 2,$$(subst ., ,$$*)).lin
+	@mkdir -p $(B)/log
+	@$(TCLSH) analysis/rx_notch.tcl run CORNER=$(word 1,$(subst ., ,$*)) TEMP=$(word 2,$(subst ., ,$*)) MODE=$(word 3,$(subst ., ,$*)) VC=$(word 4,$(subst ., ,$*)) PB=$(subst p,.,$(subst m,-,$(word 5,$(subst ., ,$*)))) > $(B)/log/rx-notchrun.$*.log 2>&1 || echo "rx-notchrun.$*: the run failed ($(B)/log/rx-notchrun.$*.log)"; tail -2 $(B)/log/rx-notchrun.$*.log

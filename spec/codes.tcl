@@ -74,6 +74,10 @@ namespace eval codes {
     #   tt 27 id 11: vc 36 20.41 / 6.81 (table), 37 27.34 / 6.73, 38 25.06 / 6.84
     #   ss 85 id 10: vc 38 15.95 / 9.92 (table), 41 20.43 / 10.01, 43 17.82 / 9.53
     #   No code meets gss_drop at either corner: the table is not changed.
+    # With the LO handover changed (exploration copies, WARM=fault, gated;
+    # docs/receiver.md "Issue 15, second part"), ss 85 id 10: ideal LO pulses
+    #   vc 38 17.02 / 7.32, vc 40 not settled, vc 42 19.97 / 7.96; the code
+    #   moves with the handover, so the next search follows that cell change.
     variable rx_table {
         {tt 27} {0.180 3.0}   {ss 85} {0.190 2.75}   {ff -40} {0.170 3.5}
     }

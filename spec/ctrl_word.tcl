@@ -62,6 +62,13 @@ namespace eval ctrlword {
         if {$i < $vc_bits + $id_bits} { return id[expr {$i - $vc_bits}] }
         return nl
     }
+    # the word as its bits, most significant (the mode bit) first: the form
+    # the benches take as WORD= and print
+    proc bitstr {w} {
+        set s ""
+        for {set i [expr {[nbits] - 1}]} {$i >= 0} {incr i -1} { append s [expr {($w >> $i) & 1}] }
+        return $s
+    }
     proc tostr {w} {
         lassign [unpack $w] nl id vc
         format "%s id=%d vc=%d" [expr {$nl ? "nl" : "lin"}] $id $vc

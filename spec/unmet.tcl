@@ -45,9 +45,9 @@ figure asup_rej corner ff temp -40 view pex value 7.88 issue 17 \
 figure supp_blk corner ff temp -40 view sch value 16.96 issue 15 \
     reason {at the steady state (issue 24: warm short form; 20 us reference 17.01 dB), 1.89 V, code vc 34 id 13: the null stays at vc 34 (vc 33 / 35 worse) and is 17 dB deep}
 figure gss_drop corner ss temp 85 view sch value 9.92 issue 15 \
-    reason {at the steady state (issue 24: warm short form; 20 us reference 9.55 dB), code vc 38 id 10 at 1.71 V: the TIA inputs settle at 0.845 V and nis_gm's outputs 0.16 V higher than the cold short form read them; 5.95 dB of it at nis_gm's output (SIRRF)}
+    reason {at the steady state (20 us reference 9.55 dB), code vc 38 id 10 at 1.71 V: nis_gm alone at RF drops 4.6-4.9 dB; the LO handover's gap (nis_gm's outputs floating at every phase change) adds 2.6 dB (ideal pulses: 7.32, lo_and4 drivers resized: 8.32), the tails' headroom at 1.71 V the rest (docs/receiver.md, issue 15 second part)}
 figure gss_drop corner tt temp 27 view sch value 6.81 issue 15 \
-    reason {at the steady state (issue 24: warm short form; 20 us reference 6.64 dB; the cold 0.3 + 1 us form read 5.46), code vc 36 id 11: the wanted falls as the TIA inputs' common mode settles higher than the cold start put it (docs/receiver.md, Settling)}
+    reason {at the steady state (20 us reference 6.64 dB), code vc 36 id 11: the LO handover's gap leaves nis_gm's outputs floating at every phase change; with ideal pulses 5.20 dB, with lo_and4's drivers resized to cross above vdd/2 5.69 dB (that fails the LO bench's vdd/2 overlap check, to be corrected to the switches' turn-on level with issue 18; docs/receiver.md, issue 15 second part)}
 figure supp_blk corner ss temp 85 view sch value 15.95 issue 15 \
     reason {at the steady state (issue 24: warm short form; 20 us reference 15.92 dB; the cold 0.3 + 1 us form read 25.82): the null moves with the TIA input CM, deep (about 38 dB) near 0.65-0.75 V and shallow at the settled 0.845 V (docs/receiver.md, Settling)}
 figure i_rf corner ff temp -40 view sch value 10.33 issue 15 \

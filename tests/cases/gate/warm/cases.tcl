@@ -19,6 +19,12 @@ variable cases {
     near_other_word ACCEPT {dict set d WARM near; dict set d WORD 11011100101} {}
     near_other_lo   REFUSE {dict set d WARM near; dict set d WORD 11011100101; dict set d LO 0.9e9} {WARM=near.*stale}
     near_other_cell REFUSE {dict set d WARM near; dict set d WORD 11011100101; changed_cell nis_gm} {WARM=near.*stale}
+    level_other_pb  ACCEPT {dict set d WARM level; dict set d PB -3}        {}
+    level_other_pb_word ACCEPT {dict set d WARM level; dict set d PB 2; dict set d WORD 11011100101} {}
+    level_other_lo  REFUSE {dict set d WARM level; dict set d PB -3; dict set d LO 0.9e9} {WARM=level.*stale}
+    level_other_cell REFUSE {dict set d WARM level; dict set d PB -3; changed_cell nis_gm} {WARM=level.*stale}
+    level_other_mode REFUSE {dict set d WARM level; dict set d PB -3; dict set d MODE lin} {warm start missing.*lin_0}
+    stale_pb        REFUSE {dict set d PB -3}                                {stale.*make rx-warm.tt.27}
     stale_word      REFUSE {dict set d WORD 11011100101}                     {stale.*make rx-warm.tt.27}
     stale_lo        REFUSE {dict set d LO 0.9e9}                             {stale}
     stale_supply    REFUSE {dict set d VDD 1.71}                             {stale}

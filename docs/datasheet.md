@@ -147,7 +147,7 @@ Signed values where the measurement is signed; the spec line holds the worst mag
 
 ## Plots
 
-!nis dc tt(img/nis_dc_tt.png)
+![nis dc tt](img/nis_dc_tt.png)
 
-!nis gain tt(img/nis_gain_tt.png)
+![nis gain tt](img/nis_gain_tt.png)
 

@@ -557,12 +557,226 @@ moves its null down with it: VOCM 0.55 V gives 16.3/5.88, 20.0/5.73,
 28.9/6.90. This is a lead for the TIA input common-mode loop (issues 15 and
 26), not a result in the receiver.
 
+## Issue 15, second part: where the wanted gain goes (2026-12-17)
+
+Still not done: no circuit or code changed in this part. These are the
+measurements that say which change comes next, and the notch over blocker
+level, with a make target of its own. All runs below are on the landed cells
+unless a row names a change. A change was tried in a copy of the cells under
+/work/x15 (outside the repository), run by the SIR bench with CELLDIR and the
+good receiver's warm files (WARM=fault), and held to the settledness gate like
+every run (a run that did not settle is reported as such). Figures are at the
+I output as the SIR bench prints them, supp_blk / gss_drop in dB, against the
+same variant's own linear runs.
+
+### nis_gm alone: the common-gate currents clip at the tail current
+
+The DC transfer (tb_nis_gm_dc, linear mode, tt 27, Id 3.0 mA, outputs through
+the static switch and 50 ohm into 0.895 V), with the device currents saved:
+
+- At rest each CG device carries 0.68-0.70 mA and the top tail sources 2.71
+  mA (its nominal 3.0 mA less what its 135 ohm poly degeneration and the lvt
+  pfet leave at stp = 1.14 V).
+- At the 0 dBm blocker's peak (EMF/2 = 0.447 V) the source asks about 4.5 mA
+  of each side. The CG device that takes it stops at 3.3-3.4 mA, where the
+  other tail runs dry. The top tail itself falls to 1.98 mA where stp rises to
+  1.40 V.
+- The input pins then swing almost the whole EMF: rfp reaches 1.13 V from 0.69.
+- The linear mode's G_SS with the blocker is 7.7 dB below G_lin,0 (the
+  proxy's "alt" column). The nonlinear mode loses its wanted gain in the same
+  clipped region, at the blocker's peaks.
+
+### Knobs of nis_gm, DC proxy and RF transient
+
+The DC proxy is analysis/nis_dc.tcl at the receiver's Id, VOCM at the
+receiver's TIA input CM, RLOAD 50 ohm. The RF transient is
+analysis/nis_tran.tcl: nis_gm alone, static switch, 0 dBm blocker at 790 MHz,
+the wanted at 800 MHz, VOCM the receiver's mean output level (tt 0.845 V, ss
+0.749 V). Each cell gives supp_blk / gss_drop at the Vc (V) of deepest
+suppression among those tried: Vc 0.17-0.25 V in 5-10 mV steps.
+
+| variant | DC tt 27 | DC ss 85 | RF tt 27 | RF ss 85 |
+|---|---|---|---|---|
+| as built (pairs W 160, dp 0.15, dn 0.2 V) | 56.2 / 6.36 (0.20) | 39.3 / 7.63 (0.21) | 32.4 / 3.83 (0.19) | 30.2 / 4.87 (0.21) |
+| Id 3.5 mA | 29.0 / 5.76 (0.20) | - | - | - |
+| Id 4.0 / 4.5 mA | 31.4 / 7.77, 36.6 / 8.69 (0.20) | - | - | - |
+| Id 2.0 / 2.25 / 2.5 mA (ss) | - | 36.1 / 10.08, 35.2 / 8.84, 39.7 / 8.14 | - | - |
+| top tails' degeneration halved (l 45 to 22.5) | - | 29.8 / 7.66 (0.21) | - | - |
+| both tails' degeneration halved | - | 29.7 / 7.42 (0.20) | - | - |
+| offset pairs W 80 | 27.2 / 5.82 (0.21) | 35.4 / 7.17 (0.21) | 22.6 / 4.81 (0.20) | 19.2 / 5.75 (0.21) |
+| pairs W 80, dp 0.25 V | 25.5 / 5.62 (0.21) | 41.3 / 7.16 (0.21) | 25.1 / 4.89 (0.20) | 19.3 / 5.89 (0.21) |
+| pairs W 80, dn 0.3 V | 28.8 / 7.15 (0.21) | 32.1 / 7.23 (0.21) | - | - |
+| pairs W 40 | 33.1 / 6.13 (0.21) | 30.7 / 8.03 (0.21) | 18.0 / 6.19 (0.20) | 16.3 / 7.05 (0.21) |
+| pairs W 320 | 23.4 / 7.11 (0.19) | 26.0 / 8.70 (0.21) | - | - |
+
+(ss 85 at Id 2.75 mA, tt 27 at 3.0 mA unless the row says otherwise.)
+
+- **A higher Id does not buy the drop back.** At tt the proxy's drop is
+  lowest at 3.5 mA and grows above it. At ss it grows for Id below 2.75 mA
+  and for Id above 3.0 mA, even with the degeneration halved. The tails'
+  headroom eats the extra current: i_rf of nis_gm rises 6.42, 6.91, 7.21,
+  7.37 mA for Id 3.0, 3.5, 4.0, 4.5 mA.
+- **The DC proxy points the wrong way for the pairs.** Narrower offset pairs
+  lower the proxy's drop by 0.5 dB at both corners. At RF they raise it by
+  0.9-2.4 dB and make the null shallower. The gate-delay resistors are sized
+  for the W 160 pairs. So the DC proxy is no guide to nis_gm at 0.8 GHz.
+  Cell changes are judged on the RF transient and the receiver.
+- **nis_gm alone at RF drops 3.6-3.8 dB at tt and 4.6-4.9 dB at ss.** The
+  receiver at the same codes drops 6.81 and 9.92 dB. So 3-5 dB of gss_drop
+  arises where nis_gm meets the mixer and the TIAs, not inside nis_gm.
+
+### In the receiver: the LO handover leaves nis_gm's outputs floating
+
+Node voltages of the receiver's own nonlinear 0 dBm run (the short form,
+window 0.7-1.7 us, the deck of make test with the nets written):
+
+| | gop mean (min-max) | TIA inputs mean (min-max) | stp (min-max) | sbp (min-max) |
+|---|---|---|---|---|
+| tt 27, lin0 (no blocker) | 0.831 (0.759-0.873) | 0.894 (0.888-0.901) | 1.118-1.146 | 0.406-0.445 |
+| tt 27, nl_0 | 0.845 (0.643-0.965) | 0.895 (0.873-0.910) | 0.645-1.319 | 0.203-0.775 |
+| ss 85, nl_0 | 0.749 (0.496-0.878) | 0.847 (0.825-0.871) | 0.586-1.291 | 0.195-0.743 |
+
+- nis_gm's outputs (gop) dip by about 0.2 V for less than 0.1 ns once or
+  twice per LO period, while the TIA inputs behind the switches hold within
+  20 mV.
+- At ss 85 the dips pull the outputs' mean 0.1 V below the TIA inputs'.
+- The bottom pair sources (sbp) reach 0.74-0.78 V while gop is down at
+  0.5-0.65 V. The NMOS offset pairs then leave saturation, or conduct
+  backwards, at the blocker's peaks.
+
+The LO bench on the landed lo_and4 (tt 27, 1.8 V, mixer4 as load):
+- duty 21.7-22.1 % at vdd/2;
+- the handover leaves a gap of 34.5 ps at vdd/2 and 11.1 ps at vdd/4;
+- rise 71.8 ps, fall 30.8 ps.
+
+The switches' sources sit at the TIA inputs, 0.85-0.9 V, so a switch conducts
+only once its gate is about a threshold above that: roughly 1.3 V, 0.72 vdd.
+There the gap is wider than at vdd/2. At every handover, nis_gm's outputs
+see no path for the gap's length.
+
+The receiver with one thing changed (table codes; tt 27 / ss 85 / ff -40):
+
+| change (exploration copy) | tt 27 | ss 85 | ff -40 | linear gain (lin0 wanted) |
+|---|---|---|---|---|
+| none (make test) | 20.41 / 6.81 | 15.95 / 9.92 | 16.96 / 4.44 | -26.64 / -26.87 dBV |
+| ideal LO pulses (LOPATH=ideal: 40 ps edges, each phase at full swing when the next starts to fall) | 20.45 / 5.20 | 17.02 / 7.32 | 16.30 / 4.58 | -26.49 / -26.68 |
+| lo_and4 drivers resized (pfet 36, nfet 6: overlap +18 ps at vdd/2, +48 ps at vdd/4; real LO path) | 20.61 / 5.69 | 16.54 / 8.32 | - | -26.47 / -26.69 |
+| lo_and4 drivers pfet 48, nfet 6 (overlap +24.8 ps at vdd/2) | - | 16.60 / 8.08 | - | - |
+| 2 pF MIM from each nis_gm output to vssa | 19.00 / 5.05 | 14.04 / 7.07 | - | -28.68 / -29.91 |
+| 100 pF (ideal, exploration only) across each TIA's inputs | 22.15 / 6.11 | 18.88 / 9.69 | - | -26.43 / -26.62 |
+| ideal LO pulses and the 100 pF | - | 19.43 / 6.74 | - | - |
+| mixer switches twice as wide (W 120) | 19.81 / 6.94 | - | - | -26.64 / - |
+
+- **The LO handover is the largest single term.** With ideal pulses, the
+  nonlinear wanted rises 1.8 dB at tt and 2.6 dB at ss. The linear gain does
+  not move. gss_drop at tt then meets its limit (5.20 dB).
+- **lo_and4's drivers, resized so that adjacent phases cross above vdd/2,
+  take most of that on the real LO path:** tt 5.69 dB (both rows met at the
+  table code), ss 8.32 dB. The I/Q error stays 0.002-0.003 deg and I(vddlo)
+  3.25 mA at 0.9 GHz. But the LO bench's overlap check holds the phases at
+  vdd/2 to 0 ps (lob::overlap_check, "overlapping phases short the I and Q
+  paths"), and these drivers fail it by design.
+  - What the field holds a 25 % mixer to is that no two switches conduct at
+    once. With the switches' sources at the TIA inputs' common mode, that
+    level is the switch's turn-on voltage, not vdd/2.
+  - Correcting the check toward that (the limit stays 0 ps of simultaneous
+    conduction) belongs with the LO path's redesign after extraction
+    (issue 18). That issue redraws lo_and4 anyway.
+- **A capacitor at nis_gm's outputs is no cure.** 2 pF each costs 2-3 dB of
+  linear gain. The nonlinear wanted does not move (-33.73 against -33.45
+  dBV), so the drop falls only by the gain lost.
+- **More TIA input capacitance helps little:** 0.7 dB at tt, 0.2 dB at ss.
+  Wider mixer switches do not help.
+- **ss 85 stays 1.3-2.3 dB over the drop's limit with ideal pulses alone.**
+  Ideal pulses plus 100 pF more across the TIA inputs give 19.43 / 6.74:
+  within 0.8 dB of the drop's limit, with supp_blk short of 20 at the table's
+  code.
+- **ff -40's null stays at 16-17 dB whatever the LO.**
+- Those last steps take nis_gm itself: the tails' headroom at 1.71 V and the
+  null at cold fast, judged at RF, not in the DC proxy. The next cells to
+  change are lo_and4 (the handover) and the TIA input network (issue 20's
+  MOS capacitors give the capacitance without the area).
+- **The issue's DC proxy cannot hold supp_blk within 1.5 dB (the XCHECK it
+  asks for).** With the 50 ohm load at the receiver's common mode, at the
+  table codes, the proxy gives:
+
+  | corner | proxy supp_blk / gss_drop | receiver | supp_blk gap |
+  |---|---|---|---|
+  | tt 27 | 16.8 / 6.74 | 20.41 / 6.81 | 3.6 dB |
+  | ss 85 | 19.0 / 8.00 | 15.95 / 9.92 | 3.1 dB (gss_drop 1.9 dB) |
+  | ff -40 | 14.8 / 3.70 | 16.96 / 4.44 | 2.2 dB |
+
+  The null is an RF quantity: the gate-delay resistors and C_M set it at
+  0.8 GHz. And as above, the proxy's direction for the pairs is wrong. The
+  Monte Carlo lines of supp_blk and gss_drop therefore stay on the DC
+  transfer of nis_gm alone, printed as that. The end-to-end Monte Carlo (make,
+  tt_mm, 5 seeds) is what the issue asks for in their place, once the rows
+  are met at the nominal corner.
+
+### The notch over blocker level (`make rx-notch.<c>.<t>`)
+
+analysis/rx_notch.tcl runs, at each level of NOTCH_PBS and each Vc code of
+NOTCH_VCS, the linear and nonlinear short forms. Each starts warm from the
+same mode's 0 dBm 20 us run: WARM=level, which holds the cells and the rest
+of the stimulus and lets the blocker level and the word differ (make
+gate-warm has the cases). Every run is gated.
+
+Runs at each corner's receiver code (the table's), -5 to +6 dBm in 1 dB
+steps. make -j6 rx-notch.ss.85 rx-notch.ff.-40 and make -j2 rx-notch.tt.27,
+2026-12-17. Every run passed the gate. Each took 260-516 s of one core, with
+8 runs sharing 8 cores. 25 runs a corner: the 22 of the levels and codes,
+and make test's three 0 dBm runs, which the target runs again.
+
+| blocker (dBm) | tt 27 (vc 36): linear blocker dBV, supp_blk / gss_drop | ss 85 (vc 38) | ff -40 (vc 34) |
+|---|---|---|---|
+| -5 | -3.74: 3.30 / 15.73 | -4.17: 4.31 / 21.08 | -1.82: 3.26 / 13.00 |
+| -4 | -3.02: 4.23 / 23.26 | -3.53: 5.34 / 23.32 | -1.16: 3.95 / 17.77 |
+| -3 | -2.38: 5.54 / 30.69 | -3.02: 6.82 / 21.20 | -0.52: 4.98 / 28.32 |
+| -2 | -1.79: 7.70 / 14.34 | -2.62: 9.57 / 12.71 | 0.08: 6.66 / 15.82 |
+| -1 | -1.31: 13.16 / 8.67 | -2.30: 16.65 / 9.57 | 0.63: 10.37 / 8.74 |
+| 0 | -0.94: **20.41** / 6.81 | -2.05: 15.95 / 9.92 | 1.07: 16.96 / 4.44 |
+| 1 | -0.66: 8.96 / 9.83 | -1.88: 9.94 / 13.03 | 1.37: 8.63 / 5.31 |
+| 2 | -0.45: 6.08 / 13.20 | -1.78: 7.75 / 17.16 | 1.57: 5.21 / 9.92 |
+| 3 | -0.37: 5.05 / 17.68 | -1.77: 6.81 / 22.47 | 1.72: 4.10 / 17.50 |
+| 4 | -0.32: 4.82 / 19.73 | -1.86: 6.44 / 26.34 | 1.80: 3.88 / 24.72 |
+| 5 | -0.39: 5.03 / 21.30 | -2.09: 6.38 / 21.32 | 1.83: 4.18 / 20.43 |
+| 6 | -0.63: 5.60 / 18.86 | -2.55: 6.51 / 20.84 | 1.75: 4.93 / 24.82 |
+
+| corner | supp_blk >= 20 dB over | deepest |
+|---|---|---|
+| tt 27 (vc 36) | 0 dBm only | 20.41 dB at 0 dBm |
+| ss 85 (vc 38) | no level | 16.65 dB at -1 dBm |
+| ff -40 (vc 34) | no level | 16.96 dB at 0 dBm |
+| thesis (40 nm, LO 1.5 GHz, measured with Vc and Id set per blocker level: its Fig. 5.9(d), Table 5.1) | -4.4 to 9.6 dBm; >= 38 dB over 0 to 9.6 dBm | |
+
+- One dB of level on either side of the null costs 7-11 dB of suppression
+  at tt. The notch is as narrow as the issue found it.
+- Away from the null the nonlinear mode suppresses only 3-10 dB. Its wanted
+  falls 8.7-30 dB, because at other levels the zig-zag puts the wanted on
+  the steep branch or in the clipped region.
+- ss 85's null sits at -1 dBm at the table code.
+- A level table needs a code per level. At tt and -1 dBm, vc 35 gave 16.2 dB
+  and vc 37 11.1 dB (analysis/rx_notch.tcl run; the null moves down in Vc as
+  the level falls). The thesis's range is such a table, not one code. Ours
+  is too narrow a notch to tabulate in 1 dB steps. The circuit changes above
+  come first.
+
+![notch tt 27](img/rx_notch_tt_27.png)
+![notch ss 85](img/rx_notch_ss_85.png)
+![notch ff -40](img/rx_notch_ff_-40.png)
+
+(Drawn for this page from the runs above. `make` redraws them into the
+datasheet from its own runs.)
+
 ## Open
 
 - At the steady state (Settling) supp_blk fails at ss 85 and ff -40 and
-  gss_drop at ss 85 (the list has the figures). The null depends on the common
-  mode the TIAs hold nis_gm's outputs at (the hold runs above), and the codes
-  were searched on a transient: issue 15.
+  gss_drop at tt 27 and ss 85 (the list has the figures): issue 15. Its
+  second part above names the cells to change next. lo_and4's handover comes
+  first, with the LO bench's overlap check moved to the switches' turn-on
+  level. Then the TIA input network and nis_gm's tails at ss 85. Each cell
+  change needs new 20 us references at the three corners (make rx-warm, 13
+  runs of 80-120 min) before make test can run it.
 - asup_rej fails at every CI corner (worst 7.3 / 7.3 / 4.9 dB): the budget above
   (every vdda group over the limit on its own; the CM at the shared TIA inputs
   and the TIAs' own output stages convert it).
