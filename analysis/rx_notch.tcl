@@ -90,6 +90,11 @@ namespace eval notch {
         }
         return $g
     }
+    # supp_blk's verdict at one level: 1 meets the table's limit, 0 does not
+    proc meets {supp} {
+        lassign [tbl::spec::bound supp_blk] op lim
+        expr {[tbl::spec::holds $op $supp $lim] ? 1 : 0}
+    }
     # the contiguous range of levels around 0 dBm (or the nearest judged
     # level to it) where ok holds; {} if none
     proc width {pbs oks} {
@@ -167,7 +172,7 @@ switch -- $cmd {
                     if {[catch {rx::settled $rn $kn} why]} { set col "unsettled" } elseif {$bl eq ""} { set col "no linear" } else {
                         set supp [expr {$bl - [rxfit::db [dict get $rn blocker_i]]}]
                         set drop [expr {$g0 - [rxfit::db [dict get $rn wanted_i]]}]
-                        set ok [expr {[tbl::spec::holds $sop $supp $slim] ? 1 : 0}]
+                        set ok [notch::meets $supp]
                         set judged 1
                         set col [format "%.2f/%.2f" $supp $drop]
                         lappend pts($vc) $pb $supp
@@ -219,6 +224,15 @@ switch -- $cmd {
         foreach {name pbs oks want} $nc::cases {
             incr n
             set got [notch::width $pbs $oks]
+            set ok [expr {$got eq $want}]
+            if {!$ok} { incr nbad }
+            puts "GATE notch_$name: range {$got}, wants {$want} [expr {$ok ? "PASS" : "FAIL"}]"
+        }
+        # the verdict at the limit: supp_blk values just past and at it,
+        # and one level alone just past among levels that meet
+        foreach {name supps want} $nc::verdicts {
+            incr n
+            set got [notch::width [lrange {-2 -1 0 1 2} 0 [expr {[llength $supps] - 1}]] [lmap v $supps {notch::meets $v}]]
             set ok [expr {$got eq $want}]
             if {!$ok} { incr nbad }
             puts "GATE notch_$name: range {$got}, wants {$want} [expr {$ok ? "PASS" : "FAIL"}]"

@@ -17,3 +17,12 @@ variable cases {
     zero_fails_tie  {-2 -1 0 1 2}     {1 1 0 1 1}     {-2 -1}
     half_steps      {-1 -0.5 0 0.5 1} {0 1 1 1 0}     {-0.5 0.5}
 }
+# The verdict at the limit (supp_blk >= 20 dB, spec/table.tcl): supp_blk
+# values at the levels -2 .. 2 dBm through notch::meets, then the width.
+variable verdicts {
+    at_limit        {20.0 20.0 20.0 20.0 20.0}  {-2 2}
+    zero_just_below {25 25 19.99 25 25}         {-2 -1}
+    low_just_below  {19.99 25 25 25 25}         {-1 2}
+    high_just_below {25 25 25 25 19.99}         {-2 1}
+    all_just_below  {19.99 19.99 19.99 19.99 19.99} {}
+}
