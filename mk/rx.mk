@@ -263,8 +263,9 @@ rx-tunerun.%:
 # (WARM=level), gated; supp_blk per level and code, the range of levels that
 # meets its limit, the thesis's beside, and the code that holds each level
 # (build/notch/rx_notch_<c>_<t>.txt, .svg). Not in make test: 22 runs of
-# 6-9 min of one core at the defaults. 0 dBm at the table code is make test's
-# own run.   e.g. make -j6 rx-notch.tt.27 NOTCH_VCS=37
+# 260-600 s of one core at the defaults (2026-12-17, 8 runs on 8 cores), and
+# make test's three 0 dBm runs again (they stand for the table code at 0 dBm).
+#   e.g. make -j6 rx-notch.tt.27 NOTCH_VCS=37
 NOTCH_PBS ?=
 NOTCH_VCS ?=
 rx-notch.%: rx-run.%.lin0 rx-run.%.lin_0 rx-run.%.nl_0 $$(shell $(TCLSH) analysis/rx_notch.tcl list CORNER=$$(call rx_c,$$*) TEMP=$$(call rx_t,$$*) PBS="$(NOTCH_PBS)" VCS="$(NOTCH_VCS)")

@@ -206,8 +206,8 @@ the table's linear runs; it prints each code's supp_blk and gss_drop and the
 best code's spec/codes.tcl entry (build/tune/). `analysis/nis_dc.tcl` takes
 `VOCM=` and `RLOAD=` for the DC proxy at the receiver's common mode and with a
 load at its outputs (docs/receiver.md, "Toward issue 15").
-`make rx-notch.<c>.<t>` (in `make`, not in make test: 22 runs of 6-9 min of
-one core at the defaults) measures the notch's width over blocker level: at
+`make rx-notch.<c>.<t>` (in `make`, not in make test: 22 runs of 260-600 s
+of one core at the defaults, and make test's three 0 dBm runs again) measures the notch's width over blocker level: at
 each level of `NOTCH_PBS` (default -5 .. 6 dBm) the linear run and the
 nonlinear run of each Vc code of `NOTCH_VCS` (default the receiver table's),
 warm from the same mode's 0 dBm 20 us run (WARM=level), gated; it prints

@@ -660,7 +660,9 @@ The receiver with one thing changed (table codes; tt 27 / ss 85 / ff -40):
 |---|---|---|---|---|
 | none (make test) | 20.41 / 6.81 | 15.95 / 9.92 | 16.96 / 4.44 | -26.64 / -26.87 dBV |
 | ideal LO pulses (LOPATH=ideal: 40 ps edges, each phase at full swing when the next starts to fall) | 20.45 / 5.20 | 17.02 / 7.32 | 16.30 / 4.58 | -26.49 / -26.68 |
-| lo_and4 drivers resized (pfet 36, nfet 6: overlap +18 ps at vdd/2, +48 ps at vdd/4; real LO path) | 20.61 / 5.69 | 16.54 / 8.32 | - | -26.47 / -26.69 |
+| lo_and4 drivers resized (pfet 36, nfet 6: overlap +18 ps at vdd/2, +48 ps at vdd/4; real LO path) | 20.61 / 5.69 | 16.54 / 8.32 | 16.62 / 4.34 | -26.47 / -26.69 |
+| lo_and4 drivers pfet 36, nfet 9 (overlap at vdd/2 at 0.9 GHz: tt -0.6 ps, ss -12.0, ff +6.9) | 20.48 / 5.86 | 16.40 / 8.69 | - | -26.48 / - |
+| lo_and4 drivers pfet 36, nfet 12 (overlap at vdd/2 at 0.9 GHz: tt -11.6 ps, ss -25.9, ff -1.8: the present check passes; I/Q 0.002-0.009 deg, I(vddlo) 3.11-3.55 mA) | 20.42 / 5.47 | 16.28 / 9.00 | - | - |
 | lo_and4 drivers pfet 48, nfet 6 (overlap +24.8 ps at vdd/2) | - | 16.60 / 8.08 | - | - |
 | 2 pF MIM from each nis_gm output to vssa | 19.00 / 5.05 | 14.04 / 7.07 | - | -28.68 / -29.91 |
 | 100 pF (ideal, exploration only) across each TIA's inputs | 22.15 / 6.11 | 18.88 / 9.69 | - | -26.43 / -26.62 |
@@ -755,9 +757,11 @@ and make test's three 0 dBm runs, which the target runs again.
   falls 8.7-30 dB, because at other levels the zig-zag puts the wanted on
   the steep branch or in the clipped region.
 - ss 85's null sits at -1 dBm at the table code.
-- A level table needs a code per level. At tt and -1 dBm, vc 35 gave 16.2 dB
-  and vc 37 11.1 dB (analysis/rx_notch.tcl run; the null moves down in Vc as
-  the level falls). The thesis's range is such a table, not one code. Ours
+- A level table needs a code per level (analysis/rx_notch.tcl run, tt 27):
+  - at -1 dBm: vc 35 16.2 dB, vc 36 13.2, vc 37 11.1;
+  - at +1 dBm: vc 35 8.0 dB, vc 36 9.0, vc 37 10.1.
+
+  The null moves down in Vc as the level falls, and up as it rises. The thesis's range is such a table, not one code. Ours
   is too narrow a notch to tabulate in 1 dB steps. The circuit changes above
   come first.
 
