@@ -7,9 +7,8 @@
 #        tclsh analysis/rx_notch.tcl report CORNER=c TEMP=t [PBS=..] [VCS=..]
 #        tclsh analysis/rx_notch.tcl selftest   (the width on planted verdicts)
 #   list    the make goals (rx-notchrun.<c>.<t>.<mode>.<vc>.<level tag>)
-#   run     one case at one blocker level: the short form, warm from the same
-#           mode's 0 dBm 20 us run (WARM=level: its word and level not held),
-#           gated; the nonlinear run with the word of Vc code VC at the
+#   run     one case at one blocker level: the short form, started cold
+#           (issue 31), gated; the nonlinear run with the word of Vc code VC at the
 #           receiver table's Id (default: the table's code), the linear run
 #           with the table's linear word; .res under notch_ (linear) or
 #           notch<vc>_ (nonlinear). At 0 dBm with the table's code, make
@@ -130,7 +129,7 @@ switch -- $cmd {
             set word [notch::bits [dict get $d ID0] $vc]
         }
         set r [exec tclsh [file join $::ROOT checks rx_bench.tcl] run ${mode}_[notch::tag $pb] CORNER=$c TEMP=$t \
-            LEN=short MODE=$mode PB=$pb WARM=level WORD=$word RXNAME=[notch::pfx $mode $vc] 2>@1]
+            LEN=short MODE=$mode PB=$pb WARM=0 WORD=$word RXNAME=[notch::pfx $mode $vc] 2>@1]
         puts $r
     }
     report {
@@ -143,7 +142,7 @@ switch -- $cmd {
         set pbs [lsort -real [dict get $d PBS]]
         set vcs [dict get $d VCS]
         set out [list "# notch width at $c $t C (analysis/rx_notch.tcl, [clock format [clock seconds] -format %Y-%m-%d -gmt 1]): SIR bench," \
-            "# short form warm from the same mode's 0 dBm 20 us run (WARM=level), gated; supp_blk = linear blocker" \
+            "# short form started cold, gated; supp_blk = linear blocker" \
             "# over nonlinear at the same level, gss_drop = lin0's wanted ([format %.2f $g0] dBV) over the nonlinear wanted;" \
             "# Id code [dict get $d ID0] ([format %.2f [ctrlword::id_of [dict get $d ID0]]] mA); limits supp_blk $sop$slim dB, gss_drop $gop$glim dB" \
             [format "%-8s %-10s %s" PB(dBm) lin_blk [join [lmap vc $vcs {format "%-17s" "vc$vc supp/drop"}] " "]]]

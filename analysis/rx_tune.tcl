@@ -7,8 +7,8 @@
 #        tclsh analysis/rx_tune.tcl report CORNER=c TEMP=t [VCS=..] [IDS=..]
 #   list    the make goals of the search (rx-tunerun.<c>.<t>.<id>.<vc>)
 #   run     the nonlinear 0 dBm run (case nl_0) of one code: the short form,
-#           started warm from the table code's 20 us run (WARM=near: another
-#           word of the same cells and stimulus), the word given to the run
+#           started cold (issue 31: the receiver settles within the short
+#           form's 0.7 us start-up), the word given to the run
 #           (WORD=, not written through the register: the table's word is,
 #           in make test); its .res under the name tune<id>v<vc>_
 #   report  each code's supp_blk (the table code's lin_0 blocker against this
@@ -73,7 +73,7 @@ switch -- $cmd {
         foreach k {ID VC} { if {![dict exists $d $k]} { error "run: $k not given" } }
         set id [dict get $d ID]; set vc [dict get $d VC]
         set r [exec tclsh [file join $::ROOT checks rx_bench.tcl] run nl_0 CORNER=[dict get $d CORNER] TEMP=[dict get $d TEMP] \
-            LEN=[dict get $d LEN] MODE=nl PB=0 WARM=near WORD=[bits $id $vc] RXNAME=[pfx $id $vc] 2>@1]
+            LEN=[dict get $d LEN] MODE=nl PB=0 WARM=0 WORD=[bits $id $vc] RXNAME=[pfx $id $vc] 2>@1]
         puts $r
     }
     report {
@@ -87,7 +87,7 @@ switch -- $cmd {
         set bl [rxfit::db [dict get $rl blocker_i]]
         set rows {}; set best ""; set nmiss 0; set njudged 0
         set out [list "# receiver code search at $c $t C (analysis/rx_tune.tcl, [clock format [clock seconds] -format %Y-%m-%d -gmt 1]):" \
-            "# nonlinear 0 dBm runs of each code, short form warm from the table code's 20 us run (WARM=near)," \
+            "# nonlinear 0 dBm runs of each code, short form started cold," \
             "# gated; supp_blk against the table's lin_0 (blocker [format %.2f $bl] dBV), gss_drop against its lin0" \
             "# (wanted [format %.2f $g0] dBV); limits supp_blk $sop$slim dB, gss_drop $gop$glim dB" \
             [format "%-4s %-4s %-8s %-8s %-9s %-9s %s" id vc Vc(V) Id(mA) supp_blk gss_drop verdict]]
@@ -123,7 +123,7 @@ switch -- $cmd {
             lappend out "RXTUNE $c $t: no code searched meets both rows: the circuit must change (issue 15), not the code"
         } else {
             lassign $best id vc supp drop
-            lappend out [format "RXTUNE %s %s: best id %d vc %d (Vc %.3f V, Id %.2f mA): supp_blk %.2f dB, gss_drop %.2f dB; spec/codes.tcl rx_table entry {%s %s} {%.3f %s} (new 20 us references: make rx-warm.%s.%s)" \
+            lappend out [format "RXTUNE %s %s: best id %d vc %d (Vc %.3f V, Id %.2f mA): supp_blk %.2f dB, gss_drop %.2f dB; spec/codes.tcl rx_table entry {%s %s} {%.3f %s} (new 10 us references: make rx-ref.%s.%s)" \
                 $c $t $id $vc [ctrlword::vc_of $vc] [ctrlword::id_of $id] $supp $drop $c $t [ctrlword::vc_of $vc] [ctrlword::id_of $id] $c $t]
         }
         file mkdir [file join $::ROOT build tune]

@@ -2,7 +2,8 @@
 *
 * Two-stage Miller op-amp with class-AB output stages and output common-mode
 * feedback, RC feedback from kit high-resistance poly and MIM caps, and an
-* input common-mode current loop (PI: slow OTA + capacitive feed-forward).
+* input common-mode current loop (PI: OTA + capacitive feed-forward, class-AB
+* sources and sinks; revision B).
 * Every bias gate sits behind an RC low-pass, so at 1 MHz the bias currents do
 * not follow vdda.
 *
@@ -30,24 +31,34 @@
 *    Miller caps with nulling resistors as before.
 *  - Output CMFB: outputs averaged by two xhigh-po resistors, compared with
 *    vref by an NMOS pair whose diode mirrors onto the first-stage loads.
-*  - Input CM loop: nis_gm's DC output currents are not balanced; at tt 27 C
-*    each TIA input has to source ~240 uA net into the mixer (ff -40: ~140;
-*    fs 27: ~-90; sf 27: more than 370 uA). Each input gets a fixed PMOS source
-*    (W=96 L=2, ~370 uA, gate from pbias) and a degenerated NMOS sink whose
-*    gate vsink is set by a slow 5-transistor OTA (2.5 uA tail) holding the
-*    input CM at vref. Net range per input: +370 uA (sinks off) down to
-*    -90 uA measured at fs 27 C (sinks 460 uA, vsink 1.44 V, near its top).
-*    At sf 27 C the range is not enough: the input CM falls to ~0.42 V (the
-*    previous cell, with 250 uA sources, failed there too).
-*    18 pF MIM from each input to vsink (3.6 pF to vssa) make the sinks follow
-*    the input CM directly at IF: a resistive CM admittance in parallel with the
-*    OTA's integral path (the bare OTA loop looked inductive and resonated
-*    with the input capacitance near 0.6-1 MHz).
+*  - Input CM loop (revision B, issue 31): nis_gm's DC output currents are
+*    not balanced; each TIA input has to source a net current into the mixer
+*    that differs by corner and by blocker (about +130 uA at tt 27 nonlinear,
+*    +270 uA linear with the 0 dBm blocker, about -90 uA at fs 27 and more
+*    than +370 uA at sf 27). Revision A held the inputs with a fixed PMOS
+*    source (~370 uA) and NMOS sinks set by a 5-transistor OTA with a 2.5 uA
+*    tail: the loop took ~4 us (time constant) to settle and ran out of range
+*    at ss 85 with the blocker (inputs at 0.77 V). Revision B:
+*    - a faster error amplifier: the same 5-transistor OTA (vicm against vref,
+*      output vsink) with a 120 uA tail (XMET W=12 from nbias) and W=20 L=1
+*      devices, so that neither slewing nor its integration rate is slow;
+*    - class AB: vsink sets the NMOS sinks (XMS, W=48 L=1, 0.6 um of high-po
+*      degeneration) and, through XMQ -> XQP1/XQP2 -> the diode XQD, which
+*      carries I_r - I_q (I_r = 60 uA from XQR), the PMOS sources (XMSP,
+*      W=96 L=1, x12 of XQD) the other way: the net current into each input
+*      spans about -600 to +550 uA at every corner (+500 uA at ss -40 at
+*      1.71 V), where the fixed source allowed -90 .. +370;
+*    - the 18 pF MIM from each input to vsink (XCS) kept: the proportional
+*      path (the sinks and sources follow the input CM directly at IF); the
+*      OTA's integration onto vsink is the integral path; XCE 1 unit.
+*    Block bench (docs/tia_cm.md, make tia-cm-step): a 50 uA common-mode
+*    current step at each input settles to 1 % of its peak deviation in
+*    90-390 ns over the 15 corners for loads of -300 .. +300 uA per input.
 *  - Bias: 20 uA from vdda through an xhigh-po resistor into an NMOS diode
 *    (nbr). nbias (first-stage tail, CMFB tail, OTA tail) and nbab (class-AB
 *    gates) are copies of nbr through xhigh_po l=200 and NMOS gate caps to vssa;
-*    pbias (PMOS CM sources) is a 40 uA PMOS diode through xhigh_po l=200 and a
-*    PMOS gate cap to vdda; vref = vdda/2 from an xhigh_po l=150 divider with an
+*    (revision A's pbias branch, 40 uA, for the fixed CM sources, is gone: the
+*    sources' gate is now the loop's psrc); vref = vdda/2 from an xhigh_po l=150 divider with an
 *    NMOS gate cap. The currents still follow vdda at DC (~1:1), not at 1 MHz.
 *    (A beta multiplier was tried first: with these sizes its PMOS gate-source
 *    voltage moved 0.5 V per V of vdda even at DC, so it was dropped.)
@@ -74,10 +85,6 @@ XRNF  nbr nbias vssa sky130_fd_pr__res_xhigh_po_0p69 l=200
 XCNF  vssa nbias vssa vssa sky130_fd_pr__nfet_01v8 W=10 L=10 m=8
 XRNF2 nbr nbab vssa sky130_fd_pr__res_xhigh_po_0p69 l=200
 XCNF2 vssa nbab vssa vssa sky130_fd_pr__nfet_01v8 W=10 L=10 m=4
-XMNP  pbr nbias vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=1
-XMPB  pbr pbr vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=2
-XRPF  pbr pbias vssa sky130_fd_pr__res_xhigh_po_0p69 l=200
-XCPF  vdda pbias vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=10 m=8
 * vref = vdda / 2, filtered
 XRV1  vdda vref vssa sky130_fd_pr__res_xhigh_po_0p69 l=150
 XRV2  vref vssa vssa sky130_fd_pr__res_xhigh_po_0p69 l=150
@@ -122,21 +129,28 @@ XCIN  inp inn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=30
 XCIP  inp vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=3
 XCIM  inn vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=3
 
-* --- input common-mode current loop ---
-XMSP1 inp pbias vdda vdda sky130_fd_pr__pfet_01v8 W=96 L=2 nf=16
-XMSP2 inn pbias vdda vdda sky130_fd_pr__pfet_01v8 W=96 L=2 nf=16
+* --- input common-mode current loop (rev B) ---
+XMSP1 inp psrc vdda vdda sky130_fd_pr__pfet_01v8 W=96 L=1 nf=16
+XMSP2 inn psrc vdda vdda sky130_fd_pr__pfet_01v8 W=96 L=1 nf=16
 XRI1  inp vicm vssa sky130_fd_pr__res_xhigh_po_0p69 l=30
 XRI2  inn vicm vssa sky130_fd_pr__res_xhigh_po_0p69 l=30
-XMET  etail nbias vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=4
-XME1  edia vicm etail vssa sky130_fd_pr__nfet_01v8_lvt W=2 L=1
-XME2  vsink vref etail vssa sky130_fd_pr__nfet_01v8_lvt W=2 L=1
-XMED  edia edia vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=1
-XMEM  vsink edia vdda vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=1
-XCE   vsink vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=2
+XMET  etail nbias vssa vssa sky130_fd_pr__nfet_01v8 W=12 L=1 nf=2
+XME1  edia vicm etail vssa sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=4
+XME2  vsink vref etail vssa sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=4
+XMED  edia edia vdda vdda sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4
+XMEM  vsink edia vdda vdda sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4
+XCE   vsink vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=1
 XCS1  inp vsink sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=10
 XCS2  inn vsink sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=10
 XMS1  inp vsink ds1 vssa sky130_fd_pr__nfet_01v8 W=48 L=1 nf=8
-XRD1  ds1 vssa vssa sky130_fd_pr__res_high_po_0p69 l=1
+XRD1  ds1 vssa vssa sky130_fd_pr__res_high_po_0p69 l=0.6
 XMS2  inn vsink ds2 vssa sky130_fd_pr__nfet_01v8 W=48 L=1 nf=8
-XRD2  ds2 vssa vssa sky130_fd_pr__res_high_po_0p69 l=1
+XRD2  ds2 vssa vssa sky130_fd_pr__res_high_po_0p69 l=0.6
+* class AB: the sources follow vsink the other way
+XMQ   pq vsink dq vssa sky130_fd_pr__nfet_01v8 W=4 L=1
+XRQ   dq vssa vssa sky130_fd_pr__res_high_po_0p69 l=3
+XQP1  pq pq vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=1
+XQP2  psrc pq vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=1
+XQR   psrc nbias vssa vssa sky130_fd_pr__nfet_01v8 W=6 L=1
+XQD   psrc psrc vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=1
 .ends tia

@@ -16,7 +16,8 @@ namespace eval wc [list source [file join $root tests cases gate warm cases.tcl]
 set dir [file join $root build gate warm]
 file delete -force $dir
 file mkdir $dir
-set base [rx::settings {CORNER=tt TEMP=27 LEN=short MODE=nl PB=0 WORD=11011100100}]
+# WARM=1 given: since issue 31 the default is a cold start (WARM=0)
+set base [rx::settings {CORNER=tt TEMP=27 LEN=short MODE=nl PB=0 WORD=11011100100 WARM=1}]
 dict set base WARMDIR $dir
 set warm::nets {x1.xti.nbias x1.xti.vref}
 set want {x1.xti.nbias 0.612345 x1.xti.vref 0.9}

@@ -110,29 +110,25 @@ namespace eval rx {
         # clock 0 dBm per side from 50 ohm: the level the LO checks verify
         dict set d CKEMF [expr {sqrt(8.0 * 50.0 * 1e-3)}]
         dict set d TEDGE 40p
-        # short form: warm start (checks/rx_warm.tcl), 0.7 us for the start-up
-        # of the tones through the TIAs (the IF pole and the mixer's switching
-        # average: at ss 85, warm, the wanted read -29.1 dBV over 0.3-0.8 us
-        # and -36.6 over 0.8-1.3 us in nonlinear mode, -36.0 / -36.1 over
-        # 0.7-1.0 / 1.0-1.3 us; docs/receiver.md, Settling), a 0.6 us window
-        # in 2 parts for the settledness gate, 1.3 us in all as before; long
-        # form: a cold start of 20 us, the window the last 4 periods of the
-        # 0.7 MHz wanted IF (14.29-20 us) in 2 parts of 2 periods (in parts of
-        # one period the nonlinear wanted's fit wandered +-0.3 dB at tt 27, I
-        # and Q apart: the fit residual, 22 dB under it, not a settling; in 2
-        # periods 0.23 dB I, 0.28 Q), the slow nets written
-        # (NETS) for the warm start and the settling analysis
+        # short form (issue 31): a cold start (operating point, no .ic), 0.7 us
+        # for the receiver's start-up (the TIAs' input common-mode loop of
+        # revision B settles in under 0.4 us) and the start-up of the tones
+        # through the TIAs (the IF pole), then the fit window in 2 parts for
+        # the settledness gate: 0.6 us, and in the nonlinear runs one whole
+        # period of the 0.7 MHz wanted (1.4286 us), where a shorter window let
+        # DC, a drift and the wanted trade places in the fit (tt 27: gss_drop
+        # 6.38 against 6.81 dB with and without a drift term over 1.0 us).
+        # Long form, the reference: a cold start of ref_us (10 us), fitted
+        # over its last 4 periods of the wanted IF (5.714 us) in 2 parts of 2
+        # periods (in parts of one period the nonlinear wanted's fit wandered
+        # +-0.3 dB at tt 27 in the 20 us runs of revision A: the fit residual,
+        # 22 dB under it, not a settling), the slow nets written (NETS) for
+        # the settling analysis
         set long [expr {[dict get $d LEN] eq "long"}]
-        if {![dict exists $d TSET]} { dict set d TSET [expr {$long ? 14.2857e-6 : [dict get $conv::settle short_tset] * 1e-6}] }
-        # the nonlinear runs' window is longer: their wanted tone stands only
-        # 26 dB over what the fit does not explain, and over 0.6 us windows
-        # started along the 20 us runs it spread -32.55 to -34.30 dBV at tt 27
-        # (reference -33.29), over 1.0 us windows -32.97 to -33.62 (ss 85 and
-        # ff -40 within 0.36 dB of theirs): 1.0 us holds gss_drop to the
-        # reference within 0.5 dB wherever the window starts
+        if {![dict exists $d TSET]} { dict set d TSET [expr {$long ? ([dict get $conv::settle ref_us] - 5.7143) * 1e-6 : [dict get $conv::settle short_tset] * 1e-6}] }
         if {![dict exists $d TWIN]} { dict set d TWIN [expr {$long ? 5.7143e-6 : [dict get $conv::settle [expr {[dict get $d MODE] eq "nl" ? "short_twin_nl" : "short_twin"}]] * 1e-6}] }
         if {![dict exists $d NPARTS]} { dict set d NPARTS 2 }
-        if {![dict exists $d WARM]} { dict set d WARM [expr {$long ? 0 : 1}] }
+        if {![dict exists $d WARM]} { dict set d WARM 0 }
         if {![dict exists $d NETS]} { dict set d NETS $long }
         dict set d TSTOP [expr {[dict get $d TSET] + [dict get $d TWIN]}]
         # max step and the linearize grid: 1/64 of the LO period
@@ -510,7 +506,7 @@ XAND li lq lib lqb lo0 lo1 lo2 lo3 vddlo vsslo lo_and4}]
     proc slownets {} {
         set n {}
         foreach t {xti xtq} {
-            foreach k {nbr nbias nbab pbr pbias vref tail x1n x1p ngn ngp cz1 cz2 vcmfb vcms ctail cdr vicm etail edia vsink ds1 ds2} {
+            foreach k {nbr nbias nbab vref tail x1n x1p ngn ngp cz1 cz2 vcmfb vcms ctail cdr vicm etail edia vsink ds1 ds2 psrc pq dq} {
                 lappend n x1.$t.$k
             }
         }
@@ -557,13 +553,13 @@ XAND li lq lib lqb lo0 lo1 lo2 lo3 vddlo vsslo lo_and4}]
         return 1
     }
     # the 20 us reference value of figure id (key: the LO in MHz for
-    # gain_lin) from bench/warm/ref20_<lib>_<temp>_<view>.tcl, held only if
+    # gain_lin) from bench/ref/ref10_<lib>_<temp>_<view>.tcl, held only if
     # every run it came from has the fingerprint of the short run standing for
     # it (runs: {case res} pairs); returns {value why}: value 'missing' or
     # 'stale' (the checker FAILs a non-number) with the reason
     proc refx {d id key runs} {
-        set f [file join $::ROOT bench warm "ref20_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW].tcl"]
-        if {![file exists $f]} { return [list missing "no_reference_[file tail $f]:_make_rx-warm.[dict get $d CORNER].[dict get $d TEMP]"] }
+        set f [file join $::ROOT bench ref "ref10_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW].tcl"]
+        if {![file exists $f]} { return [list missing "no_reference_[file tail $f]:_make_rx-ref.[dict get $d CORNER].[dict get $d TEMP]"] }
         set ref [namespace eval refload [list source $f]]
         namespace delete refload
         set ref [dict get $ref]
@@ -574,7 +570,7 @@ XAND li lq lib lqb lo0 lo1 lo2 lo3 vddlo vsslo lo_and4}]
             lassign $cr c r
             if {![dict exists $ref fp $c]} { return [list stale "reference_has_no_run_$c"] }
             if {![dict exists $r fingerprint] || [dict get $r fingerprint] ne [dict get $ref fp $c]} {
-                return [list stale "reference_run_${c}_made_for_other_cells,_code_or_stimulus:_make_rx-warm.[dict get $d CORNER].[dict get $d TEMP]"]
+                return [list stale "reference_run_${c}_made_for_other_cells,_code_or_stimulus:_make_rx-ref.[dict get $d CORNER].[dict get $d TEMP]"]
             }
         }
         return [list $v "reference_[file tail $f]"]
@@ -620,7 +616,7 @@ proc rx_main {argv} {
             # warm CASE KEY=VAL ...: the warm start of CASE (bench/warm/,
             # checks/rx_warm.tcl) from the long run of the same settings: the
             # slow nets averaged over the last WARMWIN (default 2.857 us: two
-            # periods of the wanted IF, 28.6 of the blocker's) of its 20 us;
+            # periods of the wanted IF, 28.6 of the blocker's) of the long run;
             # REFPFX: the long run's case-name prefix, if any
             set case [lindex $argv 1]
             set d [rx::settings [concat [lrange $argv 2 end] LEN=long]]
@@ -638,11 +634,11 @@ proc rx_main {argv} {
             puts "RXWARM $f: [llength [warm::netlist]] nets from [file tail [dict get $r rundir]], [format %.3f [expr {1e6 * ($t1 - $tw)}]]-[format %.3f [expr {1e6 * $t1}]] us"
         }
         ref {
-            # ref KEY=VAL CASES="lin0 lin_0 nl_0 g900 ...": the 20 us reference
-            # figures of a corner from its long runs (bench/warm/ref20_<c>_<t>.tcl):
+            # ref KEY=VAL CASES="lin0 lin_0 nl_0 g900 ...": the 10 us reference
+            # figures of a corner from its long runs (bench/ref/ref10_<c>_<t>.tcl):
             # supp_blk, gss_drop, gain_lin at each LO, each with the
             # fingerprints of the runs it came from; the short form's XCHECK
-            # (sir, gain) holds its figures to these within the ref20 tolerance of spec/plan/test_rx.tcl
+            # (sir, gain) holds its figures to these within the ref10 tolerance of spec/plan/test_rx.tcl
             set d [rx::settings [concat [lrange $argv 1 end] LEN=long]]
             set pfx [expr {[dict exists $d REFPFX] ? [dict get $d REFPFX] : ""}]
             set out [dict create]
@@ -664,13 +660,13 @@ proc rx_main {argv} {
                     dict set out gain_lin [format %.0f [expr {[dict get $s LO] / 1e6}]] [format %.3f $g]
                 }
             }
-            set f [file join $::ROOT bench warm "ref20_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW].tcl"]
+            set f [file join $::ROOT bench ref "ref10_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW].tcl"]
             file mkdir [file dirname $f]
             set fh [open $f w]
-            puts $fh "# 20 us reference figures of the receiver at [dict get $d LIB] [dict get $d TEMP] C [dict get $d VIEW]: cold start, real LO path,"
+            puts $fh "# [dict get $conv::settle ref_us] us reference figures of the receiver at [dict get $d LIB] [dict get $d TEMP] C [dict get $d VIEW]: cold start, real LO path,"
             puts $fh "# fitted over the last 5.714 us (4 periods of the wanted IF) of each run and settled there by the"
-            puts $fh "# gate in 2 parts. Written by make rx-warm.[dict get $d CORNER].[dict get $d TEMP] (checks/rx_bench.tcl ref) on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]."
-            puts $fh "# The short form's XCHECK compares with these; fp: the fingerprint of each run (checks/rx_warm.tcl)."
+            puts $fh "# gate in 2 parts. Written by make rx-ref.[dict get $d CORNER].[dict get $d TEMP] (checks/rx_bench.tcl ref) on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]."
+            puts $fh "# The short form's XCHECK compares with these; fp: the fingerprint of each run (cells, word, stimulus; checks/rx_warm.tcl)."
             puts $fh [list set ref $out]
             close $fh
             puts "RXREF $f: [dict filter $out key supp_blk gss_drop gain_lin]"
@@ -756,7 +752,7 @@ proc rx_main {argv} {
                 foreach {id a cases} [list supp_blk $supp {lin_0 nl_0} gss_drop $drop {lin0 nl_0}] {
                     set runs [dict create lin0 $r0 lin_0 $rl nl_0 $rn]
                     lassign [rx::refx $d $id {} [lmap c $cases {list $c [dict get $runs $c]}]] b why
-                    puts $fh [format "%s corner=%s temp=%s view=%s route=ref20 a=%.3f b=%s how=short_form_against_the_20_us_cold_start_with_the_real_LO_path_(%s)" \
+                    puts $fh [format "%s corner=%s temp=%s view=%s route=ref10 a=%.3f b=%s how=short_form_against_the_10_us_cold_start_with_the_real_LO_path_(%s)" \
                         $id [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $a $b $why]
                 }
                 close $fh
@@ -809,11 +805,14 @@ proc rx_main {argv} {
         }
         gain {
             # cases g<LO in MHz>: linear, no blocker, real LO path; one record
-            # per LO, the checker takes the worst (checks/spec_check.tcl)
+            # per LO, the checker takes the worst (checks/spec_check.tcl). At
+            # LO 0.8 GHz the SIR bench's lin0 is that run (the same word and
+            # stimulus), and it stands for g800
             set d [rx::settings [lrange $argv 1 end]]
             foreach lo [dict get $d LOS] {
-                set r [rx::load $d g[expr {int($lo / 1e6)}]]
-                rx::settled $r g[expr {int($lo / 1e6)}]
+                set gcase [expr {abs($lo - 800e6) < 1e3 ? "lin0" : "g[expr {int($lo / 1e6)}]"}]
+                set r [rx::load $d $gcase]
+                rx::settled $r $gcase
                 set ew [conv::dbm_to_emf [dict get $r settings PW]]
                 set g [expr {20.0 * log10([dict get $r wanted_i] / $ew)}]
                 puts [format "GAIN %s %sC LO %.0f MHz: %.2f dB (I), Q %.2f dB" [dict get $d LIB] [dict get $d TEMP] \
@@ -823,12 +822,12 @@ proc rx_main {argv} {
                     set fh [open [dict get $d MEAS] a]
                     bench::record $fh gain_lin $d [format %.4f $g] "lo=$lo lopath=[dict get $s LOPATH] source=rx_tran"
                     close $fh
-                    # against the 20 us reference at the same LO (every LO run)
+                    # against the 10 us reference at the same LO (every LO run)
                     if {[dict get $d LEN] eq "short"} {
                         set mhz [format %.0f [expr {$lo / 1e6}]]
-                        lassign [rx::refx $d gain_lin $mhz [list [list g$mhz $r]]] b why
+                        lassign [rx::refx $d gain_lin $mhz [list [list $gcase $r]]] b why
                         set fh [open "[file rootname [dict get $d MEAS]]_ref.xcheck" a]
-                        puts $fh [format "gain_lin corner=%s temp=%s view=%s route=ref20 a=%.3f b=%s how=short_form_at_LO_%s_MHz_against_the_20_us_cold_start_(%s)" \
+                        puts $fh [format "gain_lin corner=%s temp=%s view=%s route=ref10 a=%.3f b=%s how=short_form_at_LO_%s_MHz_against_the_10_us_cold_start_(%s)" \
                             [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $g $b $mhz $why]
                         close $fh
                     }

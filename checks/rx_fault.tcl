@@ -16,9 +16,9 @@
 #                check, REGWRITE), and the nonlinear run with the word the
 #                faulty register holds must FAIL supp_blk against the good
 #                linear run.
-# The faulty runs start from the good receiver's warm start of the same case
-# (WARM=fault, checks/rx_warm.tcl: the faulty chip starts where the good one
-# would be) and must pass the same settledness gate as the good ones.
+# The faulty runs start cold, as the good ones do (issue 31: the receiver
+# settles within the short form's start-up), and must pass the same
+# settledness gate as the good ones.
 # Writes build/fault/rx_<name>.fault with one line:
 #   FAULT rx_<name> caught by <checks> | FAULT rx_<name> NOT caught (<why>)
 
@@ -82,7 +82,7 @@ if {[catch {
                 set f [open $wf]; set word($m) [lindex [read $f] 0]; close $f
             }
             foreach {case args} [list lin_0 "MODE=lin PB=0 WORD=$word(lin)" nl_0 "MODE=nl PB=0 WORD=$word(nl) $twin_blk"] {
-                lassign [rxrun run $case {*}$at {*}$args CELLDIR=$dir RXNAME=$p WARM=fault] rc msg
+                lassign [rxrun run $case {*}$at {*}$args CELLDIR=$dir RXNAME=$p WARM=0] rc msg
                 if {$rc} { verdict 0 "the faulty $case run failed: [lindex [split $msg \n] end]" }
             }
             set s [expr {[blk [res $p lin_0]] - [blk [res $p nl_0]]}]
@@ -97,7 +97,7 @@ if {[catch {
             lassign [rxrun write {*}$at MODE=nl CELLDIR=$dir RXNAME=$p] rc msg
             if {!$rc} { verdict 0 "the register check passed with vc3 flipped: $msg" }
             if {![regexp {REGWRITE [^\n]*DIFFERS} $msg hit]} { verdict 0 "the write failed without a read-back: [lindex [split $msg \n] end]" }
-            lassign [rxrun run nl_0 {*}$at MODE=nl PB=0 RXNAME=$p WARM=fault $twin_blk] rc msg
+            lassign [rxrun run nl_0 {*}$at MODE=nl PB=0 RXNAME=$p WARM=0 $twin_blk] rc msg
             if {$rc} { verdict 0 "the nonlinear run with the faulty word failed: [lindex [split $msg \n] end]" }
             set s [expr {[blk [res "" lin_0]] - [blk [res $p nl_0]]}]
             set nums [format "supp_blk %.2f dB with the word the faulty register holds, %.2f dB good, limit %s" $s $gsupp $lim]

@@ -1,24 +1,29 @@
-# rx_warm.tcl: the warm start of the receiver's RF transients (issue 24).
+# rx_warm.tcl: the warm start of the receiver's RF transients (issue 24), and
+# the fingerprint that the 10 us references carry (issue 31).
 #
-# The receiver's slow nets (warm::nets, named by analysis/rx_settle.tcl from
-# the 20 us cold-start runs, docs/receiver.md "Settling") take tens of
-# microseconds to reach the state the blocker and the LO switching put them in.
-# A short run cannot wait for that, so it starts them there: the values those
-# nets hold, averaged over the last window of a long cold-start run of the same
-# cells, corner, code and stimulus, are applied as .ic (ngspice holds them
-# while it solves the operating point and releases them at t = 0).
-#
-# Files: bench/warm/rx_<lib>_<temp>_<view>_<case>.ic, one per run case,
-# written by `make rx-warm.<corner>.<temp>` (mk/rx.mk) from the long runs and
-# committed (the long runs take an hour or more each; CI cannot remake them).
-# Each file carries a fingerprint: md5 over the netlists of every cell in the
-# transient and the run's settings (word, supply, LO, tones, mode, LO path).
-# A run whose fingerprint differs stops and names the target that remakes the
-# file: a warm start is never applied to cells or a code it was not made from.
+# Since issue 31 (the TIA's input common-mode loop of revision B) the receiver
+# settles within the short form's 0.7 us start-up and every run of make test,
+# make, rx-tune and rx-notch starts cold (WARM=0, the default). No warm file
+# is committed or read by them. What is left here:
+#  - warm::fingerprint: md5 over the netlists of every cell in the transient
+#    and the run's settings (word, supply, LO, tones, mode, LO path); the
+#    reference files bench/ref/ref10_*.tcl record it per run, and the short
+#    form's XCHECK against a reference made for other cells or another code
+#    records 'stale' (checks/rx_bench.tcl refx);
+#  - the warm start itself, kept as an analysis tool (analysis/rx_hold.tcl:
+#    which nets a run depends on): the values the slow nets (warm::nets) hold,
+#    averaged over the last window of a long cold-start run of the same cells,
+#    corner, code and stimulus, applied as .ic (ngspice holds them while it
+#    solves the operating point and releases them at t = 0). Files
+#    bench/warm/rx_<lib>_<temp>_<view>_<case>.ic, written by
+#    `tclsh checks/rx_bench.tcl warm <case> CORNER=.. TEMP=..` from a long run
+#    (make RXLEN=long rx-run.<c>.<t>.<case>), not committed. A run whose
+#    fingerprint differs from its file's stops: a warm start is never applied
+#    to cells or a code it was not made from (make gate-warm).
 #
 # WARM setting of rx_bench.tcl run:
-#   1      (default in the short form) the case's warm file, fingerprint checked
-#   0      cold start (the long form and the reference runs)
+#   0      (default) cold start
+#   1      the case's warm file, fingerprint checked
 #   fault  planted-fault runs: the good receiver's warm file for this corner
 #          and case, its fingerprint not held against the faulty cells or word
 #          (the faulty chip starts where the good one would be; the settledness
@@ -88,21 +93,21 @@ namespace eval warm {
         }
         set f [file_of $d $case]
         if {![file exists $f]} {
-            error "warm start missing: $f (make rx-warm.[dict get $d CORNER].[dict get $d TEMP] runs the 20 us cold start and writes it)"
+            error "warm start missing: $f (rx_bench.tcl warm writes it from a long run)"
         }
         set fh [open $f]; set text [read $fh]; close $fh
         if {![regexp -line {^\* fingerprint (\S+)} $text -> fp]} { error "warm start $f: no fingerprint line" }
         if {$w eq "1"} {
             set now [fingerprint $d]
             if {$now ne $fp} {
-                error "warm start $f is stale: made for other cells, code or stimulus (fingerprint $fp, this run $now); remake it with make rx-warm.[dict get $d CORNER].[dict get $d TEMP]"
+                error "warm start $f is stale: made for other cells, code or stimulus (fingerprint $fp, this run $now); remake it with rx_bench.tcl warm from a long run"
             }
         } elseif {$w eq "near"} {
             # the cells and stimulus are held: the fingerprint with the file's word
             if {![regexp -line {^\* settings .*\mWORD=(\S+)} $text -> fw]} { error "warm start $f: no WORD in its settings line" }
             set now [fingerprint [dict replace $d WORD $fw]]
             if {$now ne $fp} {
-                error "warm start $f (WARM=near) is stale: made for other cells or stimulus (fingerprint $fp, this run with the file's word $now); remake it with make rx-warm.[dict get $d CORNER].[dict get $d TEMP]"
+                error "warm start $f (WARM=near) is stale: made for other cells or stimulus (fingerprint $fp, this run with the file's word $now); remake it with rx_bench.tcl warm from a long run"
             }
         } elseif {$w eq "level"} {
             # the cells and the rest of the stimulus are held: the fingerprint
@@ -111,7 +116,7 @@ namespace eval warm {
             if {![regexp -line {^\* settings .*\mPB=(\S+)} $text -> fpb]} { error "warm start $f: no PB in its settings line" }
             set now [fingerprint [dict replace $d WORD $fw PB $fpb]]
             if {$now ne $fp} {
-                error "warm start $f (WARM=level) is stale: made for other cells or stimulus (fingerprint $fp, this run with the file's word and level $now); remake it with make rx-warm.[dict get $d CORNER].[dict get $d TEMP]"
+                error "warm start $f (WARM=level) is stale: made for other cells or stimulus (fingerprint $fp, this run with the file's word and level $now); remake it with rx_bench.tcl warm from a long run"
             }
         }
         # WARMNETS: only these nets of the file (the runs that show which slow
@@ -163,7 +168,7 @@ namespace eval warm {
         file mkdir [file dirname $f]
         set out [open $f w]
         puts $out "* warm start of the receiver's RF transient, case $case (checks/rx_warm.tcl);"
-        puts $out "* made by make rx-warm.[dict get $d CORNER].[dict get $d TEMP] from the run $src:"
+        puts $out "* made by rx_bench.tcl warm from the run $src:"
         puts $out [format "* the nets averaged over %.3f-%.3f us of a cold start, %d samples" [expr {$t0 * 1e6}] [expr {$t1 * 1e6}] $cnt]
         puts $out "* settings [join [lmap k $warm::keys {expr {[dict exists $d $k] ? "$k=[dict get $d $k]" : "$k=-"}}]]"
         puts $out "* fingerprint $fp"

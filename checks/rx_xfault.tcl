@@ -84,10 +84,10 @@ if {[string first $from0 $src] < 0 || [string first $from1 $src] < 0} {
     set fh [open $copy w]; puts -nonewline $fh $src; close $fh
     set det {}; set ncorner 0; set ncaught 0; set honest 1
     foreach kv $recs {
-        if {[dict get $kv id] ne "gss_drop" || [dict get $kv route] ne "ref20"} continue
+        if {[dict get $kv id] ne "gss_drop" || [dict get $kv route] ne "ref10"} continue
         set c [dict get $kv corner]; set t [dict get $kv temp]
         incr ncorner
-        if {![string is double -strict [dict get $kv b]] || abs([dict get $kv a] - [dict get $kv b]) > [xtol::abs gss_drop $c $t [dict get $kv view] ref20 [dict get $kv b]]} { set honest 0 }
+        if {![string is double -strict [dict get $kv b]] || abs([dict get $kv a] - [dict get $kv b]) > [xtol::abs gss_drop $c $t [dict get $kv view] ref10 [dict get $kv b]]} { set honest 0 }
         set m [file join $wd sir_${c}_$t.meas]
         if {[catch {exec tclsh $copy sir CORNER=$c TEMP=$t LEN=short PB=0 MEAS=$m 2>@1} out]} {
             lappend det "$c $t: the planted copy stopped ([lindex [split $out \n] end])"; continue
@@ -108,9 +108,9 @@ if {[string first $from0 $src] < 0 || [string first $from1 $src] < 0} {
         lappend det "$c $t: the record reads $spec dB; [expr {[llength $fails] ? [join $fails {, }] : "every gss_drop XCHECK still PASSes"}]"
     }
     if {!$ncorner} {
-        verdict $name 0 "no gss_drop ref20 XCHECK record in $meas"
+        verdict $name 0 "no gss_drop ref10 XCHECK record in $meas"
     } elseif {!$honest} {
-        verdict $name 0 "the honest ref20 record FAILs already: the planted swap proves nothing ([join $det {; }])"
+        verdict $name 0 "the honest ref10 record FAILs already: the planted swap proves nothing ([join $det {; }])"
     } else {
         verdict $name [expr {$ncaught == $ncorner}] "$ncaught of $ncorner corners caught: [join $det {; }]"
     }

@@ -72,7 +72,7 @@ proc loadplan {file {strict 1}} {
     # record), judged with the tolerance declared here (checks/xtol.tcl: a
     # number in the row's unit or <n>% of |b|), never one the record brings
     # (route: the second route's name where a figure has more than one, e.g.
-    # ref20, the 20 us reference of the SIR and gain benches; records carry
+    # ref10, the 10 us cold reference of the SIR and gain benches; records carry
     # route=<name>, '-' where none is given)
     proc plan::xcheck {id corner temp view args} {
         if {$::STRICT && ![info exists ::spec::R($id)]} { error "plan: xcheck of unknown spec id '$id'" }

@@ -131,20 +131,33 @@ if {[regexp {At ([0-9.]+) dBm the result is only compared} $brief -> x]} {
 set cs $conv::settle
 res "settle tol wanted" [near $settle::tol_w [dict get $cs tol_w]] "spec [dict get $cs tol_w] dB, checks/rx_settle.tcl $settle::tol_w dB"
 res "settle tol blocker" [near $settle::tol_b [dict get $cs tol_b]] "spec [dict get $cs tol_b] dB, checks/rx_settle.tcl $settle::tol_b dB"
-# the reference route's tolerance lives in the plans (xcheck ... ref20 tol x,
-# checks/xtol.tcl): every ref20 declaration must carry the convention's
+# the reference route's tolerance lives in the plans (xcheck ... ref10 tol x,
+# checks/xtol.tcl): every ref10 declaration must carry the convention's
 source [file join $ROOT checks xtol.tcl]
 xtol::load
 set rt {}
-dict for {k tol} $xtol::T { if {[lindex $k 4] eq "ref20"} { lappend rt $tol } }
-res "settle ref tol" [expr {[llength $rt] > 0 && [llength [lsearch -all -not -exact $rt [dict get $cs ref_tol]]] == 0}] "spec [dict get $cs ref_tol] dB, the plans' ref20 xcheck tolerances: [lsort -unique $rt] ([llength $rt] declarations)"
+dict for {k tol} $xtol::T { if {[lindex $k 4] eq "ref10"} { lappend rt $tol } }
+res "settle ref tol" [expr {[llength $rt] > 0 && [llength [lsearch -all -not -exact $rt [dict get $cs ref_tol]]] == 0}] "spec [dict get $cs ref_tol] dB, the plans' ref10 xcheck tolerances: [lsort -unique $rt] ([llength $rt] declarations)"
 set dl [rx::settings {LEN=long}]
 set tl [expr {[dict get $dl TSET] + [dict get $dl TWIN]}]
 res "settle ref length" [expr {$tl >= [dict get $cs ref_us] * 1e-6 * 0.9999 && [dict get $dl WARM] eq "0"}] "spec >= [dict get $cs ref_us] us cold, long form [format %.4g [expr {$tl * 1e6}]] us WARM=[dict get $dl WARM]"
 set dn [rx::settings {LEN=short MODE=nl}]
-res "settle short window nl" [expr {[near [dict get $dn TSET] [expr {[dict get $cs short_tset] * 1e-6}]] && [near [dict get $dn TWIN] [expr {[dict get $cs short_twin_nl] * 1e-6}]]}] "spec [dict get $cs short_tset] + [dict get $cs short_twin_nl] us, short form nonlinear [format %.4g [expr {[dict get $dn TSET] * 1e6}]] + [format %.4g [expr {[dict get $dn TWIN] * 1e6}]] us"
+res "settle short window nl" [expr {[near [dict get $dn TSET] [expr {[dict get $cs short_tset] * 1e-6}]] && [near [dict get $dn TWIN] [expr {[dict get $cs short_twin_nl] * 1e-6}]] && [dict get $dn TWIN] >= 0.9999 / ([dict get $dn FW] - [dict get $dn LO]) && [dict get $dn WARM] eq "0"}] "spec [dict get $cs short_tset] + [dict get $cs short_twin_nl] us, short form nonlinear [format %.4g [expr {[dict get $dn TSET] * 1e6}]] + [format %.4g [expr {[dict get $dn TWIN] * 1e6}]] us"
 set ds [rx::settings {LEN=short}]
-res "settle short window" [expr {[near [dict get $ds TSET] [expr {[dict get $cs short_tset] * 1e-6}]] && [near [dict get $ds TWIN] [expr {[dict get $cs short_twin] * 1e-6}]] && [dict get $ds WARM] eq "1" && [dict get $ds NPARTS] == 2}] "spec [dict get $cs short_tset] + [dict get $cs short_twin] us warm in 2 parts, short form [format %.4g [expr {[dict get $ds TSET] * 1e6}]] + [format %.4g [expr {[dict get $ds TWIN] * 1e6}]] us WARM=[dict get $ds WARM] NPARTS=[dict get $ds NPARTS]"
+res "settle short window" [expr {[near [dict get $ds TSET] [expr {[dict get $cs short_tset] * 1e-6}]] && [near [dict get $ds TWIN] [expr {[dict get $cs short_twin] * 1e-6}]] && [dict get $ds WARM] eq "0" && [dict get $ds NPARTS] == 2}] "spec [dict get $cs short_tset] + [dict get $cs short_twin] us cold in 2 parts, short form [format %.4g [expr {[dict get $ds TSET] * 1e6}]] + [format %.4g [expr {[dict get $ds TWIN] * 1e6}]] us WARM=[dict get $ds WARM] NPARTS=[dict get $ds NPARTS]"
+# issue 31: every receiver run of make test, make, rx-tune, rx-notch and the
+# end-to-end faults starts cold: no warm setting other than 0 where they are
+# given, and no warm file in the tree
+set warmed {}
+foreach f [concat [glob -nocomplain [file join $ROOT mk *.mk]] [list [file join $ROOT checks rx_fault.tcl] [file join $ROOT analysis rx_tune.tcl] [file join $ROOT analysis rx_notch.tcl]]] {
+    set fh [open $f]; set t [read $fh]; close $fh
+    foreach l [split $t \n] {
+        if {[regexp {^\s*#} $l]} continue
+        foreach m [regexp -all -inline {WARM=[^0\s\]"]\S*} $l] { lappend warmed "[file tail $f]:$m" }
+    }
+}
+set wfiles [glob -nocomplain [file join $ROOT bench warm *.ic]]
+res "settle cold" [expr {[llength $warmed] == 0 && [llength $wfiles] == 0}] "spec: every run cold; warm settings given: [expr {[llength $warmed] ? $warmed : "none"}], warm files: [llength $wfiles]"
 foreach len {short long} {
     set dd [rx::settings [list LEN=$len]]
     res "settle lopath $len" [expr {[dict get $dd LOPATH] eq [dict get $cs lopath]}] "spec [dict get $cs lopath], $len form LOPATH=[dict get $dd LOPATH]"

@@ -6,7 +6,7 @@
 #     x   a number: |a - b| allowed, in the row's unit
 #         <n>%: a fraction of |b| (the second route's value), e.g. 10%
 #     route: the second route's name where a figure has more than one
-#         (e.g. ref20), '-' or left out where none is given
+#         (e.g. ref10), '-' or left out where none is given
 # checks/spec_check.tcl judges every XCHECK record with the tolerance of its
 # key {id corner temp view route} from the plans; the benches that plant
 # errors in their own cross-checks (checks/rx_xfault.tcl, lo_bench.tcl,

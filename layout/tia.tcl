@@ -77,10 +77,6 @@ xres XRNF 200 nbr nbias
 gcap XCNF n 8 nbias vssa
 xres XRNF2 200 nbr nbab
 gcap XCNF2 n 4 nbab vssa
-lay::fet XMNP n 4 1 pbr vssa nbias vssa up down 1
-lay::fet XMPB p 8 1 pbr vdda pbr vdda up down 2
-xres XRPF 200 pbr pbias
-gcap XCPF p 8 pbias vdda
 xres XRV1 150 vdda vref
 xres XRV2 150 vref vssa
 gcap XCV n 20 vref vssa
@@ -92,8 +88,8 @@ mimcols [mims XCIP 3 inp vssa] inp vssa
 mimcols [mims XCS1 10 inp vsink] inp vsink
 xres XRI1 30 inp vicm
 lay::fetm XMS1 n 12 2 4 ds1 inp vsink vssa down up 1
-hres XRD1 1 ds1 vssa
-lay::fetm XMSP1 p 24 4 4 vdda inp pbias vdda down up 2
+hres XRD1 0.6 ds1 vssa
+lay::fetm XMSP1 p 24 4 4 vdda inp psrc vdda down up 1
 mimcols [mims XCF1 11 inp outn] inp outn
 hres XRF1 16 inp outn
 xres XRS2 30 outn vcms
@@ -123,8 +119,8 @@ lay::fetm XMOP2 p 10 2 4 vdda outp x1n vdda down up 1
 xres XRS1 30 outp vcms
 hres XRF2 16 inn outp
 mimcols [lreverse [mims XCF2 11 inn outp]] inn outp
-lay::fetm XMSP2 p 24 4 4 vdda inn pbias vdda down up 2
-hres XRD2 1 ds2 vssa
+lay::fetm XMSP2 p 24 4 4 vdda inn psrc vdda down up 1
+hres XRD2 0.6 ds2 vssa
 lay::fetm XMS2 n 12 2 4 ds2 inn vsink vssa down up 1
 xres XRI2 30 inn vicm
 mimcols [lreverse [mims XCS2 10 inn vsink]] inn vsink
@@ -137,11 +133,18 @@ lay::fet XMC1 nlvt 4 1 vcmfb ctail vcms vssa up down 0.5
 lay::fet XMC2 nlvt 4 1 cdr ctail vref vssa up down 0.5
 lay::fet XMCD p 4 1 vcmfb vdda vcmfb vdda up down 1
 lay::fet XMCD2 p 4 1 cdr vdda cdr vdda up down 1
-lay::fet XMET n 1 1 etail vssa nbias vssa up down 4
-lay::fet XME1 nlvt 2 1 edia etail vicm vssa up down 1
-lay::fet XME2 nlvt 2 1 vsink etail vref vssa up down 1
-lay::fet XMED plvt 2 1 edia vdda edia vdda up down 1
-lay::fet XMEM plvt 2 1 vsink vdda edia vdda up down 1
-mimcols [mims XCE 2 vsink vssa] vsink vssa
+lay::fetm XMET n 6 1 2 etail vssa nbias vssa up down 1
+lay::fet XME1 nlvt 20 4 edia etail vicm vssa up down 1
+lay::fet XME2 nlvt 20 4 vsink etail vref vssa up down 1
+lay::fet XMED plvt 20 4 edia vdda edia vdda up down 1
+lay::fet XMEM plvt 20 4 vsink vdda edia vdda up down 1
+mimcols [mims XCE 1 vsink vssa] vsink vssa
+# class AB: vsink -> XMQ -> XQP1/XQP2 -> the sources' diode XQD (psrc), I_r from XQR
+lay::fet XMQ n 4 1 pq dq vsink vssa up down 1
+hres XRQ 3 dq vssa
+lay::fet XQP1 p 4 1 pq vdda pq vdda up down 1
+lay::fet XQP2 p 4 1 psrc vdda pq vdda up down 1
+lay::fet XQR n 6 1 psrc vssa nbias vssa up down 1
+lay::fet XQD p 8 1 psrc vdda psrc vdda up down 1
 
 lay::route $pins

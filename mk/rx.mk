@@ -8,18 +8,17 @@
 #                                         ctrl_dac (small signal, RXSEEDS mismatch seeds)
 #   make rx-sir53.<corner>.<temp>         SIR lines at 5.3 dBm (thesis comparison, no limit)
 #   make rx-gain.<corner>.<temp>          gain_lin at LO 0.4/0.65/0.9 GHz
-#   make rx-warm.<corner>.<temp>          the 20 us cold starts of the corner's cases,
-#                                         then their warm starts (bench/warm/rx_*.ic)
-#                                         and reference figures (bench/warm/ref20_*.tcl)
+#   make rx-ref.<corner>.<temp>           the 10 us cold starts of the corner's cases
+#                                         and their reference figures (bench/ref/ref10_*.tcl)
 # Cases (checks/rx_bench.tcl; every case through the real LO path, lo_div2 +
 # lo_and4 from the 2 x LO clock):
 #   lin0          linear, no blocker (G_lin,0)
 #   lin_<pb> nl_<pb>  linear / nonlinear, blocker <pb> dBm 10 MHz below the LO (p for the
 #                 decimal point: nl_5p3 is 5.3 dBm; a dot would split the target name)
 #   g<MHz>        linear, no blocker, LO <MHz>
-# Short form (make test): warm start (checks/rx_warm.tcl), 0.7 + 0.6 us, the
+# Short form (make test): cold start (issue 31), 0.7 + 0.6 us (nonlinear 0.7 + 1.4286 us), the
 # settledness gate over 2 parts of the window (checks/rx_settle.tcl).
-# RXLEN=long gives the long form: a cold start of 20 us, fitted over the last
+# RXLEN=long gives the long form: a cold start of 10 us, fitted over the last
 # 5.714 us in 2 parts, the slow nets written (XSPICE register view).
 RX_TCL := $(TCLSH) checks/rx_bench.tcl
 RXLEN  ?= short
@@ -70,6 +69,15 @@ rx-gain49.%: rx-run.%.g400 rx-run.%.g900
 	@rm -f $(RXMEAS)/rx_gain_$*.meas $(RXMEAS)/rx_gain_$*_ref.xcheck
 	@$(RX_TCL) gain CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) LOS="400e6 900e6" MEAS=$(RXMEAS)/rx_gain_$*.meas
 
+# gain at LO 0.8 GHz from the SIR bench's lin0 (the same linear word and
+# stimulus without a blocker: no run of its own), make test at ss 85 and ff -40
+# (issue 31: the band's edges at tt 27, where the gain over the band is flat
+# within 0.1 dB, docs/receiver.md)
+rx-gain800.%: rx-run.%.lin0
+	@mkdir -p $(RXMEAS)
+	@rm -f $(RXMEAS)/rx_gain_$*.meas $(RXMEAS)/rx_gain_$*_ref.xcheck
+	@$(RX_TCL) gain CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) LOS="800e6" MEAS=$(RXMEAS)/rx_gain_$*.meas
+
 rx-gain900.%: rx-run.%.g900
 	@mkdir -p $(RXMEAS)
 	@rm -f $(RXMEAS)/rx_gain_$*.meas $(RXMEAS)/rx_gain_$*_ref.xcheck
@@ -100,23 +108,24 @@ rx-area-test: layout-rx_top
 #   the SIR bench end to end, short form (lin0, lin_0, nl_0 at 0 dBm; supp_blk,
 #   gss_drop, i_rf; SIRSUM lines), at tt 27, ss 85 and ff -40;
 #   gain_lin through the real LO path at LO 0.4 and 0.9 GHz at tt 27 and at
-#   0.9 GHz (the worst LO at tt, docs/receiver.md) at ss 85 and ff -40;
+#   0.8 GHz at ss 85 and ff -40 from the SIR bench's lin0 (issue 31: no run of
+#   its own; over the band the gain at tt 27 is flat within 0.1 dB);
 #   the small-signal bench over 5 mismatch seeds (s11, asup_rej, dsup_coup,
 #   i_rf) and the area of the rx_top layout.
-# The transients are the cost (about 5 min of one core each for the SIR runs,
-# 7 for the real-LO gain runs): they are put first in make test's goals, so
+# The transients are the cost (about 5-9 min of one core each for the SIR
+# and gain runs, cold): they are put first in make test's goals, so
 # that make -j starts them first (the Makefile's test target).
 # the CI corners of the receiver (spec/conventions.tcl ci_pvt; checks/spec_test.tcl compares)
 RX_TEST_PVT := tt.27 ss.85 ff.-40
-RX_GATE_LONGRUNS := $(foreach p,$(RX_TEST_PVT),rx-run.$(p).g900) rx-run.tt.27.g400 \
+RX_GATE_LONGRUNS := rx-run.tt.27.g900 rx-run.tt.27.g400 \
                     $(foreach p,$(RX_TEST_PVT),rx-run.$(p).nl_0 rx-run.$(p).lin_0 rx-run.$(p).lin0)
 # gain_lin by another route at the CI corners (checks/rx_bench.tcl gainx: the
 # chain with the switches held x 2 sqrt2/pi against the transient at every LO
-# the gain bench ran: 0.4 and 0.9 GHz at tt 27, 0.9 GHz at ss 85 and ff -40;
+# the gain bench ran: 0.4 and 0.9 GHz at tt 27, 0.8 GHz at ss 85 and ff -40;
 # XCHECK records rx_xgain_<c>.<t>.xcheck); about 10 s per LO
 rx-xgain.tt.27: rx-gain49.tt.27
-rx-xgain.ss.85: rx-gain900.ss.85
-rx-xgain.ff.-40: rx-gain900.ff.-40
+rx-xgain.ss.85: rx-gain800.ss.85
+rx-xgain.ff.-40: rx-gain800.ff.-40
 rx-xgain.%:
 	@$(RX_TCL) gainx CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) GAINMEAS=$(RXMEAS)/rx_gain_$*.meas XMEAS=$(RXMEAS)/rx_xgain_$*.xcheck
 # asup_rej by another route (checks/rx_bench.tcl asup XMEAS): the transient
@@ -139,7 +148,7 @@ FAULT_TARGETS += rx-xfault
 .PHONY: rx-gate
 rx-gate: $(addprefix rx-xgain.,$(RX_TEST_PVT)) \
  $(addprefix rx-write.,$(addsuffix .nl,$(RX_TEST_PVT))) $(addprefix rx-sir.,$(RX_TEST_PVT)) $(addprefix rx-ac.,$(RX_TEST_PVT)) \
-         rx-gain49.tt.27 rx-gain900.ss.85 rx-gain900.ff.-40 rx-area-test
+         rx-gain49.tt.27 rx-gain800.ss.85 rx-gain800.ff.-40 rx-area-test
 TEST_FIRST   += $(RX_GATE_LONGRUNS)
 TEST_TARGETS += rx-gate
 
@@ -168,12 +177,12 @@ rx-opcheck:
 	 else cat $(B)/fault/rx_wrong_op.msg; echo "FAULT rx_wrong_op caught by rx_opcheck" | tee $(B)/fault/rx_wrong_op.fault; fi
 FAULT_TARGETS += rx-opcheck
 
-# make (the main job): the receiver in the long form (20 us cold starts fitted
+# make (the main job): the receiver in the long form (10 us cold starts fitted
 # over the last 5.714 us, XSPICE register view) at the corners that have a
 # receiver code (tt 27, ss 85, ff -40; spec/codes.tcl rx_table), gain at LO
 # 0.4/0.65/0.9 GHz, every run through the real LO path, the small-signal bench
-# over 5 seeds, and the area of the rx_top layout. Each 20 us run takes 75-120
-# min of one core (2026-12-17, 8 to 13 runs sharing 8 cores).
+# over 5 seeds, and the area of the rx_top layout. Each 10 us run takes 35-60
+# min of one core (estimated from the 20 us runs of revision A, 75-120 min).
 .PHONY: rx-long rx-area
 rx-long:
 	@mkdir -p $(B)/meas/long
@@ -186,8 +195,8 @@ rx-area: layout-rx_top
 	@$(TCLSH) checks/area.tcl $(B)/meas/long/area.meas
 LONG_TARGETS += rx-long rx-area
 # and the notch over blocker level at the CI corners (the rx-notch target
-# below; the datasheet plots it): 22 short runs a corner, warm from the 20 us
-# runs' files (bench/warm), so independent of rx-long's own runs
+# below; the datasheet plots it): 22 short runs a corner, each started cold,
+# independent of rx-long's own runs
 .PHONY: rx-notch-long
 rx-notch-long: rx-notch.tt.27 rx-notch.ss.85 rx-notch.ff.-40
 LONG_TARGETS += rx-notch-long
@@ -208,42 +217,41 @@ rx-asup-budget.%: rx-write.%.nl
 	@$(TCLSH) analysis/asup_budget.tcl $(B)/run/rxac_asupbud$(RXLEN)_$(call rx_c,$*)_mm_$(call rx_t,$*)_sch_nl_s$(ASUPSEED)_vdda/deck.spice $(B)/asup/budget_$*_s$(ASUPSEED)
 	@NTOP=30 $(TCLSH) analysis/asup_probe.tcl $(B)/run/rxac_asupbud$(RXLEN)_$(call rx_c,$*)_mm_$(call rx_t,$*)_sch_nl_s$(ASUPSEED)_vdda/deck.spice $(B)/asup/probe_$*_s$(ASUPSEED)
 
-# the warm starts and the 20 us references of a corner (issue 24): the long
-# form's cold runs of the cases make test runs there (RX_WARM_CASES_<c>.<t>),
-# each run's slow nets averaged over its last 2.857 us into
-# bench/warm/rx_<c>_<t>_sch_<case>.ic, and the figures over its last 5.714 us
-# into bench/warm/ref20_<c>_<t>_sch.tcl. Both carry the fingerprint of the
-# cells, word and stimulus (checks/rx_warm.tcl): a short run with other cells
-# or another code stops and names this target. About 80-100 min of one core a
-# run (2026-12-17: five runs at once at tt 27); commit what it writes.
-RX_WARM_CASES = lin0 lin_0 nl_0 g900 $(if $(filter tt.27,$(1)),g400)
-rx-warm.%:
-	@$(MAKE) --no-print-directory RXLEN=long RXMEAS=$(B)/meas/long $(foreach k,$(call RX_WARM_CASES,$*),rx-run.$*.$(k))
-	@for k in $(call RX_WARM_CASES,$*); do \
-	   case $$k in lin0) a="MODE=lin BLK=0";; g*) a="MODE=lin BLK=0 LO=$${k#g}e6";; nl_0) a="MODE=nl PB=0";; *) a="MODE=lin PB=0";; esac; \
-	   $(RX_TCL) warm $$k CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) $$a || exit 1; done
-	@$(RX_TCL) ref CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) CASES="$(call RX_WARM_CASES,$*)"
+# the 10 us references of a corner (issues 24, 31): the long form's cold runs
+# (10 us, fitted over the last 5.714 us in 2 parts of 2 wanted periods, gated)
+# of the cases make test runs there (RX_REF_CASES), and their figures
+# (supp_blk, gss_drop, gain_lin at each LO) into bench/ref/ref10_<c>_<t>_sch.tcl
+# with the fingerprint of the cells, word and stimulus of each run
+# (checks/rx_warm.tcl): the short form's XCHECK (route ref10) against a
+# reference made for other cells or another code records 'stale' and FAILs,
+# naming this target. Commit what it writes. About 35-60 min of one core a
+# run (2026-12-18, 8 runs on 8 cores). No warm start is written or read:
+# since issue 31 every run starts cold.
+RX_REF_CASES = lin0 lin_0 nl_0 $(if $(filter tt.27,$(1)),g900 g400)
+rx-ref.%:
+	@$(MAKE) --no-print-directory RXLEN=long RXMEAS=$(B)/meas/long $(foreach k,$(call RX_REF_CASES,$*),rx-run.$*.$(k))
+	@$(RX_TCL) ref CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) CASES="$(call RX_REF_CASES,$*)"
 
 # how the long runs settle (analysis/rx_settle.tcl, issue 24): the I output's
 # wanted and blocker fitted in 1.43 us windows stepped by 0.71 us along each
-# 20 us cold start, and every slow-net candidate's average in the short form's
+# 10 us cold start, and every slow-net candidate's average in the short form's
 # window against its steady state; build/settle/<c>_<t>_<case>.txt, the
-# tables of docs/receiver.md (Settling). No simulation: run after rx-warm
+# tables of docs/receiver.md (Settling). No simulation: run after rx-ref
 # (or RXLEN=long rx-run.<c>.<t>.<case>).
 rx-settle.%:
 	@mkdir -p $(B)/settle
-	@for k in $(call RX_WARM_CASES,$*); do d=$(B)/run/rx_$(RXSETTLEPFX)long_$(call rx_c,$*)_$(call rx_t,$*)_sch_$(RXSETTLECASEPFX)$$k; \
+	@for k in $(call RX_REF_CASES,$*); do d=$(B)/run/rx_$(RXSETTLEPFX)long_$(call rx_c,$*)_$(call rx_t,$*)_sch_$(RXSETTLECASEPFX)$$k; \
 	   [ -d $$d ] || { echo "rx-settle: no long run $$d"; exit 1; }; \
 	   $(TCLSH) analysis/rx_settle.tcl $$d > $(B)/settle/$*_$$k.txt || exit 1; echo "rx-settle: $(B)/settle/$*_$$k.txt"; done
 
 # the receiver code of a corner searched with the SIR bench itself, at the
 # steady state (issue 15; analysis/rx_tune.tcl): the nonlinear 0 dBm run of
 # each Vc code of TUNE_VCS (default: the table's code -3 .. +4) at the table's
-# Id, warm from the table code's 20 us run (WARM=near), gated; supp_blk and
+# Id, started cold, gated; supp_blk and
 # gss_drop against the table's linear runs; the best code and its
 # spec/codes.tcl line (build/tune/rx_tune_<c>_<t>.txt). Not in make test:
-# 5-10 min of one core a code. A new table code needs new 20 us references
-# (make rx-warm.<c>.<t>) before make test can run it.
+# 5-10 min of one core a code. A new table code needs new 10 us references
+# (make rx-ref.<c>.<t>) before make test's XCHECK (route ref10) passes.
 #   e.g. make rx-tune.ss.85 TUNE_VCS=40
 TUNE_VCS ?=
 TUNE_IDS ?=
@@ -259,8 +267,7 @@ rx-tunerun.%:
 # the width of the suppression notch over blocker level (issue 15;
 # analysis/rx_notch.tcl): at each level of NOTCH_PBS (default -5 .. 6 dBm) the
 # linear run and the nonlinear run of each Vc code of NOTCH_VCS (default the
-# receiver table's), short form warm from the same mode's 0 dBm 20 us run
-# (WARM=level), gated; supp_blk per level and code, the range of levels that
+# receiver table's), short form started cold, gated; supp_blk per level and code, the range of levels that
 # meets its limit, the thesis's beside, and the code that holds each level
 # (build/notch/rx_notch_<c>_<t>.txt, .svg). Not in make test: 22 runs of
 # 260-600 s of one core at the defaults (2026-12-17, 8 runs on 8 cores), and

@@ -74,14 +74,15 @@ namespace eval conv {
         pex_rx_test {5 1} pex_rx_long {5 1}
         pex_lo_test {5 1} pex_lo_long {30 1}
     }
-    # Steady state of the receiver's transients (issue 24): the settledness
-    # gate's limits between consecutive parts of a fit window (wanted and
-    # blocker, dB), the short form's agreement with the cold-start reference
-    # (dB), the reference's length (us) and LO path, and the short form's
-    # settling time and fit window (us; the nonlinear runs' window longer:
+    # Steady state of the receiver's transients (issues 24, 31): the
+    # settledness gate's limits between consecutive parts of a fit window
+    # (wanted and blocker, dB), the short form's agreement with the cold-start
+    # reference (dB), the reference's length (us) and LO path, and the short
+    # form's settling time and fit window (us; every run starts cold; the
+    # nonlinear runs' window one whole period of the 0.7 MHz wanted IF:
     # checks/rx_bench.tcl reads them and says why);
     # checks/spec_test.tcl holds checks/rx_settle.tcl and checks/rx_bench.tcl to these
-    variable settle {tol_w 0.3 tol_b 0.2 ref_tol 0.5 ref_us 20 lopath real short_tset 0.7 short_twin 0.6 short_twin_nl 1.0}
+    variable settle {tol_w 0.3 tol_b 0.2 ref_tol 0.5 ref_us 10 lopath real short_tset 0.7 short_twin 0.6 short_twin_nl 1.4286}
     # VIEW=pex: the extraction each device corner is simulated with. Magic
     # extracts one RC, the nominal values of the kit's sky130A.tech (its
     # default extract style; checks/pex.tcl selects no other), and every device

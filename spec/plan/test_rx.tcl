@@ -32,7 +32,7 @@ foreach {c t} {tt 27 ss 85 ff -40} {
     foreach id {supp_blk gss_drop} { xcheck $id $c $t sch tol 1.5 }
     xcheck i_rf $c $t sch tol 10%
     xcheck gain_lin $c $t sch tol 3.0
-    foreach id {supp_blk gss_drop gain_lin} { xcheck $id $c $t sch ref20 tol 0.5 }
+    foreach id {supp_blk gss_drop gain_lin} { xcheck $id $c $t sch ref10 tol 0.5 }
 }
 foreach id {supp_blk gss_drop gain_lin} { foreach e {half sense} { fault xcheck_rx_${id}_$e } }
 fault xcheck_rx_i_rf_half

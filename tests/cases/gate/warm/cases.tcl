@@ -24,13 +24,13 @@ variable cases {
     level_other_lo  REFUSE {dict set d WARM level; dict set d PB -3; dict set d LO 0.9e9} {WARM=level.*stale}
     level_other_cell REFUSE {dict set d WARM level; dict set d PB -3; changed_cell nis_gm} {WARM=level.*stale}
     level_other_mode REFUSE {dict set d WARM level; dict set d PB -3; dict set d MODE lin} {warm start missing.*lin_0}
-    stale_pb        REFUSE {dict set d PB -3}                                {stale.*make rx-warm.tt.27}
-    stale_word      REFUSE {dict set d WORD 11011100101}                     {stale.*make rx-warm.tt.27}
+    stale_pb        REFUSE {dict set d PB -3}                                {stale.*rx_bench.tcl warm}
+    stale_word      REFUSE {dict set d WORD 11011100101}                     {stale.*rx_bench.tcl warm}
     stale_lo        REFUSE {dict set d LO 0.9e9}                             {stale}
     stale_supply    REFUSE {dict set d VDD 1.71}                             {stale}
     stale_mode      REFUSE {dict set d MODE lin}                             {stale}
     stale_cell      REFUSE {changed_cell tia}                                {stale}
-    missing         REFUSE {file delete $f}                                  {warm start missing.*make rx-warm.tt.27}
+    missing         REFUSE {file delete $f}                                  {warm start missing.*rx_bench.tcl warm}
     no_fingerprint  REFUSE {edit $f {^\* fingerprint .*$} {* no print}}      {no fingerprint}
     malformed_line  REFUSE {edit $f {^\.ic v\(x1\.xti\.vref\)=.*$} {.ic v(x1.xti.vref)=0.9 0.8}} {malformed}
     value_nan       REFUSE {edit $f {^\.ic v\(x1\.xti\.vref\)=.*$} {.ic v(x1.xti.vref)=nan}} {malformed}

@@ -1,0 +1,61 @@
+#!/usr/bin/env tclsh
+# tia_cm_step.tcl: the step response of the TIA's input common-mode loop
+# (issue 31; make tia-cm-step), bench/tb_tia_cm.spice at each corner and load.
+#
+# usage: tclsh analysis/tia_cm_step.tcl [PVTS="tt.27 ss.85 ..."] [LOADS="-300e-6 0 300e-6 500e-6"] [STEP=50e-6]
+#   For each corner (at its supply, spec/conventions.tcl) and each DC load per
+#   input: the input common mode before the step (its distance from vref =
+#   vdda/2 says whether the loop holds the load: the range), the peak
+#   deviation after a STEP of common-mode current, and the settling time: the
+#   last time after the step at which the input common mode is further than
+#   1 % of that peak deviation from its final value (the average over the last
+#   0.2 us). One TIACM line per point; build/tia/cm_step.txt. Analysis, not a
+#   specification row (the TIA's own rows are issue 33's).
+set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
+source [file join $::ROOT checks bench.tcl]
+set pvts {tt.-40 tt.27 tt.85 ss.-40 ss.27 ss.85 ff.-40 ff.27 ff.85 sf.-40 sf.27 sf.85 fs.-40 fs.27 fs.85}
+set loads {-300e-6 0 300e-6 500e-6}
+set step 50e-6
+foreach w $argv {
+    if {![regexp {^(PVTS|LOADS|STEP)=(.*)$} $w -> k v]} { error "tia_cm_step: bad setting '$w' (PVTS= LOADS= STEP=)" }
+    switch $k { PVTS { set pvts $v } LOADS { set loads $v } STEP { set step $v } }
+}
+conv::check_number STEP $step
+foreach l $loads { conv::check_number LOAD $l }
+
+# the settling of one run's table {t vcm ocm vsink}: returns a dict
+proc settle {rows t0 tend} {
+    set n0 0; set s0 0.0; set n1 0; set s1 0.0
+    foreach r $rows {
+        lassign $r t v
+        if {$t >= $t0 - 0.2e-6 && $t < $t0} { incr n0; set s0 [expr {$s0 + $v}] }
+        if {$t >= $tend - 0.2e-6} { incr n1; set s1 [expr {$s1 + $v}] }
+    }
+    if {!$n0 || !$n1} { error "tia_cm_step: the table does not cover the step (t0 $t0, end $tend)" }
+    set v0 [expr {$s0 / $n0}]; set v1 [expr {$s1 / $n1}]
+    set pk 0.0
+    foreach r $rows { lassign $r t v; if {$t >= $t0} { set pk [expr {max($pk, abs($v - $v0))}] } }
+    set ts $t0
+    foreach r $rows { lassign $r t v; if {$t >= $t0 && abs($v - $v1) > 0.01 * $pk} { set ts $t } }
+    return [dict create v0 $v0 v1 $v1 peak $pk ts [expr {$ts - $t0}]]
+}
+
+file mkdir [file join $::ROOT build tia]
+set out [open [file join $::ROOT build tia cm_step.txt] w]
+foreach p $pvts {
+    if {![regexp {^([a-z]+)\.(-?\d+)$} $p -> c t]} { error "tia_cm_step: bad corner '$p' (want <corner>.<temp>)" }
+    foreach l $loads {
+        set d [bench::settings [list CORNER=$c TEMP=$t LOAD=$l STEP=$step]]
+        set tag tiacm_${c}_${t}_[string map {- m e- em} $l]
+        set dir [bench::run tb_tia_cm $d $tag]
+        set rows [bench::table [file join $dir cm.tsv]]
+        set rows [lmap r $rows {list [lindex $r 0] [lindex $r 1]}]
+        set s [settle $rows 1.5e-6 3.5e-6]
+        set vref [expr {[dict get $d VDD] / 2.0}]
+        set line [format "TIACM %s %s vdd=%.2f load=%+.0fuA vcm=%.4f (vref%+.1f mV) step=%.0fuA peak=%.1fmV settle_1pct=%.0fns" \
+            $c $t [dict get $d VDD] [expr {$l * 1e6}] [dict get $s v0] [expr {1e3 * ([dict get $s v0] - $vref)}] \
+            [expr {$step * 1e6}] [expr {1e3 * [dict get $s peak]}] [expr {1e9 * [dict get $s ts]}]]
+        puts $line; puts $out $line; flush stdout
+    }
+}
+close $out

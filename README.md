@@ -166,42 +166,47 @@ back; `make rx-sir.<c>.<t>` (SIR lines, supp_blk, gss_drop),
 CI corners. `rx-gate` is the part in `make test`, at the three CI corners:
 the words written through rx_top's register and read back, the SIR bench end
 to end (short form: supp_blk, gss_drop, SIRSUM lines), gain_lin through the
-real LO path, the small-signal bench over 5 mismatch seeds (S11, asup_rej,
+real LO path (LO 0.4 and 0.9 GHz at tt 27; 0.8 GHz at ss 85 and ff -40, from
+the SIR bench's lin0: issue 31), the small-signal bench over 5 mismatch seeds (S11, asup_rej,
 dsup_coup, I_vdda; the three ports share one operating point per seed) and the
 area of the rx_top layout. The thesis comparison at 5.3 dBm and the
 end-to-end faults run in `rx-test`; what fails end to end and why is in
 `docs/receiver.md`.
 
-Steady state (issue 24). Every RF transient runs through the real LO path
-(lo_div2 + lo_and4 from the 2 x LO clock). The receiver's slow state is the
-TIAs' input common-mode loop (vsink and the inputs; at ss 85 the inputs
-settle 0.2 V above where a cold start puts them, time constant about 4 us,
-and that moves the null: docs/receiver.md, Settling). The short form starts
-warm: every slow-net candidate (`checks/rx_warm.tcl`, `rx::slownets`) at its
-average over the end of a 20 us cold start of the same cells, code and
-stimulus, `bench/warm/rx_<c>_<t>_sch_<case>.ic`, applied as `.ic`, then 0.7 us
-for the tones' start-up and a 0.6 us fit window. Each warm file carries a
-fingerprint (md5 of the simulated cells' netlists and the run's settings); a
-run whose cells, word or stimulus differ stops and names
-`make rx-warm.<c>.<t>`, which reruns the 20 us cold starts (the long form,
-`RXLEN=long`: fitted over the last 5.714 us; 75-120 min of one core a run)
-and rewrites the warm files and the reference figures
-`bench/warm/ref20_<c>_<t>_sch.tcl` (commit both). Every run then passes the
-settledness gate (`checks/rx_settle.tcl`): the tones fitted in the two halves
-of its window must agree, the wanted within 0.3 dB and the blocker within
-0.2 dB (in the linear run with the blocker only the blocker: its wanted is no
-figure), or the run stops as not settled, naming the run, the tone and the
-drift; the sir and gain verbs refuse any run without that verdict.
-`make gate-settle` and `make gate-warm` (in gate-test) hold the gate and the
-warm start to synthetic cases just inside and past their limits. The short
-form's supp_blk, gss_drop and gain_lin are held to the 20 us reference
-within 0.5 dB (XCHECK route=ref20). `make rx-settle.<c>.<t>` prints how the
-long runs settle (stepped tone fits and every slow-net candidate);
-`analysis/rx_hold.tcl` runs the short form with one group of nets warm.
-`make rx-tune.<c>.<t>` (not in make test, 6-7 min of one core per code)
-searches the receiver code with the SIR bench at the steady state: the
+Steady state (issues 24, 31). Every RF transient runs through the real LO
+path (lo_div2 + lo_and4 from the 2 x LO clock) and starts cold (operating
+point, no `.ic`). Until issue 31 the receiver's slow state was the TIAs'
+input common-mode loop (time constant about 4 us) and the short form started
+warm from committed 20 us runs; revision B of that loop (cells/tia.spice,
+docs/tia_cm.md: a faster error amplifier and class-AB sources and sinks)
+settles a 50 uA common-mode step to 1 % in 107-209 ns at the 15 corners
+where the receiver works (`make tia-cm-step`), so the short form now waits
+0.7 us for the start-up and fits 0.6 us (the nonlinear runs: one whole
+period of the 0.7 MHz wanted, 1.4286 us). No warm file is committed or read
+by make test, make, rx-tune or rx-notch (`make spec-test` checks it:
+"settle cold"). Every run passes the settledness gate (`checks/rx_settle.tcl`):
+the tones fitted in the two halves of its window must agree, the wanted
+within 0.3 dB and the blocker within 0.2 dB (in the linear run with the
+blocker only the blocker: its wanted is no figure), or the run stops as not
+settled, naming the run, the tone and the drift; the sir and gain verbs refuse
+any run without that verdict. `make gate-settle` holds the gate to synthetic
+cases just inside and past its limits. The short form's supp_blk, gss_drop and
+gain_lin are held to a 10 us cold reference within 0.5 dB (XCHECK
+route=ref10): `make rx-ref.<c>.<t>` runs the long form (`RXLEN=long`: a 10 us
+cold start fitted over its last 5.714 us, 35-60 min of one core a run) of
+the cases make test runs and writes `bench/ref/ref10_<c>_<t>_sch.tcl` (commit
+it) with each run's fingerprint (md5 of the simulated cells' netlists and the
+run's settings): against a reference of other cells or another code the
+XCHECK records `stale` and FAILs. `analysis/rx_fitmodel.tcl` refits make
+test's own waveforms with and without a drift term (and 2 fw).
+The warm-start machinery (`checks/rx_warm.tcl`, WARM=1, `make gate-warm`)
+stays as an analysis tool for `analysis/rx_hold.tcl`.
+`make rx-settle.<c>.<t>` prints how the
+long runs settle (stepped tone fits and every slow-net candidate).
+`make rx-tune.<c>.<t>` (not in make test, 8-11 min of one core per code)
+searches the receiver code with the SIR bench: the
 nonlinear run of each Vc code of `TUNE_VCS` (default: the table's code -3 ..
-+4), warm from the table code's 20 us run (WARM=near), gated, held against
++4), started cold, gated, held against
 the table's linear runs; it prints each code's supp_blk and gss_drop and the
 best code's spec/codes.tcl entry (build/tune/). `analysis/nis_dc.tcl` takes
 `VOCM=` and `RLOAD=` for the DC proxy at the receiver's common mode and with a
@@ -210,7 +215,7 @@ load at its outputs (docs/receiver.md, "Toward issue 15").
 of one core at the defaults, and make test's three 0 dBm runs again) measures the notch's width over blocker level: at
 each level of `NOTCH_PBS` (default -5 .. 6 dBm) the linear run and the
 nonlinear run of each Vc code of `NOTCH_VCS` (default the receiver table's),
-warm from the same mode's 0 dBm 20 us run (WARM=level), gated; it prints
+started cold, gated; it prints
 supp_blk and gss_drop per level and code, the range of levels over which
 supp_blk meets its limit beside the thesis's, the code that holds each level,
 and a plot (build/notch/; `make gate-notch` holds the width to planted cases).
@@ -310,7 +315,7 @@ non-zero on a FAIL that is not on the list.
   line, `tol <x>` or `tol <n>%` of b (`checks/xtol.tcl`), never in the
   record, and a record that brings one FAILs): S11 by a transient, NF by the
   source resistors' share of the output noise, supp_blk and gss_drop by the Q
-  output and by the 20 us reference (which also catches lin0 and nl_0
+  output and by the 10 us cold reference (which also catches lin0 and nl_0
   exchanged in the bench, `xcheck_rx_gss_drop_swap`), gain_lin at every LO by
   the chain with the switches held times 2 sqrt2/pi and by the reference,
   i_rf of each SIR run against its own operating point and the worst run
