@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # spec_fault.tcl: planted errors that checks/spec_test.tcl must catch, each on
-# a copy of the project's Makefile, mk/, spec/, checks/ and bench/ in
+# a copy of the project's Makefile, mk/, spec/, checks/, bench/ and analysis/ in
 # build/spec_fault/<case>/ (the project itself is not touched):
 #   gain_52       spec/table.tcl: gain_lin's 25 dB written 52
 #   gain_op       spec/table.tcl: gain_lin's >= written <=
@@ -8,6 +8,8 @@
 #   plan_corner   spec/plan/test_nis.tcl: ss 85 dropped from the CI corners
 #   lo_supply     mk/lo.mk: ss 85 of the LO path run at 1.8 V, not 1.71
 #   mc_count      mk/nis.mk: 19 Monte Carlo samples in make test, not 20
+#   warm_short    checks/rx_bench.tcl: the short form warm again (WARM=1 by default)
+#   warm_fault    checks/rx_fault.tcl: the end-to-end faults started warm (WARM=fault)
 # The unmodified copy must pass (else every case is void). Writes
 # build/fault/spec_<case>.fault: FAULT spec_<case> caught by spec_test | NOT caught.
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -18,7 +20,7 @@ proc copy {name} {
     global root base
     set dst [file join $base $name]
     file mkdir $dst
-    foreach f {Makefile mk spec checks bench} { file copy [file join $root $f] $dst }
+    foreach f {Makefile mk spec checks bench analysis} { file copy [file join $root $f] $dst }
     # nis_gm's extracted netlist, which spec_test's pex comparison reads from
     # the copy (make spec-fault builds it: pex-nis_gm); without it the
     # unmodified copy fails and every case is void
@@ -54,6 +56,8 @@ foreach {name file from to} {
     plan_corner  spec/plan/test_nis.tcl {{tt 27 ss 85 ff -40}}  {{tt 27 ff -40}}
     lo_supply    mk/lo.mk              {LO_TEST_PVT  := tt:27:1.8 ss:85:1.71 ff:-40:1.89}  {LO_TEST_PVT  := tt:27:1.8 ss:85:1.8 ff:-40:1.89}
     mc_count     mk/nis.mk             {NIS_TEST_MC  := $(shell seq 1 20)}  {NIS_TEST_MC  := $(shell seq 1 19)}
+    warm_short   checks/rx_bench.tcl   {if {![dict exists $d WARM]} { dict set d WARM 0 }}  {if {![dict exists $d WARM]} { dict set d WARM 1 }}
+    warm_fault   checks/rx_fault.tcl   {CELLDIR=$dir RXNAME=$p WARM=0]}  {CELLDIR=$dir RXNAME=$p WARM=fault]}
 } {
     set dir [copy $name]
     if {[catch {edit $dir $file $from $to} m]} { verdict $name 0 $m; continue }
