@@ -78,8 +78,23 @@ namespace eval codes {
     # docs/receiver.md "Issue 15, second part"), ss 85 id 10: ideal LO pulses
     #   vc 38 17.02 / 7.32, vc 40 not settled, vc 42 19.97 / 7.96; the code
     #   moves with the handover, so the next search follows that cell change.
+    # make rx-tune on the TIA of revision B (issue 31, 2026-12-18: every run
+    # started cold, the nonlinear window one wanted period, gated; supp_blk /
+    # gss_drop in dB against the table's linear runs; build/tune/):
+    #   tt 27 id 11: vc 33 11.15 / 6.87, 34 13.16 / 7.27, 35 16.02 / 8.10,
+    #           36 20.34 / 6.43, 37 27.21 / 6.48, 38 24.63 / 6.53, 39 18.71 /
+    #           6.84, 40 15.07 / 6.99
+    #   ss 85 id 10: vc 35 10.47 / 9.93, 36 11.71 / 9.95, 37 13.19 / 9.92,
+    #           38 14.94 / 9.59, 39 16.89 / 9.47, 40 18.70 / 9.23, 41 19.44 /
+    #           9.48, 42 18.51 / 9.19
+    #   ff -40 id 13: vc 31 11.02 / 4.30, 32 13.07 / 4.36, 33 15.37 / 4.18,
+    #           34 17.02 / 4.72, 35 16.48 / 4.64, 36 14.35 / 5.07, 37 12.10 /
+    #           5.43, 38 10.21 / 5.91
+    #   No code meets both rows at any of the three corners; the table takes
+    #   the deepest null of each search: tt 27 vc 37 (was 36), ss 85 vc 41
+    #   (was 38), ff -40 vc 34 (unchanged).
     variable rx_table {
-        {tt 27} {0.180 3.0}   {ss 85} {0.190 2.75}   {ff -40} {0.170 3.5}
+        {tt 27} {0.185 3.0}   {ss 85} {0.205 2.75}   {ff -40} {0.170 3.5}
     }
     proc rx_lookup {corner temp} {
         variable rx_table
