@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # rx_fitmodel.tcl: does the receiver's tone fit depend on its model? (issue 31)
 #
-# usage: tclsh analysis/rx_fitmodel.tcl CORNER=c TEMP=t [LEN=short] [RXNAME=]
+# usage: tclsh analysis/rx_fitmodel.tcl CORNER=c TEMP=t [LEN=short] [RXNAME=] [NLRUN=<prefix>] [WINDOW=<s>]
 #   Re-fits the I output of the three SIR runs the bench left (lin0, lin_0,
 #   nl_0: build/rx/<len>/*.res and the tran_raw.tsv of their run folders),
 #   over the same window (TSET .. TSTOP), independently of the bench's own fit
@@ -15,7 +15,9 @@
 #   supp_blk (lin_0 blocker over nl_0 blocker) and gss_drop (lin0 wanted over
 #   nl_0 wanted) per model beside the bench's own figures (the .res values).
 #   FITMODEL lines; the spread over the models is what the window's length
-#   buys (docs/receiver.md, issue 31).
+#   buys (docs/receiver.md, issue 31). NLRUN: the nonlinear run's name prefix
+#   if it is another (a code search's, e.g. tune11v37_); WINDOW: refit every
+#   run over TSET .. TSET + WINDOW only (a shorter window than the run's).
 set targs $argv
 set ::argv {}
 source [file join [file dirname [info script]] .. checks rx_bench.tcl]
@@ -24,10 +26,11 @@ proc refit {r model} {
     set s [dict get $r settings]
     set rows [bench::table [file join [dict get $r rundir] tran_raw.tsv]]
     set tset [dict get $s TSET]
+    set tend [expr {[dict exists $::d WINDOW] ? $tset + [dict get $::d WINDOW] : 1.0}]
     set w {}; set k 0
     foreach row $rows {
         lassign $row t vi
-        if {$t < $tset} continue
+        if {$t < $tset || $t > $tend} continue
         if {$k % 2 == 0} { lappend w [list $t $vi] }
         incr k
     }
@@ -53,7 +56,10 @@ proc refit {r model} {
     if {[dict get $s BLK]} { dict set out blocker [rxfit::db [dict get $f amp $fb]] }
     return $out
 }
-foreach c {lin0 lin_0 nl_0} { set r($c) [rx::load $d $c] }
+foreach c {lin0 lin_0} { set r($c) [rx::load $d $c] }
+if {[dict exists $d NLRUN]} {
+    set r(nl_0) [rx::load [dict replace $d RXNAME [dict get $d NLRUN]] nl_0]
+} else { set r(nl_0) [rx::load $d nl_0] }
 set bsupp [expr {[rxfit::db [dict get $r(lin_0) blocker_i]] - [rxfit::db [dict get $r(nl_0) blocker_i]]}]
 set bdrop [expr {[rxfit::db [dict get $r(lin0) wanted_i]] - [rxfit::db [dict get $r(nl_0) wanted_i]]}]
 foreach model {tones tones+drift tones+drift+2fw} {
@@ -62,5 +68,5 @@ foreach model {tones tones+drift tones+drift+2fw} {
     set drop [expr {[dict get $f(lin0) wanted] - [dict get $f(nl_0) wanted]}]
     puts [format "FITMODEL %s %s model=%s: lin0 wanted %.2f, lin_0 blocker %.2f, nl_0 wanted %.2f blocker %.2f dBV; supp_blk %.2f dB (bench %.2f), gss_drop %.2f dB (bench %.2f); window %.3f us" \
         [dict get $d LIB] [dict get $d TEMP] $model [dict get $f(lin0) wanted] [dict get $f(lin_0) blocker] \
-        [dict get $f(nl_0) wanted] [dict get $f(nl_0) blocker] $supp $bsupp $drop $bdrop [expr {1e6 * [dict get $r(nl_0) settings TWIN]}]]
+        [dict get $f(nl_0) wanted] [dict get $f(nl_0) blocker] $supp $bsupp $drop $bdrop [expr {1e6 * ([dict exists $d WINDOW] ? min([dict get $d WINDOW], [dict get $r(nl_0) settings TWIN]) : [dict get $r(nl_0) settings TWIN])}]]
 }

@@ -62,8 +62,8 @@ rx-gain.%: rx-run.%.g400 rx-run.%.g650 rx-run.%.g900
 	@rm -f $(RXMEAS)/rx_gain_$*.meas $(RXMEAS)/rx_gain_$*_ref.xcheck
 	@$(RX_TCL) gain CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) LOS="400e6 650e6 900e6" MEAS=$(RXMEAS)/rx_gain_$*.meas
 
-# gain at the band edges only (make test), and at the top edge only at ss/ff:
-# at tt 27 the three LOs gave 29.24 / 29.19 / 29.15 dB (docs/receiver.md)
+# gain at the band edges only (make test until issue 31; by hand now): at
+# tt 27 the three LOs gave 29.24 / 29.19 / 29.15 dB (docs/receiver.md)
 rx-gain49.%: rx-run.%.g400 rx-run.%.g900
 	@mkdir -p $(RXMEAS)
 	@rm -f $(RXMEAS)/rx_gain_$*.meas $(RXMEAS)/rx_gain_$*_ref.xcheck
@@ -71,8 +71,7 @@ rx-gain49.%: rx-run.%.g400 rx-run.%.g900
 
 # gain at LO 0.8 GHz from the SIR bench's lin0 (the same linear word and
 # stimulus without a blocker: no run of its own), make test at ss 85 and ff -40
-# (issue 31: the band's edges at tt 27, where the gain over the band is flat
-# within 0.1 dB, docs/receiver.md)
+# (issue 31; at tt 27 make test runs the band's worst LO, 0.9 GHz)
 rx-gain800.%: rx-run.%.lin0
 	@mkdir -p $(RXMEAS)
 	@rm -f $(RXMEAS)/rx_gain_$*.meas $(RXMEAS)/rx_gain_$*_ref.xcheck
@@ -107,9 +106,11 @@ rx-area-test: layout-rx_top
 #   back (transistor view for nl, XSPICE for lin), at each corner's supply;
 #   the SIR bench end to end, short form (lin0, lin_0, nl_0 at 0 dBm; supp_blk,
 #   gss_drop, i_rf; SIRSUM lines), at tt 27, ss 85 and ff -40;
-#   gain_lin through the real LO path at LO 0.4 and 0.9 GHz at tt 27 and at
+#   gain_lin through the real LO path at LO 0.9 GHz at tt 27 (the band's
+#   worst LO: 28.09 dB there against 28.32 at 0.8 and 28.93 at 0.4 GHz in the
+#   20 us references of revision A; the three LOs in make, rx-long) and at
 #   0.8 GHz at ss 85 and ff -40 from the SIR bench's lin0 (issue 31: no run of
-#   its own; over the band the gain at tt 27 is flat within 0.1 dB);
+#   its own);
 #   the small-signal bench over 5 mismatch seeds (s11, asup_rej, dsup_coup,
 #   i_rf) and the area of the rx_top layout.
 # The transients are the cost (about 5-9 min of one core each for the SIR
@@ -117,13 +118,13 @@ rx-area-test: layout-rx_top
 # that make -j starts them first (the Makefile's test target).
 # the CI corners of the receiver (spec/conventions.tcl ci_pvt; checks/spec_test.tcl compares)
 RX_TEST_PVT := tt.27 ss.85 ff.-40
-RX_GATE_LONGRUNS := rx-run.tt.27.g900 rx-run.tt.27.g400 \
+RX_GATE_LONGRUNS := rx-run.tt.27.g900 \
                     $(foreach p,$(RX_TEST_PVT),rx-run.$(p).nl_0 rx-run.$(p).lin_0 rx-run.$(p).lin0)
 # gain_lin by another route at the CI corners (checks/rx_bench.tcl gainx: the
 # chain with the switches held x 2 sqrt2/pi against the transient at every LO
-# the gain bench ran: 0.4 and 0.9 GHz at tt 27, 0.8 GHz at ss 85 and ff -40;
+# the gain bench ran: 0.9 GHz at tt 27, 0.8 GHz at ss 85 and ff -40;
 # XCHECK records rx_xgain_<c>.<t>.xcheck); about 10 s per LO
-rx-xgain.tt.27: rx-gain49.tt.27
+rx-xgain.tt.27: rx-gain900.tt.27
 rx-xgain.ss.85: rx-gain800.ss.85
 rx-xgain.ff.-40: rx-gain800.ff.-40
 rx-xgain.%:
@@ -148,7 +149,7 @@ FAULT_TARGETS += rx-xfault
 .PHONY: rx-gate
 rx-gate: $(addprefix rx-xgain.,$(RX_TEST_PVT)) \
  $(addprefix rx-write.,$(addsuffix .nl,$(RX_TEST_PVT))) $(addprefix rx-sir.,$(RX_TEST_PVT)) $(addprefix rx-ac.,$(RX_TEST_PVT)) \
-         rx-gain49.tt.27 rx-gain800.ss.85 rx-gain800.ff.-40 rx-area-test
+         rx-gain900.tt.27 rx-gain800.ss.85 rx-gain800.ff.-40 rx-area-test
 TEST_FIRST   += $(RX_GATE_LONGRUNS)
 TEST_TARGETS += rx-gate
 

@@ -166,8 +166,9 @@ back; `make rx-sir.<c>.<t>` (SIR lines, supp_blk, gss_drop),
 CI corners. `rx-gate` is the part in `make test`, at the three CI corners:
 the words written through rx_top's register and read back, the SIR bench end
 to end (short form: supp_blk, gss_drop, SIRSUM lines), gain_lin through the
-real LO path (LO 0.4 and 0.9 GHz at tt 27; 0.8 GHz at ss 85 and ff -40, from
-the SIR bench's lin0: issue 31), the small-signal bench over 5 mismatch seeds (S11, asup_rej,
+real LO path (LO 0.9 GHz, the band's worst, at tt 27; 0.8 GHz at ss 85 and
+ff -40 from the SIR bench's lin0, no run of its own; issue 31: the three LOs
+at every corner run in `make`), the small-signal bench over 5 mismatch seeds (S11, asup_rej,
 dsup_coup, I_vdda; the three ports share one operating point per seed) and the
 area of the rx_top layout. The thesis comparison at 5.3 dBm and the
 end-to-end faults run in `rx-test`; what fails end to end and why is in

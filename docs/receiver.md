@@ -17,13 +17,16 @@
   every 20 ps step measured 3.5x the run time (78 s against 22 s for 0.1 us at tt).
   Every run takes its LO phases from lo_div2 + lo_and4 driven by the 2 x LO
   clock (LOPATH=real; until issue 24 the SIR runs used ideal pulses, which
-  the supply-rejection transients still do), and starts warm: the slow nets
-  at their steady state from a 20 us cold start (Settling, below).
+  the supply-rejection transients still do), and starts cold (operating
+  point, no .ic) since issue 31: the TIA's input common-mode loop of
+  revision B settles within the start-up (docs/tia_cm.md; from issue 24 to
+  issue 31 the short form started warm from a 20 us cold start, Settling).
 - **Tone fit**: least squares of the known IF tones (the wanted, the blocker,
   its harmonics and their first-order products with the wanted) to the
   differential I output, sampled at 1/8 LO period, after TSET = 0.7 us over
-  TWIN = 0.6 us (1.0 us in nonlinear mode) in the short form, or after
-  14.29 us over 5.71 us of a 20 us cold start in the long form; each run
+  TWIN = 0.6 us (one wanted period, 1.4286 us, in nonlinear mode) in the
+  short form, or after 4.29 us over 5.71 us of a 10 us cold start in the
+  long form (until issue 31: 1.0 us and a 20 us long form); each run
   passes the settledness gate over two parts of its window (Settling). Why
   not a spectrum: a coherent window for the 0.7 MHz wanted tone needs whole
   periods (1.43 us each), and at 3-5 minutes per simulated microsecond on
@@ -239,6 +242,71 @@ dB at ss 85 and ff -40: the slow corner's lower supply costs the wanted signal
 searched at 1.8 V), and at 1.89 V the receiver draws 10.45 mA in linear mode
 with the blocker. Every FAIL is on the unmet list (spec/unmet.tcl) with the
 issue that carries it.
+
+## Issue 31: cold starts on the TIA of revision B (2026-12-18)
+
+The TIAs' input common-mode loop is redrawn (docs/tia_cm.md: a faster error
+amplifier, class-AB sources and sinks; revision A is what the Settling
+section below describes). The receiver now settles within the short form's
+0.7 us start-up, and every run of make test, make, rx-tune and rx-notch
+starts cold. The warm files (bench/warm/*.ic) and the 20 us references are
+gone from the tree; the XCHECK route is a 10 us cold reference (ref10,
+bench/ref/, `make rx-ref.<c>.<t>`). The warm-start code stays as an analysis
+tool (analysis/rx_hold.tcl; `make gate-warm` still holds it).
+
+### Cold short runs pass the gate
+
+The SIR runs of the code search (make rx-tune, cold, 0.7 us + the window,
+gate over the window's two halves; drift in dB, wanted / blocker):
+
+| corner, code | lin0 | lin_0 (blocker) | nl_0 |
+|---|---|---|---|
+| tt 27, vc 37 | see make test | 0.00 | -0.15 / +0.05 (wanted not judged in the short form) |
+| ss 85, vc 41 | see make test | 0.01 | see make test |
+| ff -40, vc 34 | see make test | see make test | see make test |
+
+(The rows of make test's own runs are in its SETTLE lines; the figures and
+their agreement with the 10 us references are below, "Figures".)
+
+### The wanted's fit over one whole period
+
+The nonlinear runs' window is now one period of the 0.7 MHz wanted
+(1.4286 us, was 1.0 us). analysis/rx_fitmodel.tcl refits the runs' own
+waveforms (build/run/.../tran_raw.tsv, independently of the bench's fit
+call) with the bench's tone set, with a drift term beside DC, and with 2 fw
+as well; gss_drop in dB from the code search's runs (tt vc 37, ss vc 41, ff
+vc 34; lin0 over 0.6 us in every column):
+
+| window of the nonlinear run | corner | tones | + drift | + drift + 2 fw |
+|---|---|---|---|---|
+| 1.0 us (first 1.0 us of the same runs) | tt 27 | 6.59 | 6.91 | 11.59 |
+| | ss 85 | 9.75 | 9.20 | 6.02 |
+| | ff -40 | 4.69 | 5.19 | 4.59 |
+| 1.4286 us | tt 27 | 6.48 | 6.34 | 6.27 |
+| | ss 85 | 9.48 | 9.47 | 9.45 |
+| | ff -40 | 4.72 | 4.67 | 4.71 |
+
+Over 1.0 us the drift term moves gss_drop by 0.3-0.55 dB and 2 fw by up to
+5 dB: DC, a drift and the wanted trade places. Over the whole period the
+drift term moves it by 0.01-0.14 dB and 2 fw by 0.21 dB at most (tt 27).
+supp_blk moves by 0.04 dB at most in every case. The refit with the bench's
+own tone set reproduces the bench's figures within 0.02 dB.
+
+### The two loose ends of the settling work
+
+- The sub-MHz content at the I output in nonlinear mode. It is still there
+  with the fast loop: the code search's tt 27 vc 37 run leaves a residual of
+  -59.4 dBV rms beside a -33.1 dBV wanted (revision A: about 26 dB under
+  the wanted as well), and the 100 ns block averages of the window
+  (which remove the blocker and everything at the LO rate) leave -62.1 dBV
+  that DC, a drift, fw and 2 fw do not explain. More tones do not explain
+  it either: blocker products up to |m| <= 3, n <= 4 (31 tones) take the
+  residual from -59.4 to -61.4 dBV only. So it is not the input CM loop (it
+  did not move when the loop became 20 times faster) and not a low-order
+  product of the two tones. analysis/rx_lowres.tcl resolves it on the 10 us
+  references' 5.7 us windows (below, "Figures").
+- The tt 27 lin_0 blocker drifting at 20 us: see the 10 us reference's
+  gate parts below.
 
 ## Settling: the steady state of the transients (issue 24, 2026-12-17)
 

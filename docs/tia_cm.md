@@ -125,8 +125,14 @@ passes.
 
 ## Cost
 
-Both TIAs at tt 27 (the receiver's nonlinear run): I_vdda 8.70 mA against
-8.96 mA for revision A (the pbias branch's 2 x 40 uA and the smaller standing
-source current at balance, about 190 uA per input, against the OTA's tails,
-2 x 95 uA). Area: two devices rows more, one MiM unit and the pbias filter's
-eight gate-cap units and l=200 resistor less (layout/tia.tcl).
+Supply current of the receiver's vdda (i_rf, the worst of the SIR runs,
+the linear run with the 0 dBm blocker; make rx-tune's table-code runs,
+2026-12-18) against revision A (make test of 8987a7c): tt 27 9.21 against
+8.96 mA, ss 85 8.54 against 8.11 mA, ff -40 10.44 against 10.33 mA. The
+class-AB split puts (12 I_r + the net need) / 2 on each source, so the
+standing current grows with the current the inputs must source (the linear
+run with the blocker asks the most); revision A's pbias branch (2 x 40 uA) is
+gone, the error amplifiers' tails (2 x 95 uA) and XQR/XMQ (2 x about 95 uA)
+are new. Area: layout/tia.tcl adds six small devices and the wider OTA and
+drops one MiM unit, the pbias filter's eight gate-cap units and its l=200
+resistor (rx_top's area: docs/receiver.md).
