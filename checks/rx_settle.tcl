@@ -22,9 +22,9 @@
 #    (sub-MHz content about -64 dBV at tt 27); in parts shorter than a period
 #    the wanted's fit cannot tell it from DC: on the 20 us runs at their steady
 #    state, halves of 0.3 us disagreed by 1-6 dB and halves of 0.71 us by up to
-#    1.1 dB (tt 27), where the blocker's agreed within 0.1 dB. In the short
-#    form the nonlinear wanted is held to the 20 us reference instead (XCHECK
-#    route=ref10 of gss_drop, 0.5 dB).
+#    1.1 dB (tt 27), where the blocker's agreed within 0.1 dB (revision A's
+#    TIA). In the short form the nonlinear wanted is held to the 10 us cold
+#    reference instead (XCHECK route=ref10 of gss_drop, 0.5 dB; issue 31).
 #  - Runs without the blocker (lin0, the gain runs): the wanted (the residual
 #    is 60 dB under it; halves of 0.3 us agreed within 0.02 dB at ss 85).
 # Judged or not, every drift is printed.

@@ -15,7 +15,7 @@
 #           forms the drop, in the I and the Q output alike (a copy of the
 #           bench, rerun on make test's own runs at each CI corner, no new
 #           simulation): the I/Q route shares the swap and the SPEC line
-#           passes the negative drop, so the 20 us reference route must FAIL.
+#           passes the negative drop, so the 10 us reference route must FAIL.
 #           (Exchanging the loads instead stops the bench: lin0 has no
 #           blocker to fit.)
 # Writes build/fault/xcheck_rx_<row>_<error>.fault.

@@ -2,9 +2,10 @@
 # corner's supply and with its receiver word written through rx_top's register:
 #   supp_blk gss_drop  the SIR bench end to end, short form (source=sir: lin0,
 #                      lin_0, nl_0 transients through the real LO path, each
-#                      from its warm start and passed by the settledness gate,
-#                      0 dBm blocker)
-#   gain_lin           real LO path (lo_div2 + lo_and4), worst LO of those run
+#                      started cold and passed by the settledness gate, 0 dBm
+#                      blocker)
+#   gain_lin           real LO path (lo_div2 + lo_and4): LO 0.9 GHz at tt 27,
+#                      0.8 GHz (the SIR bench's lin0) at ss 85 and ff -40
 #   s11 asup_rej dsup_coup i_rf  the small-signal bench over 5 fixed mismatch
 #                      seeds (the worst counts); i_rf also from the transients
 #   area               the rx_top layout make test builds (layout-rx_top)
@@ -25,9 +26,9 @@ fault rx_wrong_op
 #               three, tol 10 % (measured 0.5-4.4 %)
 #   gain_lin    the chain with the switches held x 2 sqrt2/pi, at every LO the
 #               gain bench ran, tol 3 dB (measured 0.42-2.38 dB)
-#   ref20       supp_blk, gss_drop and gain_lin (every LO) against the 20 us
+#   ref10       supp_blk, gss_drop and gain_lin (every LO) against the 10 us
 #               cold-start reference of the same cells, code and stimulus
-#               (bench/warm/ref20_*.tcl, issue 24), tol 0.5 dB (measured <= 0.37)
+#               (bench/ref/ref10_*.tcl, make rx-ref; issue 31), tol 0.5 dB
 foreach {c t} {tt 27 ss 85 ff -40} {
     foreach id {supp_blk gss_drop} { xcheck $id $c $t sch tol 1.5 }
     xcheck i_rf $c $t sch tol 10%
@@ -37,7 +38,7 @@ foreach {c t} {tt 27 ss 85 ff -40} {
 foreach id {supp_blk gss_drop gain_lin} { foreach e {half sense} { fault xcheck_rx_${id}_$e } }
 fault xcheck_rx_i_rf_half
 # the lin0 and nl_0 runs exchanged in the SIR bench itself (both routes of the
-# I/Q check share it): the 20 us reference route must catch it
+# I/Q check share it): the 10 us reference route must catch it
 fault xcheck_rx_gss_drop_swap
 # area: the bounding box against the extent of the placed leaf cells, tol 5 %
 xcheck area tt 27 layout tol 5%
