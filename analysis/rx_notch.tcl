@@ -23,7 +23,7 @@
 #           against level, one line per code).
 # PBS: blocker levels in dBm (default -5 .. 6 in 1 dB steps); VCS: Vc codes
 # (default: the receiver table's code). The nonlinear short form's wanted is
-# not gated (it is held to the 20 us reference at 0 dBm only, docs/receiver.md
+# not gated (it is held to the 10 us reference at 0 dBm only, docs/receiver.md
 # Settling): gss_drop away from 0 dBm is known to about 1 dB.
 set cmd [lindex $argv 0]
 set targs [lrange $argv 1 end]

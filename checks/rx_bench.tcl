@@ -459,8 +459,8 @@ XAND li lq lib lqb lo0 lo1 lo2 lo3 vddlo vsslo lo_and4}]
             wanted_i [dict get $fi amp $fw] wanted_q [dict get $fq amp $fw] \
             settings [dict filter $d key CORNER TEMP LIB VIEW LEN LO FW FB PW PB BLK MODE LOPATH SUPA SUPD TSET TWIN TMAX WORDBITS WORD WARM VDD]]
         dict set res idda_op_ma [expr {1e3 * $idda_op}]
-        # what the steady state depends on (checks/rx_warm.tcl): the warm
-        # start and the 20 us reference are held to the same fingerprint
+        # what the run depends on (checks/rx_warm.tcl): the 10 us reference
+        # (and a warm start, where one is used) is held to the same fingerprint
         dict set res fingerprint [warm::fingerprint $d]
         dict set res rundir $dir
         if {[dict get $d EB] > 0} {
@@ -552,7 +552,7 @@ XAND li lq lib lqb lo0 lo1 lo2 lo3 vddlo vsslo lo_and4}]
         if {![dict get $s ok]} { error [expr {[dict exists $s msg] && [dict get $s msg] ne "" ? [dict get $s msg] : "run $name not settled"}] }
         return 1
     }
-    # the 20 us reference value of figure id (key: the LO in MHz for
+    # the 10 us reference value of figure id (key: the LO in MHz for
     # gain_lin) from bench/ref/ref10_<lib>_<temp>_<view>.tcl, held only if
     # every run it came from has the fingerprint of the short run standing for
     # it (runs: {case res} pairs); returns {value why}: value 'missing' or
@@ -602,7 +602,7 @@ proc rx_main {argv} {
         analyse {
             # analyse CASE RUNDIR=<folder> KEY=VAL ...: the fits, the gate and
             # the .res of CASE from a folder a run of the same settings left
-            # (the 20 us runs of make rx-long, refitted without rerunning them)
+            # (the long runs of make rx-long, refitted without rerunning them)
             set case [lindex $argv 1]
             set d [rx::settings [lrange $argv 2 end]]
             if {![dict exists $d RUNDIR]} { error "analyse: RUNDIR not given" }
@@ -745,7 +745,7 @@ proc rx_main {argv} {
                     if {$opmax eq "" || [dict get $r idda_op_ma] > $opmax} { set opmax [dict get $r idda_op_ma] }
                 }
                 puts $fh [format "i_rf corner=%s temp=%s view=%s a=%.3f b=%.3f how=the_record_(worst_run_%s)_against_the_largest_operating_point_of_the_%d_runs" [dict get $d CORNER] [dict get $d TEMP] [dict get $d VIEW] $irf $opmax $irfcase [expr {[llength $runs] / 2}]]
-                #   supp_blk, gss_drop: against the 20 us reference of the same
+                #   supp_blk, gss_drop: against the 10 us reference of the same
                 #     cells, code and stimulus (rx::refx); a swap of the runs
                 #     (lin0 for nl_0) is caught here: the reference holds each
                 #     run's fingerprint
