@@ -320,7 +320,7 @@ run must pass a settledness gate.
 
 ### The 20 us references
 
-One cold start of 20 us per case at each CI corner (`make rx-warm.<c>.<t>`,
+One cold start of 20 us per case at each CI corner (then make rx-warm.<c>.<t>, a target retired in issue 31 for `make rx-ref.<c>.<t>`,
 the long form: XSPICE register view, real LO path, each corner at its
 supply), fitted over the last 5.714 us (four periods of the 0.7 MHz wanted
 IF), the gate over two parts of two periods. Measured once, 13 runs sharing
@@ -417,7 +417,7 @@ their average over the last 2.857 us of the case's 20 us run,
 `bench/warm/rx_<c>_<t>_sch_<case>.ic`, with a fingerprint (md5 of the cell
 netlists the run simulates and the settings that set the steady state:
 corner, temperature, view, supply, LO, tones, mode, LO path, word); a run
-whose fingerprint differs stops and names `make rx-warm.<c>.<t>`
+whose fingerprint differs stops and names the target that remade it (then make rx-warm.<c>.<t>)
 (`make gate-warm`: 20 cases of stale, missing, malformed and good files;
 it found that the fingerprint's %g rounded two code words to one).
 
