@@ -49,7 +49,13 @@ X1 rfp rfn ifip ifin ifqp ifqn lon lon lof lof
 * (vsink 0 V), nis_gm's outputs and the TIA inputs at 0.1 V, sbp at 0.095 V
 * and I_vdda 8.86 mA, which the operating-point check refused; with these four
 * guesses it finds the receiving point (inputs 0.90 V, vsink 0.73 V).
+* With the TIA of revision B (issue 31) .op at ff_mm -40 seed 3 went, through
+* gmin stepping, to a point with the I TIA's inputs at 2.08 V (above vdda),
+* its sense node vicm at -2e15 V, vsink 0 V and I_vdda 5.8 mA, which the
+* operating-point check then did not look at: the class-AB gate psrc and
+* the sense nodes vicm are guessed too, and the check judges the TIA inputs.
 .nodeset v(x1.xti.vsink)=0.8 v(x1.xtq.vsink)=0.8 v(x1.xgm.sbp)=0.35 v(x1.xgm.sbn)=0.35
+.nodeset v(x1.xti.psrc)=0.6 v(x1.xtq.psrc)=0.6 v(x1.xti.vicm)=0.9 v(x1.xtq.vicm)=0.9
 .nodeset v(ifip)=0.9 v(ifin)=0.9 v(ifqp)=0.9 v(ifqn)=0.9 v(x1.gop)=0.88 v(x1.gon)=0.88
 + v(x1.bip)=0.9 v(x1.bin)=0.9 v(x1.bqp)=0.9 v(x1.bqn)=0.9
 .control
@@ -57,7 +63,11 @@ op
 let idda = -i(VDDA)
 let vgop = v(x1.gop)
 let vgon = v(x1.gon)
-wrdata @OUT@/op.tsv idda vgop vgon ifip ifin ifqp ifqn
+let vbip = v(x1.bip)
+let vbin = v(x1.bin)
+let vbqp = v(x1.bqp)
+let vbqn = v(x1.bqn)
+wrdata @OUT@/op.tsv idda vgop vgon ifip ifin ifqp ifqn vbip vbin vbqp vbqn
 @ACCMD@
 .endc
 .end

@@ -300,16 +300,18 @@ namespace eval rx {
     # point: .op with mismatch has found a second solution (ff_mm -40 seed 2,
     # 2026-12-16: -32 mA from vdda). Refuse anything outside the ranges below:
     # supply current 1-20 mA, nis_gm outputs (the TIA input CM, held near
-    # vref) 0.5-1.3 V, TIA outputs 0.4-1.4 V.
+    # vref) 0.5-1.3 V, TIA outputs 0.4-1.4 V, TIA inputs 0.5-1.3 V.
     proc opcheck {rows tag} {
-        if {[llength $rows] == 0 || [llength [lindex $rows 0]] < 14} {
+        if {[llength $rows] == 0 || [llength [lindex $rows 0]] < 22} {
             error "rx ac $tag: operating point not written (op.tsv incomplete)"
         }
         set r [lindex $rows 0]
         set idda [expr {1e3 * [lindex $r 1]}]
         set bad {}
         if {$idda < 1 || $idda > 20} { lappend bad "I_vdda [format %.2f $idda] mA" }
-        foreach {k col lo hi} {gop 3 0.5 1.3 gon 5 0.5 1.3 ifip 7 0.4 1.4 ifin 9 0.4 1.4 ifqp 11 0.4 1.4 ifqn 13 0.4 1.4} {
+        # the TIA inputs (mixer side) too: at ff_mm -40 seed 3 a point with the
+        # I inputs at 2.08 V passed the other terms (issue 31)
+        foreach {k col lo hi} {gop 3 0.5 1.3 gon 5 0.5 1.3 ifip 7 0.4 1.4 ifin 9 0.4 1.4 ifqp 11 0.4 1.4 ifqn 13 0.4 1.4 bip 15 0.5 1.3 bin 17 0.5 1.3 bqp 19 0.5 1.3 bqn 21 0.5 1.3} {
             set v [lindex $r $col]
             if {$v < $lo || $v > $hi} { lappend bad "$k [format %.3f $v] V" }
         }

@@ -168,14 +168,19 @@ rx-fault: rx-fault-offset_half rx-fault-vc_bit_flip
 # the small-signal bench's operating-point check (checks/rx_bench.tcl opcheck):
 # a receiving point it must accept and the wrong one .op once found at
 # ff_mm -40 seed 2 (-32 mA from vdda, nis_gm output at 0.21 V), which it must
-# refuse; tests/cases/rx_op_good.tsv, rx_op_wrong.tsv. Under 1 s.
+# refuse; tests/cases/rx_op_good.tsv, rx_op_wrong.tsv. And (issue 31) the
+# point .op found at ff_mm -40 seed 3 with the I TIA's inputs at 2.08 V, every
+# other term in range (rx_op_inputs_high.tsv), and the good point with one TIA
+# input at 0.499 V, just under the range (rx_op_input_low.tsv): both refused.
+# Under 1 s.
 .PHONY: rx-opcheck
 rx-opcheck:
 	@mkdir -p $(B)/fault
 	@$(RX_TCL) opcheck tests/cases/rx_op_good.tsv
-	@if $(RX_TCL) opcheck tests/cases/rx_op_wrong.tsv 2>$(B)/fault/rx_wrong_op.msg; then \
-	   echo "FAULT rx_wrong_op NOT caught" | tee $(B)/fault/rx_wrong_op.fault; \
-	 else cat $(B)/fault/rx_wrong_op.msg; echo "FAULT rx_wrong_op caught by rx_opcheck" | tee $(B)/fault/rx_wrong_op.fault; fi
+	@for k in wrong:rx_wrong_op inputs_high:rx_op_inputs_high input_low:rx_op_input_low; do f=$${k%%:*}; n=$${k#*:}; \
+	 if $(RX_TCL) opcheck tests/cases/rx_op_$$f.tsv 2>$(B)/fault/$$n.msg; then \
+	   echo "FAULT $$n NOT caught" | tee $(B)/fault/$$n.fault; \
+	 else cat $(B)/fault/$$n.msg; echo "FAULT $$n caught by rx_opcheck" | tee $(B)/fault/$$n.fault; fi; done
 FAULT_TARGETS += rx-opcheck
 
 # make (the main job): the receiver in the long form (10 us cold starts fitted

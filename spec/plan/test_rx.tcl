@@ -15,6 +15,8 @@ foreach {c t} {tt 27 ss 85 ff -40} {
 }
 need area tt 27 layout
 fault rx_wrong_op
+fault rx_op_inputs_high
+fault rx_op_input_low
 # independent second measurements (XCHECK, checks/rx_bench.tcl), each with
 # its tolerance (checks/xtol.tcl; a factor 2 is 6.02 dB on a dB row, 100 % on
 # a current, and the sense swapped flips a dB figure's sign):
