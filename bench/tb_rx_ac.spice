@@ -53,9 +53,20 @@ X1 rfp rfn ifip ifin ifqp ifqn lon lon lof lof
 * gmin stepping, to a point with the I TIA's inputs at 2.08 V (above vdda),
 * its sense node vicm at -2e15 V, vsink 0 V and I_vdda 5.8 mA, which the
 * operating-point check then did not look at: the class-AB gate psrc and
-* the sense nodes vicm are guessed too, and the check judges the TIA inputs.
-.nodeset v(x1.xti.vsink)=0.8 v(x1.xtq.vsink)=0.8 v(x1.xgm.sbp)=0.35 v(x1.xgm.sbn)=0.35
-.nodeset v(x1.xti.psrc)=0.6 v(x1.xtq.psrc)=0.6 v(x1.xti.vicm)=0.9 v(x1.xtq.vicm)=0.9
+* the sense nodes vicm are guessed too (with the error amplifier's diode,
+* the output CMFB and the first stage: psrc and vicm alone sent tt_mm 27 seed
+* 4 to a point with the I outputs at 4.2 and -2.0 V), and the check judges the
+* TIA inputs. The guesses are the receiving point at tt_mm 27 seed 1.
+* Source stepping instead of gmin stepping (gminsteps=0): with the guesses,
+* gmin stepping still "completed" at tt_mm 27 seed 4 on a point with the I
+* outputs at 4.2 and -2.0 V; source stepping, which ramps the supplies and
+* references as the chip powers up, found the receiving point there.
+.options gminsteps=0
+.nodeset v(x1.xti.vsink)=0.85 v(x1.xtq.vsink)=0.85 v(x1.xgm.sbp)=0.35 v(x1.xgm.sbn)=0.35
+.nodeset v(x1.xti.psrc)=0.5 v(x1.xtq.psrc)=0.5 v(x1.xti.pq)=0.43 v(x1.xtq.pq)=0.43
++ v(x1.xti.vicm)=0.9 v(x1.xtq.vicm)=0.9 v(x1.xti.edia)=1.05 v(x1.xtq.edia)=1.05
++ v(x1.xti.vcmfb)=0.46 v(x1.xtq.vcmfb)=0.46 v(x1.xti.x1p)=0.44 v(x1.xti.x1n)=0.44
++ v(x1.xtq.x1p)=0.44 v(x1.xtq.x1n)=0.44
 .nodeset v(ifip)=0.9 v(ifin)=0.9 v(ifqp)=0.9 v(ifqn)=0.9 v(x1.gop)=0.88 v(x1.gon)=0.88
 + v(x1.bip)=0.9 v(x1.bin)=0.9 v(x1.bqp)=0.9 v(x1.bqn)=0.9
 .control
