@@ -9,7 +9,8 @@
 #   deviation after a STEP of common-mode current, and the settling time: the
 #   last time after the step at which the input common mode is further than
 #   1 % of that peak deviation from its final value (the average over the last
-#   0.2 us). One TIACM line per point; build/tia/cm_step.txt. Analysis, not a
+#   0.2 us); the same for the output common mode (the output CMFB, on the far
+#   side of Cf). One TIACM line per point; build/tia/cm_step.txt. Analysis, not a
 #   specification row (the TIA's own rows are issue 33's).
 set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::ROOT checks bench.tcl]
@@ -49,12 +50,14 @@ foreach p $pvts {
         set tag tiacm_${c}_${t}_[string map {- m e- em} $l]
         set dir [bench::run tb_tia_cm $d $tag]
         set rows [bench::table [file join $dir cm.tsv]]
-        set rows [lmap r $rows {list [lindex $r 0] [lindex $r 1]}]
-        set s [settle $rows 1.5e-6 3.5e-6]
+        set s [settle [lmap r $rows {list [lindex $r 0] [lindex $r 1]}] 1.5e-6 3.5e-6]
+        # the output common mode (the output CMFB's side of Cf), the same way
+        set so [settle [lmap r $rows {list [lindex $r 0] [lindex $r 3]}] 1.5e-6 3.5e-6]
         set vref [expr {[dict get $d VDD] / 2.0}]
-        set line [format "TIACM %s %s vdd=%.2f load=%+.0fuA vcm=%.4f (vref%+.1f mV) step=%.0fuA peak=%.1fmV settle_1pct=%.0fns" \
+        set line [format "TIACM %s %s vdd=%.2f load=%+.0fuA vcm=%.4f (vref%+.1f mV) step=%.0fuA peak=%.1fmV settle_1pct=%.0fns out_cm=%.4f out_peak=%.1fmV out_settle_1pct=%.0fns" \
             $c $t [dict get $d VDD] [expr {$l * 1e6}] [dict get $s v0] [expr {1e3 * ([dict get $s v0] - $vref)}] \
-            [expr {$step * 1e6}] [expr {1e3 * [dict get $s peak]}] [expr {1e9 * [dict get $s ts]}]]
+            [expr {$step * 1e6}] [expr {1e3 * [dict get $s peak]}] [expr {1e9 * [dict get $s ts]}] \
+            [dict get $so v0] [expr {1e3 * [dict get $so peak]}] [expr {1e9 * [dict get $so ts]}]]
         puts $line; puts $out $line; flush stdout
     }
 }

@@ -112,12 +112,14 @@ namespace eval rx {
         dict set d TEDGE 40p
         # short form (issue 31): a cold start (operating point, no .ic), 0.7 us
         # for the receiver's start-up (the TIAs' input common-mode loop of
-        # revision B settles in under 0.4 us) and the start-up of the tones
-        # through the TIAs (the IF pole), then the fit window in 2 parts for
-        # the settledness gate: 0.6 us, and in the nonlinear runs one whole
-        # period of the 0.7 MHz wanted (1.4286 us), where a shorter window let
-        # DC, a drift and the wanted trade places in the fit (tt 27: gss_drop
-        # 6.38 against 6.81 dB with and without a drift term over 1.0 us).
+        # revision B settles a 50 uA step to 1 % in 0.11-0.46 us in its block
+        # bench, docs/tia_cm.md) and the start-up of the tones through the
+        # TIAs (the IF pole), then the fit window in 2 parts for the
+        # settledness gate: 0.6 us, and in the nonlinear runs one whole period
+        # of the 0.7 MHz wanted (1.4286 us), where a shorter window let DC, a
+        # drift and the wanted trade places in the fit (analysis/rx_fitmodel.tcl
+        # on the code search's runs: over 1.0 us a drift term moved gss_drop by
+        # 0.3-0.55 dB, tt 27 6.59 / 6.91; over 1.4286 us by 0.01-0.14 dB).
         # Long form, the reference: a cold start of ref_us (10 us), fitted
         # over its last 4 periods of the wanted IF (5.714 us) in 2 parts of 2
         # periods (in parts of one period the nonlinear wanted's fit wandered

@@ -27,34 +27,41 @@
 # stays on the list, but make release no longer refuses for it alone. An entry
 # without both (and every cell and bench) refuses make release.
 
-# --- analog-supply rejection: fails at every corner (issue 17) ---
-figure asup_rej corner tt temp 27 view sch value 7.25 issue 17 \
-    reason {vdda reaches the IF as nis_gm tail and TIA common mode converted to differential by mismatch (docs/receiver.md budget); worst of 5 seeds}
-figure asup_rej corner ss temp 85 view sch value 7.33 issue 17 \
-    reason {as at tt: no common-mode loop with gain at 1 MHz at the TIA inputs, class-AB current follows vdda; worst of 5 seeds}
-figure asup_rej corner ff temp -40 view sch value 4.53 issue 17 \
-    reason {as at tt, worst at fast cold; worst of 5 seeds}
-figure asup_rej corner tt temp 27 view pex value 10.14 issue 17 \
+# --- analog-supply rejection: fails at every corner (issue 26) ---
+# (2026-12-18, the TIA of revision B, issue 31: the static bench's worst of 5
+# seeds fell by 2-5 dB at tt and ss: the fast input CM loop now answers the
+# common-mode current vdda injects at 1 MHz, and the TIA's own supply paths
+# dominate, 631 of 651 mV/V at tt_mm 27 seed 3 (make rx-asup-budget.tt.27
+# ASUPSEED=3), where nis_gm's tails did before; docs/receiver.md, issue 31)
+figure asup_rej corner tt temp 27 view sch value 2.7 issue 26 \
+    reason {vdda reaches the IF as common-mode current (nis_gm's tails, the TIA's own sources) that the TIA's fast input CM loop and mismatch turn differential (make rx-asup-budget: the TIA's vdda group 631 mV/V of 651 at seed 3); worst of 5 seeds (seed 4)}
+figure asup_rej corner ss temp 85 view sch value 1.9 issue 26 \
+    reason {as at tt; worst of 5 seeds (seed 4)}
+figure asup_rej corner ff temp -40 view sch value 4.4 issue 26 \
+    reason {as at tt; worst of 5 seeds (seed 4)}
+figure asup_rej corner tt temp 27 view pex value @PEXTT@ issue 26 \
     reason {the schematic's supply paths, extracted; worst of 5 seeds}
-figure asup_rej corner ss temp 85 view pex value 12.67 issue 17 \
+figure asup_rej corner ss temp 85 view pex value @PEXSS@ issue 26 \
     reason {the schematic's supply paths, extracted; worst of 5 seeds}
-figure asup_rej corner ff temp -40 view pex value 7.88 issue 17 \
+figure asup_rej corner ff temp -40 view pex value @PEXFF@ issue 26 \
     reason {the schematic's supply paths, extracted; worst of 5 seeds}
 
-# --- blocker suppression end to end, and what the corner supply does (issue 15) ---
-figure supp_blk corner ff temp -40 view sch value 16.96 issue 15 \
-    reason {at the steady state (issue 24: warm short form; 20 us reference 17.01 dB), 1.89 V, code vc 34 id 13: the null stays at vc 34 (vc 33 / 35 worse) and is 17 dB deep}
-figure gss_drop corner ss temp 85 view sch value 9.92 issue 15 \
-    reason {at the steady state (20 us reference 9.55 dB), code vc 38 id 10 at 1.71 V: nis_gm alone at RF drops 4.6-4.9 dB; the LO handover's gap (nis_gm's outputs floating at every phase change) adds 2.6 dB (ideal pulses: 7.32, lo_and4 drivers resized: 8.32), the tails' headroom at 1.71 V the rest (docs/receiver.md, issue 15 second part)}
-figure gss_drop corner tt temp 27 view sch value 6.81 issue 15 \
-    reason {at the steady state (20 us reference 6.64 dB), code vc 36 id 11: the LO handover's gap leaves nis_gm's outputs floating at every phase change; with ideal pulses 5.20 dB, with lo_and4's drivers resized to cross above vdd/2 5.69 dB (that fails the LO bench's vdd/2 overlap check, to be corrected to the switches' turn-on level with issue 18; docs/receiver.md, issue 15 second part)}
-figure supp_blk corner ss temp 85 view sch value 15.95 issue 15 \
-    reason {at the steady state (issue 24: warm short form; 20 us reference 15.92 dB; the cold 0.3 + 1 us form read 25.82): the null moves with the TIA input CM, deep (about 38 dB) near 0.65-0.75 V and shallow at the settled 0.845 V (docs/receiver.md, Settling)}
-figure i_rf corner ff temp -40 view sch value 10.33 issue 15 \
-    reason {linear mode with the 0 dBm blocker at 1.89 V (rx_tran average, warm short form; 10.00 mA in the 20 us run's window): Id 3.5 mA of the ff -40 code plus the TIAs; 9.8 mA at rest}
-figure i_rf corner ff temp -40 view pex value 10.013 issue 15 \
-    reason {the receiver with ctrl_dac at 1.89 V, extracted, nonlinear word: 9.79-10.01 mA over 5 seeds (seed 4 over)}
-fault halfpair value {NOT caught} issue 15 \
+# --- blocker suppression end to end, and what the corner supply does (issues 35, 36) ---
+# (2026-12-18: every run cold on the TIA of revision B, issue 31; the codes
+# re-searched with make rx-tune, spec/codes.tcl)
+figure supp_blk corner ff temp -40 view sch value 17.02 issue 36 \
+    reason {cold short form on the TIA of revision B, 1.89 V, code vc 34 id 13: the search (vc 31-38) peaks there, 17.02 dB; nis_gm alone at RF gives 24.4 dB at this code (../shared/notes/MEASURED.md): the null is nis_gm's to deepen (issue 36)}
+figure gss_drop corner ss temp 85 view sch value 9.48 issue 35 \
+    reason {cold short form, code vc 41 id 10 at 1.71 V: nis_gm alone at RF drops 4.6-4.9 dB; the LO handover's gap (nis_gm's outputs floating at every phase change) adds about 2.6 dB (ideal pulses, revision A's TIA: 7.32), the tails' headroom at 1.71 V the rest (docs/receiver.md, issue 15 second part)}
+figure gss_drop corner tt temp 27 view sch value 6.48 issue 35 \
+    reason {cold short form, code vc 37 id 11 (every code searched gives 6.43-8.10 dB): the LO handover's gap leaves nis_gm's outputs floating at every phase change; with ideal pulses 5.20 dB (revision A's TIA, docs/receiver.md, issue 15 second part)}
+figure supp_blk corner ss temp 85 view sch value 19.44 issue 36 \
+    reason {cold short form on the TIA of revision B, code vc 41 id 10 at 1.71 V, the deepest of the search (vc 35-42: 10.47-19.44 dB); 0.56 dB short: the tails' headroom at 1.71 V (issue 36)}
+figure i_rf corner ff temp -40 view sch value 10.44 issue 36 \
+    reason {linear mode with the 0 dBm blocker at 1.89 V (rx_tran average, cold short form): Id 3.5 mA of the ff -40 code plus the TIAs, whose class-AB sources carry more in the linear run with the blocker (revision A: 10.33 mA)}
+figure i_rf corner ff temp -40 view pex value @IRFPEX@ issue 36 \
+    reason {the receiver with ctrl_dac at 1.89 V, extracted, nonlinear word: worst of 5 seeds}
+fault halfpair value {NOT caught} issue 36 \
     reason {one offset pair's transistors at half width keep their offset (set by the level shifters): supp_blk does not move (docs/milestone1.md)}
 
 # --- transconductor noise, the source at T0 = 290 K, worst over the band (issue 16) ---
@@ -119,7 +126,7 @@ foreach {c t} {ss -40 sf -40} {
 # no receiver code (spec/codes.tcl rx_table holds the CI corners): no SIR figure
 foreach {c t} {tt -40 tt 85 ss -40 ss 27 ff 27 ff 85 sf -40 sf 27 sf 85 fs -40 fs 27 fs 85} {
     foreach id {supp_blk gss_drop} {
-        figure $id corner $c temp $t view sch value missing issue 15 \
+        figure $id corner $c temp $t view sch value missing issue 36 \
             reason {no receiver code at this corner: the SIR bench cannot run}
     }
 }

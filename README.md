@@ -169,7 +169,9 @@ to end (short form: supp_blk, gss_drop, SIRSUM lines), gain_lin through the
 real LO path (LO 0.9 GHz, the band's worst, at tt 27; 0.8 GHz at ss 85 and
 ff -40 from the SIR bench's lin0, no run of its own; issue 31: the three LOs
 at every corner run in `make`), the small-signal bench over 5 mismatch seeds (S11, asup_rej,
-dsup_coup, I_vdda; the three ports share one operating point per seed) and the
+dsup_coup, I_vdda; the three ports share one operating point per seed, found
+by source stepping and refused unless the supply current, nis_gm's outputs,
+the TIA inputs and outputs sit in their ranges: `make rx-opcheck`) and the
 area of the rx_top layout. The thesis comparison at 5.3 dBm and the
 end-to-end faults run in `rx-test`; what fails end to end and why is in
 `docs/receiver.md`.

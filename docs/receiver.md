@@ -308,6 +308,32 @@ own tone set reproduces the bench's figures within 0.02 dB.
 - The tt 27 lin_0 blocker drifting at 20 us: see the 10 us reference's
   gate parts below.
 
+### The small-signal bench with the new loop
+
+- Its operating point. With revision B, `.op` of tb_rx_ac went, through gmin
+  stepping, to points that are no state of the circuit: at ff_mm -40 seed 3
+  the I TIA's inputs at 2.08 V (above vdda), its sense node at -2e15 V and
+  I_vdda 5.8 mA, which the operating-point check did not look at (it held the
+  supply current, nis_gm's outputs and the TIA outputs); with guesses for the
+  new nodes added, tt_mm 27 seed 4 went to a point with the I outputs at 4.2
+  and -2.0 V. The bench now finds the operating point by source stepping
+  (`.options gminsteps=0`, the supplies and references ramped as at power-up)
+  from guesses taken at tt_mm 27 seed 1, and the check judges the four TIA
+  inputs too (0.5-1.3 V; `make rx-opcheck` plants the 2.08 V point and one
+  input at 0.499 V). All 15 seeds of make test then sit at the receiving
+  point (I_vdda 7.90-9.97 mA).
+- asup_rej (the static bench, lo0 and lo1 held on; issue 26 replaces it by
+  the transfer while receiving) fell: worst of 5 seeds tt 27 2.7 dB (was
+  7.25), ss 85 1.9 (7.33), ff -40 4.4 (4.53), 2026-12-18. `make
+  rx-asup-budget.tt.27 ASUPSEED=3` (vdda moved one group of terminals at a
+  time): the I TIA's own vdda terminals give 631 mV/V of the 651 mV/V
+  differential IF per V (nis_gm's tails 185 mV/V); the class-AB sources carry
+  435 uA/V of 1 MHz current each. The fast loop now answers the common-mode
+  current vdda injects at 1 MHz (revision A's 4 us loop let it into the
+  capacitors), and the mismatch of the sources, sinks and the loop turns part
+  of it differential. Left to issue 26 (the supply row's definition and its
+  circuit), stated here because revision B moved it.
+
 ## Settling: the steady state of the transients (issue 24, 2026-12-17)
 
 Until issue 24 the SIR and gain figures came from a cold start read after
