@@ -39,11 +39,11 @@ figure asup_rej corner ss temp 85 view sch value 1.9 issue 26 \
     reason {as at tt; worst of 5 seeds (seed 4)}
 figure asup_rej corner ff temp -40 view sch value 4.4 issue 26 \
     reason {as at tt; worst of 5 seeds (seed 4)}
-figure asup_rej corner tt temp 27 view pex value @PEXTT@ issue 26 \
+figure asup_rej corner tt temp 27 view pex value 11.4 issue 26 \
     reason {the schematic's supply paths, extracted; worst of 5 seeds}
-figure asup_rej corner ss temp 85 view pex value @PEXSS@ issue 26 \
+figure asup_rej corner ss temp 85 view pex value 12.1 issue 26 \
     reason {the schematic's supply paths, extracted; worst of 5 seeds}
-figure asup_rej corner ff temp -40 view pex value @PEXFF@ issue 26 \
+figure asup_rej corner ff temp -40 view pex value 11.0 issue 26 \
     reason {the schematic's supply paths, extracted; worst of 5 seeds}
 
 # --- blocker suppression end to end, and what the corner supply does (issues 35, 36) ---
@@ -59,8 +59,6 @@ figure supp_blk corner ss temp 85 view sch value 19.44 issue 36 \
     reason {cold short form on the TIA of revision B, code vc 41 id 10 at 1.71 V, the deepest of the search (vc 35-42: 10.47-19.44 dB); 0.56 dB short: the tails' headroom at 1.71 V (issue 36)}
 figure i_rf corner ff temp -40 view sch value 10.44 issue 36 \
     reason {linear mode with the 0 dBm blocker at 1.89 V (rx_tran average, cold short form): Id 3.5 mA of the ff -40 code plus the TIAs, whose class-AB sources carry more in the linear run with the blocker (revision A: 10.33 mA)}
-figure i_rf corner ff temp -40 view pex value @IRFPEX@ issue 36 \
-    reason {the receiver with ctrl_dac at 1.89 V, extracted, nonlinear word: worst of 5 seeds}
 fault halfpair value {NOT caught} issue 36 \
     reason {one offset pair's transistors at half width keep their offset (set by the level shifters): supp_blk does not move (docs/milestone1.md)}
 
@@ -101,7 +99,7 @@ foreach {c t} {tt 27 ss 85 ff -40} {
 }
 
 # --- area (issue 20) ---
-figure area corner tt temp 27 view layout value 1.71 issue 20 \
+figure area corner tt temp 27 view layout value 1.713 issue 20 \
     reason {every cell drawn as one long row; the TIAs' 0.16 mm2 of MIM and ctrl_dac's 0.24 mm2 (docs/receiver.md, Area)}
 
 # --- figures only make (the main job) measures: its corners beyond the CI three ---
