@@ -256,17 +256,20 @@ tool (analysis/rx_hold.tcl; `make gate-warm` still holds it).
 
 ### Cold short runs pass the gate
 
-The SIR runs of the code search (make rx-tune, cold, 0.7 us + the window,
-gate over the window's two halves; drift in dB, wanted / blocker):
+The SIR runs at the table's codes (make rx-tune's runs, cold: the same decks
+as make test's, 0.7 us and the window, the gate over the window's two
+halves), drift between the halves in dB (limits: wanted 0.3, blocker 0.2):
 
-| corner, code | lin0 | lin_0 (blocker) | nl_0 |
+| corner, code | lin0 (wanted) | lin_0 (blocker) | nl_0 (blocker; wanted printed, not judged in the short form) |
 |---|---|---|---|
-| tt 27, vc 37 | see make test | 0.00 | -0.15 / +0.05 (wanted not judged in the short form) |
-| ss 85, vc 41 | see make test | 0.01 | see make test |
-| ff -40, vc 34 | see make test | see make test | see make test |
+| tt 27, vc 37 | +0.067 | -0.001 | +0.048 (wanted +0.154) |
+| ss 85, vc 41 | +0.024 | +0.001 | +0.029 (wanted +0.507) |
+| ff -40, vc 34 | +0.073 | -0.001 | +0.012 (wanted +0.210) |
 
-(The rows of make test's own runs are in its SETTLE lines; the figures and
-their agreement with the 10 us references are below, "Figures".)
+In revision A the cold tt 27 nl_0 run was refused (blocker -0.32 dB). The
+nonlinear wanted's halves are half periods of the wanted, where its fit
+cannot tell it from DC (checks/rx_settle.tcl); the whole-window figure is
+held to the 10 us reference instead (below).
 
 ### The wanted's fit over one whole period
 
@@ -303,10 +306,23 @@ own tone set reproduces the bench's figures within 0.02 dB.
   it either: blocker products up to |m| <= 3, n <= 4 (31 tones) take the
   residual from -59.4 to -61.4 dBV only. So it is not the input CM loop (it
   did not move when the loop became 20 times faster) and not a low-order
-  product of the two tones. analysis/rx_lowres.tcl resolves it on the 10 us
-  references' 5.7 us windows (below, "Figures").
-- The tt 27 lin_0 blocker drifting at 20 us: see the 10 us reference's
-  gate parts below.
+  product of the two tones. On the 10 us reference's 5.714 us window (tt 27
+  nl_0, `tclsh analysis/rx_lowres.tcl build/run/rx_long_tt_27_sch_nl_0 nl_0
+  CORNER=tt TEMP=27 LEN=long MODE=nl PB=0`), a grid of lines every 175 kHz
+  from 175 kHz to 3 MHz beside the tone set explains 2.5 dB of the residual
+  (-58.9 to -61.4 dBV): the lines below 1 MHz stand 37-44 dB under the
+  wanted (175 / 350 / 525 / 875 kHz: -77.0 / -74.4 / -70.3 / -74.6 dBV), the
+  largest of all at 1.225 MHz 32 dB under it. What the revision-A note
+  called sub-MHz content is mostly not sub-MHz: the residual lies above
+  3 MHz, where the IF record (sampled at 1/8 of the LO period) keeps the
+  LO-rate ripple and the blocker's higher products. Its source is the
+  switching mixer and the tone model's order, not a loop of ours; the
+  wanted's fit over one whole period (above) is what keeps it out of the
+  figures. Left as it is.
+- The tt 27 lin_0 blocker, which still drifted at 20 us with revision A
+  (0.12 dB between the last two-period parts): in the 10 us cold reference
+  the two parts (4.29-7.14 and 7.14-10 us) read -1.078 and -1.094 dBV, 0.016
+  dB apart. It was the slow input CM loop.
 
 ### The small-signal bench with the new loop
 
