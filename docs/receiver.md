@@ -271,6 +271,24 @@ nonlinear wanted's halves are half periods of the wanted, where its fit
 cannot tell it from DC (checks/rx_settle.tcl); the whole-window figure is
 held to the 10 us reference instead (below).
 
+### Two stimulus points make test does not use (2026-12-18)
+
+The SIR bench cold, gated, at points no warm file could have served before:
+the LO at 0.5 GHz (wanted 0.7 MHz above, blocker 10 MHz below, 0 dBm), and
+the mismatch library tt_mm at seed 3 (the SIR bench's own seed setting), both
+at tt 27 with the table's words (`tclsh checks/rx_bench.tcl run <case>
+CORNER=tt TEMP=27 ... LO=0.5e9` or `LIB=tt_mm SEED=3`, RXNAME lo500 / seed3):
+
+| point | lin0 drift (wanted) | lin_0 drift (blocker) | nl_0 drift (blocker) | gate | supp_blk | gss_drop |
+|---|---|---|---|---|---|---|
+| LO 0.5 GHz | +0.101 dB | 0.000 | +0.002 | all three pass | 18.14 dB | 6.10 dB |
+| tt_mm seed 3 | +0.121 dB | -0.006 | +0.050 | all three pass | 27.69 dB | 5.82 dB |
+
+(supp_blk = the lin_0 blocker over the nl_0 blocker, -0.74 / -18.88 and
+-1.20 / -28.89 dBV; gss_drop = lin0's wanted over nl_0's, -26.18 / -32.28 and
+-26.85 / -32.67 dBV.) At 0.5 GHz the table's code misses 20 dB: the null
+moves with the RF frequency (issue 19).
+
 ### The wanted's fit over one whole period
 
 The nonlinear runs' window is now one period of the 0.7 MHz wanted

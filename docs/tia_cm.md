@@ -27,6 +27,18 @@ What changed (cells/tia.spice, "input common-mode current loop (rev B)"):
 | XCS (input to vsink) | 10 units each | unchanged | the proportional path |
 | pbias branch (XMNP, XMPB, XRPF, XCPF) | 40 uA | removed | no fixed source left to bias |
 
+## Why a fast loop, not a balanced nis_gm
+
+The current each TIA input must source is nis_gm's DC imbalance between its
+top (PMOS) and bottom (NMOS) tail sources, and it is not a fixed number: it
+moves with the process corner (the two mirrors' ratio), with the temperature
+and supply, and with the blocker (the linear run with the 0 dBm blocker asks
+about 140 uA more than the nonlinear one: the clipped common-gate currents
+rectify). A balance drawn into nis_gm would hold one of these points; the
+rest would still need a loop, and nis_gm's tail currents set the null that
+its own revision (issue 36) is about. So the loop stays in the TIA, where it
+only holds the inputs, and was made fast and wide instead.
+
 ## Small-signal model
 
 Both inputs together (common mode); numbers at tt 27, operating point of the
