@@ -113,6 +113,12 @@ the input, what nis_gm's outputs take), then a 50 uA common-mode step at
 | fs 27 | 317 ns (40.0 mV) | 178 ns (23.2 mV) | 138 ns (25.5 mV) | 592 ns (44.3 mV) |
 | fs 85 | 308 ns (40.9 mV) | 208 ns (24.7 mV) | 166 ns (27.1 mV) | 483 ns (45.1 mV) |
 
+The output common mode (the output CMFB, on the far side of Cf) moves by
+12-15 mV on the same step and settles to 1 % of that in 103-359 ns for loads
+of -300 .. +300 uA at every corner (up to 530 ns at +500 uA; it rests at
+0.874-0.963 V, 18-25 mV above vref). The same run (make tia-cm-step,
+2026-12-18) printed both.
+
 Before the step the input common mode sits within 12 mV of vref at every
 corner and load of the table (the range: -300 .. +500 uA per input everywhere;
 at ss the +500 uA load holds and the 50 uA step past it does not).
