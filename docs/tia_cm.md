@@ -136,7 +136,13 @@ What this meets and what it does not:
   corners the step past +500 uA runs out of range. The sources then carry
   most of 12 I_r.
 
-So the 0.3 us holds where the receiver operates, not over the whole range.
+- Loads of -100 and +400 uA (run separately, `tclsh analysis/tia_cm_step.tcl
+  LOADS="-100e-6 400e-6"`, 2026-12-18): 113-296 ns at 14 corners; ss -40
+  (1.71 V) 325 ns at -100 uA and 342 ns at +400 uA.
+
+So the 0.3 us holds where the receiver operates (0 .. +300 uA at every
+corner), not over the whole range: ss -40 at 1.71 V is 8-14 % over it at
+-100 and +400 uA, and the range's ends are slower still.
 The receiver's own check is the settledness gate on its cold short runs
 (docs/receiver.md, issue 31), which every SIR and gain run of make test
 passes.
