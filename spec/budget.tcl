@@ -25,6 +25,13 @@
 #   tt 27 395k (517k), ff -40 476k (622k). make test of 6caed81 (working
 #   tree, 6 jobs): receiver 5676603 1296518 (37 runs), total 8008117 1635715;
 #   the other stages as at issue 14. Receiver limits from it plus 10 %.
+#   issue 31 (2026-12-18): every SIR and gain run cold on the TIA of revision
+#   B, the nonlinear window one wanted period (0.7 + 1.4286 us), gain_lin at
+#   tt 27 at 0.9 GHz only and at ss 85 / ff -40 from the SIR bench's lin0 (10
+#   receiver transients instead of 13). Clean-clone make test of a33473b on
+#   2 cores (CI 2893 s, 0.751 ms per iteration): receiver 4902258 1130599 (34
+#   runs), pex 203378 62265, total 7220755 1469796; the other stages as at
+#   issue 14. Receiver and total limits from it plus 10 %.
 #
 # limits: stage {iterations time_points}
 variable limits {
@@ -34,10 +41,10 @@ variable limits {
     lo_path  {252000   81000}
     nis_gm   {1893000  185000}
     pex      {240000   69000}
-    receiver {6245000  1427000}
+    receiver {5393000  1244000}
     other    {10000    10000}
 }
-variable total_limit 8810000
+variable total_limit 7943000
 # seconds per iteration of the reference run and what it was
 variable ref_s_per_iter 0.647e-3
 variable ref_note "make test in a clean clone on 2 cores, 2026-12-16: 2755 s"

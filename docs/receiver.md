@@ -256,9 +256,11 @@ tool (analysis/rx_hold.tcl; `make gate-warm` still holds it).
 
 ### Cold short runs pass the gate
 
-The SIR runs at the table's codes (make rx-tune's runs, cold: the same decks
-as make test's, 0.7 us and the window, the gate over the window's two
-halves), drift between the halves in dB (limits: wanted 0.3, blocker 0.2):
+The SIR runs of make test at the table's codes (the clean-clone CI of
+a33473b, 2026-12-18; the code search's runs at the same codes gave the same
+lines to the last digit), cold, 0.7 us and the window, the gate over the
+window's two halves; drift between the halves in dB (limits: wanted 0.3,
+blocker 0.2):
 
 | corner, code | lin0 (wanted) | lin_0 (blocker) | nl_0 (blocker; wanted printed, not judged in the short form) |
 |---|---|---|---|
@@ -270,6 +272,41 @@ In revision A the cold tt 27 nl_0 run was refused (blocker -0.32 dB). The
 nonlinear wanted's halves are half periods of the wanted, where its fit
 cannot tell it from DC (checks/rx_settle.tcl); the whole-window figure is
 held to the 10 us reference instead (below).
+
+### Figures (make test, clean clone of a33473b on 2 cores, 2026-12-18)
+
+Short form (cold) against the 10 us cold reference (bench/ref/, XCHECK
+route=ref10, tol 0.5 dB) and the Q output (tol 1.5 dB), in dB:
+
+| corner, code | supp_blk short / 10 us / Q | gss_drop short / 10 us / Q | gain_lin short / 10 us (LO) | i_rf (mA, worst run) |
+|---|---|---|---|---|
+| tt 27, vc 37 id 11 | 27.21 / 27.16 / 27.16 PASS | 6.48 / 6.47 / 6.17 FAIL | 28.09 / 28.06 (0.9 GHz) PASS | 9.21 PASS |
+| ss 85, vc 41 id 10 | 19.44 / 19.41 / 19.45 FAIL | 9.48 / 9.36 / 9.12 FAIL | 28.04 / 28.00 (0.8 GHz) PASS | 8.54 PASS |
+| ff -40, vc 34 id 13 | 17.02 / 16.98 / 17.01 FAIL | 4.72 / 4.69 / 4.49 PASS | 28.95 / 28.94 (0.8 GHz) PASS | 10.44 FAIL |
+
+Every short figure is within 0.12 dB of its 10 us reference. Revision A's
+make test (8987a7c, warm short form) gave supp_blk 20.41 / 15.95 / 16.96 and
+gss_drop 6.81 / 9.92 / 4.44 dB at tt / ss / ff with the old codes: tt 27's
+suppression now passes with 7 dB of margin (code vc 37, the search's
+deepest), ss 85 is 0.56 dB short, ff -40 is where it was. The 10 us
+references also give gain_lin at tt 27 at 0.4 and 0.8 GHz: 28.91 and 28.29
+dB (0.9 GHz, 28.06 dB, is the band's worst).
+
+i_rf's XCHECK (each run's transient average against its own operating
+point): 3.3-8.3 % apart (revision A: 0.5-4.4 %), the class-AB sources
+carrying more while the blocker is received; tol 10 %.
+
+The small-signal bench (5 seeds): S11 -16.91 / -16.63 / -16.84 dB (sch),
+-12.49 / -12.06 / -12.62 dB (pex); dsup_coup -162 / -154 / -165 dB (sch),
+-82 / -83 / -84 dB (pex); asup_rej 2.69 / 1.92 / 4.44 dB (sch), 11.44 /
+12.10 / 10.97 dB (pex), see above; i_rf at pex 8.94 / 8.34 / 9.87 mA (ff -40
+at pex passes now: 10.01 mA before).
+
+make test took 2893 s on 2 cores (revision A's 8987a7c: 3751 s), the
+receiver's 10 transients 4.90 M iterations (13 transients, 5.68 M before):
+the nonlinear windows grew to one wanted period (+0.43 us each), gain_lin
+runs at ss 85 and ff -40 came from the SIR bench's lin0, and tt 27's 0.4 GHz
+gain run moved to make (the band's worst LO, 0.9 GHz, stays).
 
 ### Two stimulus points make test does not use (2026-12-18)
 
