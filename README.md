@@ -152,7 +152,7 @@ against `cells/rx_top.spice`, to which `checks/layout_check.tcl` appends every
 `cells/<sub>.spice` it instantiates; the LO cells and ctrl_reg sit in deep
 n-well pockets so that vsslo and vssd are not the substrate, which is vssa;
 the n-tap rings of all deep n-well pockets have contacts on all four sides,
-nwell.4; 1833 x 933 um = 1.71 mm2, 47-68 s on one core).
+nwell.4; 1833 x 935 um = 1.713 mm2 with the TIA of revision B, 47-68 s on one core).
 
 ## The receiver end to end
 
