@@ -171,13 +171,15 @@ rx-fault: rx-fault-offset_half rx-fault-vc_bit_flip
 # refuse; tests/cases/rx_op_good.tsv, rx_op_wrong.tsv. And (issue 31) the
 # point .op found at ff_mm -40 seed 3 with the I TIA's inputs at 2.08 V, every
 # other term in range (rx_op_inputs_high.tsv), and the good point with one TIA
-# input at 0.499 V, just under the range (rx_op_input_low.tsv): both refused.
-# Under 1 s.
+# input alone just past the range, 0.499 V (rx_op_input_low.tsv) or 1.301 V
+# (rx_op_input_high.tsv): all refused; the good point with every input just
+# inside, 0.501 / 1.299 V (rx_op_inputs_edge.tsv), accepted. Under 1 s.
 .PHONY: rx-opcheck
 rx-opcheck:
 	@mkdir -p $(B)/fault
 	@$(RX_TCL) opcheck tests/cases/rx_op_good.tsv
-	@for k in wrong:rx_wrong_op inputs_high:rx_op_inputs_high input_low:rx_op_input_low; do f=$${k%%:*}; n=$${k#*:}; \
+	@$(RX_TCL) opcheck tests/cases/rx_op_inputs_edge.tsv
+	@for k in wrong:rx_wrong_op inputs_high:rx_op_inputs_high input_low:rx_op_input_low input_high:rx_op_input_high; do f=$${k%%:*}; n=$${k#*:}; \
 	 if $(RX_TCL) opcheck tests/cases/rx_op_$$f.tsv 2>$(B)/fault/$$n.msg; then \
 	   echo "FAULT $$n NOT caught" | tee $(B)/fault/$$n.fault; \
 	 else cat $(B)/fault/$$n.msg; echo "FAULT $$n caught by rx_opcheck" | tee $(B)/fault/$$n.fault; fi; done

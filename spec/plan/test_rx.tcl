@@ -17,6 +17,7 @@ need area tt 27 layout
 fault rx_wrong_op
 fault rx_op_inputs_high
 fault rx_op_input_low
+fault rx_op_input_high
 # independent second measurements (XCHECK, checks/rx_bench.tcl), each with
 # its tolerance (checks/xtol.tcl; a factor 2 is 6.02 dB on a dB row, 100 % on
 # a current, and the sense swapped flips a dB figure's sign):
