@@ -10,6 +10,11 @@
 #   mc_count      mk/nis.mk: 19 Monte Carlo samples in make test, not 20
 #   warm_short    checks/rx_bench.tcl: the short form warm again (WARM=1 by default)
 #   warm_fault    checks/rx_fault.tcl: the end-to-end faults started warm (WARM=fault)
+#   warm_file     bench/warm/rx_tt_27_sch_nl_0.ic: one warm file in the tree again
+#                 (the other term of "settle cold"; no setting asks for it)
+#   nl_window     spec/conventions.tcl: the nonlinear window 1.428 us, just under one
+#                 period of the 0.7 MHz wanted (1.42857 us); the bench follows the
+#                 convention, so only the whole-period rule can catch it
 # The unmodified copy must pass (else every case is void). Writes
 # build/fault/spec_<case>.fault: FAULT spec_<case> caught by spec_test | NOT caught.
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -35,6 +40,12 @@ proc edit {dir file from to} {
     set t [string map [list $from $to] $t]
     set fh [open $p w]; puts -nonewline $fh $t; close $fh
 }
+# a file written into the copy (the cases that add a file rather than edit one)
+proc addfile {dir file text} {
+    set p [file join $dir $file]
+    file mkdir [file dirname $p]
+    set fh [open $p w]; puts -nonewline $fh $text; close $fh
+}
 proc spectest {dir} {
     global brief
     set rc [catch {exec tclsh [file join $dir checks spec_test.tcl] $dir $brief 2>@1} out]
@@ -58,6 +69,7 @@ foreach {name file from to} {
     mc_count     mk/nis.mk             {NIS_TEST_MC  := $(shell seq 1 20)}  {NIS_TEST_MC  := $(shell seq 1 19)}
     warm_short   checks/rx_bench.tcl   {if {![dict exists $d WARM]} { dict set d WARM 0 }}  {if {![dict exists $d WARM]} { dict set d WARM 1 }}
     warm_fault   checks/rx_fault.tcl   {CELLDIR=$dir RXNAME=$p WARM=0]}  {CELLDIR=$dir RXNAME=$p WARM=fault]}
+    nl_window    spec/conventions.tcl  {short_twin_nl 1.4286}  {short_twin_nl 1.428}
 } {
     set dir [copy $name]
     if {[catch {edit $dir $file $from $to} m]} { verdict $name 0 $m; continue }
@@ -67,3 +79,11 @@ foreach {name file from to} {
     foreach {- w} [regexp -all -inline -line {^SPECTEST ([^:]*):.* FAIL$} $out] { lappend which $w }
     verdict $name [expr {$gc == 0 && $rc == 1 && $fails > 0}] "unmodified copy exit $gc; planted: exit $rc, $fails comparison(s) FAIL: [join $which {, }]"
 }
+# a case that adds a file: one warm file back in bench/warm/
+set dir [copy warm_file]
+addfile $dir bench/warm/rx_tt_27_sch_nl_0.ic "* warm start (a deliberate test fault: a warm file in the tree)\n.ic v(x1.xti.vsink)=0.8\n"
+lassign [spectest $dir] rc out
+set fails [regexp -all -line {^SPECTEST .* FAIL$} $out]
+set which {}
+foreach {- w} [regexp -all -inline -line {^SPECTEST ([^:]*):.* FAIL$} $out] { lappend which $w }
+verdict warm_file [expr {$gc == 0 && $rc == 1 && $fails > 0}] "unmodified copy exit $gc; planted: exit $rc, $fails comparison(s) FAIL: [join $which {, }]"

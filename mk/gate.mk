@@ -26,7 +26,8 @@ FAULT_TARGETS += unmet-test
 # project), and the planted errors it must catch on copies (checks/spec_fault.tcl:
 # 25 -> 52 dB, >= -> <=, the blocker 1 MHz below the LO, a CI corner dropped
 # from a plan, a wrong LO supply, a Monte Carlo count, the short form and the
-# end-to-end faults started warm again); a few seconds each.
+# end-to-end faults started warm again, a warm file in the tree, the nonlinear
+# window just under one wanted period); a few seconds each.
 # Both need nis_gm's extracted netlist (the pex comparison: the same file at
 # every corner), pex-nis_gm (mk/pex.mk; about 12 s on a fresh clone, built in
 # make test anyway)

@@ -312,7 +312,7 @@ non-zero on a FAIL that is not on the list.
   plans, the extraction each device corner runs on, the one extracted
   netlist of nis_gm at every corner, which it builds first with pex-nis_gm,
   about 12 s on a fresh clone): `SPECTEST` lines
-  (`checks/spec_test.tcl`); `make spec-fault` plants eight errors on copies (among them the short form and the end-to-end faults started warm again).
+  (`checks/spec_test.tcl`); `make spec-fault` plants ten errors on copies (among them the short form and the end-to-end faults started warm again, a warm file back in the tree, and the nonlinear window just under one wanted period).
 - `XCHECK` lines: each figure measured a second way (`*.xcheck` records
   with a and b; the tolerance is declared in the plan beside the `xcheck`
   line, `tol <x>` or `tol <n>%` of b (`checks/xtol.tcl`), never in the
