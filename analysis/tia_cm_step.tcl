@@ -14,10 +14,14 @@
 #   specification row (the TIA's own rows are issue 33's).
 set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::ROOT checks bench.tcl]
+# SELFTEST: the settling measure on synthetic traces (make tia-cm-selftest):
+# the peak is the largest deviation whichever side and whenever it comes, and
+# the settling time is the last sample past 1 % of it (10 ns grid here), not
+# the first
 set pvts {tt.-40 tt.27 tt.85 ss.-40 ss.27 ss.85 ff.-40 ff.27 ff.85 sf.-40 sf.27 sf.85 fs.-40 fs.27 fs.85}
 set loads {-300e-6 0 300e-6 500e-6}
 set step 50e-6
-foreach w $argv {
+foreach w [expr {$argv eq "SELFTEST" ? {} : $argv}] {
     if {![regexp {^(PVTS|LOADS|STEP)=(.*)$} $w -> k v]} { error "tia_cm_step: bad setting '$w' (PVTS= LOADS= STEP=)" }
     switch $k { PVTS { set pvts $v } LOADS { set loads $v } STEP { set step $v } }
 }
@@ -41,6 +45,34 @@ proc settle {rows t0 tend} {
     return [dict create v0 $v0 v1 $v1 peak $pk ts [expr {$ts - $t0}]]
 }
 
+if {$argv eq "SELFTEST"} {
+    # final value 0.9 V; a step at 1.5 us; deviations given at listed times
+    proc trace {pts} {
+        set rows {}
+        for {set i 0} {$i <= 350} {incr i} {
+            set t [expr {$i * 1e-8}]
+            set v 0.9
+            foreach {t0 t1 dv} $pts { if {$t >= $t0 && $t < $t1} { set v [expr {0.9 + $dv}] } }
+            lappend rows [list $t $v]
+        }
+        return $rows
+    }
+    set bad 0
+    # name  pts  want_peak(mV)  want_ts(ns)
+    foreach {name pts wpk wts} {
+        late_past   {1.5e-6 1.6e-6 0.040  2.0e-6 2.01e-6 0.000401} 40 500
+        late_inside {1.5e-6 1.6e-6 0.040  2.0e-6 2.01e-6 0.000399} 40 90
+        neg_first   {1.5e-6 1.6e-6 -0.040 1.6e-6 1.7e-6 0.020} 40 190
+        neg_second  {1.5e-6 1.6e-6 0.020  1.6e-6 1.7e-6 -0.040} 40 190
+    } {
+        set s [settle [trace $pts] 1.5e-6 3.5e-6]
+        set pk [expr {1e3 * [dict get $s peak]}]; set ts [expr {1e9 * [dict get $s ts]}]
+        set ok [expr {abs($pk - $wpk) < 0.01 && abs($ts - $wts) < 1.0}]
+        if {!$ok} { incr bad }
+        puts [format "GATE tia_cm_settle_%s: peak %.3f mV (want %s), settle %.0f ns (want %s) %s" $name $pk $wpk $ts $wts [expr {$ok ? "PASS" : "FAIL"}]]
+    }
+    exit [expr {$bad ? 1 : 0}]
+}
 file mkdir [file join $::ROOT build tia]
 set out [open [file join $::ROOT build tia cm_step.txt] w]
 foreach p $pvts {

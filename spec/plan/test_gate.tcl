@@ -18,3 +18,4 @@ fault gate_budget_total
 fault gate_regwrite_any
 foreach f {nokit} { fault badin_$f }
 # the DRC, LVS and deep n-well gates' own cases: spec/plan/test_glayout.tcl
+foreach f {settle_first peak_signed} { fault tia_cm_$f }

@@ -183,7 +183,9 @@ input common-mode loop (time constant about 4 us) and the short form started
 warm from committed 20 us runs; revision B of that loop (cells/tia.spice,
 docs/tia_cm.md: a faster error amplifier and class-AB sources and sinks)
 settles a 50 uA common-mode step to 1 % in 107-209 ns at the 15 corners
-where the receiver works (`make tia-cm-step`), so the short form now waits
+where the receiver works (`make tia-cm-step`; its settling measure held to
+synthetic traces with two planted copies, `make tia-cm-selftest`, in make
+test), so the short form now waits
 0.7 us for the start-up and fits 0.6 us (the nonlinear runs: one whole
 period of the 0.7 MHz wanted, 1.4286 us). No warm file is committed or read
 by make test, make, rx-tune or rx-notch (`make spec-test` checks it:
