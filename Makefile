@@ -6,9 +6,9 @@
 # Each area adds its targets in mk/<area>.mk to TEST_TARGETS, LONG_TARGETS and
 # FAULT_TARGETS; the checker then holds every record against spec/table.tcl.
 
-# recipes run in bash (checks/timed_sh, which also logs each recipe's time
+# recipes run in bash (mk/timed_sh, which also logs each recipe's time
 # while make test runs, for the time budget per stage printed at its end)
-SHELL    = $(CURDIR)/checks/timed_sh @$@
+SHELL    = $(CURDIR)/mk/timed_sh @$@
 # a check piped into tail or tee must still fail its target
 .SHELLFLAGS := -o pipefail -c
 JOBS    ?= $(shell nproc)
@@ -28,7 +28,7 @@ all: long
 include $(sort $(wildcard mk/*.mk))
 
 tools:
-	@$(TCLSH) checks/need_tools.tcl
+	@$(TCLSH) mk/need_tools.tcl
 
 # short form: every figure at the CI corners, then the checker, the time per
 # stage and the simulation budget (counts: checks/sim_budget.tcl, spec/budget.tcl)
@@ -40,7 +40,7 @@ test: tools
 	   $(MAKE) --no-print-directory -k -j$(JOBS) $(TEST_FIRST) $(TEST_TARGETS) $(FAULT_TARGETS) || st=1; \
 	 echo "make test: benches and faults took $$(( $$(date +%s) - start )) s"; \
 	 $(TCLSH) checks/spec_check.tcl spec/plan_test.tcl $(B)/meas/test $(B)/fault | tee $(B)/test_report.txt; ck=$${PIPESTATUS[0]}; \
-	 $(TCLSH) checks/time_report.tcl $(B)/log/test_time.log $$start | tee $(B)/test_time.txt || st=1; \
+	 $(TCLSH) mk/time_report.tcl $(B)/log/test_time.log $$start | tee $(B)/test_time.txt || st=1; \
 	 $(TCLSH) checks/sim_budget.tcl $(B)/log/sim_counts_test.log | tee -a $(B)/test_time.txt; [ $${PIPESTATUS[0]} = 0 ] || { st=1; echo "make test: FAIL: the simulation budget (spec/budget.tcl) is exceeded"; }; \
 	 if [ $$st != 0 ]; then echo "make test: FAIL: a bench or check target failed (see the messages above)"; fi; \
 	 exit $$(( st || ck ))
@@ -52,7 +52,7 @@ long: tools
 	@mkdir -p $(B)/meas/long $(B)/log
 	@rm -f $(B)/log/sim_counts_long.log
 	-@UGV_SIMLOG=$(CURDIR)/$(B)/log/sim_counts_long.log $(MAKE) --no-print-directory -k -j$(JOBS) $(LONG_TARGETS)
-	-@$(TCLSH) checks/datasheet.tcl $(B)/meas/long docs/datasheet.md
+	-@$(TCLSH) report/datasheet.tcl $(B)/meas/long docs/datasheet.md
 	@$(MAKE) --no-print-directory long-check
 
 long-check:
@@ -67,7 +67,7 @@ release:
 	@$(TCLSH) checks/release.tcl
 
 datasheet:
-	@$(TCLSH) checks/datasheet.tcl $(B)/meas/long docs/datasheet.md
+	@$(TCLSH) report/datasheet.tcl $(B)/meas/long docs/datasheet.md
 
 clean:
 	rm -rf $(B)

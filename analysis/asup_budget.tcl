@@ -3,7 +3,7 @@
 #
 # usage: tclsh analysis/asup_budget.tcl DECK OUTDIR
 #
-# DECK is a deck written by checks/rx_bench.tcl ac (build/run/rxac_*/deck.spice).
+# DECK is a deck written by bench/rx/rx_bench.tcl ac (build/run/rxac_*/deck.spice).
 # The small-signal transfer from vdda to the differential IF output is linear,
 # so it is the sum of the transfers from each group of vdda connections. Each
 # run below moves one group's vdda terminals onto a second supply node vq
@@ -25,7 +25,7 @@
 source [file join [file dirname [info script]] asup_probe.tcl]
 set ::argv_budget $argv
 set argv {}
-source [file join [file dirname [info script]] .. checks bench.tcl]
+source [file join [file dirname [info script]] .. bench bench.tcl]
 set argv $::argv_budget
 
 proc movevdda {src dst insts} {
@@ -125,7 +125,7 @@ if {[info exists argv0] && [file tail $argv0] eq "asup_budget.tcl"} {
         }
         puts [format "%-9s %10.2f %7.1f %10.2f %7.1f" sum [expr {1e3 * [cabs $sumi]}] [cph $sumi] [expr {1e3 * [cabs $sumq]}] [cph $sumq]]
         # the plain run must reproduce the bench's own figure: with mismatch
-        # .op has more than one solution (docs/receiver.md), and the extra
+        # .op has more than one solution (docs/notes/2026-12-16-rx-asup.md), and the extra
         # source can steer it to another (tt_mm 27 seed 5: 1.4 dB here
         # against 7.3 dB in the bench); then no share is valid
         set ref [file join [file dirname $deck] ac_vdda.tsv]

@@ -3,7 +3,7 @@
 #
 # usage: tclsh analysis/asup_probe.tcl DECK OUTDIR [CELL ...]
 #
-# DECK is a deck written by checks/rx_bench.tcl ac (build/run/rxac_*/deck.spice,
+# DECK is a deck written by bench/rx/rx_bench.tcl ac (build/run/rxac_*/deck.spice,
 # any PORT); the cells it includes (default: nis_gm tia ctrl_dac) are copied
 # into OUTDIR with a 0 V source in series with the first terminal of every
 # device (the drain of a FET, the first end of a resistor or cap), so each

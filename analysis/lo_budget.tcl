@@ -8,14 +8,14 @@
 #   overlaps, Miller-doubled on the one that moves against the gate), drain
 #   junction plus overlap 1.0 fF per um of width: the schematic carries no
 #   junction C at all (ad/as/pd/ps default 0), the extracted view does.
-#   Wiring C from docs/pex.md (2026-12-16): 46-57 fF on each latch output in
+#   Wiring C from docs/lo.md (measured 2026-12-16): 46-57 fF on each latch output in
 #   lo_div2 plus 17-32 fF in lo_and4, ck/ckb 57-60 fF.
 #   Switch load per phase: two nfet_01v8_lvt W=60 with the channel at the
 #   0.9 V TIA input common mode: 0.837-0.871 mA for the four phases at sch tt
-#   (measured, docs/pex.md), i.e. about 135 fF per phase.
+#   (measured, docs/lo.md), i.e. about 135 fF per phase.
 # usage: tclsh analysis/lo_budget.tcl   (prints the tables; no simulation)
 #
-# lobud::estimate (below, also sourced by checks/lo_bench.tcl): the same
+# lobud::estimate (below, also sourced by bench/lo/lo_bench.tcl): the same
 # C*V*f at the schematic, node by node from the netlists the run simulates
 # (cells/lo_div2.spice, lo_and4.spice and the mixer4 switches the bench loads
 # the phases with), the independent route of the i_lo_ctrl cross-check
@@ -105,7 +105,7 @@ set flo 0.9e9
 #   f_multiplier: 2 for the clock (2 x LO), 1 for LO-rate nodes
 # committed: the design as committed on 2026-12-16 (wiring C from its pex);
 # candidate_e3: C2MOS latches (stack p 10 / n 5) with one-sided clocked keepers,
-#   NAND + one driver (docs/pex.md, 2026-12-16 late), wiring C from its pex;
+#   NAND + one driver (docs/notes/2026-12-16-lo-pex-current.md), wiring C from its pex;
 # floor: what is left with one 16 um clock device per latch and clock line,
 #   20 um of gate and 30 fF of wire on each latch output (a guess of the least
 #   a two-latch divider with these cells' layout style can have)
@@ -135,7 +135,7 @@ set designs {
     }
 }
 # static current of the self-biased input stages at their trip point (sch tt, measured 0.449 mA
-# for the committed stages at 0.9 GHz, docs/pex.md), and the switch load
+# for the committed stages at 0.9 GHz, docs/lo.md), and the switch load
 set i_in 0.45e-3
 set c_sw 135e-15
 
@@ -157,7 +157,7 @@ foreach {name nodes} $designs {
         [expr {$tot*1e3}] [expr {$tot*1.08e3}]]
 }
 
-puts "measured (docs/pex.md): committed pex tt 27 0.8 GHz 5.32 mA (0.9: does not divide), ff -40 1.89 V 0.9 GHz 6.5 mA;"
+puts "measured (docs/lo.md): committed pex tt 27 0.8 GHz 5.32 mA (0.9: does not divide), ff -40 1.89 V 0.9 GHz 6.5 mA;"
 puts "  candidate_e3 sch tt 0.9 GHz 2.23 mA, pex tt 0.8 GHz 3.32 mA, pex ff -40 1.89 V 0.9 GHz 4.07 mA"
 puts "The switch gates and the input stages alone take [format %.2f [expr {(4*$c_sw*$vdd*$flo + $i_in)*1e3}]] mA of the 4 mA."
 

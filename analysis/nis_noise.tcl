@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # nis_noise.tcl: where the noise figure of nis_gm comes from. The NF bench
-# (bench/tb_nis_gm_ac.spice, linear mode unless MODE=nl, outputs through the
+# (bench/nis_gm/tb_nis_gm_ac.spice, linear mode unless MODE=nl, outputs through the
 # static mixer switches into the TIA virtual ground) with ngspice's per-element
 # noise contributions at 0.8 GHz, summed per schematic device (the extracted
 # fingers of one device, VIEW=pex, are found by model, gate and source/drain
@@ -18,7 +18,7 @@
 # usage: tclsh analysis/nis_noise.tcl CORNER=tt TEMP=27 VIEW=sch|pex [MODE=lin|nl] [VC= ID=] [TOP=n]
 # Writes build/run/nis_noise_*/ (deck, log, noise.txt).
 
-source [file join [file dirname [info script]] nis_dc.tcl]
+source [file join [file dirname [info script]] .. bench nis_gm nis_dc.tcl]
 
 proc p_or0 {arr k} { upvar #0 $arr a; expr {[info exists a($k)] ? $a($k) : 0.0} }
 
@@ -27,12 +27,12 @@ namespace eval noise {
 
     # the NF deck of tb_nis_gm_ac with the per-element summary (pts_per_summary 1)
     proc deck {d dir} {
-        set t [slurp [file join $::ROOT bench tb_nis_gm_ac.spice]]
+        set t [slurp [file join $::ROOT bench nis_gm tb_nis_gm_ac.spice]]
         set old "noise v(nd) VEP lin @NFPTS@ 0.4e9 0.9e9\n"
-        if {[string first $old $t] < 0} { error "bench/tb_nis_gm_ac.spice: its noise line changed; update nis_noise.tcl" }
+        if {[string first $old $t] < 0} { error "bench/nis_gm/tb_nis_gm_ac.spice: its noise line changed; update nis_noise.tcl" }
         set t [string map [list $old "noise v(nd) VEP lin 1 0.8e9 0.8e9 1\n"] $t]
         set old "wrdata @OUT@/nf.tsv nf\n"
-        if {[string first $old $t] < 0} { error "bench/tb_nis_gm_ac.spice: its nf line changed; update nis_noise.tcl" }
+        if {[string first $old $t] < 0} { error "bench/nis_gm/tb_nis_gm_ac.spice: its nf line changed; update nis_noise.tcl" }
         set probe "print all > @OUT@/noise.txt\n"
         if {[dict get $d VIEW] eq "sch"} {
             # the operating point of the bottom sink for the hand check

@@ -1,17 +1,17 @@
 #!/usr/bin/env tclsh
 # nis_pex_sd.tcl: is the source/drain resistance of a FET counted twice in the
 # extracted view (the model's own plus Magic's extresist)? The evidence behind
-# the S/D correction in checks/pex.tcl (docs/pex.md, 2026-12-16).
+# the S/D correction in flow/pex.tcl (docs/notes/2026-12-16-nf-pex-sd.md).
 #
 # One finger of each RF device type as the kit's generator draws it (w 5 um,
 # one licon column per source/drain strip, as every finger of nis_gm's CG and
 # pair devices): sky130_fd_pr__nfet_01v8_lvt l 0.15 and pfet_01v8_lvt l 0.35.
-# Each is extracted with resistance on S and D (extresist, as checks/pex.tcl)
+# Each is extracted with resistance on S and D (extresist, as flow/pex.tcl)
 # three ways:
 #   kit        the kit's tech file as it is
 #   nocont     the kit's, with the S/D licon contacts at 0 ohm: what is left is
 #              the diffusion piece (gate edge to contact middle) + li/mcon
-#   sdmodel    the copy checks/pex.tcl now uses: S/D diffusion sheet at
+#   sdmodel    the copy flow/pex.tcl now uses: S/D diffusion sheet at
 #              1 mohm/sq, contacts and metals the kit's
 # and the R from the metal1 strip (label in its middle) to the device terminal
 # is printed beside the hand figures (kit deck per cut / number of cuts, sheet
@@ -70,7 +70,7 @@ foreach {c gen w l sx bx gy} $devs { append draw "mk $c $gen $w $l\n" }
 append draw "quit -noprompt\n"
 spit [file join $work draw.tcl] $draw
 cd $work
-# as checks/bench.tcl: the kit's models need ngspice's hsa compatibility
+# as bench/bench.tcl: the kit's models need ngspice's hsa compatibility
 spit [file join $work .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 if {[catch {exec magic -dnull -noconsole -rcfile $magicrc draw.tcl > draw.log 2>@1} e] && ![file exists tn.mag]} {
     stop "magic could not draw the test devices (see $work/draw.log)"
@@ -185,6 +185,6 @@ foreach {c gen w l sx bx gy} $devs {
         [dict get $r kit] [dict get $r nocont] [dict get $r sdmodel] $licon $diff $rm $rsh $rsch $rkit $rsd]
 }
 puts "kit: extresist with the kit deck; nocont: licon at 0 (left: diffusion + li/mcon); sdmodel: S/D diffusion"
-puts "sheet at 1 mohm/sq (checks/pex.tcl). licon = deck R per cut / 14 cuts; diff = sheet x 0.145/4.88 sq"
+puts "sheet at 1 mohm/sq (flow/pex.tcl). licon = deck R per cut / 14 cuts; diff = sheet x 0.145/4.88 sq"
 puts "(gate edge to contact middle); model = the model's own rsh x nrs per side (nrs = 0.14/w)."
 puts "Ron: deep triode, |Vgs| 1.8 V, |Vds| 20 mV, tt 27: the model alone (sch) and the extracted cells."

@@ -5,7 +5,7 @@
 # build/tune/nis_<corner>_<temp>.txt.
 # usage: tclsh analysis/nis_tune.tcl CORNER=ss TEMP=85 [ID=2.5] [VCMIN=0.15 VCMAX=0.35]
 
-source [file join [file dirname [info script]] .. checks bench.tcl]
+source [file join [file dirname [info script]] .. bench bench.tcl]
 source [file join $::ROOT analysis fourier.tcl]
 source [file join $::ROOT spec codes.tcl]
 set fourier::N 1500

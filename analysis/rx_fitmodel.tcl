@@ -15,12 +15,12 @@
 #   supp_blk (lin_0 blocker over nl_0 blocker) and gss_drop (lin0 wanted over
 #   nl_0 wanted) per model beside the bench's own figures (the .res values).
 #   FITMODEL lines; the spread over the models is what the window's length
-#   buys (docs/receiver.md, issue 31). NLRUN: the nonlinear run's name prefix
+#   buys (docs/notes/2026-12-18-rx-cold-starts.md). NLRUN: the nonlinear run's name prefix
 #   if it is another (a code search's, e.g. tune11v37_); WINDOW: refit every
 #   run over TSET .. TSET + WINDOW only (a shorter window than the run's).
 set targs $argv
 set ::argv {}
-source [file join [file dirname [info script]] .. checks rx_bench.tcl]
+source [file join [file dirname [info script]] .. bench rx rx_bench.tcl]
 set d [rx::settings [concat LEN=short $targs]]
 proc refit {r model} {
     set s [dict get $r settings]

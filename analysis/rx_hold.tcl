@@ -2,7 +2,7 @@
 # rx_hold.tcl: which slow net moves the receiver's figures (issue 24).
 #
 # usage: tclsh analysis/rx_hold.tcl CORNER TEMP CASE JOBS GROUP ...
-#   GROUP  name=net,net,...  (the nets of bench/warm/rx_<c>_<t>_sch_<case>.ic
+#   GROUP  name=net,net,...  (the nets of bench/rx/warm/rx_<c>_<t>_sch_<case>.ic
 #          started at their steady state; "none" for a cold start, "all" for
 #          every net of the warm file)
 # Runs the short form of CASE (0.3 + 1 us, real LO path) once per group, JOBS
@@ -17,7 +17,7 @@ lassign $argv corner temp case jobs
 set groups [lrange $argv 4 end]
 if {$jobs eq "" || ![llength $groups]} { puts stderr "usage: rx_hold.tcl CORNER TEMP CASE JOBS GROUP ..."; exit 2 }
 set tcl [info nameofexecutable]
-set rxb [file join $::ROOT checks rx_bench.tcl]
+set rxb [file join $::ROOT bench rx rx_bench.tcl]
 set args [switch -glob -- $case {
     lin0 {list MODE=lin BLK=0}
     lin_0 {list MODE=lin PB=0}

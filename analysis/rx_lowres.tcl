@@ -14,7 +14,7 @@ set rundir [lindex $argv 0]
 set case [lindex $argv 1]
 set targs [lrange $argv 2 end]
 set ::argv {}
-source [file join [file dirname [info script]] .. checks rx_bench.tcl]
+source [file join [file dirname [info script]] .. bench rx rx_bench.tcl]
 set d [rx::settings $targs]
 set rows [bench::table [file join $rundir tran_raw.tsv]]
 set tset [dict get $d TSET]

@@ -23,13 +23,13 @@
 #           against level, one line per code).
 # PBS: blocker levels in dBm (default -5 .. 6 in 1 dB steps); VCS: Vc codes
 # (default: the receiver table's code). The nonlinear short form's wanted is
-# not gated (it is held to the 10 us reference at 0 dBm only, docs/receiver.md
+# not gated (it is held to the 10 us reference at 0 dBm only, docs/rx.md,
 # Settling): gss_drop away from 0 dBm is known to about 1 dB.
 set cmd [lindex $argv 0]
 set targs [lrange $argv 1 end]
 set ::argv {}
-source [file join [file dirname [info script]] .. checks rx_bench.tcl]
-source [file join $::ROOT checks plot.tcl]
+source [file join [file dirname [info script]] .. bench rx rx_bench.tcl]
+source [file join $::ROOT report plot.tcl]
 namespace eval tbl [list source [file join $::ROOT spec table.tcl]]
 
 namespace eval notch {
@@ -128,7 +128,7 @@ switch -- $cmd {
         } else {
             set word [notch::bits [dict get $d ID0] $vc]
         }
-        set r [exec tclsh [file join $::ROOT checks rx_bench.tcl] run ${mode}_[notch::tag $pb] CORNER=$c TEMP=$t \
+        set r [exec tclsh [file join $::ROOT bench rx rx_bench.tcl] run ${mode}_[notch::tag $pb] CORNER=$c TEMP=$t \
             LEN=short MODE=$mode PB=$pb WARM=0 WORD=$word RXNAME=[notch::pfx $mode $vc] 2>@1]
         puts $r
     }

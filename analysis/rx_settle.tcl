@@ -2,7 +2,7 @@
 # rx_settle.tcl: how a receiver transient settles (issue 24).
 #
 # usage: tclsh analysis/rx_settle.tcl RUNDIR [WIN_US] [STEP_US]
-#   RUNDIR  a run folder of checks/rx_bench.tcl run with NETS=1 (tran_raw.tsv,
+#   RUNDIR  a run folder of bench/rx/rx_bench.tcl run with NETS=1 (tran_raw.tsv,
 #           nets.tsv, deck.spice)
 # Prints
 #   TONES  the wanted and blocker levels of the I output fitted in windows of
@@ -16,10 +16,10 @@
 #          the end
 # The nets that move after the short form's settling time are the slow ones;
 # which of them moves the figures is shown by short runs with each started at
-# its steady-state value (docs/receiver.md, Settling).
+# its steady-state value (docs/notes/2026-12-17-rx-settling.md).
 
 set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
-source [file join $::ROOT checks rx_bench.tcl]
+source [file join $::ROOT bench rx rx_bench.tcl]
 
 proc rdtab {f} {
     set rows {}

@@ -23,7 +23,7 @@
 set cmd [lindex $argv 0]
 set targs [lrange $argv 1 end]
 set ::argv {}
-source [file join [file dirname [info script]] .. checks rx_bench.tcl]
+source [file join [file dirname [info script]] .. bench rx rx_bench.tcl]
 namespace eval tbl [list source [file join $::ROOT spec table.tcl]]
 
 proc tune_settings {args} {
@@ -72,7 +72,7 @@ switch -- $cmd {
         set d [tune_settings {*}$targs]
         foreach k {ID VC} { if {![dict exists $d $k]} { error "run: $k not given" } }
         set id [dict get $d ID]; set vc [dict get $d VC]
-        set r [exec tclsh [file join $::ROOT checks rx_bench.tcl] run nl_0 CORNER=[dict get $d CORNER] TEMP=[dict get $d TEMP] \
+        set r [exec tclsh [file join $::ROOT bench rx rx_bench.tcl] run nl_0 CORNER=[dict get $d CORNER] TEMP=[dict get $d TEMP] \
             LEN=[dict get $d LEN] MODE=nl PB=0 WARM=0 WORD=[bits $id $vc] RXNAME=[pfx $id $vc] 2>@1]
         puts $r
     }

@@ -26,7 +26,7 @@
 * and one "fall" input, so the four paths see the same loads.
 * The rise input sits at the pfet next to the output node of the NOR.
 *
-* Load: bench/tb_lo_tran.spice puts mixer4 itself on the four phases (two
+* Load: bench/lo/tb_lo_tran.spice puts mixer4 itself on the four phases (two
 * nfet_01v8_lvt W=60 switches per phase, channels at the 0.9 V TIA input CM).
 * Sizes: W, L in um (the kit sets scale=1u); W is total width.
 .subckt lo_and4 i q ib qb lo0 lo1 lo2 lo3 vddlo vsslo

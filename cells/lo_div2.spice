@@ -33,7 +33,7 @@
 * (pA) decides the state without loading one side more than the other. A
 * first try with an always-on weak pull-down (W=0.42 L=8) on i alone skewed the
 * rise of i by 18 ps (3.4 degrees): do not go back to it.
-* The start-up check (checks/lo_bench.tcl) forces i, ib, q, qb to mid-rail, all
+* The start-up check (bench/lo/lo_bench.tcl) forces i, ib, q, qb to mid-rail, all
 * low and all high, and requires clean quadrature after a few LO periods.
 *
 * Sizing: the quadrature error across Monte Carlo is set by delay mismatch in

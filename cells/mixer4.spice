@@ -15,7 +15,7 @@
 * switch (the first cut, W=10) let the output swing push the offset pairs out
 * of saturation, and the G_SS drop at tt grew from 6 to more than 9 dB
 * (analysis/nis_tune.tcl with WSW). Each phase drives two switches, 120 um of
-* gate; the LO path is checked with that load (bench/tb_lo_tran.spice).
+* gate; the LO path is checked with that load (bench/lo/tb_lo_tran.spice).
 *
 * Pins
 *   rfp rfn          RF current in (nis_gm outp/outn), DC at the TIA virtual ground ~0.9 V

@@ -5,7 +5,7 @@
 *
 * The RF transient benches run rx_core with the five bias currents set from
 * the word read back after writing it through the register of rx_top (see
-* checks/rx_bench.tcl): the register and the DACs are static while the
+* bench/rx/rx_bench.tcl): the register and the DACs are static while the
 * receiver receives, and carrying their ~1000 devices through every 20 ps step
 * of the RF transient cost 3.5x the run time for nothing the transient sees.
 *

@@ -51,7 +51,7 @@
 *    - the 18 pF MIM from each input to vsink (XCS) kept: the proportional
 *      path (the sinks and sources follow the input CM directly at IF); the
 *      OTA's integration onto vsink is the integral path; XCE 1 unit.
-*    Block bench (docs/tia_cm.md, make tia-cm-step): a 50 uA common-mode
+*    Block bench (docs/tia.md, make tia-cm-step): a 50 uA common-mode
 *    current step at each input settles to 1 % of its peak deviation in
 *    90-390 ns over the 15 corners for loads of -300 .. +300 uA per input.
 *  - Bias: 20 uA from vdda through an xhigh-po resistor into an NMOS diode

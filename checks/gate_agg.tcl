@@ -3,11 +3,11 @@
 # (issue 25), on synthetic tables and runs written to build/gate/agg/ from the
 # cases of tests/cases/gate/agg/cases.tcl, through the benches' own code:
 #   nis_ac   S11 and NF over the frequencies of nis_gm's .ac and .noise tables
-#            and over the two modes, i_rf over the modes (analysis/nis_ac.tcl
+#            and over the two modes, i_rf over the modes (bench/nis_gm/nis_ac.tcl
 #            nisac::worst_s11, worst_nf, records); a nan entry must stop the
 #            measurement naming the file and the line
 #   rx_ac    S11, asup_rej, dsup_coup, i_rf over 5 mismatch seeds and the I and
-#            Q outputs (checks/rx_bench.tcl rx::ac_worst, asup_db, dsup_db,
+#            Q outputs (bench/rx/rx_bench.tcl rx::ac_worst, asup_db, dsup_db,
 #            ac_records); a nan must stop it
 #   rx_sir   supp_blk, gss_drop and i_rf over the three SIR runs (rx_bench.tcl
 #            sir on synthetic .res files: the bench as make test runs it)
@@ -30,8 +30,9 @@ file mkdir $work [file join $root build fault]
 namespace eval c [list source [file join $root tests cases gate agg cases.tcl]]
 namespace eval tbl [list source [file join $root spec table.tcl]]
 set ::argv {}
-source [file join $root analysis nis_ac.tcl]
-source [file join $root checks rx_bench.tcl]
+source [file join $root bench nis_gm nis_ac.tcl]
+source [file join $root bench rx rx_bench.tcl]
+source [file join $root faults plant.tcl]
 set nbad 0
 proc gate {name ok detail} {
     if {!$ok} { incr ::nbad }
@@ -291,28 +292,20 @@ foreach {part cmd} $parts {
 # ---------------------------------------------------- planted min for max ---
 # redefine procs with their bodies string-mapped, rerun the parts, restore
 proc plant {name procs map parts} {
-    set saved {}; set changed 0
-    foreach p $procs {
-        set args [info args $p]
-        set body [info body $p]
-        lappend saved $p $args $body
-        set nb [string map $map $body]
-        if {$nb ne $body} { incr changed }
-        proc $p $args $nb
-    }
     set nwrong 0; set det {}
-    if {$changed == [llength $procs]} {
+    set applied [expr {![catch {plant::procs $procs $map} saved]}]
+    if {$applied} {
         foreach {part cmd} $parts {
             lassign [$cmd] n wrong
             incr nwrong [llength $wrong]
             if {[llength $wrong]} { lappend det "$part: [llength $wrong] of $n wrong" }
         }
+        plant::restore $saved
     }
-    foreach {p args body} $saved { proc $p $args $body }
     set fh [open [file join $::root build fault gate_agg_$name.fault] w]
     set honest 1
     foreach {part cmd} $parts { if {!$::honest($part)} { set honest 0 } }
-    if {$changed != [llength $procs]} {
+    if {!$applied} {
         set line "FAULT gate_agg_$name NOT caught (the aggregator's code not found in [join $procs {, }]: the planted copy could not be made)"
     } elseif {!$honest} {
         set line "FAULT gate_agg_$name NOT caught (the honest cases fail already)"

@@ -5,7 +5,7 @@
 #            iteration or one time point past fails, a stage with no limit
 #            fails, a malformed ledger stops it (exit 2)
 #   opcheck  the receiver small-signal bench's operating-point ranges
-#            (checks/rx_bench.tcl rx::opcheck) on the receiving point of
+#            (bench/rx/rx_bench.tcl rx::opcheck) on the receiving point of
 #            tests/cases/rx_op_good.tsv with one column moved just inside and
 #            just past each bound (I_vdda 1-20 mA, nis_gm outputs 0.5-1.3 V,
 #            TIA outputs 0.4-1.4 V): inside accepted, past refused
@@ -13,6 +13,7 @@
 # Prints "GATE <case> ... PASS|FAIL"; exit 1 if one fails.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build gate cases]
+source [file join $root faults plant.tcl]
 file delete -force $work; file mkdir $work
 set nbad 0
 proc gate {name ok detail} {
@@ -38,15 +39,12 @@ proc budget_cases {checker {report 1}} {
 set bwrong [budget_cases [file join $root checks sim_budget.tcl]]
 # planted: the total taken as the largest stage instead of the sum of the
 # stages (the total's aggregator, max for sum) must get total_only wrong
-set fh [open [file join $root checks sim_budget.tcl]]; set src [read $fh]; close $fh
 set from {foreach k {runs points iters sec} { dict set tot $k [expr {[dict get $tot $k] + [dict get $r $k]}] }}
 set to   {foreach k {runs points iters sec} { dict set tot $k [expr {max([dict get $tot $k], [dict get $r $k])}] }}
-if {[string first $from $src] < 0} {
+set mut [file join $work sim_budget_max.tcl]
+if {[catch {plant::copy [file join $root checks sim_budget.tcl] [list $from $to] $mut "gate_budget_total: the total taken as the largest stage"}]} {
     set line "FAULT gate_budget_total NOT caught (the total's sum not found in checks/sim_budget.tcl: the planted copy could not be made)"
 } else {
-    set src [string map [list $from $to {[file dirname [info script]]} [list [file join $root checks]]] $src]
-    set mut [file join $work sim_budget_max.tcl]
-    set fh [open $mut w]; puts -nonewline $fh $src; close $fh
     set mw [budget_cases $mut 0]
     set line [expr {$mw && !$bwrong ? "FAULT gate_budget_total caught by gate_cases ($mw case(s) judged wrong with the total as the largest stage)" : "FAULT gate_budget_total NOT caught"}]
 }
@@ -55,7 +53,7 @@ set fh [open [file join $root build fault gate_budget_total.fault] w]; puts $fh 
 puts $line
 # --- opcheck ---
 set ::argv {}
-source [file join $root checks rx_bench.tcl]
+source [file join $root bench rx rx_bench.tcl]
 set good [lindex [bench::table [file join $root tests cases rx_op_good.tsv]] 0]
 set ok [expr {![catch {rx::opcheck [list $good] good}]}]
 gate opcheck_good $ok "the receiving point of tests/cases/rx_op_good.tsv accepted"

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # gate_dnw.tcl: the deep n-well gate's own cases, each just past its limit
 # beside its twin just inside it.
-# The check (checks/layout_dnw.tcl) passes a cell when EVERY RF device and
+# The check (flow/layout_dnw.tcl) passes a cell when EVERY RF device and
 # pocket passes every term. An RF device of nis_gm: its whole instance box
 # (the device cell's box through the instance transform, tap guard ring
 # included) covered by deep n-well, no margin asked for (a dnwell edge exactly
@@ -99,7 +99,8 @@
 # at a time, 55 + 7 runs of 0.2-0.5 s: about 9 s on two cores.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build gate dnw]
-set check [file join $root checks layout_dnw.tcl]
+set check [file join $root flow layout_dnw.tcl]
+source [file join $root faults plant.tcl]
 set fdir [file join $root build fault]
 set t0 [clock milliseconds]
 
@@ -451,12 +452,8 @@ set mutcases {XMCGNP_left_out XMPA2_1_left_slit XMRCN_ring_bottom_gap XMRCN_diff
 # the planted copy: passes when fewer devices fail than were found
 set from "if \{!\[llength \$bad\]\} \{"
 set to   "if \{\[llength \$bad\] < \$n\} \{"
-set csrc [slurp $check]
 set mutant [file join $work layout_dnw_minmax.tcl]
-set havemut [expr {[string first $from $csrc] >= 0}]
-if {$havemut} {
-    spit $mutant [string map [list $from $to {[file join [file dirname [info script]] ..]} [list $root]] $csrc]
-}
+set havemut [expr {![catch {plant::copy $check [list $from $to] $mutant "gate_dnw_minmax: passes when fewer devices fail than were found"}]}]
 
 # run them, DNWJOBS at a time
 set jobs [expr {[info exists ::env(DNWJOBS)] && [string is integer -strict $::env(DNWJOBS)] && $::env(DNWJOBS) > 0 ? $::env(DNWJOBS) : 2}]
@@ -530,7 +527,7 @@ puts [format "GATE dnw: the check's rule for XMCGNP's box in deep n-well, exit o
 
 # the planted copy must pass at least one of its failing cases
 if {!$havemut} {
-    fault "FAULT gate_dnw_minmax NOT caught (the verdict '$from' not found in checks/layout_dnw.tcl: the planted copy could not be made)"
+    fault "FAULT gate_dnw_minmax NOT caught (the verdict '$from' not found in flow/layout_dnw.tcl: the planted copy could not be made)"
     incr nbad
 } else {
     set wrong {}

@@ -3,7 +3,7 @@
 # fails a layout) beside its twin just inside it (0 errors).
 # Each case is a Magic Tcl layout of tests/cases/gate/ (drc_*.tcl) or
 # tests/cases/gate/drc/, built in a fresh Magic (batch, -dnull -noconsole, the
-# kit's magicrc, as checks/layout_check.tcl starts it) into
+# kit's magicrc, as flow/layout_check.tcl starts it) into
 # build/gate/drc/<case>/ and counted with lay::drc_full (layout/route.tcl:
 # Magic's own total beside the drc listall why reasons, the larger if they
 # disagree), the count make layout-<cell> gates on (0 passes). Rule values are
@@ -45,6 +45,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set fdir [file join $root build fault]
 set gdir [file join $root build gate drc]
+source [file join $root faults plant.tcl]
 file mkdir $fdir
 set cdir [file join $root tests cases gate]
 
@@ -88,12 +89,10 @@ file delete -force $gdir
 file mkdir $gdir
 # the planted copy: lay::drc_full with min for max
 set route [file join $root layout route.tcl]
-set fh [open $route]; set rsrc [read $fh]; close $fh
 set from {set n [expr {max($total, $listall)}]}
 set to   {set n [expr {min($total, $listall)}]}
 set mutant [file join $gdir route_minmax.tcl]
-set havemut [expr {[string first $from $rsrc] >= 0}]
-if {$havemut} { set fh [open $mutant w]; puts -nonewline $fh [string map [list $from $to] $rsrc]; close $fh }
+set havemut [expr {![catch {plant::copy $route [list $from $to] $mutant "gate_drc_minmax: the smaller of Magic's two counts kept"}]}]
 
 # one case's run script: build, count with lay::drc_full of the given copy of
 # route.tcl (the real one, or the planted one in its own fresh Magic: a second

@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # gate_lo.tcl: the LO path's checks at their limits (tests/cases/gate/lo/cases.tcl),
-# on the procs the benches use (checks/lo_meas.tcl lo::analyse, lo::iq_figures,
-# checks/lo_bench.tcl lob::overlap_check, lob::check_clock, lob::mc_aggregate,
-# lob::nset, checks/bench.tcl bench::table), with synthetic waveforms written
+# on the procs the benches use (bench/lo/lo_meas.tcl lo::analyse, lo::iq_figures,
+# bench/lo/lo_bench.tcl lob::overlap_check, lob::check_clock, lob::mc_aggregate,
+# lob::nset, bench/bench.tcl bench::table), with synthetic waveforms written
 # to build/gate/lo/ (no ngspice):
 #   overlap  +0.1 ps of overlap of adjacent 25% phases refused, -0.1 ps accepted
 #   startup  a run valid only from the 4th LO period refused, from the 3rd accepted
@@ -43,7 +43,7 @@ if {![info exists ::lo_gate_procs_only]} {
     file delete -force $work; file mkdir $work [file join $root build fault]
 }
 set argv {}
-source [file join $root checks lo_bench.tcl]
+source [file join $root bench lo lo_bench.tcl]
 namespace eval lc [list source [file join $root tests cases gate lo cases.tcl]]
 
 set flo 0.9e9; set vdd 1.8; set nmeas 3
@@ -429,35 +429,35 @@ puts "gate_lo: [expr {[llength $lc::cases]/2 - $nbad}] of [expr {[llength $lc::c
 # --- planted: one aggregator's max taken as min, in a copy of its file ---
 # {name file from to cases}: the cases (glob patterns of names) its copy reruns
 set plants {
-    overlap_max checks/lo_meas.tcl
+    overlap_max bench/lo/lo_meas.tcl
         {dict set R overlap [tcl::mathfunc::max {*}$ovl]}
         {dict set R overlap [tcl::mathfunc::min {*}$ovl]}
         {overlap_* valid_ovl_*}
-    spacing_worst checks/lo_meas.tcl
+    spacing_worst bench/lo/lo_meas.tcl
         {if {abs($e) > abs($worst)} { set worst $e }}
         {if {abs($e) < abs($worst)} { set worst $e }}
         {quad_*}
-    drift_worst checks/lo_meas.tcl
+    drift_worst bench/lo/lo_meas.tcl
         {if {$dpw eq "" || abs($x) > abs($dp)} { set dp $x; set dpw "$i-[expr {$i+1}]" }}
         {if {$dpw eq "" || abs($x) < abs($dp)} { set dp $x; set dpw "$i-[expr {$i+1}]" }}
         {mc_*}
-    mc_worst checks/lo_bench.tcl
+    mc_worst bench/lo/lo_bench.tcl
         {if {$wseed eq "" || abs($e) >= $worst} { set worst [expr {abs($e)}]; set wseed $seed }}
         {if {$wseed eq "" || abs($e) <= $worst} { set worst [expr {abs($e)}]; set wseed $seed }}
         {mc_*}
-    mc_overlap checks/lo_bench.tcl
+    mc_overlap bench/lo/lo_bench.tcl
         {set ovl [expr {max($ovl, [dict get $R overlap])}]}
         {set ovl [expr {min($ovl, [dict get $R overlap])}]}
         {mc_*}
-    mc_spacing checks/lo_bench.tcl
+    mc_spacing bench/lo/lo_bench.tcl
         {set se [expr {max($se, [dict get $R phase_err_se])}]}
         {set se [expr {min($se, [dict get $R phase_err_se])}]}
         {mc_*}
-    mc_settle_phase checks/lo_bench.tcl
+    mc_settle_phase bench/lo/lo_bench.tcl
         {if {[lindex $sw 1] eq "" || abs($sdp) > abs([lindex $sw 0])} { set sw [list $sdp $seed] }}
         {if {[lindex $sw 1] eq "" || abs($sdp) < abs([lindex $sw 0])} { set sw [list $sdp $seed] }}
         {mc_*}
-    mc_settle_idd checks/lo_bench.tcl
+    mc_settle_idd bench/lo/lo_bench.tcl
         {if {[lindex $si 1] eq "" || abs($sdi) > abs([lindex $si 0])} { set si [list $sdi $seed] }}
         {if {[lindex $si 1] eq "" || abs($sdi) < abs([lindex $si 0])} { set si [list $sdi $seed] }}
         {mc_*}
@@ -469,7 +469,7 @@ foreach {pn file from to pats} $plants {
     if {$nfound != 1} { lappend missed "$pn: the line to plant found $nfound times in $file"; continue }
     set src [string map [list $from $to] $src]
     if {[file tail $file] eq "lo_bench.tcl"} {
-        set src [string map [list {[file normalize [file join [file dirname [info script]] ..]]} [list $root]] $src]
+        set src [string map [list {[file normalize [file join [file dirname [info script]] .. ..]]} [list $root]] $src]
     }
     set mut [file join $work [file rootname [file tail $file]]_minmax_$pn.tcl]
     set fh [open $mut w]; puts -nonewline $fh $src; close $fh

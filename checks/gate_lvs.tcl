@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # gate_lvs.tcl: the LVS gate's own cases, just past its limit. The reading
-# of a netgen report (checks/lvs_read.tcl, lvs::read, used by
-# checks/layout_check.tcl) runs on netgen 1.5 reports; a case passes the gate
+# of a netgen report (flow/lvs_read.tcl, lvs::read, used by
+# flow/layout_check.tcl) runs on netgen 1.5 reports; a case passes the gate
 # only if every cell pair matches uniquely (no port or property errors, pins
 # equivalent) and every term of the final result is clean.
 #
@@ -68,7 +68,7 @@
 # found in lvs_read.tcl -> NOT caught.
 # Exit status 1 if a case is wrong or a fault not caught. Well under a second.
 set root [file normalize [file join [file dirname [info script]] ..]]
-set reader [file join $root checks lvs_read.tcl]
+set reader [file join $root flow lvs_read.tcl]
 source $reader
 set cases [file join $root tests cases gate]
 set fdir [file join $root build fault]
@@ -176,7 +176,7 @@ set from {ok [expr {[llength $bad] == 0}]}
 set to   {ok [expr {[llength $bad] / 2 <= [llength $order]}]}
 set mut [file join $work lvs_read_minmax.tcl]
 if {[string first $from $src] < 0} {
-    set line "FAULT gate_lvs_minmax NOT caught (the verdict over the items, '$from', not found in checks/lvs_read.tcl: the planted copy could not be made)"
+    set line "FAULT gate_lvs_minmax NOT caught (the verdict over the items, '$from', not found in flow/lvs_read.tcl: the planted copy could not be made)"
 } else {
     set fh [open $mut w]; puts -nonewline $fh [string map [list $from $to] $src]; close $fh
     set in [interp create]

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # gate_settle.tcl: the settledness gate of the receiver's transients
-# (checks/rx_settle.tcl) on synthetic SIR sets just inside and just past its
+# (bench/rx/rx_settle.tcl) on synthetic SIR sets just inside and just past its
 # limits (tests/cases/gate/settle/cases.tcl): one run of three with one tone
 # stepping between parts of the fit window while the others hold, for the
 # wanted and the blocker, linear and nonlinear mode, rising and falling.
@@ -10,7 +10,7 @@
 # the gate did what the case wants); exit 1 if one does not. No ngspice.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set argv0_save $::argv0
-source [file join $root checks rx_bench.tcl]
+source [file join $root bench rx rx_bench.tcl]
 namespace eval sc [list source [file join $root tests cases gate settle cases.tcl]]
 
 # the short form's window and tones at LO 0.8 GHz: wanted IF 0.7 MHz, blocker

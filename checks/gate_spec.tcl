@@ -17,6 +17,7 @@ set work [file join $root build gate spec]
 file delete -force $work
 file mkdir $work [file join $root build fault]
 namespace eval c [list source [file join $cases cases.tcl]]
+source [file join $root faults plant.tcl]
 set nbad 0
 proc gate {name ok detail} {
     if {!$ok} { incr ::nbad }
@@ -153,14 +154,11 @@ gate corners_sources [expr {![llength $wrong] && $rc == 1}] "[llength $want] fig
 
 # planted: a copy of the checker that judges every source's record (the
 # source filter dropped) must get a corner wrong: FAULT gate_spec_source
-set fh [open [file join $root checks spec_check.tcl]]; set src [read $fh]; close $fh
 set from {if {[string match $src $s]} { lappend meas $kv }}
-if {[string first $from $src] < 0} {
+set mut [file join $work spec_check_anysource.tcl]
+if {[catch {plant::copy [file join $root checks spec_check.tcl] [list $from {if {1} { lappend meas $kv }}] $mut "gate_spec_source: every source's record judged"}]} {
     set line "FAULT gate_spec_source NOT caught (the checker's source filter not found: the planted copy could not be made)"
 } else {
-    set src [string map [list $from {if {1} { lappend meas $kv }} {[file join [file dirname [info script]] ..]} [list $root]] $src]
-    set mut [file join $work spec_check_anysource.tcl]
-    set fh [open $mut w]; puts -nonewline $fh $src; close $fh
     catch {exec tclsh $mut -unmet [file join $cases unmet_empty.tcl] [file join $cdir plan.tcl] [file join $cdir meas] 2>@1} mout
     set mw 0
     foreach w $want { lassign $w id c exp; if {[lindex [verdict $mout $id $c] 0] ne $exp} { incr mw } }
@@ -209,16 +207,12 @@ if {![regexp -line {^XCHECK s11 corner=zz temp=27 view=sch a=-12 b=-12 tol=none 
 gate xtol_edges [expr {![llength $wrong]}] "[llength $want] records over [dict size $xtol::T] XCHECK declarations of spec/plan_test.tcl and plan_long.tcl (just inside the plan's tolerance PASS, just past FAIL, a above and below b; own tol= and undeclared FAIL)[expr {[llength $wrong] ? ": [join [lrange $wrong 0 5] {; }]" : ""}]"
 
 # --- planted: min taken for max in a copy of the checker ---
-set fh [open [file join $root checks spec_check.tcl]]; set src [read $fh]; close $fh
 set from {($op in {< <=} && $x > $value) || ($op in {> >=} && $x < $value)}
 set to   {($op in {< <=} && $x < $value) || ($op in {> >=} && $x > $value)}
 set mut [file join $work spec_check_minmax.tcl]
-if {[string first $from $src] < 0} {
+if {[catch {plant::copy [file join $root checks spec_check.tcl] [list $from $to] $mut "gate_spec_minmax: the best record kept for the worst"}]} {
     set line "FAULT gate_spec_minmax NOT caught (the checker's worst-of rule not found: the planted copy could not be made)"
 } else {
-    set src [string map [list $from $to] $src]
-    set src [string map [list {[file join [file dirname [info script]] ..]} [list $root]] $src]
-    set fh [open $mut w]; puts -nonewline $fh $src; close $fh
     set mw [worstcase $mut]
     set line [expr {[llength $mw] && ![llength $wrong] ? "FAULT gate_spec_minmax caught by gate_spec_worst ([llength $mw] of 4 rows kept the wrong record)" : "FAULT gate_spec_minmax NOT caught"}]
 }

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# gate_warm.tcl: the warm start of the receiver's transients (checks/rx_warm.tcl,
+# gate_warm.tcl: the warm start of the receiver's transients (bench/rx/rx_warm.tcl,
 # issue 24) against files and settings that must be refused: a stale
 # fingerprint (another word, LO, supply, mode or cell netlist), a missing file,
 # a file without its fingerprint, a malformed or non-finite or out-of-range
@@ -10,7 +10,7 @@
 # (PASS: the warm start did what the case wants); exit 1 if one does not.
 # Scratch files under build/gate/warm. No ngspice.
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root checks rx_bench.tcl]
+source [file join $root bench rx rx_bench.tcl]
 namespace eval wc [list source [file join $root tests cases gate warm cases.tcl]]
 
 set dir [file join $root build gate warm]

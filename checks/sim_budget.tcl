@@ -2,18 +2,18 @@
 # sim_budget.tcl: the CI gate's simulation budget, in counts (issue 13).
 #
 # usage: tclsh checks/sim_budget.tcl LEDGER ?BUDGET?
-#   LEDGER  build/log/sim_counts.log: one line per ngspice run (checks/bench.tcl
+#   LEDGER  build/log/sim_counts.log: one line per ngspice run (bench/bench.tcl
 #           bench::ledger): <target> <tag> <bench> points= iters= traniters= sec=
 #   BUDGET  spec/budget.tcl (default): per-stage limits on Newton iterations
 #           and transient time points, set from a measured run
 # Prints per stage "SIMBUDGET <stage> runs= points= iters= sec= ms/iter= limit=
-# PASS|FAIL" (stages as checks/stages.tcl), the total, and the wall time the
+# PASS|FAIL" (stages as mk/stages.tcl), the total, and the wall time the
 # counts predict on 2 cores at the reference run's seconds per iteration.
 # Exit 1 if a stage or the total is past its limit, 2 on bad input. Counts,
 # not seconds, are the gate: the same decks give the same counts on any
 # machine, however loaded; the seconds are printed beside them.
 set here [file dirname [info script]]
-source [file join $here stages.tcl]
+source [file join $here .. mk stages.tcl]
 lassign $argv ledger bfile
 if {$ledger eq ""} { puts stderr "usage: sim_budget.tcl LEDGER ?BUDGET?"; exit 2 }
 if {$bfile eq ""} { set bfile [file join $here .. spec budget.tcl] }

@@ -135,7 +135,7 @@ proc unmet::check_fields {what d need} {
     if {![regexp {^[0-9]+$} [dict get $d issue]]} { bad $what "issue '[dict get $d issue]' is not an issue number" }
 }
 # docs/<file>.md#<section>: the file exists and has a heading that is the
-# section or starts with it (docs/receiver.md#Settling names "## Settling: ...")
+# section or starts with it (docs/notes/2026-12-17-rx-code-search.md#The codes names "## The codes at the steady state (issue 24)")
 proc unmet::section {what ref} {
     if {![regexp {^(docs/[^#\s]+\.md)#(\S.*)$} $ref -> f s]} { bad $what "'$ref' is not docs/<file>.md#<section>" }
     set p [file join $::root $f]
@@ -194,7 +194,7 @@ proc unmet::figure {id args} {
     set key [list $id [dict get $d corner] [dict get $d temp] [dict get $d view]]
     set v [dict get $d value]
     if {$v ne "missing" && ![num $v]} { bad "entry '$key'" "value '$v' is not a number or 'missing'" }
-    if {[lsearch -exact $::allfig $key] < 0} { bad "entry '$key'" "no plan measures this figure (spec/plan/*.tcl)" }
+    if {[lsearch -exact $::allfig $key] < 0} { bad "entry '$key'" "no plan measures this figure (spec/plan_test.tcl, spec/plan_long.tcl)" }
     twice figure $key "entry '$key'"
     reach "entry '$key'" figure $d
     # an attempt that met the limit shows the row within reach
@@ -212,7 +212,7 @@ proc unmet::fault {name args} {
     set d [fields "fault '$name'" $args {value reason issue attempts analysis} {value reason issue}]
     check_fields "fault '$name'" $d {issue}
     if {[dict get $d value] ne "NOT caught"} { bad "fault '$name'" "value '[dict get $d value]' is not 'NOT caught'" }
-    if {[lsearch -exact $::allfault $name] < 0} { bad "fault '$name'" "no plan runs this fault (spec/plan/*.tcl)" }
+    if {[lsearch -exact $::allfault $name] < 0} { bad "fault '$name'" "no plan runs this fault (spec/plan_test.tcl, spec/plan_long.tcl)" }
     twice fault $name "fault '$name'"
     reach "fault '$name'" fault $d
     lappend E [list fault $name $d]
@@ -228,7 +228,8 @@ proc unmet::part {kind name kv} {
     if {[dict get $d value] ne "not built"} { bad $what "value '[dict get $d value]' is not 'not built'" }
     set is [dict get $d issue]
     if {$is ne "none yet" && ![regexp {^[0-9]+$} $is]} { bad $what "issue '$is' is not an issue number or 'none yet'" }
-    set files [expr {$kind eq "cell" ? [list cells/$name.spice layout/$name.tcl] : [list bench/$name.spice]}]
+    # a bench deck lives in its block's folder, bench/<block>/<name>.spice (issue 32)
+    set files [expr {$kind eq "cell" ? [list cells/$name.spice layout/$name.tcl] : [concat [list bench/$name.spice] [lmap g [lsort [glob -nocomplain -directory [file join $::root bench] -types d *]] { string cat bench/ [file tail $g] / $name.spice }]]}]
     foreach f $files {
         if {[file exists [file join $::root $f]]} { bad $what "$f exists: it is built, take it off the list" }
     }

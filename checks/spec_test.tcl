@@ -16,7 +16,7 @@
 #              unless revised with a reason, by a factor of 2 at most
 #   sir        the SIR stimulus of the brief (LO 0.8 GHz, wanted -54 dBm at
 #              LO + 0.7 MHz, blocker 10 MHz below at 0 dBm, 5.3 dBm compared)
-#              with the receiver bench's defaults (checks/rx_bench.tcl
+#              with the receiver bench's defaults (bench/rx/rx_bench.tcl
 #              rx::settings) and make's rx-sir53
 #   band       0.4-0.9 GHz: the receiver bench refuses outside it and takes its
 #              edges, the LO bench's range, the S11 sweeps
@@ -29,7 +29,7 @@
 #              rows of conv::pex_rows at pex; area at tt 27 layout), and in
 #              make's plan every row at its corners
 #   pex        every device corner paired with Magic's nominal RC extraction
-#              (conv::pex_rc), checks/pex.tcl choosing no other extract style,
+#              (conv::pex_rc), flow/pex.tcl choosing no other extract style,
 #              and the extracted netlist the same file at every corner
 
 set here [file normalize [file dirname [info script]]]
@@ -52,8 +52,8 @@ proc near {a b} { expr {[string is double -strict $a] && [string is double -stri
 if {[catch {
     source [file join $ROOT spec table.tcl]
     set ::argv {}
-    source [file join $ROOT checks rx_bench.tcl]
-} m]} { stop "cannot load $ROOT's spec/table.tcl or checks/rx_bench.tcl: $m" }
+    source [file join $ROOT bench rx rx_bench.tcl]
+} m]} { stop "cannot load $ROOT's spec/table.tcl or bench/rx/rx_bench.tcl: $m" }
 proc makevar {v} {
     if {[catch {exec make -s -C $::ROOT --no-print-directory print-$v 2>@1} out]} { stop "make print-$v in $::ROOT: $out" }
     return [string trim $out]
@@ -129,8 +129,8 @@ if {[regexp {At ([0-9.]+) dBm the result is only compared} $brief -> x]} {
 
 # --- 2b. the steady state of the receiver's transients (issue 24) ---
 set cs $conv::settle
-res "settle tol wanted" [near $settle::tol_w [dict get $cs tol_w]] "spec [dict get $cs tol_w] dB, checks/rx_settle.tcl $settle::tol_w dB"
-res "settle tol blocker" [near $settle::tol_b [dict get $cs tol_b]] "spec [dict get $cs tol_b] dB, checks/rx_settle.tcl $settle::tol_b dB"
+res "settle tol wanted" [near $settle::tol_w [dict get $cs tol_w]] "spec [dict get $cs tol_w] dB, bench/rx/rx_settle.tcl $settle::tol_w dB"
+res "settle tol blocker" [near $settle::tol_b [dict get $cs tol_b]] "spec [dict get $cs tol_b] dB, bench/rx/rx_settle.tcl $settle::tol_b dB"
 # the reference route's tolerance lives in the plans (xcheck ... ref10 tol x,
 # checks/xtol.tcl): every ref10 declaration must carry the convention's
 source [file join $ROOT checks xtol.tcl]
@@ -149,14 +149,14 @@ res "settle short window" [expr {[near [dict get $ds TSET] [expr {[dict get $cs 
 # end-to-end faults starts cold: no warm setting other than 0 where they are
 # given, and no warm file in the tree
 set warmed {}
-foreach f [concat [glob -nocomplain [file join $ROOT mk *.mk]] [list [file join $ROOT checks rx_fault.tcl] [file join $ROOT analysis rx_tune.tcl] [file join $ROOT analysis rx_notch.tcl]]] {
+foreach f [concat [glob -nocomplain [file join $ROOT mk *.mk]] [list [file join $ROOT faults rx_fault.tcl] [file join $ROOT analysis rx_tune.tcl] [file join $ROOT analysis rx_notch.tcl]]] {
     set fh [open $f]; set t [read $fh]; close $fh
     foreach l [split $t \n] {
         if {[regexp {^\s*#} $l]} continue
         foreach m [regexp -all -inline {WARM=[^0\s\]"]\S*} $l] { lappend warmed "[file tail $f]:$m" }
     }
 }
-set wfiles [glob -nocomplain [file join $ROOT bench warm *.ic]]
+set wfiles [glob -nocomplain [file join $ROOT bench rx warm *.ic]]
 res "settle cold" [expr {[llength $warmed] == 0 && [llength $wfiles] == 0}] "spec: every run cold; warm settings given: [expr {[llength $warmed] ? $warmed : "none"}], warm files: [llength $wfiles]"
 foreach len {short long} {
     set dd [rx::settings [list LEN=$len]]
@@ -169,22 +169,22 @@ if {![regexp {The LO covers ([0-9.]+) to ([0-9.]+) GHz} $brief -> b0 b1]} { res 
     set in [expr {![catch {rx::settings [list LO=$lo0]}] && ![catch {rx::settings [list LO=$lo1]}]}]
     set out [expr {[catch {rx::settings [list LO=[expr {$lo0 * 0.99}]]}] && [catch {rx::settings [list LO=[expr {$lo1 * 1.01}]]}]}]
     res "band receiver" [expr {$in && $out}] "brief $b0-$b1 GHz: the receiver bench takes the edges ($in) and refuses 1 % outside ($out)"
-    set lob [slurp [file join $ROOT checks lo_bench.tcl]]
-    res "band lo" [regexp "variable lorange \\{$b0 $b1\\}" $lob] "brief $b0-$b1 GHz, checks/lo_bench.tcl lorange"
-    foreach f {bench/tb_nis_gm_ac.spice checks/rx_bench.tcl} {
+    set lob [slurp [file join $ROOT bench lo lo_bench.tcl]]
+    res "band lo" [regexp "variable lorange \\{$b0 $b1\\}" $lob] "brief $b0-$b1 GHz, bench/lo/lo_bench.tcl lorange"
+    foreach f {bench/nis_gm/tb_nis_gm_ac.spice bench/rx/rx_bench.tcl} {
         res "band s11 $f" [regexp "ac lin \[0-9\]+ ${b0}e9 ${b1}e9" [slurp [file join $ROOT $f]]] "S11 swept over ${b0}e9-${b1}e9 Hz in $f"
     }
 }
 
 # --- 4. the supply tones ---
 if {![regexp {a ([0-9.]+) mV, ([0-9.]+) MHz tone on the digital supply} $brief -> mv mhz]} { res tones 0 "the supply tone not in the brief" } else {
-    set rxb [slurp [file join $ROOT checks rx_bench.tcl]]
+    set rxb [slurp [file join $ROOT bench rx rx_bench.tcl]]
     set amp [expr {$mv * 1e-3}]
     res "tone amplitude ac" [regexp "set tone [format %g $amp]\\M" $rxb] "brief $mv mV, rx_bench ac tone"
     res "tone amplitude asup" [regexp "SUPAMP\\\] : [format %g $amp]\\M" $rxb] "brief $mv mV, rx_bench asup SUPAMP default"
     set fa [expr {[regexp {"ac lin 1 ([0-9.eE+-]+) ([0-9.eE+-]+)"} $rxb -> f1 f2] ? $f1 : "none"}]
     res "tone frequency ac" [expr {[near $fa [expr {$mhz * 1e6}]] && [near $f2 $fa]}] "brief $mhz MHz, rx_bench ac at $fa Hz"
-    set tb [slurp [file join $ROOT bench tb_rx_core_tran.spice]]
+    set tb [slurp [file join $ROOT bench rx tb_rx_core_tran.spice]]
     set nsup [regexp -all "sin\\(@VDD@ @SUP\[AD\]@ ${mhz}meg " $tb]
     res "tone frequency tran" [expr {$nsup == 2}] "brief $mhz MHz, tb_rx_core_tran: $nsup of 2 supply tones at ${mhz}meg"
 }
@@ -256,8 +256,8 @@ foreach id $::spec::rows {
 }
 
 # --- 8. the extraction each device corner runs on ---
-set pexsrc [slurp [file join $ROOT checks pex.tcl]]
-res "pex style" [expr {![regexp {extract style} $pexsrc]}] "checks/pex.tcl selects no extract style (Magic's default, the kit's nominal RC)"
+set pexsrc [slurp [file join $ROOT flow pex.tcl]]
+res "pex style" [expr {![regexp {extract style} $pexsrc]}] "flow/pex.tcl selects no extract style (Magic's default, the kit's nominal RC)"
 foreach c $conv::corners {
     set rc [expr {[dict exists $conv::pex_rc $c] ? [dict get $conv::pex_rc $c] : "none"}]
     res "pex corner $c" [expr {$rc eq "nominal"}] "device corner $c paired with extraction '$rc'"

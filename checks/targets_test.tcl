@@ -6,7 +6,7 @@
 #   -list   print the named targets (TARGET <cmd>: <file>:<line> ...) and stop
 #
 # Where a target counts as named:
-#   README.md, docs/*.md  every `make ...` in backticks (a span may wrap a
+#   README.md, docs/*.md, docs/notes/*.md  every `make ...` in backticks (a span may wrap a
 #                         line): each word a target, VAR=value a setting,
 #                         -x an option; `make` alone is the default goal
 #   Makefile, mk/*.mk     in a comment, "make" followed (after any -options)
@@ -21,7 +21,7 @@
 #
 # How a target is checked: make -n <target> <settings> in a copy of the
 # project in build/targets_test/root/ (Makefile and mk/*.mk as they are,
-# checks/timed_sh, the recipe shell; every other file empty, so that the
+# mk/timed_sh, the recipe shell; every other file empty, so that the
 # recipe lines make -n still runs, those with $(MAKE) in them, run nothing
 # and write nothing outside the copy; its build/log/ exists, which make
 # test's first line would have made and the line it runs tees into).
@@ -95,7 +95,7 @@ proc ci_mentions {rel text} {
 # every mention in the project at $dir (the files named above)
 proc mentions {dir} {
     set out {}
-    foreach f [concat [list [file join $dir README.md]] [lsort [glob -nocomplain -directory [file join $dir docs] *.md]]] {
+    foreach f [concat [list [file join $dir README.md]] [lsort [glob -nocomplain -directory [file join $dir docs] *.md]] [lsort [glob -nocomplain -directory [file join $dir docs notes] *.md]]] {
         lappend out {*}[md_mentions [string range $f [string length $dir]+1 end] [slurp $f]]
     }
     foreach f [concat [list [file join $dir Makefile]] [lsort [glob -nocomplain -directory [file join $dir mk] *.mk]]] {
@@ -135,7 +135,7 @@ proc stubcopy {dst} {
             set to [file join $dst $rel]
             if {[file type $p] eq "directory"} { file mkdir $to; lappend q $p; continue }
             file mkdir [file dirname $to]
-            if {$rel eq "Makefile" || $rel eq "checks/timed_sh" || [regexp {^mk/[^/]+\.mk$} $rel]} {
+            if {$rel eq "Makefile" || $rel eq "mk/timed_sh" || [regexp {^mk/[^/]+\.mk$} $rel]} {
                 file copy $p $to
             } else { close [open $to w] }
         }

@@ -90,12 +90,12 @@ foreach {name list fault code pat} {
     unknown_field list_field_figure.tcl fault        2 {unknown field 'owner'}
     unknown_field list_field_cell.tcl   fault        2 {cell 'unmet_case_cell': unknown field 'attempts'}
     cell_built    list_built_cell.tcl   fault        2 {cells/nis_gm.spice exists: it is built}
-    cell_built    list_built_bench.tcl  fault        2 {bench/tb_rx_ac.spice exists: it is built}
+    cell_built    list_built_bench.tcl  fault        2 {bench/rx/tb_rx_ac.spice exists: it is built}
     attempts_bad  list_att_two.tcl      fault        2 {attempts: 2 given, three needed}
     attempts_bad  list_att_nofig.tcl    fault        2 {attempt 2: figure '' is not a number}
     attempts_bad  list_att_commit.tcl   fault        2 {attempt 2: commit 0000000 does not exist}
     attempts_bad  list_att_meets.tcl    fault        2 {gave 7.9, which meets <=8: the row is within reach}
-    analysis_bad  list_ana_section.tcl  fault        2 {docs/receiver.md has no section 'No such section'}
+    analysis_bad  list_ana_section.tcl  fault        2 {docs/rx.md has no section 'No such section'}
     analysis_bad  list_ana_file.tcl     fault        2 {docs/no_such_doc.md does not exist}
 } {
     lassign [check $list $fault] rc out
@@ -119,16 +119,16 @@ verdict cell_printed $ok [list spec_check "list_cells.tcl exit $rc: UNMET cell= 
 # out of reach: best by the row's direction (<= 8: the lowest), attempts named
 lassign [check list_oor.tcl] rc out
 set ok1 [expr {$rc == 0 && [all $out {
-    {^UNMET nf_gm corner=tt temp=27 view=sch value=9 limit=<=8 issue=16 out_of_reach best=8.4 analysis=docs/receiver.md#Open  # case: out of reach$}
+    {^UNMET nf_gm corner=tt temp=27 view=sch value=9 limit=<=8 issue=16 out_of_reach best=8.4 analysis=docs/rx.md#Open  # case: out of reach$}
     {^    attempt 1: case: tail sinks 2x longer -> 9.3 \(315245c\)$}
-    {^    attempt 2: case: tail sinks 4x longer -> 8.4 \(docs/receiver.md#Settling 2026-12-17\)$}
-    {^    attempt 3: case: input pair 1.5x wider -> 8.7 \(docs/receiver.md#Open 2026-12-18\)$}
-    {^UNMET fault=halfpair value=NOT caught limit=caught issue=15 out_of_reach best=NOT_caught analysis=docs/receiver.md#Settling  #}
+    {^    attempt 2: case: tail sinks 4x longer -> 8.4 \(docs/rx.md#Settling 2026-12-17\)$}
+    {^    attempt 3: case: input pair 1.5x wider -> 8.7 \(docs/rx.md#Open 2026-12-18\)$}
+    {^UNMET fault=halfpair value=NOT caught limit=caught issue=15 out_of_reach best=NOT_caught analysis=docs/rx.md#Settling  #}
     {^UNMET: 2 rows$} {^1 passed, 0 failed$}}]}]
 if {!$ok1} { puts $out }
 lassign [check list_oor_measured.tcl] rc2 out
 set ok2 [expr {$rc2 == 0 && [all $out {
-    {^UNMET nf_gm corner=tt temp=27 view=sch value=9 limit=<=8 issue=16 out_of_reach best=9 analysis=docs/receiver.md#Open  #}
+    {^UNMET nf_gm corner=tt temp=27 view=sch value=9 limit=<=8 issue=16 out_of_reach best=9 analysis=docs/rx.md#Open  #}
     {^UNMET fault=halfpair value=NOT caught limit=caught issue=15  #}}]}]
 if {!$ok2} { puts $out }
 verdict out_of_reach [expr {$good && $ok1 && $ok2}] [list spec_check "list_oor.tcl exit $rc: best=8.4 of 9.3 8.4 8.7 and 9.0, three attempts named; list_oor_measured.tcl exit $rc2: best=9 of 9.5 9.2 9.8 and 9.0"]

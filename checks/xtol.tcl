@@ -1,7 +1,7 @@
 # xtol.tcl: the tolerances of the independent second measurements (XCHECK).
 #
 # A tolerance lives in the plan, beside the `xcheck` declaration it belongs to
-# (spec/plan/*.tcl), never in the record a bench writes (issue 25):
+# (spec/plan_test.tcl, spec/plan_long.tcl), never in the record a bench writes (issue 25):
 #   xcheck <id> <corner> <temp> <view> ?<route>? tol <x>
 #     x   a number: |a - b| allowed, in the row's unit
 #         <n>%: a fraction of |b| (the second route's value), e.g. 10%
@@ -9,8 +9,8 @@
 #         (e.g. ref10), '-' or left out where none is given
 # checks/spec_check.tcl judges every XCHECK record with the tolerance of its
 # key {id corner temp view route} from the plans; the benches that plant
-# errors in their own cross-checks (checks/rx_xfault.tcl, lo_bench.tcl,
-# analysis/nis_xcheck.tcl) read the same one here.
+# errors in their own cross-checks (faults/rx_xfault.tcl, lo_bench.tcl,
+# bench/nis_gm/nis_xcheck.tcl) read the same one here.
 namespace eval xtol {
     variable T [dict create]
     variable loaded 0
@@ -70,7 +70,7 @@ proc xtol::spec {id corner temp view {route -}} {
     variable T
     load
     set key [list $id $corner $temp $view $route]
-    if {![dict exists $T $key]} { error "no plan declares the XCHECK $key (spec/plan/*.tcl: xcheck ... tol <x>)" }
+    if {![dict exists $T $key]} { error "no plan declares the XCHECK $key (spec/plan_test.tcl, spec/plan_long.tcl: xcheck ... tol <x>)" }
     return [dict get $T $key]
 }
 # |a - b| allowed for key and second-route value b

@@ -18,7 +18,7 @@ source [file join [file dirname [info script]] route.tcl]
 set pins {i q ib qb lo0 lo1 lo2 lo3 vddlo vsslo}
 # device sizes {W nf} as in cells/lo_and4.spice (W total, um); the driver nfet
 # XD<k>N is drawn literally at 18 6: the planted layout fault and4_open
-# (checks/layout_fault.tcl) edits that text
+# (faults/layout_fault.tcl) edits that text
 array set sz {
     norp {12 6}
     norn {6 3}

@@ -4,7 +4,7 @@
 # layout/route.tcl for the device procs (lay::fet, lay::res, lay::mim: one row,
 # each device in its own guard ring) and routes the row itself (div2::route).
 #
-# Why the routing is this cell's own (measured by checks/pex.tcl, docs/pex.md):
+# Why the routing is this cell's own (measured by flow/pex.tcl, docs/pex.md):
 # with the shared channel router every net that had columns in both channels
 # got a feedthrough at the far right end of the 305 um row, and every pin track
 # ran to the left edge; the latch outputs carried ~100 fF of wiring each and
@@ -46,7 +46,7 @@ set pins {ckp ckn i q ib qb vddlo vsslo}
 
 # --- parameters: device sizes {W nf} as in cells/lo_div2.spice (W total, um);
 # the clocked latch nfets (XAN2 XBN2) are drawn literally in proc latch at 6 3:
-# the planted layout fault div2_missize (checks/layout_fault.tcl) edits that text
+# the planted layout fault div2_missize (faults/layout_fault.tcl) edits that text
 array set sz {
     latp {15 6}
     latn {6 3}

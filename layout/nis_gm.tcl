@@ -6,7 +6,7 @@
 # circuits match uniquely, no property errors, pins equivalent; deep n-well
 # check PASS (make layout-nis_gm, about 20 s). The floorplan is still one row
 # (with the 64 um MiMs in it), but laid out for the RF paths (below), after
-# docs/pex.md found the first one-row layout losing S11 (-16.9 -> -4.5 dB), NF
+# docs/notes/2026-12-16-pex-first-extraction.md found the first one-row layout losing S11 (-16.9 -> -4.5 dB), NF
 # and the zig-zag to ~177 ohm of 0.5 um metal3 between the rfp pin and the CG
 # devices, R on the tail nodes and long parallel channel tracks.
 #
@@ -47,7 +47,7 @@ lay::begin nis_gm
 # --- RF group first, next to the pins (rfp/rfn enter at the left edge) ---
 # Straps (layout/route.tcl lay::strap): the RF input and tail nets do not run
 # in the channel across the row on 0.5 um tracks (that cost ~177 ohm between
-# the rfp pin and the CG devices, docs/pex.md); their stubs end on 3 um metal3
+# the rfp pin and the CG devices, docs/notes/2026-12-16-pex-first-extraction.md); their stubs end on 3 um metal3
 # bars just above (rfp rfn stp stn) and below (sbp sbn) the devices, and
 # 4 um metal4 risers tie the bars to the channel tracks (the pins, the MiMs,
 # the C_M). The bar centres are 4 um apart; the devices stand 3.6 um high.
@@ -59,7 +59,7 @@ set lay::v1long 1
 # not a pin: placed in a parent (rx_top), Magic's hierarchical extraction
 # merges every isolated p-well of a subcell with a copy in the parent and so
 # gives nis_gm a port rr that nothing in the parent touches (nis_gm alone in
-# an empty parent does the same); checks/layout_check.tcl takes such an
+# an empty parent does the same); flow/layout_check.tcl takes such an
 # unconnected, unlabelled port out before netgen. The rfp, rfn and vbn_rf
 # pockets' p-wells are pins anyway.
 lay::dnw_begin

@@ -608,7 +608,7 @@ proc lay::route {pins} {
 # corner-to-corner spacing error as 4 boxes where Magic counts 2 tiles. The
 # larger of the two counts; a disagreement is kept for the caller to print.
 # Returns that count; lay::drcres holds the details (dict: total listall
-# count cells why), e.g. for checks/layout_check.tcl and checks/gate_drc.tcl.
+# count cells why), e.g. for flow/layout_check.tcl and checks/gate_drc.tcl.
 namespace eval lay { variable drcres {} }
 proc lay::drc_full {} {
     variable drcres

@@ -392,7 +392,7 @@ foreach n {rfp rfn ckp ckn ifip ifin ifqp ifqn sdi sclk csn rst_n ibias
 }
 select top cell
 puts "RXTOP bbox [lmap v [box values] {expr {$v * 0.005}}]"
-# each placed leaf cell's box (um), for the area cross-check (checks/area.tcl)
+# each placed leaf cell's box (um), for the area cross-check (flow/area.tcl)
 foreach inst [lsort [array names top::at]] {
     puts "RXTOP cell $inst [lindex $top::at($inst) 0] [top::ib $inst]"
 }

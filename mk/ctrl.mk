@@ -10,8 +10,8 @@
 # Each check prints one REGCHECK / DACCHECK line and exits non-zero with the
 # write and bit (or the code) that differ.
 
-CTRL_REG   := $(TCLSH) checks/ctrl_reg_check.tcl
-CTRL_DAC   := $(TCLSH) checks/ctrl_dac_check.tcl
+CTRL_REG   := $(TCLSH) bench/ctrl/ctrl_reg_check.tcl
+CTRL_DAC   := $(TCLSH) bench/ctrl/ctrl_dac_check.tcl
 CTRL_CASES := ctrl_short ctrl_words ctrl_bad ctrl_corners
 CORNER ?= tt
 TEMP   ?= 27
@@ -19,10 +19,10 @@ TEMP   ?= 27
 .PHONY: ctrl_gen ctrl_gen_check ctrl_reg_test ctrl_reg_long ctrl_dac_test ctrl_dac_long ctrl_fault
 
 ctrl_gen:
-	@$(TCLSH) checks/ctrl_gen.tcl
+	@$(TCLSH) flow/ctrl_gen.tcl
 
 ctrl_gen_check:
-	@$(TCLSH) checks/ctrl_gen.tcl -check
+	@$(TCLSH) flow/ctrl_gen.tcl -check
 
 # one case, one view (tr: kit transistor netlists; xs: XSPICE). A failed run
 # does not stop make: it leaves no build/ctrl/<tag>.pass, and ctrl_reg_test
@@ -52,7 +52,7 @@ ctrl_dac_long: $(foreach c,tt ss ff sf fs,$(foreach t,-40 27 85,ctrl_dac.$(c).$(
 # with the word the faulty register leaves for the tt 27 word, while the good
 # word meets it. Writes build/fault/vc_bit_flip.fault.
 ctrl_fault: ctrl_reg.tr.ctrl_short ctrl_reg.xs.ctrl_short
-	@$(TCLSH) checks/ctrl_fault.tcl
+	@$(TCLSH) faults/ctrl_fault.tcl
 
 TEST_TARGETS  += ctrl_reg_test ctrl_dac_test
 LONG_TARGETS  += ctrl_reg_long ctrl_dac_long
@@ -61,4 +61,4 @@ FAULT_TARGETS += ctrl_fault
 # docs/ctrl_results.md from build/ctrl/ (after ctrl_dac_long, ctrl_reg_long)
 .PHONY: ctrl_doc
 ctrl_doc:
-	@$(TCLSH) checks/ctrl_doc.tcl
+	@$(TCLSH) report/ctrl_doc.tcl

@@ -1,12 +1,12 @@
 # The CI gate's own checks (issue 8).
 #   make badin   bad input stops with a message and counts as a failure
-#                (checks/badin.tcl: unknown CORNER / VIEW / LEN, a malformed
+#                (faults/badin.tcl: unknown CORNER / VIEW / LEN, a malformed
 #                setting, a deck that cannot converge, a figure not measured);
 #                each case is a planted fault, FAULT badin_<case>; a few seconds
 .PHONY: badin
 badin:
 	@mkdir -p $(B)/fault $(B)/log
-	@$(TCLSH) checks/badin.tcl > $(B)/log/$@.log 2>&1; rc=$$?; grep ^FAULT $(B)/log/$@.log; exit $$rc
+	@$(TCLSH) faults/badin.tcl > $(B)/log/$@.log 2>&1; rc=$$?; grep ^FAULT $(B)/log/$@.log; exit $$rc
 FAULT_TARGETS += badin
 
 # the unmet list's rules (checks/unmet_test.tcl on tests/cases/unmet/): a FAIL
@@ -23,7 +23,7 @@ FAULT_TARGETS += unmet-test
 
 # the brief held against spec/, spec/ against make and the benches
 # (checks/spec_test.tcl: SPECTEST lines; ../shared/BRIEF.md must be beside the
-# project), and the planted errors it must catch on copies (checks/spec_fault.tcl:
+# project), and the planted errors it must catch on copies (faults/spec_fault.tcl:
 # 25 -> 52 dB, >= -> <=, the blocker 1 MHz below the LO, a CI corner dropped
 # from a plan, a wrong LO supply, a Monte Carlo count, the short form and the
 # end-to-end faults started warm again, a warm file in the tree, the nonlinear
@@ -37,7 +37,7 @@ spec-test: pex-nis_gm
 	@$(TCLSH) checks/spec_test.tcl > $(B)/log/$@.log 2>&1; rc=$$?; grep -E "FAIL$$|^SPECTEST:" $(B)/log/$@.log; exit $$rc
 spec-fault: pex-nis_gm
 	@mkdir -p $(B)/fault
-	@$(TCLSH) checks/spec_fault.tcl
+	@$(TCLSH) faults/spec_fault.tcl
 TEST_TARGETS  += spec-test
 FAULT_TARGETS += spec-fault
 
@@ -111,7 +111,7 @@ gate-dnw: layout-nis_gm layout-rx_top
 	@mkdir -p $(B)/fault
 	@$(TCLSH) checks/gate_dnw.tcl
 gate-test: gate-dnw
-# the settledness gate of the receiver's transients (checks/rx_settle.tcl,
+# the settledness gate of the receiver's transients (bench/rx/rx_settle.tcl,
 # issue 24) on synthetic SIR sets (checks/gate_settle.tcl,
 # tests/cases/gate/settle/): one run of three with the wanted (0.3 dB) or the
 # blocker (0.2 dB) stepping just inside / just past the limit between parts of
@@ -122,7 +122,7 @@ gate-test: gate-dnw
 gate-settle:
 	@$(TCLSH) checks/gate_settle.tcl
 gate-test: gate-settle
-# the warm start of the receiver's transients (checks/rx_warm.tcl, issue 24)
+# the warm start of the receiver's transients (bench/rx/rx_warm.tcl, issue 24)
 # against stale fingerprints (word, LO, supply, mode, a cell), a missing file,
 # malformed, non-finite and out-of-range values, no .ic line, bad WARM and
 # WARMNETS, and another blocker level (WARM=level: accepted with the cells
@@ -162,3 +162,15 @@ targets-test:
 	@mkdir -p $(B)/fault $(B)/log
 	@$(TCLSH) checks/targets_test.tcl > $(B)/log/$@.log 2>&1; rc=$$?; grep -E "FAIL$$|^TARGETS:|^FAULT" $(B)/log/$@.log; exit $$rc
 gate-test: targets-test
+# every project path named in README.md, docs/ (reports and dated notes), the
+# comments of the Makefile, mk/, spec/, the plans, cells/ and layout/ resolves
+# to a file or folder (issue 32, checks/paths_test.tcl: <placeholder> and *
+# match any name); a copy of README.md's text with one path made up
+# (a deck in a made-up folder nokit of bench) must FAIL naming it alone
+# (FAULT paths_missing);
+# PATHS lines, under 1 s
+.PHONY: paths-test
+paths-test:
+	@mkdir -p $(B)/fault $(B)/log
+	@$(TCLSH) checks/paths_test.tcl > $(B)/log/$@.log 2>&1; rc=$$?; grep -E "FAIL$$|^PATHS:|^FAULT" $(B)/log/$@.log; exit $$rc
+gate-test: paths-test

@@ -7,22 +7,22 @@
 # listall boxes alone had missed rx_top's 4 nwell.4 errors; make gate-drc,
 # mk/gate.mk, checks the count on a one-error case.)
 #   make layout              every laid-out cell
-#   make layout-<cell>       one cell: build + DRC + LVS (checks/layout_check.tcl)
+#   make layout-<cell>       one cell: build + DRC + LVS (flow/layout_check.tcl)
 #   make layout-fault        planted layout faults, each on a copy in build/fault/:
 #                            lo0 opened in lo_and4 (LVS), a latch nfet of lo_div2 at
 #                            half width (LVS property error), an n-well gap in lo_and4
 #                            cut below 1.27 um (DRC: Magic total 2, listall why 3,
 #                            nwell.2a and hvi.5); the nl bit pin of ctrl_dac
-#                            strapped to vdda (LVS); checks/layout_fault.tcl
+#                            strapped to vdda (LVS); faults/layout_fault.tcl
 #   make layout-fault-nis_gm the deep n-well of nis_gm erased (deep n-well check,
-#                            checks/layout_dnw.tcl), two n-tap guard rings of its
+#                            flow/layout_dnw.tcl), two n-tap guard rings of its
 #                            PMOS pocket 0.21 um apart (DRC: Magic total 3,
 #                            listall why 21, diff/tap.3 and met1.2)
 #   make layout-fault-rx_top vddd rail strapped to vdda rail (LVS); ctrl_reg's
 #                            pocket dnwell erased (dnw check: rx_top's pockets,
 #                            the LO cells and ctrl_reg, must sit in deep n-well
 #                            inside the n-tap ring drawn around them)
-# layout-<cell> also runs the deep n-well check (checks/layout_dnw.tcl) for a cell
+# layout-<cell> also runs the deep n-well check (flow/layout_dnw.tcl) for a cell
 # with RF devices listed there (nis_gm: the CG devices, CG replicas and offset
 # pairs, read from the built .mag: instance boxes against the dnwell rects, and
 # each device's tap guard ring closed around it; rx_top: its pockets); about 1-3 s.
@@ -43,7 +43,7 @@
 # Generated files (.mag, .gds, .ext, extracted netlists) stay in build/.
 
 LAYOUT_CELLS := lo_and4 lo_div2 ctrl_dac nis_gm ctrl_reg mixer4 tia rx_top
-LAYOUT_TCL   := $(TCLSH) checks/layout_check.tcl
+LAYOUT_TCL   := $(TCLSH) flow/layout_check.tcl
 
 LAYOUT_TARGETS := $(addprefix layout-,$(LAYOUT_CELLS))
 .PHONY: layout layout-fault layout-fault-nis_gm layout-fault-rx_top $(LAYOUT_TARGETS)
@@ -56,19 +56,19 @@ layout: $(LAYOUT_TARGETS)
 
 layout-fault:
 	@mkdir -p $(B)/log $(B)/fault
-	@$(TCLSH) checks/layout_fault.tcl and4_open div2_missize and4_spacing dac_dig_short > $(B)/log/$@.log 2>&1; grep ^FAULT $(B)/log/$@.log
+	@$(TCLSH) faults/layout_fault.tcl and4_open div2_missize and4_spacing dac_dig_short > $(B)/log/$@.log 2>&1; grep ^FAULT $(B)/log/$@.log
 
 # nis_gm faults, a target of their own so that make -j2 runs them beside layout-fault
 layout-fault-nis_gm:
 	@mkdir -p $(B)/log $(B)/fault
-	@$(TCLSH) checks/layout_fault.tcl nis_dnw_deleted nis_ring_spacing > $(B)/log/$@.log 2>&1; grep ^FAULT $(B)/log/$@.log
+	@$(TCLSH) faults/layout_fault.tcl nis_dnw_deleted nis_ring_spacing > $(B)/log/$@.log 2>&1; grep ^FAULT $(B)/log/$@.log
 
 # rx_top: vddd strapped to vdda, and ctrl_reg's pocket without its deep n-well
 # (three rx_top runs, about 4.5 min of one core: its own target, so that make -j
 # runs it beside the others)
 layout-fault-rx_top:
 	@mkdir -p $(B)/log $(B)/fault
-	@$(TCLSH) checks/layout_fault.tcl dig_ana_short rx_pocket_deleted > $(B)/log/$@.log 2>&1; grep ^FAULT $(B)/log/$@.log
+	@$(TCLSH) faults/layout_fault.tcl dig_ana_short rx_pocket_deleted > $(B)/log/$@.log 2>&1; grep ^FAULT $(B)/log/$@.log
 
 TEST_TARGETS  += layout-lo_and4 layout-lo_div2 layout-ctrl_dac layout-nis_gm layout-ctrl_reg layout-mixer4 layout-tia layout-rx_top
 FAULT_TARGETS += layout-fault layout-fault-nis_gm layout-fault-rx_top

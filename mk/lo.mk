@@ -27,16 +27,16 @@
 # (slowest), ff -40C at 1.89 V (most current), tt at 1.8 V.
 # Figures: build/lo/report_<short|long>.txt; records: build/meas/<test|long>/.
 # i_lo_ctrl is the LO path's vddlo current at LO 0.9 GHz plus the control
-# register's vddd current at rest (checks/lo_bench.tcl regiddq).
+# register's vddd current at rest (bench/lo/lo_bench.tcl regiddq).
 # lo_bench exits 3 when a check failed and its figures were recorded as
 # missing (the spec checker then judges them); the pieces accept that.
 # At VIEW=sch LEN=short sweep and mc also write the cross-checks,
 # build/meas/test/<tag>.xcheck (quad_phase: crossings vs the fitted
 # fundamental; i_lo_ctrl: transient average vs C*V*f from the netlists), from
-# the data they keep in build/lo/xdata_short/ (checks/lo_bench.tcl header);
+# the data they keep in build/lo/xdata_short/ (bench/lo/lo_bench.tcl header);
 # lo-test clears both first, so no record of an earlier run is judged.
 
-LO_TCL       := $(TCLSH) checks/lo_bench.tcl
+LO_TCL       := $(TCLSH) bench/lo/lo_bench.tcl
 LO_TEST_PVT  := tt:27:1.8 ss:85:1.71 ff:-40:1.89
 LO_LONG_PVT  := $(foreach c,tt ss ff sf fs,$(foreach t,-40 27 85,$(foreach v,1.71 1.8 1.89,$(c):$(t):$(v))))
 LO_LONG_MC   := tt:27:1.8 ss:85:1.71 ff:-40:1.89 sf:27:1.8 fs:27:1.8

@@ -10,7 +10,7 @@
 #                            (analysis/nis_noise.tcl; nis-noise-pex.<c>.<t> in mk/pex.mk), ~5 s
 #   make nis-pex-sd          S/D resistance of a test FET: the model's own against Magic's
 #                            extresist, three ways (analysis/nis_pex_sd.tcl; the evidence for
-#                            the S/D correction in checks/pex.tcl), ~30 s
+#                            the S/D correction in flow/pex.tcl), ~30 s
 #   make nis-xcheck-ac.tt.27 S11 and NF of nis-ac.tt.27 by second routes (transient at 0.65 GHz
 #                            and the worst-S11 frequency; NF from the source resistors' share
 #                            of the output noise), XCHECK records, ~4 s of one core after nis-ac
@@ -28,16 +28,16 @@ nis_t = $(word 2,$(subst ., ,$(1)))
 define nis_pvt
 nis-dc.$(1):
 	@mkdir -p $(B)/meas/test $(B)/log
-	@$(TCLSH) analysis/nis_dc.tcl CORNER=$(call nis_c,$(1)) TEMP=$(call nis_t,$(1)) LEN=short MEAS=$(B)/meas/test/nis_dc_$(1).meas
+	@$(TCLSH) bench/nis_gm/nis_dc.tcl CORNER=$(call nis_c,$(1)) TEMP=$(call nis_t,$(1)) LEN=short MEAS=$(B)/meas/test/nis_dc_$(1).meas
 nis-ac.$(1):
 	@mkdir -p $(B)/meas/test
-	@$(TCLSH) analysis/nis_ac.tcl CORNER=$(call nis_c,$(1)) TEMP=$(call nis_t,$(1)) LEN=short MEAS=$(B)/meas/test/nis_ac_$(1).meas
+	@$(TCLSH) bench/nis_gm/nis_ac.tcl CORNER=$(call nis_c,$(1)) TEMP=$(call nis_t,$(1)) LEN=short MEAS=$(B)/meas/test/nis_ac_$(1).meas
 nis-dc-long.$(1):
 	@mkdir -p $(B)/meas/long
-	@$(TCLSH) analysis/nis_dc.tcl CORNER=$(call nis_c,$(1)) TEMP=$(call nis_t,$(1)) LEN=long MEAS=$(B)/meas/long/nis_dc_$(1).meas
+	@$(TCLSH) bench/nis_gm/nis_dc.tcl CORNER=$(call nis_c,$(1)) TEMP=$(call nis_t,$(1)) LEN=long MEAS=$(B)/meas/long/nis_dc_$(1).meas
 nis-ac-long.$(1):
 	@mkdir -p $(B)/meas/long
-	@$(TCLSH) analysis/nis_ac.tcl CORNER=$(call nis_c,$(1)) TEMP=$(call nis_t,$(1)) LEN=long MEAS=$(B)/meas/long/nis_ac_$(1).meas
+	@$(TCLSH) bench/nis_gm/nis_ac.tcl CORNER=$(call nis_c,$(1)) TEMP=$(call nis_t,$(1)) LEN=long MEAS=$(B)/meas/long/nis_ac_$(1).meas
 nis-noise.$(1):
 	@$(TCLSH) analysis/nis_noise.tcl CORNER=$(call nis_c,$(1)) TEMP=$(call nis_t,$(1)) VIEW=sch
 tune.$(1):
@@ -47,21 +47,21 @@ $(foreach p,$(NIS_LONG_PVT),$(eval $(call nis_pvt,$(p))))
 
 nis-mc.%:
 	@mkdir -p $(B)/meas/test
-	@$(TCLSH) analysis/nis_dc.tcl CORNER=tt TEMP=27 LIB=tt_mm SEED=$* LEN=short MEAS=$(B)/meas/test/nis_mc_$*.meas
+	@$(TCLSH) bench/nis_gm/nis_dc.tcl CORNER=tt TEMP=27 LIB=tt_mm SEED=$* LEN=short MEAS=$(B)/meas/test/nis_mc_$*.meas
 nis-mc-long.%:
 	@mkdir -p $(B)/meas/long
-	@$(TCLSH) analysis/nis_dc.tcl CORNER=tt TEMP=27 LIB=tt_mm SEED=$* LEN=long MEAS=$(B)/meas/long/nis_mc_$*.meas
+	@$(TCLSH) bench/nis_gm/nis_dc.tcl CORNER=tt TEMP=27 LIB=tt_mm SEED=$* LEN=long MEAS=$(B)/meas/long/nis_mc_$*.meas
 
 # both planted faults of nis_gm in one run (the good cell once): offset_half
 # (the Vc devices of one offset pair at half width) and halfpair (the
 # customer's wording, the pair transistors at half width: NOT caught in this
-# topology, docs/milestone1.md; on the unmet list, spec/unmet.tcl)
+# topology, docs/nis_gm.md; on the unmet list, spec/unmet.tcl)
 nis-fault:
 	@mkdir -p $(B)/fault
-	@$(TCLSH) checks/nis_fault.tcl offset_half halfpair
+	@$(TCLSH) faults/nis_fault.tcl offset_half halfpair
 nis-halfpair:
 	@mkdir -p $(B)/fault
-	@$(TCLSH) checks/nis_fault.tcl halfpair
+	@$(TCLSH) faults/nis_fault.tcl halfpair
 
 .PHONY: nis-test nis-long nis-mc tune nis-fault nis-halfpair nis-pex-sd
 nis-pex-sd:
@@ -85,14 +85,14 @@ TEST_TARGETS += fourier-selftest
 # the mixer switch): quasi-static (90 MHz blocker) and at the band (0.79 GHz)
 .PHONY: nis-xcheck nis-xcheck-qs nis-xcheck-rf
 nis-xcheck-qs:
-	@$(TCLSH) analysis/nis_tran.tcl CORNER=tt TEMP=27 FB=90e6 FW=100e6 CHECK=1 | tail -2
+	@$(TCLSH) bench/nis_gm/nis_tran.tcl CORNER=tt TEMP=27 FB=90e6 FW=100e6 CHECK=1 | tail -2
 nis-xcheck-rf:
-	@$(TCLSH) analysis/nis_tran.tcl CORNER=tt TEMP=27 FB=790e6 FW=800e6 CHECK=1 | tail -2
+	@$(TCLSH) bench/nis_gm/nis_tran.tcl CORNER=tt TEMP=27 FB=790e6 FW=800e6 CHECK=1 | tail -2
 nis-xcheck: nis-xcheck-qs nis-xcheck-rf
 TEST_TARGETS += nis-xcheck-qs nis-xcheck-rf
 
-# second routes to nis-ac's S11 and NF (analysis/nis_xcheck.tcl, one run of
-# bench/tb_nis_gm_xcheck.spice per corner, 1040 time points and ~3200
+# second routes to nis-ac's S11 and NF (bench/nis_gm/nis_xcheck.tcl, one run of
+# bench/nis_gm/tb_nis_gm_xcheck.spice per corner, 1040 time points and ~3200
 # iterations, about 4 s of one core, 2026-12-16): s11 against a transient at
 # 0.65 GHz and at the worst-S11 frequency, nf_gm against the source
 # resistors' share of the output noise (its source at 290 K by dtemp). Each
@@ -102,22 +102,22 @@ TEST_TARGETS += nis-xcheck-qs nis-xcheck-rf
 # local test). The NF
 # bench's source is at 317 K, not 290 K (ngspice 45 takes temp=16.85 as an
 # offset from TNOM): the reported nf_gm is 0.05-0.08 dB high and its XCHECK
-# FAILs until bench/tb_nis_gm_ac.spice puts RSP/RSN at 290 K.
+# FAILs until bench/nis_gm/tb_nis_gm_ac.spice puts RSP/RSN at 290 K.
 # nis-xfault recomputes the records from the saved data (no ngspice) with
-# each planted error (analysis/nis_xcheck.tcl header): caught only if the
+# each planted error (bench/nis_gm/nis_xcheck.tcl header): caught only if the
 # honest record passes and the planted one fails at every corner.
 NIS_XCHECK_PVT := $(NIS_TEST_PVT)
 define nis_xpvt
 nis-xcheck-ac.$(1): nis-ac.$(1)
 	@mkdir -p $(B)/meas/test
 	@rm -f $(B)/meas/test/nis_xcheck_$(1).xcheck
-	@$(TCLSH) analysis/nis_xcheck.tcl CORNER=$(call nis_c,$(1)) TEMP=$(call nis_t,$(1)) LEN=short ACMEAS=$(B)/meas/test/nis_ac_$(1).meas XCHECK=$(B)/meas/test/nis_xcheck_$(1).xcheck | grep -v '^  '
+	@$(TCLSH) bench/nis_gm/nis_xcheck.tcl CORNER=$(call nis_c,$(1)) TEMP=$(call nis_t,$(1)) LEN=short ACMEAS=$(B)/meas/test/nis_ac_$(1).meas XCHECK=$(B)/meas/test/nis_xcheck_$(1).xcheck | grep -v '^  '
 endef
 $(foreach p,$(NIS_XCHECK_PVT),$(eval $(call nis_xpvt,$(p))))
 .PHONY: nis-xfault $(addprefix nis-xcheck-ac.,$(NIS_XCHECK_PVT))
 nis-xfault: $(addprefix nis-xcheck-ac.,$(NIS_XCHECK_PVT))
 	@mkdir -p $(B)/fault
 	@rm -f $(B)/fault/xcheck_nis_*.fault
-	@$(TCLSH) analysis/nis_xcheck.tcl -fault $(B)/fault $(foreach p,$(NIS_XCHECK_PVT),$(B)/xcheck/nis_$(call nis_c,$(p))_$(call nis_t,$(p))_sch_short.data)
+	@$(TCLSH) bench/nis_gm/nis_xcheck.tcl -fault $(B)/fault $(foreach p,$(NIS_XCHECK_PVT),$(B)/xcheck/nis_$(call nis_c,$(p))_$(call nis_t,$(p))_sch_short.data)
 TEST_TARGETS  += $(addprefix nis-xcheck-ac.,$(NIS_XCHECK_PVT))
 FAULT_TARGETS += nis-xfault

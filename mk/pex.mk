@@ -1,14 +1,14 @@
 # Parasitic extraction (issue 7): VIEW=pex, the extracted netlists every bench
-# takes instead of cells/<cell>.spice (checks/bench.tcl cell_path).
+# takes instead of cells/<cell>.spice (bench/bench.tcl cell_path).
 #   make pex                 every cell: build/pex/<cell>.spice
 #   make pex-<cell>          one cell: its layout built and LVS-checked (layout-<cell>),
-#                            then extracted by checks/pex.tcl; fails with the cause
+#                            then extracted by flow/pex.tcl; fails with the cause
 #                            (layout not LVS-clean, ports missing or extra, no devices,
 #                            a net without its resistance, negative or zero R/C,
 #                            caps on an unlabelled substrate, a floating node)
 #   make pex-test            the pex benches of make test (below)
 #   make pex-long            the pex benches of make (the main job)
-# What is extracted and why: the header of checks/pex.tcl. In short: C everywhere
+# What is extracted and why: the header of flow/pex.tcl. In short: C everywhere
 # (ext2spice cthresh 0, the cell flattened), R only on the RF input of nis_gm
 # (rfp rfn), its offset-pair source nodes (stp stn sbp sbn), the LO lines
 # (lo_and4 outputs, mixer4 gates) and the mixer's channels, and the TIA's feedback
@@ -19,7 +19,7 @@
 # test runs anyway) and writes build/pex/<cell>/ and build/pex/<cell>.spice only.
 #
 # Benches at VIEW=pex in make test, CI corners tt 27, ss 85, ff -40 (records
-# build/meas/test/*_pex_*.meas, plan spec/plan/test_pex.tcl):
+# build/meas/test/*_pex_*.meas, plan flow/plan_test.tcl):
 #   nis-ac-pex.<c>.<t>   s11, nf_gm, i_rf of nis_gm (bench tb_nis_gm_ac; i_rf at
 #                        its operating point: the DC sweeps of nis-dc took 460 s
 #                        at pex, tt, on a loaded machine, against ~20 s for this)
@@ -37,7 +37,7 @@
 # upper bounds for the 2-core CI): see docs/pex.md for the table.
 #
 # In make (LONG_TARGETS, the main job):
-#   nis-dc-pex.<c>.<t>   the DC transfer of nis_gm at pex (analysis/nis_dc.tcl: shape,
+#   nis-dc-pex.<c>.<t>   the DC transfer of nis_gm at pex (bench/nis_gm/nis_dc.tcl: shape,
 #                        supp_blk, gss_drop, i_rf); about 8 min a corner on a loaded
 #                        machine against ~20 s at sch, hence not in make test; in make
 #                        at the CI corners. Measured 2026-12-16 (machine shared):
@@ -55,7 +55,7 @@
 #   nis-ac-pex-long.*    s11 / nf_gm / i_rf at all 15 corners, lo-pex-mc-long.* 30
 #                        samples, rx-ac-pex-long.* 5 seeds, at the CI corners.
 
-PEX_TCL    := $(TCLSH) checks/pex.tcl
+PEX_TCL    := $(TCLSH) flow/pex.tcl
 PEX_LEAF   := nis_gm mixer4 tia lo_div2 lo_and4 ctrl_dac ctrl_reg
 PEX_LEAF_T := $(addprefix pex-,$(PEX_LEAF))
 PEXLO_NMC  ?= 5
@@ -86,15 +86,15 @@ pex: $(PEX_LEAF_T) pex-rx_core pex-rx_top
 define pex_pvt
 nis-ac-pex.$(1): pex-nis_gm
 	@mkdir -p $(B)/meas/test
-	@$(TCLSH) analysis/nis_ac.tcl CORNER=$(call pex_c,$(1)) TEMP=$(call pex_t,$(1)) VIEW=pex LEN=short MEAS=$(B)/meas/test/nis_ac_pex_$(1).meas
+	@$(TCLSH) bench/nis_gm/nis_ac.tcl CORNER=$(call pex_c,$(1)) TEMP=$(call pex_t,$(1)) VIEW=pex LEN=short MEAS=$(B)/meas/test/nis_ac_pex_$(1).meas
 nis-noise-pex.$(1): pex-nis_gm
 	@$(TCLSH) analysis/nis_noise.tcl CORNER=$(call pex_c,$(1)) TEMP=$(call pex_t,$(1)) VIEW=pex
 nis-dc-pex.$(1): pex-nis_gm
 	@mkdir -p $(B)/meas/long
-	@$(TCLSH) analysis/nis_dc.tcl CORNER=$(call pex_c,$(1)) TEMP=$(call pex_t,$(1)) VIEW=pex LEN=short MEAS=$(B)/meas/long/nis_dc_pex_$(1).meas
+	@$(TCLSH) bench/nis_gm/nis_dc.tcl CORNER=$(call pex_c,$(1)) TEMP=$(call pex_t,$(1)) VIEW=pex LEN=short MEAS=$(B)/meas/long/nis_dc_pex_$(1).meas
 nis-ac-pex-long.$(1): pex-nis_gm
 	@mkdir -p $(B)/meas/long
-	@$(TCLSH) analysis/nis_ac.tcl CORNER=$(call pex_c,$(1)) TEMP=$(call pex_t,$(1)) VIEW=pex LEN=long MEAS=$(B)/meas/long/nis_ac_pex_$(1).meas
+	@$(TCLSH) bench/nis_gm/nis_ac.tcl CORNER=$(call pex_c,$(1)) TEMP=$(call pex_t,$(1)) VIEW=pex LEN=long MEAS=$(B)/meas/long/nis_ac_pex_$(1).meas
 endef
 $(foreach p,$(NIS_LONG_PVT),$(eval $(call pex_pvt,$(p))))
 
@@ -103,16 +103,16 @@ $(foreach p,$(NIS_LONG_PVT),$(eval $(call pex_pvt,$(p))))
 # spec checker judges those; any other non-zero exit fails the target
 lo-pex-sweep.%: pex-lo_div2 pex-lo_and4 pex-mixer4 pex-ctrl_reg
 	@mkdir -p $(B)/log $(B)/meas/test
-	@$(TCLSH) checks/lo_bench.tcl sweep CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VIEW=pex LEN=short > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; [ $$rc = 0 ] || [ $$rc = 3 ]
+	@$(TCLSH) bench/lo/lo_bench.tcl sweep CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VIEW=pex LEN=short > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; [ $$rc = 0 ] || [ $$rc = 3 ]
 lo-pex-mc.%: pex-lo_div2 pex-lo_and4 pex-mixer4
 	@mkdir -p $(B)/log $(B)/meas/test
-	@$(TCLSH) checks/lo_bench.tcl mc CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VIEW=pex LEN=short NMC=$(PEXLO_NMC) SEED0=$(LO_SEED0) > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; [ $$rc = 0 ] || [ $$rc = 3 ]
+	@$(TCLSH) bench/lo/lo_bench.tcl mc CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VIEW=pex LEN=short NMC=$(PEXLO_NMC) SEED0=$(LO_SEED0) > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; [ $$rc = 0 ] || [ $$rc = 3 ]
 lo-pex-mc-long.%: pex-lo_div2 pex-lo_and4 pex-mixer4
 	@mkdir -p $(B)/log $(B)/meas/long
-	@$(TCLSH) checks/lo_bench.tcl mc CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VIEW=pex LEN=long NMC=$(PEXLO_NMC_LONG) SEED0=$(LO_SEED0) > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; [ $$rc = 0 ] || [ $$rc = 3 ]
+	@$(TCLSH) bench/lo/lo_bench.tcl mc CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VIEW=pex LEN=long NMC=$(PEXLO_NMC_LONG) SEED0=$(LO_SEED0) > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; [ $$rc = 0 ] || [ $$rc = 3 ]
 lo-pex-sweep-long.%: pex-lo_div2 pex-lo_and4 pex-mixer4 pex-ctrl_reg
 	@mkdir -p $(B)/log $(B)/meas/long
-	@$(TCLSH) checks/lo_bench.tcl sweep CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VIEW=pex LEN=long > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; [ $$rc = 0 ] || [ $$rc = 3 ]
+	@$(TCLSH) bench/lo/lo_bench.tcl sweep CORNER=$(call pex_c,$*) TEMP=$(call pex_t,$*) VIEW=pex LEN=long > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; [ $$rc = 0 ] || [ $$rc = 3 ]
 
 # the corner's word for <mode>: the one rx-write.<c>.<t>.<mode> (mk/rx.mk) wrote
 # through rx_top's register at sch and read back; the register and its write are
@@ -122,9 +122,9 @@ pex_word = $$(cut -d' ' -f1 $(B)/rx/short/$(call pex_c,$(1))_$(call pex_t,$(1))_
 rx-ac-pex-long.%: rx-write.%.nl pex-rx_core pex-ctrl_dac
 	@mkdir -p $(B)/meas/long $(B)/log
 	@rm -f $(B)/meas/long/rx_ac_pex_$*.meas
-	@$(TCLSH) checks/rx_bench.tcl ac CORNER=$(call pex_c,$*) LIB=$(call pex_c,$*)_mm TEMP=$(call pex_t,$*) VIEW=pex LEN=short MODE=nl SEEDS=$(PEXSEEDS_LONG) WORD=$(call pex_word,$*,nl) MEAS=$(B)/meas/long/rx_ac_pex_$*.meas
+	@$(TCLSH) bench/rx/rx_bench.tcl ac CORNER=$(call pex_c,$*) LIB=$(call pex_c,$*)_mm TEMP=$(call pex_t,$*) VIEW=pex LEN=short MODE=nl SEEDS=$(PEXSEEDS_LONG) WORD=$(call pex_word,$*,nl) MEAS=$(B)/meas/long/rx_ac_pex_$*.meas
 
-# In make test at the CI corners (spec/plan/test_pex.tcl): nis_gm's S11, NF and
+# In make test at the CI corners (flow/plan_test.tcl): nis_gm's S11, NF and
 # I_RF (nis-ac-pex), the LO path's sweep and a short Monte Carlo (quad_phase,
 # i_lo_ctrl with the extracted register's vddd current), and the receiver's
 # small-signal bench over PEXSEEDS seeds (S11, asup_rej, dsup_coup, I_vdda).
@@ -155,7 +155,7 @@ rx-ac-pex.%: $$(foreach k,$$(shell seq 1 $(PEXSEEDS)),rx-ac-pex-seed.$$*.$$(k))
 rx-ac-pex-seed.%: rx-write.$$(call pex_c,$$*).$$(call pex_t,$$*).nl pex-rx_core pex-ctrl_dac
 	@mkdir -p $(B)/meas/test $(B)/log
 	@rm -f $(B)/meas/test/rx_ac_pex_$*.meas
-	@$(TCLSH) checks/rx_bench.tcl ac CORNER=$(call pex_c,$*) LIB=$(call pex_c,$*)_mm TEMP=$(call pex_t,$*) VIEW=pex LEN=short MODE=nl SEEDFROM=$(word 3,$(subst ., ,$*)) SEEDS=$(word 3,$(subst ., ,$*)) WORD=$(call pex_word,$*,nl) MEAS=$(B)/meas/test/rx_ac_pex_$*.meas
+	@$(TCLSH) bench/rx/rx_bench.tcl ac CORNER=$(call pex_c,$*) LIB=$(call pex_c,$*)_mm TEMP=$(call pex_t,$*) VIEW=pex LEN=short MODE=nl SEEDFROM=$(word 3,$(subst ., ,$*)) SEEDS=$(word 3,$(subst ., ,$*)) WORD=$(call pex_word,$*,nl) MEAS=$(B)/meas/test/rx_ac_pex_$*.meas
 rx-sir-pex.%: rx-run-pex.%.lin0 rx-run-pex.%.lin_0 rx-run-pex.%.nl_0
 	@mkdir -p $(B)/meas/long
 	@rm -f $(B)/meas/long/rx_sir_pex_$*.meas
@@ -172,9 +172,9 @@ TEST_TARGETS += $(PEX_TEST)
 LONG_TARGETS += pex-long
 
 # planted fault: mixer4's layout copy without the lo3 port label must fail the
-# extraction's port check (checks/pex_fault.tcl, ~5 s)
+# extraction's port check (faults/pex_fault.tcl, ~5 s)
 .PHONY: pex-fault
 pex-fault: layout-mixer4
 	@mkdir -p $(B)/fault $(B)/log
-	@$(TCLSH) checks/pex_fault.tcl > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; exit $$rc
+	@$(TCLSH) faults/pex_fault.tcl > $(B)/log/$@.log 2>&1; rc=$$?; cat $(B)/log/$@.log; exit $$rc
 FAULT_TARGETS += pex-fault

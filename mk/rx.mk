@@ -9,18 +9,18 @@
 #   make rx-sir53.<corner>.<temp>         SIR lines at 5.3 dBm (thesis comparison, no limit)
 #   make rx-gain.<corner>.<temp>          gain_lin at LO 0.4/0.65/0.9 GHz
 #   make rx-ref.<corner>.<temp>           the 10 us cold starts of the corner's cases
-#                                         and their reference figures (bench/ref/ref10_*.tcl)
-# Cases (checks/rx_bench.tcl; every case through the real LO path, lo_div2 +
+#                                         and their reference figures (bench/rx/ref/ref10_*.tcl)
+# Cases (bench/rx/rx_bench.tcl; every case through the real LO path, lo_div2 +
 # lo_and4 from the 2 x LO clock):
 #   lin0          linear, no blocker (G_lin,0)
 #   lin_<pb> nl_<pb>  linear / nonlinear, blocker <pb> dBm 10 MHz below the LO (p for the
 #                 decimal point: nl_5p3 is 5.3 dBm; a dot would split the target name)
 #   g<MHz>        linear, no blocker, LO <MHz>
 # Short form (make test): cold start (issue 31), 0.7 + 0.6 us (nonlinear 0.7 + 1.4286 us), the
-# settledness gate over 2 parts of the window (checks/rx_settle.tcl).
+# settledness gate over 2 parts of the window (bench/rx/rx_settle.tcl).
 # RXLEN=long gives the long form: a cold start of 10 us, fitted over the last
 # 5.714 us in 2 parts, the slow nets written (XSPICE register view).
-RX_TCL := $(TCLSH) checks/rx_bench.tcl
+RX_TCL := $(TCLSH) bench/rx/rx_bench.tcl
 RXLEN  ?= short
 # where the figures go: make test reads build/meas/test, make (long) build/meas/long
 RXMEAS ?= $(B)/meas/test
@@ -63,7 +63,7 @@ rx-gain.%: rx-run.%.g400 rx-run.%.g650 rx-run.%.g900
 	@$(RX_TCL) gain CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) LOS="400e6 650e6 900e6" MEAS=$(RXMEAS)/rx_gain_$*.meas
 
 # gain at the band edges only (make test until issue 31; by hand now): at
-# tt 27 the three LOs gave 29.24 / 29.19 / 29.15 dB (docs/receiver.md)
+# tt 27 the three LOs gave 29.24 / 29.19 / 29.15 dB (docs/notes/2026-12-16-rx-landed-cells.md)
 rx-gain49.%: rx-run.%.g400 rx-run.%.g900
 	@mkdir -p $(RXMEAS)
 	@rm -f $(RXMEAS)/rx_gain_$*.meas $(RXMEAS)/rx_gain_$*_ref.xcheck
@@ -99,7 +99,7 @@ rx-test: rx-xasup.tt.27 rx-sir.tt.27 rx-sir.ss.85 rx-sir.ff.-40 rx-sir53.tt.27 r
 rx-area-test: layout-rx_top
 	@mkdir -p $(B)/meas/test
 	@rm -f $(B)/meas/test/area.meas
-	@$(TCLSH) checks/area.tcl $(B)/meas/test/area.meas
+	@$(TCLSH) flow/area.tcl $(B)/meas/test/area.meas
 
 # the receiver in make test (issue 13: every row measured at the CI corners):
 #   the nonlinear and linear words written through rx_top's register and read
@@ -120,7 +120,7 @@ rx-area-test: layout-rx_top
 RX_TEST_PVT := tt.27 ss.85 ff.-40
 RX_GATE_LONGRUNS := rx-run.tt.27.g900 \
                     $(foreach p,$(RX_TEST_PVT),rx-run.$(p).nl_0 rx-run.$(p).lin_0 rx-run.$(p).lin0)
-# gain_lin by another route at the CI corners (checks/rx_bench.tcl gainx: the
+# gain_lin by another route at the CI corners (bench/rx/rx_bench.tcl gainx: the
 # chain with the switches held x 2 sqrt2/pi against the transient at every LO
 # the gain bench ran: 0.9 GHz at tt 27, 0.8 GHz at ss 85 and ff -40;
 # XCHECK records rx_xgain_<c>.<t>.xcheck); about 10 s per LO
@@ -129,21 +129,21 @@ rx-xgain.ss.85: rx-gain800.ss.85
 rx-xgain.ff.-40: rx-gain800.ff.-40
 rx-xgain.%:
 	@$(RX_TCL) gainx CORNER=$(call rx_c,$*) TEMP=$(call rx_t,$*) LEN=$(RXLEN) GAINMEAS=$(RXMEAS)/rx_gain_$*.meas XMEAS=$(RXMEAS)/rx_xgain_$*.xcheck
-# asup_rej by another route (checks/rx_bench.tcl asup XMEAS): the transient
+# asup_rej by another route (bench/rx/rx_bench.tcl asup XMEAS): the transient
 # difference while receiving (two transients, ideal LO phases, ctrl_dac on
 # vdda, 0.3 + 0.5 us) at the seed the small-signal bench found worst, against
 # that bench at the same seed; XCHECK rx_xasup_<c>.<t>.xcheck. Not in make
 # test yet: at tt_mm 27 seed 5 the two routes differ by 10.5 dB (7.25 static,
-# 17.79 while receiving, 2026-12-16; docs/receiver.md), and the two transients
+# 17.79 while receiving, 2026-12-16; docs/notes/2026-12-16-rx-crosschecks.md), and the two transients
 # with ctrl_dac in them took 312-369 s each. In rx-test.
 rx-xasup.%: rx-ac.%
 	@sd=$$(sed -n 's/^asup_rej .*worst_seed=\([0-9]*\).*/\1/p' $(RXMEAS)/rx_ac_$*.meas); [ -n "$$sd" ] || { echo "rx-xasup: no worst seed in $(RXMEAS)/rx_ac_$*.meas"; exit 1; }; \
 	 $(RX_TCL) asup CORNER=$(call rx_c,$*) LIB=$(call rx_c,$*)_mm TEMP=$(call rx_t,$*) LEN=$(RXLEN) SEEDFROM=$$sd SEEDS=$$sd TWIN=0.5e-6 XMEAS=$(RXMEAS)/rx_xasup_$*.xcheck
-# planted errors the receiver's XCHECKs must catch (checks/rx_xfault.tcl, on
+# planted errors the receiver's XCHECKs must catch (faults/rx_xfault.tcl, on
 # the records, no new runs)
 .PHONY: rx-xfault
 rx-xfault: $(addprefix rx-sir.,$(RX_TEST_PVT)) $(addprefix rx-xgain.,$(RX_TEST_PVT)) rx-area-test
-	@$(TCLSH) checks/rx_xfault.tcl
+	@$(TCLSH) faults/rx_xfault.tcl
 FAULT_TARGETS += rx-xfault
 
 .PHONY: rx-gate
@@ -153,19 +153,19 @@ rx-gate: $(addprefix rx-xgain.,$(RX_TEST_PVT)) \
 TEST_FIRST   += $(RX_GATE_LONGRUNS)
 TEST_TARGETS += rx-gate
 
-# planted faults caught end to end (checks/rx_fault.tcl), at tt 27 C:
+# planted faults caught end to end (faults/rx_fault.tcl), at tt 27 C:
 #   rx_offset_half  one offset pair's offset devices at half width -> supp_blk (SIR bench)
 #   rx_vc_bit_flip  vc3 of the register inverted -> REGWRITE read-back and supp_blk (SIR bench)
 .PHONY: rx-fault
 rx-fault-offset_half: rx-sir.tt.27
 	@mkdir -p $(B)/fault
-	@$(TCLSH) checks/rx_fault.tcl offset_half
+	@$(TCLSH) faults/rx_fault.tcl offset_half
 rx-fault-vc_bit_flip: rx-sir.tt.27 ctrl_fault
 	@mkdir -p $(B)/fault
-	@$(TCLSH) checks/rx_fault.tcl vc_bit_flip
+	@$(TCLSH) faults/rx_fault.tcl vc_bit_flip
 rx-fault: rx-fault-offset_half rx-fault-vc_bit_flip
 
-# the small-signal bench's operating-point check (checks/rx_bench.tcl opcheck):
+# the small-signal bench's operating-point check (bench/rx/rx_bench.tcl opcheck):
 # a receiving point it must accept and the wrong one .op once found at
 # ff_mm -40 seed 2 (-32 mA from vdda, nis_gm output at 0.21 V), which it must
 # refuse; tests/cases/rx_op_good.tsv, rx_op_wrong.tsv. And (issue 31) the
@@ -200,7 +200,7 @@ rx-long:
 rx-area: layout-rx_top
 	@mkdir -p $(B)/meas/long
 	@rm -f $(B)/meas/long/area.meas
-	@$(TCLSH) checks/area.tcl $(B)/meas/long/area.meas
+	@$(TCLSH) flow/area.tcl $(B)/meas/long/area.meas
 LONG_TARGETS += rx-long rx-area
 # and the notch over blocker level at the CI corners (the rx-notch target
 # below; the datasheet plots it): 22 short runs a corner, each started cold,
@@ -215,7 +215,7 @@ LONG_TARGETS += rx-notch-long
 # second supply (nis_gm tails, level shifts, Vc mirrors, RF PMOS bodies,
 # ctrl_dac, TIA I, TIA Q) and prints each group's share of the differential IF
 # and their sum; analysis/asup_probe.tcl prints every branch current per V of
-# vdda and the p/n differences (docs/receiver.md, Supply). About 11 s for
+# vdda and the p/n differences (docs/notes/2026-12-16-rx-asup.md). About 11 s for
 # the bench plus 9 runs of ~8 s (and the write, ~1.5 min).
 ASUPSEED ?= 1
 rx-asup-budget.%: rx-write.%.nl
@@ -228,9 +228,9 @@ rx-asup-budget.%: rx-write.%.nl
 # the 10 us references of a corner (issues 24, 31): the long form's cold runs
 # (10 us, fitted over the last 5.714 us in 2 parts of 2 wanted periods, gated)
 # of the cases make test runs there (RX_REF_CASES), and their figures
-# (supp_blk, gss_drop, gain_lin at each LO) into bench/ref/ref10_<c>_<t>_sch.tcl
+# (supp_blk, gss_drop, gain_lin at each LO) into bench/rx/ref/ref10_<c>_<t>_sch.tcl
 # with the fingerprint of the cells, word and stimulus of each run
-# (checks/rx_warm.tcl): the short form's XCHECK (route ref10) against a
+# (bench/rx/rx_warm.tcl): the short form's XCHECK (route ref10) against a
 # reference made for other cells or another code records 'stale' and FAILs,
 # naming this target. Commit what it writes. About 35-60 min of one core a
 # run (2026-12-18, 8 runs on 8 cores). No warm start is written or read:
@@ -244,7 +244,7 @@ rx-ref.%:
 # wanted and blocker fitted in 1.43 us windows stepped by 0.71 us along each
 # 10 us cold start, and every slow-net candidate's average in the short form's
 # window against its steady state; build/settle/<c>_<t>_<case>.txt, the
-# tables of docs/receiver.md (Settling). No simulation: run after rx-ref
+# tables of docs/notes/2026-12-17-rx-settling.md. No simulation: run after rx-ref
 # (or RXLEN=long rx-run.<c>.<t>.<case>).
 rx-settle.%:
 	@mkdir -p $(B)/settle

@@ -1,6 +1,6 @@
 # The CI gate's simulation budget (issue 13), in counts: Newton iterations and
 # transient time points summed over every ngspice run of make test, per stage
-# (checks/stages.tcl), from the ledger checks/bench.tcl writes. Checked by
+# (mk/stages.tcl), from the ledger bench/bench.tcl writes. Checked by
 # checks/sim_budget.tcl at the end of make test; a stage past its limit fails
 # the run. The counts of a deck do not depend on the machine or its load (one
 # thread per run, fixed seeds), the seconds do: the limits are counts, the

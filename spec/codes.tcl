@@ -35,11 +35,11 @@ namespace eval codes {
         return $v
     }
     # The receiver's words (the codes the register holds in rx_top): the Vc code
-    # searched end to end in the SIR bench (checks/rx_bench.tcl, nonlinear run
+    # searched end to end in the SIR bench (bench/rx/rx_bench.tcl, nonlinear run
     # with the 0 dBm blocker at a few codes, the deepest blocker level kept;
     # Id as above). In the receiver the null sits below the DC-transfer code
     # above: the mixer and the TIA input load nis_gm's outputs at RF and at the
-    # blocker's IF (docs/receiver.md has the searches). Corners not yet searched
+    # blocker's IF (docs/notes/2026-12-17-rx-code-search.md has the searches). Corners not yet searched
     # have no receiver code, and a receiver bench there stops with that message.
     # Searched (blocker IF level in dBV, nonlinear, 0 dBm; TIA with Cf 20 pF):
     #   tt 27:  vc 35 -19.4, 36 -21.4, 37 -20.0 (40, the DC code: -10.6)
@@ -56,7 +56,7 @@ namespace eval codes {
     # Those searches read a cold start after 0.3 us (issue 24). Searched again
     # at the steady state, 2026-12-17 (short form warm from the table code's
     # 20 us run, WARM=near, the gate passed; nonlinear blocker at the I output,
-    # dBV, against the linear run's; docs/receiver.md, Settling):
+    # dBV, against the linear run's; docs/notes/2026-12-17-rx-settling.md):
     #   ss 85 id 10: vc 34 -12.55, 36 -14.81, 38 -18.03, 40 -21.80, 42 -21.63
     #           (linear -2.05): the null moved up to vc 40-42 and is no deeper
     #           than 19.8 dB there; gss_drop is 10 dB at every one of them.
@@ -70,12 +70,12 @@ namespace eval codes {
     #   The table keeps the codes its 20 us references were made for; issue
     #   15's search (make rx-tune) takes it from here.
     # make rx-tune (analysis/rx_tune.tcl, 2026-12-17; supp_blk / gss_drop in dB
-    # against the table's linear runs, docs/receiver.md "Toward issue 15"):
+    # against the table's linear runs, docs/notes/2026-12-17-rx-code-search.md):
     #   tt 27 id 11: vc 36 20.41 / 6.81 (table), 37 27.34 / 6.73, 38 25.06 / 6.84
     #   ss 85 id 10: vc 38 15.95 / 9.92 (table), 41 20.43 / 10.01, 43 17.82 / 9.53
     #   No code meets gss_drop at either corner: the table is not changed.
     # With the LO handover changed (exploration copies, WARM=fault, gated;
-    # docs/receiver.md "Issue 15, second part"), ss 85 id 10: ideal LO pulses
+    # docs/notes/2026-12-17-nis-gain-loss.md), ss 85 id 10: ideal LO pulses
     #   vc 38 17.02 / 7.32, vc 40 not settled, vc 42 19.97 / 7.96; the code
     #   moves with the handover, so the next search follows that cell change.
     # make rx-tune on the TIA of revision B (issue 31, 2026-12-18: every run
@@ -99,7 +99,7 @@ namespace eval codes {
     proc rx_lookup {corner temp} {
         variable rx_table
         set v [find $rx_table $corner $temp]
-        if {$v eq ""} { error "no receiver code for corner $corner at $temp C in spec/codes.tcl (search it with the SIR bench, docs/receiver.md)" }
+        if {$v eq ""} { error "no receiver code for corner $corner at $temp C in spec/codes.tcl (search it with the SIR bench, docs/rx.md)" }
         return $v
     }
 }

@@ -80,12 +80,12 @@ namespace eval conv {
     # reference (dB), the reference's length (us) and LO path, and the short
     # form's settling time and fit window (us; every run starts cold; the
     # nonlinear runs' window one whole period of the 0.7 MHz wanted IF:
-    # checks/rx_bench.tcl reads them and says why);
-    # checks/spec_test.tcl holds checks/rx_settle.tcl and checks/rx_bench.tcl to these
+    # bench/rx/rx_bench.tcl reads them and says why);
+    # checks/spec_test.tcl holds bench/rx/rx_settle.tcl and bench/rx/rx_bench.tcl to these
     variable settle {tol_w 0.3 tol_b 0.2 ref_tol 0.5 ref_us 10 lopath real short_tset 0.7 short_twin 0.6 short_twin_nl 1.4286}
     # VIEW=pex: the extraction each device corner is simulated with. Magic
     # extracts one RC, the nominal values of the kit's sky130A.tech (its
-    # default extract style; checks/pex.tcl selects no other), and every device
+    # default extract style; flow/pex.tcl selects no other), and every device
     # corner runs on that one netlist (build/pex/<cell>.spice).
     variable pex_rc {tt nominal ss nominal ff nominal sf nominal fs nominal}
     # the rows measured at VIEW=pex in make test, at each CI corner

@@ -3,7 +3,7 @@
 #   brief   the customer's figure (operator and number), printed beside ours forever
 #   limit   our limit (operator and number); equal to brief unless revised
 #   reason  the written engineering reason for a revision (empty unless revised);
-#           a limit may be revised once, at milestone 1 (docs/milestone1.md), never after
+#           a limit may be revised once, at milestone 1 (docs/notes/2026-12-16-milestone1.md), never after
 #   unit    unit of value and limit
 #   def     the exact definition we measure
 #   alt     where the brief leaves the definition open: the alternative we print beside it

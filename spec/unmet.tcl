@@ -1,7 +1,7 @@
 # The one list of figures not yet met (issue 13), read by checks/spec_check.tcl
 # (make test, make) and checks/release.tcl (make release refuses while it holds
 # a row). Nothing else may be skipped anywhere: every figure stays in its plan
-# (spec/plan/*.tcl) and prints its SPEC line, a FAIL stays FAIL; a FAIL that is
+# (spec/plan_test.tcl, spec/plan_long.tcl) and prints its SPEC line, a FAIL stays FAIL; a FAIL that is
 # listed here counts as neither passed nor failed, a FAIL that is not fails the
 # run, and a listed figure that PASSes fails the run too (take it off: the
 # list only shrinks). The same for a planted fault NOT caught.
@@ -15,7 +15,7 @@
 # value: the figure as last measured (make test, 2026-12-16, unless said), or
 # 'missing' where no figure could be taken. issue: the open issue that carries it.
 # cell, bench: a cell (cells/<name>.spice, layout/<name>.tcl) or bench
-# (bench/<name>.spice) of the brief not built yet; every run prints it, none
+# (bench/<block>/<name>.spice) of the brief not built yet; every run prints it, none
 # passes it, and the checker stops once it exists (built: take it off).
 # Out of reach: a figure or fault that analysis and three recorded attempts
 # show out of reach carries
@@ -32,7 +32,7 @@
 # seeds fell by 2-5 dB at tt and ss: the fast input CM loop now answers the
 # common-mode current vdda injects at 1 MHz, and the TIA's own supply paths
 # dominate, 631 of 651 mV/V at tt_mm 27 seed 3 (make rx-asup-budget.tt.27
-# ASUPSEED=3), where nis_gm's tails did before; docs/receiver.md, issue 31)
+# ASUPSEED=3), where nis_gm's tails did before; docs/notes/2026-12-18-rx-cold-starts.md)
 figure asup_rej corner tt temp 27 view sch value 2.7 issue 26 \
     reason {vdda reaches the IF as common-mode current (nis_gm's tails, the TIA's own sources) that the TIA's fast input CM loop and mismatch turn differential (make rx-asup-budget: the TIA's vdda group 631 mV/V of 651 at seed 3); worst of 5 seeds (seed 4)}
 figure asup_rej corner ss temp 85 view sch value 1.9 issue 26 \
@@ -52,15 +52,15 @@ figure asup_rej corner ff temp -40 view pex value 11.0 issue 26 \
 figure supp_blk corner ff temp -40 view sch value 17.02 issue 36 \
     reason {cold short form on the TIA of revision B, 1.89 V, code vc 34 id 13: the search (vc 31-38) peaks there, 17.02 dB; nis_gm alone at RF gives 24.4 dB at this code (../shared/notes/MEASURED.md): the null is nis_gm's to deepen (issue 36)}
 figure gss_drop corner ss temp 85 view sch value 9.48 issue 35 \
-    reason {cold short form, code vc 41 id 10 at 1.71 V: nis_gm alone at RF drops 4.6-4.9 dB; the LO handover's gap (nis_gm's outputs floating at every phase change) adds about 2.6 dB (ideal pulses, revision A's TIA: 7.32), the tails' headroom at 1.71 V the rest (docs/receiver.md, issue 15 second part)}
+    reason {cold short form, code vc 41 id 10 at 1.71 V: nis_gm alone at RF drops 4.6-4.9 dB; the LO handover's gap (nis_gm's outputs floating at every phase change) adds about 2.6 dB (ideal pulses, revision A's TIA: 7.32), the tails' headroom at 1.71 V the rest (docs/notes/2026-12-17-lo-handover.md)}
 figure gss_drop corner tt temp 27 view sch value 6.48 issue 35 \
-    reason {cold short form, code vc 37 id 11 (every code searched gives 6.43-8.10 dB): the LO handover's gap leaves nis_gm's outputs floating at every phase change; with ideal pulses 5.20 dB (revision A's TIA, docs/receiver.md, issue 15 second part)}
+    reason {cold short form, code vc 37 id 11 (every code searched gives 6.43-8.10 dB): the LO handover's gap leaves nis_gm's outputs floating at every phase change; with ideal pulses 5.20 dB (revision A's TIA, docs/notes/2026-12-17-lo-handover.md)}
 figure supp_blk corner ss temp 85 view sch value 19.44 issue 36 \
     reason {cold short form on the TIA of revision B, code vc 41 id 10 at 1.71 V, the deepest of the search (vc 35-42: 10.47-19.44 dB); 0.56 dB short: the tails' headroom at 1.71 V (issue 36)}
 figure i_rf corner ff temp -40 view sch value 10.44 issue 36 \
     reason {linear mode with the 0 dBm blocker at 1.89 V (rx_tran average, cold short form): Id 3.5 mA of the ff -40 code plus the TIAs, whose class-AB sources carry more in the linear run with the blocker (revision A: 10.33 mA)}
 fault halfpair value {NOT caught} issue 36 \
-    reason {one offset pair's transistors at half width keep their offset (set by the level shifters): supp_blk does not move (docs/milestone1.md)}
+    reason {one offset pair's transistors at half width keep their offset (set by the level shifters): supp_blk does not move (docs/nis_gm.md)}
 
 # --- transconductor noise, the source at T0 = 290 K, worst over the band (issue 16) ---
 figure nf_gm corner tt temp 27 view sch value 8.11 issue 16 \
@@ -68,7 +68,7 @@ figure nf_gm corner tt temp 27 view sch value 8.11 issue 16 \
 figure nf_gm corner ss temp 85 view sch value 8.81 issue 16 \
     reason {as at tt, hot and at 1.71 V: the hot corners are the worst}
 figure nf_gm corner tt temp 27 view pex value 9.74 issue 16 \
-    reason {bottom tail sinks' noise and the source Gm lost to the extracted input wiring (9.91 -> 9.15 mS, docs/pex.md)}
+    reason {bottom tail sinks' noise and the source Gm lost to the extracted input wiring (9.91 -> 9.15 mS, docs/nis_gm.md)}
 figure nf_gm corner ss temp 85 view pex value 10.99 issue 16 \
     reason {as at tt, at 1.71 V}
 figure nf_gm corner ff temp -40 view pex value 8.28 issue 16 \
@@ -76,7 +76,7 @@ figure nf_gm corner ff temp -40 view pex value 8.28 issue 16 \
 
 # --- the LO path after extraction (issue 18) ---
 figure quad_phase corner tt temp 27 view pex value missing issue 18 \
-    reason {the extracted divider does not divide at LO 0.9 GHz (wiring capacitance doubles the latch and driver loads, docs/pex.md)}
+    reason {the extracted divider does not divide at LO 0.9 GHz (wiring capacitance doubles the latch and driver loads, docs/lo.md)}
 figure i_lo_ctrl corner tt temp 27 view pex value missing issue 18 \
     reason {no valid LO at 0.9 GHz at pex, so no current figure (lo_check_failed)}
 figure quad_phase corner ss temp 85 view pex value missing issue 18 \
@@ -100,7 +100,7 @@ foreach {c t} {tt 27 ss 85 ff -40} {
 
 # --- area (issue 20) ---
 figure area corner tt temp 27 view layout value 1.713 issue 20 \
-    reason {every cell drawn as one long row; the TIAs' 0.16 mm2 of MIM and ctrl_dac's 0.24 mm2 (docs/receiver.md, Area)}
+    reason {every cell drawn as one long row; the TIAs' 0.16 mm2 of MIM and ctrl_dac's 0.24 mm2 (docs/notes/2026-12-16-rx-area.md)}
 
 # --- figures only make (the main job) measures: its corners beyond the CI three ---
 # (make, 2026-12-16: nis-long, nis-ac-pex-long, lo-long; the receiver's long

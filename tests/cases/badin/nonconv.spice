@@ -1,4 +1,4 @@
-* bad input for checks/badin.tcl: a test deck (not a cell) whose operating point
+* bad input for faults/badin.tcl: a test deck (not a cell) whose operating point
 * has no solution: a current that reverses when the node crosses 0.5 V drives a
 * 1 kohm resistor (+1 mA gives +1 V, above 0.5 V, where it is -1 mA). Newton,
 * gmin and source stepping and the transient op all fail; the bench runner must

@@ -2,8 +2,8 @@
 figure nf_gm corner tt temp 27 view sch value 9.0 reason {case: out of reach} issue 16 \
     attempts {
         {{case: tail sinks 2x longer} 9.3 315245c}
-        {{case: tail sinks 4x longer} 8.4 {docs/receiver.md#Settling 2026-12-17}}
-        {{case: input pair 1.5x wider} 8.7 {docs/receiver.md#Open 2026-12-18}}
+        {{case: tail sinks 4x longer} 8.4 {docs/rx.md#Settling 2026-12-17}}
+        {{case: input pair 1.5x wider} 8.7 {docs/rx.md#Open 2026-12-18}}
     } \
     analysis docs/no_such_doc.md#Open
 fault halfpair value {NOT caught} reason {case: a listed fault} issue 15

@@ -5,14 +5,14 @@
 figure nf_gm corner tt temp 27 view sch value 9.0 reason {case: out of reach} issue 16 \
     attempts {
         {{case: tail sinks 2x longer} 9.3 315245c}
-        {{case: tail sinks 4x longer} 8.4 {docs/receiver.md#Settling 2026-12-17}}
-        {{case: input pair 1.5x wider} 8.7 {docs/receiver.md#Open 2026-12-18}}
+        {{case: tail sinks 4x longer} 8.4 {docs/rx.md#Settling 2026-12-17}}
+        {{case: input pair 1.5x wider} 8.7 {docs/rx.md#Open 2026-12-18}}
     } \
-    analysis docs/receiver.md#Open
+    analysis docs/rx.md#Open
 fault halfpair value {NOT caught} reason {case: out of reach} issue 15 \
     attempts {
         {{case: offset pair at half width} {supp_blk 17.2 dB} 315245c}
-        {{case: a second pair at half width} {supp_blk 17.0 dB} {docs/receiver.md#Settling 2026-12-17}}
-        {{case: the level shifters trimmed} {supp_blk 16.9 dB} {docs/receiver.md#Open 2026-12-18}}
+        {{case: a second pair at half width} {supp_blk 17.0 dB} {docs/rx.md#Settling 2026-12-17}}
+        {{case: the level shifters trimmed} {supp_blk 16.9 dB} {docs/rx.md#Open 2026-12-18}}
     } \
-    analysis docs/receiver.md#Settling
+    analysis docs/rx.md#Settling

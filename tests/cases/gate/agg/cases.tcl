@@ -4,7 +4,7 @@
 # 'past' and 'inside' are 1e-4 of the limit's unit off the limit (in the
 # figure's own unit: dB, mA); the other items sit well inside.
 #
-# nis_ac (analysis/nis_ac.tcl nisac::worst_s11, worst_nf, records): over the
+# nis_ac (bench/nis_gm/nis_ac.tcl nisac::worst_s11, worst_nf, records): over the
 # frequencies of the .ac and .noise tables (51 and 11 points) and over the two
 # modes. {case table point mode side}: table s11|nf, point the row index
 # (0 first, end last), mode the mode whose table holds the item, side
@@ -29,7 +29,7 @@ variable nis_irf {
     irf_nl     nl  past
     irf_inside nl  inside
 }
-# rx ac (checks/rx_bench.tcl rx::ac_worst, asup_db, dsup_db, ac_records):
+# rx ac (bench/rx/rx_bench.tcl rx::ac_worst, asup_db, dsup_db, ac_records):
 # over 5 mismatch seeds and the I and Q outputs. {case figure seed output side}
 # figure s11|asup|dsup|idda (rows s11, asup_rej, dsup_coup, i_rf); output i|q
 # for the supply paths, - otherwise
@@ -49,7 +49,7 @@ variable rx_ac {
     idda_inside  idda 2 - inside
     asup_nan     asup 3 i nan
 }
-# rx sir (checks/rx_bench.tcl sir on synthetic .res files of lin0, lin_0,
+# rx sir (bench/rx/rx_bench.tcl sir on synthetic .res files of lin0, lin_0,
 # nl_0, no simulation): supp_blk and gss_drop from the three runs, i_rf over
 # them. {case figure run side}
 variable rx_sir {
@@ -62,7 +62,7 @@ variable rx_sir {
     irf_nl_0     i_rf nl_0  past
     irf_inside   i_rf nl_0  inside
 }
-# rx gain (checks/rx_bench.tcl gain on synthetic g<MHz> runs): one record per
+# rx gain (bench/rx/rx_bench.tcl gain on synthetic g<MHz> runs): one record per
 # LO, the checker takes the worst. {case lo side}
 variable rx_gain {
     g400_past   400 past

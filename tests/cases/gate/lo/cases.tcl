@@ -26,7 +26,7 @@
 #          (3 x 1, 2 x 1, 4 x 2 periods); in part `part` alone the Q pulses
 #          (lo1, lo3) move by dphase deg of the LO (the part's I-to-Q error
 #          moves by that) or the supply current (3 mA) by the fraction didd,
-#          the other parts hold; tolerances 0.05 deg and 1% (checks/lo_meas.tcl)
+#          the other parts hold; tolerances 0.05 deg and 1% (bench/lo/lo_meas.tcl)
 # (issue 25: one item just past a limit while the rest pass, and its twin
 # just inside; lengths as <x>T (LO periods), <x>ps or <x>deg of the LO)
 # valid    the startup cases' waveform (gaps of 30 ps, or base overlap ov),

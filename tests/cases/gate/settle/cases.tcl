@@ -1,4 +1,4 @@
-# Cases of the receiver's settledness gate (checks/rx_settle.tcl), run by
+# Cases of the receiver's settledness gate (bench/rx/rx_settle.tcl), run by
 # checks/gate_settle.tcl (make gate-settle, part of make gate-test).
 #
 # Each case is one SIR set of three synthetic runs, as the SIR bench makes them

@@ -1,4 +1,4 @@
-# Cases of the receiver's warm start (checks/rx_warm.tcl), run by
+# Cases of the receiver's warm start (bench/rx/rx_warm.tcl), run by
 # checks/gate_warm.tcl (make gate-warm, part of make gate-test).
 #
 # Each case starts from one good warm file, written by warm::make from a

@@ -1,0 +1,693 @@
+#!/usr/bin/env tclsh
+# lo_bench.tcl: benches and checks of the quadrature LO path (lo_div2 + lo_and4).
+#
+# usage: tclsh bench/lo/lo_bench.tcl JOB KEY=VALUE ...
+#   sweep   nominal corner: LO 0.4 / 0.65 / 0.9 GHz at the lab level, the slow
+#           edge (LO 0.4 GHz at the lowest level), start-up from forced bad
+#           states; records i_lo_ctrl (LO 0.9 GHz) and quad_phase (nominal)
+#   mc      Monte Carlo with mismatch (LIB=<corner>_mm), NMC samples at LO 0.9
+#           GHz, seeds SEED0.. ; records quad_phase per sample and a summary
+#   one     a single run at LO, CKDBM (for bad-input tests and by hand)
+#   fault   planted faults: one latch device of lo_div2 at a quarter width
+#           (build/fault/lo_div_w4.fault), the latch keepers at a third
+#           (build/fault/lo_keeper_weak.fault)
+#   badin   bad input: a clock out of range and a missing clock must stop
+#           with a message; writes build/fault/lo_clk_range.fault and
+#           build/fault/lo_no_clock.fault
+#   libcheck  the trimmed model library against the kit's full one (one run)
+#   report  gather the per-run lines into build/lo/report_<LEN>.txt and print
+#   xfault  planted errors in the cross-checks (below), on the data sweep and
+#           mc wrote (no simulation): build/fault/xcheck_lo_<error>.fault
+# Settings: CORNER TEMP VIEW LEN (bench.tcl), VDD (V), LO (GHz), CKDBM (dBm,
+# available power of the generator per side, or "off"), NMC, SEED0.
+#
+# The clock: a differential sine from a 50 ohm generator per side. The lab
+# level is 0 dBm per side (0.632 V EMF peak, 0.316 V peak at the matched pin),
+# what any bench signal generator gives; the divider is specified down to
+# -10 dBm, checked at the slowest clock (0.8 GHz), the slowest edge it accepts.
+#
+# Run length: LEN=short settles 3 LO periods and measures 3 (Monte Carlo: 2
+# and 2), LEN=long settles 3 and measures 8. The runs start from the operating
+# point ngspice picks. The settling time is the start-up check: lo::analyse
+# wants an edge of every signal in every period of the window, so a run must
+# give valid quadrature within the first 3 LO periods (lob::nset).
+# Settledness (issue 24): lo::analyse then cuts the window into parts of
+# whole LO periods (sweep 3 x 1, Monte Carlo 2 x 1, long 4 x 2) and refuses a
+# run whose consecutive parts differ by more than 0.05 deg in the I-to-Q
+# error or 1% in the supply current ("run ... not settled": the sweep and the
+# Monte Carlo then record their figures as missing, exit 3). Each sweep run
+# prints a SETTLE line with its part values, the Monte Carlo one line with
+# the largest step over its samples (each sample's in the log). No
+# simulation is added (bench/lo/lo_meas.tcl header; tolerances beside them).
+#
+# Cross-checks (XCHECK records, VIEW=sch LEN=short only: build/meas/test/<tag>.xcheck;
+# the data they are computed from in build/lo/xdata_short/<tag>.tcl):
+#   quad_phase  the reported figure (pulse centres from the 50% crossings)
+#               against the phase of the fitted fundamental of the differential
+#               drives (lo::fit_iq), same run, same window: the sweep's LO 0.9
+#               GHz run, and the Monte Carlo's worst sample (each route takes
+#               its own worst over the samples). tol 0.1 deg. Honest difference
+#               (sch, 2026-12-16): nominal 0.009 / 0.040 / 0.001 deg, MC worst
+#               0.009 / 0.048 / 0.011 deg (tt 27 / ss 85 / ff -40), at most
+#               0.087 deg on any one of the 90 samples (ss); a halved MC worst
+#               is 0.125 deg (ff) or more from b. The nominal figure (0.003-
+#               0.012 deg) is too small for any tolerance to see it halved:
+#               the MC record catches that.
+#   i_lo_ctrl   the transient average of I(vddlo) at LO 0.9 GHz (+ register)
+#               against C*V*f from the netlists (analysis/lo_budget.tcl
+#               lobud::estimate) with the swings the run measured (+ the same
+#               register current, 1e-6..6e-4 mA). tol 15% of b. Honest
+#               difference (sch, 2026-12-16): b - a = +0.7 / +1.7 / -0.4 %
+#               (tt / ss / ff; C*V*f has no crowbar and no static current, its
+#               gate coefficient is an upper one); a halved current, or the LO
+#               band's least, is 50% or more of b away.
+# xfault plants, on the stored data, errors each cross-check must catch (its
+# XCHECK FAILs at every corner while the clean one PASSes there):
+#   phase_half      the reported phase error halved
+#   iq_swap         I and Q swapped (lo0, lo2 <-> lo1, lo3)
+#   rise_for_fall   each pulse's falling crossing replaced by its rising one
+#   min_for_max     the best Monte Carlo sample taken for the worst
+#   idd_half        the supply current halved
+#   idd_sign        the supply current's sense swapped (i(VDDLO) as ngspice gives it)
+#   idd_min_for_max the LO band's least current (LO 0.4 GHz) taken for its most
+#
+# Model library: the kit's combined sky130.lib.spice takes ~5 s to load per
+# run; the runs here load build/lo/sky130_lo.lib.spice instead, written below
+# from the kit's own files (the same .param switches and continuous/ model
+# files, without the legacy corners/ discrete models the LO path does not use).
+# `libcheck` compares one run against the full library.
+
+set ::ROOT [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $::ROOT bench bench.tcl]
+source [file join $::ROOT bench lo lo_meas.tcl]
+source [file join $::ROOT spec table.tcl]
+source [file join $::ROOT spec ctrl_word.tcl]
+source [file join $::ROOT analysis lo_budget.tcl]
+source [file join $::ROOT checks xtol.tcl]
+
+namespace eval lob {
+    variable lorange {0.4 0.9}        ;# GHz, the brief's LO band
+    variable dbmrange {-10 0}         ;# dBm per side: the levels the sweep simulates (0 lab, -10 slow edge)
+    variable lab_dbm 0
+    variable slow_dbm -10
+    # overlap limit at mid-swing of the switch gates: the 25% phases must not
+    # overlap at all. While two adjacent phases are both above vdd/2 an I and
+    # a Q switch conduct together and short the I and Q paths of the mixer.
+    variable ovl_limit 0.0
+    variable trim [file join $::ROOT build lo sky130_lo.lib.spice]
+    # start-up: LO periods a run settles before its window (the window must
+    # be valid quadrature from its first period: lo::edges)
+    variable nset 3
+    # cross-check tolerances: declared in bench/lo/plan_test.tcl beside the
+    # xcheck lines (quad_phase 0.1 deg, i_lo_ctrl 15 % of b), read through
+    # checks/xtol.tcl
+    variable xfaults {
+        phase_half quad_phase rise_for_fall quad_phase iq_swap quad_phase min_for_max quad_phase
+        idd_half i_lo_ctrl idd_sign i_lo_ctrl idd_min_for_max i_lo_ctrl
+    }
+}
+
+# exit 1: the bench could not run (bad input, a tool or file missing);
+# exit 3: it ran, a check failed and its figures are recorded as missing
+# (the spec checker judges them: mk recipes accept 3)
+proc lob::die {msg {code 1}} { puts stderr "lo_bench: $msg"; exit $code }
+
+# dBm available per side from a 50 ohm generator -> EMF peak per side
+proc lob::emf {dbm} {
+    if {$dbm eq "off"} { return 0 }
+    return [expr {sqrt(8.0 * 50.0 * 1e-3 * pow(10.0, $dbm / 10.0))}]
+}
+
+# stop on a clock the divider is not specified for
+proc lob::check_clock {d} {
+    variable lorange; variable dbmrange
+    if {![dict exists $d LO]} { error "clock missing: no LO frequency given (LO=<GHz>)" }
+    set lo [dict get $d LO]
+    lassign $lorange a b
+    if {$lo < $a || $lo > $b} {
+        error "clock out of range: LO=$lo GHz (clock [expr {2*$lo}] GHz); the divider is specified for LO $a to $b GHz (clock [expr {2*$a}] to [expr {2*$b}] GHz)"
+    }
+    set p [dict get $d CKDBM]
+    if {$p eq "off"} { return }
+    conv::check_number CKDBM $p
+    lassign $dbmrange a b
+    if {$p < $a || $p > $b} {
+        error "clock level out of range: CKDBM=$p dBm per side; verified from $a to $b dBm"
+    }
+}
+
+# the trimmed library, written once per build (atomically: make runs jobs in parallel)
+proc lob::trimlib {} {
+    variable trim
+    if {[file exists $trim]} { return $trim }
+    set k "$::env(PDK_ROOT)/sky130A/libs.tech/combined"
+    set txt "* written by bench/lo/lo_bench.tcl from $k/sky130.lib.spice: the\n* .param switches and continuous/ models of each section, no legacy corners/ models\n"
+    foreach c $conv::corners {
+        foreach mm {0 1} {
+            set name [expr {$mm ? "${c}_mm" : $c}]
+            append txt ".lib $name\n.param MC_MM_SWITCH=$mm\n.param MC_PR_SWITCH=0\n"
+            append txt ".param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n"
+            foreach f [list parameters_fet_$c parameters_res_nom parameters_cap_nom models_global \
+                           models_fet models_resistors models_capacitors] {
+                append txt ".include $k/continuous/$f.spice\n"
+            }
+            append txt ".include $k/rescap/res_typical__cap_typical.spice\n.endl $name\n"
+        }
+    }
+    file mkdir [file dirname $trim]
+    set tmp $trim.[pid]
+    set f [open $tmp w]; puts -nonewline $f $txt; close $f
+    file rename -force $tmp $trim
+    return $trim
+}
+
+# one ngspice run of tb_lo_tran; returns the list of table files
+#   ic: {} or a list of node value pairs forced at the start
+proc lob::run {d tag {ic {}} {fulllib 0}} {
+    variable trim
+    if {!$fulllib} { set bench::lib [trimlib] }
+    set lo [expr {[dict get $d LO] * 1e9}]
+    set nmeas [expr {[dict get $d LEN] eq "long" ? 8 : 3}]
+    set nset $lob::nset
+    if {[dict exists $d NMEAS]} { set nmeas [dict get $d NMEAS] }
+    if {[dict exists $d NSET]} { set nset [dict get $d NSET] }
+    set T [expr {1.0 / $lo}]
+    dict set d FCK [expr {2.0 * $lo}]
+    dict set d CKEMF [emf [dict get $d CKDBM]]
+    dict set d TSTOP [expr {($nset + $nmeas) * $T}]
+    # max step: 1/450 of the LO period (2.5 ps at 0.9 GHz); crossings are interpolated
+    if {![dict exists $d TMAX]} { dict set d TMAX [format %.3gp [expr {$T * 1e12 / 450.0}]] }
+    set icl "* start from the operating point"
+    if {[llength $ic]} {
+        set icl ".ic"
+        foreach {n v} $ic { append icl " v($n)=$v" }
+    }
+    dict set d IC $icl
+    foreach {k v} {NMC 1 MC 0 SEED0 1} { if {![dict exists $d $k]} { dict set d $k $v } }
+    set t0 [clock milliseconds]
+    set dir [bench::run tb_lo_tran $d $tag]
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set files {}
+    for {set k 0} {$k < [dict get $d NMC]} {incr k} { lappend files [file join $dir tran$k.tsv] }
+    return [list $files $nmeas $dt]
+}
+
+# the overlap check: "" or why the phases overlap
+proc lob::overlap_check {R} {
+    variable ovl_limit
+    if {[dict get $R overlap] > $ovl_limit} {
+        return [format "overlap %.1f ps exceeds the limit %.1f ps (overlapping phases short the I and Q paths of the mixer)" \
+            [expr {1e12*[dict get $R overlap]}] [expr {1e12*$ovl_limit}]]
+    }
+    return ""
+}
+
+proc lob::limit {id} {
+    lassign [dict get $::spec::R($id) limit] op n
+    return $n
+}
+
+proc lob::fmt {R} {
+    format "I/Q %.3f deg (single-ended worst %.3f, rising edges %.3f)  duty %.1f..%.1f%%  overlap %+.1f ps (at vdd/4 %+.1f ps)  rise %.1f ps  fall %.1f ps  I(vddlo) %.3f mA" \
+        [dict get $R phase_err] [dict get $R phase_err_se] [dict get $R phase_err_rise] \
+        [expr {100*[dict get $R duty_min]}] [expr {100*[dict get $R duty_max]}] \
+        [expr {1e12*[dict get $R overlap]}] [expr {1e12*[dict get $R overlap_vt]}] \
+        [expr {1e12*[dict get $R trise]}] [expr {1e12*[dict get $R tfall]}] [expr {1e3*[dict get $R idd]}]
+}
+
+# the settledness line of one run (lo::parts, lo::settle_check): its part values
+proc lob::settle_line {d what R} {
+    format "%-16s SETTLE %s: %s" [pvt $d] $what [lo::settle_text [dict get $R settle]]
+}
+
+proc lob::outdirs {d} {
+    set len [dict get $d LEN]
+    set meas [file join $::ROOT build meas [expr {$len eq "long" ? "long" : "test"}]]
+    # VIEW=pex runs beside the schematic ones (make test runs both at once):
+    # their own report folder, and their tags end in _pex (lob::vsfx)
+    set rep [file join $::ROOT build lo $len[vsfx $d]]
+    file mkdir $meas $rep
+    return [list $meas $rep]
+}
+
+proc lob::vsfx {d} { return [expr {[dict get $d VIEW] eq "sch" ? "" : "_[dict get $d VIEW]"}] }
+proc lob::pvt {d} { return "[dict get $d CORNER] [dict get $d TEMP]C [dict get $d VDD] V" }
+
+# the control register's vddd current while receiving (bench/ctrl/tb_ctrl_reg_iddq:
+# kit transistor cells, inputs held, .op) at the corner, temperature and
+# supply of d, in A. The register is on vddd, not on the LO supply, but the
+# i_lo_ctrl row counts both. The full model library (the cells use devices the
+# trimmed LO library leaves out).
+proc lob::regiddq {d tag} {
+    set keep $bench::lib
+    set bench::lib [file normalize "$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice"]
+    set sc "$::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if {![file exists $sc]} { set bench::lib $keep; error "kit cell netlists $sc missing" }
+    set N [ctrlword::nbits]; set p {}
+    for {set i [expr {$N-1}]} {$i >= 0} {incr i -1} { lappend p [ctrlword::bitname $i] }
+    set dd [dict merge $d [list DLIB ".lib $bench::lib [dict get $d CORNER]\n.include $sc" PORTS [join $p]]]
+    set rc [catch {bench::run tb_ctrl_reg_iddq $dd $tag} dir]
+    set bench::lib $keep
+    if {$rc} { error $dir }
+    set v [lindex [bench::table [file join $dir iddq.tsv]] 0 1]
+    if {![string is double -strict $v] || $v < 0 || $v > 1e-3} { error "register vddd current '$v' A from $dir is not a quiescent current" }
+    return $v
+}
+
+# ---------------------------------------------------------------- jobs
+proc lob::sweep {d} {
+    variable lab_dbm; variable slow_dbm; variable ovl_limit
+    lassign [outdirs $d] measdir repdir
+    set tagb "lo_[dict get $d CORNER]_[dict get $d TEMP]_[dict get $d VDD]_[dict get $d LEN][vsfx $d]"
+    set lines {}; set fails {}; set recs {}
+    set vdd [dict get $d VDD]
+    set xd [dict create kind nominal corner [dict get $d CORNER] temp [dict get $d TEMP] view [dict get $d VIEW] vdd $vdd lo 0.9]
+    # the LO band at the lab level, then the slow edge
+    foreach {lo dbm what} [list 0.4 $lab_dbm lab 0.65 $lab_dbm lab 0.9 $lab_dbm lab 0.4 $slow_dbm slow-edge] {
+        set dd [dict merge $d [list LO $lo CKDBM $dbm]]
+        check_clock $dd
+        lassign [run $dd ${tagb}_${lo}_$what] files nmeas dt
+        if {[catch {lo::analyse [lindex $files 0] [expr {$lo*1e9}] $vdd $nmeas} R]} {
+            lappend fails "LO $lo GHz $dbm dBm: $R"
+            lappend lines [format "%-16s LO %.2f GHz %+3d dBm  FAIL: %s" [pvt $d] $lo $dbm $R]
+            continue
+        }
+        lappend lines [format "%-16s LO %.2f GHz %+3d dBm  %s  (%.1f s)" [pvt $d] $lo $dbm [fmt $R] $dt]
+        lappend lines [settle_line $d "LO [format %.2f $lo] GHz [format %+3d $dbm] dBm" $R]
+        set om [overlap_check $R]
+        if {$om ne ""} { lappend fails "$om at LO $lo GHz" }
+        lappend recs [list quad_phase [dict get $R phase_err] "lo=$lo vdd=$vdd ckdbm=$dbm kind=nominal source=$what"]
+        if {$what eq "lab"} { dict set xd band $lo [dict get $R idd] }
+        if {$lo == 0.9 && $what eq "lab"} {
+            # the row: LO path (vddlo) + the control register (vddd, at rest)
+            set ireg [regiddq $d ${tagb}_regiddq]
+            set ilo [expr {1e3*[dict get $R idd]}]
+            dict set xd samples [list [xsample $R 0]]
+            dict set xd idd [dict get $R idd]
+            dict set xd reg $ireg
+            dict set xd est [idd_estimate $dd $R]
+            lappend recs [list i_lo_ctrl [expr {$ilo + 1e3*$ireg}] [format "lo=%s vdd=%s ckdbm=%s lo_ma=%.5g reg_ma=%.3g source=lo_path+reg" $lo $vdd $dbm $ilo [expr {1e3*$ireg}]]]
+            lappend lines [format "%-16s i_lo_ctrl at LO 0.9 GHz: LO path %.3f mA + register (vddd, at rest) %.3g mA = %.3f mA" [pvt $d] $ilo [expr {1e3*$ireg}] [expr {$ilo + 1e3*$ireg}]]
+        }
+    }
+    # start-up from forced bad states at LO 0.9 GHz: it must divide cleanly
+    set h [expr {$vdd/2.0}]
+    foreach {st ic} [list mid [list i $h q $h ib $h qb $h] low {i 0 q 0 ib 0 qb 0} high [list i $vdd q $vdd ib $vdd qb $vdd]] {
+        set dd [dict merge $d [list LO 0.9 CKDBM $lab_dbm]]
+        lassign [run $dd ${tagb}_start_$st $ic] files nmeas dt
+        if {[catch {lo::analyse [lindex $files 0] 0.9e9 $vdd $nmeas} R]} {
+            lappend fails "start-up from $st state: $R"
+            lappend lines [format "%-16s start-up from i,q,ib,qb all %-4s FAIL: %s" [pvt $d] $st $R]
+            continue
+        }
+        lappend lines [format "%-16s start-up from i,q,ib,qb all %-4s valid quadrature within 3 LO periods: %s  (%.1f s)" [pvt $d] $st [fmt $R] $dt]
+        lappend lines [settle_line $d "start-up from $st" $R]
+    }
+    set f [open [file join $repdir $tagb.txt] w]; puts $f [join $lines \n]; close $f
+    puts [join $lines \n]
+    set fh [open [file join $measdir $tagb.meas] w]
+    if {[llength $fails]} {
+        # a failed overlap or start-up check leaves the figures missing
+        foreach id {quad_phase i_lo_ctrl} { bench::record $fh $id $d missing "vdd=$vdd reason=lo_check_failed" }
+        close $fh
+        lob::die "LO checks failed at [pvt $d]:\n  [join $fails "\n  "]" 3
+    }
+    foreach r $recs { lassign $r id v x; bench::record $fh $id $d [format %.5g $v] $x }
+    close $fh
+    xwrite $d $tagb $xd
+}
+
+# the Monte Carlo's figures over its analysed samples, a list of {seed R}
+# (R from lo::analyse), as a dict:
+#   n         the number of samples
+#   worst     the largest |I-to-Q error| (deg; by magnitude, from
+#             phase_iq_signed: the quad_phase summary record), wseed its seed
+#             (the later one on a tie)
+#   mean sd   mean and standard deviation of the signed I-to-Q error (deg)
+#   se        the largest single-ended spacing error (deg; report only)
+#   ovl       the largest overlap (s; -1 without samples): the overlap check's input
+#   sw si     {step seed}: the largest settledness step of the phase (deg)
+#             and of the current (fraction) over the samples (report only)
+# (checks/gate_lo.tcl feeds it samples one just past a limit, and a planted
+# copy with min for max)
+proc lob::mc_aggregate {samples} {
+    set errs {}; set worst 0.0; set wseed ""; set se 0.0; set ovl -1; set sw {0.0 ""}; set si {0.0 ""}
+    foreach s $samples {
+        lassign $s seed R
+        set e [dict get $R phase_iq_signed]
+        lappend errs $e
+        if {$wseed eq "" || abs($e) >= $worst} { set worst [expr {abs($e)}]; set wseed $seed }
+        set se [expr {max($se, [dict get $R phase_err_se])}]
+        set ovl [expr {max($ovl, [dict get $R overlap])}]
+        lassign [lo::drifts [dict get $R settle]] sdp - sdi -
+        if {[lindex $sw 1] eq "" || abs($sdp) > abs([lindex $sw 0])} { set sw [list $sdp $seed] }
+        if {[lindex $si 1] eq "" || abs($sdi) > abs([lindex $si 0])} { set si [list $sdi $seed] }
+    }
+    set n [llength $errs]; set m 0.0; set sd 0.0
+    if {$n} {
+        set m [lo::mean $errs]; set s 0.0
+        foreach e $errs { set s [expr {$s + ($e-$m)*($e-$m)}] }
+        set sd [expr {$n > 1 ? sqrt($s/($n-1)) : 0.0}]
+    }
+    return [dict create n $n worst $worst wseed $wseed mean $m sd $sd se $se ovl $ovl sw $sw si $si]
+}
+
+proc lob::mc {d} {
+    variable lab_dbm; variable ovl_limit
+    lassign [outdirs $d] measdir repdir
+    set vdd [dict get $d VDD]
+    foreach {k v} [list NMC [expr {[dict get $d LEN] eq "long" ? 200 : 30}] SEED0 1 LO 0.9 CKDBM $lab_dbm] {
+        if {![dict exists $d $k]} { dict set d $k $v }
+    }
+    check_clock $d
+    dict set d LIB "[dict get $d CORNER]_mm"
+    dict set d MC 1
+    # mismatch is static: 2 periods to settle (start-up is checked within 3
+    # by the sweep) and 2 to measure keep 30 samples near 1.5 s each
+    if {[dict get $d LEN] eq "short"} { dict set d NSET 2; dict set d NMEAS 2 }
+    set tag "lomc_[dict get $d CORNER]_[dict get $d TEMP]_${vdd}_[dict get $d LEN]_[dict get $d SEED0][vsfx $d]"
+    lassign [run $d $tag] files nmeas dt
+    set fails {}; set xs {}; set good {}
+    set seed [dict get $d SEED0]
+    foreach f $files {
+        if {[catch {lo::analyse $f [expr {[dict get $d LO]*1e9}] $vdd $nmeas} R]} {
+            lappend fails "seed $seed: $R"
+        } else {
+            lappend xs [xsample $R $seed]
+            lappend good [list $seed $R]
+            puts [format "%-16s MC seed %d: SETTLE %s" [pvt $d] $seed [lo::settle_text [dict get $R settle]]]
+        }
+        incr seed
+    }
+    # the figures over the samples (lob::mc_aggregate, issue 25: gate-lo feeds it)
+    set A [mc_aggregate $good]
+    foreach k {n worst wseed se ovl sw si} { set $k [dict get $A $k] }
+    set m [dict get $A mean]; set sd [dict get $A sd]
+    set lines {}
+    if {$n} {
+        lappend lines [format "%-16s MC %3d samples (seeds %d..%d, LO %.2f GHz): I/Q error worst %.3f deg (seed %s), mean %+.3f, 3 sigma %.3f deg; single-ended worst %.3f deg; worst overlap %+.1f ps  (%.1f s, %.2f s/sample)" \
+            [pvt $d] $n [dict get $d SEED0] [expr {$seed-1}] [dict get $d LO] $worst $wseed $m [expr {3*$sd}] $se [expr {1e12*$ovl}] $dt [expr {$dt/[llength $files]}]]
+        lassign [lo::nparts $nmeas] np pm
+        lappend lines [format "%-16s MC SETTLE %d samples x %d parts of %d LO period(s): largest step I/Q %+.4f deg (seed %s), I(vddlo) %+.3f%% (seed %s) (limits %.2f deg, %.0f%%)" \
+            [pvt $d] $n $np $pm [lindex $sw 0] [lindex $sw 1] [expr {100.0*[lindex $si 0]}] [lindex $si 1] $lo::settle_tol_phase [expr {100.0*$lo::settle_tol_idd}]]
+    }
+    foreach x $fails { lappend lines [format "%-16s MC FAIL %s" [pvt $d] $x] }
+    set om [overlap_check [dict create overlap $ovl]]
+    if {$om ne ""} { lappend fails "in a Monte Carlo sample: $om" }
+    set f [open [file join $repdir $tag.txt] w]; puts $f [join $lines \n]; close $f
+    puts [join $lines \n]
+    set fh [open [file join $measdir $tag.meas] w]
+    if {[llength $fails] || !$n} {
+        bench::record $fh quad_phase $d missing "vdd=$vdd kind=mc reason=lo_check_failed"
+        close $fh
+        lob::die "LO Monte Carlo failed at [pvt $d]:\n  [join $fails "\n  "]" 3
+    }
+    # (the loop's seed must not reuse sd, the standard deviation recorded below)
+    foreach v $good {
+        lassign $v sseed R
+        bench::record $fh quad_phase $d [format %.5g [dict get $R phase_err]] "lo=[dict get $d LO] vdd=$vdd kind=mc seed=$sseed source=mc_seed$sseed"
+    }
+    bench::record $fh quad_phase $d [format %.5g $worst] [format "lo=%s vdd=%s kind=mc_summary n=%d mean=%.4f sigma3=%.4f worst_seed=%s source=mc_worst" \
+        [dict get $d LO] $vdd $n $m [expr {3*$sd}] $wseed]
+    close $fh
+    xwrite $d $tag [dict create kind mc corner [dict get $d CORNER] temp [dict get $d TEMP] view [dict get $d VIEW] vdd $vdd lo [dict get $d LO] \
+        samples $xs reported $worst]
+}
+
+proc lob::one {d} {
+    check_clock $d
+    lassign [run $d "lo_one_[pid]"] files nmeas dt
+    set R [lo::analyse [lindex $files 0] [expr {[dict get $d LO]*1e9}] [dict get $d VDD] $nmeas]
+    puts "[pvt $d] LO [dict get $d LO] GHz [dict get $d CKDBM] dBm: [fmt $R]"
+    return $R
+}
+
+proc lob::writefault {name line} {
+    set dir [file join $::ROOT build fault]
+    file mkdir $dir
+    set f [open [file join $dir $name.fault] w]; puts $f $line; close $f
+    puts $line
+}
+
+# planted faults in a copy of lo_div2 (build/fault/<name>/), checked with the
+# same checks as the sweep: start-up from the operating point and from
+# mid-rail, then the I/Q error at LO 0.9 GHz
+#   lo_div_w4        latch A's data nfet on the i side (XAN1) at a quarter width
+#                    (the issue's fault), at tt 27C 1.8 V
+#   lo_keeper_weak   all latch keepers at 1/3 width (the first cut of the design),
+#                    at ss 85C 1.71 V: the start-up check must see it stick
+#   lo_nor_weak      the NOR nfets of lo_and4 at a quarter width: each phase
+#                    falls late, the overlap check must see it
+proc lob::fault {d} {
+    variable ovl_limit
+    foreach {name cell pat scale pvt} {
+        lo_div_w4      lo_div2 {^XAN1 }         0.25      {CORNER tt TEMP 27 VDD 1.8 LIB tt}
+        lo_keeper_weak lo_div2 {^X[AB]K[1-4] }  0.3333333 {CORNER ss TEMP 85 VDD 1.71 LIB ss}
+        lo_nor_weak    lo_and4 {^XR[0-3]N[12] } 0.25      {CORNER tt TEMP 27 VDD 1.8 LIB tt}
+    } {
+        set dir [file join $::ROOT build fault $name]
+        file mkdir $dir
+        set f [open [file join $::ROOT cells $cell.spice]]; set lines [split [read $f] \n]; close $f
+        set n 0; set out {}
+        foreach l $lines {
+            if {[regexp $pat $l] && [regexp {^(.* W=)([0-9.]+)( L=\S+ nf=)([0-9]+)(.*)$} $l -> a w b nf c]} {
+                # fewer fingers where a finger would fall below the 0.42 um minimum
+                set w [expr {$w*$scale}]
+                set nf [expr {max(1, min($nf, int(floor($w/0.42 + 1e-9))))}]
+                set l "$a[format %.3g $w]$b$nf$c"; incr n
+            }
+            lappend out $l
+        }
+        if {!$n} { writefault $name "FAULT $name NOT caught (no device matches '$pat' in $cell)"; continue }
+        set f [open [file join $dir $cell.spice] w]; puts -nonewline $f [join $out \n]; close $f
+        set dd [dict merge $d $pvt [list CELLDIR $dir LO 0.9 CKDBM 0]]
+        set lim [limit quad_phase]
+        set how ""
+        set h [expr {[dict get $dd VDD]/2.0}]
+        foreach {st ic} [list op {} mid [list i $h q $h ib $h qb $h]] {
+            if {[catch {run $dd ${name}_$st $ic} res]} {
+                # a run that does not simulate proves nothing about the checks
+                set how ""; puts "fault $name: $res"; break
+            }
+            lassign $res files nmeas dt
+            if {[catch {lo::analyse [lindex $files 0] 0.9e9 [dict get $dd VDD] $nmeas} R]} {
+                set how "[expr {[string match "*not settled*" $R] ? "settle_check" : "startup_check"}] ($st start: $R)"; break
+            }
+            puts "fault $name, start $st: [fmt $R]"
+            if {[overlap_check $R] ne ""} {
+                set how [format "overlap_check (%.1f ps > %.1f ps)" [expr {1e12*[dict get $R overlap]}] [expr {1e12*$ovl_limit}]]; break
+            }
+            if {[dict get $R phase_err] > $lim} {
+                set how [format "quad_phase (%.3f deg > %s deg)" [dict get $R phase_err] $lim]; break
+            }
+        }
+        if {$how ne ""} {
+            writefault $name "FAULT $name caught by $how"
+        } else {
+            writefault $name "FAULT $name NOT caught"
+        }
+    }
+}
+
+# bad input: each case must stop with the right message and report no phase
+proc lob::badin {d} {
+    # clock above the band
+    set dd [dict merge $d {LO 1.2 CKDBM 0}]
+    if {[catch {one $dd} msg] && [string match "clock out of range*" $msg]} {
+        writefault lo_clk_range "FAULT lo_clk_range caught by clock_check ($msg)"
+    } else {
+        writefault lo_clk_range "FAULT lo_clk_range NOT caught (got: $msg)"
+    }
+    # no clock at all (generator off): the waveform check must refuse the phase
+    set dd [dict merge $d {LO 0.9 CKDBM off}]
+    if {[catch {one $dd} msg] && [string match "no valid LO*" $msg]} {
+        writefault lo_no_clock "FAULT lo_no_clock caught by waveform_check ($msg)"
+    } else {
+        writefault lo_no_clock "FAULT lo_no_clock NOT caught (got: $msg)"
+    }
+}
+
+# the trimmed library against the kit's full one: same figures
+proc lob::libcheck {d} {
+    lassign [outdirs $d] measdir repdir
+    set dd [dict merge $d {LO 0.9 CKDBM 0}]
+    lassign [run $dd locheck_trim] f1 nmeas dt1
+    lassign [run $dd locheck_full {} 1] f2 nmeas dt2
+    set A [lo::analyse [lindex $f1 0] 0.9e9 [dict get $d VDD] $nmeas]
+    set B [lo::analyse [lindex $f2 0] 0.9e9 [dict get $d VDD] $nmeas]
+    set line [format "%-16s library check, trimmed (%.1f s) vs kit's full library (%.1f s): I/Q %.4f / %.4f deg, I(vddlo) %.4f / %.4f mA, rise %.2f / %.2f ps" \
+        [pvt $d] $dt1 $dt2 [dict get $A phase_err] [dict get $B phase_err] [expr {1e3*[dict get $A idd]}] [expr {1e3*[dict get $B idd]}] \
+        [expr {1e12*[dict get $A trise]}] [expr {1e12*[dict get $B trise]}]]
+    set f [open [file join $repdir libcheck.txt] w]; puts $f $line; close $f
+    puts $line
+    if {abs([dict get $A idd]/[dict get $B idd] - 1) > 0.002 || abs([dict get $A phase_err] - [dict get $B phase_err]) > 0.01} {
+        lob::die "the trimmed model library does not reproduce the full one"
+    }
+}
+
+proc lob::report {d} {
+    lassign [outdirs $d] measdir repdir
+    set out {}
+    foreach f [lsort [glob -nocomplain -directory $repdir *.txt]] {
+        set h [open $f]; append out [string trimright [read $h]] \n; close $h
+    }
+    set rf [file join $::ROOT build lo report_[dict get $d LEN][vsfx $d].txt]
+    set h [open $rf w]
+    puts $h "Quadrature LO path (lo_div2 + lo_and4), load: mixer4 itself (two nfet_01v8_lvt W=60 switches per phase, channels at the 0.9 V TIA input common mode)"
+    puts $h "I/Q = phase of the differential Q drive (lo1,lo3) minus that of I (lo0,lo2) minus 90 deg, from pulse centres at vdd/2"
+    puts $h "overlap: adjacent 25% phases both above vdd/2 (limit [format %.1f [expr {1e12*$lob::ovl_limit}]] ps); negative = gap"
+    puts -nonewline $h $out
+    close $h
+    set h [open $rf]; puts -nonewline [read $h]; close $h
+}
+
+# ---------------------------------------------------------------- cross-checks
+# what the cross-checks keep of one analysed run: both routes' inputs
+proc lob::xsample {R seed} {
+    set x [dict create seed $seed phase_err [dict get $R phase_err] fit [dict get $R phase_fit_signed]]
+    foreach k {0 1 2 3} { dict set x phi$k [dict get $R phi$k]; dict set x rphi$k [dict get $R rphi$k] }
+    return $x
+}
+
+# C*V*f of the LO path as the run simulated it (A): its netlists, its supply,
+# LO and channel voltage, and the swings of the nodes it wrote
+proc lob::idd_estimate {d R} {
+    set swing {}
+    foreach nm {lo0 lo1 lo2 lo3 i q ib qb} { dict set swing $nm [list [dict get $R vlo_$nm] [dict get $R vhi_$nm]] }
+    set f [open [file join $::ROOT bench lo tb_lo_tran.spice]]; set b [read $f]; close $f
+    if {![regexp {\mvch=([0-9.]+)} $b -> vch]} { error "bench/lo/tb_lo_tran.spice: no vch parameter" }
+    set E [lobud::estimate [list [bench::cell_path lo_div2 $d] [bench::cell_path lo_and4 $d]] [list [bench::cell_path mixer4 $d]] \
+        [dict get $d VDD] [expr {[dict get $d LO]*1e9}] $vch $swing]
+    return [dict get $E i]
+}
+
+proc lob::xdir {d} { return [file join $::ROOT build lo xdata_[dict get $d LEN]] }
+
+# the data and the XCHECK records of one sweep or Monte Carlo: schematic only
+# (the C*V*f route reads the schematic netlists), LEN=short only (the CI
+# corners make test plans; the honest difference at the other corners and over
+# 200 samples is not measured yet)
+proc lob::xwrite {d tag xd} {
+    if {[dict get $d VIEW] ne "sch" || [dict get $d LEN] ne "short"} return
+    set dir [xdir $d]; file mkdir $dir
+    set f [open [file join $dir $tag.tcl] w]; puts $f $xd; close $f
+    set meas [lindex [outdirs $d] 0]
+    set f [open [file join $meas $tag.xcheck] w]
+    foreach r [xrecords $xd none] { puts $f [xline $xd $r] }
+    close $f
+}
+
+proc lob::xline {xd r} {
+    lassign $r id a b tol how extra
+    format "%s corner=%s temp=%s view=%s a=%.6g b=%.6g how=%s%s" $id [dict get $xd corner] [dict get $xd temp] [dict get $xd view] $a $b $how $extra
+}
+
+# the cross-check records of one data set with a planted error (none: the
+# real ones): list of {id a b tol how extra}
+proc lob::xrecords {xd fault} {
+    set out {}
+    set xk [list [dict get $xd corner] [dict get $xd temp] [dict get $xd view] -]
+    # quad_phase: route a as lo_meas computes it (lo::iq_error), route b the fit
+    set ea {}; set eb {}
+    foreach x [dict get $xd samples] {
+        set p [list [dict get $x phi0] [dict get $x phi1] [dict get $x phi2] [dict get $x phi3]]
+        switch $fault {
+            iq_swap       { lassign $p p0 p1 p2 p3; set p [list $p1 $p0 $p3 $p2] }
+            rise_for_fall { set p [list [dict get $x rphi0] [dict get $x rphi1] [dict get $x rphi2] [dict get $x rphi3]] }
+        }
+        set e [expr {abs([lo::iq_error {*}$p])}]
+        if {$fault eq "none" && abs($e - [dict get $x phase_err]) > 1e-9} {
+            error "cross-check: route a ([format %.6f $e] deg) is not the reported figure ([dict get $x phase_err] deg), seed [dict get $x seed]"
+        }
+        lappend ea [list $e [dict get $x seed]]
+        lappend eb [list [expr {abs([dict get $x fit])}] [dict get $x seed] [dict get $x fit]]
+    }
+    set ea [lsort -real -index 0 $ea]; set eb [lsort -real -index 0 $eb]
+    lassign [expr {$fault eq "min_for_max" ? [lindex $ea 0] : [lindex $ea end]}] a sa
+    if {$fault eq "phase_half"} { set a [expr {$a / 2.0}] }
+    lassign [lindex $eb end] b sb bs
+    if {[dict get $xd kind] eq "mc"} {
+        set how "worst_I-to-Q_error_of_[llength $ea]_Monte_Carlo_samples_at_LO_[dict get $xd lo]_GHz:_50%_crossing_pulse_centres_vs_phase_of_the_fitted_fundamental_of_lo0-lo2_and_lo1-lo3,_each_route_its_own_worst"
+        set extra [format " a_seed=%s b_seed=%s b_signed=%.5f" $sa $sb $bs]
+    } else {
+        set how "I-to-Q_error_at_LO_[dict get $xd lo]_GHz_nominal:_50%_crossing_pulse_centres_vs_phase_of_the_fitted_fundamental_of_lo0-lo2_and_lo1-lo3,_same_window"
+        set extra [format " b_signed=%.5f" $bs]
+    }
+    lappend out [list quad_phase $a $b [xtol::abs quad_phase {*}$xk $b] $how $extra]
+    # i_lo_ctrl (the sweep only): transient average vs C*V*f, register on both
+    if {[dict exists $xd idd]} {
+        set ilo [dict get $xd idd]
+        switch $fault {
+            idd_half        { set ilo [expr {$ilo / 2.0}] }
+            idd_sign        { set ilo [expr {-$ilo}] }
+            idd_min_for_max { set ilo [tcl::mathfunc::min {*}[dict values [dict get $xd band]]] }
+        }
+        set reg [dict get $xd reg]
+        set a [expr {1e3 * ($ilo + $reg)}]
+        set b [expr {1e3 * ([dict get $xd est] + $reg)}]
+        set how "I(vddlo)_at_LO_[dict get $xd lo]_GHz_+_register:_transient_average_vs_C*V*f_from_the_netlists_(lobud::estimate,_analysis)_with_the_run's_swings"
+        lappend out [list i_lo_ctrl $a $b [xtol::abs i_lo_ctrl {*}$xk $b] $how [format " reg_ma=%.3g" [expr {1e3*$reg}]]]
+    }
+    return $out
+}
+
+# planted errors in the cross-checks, on the data the last sweep and mc runs
+# wrote (build/lo/xdata_<LEN>/): each must make its check's XCHECK FAIL at
+# every corner where the clean XCHECK PASSes; build/fault/xcheck_lo_<error>.fault,
+# the planted records in build/fault/xcheck_lo/<error>.xcheck
+proc lob::xfault {d} {
+    variable xfaults
+    set files [lsort [glob -nocomplain -directory [xdir $d] *.tcl]]
+    set sets {}
+    foreach fn $files { set f [open $fn]; lappend sets [string trim [read $f]]; close $f }
+    set pdir [file join $::ROOT build fault xcheck_lo]; file mkdir $pdir
+    set nnot 0
+    foreach {name id} $xfaults {
+        set fname xcheck_lo_$name
+        if {![llength $sets]} { writefault $fname "FAULT $fname NOT caught (no cross-check data in [xdir $d]: run make lo-test first)"; incr nnot; continue }
+        # per corner: did the clean check pass, did the planted one fail
+        set corners {}; set notes {}; set bad {}
+        set pf [open [file join $pdir $name.xcheck] w]
+        foreach xd $sets {
+            set c "[dict get $xd corner] [dict get $xd temp]"
+            if {$c ni $corners} { lappend corners $c; set clean($c) 1; set hit($c) 0; set why($c) {} }
+            foreach r0 [xrecords $xd none] r1 [xrecords $xd $name] {
+                if {[lindex $r1 0] ne $id} continue
+                lassign $r0 - a0 b0 t0
+                lassign $r1 - a1 b1 t1
+                puts $pf [xline $xd $r1]
+                if {abs($a0 - $b0) > $t0} { set clean($c) 0 }
+                if {abs($a1 - $b1) > $t1} {
+                    set hit($c) 1
+                    lappend why($c) [format "%s a=%.4g b=%.4g tol=%.3g FAIL" [dict get $xd kind] $a1 $b1 $t1]
+                }
+            }
+        }
+        close $pf
+        foreach c $corners {
+            if {!$clean($c)} { lappend bad "$c: the clean XCHECK fails already" } elseif {!$hit($c)} { lappend bad "$c: XCHECK still PASSes" } else { lappend notes "$c: [join $why($c) {, }]" }
+        }
+        if {[llength $bad]} {
+            writefault $fname "FAULT $fname NOT caught ([join $bad {; }])"; incr nnot
+        } else {
+            writefault $fname "FAULT $fname caught by xcheck_$id ([join $notes {; }]; clean XCHECK PASS at [llength $corners] corners)"
+        }
+    }
+    if {$nnot} { exit 1 }
+}
+
+# ---------------------------------------------------------------- main
+# run as a script (checks/gate_lo.tcl sources this file for its procs)
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 1} { lob::die "usage: lo_bench.tcl sweep|mc|one|fault|badin|libcheck|report|xfault KEY=VALUE ..." }
+    set job [lindex $argv 0]
+    if {[catch {
+        set d [bench::settings [lrange $argv 1 end] {CKDBM 0}]
+        conv::check_number VDD [dict get $d VDD]
+        if {[dict get $d VDD] < 1.6 || [dict get $d VDD] > 2.0} { error "VDD=[dict get $d VDD] V: the LO supply is 1.8 V +-5%" }
+        if {$job ni {sweep mc one fault badin libcheck report xfault}} { error "unknown job '$job'" }
+        lob::$job $d
+    } msg]} {
+        lob::die $msg
+    }
+}

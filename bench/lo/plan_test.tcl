@@ -1,0 +1,29 @@
+# make test, quadrature LO path (mk/lo.mk lo-test): one line per CI {corner temp}
+# quad_phase: nominal at LO 0.4/0.65/0.9 GHz and the slow edge, plus 30 Monte
+#             Carlo samples at LO 0.9 GHz (the worst counts)
+# i_lo_ctrl:  LO path (divider, AND gates, drivers) at LO 0.9 GHz plus the
+#             control register's vddd current while receiving (clock held)
+# xcheck: the same figures by a second route (bench/lo/lo_bench.tcl header):
+#   quad_phase  50% crossings vs the fitted fundamental (LO 0.9 GHz nominal
+#               and the Monte Carlo's worst), tol 0.1 deg: a tenth of the
+#               limit; measured gaps 0.01-0.05 deg (2026-12-16)
+#   i_lo_ctrl   transient average vs C*V*f from the netlists, tol 15 % of the
+#               estimate: a halved current is 50 % off; measured gaps 0.4-1.7 %
+foreach {c t} {tt 27 ss 85 ff -40} {
+    need quad_phase $c $t sch
+    need i_lo_ctrl  $c $t sch
+    xcheck quad_phase $c $t sch tol 0.1
+    xcheck i_lo_ctrl  $c $t sch tol 15%
+}
+fault lo_div_w4
+fault lo_keeper_weak
+fault lo_nor_weak
+fault lo_clk_range
+fault lo_no_clock
+# planted errors each cross-check must catch (mk/lo.mk lo-xfault, on lo-test's data)
+foreach e {phase_half iq_swap rise_for_fall min_for_max idd_half idd_sign idd_min_for_max} {
+    fault xcheck_lo_$e
+}
+# the LO gate's aggregators (mk/lo.mk gate-lo, checks/gate_lo.tcl): a copy of
+# lo_meas.tcl / lo_bench.tcl with one max taken as min must get a case wrong
+fault gate_lo_minmax

@@ -1,0 +1,22 @@
+# make test, layout (mk/layout.mk): the planted layout faults, each on a copy
+# (faults/layout_fault.tcl); the layouts' own DRC / LVS / deep n-well results
+# stop their targets (layout-<cell>), the area row is in bench/rx/plan_test.tcl
+foreach f {and4_open div2_missize and4_spacing dac_dig_short nis_dnw_deleted nis_ring_spacing dig_ana_short rx_pocket_deleted} {
+    fault layout_$f
+}
+# make test, extracted view (mk/pex.mk pex-test): the CI corners at VIEW=pex
+#   s11 nf_gm i_rf        nis_gm alone (nis-ac-pex)
+#   quad_phase i_lo_ctrl  the LO path at pex: the sweep (nominal, LO 0.4-0.9 GHz,
+#                         start-up; i_lo_ctrl at 0.9 GHz) and a short Monte Carlo
+#   s11 i_rf asup_rej dsup_coup  the receiver's small-signal bench (rx-ac-pex;
+#                         extracted nis_gm, mixer4, tia, ctrl_dac; the inter-cell
+#                         wiring of rx_top is not in the extracted view)
+#   supp_blk gss_drop gain_lin  the end-to-end transients at pex: not run in
+#                         make test yet (hours each, issue 21), value=missing and
+#                         on the unmet list until then
+foreach {c t} {tt 27 ss 85 ff -40} {
+    foreach id {s11 nf_gm i_rf i_lo_ctrl quad_phase dsup_coup asup_rej} { need $id $c $t pex }
+    foreach id {supp_blk gss_drop} { need $id $c $t pex sir }
+    need gain_lin $c $t pex
+}
+fault pex_port_lost

@@ -28,14 +28,45 @@ recorded attempts) or does not pass the checker, the tree is dirty, or the last 
 
 ## Where things are
 
-    spec/       specification table (Tcl data), conventions, plans of what each run measures
-    cells/      netlists, one .subckt per file
-    bench/      ngspice bench templates (@KEY@ settings from the command line)
-    analysis/   tclsh hand analysis (Fourier G_LS / G_SS)
-    checks/     bench runner, measurement scripts, spec checker, fault planting
-    docs/       datasheet and milestone reports
-    tests/cases inputs the project writes itself
-    build/      generated (git-ignored)
+One folder, one role (issue 32): a file's folder says what it does and what it
+may touch.
+
+    spec/        the specification table (spec/table.tcl), conventions, codes,
+                 the unmet list, the simulation budget; spec/plan_test.tcl and
+                 spec/plan_long.tcl list the plans below (what each run measures)
+    cells/       netlists, one .subckt per file
+    layout/      Magic Tcl of each laid-out cell (one cell per file)
+    bench/       bench/bench.tcl, the deck runner every driver uses, and one folder
+                 per block: its ngspice decks (tb_*.spice, @KEY@ settings from the
+                 command line), its driver, its measurements and its plan
+                 (plan_test.tcl, plan_long.tcl):
+                   bench/nis_gm/  the transconductor (nis_dc, nis_ac, nis_tran, nis_xcheck)
+                   bench/lo/      the LO path (lo_bench, lo_meas)
+                   bench/ctrl/    the register and the DACs (ctrl_reg_check, ctrl_dac_check, ctrl_supp)
+                   bench/tia/     the TIA's common-mode loop (tia_cm_step)
+                   bench/rx/      the receiver end to end (rx_bench, rx_fit, rx_settle, rx_warm;
+                                  ref/: the 10 us references)
+    flow/        the steps from sources to views: netlists from the word format
+                 (ctrl_gen), layout build with DRC and LVS (layout_check, lvs_read),
+                 the deep n-well check (layout_dnw), extraction (pex), area; its plan
+    checks/      verdicts and gates only: the spec checker (spec_check), the
+                 cross-check tolerances (xtol), the unmet list's rules (unmet_test),
+                 release, the simulation budget (sim_budget), spec-test,
+                 targets-test, paths-test, the gate_* files; the gates' plan
+    faults/      what plants faults: cell copies, layout edits, code patches and
+                 bad inputs, and their drivers (*_fault, badin); plant.tcl writes
+                 the gates' planted copies
+    analysis/    hand analysis and investigations (Fourier G_LS / G_SS, budgets,
+                 probes, code searches, the notch, settling)
+    report/      document generators: the datasheet, its plots, ctrl_results
+    mk/          the make fragments of each area, and make's own helpers (the
+                 recipe shell timed_sh, the time report, the tool check)
+    docs/        one current report per block (nis_gm.md, lo.md, ctrl.md, tia.md,
+                 rx.md; pex.md for the extraction flow; definitions.md), the
+                 generated datasheet, and dated notes (docs/notes/<date>-<topic>.md):
+                 the way there, the variants tried, superseded figures
+    tests/cases  inputs the project writes itself
+    build/       generated (git-ignored)
 
 Bench settings: CORNER (tt ss ff sf fs), TEMP, VIEW (sch, pex), LEN (short,
 long), VDD (default: the corner's supply, `spec/conventions.tcl`: 1.71 V at
@@ -56,19 +87,19 @@ codes in `spec/codes.tcl`.
 `make nis-xcheck-ac.tt.27` (S11 and NF of nis-ac by second routes, XCHECK
 records: a transient at 0.65 GHz and at the worst-S11 frequency; NF as the
 output noise over the source resistors' part of it, the source at 290 K;
-`analysis/nis_xcheck.tcl`, at the three CI corners in `make test`),
+`bench/nis_gm/nis_xcheck.tcl`, at the three CI corners in `make test`),
 `make nis-xfault` (errors planted in the reported S11 and NF that those
 records must catch), `make nis-fault` (planted fault), `make tune` (code
 search at every corner). The NF XCHECK found the NF bench's source resistors
 (`temp=16.85`) at 317 K, not 290 K (ngspice 45 takes a resistor's `temp=` as
 an offset from TNOM, 27 C, for its noise): the bench now sets them with
 `dtemp={16.85-TEMP}`, and nf_gm fell 0.05-0.08 dB (tt 27 8.17 -> 8.11 dB).
-The milestone report with every row's decision is `docs/milestone1.md`.
+nis_gm's current report is `docs/nis_gm.md`; the milestone report as it stood, with every row's decision, is the dated note `docs/notes/2026-12-16-milestone1.md`.
 
 ## Plots
 
 `make datasheet` writes `docs/datasheet.md` and draws its plots as SVG from
-Tcl (`checks/plot.tcl`), then turns them into PNG with ImageMagick's
+Tcl (`report/plot.tcl`), then turns them into PNG with ImageMagick's
 `convert`, which is on this machine (the brief names no plotting tool; gnuplot
 and matplotlib are not installed, and the project's language is Tcl). Without
 ImageMagick the SVG stays and the datasheet links it.
@@ -89,8 +120,8 @@ widths live in `spec/ctrl_word.tcl` (`make ctrl_gen` after a change). Checks:
 gates), transistor level on sky130_fd_pr, on their own supply `vddlo`/`vsslo`.
 The bench loads the four phases with `cells/mixer4.spice` itself (its
 extracted netlist at VIEW=pex), channels at the 0.9 V TIA input common mode.
-Bench `bench/tb_lo_tran.spice`, driver `checks/lo_bench.tcl`, measurements
-`checks/lo_meas.tcl`. `make lo-test` (part of `make test`) runs the CI corners
+Bench `bench/lo/tb_lo_tran.spice`, driver `bench/lo/lo_bench.tcl`, measurements
+`bench/lo/lo_meas.tcl`. `make lo-test` (part of `make test`) runs the CI corners
 and 30 Monte Carlo samples, `make lo-long` (part of `make`) every corner,
 temperature and supply with 200 samples, `make lo-fault lo-badin` the planted
 faults and the bad-input cases; per-phase figures land in
@@ -119,8 +150,8 @@ I(vddlo); consecutive parts must agree within 0.05 deg and 1 %, or the run
 stops as not settled, naming the run, the quantity, the parts and the drift,
 and its figures are recorded as missing. It reuses the same window: no added
 simulation. Largest steps at the CI corners 0.0185 deg and 0.032 %
-(docs/receiver.md, Settling); the tolerances' reasons are in
-`checks/lo_meas.tcl`.
+(docs/rx.md, Settling); the tolerances' reasons are in
+`bench/lo/lo_meas.tcl`.
 
 ## Layout (Magic Tcl, one cell per file)
 
@@ -133,8 +164,8 @@ why` reasons beside it: the larger counts if they disagree; `make gate-drc`
 checks that a layout with one violation counts exactly one), extracts it in
 a fresh Magic and compares it with `cells/<cell>.spice` in netgen with the
 kit's `sky130A_setup.tcl`. The LVS verdict reads every cell
-pair netgen compares in `lvs.rpt`, not only the top's (`checks/lvs_read.tcl`,
-also `tclsh checks/lvs_read.tcl <lvs.rpt>` on a saved report): each pair must
+pair netgen compares in `lvs.rpt`, not only the top's (`flow/lvs_read.tcl`,
+also `tclsh flow/lvs_read.tcl <lvs.rpt>` on a saved report): each pair must
 match uniquely without port or property errors with its pin lists equivalent,
 and the final result must be a unique match with no cell listed with property
 errors; the lvs line names each pair that is not. A port Magic gives a subcell
@@ -148,7 +179,7 @@ lo_and4, lo_div2, ctrl_dac, ctrl_reg (the kit's sky130_fd_sc_hd cells placed
 from `$PDK_ROOT`, read-only: nothing is written back into the kit), mixer4,
 tia and rx_top (`layout/rx_top.tcl`: the seven leaf cells built in one Magic
 session and placed as subcells, no separate rx_core layout; LVS hierarchical
-against `cells/rx_top.spice`, to which `checks/layout_check.tcl` appends every
+against `cells/rx_top.spice`, to which `flow/layout_check.tcl` appends every
 `cells/<sub>.spice` it instantiates; the LO cells and ctrl_reg sit in deep
 n-well pockets so that vsslo and vssd are not the substrate, which is vssa;
 the n-tap rings of all deep n-well pockets have contacts on all four sides,
@@ -157,7 +188,7 @@ nwell.4; 1833 x 935 um = 1.713 mm2 with the TIA of revision B, 47-68 s on one co
 ## The receiver end to end
 
 `cells/rx_top.spice` (register, DACs, LO path and `cells/rx_core.spice`:
-nis_gm, mixer4, two tia), driver `checks/rx_bench.tcl`, targets in
+nis_gm, mixer4, two tia), driver `bench/rx/rx_bench.tcl`, targets in
 `mk/rx.mk`. `make rx-write.<corner>.<temp>.<mode>` writes the corner's word
 (`spec/codes.tcl`, receiver table) through rx_top's register and reads it
 back; `make rx-sir.<c>.<t>` (SIR lines, supp_blk, gss_drop),
@@ -174,14 +205,14 @@ by source stepping and refused unless the supply current, nis_gm's outputs,
 the TIA inputs and outputs sit in their ranges: `make rx-opcheck`) and the
 area of the rx_top layout. The thesis comparison at 5.3 dBm and the
 end-to-end faults run in `rx-test`; what fails end to end and why is in
-`docs/receiver.md`.
+`docs/rx.md`.
 
 Steady state (issues 24, 31). Every RF transient runs through the real LO
 path (lo_div2 + lo_and4 from the 2 x LO clock) and starts cold (operating
 point, no `.ic`). Until issue 31 the receiver's slow state was the TIAs'
 input common-mode loop (time constant about 4 us) and the short form started
 warm from committed 20 us runs; revision B of that loop (cells/tia.spice,
-docs/tia_cm.md: a faster error amplifier and class-AB sources and sinks)
+docs/tia.md: a faster error amplifier and class-AB sources and sinks)
 settles a 50 uA common-mode step to 1 % in 107-209 ns at the 15 corners
 where the receiver works (`make tia-cm-step`; its settling measure held to
 synthetic traces with two planted copies, `make tia-cm-selftest`, in make
@@ -189,7 +220,7 @@ test), so the short form now waits
 0.7 us for the start-up and fits 0.6 us (the nonlinear runs: one whole
 period of the 0.7 MHz wanted, 1.4286 us). No warm file is committed or read
 by make test, make, rx-tune or rx-notch (`make spec-test` checks it:
-"settle cold"). Every run passes the settledness gate (`checks/rx_settle.tcl`):
+"settle cold"). Every run passes the settledness gate (`bench/rx/rx_settle.tcl`):
 the tones fitted in the two halves of its window must agree, the wanted
 within 0.3 dB and the blocker within 0.2 dB (in the linear run with the
 blocker only the blocker: its wanted is no figure), or the run stops as not
@@ -199,12 +230,12 @@ cases just inside and past its limits. The short form's supp_blk, gss_drop and
 gain_lin are held to a 10 us cold reference within 0.5 dB (XCHECK
 route=ref10): `make rx-ref.<c>.<t>` runs the long form (`RXLEN=long`: a 10 us
 cold start fitted over its last 5.714 us, 35-60 min of one core a run) of
-the cases make test runs and writes `bench/ref/ref10_<c>_<t>_sch.tcl` (commit
+the cases make test runs and writes `bench/rx/ref/ref10_<c>_<t>_sch.tcl` (commit
 it) with each run's fingerprint (md5 of the simulated cells' netlists and the
 run's settings): against a reference of other cells or another code the
 XCHECK records `stale` and FAILs. `analysis/rx_fitmodel.tcl` refits make
 test's own waveforms with and without a drift term (and 2 fw).
-The warm-start machinery (`checks/rx_warm.tcl`, WARM=1, `make gate-warm`)
+The warm-start machinery (`bench/rx/rx_warm.tcl`, WARM=1, `make gate-warm`)
 stays as an analysis tool for `analysis/rx_hold.tcl`.
 `make rx-settle.<c>.<t>` prints how the
 long runs settle (stepped tone fits and every slow-net candidate).
@@ -213,9 +244,9 @@ searches the receiver code with the SIR bench: the
 nonlinear run of each Vc code of `TUNE_VCS` (default: the table's code -3 ..
 +4), started cold, gated, held against
 the table's linear runs; it prints each code's supp_blk and gss_drop and the
-best code's spec/codes.tcl entry (build/tune/). `analysis/nis_dc.tcl` takes
+best code's spec/codes.tcl entry (build/tune/). `bench/nis_gm/nis_dc.tcl` takes
 `VOCM=` and `RLOAD=` for the DC proxy at the receiver's common mode and with a
-load at its outputs (docs/receiver.md, "Toward issue 15").
+load at its outputs (docs/notes/2026-12-17-rx-dc-proxy.md).
 `make rx-notch.<c>.<t>` (in `make`, not in make test: 22 runs of 260-600 s
 of one core at the defaults, and make test's three 0 dBm runs again) measures the notch's width over blocker level: at
 each level of `NOTCH_PBS` (default -5 .. 6 dBm) the linear run and the
@@ -228,7 +259,7 @@ and a plot (build/notch/; `make gate-notch` holds the width to planted cases).
 ## Parasitic extraction (VIEW=pex)
 
 `make pex` extracts every laid-out cell with Magic into `build/pex/<cell>.spice`
-(`checks/pex.tcl`; never committed): the layout `make layout-<cell>` built and
+(`flow/pex.tcl`; never committed): the layout `make layout-<cell>` built and
 LVS-matched, flattened, capacitance everywhere (`ext2spice cthresh 0`) and
 resistance (extresist) on the nets where it matters: nis_gm's RF input and
 offset-pair source nodes, the LO lines (lo_and4 outputs, mixer4 gates) and the
@@ -248,7 +279,7 @@ plants a lost pin. What was extracted and the schematic-vs-extracted figures:
 `spec/unmet.tcl` is the one list of figures not yet met: one entry per
 figure (row, corner, temperature, view, the value last measured, the reason
 in one line, the issue that carries it) or planted fault NOT caught. Every
-figure stays in its plan (`spec/plan/*.tcl`) and prints its `SPEC` line; a
+figure stays in its plan (`spec/plan_test.tcl, spec/plan_long.tcl`) and prints its `SPEC` line; a
 FAIL stays FAIL. The checker then prints the list, one `UNMET` line per entry
 with this run's value, and `UNMET: <k> rows`. A FAIL not on the list fails the
 run; a listed figure that now PASSes fails it too (take it off: the list only
@@ -262,7 +293,7 @@ phase 2's envelope detector, the 2:3:2 harmonic-rejection transconductor with
 its 8-phase LO and mixer, their benches); every run prints them as
 `UNMET cell=<name> value=not_built limit=built ...`, counts them, never passes
 them, and stops once the cell (`cells/<name>.spice`, `layout/<name>.tcl`) or
-bench (`bench/<name>.spice`) exists. A figure or fault that analysis and three
+bench (`bench/<block>/<name>.spice`) exists. A figure or fault that analysis and three
 recorded attempts show out of reach carries `attempts {{change figure record}
 x3}` (record: a commit, or a dated note `docs/<file>.md#<section> YYYY-MM-DD`)
 and `analysis docs/<file>.md#<section>`; it prints as `UNMET ... out_of_reach
@@ -327,7 +358,7 @@ non-zero on a FAIL that is not on the list.
   against the largest operating point, area against the placed cells'
   extent, and the LO figures (see the LO section). Not yet: asup_rej and dsup_coup
   (the transient difference while receiving, `make rx-xasup.tt.27`, differs
-  from the small-signal bench by 10.5 dB at the worst seed: docs/receiver.md). Each has
+  from the small-signal bench by 10.5 dB at the worst seed: docs/notes/2026-12-16-rx-crosschecks.md). Each has
   planted errors (`xcheck_*` faults: a figure halved, a sense swapped, min for
   max) that must make it FAIL.
 
@@ -338,7 +369,7 @@ non-zero on a FAIL that is not on the list.
 ### Time and the simulation budget
 
 Every ngspice run appends its counts (time points, Newton iterations, wall
-seconds) to a ledger (`checks/bench.tcl`, `build/log/sim_counts_test.log`);
+seconds) to a ledger (`bench/bench.tcl`, `build/log/sim_counts_test.log`);
 at the end of make test `checks/sim_budget.tcl` prints them per stage with
 the seconds per iteration beside them and fails past the per-stage limits of
 `spec/budget.tcl`, set from a measured run. make test starts the long
@@ -352,8 +383,8 @@ holds each record against `spec/table.tcl` (`checks/spec_check.tcl`: one `SPEC`
 line per figure, a planned figure with no record is `value=missing` and FAILs,
 every row of the brief printed with our limit beside it, the `FAULT` lines,
 `N passed, M failed`) and prints the time budget per stage at the end
-(`TIME <stage> start= end= busy=` and the total: `checks/timed_sh`, the recipe
-shell, logs each recipe's start and end; `checks/time_report.tcl` sums them per
+(`TIME <stage> start= end= busy=` and the total: `mk/timed_sh`, the recipe
+shell, logs each recipe's start and end; `mk/time_report.tcl` sums them per
 area). `make badin` (in `make test`) plants bad input: an unknown CORNER, VIEW
 or LEN, a malformed setting, a deck whose operating point cannot converge
 (`tests/cases/badin/`), a figure not measured; each must stop with a message

@@ -1,8 +1,8 @@
 # Control block: measured results
 
-Written by `make ctrl_doc` from build/ctrl/ (checks/ctrl_doc.tcl); regenerate, do not edit.
+Written by `make ctrl_doc` from build/ctrl/ (report/ctrl_doc.tcl); regenerate, do not edit.
 
-## DAC ranges per corner (ctrl_dac driving nis_gm, bench/tb_ctrl_dac.spice, ibias 10 uA ideal)
+## DAC ranges per corner (ctrl_dac driving nis_gm, bench/ctrl/tb_ctrl_dac.spice, ibias 10 uA ideal)
 
 Vc = Ivc x 4000 ohm and Id = 40 x Iref, as the analysis assumes; worst = largest deviation from the nominal over all codes.
 

@@ -5,7 +5,7 @@ signing off a receiver front end would expect: reference impedance, which
 output, peak or rms, EMF or pin voltage, spot or band, static or while
 receiving. Where they differ, what we do and what is still open. Written
 2026-12-16 from the benches as they are; the measured figures are in
-`docs/receiver.md` and the CI log.
+`docs/rx.md` and the CI log.
 
 | row | ours | the field | status |
 |---|---|---|---|

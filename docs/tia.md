@@ -1,0 +1,240 @@
+# TIA: the differential transimpedance amplifier (cells/tia.spice)
+
+One TIA per IF channel (I and Q) in rx_core, between mixer4 and the IF
+outputs; kit devices only, analog supply vdda/vssa. This is the current
+report: the circuit as it is in `cells/tia.spice` (input common-mode loop
+revision B, issue 31), the loop's model and its measured step, its cost, and
+what is open. The way there (revision A of the loop, the comparison with it)
+is in the dated note `docs/notes/2026-12-18-tia-cm-loop.md`.
+
+The TIA has no specification of its own yet: its figures are the receiver's
+(`docs/rx.md`, `docs/datasheet.md`). Issue 33 gives it its own
+specification and block bench.
+
+## Circuit
+
+- Transimpedance: Rf = res_high_po_0p69 l=16 (8.3 kohm) per side, Cf = MIM
+  30x30 x11 per side (~20 pF): one IF pole at ~1 MHz. A differential input
+  current i (into inp, out of inn) gives V(outp) - V(outn) = +i * Rf at low
+  frequency. Rf/Cf run from outn to inp and from outp to inn.
+- Input capacitance: MIM 30x30 x30 across the inputs (~54 pF) and x3 from each
+  input to vssa; the 18 pF common-mode caps of the input loop (XCS, below) add
+  ~9 pF across the inputs. The RF-rate mixer current and part of the 10 MHz
+  blocker return there instead of through the op-amp.
+- Op-amp, two-stage Miller: an NMOS lvt input pair (inputs at 0.9 V), PMOS
+  loads set by the output CMFB, PMOS common-source output stages (~180 uA
+  each at tt). The NMOS sink of each output stage is driven from the same
+  first-stage node as its PMOS, through a 2 x MIM 30x30 coupling cap, with its
+  DC gate bias (nbab) through xhigh_po l=60: push-pull at IF, so the ~0.35 mA
+  blocker current does not slew a class-A sink. Miller caps with nulling
+  resistors.
+- Output CMFB: the outputs averaged by two xhigh_po resistors, compared with
+  vref by an NMOS pair whose diode mirrors onto the first-stage loads.
+- Input common-mode loop (revision B): below.
+- Bias: 20 uA from vdda through an xhigh_po resistor into an NMOS diode (nbr).
+  nbias (first-stage tail, CMFB tail, the loop's error-amplifier tail and
+  XQR) and nbab (the class-AB gates of the output stages) are copies of nbr
+  through xhigh_po l=200 and NMOS gate caps to vssa; vref = vdda/2 from an
+  xhigh_po l=150 divider with an NMOS gate cap. Every bias gate sits behind an
+  RC low-pass, so the bias currents do not follow vdda at 1 MHz; at DC they
+  follow it about 1:1.
+- Pins: inp, inn current inputs (virtual grounds, 0.9 V); outp, outn
+  differential voltage output (CM 0.9 V); vdda, vssa.
+
+The header of `cells/tia.spice` also gives the linear-mode gain, the blocker
+figures (gss_drop, supp_blk), a TIA-alone blocker bench and the supply
+rejection. Those figures were measured on 2026-12-16 (rx_bench runs at the
+tt 27 word vc=35, and the TIA-alone bench), with the input common-mode loop
+of revision A, and the header has not been brought up to revision B; they
+are not repeated here as current. The receiver's figures with revision B are
+in `docs/datasheet.md` and `docs/rx.md`.
+
+## The input common-mode loop
+
+nis_gm's DC output currents are not balanced: each TIA input has to source a
+net current into the mixer, and that current depends on the corner and on the
+blocker. The loop holds both inputs at vref over a range of that current
+and settles after a change of it.
+
+### Why a fast loop, not a balanced nis_gm
+
+The current each TIA input must source is nis_gm's DC imbalance between its
+top (PMOS) and bottom (NMOS) tail sources, and it is not a fixed number: it
+moves with the process corner (the two mirrors' ratio), with the temperature
+and supply, and with the blocker (the linear run with the 0 dBm blocker asks
+about 140 uA more than the nonlinear one: the clipped common-gate currents
+rectify). A balance drawn into nis_gm would hold one of these points; the
+rest would still need a loop, and nis_gm's tail currents set the null that
+its own revision (issue 36) is about. So the loop stays in the TIA, where it
+only holds the inputs, and is fast and wide instead.
+
+### The loop as drawn (revision B)
+
+| part | in cells/tia.spice | why |
+|---|---|---|
+| input sense XRI1/2 | xhigh_po l=30 from each input to vicm | vicm is the inputs' common mode |
+| error amplifier XME1/2 (pair, vicm against vref), loads XMED/XMEM | lvt W=20 L=1 nf=4, output vsink | gm_e 0.63 mS at tt; the tail out of triode |
+| error amplifier tail XMET | W=12 L=1 nf=2 from nbias (about 95 uA at tt 27) | neither slewing (tail / the capacitance at vsink) nor the integral rate gm_e / (C_s + C_v) slow |
+| NMOS sinks XMS1/2 | W=48 L=1 nf=8, gate vsink, degeneration XRD1/2 high_po l=0.6 | sink gm with little headroom used |
+| PMOS sources XMSP1/2 | W=96 L=1 nf=16, gate psrc (the loop's) | class AB: the sources move against the sinks |
+| class-AB path | XMQ (W=4, 3 um high_po degeneration XRQ) -> mirror XQP1/XQP2 -> diode XQD (W=8), fed I_r - I_q, I_r = 60 uA from XQR (W=6, nbias) | sources = 12 (I_r - I_q), sinks follow vsink: range both ways |
+| XCS1/2 (input to vsink) | MIM 30x30 x10 each (~18 pF) | the proportional path: sinks and sources follow the input CM directly at IF |
+| XCE (vsink to vssa) | MIM 30x30 x1 | vsink's own capacitance small |
+
+The OTA's integration onto vsink is the integral path. The header of
+`cells/tia.spice` states that the net current into each input spans about
+-600 to +550 uA at every corner (+500 uA at ss -40 at 1.71 V); it names no
+run for that span. The block bench below covers -300 .. +500 uA per input.
+
+### Small-signal model
+
+Both inputs together (common mode); numbers at tt 27, operating point of the
+block bench with no load (`make tia-cm-step`, the op of run
+tiacm_tt_27_300em6, as the source text gives it; by the run naming of
+`bench/tia/tia_cm_step.tcl` that tag is the +300 uA load, so which load the
+numbers were taken at is not recorded beyond this):
+
+```
+            i_load (step)
+               |
+   v_c o-------+-------+------------+-----------------+
+       |       |       |            |                 |
+      C_g   g_a*v_s   C_s (36 pF)  R_sense (to vicm)   |
+       |       |       |            |                 |
+      ===     ===      +---- v_s (vsink) ----+        |
+                       |                     |        |
+                      C_v (2.5 pF)   gm_e*(v_c - vref) <- OTA (XME1/2, XMED/XMEM)
+                       |
+                      ===
+   C_g  = capacitance from the inputs to AC ground: XCIP/XCIM 2 x 5.6 pF, Cf
+          2 x 20 pF to the outputs (held by the output CMFB), the mixer side
+          (2 x 2 pF in the bench), devices: about 57 pF
+   C_s  = XCS1 + XCS2 = 2 x 18 pF (input to vsink: the proportional path)
+   C_v  = XCE 1.9 pF + the sink and XMQ gates: about 2.5 pF
+   g_a  = actuator transconductance from vsink to the net current into the
+          inputs: sinks 2 x 2.07 mS + sources 2 x 12.4 x g_q (XMQ 0.214 mS) =
+          about 9.4 mS
+   gm_e = 0.63 mS (each pair device at 47 uA)
+```
+
+Node equations (the OTA's output resistance left out): vsink =
+v_c (s C_s + gm_e) / (s (C_s + C_v)), and at the inputs
+i = v_c [ s C + K_p + K_i / s ] with
+
+- C   = C_g + C_s C_v / (C_s + C_v) = about 60 pF,
+- K_p = (g_a - gm_e) C_s / (C_s + C_v) = about 8.2 mS (proportional),
+- K_i = g_a gm_e / (C_s + C_v) = about 1.5e5 S/s (integral).
+
+The closed loop is s^2 C + K_p s + K_i: natural frequency sqrt(K_i / C) =
+5.1e7 rad/s, damping K_p / (2 sqrt(K_i C)) = 1.35 (overdamped, no ringing),
+poles at -2.2e7 and -1.15e8 rad/s. The slow pole, 45 ns, sets the settling:
+1 % after about 4.6 x 45 = 210 ns. A load step of delta_i first moves the
+inputs by about delta_i / K_p before the integral path takes over; the mirror
+pole of the PMOS path (XQD into the two sources' gates, about 1e8 rad/s) and
+the output CMFB on the far side of Cf slow that first response, so the
+measured peak (25 mV for 50 uA) is larger than the model's 6 mV. The model
+leaves both out.
+
+### Measured step (make tia-cm-step, 2026-12-18)
+
+`bench/tia/tb_tia_cm.spice`, `bench/tia/tia_cm_step.tcl` (make target in
+`mk/tia.mk`; TIACM lines, `build/tia/cm_step.txt`): the TIA alone, each
+corner at its supply, a DC load per input ramped in over 0.3 us (positive:
+drawn out of the input, what nis_gm's outputs take), then a 50 uA
+common-mode step at 1.5 us. Settling time to 1 % of the peak deviation, and
+the peak:
+
+| corner (supply) | load -300 uA | 0 | +300 uA | +500 uA |
+|---|---|---|---|---|
+| tt -40 | 346 ns (38.6 mV) | 107 ns (22.6 mV) | 184 ns (22.9 mV) | 694 ns (41.6 mV) |
+| tt 27 | 360 ns (39.7 mV) | 153 ns (24.3 mV) | 190 ns (25.0 mV) | 573 ns (42.1 mV) |
+| tt 85 | 353 ns (40.9 mV) | 194 ns (25.6 mV) | 159 ns (26.5 mV) | 469 ns (42.4 mV) |
+| ss -40 (1.71 V) | 403 ns (43.1 mV) | 207 ns (30.9 mV) | 200 ns (25.9 mV) | out of range (402 mV) |
+| ss 27 (1.71 V) | 409 ns (44.2 mV) | 159 ns (30.9 mV) | 154 ns (27.9 mV) | out of range (254 mV) |
+| ss 85 (1.71 V) | 328 ns (45.4 mV) | 209 ns (31.2 mV) | 187 ns (29.5 mV) | out of range (132 mV) |
+| ff -40 (1.89 V) | 435 ns (42.2 mV) | 124 ns (19.9 mV) | 173 ns (21.3 mV) | 327 ns (30.2 mV) |
+| ff 27 (1.89 V) | 293 ns (37.0 mV) | 130 ns (21.8 mV) | 185 ns (23.3 mV) | 350 ns (31.8 mV) |
+| ff 85 (1.89 V) | 305 ns (37.3 mV) | 172 ns (23.2 mV) | 141 ns (24.7 mV) | 351 ns (32.9 mV) |
+| sf -40 | 460 ns (39.7 mV) | 183 ns (25.5 mV) | 186 ns (22.2 mV) | 712 ns (41.7 mV) |
+| sf 27 | 399 ns (40.8 mV) | 181 ns (26.8 mV) | 196 ns (24.3 mV) | 562 ns (40.9 mV) |
+| sf 85 | 403 ns (41.9 mV) | 156 ns (27.9 mV) | 154 ns (25.9 mV) | 458 ns (40.7 mV) |
+| fs -40 | 384 ns (39.9 mV) | 116 ns (21.3 mV) | 182 ns (23.2 mV) | 691 ns (42.6 mV) |
+| fs 27 | 317 ns (40.0 mV) | 178 ns (23.2 mV) | 138 ns (25.5 mV) | 592 ns (44.3 mV) |
+| fs 85 | 308 ns (40.9 mV) | 208 ns (24.7 mV) | 166 ns (27.1 mV) | 483 ns (45.1 mV) |
+
+The output common mode (the output CMFB, on the far side of Cf) moves by
+12-15 mV on the same step and settles to 1 % of that in 103-359 ns for loads
+of -300 .. +300 uA at every corner (up to 530 ns at +500 uA; it rests at
+0.874-0.963 V, 18-25 mV above vref). The same run (make tia-cm-step,
+2026-12-18) printed both.
+
+Before the step the input common mode sits within 12 mV of vref at every
+corner and load of the table (the range: -300 .. +500 uA per input everywhere;
+at ss the +500 uA load holds and the 50 uA step past it does not).
+
+Loads of -100 and +400 uA (run separately, `tclsh bench/tia/tia_cm_step.tcl
+LOADS="-100e-6 400e-6"`, 2026-12-18): 113-296 ns at 14 corners; ss -40
+(1.71 V) 325 ns at -100 uA and 342 ns at +400 uA.
+
+The settling measure itself (the peak the largest deviation on either side,
+the settling time the last sample past 1 % of it) is checked on synthetic
+traces by `make tia-cm-selftest`, with two planted copies of the measure
+that must get cases wrong (`mk/tia.mk`; one of make test's fault targets).
+
+### Against issue 31's 0.3 us
+
+The 0.3 us to 1 % is issue 31's target, not a row of `spec/table.tcl`.
+Against it:
+
+- Loads 0 .. +300 uA per input (where the receiver works at the CI corners:
+  about +130 uA nonlinear and +270 uA linear with the blocker at tt 27, up to
+  about +350 uA at ss 85 linear): 107-209 ns, within 0.3 us at all 15
+  corners.
+- Loads of -300 uA (the inputs sinking, beyond fs 27's -90 uA): 293-460 ns,
+  over 0.3 us at 14 of 15 corners (all but ff 27, 293 ns). The PMOS sources
+  are nearly off there, so the class-AB path adds little.
+- Near the top of the range (+500 uA): 327-712 ns, over 0.3 us at each of
+  the 12 corners where it settles; at the three ss corners the step past
+  +500 uA runs out of range. The sources then carry most of 12 I_r.
+- At -100 and +400 uA: within 0.3 us except ss -40 at 1.71 V, 8-14 % over it.
+
+So the 0.3 us holds where the receiver operates (0 .. +300 uA at every
+corner), not over the whole range. The receiver's own check is the
+settledness gate on its cold short runs (`bench/rx/rx_settle.tcl`, itself
+tested on synthetic cases by `checks/gate_settle.tcl`; `docs/rx.md`), which
+every SIR and gain run of make test passes.
+
+## Cost
+
+Supply current of the receiver's vdda (i_rf, the worst of the SIR runs, the
+linear run with the 0 dBm blocker; make rx-tune's table-code runs,
+2026-12-18): tt 27 9.21 mA, ss 85 8.54 mA, ff -40 10.44 mA. ff -40 is over
+i_rf's limit of 10 mA (`spec/table.tcl`) on the schematic; `docs/datasheet.md`
+lists it as a failure. The class-AB split puts (12 I_r + the net need) / 2 on
+each source, so the standing current grows with the current the inputs must
+source (the linear run with the blocker asks the most); the error
+amplifiers' tails (2 x 95 uA) and XQR/XMQ (2 x about 95 uA) are part of it.
+The comparison with revision A is in `docs/notes/2026-12-18-tia-cm-loop.md`.
+
+Area: `layout/tia.tcl`; rx_top's bounding box is the area row of
+`docs/datasheet.md` (and `docs/rx.md`).
+
+## What is open
+
+- No specification of its own: the common-mode step settling, the
+  transimpedance and its bandwidth, the input impedance, the output swing with
+  the blocker, the noise, the supply rejection and the quiescent current of the
+  TIA are not rows of `spec/table.tcl`. Issue 33 writes them, with a block
+  bench on both views, corners and mismatch. Until then the TIA is judged only
+  through the receiver's rows.
+- Settling past 0.3 us at the load range's edges: -300 uA (293-460 ns, 14 of
+  15 corners over) and +500 uA (327-712 ns; at ss the step past +500 uA runs
+  out of range); ss -40 at 1.71 V is over at -100 and +400 uA too. The
+  receiver does not work there at the CI corners; whether a limit should cover
+  those loads is issue 33's to settle.
+- The model leaves out the PMOS path's mirror pole and the output CMFB: it
+  gives a 6 mV peak where 25 mV is measured.
+- The gain, blocker and supply-rejection figures in the header of
+  `cells/tia.spice` are of revision A (see Circuit); the TIA has no
+  figures of its own measured with revision B beyond the common-mode step
+  above (issue 33's block bench).
