@@ -17,7 +17,7 @@ fault gate_budget_total
 # REGWRITE's two read-backs combined by 'or' (checks/gate_cases.tcl)
 fault gate_regwrite_any
 foreach f {nokit} { fault badin_$f }
-# the DRC, LVS and deep n-well gates' own cases: checks/plan_test.tcl
+# the TIA loop step's settling measure, two planted copies (mk/tia.mk tia-cm-selftest)
 foreach f {settle_first peak_signed} { fault tia_cm_$f }
 # make test, the layout gates' own cases (mk/gate.mk: gate-drc, gate-lvs,
 # gate-dnw; issue 25): each case one item just past its limit while the rest
