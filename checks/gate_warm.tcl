@@ -49,17 +49,27 @@ proc edit {f re to} {
     }
     set fh [open $f w]; puts $fh [join $out \n]; close $fh
 }
-# a copy of one cell with a comment added, in CELLDIR (the fingerprint reads
-# the netlists the run simulates)
-proc changed_cell {c} {
-    upvar d d
+# a copy of one cell in CELLDIR (the fingerprint reads the netlists the run
+# simulates): changed_cell makes the first W= of a device line 1 % larger (a
+# changed circuit: refused); commented_cell adds comment lines only (the same
+# circuit: accepted, issue 32)
+proc cell_copy {c edit} {
+    upvar 2 d d
     global dir root
     set cd [file join $dir cells]
     file mkdir $cd
     set fh [open [file join $root cells $c.spice]]; set t [read $fh]; close $fh
-    set fh [open [file join $cd $c.spice] w]; puts -nonewline $fh "* changed\n$t"; close $fh
+    set fh [open [file join $cd $c.spice] w]; puts -nonewline $fh [$edit $t]; close $fh
     dict set d CELLDIR $cd
 }
+proc wider {t} {
+    if {![regexp -indices -line {^[^*\s].*?\m[Ww]=([0-9.]+)} $t -> ix]} { error "no W= on a device line" }
+    set w [string range $t {*}$ix]
+    return [string replace $t {*}$ix [format %.6g [expr {$w * 1.01}]]]
+}
+proc commented {t} { return "* a comment line\n$t\n* and another\n" }
+proc changed_cell {c} { cell_copy $c wider }
+proc commented_cell {c} { cell_copy $c commented }
 
 set nbad 0
 set ncase 0

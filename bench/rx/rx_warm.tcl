@@ -5,7 +5,7 @@
 # settles within the short form's 0.7 us start-up and every run of make test,
 # make, rx-tune and rx-notch starts cold (WARM=0, the default). No warm file
 # is committed or read by them. What is left here:
-#  - warm::fingerprint: md5 over the netlists of every cell in the transient
+#  - warm::fingerprint: md5 over the circuits (comment lines dropped) of every cell in the transient
 #    and the run's settings (word, supply, LO, tones, mode, LO path); the
 #    reference files bench/rx/ref/ref10_*.tcl record it per run, and the short
 #    form's XCHECK against a reference made for other cells or another code
@@ -61,7 +61,18 @@ namespace eval warm {
         set dir [expr {[dict exists $d WARMDIR] ? [dict get $d WARMDIR] : [file join $::ROOT bench rx warm]}]
         file join $dir "rx_[dict get $d LIB]_[dict get $d TEMP]_[dict get $d VIEW]_$case.ic"
     }
-    # md5 over the netlists of the cells the run simulates (bench::cell_path:
+    # a netlist's circuit: its lines without the comment lines (first
+    # non-blank character '*') and blank lines, which ngspice ignores (issue
+    # 32: a header naming a moved file changes no run)
+    proc circuit {text} {
+        set out {}
+        foreach l [split $text \n] {
+            if {[regexp {^\s*(\*|$)} $l]} continue
+            lappend out $l
+        }
+        return [join $out \n]
+    }
+    # md5 over the circuits of the cells the run simulates (bench::cell_path:
     # cells/, CELLDIR for a planted fault, build/pex at VIEW=pex) and the
     # settings that set the steady state
     proc fingerprint {d} {
@@ -70,7 +81,7 @@ namespace eval warm {
         set s ""
         foreach c $cells {
             set p [bench::cell_path $c $d]
-            set fh [open $p]; append s "== $c\n" [read $fh]; close $fh
+            set fh [open $p]; append s "== $c\n" [circuit [read $fh]]; close $fh
         }
         foreach k $keys {
             set v [expr {[dict exists $d $k] ? [dict get $d $k] : "-"}]

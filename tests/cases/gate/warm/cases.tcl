@@ -30,6 +30,7 @@ variable cases {
     stale_supply    REFUSE {dict set d VDD 1.71}                             {stale}
     stale_mode      REFUSE {dict set d MODE lin}                             {stale}
     stale_cell      REFUSE {changed_cell tia}                                {stale}
+    comment_cell    ACCEPT {commented_cell tia}                              {}
     missing         REFUSE {file delete $f}                                  {warm start missing.*rx_bench.tcl warm}
     no_fingerprint  REFUSE {edit $f {^\* fingerprint .*$} {* no print}}      {no fingerprint}
     malformed_line  REFUSE {edit $f {^\.ic v\(x1\.xti\.vref\)=.*$} {.ic v(x1.xti.vref)=0.9 0.8}} {malformed}

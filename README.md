@@ -231,8 +231,8 @@ gain_lin are held to a 10 us cold reference within 0.5 dB (XCHECK
 route=ref10): `make rx-ref.<c>.<t>` runs the long form (`RXLEN=long`: a 10 us
 cold start fitted over its last 5.714 us, 35-60 min of one core a run) of
 the cases make test runs and writes `bench/rx/ref/ref10_<c>_<t>_sch.tcl` (commit
-it) with each run's fingerprint (md5 of the simulated cells' netlists and the
-run's settings): against a reference of other cells or another code the
+it) with each run's fingerprint (md5 of the simulated cells' circuits, their
+netlists without comment lines, and the run's settings): against a reference of other cells or another code the
 XCHECK records `stale` and FAILs. `analysis/rx_fitmodel.tcl` refits make
 test's own waveforms with and without a drift term (and 2 fw).
 The warm-start machinery (`bench/rx/rx_warm.tcl`, WARM=1, `make gate-warm`)

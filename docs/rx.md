@@ -180,7 +180,10 @@ corner, written by `make rx-ref.<c>.<t>` on 2026-12-18, committed in a33473b):
 the long form's cold runs of the cases make test runs at that corner (lin0,
 lin_0, nl_0; g900 and g400 at tt 27), each gated over two parts of two wanted
 periods, with their figures and each run's fingerprint (md5 of the simulated
-cells' netlists and the run's settings; bench/rx/rx_warm.tcl). Against a
+cells' circuits, their netlists without comment lines, and the run's
+settings; bench/rx/rx_warm.tcl; since issue 32 a comment-only edit of a
+cell keeps its references, and the stored fingerprints were re-written
+once, checked against the netlists the runs simulated). Against a
 reference of other cells or another code the XCHECK records `stale` and FAILs,
 naming the target: a new code or a changed cell needs new references (35-60
 min of one core a run, 2026-12-18, 8 runs on 8 cores). In the tt 27 lin_0
