@@ -337,7 +337,11 @@ non-zero on a FAIL that is not on the list.
     layouts): each side of three devices' dnwell, shared dnwell rects, ring
     gaps, the rx_top pockets;
   - the named targets (`targets-test`): every make target that README.md,
-    docs/ or a Makefile comment names exists.
+    docs/ (reports and dated notes) or a Makefile comment names exists;
+  - the named paths (`paths-test`, `checks/paths_test.tcl`): every project
+    path that README.md, docs/, the comments of the Makefile, mk/, spec/, the
+    plans, cells/ and layout/ name resolves to a file or folder; a copy of
+    README.md's text with one path made up must fail naming it alone.
 - `make spec-test` (in make test): `../shared/BRIEF.md` held against
   `spec/table.tcl` and the bench defaults (each figure's number, operator and
   unit; the SIR stimulus; the band; the supply tones), and `spec/` against
