@@ -293,7 +293,7 @@ foreach {part cmd} $parts {
 # redefine procs with their bodies string-mapped, rerun the parts, restore
 proc plant {name procs map parts} {
     set nwrong 0; set det {}
-    set applied [expr {![catch {plant::procs $procs $map} saved]}]
+    set applied [expr {![catch {plant::procs $procs $map "gate_agg_$name"} saved]}]
     if {$applied} {
         foreach {part cmd} $parts {
             lassign [$cmd] n wrong

@@ -71,10 +71,12 @@ proc commented {t} { return "* a comment line\n$t\n* and another\n" }
 proc changed_cell {c} { cell_copy $c wider }
 proc commented_cell {c} { cell_copy $c commented }
 
-set nbad 0
-set ncase 0
+# every case of wc::cases; prints its GATE line when report is 1; returns
+# the names of the cases judged wrong
+proc cases {report} {
+global base dir want
+set wrong {}
 foreach {name expect change pat} $wc::cases {
-    incr ncase
     set d $base
     set nf [file join $dir nets.tsv]
     synth_nets $nf
@@ -99,8 +101,35 @@ foreach {name expect change pat} $wc::cases {
         }
         if {$why eq ""} { set why "[dict size $vals] nets started warm" }
     } else { set got ERROR; set ok 0 }
-    if {!$ok} { incr nbad }
-    puts "GATE warm_$name: warm start says $got, wants $expect ($why) [expr {$ok ? "PASS" : "FAIL"}]"
+    if {!$ok} { lappend wrong $name }
+    if {$report} { puts "GATE warm_$name: warm start says $got, wants $expect ($why) [expr {$ok ? "PASS" : "FAIL"}]" }
 }
-puts "gate_warm: $ncase cases, $nbad wrong"
-exit [expr {$nbad > 0}]
+return $wrong
+}
+set wrong [cases 1]
+puts "gate_warm: [expr {[llength $wc::cases] / 4}] cases, [llength $wrong] wrong"
+
+# planted (issue 32): warm::circuit, what the fingerprint reads of a cell,
+# patched in memory (faults/plant.tcl) so that it keeps the comment lines
+# (the fault: a comment-only edit stales a reference; comment_cell must go
+# wrong) or drops every line (the fault: a changed circuit goes unseen;
+# stale_cell must go wrong). FAULT gate_warm_comments, gate_warm_circuit.
+source [file join $root faults plant.tcl]
+file mkdir [file join $root build fault]
+foreach {fname map must note} {
+    comments {{if {[regexp {^\s*(\*|$)} $l]} continue} {}} comment_cell {the fingerprint reads comment lines too}
+    circuit  {{if {[regexp {^\s*(\*|$)} $l]} continue} continue} stale_cell {the fingerprint reads no line of a cell}
+} {
+    if {[catch {plant::procs ::warm::circuit $map "gate_warm_$fname: $note"} saved]} {
+        set line "FAULT gate_warm_$fname NOT caught (warm::circuit: $saved: the planted copy could not be made)"
+    } else {
+        set pw [cases 0]
+        plant::restore $saved
+        set line [expr {[llength $wrong] == 0 && $must in $pw
+            ? "FAULT gate_warm_$fname caught by gate_warm ($note: [llength $pw] case(s) wrong, $must among them)"
+            : "FAULT gate_warm_$fname NOT caught (honest cases wrong: {$wrong}; planted copy wrong: {$pw})"}]
+    }
+    set fh [open [file join $root build fault gate_warm_$fname.fault] w]; puts $fh $line; close $fh
+    puts $line
+}
+exit [expr {[llength $wrong] > 0}]

@@ -10,7 +10,7 @@
 # and the role folders' plan_*.tcl), spec/*.tcl, cells/*.spice and
 # layout/*.tcl (in those, their comment lines): a word that starts with one of the project's folders
 # (analysis bench cells checks docs faults flow layout mk report spec tests)
-# and a slash, not inside another path (../shared/..., $PDK_ROOT/..., build/...
+# and a slash, not inside another path (../shared/..., the kit under $PDK_ROOT, build/...
 # are not the project's). Trailing punctuation and a #section are cut;
 # <placeholder> and * match any name, {a,b} either; a path resolves when at
 # least one file or folder matches it.
@@ -21,9 +21,12 @@
 #
 # Planted (FAULT paths_missing): a copy of README.md's text with one path
 # changed to a made-up one (bench/nokit/tb_nokit.spice) must FAIL naming it
-# alone; and the extraction run on a text without paths must find none (so
-# that an extraction broken into finding nothing stops, never passes).
+# alone; the extraction run on a text without paths must find none (so
+# that an extraction broken into finding nothing stops, never passes); and
+# the check run on a tree without README.md must stop with exit 2.
 set root [file normalize [file join [file dirname [info script]] ..]]
+# -root DIR: read another tree (the planted case below: one without README.md)
+if {[lindex $argv 0] eq "-root"} { set root [file normalize [lindex $argv 1]]; set argv [lrange $argv 2 end] }
 proc stop {m} { puts stderr "paths_test: $m"; exit 2 }
 proc slurp {f} {
     if {[catch {open $f} fh]} { stop "cannot read $f: $fh" }
@@ -130,9 +133,14 @@ if {$first eq "" || [matches $root $first] == 0} {
     set pn [lmap n $pn { lassign $n p l f; list $p $f $l }]
     lassign [check $root $pn 1] pnp pnn pfailed
     set none [extract "a text that names no path: bench alone, checks, docs and ../shared/BRIEF.md, build/meas/test"]
-    set line [expr {$pfailed eq {bench/nokit/tb_nokit.spice} && [llength $none] == 0
-        ? "FAULT paths_missing caught by paths_test (README.md copy naming bench/nokit/tb_nokit.spice for $first: $pnp paths checked, that one FAIL; a text without paths: none found)"
-        : "FAULT paths_missing NOT caught (planted copy: $pnp paths checked, failed: {$pfailed}; a text without paths found: {$none})"}]
+    # a tree without README.md: the check cannot run and must stop (exit 2)
+    set nodir [file join $root build paths_test noreadme]
+    file delete -force $nodir; file mkdir $nodir
+    set mrc [catch {exec tclsh [info script] -root $nodir 2>@1} mout]
+    set mcode [expr {$mrc ? ([lindex $::errorCode 0] eq "CHILDSTATUS" ? [lindex $::errorCode 2] : -1) : 0}]
+    set line [expr {$pfailed eq {bench/nokit/tb_nokit.spice} && [llength $none] == 0 && $mcode == 2 && [string match "*README.md missing*" $mout]
+        ? "FAULT paths_missing caught by paths_test (README.md copy naming bench/nokit/tb_nokit.spice for $first: $pnp paths checked, that one FAIL; a text without paths: none found; a tree without README.md: exit 2, README.md missing)"
+        : "FAULT paths_missing NOT caught (planted copy: $pnp paths checked, failed: {$pfailed}; a text without paths found: {$none}; a tree without README.md: exit $mcode, [lindex [split $mout \n] 0])"}]
 }
 set fh [open [file join $root build fault paths_missing.fault] w]; puts $fh $line; close $fh
 puts $line

@@ -41,3 +41,6 @@ foreach f {sub_port sub_prop pins sub_net sub_dev sub_local sub_sym sub_nores
 fault gate_dnw_minmax
 # every project path the text names resolves (checks/paths_test.tcl, issue 32)
 fault paths_missing
+# the references' fingerprint reads each cell's circuit: planted copies of
+# warm::circuit keeping comments / dropping every line (checks/gate_warm.tcl)
+foreach f {comments circuit} { fault gate_warm_$f }

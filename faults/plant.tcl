@@ -15,8 +15,9 @@
 #                                 replaced by ORIG's own folder, so that the
 #                                 copy finds the project's files as ORIG does
 #                                 wherever it is written; returns DST
-#   plant::procs PROCS MAP        each proc of PROCS redefined with MAP applied
-#                                 to its body (an in-memory copy for a gate that
+#   plant::procs PROCS MAP ?NOTE? each proc of PROCS redefined with MAP applied
+#                                 to its body, its first line saying it is a
+#                                 deliberate test bug (an in-memory copy for a gate that
 #                                 calls the procs itself); every body must
 #                                 change, else an error and nothing redefined;
 #                                 returns what plant::restore needs
@@ -41,7 +42,7 @@ namespace eval plant {
         close $fh
         return $dst
     }
-    proc procs {procs map} {
+    proc procs {procs map {note ""}} {
         set saved {}; set new {}
         foreach p $procs {
             set args {}
@@ -51,6 +52,7 @@ namespace eval plant {
             set body [uplevel #0 [list info body $p]]
             set nb [string map $map $body]
             if {$nb eq $body} { error "the patch no longer applies: nothing of the map found in $p" }
+            set nb "# deliberate test bug[expr {$note eq "" ? "" : " ($note)"}]: a planted copy of $p, made by faults/plant.tcl\n$nb"
             lappend saved $p $args $body
             lappend new $p $args $nb
         }

@@ -49,7 +49,11 @@ once: each of the 11 reference runs' settings rebuilt and hashed the old way
 over the netlists of 59fa2a0 gave the stored value (11 of 11), the circuits
 of 59fa2a0 and of the moved tree are equal (6 of 6 cells), and the new values
 equal what that make test's short runs hash the new way (10 of 10; g400 is
-not a make test run). No reference run was repeated.
+not a make test run). No reference run was repeated. make gate-warm holds
+the new definition from both sides (a device 1 % wider refused, comment
+lines only accepted) and plants two copies of warm::circuit that must get a
+case wrong: one keeping the comment lines (FAULT gate_warm_comments), one
+dropping every line (FAULT gate_warm_circuit).
 
 ## Before and after
 
