@@ -8,27 +8,25 @@
 * not follow vdda.
 *
 *  - Transimpedance: Rf = res_high_po_0p69 l=16 (8.3 kohm) per side, Cf = MIM
-*    30x30 x11 per side (~20 pF): one IF pole at ~1 MHz (was 1.5 MHz with x7).
-*    Linear-mode gain at tt 27 C (rx_bench run, lin, no blocker, vc=35 word):
-*    wanted -26.46 dBV, ~28.2 dB over the generator EMF (was -25.65 dBV, 29 dB).
-*    Differential input current i (into inp, out of inn) gives
-*    V(outp) - V(outn) = +i * Rf at low frequency.
+*    30x30 x11 per side (~20 pF): one IF pole at ~1 MHz. A current i into inp
+*    and out of inn gives V(outp) - V(outn) = +2 i Rf at low frequency.
 *  - Cin: MIM 30x30 x30 across the inputs (~54 pF) and x3 from each input to
 *    vssa; the 18 pF CM feed-forward caps (below) add ~9 pF across the inputs.
 *    The RF-rate mixer current and part of the 10 MHz blocker return there
 *    instead of through the op-amp.
-*  - Blocker (rx_bench run, tt 27 C, vc=35 word): nonlinear mode wanted
-*    -32.47 dBV, blocker -18.78 dBV (gss_drop 6.01 dB); linear with blocker
-*    -0.22 dBV (supp_blk 18.6 dB). The ideal TIA gives a 5.46 dB drop there.
+*  - Its own specification (spec/table_tia.tcl) and block bench
+*    (bench/tia/tia_bench.tcl, make tia-test, issue 33): the figures per
+*    corner, seed and view are in docs/tia.md and docs/datasheet.md, each
+*    with its run. The gain, blocker and supply-rejection figures this header
+*    gave until then were of revision A's input loop and are gone; the
+*    receiver's own figures are in docs/rx.md.
 *  - Op-amp: NMOS lvt input pair (inputs at 0.9 V), PMOS loads set by the
 *    CMFB, PMOS common-source output stages (~180 uA each at tt). The NMOS sink
 *    of each output stage is driven from the same first-stage node as its PMOS,
 *    through a 2 x MIM 30x30 coupling cap, with its DC gate bias (nbab) through
 *    xhigh_po l=60: push-pull at IF, so the ~0.35 mA blocker current does not
-*    slew a class-A sink. In a bench with the TIA alone (ideal 250 uA sinks and
-*    1 kohm // 5 pF Norton per input, 350 uA differential at 10 MHz) the wanted
-*    tone drops 0.23 dB; the previous class-A cell dropped 1.8 dB there.
-*    Miller caps with nulling resistors as before.
+*    slew a class-A sink (the wanted's drop under the blocker's current is
+*    the row tia_swing). Miller caps with nulling resistors.
 *  - Output CMFB: outputs averaged by two xhigh-po resistors, compared with
 *    vref by an NMOS pair whose diode mirrors onto the first-stage loads.
 *  - Input CM loop (revision B, issue 31): nis_gm's DC output currents are
@@ -51,9 +49,9 @@
 *    - the 18 pF MIM from each input to vsink (XCS) kept: the proportional
 *      path (the sinks and sources follow the input CM directly at IF); the
 *      OTA's integration onto vsink is the integral path; XCE 1 unit.
-*    Block bench (docs/tia.md, make tia-cm-step): a 50 uA common-mode
-*    current step at each input settles to 1 % of its peak deviation in
-*    90-390 ns over the 15 corners for loads of -300 .. +300 uA per input.
+*    The loop's step at the 15 corners and four loads: docs/tia.md (make
+*    tia-cm-step); its settling is a row of the TIA's own specification
+*    (tia_cm_settle).
 *  - Bias: 20 uA from vdda through an xhigh-po resistor into an NMOS diode
 *    (nbr). nbias (first-stage tail, CMFB tail, OTA tail) and nbab (class-AB
 *    gates) are copies of nbr through xhigh_po l=200 and NMOS gate caps to vssa;
@@ -62,14 +60,6 @@
 *    NMOS gate cap. The currents still follow vdda at DC (~1:1), not at 1 MHz.
 *    (A beta multiplier was tried first: with these sizes its PMOS gate-source
 *    voltage moved 0.5 V per V of vdda even at DC, so it was dropped.)
-*  - Supply rejection (tt 27 C): rx_bench run, 10 mV 1 MHz on vdda: 0.66 mV at
-*    the I output, asup_rej 23.6 dB (previous cell 21.9 dB). rx_bench ac tt_mm,
-*    seeds 1-3: asup_rej 17.0 / 15.8 / 9.7 dB (previous cell 3.4 / -2.8 /
-*    -6.6 dB). Neither meets 30 dB, and the TIA is not what limits it: with a
-*    behavioural ideal TIA (same Rf, 20 pF Cf, input CM clamped) the same
-*    benches give 19.5 dB and 14.0 / 23.3 / 16.0 dB. The remaining 1 MHz
-*    signal comes from nis_gm's own supply injection (estimated ~0.7 mA/V of CM
-*    current per output; its mismatch turns part of it into differential).
 *
 * Pins
 *   inp inn      current inputs (virtual grounds, 0.9 V)

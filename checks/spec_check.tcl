@@ -354,7 +354,7 @@ foreach key $keys {
 
 puts ""
 puts "Table (every row of the brief, our limit beside the brief's figure):"
-foreach id $::spec::rows {
+foreach id [spec::block_rows rx] {
     set row $::spec::R($id)
     set n 0
     foreach key $keys { if {[lindex $key 0] eq $id} { incr n } }
@@ -362,6 +362,18 @@ foreach id $::spec::rows {
     puts [format "  %-10s brief %-7s ours %-7s %-4s  figures this run: %-3d %s" $id \
         [dict get $row brief] [dict get $row limit] [dict get $row unit] $n \
         [expr {$reason eq "" ? "" : "revised at milestone 1: $reason"}]]
+}
+# the blocks' own rows: no brief figure, a limit derived from the receiver's rows
+set blocks {}
+foreach id $::spec::rows { set b [dict get $::spec::R($id) block]; if {$b ne "rx" && $b ni $blocks} { lappend blocks $b } }
+foreach b $blocks {
+    puts "Table of block $b (its own rows, each limit derived from the receiver's rows named):"
+    foreach id [spec::block_rows $b] {
+        set row $::spec::R($id)
+        set n 0
+        foreach key $keys { if {[lindex $key 0] eq $id} { incr n } }
+        puts [format "  %-13s ours %-8s %-8s figures this run: %-3d from %s" $id [dict get $row limit] [dict get $row unit] $n [join [dict get $row from] ,]]
+    }
 }
 
 if {$faultdir ne "" || [llength $planfaults]} {

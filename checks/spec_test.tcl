@@ -21,13 +21,17 @@
 #   band       0.4-0.9 GHz: the receiver bench refuses outside it and takes its
 #              edges, the LO bench's range, the S11 sweeps
 #   tones      the 10 mV 1 MHz supply tones of the supply benches
+#   tia        the TIA bench's stimulus (wanted and blocker IF, the supply
+#              tone) with the brief's, its CM loads, its rows with spec's
 #   corners    spec's CI corners (conv::ci_pvt) with make's NIS_TEST_PVT,
-#              LO_TEST_PVT, PEX_CI, RX_TEST_PVT; each corner's supply
+#              LO_TEST_PVT, PEX_CI, RX_TEST_PVT, TIA_TEST_PVT; each corner's supply
 #              (conv::vdd) with LO_TEST_PVT and bench::settings' default
 #   mc         spec's Monte Carlo counts and first seeds (conv::mc) with make's
 #   plans      every row at every CI corner in make test's plan (sch; the pex
 #              rows of conv::pex_rows at pex; area at tt 27 layout), and in
-#              make's plan every row at its corners
+#              make's plan every row at its corners; the TIA's rows at the CI
+#              corners (make test) or every corner (make) and tt_mm 27, sch
+#              and pex
 #   pex        every device corner paired with Magic's nominal RC extraction
 #              (conv::pex_rc), flow/pex.tcl choosing no other extract style,
 #              and the extracted netlist the same file at every corner
@@ -100,7 +104,7 @@ foreach {id spec} $B {
     }
 }
 # no row of the table without a figure of the brief
-foreach id $::spec::rows { if {![dict exists $B $id]} { res "brief $id" 0 "row $id has no figure in the brief" } }
+foreach id [spec::block_rows rx] { if {![dict exists $B $id]} { res "brief $id" 0 "row $id has no figure in the brief" } }
 
 # --- 2. the SIR stimulus ---
 set d [rx::settings {}]
@@ -189,10 +193,25 @@ if {![regexp {a ([0-9.]+) mV, ([0-9.]+) MHz tone on the digital supply} $brief -
     res "tone frequency tran" [expr {$nsup == 2}] "brief $mhz MHz, tb_rx_core_tran: $nsup of 2 supply tones at ${mhz}meg"
 }
 
+# --- 4b. the TIA's bench (issue 33): its stimulus is the brief's (the
+# wanted at LO+0.7 MHz, the blocker 10 MHz from the LO, the 10 mV 1 MHz supply
+# tone) and its loads the receiver's CM range (0 and the bench's load) ---
+if {[catch {
+    source [file join $ROOT bench tia tia_bench.tcl]
+} m]} { res "tia bench" 0 "cannot load bench/tia/tia_bench.tcl: $m" } else {
+    if {[regexp {at LO\+([0-9.]+) MHz} $brief -> x]} { res "tia wanted IF" [near $tia::fw [expr {$x * 1e6}]] "brief LO+$x MHz, tia_bench fw $tia::fw Hz" } else { res "tia wanted IF" 0 "'at LO+x MHz' not in the brief" }
+    if {[regexp {a blocker ([0-9.]+) MHz below the LO} $brief -> x]} { res "tia blocker IF" [near $tia::fb [expr {$x * 1e6}]] "brief $x MHz, tia_bench fb $tia::fb Hz" } else { res "tia blocker IF" 0 "the blocker offset not in the brief" }
+    if {[regexp {a ([0-9.]+) mV, ([0-9.]+) MHz tone on the digital supply} $brief -> mv mhz]} {
+        res "tia supply tone" [expr {[near $tia::fs [expr {$mhz * 1e6}]] && [near $tia::as [expr {$mv * 1e-3}]]}] "brief $mv mV $mhz MHz, tia_bench $tia::as V $tia::fs Hz"
+    } else { res "tia supply tone" 0 "the supply tone not in the brief" }
+    res "tia cm loads" [expr {[llength $tia::cmloads] == 2 && [lindex $tia::cmloads 0] == 0 && [near [lindex $tia::cmloads 1] [dict get $tia::src LOAD]]}] "tia_bench cmloads {$tia::cmloads}, the bench's LOAD [dict get $tia::src LOAD]"
+    res "tia rows" [expr {[lsort $tia::rows] eq [lsort [spec::block_rows tia]]}] "tia_bench measures {$tia::rows}, spec/table_tia.tcl has {[spec::block_rows tia]}"
+}
+
 # --- 5. corners and supplies ---
 set ci {}
 foreach ct $conv::ci_pvt { lappend ci [join $ct .] }
-foreach v {NIS_TEST_PVT PEX_CI RX_TEST_PVT} {
+foreach v {NIS_TEST_PVT PEX_CI RX_TEST_PVT TIA_TEST_PVT} {
     set m [makevar $v]
     res "corners $v" [expr {[lsort $m] eq [lsort $ci]}] "spec ci_pvt {$ci}, make $v {$m}"
 }
@@ -217,7 +236,8 @@ foreach {k got} [list \
     lo_test [list [makevar LO_TEST_NMC] $lseed] lo_long [list [makevar LO_LONG_NMC] $lseed] \
     rx_test [list [makevar RXSEEDS] 1] rx_long [list [makevar RXSEEDS] 1] \
     pex_rx_test [list [makevar PEXSEEDS] 1] pex_rx_long [list [makevar PEXSEEDS_LONG] 1] \
-    pex_lo_test [list [makevar PEXLO_NMC] $lseed] pex_lo_long [list [makevar PEXLO_NMC_LONG] $lseed]] {
+    pex_lo_test [list [makevar PEXLO_NMC] $lseed] pex_lo_long [list [makevar PEXLO_NMC_LONG] $lseed] \
+    tia_test [seqof TIA_TEST_MC] tia_long [seqof TIA_LONG_MC]] {
     set want [dict get $conv::mc $k]
     res "mc $k" [expr {[lindex $got 0] == [lindex $want 0] && [lindex $got 1] == [lindex $want 1]}] "spec {samples first_seed} {$want}, make {$got}"
 }
@@ -236,7 +256,16 @@ proc planof {file} {
 }
 set pt [planof [file join $ROOT spec plan_test.tcl]]
 set pl [planof [file join $ROOT spec plan_long.tcl]]
-foreach id $::spec::rows {
+# the TIA's rows (issue 33): make test at the CI corners and tt_mm 27, make at
+# every corner and tt_mm 27, each on both views
+foreach id [spec::block_rows tia] {
+    foreach {pl what pvts} [list $pt test $conv::ci_pvt $pl long $conv::long_pvt] {
+        set miss {}
+        foreach ct [concat $pvts {{tt_mm 27}}] { lassign $ct c t; foreach v {sch pex} { if {[lsearch -exact $pl [list $id $c $t $v]] < 0} { lappend miss "$c $t $v" } } }
+        res "plan $what $id" [expr {![llength $miss]}] [expr {[llength $miss] ? "make [expr {$what eq "test" ? "test's" : "'s"}] plan lacks [join $miss {, }]" : "at [llength $pvts] corners and tt_mm 27, sch and pex"}]
+    }
+}
+foreach id [spec::block_rows rx] {
     if {$id eq "area"} {
         res "plan test area" [expr {[lsearch -exact $pt {area tt 27 layout}] >= 0}] "area tt 27 layout in make test's plan"
         res "plan long area" [expr {[lsearch -exact $pl {area tt 27 layout}] >= 0}] "area tt 27 layout in make's plan"

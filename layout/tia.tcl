@@ -22,7 +22,7 @@
 # Floorplan, left to right (the two halves of the differential circuit are
 # mirror images about the input pair; a "half" is one feedback loop: inp, outn
 # and x1p on the left, inn, outp and x1n on the right):
-#   bias: XRB XMNB, the nbias / nbab / pbias filters, vref divider + its cap;
+#   bias: XRB XMNB, the nbias / nbab filters, vref divider + its cap;
 #   left half, outside in: CIN (15 of its 30 units), CIP, CS1, XRI1, XMS1, XRD1,
 #     XMSP1, CF1, XRF1, XRS2, XMOP, XMON, XRAB1, XCAB1, XRZ1, XCC1, XMP2;
 #   centre: the input pair split into halves (W=10 nf=2 each) and placed

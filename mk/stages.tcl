@@ -2,6 +2,7 @@
 # (mk/time_report.tcl) and the simulation budget (checks/sim_budget.tcl).
 proc stage {t} {
     switch -glob -- $t {
+        tia-*          { return tia }
         *-pex* - pex-* { return pex }
         layout-*       { return layout }
         rx-*           { return receiver }

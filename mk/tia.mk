@@ -30,3 +30,84 @@ tia-cm-selftest:
 	   n=$$($(TCLSH) $(TIACM_FDIR)/bench/tia/$$b.tcl SELFTEST | grep -c 'FAIL$$'); \
 	   if [ "$$n" -gt 0 ]; then echo "FAULT tia_cm_$$b caught by tia_cm_selftest ($$n cases wrong)"; else echo "FAULT tia_cm_$$b NOT caught"; fi | tee $(B)/fault/tia_cm_$$b.fault; done
 FAULT_TARGETS += tia-cm-selftest
+
+# --- the TIA as a block (issue 33): its own rows (spec/table_tia.tcl) on
+# cells/tia.spice alone and on its extracted netlist, bench/tia/tia_bench.tcl
+# with bench/tia/tb_tia.spice (one ngspice run a point: .noise, .op, three
+# .ac, four transients, three more for the second routes). Records
+# $(B)/meas/<test|long>/tia_*.meas and their .xcheck; plans bench/tia/plan_test.tcl
+# and plan_long.tcl.
+#   make tia-test      the CI corners and TIA_TEST_MC mismatch seeds at tt_mm 27,
+#                      schematic and VIEW=pex, every second route (make test)
+#   make tia-long      every corner and TIA_LONG_MC seeds, both views; the
+#                      second routes at the CI corners and the seeds (make)
+# Measured on this machine (2026-12-18, one point, one core): about 20 s at
+# the schematic and 45 s at pex with the second routes.
+TIA_TEST_PVT := tt.27 ss.85 ff.-40
+TIA_LONG_PVT := $(foreach c,tt ss ff sf fs,$(foreach t,-40 27 85,$(c).$(t)))
+TIA_TEST_MC  := $(shell seq 1 10)
+TIA_LONG_MC  := $(shell seq 1 50)
+tia_c = $(word 1,$(subst ., ,$(1)))
+tia_t = $(word 2,$(subst ., ,$(1)))
+# the second routes where the plan declares them: the CI corners and the seeds
+tia_x = XCHECK=$(if $(filter $(1),$(TIA_TEST_PVT)),1,0)
+TIA_BENCH := $(TCLSH) bench/tia/tia_bench.tcl
+
+.PHONY: tia-test tia-long
+tia-sch.%:
+	@mkdir -p $(B)/meas/test
+	@$(TIA_BENCH) CORNER=$(call tia_c,$*) TEMP=$(call tia_t,$*) VIEW=sch XCHECK=1 MEAS=$(B)/meas/test/tia_sch_$*.meas
+tia-pex.%: pex-tia
+	@mkdir -p $(B)/meas/test
+	@$(TIA_BENCH) CORNER=$(call tia_c,$*) TEMP=$(call tia_t,$*) VIEW=pex XCHECK=1 MEAS=$(B)/meas/test/tia_pex_$*.meas
+tia-mc.%:
+	@mkdir -p $(B)/meas/test
+	@$(TIA_BENCH) CORNER=tt TEMP=27 VIEW=sch LIB=tt_mm SEED=$* XCHECK=1 MEAS=$(B)/meas/test/tia_mc_sch_$*.meas
+tia-pex-mc.%: pex-tia
+	@mkdir -p $(B)/meas/test
+	@$(TIA_BENCH) CORNER=tt TEMP=27 VIEW=pex LIB=tt_mm SEED=$* XCHECK=1 MEAS=$(B)/meas/test/tia_mc_pex_$*.meas
+tia-long-sch.%:
+	@mkdir -p $(B)/meas/long
+	@$(TIA_BENCH) CORNER=$(call tia_c,$*) TEMP=$(call tia_t,$*) VIEW=sch $(call tia_x,$*) MEAS=$(B)/meas/long/tia_sch_$*.meas
+tia-long-pex.%: pex-tia
+	@mkdir -p $(B)/meas/long
+	@$(TIA_BENCH) CORNER=$(call tia_c,$*) TEMP=$(call tia_t,$*) VIEW=pex $(call tia_x,$*) MEAS=$(B)/meas/long/tia_pex_$*.meas
+tia-long-mc.%:
+	@mkdir -p $(B)/meas/long
+	@$(TIA_BENCH) CORNER=tt TEMP=27 VIEW=sch LIB=tt_mm SEED=$* XCHECK=1 MEAS=$(B)/meas/long/tia_mc_sch_$*.meas
+tia-long-pex-mc.%: pex-tia
+	@mkdir -p $(B)/meas/long
+	@$(TIA_BENCH) CORNER=tt TEMP=27 VIEW=pex LIB=tt_mm SEED=$* XCHECK=1 MEAS=$(B)/meas/long/tia_mc_pex_$*.meas
+TIA_TEST_T := $(addprefix tia-sch.,$(TIA_TEST_PVT)) $(addprefix tia-pex.,$(TIA_TEST_PVT)) \
+              $(addprefix tia-mc.,$(TIA_TEST_MC)) $(addprefix tia-pex-mc.,$(TIA_TEST_MC))
+tia-test: $(TIA_TEST_T)
+tia-long: $(addprefix tia-long-sch.,$(TIA_LONG_PVT)) $(addprefix tia-long-pex.,$(TIA_LONG_PVT)) \
+          $(addprefix tia-long-mc.,$(TIA_LONG_MC)) $(addprefix tia-long-pex-mc.,$(TIA_LONG_MC))
+TEST_TARGETS += $(TIA_TEST_T)
+LONG_TARGETS += tia-long
+# the TIA bench's own gate cases (checks/gate_tia.tcl): every figure of a
+# synthetic run folder against its known value, the worst of the two loads'
+# settling times in both orders and one load just past the limit, every TIA
+# row over corners and seeds with one item just past each side, garbled run
+# folders that must stop the measurement; planted cm_worst keeping the shorter
+# time (FAULT gate_tia_cm_minmax). GATE lines, no ngspice, under 10 s
+.PHONY: gate-tia
+gate-tia:
+	@mkdir -p $(B)/fault
+	@$(TCLSH) checks/gate_tia.tcl
+gate-test: gate-tia
+# planted errors in the TIA bench's reported figures (faults/tia_xfault.tcl):
+# copies of bench/tia/tia_bench.tcl re-measure make test's tt 27 schematic
+# point and its first mismatch seed; each error must fail the XCHECK of its
+# row (FAULT xcheck_tia_*); no ngspice, about 30 s
+.PHONY: tia-xfault
+tia-xfault: tia-sch.tt.27 tia-mc.1
+	@mkdir -p $(B)/fault
+	@$(TCLSH) faults/tia_xfault.tcl $(B)/run/tia_tt_27_sch_s1 $(B)/run/tia_tt_mm_27_sch_s1
+FAULT_TARGETS += tia-xfault
+# where the TIA's noise comes from (analysis/tia_noise.tcl): the block bench's
+# deck with its .noise at 0.7 MHz alone and every element's contribution,
+# summed per device of cells/tia.spice (TIANOISE lines); schematic only,
+# about 10 s; analysis, not in make test
+tia-noise.%:
+	@$(TCLSH) analysis/tia_noise.tcl CORNER=$(call tia_c,$*) TEMP=$(call tia_t,$*)

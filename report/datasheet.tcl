@@ -38,7 +38,7 @@ lappend o "## The table"
 lappend o ""
 lappend o "| id | brief | ours | unit | definition | alternative printed | revision |"
 lappend o "|---|---|---|---|---|---|---|"
-foreach id $::spec::rows {
+foreach id [spec::block_rows rx] {
     set r $::spec::R($id)
     lappend o "| $id | [dict get $r brief] | [dict get $r limit] | [dict get $r unit] | [dict get $r def] | [dict get $r alt] | [expr {[dict get $r reason] eq "" ? "confirmed at milestone 1" : [dict get $r reason]}] |"
 }
@@ -57,7 +57,7 @@ foreach kv $recs {
     if {![info exists groups($k)]} { lappend keys $k }
     lappend groups($k) $kv
 }
-foreach id $::spec::rows {
+foreach id [spec::block_rows rx] {
     foreach k [lsort -index 1 $keys] {
         if {[lindex $k 0] ne $id} continue
         set r $::spec::R($id)
@@ -106,7 +106,7 @@ proc ds_diff {id s p} {
     return [list [format "%+.3g %s" [expr {$p - $s}] $unit] $worse]
 }
 set pexrows {}
-foreach id $::spec::rows {
+foreach id [spec::block_rows rx] {
     foreach k [lsort -index 1 $keys] {
         lassign $k kid c t v
         if {$kid ne $id || $v ne "pex"} continue
@@ -143,13 +143,57 @@ if {[llength $pexrows]} {
     lappend o "What the layout cost (the largest change for the worse of each figure, from the table above; causes in \`docs/pex.md\`):"
     lappend o ""
     set any 0
-    foreach id $::spec::rows {
+    foreach id [spec::block_rows rx] {
         if {![info exists pexcost($id)]} continue
         set worst [lindex [lsort -real -decreasing -index 0 $pexcost($id)] 0]
         lappend o "- $id: [lindex $worst 1]"
         set any 1
     }
     if {!$any} { lappend o "- nothing got worse" }
+}
+
+# --- the blocks' own rows (the TIA, issue 33): the table, then every
+# {id corner temp} with the schematic and the extracted netlist side by side ---
+foreach b {tia} {
+    set brows [spec::block_rows $b]
+    if {![llength $brows]} continue
+    lappend o ""
+    lappend o "## The TIA as a block (cells/tia.spice alone)"
+    lappend o ""
+    lappend o "Its own rows (\`spec/table_tia.tcl\`): the brief has no figure for the TIA, so each limit is derived from the receiver's rows named, as written beside it. Bench: \`bench/tia/tb_tia.spice\` with \`bench/tia/tia_bench.tcl\` (source and load at the TIA's pins: its header)."
+    lappend o ""
+    lappend o "| id | ours | unit | definition | from | derivation |"
+    lappend o "|---|---|---|---|---|---|"
+    foreach id $brows {
+        set r $::spec::R($id)
+        lappend o "| $id | [dict get $r limit] | [dict get $r unit] | [dict get $r def] | [join [dict get $r from] {, }] | [dict get $r derive] |"
+    }
+    lappend o ""
+    lappend o "Schematic (sch) and extracted (pex) side by side, the worst record of each (over the seeds at tt_mm); a failure is printed FAIL:"
+    lappend o ""
+    lappend o "| id | corner | temp (C) | sch | sch verdict | pex | pex verdict | unit | ours | samples sch / pex |"
+    lappend o "|---|---|---|---|---|---|---|---|---|---|"
+    set cts {}
+    foreach k $keys { if {[lindex $k 0] in $brows} { set ct [lrange $k 1 2]; if {$ct ni $cts} { lappend cts $ct } } }
+    set cts [lsort -index 0 $cts]
+    foreach id $brows {
+        lassign [spec::bound $id] op n
+        foreach ct $cts {
+            lassign $ct c t
+            set cells {}; set ns {}; set any 0
+            foreach v {sch pex} {
+                set k [list $id $c $t $v]
+                if {![info exists groups($k)]} { lappend cells "no record" "-"; lappend ns 0; continue }
+                set any 1
+                set w [ds_worst $groups($k) $id]
+                set fv [expr {[string is double -strict $w] ? [format %.4g $w] : $w}]
+                lappend cells $fv [expr {[string is double -strict $w] && [spec::holds $op $w $n] ? "PASS" : "FAIL"}]
+                lappend ns [llength $groups($k)]
+            }
+            if {!$any} continue
+            lappend o "| $id | $c | $t | [lindex $cells 0] | [lindex $cells 1] | [lindex $cells 2] | [lindex $cells 3] | [dict get $::spec::R($id) unit] | $op$n | [join $ns { / }] |"
+        }
+    }
 }
 
 lappend o ""

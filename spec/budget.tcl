@@ -32,6 +32,13 @@
 #   2 cores (CI 2893 s, 0.751 ms per iteration): receiver 4902258 1130599 (34
 #   runs), pex 203378 62265, total 7220755 1469796; the other stages as at
 #   issue 14. Receiver and total limits from it plus 10 %.
+#   issue 33 (2026-12-18): the TIA as a block, a new stage (mk/stages.tcl
+#   tia-*): 26 points (3 CI corners and 10 tt_mm seeds, schematic and pex),
+#   one deck each (make tia-test in a working clone, 3 jobs): 26 runs,
+#   about 800000 iterations and 264000 time points (a schematic point
+#   24-34k iterations, a pex point 30-34k; one seed took 62k: its operating
+#   point stepped). The tia limit from it plus 10 %; the total limit raised
+#   by the same.
 #
 # limits: stage {iterations time_points}
 variable limits {
@@ -42,9 +49,10 @@ variable limits {
     nis_gm   {1893000  185000}
     pex      {240000   69000}
     receiver {5393000  1244000}
+    tia      {880000   290000}
     other    {10000    10000}
 }
-variable total_limit 7943000
+variable total_limit 8823000
 # seconds per iteration of the reference run and what it was
 variable ref_s_per_iter 0.647e-3
 variable ref_note "make test in a clean clone on 2 cores, 2026-12-16: 2755 s"

@@ -66,13 +66,15 @@ namespace eval conv {
     # plan names (mismatch libraries <corner>_mm); make's variables must agree
     # (checks/spec_test.tcl): NIS_TEST_MC/NIS_LONG_MC (nis_gm DC, tt_mm 27),
     # LO_TEST_NMC/LO_LONG_NMC/LO_SEED0 (LO path), RXSEEDS (receiver small
-    # signal), PEXSEEDS/PEXSEEDS_LONG and PEXLO_NMC/PEXLO_NMC_LONG (extracted)
+    # signal), PEXSEEDS/PEXSEEDS_LONG and PEXLO_NMC/PEXLO_NMC_LONG (extracted),
+    # TIA_TEST_MC/TIA_LONG_MC (the TIA alone, tt_mm 27, both views)
     variable mc {
         nis_test {20 1}   nis_long {200 1}
         lo_test  {30 1}   lo_long  {200 1}
         rx_test  {5 1}    rx_long  {5 1}
         pex_rx_test {5 1} pex_rx_long {5 1}
         pex_lo_test {5 1} pex_lo_long {30 1}
+        tia_test {10 1}   tia_long {50 1}
     }
     # Steady state of the receiver's transients (issues 24, 31): the
     # settledness gate's limits between consecutive parts of a fit window

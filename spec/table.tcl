@@ -7,6 +7,12 @@
 #   unit    unit of value and limit
 #   def     the exact definition we measure
 #   alt     where the brief leaves the definition open: the alternative we print beside it
+#   block   the block a row belongs to: rx (the receiver, the brief's rows; the
+#           default) or a block's own rows (tia: spec/table_tia.tcl, sourced at
+#           the end of this file), which have no brief figure (brief empty) and
+#           instead
+#   from    the receiver's rows the limit is derived from, and
+#   derive  the derivation, written beside the limit
 # The table is read by checks/spec_check.tcl; nothing else holds a limit.
 
 namespace eval spec {
@@ -14,15 +20,30 @@ namespace eval spec {
     proc row {id args} {
         variable rows
         variable R
-        set d [dict create brief {} limit {} reason {} unit {} def {} alt {}]
+        set d [dict create brief {} limit {} reason {} unit {} def {} alt {} block rx from {} derive {}]
         foreach {k v} $args {
             if {![dict exists $d $k]} { error "spec row $id: unknown field '$k'" }
             dict set d $k $v
         }
-        foreach k {brief limit unit def} {
+        # the same row read again (the table sourced twice): nothing new
+        if {[info exists R($id)]} {
+            if {$R($id) eq $d} { return }
+            error "spec row $id: given twice, differently"
+        }
+        # a receiver row carries the brief's figure; a block's row carries no
+        # brief figure, the receiver's rows it comes from and its derivation
+        set need [expr {[dict get $d block] eq "rx" ? {brief limit unit def} : {limit unit def from derive}}]
+        foreach k $need {
             if {[dict get $d $k] eq ""} { error "spec row $id: field '$k' is empty" }
         }
-        foreach k {brief limit} {
+        if {[dict get $d block] ne "rx"} {
+            if {![regexp {^[a-z][a-z0-9_]*$} [dict get $d block]]} { error "spec row $id: block '[dict get $d block]' is not a block name" }
+            foreach k {brief reason alt} { if {[dict get $d $k] ne ""} { error "spec row $id: a [dict get $d block] row has no $k (its limit is derived: from, derive)" } }
+            foreach f [dict get $d from] { if {![info exists R($f)] || [dict get $R($f) block] ne "rx"} { error "spec row $id: from '$f' is not a receiver row" } }
+        } else {
+            foreach k {from derive} { if {[dict get $d $k] ne ""} { error "spec row $id: a receiver row has no $k" } }
+        }
+        foreach k [expr {[dict get $d block] eq "rx" ? {brief limit} : {limit}}] {
             if {![regexp {^(<=|>=|<|>) ?(-?[0-9.eE+-]+)$} [dict get $d $k] -> op num]} {
                 error "spec row $id: $k '[dict get $d $k]' is not <op> <number>"
             }
@@ -30,10 +51,12 @@ namespace eval spec {
         lappend rows $id
         set R($id) $d
     }
-    # {op number} of a row's field (limit or brief)
+    # {op number} of a row's field (limit or brief); a block's row has no
+    # brief figure: {- {}}
     proc bound {id {field limit}} {
         variable R
         if {![info exists R($id)]} { error "no spec row '$id'" }
+        if {$field eq "brief" && [dict get $R($id) block] ne "rx"} { return [list - {}] }
         regexp {^(<=|>=|<|>) ?(.*)$} [dict get $R($id) $field] -> op n
         return [list $op $n]
     }
@@ -47,6 +70,12 @@ namespace eval spec {
             >= { return [expr {$value >= $n}] }
         }
         error "bad operator '$op'"
+    }
+    # the rows of one block (rx: the receiver's)
+    proc block_rows {b} {
+        variable rows
+        variable R
+        return [lmap id $rows { expr {[dict get $R($id) block] eq $b ? $id : [continue]} }]
     }
     # does a value meet row id's limit?
     proc meets {id value} {
@@ -109,3 +138,6 @@ spec::row area \
     brief {<= 0.3} limit {<= 0.3} unit mm2 \
     def {Bounding box of the rx_top layout.} \
     alt {none}
+
+# the blocks' own rows (derived from the receiver's, above)
+source [file join [file dirname [info script]] table_tia.tcl]

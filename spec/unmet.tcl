@@ -144,3 +144,42 @@ bench tb_rx_env_loop value {not built} issue {none yet} \
     reason {closed-loop suppression over blocker level: env_det closing Vc, supp_blk and gss_drop (SIR bench stimulus) swept over the blocker level}
 bench tb_rx_hr_mc value {not built} issue {none yet} \
     reason {HR3 and HR5 of the hr_gm path (tones at 3 and 5 times the LO against the wanted) over Monte Carlo, the 2:3:2 ratio's mismatch}
+
+# --- the TIA's own rows (issue 33: spec/table_tia.tcl, bench/tia/tia_bench.tcl);
+# measured by make tia-test in a working clone of the issue-33 tree,
+# 2026-12-18 (docs/tia.md, "Figures"). The TIA's redesign is issue 26's
+# ("the TIA as a fully differential amplifier ... a class-AB quiescent
+# current referenced ...", its input shunts redrawn) ---
+figure tia_noise corner tt temp 27 view sch value 9.06 issue 26 \
+    reason {the CM loop's class-AB sources XMSP (39 % of the output noise power at 0.7 MHz) and sinks XMS (22 %) put their drain noise straight into the inputs; the input pair 24 % (make tia-noise.tt.27); twice the 4.35 pA/rtHz the receiver allows}
+figure tia_noise corner ss temp 85 view sch value 10.0 issue 26 reason {as at tt}
+figure tia_noise corner ff temp -40 view sch value 8.22 issue 26 reason {as at tt}
+figure tia_noise corner tt_mm temp 27 view sch value 9.21 issue 26 reason {as at tt; worst of 10 seeds}
+figure tia_noise corner tt temp 27 view pex value 9.35 issue 26 reason {as at the schematic}
+figure tia_noise corner ss temp 85 view pex value 10.3 issue 26 reason {as at the schematic}
+figure tia_noise corner ff temp -40 view pex value 8.46 issue 26 reason {as at the schematic}
+figure tia_noise corner tt_mm temp 27 view pex value 9.60 issue 26 reason {as at the schematic; worst of 10 seeds}
+figure tia_iq corner tt temp 27 view sch value 1.43 issue 26 \
+    reason {at the bench's 300 uA per input: the 0.6 mA the inputs pass on to nis_gm, the op-amp's class-AB output stages and the input CM loop's tails and class-AB path; 0.18 mA over the 1.25 mA share i_rf leaves beside nis_gm}
+figure tia_iq corner ss temp 85 view sch value 1.36 issue 26 reason {as at tt}
+figure tia_iq corner ff temp -40 view sch value 1.47 issue 26 reason {as at tt}
+figure tia_iq corner tt_mm temp 27 view sch value 1.44 issue 26 reason {as at tt; worst of 10 seeds}
+figure tia_iq corner tt temp 27 view pex value 1.42 issue 26 reason {as at the schematic}
+figure tia_iq corner ss temp 85 view pex value 1.35 issue 26 reason {as at the schematic}
+figure tia_iq corner ff temp -40 view pex value 1.47 issue 26 reason {as at the schematic}
+figure tia_iq corner tt_mm temp 27 view pex value 1.43 issue 26 reason {as at the schematic; worst of 10 seeds}
+figure tia_zin_blk corner ss temp 85 view sch value 263 issue 26 \
+    reason {at 10 MHz the op-amp's loop gain is small and the inputs are held by Cin (~63 pF differential) and the CM caps; slow devices and 1.71 V lower the loop gain further}
+figure tia_zin_blk corner tt_mm temp 27 view sch value 236 issue 26 reason {230 ohm at tt nominal, 235.7 at the worst of 10 seeds}
+figure tia_zin_blk corner tt temp 27 view pex value 309 issue 26 \
+    reason {the extracted wiring adds resistance in series with Cin and the feedback network (the TIA's feedback nets carry R in the extraction, flow/pex.tcl)}
+figure tia_zin_blk corner ss temp 85 view pex value 311 issue 26 reason {as at tt pex}
+figure tia_zin_blk corner ff temp -40 view pex value 279 issue 26 reason {as at tt pex}
+figure tia_zin_blk corner tt_mm temp 27 view pex value 310 issue 26 reason {as at tt pex; worst of 10 seeds}
+figure tia_zin_if corner ss temp 85 view pex value 242 issue 26 \
+    reason {the loop gain at 0.7 MHz at ss 85 and 1.71 V with the extracted feedback nets' resistance; 159 ohm on the schematic}
+figure tia_cm_settle corner ss temp 85 view sch value 340 issue 26 \
+    reason {the input CM loop with the source's 2 kohm to vdda/2 at each input settles to 1 % in 338-340 ns at ss 85 (248 ns at tt): its ringing tail sits near the 1 % level}
+figure tia_psr corner tt_mm temp 27 view sch value 33.4 issue 26 \
+    reason {vdda reaches the differential output through the mismatch of the two halves (the class-AB sources' gate psrc and the bias currents follow vdda at DC); worst of 10 seeds (seed 2), 272 dB at the nominal corners}
+figure tia_psr corner tt_mm temp 27 view pex value 30.9 issue 26 reason {as at the schematic, and the layout's own asymmetry (45-53 dB at the nominal corners); worst of 10 seeds}

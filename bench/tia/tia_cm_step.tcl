@@ -18,16 +18,6 @@ source [file join $::ROOT bench bench.tcl]
 # the peak is the largest deviation whichever side and whenever it comes, and
 # the settling time is the last sample past 1 % of it (10 ns grid here), not
 # the first
-set pvts {tt.-40 tt.27 tt.85 ss.-40 ss.27 ss.85 ff.-40 ff.27 ff.85 sf.-40 sf.27 sf.85 fs.-40 fs.27 fs.85}
-set loads {-300e-6 0 300e-6 500e-6}
-set step 50e-6
-foreach w [expr {$argv eq "SELFTEST" ? {} : $argv}] {
-    if {![regexp {^(PVTS|LOADS|STEP)=(.*)$} $w -> k v]} { error "tia_cm_step: bad setting '$w' (PVTS= LOADS= STEP=)" }
-    switch $k { PVTS { set pvts $v } LOADS { set loads $v } STEP { set step $v } }
-}
-conv::check_number STEP $step
-foreach l $loads { conv::check_number LOAD $l }
-
 # the settling of one run's table {t vcm ocm vsink}: returns a dict
 proc settle {rows t0 tend} {
     set n0 0; set s0 0.0; set n1 0; set s1 0.0
@@ -44,6 +34,19 @@ proc settle {rows t0 tend} {
     foreach r $rows { lassign $r t v; if {$t >= $t0 && abs($v - $v1) > 0.01 * $pk} { set ts $t } }
     return [dict create v0 $v0 v1 $v1 peak $pk ts [expr {$ts - $t0}]]
 }
+
+# the rest runs when this file is the script (tia_bench.tcl sources it for
+# settle alone)
+if {[info script] ne $::argv0} return
+set pvts {tt.-40 tt.27 tt.85 ss.-40 ss.27 ss.85 ff.-40 ff.27 ff.85 sf.-40 sf.27 sf.85 fs.-40 fs.27 fs.85}
+set loads {-300e-6 0 300e-6 500e-6}
+set step 50e-6
+foreach w [expr {$argv eq "SELFTEST" ? {} : $argv}] {
+    if {![regexp {^(PVTS|LOADS|STEP)=(.*)$} $w -> k v]} { error "tia_cm_step: bad setting '$w' (PVTS= LOADS= STEP=)" }
+    switch $k { PVTS { set pvts $v } LOADS { set loads $v } STEP { set step $v } }
+}
+conv::check_number STEP $step
+foreach l $loads { conv::check_number LOAD $l }
 
 if {$argv eq "SELFTEST"} {
     # final value 0.9 V; a step at 1.5 us; deviations given at listed times

@@ -1,0 +1,244 @@
+#!/usr/bin/env tclsh
+# gate_tia.tcl: the TIA bench's own gate cases (issue 33), on a synthetic run
+# folder written to build/gate/tia/ (no simulation): tables of a TIA whose
+# figures are known, read by the bench's own code (bench/tia/tia_bench.tcl
+# tia::figures), then records held against spec/table_tia.tcl by the checker.
+#   known     every figure of the synthetic point against its known value
+#             (one-pole transimpedance 16 kohm at 1.000 MHz, 150 ohm input,
+#             -40 dB supply transfer, 5 pA/rtHz, 1.2 mA, a 5 % drop of the
+#             wanted under the blocker with a slow drift the blocker's onset
+#             leaves, common-mode steps of 50 and 40 ns time constants): within 0.2 % (the settling time within one 2 ns sample)
+#   cm_worst  the worst of the two loads' settling times (tia::cm_worst) on
+#             unequal items, in both orders: the longer counts
+#   cm_past   the synthetic point with one load's step slowed just past the
+#             limit (each load in turn, the other inside): the bench's record
+#             FAILs tia_cm_settle; both inside: PASS
+#   agg       every TIA row over the CI corners and 10 tt_mm seeds, both views:
+#             one item (a corner, or one seed) 1e-3 of the row's unit past the
+#             limit while the rest are inside: that figure FAILs and no other;
+#             all inside: every figure PASSes (the checker's worst-of, <= and
+#             >= rows)
+#   bad       the synthetic folder with ac_sig.tsv removed, a nan in it,
+#             noise.tsv without a point in the band, op.txt without the
+#             current, a transient cut before its window: tia::figures stops
+#             naming the cause, never a figure
+# Planted (must get a case wrong): a copy of tia_bench.tcl whose cm_worst
+# keeps the shorter time: FAULT gate_tia_cm_minmax.
+# Prints "GATE tia_<case> ... PASS|FAIL"; exit 1 if one fails.
+set root [file normalize [file join [file dirname [info script]] ..]]
+set work [file join $root build gate tia]
+file delete -force $work
+file mkdir $work [file join $root build fault]
+source [file join $root faults plant.tcl]
+set ::argv0 gate_tia
+source [file join $root bench tia tia_bench.tcl]
+namespace eval tbl [list source [file join $root spec table.tcl]]
+set nbad 0
+proc gate {name ok detail} {
+    if {!$ok} { incr ::nbad }
+    puts "GATE tia_$name: $detail [expr {$ok ? "PASS" : "FAIL"}]"
+}
+proc wr {file rows} {
+    set fh [open $file w]
+    foreach r $rows { puts $fh " [join [lmap x $r { format %.12e $x }] {  }] " }
+    close $fh
+}
+# --- the synthetic point ---
+# taus: the common-mode step's time constants at the bench's load and with none
+proc synth {dir {taus {50e-9 40e-9}} {drop 0.95}} {
+    file mkdir $dir
+    set pi [expr {acos(-1.0)}]
+    set z0 16000.0; set fp 1.0e6; set rin 150.0
+    # .ac: the differential output, input voltage, the currents into inp and inn
+    set rows {}
+    for {set k 0} {$k <= 240} {incr k} {
+        set f [expr {1e3 * pow(10.0, $k / 40.0)}]
+        set x [expr {$f / $fp}]; set dd [expr {1.0 + $x * $x}]
+        lappend rows [list $f [expr {$z0 / $dd}] [expr {-$z0 * $x / $dd}] $f $rin 0.0 $f 1.0 0.0 $f -1.0 0.0]
+    }
+    wr [file join $dir ac_sig.tsv] $rows
+    set rows {}
+    for {set k 0} {$k <= 20} {incr k} { set f [expr {1e5 * pow(10.0, $k / 10.0)}]; lappend rows [list $f 0.01 0.0] }
+    wr [file join $dir ac_sup.tsv] $rows
+    set rows {}
+    for {set k 0} {$k <= 60} {incr k} {
+        set f [expr {1e4 * pow(10.0, $k / 20.0)}]
+        set x [expr {$f / $fp}]
+        lappend rows [list $f 5e-12 $f [expr {5e-12 * $z0 / sqrt(1.0 + $x * $x)}]]
+    }
+    wr [file join $dir noise.tsv] $rows
+    set fh [open [file join $dir op.txt] w]; puts $fh "iq 1.2e-3"; close $fh
+    # transients on the 2 ns grid: {t vdo vdi vci vco ip idd}
+    foreach {run tau} [list cmhi [lindex $taus 0] cm0 [lindex $taus 1]] {
+        set rows {}
+        for {set i 0} {$i <= 850} {incr i} {
+            set t [expr {$i * 2e-9}]
+            set v [expr {0.9 + ($t > $tia::tcm ? 0.02 * exp(-($t - $tia::tcm) / $tau) : 0.0)}]
+            lappend rows [list $t 0.0 0.0 $v 0.9 0.0 1.2e-3]
+        }
+        wr [file join $dir tr_$run.tsv] $rows
+    }
+    set zw [expr {$z0 / sqrt(1.0 + pow($tia::fw / $fp, 2))}]
+    set zb [expr {$z0 / sqrt(1.0 + pow($tia::fb / $fp, 2))}]
+    # the blocker's runs: the wanted, then reversed; the blocker's own
+    # output and a slow drift its onset leaves (the same in both runs)
+    foreach {run ab g sg} [list tones $tia::aw 1.0 1 blk $tia::ib $drop 1 blkm $tia::ib $drop -1] {
+        set rows {}
+        for {set i 0} {$i <= 1220} {incr i} {
+            set t [expr {$i * 2e-9}]
+            set sw [expr {$sg * sin(2 * $pi * $tia::fw * $t)}]; set sb [expr {sin(2 * $pi * $tia::fb * $t)}]
+            set ip [expr {$tia::aw * $sw + $ab * $sb}]
+            set drift [expr {$run eq "tones" ? 0.0 : 2e-3 * exp(-$t / 0.5e-6)}]
+            lappend rows [list $t [expr {$g * $zw * $tia::aw * $sw + $zb * $ab * $sb + $drift}] [expr {$rin * $ip}] 0.9 0.9 $ip 1.2e-3]
+        }
+        wr [file join $dir tr_$run.tsv] $rows
+    }
+}
+proc figs {dir} {
+    set d [tia::deck {CORNER tt TEMP 27 VIEW sch LIB tt SEED 1 VDD 1.8} 0]
+    lassign [tia::figures $dir $d 0] out
+    return $out
+}
+# --- known ---
+set sd [file join $work known]
+synth $sd
+set out [figs $sd]
+set want [dict create tia_zt [expr {16.0 / sqrt(1.49)}] tia_bw 1.0 tia_zin_if 150.0 tia_zin_blk 150.0 \
+    tia_swing [expr {-20 * log10(0.95)}] tia_noise 5.0 tia_psr 40.0 tia_iq 1.2 tia_cm_settle 230.0]
+set wrong {}
+dict for {id w} $want {
+    set v [lindex [dict get $out $id] 0]
+    set tol [expr {$id eq "tia_cm_settle" ? 2.0 : 0.002 * abs($w)}]
+    if {![string is double -strict $v] || abs($v - $w) > $tol} { lappend wrong "$id [format %.6g $v] (want [format %.6g $w])" }
+}
+gate known [expr {![llength $wrong]}] "9 figures of a synthetic TIA against their known values[expr {[llength $wrong] ? ": [join $wrong {; }]" : ""}]"
+
+# --- the worst of the loads, both orders ---
+proc cmw_cases {} {
+    set wrong {}
+    foreach {items w} {
+        {{cmhi 300e-6 250e-9} {cm0 0 310e-9}} 310e-9
+        {{cm0 0 310e-9} {cmhi 300e-6 250e-9}} 310e-9
+        {{cmhi 300e-6 320e-9} {cm0 0 200e-9}} 320e-9
+        {{cm0 0 200e-9} {cmhi 300e-6 320e-9}} 320e-9
+    } {
+        set v [tia::cm_worst $items]
+        if {$v != $w} { lappend wrong "{$items}: $v (want $w)" }
+    }
+    return $wrong
+}
+set wrong [cmw_cases]
+gate cm_worst [expr {![llength $wrong]}] "the longer of two loads' settling times kept, in both orders[expr {[llength $wrong] ? ": [join $wrong {; }]" : ""}]"
+
+# --- one load just past the limit, the other inside (through the checker) ---
+lassign [tbl::spec::bound tia_cm_settle] op lim
+# the settling time is the last 2 ns sample past 1 %: tau = ts / ln(100), ts
+# one sample past the limit or one inside
+set tpast [expr {($lim + 3.0) * 1e-9 / log(100.0)}]
+set tin [expr {($lim - 3.0) * 1e-9 / log(100.0)}]
+set cdir [file join $work cm_past]
+file mkdir [file join $cdir meas]
+set pf [open [file join $cdir plan.tcl] w]; set mf [open [file join $cdir meas case.meas] w]
+set want {}
+foreach {case taus exp} [list hi_past [list $tpast $tin] FAIL lo_past [list $tin $tpast] FAIL both_in [list $tin $tin] PASS] {
+    synth [file join $work cm_$case] $taus
+    set v [lindex [dict get [figs [file join $work cm_$case]] tia_cm_settle] 0]
+    puts $pf "need tia_cm_settle $case 27 sch"
+    puts $mf "tia_cm_settle corner=$case temp=27 view=sch value=$v source=gate"
+    lappend want [list $case $exp $v]
+}
+close $pf; close $mf
+catch {exec tclsh [file join $root checks spec_check.tcl] -unmet [file join $root tests cases gate spec unmet_empty.tcl] [file join $cdir plan.tcl] [file join $cdir meas] 2>@1} out
+set wrong {}
+foreach w $want {
+    lassign $w case exp v
+    if {![regexp -line "^SPEC tia_cm_settle corner=$case temp=27 view=sch value=\\S+ \\S+ limit=\\S+ brief=\\S+ (PASS|FAIL)" $out -> vd]} { set vd none }
+    if {$vd ne $exp} { lappend wrong "$case ($v ns): $vd (want $exp)" }
+}
+gate cm_past [expr {![llength $wrong]}] "one load's step just past [set lim] ns (at the bench's load; with none), the other inside: FAIL; both inside: PASS[expr {[llength $wrong] ? ": [join $wrong {; }]" : ""}]"
+
+# --- every row over corners and seeds, one item past each side ---
+set adir [file join $work agg]
+file mkdir [file join $adir meas]
+set pf [open [file join $adir plan.tcl] w]; set mf [open [file join $adir meas case.meas] w]
+set want {}
+foreach id [tbl::spec::block_rows tia] {
+    lassign [tbl::spec::bound $id] op lim
+    set s [expr {$op in {< <=} ? 1 : -1}]
+    foreach v {sch pex} {
+        # the item past: a corner, or one seed; and a set all inside
+        foreach {case where} {c_ss ss s_7 7 none -} {
+            foreach side [expr {$case eq "none" ? {inside} : {past inside}}] {
+                set tag ${case}_$side
+                foreach {c t} {tt 27 ss 85 ff -40} {
+                    set past [expr {$side eq "past" && $where eq $c}]
+                    set x [expr {$past ? $lim + $s * 1e-3 : $lim - $s * (1e-3 + 0.01 * abs($lim))}]
+                    puts $pf "need $id ${tag}_$c $t $v"
+                    puts $mf "$id corner=${tag}_$c temp=$t view=$v value=$x source=gate"
+                    lappend want [list $id ${tag}_$c $t $v [expr {$past ? "FAIL" : "PASS"}]]
+                }
+                puts $pf "need $id ${tag}_mm 27 $v"
+                for {set k 1} {$k <= 10} {incr k} {
+                    set past [expr {$side eq "past" && $where eq $k}]
+                    set x [expr {$past ? $lim + $s * 1e-3 : $lim - $s * (1e-3 + 0.001 * $k * abs($lim))}]
+                    puts $mf "$id corner=${tag}_mm temp=27 view=$v value=$x source=gate seed=$k"
+                }
+                lappend want [list $id ${tag}_mm 27 $v [expr {$side eq "past" && [string is integer $where] ? "FAIL" : "PASS"}]]
+            }
+        }
+    }
+}
+close $pf; close $mf
+proc agg_run {checker} {
+    global adir root want
+    catch {exec tclsh $checker -unmet [file join $root tests cases gate spec unmet_empty.tcl] [file join $adir plan.tcl] [file join $adir meas] 2>@1} out
+    set wrong {}
+    foreach w $want {
+        lassign $w id c t v exp
+        if {![regexp -line "^SPEC $id corner=$c temp=$t view=$v value=\\S+ \\S+ limit=\\S+ brief=\\S+ (PASS|FAIL)" $out -> vd]} { set vd none }
+        if {$vd ne $exp} { lappend wrong "$id $c $v: $vd (want $exp)" }
+    }
+    return $wrong
+}
+set wrong [agg_run [file join $root checks spec_check.tcl]]
+gate agg [expr {![llength $wrong]}] "[llength $want] figures: each TIA row at 3 corners and 10 seeds, sch and pex; one corner or one seed 1e-3 past FAILs its figure alone, all inside PASS[expr {[llength $wrong] ? ": [join [lrange $wrong 0 5] {; }]" : ""}]"
+
+# --- bad input: each stops naming its cause ---
+set cases {
+    no_ac_sig  {file delete [file join $d ac_sig.tsv]}                      {ac_sig.tsv was not written}
+    nan_ac_sig {set fh [open [file join $d ac_sig.tsv] a]; puts $fh " 2e9 nan 0 2e9 1 0 2e9 1 0 2e9 -1 0"; close $fh} {not a finite number}
+    no_band    {set fh [open [file join $d noise.tsv] w]; puts $fh " 1e4 5e-12 1e4 8e-8"; close $fh} {no noise points}
+    no_iq      {set fh [open [file join $d op.txt] w]; puts $fh "idd 1e-3"; close $fh}  {supply current not in}
+    short_tran {set fh [open [file join $d tr_blk.tsv] w]; puts $fh " 0 0 0 0.9 0.9 0 1e-3"; puts $fh " 2e-9 0 0 0.9 0.9 0 1e-3"; close $fh} {not the window}
+}
+set wrong {}
+foreach {name plant cause} $cases {
+    set d [file join $work bad_$name]
+    synth $d
+    eval $plant
+    if {![catch {figs $d} m]} { lappend wrong "$name: measured, no stop"; continue }
+    if {[string first $cause $m] < 0} { lappend wrong "$name: stopped with '$m' (want '$cause')" }
+}
+gate bad [expr {![llength $wrong]}] "[expr {[llength $cases] / 3}] garbled run folders each stop tia::figures naming the cause[expr {[llength $wrong] ? ": [join $wrong {; }]" : ""}]"
+
+# --- planted: cm_worst keeps the shorter time ---
+set mut [file join $work tia_bench_cm_minmax.tcl]
+set from {if {$w eq "" || $ts > $w} { set w $ts }}
+if {[catch {plant::copy [file join $root bench tia tia_bench.tcl] [list $from {if {$w eq "" || $ts < $w} { set w $ts }}] $mut "gate_tia_cm_minmax: the shorter of the loads' settling times kept"} m]} {
+    set line "FAULT gate_tia_cm_minmax NOT caught (the planted copy could not be made: $m)"
+} else {
+    set ::ROOT $root
+    namespace eval tia {}
+    rename tia::cm_worst tia::cm_worst_good
+    # the planted copy's cm_worst alone (its other procs are the same text)
+    set fh [open $mut]; set text [read $fh]; close $fh
+    regexp {    proc cm_worst \{items\} \{.*?\n    \}\n} $text body
+    namespace eval tia $body
+    set mw [cmw_cases]
+    rename tia::cm_worst {}
+    rename tia::cm_worst_good tia::cm_worst
+    set line [expr {[llength $mw] ? "FAULT gate_tia_cm_minmax caught by gate_tia_cm_worst ([llength $mw] of 4 cases wrong)" : "FAULT gate_tia_cm_minmax NOT caught"}]
+}
+set fh [open [file join $root build fault gate_tia_cm_minmax.fault] w]; puts $fh $line; close $fh
+puts $line
+exit [expr {$nbad ? 1 : 0}]

@@ -43,7 +43,8 @@ may touch.
                    bench/nis_gm/  the transconductor (nis_dc, nis_ac, nis_tran, nis_xcheck)
                    bench/lo/      the LO path (lo_bench, lo_meas)
                    bench/ctrl/    the register and the DACs (ctrl_reg_check, ctrl_dac_check, ctrl_supp)
-                   bench/tia/     the TIA's common-mode loop (tia_cm_step)
+                   bench/tia/     the TIA as a block (tia_bench, tb_tia: its own rows) and its
+                                  common-mode loop's step (tia_cm_step)
                    bench/rx/      the receiver end to end (rx_bench, rx_fit, rx_settle, rx_warm;
                                   ref/: the 10 us references)
     flow/        the steps from sources to views: netlists from the word format
@@ -184,6 +185,24 @@ against `cells/rx_top.spice`, to which `flow/layout_check.tcl` appends every
 n-well pockets so that vsslo and vssd are not the substrate, which is vssa;
 the n-tap rings of all deep n-well pockets have contacts on all four sides,
 nwell.4; 1833 x 935 um = 1.713 mm2 with the TIA of revision B, 47-68 s on one core).
+
+## The TIA as a block (issue 33)
+
+The TIA has its own specification, `spec/table_tia.tcl` (read with
+`spec/table.tcl`, in the same form): nine rows, each limit derived from the
+receiver's rows with the derivation written beside it (the brief has no
+figure for the TIA). `bench/tia/tia_bench.tcl` measures them on
+`cells/tia.spice` alone or on its extracted netlist (VIEW=pex), one deck a
+point (`bench/tia/tb_tia.spice`: .noise, .op, three .ac, the transients), with
+the mixer and nis_gm as a TIA input sees them at its inputs (derived in the
+driver's header) and a second route for every figure. `make tia-test` (in
+make test) runs the CI corners and 10 tt_mm seeds on both views;
+`make tia-long` (in make) every corner and 50 seeds. `make gate-tia` holds the
+measurement to a synthetic TIA whose figures are known and to cases just past
+each limit; `make tia-xfault` plants errors in the reported figures that the
+second routes must catch; `make tia-noise.tt.27` splits the noise per device.
+What passes and what fails, and why: `docs/tia.md`; the failing rows are on
+the unmet list.
 
 ## The receiver end to end
 

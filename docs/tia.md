@@ -7,9 +7,8 @@ revision B, issue 31), the loop's model and its measured step, its cost, and
 what is open. The way there (revision A of the loop, the comparison with it)
 is in the dated note `docs/notes/2026-12-18-tia-cm-loop.md`.
 
-The TIA has no specification of its own yet: its figures are the receiver's
-(`docs/rx.md`, `docs/datasheet.md`). Issue 33 gives it its own
-specification and block bench.
+Since issue 33 the TIA has its own specification (`spec/table_tia.tcl`) and
+block bench (`bench/tia/tia_bench.tcl`): below, "Its own specification".
 
 ## Circuit
 
@@ -41,13 +40,10 @@ specification and block bench.
 - Pins: inp, inn current inputs (virtual grounds, 0.9 V); outp, outn
   differential voltage output (CM 0.9 V); vdda, vssa.
 
-The header of `cells/tia.spice` also gives the linear-mode gain, the blocker
-figures (gss_drop, supp_blk), a TIA-alone blocker bench and the supply
-rejection. Those figures were measured on 2026-12-16 (rx_bench runs at the
-tt 27 word vc=35, and the TIA-alone bench), with the input common-mode loop
-of revision A, and the header has not been brought up to revision B; they
-are not repeated here as current. The receiver's figures with revision B are
-in `docs/datasheet.md` and `docs/rx.md`.
+Until issue 33 the header of `cells/tia.spice` also gave the linear-mode
+gain, blocker figures and the supply rejection of revision A's loop
+(measured 2026-12-16); issue 33 took them out. The receiver's figures with
+revision B are in `docs/datasheet.md` and `docs/rx.md`, the TIA's own below.
 
 ## The input common-mode loop
 
@@ -183,8 +179,10 @@ that must get cases wrong (`mk/tia.mk`; one of make test's fault targets).
 
 ### Against issue 31's 0.3 us
 
-The 0.3 us to 1 % is issue 31's target, not a row of `spec/table.tcl`.
-Against it:
+The 0.3 us to 1 % was issue 31's target; since issue 33 it is the row
+tia_cm_settle of the TIA's own specification, measured by the block bench
+with the source's 2 kohm at each input (below), which this bench (2 pF only)
+leaves out. Against the target, on this bench:
 
 - Loads 0 .. +300 uA per input (where the receiver works at the CI corners:
   about +130 uA nonlinear and +270 uA linear with the blocker at tt 27, up to
@@ -219,22 +217,145 @@ The comparison with revision A is in `docs/notes/2026-12-18-tia-cm-loop.md`.
 Area: `layout/tia.tcl`; rx_top's bounding box is the area row of
 `docs/datasheet.md` (and `docs/rx.md`).
 
+
+## Its own specification (issue 33)
+
+`spec/table_tia.tcl` holds nine rows in the form of `spec/table.tcl` (read
+with it: `block tia`, no brief figure, `from` the receiver's rows and
+`derive` the derivation). The numbers the derivations share, at tt 27:
+G_front = 1.90 mS, the receiver's conversion from the generator's EMF to the
+TIA's input current at the wanted IF (gain_lin 28.09 dB of the clean-clone
+make test of 32fd697 less 20 log10 of this bench's 13.36 kohm); the 0 dBm
+blocker's IF current 0.55 mA peak (0.886 V peak of blocker at the I output in
+that run's linear SIR run with the blocker, over 1.68 kohm at 10 MHz); the
+source's 2 kohm // 2 pF per input.
+
+| row | limit | from | why (spec/table_tia.tcl says it whole) |
+|---|---|---|---|
+| tia_cm_settle | <= 300 ns | supp_blk, gss_drop | the SIR runs fit from 0.7 us after a cold start; the loop settles the change of nis_gm's draw within half of it |
+| tia_zt | >= 9.4 kohm | gain_lin | 25 dB over G_front |
+| tia_bw | >= 0.7 MHz | gain_lin | the wanted IF inside the -3 dB band |
+| tia_zin_if | <= 237 ohm | gain_lin | at most 0.5 dB of the mixer's current lost to the source's 4.0 kohm |
+| tia_zin_blk | <= 230 ohm | supp_blk | the same at 10 MHz (3.88 kohm): the blocker's voltage across nis_gm's outputs |
+| tia_swing | <= 0.5 dB | supp_blk, gss_drop | the wanted's drop under the blocker's IF current, the same 0.5 dB share |
+| tia_noise | <= 4.35 pA/rtHz | nf_gm, gain_lin | adds at most 1 dB to nis_gm's noise at its 8 dB limit, both sidebands folded |
+| tia_psr | >= 36 dB | asup_rej | half of the 30 dB's output amplitude |
+| tia_iq | <= 1.25 mA | i_rf | (10 mA - nis_gm's 7.49 mA at ff -40) / 2 |
+
+## The block bench
+
+`bench/tia/tb_tia.spice`, driver `bench/tia/tia_bench.tcl` (make targets in
+`mk/tia.mk`): one ngspice run a point, so that the small-signal and the
+transient routes see the same mismatch sample and the kit is read once:
+.noise (the source resistors noiseless), .op, .ac of the differential drive,
+of vdda and of the common mode, then the transients (the common-mode step at
+the bench's load and with none; small tones at 0.7 and 10 MHz; the blocker's
+current with the wanted and with it reversed; at the cross-check points the
+blocker alone, a small differential step and the supply tone). Tones rise
+over 0.3 us (a raised cosine): a tone switched on at once left a transient
+through the IF pole in the fit window, which read as 0.02-0.05 dB of drop.
+
+The source and load at the pins, as the receiver sees them (the driver's
+header gives the runs):
+
+- 2 kohm per input to vdda/2: nis_gm's output resistance is 0.99 kohm per side
+  at tt 27 (an AC current into its outputs through the static mixer switches,
+  on the nis-ac deck, 2026-12-18), and under 25 % 4-phase switching each TIA
+  input is connected to a nis_gm output half of the time;
+- 2 pF per input: nis_gm's output capacitance (0.6 pF per side, same run)
+  and the switches';
+- 300 uA drawn out of each input: nis_gm's net DC draw, the top of the
+  range the receiver works in at the CI corners;
+- 1 pF per output: the receiver's benches leave the IF outputs open.
+
+## Figures
+
+Make test's points: the three CI corners and 10 seeds at tt_mm 27, on the
+schematic and at VIEW=pex. Run: `make tia-test` in a working clone of this
+issue's tree, 2026-12-18 (3 jobs; a schematic point 12-18 s of one core, a
+pex point 50-58 s). The worst record of each; FAIL where the limit is not met.
+
+| row | tt 27 sch / pex | ss 85 sch / pex | ff -40 sch / pex | tt_mm 27 (10 seeds) sch / pex | limit |
+|---|---|---|---|---|---|
+| tia_cm_settle (ns) | 248 / 270 | **340** / 282 | 172 / 230 | 262 / 274 | <= 300 |
+| tia_zt (kohm) | 13.36 / 13.45 | 13.54 / 13.62 | 13.22 / 13.31 | 13.33 / 13.36 | >= 9.4 |
+| tia_bw (MHz) | 1.058 / 0.966 | 1.058 / 0.968 | 1.055 / 0.963 | 1.045 / 0.963 | >= 0.7 |
+| tia_zin_if (ohm) | 121.7 / 200.9 | 159.2 / **241.6** | 91.7 / 168.1 | 123.6 / 203.0 | <= 237 |
+| tia_zin_blk (ohm) | 229.5 / **308.5** | **262.7** / **311.1** | 181.9 / **278.6** | **235.7** / **310.5** | <= 230 |
+| tia_swing (dB) | 0.296 / 0.152 | 0.383 / 0.207 | 0.182 / 0.107 | 0.308 / 0.164 | <= 0.5 |
+| tia_noise (pA/rtHz) | **9.06** / **9.35** | **10.0** / **10.3** | **8.22** / **8.46** | **9.21** / **9.60** | <= 4.35 |
+| tia_psr (dB) | 264 / 50.0 | 282 / 45.5 | 293 / 52.6 | **33.4** / **30.9** | >= 36 |
+| tia_iq (mA) | **1.43** / **1.42** | **1.36** / **1.35** | **1.47** / **1.47** | **1.44** / **1.43** | <= 1.25 |
+
+tia_psr over 200 dB at the schematic's nominal corners is the solver's floor:
+without mismatch the two halves are the same and the differential output does
+not move (the record says floor=solver). The failing figures (bold) are on the
+unmet list under issue 26, which redesigns the TIA. Why they fail:
+
+- Noise, about twice the limit everywhere. `make tia-noise.tt.27`
+  (analysis/tia_noise.tcl, 2026-12-18) at 0.7 MHz: the input CM loop's
+  class-AB sources XMSP1/2 39 % of the output noise power, the op-amp's input
+  pair XM1/2 24 %, the loop's sinks XMS1/2 22 % (mostly 1/f), the first-stage
+  loads 8 %, the sinks' degeneration 5 %, Rf 1.4 %. The loop's sources and
+  sinks put their drain noise straight into the inputs.
+- Supply current, 0.1-0.2 mA over the share: 0.6 mA of it is what the inputs
+  pass on to nis_gm at the bench's 300 uA per input; the rest the op-amp's
+  class-AB output stages and the loop.
+- Input impedance at 10 MHz: the op-amp's loop gain there is small and Cin
+  holds the inputs; the extraction adds resistance in series with Cin and
+  the feedback nets (+48 to +97 ohm at pex). At the wanted IF the same at ss 85 pex.
+- Common-mode settling at ss 85 (schematic): with the source's 2 kohm the
+  loop's response rings near the 1 % level and settles in 340 ns.
+- Supply rejection over mismatch: the halves' mismatch turns vdda's common-mode
+  path into a differential output (33.4 dB at the worst of 10 seeds); at pex
+  the layout's own asymmetry gives 45-53 dB without mismatch.
+
+## Second routes
+
+Every figure has a second route, judged with the tolerance in
+`bench/tia/plan_test.tcl` (the plan, where it lives). The largest gaps over
+the 26 points of the run above, and what the tolerance still catches:
+
+| row | second route | largest gap | tolerance |
+|---|---|---|---|
+| tia_zt | small tones in a transient | 0.04 % | 0.5 % |
+| tia_zin_if, tia_zin_blk | the same tones | 0.15 %, 0.14 % | 1 % |
+| tia_bw | 0.35 / the 10-90 % rise of a small step (one pole) | 2.6 % | 5 % |
+| tia_iq | the mean supply current of the tones' transient | 0.001 % | 0.5 % |
+| tia_noise | the output density over \|Zt\| of the .ac run | 0.003 % | 1 % |
+| tia_swing | the run with the wanted less the blocker alone, over the .ac's Zt | 3.3 % | 5 % |
+| tia_cm_settle | the step response computed from the .ac of the input common mode (exact integration of Re Z(w) sin(wt)/w) | 21.6 %, 48 ns (pex seeds) | 25 % |
+| tia_psr | a 10 mV supply tone in a transient (pex and tt_mm only) | 0.11 dB | 0.5 dB |
+
+The common-mode step's gap: at pex with mismatch the response rings at about
+15 MHz near the 1 % level, and the 50 uA step rings about 30 % more than the
+small-signal response, so one route counts a lobe past 1 % that the other
+does not (272 against 224 ns at seed 3, 270 against 222 at seed 8). A factor of 2 is still caught, and
+the settling measure itself is held to synthetic traces (`make
+tia-cm-selftest`, `make gate-tia`). The noise route shares .noise's output
+spectrum, so it catches the gain and the band's handling, not the noise
+sources; ngspice has no device noise in a transient.
+
+`make tia-xfault` plants one error in each figure (the transimpedance
+halved, the two input impedances swapped, the bandwidth doubled, the drop's
+sense reversed, the noise doubled, the current halved, the settling doubled,
+the supply rejection's sense reversed: copies of the driver, each saying so in
+its first line), re-measures make test's tt 27 point and first seed with each
+copy and must see the row's XCHECK fail: all eight caught in the run above.
+`make gate-tia` holds the measurement to a synthetic TIA whose nine figures
+are known (within 0.2 %), the worst of the two loads in both orders, one load
+just past the limit, every row over 3 corners and 10 seeds with one item just
+past each side, and five garbled run folders that must stop it.
+
 ## What is open
 
-- No specification of its own: the common-mode step settling, the
-  transimpedance and its bandwidth, the input impedance, the output swing with
-  the blocker, the noise, the supply rejection and the quiescent current of the
-  TIA are not rows of `spec/table.tcl`. Issue 33 writes them, with a block
-  bench on both views, corners and mismatch. Until then the TIA is judged only
-  through the receiver's rows.
-- Settling past 0.3 us at the load range's edges: -300 uA (293-460 ns, 14 of
-  15 corners over) and +500 uA (327-712 ns; at ss the step past +500 uA runs
-  out of range); ss -40 at 1.71 V is over at -100 and +400 uA too. The
-  receiver does not work there at the CI corners; whether a limit should cover
-  those loads is issue 33's to settle.
-- The model leaves out the PMOS path's mirror pole and the output CMFB: it
-  gives a 6 mV peak where 25 mV is measured.
-- The gain, blocker and supply-rejection figures in the header of
-  `cells/tia.spice` are of revision A (see Circuit); the TIA has no
-  figures of its own measured with revision B beyond the common-mode step
-  above (issue 33's block bench).
+- The failing rows above (issue 26, the TIA's redesign): noise, supply
+  current, the input impedance at 10 MHz (and at 0.7 MHz at ss 85 pex), the
+  common-mode settling at ss 85, the supply rejection over mismatch.
+- The limits' shared numbers (G_front, the blocker's current, nis_gm's
+  current) are of the cells as they are: a redesign of nis_gm or the mixer
+  moves them, and the derivation then says what the TIA must do.
+- Settling past 0.3 us on the 2 pF bench at the load range's edges (-300 uA,
+  +500 uA): the receiver does not work there at the CI corners.
+- The model of the loop leaves out the PMOS path's mirror pole and the output
+  CMFB: it gives a 6 mV peak where 25 mV is measured.
