@@ -9,7 +9,9 @@
 #             wanted under the blocker with a slow drift the blocker's onset
 #             leaves, common-mode steps of 50 and 40 ns time constants): within 0.2 % (the settling time within one 2 ns sample)
 #   cm_worst  the worst of the two loads' settling times (tia::cm_worst) on
-#             unequal items, in both orders: the longer counts
+#             unequal items, in both orders: the longer counts; and the
+#             output's peak (tia::peak, printed beside tia_swing): the
+#             largest magnitude of either sign, in both orders
 #   cm_past   the synthetic point with one load's step slowed just past the
 #             limit (each load in turn, the other inside): the bench's record
 #             FAILs tia_cm_settle; both inside: PASS
@@ -128,7 +130,18 @@ proc cmw_cases {} {
     return $wrong
 }
 set wrong [cmw_cases]
-gate cm_worst [expr {![llength $wrong]}] "the longer of two loads' settling times kept, in both orders[expr {[llength $wrong] ? ": [join $wrong {; }]" : ""}]"
+# the output's peak (printed in the tia_swing record as out_pk): the largest
+# magnitude whichever sign, in both orders
+foreach {rows w} {
+    {{0 0.1} {1 -0.7} {2 0.5}} 0.7
+    {{0 0.5} {1 -0.7} {2 0.1}} 0.7
+    {{0 -0.2} {1 0.6} {2 -0.3}} 0.6
+    {{0 -0.3} {1 0.6} {2 -0.2}} 0.6
+} {
+    set v [tia::peak $rows]
+    if {$v != $w} { lappend wrong "peak of {$rows}: $v (want $w)" }
+}
+gate cm_worst [expr {![llength $wrong]}] "the longer of two loads' settling times kept, and the output's largest magnitude, in both orders[expr {[llength $wrong] ? ": [join $wrong {; }]" : ""}]"
 
 # --- one load just past the limit, the other inside (through the checker) ---
 lassign [tbl::spec::bound tia_cm_settle] op lim

@@ -4,7 +4,7 @@ foreach f {corner view len setting nonconv missing} { fault badin_$f }
 # the unmet list's own rules (checks/unmet_test.tcl)
 foreach f {fail_unlisted listed_passes fault_caught bad_row no_field no_plan no_fault listed_twice bad_value unknown_field cell_printed cell_built out_of_reach attempts_bad analysis_bad release release_oor release_cell release_bad} { fault unmet_$f }
 # spec/ held against the brief and make: the planted errors (faults/spec_fault.tcl)
-foreach f {gain_52 gain_op blocker_1mhz plan_corner lo_supply mc_count warm_short warm_fault warm_file nl_window tia_blocker tia_mc tia_pex} { fault spec_$f }
+foreach f {gain_52 gain_op blocker_1mhz plan_corner lo_supply mc_count warm_short warm_fault warm_file nl_window tia_blocker tia_band tia_mc tia_pex} { fault spec_$f }
 fault gate_spec_minmax
 # a comment naming a make target that does not exist (checks/targets_test.tcl)
 fault targets_missing

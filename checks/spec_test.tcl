@@ -22,7 +22,9 @@
 #              edges, the LO bench's range, the S11 sweeps
 #   tones      the 10 mV 1 MHz supply tones of the supply benches
 #   tia        the TIA bench's stimulus (wanted and blocker IF, the supply
-#              tone) with the brief's, its CM loads, its rows with spec's
+#              tone) with the brief's, its CM loads, its rows with spec's, and
+#              every number a TIA row's definition names (step, loads, tones,
+#              the blocker's current, the noise band) with the bench's
 #   corners    spec's CI corners (conv::ci_pvt) with make's NIS_TEST_PVT,
 #              LO_TEST_PVT, PEX_CI, RX_TEST_PVT, TIA_TEST_PVT; each corner's supply
 #              (conv::vdd) with LO_TEST_PVT and bench::settings' default
@@ -206,6 +208,24 @@ if {[catch {
     } else { res "tia supply tone" 0 "the supply tone not in the brief" }
     res "tia cm loads" [expr {[llength $tia::cmloads] == 2 && [lindex $tia::cmloads 0] == 0 && [near [lindex $tia::cmloads 1] [dict get $tia::src LOAD]]}] "tia_bench cmloads {$tia::cmloads}, the bench's LOAD [dict get $tia::src LOAD]"
     res "tia rows" [expr {[lsort $tia::rows] eq [lsort [spec::block_rows tia]]}] "tia_bench measures {$tia::rows}, spec/table_tia.tcl has {[spec::block_rows tia]}"
+    # the numbers each row's definition names, against the bench's
+    proc tdef {id} { dict get $::spec::R($id) def }
+    foreach {what id re scale want} [list \
+        "step"           tia_cm_settle {a step of ([0-9.]+) uA}                  1e-6 $tia::step \
+        "cm load"        tia_cm_settle {the DC loads 0 and ([0-9.]+) uA}         1e-6 [lindex $tia::cmloads end] \
+        "zt frequency"   tia_zt        {at the wanted IF, ([0-9.]+) MHz}          1e6  $tia::fw \
+        "zin frequency"  tia_zin_if    {at the wanted IF, ([0-9.]+) MHz}          1e6  $tia::fw \
+        "zin blocker"    tia_zin_blk   {at the blocker's IF, ([0-9.]+) MHz}       1e6  $tia::fb \
+        "swing wanted"   tia_swing     {\(([0-9.]+) uA peak at [0-9.]+ MHz\)}     1e-6 $tia::aw \
+        "swing blocker"  tia_swing     {I_blk = ([0-9.]+) mA peak}               1e-3 $tia::ib \
+        "swing blocker f" tia_swing    {mA peak at ([0-9.]+) MHz}                1e6  $tia::fb \
+        "noise band low"  tia_noise    {IF band ([0-9.]+)-[0-9.]+ MHz}           1e6  [lindex $tia::band 0] \
+        "noise band high" tia_noise    {IF band [0-9.]+-([0-9.]+) MHz}           1e6  [lindex $tia::band 1] \
+        "psr frequency"  tia_psr       {a tone on vdda at ([0-9.]+) MHz}          1e6  $tia::fs \
+        "iq load"        tia_iq        {\(([0-9.]+) uA drawn out of each input}  1e-6 [dict get $tia::src LOAD]] {
+        if {![regexp $re [tdef $id] -> x]} { res "tia def $what" 0 "'$re' not in $id's definition"; continue }
+        res "tia def $what" [near [expr {$x * $scale}] $want] "$id's definition $x, tia_bench [format %g $want]"
+    }
 }
 
 # --- 5. corners and supplies ---

@@ -16,6 +16,7 @@
 #                 period of the 0.7 MHz wanted (1.42857 us); the bench follows the
 #                 convention, so only the whole-period rule can catch it
 #   tia_blocker   bench/tia/tia_bench.tcl: the TIA bench's blocker at 1 MHz, not 10
+#   tia_band      bench/tia/tia_bench.tcl: the noise band to 2 MHz, its row says 1.4
 #   tia_mc        mk/tia.mk: 9 TIA mismatch seeds in make test, not 10
 #   tia_pex       bench/tia/plan_test.tcl: the TIA's CI corners at the schematic only
 # The unmodified copy must pass (else every case is void). Writes
@@ -74,6 +75,7 @@ foreach {name file from to} {
     warm_fault   faults/rx_fault.tcl   {CELLDIR=$dir RXNAME=$p WARM=0]}  {CELLDIR=$dir RXNAME=$p WARM=fault]}
     nl_window    spec/conventions.tcl  {short_twin_nl 1.4286}  {short_twin_nl 1.428}
     tia_blocker  bench/tia/tia_bench.tcl {variable fb 10000000.0}  {variable fb 1000000.0}
+    tia_band     bench/tia/tia_bench.tcl {variable band {0.35e6 1.4e6}}  {variable band {0.35e6 2.0e6}}
     tia_mc       mk/tia.mk             {TIA_TEST_MC  := $(shell seq 1 10)}  {TIA_TEST_MC  := $(shell seq 1 9)}
     tia_pex      bench/tia/plan_test.tcl {foreach {c t} {tt 27 ss 85 ff -40} { need $id $c $t $v tia_bench }}  {foreach {c t} {tt 27 ss 85 ff -40} { if {$v eq "sch"} { need $id $c $t $v tia_bench } }}
 } {

@@ -33,6 +33,8 @@
 #                        at sch: 2.5 min for 3 seeds x 2 ports), with the nonlinear word rx-write.<c>.<t>.nl
 #                        (make test runs it for rx-gate anyway) wrote through
 #                        rx_top's register at sch
+#   tia-pex.<c>.<t>      the TIA's own rows at pex (mk/tia.mk, issue 33), and
+#                        tia-pex-mc.<k> over TIA_TEST_MC mismatch seeds at tt_mm 27
 # Measured on this machine (2026-12-16, 8 cores shared with other jobs, so
 # upper bounds for the 2-core CI): see docs/pex.md for the table.
 #

@@ -11,12 +11,13 @@
 #   TIA line per figure. Figures that cannot be measured stop the run with
 #   the cause; nothing is written as a pass.
 #
-# The source and load at the TIA's pins (bench/tia/tb_tia_ac.spice,
-# tb_tia_tran.spice) stand for what the receiver puts there:
+# The source and load at the TIA's pins (bench/tia/tb_tia.spice) stand for
+# what the receiver puts there:
 #   RSRC 2 kohm per input, to VCMR = vdda/2: nis_gm's output resistance is
 #     0.99 kohm per side at tt 27 (differential 1.98 kohm, flat to 10 MHz
 #     within 2 %: an AC current into nis_gm's outputs through the static
-#     mixer switches, the nis-ac bench's deck, linear mode, 2026-12-18); under
+#     mixer switches, on a hand-edited copy of the nis-ac deck, linear mode,
+#     2026-12-18, not committed: docs/notes/2026-12-18-tia-block.md); under
 #     4-phase 25 % switching each TIA input is connected to one nis_gm output
 #     or the other half of the time, so the conductance it sees averages to
 #     half: 2 kohm.
@@ -33,12 +34,13 @@
 # The stimulus: the wanted IF FW = 0.7 MHz (the brief's LO+0.7 MHz), the
 # blocker's IF FB = 10 MHz (10 MHz below the LO), the supply tone 1 MHz; the
 # blocker current IB = 0.55 mA peak into inp and out of inn: the tt 27 linear
-# SIR run with the 0 dBm blocker (make test, rx-sir) put 0.886 V peak of
-# blocker on the differential I output, over this bench's 1.68 kohm at 10 MHz.
+# SIR run with the 0 dBm blocker (the clean-clone make test of 32fd697, its
+# run tt_27_sch_lin_0) put 0.886 V peak of blocker on the differential I
+# output, over this bench's 1.68 kohm at 10 MHz.
 set ::ROOT [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $::ROOT bench bench.tcl]
 source [file join $::ROOT bench rx rx_fit.tcl]
-# tia_cm_step.tcl's settling measure (tia::settle below is it)
+# tia_cm_step.tcl's settling measure (its proc settle)
 source [file join $::ROOT bench tia tia_cm_step.tcl]
 
 namespace eval tia {
@@ -85,7 +87,7 @@ namespace eval tia {
         }
         error "measurement: $f Hz past the table's last point"
     }
-    # the small-signal figures of one tb_tia_ac run
+    # the small-signal figures of one tb_tia run
     proc ac_figs {dir} {
         variable fw; variable fb; variable fs; variable band
         set sig [bench::table [file join $dir ac_sig.tsv]]
@@ -215,6 +217,13 @@ namespace eval tia {
         }
         return $o
     }
+    # the largest magnitude of {t x} rows, either sign (the output's peak)
+    proc peak {rows} {
+        set p ""
+        foreach r $rows { set x [expr {abs([lindex $r 1])}]; if {$p eq "" || $x > $p} { set p $x } }
+        if {$p eq ""} { error "measurement: no samples for the peak" }
+        return $p
+    }
     proc mean {rows} {
         set s 0.0; foreach r $rows { set s [expr {$s + [lindex $r 1]}] }
         return [expr {$s / [llength $rows]}]
@@ -307,8 +316,7 @@ namespace eval tia {
         set fp [rxfit::fit [col $r 5 $w0 $w1] $tb]
         set zt_b [expr {[dict get [rxfit::fit [half $r [tr $dir blkm] $w0 $w1] $tb] amp $fw] / [dict get $fp amp $fw]}]
         set swing [expr {20 * log10($zt_tr / $zt_b)}]
-        set vpk 0.0
-        foreach x [col $r 1 $w0 $w1] { set vpk [expr {max($vpk, abs([lindex $x 1]))}] }
+        set vpk [peak [col $r 1 $w0 $w1]]
         dict set out tia_swing [list $swing "ib=[expr {$ib * 1e3}]mA out_pk=[format %.3f $vpk]V zt_blk=[format %.1f $zt_b] zt_noblk=[format %.1f $zt_tr]"]
         dict set out tia_zt [list [expr {[dict get $a zt] / 1e3}] "f=[expr {$fw / 1e6}]MHz zt_lowf=[format %.3f [expr {[dict get $a zt0] / 1e3}]]k"]
         dict set out tia_bw [list [expr {[dict get $a bw] / 1e6}] ""]

@@ -126,6 +126,12 @@ of each view; the difference is pex minus sch.
 supp_blk, gss_drop and gain_lin have no pex figure. They are value=missing
 on the unmet list (issue 21).
 
+The TIA's own rows (issue 33) run at pex too, at the CI corners and over 10
+mismatch seeds (`make tia-test`: tia-pex.<c>.<t> and tia-pex-mc.<k> in
+`mk/tia.mk`); their figures beside the schematic's are in `docs/tia.md`
+("Figures") and the datasheet's TIA section. The extraction costs the TIA's
+input impedance most: +48 to +97 ohm at 10 MHz, +42 to +82 ohm at 0.7 MHz.
+
 What the layout costs, row by row:
 
 - **s11** (+4.2-4.6 dB; still 2 dB inside the limit). The extracted
