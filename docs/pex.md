@@ -130,7 +130,7 @@ The TIA's own rows (issue 33) run at pex too, at the CI corners and over 10
 mismatch seeds (`make tia-test`: tia-pex.<c>.<t> and tia-pex-mc.<k> in
 `mk/tia.mk`); their figures beside the schematic's are in `docs/tia.md`
 ("Figures") and the datasheet's TIA section. The extraction costs the TIA's
-input impedance most: +48 to +97 ohm at 10 MHz, +42 to +82 ohm at 0.7 MHz.
+input impedance most: +48 to +97 ohm at 10 MHz, +76 to +82 ohm at 0.7 MHz.
 
 What the layout costs, row by row:
 
