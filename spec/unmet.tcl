@@ -183,3 +183,92 @@ figure tia_cm_settle corner ss temp 85 view sch value 340 issue 26 \
 figure tia_psr corner tt_mm temp 27 view sch value 33.4 issue 26 \
     reason {vdda reaches the differential output through the mismatch of the two halves (the class-AB sources' gate psrc and the bias currents follow vdda at DC); worst of 10 seeds (seed 2), 272 dB at the nominal corners}
 figure tia_psr corner tt_mm temp 27 view pex value 30.9 issue 26 reason {as at the schematic, and the layout's own asymmetry (45-53 dB at the nominal corners); worst of 10 seeds}
+
+# --- the TIA's rows at make's other corners (bench/tia/plan_long.tcl: every
+# corner and temperature, both views; its 50 tt_mm seeds are make test's keys,
+# listed above): make tia-long in a working clone of the issue-33 tree,
+# 2026-12-18 (docs/tia.md, "make (long)"). The same causes as at the CI
+# corners; the sf corners are the worst for the input impedance, the drop
+# under the blocker and the supply rejection at pex. Issue 26 redesigns the
+# TIA. Each line: row corner temp view value ---
+foreach {row c t v x} {
+    tia_zin_if sf -40 sch 254.2
+    tia_zin_if sf -40 pex 359.6
+    tia_zin_if sf 27 pex 309.1
+    tia_zin_if sf 85 pex 279.1
+    tia_zin_blk tt 85 sch 250.8
+    tia_zin_blk ss 27 sch 244.2
+    tia_zin_blk ff 85 sch 236.8
+    tia_zin_blk sf 27 sch 231.6
+    tia_zin_blk sf 85 sch 244.5
+    tia_zin_blk fs 27 sch 230.7
+    tia_zin_blk fs 85 sch 254.6
+    tia_zin_blk tt -40 pex 288.6
+    tia_zin_blk tt 85 pex 316.2
+    tia_zin_blk ss -40 pex 291.4
+    tia_zin_blk ss 27 pex 306.1
+    tia_zin_blk ff 27 pex 303.6
+    tia_zin_blk ff 85 pex 315.1
+    tia_zin_blk sf -40 pex 263.2
+    tia_zin_blk sf 27 pex 277.7
+    tia_zin_blk sf 85 pex 290.8
+    tia_zin_blk fs -40 pex 293.5
+    tia_zin_blk fs 27 pex 316.4
+    tia_zin_blk fs 85 pex 323.2
+    tia_swing sf -40 sch 0.504
+    tia_swing sf 27 sch 0.5042
+    tia_noise tt -40 sch 8.196
+    tia_noise tt 85 sch 9.884
+    tia_noise ss -40 sch 8.217
+    tia_noise ss 27 sch 9.129
+    tia_noise ff 27 sch 9.048
+    tia_noise ff 85 sch 9.823
+    tia_noise sf -40 sch 8.482
+    tia_noise sf 27 sch 9.222
+    tia_noise sf 85 sch 9.948
+    tia_noise fs -40 sch 8.219
+    tia_noise fs 27 sch 9.093
+    tia_noise fs 85 sch 9.927
+    tia_noise tt -40 pex 8.431
+    tia_noise tt 85 pex 10.21
+    tia_noise ss -40 pex 8.451
+    tia_noise ss 27 pex 9.419
+    tia_noise ff 27 pex 9.329
+    tia_noise ff 85 pex 10.14
+    tia_noise sf -40 pex 8.78
+    tia_noise sf 27 pex 9.537
+    tia_noise sf 85 pex 10.29
+    tia_noise fs -40 pex 8.461
+    tia_noise fs 27 pex 9.385
+    tia_noise fs 85 pex 10.26
+    tia_psr sf -40 pex 26.56
+    tia_psr sf 27 pex 30.88
+    tia_psr sf 85 pex 35.58
+    tia_iq tt -40 sch 1.405
+    tia_iq tt 85 sch 1.444
+    tia_iq ss -40 sch 1.325
+    tia_iq ss 27 sch 1.342
+    tia_iq ff 27 sch 1.5
+    tia_iq ff 85 sch 1.523
+    tia_iq sf -40 sch 1.406
+    tia_iq sf 27 sch 1.433
+    tia_iq sf 85 sch 1.456
+    tia_iq fs -40 sch 1.402
+    tia_iq fs 27 sch 1.415
+    tia_iq fs 85 sch 1.43
+    tia_iq tt -40 pex 1.396
+    tia_iq tt 85 pex 1.435
+    tia_iq ss -40 pex 1.313
+    tia_iq ss 27 pex 1.33
+    tia_iq ff 27 pex 1.494
+    tia_iq ff 85 pex 1.517
+    tia_iq sf -40 pex 1.4
+    tia_iq sf 27 pex 1.427
+    tia_iq sf 85 pex 1.45
+    tia_iq fs -40 pex 1.39
+    tia_iq fs 27 pex 1.404
+    tia_iq fs 85 pex 1.418
+} {
+    figure $row corner $c temp $t view $v value $x issue 26 \
+        reason {make's corners (make tia-long): as at the CI corners, docs/tia.md "make (long)"}
+}

@@ -310,6 +310,31 @@ unmet list under issue 26, which redesigns the TIA. Why they fail:
   path into a differential output (33.4 dB at the worst of 10 seeds); at pex
   the layout's own asymmetry gives 45-53 dB without mismatch.
 
+### make (long)
+
+`make tia-long`, the plan of make (every corner and temperature, each at its
+corner's supply, and 50 tt_mm seeds, on both views; the second routes at the
+CI corners and the seeds), run alone in a working clone of this issue's tree
+on 2026-12-18: 130 points in 14 min on 6 cores. The rest of make was not
+run. Per row, the range over the 15 corners, the worst corner, the corners
+that fail, and the worst of the 50 seeds:
+
+| row | sch: 15 corners (worst) | fails at | pex: 15 corners (worst) | fails at | tt_mm 50 seeds sch / pex |
+|---|---|---|---|---|---|
+| tia_cm_settle (ns) | 172-340 (ss 85) | ss 85 | 208-292 (ss 27) | none | 262 / 274 |
+| tia_zt (kohm) | 13.81-12.74 (sf -40) | none | 13.86-12.80 (sf -40) | none | 13.28 / 13.36 |
+| tia_bw (MHz) | 1.105-1.007 (ff 85) | none | 1.006-0.921 (ff 85) | none | 1.042 / 0.952 |
+| tia_zin_if (ohm) | 91.7-254.2 (sf -40) | sf -40 | 168.1-359.6 (sf -40) | ss 85, sf -40, sf 27, sf 85 | 124.7 / 205.2 |
+| tia_zin_blk (ohm) | 181.9-262.7 (ss 85) | 8 of 15 | 263.2-323.2 (fs 85) | all 15 | **236.1** / **313.1** |
+| tia_swing (dB) | 0.120-0.504 (sf 27) | sf -40, sf 27 | -0.001-0.402 (sf 27) | none | 0.335 / 0.182 |
+| tia_noise (pA/rtHz) | 8.20-10.00 (ss 85) | all 15 | 8.43-10.33 (ss 85) | all 15 | **9.29** / **9.60** |
+| tia_psr (dB) | 293-238 (sf -40, the solver's floor) | none | 52.6-26.6 (sf -40) | sf -40, sf 27, sf 85 | **33.4** / **31.0** |
+| tia_iq (mA) | 1.325-1.523 (ff 85) | all 15 | 1.313-1.517 (ff 85) | all 15 | **1.49** / **1.45** |
+
+Every XCHECK of that run passed (the 25 % of the common-mode step included,
+over the 50 seeds at pex). The 76 figures that fail at make's other corners
+are on the unmet list with the make test ones (issue 26).
+
 ## Second routes
 
 Every figure has a second route, judged with the tolerance in
