@@ -34,15 +34,16 @@ FAULT_TARGETS += tia-cm-selftest
 # --- the TIA as a block (issue 33): its own rows (spec/table_tia.tcl) on
 # cells/tia.spice alone and on its extracted netlist, bench/tia/tia_bench.tcl
 # with bench/tia/tb_tia.spice (one ngspice run a point: .noise, .op, three
-# .ac, four transients, three more for the second routes). Records
+# .ac, five transients, up to three more for the second routes). Records
 # $(B)/meas/<test|long>/tia_*.meas and their .xcheck; plans bench/tia/plan_test.tcl
 # and plan_long.tcl.
 #   make tia-test      the CI corners and TIA_TEST_MC mismatch seeds at tt_mm 27,
 #                      schematic and VIEW=pex, every second route (make test)
 #   make tia-long      every corner and TIA_LONG_MC seeds, both views; the
 #                      second routes at the CI corners and the seeds (make)
-# Measured on this machine (2026-12-18, one point, one core): about 20 s at
-# the schematic and 45 s at pex with the second routes.
+# Measured on this machine (make tia-test, 2026-12-18, 3 jobs): 12-18 s of
+# one core a point at the schematic, 50-58 s at pex, second routes included;
+# make tia-long (130 points) took 14 min on 6 cores.
 TIA_TEST_PVT := tt.27 ss.85 ff.-40
 TIA_LONG_PVT := $(foreach c,tt ss ff sf fs,$(foreach t,-40 27 85,$(c).$(t)))
 TIA_TEST_MC  := $(shell seq 1 10)

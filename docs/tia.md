@@ -273,7 +273,9 @@ header gives the runs):
 Make test's points: the three CI corners and 10 seeds at tt_mm 27, on the
 schematic and at VIEW=pex. Run: `make tia-test` in a working clone of this
 issue's tree, 2026-12-18 (3 jobs; a schematic point 12-18 s of one core, a
-pex point 50-58 s). The worst record of each; FAIL where the limit is not met.
+pex point 50-58 s); the clean-clone make test of b779688 (2026-12-18, 2
+cores, exit 0) gave the same 72 figures, and `docs/datasheet.md` is made from
+it. The worst record of each; FAIL (bold) where the limit is not met.
 
 | row | tt 27 sch / pex | ss 85 sch / pex | ff -40 sch / pex | tt_mm 27 (10 seeds) sch / pex | limit |
 |---|---|---|---|---|---|
