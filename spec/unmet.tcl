@@ -152,22 +152,18 @@ bench tb_rx_hr_mc value {not built} issue {none yet} \
 # current referenced ...", its input shunts redrawn) ---
 figure tia_noise corner tt temp 27 view sch value 9.06 issue 26 \
     reason {the CM loop's class-AB sources XMSP (39 % of the output noise power at 0.7 MHz) and sinks XMS (22 %) put their drain noise straight into the inputs; the input pair 24 % (make tia-noise.tt.27); twice the 4.35 pA/rtHz the receiver allows}
-figure tia_noise corner ss temp 85 view sch value 10.0 issue 26 reason {as at tt}
-figure tia_noise corner ff temp -40 view sch value 8.22 issue 26 reason {as at tt}
-figure tia_noise corner tt_mm temp 27 view sch value 9.21 issue 26 reason {as at tt; worst of 10 seeds}
-figure tia_noise corner tt temp 27 view pex value 9.35 issue 26 reason {as at the schematic}
-figure tia_noise corner ss temp 85 view pex value 10.3 issue 26 reason {as at the schematic}
-figure tia_noise corner ff temp -40 view pex value 8.46 issue 26 reason {as at the schematic}
-figure tia_noise corner tt_mm temp 27 view pex value 9.60 issue 26 reason {as at the schematic; worst of 10 seeds}
+foreach {c tp v x why} {
+    ss 85 sch 10.0 {as at tt}   ff -40 sch 8.22 {as at tt}   tt_mm 27 sch 9.21 {as at tt; worst of 10 seeds}
+    tt 27 pex 9.35 {as at the schematic}   ss 85 pex 10.3 {as at the schematic}   ff -40 pex 8.46 {as at the schematic}
+    tt_mm 27 pex 9.60 {as at the schematic; worst of 10 seeds}
+} { figure tia_noise corner $c temp $tp view $v value $x issue 26 reason $why }
 figure tia_iq corner tt temp 27 view sch value 1.43 issue 26 \
     reason {at the bench's 300 uA per input: the 0.6 mA the inputs pass on to nis_gm, the op-amp's class-AB output stages and the input CM loop's tails and class-AB path; 0.18 mA over the 1.25 mA share i_rf leaves beside nis_gm}
-figure tia_iq corner ss temp 85 view sch value 1.36 issue 26 reason {as at tt}
-figure tia_iq corner ff temp -40 view sch value 1.47 issue 26 reason {as at tt}
-figure tia_iq corner tt_mm temp 27 view sch value 1.44 issue 26 reason {as at tt; worst of 10 seeds}
-figure tia_iq corner tt temp 27 view pex value 1.42 issue 26 reason {as at the schematic}
-figure tia_iq corner ss temp 85 view pex value 1.35 issue 26 reason {as at the schematic}
-figure tia_iq corner ff temp -40 view pex value 1.47 issue 26 reason {as at the schematic}
-figure tia_iq corner tt_mm temp 27 view pex value 1.43 issue 26 reason {as at the schematic; worst of 10 seeds}
+foreach {c tp v x why} {
+    ss 85 sch 1.36 {as at tt}   ff -40 sch 1.47 {as at tt}   tt_mm 27 sch 1.44 {as at tt; worst of 10 seeds}
+    tt 27 pex 1.42 {as at the schematic}   ss 85 pex 1.35 {as at the schematic}   ff -40 pex 1.47 {as at the schematic}
+    tt_mm 27 pex 1.43 {as at the schematic; worst of 10 seeds}
+} { figure tia_iq corner $c temp $tp view $v value $x issue 26 reason $why }
 figure tia_zin_blk corner ss temp 85 view sch value 263 issue 26 \
     reason {at 10 MHz the op-amp's loop gain is small and the inputs are held by Cin (~63 pF differential) and the CM caps; slow devices and 1.71 V lower the loop gain further}
 figure tia_zin_blk corner tt_mm temp 27 view sch value 236 issue 26 reason {230 ohm at tt nominal, 235.7 at the worst of 10 seeds}
