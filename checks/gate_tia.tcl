@@ -20,6 +20,8 @@
 #             limit while the rest are inside: that figure FAILs and no other;
 #             all inside: every figure PASSes (the checker's worst-of, <= and
 #             >= rows)
+#   table_form  malformed rows of a block (spec/table.tcl spec::row): each
+#             stops the table naming the row
 #   bad       the synthetic folder with ac_sig.tsv removed, a nan in it,
 #             noise.tsv without a point in the band, op.txt without the
 #             current, a transient cut before its window: tia::figures stops
@@ -233,6 +235,25 @@ foreach {name plant cause} $cases {
     if {[string first $cause $m] < 0} { lappend wrong "$name: stopped with '$m' (want '$cause')" }
 }
 gate bad [expr {![llength $wrong]}] "[expr {[llength $cases] / 3}] garbled run folders each stop tia::figures naming the cause[expr {[llength $wrong] ? ": [join $wrong {; }]" : ""}]"
+
+# --- the table's form for a block's row (spec/table.tcl spec::row): each
+# malformed row must stop the table, naming the row ---
+set wrong {}
+foreach {name args cause} {
+    brief_given   {block tia brief {<= 1} limit {<= 1} unit dB def d from {gain_lin} derive x}  {has no brief}
+    no_derive     {block tia limit {<= 1} unit dB def d from {gain_lin}}                       {field 'derive' is empty}
+    no_from       {block tia limit {<= 1} unit dB def d derive x}                              {field 'from' is empty}
+    from_block    {block tia limit {<= 1} unit dB def d from {tia_zt} derive x}                {is not a receiver row}
+    from_unknown  {block tia limit {<= 1} unit dB def d from {gain_x} derive x}                {is not a receiver row}
+    bad_limit     {block tia limit {about 1} unit dB def d from {gain_lin} derive x}           {is not <op> <number>}
+    rx_derive     {brief {<= 1} limit {<= 1} unit dB def d derive x}                           {a receiver row has no derive}
+    twice_changed {block tia limit {<= 1} unit ns def d from {supp_blk} derive x}              {given twice, differently}
+} {
+    set id [expr {$name eq "twice_changed" ? "tia_cm_settle" : "gate_$name"}]
+    if {![catch {tbl::spec::row $id {*}$args} m]} { lappend wrong "$name: accepted"; continue }
+    if {[string first $cause $m] < 0 || [string first $id $m] < 0} { lappend wrong "$name: '$m' (want '$cause', naming $id)" }
+}
+gate table_form [expr {![llength $wrong]}] "8 malformed rows of a block (a brief figure, no derivation, no source row, a source that is not a receiver row, a limit that is no bound, a receiver row with a derivation, a row given again differently) each stop the table naming the row[expr {[llength $wrong] ? ": [join $wrong {; }]" : ""}]"
 
 # --- planted: cm_worst keeps the shorter time ---
 set mut [file join $work tia_bench_cm_minmax.tcl]
