@@ -14,8 +14,8 @@ block bench (`bench/tia/tia_bench.tcl`): below, "Its own specification".
 
 - Transimpedance: Rf = res_high_po_0p69 l=16 (8.3 kohm) per side, Cf = MIM
   30x30 x11 per side (~20 pF): one IF pole at ~1 MHz. A differential input
-  current i (into inp, out of inn) gives V(outp) - V(outn) = +i * Rf at low
-  frequency. Rf/Cf run from outn to inp and from outp to inn.
+  current i (into inp, out of inn) gives V(outp) - V(outn) = +2 i Rf at low
+  frequency (16.0 kohm at tt 27: the block bench's tia_zt record, zt_lowf). Rf/Cf run from outn to inp and from outp to inn.
 - Input capacitance: MIM 30x30 x30 across the inputs (~54 pF) and x3 from each
   input to vssa; the 18 pF common-mode caps of the input loop (XCS, below) add
   ~9 pF across the inputs. The RF-rate mixer current and part of the 10 MHz
@@ -340,7 +340,7 @@ are on the unmet list with the make test ones (issue 26).
 ## Second routes
 
 Every figure has a second route, judged with the tolerance in
-`bench/tia/plan_test.tcl` (the plan, where it lives). The largest gaps over
+`bench/tia/plan_xcheck.tcl`, which both plans read (the plan, where it lives). The largest gaps over
 the 26 points of the run above, and what the tolerance still catches:
 
 | row | second route | largest gap | tolerance |
