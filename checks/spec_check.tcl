@@ -15,8 +15,8 @@
 #   LIST     the list of figures not yet met, faults not caught, cells and
 #            benches not built (default spec/unmet.tcl)
 # Prints one SPEC line per figure (a FAIL stays FAIL), the PREDICT lines
-# (predictions that do not stand for a row), the table with the brief's figure
-# beside ours, the FAULT lines, "N passed, M failed", then the unmet list
+# (predictions that do not stand for a row), the table with the statement of
+# work's figure beside the specification's limit, the FAULT lines, "N passed, M failed", then the unmet list
 # (UNMET lines: the listed figures and faults this run judged, every cell and
 # bench not built, out-of-reach rows with best= and their attempts) and
 # "UNMET: <k> rows".
@@ -353,13 +353,13 @@ foreach key $keys {
 }
 
 puts ""
-puts "Table (every row of the brief, our limit beside the brief's figure):"
+puts "Table (every row of the statement of work: the specification's limit, spec/table.tcl, beside the statement of work's own figure):"
 foreach id [spec::block_rows rx] {
     set row $::spec::R($id)
     set n 0
     foreach key $keys { if {[lindex $key 0] eq $id} { incr n } }
     set reason [dict get $row reason]
-    puts [format "  %-10s brief %-7s ours %-7s %-4s  figures this run: %-3d %s" $id \
+    puts [format "  %-10s SoW %-7s spec %-7s %-4s  figures this run: %-3d %s" $id \
         [dict get $row brief] [dict get $row limit] [dict get $row unit] $n \
         [expr {$reason eq "" ? "" : "revised at milestone 1: $reason"}]]
 }
@@ -372,7 +372,7 @@ foreach b $blocks {
         set row $::spec::R($id)
         set n 0
         foreach key $keys { if {[lindex $key 0] eq $id} { incr n } }
-        puts [format "  %-13s ours %-8s %-8s figures this run: %-3d from %s" $id [dict get $row limit] [dict get $row unit] $n [join [dict get $row from] ,]]
+        puts [format "  %-13s spec %-8s %-8s figures this run: %-3d from %s" $id [dict get $row limit] [dict get $row unit] $n [join [dict get $row from] ,]]
     }
 }
 

@@ -98,7 +98,7 @@ foreach {id spec} $B {
     lassign [spec::bound $id limit] lop ln
     set reason [dict get $::spec::R($id) reason]
     if {$lop eq $bop && [near $ln $bn]} {
-        res "limit $id" [expr {$reason eq ""}] "limit $lop $ln equals the brief's[expr {$reason eq "" ? "" : ", but a revision reason is given"}]"
+        res "limit $id" [expr {$reason eq ""}] "limit $lop $ln equals the statement of work's figure[expr {$reason eq "" ? "" : ", but a revision reason is given"}]"
     } else {
         set f [expr {$bn != 0 ? abs($ln / double($bn)) : 1e9}]
         res "limit $id" [expr {$lop eq $bop && $reason ne "" && $f >= 0.5 && $f <= 2.0}] \

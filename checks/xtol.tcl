@@ -8,9 +8,10 @@
 #     route: the second route's name where a figure has more than one
 #         (e.g. ref10), '-' or left out where none is given
 # checks/spec_check.tcl judges every XCHECK record with the tolerance of its
-# key {id corner temp view route} from the plans; the benches that plant
-# errors in their own cross-checks (faults/rx_xfault.tcl, lo_bench.tcl,
-# bench/nis_gm/nis_xcheck.tcl) read the same one here.
+# key {id corner temp view route} from the plans; the drivers that plant
+# errors in the cross-checks (faults/rx_xfault.tcl, faults/lo_xfault.tcl,
+# faults/nis_xfault.tcl, faults/tia_xfault.tcl: patched copies of the
+# benches, tests/cases/patches/) read the same one here.
 namespace eval xtol {
     variable T [dict create]
     variable loaded 0

@@ -14,7 +14,8 @@
 #   make nis-xcheck-ac.tt.27 S11 and NF of nis-ac.tt.27 by second routes (transient at 0.65 GHz
 #                            and the worst-S11 frequency; NF from the source resistors' share
 #                            of the output noise), XCHECK records, ~4 s of one core after nis-ac
-#   make nis-xfault          planted errors in the reported S11 / NF, on the same data
+#   make nis-xfault          planted errors in the reported S11 / NF (patches to a copy of
+#                            nis_xcheck.tcl, faults/nis_xfault.tcl), on the same data
 # Records: build/meas/<test|long>/nis_*.meas (nis_xcheck_*.xcheck); transfers: build/dc/*.tsv,
 # the .ac / NF tables build/ac/*.tsv
 
@@ -103,9 +104,12 @@ TEST_TARGETS += nis-xcheck-qs nis-xcheck-rf
 # bench's source is at 317 K, not 290 K (ngspice 45 takes temp=16.85 as an
 # offset from TNOM): the reported nf_gm is 0.05-0.08 dB high and its XCHECK
 # FAILs until bench/nis_gm/tb_nis_gm_ac.spice puts RSP/RSN at 290 K.
-# nis-xfault recomputes the records from the saved data (no ngspice) with
-# each planted error (bench/nis_gm/nis_xcheck.tcl header): caught only if the
-# honest record passes and the planted one fails at every corner.
+# nis-xfault (faults/nis_xfault.tcl) applies each planted error, a patch
+# under tests/cases/patches/nis_xcheck/, to a copy of nis_xcheck.tcl under
+# build/fault/nis_xcheck/ and recomputes the records from the saved data
+# (build/xcheck/*.data, no ngspice), the unpatched file's as the honest
+# baseline: caught only if the honest record passes and the planted one
+# fails at every corner.
 NIS_XCHECK_PVT := $(NIS_TEST_PVT)
 define nis_xpvt
 nis-xcheck-ac.$(1): nis-ac.$(1)
@@ -118,6 +122,6 @@ $(foreach p,$(NIS_XCHECK_PVT),$(eval $(call nis_xpvt,$(p))))
 nis-xfault: $(addprefix nis-xcheck-ac.,$(NIS_XCHECK_PVT))
 	@mkdir -p $(B)/fault
 	@rm -f $(B)/fault/xcheck_nis_*.fault
-	@$(TCLSH) bench/nis_gm/nis_xcheck.tcl -fault $(B)/fault $(foreach p,$(NIS_XCHECK_PVT),$(B)/xcheck/nis_$(call nis_c,$(p))_$(call nis_t,$(p))_sch_short.data)
+	@$(TCLSH) faults/nis_xfault.tcl $(B)/fault $(foreach p,$(NIS_XCHECK_PVT),$(B)/xcheck/nis_$(call nis_c,$(p))_$(call nis_t,$(p))_sch_short.data)
 TEST_TARGETS  += $(addprefix nis-xcheck-ac.,$(NIS_XCHECK_PVT))
 FAULT_TARGETS += nis-xfault

@@ -1,15 +1,16 @@
 # Specification table of the Ugvane receiver, as data.
 # One row per figure. Fields:
-#   brief   the customer's figure (operator and number), printed beside ours forever
-#   limit   our limit (operator and number); equal to brief unless revised
+#   brief   the statement of work's figure (operator and number), printed beside
+#           the specification's limit forever
+#   limit   the specification's limit (operator and number); equal to brief unless revised
 #   reason  the written engineering reason for a revision (empty unless revised);
 #           a limit may be revised once, at milestone 1 (docs/notes/2026-12-16-milestone1.md), never after
 #   unit    unit of value and limit
 #   def     the exact definition we measure
-#   alt     where the brief leaves the definition open: the alternative we print beside it
-#   block   the block a row belongs to: rx (the receiver, the brief's rows; the
+#   alt     where the statement of work leaves the definition open: the alternative we print beside it
+#   block   the block a row belongs to: rx (the receiver, the statement of work's rows; the
 #           default) or a block's own rows (tia: spec/table_tia.tcl, sourced at
-#           the end of this file), which have no brief figure (brief empty) and
+#           the end of this file), which have no figure of the statement of work (brief empty) and
 #           instead
 #   from    the receiver's rows the limit is derived from, and
 #   derive  the derivation, written beside the limit
@@ -30,8 +31,8 @@ namespace eval spec {
             if {$R($id) eq $d} { return }
             error "spec row $id: given twice, differently"
         }
-        # a receiver row carries the brief's figure; a block's row carries no
-        # brief figure, the receiver's rows it comes from and its derivation
+        # a receiver row carries the statement of work's figure; a block's row
+        # carries none, the receiver's rows it comes from and its derivation
         set need [expr {[dict get $d block] eq "rx" ? {brief limit unit def} : {limit unit def from derive}}]
         foreach k $need {
             if {[dict get $d $k] eq ""} { error "spec row $id: field '$k' is empty" }

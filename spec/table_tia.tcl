@@ -1,7 +1,7 @@
 # The TIA's own specification (issue 33), in the form of spec/table.tcl and
 # read with it (spec/table.tcl sources this file): one row per figure of the
 # block, measured on cells/tia.spice alone and on its extracted netlist by
-# bench/tia/tia_bench.tcl. The brief has no figure for the TIA: each limit is
+# bench/tia/tia_bench.tcl. The statement of work has no figure for the TIA: each limit is
 # derived from the receiver's rows, and `derive` says how (the figures it
 # uses name the run that made them). Fields as in spec/table.tcl, and:
 #   block   tia (the receiver's rows are block rx)
@@ -27,7 +27,7 @@
 spec::row tia_cm_settle block tia from {supp_blk gss_drop} \
     limit {<= 300} unit ns \
     def {Settling time of the input common mode after a step of 50 uA more drawn out of each input: the last time after the step at which it is further than 1 % of its peak deviation from its final value (the mean of the last 0.2 us of 1.5 us); the worst of the DC loads 0 and 300 uA per input.} \
-    derive {The SIR runs start cold and fit from 0.7 us (spec/conventions.tcl short_tset), and the current nis_gm draws from the TIA inputs moves with the blocker (about 140 uA more in the linear run with the 0 dBm blocker than in the nonlinear one at tt 27, docs/tia.md). Issue 31's 0.3 us, under half of the 0.7 us, leaves the rest to the IF pole before the fit.}
+    derive {The SIR runs start cold and fit from 0.7 us (spec/conventions.tcl short_tset), and the current nis_gm draws from the TIA inputs moves with the blocker (about 140 uA more in the linear run with the 0 dBm blocker than in the nonlinear one at tt 27, docs/tia.md). The 0.3 us limit (first set for issue 31), under half of the 0.7 us, leaves the rest to the IF pole before the fit.}
 
 spec::row tia_zt block tia from {gain_lin} \
     limit {>= 9.4} unit kohm \
@@ -37,7 +37,7 @@ spec::row tia_zt block tia from {gain_lin} \
 spec::row tia_bw block tia from {gain_lin} \
     limit {>= 0.7} unit MHz \
     def {-3 dB frequency of the differential transimpedance, against its value at 1 kHz (.ac, log-interpolated).} \
-    derive {The wanted IF is 0.7 MHz (the brief's LO+0.7 MHz); it must lie inside the TIA's -3 dB band, where gain_lin is measured.}
+    derive {The wanted IF is 0.7 MHz (the statement of work's LO+0.7 MHz); it must lie inside the TIA's -3 dB band, where gain_lin is measured.}
 
 spec::row tia_zin_if block tia from {gain_lin} \
     limit {<= 237} unit ohm \

@@ -1,7 +1,6 @@
 #!/usr/bin/env tclsh
 # nis_xcheck.tcl: the S11 and NF of nis_gm (bench/nis_gm/nis_ac.tcl) by second
-# routes, as XCHECK records for checks/spec_check.tcl, and the planted errors
-# those records must catch.
+# routes, as XCHECK records for checks/spec_check.tcl.
 #
 # The figures (a=) come from the tables nis_ac.tcl copies to build/ac/ (linear
 # mode, the same run that wrote the records); the second routes (b=) from one
@@ -35,27 +34,20 @@
 # of 20 move it 0.001 and 0.016 dB); NF by the source's share against the
 # reported figure, with the NF bench's source put at 290 K by dtemp (a local
 # test, not committed), 0.000002 dB at most over the grid. The planted errors
-# land 4.6 dB or more from b for s11 and 0.023 dB or more for nf_gm (nf_tsrc
-# at tt 27; 0.13 and 0.17 dB at ss 85 and ff -40).
+# (faults/nis_xfault.tcl) land 4.6 dB or more from b for s11 and 0.023 dB or
+# more for nf_gm (nf_tsrc at tt 27; 0.13 and 0.17 dB at ss 85 and ff -40).
 #
 # usage:
 #   tclsh bench/nis_gm/nis_xcheck.tcl CORNER=tt TEMP=27 [VIEW=sch LEN=short] [ACMEAS=nis_ac.meas] [XCHECK=file]
 #       runs the second routes; writes XCHECK (records), and the data to
-#       build/xcheck/nis_<lib>_<temp>_<view>_<len>.data for the planted errors
-#   tclsh bench/nis_gm/nis_xcheck.tcl -fault FAULTDIR DATAFILE...
-#       recomputes the records from the saved data (no ngspice) with each
-#       planted error in the reported computation (the a= side):
-#         s11_half    |S11| of the .ac x0.5 (-6.02 dB)
-#         s11_sense   the source current's sense reversed: Zin -> -Zin, so
-#                     Gamma -> 1/Gamma, S11 dB -> -S11 dB
-#         s11_minmax  the best frequency of the band taken for the worst
-#         nf_half     the noise power ratio x0.5 (-3.01 dB)
-#         nf_tsrc     the source resistors at the simulation temperature:
-#                     F -> F - 1 + T/T0
-#         nf_tdiv     k T (simulation temperature) in the divisor: F -> F T0/T
-#         nf_minmax   the best frequency of the band taken for the worst
-#       and writes FAULTDIR/xcheck_nis_<error>.fault: caught only if the honest
-#       records pass at every corner given and the planted one fails at each.
+#       build/xcheck/nis_<lib>_<temp>_<view>_<len>.data, from which
+#       xc::records recomputes the records without ngspice
+# Sourced by another script (faults/nis_xfault.tcl, make nis-xfault), it only
+# defines the procs: the main part at the end runs when this file is the
+# script tclsh was started with. The planted errors in the reported
+# computation are patches to a copy of this file
+# (tests/cases/patches/nis_xcheck/), applied by faults/nis_xfault.tcl; this
+# file holds none of them.
 
 source [file join [file dirname [info script]] nis_dc.tcl]
 source [file join [file dirname [info script]] .. .. checks xtol.tcl]
@@ -69,7 +61,6 @@ namespace eval xc {
     variable nset   4
     variable nper   4
     variable T0     290.0
-    variable errors {s11_half s11_sense s11_minmax nf_half nf_tsrc nf_tdiv nf_minmax}
 
     proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 
@@ -151,10 +142,11 @@ namespace eval xc {
         foreach r [bench::table $file] { lappend out [list [lindex $r 0] [lindex $r $col]] }
         return $out
     }
-    proc worst {tab {best 0}} {
+    # the {f v} pair of the largest v (the first of equal ones)
+    proc worst {tab} {
         set w [lindex $tab 0]
         foreach p $tab {
-            if {$best ? [lindex $p 1] < [lindex $w 1] : [lindex $p 1] > [lindex $w 1]} { set w $p }
+            if {[lindex $p 1] > [lindex $w 1]} { set w $p }
         }
         return $w
     }
@@ -222,34 +214,17 @@ namespace eval xc {
 
     proc g {f} { format %.3g [expr {$f / 1e9}] }
 
-    # the records from the data, with planted error $err in the a= side
-    proc records {data err} {
+    # the records from the data (measure's dict): {id a b tol how} each, a
+    # the reported figure (nis_ac.tcl's tables), b the second route
+    proc records {data} {
         variable frf; variable T0; variable ae; variable nset; variable nper; variable spp
-        set T [expr {[dict get $data temp] + 273.15}]
-        set s11ac {}
-        foreach p [dict get $data s11ac] {
-            lassign $p f v
-            switch -- $err {
-                s11_half  { set v [expr {$v + 20.0 * log10(0.5)}] }
-                s11_sense { set v [expr {-$v}] }
-            }
-            lappend s11ac [list $f $v]
-        }
-        set nfac {}
-        foreach p [dict get $data nfac] {
-            lassign $p f v
-            set F [expr {pow(10.0, $v / 10.0)}]
-            switch -- $err {
-                nf_half { set F [expr {$F * 0.5}] }
-                nf_tsrc { set F [expr {$F - 1.0 + $T / $T0}] }
-                nf_tdiv { set F [expr {$F * $T0 / $T}] }
-            }
-            lappend nfac [list $f [expr {10.0 * log10($F)}]]
-        }
+        # the reported tables, {f dB} pairs: S11 and NF of the .ac
+        set s11ac [dict get $data s11ac]
+        set nfac [dict get $data nfac]
         set out {}
         # s11: the reported figure (worst over the band) against the worse of
         # the transient's points; then the .ac at 0.65 GHz against the transient there
-        lassign [worst $s11ac [expr {$err eq "s11_minmax"}]] fa a
+        lassign [worst $s11ac] fa a
         set tw [lindex [dict get $data tran] 0]
         foreach t [dict get $data tran] { if {[lindex $t 1] > [lindex $tw 1]} { set tw $t } }
         lassign $tw fb b zr zi
@@ -264,7 +239,7 @@ namespace eval xc {
                 [format "a=.ac_S11_at_%sGHz_(not_the_worst);_b=transient_S11_at_%sGHz,_Zin_%.2f%+.2fj_ohm" [g $f] [g $f] $zr $zi]]
         }
         # nf_gm: the reported figure against the source's share of the output noise
-        lassign [worst $nfac [expr {$err eq "nf_minmax"}]] fa a
+        lassign [worst $nfac] fa a
         lassign [worst [dict get $data nfsrc]] fb b
         # the source temperature a - b implies in the NF bench, T0 (1 + Fa - Fb)
         set Fa [expr {pow(10.0, $a / 10.0)}]
@@ -280,54 +255,17 @@ namespace eval xc {
         format "%s corner=%s temp=%s view=%s a=%.4f b=%.4f how=%s" $id [dict get $data corner] [dict get $data temp] [dict get $data view] $a $b $how
     }
     proc ok {r} { lassign $r id a b tol; expr {abs($a - $b) <= $tol} }
-
-    proc fault {faultdir files} {
-        variable errors
-        set datas {}
-        foreach f $files {
-            if {![file exists $f]} { error "no data $f (run make nis-xcheck-ac at that corner first)" }
-            lappend datas [slurp $f]
-        }
-        file mkdir $faultdir
-        foreach err $errors {
-            set id [lindex [split $err _] 0]
-            if {$id eq "nf"} { set id nf_gm }
-            set parts {}; set caught 1
-            foreach data $datas {
-                set where "[dict get $data corner] [dict get $data temp] [dict get $data view]"
-                set good 1
-                foreach r [records $data none] { if {[lindex $r 0] eq $id && ![ok $r]} { set good 0 } }
-                set hit 0; set worst ""
-                foreach r [records $data $err] {
-                    if {[lindex $r 0] ne $id} continue
-                    lassign $r rid a b tol
-                    if {$worst eq "" || abs($a - $b) > [lindex $worst 0]} { set worst [list [expr {abs($a - $b)}] $a $b $tol] }
-                    if {![ok $r]} { set hit 1 }
-                }
-                lassign $worst dx a b tol
-                lappend parts [format "%s: a=%.3f b=%.3f |a-b| %.3f %s tol %s%s" $where $a $b $dx [expr {$hit ? ">" : "<="}] $tol [expr {$good ? "" : ", but the honest record FAILs here too"}]]
-                if {!$good || !$hit} { set caught 0 }
-            }
-            set name xcheck_nis_$err
-            set msg [expr {$caught ? "FAULT $name caught by xcheck_$id" : "FAULT $name NOT caught"}]
-            append msg " ([join $parts {; }])"
-            set fh [open [file join $faultdir $name.fault] w]; puts $fh $msg; close $fh
-            puts $msg
-        }
-    }
 }
 
-if {[catch {
-    if {[lindex $argv 0] eq "-fault"} {
-        xc::fault [lindex $argv 1] [lrange $argv 2 end]
-        exit 0
-    }
+# the main part: only when tclsh was started with this file (not when
+# faults/nis_xfault.tcl sources it, or a patched copy of it, for the procs)
+if {[info script] eq $::argv0 && [catch {
     set d [nis::settings [lsearch -all -inline -not -regexp $argv {^(ACMEAS|XCHECK)=}]]
     set acmeas ""; set xfile ""
     foreach a $argv { regexp {^ACMEAS=(.*)$} $a -> acmeas; regexp {^XCHECK=(.*)$} $a -> xfile }
     set t0 [clock milliseconds]
     set data [xc::measure $d]
-    set recs [xc::records $data none]
+    set recs [xc::records $data]
     # the a= figures are the records' own (the s11 record is the worse of the
     # two modes; this cross-check is linear mode's)
     if {$acmeas ne ""} {

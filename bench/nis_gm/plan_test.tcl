@@ -18,7 +18,9 @@ fault halfpair
 # nis-xcheck-ac.<c>.<t>): s11 against a transient at 0.65 GHz and at the
 # worst-S11 frequency, nf_gm against the source resistors' share of the output
 # noise; and the planted errors in the reported figures they must catch
-# (nis-xfault: |S11| x0.5, the source current's sense reversed, the best
+# (nis-xfault, faults/nis_xfault.tcl: patches under
+# tests/cases/patches/nis_xcheck/ applied to a copy of nis_xcheck.tcl:
+# |S11| x0.5, S11 dB negated as by a reversed source-current sense, the best
 # frequency for the worst; NF power x0.5, the source resistors at the
 # simulation temperature, k T in the divisor at it, the best frequency).
 # Tolerances (bench/nis_gm/nis_xcheck.tcl header): s11 0.05 dB (measured gaps

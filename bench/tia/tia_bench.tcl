@@ -31,7 +31,7 @@
 #     The common-mode step is taken at 0 and at 300 uA.
 #   CLOAD 1 pF per output: the receiver's benches leave the IF outputs open;
 #     1 pF stands for the routing to rx_top's pins (not in any view).
-# The stimulus: the wanted IF FW = 0.7 MHz (the brief's LO+0.7 MHz), the
+# The stimulus: the wanted IF FW = 0.7 MHz (the statement of work's LO+0.7 MHz), the
 # blocker's IF FB = 10 MHz (10 MHz below the LO), the supply tone 1 MHz; the
 # blocker current IB = 0.55 mA peak into inp and out of inn: the tt 27 linear
 # SIR run with the 0 dBm blocker (the clean-clone make test of 32fd697, its

@@ -90,7 +90,11 @@ records: a transient at 0.65 GHz and at the worst-S11 frequency; NF as the
 output noise over the source resistors' part of it, the source at 290 K;
 `bench/nis_gm/nis_xcheck.tcl`, at the three CI corners in `make test`),
 `make nis-xfault` (errors planted in the reported S11 and NF that those
-records must catch), `make nis-fault` (planted fault), `make tune` (code
+records must catch: seven patches under `tests/cases/patches/nis_xcheck/`,
+each applied by `faults/nis_xfault.tcl` to a copy of `nis_xcheck.tcl` under
+`build/fault/nis_xcheck/`; the records recomputed from the saved
+`build/xcheck/*.data`, no ngspice run; the unpatched file's records are the
+baseline that must pass), `make nis-fault` (planted fault), `make tune` (code
 search at every corner). The NF XCHECK found the NF bench's source resistors
 (`temp=16.85`) at 317 K, not 290 K (ngspice 45 takes a resistor's `temp=` as
 an offset from TNOM, 27 C, for its noise): the bench now sets them with

@@ -64,7 +64,7 @@ with the TIA virtual ground (`spec/conventions.tcl`).
 | `make nis-mc` | 20 fixed tt_mm seeds of the DC transfer (200 in make) | `bench/nis_gm/nis_dc.tcl` |
 | `make nis-xcheck` (`-qs`, `-rf`) | transient at tt 27: quasi-static (90 MHz blocker) within 6 dB (supp) and 1.5 dB (gss_drop) of the prediction; at 0.79 GHz the 20 dB limit | `bench/nis_gm/nis_tran.tcl`, `bench/nis_gm/tb_nis_gm_tran.spice` |
 | `make nis-xcheck-ac.<c>.<t>` | s11 by a transient at 0.65 GHz and at the worst-S11 frequency (tol 0.05 dB); nf_gm from the source resistors' share of the output noise (tol 0.005 dB) | `bench/nis_gm/nis_xcheck.tcl`, `bench/nis_gm/tb_nis_gm_xcheck.spice` |
-| `make nis-xfault` | planted errors in the reported S11 and NF that the XCHECK records must catch | `bench/nis_gm/nis_xcheck.tcl` |
+| `make nis-xfault` | planted errors in the reported S11 and NF that the XCHECK records must catch: patches applied to a copy of `bench/nis_gm/nis_xcheck.tcl`, records recomputed from the saved data | `faults/nis_xfault.tcl`, `tests/cases/patches/nis_xcheck/` |
 | `make nis-fault`, `make nis-halfpair` | planted faults offset_half and halfpair on a copy of the cell | `faults/nis_fault.tcl` |
 | `make tune` | code search at every corner (prints the lines of `spec/codes.tcl`) | `analysis/nis_tune.tcl`, `bench/nis_gm/tb_nis_gm_vcsweep.spice` |
 | `make nis-noise.<c>.<t>`, `nis-noise-pex.<c>.<t>` | per-device shares of the output noise, with a hand check | `analysis/nis_noise.tcl` |

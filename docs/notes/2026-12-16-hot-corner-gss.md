@@ -6,8 +6,8 @@ This is a dated note: its figures may be superseded; the current report is docs/
 
 ## Addendum (second session, 2026-12-16): the hot-corner G_SS, cause and a partial fix
 
-No limit changes here: the table stays as this milestone fixed it (every
-limit the brief's figure). What changed is the circuit.
+No limit changes here: the specification (`spec/table.tcl`) stays as this
+milestone fixed it (every limit equal to the statement of work's figure). What changed is the circuit.
 
 **Cause.** Node voltages of the source-in-the-loop `.dc` at ss 85 C (first
 cell, its code) showed where the hot-corner G_SS went. A switched offset
