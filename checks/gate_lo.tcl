@@ -35,8 +35,10 @@
 # wants); exit 1 if one fails.
 # Planted (FAULT gate_lo_minmax): copies of lo_meas.tcl and lo_bench.tcl,
 # each with one aggregator's max taken as min (or its "larger than" as
-# "smaller than"), written to build/gate/lo/, rerun on the cases of that
-# aggregator (tables reused): each must get a case wrong. About 4 s.
+# "smaller than"): the patches tests/cases/patches/gate_lo/<name>.patch
+# (issue 34), applied by plant::patch (faults/plant.tcl) to copies written
+# to build/gate/lo/, rerun on the cases of that aggregator (tables reused):
+# each must get a case wrong. About 4 s.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build gate lo]
 if {![info exists ::lo_gate_procs_only]} {
@@ -427,52 +429,40 @@ foreach {name c} $lc::cases {
 puts "gate_lo: [expr {[llength $lc::cases]/2 - $nbad}] of [expr {[llength $lc::cases]/2}] cases as wanted"
 
 # --- planted: one aggregator's max taken as min, in a copy of its file ---
-# {name file from to cases}: the cases (glob patterns of names) its copy reruns
-set plants {
-    overlap_max bench/lo/lo_meas.tcl
-        {dict set R overlap [tcl::mathfunc::max {*}$ovl]}
-        {dict set R overlap [tcl::mathfunc::min {*}$ovl]}
-        {overlap_* valid_ovl_*}
-    spacing_worst bench/lo/lo_meas.tcl
-        {if {abs($e) > abs($worst)} { set worst $e }}
-        {if {abs($e) < abs($worst)} { set worst $e }}
-        {quad_*}
-    drift_worst bench/lo/lo_meas.tcl
-        {if {$dpw eq "" || abs($x) > abs($dp)} { set dp $x; set dpw "$i-[expr {$i+1}]" }}
-        {if {$dpw eq "" || abs($x) < abs($dp)} { set dp $x; set dpw "$i-[expr {$i+1}]" }}
-        {mc_*}
-    mc_worst bench/lo/lo_bench.tcl
-        {if {$wseed eq "" || abs($e) >= $worst} { set worst [expr {abs($e)}]; set wseed $seed }}
-        {if {$wseed eq "" || abs($e) <= $worst} { set worst [expr {abs($e)}]; set wseed $seed }}
-        {mc_*}
-    mc_overlap bench/lo/lo_bench.tcl
-        {set ovl [expr {max($ovl, [dict get $R overlap])}]}
-        {set ovl [expr {min($ovl, [dict get $R overlap])}]}
-        {mc_*}
-    mc_spacing bench/lo/lo_bench.tcl
-        {set se [expr {max($se, [dict get $R phase_err_se])}]}
-        {set se [expr {min($se, [dict get $R phase_err_se])}]}
-        {mc_*}
-    mc_settle_phase bench/lo/lo_bench.tcl
-        {if {[lindex $sw 1] eq "" || abs($sdp) > abs([lindex $sw 0])} { set sw [list $sdp $seed] }}
-        {if {[lindex $sw 1] eq "" || abs($sdp) < abs([lindex $sw 0])} { set sw [list $sdp $seed] }}
-        {mc_*}
-    mc_settle_idd bench/lo/lo_bench.tcl
-        {if {[lindex $si 1] eq "" || abs($sdi) > abs([lindex $si 0])} { set si [list $sdi $seed] }}
-        {if {[lindex $si 1] eq "" || abs($sdi) < abs([lindex $si 0])} { set si [list $sdi $seed] }}
-        {mc_*}
+# the patches (tests/cases/patches/gate_lo/<name>.patch, each on
+# bench/lo/lo_meas.tcl or bench/lo/lo_bench.tcl) and the cases (glob
+# patterns of names) each copy reruns: a patch without cases here, or cases
+# without a patch, is a miss
+set reruns {
+    overlap_max     {overlap_* valid_ovl_*}
+    spacing_worst   {quad_*}
+    drift_worst     {mc_*}
+    mc_worst        {mc_*}
+    mc_overlap      {mc_*}
+    mc_spacing      {mc_*}
+    mc_settle_phase {mc_*}
+    mc_settle_idd   {mc_*}
 }
+source [file join $root faults plant.tcl]
 set caught {}; set missed {}
-foreach {pn file from to pats} $plants {
-    set fh [open [file join $root $file]]; set src [read $fh]; close $fh
-    set nfound [expr {([string length $src] - [string length [string map [list $from {}] $src]]) / [string length $from]}]
-    if {$nfound != 1} { lappend missed "$pn: the line to plant found $nfound times in $file"; continue }
-    set src [string map [list $from $to] $src]
-    if {[file tail $file] eq "lo_bench.tcl"} {
-        set src [string map [list {[file normalize [file join [file dirname [info script]] .. ..]]} [list $root]] $src]
+if {[catch {plant::patches gate_lo} patches]} { lappend missed $patches; set patches {} }
+set byname {}
+foreach patch $patches {
+    set pn [file rootname [file tail $patch]]
+    if {![dict exists $reruns $pn]} { lappend missed "$pn: patch $patch has no cases in checks/gate_lo.tcl" }
+    dict set byname $pn $patch
+}
+dict for {pn pats} $reruns {
+    if {![dict exists $byname $pn]} { lappend missed "$pn: no patch tests/cases/patches/gate_lo/$pn.patch"; continue }
+    set patch [dict get $byname $pn]
+    # the copy of the file the patch names, its project paths kept (RELOCATE)
+    if {[catch {
+        set file [lindex [plant::header $patch] 1]
+        set mut [file join $work [file rootname [file tail $file]]_minmax_$pn.tcl]
+        plant::patch $patch [file join $root $file] $mut 1
+    } m]} {
+        lappend missed "$pn: $m"; continue
     }
-    set mut [file join $work [file rootname [file tail $file]]_minmax_$pn.tcl]
-    set fh [open $mut w]; puts -nonewline $fh $src; close $fh
     # a fresh interpreter: the real files, then the planted copy over them
     set s [interp create]
     if {[catch {
@@ -505,6 +495,8 @@ if {[llength $wrong0]} {
 } else {
     set line "FAULT gate_lo_minmax caught by gate_lo (min for max in [llength $caught] aggregators: [join $caught {; }])"
 }
+# one line (a tool's message may hold newlines)
+set line [string map {\n "; "} $line]
 set fh [open [file join $root build fault gate_lo_minmax.fault] w]; puts $fh $line; close $fh
 puts $line
 exit [expr {$nbad > 0}]

@@ -4,6 +4,16 @@
 foreach f {and4_open div2_missize and4_spacing dac_dig_short nis_dnw_deleted nis_ring_spacing dig_ana_short rx_pocket_deleted} {
     fault layout_$f
 }
+# make test, layout (mk/layout.mk layout-lvs-edge, faults/lvs_edge.tcl): LVS
+# at its edges: per leaf cell one FET's W and L just past netgen's tolerance
+# (must fail) and just inside (must match), two port swaps that rx_top's
+# hierarchical LVS must fail, a netgen setup without tolerance that must stop
+# the check
+foreach c {lo_and4 lo_div2 ctrl_dac nis_gm ctrl_reg mixer4 tia} {
+    fault lvs_edge_${c}_w
+    fault lvs_edge_${c}_l
+}
+foreach f {swap_nis_gm swap_lo_and4 notol} { fault lvs_edge_$f }
 # make test, extracted view (mk/pex.mk pex-test): the CI corners at VIEW=pex
 #   s11 nf_gm i_rf        nis_gm alone (nis-ac-pex)
 #   quad_phase i_lo_ctrl  the LO path at pex: the sweep (nominal, LO 0.4-0.9 GHz,

@@ -40,13 +40,31 @@
 # layout_check.tcl). layout-fault 47 s (two ctrl_dac runs), layout-fault-nis_gm
 # 34 s (good nis_gm once, two faulty copies), layout-fault-rx_top 142 s (three
 # rx_top runs). Other jobs shared the core: a run took up to 1.5 x as long.
+#   make layout-lvs-edge     LVS at its edges (issue 34, faults/lvs_edge.tcl),
+#                            netgen only, on the extractions the layout-<cell>
+#                            targets wrote (flow/lvs_run.tcl, the LVS step of
+#                            layout_check.tcl): per leaf cell one FET's W, then
+#                            its L, times 1 + 1.5 tol in a copy of the schematic
+#                            (must fail) and 1 + 0.5 tol (must match), tol read
+#                            from the kit's netgen setup; ports swapped in a copy
+#                            of nis_gm (rfp, rfn) and of lo_and4 (lo0, lo1):
+#                            rx_top's hierarchical LVS must fail (patches in
+#                            tests/cases/patches/lvs_edge/); a setup copy without
+#                            tolerance must stop the check. Each cell's and
+#                            rx_top's unmodified copy must match in the same run.
+#                            Exit 1 if a case could not run.
+#                            Measured 2026-12-18: faults/lvs_edge.tcl 8.6-11.4 s
+#                            wall (40 netgen runs; 9.7 s pinned to one core,
+#                            taskset -c 7, other jobs sharing it) once the
+#                            extractions exist; make -j2 layout-lvs-edge with
+#                            its eight layout-<cell> prerequisites 147 s.
 # Generated files (.mag, .gds, .ext, extracted netlists) stay in build/.
 
 LAYOUT_CELLS := lo_and4 lo_div2 ctrl_dac nis_gm ctrl_reg mixer4 tia rx_top
 LAYOUT_TCL   := $(TCLSH) flow/layout_check.tcl
 
 LAYOUT_TARGETS := $(addprefix layout-,$(LAYOUT_CELLS))
-.PHONY: layout layout-fault layout-fault-nis_gm layout-fault-rx_top $(LAYOUT_TARGETS)
+.PHONY: layout layout-fault layout-fault-nis_gm layout-fault-rx_top layout-lvs-edge $(LAYOUT_TARGETS)
 
 $(LAYOUT_TARGETS): layout-%:
 	@mkdir -p $(B)/log
@@ -70,5 +88,11 @@ layout-fault-rx_top:
 	@mkdir -p $(B)/log $(B)/fault
 	@$(TCLSH) faults/layout_fault.tcl dig_ana_short rx_pocket_deleted > $(B)/log/$@.log 2>&1; grep ^FAULT $(B)/log/$@.log
 
+# LVS at its edges: reads build/layout/<cell>/ of every laid-out cell, so it
+# comes after their targets (make -j orders it)
+layout-lvs-edge: $(LAYOUT_TARGETS)
+	@mkdir -p $(B)/log $(B)/fault
+	@st=0; $(TCLSH) faults/lvs_edge.tcl > $(B)/log/$@.log 2>&1 || st=1; grep -E '^(LVSEDGE|FAULT)' $(B)/log/$@.log; exit $$st
+
 TEST_TARGETS  += layout-lo_and4 layout-lo_div2 layout-ctrl_dac layout-nis_gm layout-ctrl_reg layout-mixer4 layout-tia layout-rx_top
-FAULT_TARGETS += layout-fault layout-fault-nis_gm layout-fault-rx_top
+FAULT_TARGETS += layout-fault layout-fault-nis_gm layout-fault-rx_top layout-lvs-edge

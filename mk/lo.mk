@@ -1,11 +1,14 @@
 # Quadrature LO path (lo_div2 + lo_and4): benches, Monte Carlo, planted fault.
 #   make lo-test    short form: CI corners, 30-sample Monte Carlo (make test runs it)
 #   make lo-long    sign-off: all corners x temperatures x supplies, 200 samples
-#   make lo-fault   planted faults (a latch device at 1/4 width; keepers at 1/3; NOR nfets at 1/4)
+#   make lo-fault   planted faults (a latch device at 1/4 width; keepers at 1/3; NOR nfets at 1/4),
+#                   on copies of the cell netlists (faults/lo_fault.tcl)
 #   make lo-badin   bad input (clock out of range, clock missing)
 #   make lo-xfault  planted errors in the cross-checks (XCHECK) of quad_phase and
-#                   i_lo_ctrl, on the data lo-test wrote (its prerequisite; no
-#                   ngspice): build/fault/xcheck_lo_<error>.fault
+#                   i_lo_ctrl: patches (tests/cases/patches/lo_xcheck/) to copies
+#                   of bench/lo/lo_bench.tcl, their records recomputed from the
+#                   data lo-test wrote (its prerequisite; no ngspice) by
+#                   faults/lo_xfault.tcl: build/fault/xcheck_lo_<error>.fault
 #   make gate-lo    the LO checks just inside / just past their limits (overlap
 #                   0.0 ps, start-up within 3 LO periods, settledness 0.05 deg
 #                   and 1 % between parts of the window, LO 0.4-0.9 GHz and
@@ -21,7 +24,8 @@
 #                   samples (lob::mc_aggregate: one sample past, first, middle
 #                   or last, by magnitude), nan / inf in one cell of a table
 #                   (stops naming file, line, column); planted copies with
-#                   min for max in each aggregator: FAULT gate_lo_minmax;
+#                   min for max in each aggregator (patches in
+#                   tests/cases/patches/gate_lo/): FAULT gate_lo_minmax;
 #                   part of make gate-test
 # Each CI corner runs at the supply that makes it worst: ss 85C at 1.71 V
 # (slowest), ff -40C at 1.89 V (most current), tt at 1.8 V.
@@ -83,7 +87,7 @@ lo-long:
 
 lo-fault:
 	@mkdir -p $(B)/log $(B)/fault
-	@$(LO_TCL) fault > $(B)/log/$@.log 2>&1; grep ^FAULT $(B)/log/$@.log
+	@$(TCLSH) faults/lo_fault.tcl > $(B)/log/$@.log 2>&1; grep ^FAULT $(B)/log/$@.log
 
 lo-badin:
 	@mkdir -p $(B)/log $(B)/fault
@@ -92,7 +96,7 @@ lo-badin:
 # the cross-checks' planted errors need lo-test's data: it runs after it
 lo-xfault: lo-test
 	@mkdir -p $(B)/log $(B)/fault
-	@$(LO_TCL) xfault LEN=short > $(B)/log/$@.log 2>&1; rc=$$?; grep ^FAULT $(B)/log/$@.log; exit $$rc
+	@$(TCLSH) faults/lo_xfault.tcl $(B)/lo/xdata_short > $(B)/log/$@.log 2>&1; rc=$$?; grep ^FAULT $(B)/log/$@.log; exit $$rc
 
 gate-lo:
 	@$(TCLSH) checks/gate_lo.tcl

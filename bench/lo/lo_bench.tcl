@@ -8,16 +8,15 @@
 #   mc      Monte Carlo with mismatch (LIB=<corner>_mm), NMC samples at LO 0.9
 #           GHz, seeds SEED0.. ; records quad_phase per sample and a summary
 #   one     a single run at LO, CKDBM (for bad-input tests and by hand)
-#   fault   planted faults: one latch device of lo_div2 at a quarter width
-#           (build/fault/lo_div_w4.fault), the latch keepers at a third
-#           (build/fault/lo_keeper_weak.fault)
 #   badin   bad input: a clock out of range and a missing clock must stop
 #           with a message; writes build/fault/lo_clk_range.fault and
 #           build/fault/lo_no_clock.fault
 #   libcheck  the trimmed model library against the kit's full one (one run)
 #   report  gather the per-run lines into build/lo/report_<LEN>.txt and print
-#   xfault  planted errors in the cross-checks (below), on the data sweep and
-#           mc wrote (no simulation): build/fault/xcheck_lo_<error>.fault
+# The planted faults are not jobs of this file (issue 34: no fault switch in
+# the product): faults/lo_fault.tcl runs the circuit faults (copies of the
+# cell netlists) with the procs below, faults/lo_xfault.tcl the planted
+# errors in the cross-checks (patches to a copy of this file).
 # Settings: CORNER TEMP VIEW LEN (bench.tcl), VDD (V), LO (GHz), CKDBM (dBm,
 # available power of the generator per side, or "off"), NMC, SEED0.
 #
@@ -61,15 +60,12 @@
 #               (tt / ss / ff; C*V*f has no crowbar and no static current, its
 #               gate coefficient is an upper one); a halved current, or the LO
 #               band's least, is 50% or more of b away.
-# xfault plants, on the stored data, errors each cross-check must catch (its
-# XCHECK FAILs at every corner while the clean one PASSes there):
-#   phase_half      the reported phase error halved
-#   iq_swap         I and Q swapped (lo0, lo2 <-> lo1, lo3)
-#   rise_for_fall   each pulse's falling crossing replaced by its rising one
-#   min_for_max     the best Monte Carlo sample taken for the worst
-#   idd_half        the supply current halved
-#   idd_sign        the supply current's sense swapped (i(VDDLO) as ngspice gives it)
-#   idd_min_for_max the LO band's least current (LO 0.4 GHz) taken for its most
+# faults/lo_xfault.tcl (make lo-xfault) applies patches to a copy of this
+# file (tests/cases/patches/lo_xcheck/), each an error its cross-check must
+# catch, and recomputes the records from the stored data: the phase halved,
+# I and Q swapped, rising crossings for falling, the best Monte Carlo sample
+# for the worst, the supply current halved, its sense swapped, the LO band's
+# least current for its most.
 #
 # Model library: the kit's combined sky130.lib.spice takes ~5 s to load per
 # run; the runs here load build/lo/sky130_lo.lib.spice instead, written below
@@ -101,10 +97,6 @@ namespace eval lob {
     # cross-check tolerances: declared in bench/lo/plan_test.tcl beside the
     # xcheck lines (quad_phase 0.1 deg, i_lo_ctrl 15 % of b), read through
     # checks/xtol.tcl
-    variable xfaults {
-        phase_half quad_phase rise_for_fall quad_phase iq_swap quad_phase min_for_max quad_phase
-        idd_half i_lo_ctrl idd_sign i_lo_ctrl idd_min_for_max i_lo_ctrl
-    }
 }
 
 # exit 1: the bench could not run (bad input, a tool or file missing);
@@ -429,66 +421,6 @@ proc lob::writefault {name line} {
     puts $line
 }
 
-# planted faults in a copy of lo_div2 (build/fault/<name>/), checked with the
-# same checks as the sweep: start-up from the operating point and from
-# mid-rail, then the I/Q error at LO 0.9 GHz
-#   lo_div_w4        latch A's data nfet on the i side (XAN1) at a quarter width
-#                    (the issue's fault), at tt 27C 1.8 V
-#   lo_keeper_weak   all latch keepers at 1/3 width (the first cut of the design),
-#                    at ss 85C 1.71 V: the start-up check must see it stick
-#   lo_nor_weak      the NOR nfets of lo_and4 at a quarter width: each phase
-#                    falls late, the overlap check must see it
-proc lob::fault {d} {
-    variable ovl_limit
-    foreach {name cell pat scale pvt} {
-        lo_div_w4      lo_div2 {^XAN1 }         0.25      {CORNER tt TEMP 27 VDD 1.8 LIB tt}
-        lo_keeper_weak lo_div2 {^X[AB]K[1-4] }  0.3333333 {CORNER ss TEMP 85 VDD 1.71 LIB ss}
-        lo_nor_weak    lo_and4 {^XR[0-3]N[12] } 0.25      {CORNER tt TEMP 27 VDD 1.8 LIB tt}
-    } {
-        set dir [file join $::ROOT build fault $name]
-        file mkdir $dir
-        set f [open [file join $::ROOT cells $cell.spice]]; set lines [split [read $f] \n]; close $f
-        set n 0; set out {}
-        foreach l $lines {
-            if {[regexp $pat $l] && [regexp {^(.* W=)([0-9.]+)( L=\S+ nf=)([0-9]+)(.*)$} $l -> a w b nf c]} {
-                # fewer fingers where a finger would fall below the 0.42 um minimum
-                set w [expr {$w*$scale}]
-                set nf [expr {max(1, min($nf, int(floor($w/0.42 + 1e-9))))}]
-                set l "$a[format %.3g $w]$b$nf$c"; incr n
-            }
-            lappend out $l
-        }
-        if {!$n} { writefault $name "FAULT $name NOT caught (no device matches '$pat' in $cell)"; continue }
-        set f [open [file join $dir $cell.spice] w]; puts -nonewline $f [join $out \n]; close $f
-        set dd [dict merge $d $pvt [list CELLDIR $dir LO 0.9 CKDBM 0]]
-        set lim [limit quad_phase]
-        set how ""
-        set h [expr {[dict get $dd VDD]/2.0}]
-        foreach {st ic} [list op {} mid [list i $h q $h ib $h qb $h]] {
-            if {[catch {run $dd ${name}_$st $ic} res]} {
-                # a run that does not simulate proves nothing about the checks
-                set how ""; puts "fault $name: $res"; break
-            }
-            lassign $res files nmeas dt
-            if {[catch {lo::analyse [lindex $files 0] 0.9e9 [dict get $dd VDD] $nmeas} R]} {
-                set how "[expr {[string match "*not settled*" $R] ? "settle_check" : "startup_check"}] ($st start: $R)"; break
-            }
-            puts "fault $name, start $st: [fmt $R]"
-            if {[overlap_check $R] ne ""} {
-                set how [format "overlap_check (%.1f ps > %.1f ps)" [expr {1e12*[dict get $R overlap]}] [expr {1e12*$ovl_limit}]]; break
-            }
-            if {[dict get $R phase_err] > $lim} {
-                set how [format "quad_phase (%.3f deg > %s deg)" [dict get $R phase_err] $lim]; break
-            }
-        }
-        if {$how ne ""} {
-            writefault $name "FAULT $name caught by $how"
-        } else {
-            writefault $name "FAULT $name NOT caught"
-        }
-    }
-}
-
 # bad input: each case must stop with the right message and report no phase
 proc lob::badin {d} {
     # clock above the band
@@ -572,8 +504,9 @@ proc lob::xwrite {d tag xd} {
     set dir [xdir $d]; file mkdir $dir
     set f [open [file join $dir $tag.tcl] w]; puts $f $xd; close $f
     set meas [lindex [outdirs $d] 0]
+    xguard $xd
     set f [open [file join $meas $tag.xcheck] w]
-    foreach r [xrecords $xd none] { puts $f [xline $xd $r] }
+    foreach r [xrecords $xd] { puts $f [xline $xd $r] }
     close $f
 }
 
@@ -582,29 +515,38 @@ proc lob::xline {xd r} {
     format "%s corner=%s temp=%s view=%s a=%.6g b=%.6g how=%s%s" $id [dict get $xd corner] [dict get $xd temp] [dict get $xd view] $a $b $how $extra
 }
 
-# the cross-check records of one data set with a planted error (none: the
-# real ones): list of {id a b tol how extra}
-proc lob::xrecords {xd fault} {
-    set out {}
-    set xk [list [dict get $xd corner] [dict get $xd temp] [dict get $xd view] -]
-    # quad_phase: route a as lo_meas computes it (lo::iq_error), route b the fit
-    set ea {}; set eb {}
+# route a of quad_phase for one stored sample: its I-to-Q error (deg) from
+# the pulse centres of lo0..lo3 (lo::iq_error), as lo_meas reports it
+proc lob::xroute_a {x} {
+    return [expr {abs([lo::iq_error [dict get $x phi0] [dict get $x phi1] [dict get $x phi2] [dict get $x phi3]])}]
+}
+
+# route a must be the reported figure itself (phase_err, stored with each
+# sample): else the cross-check would judge some other figure; an error
+# stops xwrite before any record is written
+proc lob::xguard {xd} {
     foreach x [dict get $xd samples] {
-        set p [list [dict get $x phi0] [dict get $x phi1] [dict get $x phi2] [dict get $x phi3]]
-        switch $fault {
-            iq_swap       { lassign $p p0 p1 p2 p3; set p [list $p1 $p0 $p3 $p2] }
-            rise_for_fall { set p [list [dict get $x rphi0] [dict get $x rphi1] [dict get $x rphi2] [dict get $x rphi3]] }
-        }
-        set e [expr {abs([lo::iq_error {*}$p])}]
-        if {$fault eq "none" && abs($e - [dict get $x phase_err]) > 1e-9} {
+        set e [xroute_a $x]
+        if {abs($e - [dict get $x phase_err]) > 1e-9} {
             error "cross-check: route a ([format %.6f $e] deg) is not the reported figure ([dict get $x phase_err] deg), seed [dict get $x seed]"
         }
-        lappend ea [list $e [dict get $x seed]]
+    }
+}
+
+# the cross-check records of one data set: list of {id a b tol how extra}
+# (faults/lo_xfault.tcl calls it in patched copies of this file)
+proc lob::xrecords {xd} {
+    set out {}
+    set xk [list [dict get $xd corner] [dict get $xd temp] [dict get $xd view] -]
+    # quad_phase: route a as lo_meas computes it (lob::xroute_a), route b the fit
+    set ea {}; set eb {}
+    foreach x [dict get $xd samples] {
+        lappend ea [list [xroute_a $x] [dict get $x seed]]
         lappend eb [list [expr {abs([dict get $x fit])}] [dict get $x seed] [dict get $x fit]]
     }
+    # each route its own worst sample (the largest error)
     set ea [lsort -real -index 0 $ea]; set eb [lsort -real -index 0 $eb]
-    lassign [expr {$fault eq "min_for_max" ? [lindex $ea 0] : [lindex $ea end]}] a sa
-    if {$fault eq "phase_half"} { set a [expr {$a / 2.0}] }
+    lassign [lindex $ea end] a sa
     lassign [lindex $eb end] b sb bs
     if {[dict get $xd kind] eq "mc"} {
         set how "worst_I-to-Q_error_of_[llength $ea]_Monte_Carlo_samples_at_LO_[dict get $xd lo]_GHz:_50%_crossing_pulse_centres_vs_phase_of_the_fitted_fundamental_of_lo0-lo2_and_lo1-lo3,_each_route_its_own_worst"
@@ -616,12 +558,8 @@ proc lob::xrecords {xd fault} {
     lappend out [list quad_phase $a $b [xtol::abs quad_phase {*}$xk $b] $how $extra]
     # i_lo_ctrl (the sweep only): transient average vs C*V*f, register on both
     if {[dict exists $xd idd]} {
+        # the LO path's current in the run at the row's LO (xd lo)
         set ilo [dict get $xd idd]
-        switch $fault {
-            idd_half        { set ilo [expr {$ilo / 2.0}] }
-            idd_sign        { set ilo [expr {-$ilo}] }
-            idd_min_for_max { set ilo [tcl::mathfunc::min {*}[dict values [dict get $xd band]]] }
-        }
         set reg [dict get $xd reg]
         set a [expr {1e3 * ($ilo + $reg)}]
         set b [expr {1e3 * ([dict get $xd est] + $reg)}]
@@ -631,61 +569,18 @@ proc lob::xrecords {xd fault} {
     return $out
 }
 
-# planted errors in the cross-checks, on the data the last sweep and mc runs
-# wrote (build/lo/xdata_<LEN>/): each must make its check's XCHECK FAIL at
-# every corner where the clean XCHECK PASSes; build/fault/xcheck_lo_<error>.fault,
-# the planted records in build/fault/xcheck_lo/<error>.xcheck
-proc lob::xfault {d} {
-    variable xfaults
-    set files [lsort [glob -nocomplain -directory [xdir $d] *.tcl]]
-    set sets {}
-    foreach fn $files { set f [open $fn]; lappend sets [string trim [read $f]]; close $f }
-    set pdir [file join $::ROOT build fault xcheck_lo]; file mkdir $pdir
-    set nnot 0
-    foreach {name id} $xfaults {
-        set fname xcheck_lo_$name
-        if {![llength $sets]} { writefault $fname "FAULT $fname NOT caught (no cross-check data in [xdir $d]: run make lo-test first)"; incr nnot; continue }
-        # per corner: did the clean check pass, did the planted one fail
-        set corners {}; set notes {}; set bad {}
-        set pf [open [file join $pdir $name.xcheck] w]
-        foreach xd $sets {
-            set c "[dict get $xd corner] [dict get $xd temp]"
-            if {$c ni $corners} { lappend corners $c; set clean($c) 1; set hit($c) 0; set why($c) {} }
-            foreach r0 [xrecords $xd none] r1 [xrecords $xd $name] {
-                if {[lindex $r1 0] ne $id} continue
-                lassign $r0 - a0 b0 t0
-                lassign $r1 - a1 b1 t1
-                puts $pf [xline $xd $r1]
-                if {abs($a0 - $b0) > $t0} { set clean($c) 0 }
-                if {abs($a1 - $b1) > $t1} {
-                    set hit($c) 1
-                    lappend why($c) [format "%s a=%.4g b=%.4g tol=%.3g FAIL" [dict get $xd kind] $a1 $b1 $t1]
-                }
-            }
-        }
-        close $pf
-        foreach c $corners {
-            if {!$clean($c)} { lappend bad "$c: the clean XCHECK fails already" } elseif {!$hit($c)} { lappend bad "$c: XCHECK still PASSes" } else { lappend notes "$c: [join $why($c) {, }]" }
-        }
-        if {[llength $bad]} {
-            writefault $fname "FAULT $fname NOT caught ([join $bad {; }])"; incr nnot
-        } else {
-            writefault $fname "FAULT $fname caught by xcheck_$id ([join $notes {; }]; clean XCHECK PASS at [llength $corners] corners)"
-        }
-    }
-    if {$nnot} { exit 1 }
-}
-
 # ---------------------------------------------------------------- main
-# run as a script (checks/gate_lo.tcl sources this file for its procs)
+# run as a script (checks/gate_lo.tcl, faults/lo_fault.tcl and
+# faults/lo_xfault.tcl source this file for its procs: this part then does
+# not run)
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] < 1} { lob::die "usage: lo_bench.tcl sweep|mc|one|fault|badin|libcheck|report|xfault KEY=VALUE ..." }
+    if {[llength $argv] < 1} { lob::die "usage: lo_bench.tcl sweep|mc|one|badin|libcheck|report KEY=VALUE ..." }
     set job [lindex $argv 0]
     if {[catch {
         set d [bench::settings [lrange $argv 1 end] {CKDBM 0}]
         conv::check_number VDD [dict get $d VDD]
         if {[dict get $d VDD] < 1.6 || [dict get $d VDD] > 2.0} { error "VDD=[dict get $d VDD] V: the LO supply is 1.8 V +-5%" }
-        if {$job ni {sweep mc one fault badin libcheck report xfault}} { error "unknown job '$job'" }
+        if {$job ni {sweep mc one badin libcheck report}} { error "unknown job '$job'" }
         lob::$job $d
     } msg]} {
         lob::die $msg

@@ -15,15 +15,20 @@ foreach {c t} {tt 27 ss 85 ff -40} {
     xcheck quad_phase $c $t sch tol 0.1
     xcheck i_lo_ctrl  $c $t sch tol 15%
 }
+# circuit faults (mk/lo.mk lo-fault, faults/lo_fault.tcl: copies of the cell
+# netlists) and bad inputs (lo-badin)
 fault lo_div_w4
 fault lo_keeper_weak
 fault lo_nor_weak
 fault lo_clk_range
 fault lo_no_clock
-# planted errors each cross-check must catch (mk/lo.mk lo-xfault, on lo-test's data)
+# planted errors each cross-check must catch (mk/lo.mk lo-xfault,
+# faults/lo_xfault.tcl: patches tests/cases/patches/lo_xcheck/<e>.patch on a
+# copy of lo_bench.tcl, on lo-test's data)
 foreach e {phase_half iq_swap rise_for_fall min_for_max idd_half idd_sign idd_min_for_max} {
     fault xcheck_lo_$e
 }
 # the LO gate's aggregators (mk/lo.mk gate-lo, checks/gate_lo.tcl): a copy of
-# lo_meas.tcl / lo_bench.tcl with one max taken as min must get a case wrong
+# lo_meas.tcl / lo_bench.tcl with one max taken as min (a patch in
+# tests/cases/patches/gate_lo/) must get a case wrong
 fault gate_lo_minmax

@@ -128,8 +128,9 @@ extracted netlist at VIEW=pex), channels at the 0.9 V TIA input common mode.
 Bench `bench/lo/tb_lo_tran.spice`, driver `bench/lo/lo_bench.tcl`, measurements
 `bench/lo/lo_meas.tcl`. `make lo-test` (part of `make test`) runs the CI corners
 and 30 Monte Carlo samples, `make lo-long` (part of `make`) every corner,
-temperature and supply with 200 samples, `make lo-fault lo-badin` the planted
-faults and the bad-input cases; per-phase figures land in
+temperature and supply with 200 samples, `make lo-fault` the planted circuit
+faults (copies of the cell netlists with devices scaled, `faults/lo_fault.tcl`),
+`make lo-badin` the bad-input cases; per-phase figures land in
 `build/lo/report_<short|long>.txt`. The LO runs load a model library trimmed
 from the kit's own files (`build/lo/sky130_lo.lib.spice`, 0.1 s to load instead
 of 5 s); `make lo-long` compares it against the full library.
@@ -143,10 +144,15 @@ transient average against C*V*f from the netlists
 (`analysis/lo_budget.tcl`, tol 15%; measured apart by -0.4 to +1.7%).
 `make lo-xfault` (after lo-test, no simulation) plants errors each cross-check
 must catch (phase halved, I and Q swapped, rising edges for falling, best
-sample for worst; current halved, its sign, the band's least for its most);
+sample for worst; current halved, its sign, the band's least for its most):
+patches in `tests/cases/patches/lo_xcheck/` applied to copies of
+`bench/lo/lo_bench.tcl` by `faults/lo_xfault.tcl`, whose records are
+recomputed from the data lo-test stored;
 `make gate-lo` holds the overlap (0.0 ps), start-up, settledness and
 clock-range checks just inside and just past their limits on synthetic
-waveforms (`checks/gate_lo.tcl`, `tests/cases/gate/lo/`).
+waveforms (`checks/gate_lo.tcl`, `tests/cases/gate/lo/`); its planted copies
+(one aggregator's max taken as min, FAULT gate_lo_minmax) are patches in
+`tests/cases/patches/gate_lo/`.
 Settledness (issue 24): after the start-up check, `lo::analyse` cuts each
 run's window into consecutive parts of whole LO periods (3 x 1 in the sweep,
 2 x 1 in the Monte Carlo, 4 x 2 in the long form) and computes in each the
@@ -178,6 +184,24 @@ without a port label there and that no instance connects to anything (it does
 so for an isolated p-well: nis_gm's rr inside rx_top) is taken out of the
 extraction before netgen and named in the lvs line. `make gate-lvs` checks
 that reading on edited copies of a clean report (`tests/cases/gate/`).
+`make layout-lvs-edge` (`faults/lvs_edge.tcl`, issue 34, in make test) holds
+LVS to its edges, netgen only, on the extractions the layout-<cell> targets
+wrote (`flow/lvs_run.tcl` holds the LVS step that `flow/layout_check.tcl`
+also calls): for each laid-out leaf cell, one FET's W, and in another pair of
+cases its L, raised in a copy of the schematic by 1.5 times netgen's
+tolerance, which LVS must fail, and by 0.5 times, which it must still match.
+The tolerance is read from the kit's netgen setup (1 % for the FETs), never
+retyped; netgen compares |a-b| with tol (a+b)/2 (found by trying netgen
+1.5.321: written in the driver's header). The FET is one with no parallel
+twin (netgen adds parallel widths, which would dilute the change); for
+ctrl_reg it is the nfet of the kit cell sky130_fd_sc_hd__inv_1 inside the
+compared copy of the assembled schematic, never the kit. Two port swaps in
+a leaf cell's .subckt line, patches in `tests/cases/patches/lvs_edge/`
+(nis_gm rfp/rfn, lo_and4 lo0/lo1: the I and Q switch phases), pass the
+leaf's own LVS and must fail rx_top's hierarchical LVS; a copy of the setup
+without its tolerance lines must stop the check. `LVSEDGE` lines and the
+faults lvs_edge_<cell>_w|l, lvs_edge_swap_nis_gm, lvs_edge_swap_lo_and4,
+lvs_edge_notol; about 10 s once the layouts exist.
 `make layout-fault` plants the layout faults on copies in
 `build/fault/`. Laid out and in `make test` so far: nis_gm (RF devices in deep n-well),
 lo_and4, lo_div2, ctrl_dac, ctrl_reg (the kit's sky130_fd_sc_hd cells placed
@@ -194,8 +218,8 @@ nwell.4; 1833 x 935 um = 1.713 mm2 with the TIA of revision B, 47-68 s on one co
 
 The TIA has its own specification, `spec/table_tia.tcl` (read with
 `spec/table.tcl`, in the same form): nine rows, each limit derived from the
-receiver's rows with the derivation written beside it (the brief has no
-figure for the TIA). `bench/tia/tia_bench.tcl` measures them on
+receiver's rows with the derivation written beside it (the statement of
+work has no figure for the TIA). `bench/tia/tia_bench.tcl` measures them on
 `cells/tia.spice` alone or on its extracted netlist (VIEW=pex), one deck a
 point (`bench/tia/tb_tia.spice`: .noise, .op, three .ac, the transients), with
 the mixer and nis_gm as a TIA input sees them at its inputs (derived in the
