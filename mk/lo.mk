@@ -3,7 +3,7 @@
 #   make lo-long    sign-off: all corners x temperatures x supplies, 200 samples
 #   make lo-fault   planted faults (a latch device at 1/4 width; keepers at 1/3; NOR nfets at 1/4),
 #                   on copies of the cell netlists (faults/lo_fault.tcl)
-#   make lo-badin   bad input (clock out of range, clock missing)
+#   make lo-badin   bad input (clock out of range, clock missing; faults/lo_badin.tcl)
 #   make lo-xfault  planted errors in the cross-checks (XCHECK) of quad_phase and
 #                   i_lo_ctrl: patches (tests/cases/patches/lo_xcheck/) to copies
 #                   of bench/lo/lo_bench.tcl, their records recomputed from the
@@ -91,7 +91,7 @@ lo-fault:
 
 lo-badin:
 	@mkdir -p $(B)/log $(B)/fault
-	@$(LO_TCL) badin > $(B)/log/$@.log 2>&1; tail -2 $(B)/log/$@.log
+	@$(TCLSH) faults/lo_badin.tcl > $(B)/log/$@.log 2>&1; rc=$$?; grep ^FAULT $(B)/log/$@.log; exit $$rc
 
 # the cross-checks' planted errors need lo-test's data: it runs after it
 lo-xfault: lo-test

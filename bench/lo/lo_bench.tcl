@@ -8,15 +8,14 @@
 #   mc      Monte Carlo with mismatch (LIB=<corner>_mm), NMC samples at LO 0.9
 #           GHz, seeds SEED0.. ; records quad_phase per sample and a summary
 #   one     a single run at LO, CKDBM (for bad-input tests and by hand)
-#   badin   bad input: a clock out of range and a missing clock must stop
-#           with a message; writes build/fault/lo_clk_range.fault and
-#           build/fault/lo_no_clock.fault
 #   libcheck  the trimmed model library against the kit's full one (one run)
 #   report  gather the per-run lines into build/lo/report_<LEN>.txt and print
 # The planted faults are not jobs of this file (issue 34: no fault switch in
 # the product): faults/lo_fault.tcl runs the circuit faults (copies of the
 # cell netlists) with the procs below, faults/lo_xfault.tcl the planted
-# errors in the cross-checks (patches to a copy of this file).
+# errors in the cross-checks (patches to a copy of this file), and
+# faults/lo_badin.tcl the bad input (a clock out of range, no clock) through
+# lob::one.
 # Settings: CORNER TEMP VIEW LEN (bench.tcl), VDD (V), LO (GHz), CKDBM (dBm,
 # available power of the generator per side, or "off"), NMC, SEED0.
 #
@@ -421,24 +420,6 @@ proc lob::writefault {name line} {
     puts $line
 }
 
-# bad input: each case must stop with the right message and report no phase
-proc lob::badin {d} {
-    # clock above the band
-    set dd [dict merge $d {LO 1.2 CKDBM 0}]
-    if {[catch {one $dd} msg] && [string match "clock out of range*" $msg]} {
-        writefault lo_clk_range "FAULT lo_clk_range caught by clock_check ($msg)"
-    } else {
-        writefault lo_clk_range "FAULT lo_clk_range NOT caught (got: $msg)"
-    }
-    # no clock at all (generator off): the waveform check must refuse the phase
-    set dd [dict merge $d {LO 0.9 CKDBM off}]
-    if {[catch {one $dd} msg] && [string match "no valid LO*" $msg]} {
-        writefault lo_no_clock "FAULT lo_no_clock caught by waveform_check ($msg)"
-    } else {
-        writefault lo_no_clock "FAULT lo_no_clock NOT caught (got: $msg)"
-    }
-}
-
 # the trimmed library against the kit's full one: same figures
 proc lob::libcheck {d} {
     lassign [outdirs $d] measdir repdir
@@ -574,13 +555,13 @@ proc lob::xrecords {xd} {
 # faults/lo_xfault.tcl source this file for its procs: this part then does
 # not run)
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] < 1} { lob::die "usage: lo_bench.tcl sweep|mc|one|badin|libcheck|report KEY=VALUE ..." }
+    if {[llength $argv] < 1} { lob::die "usage: lo_bench.tcl sweep|mc|one|libcheck|report KEY=VALUE ..." }
     set job [lindex $argv 0]
     if {[catch {
         set d [bench::settings [lrange $argv 1 end] {CKDBM 0}]
         conv::check_number VDD [dict get $d VDD]
         if {[dict get $d VDD] < 1.6 || [dict get $d VDD] > 2.0} { error "VDD=[dict get $d VDD] V: the LO supply is 1.8 V +-5%" }
-        if {$job ni {sweep mc one badin libcheck report}} { error "unknown job '$job'" }
+        if {$job ni {sweep mc one libcheck report}} { error "unknown job '$job'" }
         lob::$job $d
     } msg]} {
         lob::die $msg
