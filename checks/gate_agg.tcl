@@ -16,7 +16,10 @@
 # (checks/spec_check.tcl): a case 'past' must FAIL its row, 'inside' PASS.
 # The item is 1e-3 of the row's unit (dB, mA) off the limit; the records print
 # 4 decimals, so the rounding cannot carry it across.
-# Planted (each must get a case wrong, FAULT gate_agg_<name>):
+# Planted (each must get a case wrong, FAULT gate_agg_<name>; the patch
+# tests/cases/patches/gate_agg/<name>.patch applied to a copy of the bench's
+# file under build/gate/agg/, whose patched procs replace the real ones while
+# the parts run again):
 #   nis_minmax   the best frequency and mode taken for the worst (min for max
 #                in nisac::worst_s11, worst_nf, records)
 #   seed_minmax  min for max over the seeds (rx::ac_worst)
@@ -290,23 +293,28 @@ foreach {part cmd} $parts {
 }
 
 # ---------------------------------------------------- planted min for max ---
-# redefine procs with their bodies string-mapped, rerun the parts, restore
-proc plant {name procs map parts} {
+# the patch applied to a copy of file src, its procs loaded in place of the
+# real ones (faults/plant.tcl plant::loaded), the parts run again, the real
+# procs back
+proc plant {name src procs parts} {
+    global root work
     set nwrong 0; set det {}
-    set applied [expr {![catch {plant::procs $procs $map "gate_agg_$name"} saved]}]
-    if {$applied} {
-        foreach {part cmd} $parts {
-            lassign [$cmd] n wrong
-            incr nwrong [llength $wrong]
-            if {[llength $wrong]} { lappend det "$part: [llength $wrong] of $n wrong" }
+    set mut [file join $work [file rootname [file tail $src]]_$name.tcl]
+    set applied [expr {![catch {
+        plant::patch [file join $root tests cases patches gate_agg $name.patch] [file join $root $src] $mut 1
+        plant::loaded $mut $procs {
+            foreach {part cmd} $parts {
+                lassign [$cmd] n wrong
+                incr nwrong [llength $wrong]
+                if {[llength $wrong]} { lappend det "$part: [llength $wrong] of $n wrong" }
+            }
         }
-        plant::restore $saved
-    }
+    } why]}]
     set fh [open [file join $::root build fault gate_agg_$name.fault] w]
     set honest 1
     foreach {part cmd} $parts { if {!$::honest($part)} { set honest 0 } }
     if {!$applied} {
-        set line "FAULT gate_agg_$name NOT caught (the aggregator's code not found in [join $procs {, }]: the planted copy could not be made)"
+        set line "FAULT gate_agg_$name NOT caught (the planted copy could not be made or loaded: $why)"
     } elseif {!$honest} {
         set line "FAULT gate_agg_$name NOT caught (the honest cases fail already)"
     } elseif {$nwrong} {
@@ -317,9 +325,9 @@ proc plant {name procs map parts} {
     puts $fh $line; close $fh
     puts $line
 }
-plant nis_minmax {nisac::worst_s11 nisac::worst_nf nisac::records} {{$s > $s11} {$s < $s11} {$v > $nf} {$v < $nf} max( min(} {nis_ac run_nis}
-plant seed_minmax {rx::ac_worst} {min( max( max( min(} {rx_ac run_rxac}
-plant iq_minmax {rx::asup_db rx::dsup_db} {max( min(} {rx_ac run_rxac}
-plant run_minmax {rx::irf_worst} {{$x > $irf} {$x < $irf}} {rx_sir run_sir}
+plant nis_minmax  bench/nis_gm/nis_ac.tcl {nisac::worst_s11 nisac::worst_nf nisac::records} {nis_ac run_nis}
+plant seed_minmax bench/rx/rx_bench.tcl  {rx::ac_worst}                 {rx_ac run_rxac}
+plant iq_minmax   bench/rx/rx_bench.tcl  {rx::asup_db rx::dsup_db}      {rx_ac run_rxac}
+plant run_minmax  bench/rx/rx_bench.tcl  {rx::irf_worst}                {rx_sir run_sir}
 foreach f $resfiles { file delete -force $f }
 exit [expr {$nbad > 0}]

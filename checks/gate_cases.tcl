@@ -37,13 +37,13 @@ proc budget_cases {checker {report 1}} {
     return $nwrong
 }
 set bwrong [budget_cases [file join $root checks sim_budget.tcl]]
-# planted: the total taken as the largest stage instead of the sum of the
-# stages (the total's aggregator, max for sum) must get total_only wrong
-set from {foreach k {runs points iters sec} { dict set tot $k [expr {[dict get $tot $k] + [dict get $r $k]}] }}
-set to   {foreach k {runs points iters sec} { dict set tot $k [expr {max([dict get $tot $k], [dict get $r $k])}] }}
+# planted (tests/cases/patches/gate_cases/budget_total.patch): the total
+# taken as the largest stage instead of the sum of the stages (the total's
+# aggregator, max for sum) must get total_only wrong
+set pdir [file join $root tests cases patches gate_cases]
 set mut [file join $work sim_budget_max.tcl]
-if {[catch {plant::copy [file join $root checks sim_budget.tcl] [list $from $to] $mut "gate_budget_total: the total taken as the largest stage"}]} {
-    set line "FAULT gate_budget_total NOT caught (the total's sum not found in checks/sim_budget.tcl: the planted copy could not be made)"
+if {[catch {plant::patch [file join $pdir budget_total.patch] [file join $root checks sim_budget.tcl] $mut 1} m]} {
+    set line "FAULT gate_budget_total NOT caught (the planted copy could not be made: $m)"
 } else {
     set mw [budget_cases $mut 0]
     set line [expr {$mw && !$bwrong ? "FAULT gate_budget_total caught by gate_cases ($mw case(s) judged wrong with the total as the largest stage)" : "FAULT gate_budget_total NOT caught"}]
@@ -91,14 +91,14 @@ foreach sent {11011100100 01011100110 00100011011} {
     }
 }
 gate regwrite [expr {![llength $wrong]}] "$n cases over 3 words: the same read back accepted; each bit flipped alone in the register's or ctrl_dac's read-back, an undetermined level, a short or long word refused[expr {[llength $wrong] ? ": [join $wrong {; }]" : ""}]"
-# planted: the two read-backs' verdicts combined with 'or' (one read-back
-# that holds the word passes the other's flipped bit) must get a case wrong
-set body [info body rx::wordcheck]
-set from {$reg eq $sent && $dac eq $sent}
-if {[string first $from $body] < 0} {
-    set line "FAULT gate_regwrite_any NOT caught (the comparison not found in rx::wordcheck: the planted copy could not be made)"
-} else {
-    proc rx::wordcheck {sent reg dac} [string map [list $from {$reg eq $sent || $dac eq $sent}] $body]
+# planted (tests/cases/patches/gate_cases/regwrite_any.patch): the two
+# read-backs' verdicts combined with 'or' (one read-back that holds the word
+# passes the other's flipped bit) must get a case wrong; rx::wordcheck taken
+# from the patched copy of bench/rx/rx_bench.tcl for the case alone
+set mut [file join $work rx_bench_any.tcl]
+if {[catch {plant::patch [file join $pdir regwrite_any.patch] [file join $root bench rx rx_bench.tcl] $mut 1} m]} {
+    set line "FAULT gate_regwrite_any NOT caught (the planted copy could not be made: $m)"
+} elseif {[catch {plant::loaded $mut rx::wordcheck {
     set mw 0
     foreach sent {11011100100} {
         for {set k 0} {$k < [string length $sent]} {incr k} {
@@ -106,7 +106,9 @@ if {[string first $from $body] < 0} {
             if {[rx::wordcheck $sent $flip $sent] || [rx::wordcheck $sent $sent $flip]} { incr mw }
         }
     }
-    proc rx::wordcheck {sent reg dac} $body
+}} m]} {
+    set line "FAULT gate_regwrite_any NOT caught (the planted copy could not be loaded: $m)"
+} else {
     set line [expr {$mw && ![llength $wrong] ? "FAULT gate_regwrite_any caught by gate_cases_regwrite ($mw flipped bits accepted with the read-backs combined by 'or')" : "FAULT gate_regwrite_any NOT caught"}]
 }
 set fh [open [file join $root build fault gate_regwrite_any.fault] w]; puts $fh $line; close $fh

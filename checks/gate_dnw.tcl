@@ -90,10 +90,11 @@
 # side (out/edge/in).
 # The planted min-for-max: a copy of layout_dnw.tcl whose verdict passes when
 # fewer devices fail than were found (any device fine instead of all:
+# tests/cases/patches/gate_dnw/minmax.patch applied to
 # build/gate/dnw/layout_dnw_minmax.tcl) runs on seven of the failing cases
 # (one per term and device kind, two pockets); it must pass at least one of
 # them -> FAULT gate_dnw_minmax caught (build/fault/gate_dnw_minmax.fault);
-# the verdict line not found in layout_dnw.tcl -> NOT caught.
+# the patch no longer applies to layout_dnw.tcl -> NOT caught.
 # Exit 1 if a case misbehaves, the set-up does not hold, an unedited copy
 # does not pass or the fault is not caught. Runs DNWJOBS (default 2) checks
 # at a time, 55 + 7 runs of 0.2-0.5 s: about 9 s on two cores.
@@ -449,11 +450,10 @@ addcase XDIV_renamed        1 {edit_rename XDIV XDIVX} {^  dnw: RF devices not f
 # the planted copy's cases: one per term and device kind
 set mutcases {XMCGNP_left_out XMPA2_1_left_slit XMRCN_ring_bottom_gap XMRCN_diff_out XMRCN_renamed XREG_ring_top_gap XAND_reach_out}
 
-# the planted copy: passes when fewer devices fail than were found
-set from "if \{!\[llength \$bad\]\} \{"
-set to   "if \{\[llength \$bad\] < \$n\} \{"
+# the planted copy (tests/cases/patches/gate_dnw/minmax.patch): passes when
+# fewer devices fail than were found
 set mutant [file join $work layout_dnw_minmax.tcl]
-set havemut [expr {![catch {plant::copy $check [list $from $to] $mutant "gate_dnw_minmax: passes when fewer devices fail than were found"}]}]
+set havemut [expr {![catch {plant::patch [file join $root tests cases patches gate_dnw minmax.patch] $check $mutant 1} mutmsg]}]
 
 # run them, DNWJOBS at a time
 set jobs [expr {[info exists ::env(DNWJOBS)] && [string is integer -strict $::env(DNWJOBS)] && $::env(DNWJOBS) > 0 ? $::env(DNWJOBS) : 2}]
@@ -527,7 +527,7 @@ puts [format "GATE dnw: the check's rule for XMCGNP's box in deep n-well, exit o
 
 # the planted copy must pass at least one of its failing cases
 if {!$havemut} {
-    fault "FAULT gate_dnw_minmax NOT caught (the verdict '$from' not found in flow/layout_dnw.tcl: the planted copy could not be made)"
+    fault "FAULT gate_dnw_minmax NOT caught (the planted copy could not be made: $mutmsg)"
     incr nbad
 } else {
     set wrong {}

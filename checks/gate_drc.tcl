@@ -30,12 +30,13 @@
 # A planted fault per past case (FAULT gate_drc_<case>, gate_drc_one for the
 # flat pair): caught if the case counts what it wants and its twin 0.
 # The planted min-for-max: a copy of layout/route.tcl whose lay::drc_full
-# takes min(total, listall) for max (build/gate/drc/route_minmax.tcl) builds
+# takes min(total, listall) for max (tests/cases/patches/gate_drc/minmax.patch
+# applied to build/gate/drc/route_minmax.tcl) builds
 # and counts every case again, each in its own fresh Magic
 # (build/gate/drc/minmax/<case>/); it must get at least one case wrong
 # (m1w_one: 0) while the real count gets all right -> FAULT gate_drc_minmax
-# caught. If the max is not found in route.tcl the copy cannot be made: NOT
-# caught.
+# caught. If the patch no longer applies to route.tcl the copy cannot be
+# made: NOT caught.
 # Each fault writes one line into build/fault/<name>.fault:
 #   FAULT <name> caught by drc_count (...)   |   FAULT <name> NOT caught (...)
 # Exit status 0 if every case behaves and every fault is caught, 1 if not, 2 if
@@ -87,12 +88,11 @@ foreach {c w f tw} $cases {
 
 file delete -force $gdir
 file mkdir $gdir
-# the planted copy: lay::drc_full with min for max
+# the planted copy (tests/cases/patches/gate_drc/minmax.patch): lay::drc_full
+# with min for max
 set route [file join $root layout route.tcl]
-set from {set n [expr {max($total, $listall)}]}
-set to   {set n [expr {min($total, $listall)}]}
 set mutant [file join $gdir route_minmax.tcl]
-set havemut [expr {![catch {plant::copy $route [list $from $to] $mutant "gate_drc_minmax: the smaller of Magic's two counts kept"}]}]
+set havemut [expr {![catch {plant::patch [file join $root tests cases patches gate_drc minmax.patch] $route $mutant 1} mutmsg]}]
 
 # one case's run script: build, count with lay::drc_full of the given copy of
 # route.tcl (the real one, or the planted one in its own fresh Magic: a second
@@ -196,7 +196,7 @@ foreach {c want f tw} $cases {
 }
 # the planted min-for-max: wrong on at least one case, the real count on none
 if {!$havemut} {
-    fault gate_drc_minmax "FAULT gate_drc_minmax NOT caught (the max of lay::drc_full not found in layout/route.tcl: the planted copy could not be made)"
+    fault gate_drc_minmax "FAULT gate_drc_minmax NOT caught (the planted copy could not be made: $mutmsg)"
     set st 1
 } else {
     set wrong {}; set none {}

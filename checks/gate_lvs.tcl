@@ -63,9 +63,10 @@
 # The planted min-for-max: a copy of lvs_read.tcl whose verdict passes a
 # report if ANY item (cell pair or final result) is clean instead of all
 # (build/gate/lvs/lvs_read_minmax.tcl: ok when the bad items are fewer than
-# the pairs + 1), read in a child interpreter on the same cases, must get at
-# least one case wrong -> FAULT gate_lvs_minmax caught; the verdict line not
-# found in lvs_read.tcl -> NOT caught.
+# the pairs + 1; the patch tests/cases/patches/gate_lvs/minmax.patch applied
+# by faults/plant.tcl), read in a child interpreter on the same cases, must
+# get at least one case wrong -> FAULT gate_lvs_minmax caught; a patch that no
+# longer applies -> NOT caught.
 # Exit status 1 if a case is wrong or a fault not caught. Well under a second.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set reader [file join $root flow lvs_read.tcl]
@@ -171,14 +172,11 @@ foreach {c file want} $table {
 }
 
 # --- planted: any item clean passes the report (min for max over the items) ---
-set fh [open $reader]; set src [read $fh]; close $fh
-set from {ok [expr {[llength $bad] == 0}]}
-set to   {ok [expr {[llength $bad] / 2 <= [llength $order]}]}
+source [file join $root faults plant.tcl]
 set mut [file join $work lvs_read_minmax.tcl]
-if {[string first $from $src] < 0} {
-    set line "FAULT gate_lvs_minmax NOT caught (the verdict over the items, '$from', not found in flow/lvs_read.tcl: the planted copy could not be made)"
+if {[catch {plant::patch [file join $root tests cases patches gate_lvs minmax.patch] $reader $mut 1} m]} {
+    set line "FAULT gate_lvs_minmax NOT caught (the planted copy could not be made: $m)"
 } else {
-    set fh [open $mut w]; puts -nonewline $fh [string map [list $from $to] $src]; close $fh
     set in [interp create]
     $in eval [list source $mut]
     set wrong {}

@@ -9,8 +9,10 @@
 #   worst    repeated records: the largest counts for < and <= rows, the
 #            smallest for > and >= rows
 # Prints "GATE spec_<case> ... PASS|FAIL" per case; exit 1 if one fails.
-# Planted: a copy of the checker with min taken for max (build/gate/spec/
-# spec_check_minmax.tcl) must fail the 'worst' case: FAULT gate_spec_minmax.
+# Planted (patches under tests/cases/patches/gate_spec/, applied to copies of
+# the checker in build/gate/spec/): min taken for max (minmax.patch) must fail
+# the 'worst' case, FAULT gate_spec_minmax; every source's record judged
+# (source.patch) must get a corner wrong, FAULT gate_spec_source.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases gate spec]
 set work [file join $root build gate spec]
@@ -152,12 +154,13 @@ foreach w $want {
 }
 gate corners_sources [expr {![llength $wrong] && $rc == 1}] "[llength $want] figures: supp_blk and gss_drop with one corner of three 1e-3 dB past (FAIL, the others PASS) or inside (all PASS); the DC proxy's record on the other side of the limit printed as PREDICT, not judged (exit $rc)[expr {[llength $wrong] ? ": [join [lrange $wrong 0 5] {; }]" : ""}]"
 
-# planted: a copy of the checker that judges every source's record (the
-# source filter dropped) must get a corner wrong: FAULT gate_spec_source
-set from {if {[string match $src $s]} { lappend meas $kv }}
+# planted (tests/cases/patches/gate_spec/source.patch): a copy of the checker
+# that judges every source's record (the source filter dropped) must get a
+# corner wrong: FAULT gate_spec_source
+set pdir [file join $root tests cases patches gate_spec]
 set mut [file join $work spec_check_anysource.tcl]
-if {[catch {plant::copy [file join $root checks spec_check.tcl] [list $from {if {1} { lappend meas $kv }}] $mut "gate_spec_source: every source's record judged"}]} {
-    set line "FAULT gate_spec_source NOT caught (the checker's source filter not found: the planted copy could not be made)"
+if {[catch {plant::patch [file join $pdir source.patch] [file join $root checks spec_check.tcl] $mut 1} m]} {
+    set line "FAULT gate_spec_source NOT caught (the planted copy could not be made: $m)"
 } else {
     catch {exec tclsh $mut -unmet [file join $cases unmet_empty.tcl] [file join $cdir plan.tcl] [file join $cdir meas] 2>@1} mout
     set mw 0
@@ -206,12 +209,11 @@ if {![regexp -line {^XCHECK s11: record in case.xcheck brings its own tol=1: .*F
 if {![regexp -line {^XCHECK s11 corner=zz temp=27 view=sch a=-12 b=-12 tol=none FAIL} $out]} { lappend wrong "a record no plan declares not refused" }
 gate xtol_edges [expr {![llength $wrong]}] "[llength $want] records over [dict size $xtol::T] XCHECK declarations of spec/plan_test.tcl and plan_long.tcl (just inside the plan's tolerance PASS, just past FAIL, a above and below b; own tol= and undeclared FAIL)[expr {[llength $wrong] ? ": [join [lrange $wrong 0 5] {; }]" : ""}]"
 
-# --- planted: min taken for max in a copy of the checker ---
-set from {($op in {< <=} && $x > $value) || ($op in {> >=} && $x < $value)}
-set to   {($op in {< <=} && $x < $value) || ($op in {> >=} && $x > $value)}
+# --- planted (tests/cases/patches/gate_spec/minmax.patch): min taken for max
+# in a copy of the checker ---
 set mut [file join $work spec_check_minmax.tcl]
-if {[catch {plant::copy [file join $root checks spec_check.tcl] [list $from $to] $mut "gate_spec_minmax: the best record kept for the worst"}]} {
-    set line "FAULT gate_spec_minmax NOT caught (the checker's worst-of rule not found: the planted copy could not be made)"
+if {[catch {plant::patch [file join $pdir minmax.patch] [file join $root checks spec_check.tcl] $mut 1} m]} {
+    set line "FAULT gate_spec_minmax NOT caught (the planted copy could not be made: $m)"
 } else {
     set mw [worstcase $mut]
     set line [expr {[llength $mw] && ![llength $wrong] ? "FAULT gate_spec_minmax caught by gate_spec_worst ([llength $mw] of 4 rows kept the wrong record)" : "FAULT gate_spec_minmax NOT caught"}]

@@ -27,7 +27,8 @@
 #             current, a transient cut before its window: tia::figures stops
 #             naming the cause, never a figure
 # Planted (must get a case wrong): a copy of tia_bench.tcl whose cm_worst
-# keeps the shorter time: FAULT gate_tia_cm_minmax.
+# keeps the shorter time (tests/cases/patches/gate_tia/cm_minmax.patch):
+# FAULT gate_tia_cm_minmax.
 # Prints "GATE tia_<case> ... PASS|FAIL"; exit 1 if one fails.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build gate tia]
@@ -255,22 +256,14 @@ foreach {name args cause} {
 }
 gate table_form [expr {![llength $wrong]}] "8 malformed rows of a block (a brief figure, no derivation, no source row, a source that is not a receiver row, a limit that is no bound, a receiver row with a derivation, a row given again differently) each stop the table naming the row[expr {[llength $wrong] ? ": [join $wrong {; }]" : ""}]"
 
-# --- planted: cm_worst keeps the shorter time ---
+# --- planted (tests/cases/patches/gate_tia/cm_minmax.patch): cm_worst keeps
+# the shorter time; the copy's tia::cm_worst taken for the cases of cm_worst ---
 set mut [file join $work tia_bench_cm_minmax.tcl]
-set from {if {$w eq "" || $ts > $w} { set w $ts }}
-if {[catch {plant::copy [file join $root bench tia tia_bench.tcl] [list $from {if {$w eq "" || $ts < $w} { set w $ts }}] $mut "gate_tia_cm_minmax: the shorter of the loads' settling times kept"} m]} {
+if {[catch {plant::patch [file join $root tests cases patches gate_tia cm_minmax.patch] [file join $root bench tia tia_bench.tcl] $mut 1} m]} {
     set line "FAULT gate_tia_cm_minmax NOT caught (the planted copy could not be made: $m)"
+} elseif {[catch {plant::loaded $mut tia::cm_worst { cmw_cases }} mw]} {
+    set line "FAULT gate_tia_cm_minmax NOT caught (the planted copy could not be loaded: $mw)"
 } else {
-    set ::ROOT $root
-    namespace eval tia {}
-    rename tia::cm_worst tia::cm_worst_good
-    # the planted copy's cm_worst alone (its other procs are the same text)
-    set fh [open $mut]; set text [read $fh]; close $fh
-    regexp {    proc cm_worst \{items\} \{.*?\n    \}\n} $text body
-    namespace eval tia $body
-    set mw [cmw_cases]
-    rename tia::cm_worst {}
-    rename tia::cm_worst_good tia::cm_worst
     set line [expr {[llength $mw] ? "FAULT gate_tia_cm_minmax caught by gate_tia_cm_worst ([llength $mw] of 4 cases wrong)" : "FAULT gate_tia_cm_minmax NOT caught"}]
 }
 set fh [open [file join $root build fault gate_tia_cm_minmax.fault] w]; puts $fh $line; close $fh

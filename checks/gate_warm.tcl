@@ -109,22 +109,26 @@ return $wrong
 set wrong [cases 1]
 puts "gate_warm: [expr {[llength $wc::cases] / 4}] cases, [llength $wrong] wrong"
 
-# planted (issue 32): warm::circuit, what the fingerprint reads of a cell,
-# patched in memory (faults/plant.tcl) so that it keeps the comment lines
-# (the fault: a comment-only edit stales a reference; comment_cell must go
-# wrong) or drops every line (the fault: a changed circuit goes unseen;
-# stale_cell must go wrong). FAULT gate_warm_comments, gate_warm_circuit.
+# planted (issue 32; issue 34: tests/cases/patches/gate_warm/<name>.patch
+# applied to a copy of bench/rx/rx_warm.tcl in build/gate/warm/planted/, whose
+# warm::circuit, what the fingerprint reads of a cell, replaces the real one
+# while the cases run again, faults/plant.tcl plant::loaded): it keeps the
+# comment lines (the fault: a comment-only edit stales a reference;
+# comment_cell must go wrong) or drops every line (the fault: a changed
+# circuit goes unseen; stale_cell must go wrong). FAULT gate_warm_comments,
+# gate_warm_circuit.
 source [file join $root faults plant.tcl]
 file mkdir [file join $root build fault]
-foreach {fname map must note} {
-    comments {{if {[regexp {^\s*(\*|$)} $l]} continue} {}} comment_cell {the fingerprint reads comment lines too}
-    circuit  {{if {[regexp {^\s*(\*|$)} $l]} continue} continue} stale_cell {the fingerprint reads no line of a cell}
+foreach {fname must note} {
+    comments comment_cell {the fingerprint reads comment lines too}
+    circuit  stale_cell   {the fingerprint reads no line of a cell}
 } {
-    if {[catch {plant::procs ::warm::circuit $map "gate_warm_$fname: $note"} saved]} {
-        set line "FAULT gate_warm_$fname NOT caught (warm::circuit: $saved: the planted copy could not be made)"
+    set mut [file join $dir planted rx_warm_$fname.tcl]
+    if {[catch {plant::patch [file join $root tests cases patches gate_warm $fname.patch] [file join $root bench rx rx_warm.tcl] $mut 1} m]} {
+        set line "FAULT gate_warm_$fname NOT caught (the planted copy could not be made: $m)"
+    } elseif {[catch {plant::loaded $mut ::warm::circuit { cases 0 }} pw]} {
+        set line "FAULT gate_warm_$fname NOT caught (the planted copy could not be loaded: $pw)"
     } else {
-        set pw [cases 0]
-        plant::restore $saved
         set line [expr {[llength $wrong] == 0 && $must in $pw
             ? "FAULT gate_warm_$fname caught by gate_warm ($note: [llength $pw] case(s) wrong, $must among them)"
             : "FAULT gate_warm_$fname NOT caught (honest cases wrong: {$wrong}; planted copy wrong: {$pw})"}]

@@ -41,6 +41,10 @@ foreach f {sub_port sub_prop pins sub_net sub_dev sub_local sub_sym sub_nores
 fault gate_dnw_minmax
 # every project path the text names resolves (checks/paths_test.tcl, issue 32)
 fault paths_missing
+# the planted test bugs as files (checks/patches_test.tcl, issue 34): a patch
+# without its header, one that no longer applies, one naming two files, one
+# for a file that does not exist must each be refused
+foreach f {noheader stale twofiles nofile} { fault patches_$f }
 # the references' fingerprint reads each cell's circuit: planted copies of
 # warm::circuit keeping comments / dropping every line (checks/gate_warm.tcl)
 foreach f {comments circuit} { fault gate_warm_$f }

@@ -8,9 +8,10 @@
 #           (build/run/tia_tt_27_sch_s1, made by tia-sch.tt.27)
 #   RUN_MM  the run folder of its first mismatch seed (build/run/tia_tt_mm_27_sch_s1,
 #           tia-mc.1): the supply rejection's second route runs there
-# Each planted error is a patch to a copy of bench/tia/tia_bench.tcl
-# (faults/plant.tcl: the copy's first line says it is a deliberate test bug)
-# that changes how one figure is measured, never its second route. The copy
+# Each planted error is a patch, tests/cases/patches/tia_xfault/<name>.patch,
+# applied to a copy of bench/tia/tia_bench.tcl (faults/plant.tcl plant::patch:
+# the copy's first line says it is a deliberate test bug) that changes how one
+# figure is measured, never its second route. The copy
 # re-measures the run folder (no simulation) and its second routes are judged
 # with the plan's tolerances (checks/xtol.tcl); the planted error is caught
 # when the XCHECK of its row FAILs. The unmodified bench must pass every
@@ -73,18 +74,22 @@ foreach {dir lib} [list $run_tt tt $run_mm tt_mm] {
 }
 puts "tia_xfault: the unmodified bench: [expr {$base_ok ? "every XCHECK passes" : "XCHECK FAIL ([join $base_msg {; }]): every case void"}]"
 
-foreach {name row lib from to} {
-    zt_half     tia_zt        tt    {set f [dict create zt [at $sig $fw $zt]}  {set f [dict create zt [expr {0.5 * [at $sig $fw $zt]}]}
-    zin_swap    tia_zin_if    tt    {zin_if [at $sig $fw $zin] zin_blk [at $sig $fb $zin]}  {zin_if [at $sig $fb $zin] zin_blk [at $sig $fw $zin]}
-    bw_double   tia_bw        tt    {set bw [expr {$f0 * pow([lindex $r 0] / $f0, $u)}]}  {set bw [expr {2.0 * $f0 * pow([lindex $r 0] / $f0, $u)}]}
-    swing_sense tia_swing     tt    {set swing [expr {20 * log10($zt_tr / $zt_b)}]}  {set swing [expr {20 * log10($zt_b / $zt_tr)}]}
-    noise_x2    tia_noise     tt    {dict set f noise [expr {sqrt($s1 / ($f2 - $f1))}]}  {dict set f noise [expr {2.0 * sqrt($s1 / ($f2 - $f1))}]}
-    iq_half     tia_iq        tt    {dict set f iq [num $iq "supply current"]}  {dict set f iq [expr {0.5 * [num $iq "supply current"]}]}
-    cm_double   tia_cm_settle tt    {set ts [dict get $s ts]}  {set ts [expr {2.0 * [dict get $s ts]}]}
-    psr_sense   tia_psr       tt_mm {dict set f psr [expr {$h > 0 ? -20 * log10($h) : 999.0}]}  {dict set f psr [expr {$h > 0 ? 20 * log10($h) : 999.0}]}
+# each case: its patch, the row whose XCHECK must FAIL, the run folder's library
+set pdir [file join $root tests cases patches tia_xfault]
+set done {}
+foreach {name row lib} {
+    zt_half     tia_zt        tt
+    zin_swap    tia_zin_if    tt
+    bw_double   tia_bw        tt
+    swing_sense tia_swing     tt
+    noise_x2    tia_noise     tt
+    iq_half     tia_iq        tt
+    cm_double   tia_cm_settle tt
+    psr_sense   tia_psr       tt_mm
 } {
+    lappend done $name
     set dst [file join $work $name.tcl]
-    if {[catch {plant::copy $orig [list $from $to] $dst "tia-xfault $name: $row measured wrong"} m]} {
+    if {[catch {plant::patch [file join $pdir $name.patch] $orig $dst 1} m]} {
         set line "FAULT xcheck_tia_$name NOT caught (the planted copy could not be made: $m)"
     } elseif {!$base_ok} {
         set line "FAULT xcheck_tia_$name NOT caught (void: the unmodified bench fails an XCHECK)"
@@ -101,4 +106,8 @@ foreach {name row lib from to} {
     }
     set fh [open [file join $root build fault xcheck_tia_$name.fault] w]; puts $fh $line; close $fh
     puts $line
+}
+# a patch of the folder that no case above applies would be a fault that never runs
+foreach p [plant::patches tia_xfault] {
+    if {[file rootname [file tail $p]] ni $done} { puts stderr "tia_xfault: $p is applied by no case"; exit 1 }
 }

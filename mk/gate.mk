@@ -23,11 +23,14 @@ FAULT_TARGETS += unmet-test
 
 # the brief held against spec/, spec/ against make and the benches
 # (checks/spec_test.tcl: SPECTEST lines; ../shared/BRIEF.md must be beside the
-# project), and the planted errors it must catch on copies (faults/spec_fault.tcl:
-# 25 -> 52 dB, >= -> <=, the blocker 1 MHz below the LO, a CI corner dropped
-# from a plan, a wrong LO supply, a Monte Carlo count, the short form and the
-# end-to-end faults started warm again, a warm file in the tree, the nonlinear
-# window just under one wanted period); a few seconds each.
+# project), and the planted errors it must catch on copies of the project in
+# build/spec_fault/<case>/ (faults/spec_fault.tcl: each a patch under
+# tests/cases/patches/spec_fault/ applied to the copied file: 25 -> 52 dB,
+# >= -> <=, the blocker 1 MHz below the LO, a CI corner dropped from a plan, a
+# wrong LO supply, a Monte Carlo count, the short form and the end-to-end
+# faults started warm again, the nonlinear window just under one wanted
+# period, the TIA bench's blocker, noise band, seed count and extracted view;
+# and one added file, a warm file in the tree); a few seconds each.
 # Both need nis_gm's extracted netlist (the pex comparison: the same file at
 # every corner), pex-nis_gm (mk/pex.mk; about 12 s on a fresh clone, built in
 # make test anyway)
@@ -43,10 +46,13 @@ FAULT_TARGETS += spec-fault
 
 # every gate's edge cases (issue 14): the checker's (checks/gate_spec.tcl:
 # each row and operator just inside / just past its limit, non-numbers, the
-# worst of repeated records, and a planted min-for-max copy of the checker);
+# worst of repeated records, and planted copies of the checker, min for max
+# and every source judged, tests/cases/patches/gate_spec/);
 # GATE lines, under 5 s
 # and the time-point budget, the receiver bench's operating-point ranges and
-# the REGWRITE comparison (checks/gate_cases.tcl)
+# the REGWRITE comparison (checks/gate_cases.tcl; planted copies, the total
+# as the largest stage and the read-backs combined by 'or',
+# tests/cases/patches/gate_cases/)
 .PHONY: gate-test gate-spec gate-cases
 gate-spec:
 	@mkdir -p $(B)/fault
@@ -64,7 +70,8 @@ TEST_TARGETS += gate-test
 # subcells (1), on one layer of five (li.3, 0.165 um: 2), a lone metal1 bar
 # 0.135 um wide (met1.1: Magic total 1, listall why 0: 1); each with its twin
 # at the rule counting 0 (FAULT gate_drc_<case>); and lay::drc_full with min
-# for max (FAULT gate_drc_minmax: m1w_one counts 0); 28 Magic runs two at a
+# for max (tests/cases/patches/gate_drc/minmax.patch on a copy of
+# layout/route.tcl; FAULT gate_drc_minmax: m1w_one counts 0); 28 Magic runs two at a
 # time, about 15 s
 .PHONY: gate-drc
 gate-drc:
@@ -104,7 +111,8 @@ gate-test: gate-lvs
 # side past the box and past the n-tap ring's outline, a gap in the ring, no
 # ring, the box on / inside the ring, the pocket in two dnwell rects, XDIV not
 # found; the unedited copies must pass or every case is void; GATE lines; the
-# verdict read as "any device fine" must pass a failing case (FAULT
+# verdict read as "any device fine" (tests/cases/patches/gate_dnw/minmax.patch
+# on a copy of flow/layout_dnw.tcl) must pass a failing case (FAULT
 # gate_dnw_minmax); about 10 s with the layouts built
 .PHONY: gate-dnw
 gate-dnw: layout-nis_gm layout-rx_top
@@ -127,7 +135,9 @@ gate-test: gate-settle
 # malformed, non-finite and out-of-range values, no .ic line, bad WARM and
 # WARMNETS, and another blocker level (WARM=level: accepted with the cells
 # held, refused with another cell or LO) (checks/gate_warm.tcl,
-# tests/cases/gate/warm/); GATE lines, about 2 s
+# tests/cases/gate/warm/); planted copies of warm::circuit that read comment
+# lines or no line (tests/cases/patches/gate_warm/; FAULT gate_warm_comments,
+# gate_warm_circuit); GATE lines, about 2 s
 .PHONY: gate-warm
 gate-warm:
 	@$(TCLSH) checks/gate_warm.tcl
@@ -145,7 +155,8 @@ gate-test: gate-notch
 # line), S11 / asup_rej / dsup_coup / i_rf over 5 seeds and the I and Q
 # outputs, supp_blk / gss_drop / i_rf over the three SIR runs (the bench's own
 # sir command on synthetic runs), gain_lin over the LOs; each through the
-# checker. Planted min for max in each aggregator (FAULT gate_agg_*_minmax);
+# checker. Planted min for max in each aggregator (tests/cases/patches/gate_agg/
+# on copies of the benches' files, FAULT gate_agg_*_minmax);
 # GATE lines, about 1 s
 .PHONY: gate-agg
 gate-agg:
@@ -174,3 +185,16 @@ paths-test:
 	@mkdir -p $(B)/fault $(B)/log
 	@$(TCLSH) checks/paths_test.tcl > $(B)/log/$@.log 2>&1; rc=$$?; grep -E "FAIL$$|^PATHS:|^FAULT" $(B)/log/$@.log; exit $$rc
 gate-test: paths-test
+
+# the planted test bugs as files (issue 34, checks/patches_test.tcl): every
+# patch under tests/cases/patches/<group>/ begins "# deliberate test bug: ...",
+# names one project file, applies to it as it is now with no fuzz and changes
+# it, and its group is named by a driver in faults/, checks/ or mk/; a copy of
+# the first patch without its header, one that no longer applies, one naming
+# two files and one for a file that does not exist must each be refused
+# (FAULT patches_<case>); PATCHES lines, under 2 s
+.PHONY: patches-test
+patches-test:
+	@mkdir -p $(B)/fault $(B)/log
+	@$(TCLSH) checks/patches_test.tcl > $(B)/log/$@.log 2>&1; rc=$$?; grep -E "FAIL|^PATCHES:|^FAULT" $(B)/log/$@.log; exit $$rc
+gate-test: patches-test

@@ -14,20 +14,20 @@ tia-cm-step:
 # last sample past 1 % of it), and two planted copies that must get cases
 # wrong: settle_first (the first sample past 1 % kept instead of the last) and
 # peak_signed (the largest positive deviation instead of the largest either
-# way); each copy's first line says it is a deliberate test bug. GATE and
-# FAULT lines, under 1 s; in gate-test.
+# way), the patches tests/cases/patches/tia_cm/<name>.patch applied to copies
+# of bench/tia/tia_cm_step.tcl in $(B)/fault/tiacm/ (faults/plant.tcl, whose
+# copy's first line says it is a deliberate test bug); a patch that no longer
+# applies is NOT caught. GATE and FAULT lines, under 1 s; one of make test's
+# fault targets.
 TIACM_FDIR := $(B)/fault/tiacm
 .PHONY: tia-cm-selftest
 tia-cm-selftest:
 	@$(TCLSH) bench/tia/tia_cm_step.tcl SELFTEST
-	@rm -rf $(TIACM_FDIR); mkdir -p $(TIACM_FDIR)/bench/tia; ln -s $(CURDIR)/bench/bench.tcl $(TIACM_FDIR)/bench/bench.tcl; ln -s $(CURDIR)/spec $(TIACM_FDIR)/spec
-	@sed -e '1i # deliberate test bug (tia-cm-selftest): the settling time taken at the first sample past 1 %, not the last' \
-	  -e 's/> 0.01 \* $$pk} { set ts $$t }/> 0.01 * $$pk \&\& $$ts == $$t0} { set ts $$t }/' bench/tia/tia_cm_step.tcl > $(TIACM_FDIR)/bench/tia/settle_first.tcl
-	@sed -e '1i # deliberate test bug (tia-cm-selftest): the peak taken as the largest positive deviation, not the largest either way' \
-	  -e 's/set pk \[expr {max($$pk, abs($$v - $$v0))}\]/set pk [expr {max($$pk, $$v - $$v0)}]/' bench/tia/tia_cm_step.tcl > $(TIACM_FDIR)/bench/tia/peak_signed.tcl
+	@rm -rf $(TIACM_FDIR); mkdir -p $(TIACM_FDIR)
 	@for b in settle_first peak_signed; do \
-	   if cmp -s bench/tia/tia_cm_step.tcl <(tail -n +2 $(TIACM_FDIR)/bench/tia/$$b.tcl); then echo "FAULT tia_cm_$$b NOT caught (the patch no longer applies)" | tee $(B)/fault/tia_cm_$$b.fault; continue; fi; \
-	   n=$$($(TCLSH) $(TIACM_FDIR)/bench/tia/$$b.tcl SELFTEST | grep -c 'FAIL$$'); \
+	   if ! $(TCLSH) faults/plant.tcl tests/cases/patches/tia_cm/$$b.patch bench/tia/tia_cm_step.tcl $(TIACM_FDIR)/$$b.tcl 1 > $(TIACM_FDIR)/$$b.log 2>&1; then \
+	     echo "FAULT tia_cm_$$b NOT caught (the planted copy could not be made: $$(tr '\n' ' ' < $(TIACM_FDIR)/$$b.log))" | tee $(B)/fault/tia_cm_$$b.fault; continue; fi; \
+	   n=$$($(TCLSH) $(TIACM_FDIR)/$$b.tcl SELFTEST | grep -c 'FAIL$$'); \
 	   if [ "$$n" -gt 0 ]; then echo "FAULT tia_cm_$$b caught by tia_cm_selftest ($$n cases wrong)"; else echo "FAULT tia_cm_$$b NOT caught"; fi | tee $(B)/fault/tia_cm_$$b.fault; done
 FAULT_TARGETS += tia-cm-selftest
 

@@ -55,8 +55,11 @@ may touch.
                  release, the simulation budget (sim_budget), spec-test,
                  targets-test, paths-test, the gate_* files; the gates' plan
     faults/      what plants faults: cell copies, layout edits, code patches and
-                 bad inputs, and their drivers (*_fault, badin); plant.tcl writes
-                 the gates' planted copies
+                 bad inputs, and their drivers (*_fault, *_xfault, badin);
+                 plant.tcl applies the planted bugs: patch files under
+                 tests/cases/patches/<group>/, each headed "# deliberate test
+                 bug: ...", to copies under build/ (and, for a gate that calls
+                 the procs itself, loads the copy's procs while the case runs)
     analysis/    hand analysis and investigations (Fourier G_LS / G_SS, budgets,
                  probes, code searches, the notch, settling)
     report/      document generators: the datasheet, its plots, ctrl_results
@@ -228,7 +231,8 @@ make test) runs the CI corners and 10 tt_mm seeds on both views;
 `make tia-long` (in make) every corner and 50 seeds. `make gate-tia` holds the
 measurement to a synthetic TIA whose figures are known and to cases just past
 each limit; `make tia-xfault` plants errors in the reported figures that the
-second routes must catch; `make tia-noise.tt.27` splits the noise per device.
+second routes must catch (patches in `tests/cases/patches/tia_xfault/`
+applied to copies of `bench/tia/tia_bench.tcl`); `make tia-noise.tt.27` splits the noise per device.
 What passes and what fails, and why: `docs/tia.md`; the failing rows are on
 the unmet list.
 
@@ -262,8 +266,8 @@ warm from committed 20 us runs; revision B of that loop (cells/tia.spice,
 docs/tia.md: a faster error amplifier and class-AB sources and sinks)
 settles a 50 uA common-mode step to 1 % in 107-209 ns at the 15 corners
 where the receiver works (`make tia-cm-step`; its settling measure held to
-synthetic traces with two planted copies, `make tia-cm-selftest`, in make
-test), so the short form now waits
+synthetic traces with two planted copies, `tests/cases/patches/tia_cm/`,
+`make tia-cm-selftest`, in make test), so the short form now waits
 0.7 us for the start-up and fits 0.6 us (the nonlinear runs: one whole
 period of the 0.7 MHz wanted, 1.4286 us). No warm file is committed or read
 by make test, make, rx-tune or rx-notch (`make spec-test` checks it:
@@ -358,8 +362,9 @@ non-zero on a FAIL that is not on the list.
 - `make gate-test` (in make test): every gate's case just past its limit,
   and, for every check over several items, one item just past while the rest
   pass, each side of the limit and each term of the verdict (issue 25), as
-  `GATE` lines; a planted copy of each aggregator with min for max must get a
-  case wrong (`FAULT gate_*_minmax` and kin):
+  `GATE` lines; a planted copy of each aggregator with min for max (a patch
+  under `tests/cases/patches/<gate>/` applied to a copy of the file) must get
+  a case wrong (`FAULT gate_*_minmax` and kin):
   - the checker (`checks/gate_spec.tcl`): every row and operator just inside
     and just past, non-numbers, the worst of repeated records, supp_blk and
     gss_drop with one corner of three past and another source's record on the
@@ -388,7 +393,17 @@ non-zero on a FAIL that is not on the list.
   - the named paths (`paths-test`, `checks/paths_test.tcl`): every project
     path that README.md, docs/, the comments of the Makefile, mk/, spec/, the
     plans, cells/ and layout/ name resolves to a file or folder; a copy of
-    README.md's text with one path made up must fail naming it alone.
+    README.md's text with one path made up must fail naming it alone;
+  - the planted test bugs (`patches-test`, `checks/patches_test.tcl`, issue
+    34): a planted bug in our code is never a switch in the product but a
+    patch file, `tests/cases/patches/<group>/<name>.patch`, whose first line
+    says it is a deliberate test bug, applied by the test that needs it to a
+    copy under build/ (`faults/plant.tcl`: GNU patch, no fuzz; a patch that
+    no longer applies makes its fault NOT caught). Every patch must carry
+    that header, name one project file, apply to it as it is now and change
+    it, and be named by a driver; a copy without its header, one that no
+    longer applies, one naming two files and one for a missing file must
+    each be refused.
 - `make spec-test` (in make test): `../shared/BRIEF.md` held against
   `spec/table.tcl` and the bench defaults (each figure's number, operator and
   unit; the SIR stimulus; the band; the supply tones), and `spec/` against

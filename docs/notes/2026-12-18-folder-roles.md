@@ -36,7 +36,9 @@ The make targets kept their names and recipes; only the paths inside changed.
   written by plant::copy, gate_agg's in-memory ones by plant::procs
   (faults/plant.tcl). A copy now starts with a line saying it is a
   deliberate test bug, and its [file dirname [info script]] points at the
-  original's folder, whatever depth the original sits at.
+  original's folder, whatever depth the original sits at. (Superseded by
+  issue 34: plant::copy and plant::procs are gone; every planted bug is now a
+  patch file under tests/cases/patches/ applied by plant::patch.)
 
 ## The references' fingerprint
 
