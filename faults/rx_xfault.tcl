@@ -1,117 +1,244 @@
 #!/usr/bin/env tclsh
-# rx_xfault.tcl: planted errors the receiver's cross-checks must catch, on the
-# XCHECK records make test wrote (build/meas/test/rx_*.xcheck), no new runs:
-#   half    the reported figure off by a factor of 2 (a voltage ratio halved:
-#           -6.02 dB on a dB row; a current halved on i_rf)
-#   sense   the sense swapped (linear and nonlinear mode exchanged: the dB
-#           figure's sign flipped; i_rf: the operating point taken for the average
-#           is not a sense error and is skipped)
-# For each record of supp_blk, gss_drop, gain_lin, i_rf and area (area.xcheck,
-# flow/area.tcl: the box halved) that PASSes as
-# measured, the planted copy must FAIL (|a' - b| > tol, the tolerance of the
-# record's plan declaration, checks/xtol.tcl).
-# And one planted in the bench itself, so that both routes of a record share it:
-#   swap    gss_drop with lin0 and nl_0 exchanged where bench/rx/rx_bench.tcl sir
-#           forms the drop, in the I and the Q output alike (a copy of the
-#           bench, rerun on make test's own runs at each CI corner, no new
-#           simulation): the I/Q route shares the swap and the SPEC line
-#           passes the negative drop, so the 10 us reference route must FAIL.
-#           (Exchanging the loads instead stops the bench: lin0 has no
-#           blocker to fit.)
-# Writes build/fault/xcheck_rx_<row>_<error>.fault.
+# rx_xfault.tcl: planted errors the receiver's cross-checks (XCHECK) must
+# catch, each a patch (tests/cases/patches/rx_xcheck/<case>.patch, its first
+# line saying what it plants) applied by plant::patch (faults/plant.tcl) to a
+# copy of the project's file under build/fault/rx_xfault/<case>/; the copy is
+# rerun on what make test left, with no new simulation or layout run:
+#   bench/rx/rx_bench.tcl sir  on make test's lin0, lin_0 and nl_0 runs (.res)
+#                              at each corner of build/meas/test/rx_sir_*.meas
+#     supp_blk_half   the linear run's blocker halved in the I output's figure
+#     supp_blk_sense  linear and nonlinear runs exchanged in the I output's figure
+#     gss_drop_half   the drop's voltage ratio halved in the I output's figure
+#     gss_drop_sense  linear and nonlinear runs exchanged in the I output's figure
+#     gss_drop_swap   lin0 and nl_0 exchanged in the I and the Q output alike:
+#                     the I/Q route shares it, the 10 us reference route must
+#                     catch it (exchanging the loads instead stops the bench:
+#                     lin0 has no blocker to fit)
+#     i_rf_half       each run's average current halved where the record's
+#                     figure is picked (its line against the largest
+#                     operating point must catch it)
+#   bench/rx/rx_bench.tcl gain on make test's gain runs, at the LOs of each
+#                              corner's build/meas/test/rx_gain_*.meas
+#     gain_lin_half   the voltage gain halved (the EMF doubled)
+#     gain_lin_sense  the gain's ratio inverted
+#   flow/area.tcl              on the magic.log of make test's rx_top build
+#     area_half       the bounding box's height halved
+# The records judged are those the planted copy writes: sir's .xcheck (the
+# I/Q route and the ref10 route), gain's _ref.xcheck (ref10) and area.tcl's
+# .xcheck. gain_lin's route with the switches held (make rx-xgain, gainx) runs
+# a small-signal simulation for its b and only reads a from the gain record: it
+# is not rerun; its line is made from the planted copy's gain record (a, at the
+# same LO) and b of make test's own rx_xgain_<corner>.xcheck, as gainx writes it.
+# Each record is judged as checks/spec_check.tcl does, with the tolerance of
+# its plan declaration (checks/xtol.tcl). The same reruns of the unmodified
+# files (build/fault/rx_xfault/good_<row>/) must reproduce make test's XCHECK lines
+# and PASS every record of the row; else the case is void (NOT caught). A case
+# is caught when, at every corner, at least one record of its row FAILs.
+# A patch that is missing or no longer applies, or a rerun that stops, is
+# reported NOT caught, naming it.
+# Writes build/fault/xcheck_rx_<case>.fault.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root checks xtol.tcl]
+source [file join $root faults plant.tcl]
 set meas [file join $root build meas test]
 set fdir [file join $root build fault]
-file mkdir $fdir
-set recs {}
-foreach f [lsort [concat [glob -nocomplain -directory $meas rx_*.xcheck] [glob -nocomplain -directory $meas area.xcheck]]] {
-    set fh [open $f]
-    foreach l [split [read $fh] \n] {
-        if {[string trim $l] eq ""} continue
-        set kv [dict create id [lindex $l 0] route -]
-        foreach w [lrange $l 1 end] { if {[regexp {^([a-z_0-9]+)=(.*)$} $w -> k v]} { dict set kv $k $v } }
-        lappend recs $kv
-    }
-    close $fh
+set wd [file join $fdir rx_xfault]
+file delete -force $wd
+file mkdir $fdir $wd
+set pdir [file join $root tests cases patches rx_xcheck]
+# case, the rerun it needs, the row it plants in
+set cases {
+    supp_blk_half  sir  supp_blk
+    supp_blk_sense sir  supp_blk
+    gss_drop_half  sir  gss_drop
+    gss_drop_sense sir  gss_drop
+    gss_drop_swap  sir  gss_drop
+    i_rf_half      sir  i_rf
+    gain_lin_half  gain gain_lin
+    gain_lin_sense gain gain_lin
+    area_half      area area
 }
+foreach p [glob -nocomplain -directory $pdir *.patch] {
+    if {[file rootname [file tail $p]] ni [lmap {c v r} $cases { set c }]} { puts "rx_xfault: [file tail $p] in $pdir is none of the cases (not run)" }
+}
+
 proc verdict {name ok detail} {
+    set detail [regsub -all {\s*\n\s*} [string trim $detail] {; }]
     set line [expr {$ok ? "FAULT $name caught by xcheck ($detail)" : "FAULT $name NOT caught ($detail)"}]
     set fh [open [file join $::fdir $name.fault] w]; puts $fh $line; close $fh
     puts $line
 }
-foreach row {supp_blk gss_drop gain_lin i_rf area} {
-    foreach err {half sense} {
-        if {$row in {i_rf area} && $err eq "sense"} continue
-        set n 0; set caught 0; set honest 1; set det {}
-        foreach kv $recs {
-            if {[dict get $kv id] ne $row} continue
-            set a [dict get $kv a]; set b [dict get $kv b]
-            # a record without a number (a reference missing or stale) FAILs
-            # in the checker as it stands: nothing to plant on
-            if {![string is double -strict $b] || ![string is double -strict $a]} { set honest 0; continue }
-            set tol [xtol::abs $row [dict get $kv corner] [dict get $kv temp] [dict get $kv view] [dict get $kv route] $b]
-            if {abs($a - $b) > $tol} { set honest 0 }
-            set a2 [switch -- $err {
-                half  { expr {$row in {i_rf area} ? $a / 2.0 : $a - 20.0 * log10(2.0)} }
-                sense { expr {-$a} }
-            }]
-            incr n
-            if {abs($a2 - $b) > $tol} { incr caught }
-            lappend det "[dict get $kv corner] [dict get $kv temp][expr {[dict get $kv route] eq "-" ? "" : " [dict get $kv route]"}]: |a'-b| [format %.2f [expr {abs($a2 - $b)}]] vs tol [format %.3g $tol]"
-        }
-        set name xcheck_rx_${row}_$err
-        if {!$n} { verdict $name 0 "no XCHECK record of $row in $meas"; continue }
-        if {!$honest} { verdict $name 0 "the honest record FAILs too: the planted error proves nothing"; continue }
-        verdict $name [expr {$caught == $n}] "$caught of $n records caught: [join $det {; }]"
-    }
+proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+# the key=value words of a record line, with its id and route ('-' if none)
+proc words {l} {
+    set kv [dict create id [lindex $l 0] route -]
+    foreach w [lrange $l 1 end] { if {[regexp {^([a-z_0-9]+)=(.*)$} $w -> k v]} { dict set kv $k $v } }
+    return $kv
+}
+# the XCHECK lines of row id in file f (an error if f is missing)
+proc xlines {f id} {
+    if {![file exists $f]} { error "[file tail $f] missing" }
+    set out {}
+    foreach l [split [slurp $f] \n] { if {[lindex $l 0] eq $id} { lappend out [string trim $l] } }
+    return $out
+}
+# PASS or FAIL of a record as the checker judges it (a non-number FAILs)
+proc judge {kv} {
+    set a [dict get $kv a]; set b [dict get $kv b]
+    if {![string is double -strict $a] || ![string is double -strict $b]} { return FAIL }
+    set tol [xtol::abs [dict get $kv id] [dict get $kv corner] [dict get $kv temp] [dict get $kv view] [dict get $kv route] $b]
+    return [expr {abs($a - $b) <= $tol ? "PASS" : "FAIL"}]
+}
+proc brief {kv} {
+    set r [expr {[dict get $kv route] eq "-" ? "" : " [dict get $kv route]"}]
+    set b [dict get $kv b]
+    if {![string is double -strict $b]} { set b [string range $b 0 23] }
+    return "[dict get $kv corner] [dict get $kv temp]$r a=[dict get $kv a] b=$b [judge $kv]"
+}
+proc tclrun {args} {
+    if {[catch {exec tclsh {*}$args 2>@1} out]} { error "[file tail [lindex $args 0]] [lindex $args 1] stopped: [lindex [split [string trim $out] \n] end]" }
 }
 
-# --- swap: lin0 and nl_0 exchanged in a copy of the SIR bench's analysis ---
-set fh [open [file join $root bench rx rx_bench.tcl]]; set src [read $fh]; close $fh
-set from0 {set drop [expr {$g0 - [rxfit::db [dict get $rn wanted_i]]}]}
-set from1 {set qdrop [expr {[rxfit::db [dict get $r0 wanted_q]] - [rxfit::db [dict get $rn wanted_q]]}]}
-set name xcheck_rx_gss_drop_swap
-if {[string first $from0 $src] < 0 || [string first $from1 $src] < 0} {
-    verdict $name 0 "the SIR bench's drop (I and Q) not found in bench/rx/rx_bench.tcl: the planted copy could not be made"
-} else {
-    set wd [file join $root build fault rx_swap]
-    file delete -force $wd; file mkdir $wd
-    set src [string map [list $from0 {set drop [expr {[rxfit::db [dict get $rn wanted_i]] - $g0}]} \
-        $from1 {set qdrop [expr {[rxfit::db [dict get $rn wanted_q]] - [rxfit::db [dict get $r0 wanted_q]]}]}] $src]
-    set src [string map [list {[file dirname [info script]] .. bench.tcl} [list [file join $root bench bench.tcl]]] $src]
-    set copy [file join $wd rx_bench_swap.tcl]
-    set fh [open $copy w]; puts -nonewline $fh $src; close $fh
-    set det {}; set ncorner 0; set ncaught 0; set honest 1
-    foreach kv $recs {
-        if {[dict get $kv id] ne "gss_drop" || [dict get $kv route] ne "ref10"} continue
-        set c [dict get $kv corner]; set t [dict get $kv temp]
-        incr ncorner
-        if {![string is double -strict [dict get $kv b]] || abs([dict get $kv a] - [dict get $kv b]) > [xtol::abs gss_drop $c $t [dict get $kv view] ref10 [dict get $kv b]]} { set honest 0 }
-        set m [file join $wd sir_${c}_$t.meas]
-        if {[catch {exec tclsh $copy sir CORNER=$c TEMP=$t LEN=short PB=0 MEAS=$m 2>@1} out]} {
-            lappend det "$c $t: the planted copy stopped ([lindex [split $out \n] end])"; continue
-        }
-        set fails {}; set spec ""
-        set fh [open $m]; foreach l [split [read $fh] \n] { if {[lindex $l 0] eq "gss_drop"} { regexp {value=(\S+)} $l -> spec } }; close $fh
-        set fh [open [file rootname $m].xcheck]
-        foreach l [split [read $fh] \n] {
-            if {[lindex $l 0] ne "gss_drop"} continue
-            set x [dict create route -]
-            foreach w [lrange $l 1 end] { if {[regexp {^([a-z_0-9]+)=(.*)$} $w -> k v]} { dict set x $k $v } }
-            set a [dict get $x a]; set b [dict get $x b]
-            set ok [expr {[string is double -strict $a] && [string is double -strict $b] && abs($a - $b) <= [xtol::abs gss_drop $c $t [dict get $x view] [dict get $x route] $b]}]
-            if {!$ok} { lappend fails "route [dict get $x route] a=$a b=[string range $b 0 11] FAIL" }
-        }
-        close $fh
-        if {[llength $fails]} { incr ncaught }
-        lappend det "$c $t: the record reads $spec dB; [expr {[llength $fails] ? [join $fails {, }] : "every gss_drop XCHECK still PASSes"}]"
+# --- the corners make test left: sir's and gain's records ---
+set sirpvt {}; set gainpvt {}
+foreach f [lsort [glob -nocomplain -directory $meas rx_sir_*.meas]] {
+    regexp {^rx_sir_(.+)\.meas$} [file tail $f] -> pvt
+    lappend sirpvt $pvt
+}
+foreach f [lsort [glob -nocomplain -directory $meas rx_gain_*.meas]] {
+    if {[regexp {^rx_gain_(.+)\.meas$} [file tail $f] -> pvt]} { lappend gainpvt $pvt }
+}
+# a corner's settings from make test's records: CORNER TEMP LEN (sir's len=),
+# and for gain the LOs it recorded
+proc sirargs {pvt} {
+    global meas
+    lassign [split $pvt .] c t
+    set len ""
+    foreach l [split [slurp [file join $meas rx_sir_$pvt.meas]] \n] {
+        if {[lindex $l 0] eq "supp_blk" && [regexp {len=(\S+)} $l -> len]} break
     }
-    if {!$ncorner} {
-        verdict $name 0 "no gss_drop ref10 XCHECK record in $meas"
-    } elseif {!$honest} {
-        verdict $name 0 "the honest ref10 record FAILs already: the planted swap proves nothing ([join $det {; }])"
+    if {$len eq ""} { error "no len= in make test's supp_blk record of rx_sir_$pvt.meas" }
+    return [list CORNER=$c TEMP=$t LEN=$len PB=0]
+}
+proc gainargs {pvt} {
+    global meas
+    lassign [split $pvt .] c t
+    set los {}
+    foreach l [split [slurp [file join $meas rx_gain_$pvt.meas]] \n] {
+        if {[lindex $l 0] eq "gain_lin" && [regexp {lo=(\S+)} $l -> lo]} { lappend los $lo }
+    }
+    if {![llength $los]} { error "no gain_lin record with lo= in rx_gain_$pvt.meas" }
+    # the short form (make test's RXLEN) as the corner's SIR records say
+    set len short
+    if {[file exists [file join $meas rx_sir_$pvt.meas]]} { lassign [sirargs $pvt] - - l; regexp {LEN=(.*)} $l -> len }
+    return [list CORNER=$c TEMP=$t LEN=$len LOS=$los]
+}
+# the rerun of verb (sir, gain, area) with script s into folder out; returns,
+# per corner, the records of row id it wrote, or an error message
+proc rerun {verb s out id} {
+    global meas sirpvt gainpvt
+    file mkdir $out
+    set res [dict create]
+    switch -- $verb {
+        sir {
+            foreach pvt $sirpvt {
+                set m [file join $out rx_sir_$pvt.meas]
+                if {[catch {
+                    tclrun $s sir {*}[sirargs $pvt] MEAS=$m
+                    xlines [file rootname $m].xcheck $id
+                } r]} { set r [list ERROR $r] }
+                dict set res $pvt $r
+            }
+        }
+        gain {
+            foreach pvt $gainpvt {
+                set m [file join $out rx_gain_$pvt.meas]
+                if {[catch {
+                    tclrun $s gain {*}[gainargs $pvt] MEAS=$m
+                    set l [xlines [file rootname $m]_ref.xcheck gain_lin]
+                    # the switches-held route: a from this gain record, b from
+                    # make test's rx_xgain record at the same LO
+                    set xf [file join $meas rx_xgain_$pvt.xcheck]
+                    set xl [xlines $xf gain_lin]
+                    foreach g [split [slurp $m] \n] {
+                        if {[lindex $g 0] ne "gain_lin"} continue
+                        regexp {lo=(\S+)} $g -> lo; regexp {value=(\S+)} $g -> a
+                        set mhz [format %.0f [expr {$lo / 1e6}]]
+                        set hit [lsearch -inline -glob $xl "*_at_LO_${mhz}_MHz_*"]
+                        if {$hit eq ""} { error "no gain_lin line at LO $mhz MHz in make test's [file tail $xf]" }
+                        lappend l [regsub { a=\S+} $hit " a=$a"]
+                    }
+                    set l
+                } r]} { set r [list ERROR $r] }
+                dict set res $pvt $r
+            }
+        }
+        area {
+            set m [file join $out area.meas]
+            if {[catch {
+                tclrun $s $m
+                xlines [file rootname $m].xcheck area
+            } r]} { set r [list ERROR $r] }
+            dict set res tt.27 $r
+        }
+    }
+    return $res
+}
+# make test's own XCHECK lines of row id at corner pvt, which the rerun of the
+# unmodified files must reproduce
+proc madelines {verb pvt id} {
+    global meas
+    switch -- $verb {
+        sir  { return [xlines [file join $meas rx_sir_$pvt.xcheck] $id] }
+        gain {
+            set l [xlines [file join $meas rx_gain_${pvt}_ref.xcheck] gain_lin]
+            return [concat $l [xlines [file join $meas rx_xgain_$pvt.xcheck] gain_lin]]
+        }
+        area { return [xlines [file join $meas area.xcheck] area] }
+    }
+}
+set scripts [dict create sir [file join $root bench rx rx_bench.tcl] gain [file join $root bench rx rx_bench.tcl] area [file join $root flow area.tcl]]
+set good [dict create]
+
+foreach {case verb row} $cases {
+    set name xcheck_rx_$case
+    set pvts [dict get {sir sirpvt gain gainpvt area {}} $verb]
+    if {$verb ne "area" && ![llength [set $pvts]]} { verdict $name 0 "no [expr {$verb eq "sir" ? "rx_sir" : "rx_gain"}]_*.meas of make test in $meas"; continue }
+    if {$verb eq "area" && ![file exists [file join $meas area.xcheck]]} { verdict $name 0 "no area.xcheck of make test in $meas"; continue }
+    # the unmodified files rerun (once per verb and row)
+    if {![dict exists $good $verb $row]} {
+        dict set good $verb $row [rerun $verb [dict get $scripts $verb] [file join $wd good_$row] $row]
+    }
+    # the planted copy (relocated: it finds the project's files as the original does)
+    set src [dict get $scripts $verb]
+    set pf [file join $pdir $case.patch]
+    set cdir [file join $wd $case]
+    file mkdir $cdir
+    if {[catch {plant::patch $pf $src [file join $cdir [file tail $src]] 1} copy]} { verdict $name 0 "patch [file tail $pf]: $copy"; continue }
+    set planted [rerun $verb $copy $cdir $row]
+    set void {}; set det {}; set ncaught 0; set n 0
+    dict for {pvt hon} [dict get $good $verb $row] {
+        incr n
+        if {[lindex $hon 0] eq "ERROR"} { lappend void "$pvt: the unmodified rerun: [lindex $hon 1]"; continue }
+        if {[catch {madelines $verb $pvt $row} made]} { lappend void "$pvt: make test's record: $made"; continue }
+        if {$hon ne $made} { lappend void "$pvt: the unmodified rerun does not reproduce make test's $row XCHECK lines"; continue }
+        if {![llength $hon]} { lappend void "$pvt: no $row XCHECK record"; continue }
+        set bad {}
+        foreach l $hon { if {[judge [words $l]] eq "FAIL"} { lappend bad [brief [words $l]] } }
+        if {[llength $bad]} { lappend void "$pvt: the honest record FAILs already ([join $bad {, }]): the planted error proves nothing"; continue }
+        set pl [dict get $planted $pvt]
+        if {[lindex $pl 0] eq "ERROR"} { lappend void "$pvt: the planted copy: [lindex $pl 1]"; continue }
+        set nf 0; set each {}
+        foreach l $pl {
+            if {[judge [words $l]] eq "FAIL"} { incr nf }
+            lappend each [brief [words $l]]
+        }
+        if {$nf} { incr ncaught }
+        lappend det "$pvt: $nf of [llength $pl] FAIL ([join $each {, }])"
+    }
+    if {[llength $void]} {
+        verdict $name 0 "[join $void {; }][expr {[llength $det] ? "; [join $det {; }]" : ""}]"
     } else {
-        verdict $name [expr {$ncaught == $ncorner}] "$ncaught of $ncorner corners caught: [join $det {; }]"
+        verdict $name [expr {$n > 0 && $ncaught == $n}] "$ncaught of $n corners caught: [join $det {; }]"
     }
 }

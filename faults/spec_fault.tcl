@@ -1,7 +1,12 @@
 #!/usr/bin/env tclsh
 # spec_fault.tcl: planted errors that checks/spec_test.tcl must catch, each on
 # a copy of the project's Makefile, mk/, spec/, checks/, bench/, analysis/, flow/, faults/ and report/ in
-# build/spec_fault/<case>/ (the project itself is not touched):
+# build/spec_fault/<case>/ (the project itself is not touched). Each planted
+# code error is a patch, tests/cases/patches/spec_fault/<case>.patch (its first
+# line says what it plants), applied by plant::patch (faults/plant.tcl) to the
+# copied file in place; the copy's first line then says it is a deliberate
+# test bug. A patch that is missing or no longer applies is reported NOT
+# caught, naming the patch.
 #   gain_52       spec/table.tcl: gain_lin's 25 dB written 52
 #   gain_op       spec/table.tcl: gain_lin's >= written <=
 #   blocker_1mhz  bench/rx/rx_bench.tcl: the blocker 1 MHz below the LO, not 10
@@ -10,8 +15,6 @@
 #   mc_count      mk/nis.mk: 19 Monte Carlo samples in make test, not 20
 #   warm_short    bench/rx/rx_bench.tcl: the short form warm again (WARM=1 by default)
 #   warm_fault    faults/rx_fault.tcl: the end-to-end faults started warm (WARM=fault)
-#   warm_file     bench/rx/warm/rx_tt_27_sch_nl_0.ic: one warm file in the tree again
-#                 (the other term of "settle cold"; no setting asks for it)
 #   nl_window     spec/conventions.tcl: the nonlinear window 1.428 us, just under one
 #                 period of the 0.7 MHz wanted (1.42857 us); the bench follows the
 #                 convention, so only the whole-period rule can catch it
@@ -19,11 +22,16 @@
 #   tia_band      bench/tia/tia_bench.tcl: the noise band to 2 MHz, its row says 1.4
 #   tia_mc        mk/tia.mk: 9 TIA mismatch seeds in make test, not 10
 #   tia_pex       bench/tia/plan_test.tcl: the TIA's CI corners at the schematic only
+# and one added file rather than a change to code (written here, its first
+# line saying it is a deliberate test fault):
+#   warm_file     bench/rx/warm/rx_tt_27_sch_nl_0.ic: one warm file in the tree again
+#                 (the other term of "settle cold"; no setting asks for it)
 # The unmodified copy must pass (else every case is void). Writes
 # build/fault/spec_<case>.fault: FAULT spec_<case> caught by spec_test | NOT caught.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set brief [file normalize [file join $root .. shared BRIEF.md]]
 set base [file join $root build spec_fault]
+source [file join $root faults plant.tcl]
 file delete -force $base
 proc copy {name} {
     global root base
@@ -36,13 +44,6 @@ proc copy {name} {
     set pn [file join $root build pex nis_gm.spice]
     if {[file exists $pn]} { file mkdir [file join $dst build pex]; file copy $pn [file join $dst build pex] }
     return $dst
-}
-proc edit {dir file from to} {
-    set p [file join $dir $file]
-    set fh [open $p]; set t [read $fh]; close $fh
-    if {[string first $from $t] < 0} { error "spec_fault: '$from' not found in $file (the case no longer plants its error)" }
-    set t [string map [list $from $to] $t]
-    set fh [open $p w]; puts -nonewline $fh $t; close $fh
 }
 # a file written into the copy (the cases that add a file rather than edit one)
 proc addfile {dir file text} {
@@ -57,6 +58,8 @@ proc spectest {dir} {
     return [list $code $out]
 }
 proc verdict {name ok detail} {
+    # one line per verdict (a tool's message may hold line breaks)
+    set detail [regsub -all {\s*\n\s*} [string trim $detail] {; }]
     set line [expr {$ok ? "FAULT spec_$name caught by spec_test ($detail)" : "FAULT spec_$name NOT caught ($detail)"}]
     set fh [open [file join $::root build fault spec_$name.fault] w]; puts $fh $line; close $fh
     puts $line
@@ -64,32 +67,31 @@ proc verdict {name ok detail} {
 file mkdir [file join $root build fault]
 lassign [spectest [copy good]] gc gout
 puts "spec_fault: unmodified copy: exit $gc ([lindex [split [string trim $gout] \n] end])"
-foreach {name file from to} {
-    gain_52      spec/table.tcl        {brief {>= 25} limit {>= 25}}  {brief {>= 52} limit {>= 52}}
-    gain_op      spec/table.tcl        {brief {>= 25} limit {>= 25}}  {brief {<= 25} limit {<= 25}}
-    blocker_1mhz bench/rx/rx_bench.tcl   {dict set d FB [expr {$lo - 10e6}]}  {dict set d FB [expr {$lo - 1e6}]}
-    plan_corner  bench/nis_gm/plan_test.tcl {{tt 27 ss 85 ff -40}}  {{tt 27 ff -40}}
-    lo_supply    mk/lo.mk              {LO_TEST_PVT  := tt:27:1.8 ss:85:1.71 ff:-40:1.89}  {LO_TEST_PVT  := tt:27:1.8 ss:85:1.8 ff:-40:1.89}
-    mc_count     mk/nis.mk             {NIS_TEST_MC  := $(shell seq 1 20)}  {NIS_TEST_MC  := $(shell seq 1 19)}
-    warm_short   bench/rx/rx_bench.tcl   {if {![dict exists $d WARM]} { dict set d WARM 0 }}  {if {![dict exists $d WARM]} { dict set d WARM 1 }}
-    warm_fault   faults/rx_fault.tcl   {CELLDIR=$dir RXNAME=$p WARM=0]}  {CELLDIR=$dir RXNAME=$p WARM=fault]}
-    nl_window    spec/conventions.tcl  {short_twin_nl 1.4286}  {short_twin_nl 1.428}
-    tia_blocker  bench/tia/tia_bench.tcl {variable fb 10000000.0}  {variable fb 1000000.0}
-    tia_band     bench/tia/tia_bench.tcl {variable band {0.35e6 1.4e6}}  {variable band {0.35e6 2.0e6}}
-    tia_mc       mk/tia.mk             {TIA_TEST_MC  := $(shell seq 1 10)}  {TIA_TEST_MC  := $(shell seq 1 9)}
-    tia_pex      bench/tia/plan_test.tcl {foreach {c t} {tt 27 ss 85 ff -40} { need $id $c $t $v tia_bench }}  {foreach {c t} {tt 27 ss 85 ff -40} { if {$v eq "sch"} { need $id $c $t $v tia_bench } }}
-} {
+# the cases planted by a patch (tests/cases/patches/spec_fault/<case>.patch);
+# the list is fixed here so that a lost patch is a NOT caught case, not one fewer
+set cases {gain_52 gain_op blocker_1mhz plan_corner lo_supply mc_count warm_short warm_fault nl_window tia_blocker tia_band tia_mc tia_pex}
+set pdir [file join $root tests cases patches spec_fault]
+foreach p [glob -nocomplain -directory $pdir *.patch] {
+    if {[file rootname [file tail $p]] ni $cases} { puts "spec_fault: [file tail $p] in $pdir is none of the cases (not run)" }
+}
+foreach name $cases {
     set dir [copy $name]
-    if {[catch {edit $dir $file $from $to} m]} { verdict $name 0 $m; continue }
+    set pf [file join $pdir $name.patch]
+    # the file the patch names (its +++ b/<path> line), patched in place in the copy
+    if {[catch {
+        lassign [plant::header $pf] - file
+        plant::patch $pf [file join $dir $file] [file join $dir $file]
+    } m]} { verdict $name 0 "patch [file tail $pf]: $m"; continue }
     lassign [spectest $dir] rc out
     set fails [regexp -all -line {^SPECTEST .* FAIL$} $out]
     set which {}
     foreach {- w} [regexp -all -inline -line {^SPECTEST ([^:]*):.* FAIL$} $out] { lappend which $w }
     verdict $name [expr {$gc == 0 && $rc == 1 && $fails > 0}] "unmodified copy exit $gc; planted: exit $rc, $fails comparison(s) FAIL: [join $which {, }]"
 }
-# a case that adds a file: one warm file back in bench/rx/warm/
+# a case that adds a file (no code changed, so no patch): one warm file back
+# in bench/rx/warm/ of the copy, its first line saying it is a deliberate test fault
 set dir [copy warm_file]
-addfile $dir bench/rx/warm/rx_tt_27_sch_nl_0.ic "* warm start (a deliberate test fault: a warm file in the tree)\n.ic v(x1.xti.vsink)=0.8\n"
+addfile $dir bench/rx/warm/rx_tt_27_sch_nl_0.ic "* deliberate test fault: a warm file in the tree (faults/spec_fault.tcl, case warm_file, written only into its copy of the project)\n.ic v(x1.xti.vsink)=0.8\n"
 lassign [spectest $dir] rc out
 set fails [regexp -all -line {^SPECTEST .* FAIL$} $out]
 set which {}

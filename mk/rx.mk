@@ -139,8 +139,10 @@ rx-xgain.%:
 rx-xasup.%: rx-ac.%
 	@sd=$$(sed -n 's/^asup_rej .*worst_seed=\([0-9]*\).*/\1/p' $(RXMEAS)/rx_ac_$*.meas); [ -n "$$sd" ] || { echo "rx-xasup: no worst seed in $(RXMEAS)/rx_ac_$*.meas"; exit 1; }; \
 	 $(RX_TCL) asup CORNER=$(call rx_c,$*) LIB=$(call rx_c,$*)_mm TEMP=$(call rx_t,$*) LEN=$(RXLEN) SEEDFROM=$$sd SEEDS=$$sd TWIN=0.5e-6 XMEAS=$(RXMEAS)/rx_xasup_$*.xcheck
-# planted errors the receiver's XCHECKs must catch (faults/rx_xfault.tcl, on
-# the records, no new runs)
+# planted errors the receiver's XCHECKs must catch (faults/rx_xfault.tcl):
+# patches under tests/cases/patches/rx_xcheck/ applied to copies of
+# bench/rx/rx_bench.tcl (its sir and gain verbs) and flow/area.tcl, rerun on
+# what these prerequisites left (no new simulation or layout run)
 .PHONY: rx-xfault
 rx-xfault: $(addprefix rx-sir.,$(RX_TEST_PVT)) $(addprefix rx-xgain.,$(RX_TEST_PVT)) rx-area-test
 	@$(TCLSH) faults/rx_xfault.tcl

@@ -411,7 +411,12 @@ non-zero on a FAIL that is not on the list.
   plans, the extraction each device corner runs on, the one extracted
   netlist of nis_gm at every corner, which it builds first with pex-nis_gm,
   about 12 s on a fresh clone): `SPECTEST` lines
-  (`checks/spec_test.tcl`); `make spec-fault` plants ten errors on copies (among them the short form and the end-to-end faults started warm again, a warm file back in the tree, and the nonlinear window just under one wanted period).
+  (`checks/spec_test.tcl`); `make spec-fault` plants fourteen errors on copies of the project
+  (`build/spec_fault/<case>/`): thirteen as patches
+  (`tests/cases/patches/spec_fault/`, applied to the copied file by
+  `plant::patch`), among them the short form and the end-to-end faults
+  started warm again and the nonlinear window just under one wanted period,
+  and one added file, a warm file back in the tree.
 - `XCHECK` lines: each figure measured a second way (`*.xcheck` records
   with a and b; the tolerance is declared in the plan beside the `xcheck`
   line, `tol <x>` or `tol <n>%` of b (`checks/xtol.tcl`), never in the
@@ -426,7 +431,13 @@ non-zero on a FAIL that is not on the list.
   (the transient difference while receiving, `make rx-xasup.tt.27`, differs
   from the small-signal bench by 10.5 dB at the worst seed: docs/notes/2026-12-16-rx-crosschecks.md). Each has
   planted errors (`xcheck_*` faults: a figure halved, a sense swapped, min for
-  max) that must make it FAIL.
+  max) that must make it FAIL. The receiver's (`make rx-xfault`,
+  `faults/rx_xfault.tcl`) are patches (`tests/cases/patches/rx_xcheck/`) to
+  copies of `bench/rx/rx_bench.tcl` (its sir and gain verbs) and
+  `flow/area.tcl`, rerun on make test's own runs and rx_top build with no new
+  simulation; the same reruns of the unmodified files must reproduce make
+  test's records. gain_lin's switches-held route takes its b from make
+  test's `rx_xgain` record.
 
 - `docs/definitions.md`: each row's definition against what the field
   expects (reference, output, EMF or pin, spot or band, static or while
