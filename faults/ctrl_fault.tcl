@@ -2,7 +2,9 @@
 # ctrl_fault.tcl: planted fault "vc_bit_flip": one Vc code bit of the control
 # logic flipped. A copy of cells/ctrl_reg.spice in build/fault/vc_bit_flip/
 # has the holding flop of vc<FB> with Q and Q_N swapped, so the register
-# drives the inverted bit. Caught only if BOTH
+# drives the inverted bit: the patch tests/cases/patches/ctrl_fault/vc_bit_flip.patch
+# applied by plant::patch (faults/plant.tcl; issue 34). A patch that no longer
+# applies makes the fault NOT caught, naming the patch. Caught only if BOTH
 #   1. the register check fails on it in both views, naming that bit (the good
 #      netlist must pass: build/ctrl/ctrl_ctrl_short_{tr,xs}.pass, make
 #      prerequisites), and
@@ -25,7 +27,8 @@
 
 source [file join [file dirname [info script]] .. bench ctrl ctrl_supp.tcl]
 source [file join $::ROOT spec table.tcl]
-set fb 3
+source [file join $::ROOT faults plant.tcl]
+set fb 3   ;# the bit tests/cases/patches/ctrl_fault/vc_bit_flip.patch flips
 set bit vc$fb
 set corner tt; set temp 27
 set fdir [file join $::ROOT build fault vc_bit_flip]
@@ -65,10 +68,16 @@ if {[catch {
         verdict 0 "the $corner $temp word $want has $bit = 0: the flip would raise Vc; re-pick the bit"
     }
 
-    set f [open [file join $::ROOT cells ctrl_reg.spice]]; set t [read $f]; close $f
-    set n [regsub -line "^(XH\\d+ \[^\n\]* )$bit ${bit}_b (sky130_fd_sc_hd__dfrbp_1)\$" $t "\\1${bit}_b $bit \\2" t]
-    if {$n != 1} { verdict 0 "could not plant: holding flop of $bit not found in cells/ctrl_reg.spice" }
-    set f [open [file join $fdir ctrl_reg.spice] w]; puts -nonewline $f $t; close $f
+    # the planted copy (the patch swaps Q and Q_N of XH3, the holding flop of vc3)
+    if {[catch {plant::patch [file join $::ROOT tests cases patches ctrl_fault vc_bit_flip.patch] \
+                    [file join $::ROOT cells ctrl_reg.spice] [file join $fdir ctrl_reg.spice]} msg]} {
+        verdict 0 "could not plant: $msg"
+    }
+    # the patch is written for one bit: it must be $bit's flop that it swapped
+    set f [open [file join $fdir ctrl_reg.spice]]; set t [read $f]; close $f
+    if {![regexp -line "^XH\\d+ \[^\n\]* ${bit}_b $bit sky130_fd_sc_hd__dfrbp_1\$" $t]} {
+        verdict 0 "could not plant: the patch vc_bit_flip.patch does not swap the holding flop of $bit"
+    }
 
     set caught {}
     foreach {v case} {xs ctrl_short tr ctrl_fault} {

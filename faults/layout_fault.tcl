@@ -1,9 +1,12 @@
 #!/usr/bin/env tclsh
 # layout_fault.tcl: planted layout faults, each on a copy of the cell's Tcl in
-# build/fault/layout_<name>/, each required to fail its check.
-#   and4_open     lo_and4: the drain of the lo0 driver nfet (XD0N) on a track of
-#                 its own, i.e. lo0 opened between the driver's pfet and nfet:
-#                 LVS must fail
+# build/fault/layout_<name>/, each required to fail its check. The copy is
+# layout/<cell>.tcl with the patch tests/cases/patches/layout_fault/<name>.patch
+# applied (faults/plant.tcl, plant::patch; issue 34): a patch that no longer
+# applies makes the fault NOT caught, naming the patch, and runs no check.
+#   and4_open     lo_and4: the drain of the lo0 driver nfet (XD0N) on a net of
+#                 its own (lo0_open), i.e. lo0 opened between the driver's pfet
+#                 and nfet: LVS must fail
 #   div2_missize  lo_div2: the clocked nfet of latch A's true side (XAN2) drawn
 #                 at half width (3 um instead of 6): LVS must fail (property error)
 #   and4_spacing  lo_and4: the gap between the first two pfets (XR0P2, XR0P1)
@@ -12,12 +15,13 @@
 #   dac_dig_short ctrl_dac: the nl bit pin (a register output, vddd levels:
 #                 the only digital-domain nets in this cell, which has no vddd
 #                 pin) strapped to vdda left of the pins (metal3 stubs, a metal2
-#                 bar, two via2): LVS must fail. The brief's vddd-to-vdda short
-#                 itself is dig_ana_short below, on rx_top.
+#                 bar, two via2): LVS must fail. The statement of work's
+#                 vddd-to-vdda short itself is dig_ana_short below, on rx_top.
 #   dig_ana_short rx_top: the vddd rail (ctrl_reg's, left edge) strapped to the
 #                 vdda rail (the spine) by an L of metal5 with a via4 on each:
-#                 the brief's "digital supply shorted to analog", literally:
-#                 LVS must fail (the leaf cells come from layout/ as usual)
+#                 the statement of work's "digital supply shorted to the analog
+#                 supply", literally: LVS must fail (the copy's "set here" is
+#                 pointed at layout/, so the leaf cells come from there as usual)
 #   rx_pocket_deleted rx_top: the deep n-well of ctrl_reg's pocket erased (its
 #                 n-well and n-tap ring kept): the deep n-well check must fail
 #                 (the pocket's p-well, vssd, would be the substrate, vssa)
@@ -42,57 +46,24 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set check [file join $root flow layout_check.tcl]
 
-# name -> {cell check {from to ...}}: text substitutions on the cell's Tcl
+source [file join $root faults plant.tcl]
+
+# name -> {cell check}: the planted edit of each fault is the patch
+# tests/cases/patches/layout_fault/<name>.patch (its header says what it
+# plants), applied by plant::patch to a copy of layout/<cell>.tcl
 set faults [dict create \
-    and4_open [list lo_and4 lvs [list \
-        {lay::fet XD${k}N  n 18 6  lo$k} \
-        {lay::fet XD${k}N  n 18 6  [expr {$k == 0 ? "lo0_open" : "lo$k"}]}]] \
-    div2_missize [list lo_div2 lvs [list \
-        {lay::fet ${X}N2 n 6 3} \
-        {lay::fet ${X}N2 n [expr {$X eq "XA" ? 3 : 6}] 3}]] \
-    and4_spacing [list lo_and4 drc [list \
-        {    lay::fet XR${k}P2} \
-        "    set lay::gap \[expr {\$k == 0 ? 0.6 : 1.6}\]\n    lay::fet XR\${k}P2" \
-        {    lay::fet XR${k}P1} \
-        "    set lay::gap 1.6\n    lay::fet XR\${k}P1"]] \
-    dac_dig_short [list ctrl_dac lvs [list \
-        {lay::route $pins} {lay::route $pins
-foreach n {nl vdda} {
-    lay::rect metal3 -3.3 [expr {$lay::ytop($n) - 0.25}] -1.3 [expr {$lay::ytop($n) + 0.25}]
-    lay::via2 -3.0 $lay::ytop($n)
-}
-lay::rect metal2 -3.15 $lay::ytop(nl) -2.85 $lay::ytop(vdda)}]] \
-    nis_dnw_deleted [list nis_gm dnw [list \
-        {lay::route $pins} {lay::route $pins
-foreach d $lay::dnw {
-    lassign $d x1 y1 x2 y2
-    lay::setbox $x1 $y1 $x2 $y2
-    erase dnwell
-}}]] \
-    dig_ana_short [list rx_top lvs [list \
-        {set here [file dirname [file normalize [info script]]]} \
-        "set here [list [file join $root layout]]" \
-        {# --- pins, in the netlist's order ---} {# planted: the vddd rail strapped to the vdda rail on metal5 (unused
-# elsewhere): via4 on each rail, an L of metal5 over ctrl_reg and ctrl_dac (2 um: via4 1.2 + metal5 enclosure)
-set y0 [expr {[lindex $rB 1] + 10.0}]
-set y1 [expr {[top::py XDAC vdda] + 10.0}]
-foreach {x y} [list 3.0 $y0 $xs(vdda) $y1] { lay::rect via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}] }
-lay::rect metal5 2.0 [expr {$y0 - 1.0}] [expr {$xs(vdda) + 1.0}] [expr {$y0 + 1.0}]
-lay::rect metal5 [expr {$xs(vdda) - 1.0}] [expr {$y0 - 1.0}] [expr {$xs(vdda) + 1.0}] [expr {$y1 + 1.0}]
-# --- pins, in the netlist's order ---}]] \
-    rx_pocket_deleted [list rx_top dnw [list \
-        {set here [file dirname [file normalize [info script]]]} \
-        "set here [list [file join $root layout]]" \
-        {# --- spine verticals (x) ---} {# planted: the deep n-well of ctrl_reg's pocket erased (ring kept)
-lay::setbox [expr {$xL - 4}] [expr {[lindex $rB 1] - 4}] [expr {[lindex $rB 2] + 4}] [expr {[lindex $rB 3] + 4}]
-erase dnwell
-# --- spine verticals (x) ---}]] \
-    nis_ring_spacing [list nis_gm drc [list \
-        {    lay::fet ${X1}_1 plvt} \
-        "    set lay::gap \[expr {\$X1 eq \"XMPA1\" ? -0.15 : 1.6}\]\n    lay::fet \${X1}_1 plvt" \
-        {    lay::fet ${X2}_1 plvt} \
-        "    set lay::gap 1.6\n    lay::fet \${X2}_1 plvt"]] \
+    and4_open         {lo_and4 lvs} \
+    div2_missize      {lo_div2 lvs} \
+    and4_spacing      {lo_and4 drc} \
+    dac_dig_short     {ctrl_dac lvs} \
+    nis_dnw_deleted   {nis_gm dnw} \
+    dig_ana_short     {rx_top lvs} \
+    rx_pocket_deleted {rx_top dnw} \
+    nis_ring_spacing  {nis_gm drc} \
 ]
+# rx_top's copy takes its leaf cells from layout/: its "set here" line (the
+# folder of the script) pointed there; a relocation, not part of the fault
+set here_line {set here [file dirname [file normalize [info script]]]}
 
 # run layout_check.tcl; returns a dict drc -> PASS|FAIL|none, lvs -> ...
 proc run_check {cell args} {
@@ -111,22 +82,27 @@ foreach name $names {
     set res [file join $root build fault layout_$name.fault]
     if {[catch {
         if {![dict exists $faults $name]} { error "unknown fault '$name'" }
-        lassign [dict get $faults $name] cell what subs
+        lassign [dict get $faults $name] cell what
+        # the faulty copy first (a patch that no longer applies is an error
+        # naming it: NOT caught, no check run): the cell's Tcl, patched, and
+        # route.tcl side by side
+        set dir [file join $root build fault layout_$name]
+        file delete -force $dir; file mkdir $dir
+        file copy [file join $root layout route.tcl] $dir
+        set copy [file join $dir $cell.tcl]
+        plant::patch [file join $root tests cases patches layout_fault $name.patch] \
+            [file join $root layout $cell.tcl] $copy
+        if {$cell eq "rx_top"} {
+            set fh [open $copy]; set t [read $fh]; close $fh
+            if {[string first $here_line $t] < 0} { error "layout/rx_top.tcl has no line '$here_line' to point at layout/" }
+            set t [string map [list $here_line "set here [list [file join $root layout]]"] $t]
+            set fh [open $copy w]; puts -nonewline $fh $t; close $fh
+        }
         # the unmodified cell, once per cell
         if {![dict exists $good $cell]} {
             dict set good $cell [run_check $cell OUT=[file join $root build fault layout_good $cell]]
         }
         set g [dict get $good $cell]
-        # the faulty copy: the cell's Tcl and route.tcl side by side
-        set dir [file join $root build fault layout_$name]
-        file delete -force $dir; file mkdir $dir
-        file copy [file join $root layout route.tcl] $dir
-        set fh [open [file join $root layout $cell.tcl]]; set t [read $fh]; close $fh
-        foreach {from to} $subs {
-            if {[string first $from $t] < 0} { error "fault not planted: '$from' not in layout/$cell.tcl" }
-            set t [string map [list $from $to] $t]
-        }
-        set fh [open [file join $dir $cell.tcl] w]; puts -nonewline $fh $t; close $fh
         set b [run_check $cell SRC=[file join $dir $cell.tcl] OUT=[file join $dir out]]
         puts "layout fault $name ($cell, $what): good drc [dict get $g drc] lvs [dict get $g lvs] dnw [dict get $g dnw]; faulty drc [dict get $b drc] lvs [dict get $b lvs] dnw [dict get $b dnw]"
         if {[dict get $g $what] ne "PASS"} {

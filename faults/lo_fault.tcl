@@ -9,7 +9,9 @@
 #   own corner, temperature and supply
 # Each fault is a copy of one cell netlist (cells/<cell>.spice) at
 # build/fault/<name>/<cell>.spice with some devices' W scaled (fewer fingers
-# where a finger would fall below the 0.42 um minimum); the bench runs with
+# where a finger would fall below the 0.42 um minimum): the patch
+# tests/cases/patches/lo_fault/<name>.patch applied by plant::patch
+# (faults/plant.tcl; issue 34), its header saying what it plants; the bench runs with
 # CELLDIR pointing there, at LO 0.9 GHz and 0 dBm, with the sweep's checks:
 # start-up from the operating point and from mid-rail, settledness, the
 # overlap check, then the I/Q error against the quad_phase limit.
@@ -20,33 +22,28 @@
 #   lo_nor_weak      the NOR nfets of lo_and4 at a quarter width: each phase
 #                    falls late, the overlap check must see it
 # Writes build/fault/<name>.fault: FAULT <name> caught by <check> (...) | NOT
-# caught (a run that does not simulate, or no device matching, is NOT caught).
+# caught (a run that does not simulate, or a patch that no longer applies,
+# named in the line, is NOT caught).
 set root [file normalize [file join [file dirname [info script]] ..]]
 set words $argv
 set argv {}
 source [file join $root bench lo lo_bench.tcl]
+source [file join $root faults plant.tcl]
 if {[catch {bench::settings $words {CKDBM 0}} d]} { puts stderr "lo_fault: $d"; exit 1 }
 
-foreach {name cell pat scale pvt} {
-    lo_div_w4      lo_div2 {^XAN1 }         0.25      {CORNER tt TEMP 27 VDD 1.8 LIB tt}
-    lo_keeper_weak lo_div2 {^X[AB]K[1-4] }  0.3333333 {CORNER ss TEMP 85 VDD 1.71 LIB ss}
-    lo_nor_weak    lo_and4 {^XR[0-3]N[12] } 0.25      {CORNER tt TEMP 27 VDD 1.8 LIB tt}
+# name, the cell its patch (tests/cases/patches/lo_fault/<name>.patch) plants
+# it in, the corner it runs at
+foreach {name cell pvt} {
+    lo_div_w4      lo_div2 {CORNER tt TEMP 27 VDD 1.8 LIB tt}
+    lo_keeper_weak lo_div2 {CORNER ss TEMP 85 VDD 1.71 LIB ss}
+    lo_nor_weak    lo_and4 {CORNER tt TEMP 27 VDD 1.8 LIB tt}
 } {
     set dir [file join $root build fault $name]
     file mkdir $dir
-    set f [open [file join $root cells $cell.spice]]; set lines [split [read $f] \n]; close $f
-    set n 0; set out {}
-    foreach l $lines {
-        if {[regexp $pat $l] && [regexp {^(.* W=)([0-9.]+)( L=\S+ nf=)([0-9]+)(.*)$} $l -> a w b nf c]} {
-            # fewer fingers where a finger would fall below the 0.42 um minimum
-            set w [expr {$w*$scale}]
-            set nf [expr {max(1, min($nf, int(floor($w/0.42 + 1e-9))))}]
-            set l "$a[format %.3g $w]$b$nf$c"; incr n
-        }
-        lappend out $l
+    if {[catch {plant::patch [file join $root tests cases patches lo_fault $name.patch] \
+                    [file join $root cells $cell.spice] [file join $dir $cell.spice]} msg]} {
+        lob::writefault $name "FAULT $name NOT caught (not planted: $msg)"; continue
     }
-    if {!$n} { lob::writefault $name "FAULT $name NOT caught (no device matches '$pat' in $cell)"; continue }
-    set f [open [file join $dir $cell.spice] w]; puts -nonewline $f [join $out \n]; close $f
     set dd [dict merge $d $pvt [list CELLDIR $dir LO 0.9 CKDBM 0]]
     set lim [lob::limit quad_phase]
     set how ""

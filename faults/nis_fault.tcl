@@ -1,5 +1,8 @@
 #!/usr/bin/env tclsh
-# nis_fault.tcl: planted faults on a copy of nis_gm in build/fault/<name>/.
+# nis_fault.tcl: planted faults on a copy of nis_gm in build/fault/<name>/:
+# cells/nis_gm.spice with the patch tests/cases/patches/nis_fault/<name>.patch
+# applied (faults/plant.tcl; issue 34). A patch that no longer applies makes
+# its fault NOT caught, naming the patch.
 #   offset_half  the devices that set the offset of one offset pair (its Vc
 #                mirror outputs) at half width: supp_blk must FAIL at a CI corner
 #   halfpair     the transistors of one offset pair at half width (the
@@ -9,32 +12,34 @@
 
 source [file join [file dirname [info script]] .. bench nis_gm nis_dc.tcl]
 source [file join $::ROOT spec table.tcl]
+source [file join $::ROOT faults plant.tcl]
 
 
-# copy $src to $dst, scaling the W (and nf) of the named devices by $k
-proc plant_scale {src dst devices k} {
-    set f [open $src]; set t [read $f]; close $f
-    set n 0
-    set out {}
-    foreach line [split $t \n] {
-        set dev [lindex $line 0]
-        if {[lsearch -exact $devices $dev] >= 0 && [regexp {^(.*)W=(\S+)(.*)nf=(\S+)(.*)$} $line -> h w m nf tl]} {
-            set nf2 [expr {max(1, int($nf * $k))}]
-            set line "${h}W=[expr {$w * $k}]${m}nf=$nf2$tl"
-            incr n
-        }
-        lappend out $line
-    }
-    if {$n != [llength $devices]} { error "fault not planted: found $n of the devices $devices in $src" }
+# the planted copy of fault $name: cells/nis_gm.spice with the patch
+# tests/cases/patches/nis_fault/<name>.patch applied (faults/plant.tcl), at
+# $dst; an error naming the patch if it no longer applies
+proc plant_nis {name dst} {
     file mkdir [file dirname $dst]
-    set f [open $dst w]; puts -nonewline $f [join $out \n]; close $f
+    plant::patch [file join $::ROOT tests cases patches nis_fault $name.patch] \
+        [file join $::ROOT cells nis_gm.spice] $dst
 }
 
 # supp_blk at the CI corners (conv::ci_pvt, at each corner's supply), the good cell once and
 # each fault's copy; a fault is caught if the good cell passes everywhere and
-# the faulty one fails somewhere. faults: {name devices k ...}
-# returns a dict name -> {goodok caught}
+# the faulty one fails somewhere. Each copy is planted before any run: a
+# patch that no longer applies voids its fault alone (err, naming the patch),
+# and with no copy planted nothing is simulated. faults: {name ...}
+# returns a dict name -> {goodok caught} ({err message} for a void fault)
 proc supp_faults {faults} {
+    set out [dict create]
+    set planted {}
+    foreach name $faults {
+        set dir [file join $::ROOT build fault $name]
+        if {[catch {plant_nis $name [file join $dir nis_gm.spice]} msg]} {
+            dict set out $name [list err $msg]
+        } else { lappend planted $name $dir }
+    }
+    if {![llength $planted]} { return $out }
     set good [dict create]
     set goodok 1
     foreach ct $conv::ci_pvt {
@@ -43,10 +48,7 @@ proc supp_faults {faults} {
         dict set good "$c $t" $g
         if {![spec::meets supp_blk $g]} { set goodok 0 }
     }
-    set out [dict create]
-    foreach {name devices k} $faults {
-        set dir [file join $::ROOT build fault $name]
-        plant_scale [file join $::ROOT cells nis_gm.spice] [file join $dir nis_gm.spice] $devices $k
+    foreach {name dir} $planted {
         set caught {}
         foreach ct $conv::ci_pvt {
             lassign $ct c t
@@ -62,31 +64,30 @@ proc supp_faults {faults} {
     return $out
 }
 
-# run as a script (rx_fault.tcl sources this file for plant_scale)
+# run as a script (rx_fault.tcl applies the same offset_half patch itself)
 #   nis_fault.tcl NAME... : each fault on its own copy, the good cell run once
 if {[file normalize $::argv0] eq [file normalize [info script]]} {
-    # the devices each fault halves
-    set devices [dict create \
-        offset_half {XMVNA XMVPC} \
-        halfpair    {XMPA1 XMPA2 XMNB1 XMNB2}]
+    # the faults, each a patch tests/cases/patches/nis_fault/<name>.patch:
     # offset_half: the devices that make the offset of one offset pair (the Vc
     #   sink on pap and the Vc source into pbn: the gates of the pair on stp)
+    #   at half width
     # halfpair: the customer's wording, the transistors of one offset pair
-    #   (the -2Vc pair, PMOS on stp and NMOS on sbn). Measured and printed;
-    #   see docs/nis_gm.md for why the suppression does not move (scaling
-    #   both devices of a pair leaves its offset unchanged): NOT caught, on the
-    #   unmet list (spec/unmet.tcl) until a check catches it.
+    #   (the -2Vc pair, PMOS on stp and NMOS on sbn) at half width. Measured
+    #   and printed; see docs/nis_gm.md for why the suppression does not move
+    #   (scaling both devices of a pair leaves its offset unchanged): NOT
+    #   caught, on the unmet list (spec/unmet.tcl) until a check catches it.
+    set known {offset_half halfpair}
     set faults {}
     foreach name $argv {
-        if {![dict exists $devices $name]} { puts stderr "nis_fault: unknown fault '$name' (known: [dict keys $devices])"; exit 2 }
-        lappend faults $name [dict get $devices $name] 0.5
+        if {$name ni $known} { puts stderr "nis_fault: unknown fault '$name' (known: $known)"; exit 2 }
+        lappend faults $name
     }
-    if {![llength $faults]} { puts stderr "usage: nis_fault.tcl NAME... (known: [dict keys $devices])"; exit 2 }
+    if {![llength $faults]} { puts stderr "usage: nis_fault.tcl NAME... (known: $known)"; exit 2 }
     if {[catch {supp_faults $faults} res]} {
         set res [dict create]
-        foreach {name dv k} $faults { dict set res $name [list err $::errorInfo] }
+        foreach name $faults { dict set res $name [list err $::errorInfo] }
     }
-    foreach {name dv k} $faults {
+    foreach name $faults {
         lassign [dict get $res $name] goodok caught
         if {$goodok eq "err"} {
             set line "FAULT $name NOT caught (the fault run failed: [lindex [split $caught \n] 0])"

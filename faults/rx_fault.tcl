@@ -6,12 +6,17 @@
 # run (build/meas/test/rx_sir_tt.27.meas, a prerequisite).
 #
 #   offset_half  nis_gm with the devices that set the offset of one offset pair
-#                (XMVNA, XMVPC: its Vc sink and source) at half width, as the
-#                cell-level fault of faults/nis_fault.tcl: the linear and the
+#                (XMVNA, XMVPC: its Vc sink and source) at half width, the
+#                cell-level fault of faults/nis_fault.tcl: the same patch,
+#                tests/cases/patches/nis_fault/offset_half.patch, applied by
+#                plant::patch (faults/plant.tcl) to a copy of
+#                cells/nis_gm.spice (a patch that no longer applies: NOT
+#                caught, naming it). The linear and the
 #                nonlinear run with the blocker are repeated on the copy, and
 #                supp_blk (blocker level linear minus nonlinear) must FAIL.
 #   vc_bit_flip  ctrl_reg with the holding flop of vc3 driving the inverted bit
-#                (the copy faults/ctrl_fault.tcl plants): the word written
+#                (the copy faults/ctrl_fault.tcl plants with the patch
+#                tests/cases/patches/ctrl_fault/vc_bit_flip.patch): the word written
 #                through rx_top's register must read back wrong (the register
 #                check, REGWRITE), and the nonlinear run with the word the
 #                faulty register holds must FAIL supp_blk against the good
@@ -25,7 +30,7 @@
 set ::ROOT [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::ROOT spec table.tcl]
 source [file join $::ROOT bench rx rx_fit.tcl]
-source [file join $::ROOT faults nis_fault.tcl]
+source [file join $::ROOT faults plant.tcl]
 source [file join $::ROOT spec conventions.tcl]
 # the faulty runs are read for the blocker only (supp_blk): the nonlinear one
 # takes the short form's 0.6 us window, not the 1.0 us the good nonlinear run
@@ -73,7 +78,9 @@ if {[catch {
     switch -- $name {
         offset_half {
             set dir [file join $::ROOT build fault rx_$name]
-            plant_scale [file join $::ROOT cells nis_gm.spice] [file join $dir nis_gm.spice] {XMVNA XMVPC} 0.5
+            file mkdir $dir
+            plant::patch [file join $::ROOT tests cases patches nis_fault offset_half.patch] \
+                [file join $::ROOT cells nis_gm.spice] [file join $dir nis_gm.spice]
             set p f${name}_
             # the register is not faulted: the words the good run read back
             foreach m {lin nl} {

@@ -8,7 +8,8 @@
 # mk/gate.mk, checks the count on a one-error case.)
 #   make layout              every laid-out cell
 #   make layout-<cell>       one cell: build + DRC + LVS (flow/layout_check.tcl)
-#   make layout-fault        planted layout faults, each on a copy in build/fault/:
+#   make layout-fault        planted layout faults, each a patch (tests/cases/patches/
+#                            layout_fault/<fault>.patch) applied to a copy in build/fault/:
 #                            lo0 opened in lo_and4 (LVS), a latch nfet of lo_div2 at
 #                            half width (LVS property error), an n-well gap in lo_and4
 #                            cut below 1.27 um (DRC: Magic total 2, listall why 3,

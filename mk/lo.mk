@@ -2,7 +2,8 @@
 #   make lo-test    short form: CI corners, 30-sample Monte Carlo (make test runs it)
 #   make lo-long    sign-off: all corners x temperatures x supplies, 200 samples
 #   make lo-fault   planted faults (a latch device at 1/4 width; keepers at 1/3; NOR nfets at 1/4),
-#                   on copies of the cell netlists (faults/lo_fault.tcl)
+#                   patches (tests/cases/patches/lo_fault/) applied to copies of
+#                   the cell netlists (faults/lo_fault.tcl)
 #   make lo-badin   bad input (clock out of range, clock missing; faults/lo_badin.tcl)
 #   make lo-xfault  planted errors in the cross-checks (XCHECK) of quad_phase and
 #                   i_lo_ctrl: patches (tests/cases/patches/lo_xcheck/) to copies

@@ -54,8 +54,8 @@ may touch.
                  cross-check tolerances (xtol), the unmet list's rules (unmet_test),
                  release, the simulation budget (sim_budget), spec-test,
                  targets-test, paths-test, the gate_* files; the gates' plan
-    faults/      what plants faults: cell copies, layout edits, code patches and
-                 bad inputs, and their drivers (*_fault, *_xfault, badin);
+    faults/      what plants faults: patched copies of cells, layouts and code,
+                 and bad inputs, and their drivers (*_fault, *_xfault, badin);
                  plant.tcl applies the planted bugs: patch files under
                  tests/cases/patches/<group>/, each headed "# deliberate test
                  bug: ...", to copies under build/ (and, for a gate that calls
@@ -132,7 +132,8 @@ Bench `bench/lo/tb_lo_tran.spice`, driver `bench/lo/lo_bench.tcl`, measurements
 `bench/lo/lo_meas.tcl`. `make lo-test` (part of `make test`) runs the CI corners
 and 30 Monte Carlo samples, `make lo-long` (part of `make`) every corner,
 temperature and supply with 200 samples, `make lo-fault` the planted circuit
-faults (copies of the cell netlists with devices scaled, `faults/lo_fault.tcl`),
+faults (patches in `tests/cases/patches/lo_fault/` applied to copies of the cell
+netlists, `faults/lo_fault.tcl`),
 `make lo-badin` the bad-input cases; per-phase figures land in
 `build/lo/report_<short|long>.txt`. The LO runs load a model library trimmed
 from the kit's own files (`build/lo/sky130_lo.lib.spice`, 0.1 s to load instead
@@ -205,8 +206,14 @@ leaf's own LVS and must fail rx_top's hierarchical LVS; a copy of the setup
 without its tolerance lines must stop the check. `LVSEDGE` lines and the
 faults lvs_edge_<cell>_w|l, lvs_edge_swap_nis_gm, lvs_edge_swap_lo_and4,
 lvs_edge_notol; about 10 s once the layouts exist.
-`make layout-fault` plants the layout faults on copies in
-`build/fault/`. Laid out and in `make test` so far: nis_gm (RF devices in deep n-well),
+`make layout-fault` plants the layout faults, each a patch
+(`tests/cases/patches/layout_fault/<fault>.patch`) applied by `plant::patch`
+to a copy of `layout/<cell>.tcl` in `build/fault/`; a patch that no longer
+applies makes its fault NOT caught, naming it. The design faults
+offset_half, halfpair (nis_gm) and vc_bit_flip (ctrl_reg) are patches in
+`tests/cases/patches/nis_fault/` and `tests/cases/patches/ctrl_fault/`
+applied to copies of the cell netlists; rx-fault applies the same
+offset_half patch and reads ctrl_fault's copy. Laid out and in `make test` so far: nis_gm (RF devices in deep n-well),
 lo_and4, lo_div2, ctrl_dac, ctrl_reg (the kit's sky130_fd_sc_hd cells placed
 from `$PDK_ROOT`, read-only: nothing is written back into the kit), mixer4,
 tia and rx_top (`layout/rx_top.tcl`: the seven leaf cells built in one Magic

@@ -47,7 +47,7 @@ Driver `bench/lo/lo_bench.tcl`, measurements `bench/lo/lo_meas.tcl`, deck
 |---|---|
 | `make lo-test` (make test) | per CI corner (tt 27 1.8 V, ss 85 1.71 V, ff -40 1.89 V): the sweep (LO 0.4 / 0.65 / 0.9 GHz at 0 dBm, the slow edge at -10 dBm, start-up from forced states) and 30 Monte Carlo samples at LO 0.9 GHz |
 | `make lo-long` (make) | 5 corners x 3 temperatures x 1.71 / 1.8 / 1.89 V, 200 samples at five corners, the trimmed model library against the kit's full one |
-| `make lo-fault`, `make lo-badin` | planted faults lo_div_w4, lo_keeper_weak, lo_nor_weak (`faults/lo_fault.tcl`: copies of the cell netlists with devices scaled); a clock out of range and a missing clock must stop the bench |
+| `make lo-fault`, `make lo-badin` | planted faults lo_div_w4, lo_keeper_weak, lo_nor_weak (`faults/lo_fault.tcl`: patches in `tests/cases/patches/lo_fault/` applied to copies of the cell netlists); a clock out of range and a missing clock must stop the bench |
 | `make lo-xfault` | planted errors the cross-checks must catch (phase halved, I/Q swapped, rise for fall, best sample for worst; current halved, its sign, the band's least for its most): patches in `tests/cases/patches/lo_xcheck/` applied to copies of the bench by `faults/lo_xfault.tcl` |
 | `make gate-lo` | the checks below just inside and just past their limits on synthetic waveforms (`checks/gate_lo.tcl`, `tests/cases/gate/lo/`) |
 | `make lo-pex-sweep.<c>.<t>`, `lo-pex-mc.<c>.<t>` (make test); `-long` (make) | the same at VIEW=pex, 5 Monte Carlo samples (30 in make) |
