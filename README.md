@@ -19,8 +19,14 @@ Tests (short benches, CI corners, fixed-seed Monte Carlo, planted faults):
 
     make test
 
-Needs ngspice (45), tclsh 8.6, Magic, Netgen and the sky130A kit under
-`$PDK_ROOT`; `make tools` says what is missing. `.ci/run` calls `make test`.
+Needs ngspice (45), tclsh 8.6 with tcllib, Magic, Netgen, GNU make, GNU
+patch, git and the sky130A kit under `$PDK_ROOT`; `make tools` says what is
+missing. `.ci/run` first runs apt-get update and installs from Debian's
+packages what make test uses (tcl8.6, tcllib, make, patch, git, sed, grep,
+coreutils, bash; ngspice and netgen-lvs only where missing: this machine's
+own builds, ngspice 45 and netgen 1.5.321, come first on PATH), then calls
+`make test`. Magic has no Debian package: without it `.ci/run` stops naming
+it.
 `make release` cuts a release (a `git archive` of HEAD into `build/release/`)
 and refuses while the unmet list `spec/unmet.tcl` holds a row not shown out of
 reach (every cell or bench not built, every entry without analysis and three
