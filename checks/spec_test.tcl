@@ -285,6 +285,26 @@ foreach id [spec::block_rows tia] {
         res "plan $what $id" [expr {![llength $miss]}] [expr {[llength $miss] ? "make [expr {$what eq "test" ? "test's" : "'s"}] plan lacks [join $miss {, }]" : "at [llength $pvts] corners and tt_mm 27, sch and pex"}]
     }
 }
+# the LO path's own rows (issue 35): make test at the CI corners on both views
+# (the sweep and the Monte Carlo, bench/lo/plan_test.tcl and flow/plan_test.tcl),
+# make at every corner on the schematic (bench/lo/plan_long.tcl)
+foreach id [spec::block_rows lo] {
+    set miss {}
+    foreach ct $conv::ci_pvt { lassign $ct c t; foreach v {sch pex} { if {[lsearch -exact $pt [list $id $c $t $v]] < 0} { lappend miss "$c $t $v" } } }
+    res "plan test $id" [expr {![llength $miss]}] [expr {[llength $miss] ? "make test's plan lacks [join $miss {, }]" : "at every CI corner, sch and pex"}]
+    set miss {}
+    foreach ct $conv::long_pvt { lassign $ct c t; if {[lsearch -exact $pl [list $id $c $t sch]] < 0} { lappend miss "$c $t" } }
+    res "plan long $id" [expr {![llength $miss]}] [expr {[llength $miss] ? "make's plan lacks [join $miss {, }]" : "at its [llength $conv::long_pvt] corners"}]
+}
+# the rows the LO bench records are the block's rows, and its conduction level
+# rests on the channel voltage the bench deck holds the switches at
+set lobsrc [slurp [file join $ROOT bench lo lo_bench.tcl]]
+set lorec {}
+foreach id [spec::block_rows lo] { if {[string first "foreach {id k} {lo_overlap hov_overlap lo_gap hov_gap}" $lobsrc] >= 0 && [string first $id $lobsrc] >= 0} { lappend lorec $id } }
+res "lo rows" [expr {[lsort [spec::block_rows lo]] eq {lo_gap lo_overlap} && [lsort $lorec] eq {lo_gap lo_overlap}}] "spec/table_lo.tcl has {[spec::block_rows lo]}, bench/lo/lo_bench.tcl records {$lorec}"
+set tbsrc [slurp [file join $ROOT bench lo tb_lo_tran.spice]]
+res "lo channel voltage" [expr {[regexp {\mvch=@VCH@} $tbsrc] && [regexp {variable vch 0\.9\M} $lobsrc]}] "tb_lo_tran.spice holds the switch channels at vch=@VCH@, lob::vch 0.9 V (the TIA input common mode the receiver benches start from)"
+
 foreach id [spec::block_rows rx] {
     if {$id eq "area"} {
         res "plan test area" [expr {[lsearch -exact $pt {area tt 27 layout}] >= 0}] "area tt 27 layout in make test's plan"

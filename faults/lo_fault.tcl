@@ -2,7 +2,7 @@
 # lo_fault.tcl: planted circuit faults of the quadrature LO path (make
 # lo-fault, one of make test's fault targets). Moved out of
 # bench/lo/lo_bench.tcl (issue 34: no fault job in the product); it runs the
-# bench's own procs (lob::run, lo::analyse, lob::overlap_check) on copies.
+# bench's own procs (lob::run, lob::analyse, lob::handover_check) on copies.
 #
 # usage: tclsh faults/lo_fault.tcl ?KEY=VALUE ...?
 #   settings as lo_bench.tcl reads them (VIEW, LEN, ...); each fault sets its
@@ -14,13 +14,14 @@
 # (faults/plant.tcl; issue 34), its header saying what it plants; the bench runs with
 # CELLDIR pointing there, at LO 0.9 GHz and 0 dBm, with the sweep's checks:
 # start-up from the operating point and from mid-rail, settledness, the
-# overlap check, then the I/Q error against the quad_phase limit.
+# handover check at the switches' conduction level (lo_overlap, lo_gap), then
+# the I/Q error against the quad_phase limit.
 #   lo_div_w4        latch A's data nfet on the i side (XAN1) at a quarter width
 #                    (the issue's fault), at tt 27C 1.8 V
 #   lo_keeper_weak   all latch keepers at 1/3 width (the first cut of the design),
 #                    at ss 85C 1.71 V: the start-up check must see it stick
 #   lo_nor_weak      the NOR nfets of lo_and4 at a quarter width: each phase
-#                    falls late, the overlap check must see it
+#                    falls late, the handover check must see it
 # Writes build/fault/<name>.fault: FAULT <name> caught by <check> (...) | NOT
 # caught (a run that does not simulate, or a patch that no longer applies,
 # named in the line, is NOT caught).
@@ -54,12 +55,12 @@ foreach {name cell pvt} {
             set how ""; puts "fault $name: $res"; break
         }
         lassign $res files nmeas dt
-        if {[catch {lo::analyse [lindex $files 0] 0.9e9 [dict get $dd VDD] $nmeas} R]} {
+        if {[catch {lob::analyse [lindex $files 0] $dd $nmeas} R]} {
             set how "[expr {[string match "*not settled*" $R] ? "settle_check" : "startup_check"}] ($st start: $R)"; break
         }
         puts "fault $name, start $st: [lob::fmt $R]"
-        if {[lob::overlap_check $R] ne ""} {
-            set how [format "overlap_check (%.1f ps > %.1f ps)" [expr {1e12*[dict get $R overlap]}] [expr {1e12*$lob::ovl_limit}]]; break
+        if {[set hm [lob::handover_check $R]] ne ""} {
+            set how "handover_check ($hm)"; break
         }
         if {[dict get $R phase_err] > $lim} {
             set how [format "quad_phase (%.3f deg > %s deg)" [dict get $R phase_err] $lim]; break

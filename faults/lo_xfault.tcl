@@ -25,6 +25,16 @@
 #   idd_sign         i_lo_ctrl  the supply current's sense swapped (i(VDDLO) as
 #                               ngspice gives it)
 #   idd_min_for_max  i_lo_ctrl  the LO band's least current for the one at the row's LO
+#   hov_overlap_half lo_overlap the handover overlap halved (route a, the record's figure)
+#   hov_gap_half     lo_gap     the handover gap halved (route a)
+#   hov_sense        lo_overlap overlap and gap swapped in route a (each sample's
+#                               gap taken for its overlap and back: d's sense)
+#   hov_overlap_pair_min lo_overlap route b's least d over the four pairs for
+#                               the largest
+#   hov_gap_pair_min lo_gap     route b's least -d over the four pairs for the largest
+#   hov_overlap_sample_min lo_overlap route a's least overlap over the Monte
+#                               Carlo samples for the largest
+#   hov_gap_sample_min lo_gap   route a's least gap over the samples for the largest
 # An error is caught when its row's XCHECK (|a - b| against the plan's
 # tolerance, checks/xtol.tcl, as lob::xrecords gives it) FAILs at every CI
 # corner of the data while the product's own records PASS there. No data, a
@@ -44,6 +54,9 @@ file delete -force $pdir; file mkdir $pdir
 set rows {
     phase_half quad_phase  rise_for_fall quad_phase  iq_swap quad_phase  min_for_max quad_phase
     idd_half i_lo_ctrl  idd_sign i_lo_ctrl  idd_min_for_max i_lo_ctrl
+    hov_overlap_half lo_overlap  hov_gap_half lo_gap  hov_sense lo_overlap
+    hov_overlap_pair_min lo_overlap  hov_gap_pair_min lo_gap
+    hov_overlap_sample_min lo_overlap  hov_gap_sample_min lo_gap
 }
 
 proc writefault {name line} {

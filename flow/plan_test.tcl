@@ -18,6 +18,8 @@ foreach f {swap_nis_gm swap_lo_and4 notol} { fault lvs_edge_$f }
 #   s11 nf_gm i_rf        nis_gm alone (nis-ac-pex)
 #   quad_phase i_lo_ctrl  the LO path at pex: the sweep (nominal, LO 0.4-0.9 GHz,
 #                         start-up; i_lo_ctrl at 0.9 GHz) and a short Monte Carlo
+#   lo_overlap lo_gap     the handover at the switches' conduction level (issue
+#                         35), from the same sweep and Monte Carlo
 #   s11 i_rf asup_rej dsup_coup  the receiver's small-signal bench (rx-ac-pex;
 #                         extracted nis_gm, mixer4, tia, ctrl_dac; the inter-cell
 #                         wiring of rx_top is not in the extracted view)
@@ -25,7 +27,7 @@ foreach f {swap_nis_gm swap_lo_and4 notol} { fault lvs_edge_$f }
 #                         make test yet (hours each, issue 21), value=missing and
 #                         on the unmet list until then
 foreach {c t} {tt 27 ss 85 ff -40} {
-    foreach id {s11 nf_gm i_rf i_lo_ctrl quad_phase dsup_coup asup_rej} { need $id $c $t pex }
+    foreach id {s11 nf_gm i_rf i_lo_ctrl quad_phase lo_overlap lo_gap dsup_coup asup_rej} { need $id $c $t pex }
     foreach id {supp_blk gss_drop} { need $id $c $t pex sir }
     need gain_lin $c $t pex
 }

@@ -21,10 +21,10 @@ set pins {i q ib qb lo0 lo1 lo2 lo3 vddlo vsslo}
 # (faults/layout_fault.tcl) edits that text
 array set sz {
     norp {12 6}
-    norn {6 3}
+    norn {4 2}
     bufp {12 6}
-    bufn {3 3}
-    drvp {24 12}
+    bufn {6 3}
+    drvp {40 20}
 }
 set slices {
     {0 ib q}

@@ -1,31 +1,33 @@
 # Quadrature LO path (lo_div2 + lo_and4): benches, Monte Carlo, planted fault.
 #   make lo-test    short form: CI corners, 30-sample Monte Carlo (make test runs it)
 #   make lo-long    sign-off: all corners x temperatures x supplies, 200 samples
-#   make lo-fault   planted faults (a latch device at 1/4 width; keepers at 1/3; NOR nfets at 1/4),
+#   make lo-fault   planted faults (a latch device at 1/4 width; keepers at 1/3; NOR nfets at 1/4;
+#                   caught by the start-up, handover or quad_phase checks),
 #                   patches (tests/cases/patches/lo_fault/) applied to copies of
 #                   the cell netlists (faults/lo_fault.tcl)
 #   make lo-badin   bad input (clock out of range, clock missing; faults/lo_badin.tcl)
-#   make lo-xfault  planted errors in the cross-checks (XCHECK) of quad_phase and
-#                   i_lo_ctrl: patches (tests/cases/patches/lo_xcheck/) to copies
-#                   of bench/lo/lo_bench.tcl, their records recomputed from the
+#   make lo-xfault  planted errors in the cross-checks (XCHECK) of quad_phase,
+#                   i_lo_ctrl, lo_overlap and lo_gap: patches
+#                   (tests/cases/patches/lo_xcheck/) to copies of
+#                   bench/lo/lo_bench.tcl, their records recomputed from the
 #                   data lo-test wrote (its prerequisite; no ngspice) by
 #                   faults/lo_xfault.tcl: build/fault/xcheck_lo_<error>.fault
-#   make gate-lo    the LO checks just inside / just past their limits (overlap
-#                   0.0 ps, start-up within 3 LO periods, settledness 0.05 deg
-#                   and 1 % between parts of the window, LO 0.4-0.9 GHz and
-#                   -10..0 dBm) on synthetic waveforms (checks/gate_lo.tcl,
-#                   tests/cases/gate/lo/; no ngspice, about 4 s); issue 25:
-#                   one item past while the rest pass, each side of each
-#                   limit, and its twin just inside: the overlap in the
-#                   window's first, a middle and last period (the Monte
-#                   Carlo's 2-period window too), each edge's period (+-2 %),
-#                   a divider that stops before the window ends, the order of
-#                   the phases (+-1/8 period), quad_phase of a run (one phase
-#                   moved, I-to-Q +-1.001 / 0.999 deg) and over Monte Carlo
-#                   samples (lob::mc_aggregate: one sample past, first, middle
-#                   or last, by magnitude), nan / inf in one cell of a table
-#                   (stops naming file, line, column); planted copies with
-#                   min for max in each aggregator (patches in
+#   make gate-lo    the LO checks just inside / just past their limits on
+#                   synthetic waveforms (checks/gate_lo.tcl,
+#                   tests/cases/gate/lo/; no ngspice, seconds): the handover at
+#                   the switches' conduction level (issue 35: lo_overlap and
+#                   lo_gap just inside and past, one handover of four past
+#                   while the others pass, in the window's first, a middle
+#                   and the last period, a phase that never reaches the
+#                   level, the threshold read at another corner), the window's
+#                   tail (every cycle whole), start-up within 3 LO periods,
+#                   settledness (0.05 deg and 1 % between parts), LO 0.4-0.9
+#                   GHz and -10..0 dBm, each edge's period (+-2 %), a divider
+#                   that stops, the order of the phases (+-1/8 period),
+#                   quad_phase of a run and over Monte Carlo samples
+#                   (lob::mc_aggregate: one sample past, first or last), nan /
+#                   inf in one cell of a table; planted copies with min for
+#                   max in each aggregator (patches in
 #                   tests/cases/patches/gate_lo/): FAULT gate_lo_minmax;
 #                   part of make gate-test
 # Each CI corner runs at the supply that makes it worst: ss 85C at 1.71 V

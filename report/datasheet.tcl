@@ -152,15 +152,20 @@ if {[llength $pexrows]} {
     if {!$any} { lappend o "- nothing got worse" }
 }
 
-# --- the blocks' own rows (the TIA, issue 33): the table, then every
+# --- the blocks' own rows (the TIA, issue 33; the LO handover, issue 35): the table, then every
 # {id corner temp} with the schematic and the extracted netlist side by side ---
-foreach b {tia} {
+foreach {b title intro} {
+    tia {The TIA as a block (cells/tia.spice alone)}
+        {Its own rows (`spec/table_tia.tcl`): the statement of work has no figure for the TIA, so each limit is derived from the receiver's rows named, as written beside it. Bench: `bench/tia/tb_tia.spice` with `bench/tia/tia_bench.tcl` (source and load at the TIA's pins: its header).}
+    lo {The LO path's handover (lo_div2 + lo_and4, mixer4 as load)}
+        {Its own rows (`spec/table_lo.tcl`, issue 35): the handover of adjacent 25 % phases at the mixer switches' conduction level (the TIA input common mode plus the switch threshold at the corner: docs/definitions.md). The statement of work has no figure for it, so each limit is derived from the receiver's rows named, as written beside it. Bench: `bench/lo/tb_lo_tran.spice` with `bench/lo/lo_bench.tcl` (the sweep's runs and the Monte Carlo's worst).}
+} {
     set brows [spec::block_rows $b]
     if {![llength $brows]} continue
     lappend o ""
-    lappend o "## The TIA as a block (cells/tia.spice alone)"
+    lappend o "## $title"
     lappend o ""
-    lappend o "Its own rows (\`spec/table_tia.tcl\`): the statement of work has no figure for the TIA, so each limit is derived from the receiver's rows named, as written beside it. Bench: \`bench/tia/tb_tia.spice\` with \`bench/tia/tia_bench.tcl\` (source and load at the TIA's pins: its header)."
+    lappend o $intro
     lappend o ""
     lappend o "| id | ours | unit | definition | from | derivation |"
     lappend o "|---|---|---|---|---|---|"

@@ -91,5 +91,5 @@ namespace eval conv {
     # corner runs on that one netlist (build/pex/<cell>.spice).
     variable pex_rc {tt nominal ss nominal ff nominal sf nominal fs nominal}
     # the rows measured at VIEW=pex in make test, at each CI corner
-    variable pex_rows {s11 nf_gm i_rf i_lo_ctrl quad_phase dsup_coup asup_rej supp_blk gss_drop gain_lin}
+    variable pex_rows {s11 nf_gm i_rf i_lo_ctrl quad_phase lo_overlap lo_gap dsup_coup asup_rej supp_blk gss_drop gain_lin}
 }

@@ -142,3 +142,4 @@ spec::row area \
 
 # the blocks' own rows (derived from the receiver's, above)
 source [file join [file dirname [info script]] table_tia.tcl]
+source [file join [file dirname [info script]] table_lo.tcl]

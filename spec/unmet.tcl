@@ -75,18 +75,19 @@ figure nf_gm corner ff temp -40 view pex value 8.28 issue 16 \
     reason {as at tt, at 1.89 V}
 
 # --- the LO path after extraction (issue 37, which replaced issue 18) ---
-figure quad_phase corner tt temp 27 view pex value missing issue 37 \
-    reason {the extracted divider does not divide at LO 0.9 GHz (wiring capacitance doubles the latch and driver loads, docs/lo.md)}
-figure i_lo_ctrl corner tt temp 27 view pex value missing issue 37 \
-    reason {no valid LO at 0.9 GHz at pex, so no current figure (lo_check_failed)}
-figure quad_phase corner ss temp 85 view pex value missing issue 37 \
-    reason {the extracted divider does not divide at LO 0.9 GHz at 1.71 V}
-figure i_lo_ctrl corner ss temp 85 view pex value missing issue 37 \
-    reason {no valid LO at 0.9 GHz at pex, so no current figure (lo_check_failed)}
-figure quad_phase corner ff temp -40 view pex value 1.0018 issue 37 \
-    reason {divides at 1.89 V but the worst of 5 mismatch samples is 1.002 deg}
-figure i_lo_ctrl corner ff temp -40 view pex value 6.392 issue 37 \
+# (2026-12-19, lo_and4 revision B, issue 35: make lo-pex-sweep / lo-pex-mc)
+foreach {c t why} {tt 27 {} ss 85 { at 1.71 V}} {
+    figure quad_phase corner $c temp $t view pex value missing issue 37 \
+        reason "the extracted divider does not divide at LO 0.9 GHz$why (wiring capacitance doubles the latch and driver loads, docs/lo.md)"
+    foreach id {i_lo_ctrl lo_overlap lo_gap} {
+        figure $id corner $c temp $t view pex value missing issue 37 \
+            reason {no valid LO at 0.9 GHz at pex, so no figure (lo_check_failed)}
+    }
+}
+figure i_lo_ctrl corner ff temp -40 view pex value 6.663 issue 37 \
     reason {latches and clock drivers draw about twice their schematic current into the extracted wiring capacitance}
+figure lo_overlap corner ff temp -40 view pex value 5.6 issue 37 \
+    reason {worst of 5 mismatch samples (+2.4 ps nominal, one pair of four): the extracted divider's 50 % phases are skewed (i high 161.6 deg of 360), which moves the AND gates' edges apart; on the schematic the four pairs agree within 0.05 ps (docs/lo.md)}
 
 # --- end-to-end transients at pex: not run in make test yet (issue 21) ---
 foreach {c t} {tt 27 ss 85 ff -40} {
@@ -116,9 +117,9 @@ foreach {ct v} {{tt -40} 8.321 {tt 85} 10.994 {ss -40} 8.726 {ss 27} 9.89 {ff 27
 }
 # the schematic divider at 1.71 V, cold (lo-long): no valid LO, no figure
 foreach {c t} {ss -40 sf -40} {
-    foreach id {quad_phase i_lo_ctrl} {
+    foreach id {quad_phase i_lo_ctrl lo_overlap lo_gap} {
         figure $id corner $c temp $t view sch value missing issue 37 \
-            reason {the schematic divider stops dividing at 1.71 V, cold and slow, at LO 0.65-0.9 GHz (make, lo-long); at ss -40 the slow edge (0.4 GHz, -10 dBm) starts 2 periods late and is not settled (0.093 deg between parts, limit 0.05)}
+            reason {the schematic divider stops dividing at 1.71 V, cold and slow, at LO 0.65-0.9 GHz (make, lo-long); at ss -40 the slow edge (0.4 GHz, -10 dBm) starts 2 periods late and is not settled (0.093 deg between parts, limit 0.05), and the switches' conduction level (1.709 V) sits at the supply}
     }
 }
 # no receiver code (spec/codes.tcl rx_table holds the CI corners): no SIR figure

@@ -4,9 +4,13 @@
 # usage: tclsh bench/lo/lo_bench.tcl JOB KEY=VALUE ...
 #   sweep   nominal corner: LO 0.4 / 0.65 / 0.9 GHz at the lab level, the slow
 #           edge (LO 0.4 GHz at the lowest level), start-up from forced bad
-#           states; records i_lo_ctrl (LO 0.9 GHz) and quad_phase (nominal)
+#           states; records i_lo_ctrl (LO 0.9 GHz), quad_phase (nominal) and
+#           the handover rows lo_overlap and lo_gap (spec/table_lo.tcl: at the
+#           switches' conduction level, lob::vth and lo::handover; a record
+#           per run)
 #   mc      Monte Carlo with mismatch (LIB=<corner>_mm), NMC samples at LO 0.9
-#           GHz, seeds SEED0.. ; records quad_phase per sample and a summary
+#           GHz, seeds SEED0.. ; records quad_phase per sample and a summary,
+#           lo_overlap and lo_gap over the samples (the worst)
 #   one     a single run at LO, CKDBM (for bad-input tests and by hand)
 #   libcheck  the trimmed model library against the kit's full one (one run)
 #   report  gather the per-run lines into build/lo/report_<LEN>.txt and print
@@ -25,8 +29,11 @@
 # -10 dBm, checked at the slowest clock (0.8 GHz), the slowest edge it accepts.
 #
 # Run length: LEN=short settles 3 LO periods and measures 3 (Monte Carlo: 2
-# and 2), LEN=long settles 3 and measures 8. The runs start from the operating
-# point ngspice picks. The settling time is the start-up check: lo::analyse
+# and 2), LEN=long settles 3 and measures 8; every run then goes on for one
+# more period (lob::ntail, issue 35), so that each cycle that begins in the
+# window is whole and the phase figures rest on 3, 2 and 8 cycles (until then
+# the window's last cycle was cut: 2, 1 and 7). The runs start from the
+# operating point ngspice picks. The settling time is the start-up check: lo::analyse
 # wants an edge of every signal in every period of the window, so a run must
 # give valid quadrature within the first 3 LO periods (lob::nset).
 # Settledness (issue 24): lo::analyse then cuts the window into parts of
@@ -59,12 +66,40 @@
 #               (tt / ss / ff; C*V*f has no crowbar and no static current, its
 #               gate coefficient is an upper one); a halved current, or the LO
 #               band's least, is 50% or more of b away.
+#   lo_overlap  the recorded handover figures (route a: lo::handover, Tcl
+#   lo_gap      crossings of the conduction level interpolated in the wrdata
+#               table, every handover of the window, the four pairs; in ps)
+#               against ngspice's own measurement in the same run (route b:
+#               tb_lo_tran.spice's control loop, meas tran WHEN v(lo_k) =
+#               LEVEL, the last fall of lo_k and the last rise of lo_k+1 per
+#               sample in hov<k>.tsv; here d_k = fall - rise wrapped into
+#               (-T/2, T/2], overlap = max_k d_k, gap = max_k -d_k): the
+#               sweep's LO 0.9 GHz run, and over the Monte Carlo samples each
+#               route its own worst. LEVEL is lob::xlevel's (lo::level of
+#               lob::vth, the level route a uses; xguard holds them equal).
+#               tol 0.4 ps. Honest difference (sch, lo_and4 revision B,
+#               2026-12-19), |a - b| overlap / gap: nominal 0.018 / 0.022,
+#               0.047 / 0.116, 0.132 / 0.026 ps, MC worst 0.053 / 0.015,
+#               0.018 / 0.001, 0.074 / 0.038 ps (tt 27 / ss 85 / ff -40), at
+#               most 0.114 ps on any one of the 90 samples (route b's
+#               handover is the run's last, in the period after route a's
+#               window). The figures lie 3.6-44 ps from 0: halved they are
+#               1.8 ps or more away (ff's MC overlap, -3.6 ps, the nearest to
+#               0; a figure within 2 x tol = 0.8 ps of 0 could be halved
+#               unseen), overlap for gap 10.8 ps or more. The least of the
+#               four pairs for the largest is 1.38 ps or more away in the MC
+#               records (the nominal runs' pairs agree within 0.06 ps, inside
+#               the routes' own difference: the MC record catches it), the
+#               least MC sample for the worst 1.8 ps or more.
 # faults/lo_xfault.tcl (make lo-xfault) applies patches to a copy of this
 # file (tests/cases/patches/lo_xcheck/), each an error its cross-check must
 # catch, and recomputes the records from the stored data: the phase halved,
 # I and Q swapped, rising crossings for falling, the best Monte Carlo sample
 # for the worst, the supply current halved, its sense swapped, the LO band's
-# least current for its most.
+# least current for its most; the handover's overlap halved, its gap halved,
+# overlap and gap swapped, the least of the four pairs for the largest (route
+# b, overlap and gap), the least Monte Carlo sample for the worst (route a,
+# overlap and gap).
 #
 # Model library: the kit's combined sky130.lib.spice takes ~5 s to load per
 # run; the runs here load build/lo/sky130_lo.lib.spice instead, written below
@@ -85,17 +120,24 @@ namespace eval lob {
     variable dbmrange {-10 0}         ;# dBm per side: the levels the sweep simulates (0 lab, -10 slow edge)
     variable lab_dbm 0
     variable slow_dbm -10
-    # overlap limit at mid-swing of the switch gates: the 25% phases must not
-    # overlap at all. While two adjacent phases are both above vdd/2 an I and
-    # a Q switch conduct together and short the I and Q paths of the mixer.
-    variable ovl_limit 0.0
+    # the handover (issue 35): judged at the switches' conduction level by
+    # the block's rows lo_overlap and lo_gap (spec/table_lo.tcl; lo::handover,
+    # lob::handover_check); the overlap at vdd/2, which held it until then,
+    # is reported only (it forbade the drive the mixer needs: issue 35)
+    # periods each run goes on after its window, so that every cycle that
+    # begins in the window is whole (lo::analyse tail)
+    variable ntail 1
+    # the TIA input common mode the mixer switches' channels sit at (V; the
+    # value tb_lo_tran.spice holds them at): the conduction level is vch +
+    # the switch threshold at the run's corner (lob::vth, lo::level)
+    variable vch 0.9
     variable trim [file join $::ROOT build lo sky130_lo.lib.spice]
     # start-up: LO periods a run settles before its window (the window must
     # be valid quadrature from its first period: lo::edges)
     variable nset 3
     # cross-check tolerances: declared in bench/lo/plan_test.tcl beside the
-    # xcheck lines (quad_phase 0.1 deg, i_lo_ctrl 15 % of b), read through
-    # checks/xtol.tcl
+    # xcheck lines (quad_phase 0.1 deg, i_lo_ctrl 15 % of b, lo_overlap and
+    # lo_gap 0.4 ps), read through checks/xtol.tcl
 }
 
 # exit 1: the bench could not run (bad input, a tool or file missing);
@@ -164,8 +206,10 @@ proc lob::run {d tag {ic {}} {fulllib 0}} {
     if {[dict exists $d NSET]} { set nset [dict get $d NSET] }
     set T [expr {1.0 / $lo}]
     dict set d FCK [expr {2.0 * $lo}]
+    dict set d VCH $lob::vch
+    dict set d LEVEL [xlevel $d] ;# the conduction level for the handover's second route (tb_lo_tran.spice meas; lob::xlevel)
     dict set d CKEMF [emf [dict get $d CKDBM]]
-    dict set d TSTOP [expr {($nset + $nmeas) * $T}]
+    dict set d TSTOP [expr {($nset + $nmeas + $lob::ntail) * $T}]
     # max step: 1/450 of the LO period (2.5 ps at 0.9 GHz); crossings are interpolated
     if {![dict exists $d TMAX]} { dict set d TMAX [format %.3gp [expr {$T * 1e12 / 450.0}]] }
     set icl "* start from the operating point"
@@ -183,14 +227,51 @@ proc lob::run {d tag {ic {}} {fulllib 0}} {
     return [list $files $nmeas $dt]
 }
 
-# the overlap check: "" or why the phases overlap
-proc lob::overlap_check {R} {
-    variable ovl_limit
-    if {[dict get $R overlap] > $ovl_limit} {
-        return [format "overlap %.1f ps exceeds the limit %.1f ps (overlapping phases short the I and Q paths of the mixer)" \
-            [expr {1e12*[dict get $R overlap]}] [expr {1e12*$ovl_limit}]]
+# lo::analyse of one table of a run with settings d: the conduction level
+# at d's corner and temperature (lob::vth, lo::level) and the run's tail
+proc lob::analyse {file d nmeas} {
+    set lev [lo::level [vth $d] [dict get $d CORNER] [dict get $d TEMP]]
+    return [lo::analyse $file [expr {[dict get $d LO]*1e9}] [dict get $d VDD] $nmeas $lev $lob::ntail]
+}
+
+# the mixer switch's threshold at the corner and temperature of d (issue 35):
+# one .op of bench/lo/tb_lo_vth.spice with the plain corner library (no
+# mismatch: the level is the corner's), cached per build in
+# build/lo/vth_<corner>_<temp>.tcl. Returns the threshold record lo::level
+# reads: dict corner temp vch vth lib.
+proc lob::vth {d} {
+    variable vch
+    set c [dict get $d CORNER]; set t [dict get $d TEMP]
+    set f [file join $::ROOT build lo vth_${c}_$t.tcl]
+    if {[file exists $f]} {
+        set fh [open $f]; set r [string trim [read $fh]]; close $fh
+        if {[catch {dict size $r}] || ![dict exists $r vth] || [dict get $r vch] != $vch} { file delete $f } else { return $r }
     }
-    return ""
+    set bench::lib [trimlib]
+    set dd [dict merge $d [list LIB $c VCH $vch]]
+    # a folder of this process's own: a corner's sweep and Monte Carlo run at
+    # once (make -j) and may both read the threshold first
+    set dir [bench::run tb_lo_vth $dd lovth_${c}_${t}_[pid]]
+    set v [lindex [bench::table [file join $dir vth.tsv]] 0 1]
+    if {![string is double -strict $v] || $v != $v || $v <= 0.1 || $v > 1.2} { error "switch threshold '$v' V from $dir is not a threshold" }
+    set r [dict create corner $c temp $t vch $vch vth [format %.5f $v] lib $c]
+    file mkdir [file dirname $f]
+    set tmp $f.[pid]; set fh [open $tmp w]; puts $fh $r; close $fh; file rename -force $tmp $f
+    return $r
+}
+
+# the handover check: "" or why it fails (R from lo::analyse with its hov_*
+# figures): no two adjacent switches conduct at once (lo_overlap), and the
+# time no switch conducts stays within lo_gap's limit
+proc lob::handover_check {R} {
+    set m {}
+    foreach {id key what} {lo_overlap hov_overlap "two adjacent switches conduct at once: the I and Q paths of the mixer are shorted" lo_gap hov_gap "no switch conducts: nis_gm's outputs have no path"} {
+        set v [expr {1e12 * [dict get $R $key]}]
+        if {![spec::meets $id $v]} {
+            lappend m [format "%s %.1f ps past its limit %s ps (%s)" $id $v [dict get $::spec::R($id) limit] $what]
+        }
+    }
+    return [join $m "; "]
 }
 
 proc lob::limit {id} {
@@ -199,8 +280,13 @@ proc lob::limit {id} {
 }
 
 proc lob::fmt {R} {
-    format "I/Q %.3f deg (single-ended worst %.3f, rising edges %.3f)  duty %.1f..%.1f%%  overlap %+.1f ps (at vdd/4 %+.1f ps)  rise %.1f ps  fall %.1f ps  I(vddlo) %.3f mA" \
-        [dict get $R phase_err] [dict get $R phase_err_se] [dict get $R phase_err_rise] \
+    set h ""
+    if {[dict exists $R hov_overlap]} {
+        set h [format "handover at %.3f V: overlap %+.1f ps, gap %+.1f ps (%d)  " [dict get $R hov_level] \
+            [expr {1e12*[dict get $R hov_overlap]}] [expr {1e12*[dict get $R hov_gap]}] [dict get $R hov_n]]
+    }
+    format "I/Q %.3f deg (single-ended worst %.3f, rising edges %.3f; %d cycles)  %sduty %.1f..%.1f%%  overlap at vdd/2 %+.1f ps (at vdd/4 %+.1f ps)  rise %.1f ps  fall %.1f ps  I(vddlo) %.3f mA" \
+        [dict get $R phase_err] [dict get $R phase_err_se] [dict get $R phase_err_rise] [dict get $R ncycles] $h \
         [expr {100*[dict get $R duty_min]}] [expr {100*[dict get $R duty_max]}] \
         [expr {1e12*[dict get $R overlap]}] [expr {1e12*[dict get $R overlap_vt]}] \
         [expr {1e12*[dict get $R trise]}] [expr {1e12*[dict get $R tfall]}] [expr {1e3*[dict get $R idd]}]
@@ -247,7 +333,7 @@ proc lob::regiddq {d tag} {
 
 # ---------------------------------------------------------------- jobs
 proc lob::sweep {d} {
-    variable lab_dbm; variable slow_dbm; variable ovl_limit
+    variable lab_dbm; variable slow_dbm
     lassign [outdirs $d] measdir repdir
     set tagb "lo_[dict get $d CORNER]_[dict get $d TEMP]_[dict get $d VDD]_[dict get $d LEN][vsfx $d]"
     set lines {}; set fails {}; set recs {}
@@ -258,22 +344,25 @@ proc lob::sweep {d} {
         set dd [dict merge $d [list LO $lo CKDBM $dbm]]
         check_clock $dd
         lassign [run $dd ${tagb}_${lo}_$what] files nmeas dt
-        if {[catch {lo::analyse [lindex $files 0] [expr {$lo*1e9}] $vdd $nmeas} R]} {
+        if {[catch {analyse [lindex $files 0] $dd $nmeas} R]} {
             lappend fails "LO $lo GHz $dbm dBm: $R"
             lappend lines [format "%-16s LO %.2f GHz %+3d dBm  FAIL: %s" [pvt $d] $lo $dbm $R]
             continue
         }
         lappend lines [format "%-16s LO %.2f GHz %+3d dBm  %s  (%.1f s)" [pvt $d] $lo $dbm [fmt $R] $dt]
         lappend lines [settle_line $d "LO [format %.2f $lo] GHz [format %+3d $dbm] dBm" $R]
-        set om [overlap_check $R]
-        if {$om ne ""} { lappend fails "$om at LO $lo GHz" }
         lappend recs [list quad_phase [dict get $R phase_err] "lo=$lo vdd=$vdd ckdbm=$dbm kind=nominal source=$what"]
+        # the handover rows: a record per run (the worst counts), in ps
+        foreach {id k} {lo_overlap hov_overlap lo_gap hov_gap} {
+            lappend recs [list $id [expr {1e12*[dict get $R $k]}] [format "lo=%s vdd=%s ckdbm=%s kind=nominal level=%.4f handovers=%d source=%s" $lo $vdd $dbm [dict get $R hov_level] [dict get $R hov_n] $what]]
+        }
         if {$what eq "lab"} { dict set xd band $lo [dict get $R idd] }
         if {$lo == 0.9 && $what eq "lab"} {
             # the row: LO path (vddlo) + the control register (vddd, at rest)
             set ireg [regiddq $d ${tagb}_regiddq]
             set ilo [expr {1e3*[dict get $R idd]}]
-            dict set xd samples [list [xsample $R 0]]
+            dict set xd samples [list [xsample $R 0 [xhov_file [lindex $files 0]]]]
+            dict set xd hov_reported [list [dict get $R hov_overlap] [dict get $R hov_gap]]
             dict set xd idd [dict get $R idd]
             dict set xd reg $ireg
             dict set xd est [idd_estimate $dd $R]
@@ -286,7 +375,7 @@ proc lob::sweep {d} {
     foreach {st ic} [list mid [list i $h q $h ib $h qb $h] low {i 0 q 0 ib 0 qb 0} high [list i $vdd q $vdd ib $vdd qb $vdd]] {
         set dd [dict merge $d [list LO 0.9 CKDBM $lab_dbm]]
         lassign [run $dd ${tagb}_start_$st $ic] files nmeas dt
-        if {[catch {lo::analyse [lindex $files 0] 0.9e9 $vdd $nmeas} R]} {
+        if {[catch {analyse [lindex $files 0] $dd $nmeas} R]} {
             lappend fails "start-up from $st state: $R"
             lappend lines [format "%-16s start-up from i,q,ib,qb all %-4s FAIL: %s" [pvt $d] $st $R]
             continue
@@ -298,8 +387,8 @@ proc lob::sweep {d} {
     puts [join $lines \n]
     set fh [open [file join $measdir $tagb.meas] w]
     if {[llength $fails]} {
-        # a failed overlap or start-up check leaves the figures missing
-        foreach id {quad_phase i_lo_ctrl} { bench::record $fh $id $d missing "vdd=$vdd reason=lo_check_failed" }
+        # a failed start-up or validity check leaves the figures missing
+        foreach id {quad_phase i_lo_ctrl lo_overlap lo_gap} { bench::record $fh $id $d missing "vdd=$vdd reason=lo_check_failed" }
         close $fh
         lob::die "LO checks failed at [pvt $d]:\n  [join $fails "\n  "]" 3
     }
@@ -316,13 +405,17 @@ proc lob::sweep {d} {
 #             (the later one on a tie)
 #   mean sd   mean and standard deviation of the signed I-to-Q error (deg)
 #   se        the largest single-ended spacing error (deg; report only)
-#   ovl       the largest overlap (s; -1 without samples): the overlap check's input
+#   ovl       the largest overlap at vdd/2 (s; -1 without samples; report only)
+#   hov hovseed  the largest handover overlap at the conduction level (s;
+#             lo_overlap) and its seed; gap gapseed the largest gap (s; lo_gap)
+#             and its seed (the later one on a tie; "" without samples)
 #   sw si     {step seed}: the largest settledness step of the phase (deg)
 #             and of the current (fraction) over the samples (report only)
 # (checks/gate_lo.tcl feeds it samples one just past a limit, and a planted
 # copy with min for max)
 proc lob::mc_aggregate {samples} {
     set errs {}; set worst 0.0; set wseed ""; set se 0.0; set ovl -1; set sw {0.0 ""}; set si {0.0 ""}
+    set hov ""; set hovseed ""; set gap ""; set gapseed ""
     foreach s $samples {
         lassign $s seed R
         set e [dict get $R phase_iq_signed]
@@ -330,6 +423,10 @@ proc lob::mc_aggregate {samples} {
         if {$wseed eq "" || abs($e) >= $worst} { set worst [expr {abs($e)}]; set wseed $seed }
         set se [expr {max($se, [dict get $R phase_err_se])}]
         set ovl [expr {max($ovl, [dict get $R overlap])}]
+        if {[dict exists $R hov_overlap]} {
+            if {$hovseed eq "" || [dict get $R hov_overlap] >= $hov} { set hov [dict get $R hov_overlap]; set hovseed $seed }
+            if {$gapseed eq "" || [dict get $R hov_gap] >= $gap} { set gap [dict get $R hov_gap]; set gapseed $seed }
+        }
         lassign [lo::drifts [dict get $R settle]] sdp - sdi -
         if {[lindex $sw 1] eq "" || abs($sdp) > abs([lindex $sw 0])} { set sw [list $sdp $seed] }
         if {[lindex $si 1] eq "" || abs($sdi) > abs([lindex $si 0])} { set si [list $sdi $seed] }
@@ -340,11 +437,11 @@ proc lob::mc_aggregate {samples} {
         foreach e $errs { set s [expr {$s + ($e-$m)*($e-$m)}] }
         set sd [expr {$n > 1 ? sqrt($s/($n-1)) : 0.0}]
     }
-    return [dict create n $n worst $worst wseed $wseed mean $m sd $sd se $se ovl $ovl sw $sw si $si]
+    return [dict create n $n worst $worst wseed $wseed mean $m sd $sd se $se ovl $ovl sw $sw si $si hov $hov hovseed $hovseed gap $gap gapseed $gapseed]
 }
 
 proc lob::mc {d} {
-    variable lab_dbm; variable ovl_limit
+    variable lab_dbm
     lassign [outdirs $d] measdir repdir
     set vdd [dict get $d VDD]
     foreach {k v} [list NMC [expr {[dict get $d LEN] eq "long" ? 200 : 30}] SEED0 1 LO 0.9 CKDBM $lab_dbm] {
@@ -361,10 +458,10 @@ proc lob::mc {d} {
     set fails {}; set xs {}; set good {}
     set seed [dict get $d SEED0]
     foreach f $files {
-        if {[catch {lo::analyse $f [expr {[dict get $d LO]*1e9}] $vdd $nmeas} R]} {
+        if {[catch {analyse $f $d $nmeas} R]} {
             lappend fails "seed $seed: $R"
         } else {
-            lappend xs [xsample $R $seed]
+            lappend xs [xsample $R $seed [xhov_file $f]]
             lappend good [list $seed $R]
             puts [format "%-16s MC seed %d: SETTLE %s" [pvt $d] $seed [lo::settle_text [dict get $R settle]]]
         }
@@ -372,24 +469,22 @@ proc lob::mc {d} {
     }
     # the figures over the samples (lob::mc_aggregate, issue 25: gate-lo feeds it)
     set A [mc_aggregate $good]
-    foreach k {n worst wseed se ovl sw si} { set $k [dict get $A $k] }
+    foreach k {n worst wseed se ovl sw si hov hovseed gap gapseed} { set $k [dict get $A $k] }
     set m [dict get $A mean]; set sd [dict get $A sd]
     set lines {}
     if {$n} {
-        lappend lines [format "%-16s MC %3d samples (seeds %d..%d, LO %.2f GHz): I/Q error worst %.3f deg (seed %s), mean %+.3f, 3 sigma %.3f deg; single-ended worst %.3f deg; worst overlap %+.1f ps  (%.1f s, %.2f s/sample)" \
-            [pvt $d] $n [dict get $d SEED0] [expr {$seed-1}] [dict get $d LO] $worst $wseed $m [expr {3*$sd}] $se [expr {1e12*$ovl}] $dt [expr {$dt/[llength $files]}]]
+        lappend lines [format "%-16s MC %3d samples (seeds %d..%d, LO %.2f GHz): I/Q error worst %.3f deg (seed %s), mean %+.3f, 3 sigma %.3f deg; single-ended worst %.3f deg; handover: overlap %+.1f ps (seed %s), gap %+.1f ps (seed %s); overlap at vdd/2 %+.1f ps  (%.1f s, %.2f s/sample)" \
+            [pvt $d] $n [dict get $d SEED0] [expr {$seed-1}] [dict get $d LO] $worst $wseed $m [expr {3*$sd}] $se [expr {1e12*$hov}] $hovseed [expr {1e12*$gap}] $gapseed [expr {1e12*$ovl}] $dt [expr {$dt/[llength $files]}]]
         lassign [lo::nparts $nmeas] np pm
         lappend lines [format "%-16s MC SETTLE %d samples x %d parts of %d LO period(s): largest step I/Q %+.4f deg (seed %s), I(vddlo) %+.3f%% (seed %s) (limits %.2f deg, %.0f%%)" \
             [pvt $d] $n $np $pm [lindex $sw 0] [lindex $sw 1] [expr {100.0*[lindex $si 0]}] [lindex $si 1] $lo::settle_tol_phase [expr {100.0*$lo::settle_tol_idd}]]
     }
     foreach x $fails { lappend lines [format "%-16s MC FAIL %s" [pvt $d] $x] }
-    set om [overlap_check [dict create overlap $ovl]]
-    if {$om ne ""} { lappend fails "in a Monte Carlo sample: $om" }
     set f [open [file join $repdir $tag.txt] w]; puts $f [join $lines \n]; close $f
     puts [join $lines \n]
     set fh [open [file join $measdir $tag.meas] w]
     if {[llength $fails] || !$n} {
-        bench::record $fh quad_phase $d missing "vdd=$vdd kind=mc reason=lo_check_failed"
+        foreach id {quad_phase lo_overlap lo_gap} { bench::record $fh $id $d missing "vdd=$vdd kind=mc reason=lo_check_failed" }
         close $fh
         lob::die "LO Monte Carlo failed at [pvt $d]:\n  [join $fails "\n  "]" 3
     }
@@ -400,15 +495,17 @@ proc lob::mc {d} {
     }
     bench::record $fh quad_phase $d [format %.5g $worst] [format "lo=%s vdd=%s kind=mc_summary n=%d mean=%.4f sigma3=%.4f worst_seed=%s source=mc_worst" \
         [dict get $d LO] $vdd $n $m [expr {3*$sd}] $wseed]
+    bench::record $fh lo_overlap $d [format %.4g [expr {1e12*$hov}]] "lo=[dict get $d LO] vdd=$vdd kind=mc_summary n=$n worst_seed=$hovseed source=mc_worst"
+    bench::record $fh lo_gap $d [format %.4g [expr {1e12*$gap}]] "lo=[dict get $d LO] vdd=$vdd kind=mc_summary n=$n worst_seed=$gapseed source=mc_worst"
     close $fh
     xwrite $d $tag [dict create kind mc corner [dict get $d CORNER] temp [dict get $d TEMP] view [dict get $d VIEW] vdd $vdd lo [dict get $d LO] \
-        samples $xs reported $worst]
+        samples $xs reported $worst hov_reported [list $hov $gap]]
 }
 
 proc lob::one {d} {
     check_clock $d
     lassign [run $d "lo_one_[pid]"] files nmeas dt
-    set R [lo::analyse [lindex $files 0] [expr {[dict get $d LO]*1e9}] [dict get $d VDD] $nmeas]
+    set R [analyse [lindex $files 0] $d $nmeas]
     puts "[pvt $d] LO [dict get $d LO] GHz [dict get $d CKDBM] dBm: [fmt $R]"
     return $R
 }
@@ -426,8 +523,8 @@ proc lob::libcheck {d} {
     set dd [dict merge $d {LO 0.9 CKDBM 0}]
     lassign [run $dd locheck_trim] f1 nmeas dt1
     lassign [run $dd locheck_full {} 1] f2 nmeas dt2
-    set A [lo::analyse [lindex $f1 0] 0.9e9 [dict get $d VDD] $nmeas]
-    set B [lo::analyse [lindex $f2 0] 0.9e9 [dict get $d VDD] $nmeas]
+    set A [analyse [lindex $f1 0] $dd $nmeas]
+    set B [analyse [lindex $f2 0] $dd $nmeas]
     set line [format "%-16s library check, trimmed (%.1f s) vs kit's full library (%.1f s): I/Q %.4f / %.4f deg, I(vddlo) %.4f / %.4f mA, rise %.2f / %.2f ps" \
         [pvt $d] $dt1 $dt2 [dict get $A phase_err] [dict get $B phase_err] [expr {1e3*[dict get $A idd]}] [expr {1e3*[dict get $B idd]}] \
         [expr {1e12*[dict get $A trise]}] [expr {1e12*[dict get $B trise]}]]
@@ -448,18 +545,64 @@ proc lob::report {d} {
     set h [open $rf w]
     puts $h "Quadrature LO path (lo_div2 + lo_and4), load: mixer4 itself (two nfet_01v8_lvt W=60 switches per phase, channels at the 0.9 V TIA input common mode)"
     puts $h "I/Q = phase of the differential Q drive (lo1,lo3) minus that of I (lo0,lo2) minus 90 deg, from pulse centres at vdd/2"
-    puts $h "overlap: adjacent 25% phases both above vdd/2 (limit [format %.1f [expr {1e12*$lob::ovl_limit}]] ps); negative = gap"
+    puts $h "handover at the switches' conduction level (the TIA input common mode $lob::vch V + the switch threshold at the corner): overlap = both adjacent switches on (lo_overlap [dict get $::spec::R(lo_overlap) limit] ps), gap = neither (lo_gap [dict get $::spec::R(lo_gap) limit] ps); the overlap at vdd/2 and vdd/4 reported only"
     puts -nonewline $h $out
     close $h
     set h [open $rf]; puts -nonewline [read $h]; close $h
 }
 
 # ---------------------------------------------------------------- cross-checks
-# what the cross-checks keep of one analysed run: both routes' inputs
-proc lob::xsample {R seed} {
+# what the cross-checks keep of one analysed run: both routes' inputs. R
+# from lo::analyse, hov the run's hov<k>.tsv (lob::xhov_file): the handover
+# figures as recorded (s, route a) and ngspice's crossings (route b)
+proc lob::xsample {R seed hov} {
     set x [dict create seed $seed phase_err [dict get $R phase_err] fit [dict get $R phase_fit_signed]]
     foreach k {0 1 2 3} { dict set x phi$k [dict get $R phi$k]; dict set x rphi$k [dict get $R rphi$k] }
-    return $x
+    foreach k {hov_overlap hov_gap hov_level} { dict set x $k [dict get $R $k] }
+    return [dict merge $x [xhov_read $hov]]
+}
+
+# the conduction level (V, format %.6f) tb_lo_tran.spice's meas crosses,
+# LEVEL: lo::level of lob::vth at the run's corner and temperature, the level
+# lob::analyse judges the handover at (lob::vth runs its .op in a folder of
+# its own process and writes its cache atomically: make runs a corner's sweep
+# and Monte Carlo at once)
+proc lob::xlevel {d} {
+    set c [dict get $d CORNER]; set t [dict get $d TEMP]
+    return [format %.6f [lo::level [vth $d] $c $t]]
+}
+
+# the second route's file of a run's table tran<k>.tsv: hov<k>.tsv beside it
+# (written by tb_lo_tran.spice's control loop, the same sample)
+proc lob::xhov_file {tran} {
+    if {![regsub {tran(\d+)\.tsv$} $tran {hov\1.tsv} h]} { error "cross-check: '$tran' is no tran<k>.tsv table" }
+    return $h
+}
+
+# ngspice's WHEN crossings of the conduction level in one hov<k>.tsv (lines
+# "name = value", ngspice's print): a dict hov_level_b (V, the level ngspice
+# was given), hf and hr (s: the last fall and the last rise of lo0..lo3).
+# A file without them (no crossing, a missing name, no number) stops the
+# cross-check naming the file.
+proc lob::xhov_read {file} {
+    if {![file exists $file]} { error "cross-check: $file missing (tb_lo_tran.spice writes the handover's second route there)" }
+    set f [open $file]; set txt [read $f]; close $f
+    set v [dict create]
+    foreach line [split $txt \n] {
+        if {[regexp {^\s*(hov[a-z]+[0-9]*)\s*=\s*(\S+)\s*$} $line -> k x]} { dict set v $k $x }
+    }
+    set out [dict create hf {} hr {}]
+    foreach k {hovlvl hovf0 hovf1 hovf2 hovf3 hovr0 hovr1 hovr2 hovr3} {
+        if {![dict exists $v $k]} { error "cross-check: $file has no $k ([string trim $txt])" }
+        set x [dict get $v $k]
+        if {![string is double -strict $x] || $x != $x} { error "cross-check: $file: $k '$x' is no number" }
+        switch -glob $k {
+            hovlvl { dict set out hov_level_b $x }
+            hovf*  { dict lappend out hf $x }
+            hovr*  { dict lappend out hr $x }
+        }
+    }
+    return $out
 }
 
 # C*V*f of the LO path as the run simulated it (A): its netlists, its supply,
@@ -468,7 +611,8 @@ proc lob::idd_estimate {d R} {
     set swing {}
     foreach nm {lo0 lo1 lo2 lo3 i q ib qb} { dict set swing $nm [list [dict get $R vlo_$nm] [dict get $R vhi_$nm]] }
     set f [open [file join $::ROOT bench lo tb_lo_tran.spice]]; set b [read $f]; close $f
-    if {![regexp {\mvch=([0-9.]+)} $b -> vch]} { error "bench/lo/tb_lo_tran.spice: no vch parameter" }
+    if {![regexp {\mvch=@VCH@} $b]} { error "bench/lo/tb_lo_tran.spice: no vch=@VCH@ parameter" }
+    set vch $lob::vch
     set E [lobud::estimate [list [bench::cell_path lo_div2 $d] [bench::cell_path lo_and4 $d]] [list [bench::cell_path mixer4 $d]] \
         [dict get $d VDD] [expr {[dict get $d LO]*1e9}] $vch $swing]
     return [dict get $E i]
@@ -511,7 +655,74 @@ proc lob::xguard {xd} {
         if {abs($e - [dict get $x phase_err]) > 1e-9} {
             error "cross-check: route a ([format %.6f $e] deg) is not the reported figure ([dict get $x phase_err] deg), seed [dict get $x seed]"
         }
+        # both routes at one level: the one lo::analyse used (lo::level) and
+        # the one ngspice was given (LEVEL, format %.6f)
+        if {abs([dict get $x hov_level] - [dict get $x hov_level_b]) > 1e-6} {
+            error "cross-check: ngspice measured the handover at [dict get $x hov_level_b] V, lo::analyse at [dict get $x hov_level] V, seed [dict get $x seed]"
+        }
     }
+    # the handover rows: route a over the samples is the recorded figure
+    lassign [xroute_a_hov $xd] ov - gp -
+    lassign [dict get $xd hov_reported] rov rgp
+    if {abs($ov - $rov) > 1e-18 || abs($gp - $rgp) > 1e-18} {
+        error "cross-check: route a of the handover (overlap [format %.4f [expr {1e12*$ov}]] ps, gap [format %.4f [expr {1e12*$gp}]] ps) is not the recorded figure ([format %.4f [expr {1e12*$rov}]] ps, [format %.4f [expr {1e12*$rgp}]] ps)"
+    }
+}
+
+# route a of lo_overlap and lo_gap over a data set's samples: the record's
+# figure of each sample (lo::handover, lo::hov_figures: the largest d and the
+# largest -d over the window's handovers of the four pairs), and over the
+# samples the largest of each, as lob::mc_aggregate takes it: a list
+# {overlap seed gap seed} (s)
+proc lob::xroute_a_hov {xd} {
+    set ov {}; set gp {}
+    foreach x [dict get $xd samples] {
+        lappend ov [list [dict get $x hov_overlap] [dict get $x seed]]
+        lappend gp [list [dict get $x hov_gap] [dict get $x seed]]
+    }
+    set ov [lsort -real -index 0 $ov]; set gp [lsort -real -index 0 $gp]
+    return [concat [lindex $ov end] [lindex $gp end]]
+}
+
+# the four handovers of one stored sample by route b: d_k = (lo_k's last fall
+# through the conduction level) - (lo_k+1's last rise through it), from
+# ngspice's WHEN crossings, wrapped into (-T/2, T/2] (T the LO period, s):
+# the run's last fall and last rise may lie in consecutive cycles, and in a
+# steady run a cycle later is the same handover. Returns {d0 d1 d2 d3} (s).
+proc lob::xhov_d {x T} {
+    set ds {}
+    foreach k {0 1 2 3} {
+        set n [expr {($k + 1) % 4}]
+        set d [expr {[lindex [dict get $x hf] $k] - [lindex [dict get $x hr] $n]}]
+        lappend ds [expr {$d - $T * ceil($d / $T - 0.5)}]
+    }
+    return $ds
+}
+
+# route b of lo_overlap and lo_gap over a data set's samples: per sample the
+# largest d_k and the largest -d_k over the four pairs (lob::xhov_d), over
+# the samples the largest of each (route b's own worst sample): a list
+# {overlap seed pair gap seed pair} (s; pair k: lo_k -> lo_k+1)
+proc lob::xroute_b_hov {xd} {
+    set T [expr {1e-9 / [dict get $xd lo]}]
+    set bo {}; set bg {}
+    foreach x [dict get $xd samples] {
+        set po {}; set pg {}
+        set k 0
+        foreach d [xhov_d $x $T] {
+            lappend po [list $d $k]
+            lappend pg [list [expr {-$d}] $k]
+            incr k
+        }
+        # the largest over the pairs
+        set po [lindex [lsort -real -index 0 $po] end]
+        set pg [lindex [lsort -real -index 0 $pg] end]
+        lappend bo [list [lindex $po 0] [dict get $x seed] [lindex $po 1]]
+        lappend bg [list [lindex $pg 0] [dict get $x seed] [lindex $pg 1]]
+    }
+    # the largest over the samples
+    set bo [lsort -real -index 0 $bo]; set bg [lsort -real -index 0 $bg]
+    return [concat [lindex $bo end] [lindex $bg end]]
 }
 
 # the cross-check records of one data set: list of {id a b tol how extra}
@@ -547,6 +758,26 @@ proc lob::xrecords {xd} {
         set how "I(vddlo)_at_LO_[dict get $xd lo]_GHz_+_register:_transient_average_vs_C*V*f_from_the_netlists_(lobud::estimate,_analysis)_with_the_run's_swings"
         lappend out [list i_lo_ctrl $a $b [xtol::abs i_lo_ctrl {*}$xk $b] $how [format " reg_ma=%.3g" [expr {1e3*$reg}]]]
     }
+    # lo_overlap, lo_gap (ps): route a the record's figure (lob::xroute_a_hov),
+    # route b ngspice's crossings (lob::xroute_b_hov), each its own worst
+    lassign [xroute_a_hov $xd] oa soa ga sga
+    lassign [xroute_b_hov $xd] ob sob pob gb sgb pgb
+    set lev [dict get [lindex [dict get $xd samples] 0] hov_level]
+    set how "_of_adjacent_phases_at_the_conduction_level_[format %.4f $lev]_V"
+    if {[dict get $xd kind] eq "mc"} {
+        append how "_over_[llength [dict get $xd samples]]_Monte_Carlo_samples_at_LO_[dict get $xd lo]_GHz"
+        set xo [format " a_seed=%s b_seed=%s" $soa $sob]; set xg [format " a_seed=%s b_seed=%s" $sga $sgb]
+    } else {
+        append how "_at_LO_[dict get $xd lo]_GHz_nominal"
+        set xo ""; set xg ""
+    }
+    append how ":_lo::handover_over_the_window's_handovers_vs_ngspice_meas_WHEN_(last_fall_of_lo_k,_last_rise_of_lo_k+1,_wrapped_into_one_period),_the_four_pairs,_each_route_its_own_worst"
+    append xo " b_pair=lo${pob}-lo[expr {($pob + 1) % 4}]"
+    append xg " b_pair=lo${pgb}-lo[expr {($pgb + 1) % 4}]"
+    set a [expr {1e12 * $oa}]; set b [expr {1e12 * $ob}]
+    lappend out [list lo_overlap $a $b [xtol::abs lo_overlap {*}$xk $b] "largest_fall_-_rise$how" $xo]
+    set a [expr {1e12 * $ga}]; set b [expr {1e12 * $gb}]
+    lappend out [list lo_gap $a $b [xtol::abs lo_gap {*}$xk $b] "largest_rise_-_fall$how" $xg]
     return $out
 }
 

@@ -16,16 +16,24 @@
 #     edges, an edge of each kind in the window's first and last period
 #     (start-up; a divider that stops), every period between consecutive
 #     edges of a kind within 2% of the LO period (lo::edges)
-#   each lo0 cycle in the window, the last included (it used to stop one
-#     short: an overlap or a misplaced pulse in the window's last period went
-#     unseen): lo_k rising k/4 period after lo0, +-1/8 (the order)
-#   each pair of adjacent 25% phases whose overlap (or gap) ends in the
-#     window, its first and last periods included: the overlap, the largest
-#     of them (lob::overlap_check holds it to 0.0 ps)
+#   each lo0 cycle that begins in the window, the last included (it used
+#     to stop one short: an overlap or a misplaced pulse in the window's last
+#     period went unseen): lo_k rising k/4 period after lo0, +-1/8 (the
+#     order). Since issue 35 the benches' runs go on one LO period after the
+#     window (lob::ntail), so that the last cycle is whole too: the phase
+#     and duty figures rest on every cycle of the window (3 in the sweep, 2
+#     in the Monte Carlo, 8 in the long runs; until then 2, 1 and 7), and a
+#     cycle that is not whole stops the run
+#   each handover of adjacent 25% phases at the switches' conduction level
+#     (issue 35, lo::handover: the TIA input common mode plus the switch
+#     threshold at the run's corner) that touches the window, its first and
+#     last periods included: the overlap (both conduct; row lo_overlap) and
+#     the gap (neither does; row lo_gap), the largest of each
 #   each cell of the table: a finite number (bench::table stops naming the
 #     file, the line and the column)
-# The duty cycles (duty_min, duty_max), rise and fall times and the vdd/4
-# overlap are reported, not judged. checks/gate_lo.tcl (make gate-lo) plants
+# The duty cycles (duty_min, duty_max), rise and fall times and the overlap
+# at vdd/2 and vdd/4 are reported, not judged (duty is judged through the
+# gap; the vdd/2 overlap held the handover until issue 35). checks/gate_lo.tcl (make gate-lo) plants
 # one item just past and just inside each limit, in the first, a middle and
 # the last period, and feeds the figures' aggregators (lo::iq_figures,
 # lob::mc_aggregate) samples one just past quad_phase's limit.
@@ -127,6 +135,93 @@ namespace eval lo {
         return [list $r $f]
     }
 
+    # ------------------------------------------------------------ handover
+    # (issue 35) The handover of each pair of adjacent 25% phases, lo_k to
+    # lo_k+1, at the level where the mixer switches conduct (lo::level: the
+    # TIA input common mode plus the switch's threshold at the run's corner,
+    # docs/definitions.md "LO handover"). Each fall of lo_k through the level
+    # is paired with the rise of lo_k+1 through it nearest in time, within a
+    # quarter LO period; d = fall - rise: d > 0 both switches conduct that
+    # long (overlap), d < 0 neither does (gap). Every handover that touches
+    # the window [ta, tb] is an item, its first and last periods included;
+    # one whose partner would lie beyond the table's ends gives none. A fall
+    # (or rise) in the window without its partner (a phase that never
+    # reaches the level, or never leaves it) stops the measurement naming it,
+    # as does a pair with fewer handovers than the window's periods less one.
+    # Returns a list of {k d t}: the pair lo_k -> lo_k+1, d (s), the earlier
+    # of the two crossings (s).
+    proc handover {t cols level ta tb T} {
+        set t0 [lindex $t 0]; set tend [lindex $t end]
+        set q [expr {$T / 4.0}]
+        set nexp [expr {int(round(($tb - $ta) / $T))}]
+        set hv {}
+        foreach k {0 1 2 3} {
+            set n [expr {($k + 1) % 4}]
+            set fk [crossings $t [dict get $cols lo$k] $level fall]
+            set rn [crossings $t [dict get $cols lo$n] $level rise]
+            set used {}; set cnt 0
+            foreach x $fk {
+                set best ""
+                foreach y $rn {
+                    if {abs($y - $x) < $q && ($best eq "" || abs($y - $x) < abs($best - $x))} { set best $y }
+                }
+                if {$best eq ""} {
+                    if {$x - $q < $t0 || $x + $q > $tend || $x < $ta || $x > $tb} continue
+                    error [format "LO handover lo%d -> lo%d: lo%d does not rise through the conduction level %.3f V within a quarter period of lo%d's fall at %.4f ns (it never reaches the level, or has not left it)" $k $n $n $level $k [expr {1e9*$x}]]
+                }
+                lappend used $best
+                if {max($x, $best) < $ta || min($x, $best) > $tb} continue
+                lappend hv [list $k [expr {$x - $best}] [expr {min($x, $best)}]]
+                incr cnt
+            }
+            foreach y $rn {
+                if {$y in $used} continue
+                if {$y - $q < $t0 || $y + $q > $tend || $y < $ta || $y > $tb} continue
+                error [format "LO handover lo%d -> lo%d: lo%d does not fall through the conduction level %.3f V within a quarter period of lo%d's rise at %.4f ns (it never reaches the level, or has not left it)" $k $n $k $level $n [expr {1e9*$y}]]
+            }
+            if {$cnt < max(1, $nexp - 1)} {
+                error [format "LO handover lo%d -> lo%d: %d handovers at the conduction level %.3f V in a window of %d periods (at least %d expected)" $k $n $cnt $level $nexp [expr {max(1, $nexp - 1)}]]
+            }
+        }
+        return $hv
+    }
+
+    # the handover figures from the items of lo::handover: a dict of
+    #   hov_overlap  the largest d (s): the longest time two adjacent switches
+    #                conduct together (negative: every handover has a gap of
+    #                at least that much); the overlap row lo_overlap
+    #   hov_gap      the largest -d (s): the longest time no switch conducts
+    #                (negative: every handover overlaps); the gap row lo_gap
+    #   hov_n        the number of handovers judged
+    #   hov_pair     {k t} of the worst overlap and of the worst gap
+    proc hov_figures {hv} {
+        if {![llength $hv]} { error "LO handover: no handover to judge" }
+        set ov ""; set gp ""
+        foreach h $hv {
+            lassign $h k d tt
+            if {$ov eq "" || $d > $ov} { set ov $d; set ko [list $k $tt] }
+            if {$gp eq "" || -$d > $gp} { set gp [expr {-$d}]; set kg [list $k $tt] }
+        }
+        return [dict create hov_overlap $ov hov_gap $gp hov_n [llength $hv] hov_pair [list $ko $kg]]
+    }
+
+    # the conduction level of a run (V): vch + vth from a threshold record
+    # (lob::vth: dict corner temp vch vth lib) that must have been read at the
+    # run's own corner and temperature; a record of another corner stops it
+    proc level {thr corner temp} {
+        foreach k {corner temp vch vth} {
+            if {![dict exists $thr $k]} { error "LO conduction level: threshold record without '$k' ($thr)" }
+        }
+        if {[dict get $thr corner] ne $corner || [dict get $thr temp] != $temp} {
+            error "LO conduction level: the switch threshold was read at [dict get $thr corner] [dict get $thr temp]C, the run is at $corner ${temp}C"
+        }
+        foreach k {vch vth} {
+            set v [dict get $thr $k]
+            if {![string is double -strict $v] || $v != $v || $v <= 0 || $v > 1.8} { error "LO conduction level: $k '$v' is not a voltage" }
+        }
+        return [expr {[dict get $thr vch] + [dict get $thr vth]}]
+    }
+
     # 10-90% rise and fall times of a phase (means over the window)
     proc slopes {t v vdd ta tb} {
         set res {}
@@ -146,14 +241,23 @@ namespace eval lo {
 
     # full analysis of one run: dict of figures
     #   file  wrdata table; flo LO frequency (Hz); vdd supply; nmeas periods at the end
-    proc analyse {file flo vdd nmeas} {
+    #   level the switches' conduction level (V; lo::level): the handover
+    #         figures hov_* (lo::handover) are added where it is given
+    #   tail  LO periods the table runs on after the window (issue 35): the
+    #         window is [end - (nmeas + tail) T, end - tail T], and the cycles
+    #         that begin in it complete in the tail; with tail >= 1 every
+    #         cycle must be whole (the phase and duty figures rest on nmeas
+    #         cycles), with tail 0 (the tables of gate-lo) only the whole
+    #         ones count
+    proc analyse {file flo vdd nmeas {level ""} {tail 0}} {
         set names {t lo0 lo1 lo2 lo3 i q ib qb idd}
         set cols [columns [bench::table $file] $names]
         set t [dict get $cols t]
         set T [expr {1.0 / $flo}]
-        set tb [lindex $t end]
+        set tend [lindex $t end]
+        set tb [expr {$tend - $tail * $T}]
         set ta [expr {$tb - $nmeas * $T}]
-        if {$ta <= 0} { error "LO run too short: [format %.3g $tb] s for $nmeas periods" }
+        if {$ta <= 0} { error "LO run too short: [format %.3g $tend] s for $nmeas periods and a tail of $tail" }
         # the 50% phases first: a divider that does not divide stops here
         foreach s {i q ib qb} { edges $s $t [dict get $cols $s] $vdd $ta $tb $T }
         set R [dict create]
@@ -177,14 +281,22 @@ namespace eval lo {
         set ph {0 {} 1 {} 2 {} 3 {}}
         set rph {0 {} 1 {} 2 {} 3 {}}
         set duty {0 {} 1 {} 2 {} 3 {}}
-        foreach r0 $r(0) {
+        # the pulses of a cycle that begins in the window may end in the tail:
+        # their edges from the whole table after the window opens
+        foreach k {0 1 2 3} {
+            set r($k) [lmap x [crossings $t [dict get $cols lo$k] [expr {$vdd/2}] rise] { expr {$x >= $ta ? $x : [continue]} }]
+            set f($k) [lmap x [crossings $t [dict get $cols lo$k] [expr {$vdd/2}] fall] { expr {$x >= $ta ? $x : [continue]} }]
+        }
+        set r0s [lmap x $r(0) { expr {$x >= $ta && $x < $tb ? $x : [continue]} }]
+        set ncyc 0
+        foreach r0 $r0s {
             set cyc {}
             foreach k {0 1 2 3} {
                 # first rise of lo_k at or after r0, and the fall after it
                 set rk ""; foreach x $r($k) { if {$x >= $r0 - 0.05*$T} { set rk $x; break } }
                 if {$rk eq ""} {
-                    if {$r0 + (0.25*$k + 0.125) * $T < $tb} {
-                        error "LO phases out of order: lo$k does not rise within [expr {0.25*$k}] +- 0.125 periods after lo0 (lo0 rises at [format %.4f [expr {1e9*$r0}]] ns, the window ends at [format %.4f [expr {1e9*$tb}]] ns)"
+                    if {$r0 + (0.25*$k + 0.125) * $T < $tend} {
+                        error "LO phases out of order: lo$k does not rise within [expr {0.25*$k}] +- 0.125 periods after lo0 (lo0 rises at [format %.4f [expr {1e9*$r0}]] ns, the table ends at [format %.4f [expr {1e9*$tend}]] ns)"
                     }
                     break
                 }
@@ -198,6 +310,7 @@ namespace eval lo {
                 dict set cyc $k [list $rk $fk]
             }
             if {[dict size $cyc] < 4} continue
+            incr ncyc
             lassign [dict get $cyc 0] q0 g0
             set c0 [expr {($q0 + $g0) / 2.0}]
             dict for {k rf} $cyc {
@@ -208,12 +321,18 @@ namespace eval lo {
             }
         }
         if {![llength [dict get $ph 3]]} { error "LO phases: no complete cycle of four pulses in the window" }
+        if {$tail >= 1 && $ncyc < [llength $r0s]} {
+            error "LO phases: $ncyc of the [llength $r0s] cycles that begin in the window are whole (the tail of $tail periods must complete every one)"
+        }
+        dict set R ncycles $ncyc
         foreach k {0 1 2 3} {
             dict set R phi$k [mean [dict get $ph $k]]
             dict set R rphi$k [mean [dict get $rph $k]]
             dict set R duty$k [mean [dict get $duty $k]]
         }
-        # overlap of lo_k with lo_k+1 at mid-swing (positive: both above
+        # overlap of lo_k with lo_k+1 at mid-swing, reported, not judged
+        # since issue 35 (the handover is judged at the switches' conduction
+        # level: lo::handover). Positive: both above
         # vdd/2 that long; negative: a gap), every pair that touches the
         # window (issue 25: the window's first and last periods included):
         # each pulse of lo_k (its rise anywhere in the table) with the first
@@ -233,8 +352,8 @@ namespace eval lo {
                 set rn ""; foreach x $rna { if {$x > $rk} { set rn $x; break } }
                 if {$rn eq ""} continue
                 set fk ""; foreach x $fka { if {$x > $rk} { set fk $x; break } }
-                set fe [expr {$fk eq "" ? $tb : $fk}]
-                if {max($fe, $rn) < $ta} continue
+                set fe [expr {$fk eq "" ? $tend : $fk}]
+                if {max($fe, $rn) < $ta || min($fe, $rn) > $tb} continue
                 lappend ovl [expr {$fe - $rn}]
             }
         }
@@ -269,9 +388,16 @@ namespace eval lo {
         set dmin 1.0; set dmax 0.0
         foreach k {0 1 2 3} { set x [dict get $R duty$k]; set dmin [expr {min($dmin,$x)}]; set dmax [expr {max($dmax,$x)}] }
         dict set R duty_min $dmin; dict set R duty_max $dmax
+        # the handover at the switches' conduction level (issue 35; the
+        # benches pass the level, lo::level)
+        if {$level ne ""} {
+            set R [dict merge $R [hov_figures [handover $t $cols $level $ta $tb $T]]]
+            dict set R hov_level $level
+        }
         # average LO supply current over whole periods (trapezoid)
         set ii [dict get $cols idd]; set q 0.0; set t0 ""
         foreach x $t y $ii {
+            if {$x > $tb} break
             if {$x < $ta} { set tp $x; set yp $y; continue }
             if {$t0 eq ""} { set t0 $x } else { set q [expr {$q + ($x - $tp) * ($y + $yp) / 2.0}] }
             set tp $x; set yp $y
@@ -283,6 +409,7 @@ namespace eval lo {
             set lo 1e9; set hi -1e9
             foreach x $t y [dict get $cols $nm] {
                 if {$x < $ta} continue
+                if {$x > $tb} break
                 if {$y < $lo} { set lo $y }
                 if {$y > $hi} { set hi $y }
             }

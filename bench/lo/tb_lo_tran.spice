@@ -19,7 +19,7 @@
 * SEED0+k; NMC=1 with a plain corner library is the nominal run.
 .lib @PDKLIB@ @LIB@
 .temp @TEMP@
-.param vdd=@VDD@ fck=@FCK@ emf=@CKEMF@ vch=0.9
+.param vdd=@VDD@ fck=@FCK@ emf=@CKEMF@ vch=@VCH@
 @CELL:lo_div2@
 @CELL:lo_and4@
 @CELL:mixer4@
@@ -49,6 +49,40 @@ repeat @NMC@
   let idd = -i(VDDLO)
   set kk = $&k
   wrdata @OUT@/tran{$kk}.tsv v(lo0) v(lo1) v(lo2) v(lo3) v(i) v(q) v(ib) v(qb) idd
+  * the handover's second route (rows lo_overlap, lo_gap; the cross-check
+  * of bench/lo/lo_bench.tcl, lob::xhov_read): ngspice's own WHEN crossings
+  * of the switches' conduction level LEVEL (V: the TIA input common mode plus
+  * the switch threshold at the run's corner, lob::xlevel: the level
+  * lo::analyse judges at), the last fall and the last rise of each phase,
+  * per sample in hov<k>.tsv; the
+  * pairs (lo_k's fall, lo_k+1's rise) are formed in Tcl. meas is called only
+  * when every phase crosses the level both ways in the run (a meas without
+  * its crossing is an ngspice error, and the runs with no clock or a stuck
+  * divider must reach lo::analyse, which names what is wrong); else the
+  * file says so, and the cross-check that reads it stops
+  let hovlvl = @LEVEL@
+  let hovm = length(time) - 2
+  let hovp = length(time) - 1
+  let hovok = 1
+  foreach ph 0 1 2 3
+    let hovup = v(lo$ph) gt hovlvl
+    let hovdf = hovup[0,$&hovm] - hovup[1,$&hovp]
+    if vecmax(hovdf) lt 0.5
+      let hovok = 0
+    end
+    if vecmin(hovdf) gt -0.5
+      let hovok = 0
+    end
+  end
+  if hovok eq 1
+    foreach ph 0 1 2 3
+      meas tran hovf$ph when v(lo$ph)=@LEVEL@ fall=LAST
+      meas tran hovr$ph when v(lo$ph)=@LEVEL@ rise=LAST
+    end
+    print hovlvl hovf0 hovf1 hovf2 hovf3 hovr0 hovr1 hovr2 hovr3 > @OUT@/hov{$kk}.tsv
+  else
+    echo "no_crossing: a phase does not cross the conduction level @LEVEL@ V both ways" > @OUT@/hov{$kk}.tsv
+  end
   destroy all
   let k = k + 1
   let seed = seed + 1

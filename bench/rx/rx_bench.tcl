@@ -110,6 +110,13 @@ namespace eval rx {
         # clock 0 dBm per side from 50 ohm: the level the LO checks verify
         dict set d CKEMF [expr {sqrt(8.0 * 50.0 * 1e-3)}]
         dict set d TEDGE 40p
+        # LOGAP (s, LOPATH=ideal only): each ideal phase high that much less,
+        # its rise that much later, so the handover at the switches'
+        # conduction level has a gap of LOGAP - 2 (1 - x) TEDGE, x the level
+        # over vdd (analysis/lo_gap_sens.tcl: gss_drop against the gap)
+        if {![dict exists $d LOGAP]} { dict set d LOGAP 0 }
+        conv::check_number LOGAP [dict get $d LOGAP]
+        if {[dict get $d LOGAP] != 0 && [dict get $d LOPATH] ne "ideal"} { error "LOGAP=[dict get $d LOGAP]: only with LOPATH=ideal" }
         # short form (issue 31): a cold start (operating point, no .ic), 0.7 us
         # for the receiver's start-up (the TIAs' input common-mode loop of
         # revision B settles a 50 uA step to 1 % in 0.11-0.46 us in its block
@@ -384,9 +391,9 @@ namespace eval rx {
             dict set d LOCELLS ""
             set ph {}
             for {set k 0} {$k < 4} {incr k} {
-                lappend ph "VLO$k lo$k 0 pulse(@VDD@ 0 {[expr {$k + 1}]/(4*@LO@)} @TEDGE@ @TEDGE@ {3/(4*@LO@)-2*@TEDGE@} {1/@LO@})"
+                lappend ph "VLO$k lo$k 0 pulse(@VDD@ 0 {[expr {$k + 1}]/(4*@LO@)} @TEDGE@ @TEDGE@ {3/(4*@LO@)-2*@TEDGE@+@LOGAP@} {1/@LO@})"
             }
-            dict set d LOPHASES [string map [list @LO@ [dict get $d LO] @TEDGE@ [dict get $d TEDGE] @VDD@ [dict get $d VDD]] [join $ph \n]]
+            dict set d LOPHASES [string map [list @LO@ [dict get $d LO] @TEDGE@ [dict get $d TEDGE] @LOGAP@ [dict get $d LOGAP] @VDD@ [dict get $d VDD]] [join $ph \n]]
         } else {
             dict set d LOCELLS ".include [bench::cell_path lo_div2 $d]\n.include [bench::cell_path lo_and4 $d]"
             dict set d LOPHASES [string map [list @LO@ [dict get $d LO] @CK@ [dict get $d CKEMF]] {VGP gp 0 dc 0 sin(0 @CK@ {2*@LO@} 0 0 0)
@@ -448,7 +455,7 @@ XAND li lq lib lqb lo0 lo1 lo2 lo3 vddlo vsslo lo_and4}]
             idda_ma [expr {1e3 * $idda / $nn}] idlo_ma [expr {1e3 * $idlo / $nn}] \
             dc_i [dict get $fi dc] res_i [dict get $fi rms_res] rms_i [dict get $fi rms] \
             wanted_i [dict get $fi amp $fw] wanted_q [dict get $fq amp $fw] \
-            settings [dict filter $d key CORNER TEMP LIB VIEW LEN LO FW FB PW PB BLK MODE LOPATH SUPA SUPD TSET TWIN TMAX WORDBITS WORD WARM VDD]]
+            settings [dict filter $d key CORNER TEMP LIB VIEW LEN LO FW FB PW PB BLK MODE LOPATH LOGAP SUPA SUPD TSET TWIN TMAX WORDBITS WORD WARM VDD]]
         dict set res idda_op_ma [expr {1e3 * $idda_op}]
         # what the run depends on (bench/rx/rx_warm.tcl): the 10 us reference
         # (and a warm start, where one is used) is held to the same fingerprint

@@ -20,3 +20,57 @@ receiving. Where they differ, what we do and what is still open. Written
 | dsup_coup | differential IF output (V/V at 1 MHz) per volt on vddd, absolute, small-signal bench with the switches held | a tone on the supply referred to the output, while receiving, often input-referred (minus the gain: printed as the alternative) | as the brief words it. Open: while receiving (the transient difference), see asup_rej |
 | asup_rej | 20log(10 mV / V_IF at 1 MHz) from the small-signal bench with lo0 and lo1 held on, worst of 5 mismatch seeds | PSRR while receiving: the LO switching chops nis_gm's baseband current before the TIA, which the static bench does not | **open (issue 17)**: at tt_mm 27 seed 5 the transient difference while receiving gives 17.79 dB against 7.25 dB static; seed 4 11.4 against 10.1 dB. The static bench is the pessimistic one; which the row is judged by must be settled before the circuit is changed for it |
 | area | bounding box of the rx_top layout | the block's bounding box (a die adds pads and seal ring, not this block's) | as the field |
+
+## LO handover (issue 35): lo_overlap and lo_gap
+
+The LO path's own rows (`spec/table_lo.tcl`, block lo), measured by
+`bench/lo/lo_bench.tcl` (`lo::handover` in `bench/lo/lo_meas.tcl`).
+
+**Where a switch conducts.** Each mixer switch (nfet_01v8_lvt W=60 nf=12) has
+its source and drain at the TIA input common mode, 0.9 V (`lob::vch`; the bench
+holds the channels there, the receiver's TIAs hold their inputs at
+0.85-0.9 V). It conducts once its gate is a threshold above that. The
+threshold is read from the kit's model at the run's corner and temperature:
+BSIM4's `vth` of that device at its operating point with source and drain at
+0.9 V and the body at 0 (body effect included), one `.op` of
+`bench/lo/tb_lo_vth.spice` with the corner's plain library (no mismatch: the
+level is the corner's). It gives 0.714 / 0.697 / 0.731 V at tt 27 / ss 85 /
+ff -40, so the conduction level is 1.614 / 1.597 / 1.631 V: 90 / 93 / 86 % of
+the corner's supply (1.8 / 1.71 / 1.89 V). The level is not the switch's
+full-on point: there its channel conducts 2.7 / 1.5 / 5.1 mS of the 18.7 / 6.4
+/ 42.0 mS it has with the gate at the supply, about 370 / 670 / 200 ohm
+against nis_gm's kilo-ohm output. Taking the channel conductance instead
+(say, half the full-on value) would move the level up to within 0.05-0.15 V
+of the supply; the threshold is the point where the switch starts to give
+nis_gm's output a path, which is what the gap is about, and the kit's model
+gives it without a choice of fraction.
+
+**The handover.** lo_k's fall through the level and lo_k+1's rise through it
+(linear interpolation between simulated points); d = fall - rise.
+
+- lo_overlap: the largest d over every handover that touches the window (its
+  first and last periods included), the four pairs, the sweep's runs and the
+  Monte Carlo samples. Positive: two adjacent switches conduct at once for
+  that long, tying an I and a Q TIA input to the same nis_gm output. Limit
+  0 ps (the same limit the vdd/2 check held; no simultaneous conduction).
+- lo_gap: the largest -d over the same items. Positive: no switch conducts
+  for that long, and nis_gm's outputs have no path. Limit 50 ps, derived from
+  gss_drop's measured sensitivity (`spec/table_lo.tcl`, the derivation with
+  its runs).
+
+A phase that never reaches the level, or a handover whose partner edge is
+missing, stops the run naming the pair. The duty cycle is reported, not
+judged: it is judged through the gap. The overlap at vdd/2 and vdd/4, which
+the LO bench held to 0 ps until issue 35, is reported only: at vdd/2 it
+forbade exactly the drive the mixer needs (each phase must still be high at
+the top of its swing when the next reaches the level).
+
+**The field.** A 25 % mixer is held to no two switches conducting at once
+(Ying's thesis, 5.3.2 Clock Generation and Harmonic Rejection: the
+non-overlapping phases are ANDs of 50 % phases), which is what lo_overlap
+holds, at the level where the switches conduct rather than at mid-swing.
+
+**Second route** (XCHECK, `bench/lo/plan_test.tcl`): ngspice's own `meas
+... when v(lo_k)=<level>` on the same run (the last fall and rise of each
+pair), against the recorded figure; tolerance and measured differences beside
+the xcheck lines.

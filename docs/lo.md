@@ -2,14 +2,18 @@
 
 Cells `cells/lo_div2.spice` and `cells/lo_and4.spice` (headers: ports,
 topology, why each size), layouts `layout/lo_div2.tcl` and
-`layout/lo_and4.tcl`. The circuits are those of dc82fc0 (2026-12-16); later
-commits changed only their header comments. The layouts are those of 3f4b86b (each net in one routing channel, stages in
-clock order) with fcff13f (sizes in an `sz` array; geometry unchanged). The
-table figures come from the clean-clone `make test` of 749134a (2026-12-18,
-`docs/datasheet.md`). Any other figure names its run. The way here (per-block
+`layout/lo_and4.tcl`. lo_div2's circuit is that of dc82fc0 (2026-12-16);
+lo_and4 is revision B (issue 35, 2026-12-19: its NOR nfets, first-inverter
+nfet and driver pfet resized for the handover at the switches' conduction
+level, layout regenerated from the same `sz` array). The layouts are those of
+3f4b86b (each net in one routing channel, stages in clock order) with fcff13f
+(sizes in an `sz` array). The sch figures of lo_and4 revision B below come
+from `make lo-test` on this tree (2026-12-19); the pex ones from `make
+lo-pex-sweep.<c>.<t>` and `lo-pex-mc.<c>.<t>` on it. The way here (per-block
 currents, resizings and two divider topologies that were not kept) is in
-docs/notes/2026-12-16-lo-pex-current.md and
-docs/notes/2026-12-16-lo-divider-candidates.md. The extraction itself:
+docs/notes/2026-12-16-lo-pex-current.md,
+docs/notes/2026-12-16-lo-divider-candidates.md and, for the handover,
+docs/notes/2026-12-19-lo-handover-level.md. The extraction itself:
 docs/pex.md. What the LO does to the receiver: docs/rx.md.
 
 ## The circuit in short
@@ -30,8 +34,11 @@ The whole path runs from its own supply, vddlo / vsslo (1.8 V +-5 %).
   without loading one side more than the other.
 - **Phases (lo_and4).** lo_k = NOR of two complements, then two inverters
   (the switch driver). The fall of lo_k and the rise of lo_k+1 come from the
-  two outputs of one latch, so the 25 % phases do not overlap by
-  construction.
+  two outputs of one latch that cross together, so the handover is set by
+  the two paths' delays and edges alone. Revision B (issue 35) skews them so
+  that lo_k+1 reaches the switches' conduction level (about 1.6 V, 86-93 %
+  of the supply) just after lo_k has left it: no two switches conduct at
+  once, and the time neither does stays under lo_gap's 50 ps.
 - **Load.** The bench loads the four phases with `cells/mixer4.spice` itself
   (two nfet_01v8_lvt W=60 per phase), channels at the 0.9 V TIA input common
   mode. At VIEW=pex the load is mixer4's extracted netlist.
@@ -63,9 +70,16 @@ lo_bench exits 3):
   periods. Consecutive parts must agree within 0.05 deg of I-to-Q error and
   1 % of I(vddlo). The README gives the largest steps at the CI corners as
   0.0185 deg and 0.032 %.
-- **Overlap.** No two adjacent phases may be high together at the vdd/2
-  crossing (limit 0.0 ps). Also checked: each edge's period within 2 % and
-  the phase order within 1/8 period.
+- **Handover** (issue 35; the rows lo_overlap and lo_gap, `spec/table_lo.tcl`,
+  judged by the checker from the records; docs/definitions.md). At the
+  switches' conduction level (0.9 V plus the switch threshold at the corner:
+  1.614 / 1.597 / 1.631 V at tt 27 / ss 85 / ff -40), every handover of the
+  window: no two adjacent switches conduct at once (0 ps), and no switch
+  conducts for at most 50 ps. A phase that never reaches the level stops
+  the run. The overlap at vdd/2, which this check held to 0 ps until issue
+  35, is reported only. Also checked: each edge's period within 2 % and the
+  phase order within 1/8 period; every cycle that begins in the window is
+  whole (each run goes on one period after its window).
 - **Clock range.** LO 0.4-0.9 GHz, -10 to 0 dBm.
 - **Cross-checks** (XCHECK, sch). quad_phase is checked against the phase of
   the fitted fundamental (tol 0.1 deg). i_lo_ctrl is checked against C·V·f
@@ -76,27 +90,49 @@ lo_bench exits 3):
 
 ## Current figures
 
-make test of 749134a (2026-12-18). quad_phase is the worst over the sweep and
-the Monte Carlo. i_lo_ctrl is I(vddlo) at LO 0.9 GHz plus the register's
-vddd current (1e-6 to 6e-4 mA).
+`make lo-test` and the `lo-pex-*` targets on this tree (lo_and4 revision B,
+2026-12-19). quad_phase is the worst over the sweep and the Monte Carlo.
+i_lo_ctrl is I(vddlo) at LO 0.9 GHz plus the register's vddd current (1e-6 to
+6e-4 mA). lo_overlap and lo_gap are the worst over the sweep's runs (LO 0.4,
+0.65, 0.9 GHz, the slow edge) and the 30 Monte Carlo samples (5 at pex).
 
 | row | corner | sch | pex | limit | verdict sch / pex |
 |---|---|---|---|---|---|
-| quad_phase (deg) | tt 27 1.8 V | 0.3789 (35 samples) | missing (divider does not divide at 0.9 GHz) | <= 1 | PASS / FAIL |
-| quad_phase (deg) | ss 85 1.71 V | 0.543 | missing (as at tt) | <= 1 | PASS / FAIL |
-| quad_phase (deg) | ff -40 1.89 V | 0.2725 | 1.002 (10 samples) | <= 1 | PASS / FAIL |
-| i_lo_ctrl (mA) | tt 27 | 3.29 | missing (lo_check_failed) | <= 4 | PASS / FAIL |
-| i_lo_ctrl (mA) | ss 85 | 3.066 | missing (lo_check_failed) | <= 4 | PASS / FAIL |
-| i_lo_ctrl (mA) | ff -40 | 3.512 | 6.392 | <= 4 | PASS / FAIL |
+| quad_phase (deg) | tt 27 1.8 V | 0.359 | missing (divider does not divide at 0.9 GHz) | <= 1 | PASS / FAIL |
+| quad_phase (deg) | ss 85 1.71 V | 0.499 | missing (as at tt) | <= 1 | PASS / FAIL |
+| quad_phase (deg) | ff -40 1.89 V | 0.265 | 0.676 | <= 1 | PASS / PASS |
+| i_lo_ctrl (mA) | tt 27 | 3.438 | missing (lo_check_failed) | <= 4 | PASS / FAIL |
+| i_lo_ctrl (mA) | ss 85 | 3.215 | missing (lo_check_failed) | <= 4 | PASS / FAIL |
+| i_lo_ctrl (mA) | ff -40 | 3.659 | 6.663 | <= 4 | PASS / FAIL |
+| lo_overlap (ps) | tt 27 | -15.5 | missing | <= 0 | PASS / FAIL |
+| lo_overlap (ps) | ss 85 | -36.8 | missing | <= 0 | PASS / FAIL |
+| lo_overlap (ps) | ff -40 | -3.6 | +5.6 | <= 0 | PASS / FAIL |
+| lo_gap (ps) | tt 27 | 21.0 | missing | <= 50 | PASS / FAIL |
+| lo_gap (ps) | ss 85 | 44.2 | missing | <= 50 | PASS / FAIL |
+| lo_gap (ps) | ff -40 | 7.8 | 26.3 | <= 50 | PASS / PASS |
 
-Monte Carlo at LO 0.9 GHz, same run, signed I-to-Q error (mean / sigma):
-sch, 30 samples each, tt 0.147 / 0.0907 deg, ss 85 0.209 / 0.126, ff -40
-0.102 / 0.0637; pex ff -40, 5 samples, 0.741 / 0.371 deg.
+Nominal runs at LO 0.9 GHz (sch): handover overlap -17.7 / -39.6 / -5.2 ps,
+gap 17.7 / 39.7 / 5.4 ps (tt 27 / ss 85 / ff -40); at LO 0.4 GHz -18.0 /
+-39.6 / -5.8 ps and 18.3 / 39.9 / 6.4 ps. At vdd/2 the same phases now
+overlap by 28 ps (reported only). Rise / fall 46.7 / 33.9 ps at tt (revision
+A: 71.8 / 30.8).
 
-The faults lo_div_w4, lo_keeper_weak and lo_nor_weak, the bad inputs, the
-XCHECK planted errors, and the layout faults and4_open, div2_missize and
-and4_spacing were caught in that run. It exited 0, and none of them is on the
-unmet list.
+At pex (ff -40 1.89 V, LO 0.9 GHz) the four handovers differ: d = -8.4,
+-23.2, -17.5 and +2.4 ps (lo0->lo1 .. lo3->lo0). The extracted divider's 50 %
+phases are not 50 %: i is high for 161.6 deg of 360 and q rises 1.7 deg early
+(the same run), which moves the AND gates' edges apart. That is the extracted
+divider (issue 37), not the gates' sizing: on the schematic the four pairs
+agree within 0.05 ps.
+
+Monte Carlo at LO 0.9 GHz, same runs, signed I-to-Q error (mean / 3 sigma):
+sch, 30 samples each, tt -0.047 / 0.423 deg, ss 85 -0.065 / 0.596, ff -40
+-0.031 / 0.303; pex ff -40, 5 samples, -0.016 / 1.404 deg.
+
+The faults lo_div_w4 (now caught by the handover check: lo_gap 63.7 ps),
+lo_keeper_weak, lo_nor_weak (lo_overlap 98.9 ps), the bad inputs, the 14
+XCHECK planted errors and the gate's cases (128 of 128, FAULT gate_lo_minmax
+caught) were run on this tree with `make lo-fault lo-badin lo-xfault
+gate-lo`: every one caught.
 
 Other figures of these cells, each with its run:
 
@@ -105,20 +141,23 @@ Other figures of these cells, each with its run:
   1.042 deg, 5.32 mA); ss 85 1.71 V 0.7 GHz (0.752 deg, 4.29 mA); ff -40
   1.89 V 0.9 GHz (0.910 deg, 6.392 mA). The schematic divides at 0.9 GHz at
   all three: I/Q 0.003 / 0.012 / 0.003 deg, 3.290 / 3.065 / 3.512 mA.
-- **Handover** (issue 35, measured on the landed lo_and4 with mixer4 as
-  load, tt 27): the phases cross 34.5 ps apart at vdd/2 and 11.1 ps apart at
-  vdd/4; rise 71.8 ps, fall 30.8 ps. The overlap check passes. But the
-  switches conduct only above about 1.3 V, so nis_gm's outputs see no
-  conducting switch during every gap.
+- **Handover of revision A** (the lo_and4 of dc82fc0, make lo-test on this
+  tree with that cell, 2026-12-19): gap at the conduction level 94.1 / 141.8
+  / 65.0 ps (tt 27 / ss 85 / ff -40, LO 0.9 GHz), no overlap; at vdd/2 the
+  same phases crossed 34.5 / 54.0 / 21.3 ps apart, which the old check
+  passed. docs/notes/2026-12-19-lo-handover-level.md has the sizings tried.
 
 ## What fails, and why
 
 | row | view, corner | value | issue |
 |---|---|---|---|
-| quad_phase, i_lo_ctrl | pex tt 27, ss 85 | missing: the extracted divider does not divide at LO 0.9 GHz | 18 on the unmet list; issue 37 replaces it |
-| quad_phase | pex ff -40 1.89 V | 1.0018 deg, worst of 5 samples | as above |
-| i_lo_ctrl | pex ff -40 | 6.392 mA | as above |
-| quad_phase, i_lo_ctrl | sch ss -40, sf -40 (make, lo-long) | missing: no valid LO cold at 1.71 V | as above |
+| quad_phase, i_lo_ctrl, lo_overlap, lo_gap | pex tt 27, ss 85 | missing: the extracted divider does not divide at LO 0.9 GHz | 37 |
+| i_lo_ctrl | pex ff -40 | 6.663 mA | 37 |
+| lo_overlap | pex ff -40 | +5.6 ps (Monte Carlo worst; +2.4 nominal): the extracted divider's skewed 50 % phases (above) | 37 |
+| quad_phase, i_lo_ctrl, lo_overlap, lo_gap | sch ss -40, sf -40 (make, lo-long) | missing: no valid LO cold at 1.71 V (at ss -40 the conduction level, 1.709 V, sits at the supply) | 37 |
+
+quad_phase at pex ff -40, on the unmet list until now (1.0018 deg, lo_and4
+revision A), passes with revision B: 0.676 deg, worst of 5 samples.
 
 **After extraction the divider stops at 0.9 GHz** at tt and ss 85 (issue 37).
 
@@ -141,9 +180,9 @@ extracted wiring C and device junctions double the switching current:
 - Even with every wiring C removed, the extraction drew 3.85 mA at tt and
   4.08 mA at ff -40 (docs/notes/2026-12-16-pex-layouts-mended.md).
 
-**quad_phase at pex ff -40.** 1.002 deg worst of 5 samples, where the
-schematic gives 0.27 deg. The mean is +0.741 deg, so most of it is
-systematic.
+**quad_phase at pex ff -40** was 1.002 deg worst of 5 samples with revision
+A (mean +0.741 deg, mostly systematic); with revision B it is 0.676 deg
+(mean -0.016, 3 sigma 1.404 deg).
 
 An error of this kind was traced on the buffered variants at pex tt
 (2026-12-16): ck was high 259.5-262 ps against ckb 272-273 ps, from the input

@@ -1,0 +1,100 @@
+# The LO handover at the switches' conduction level, and lo_and4 revision B
+
+Date: 2026-12-19. Served issue 35. A dated note: its figures may be superseded;
+the current reports are [docs/lo.md](../lo.md) and [docs/rx.md](../rx.md), the
+definition is in [docs/definitions.md](../definitions.md) ("LO handover").
+
+## The level
+
+A mixer switch (nfet_01v8_lvt W=60 nf=12) with source and drain at the TIA input
+common mode, 0.9 V, body at 0: BSIM4's `vth` at that operating point
+(`bench/lo/tb_lo_vth.spice`, the project's ngspice settings, ngbehavior=hsa):
+
+| corner | vth (V) | level (V) | level / supply | channel at the level / at the supply (mS) |
+|---|---|---|---|---|
+| tt 27, 1.8 V | 0.714 | 1.614 | 0.90 | 2.7 / 18.7 |
+| ss 85, 1.71 V | 0.697 | 1.597 | 0.93 | 1.5 / 6.4 |
+| ff -40, 1.89 V | 0.731 | 1.631 | 0.86 | 5.1 / 42.0 |
+| ss -40, 1.71 V (make only) | 0.809 | 1.709 | 1.00 | - |
+
+(Without ngbehavior=hsa the same model reports vth 0.670 V at tt 27; the
+benches all run with hsa, and the conductance the table gives is the same
+either way.) At ss -40 with 1.71 V the level sits at the supply: the switches
+barely conduct at all there, whatever the LO path does. That corner's divider
+does not divide either (make, lo-long; issue 37 on the unmet list).
+
+## Revision A at the level
+
+The landed lo_and4 (make lo-test's sweep, LO 0.9 GHz, this tree with the old
+cell): no two switches ever conduct at once, but the gap is 94.1 / 141.8 /
+65.0 ps (tt 27 / ss 85 / ff -40). At vdd/2 the same runs show -34.5 / -54.0 /
+-21.3 ps, the "overlap" the old check held to 0.
+
+## How much gap gss_drop tolerates
+
+The SIR bench's short form at the table code with ideal LO pulses
+(`rx_bench.tcl run ... LOPATH=ideal LOGAP=<s>`: 40 ps edges, each phase
+high LOGAP less, so that the gap at the level is LOGAP - 2 (1 - level/vdd)
+40 ps: 10.2 ps of LOGAP is a handover at the level at tt 27, 5.3 ps at ss
+85). One clone per point (/work/xg), 2026-12-19; lin0, lin_0 and nl_0 each:
+
+| gap at the level (ps) | tt 27 supp_blk / gss_drop (dB) | ss 85 supp_blk / gss_drop (dB) |
+|---|---|---|
+| -10 (overlap) | 23.06 / 5.37 | - |
+| 0 | 23.19 / 5.35 | 22.40 / 7.21 |
+| 20 | 23.62 / 5.43 | 22.45 / 7.33 |
+| 40 | 24.31 / 5.62 | 22.69 / 7.53 |
+| 60 | 25.25 / 6.01 | 22.57 / 7.83 |
+| 80 | 26.40 / 6.27 | - |
+
+gss_drop rises slowly for the first 20 ps and then by 0.015-0.02 dB a ps.
+0.5 dB over no gap (the share of a receiver row the TIA's rows take) is
+reached at 51.8 ps at tt 27 and 52.0 ps at ss 85: lo_gap's limit is 50 ps
+(`spec/table_lo.tcl`). The suppression rises with the gap at tt (the blocker
+loses more of its nonlinear gain than the wanted), which is no reason for a
+gap: gss_drop is the row that fails.
+
+## Sizing (`/work/xs/explore.tcl`, sch, LO 0.9 GHz, nominal)
+
+The knobs, each tried alone and together (W total in um, nf): NOR pfets
+(norp), NOR nfets (norn), first inverter (bufp, bufn), driver (drvp, drvn).
+Revision A: 12:6 6:3 12:6 3:3 24:12 18:6. The worst overlap is at ff -40 1.89
+V, the worst gap at ss 85 1.71 V; their distance (the corner spread) is what a
+sizing has to fit inside 0..50 ps:
+
+| sizing (norp norn bufp bufn drvp drvn) | overlap ff -40 | gap ss 85 | gap tt 27 | I(vddlo) ff -40 (mA) |
+|---|---|---|---|---|
+| revision A | -65.0 | 141.8 | 94.1 | 3.512 |
+| 12:6 3:3 6:3 6:3 36:12 9:3 | +48.6 | -39.1 | -46.5 | 3.382 |
+| 16:8 3:3 6:3 8:4 40:20 24:8 | +65.6 | -67.9 | -68.3 | 3.761 |
+| 12:6 4:2 8:4 6:3 36:12 12:6 | +17.6 | 9.3 | -8.2 | 3.481 |
+| 12:6 4:2 12:6 6:3 48:16 24:8 | -2.8 | 37.7 | 16.0 | 3.822 |
+| **12:6 4:2 12:6 6:3 40:20 18:6 (revision B)** | **-5.2** | **39.7** | **17.7** | **3.659** |
+
+A heavy skew in the first stages (weak NOR nfets, weak first-inverter pfet)
+lines the three corners up (spread 3 ps) but overlaps by 65 ps; at a handover
+near 0 the spread is 35-45 ps, because the level sits at 93 % of the supply
+at ss and 86 % at ff, and the rising edge's rounded top takes that much
+longer to reach it at ss. A stronger driver pfet shrinks it, at the cost of
+current (each 8 um of drvp about 0.08 mA at ff). Revision B keeps the
+current 0.34 mA under 4 mA at ff -40 and leaves 3.6 ps for the Monte Carlo's
+overlap and 5.8 ps for its gap.
+
+Beyond the CI corners (nominal, LO 0.9 GHz; make's lo-long judges them):
+sf 85 1.89 V overlaps -0.2 ps (the fast pfet and slow nfet corner), and ff 85
+1.89 V draws 4.11 mA (revision A 3.95 mA, already within 0.05 mA of the
+limit there).
+
+## Revision B in the receiver
+
+make rx-sir at the CI corners on the real LO path, table codes, one clone
+(/work/xr), 2026-12-19; before it, revision A's figures from the clean-clone
+make test of b779688 (docs/datasheet.md, 2026-12-18):
+
+| corner | supp_blk (dB) | gss_drop (dB) |
+|---|---|---|
+| tt 27 | 23.65 (was 27.21) | 5.53 (was 6.48) |
+| ss 85 | 22.78 (was 19.44) | 7.46 (was 9.48) |
+| ff -40 | 16.51 (was 17.02) | 4.18 (was 4.72) |
+
+gain_lin at tt 27, LO 0.9 GHz: 28.31 dB (was 28.09).
