@@ -93,8 +93,16 @@ namespace eval codes {
     #   No code meets both rows at any of the three corners; the table takes
     #   the deepest null of each search: tt 27 vc 37 (was 36), ss 85 vc 41
     #   (was 38), ff -40 vc 34 (unchanged).
+    # make rx-tune with lo_and4 revision B (issue 35, 2026-12-19: the LO
+    # handover at the switches' conduction level; same bench, cold, gated;
+    # docs/notes/2026-12-19-lo-handover-level.md):
+    #   ss 85 id 10: vc 38 17.08 / 7.32, 39 20.92 / 7.32, 40 24.77 / 7.36,
+    #           41 22.77 / 7.46, 42 18.72 / 7.53, 43 15.71 / 7.74, 44 13.52 /
+    #           7.92, 45 11.88 / 8.19
+    #   The null moved one code down at ss 85: vc 40 (was 41), the deeper
+    #   suppression and the smaller drop of the two.
     variable rx_table {
-        {tt 27} {0.185 3.0}   {ss 85} {0.205 2.75}   {ff -40} {0.170 3.5}
+        {tt 27} {0.185 3.0}   {ss 85} {0.200 2.75}   {ff -40} {0.170 3.5}
     }
     proc rx_lookup {corner temp} {
         variable rx_table
