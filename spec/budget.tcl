@@ -39,13 +39,21 @@
 #   24-34k iterations, a pex point 30-34k; one seed took 62k: its operating
 #   point stepped). The tia limit from it plus 10 %; the total limit raised
 #   by the same.
+#   issue 35 (2026-12-19): every LO run goes on one period after its window
+#   (the window's last cycle whole: sweep 6 -> 7 periods, Monte Carlo 4 -> 5)
+#   and measures the handover by a second route (ngspice meas in the same
+#   run), plus one .op per corner for the switch threshold. lo-test and
+#   lo-fault in the working tree of 511fe0a (the ledger's last run of each
+#   tag): lo_path 262565 iterations, 82533 time points (issue 13: 228832,
+#   73093). The lo_path limit from it plus 10 %; the total limit is not
+#   raised: the 8.02 M of issue 33's make test plus these 34 k stay under it.
 #
 # limits: stage {iterations time_points}
 variable limits {
     control  {170000   36000}
     gate     {10000    10000}
     layout   {10000    10000}
-    lo_path  {252000   81000}
+    lo_path  {289000   91000}
     nis_gm   {1893000  185000}
     pex      {240000   69000}
     receiver {5393000  1244000}

@@ -146,19 +146,29 @@ from the kit's own files (`build/lo/sky130_lo.lib.spice`, 0.1 s to load instead
 of 5 s); `make lo-long` compares it against the full library.
 Start-up: each run settles 3 LO periods and every signal must have both its
 edges in every period of the measured window (valid quadrature within 3 LO
-periods). At VIEW=sch `make lo-test` also writes cross-checks (`*.xcheck`,
+periods); each run goes on one period after its window, so that every cycle
+of the window is whole. The handover (issue 35; the LO path's own rows
+lo_overlap and lo_gap in `spec/table_lo.tcl`, defined in
+`docs/definitions.md`): at the mixer switches' conduction level (the 0.9 V
+TIA input common mode plus the switch threshold the kit's model gives at the
+corner, `bench/lo/tb_lo_vth.spice`), no two adjacent switches conduct at once
+(0 ps) and none conducts for at most 50 ps. At VIEW=sch `make lo-test` also writes cross-checks (`*.xcheck`,
 judged by the checker): quad_phase from the 50% crossings against the phase of the
 fitted fundamental of the differential drives (LO 0.9 GHz and the Monte
 Carlo's worst, tol 0.1 deg; measured apart by at most 0.048 deg), i_lo_ctrl's
 transient average against C*V*f from the netlists
-(`analysis/lo_budget.tcl`, tol 15%; measured apart by -0.4 to +1.7%).
+(`analysis/lo_budget.tcl`, tol 15%; measured apart by -0.4 to +1.7%),
+lo_overlap and lo_gap against ngspice's own `meas` of the level crossings in
+the same run (tol 0.4 ps).
 `make lo-xfault` (after lo-test, no simulation) plants errors each cross-check
 must catch (phase halved, I and Q swapped, rising edges for falling, best
-sample for worst; current halved, its sign, the band's least for its most):
+sample for worst; current halved, its sign, the band's least for its most;
+the handover halved, overlap for gap, the least pair or sample for the worst):
 patches in `tests/cases/patches/lo_xcheck/` applied to copies of
 `bench/lo/lo_bench.tcl` by `faults/lo_xfault.tcl`, whose records are
 recomputed from the data lo-test stored;
-`make gate-lo` holds the overlap (0.0 ps), start-up, settledness and
+`make gate-lo` holds the handover (lo_overlap, lo_gap, the threshold read
+at the run's corner), the window's whole cycles, start-up, settledness and
 clock-range checks just inside and just past their limits on synthetic
 waveforms (`checks/gate_lo.tcl`, `tests/cases/gate/lo/`); its planted copies
 (one aggregator's max taken as min, FAULT gate_lo_minmax) are patches in
@@ -391,8 +401,10 @@ non-zero on a FAIL that is not on the list.
     file and line;
   - the time-point budget over stages and the total alone, the operating-point
     ranges, REGWRITE with each bit flipped alone (`checks/gate_cases.tcl`);
-  - the LO checks (`checks/gate_lo.tcl`): overlap in the first, a middle and
-    the last period, period, order, a divider that stops, quad_phase over
+  - the LO checks (`checks/gate_lo.tcl`): the handover's overlap and gap at
+    the conduction level in the first, a middle and the last period (one pair
+    of four past), a phase that never reaches the level, the threshold read
+    at another corner, whole cycles, period, order, a divider that stops, quad_phase over
     phases and Monte Carlo samples, non-finite table entries;
   - DRC (`gate-drc`): an error flat, in a subcell, in a subcell placed twice,
     at the parent between clean subcells, in one of four cells, on one layer
