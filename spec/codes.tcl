@@ -99,8 +99,16 @@ namespace eval codes {
     #   ss 85 id 10: vc 38 17.08 / 7.32, 39 20.92 / 7.32, 40 24.77 / 7.36,
     #           41 22.77 / 7.46, 42 18.72 / 7.53, 43 15.71 / 7.74, 44 13.52 /
     #           7.92, 45 11.88 / 8.19
+    #   tt 27 id 11 (make rx-tunerun, each code's nonlinear run against the
+    #           table's linear runs): vc 34 13.41 / 5.40, 35 16.52 / 5.45,
+    #           36 20.94 / 5.64, 37 23.64 / 5.53, 38 19.62 / 6.03, 39 15.60 /
+    #           5.78
+    #   ff -40 id 13 (the same): vc 32 13.04 / 4.15, 33 15.25 / 3.84, 34
+    #           16.52 / 4.18, 35 15.60 / 4.03
     #   The null moved one code down at ss 85: vc 40 (was 41), the deeper
-    #   suppression and the smaller drop of the two.
+    #   suppression and the smaller drop of the two; it stayed at tt 27 (vc
+    #   37) and ff -40 (vc 34). The spans were cut to the codes around
+    #   revision A's null for the session's time (docs/rx.md, "Codes").
     variable rx_table {
         {tt 27} {0.185 3.0}   {ss 85} {0.200 2.75}   {ff -40} {0.170 3.5}
     }

@@ -47,18 +47,15 @@ figure asup_rej corner ff temp -40 view pex value 11.0 issue 26 \
     reason {the schematic's supply paths, extracted; worst of 5 seeds}
 
 # --- blocker suppression end to end, and what the corner supply does (issues 35, 36) ---
-# (2026-12-18: every run cold on the TIA of revision B, issue 31; the codes
-# re-searched with make rx-tune, spec/codes.tcl)
-figure supp_blk corner ff temp -40 view sch value 17.02 issue 36 \
-    reason {cold short form on the TIA of revision B, 1.89 V, code vc 34 id 13: the search (vc 31-38) peaks there, 17.02 dB; nis_gm alone at RF gives 24.4 dB at this code (../shared/notes/MEASURED.md): the null is nis_gm's to deepen (issue 36)}
-figure gss_drop corner ss temp 85 view sch value 9.48 issue 35 \
-    reason {cold short form, code vc 41 id 10 at 1.71 V: nis_gm alone at RF drops 4.6-4.9 dB; the LO handover's gap (nis_gm's outputs floating at every phase change) adds about 2.6 dB (ideal pulses, revision A's TIA: 7.32), the tails' headroom at 1.71 V the rest (docs/notes/2026-12-17-lo-handover.md)}
-figure gss_drop corner tt temp 27 view sch value 6.48 issue 35 \
-    reason {cold short form, code vc 37 id 11 (every code searched gives 6.43-8.10 dB): the LO handover's gap leaves nis_gm's outputs floating at every phase change; with ideal pulses 5.20 dB (revision A's TIA, docs/notes/2026-12-17-lo-handover.md)}
-figure supp_blk corner ss temp 85 view sch value 19.44 issue 36 \
-    reason {cold short form on the TIA of revision B, code vc 41 id 10 at 1.71 V, the deepest of the search (vc 35-42: 10.47-19.44 dB); 0.56 dB short: the tails' headroom at 1.71 V (issue 36)}
-figure i_rf corner ff temp -40 view sch value 10.44 issue 36 \
-    reason {linear mode with the 0 dBm blocker at 1.89 V (rx_tran average, cold short form): Id 3.5 mA of the ff -40 code plus the TIAs, whose class-AB sources carry more in the linear run with the blocker (revision A: 10.33 mA)}
+# (2026-12-19: every run cold on the TIA of revision B and lo_and4 revision B,
+# issue 35; the codes re-searched with the SIR bench's nonlinear runs,
+# spec/codes.tcl; docs/notes/2026-12-19-lo-handover-level.md)
+figure supp_blk corner ff temp -40 view sch value 16.52 issue 36 \
+    reason {cold short form, lo_and4 revision B, 1.89 V, code vc 34 id 13: the search (vc 32-35) peaks there, 16.52 dB; nis_gm alone at RF gives 24.4 dB at this code (../shared/notes/MEASURED.md): the null is nis_gm's to deepen (issue 36)}
+figure gss_drop corner ss temp 85 view sch value 7.36 issue 36 \
+    reason {cold short form, lo_and4 revision B, code vc 40 id 10 at 1.71 V (the search, vc 38-45, gives 7.32-8.19 dB): the LO handover's gap is within its limit (lo_gap 44.2 ps at the MC worst); with ideal pulses and no gap the same bench gives 7.21 dB: nis_gm's tails' headroom at 1.71 V (issues 36, 44)}
+figure i_rf corner ff temp -40 view sch value 10.18 issue 36 \
+    reason {linear mode with the 0 dBm blocker at 1.89 V (rx_tran average, cold short form): Id 3.5 mA of the ff -40 code plus the TIAs, whose class-AB sources carry more in the linear run with the blocker (lo_and4 revision A: 10.44 mA)}
 fault halfpair value {NOT caught} issue 36 \
     reason {one offset pair's transistors at half width keep their offset (set by the level shifters): supp_blk does not move (docs/nis_gm.md)}
 

@@ -102,25 +102,34 @@ waveforms; analysis/rx_hold.tcl starts chosen nets warm (analysis only).
 
 ## Figures
 
-From make test on a clean clone of a33473b on 2 cores, 2026-12-18 (2893 s, the
-receiver's 10 transients 4.90 M ngspice iterations). The clean-clone make test
-of 749134a (2797 s, exit 0), from which docs/datasheet.md is generated,
-printed the same SPEC figures of the receiver as below. Short form, cold, at
-the codes of spec/codes.tcl; beside it the 10 us cold reference (XCHECK route
-ref10, tol 0.5 dB) and the Q output (tol 1.5 dB); dB unless marked:
+lo_and4 revision B (issue 35, [the handover note](notes/2026-12-19-lo-handover-level.md))
+moved every receiver figure. Short form, cold, at the codes of spec/codes.tcl,
+I output, dB unless marked. The nonlinear runs are the code search's
+(`make rx-tunerun.<c>.<t>.<id>.<vc>`, 2026-12-19, main at 1098bb1, build/run/rx_tune*;
+ss 85's in the working tree of 511fe0a), the linear runs `make rx-sir` of
+the same cells (working clone of 511fe0a, 2026-12-19: the same decks as make
+test's); beside them the 10 us cold references (`make rx-ref.<c>.<t>`,
+2026-12-19, clones of 1098bb1; XCHECK route ref10, tol 0.5 dB):
 
-| corner (supply), code | supp_blk (>= 20) short / 10 us / Q | gss_drop (<= 6) short / 10 us / Q | gain_lin (>= 25) short / 10 us (LO) | i_rf (<= 10 mA), worst run |
+| corner (supply), code | supp_blk (>= 20) short / 10 us | gss_drop (<= 6) short / 10 us | gain_lin (>= 25) short (LO) | i_rf (<= 10 mA), worst run |
 |---|---|---|---|---|
-| tt 27 (1.8 V), vc 37 id 11 | 27.21 / 27.16 / 27.16 PASS | 6.48 / 6.47 / 6.17 FAIL | 28.09 / 28.06 (0.9 GHz) PASS | 9.21 PASS |
-| ss 85 (1.71 V), vc 41 id 10 | 19.44 / 19.41 / 19.45 FAIL | 9.48 / 9.36 / 9.12 FAIL | 28.04 / 28.00 (0.8 GHz) PASS | 8.54 PASS |
-| ff -40 (1.89 V), vc 34 id 13 | 17.02 / 16.98 / 17.01 FAIL | 4.72 / 4.69 / 4.49 PASS | 28.95 / 28.94 (0.8 GHz) PASS | 10.44 FAIL |
+| tt 27 (1.8 V), vc 37 id 11 | 23.64 / pending PASS | 5.53 / pending PASS | 28.31 (0.9 GHz) PASS | 9.21 PASS (revision A's run) |
+| ss 85 (1.71 V), vc 40 id 10 | 24.77 / pending PASS | 7.36 / pending FAIL | from lin0 (0.8 GHz) PASS | 8.54 PASS (revision A's run) |
+| ff -40 (1.89 V), vc 34 id 13 | 16.52 / pending FAIL | 4.18 / pending PASS | from lin0 (0.8 GHz) PASS | 10.18 FAIL |
 
-Every short figure is within 0.12 dB of its 10 us reference. The tt 27
-references also give gain_lin at 0.4 and 0.8 GHz: 28.91 and 28.29 dB (0.9 GHz,
-28.06 dB, is the band's worst there). At ss 85 and ff -40 make test measures
-gain at 0.8 GHz only; the band's worst LO at those corners waits for make.
+Revision A's figures at the same codes (tt, ff; ss 85 then at vc 41) from the
+clean-clone make test of a33473b: supp_blk 27.21 / 19.44 / 17.02 dB,
+gss_drop 6.48 / 9.48 / 4.72 dB. The gap at every handover took 1-2 dB of
+gss_drop where the supply has headroom, and with it the suppression's depth
+at tt 27 moved (23.6 dB at the deepest code, where revision A's was 27.2):
+the null is nis_gm's and its load's, issue 36. make test prints every one of
+these rows with its verdict and the Q output beside (tol 1.5 dB).
 
-The small-signal bench, same run (worst of 5 seeds; sch / pex):
+The 10 us references of lo_and4 revision B (make rx-ref at the three corners) are being made; until they land, make test's XCHECK route ref10 records them stale and FAILs.
+
+The small-signal bench, from the clean-clone make test of a33473b (revision A
+of lo_and4; this bench holds lo0 and lo1 on through the LO path, so the
+handover does not enter it; worst of 5 seeds; sch / pex):
 
 | corner | S11 (< -10 dB) | asup_rej (>= 30 dB) | dsup_coup (<= -40 dB) |
 |---|---|---|---|
@@ -136,12 +145,13 @@ over 20 samples: those are nis_gm alone's DC-transfer Monte Carlo
 receiver's own Monte Carlo is not run (issue 36).
 
 Two points make test does not use, run cold and gated on 2026-12-18 at tt 27
-with the table's words: the LO at 0.5 GHz gave supp_blk 18.14 dB and gss_drop
+with the table's words, on lo_and4 revision A (not rerun on revision B): the LO at 0.5 GHz gave supp_blk 18.14 dB and gss_drop
 6.10 dB (the null moves with the RF frequency: issue 19), and the mismatch
 library tt_mm at seed 3 gave 27.69 and 5.82 dB ([2026-12-18
 note](notes/2026-12-18-rx-cold-starts.md)).
 
-Superseded figures: revision A's in the [2026-12-17 settling
+Superseded figures: lo_and4 revision A's in the table above and in the
+[2026-12-18 note](notes/2026-12-18-rx-cold-starts.md); the TIA's revision A's in the [2026-12-17 settling
 note](notes/2026-12-17-rx-settling.md); the cold 0.3 us reads of 2026-12-16 in
 the [make test note](notes/2026-12-16-rx-make-test.md).
 
@@ -237,16 +247,35 @@ Iref_id, linear mode at the fixed Vc of -0.30 V):
 | corner | Vc code | Vc (V) | Id code | Id (mA) | nis_gm alone's DC-transfer code (Vc, Id) |
 |---|---|---|---|---|---|
 | tt 27 | 37 | 0.185 | 11 | 3.0 | 0.200 V, 3.0 mA |
-| ss 85 | 41 | 0.205 | 10 | 2.75 | 0.200 V, 3.0 mA |
+| ss 85 | 40 | 0.200 | 10 | 2.75 | 0.200 V, 3.0 mA |
 | ff -40 | 34 | 0.170 | 13 | 3.5 | 0.190 V, 3.5 mA |
 
 At tt 27 and ff -40 the receiver's null sits 15 and 20 mV of Vc below nis_gm
 alone's DC-transfer code at the same Id (ss 85 runs at a lower Id): the mixer
-and the TIA inputs load nis_gm's outputs at RF and at the blocker's IF. The
-codes were searched with the SIR bench on the TIA of revision B (`make
-rx-tune`, 2026-12-18; every run cold, the nonlinear window one wanted period,
-gated; build/tune/), supp_blk / gss_drop in dB against the table's linear
-runs:
+and the TIA inputs load nis_gm's outputs at RF and at the blocker's IF.
+
+**Searched again on lo_and4 revision B** (issue 35): the nonlinear 0 dBm run
+of each code, cold short form, gated (`make rx-tunerun.<c>.<t>.<id>.<vc>`,
+2026-12-19: tt 27 and ff -40 in main at 1098bb1, ss 85 in a working clone of
+511fe0a), against the table code's linear runs (`make rx-sir`, the same
+cells); supp_blk / gss_drop in dB:
+
+| corner (Id code) | 32 | 33 | 34 | 35 | 36 | 37 | 38 | 39 | 40 | 41 | 42 | 43 | 44 | 45 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 27 (11) | | | 13.41 / 5.40 | 16.52 / 5.45 | 20.94 / 5.64 | **23.64 / 5.53** | 19.62 / 6.03 | 15.60 / 5.78 | | | | | | |
+| ss 85 (10) | | | | | | | 17.08 / 7.32 | 20.92 / 7.32 | **24.77 / 7.36** | 22.77 / 7.46 | 18.72 / 7.53 | 15.71 / 7.74 | 13.52 / 7.92 | 11.88 / 8.19 |
+| ff -40 (13) | 13.04 / 4.15 | 15.25 / 3.84 | **16.52 / 4.18** | 15.60 / 4.03 | | | | | | | | | | |
+
+(bold: the table's code.) The null moved one code down at ss 85 (41 -> 40,
+spec/codes.tcl) and stayed at tt 27 and ff -40. No code meets both rows at ss
+85 (gss_drop) or ff -40 (supp_blk); the table takes the deepest null of each
+search. At tt 27 vc 36 and 37 both meet both rows. The search's span was cut
+to the codes around the null that revision A's search found (tt 34-39, ss
+38-45, ff 32-35) for the session's time: the search of revision A (below)
+falls off monotonically beyond them at every corner.
+
+Revision A's search (2026-12-18, TIA revision B, lo_and4 revision A; `make
+rx-tune`):
 
 | corner (Id code) | 31 | 32 | 33 | 34 | 35 | 36 | 37 | 38 | 39 | 40 | 41 | 42 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -254,11 +283,9 @@ runs:
 | ss 85 (10) | | | | | 10.47 / 9.93 | 11.71 / 9.95 | 13.19 / 9.92 | 14.94 / 9.59 | 16.89 / 9.47 | 18.70 / 9.23 | **19.44 / 9.48** | 18.51 / 9.19 |
 | ff -40 (13) | 11.02 / 4.30 | 13.07 / 4.36 | 15.37 / 4.18 | **17.02 / 4.72** | 16.48 / 4.64 | 14.35 / 5.07 | 12.10 / 5.43 | 10.21 / 5.91 | | | | |
 
-(bold: the table's code.) No code meets both rows at any of the three corners;
-the table takes the deepest null of each search. The notch is narrow in
-blocker level as well as in Vc (measured on revision A: [notch
-note](notes/2026-12-17-rx-notch.md)). Only the three CI corners have a
-receiver code. Earlier searches: [2026-12-17 code
+The notch is narrow in blocker level as well as in Vc (measured on revision
+A of the TIA: [notch note](notes/2026-12-17-rx-notch.md)). Only the three CI
+corners have a receiver code. Earlier searches: [2026-12-17 code
 search](notes/2026-12-17-rx-code-search.md).
 
 ## What fails and why
@@ -268,9 +295,9 @@ holds and the issue that carries each:
 
 | row | corner, view | value | limit | issue |
 |---|---|---|---|---|
-| gss_drop | tt 27 / ss 85, sch | 6.48 / 9.48 dB | <= 6 | 35 |
-| supp_blk | ss 85 / ff -40, sch | 19.44 / 17.02 dB | >= 20 | 36 |
-| i_rf | ff -40, sch | 10.44 mA | <= 10 | 36 |
+| gss_drop | ss 85, sch | 7.36 dB | <= 6 | 36 |
+| supp_blk | ff -40, sch | 16.52 dB | >= 20 | 36 |
+| i_rf | ff -40, sch | 10.18 mA | <= 10 | 36 |
 | asup_rej | tt 27 / ss 85 / ff -40, sch | 2.7 / 1.9 / 4.4 dB | >= 30 | 26 |
 | asup_rej | tt 27 / ss 85 / ff -40, pex | 11.4 / 12.1 / 11.0 dB | >= 30 | 26 |
 | supp_blk, gss_drop, gain_lin | tt 27 / ss 85 / ff -40, pex | missing | | 21 |
@@ -278,19 +305,19 @@ holds and the issue that carries each:
 | supp_blk, gss_drop | the 12 other corners of make, sch | missing | | 36 |
 | fault halfpair | | NOT caught | caught | 36 |
 
-- **gss_drop** (issue 35): the LO handover's gap leaves nis_gm's outputs with
-  no conducting switch at every phase change; they dip, and the NMOS offset
-  pairs leave saturation at the blocker's peaks. At ss 85 the tails' headroom
-  at 1.71 V adds the rest; every code searched at tt 27 gives 6.43-8.10 dB.
-  Measured on revision A: [LO handover](notes/2026-12-17-lo-handover.md),
-  [nis_gm's gain loss](notes/2026-12-17-nis-gain-loss.md).
-- **supp_blk** (issue 36): at ff -40 the search peaks at 17.02 dB at vc 34,
+- **gss_drop** at ss 85 (issue 36): lo_and4 revision B closed most of the
+  handover's cost (9.48 -> 7.36 dB; lo_gap 44.2 ps at the Monte Carlo's
+  worst, within its 50 ps). With ideal LO pulses and no gap the same bench
+  gives 7.21 dB ([the handover note](notes/2026-12-19-lo-handover-level.md)):
+  what is left is nis_gm's, the tails' headroom at 1.71 V (issues 36, 44).
+  Every code searched gives 7.32-8.19 dB.
+- **supp_blk at ff -40** (issue 36): the search peaks at 16.52 dB at vc 34,
   while the unmet list's reason gives nis_gm alone at RF 24.4 dB at that code:
-  the null is nis_gm's to deepen. At ss 85 the deepest code is 0.56 dB short
-  (the tails' headroom at 1.71 V).
+  the null is nis_gm's to deepen.
 - **i_rf at ff -40** (issue 36): linear mode with the 0 dBm blocker at 1.89 V:
   Id 3.5 mA of the ff -40 code plus the TIAs, whose class-AB sources carry
-  more in that run. At pex it passes (9.87 mA).
+  more in that run (10.18 mA; 10.44 on lo_and4 revision A). At pex it passes
+  (9.87 mA, revision A's run).
 - **asup_rej** (issue 26): vdda reaches the IF as common-mode current that the
   TIAs' fast input CM loop and mismatch turn differential. `make
   rx-asup-budget.tt.27 ASUPSEED=3` (2026-12-18): the I TIA's own vdda
@@ -335,12 +362,9 @@ floorplan in which the cells tile. None of it is attempted yet.
 
 ## Open
 
-- gss_drop at tt 27 and ss 85 (issue 35): lo_and4 redrawn so that nis_gm's
-  outputs always see one conducting switch, never two, the LO bench's overlap
-  check moved to the switches' turn-on level; then the receiver re-measured
-  and the codes re-searched.
-- supp_blk at ss 85 and ff -40, i_rf at ff -40, the receiver's own Monte
-  Carlo, the halfpair fault and codes at the other 12 corners (issue 36).
+- gss_drop at ss 85, supp_blk at ff -40, i_rf at ff -40, the receiver's own
+  Monte Carlo, the halfpair fault and codes at the other 12 corners (issue
+  36); nis_gm's tails' headroom (issue 44); the TIA of revision C (issue 45).
 - asup_rej, schematic and extracted, judged while receiving (issue 26).
 - One code table across the band (issue 19): at LO 0.5 GHz the tt 27 code
   gives 18.14 dB. The extracted SIR and gain transients in make test (issue
@@ -370,3 +394,5 @@ Dated notes; their figures may be superseded by the above.
   handover](notes/2026-12-17-lo-handover.md), [notch over blocker
   level](notes/2026-12-17-rx-notch.md).
 - 2026-12-18: [cold starts on revision B](notes/2026-12-18-rx-cold-starts.md).
+- 2026-12-19: [the LO handover at the switches' conduction level, lo_and4
+  revision B](notes/2026-12-19-lo-handover-level.md).

@@ -98,3 +98,38 @@ make test of b779688 (docs/datasheet.md, 2026-12-18):
 | ff -40 | 16.51 (was 17.02) | 4.18 (was 4.72) |
 
 gain_lin at tt 27, LO 0.9 GHz: 28.31 dB (was 28.09).
+(ss 85 here at revision A's code, vc 41; the code it has now is below.)
+i_rf, worst run, ff -40: 10.18 mA (was 10.44), still over 10 mA (issue 36).
+
+## The codes searched again
+
+The nonlinear 0 dBm run of each code, cold short form, gated, against the
+table code's linear runs of the section above (`make
+rx-tunerun.<c>.<t>.<id>.<vc>`: ss 85 in the clone /work/xr, tt 27 and ff -40
+in main at 1098bb1, 2026-12-19; the runs 1300-2400 s each on a loaded
+8-core machine, 620 k iterations at tt, 720 k at ff). The full table with
+revision A's search beside it is in [docs/rx.md](../rx.md) ("Codes"):
+
+| corner | deepest null (code: supp_blk / gss_drop dB) | its neighbours |
+|---|---|---|
+| tt 27 (id 11) | vc 37: 23.64 / 5.53 | 36: 20.94 / 5.64, 38: 19.62 / 6.03 |
+| ss 85 (id 10) | vc 40: 24.77 / 7.36 | 39: 20.92 / 7.32, 41: 22.77 / 7.46 |
+| ff -40 (id 13) | vc 34: 16.52 / 4.18 | 33: 15.25 / 3.84, 35: 15.60 / 4.03 |
+
+The null moved one code down at ss 85 (spec/codes.tcl, vc 41 -> 40) and
+stayed at tt 27 and ff -40. The span searched was cut to the codes around
+revision A's null (tt 34-39, ss 38-45, ff 32-35): revision A's search falls
+off on both sides of its null at every corner, and every code measured here
+lies on the same slopes.
+
+## make's corners (lo-long)
+
+lo-long (all 15 corners x 1.71 / 1.8 / 1.89 V, 200 samples at five corners)
+was started in the working tree of 511fe0a and cut off with the machine
+before it finished; what it had written (nominal sweeps, the worst supply of
+each corner): lo_gap 586.6 ps at fs -40 (the level near the supply at 1.71 V:
+the switches hardly conduct), 53.2 ps at fs 27 and 50.23 ps at ss 27 (over 50),
+49.4 ps at tt -40; every overlap <= 0 ps (sf 85 -0.18, ff 85 -1.71 ps);
+i_lo_ctrl at ff 85 and 1.89 V about 4.11 mA (revision A 3.95), over 4 mA.
+These are on spec/unmet.tcl (issue 37). The corners it had not reached are
+not judged on revision B: lo-long is being rerun (the sweeps; the Monte Carlo of 200 samples is not).
