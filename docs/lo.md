@@ -155,6 +155,13 @@ Other figures of these cells, each with its run:
 | i_lo_ctrl | pex ff -40 | 6.663 mA | 37 |
 | lo_overlap | pex ff -40 | +5.6 ps (Monte Carlo worst; +2.4 nominal): the extracted divider's skewed 50 % phases (above) | 37 |
 | quad_phase, i_lo_ctrl, lo_overlap, lo_gap | sch ss -40, sf -40 (make, lo-long) | missing: no valid LO cold at 1.71 V (at ss -40 the conduction level, 1.709 V, sits at the supply) | 37 |
+| lo_gap | sch fs -40, fs 27, ss 27 (make, lo-long's sweeps) | 586.6 / 53.2 / 50.2 ps at 1.71 V (at fs -40 the conduction level, 1.727 V, is above the supply) | 37 |
+| i_lo_ctrl | sch ff 85 (make, lo-long's sweeps) | 4.114 mA at 1.89 V (revision A 3.95) | 37 |
+
+lo-long's sweeps on revision B (2026-12-19, a clone of 1098bb1; every corner
+in [the handover note](notes/2026-12-19-lo-handover-level.md), "make's
+corners"): no overlap at any corner; lo-long's 200-sample Monte Carlo was not
+run on revision B.
 
 quad_phase at pex ff -40, on the unmet list until now (1.0018 deg, lo_and4
 revision A), passes with revision B: 0.676 deg, worst of 5 samples.

@@ -124,12 +124,27 @@ lies on the same slopes.
 
 ## make's corners (lo-long)
 
-lo-long (all 15 corners x 1.71 / 1.8 / 1.89 V, 200 samples at five corners)
-was started in the working tree of 511fe0a and cut off with the machine
-before it finished; what it had written (nominal sweeps, the worst supply of
-each corner): lo_gap 586.6 ps at fs -40 (the level near the supply at 1.71 V:
-the switches hardly conduct), 53.2 ps at fs 27 and 50.23 ps at ss 27 (over 50),
-49.4 ps at tt -40; every overlap <= 0 ps (sf 85 -0.18, ff 85 -1.71 ps);
-i_lo_ctrl at ff 85 and 1.89 V about 4.11 mA (revision A 3.95), over 4 mA.
-These are on spec/unmet.tcl (issue 37). The corners it had not reached are
-not judged on revision B: lo-long is being rerun (the sweeps; the Monte Carlo of 200 samples is not).
+lo-long's 45 nominal sweeps (15 corners x 1.71 / 1.8 / 1.89 V; LO 0.4, 0.65,
+0.9 GHz, the slow edge and the start-ups), in a clone of 1098bb1 on
+2026-12-19 (`make lo-l-sweep-<c>_<t>_<v>` for all 45, then `lo_bench.tcl
+report LEN=long`; 20-28 s of ngspice a run), the worst over supplies and
+runs of each corner; the checker (`spec_check.tcl bench/lo/plan_long.tcl`)
+judged the same records:
+
+| corner | quad_phase (deg) | i_lo_ctrl (mA) | lo_overlap (ps) | lo_gap (ps) |
+|---|---|---|---|---|
+| tt -40 / 27 / 85 | 0.006 / 0.008 / 0.010 | 3.51 / 3.70 / 3.89 | -10.0 / -8.4 / -6.8 | 49.4 / 34.4 / 27.7 |
+| ss -40 / 27 / 85 | no LO at 1.71 V / 0.006 / 0.010 | - / 3.56 / 3.72 | - / -13.7 / -12.4 | - / **50.2** / 39.9 |
+| ff -40 / 27 / 85 | 0.006 / 0.008 / 0.009 | 3.66 / 3.89 / **4.11** | -5.2 / -3.5 / -1.7 | 30.8 / 22.7 / 17.8 |
+| sf -40 / 27 / 85 | no LO at 1.71 V / 0.009 / 0.009 | - / 3.66 / 3.85 | - / -1.3 / -0.2 | - / 22.3 / 17.7 |
+| fs -40 / 27 / 85 | 0.009 / 0.007 / 0.008 | 3.54 / 3.73 / 3.93 | -18.0 / -15.4 / -12.6 | **586.6** / **53.2** / 40.9 |
+
+(bold: over the limit; "no LO": the divider stops at 1.71 V cold, as on
+revision A.) No two switches conduct at once at any corner. The gap fails at
+fs -40, where the conduction level (0.9 V plus the kit's threshold there,
+0.827 V) is 1.727 V, above the 1.71 V supply, and just fails at fs 27 and ss
+27 at 1.71 V; i_lo_ctrl fails at ff 85 at 1.89 V (revision A 3.95 mA). All
+of these are on spec/unmet.tcl (issue 37, the LO path at every corner). Not
+run on revision B: lo-long's Monte Carlo (200 samples at tt 27, ss 85, ff
+-40, sf 27, fs 27); sf 27's nominal overlap, -1.3 ps, leaves little for
+mismatch there.
