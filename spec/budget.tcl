@@ -47,6 +47,12 @@
 #   tag): lo_path 262565 iterations, 82533 time points (issue 13: 228832,
 #   73093). The lo_path limit from it plus 10 %; the total limit is not
 #   raised: the 8.02 M of issue 33's make test plus these 34 k stay under it.
+#   The same longer runs at VIEW=pex (lo-pex-sweep, lo-pex-mc) were missed
+#   there: make test's pieces outside the receiver in a clean clone of
+#   1098bb1 (2 jobs, 2026-12-19) gave pex 236105 iterations, 73062 time
+#   points (lo-pex-sweep 201867 / 66291 of them), over the points limit.
+#   The pex limit from it plus 10 %; the total limit is not raised (those
+#   pieces, 3.21 M, plus the receiver's 4.90 M of issue 31 stay under it).
 #
 # limits: stage {iterations time_points}
 variable limits {
@@ -55,7 +61,7 @@ variable limits {
     layout   {10000    10000}
     lo_path  {289000   91000}
     nis_gm   {1893000  185000}
-    pex      {240000   69000}
+    pex      {260000   80000}
     receiver {5393000  1244000}
     tia      {880000   290000}
     other    {10000    10000}
