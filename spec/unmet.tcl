@@ -121,7 +121,7 @@ foreach {c t} {ss -40 sf -40} {
 }
 # lo_and4 revision B at make's corners (issue 35's cell; lo-long's nominal
 # sweeps at 1.71 / 1.8 / 1.89 V, the worst supply kept, 2026-12-19, a clone of
-# 1098bb1; the 200-sample Monte Carlo at five corners not run on revision B)
+# 1098bb1; its 200-sample Monte Carlo at five corners passes every sample)
 figure lo_gap corner fs temp -40 view sch value 586.6 issue 37 \
     reason {the switches' conduction level, 0.9 V plus the kit's threshold at fs -40 (0.827 V), is 1.727 V, above the 1.71 V supply: at that supply no LO phase turns a switch fully on, and the gap is most of each period (docs/notes/2026-12-19-lo-handover-level.md)}
 figure lo_gap corner fs temp 27 view sch value 53.17 issue 37 \

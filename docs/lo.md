@@ -160,8 +160,9 @@ Other figures of these cells, each with its run:
 
 lo-long's sweeps on revision B (2026-12-19, a clone of 1098bb1; every corner
 in [the handover note](notes/2026-12-19-lo-handover-level.md), "make's
-corners"): no overlap at any corner; lo-long's 200-sample Monte Carlo was not
-run on revision B.
+corners"): no overlap at any corner; its 200-sample Monte Carlo at tt 27, ss
+85, ff -40, sf 27 and fs 27 passes every sample (worst gap 44.2 ps at ss 85,
+worst overlap -3.1 ps at ff -40).
 
 quad_phase at pex ff -40, on the unmet list until now (1.0018 deg, lo_and4
 revision A), passes with revision B: 0.676 deg, worst of 5 samples.

@@ -144,7 +144,21 @@ revision A.) No two switches conduct at once at any corner. The gap fails at
 fs -40, where the conduction level (0.9 V plus the kit's threshold there,
 0.827 V) is 1.727 V, above the 1.71 V supply, and just fails at fs 27 and ss
 27 at 1.71 V; i_lo_ctrl fails at ff 85 at 1.89 V (revision A 3.95 mA). All
-of these are on spec/unmet.tcl (issue 37, the LO path at every corner). Not
-run on revision B: lo-long's Monte Carlo (200 samples at tt 27, ss 85, ff
--40, sf 27, fs 27); sf 27's nominal overlap, -1.3 ps, leaves little for
-mismatch there.
+of these are on spec/unmet.tcl (issue 37, the LO path at every corner).
+
+lo-long's Monte Carlo (200 samples, seeds 1-200, LO 0.9 GHz; `make
+lo-l-mc-<c>_<t>_<v>` in the same clone, 2026-12-20, 1176-1452 s each) and its
+library check (`make lo-l-libcheck`: trimmed against the kit's full library,
+I/Q 0.0039 / 0.0039 deg, I(vddlo) 3.4373 / 3.4373 mA):
+
+| corner | quad_phase worst (deg) | overlap worst (ps) | gap worst (ps) |
+|---|---|---|---|
+| tt 27, 1.8 V | 0.417 (seed 88) | -14.5 (seed 156) | 21.1 (seed 22) |
+| ss 85, 1.71 V | 0.570 | -35.1 | 44.2 |
+| ff -40, 1.89 V | 0.309 | -3.1 | 7.9 |
+| sf 27, 1.8 V | 0.438 | -5.6 | 12.5 |
+| fs 27, 1.8 V | 0.406 | -24.3 | 31.1 |
+
+Every sample passes; the checker on lo-long's plan (`spec_check.tcl
+bench/lo/plan_long.tcl` over the sweeps' and the Monte Carlo's records): 48
+passed, 0 failed, the failures above all on the unmet list.
