@@ -113,9 +113,9 @@ test's); beside them the 10 us cold references (`make rx-ref.<c>.<t>`,
 
 | corner (supply), code | supp_blk (>= 20) short / 10 us | gss_drop (<= 6) short / 10 us | gain_lin (>= 25) short (LO) | i_rf (<= 10 mA), worst run |
 |---|---|---|---|---|
-| tt 27 (1.8 V), vc 37 id 11 | 23.64 / pending PASS | 5.53 / pending PASS | 28.31 (0.9 GHz) PASS | 9.21 PASS (revision A's run) |
-| ss 85 (1.71 V), vc 40 id 10 | 24.77 / pending PASS | 7.36 / pending FAIL | from lin0 (0.8 GHz) PASS | 8.54 PASS (revision A's run) |
-| ff -40 (1.89 V), vc 34 id 13 | 16.52 / pending FAIL | 4.18 / pending PASS | from lin0 (0.8 GHz) PASS | 10.18 FAIL |
+| tt 27 (1.8 V), vc 37 id 11 | 23.64 / not made PASS | 5.53 / not made PASS | 28.31 (0.9 GHz) PASS | 9.21 PASS (revision A's run) |
+| ss 85 (1.71 V), vc 40 id 10 | 24.77 / 24.77 PASS | 7.36 / 7.30 FAIL | 28.08 (10 us, 0.8 GHz) PASS | 8.54 PASS (revision A's run) |
+| ff -40 (1.89 V), vc 34 id 13 | 16.52 / 16.47 FAIL | 4.18 / 4.23 PASS | 29.08 (10 us, 0.8 GHz) PASS | 10.18 FAIL |
 
 Revision A's figures at the same codes (tt, ff; ss 85 then at vc 41) from the
 clean-clone make test of a33473b: supp_blk 27.21 / 19.44 / 17.02 dB,
@@ -125,7 +125,15 @@ at tt 27 moved (23.6 dB at the deepest code, where revision A's was 27.2):
 the null is nis_gm's and its load's, issue 36. make test prints every one of
 these rows with its verdict and the Q output beside (tol 1.5 dB).
 
-The 10 us references of lo_and4 revision B (make rx-ref at the three corners) are being made; until they land, make test's XCHECK route ref10 records them stale and FAILs.
+The references of ss 85 and ff -40 on lo_and4 revision B (`make
+rx-ref.ss.85`, `make rx-ref.ff.-40`, clones of 1098bb1, 2026-12-19/20; 9700-10300
+s of wall a run, 11-16 runs sharing 8 cores) agree with the short form within
+0.06 dB. **tt 27's are not made**: its five 10 us runs (lin0, lin_0, nl_0,
+g900, g400) were started beside them and stopped at 2.5-3.8 us of 10 when it
+was clear they could not end within the session (tt's runs advance at about
+half of ss's rate); bench/rx/ref/ref10_tt_27_sch.tcl is still lo_and4
+revision A's, so make test's XCHECK route ref10 at tt 27 records it stale and
+FAILs until `make rx-ref.tt.27` is run and its file committed.
 
 The small-signal bench, from the clean-clone make test of a33473b (revision A
 of lo_and4; this bench holds lo0 and lo1 on through the LO path, so the
