@@ -50,8 +50,8 @@ figure asup_rej corner ff temp -40 view pex value 11.0 issue 26 \
 # (2026-12-19: every run cold on the TIA of revision B and lo_and4 revision B,
 # issue 35; the codes re-searched with the SIR bench's nonlinear runs,
 # spec/codes.tcl; docs/notes/2026-12-19-lo-handover-level.md)
-figure supp_blk corner ff temp -40 view sch value 16.52 issue 36 \
-    reason {cold short form, lo_and4 revision B, 1.89 V, code vc 34 id 13: the search (vc 32-35) peaks there, 16.52 dB; nis_gm alone at RF gives 24.4 dB at this code (../shared/notes/MEASURED.md): the null is nis_gm's to deepen (issue 36)}
+figure supp_blk corner ff temp -40 view sch value 16.51 issue 36 \
+    reason {cold short form, lo_and4 revision B, 1.89 V, code vc 34 id 13: the search (vc 32-35) peaks there, 16.51 dB (make test; 16.52 in the search); nis_gm alone at RF gives 24.4 dB at this code (../shared/notes/MEASURED.md): the null is nis_gm's to deepen (issue 36)}
 figure gss_drop corner ss temp 85 view sch value 7.36 issue 36 \
     reason {cold short form, lo_and4 revision B, code vc 40 id 10 at 1.71 V (the search, vc 38-45, gives 7.32-8.19 dB): the LO handover's gap is within its limit (lo_gap 44.2 ps at the MC worst); with ideal pulses and no gap the same bench gives 7.21 dB: nis_gm's tails' headroom at 1.71 V (issues 36, 44)}
 figure i_rf corner ff temp -40 view sch value 10.18 issue 36 \

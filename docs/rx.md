@@ -104,18 +104,17 @@ waveforms; analysis/rx_hold.tcl starts chosen nets warm (analysis only).
 
 lo_and4 revision B (issue 35, [the handover note](notes/2026-12-19-lo-handover-level.md))
 moved every receiver figure. Short form, cold, at the codes of spec/codes.tcl,
-I output, dB unless marked. The nonlinear runs are the code search's
-(`make rx-tunerun.<c>.<t>.<id>.<vc>`, 2026-12-19, main at 1098bb1, build/run/rx_tune*;
-ss 85's in the working tree of 511fe0a), the linear runs `make rx-sir` of
-the same cells (working clone of 511fe0a, 2026-12-19: the same decks as make
-test's); beside them the 10 us cold references (`make rx-ref.<c>.<t>`,
-2026-12-19, clones of 1098bb1; XCHECK route ref10, tol 0.5 dB):
+I output, dB unless marked: make test of a clean clone of 9eb69c9 on 2
+cores (`.ci/run`, 2026-12-20; its ten receiver transients 624-1177 s each);
+beside them the 10 us cold references (`make rx-ref.<c>.<t>`, clones of
+1098bb1, 2026-12-19/20; XCHECK route ref10, tol 0.5 dB). The code search's
+runs (below) gave the same short figures within 0.01 dB:
 
-| corner (supply), code | supp_blk (>= 20) short / 10 us | gss_drop (<= 6) short / 10 us | gain_lin (>= 25) short (LO) | i_rf (<= 10 mA), worst run |
+| corner (supply), code | supp_blk (>= 20) short / 10 us | gss_drop (<= 6) short / 10 us | gain_lin (>= 25) short / 10 us (LO) | i_rf (<= 10 mA), worst run |
 |---|---|---|---|---|
-| tt 27 (1.8 V), vc 37 id 11 | 23.64 / not made PASS | 5.53 / not made PASS | 28.31 (0.9 GHz) PASS | 9.21 PASS (revision A's run) |
-| ss 85 (1.71 V), vc 40 id 10 | 24.77 / 24.77 PASS | 7.36 / 7.30 FAIL | 28.08 (10 us, 0.8 GHz) PASS | 8.54 PASS (revision A's run) |
-| ff -40 (1.89 V), vc 34 id 13 | 16.52 / 16.47 FAIL | 4.18 / 4.23 PASS | 29.08 (10 us, 0.8 GHz) PASS | 10.18 FAIL |
+| tt 27 (1.8 V), vc 37 id 11 | 23.65 / not made PASS | 5.53 / not made PASS | 28.31 / not made (0.9 GHz) PASS | 9.17 (lin_0) PASS |
+| ss 85 (1.71 V), vc 40 id 10 | 24.77 / 24.77 PASS | 7.36 / 7.30 FAIL | 28.13 / 28.08 (0.8 GHz) PASS | 8.51 (lin_0) PASS |
+| ff -40 (1.89 V), vc 34 id 13 | 16.51 / 16.47 FAIL | 4.18 / 4.23 PASS | 29.09 / 29.08 (0.8 GHz) PASS | 10.18 (lin_0) FAIL |
 
 Revision A's figures at the same codes (tt, ff; ss 85 then at vc 41) from the
 clean-clone make test of a33473b: supp_blk 27.21 / 19.44 / 17.02 dB,
@@ -304,7 +303,7 @@ holds and the issue that carries each:
 | row | corner, view | value | limit | issue |
 |---|---|---|---|---|
 | gss_drop | ss 85, sch | 7.36 dB | <= 6 | 36 |
-| supp_blk | ff -40, sch | 16.52 dB | >= 20 | 36 |
+| supp_blk | ff -40, sch | 16.51 dB | >= 20 | 36 |
 | i_rf | ff -40, sch | 10.18 mA | <= 10 | 36 |
 | asup_rej | tt 27 / ss 85 / ff -40, sch | 2.7 / 1.9 / 4.4 dB | >= 30 | 26 |
 | asup_rej | tt 27 / ss 85 / ff -40, pex | 11.4 / 12.1 / 11.0 dB | >= 30 | 26 |
