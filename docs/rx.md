@@ -262,7 +262,7 @@ alone's DC-transfer code at the same Id (ss 85 runs at a lower Id): the mixer
 and the TIA inputs load nis_gm's outputs at RF and at the blocker's IF.
 
 **Searched again on lo_and4 revision B** (issue 35): the nonlinear 0 dBm run
-of each code, cold short form, gated (`make rx-tunerun.<c>.<t>.<id>.<vc>`,
+of each code, cold short form, gated (one `make rx-tunerun.tt.27.11.37` a code: corner, temperature, Id code, Vc code;
 2026-12-19: tt 27 and ff -40 in main at 1098bb1, ss 85 in a working clone of
 511fe0a), against the table code's linear runs (`make rx-sir`, the same
 cells); supp_blk / gss_drop in dB:

@@ -105,7 +105,7 @@ i_rf, worst run, ff -40: 10.18 mA (was 10.44), still over 10 mA (issue 36).
 
 The nonlinear 0 dBm run of each code, cold short form, gated, against the
 table code's linear runs of the section above (`make
-rx-tunerun.<c>.<t>.<id>.<vc>`: ss 85 in the clone /work/xr, tt 27 and ff -40
+rx-tunerun.tt.27.11.37` and the like, one a code: ss 85 in the clone /work/xr, tt 27 and ff -40
 in main at 1098bb1, 2026-12-19; the runs 1300-2400 s each on a loaded
 8-core machine, 620 k iterations at tt, 720 k at ff). The full table with
 revision A's search beside it is in [docs/rx.md](../rx.md) ("Codes"):
@@ -126,7 +126,7 @@ lies on the same slopes.
 
 lo-long's 45 nominal sweeps (15 corners x 1.71 / 1.8 / 1.89 V; LO 0.4, 0.65,
 0.9 GHz, the slow edge and the start-ups), in a clone of 1098bb1 on
-2026-12-19 (`make lo-l-sweep-<c>_<t>_<v>` for all 45, then `lo_bench.tcl
+2026-12-19 (`make lo-l-sweep-tt_27_1.8` and its 44 siblings, then `lo_bench.tcl
 report LEN=long`; 20-28 s of ngspice a run), the worst over supplies and
 runs of each corner; the checker (`spec_check.tcl bench/lo/plan_long.tcl`)
 judged the same records:
@@ -147,7 +147,7 @@ fs -40, where the conduction level (0.9 V plus the kit's threshold there,
 of these are on spec/unmet.tcl (issue 37, the LO path at every corner).
 
 lo-long's Monte Carlo (200 samples, seeds 1-200, LO 0.9 GHz; `make
-lo-l-mc-<c>_<t>_<v>` in the same clone, 2026-12-20, 1176-1452 s each) and its
+lo-l-mc-tt_27_1.8` and the four others in the same clone, 2026-12-20, 1176-1452 s each) and its
 library check (`make lo-l-libcheck`: trimmed against the kit's full library,
 I/Q 0.0039 / 0.0039 deg, I(vddlo) 3.4373 / 3.4373 mA):
 
