@@ -235,7 +235,9 @@ rx-asup-budget.%: rx-write.%.nl
 # (bench/rx/rx_warm.tcl): the short form's XCHECK (route ref10) against a
 # reference made for other cells or another code records 'stale' and FAILs,
 # naming this target. Commit what it writes. About 35-60 min of one core a
-# run (2026-12-18, 8 runs on 8 cores). No warm start is written or read:
+# run (2026-12-18, 8 runs on 8 cores); on lo_and4 revision B 2.7-2.9 h of wall a
+# run at ss 85 and ff -40 with 11-16 runs on 8 CPUs, tt 27 about half that
+# rate (2026-12-19): start them first. No warm start is written or read:
 # since issue 31 every run starts cold.
 RX_REF_CASES = lin0 lin_0 nl_0 $(if $(filter tt.27,$(1)),g900 g400)
 rx-ref.%:
