@@ -51,8 +51,10 @@
 #   there: make test's pieces outside the receiver in a clean clone of
 #   1098bb1 (2 jobs, 2026-12-19) gave pex 236105 iterations, 73062 time
 #   points (lo-pex-sweep 201867 / 66291 of them), over the points limit.
-#   The pex limit from it plus 10 %; the total limit is not raised (those
-#   pieces, 3.21 M, plus the receiver's 4.90 M of issue 31 stay under it).
+#   The pex limit from it plus 10 %; the total limit is not raised. The
+#   clean-clone make test of 9eb69c9 on 2 cores (.ci/run, 2026-12-20, 6988 s)
+#   then gave pex 236108 / 73062, receiver 4686630 / 1076092, total 7880913
+#   iterations (1.665 ms per iteration on that machine): every stage within.
 #
 # limits: stage {iterations time_points}
 variable limits {

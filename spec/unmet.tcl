@@ -125,11 +125,11 @@ foreach {c t} {ss -40 sf -40} {
 figure lo_gap corner fs temp -40 view sch value 586.6 issue 37 \
     reason {the switches' conduction level, 0.9 V plus the kit's threshold at fs -40 (0.827 V), is 1.727 V, above the 1.71 V supply: at that supply no LO phase turns a switch fully on, and the gap is most of each period (docs/notes/2026-12-19-lo-handover-level.md)}
 figure lo_gap corner fs temp 27 view sch value 53.17 issue 37 \
-    reason {slow pfet drivers with a high conduction level at 1.71 V: the rising edge reaches the level late (3.2 ps over 50)}
+    reason {at 1.71 V: the conduction level is 1.668 V (the kit's threshold at fs 27, 0.768 V, the highest at 27 C) and the slow pfet drivers reach it late (3.2 ps over 50)}
 figure lo_gap corner ss temp 27 view sch value 50.23 issue 37 \
-    reason {slow drivers at 1.71 V: 0.23 ps over 50; ss 85, the CI corner, gives 39.9 ps nominal}
+    reason {at 1.71 V: slow drivers and a conduction level of 1.649 V (threshold 0.749 V at ss 27); 0.23 ps over 50 (ss 85, the CI corner, gives 39.9 ps nominal)}
 figure i_lo_ctrl corner ff temp 85 view sch value 4.114 issue 37 \
-    reason {at 1.89 V: revision B's larger driver pfet (W 40, was 24) and NOR nfets; revision A drew 3.95 mA there}
+    reason {at 1.89 V: revision B's larger driver pfet (W 40, was 24) and first-inverter nfet (W 6, was 3); revision A drew 3.95 mA there}
 # no receiver code (spec/codes.tcl rx_table holds the CI corners): no SIR figure
 foreach {c t} {tt -40 tt 85 ss -40 ss 27 ff 27 ff 85 sf -40 sf 27 sf 85 fs -40 fs 27 fs 85} {
     foreach id {supp_blk gss_drop} {

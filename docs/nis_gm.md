@@ -105,9 +105,9 @@ ss 85 / ff -40.
 The receiver's end-to-end rows at the CI corners come from the receiver's
 SIR bench, not from nis_gm alone: supp_blk 27.21 / 19.44 / 17.02 dB and
 gss_drop 6.482 / 9.477 / 4.718 dB at tt 27 / ss 85 / ff -40 in the same run
-(lo_and4 revision A); on lo_and4 revision B (issue 35, 2026-12-19) 23.64 /
-24.77 / 16.52 and 5.53 / 7.36 / 4.18 dB, ss 85 at its new code (docs/rx.md,
-"Figures", with the runs). The tt_mm lines above are the DC transfer of nis_gm alone.
+(lo_and4 revision A); on lo_and4 revision B (issue 35; the clean-clone make
+test of 9eb69c9, 2026-12-20) 23.65 / 24.77 / 16.51 and 5.53 / 7.36 / 4.18 dB,
+ss 85 at its new code (docs/rx.md, "Figures"). The tt_mm lines above are the DC transfer of nis_gm alone.
 Issue 36 holds that they cannot stand for the receiver's rows, and wants
 Monte Carlo lines from the end-to-end bench instead.
 
@@ -156,7 +156,7 @@ Each row below is on `spec/unmet.tcl` with its issue.
 | nf_gm | pex, the other 12 corners (make) | 8.18-12.06 dB | as above | 16 |
 | fault halfpair | make test | NOT caught | the pair transistors at half width keep their offset (next section) | 36 |
 | i_rf | sch ff -40 (1.89 V) | 10.18 mA (lo_and4 revision B; docs/rx.md) | linear mode with the 0 dBm blocker in the receiver: Id 3.5 mA of the ff -40 code plus the TIAs' class-AB sources | 36 |
-| supp_blk | sch ff -40 (receiver) | 16.52 dB (lo_and4 revision B; docs/rx.md) | the receiver loses 5-12 dB of nis_gm's null; ff -40 is also the shallowest alone | 36 |
+| supp_blk | sch ff -40 (receiver) | 16.51 dB (lo_and4 revision B; docs/rx.md) | the receiver loses 5-12 dB of nis_gm's null; ff -40 is also the shallowest alone | 36 |
 | gss_drop | sch ss 85 (receiver) | 7.36 dB (lo_and4 revision B; docs/rx.md) | with ideal LO pulses and no handover gap 7.21 dB: the tails' headroom at 1.71 V | 36 |
 | supp_blk, gss_drop | sch, the 12 corners beyond the CI three (make) | missing | no receiver code there: the SIR bench cannot run | 36 |
 | supp_blk, gss_drop | pex, CI corners | missing | the SIR transients at pex take 7-8 h each (docs/pex.md) | 21 |

@@ -140,7 +140,8 @@ judged the same records:
 | fs -40 / 27 / 85 | 0.009 / 0.007 / 0.008 | 3.54 / 3.73 / 3.93 | -18.0 / -15.4 / -12.6 | **586.6** / **53.2** / 40.9 |
 
 (bold: over the limit; "no LO": the divider stops at 1.71 V cold, as on
-revision A.) No two switches conduct at once at any corner. The gap fails at
+revision A.) No two switches conduct at once at any corner where the divider
+divides. The gap fails at
 fs -40, where the conduction level (0.9 V plus the kit's threshold there,
 0.827 V) is 1.727 V, above the 1.71 V supply, and just fails at fs 27 and ss
 27 at 1.71 V; i_lo_ctrl fails at ff 85 at 1.89 V (revision A 3.95 mA). All
