@@ -106,13 +106,14 @@ lo_and4 revision B (issue 35, [the handover note](notes/2026-12-19-lo-handover-l
 moved every receiver figure. Short form, cold, at the codes of spec/codes.tcl,
 I output, dB unless marked: make test of a clean clone of 9eb69c9 on 2
 cores (`.ci/run`, 2026-12-20; its ten receiver transients 624-1177 s each);
-beside them the 10 us cold references (`make rx-ref.<c>.<t>`, clones of
-1098bb1, 2026-12-19/20; XCHECK route ref10, tol 0.5 dB). The code search's
+beside them the 10 us cold references (`make rx-ref.<c>.<t>`: ss 85 and ff
+-40 in clones of 1098bb1, 2026-12-19/20; tt 27 in a clone of 52974d6,
+2026-12-20; XCHECK route ref10, tol 0.5 dB). The code search's
 runs (below) gave the same short figures within 0.01 dB:
 
 | corner (supply), code | supp_blk (>= 20) short / 10 us | gss_drop (<= 6) short / 10 us | gain_lin (>= 25) short / 10 us (LO) | i_rf (<= 10 mA), worst run |
 |---|---|---|---|---|
-| tt 27 (1.8 V), vc 37 id 11 | 23.65 / not made PASS | 5.53 / not made PASS | 28.31 / not made (0.9 GHz) PASS | 9.17 (lin_0) PASS |
+| tt 27 (1.8 V), vc 37 id 11 | 23.65 / 23.64 PASS | 5.53 / 5.38 PASS | 28.31 / 28.27 (0.9 GHz) PASS | 9.17 (lin_0) PASS |
 | ss 85 (1.71 V), vc 40 id 10 | 24.77 / 24.77 PASS | 7.36 / 7.30 FAIL | 28.13 / 28.08 (0.8 GHz) PASS | 8.51 (lin_0) PASS |
 | ff -40 (1.89 V), vc 34 id 13 | 16.51 / 16.47 FAIL | 4.18 / 4.23 PASS | 29.09 / 29.08 (0.8 GHz) PASS | 10.18 (lin_0) FAIL |
 
@@ -127,12 +128,12 @@ these rows with its verdict and the Q output beside (tol 1.5 dB).
 The references of ss 85 and ff -40 on lo_and4 revision B (`make
 rx-ref.ss.85`, `make rx-ref.ff.-40`, clones of 1098bb1, 2026-12-19/20; 9700-10300
 s of wall a run, 11-16 runs sharing 8 cores) agree with the short form within
-0.06 dB. **tt 27's are not made**: its five 10 us runs (lin0, lin_0, nl_0,
-g900, g400) were started beside them and stopped at 2.5-3.8 us of 10 when it
-was clear they could not end within the session (tt's runs advance at about
-half of ss's rate); bench/rx/ref/ref10_tt_27_sch.tcl is still lo_and4
-revision A's, so make test's XCHECK route ref10 at tt 27 records it stale and
-FAILs until `make rx-ref.tt.27` is run and its file committed.
+0.06 dB. tt 27's five runs (lin0, lin_0, nl_0, g900, g400; `make -j5
+rx-ref.tt.27` in a clone of 52974d6, 2026-12-20, 4237-6712 s of wall a run
+with 8 runs sharing 8 cores) give supp_blk 23.64, gss_drop 5.38 and gain_lin
+28.44 / 28.27 / 28.95 dB at LO 0.8 / 0.9 / 0.4 GHz
+(bench/rx/ref/ref10_tt_27_sch.tcl): within 0.15 dB of the short form (the
+nonlinear wanted's, 5.53 against 5.38, the largest).
 
 The small-signal bench, from the clean-clone make test of a33473b (revision A
 of lo_and4; this bench holds lo0 and lo1 on through the LO path, so the
