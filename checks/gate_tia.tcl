@@ -26,9 +26,14 @@
 #             noise.tsv without a point in the band, op.txt without the
 #             current, a transient cut before its window: tia::figures stops
 #             naming the cause, never a figure
+#   swing_sign  the wanted's transimpedance under the blocker 0.005 dB past
+#             the tia_swing limit lower (a drop) or higher (a rise): FAIL;
+#             0.05 dB inside either way: PASS (issue 45: the record is the
+#             change's magnitude)
 # Planted (must get a case wrong): a copy of tia_bench.tcl whose cm_worst
 # keeps the shorter time (tests/cases/patches/gate_tia/cm_minmax.patch):
-# FAULT gate_tia_cm_minmax.
+# FAULT gate_tia_cm_minmax; a copy that records the signed drop again
+# (tests/cases/patches/gate_tia/swing_signed.patch): FAULT gate_tia_swing_signed.
 # Prints "GATE tia_<case> ... PASS|FAIL"; exit 1 if one fails.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build gate tia]
@@ -173,6 +178,42 @@ foreach w $want {
 }
 gate cm_past [expr {![llength $wrong]}] "one load's step just past [set lim] ns (at the bench's load; with none), the other inside: FAIL; both inside: PASS[expr {[llength $wrong] ? ": [join $wrong {; }]" : ""}]"
 
+# --- the blocker's change of the wanted either way (issue 45): a rise as
+# far past the limit as a drop FAILs tia_swing; both inside PASS (a copy of
+# the TIA whose output clipped read the wanted 9.9 dB higher under the
+# blocker, and a signed drop passed it) ---
+# swing_cases {dir}: the four synthetic points through tia::figures and the
+# checker, in folder dir; returns the cases judged wrong
+proc swing_cases {dir} {
+    global root
+    lassign [tbl::spec::bound tia_swing] op lim
+    set gpast [expr {pow(10.0, -($lim + 0.005) / 20.0)}]
+    set gin [expr {pow(10.0, -($lim - 0.05) / 20.0)}]
+    file delete -force $dir
+    file mkdir [file join $dir meas]
+    set pf [open [file join $dir plan.tcl] w]; set mf [open [file join $dir meas case.meas] w]
+    set want {}
+    foreach {case g exp} [list drop_past $gpast FAIL rise_past [expr {1.0 / $gpast}] FAIL drop_in $gin PASS rise_in [expr {1.0 / $gin}] PASS] {
+        synth [file join $dir sw_$case] {50e-9 40e-9} $g
+        set v [lindex [dict get [figs [file join $dir sw_$case]] tia_swing] 0]
+        puts $pf "need tia_swing $case 27 sch"
+        puts $mf "tia_swing corner=$case temp=27 view=sch value=$v source=gate"
+        lappend want [list $case $exp $v]
+    }
+    close $pf; close $mf
+    catch {exec tclsh [file join $root checks spec_check.tcl] -unmet [file join $root tests cases gate spec unmet_empty.tcl] [file join $dir plan.tcl] [file join $dir meas] 2>@1} out
+    set wrong {}
+    foreach w $want {
+        lassign $w case exp v
+        if {![regexp -line "^SPEC tia_swing corner=$case temp=27 view=sch value=\\S+ \\S+ limit=\\S+ brief=\\S+ (PASS|FAIL)" $out -> vd]} { set vd none }
+        if {$vd ne $exp} { lappend wrong "$case ($v dB): $vd (want $exp)" }
+    }
+    return $wrong
+}
+lassign [tbl::spec::bound tia_swing] op lim
+set wrong [swing_cases [file join $work swing_sign]]
+gate swing_sign [expr {![llength $wrong]}] "the wanted's transimpedance under the blocker 0.005 dB past [set lim] dB lower or higher: FAIL; 0.05 dB inside either way: PASS[expr {[llength $wrong] ? ": [join $wrong {; }]" : ""}]"
+
 # --- every row over corners and seeds, one item past each side ---
 set adir [file join $work agg]
 file mkdir [file join $adir meas]
@@ -267,5 +308,17 @@ if {[catch {plant::patch [file join $root tests cases patches gate_tia cm_minmax
     set line [expr {[llength $mw] ? "FAULT gate_tia_cm_minmax caught by gate_tia_cm_worst ([llength $mw] of 4 cases wrong)" : "FAULT gate_tia_cm_minmax NOT caught"}]
 }
 set fh [open [file join $root build fault gate_tia_cm_minmax.fault] w]; puts $fh $line; close $fh
+puts $line
+# --- planted (tests/cases/patches/gate_tia/swing_signed.patch): the record
+# the signed drop again; the copy's tia::figures taken for the swing cases ---
+set mut [file join $work tia_bench_swing_signed.tcl]
+if {[catch {plant::patch [file join $root tests cases patches gate_tia swing_signed.patch] [file join $root bench tia tia_bench.tcl] $mut 1} m]} {
+    set line "FAULT gate_tia_swing_signed NOT caught (the planted copy could not be made: $m)"
+} elseif {[catch {plant::loaded $mut tia::figures { swing_cases [file join $work swing_signed] }} mw]} {
+    set line "FAULT gate_tia_swing_signed NOT caught (the planted copy could not be loaded: $mw)"
+} else {
+    set line [expr {[llength $mw] ? "FAULT gate_tia_swing_signed caught by gate_tia_swing_sign ([llength $mw] of 4 cases wrong)" : "FAULT gate_tia_swing_signed NOT caught"}]
+}
+set fh [open [file join $root build fault gate_tia_swing_signed.fault] w]; puts $fh $line; close $fh
 puts $line
 exit [expr {$nbad ? 1 : 0}]

@@ -90,8 +90,10 @@ LONG_TARGETS += tia-long
 # synthetic run folder against its known value, the worst of the two loads'
 # settling times in both orders and one load just past the limit, every TIA
 # row over corners and seeds with one item just past each side, garbled run
-# folders that must stop the measurement; planted cm_worst keeping the shorter
-# time (FAULT gate_tia_cm_minmax). GATE lines, no ngspice, under 10 s
+# folders that must stop the measurement, the blocker's change of the wanted
+# just past the limit as a drop and as a rise; planted cm_worst keeping the
+# shorter time (FAULT gate_tia_cm_minmax) and the signed drop recorded again
+# (FAULT gate_tia_swing_signed). GATE lines, no ngspice, under 10 s
 .PHONY: gate-tia
 gate-tia:
 	@mkdir -p $(B)/fault

@@ -51,7 +51,7 @@ spec::row tia_zin_blk block tia from {supp_blk} \
 
 spec::row tia_swing block tia from {supp_blk gss_drop} \
     limit {<= 0.5} unit dB \
-    def {Drop of the wanted's transimpedance (5 uA peak at 0.7 MHz) when the 0 dBm blocker's IF current (I_blk = 0.55 mA peak at 10 MHz) is applied at the same time: 20 log10 of the wanted's transimpedance without over with it, each a least-squares fit over one wanted period from 0.9 us after the tones begin (they rise over 0.3 us); with the blocker read from the difference of the runs with the wanted and with it reversed.} \
+    def {Change of the wanted's transimpedance (5 uA peak at 0.7 MHz) when the 0 dBm blocker's IF current (I_blk = 0.55 mA peak at 10 MHz) is applied at the same time, a drop or a rise: the magnitude of 20 log10 of the wanted's transimpedance without over with it, each a least-squares fit over one wanted period from 0.9 us after the tones begin (they rise over 0.3 us); with the blocker read from the difference of the runs with the wanted and with it reversed.} \
     derive {supp_blk is the blocker's gain in linear mode over that in nonlinear mode: a TIA that compresses the linear-mode blocker's current lowers supp_blk by as much, and the wanted under it loses the same (gss_drop's alternative). The same 0.5 dB share of a receiver row as the input impedance's.}
 
 spec::row tia_noise block tia from {nf_gm gain_lin} \

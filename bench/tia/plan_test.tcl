@@ -14,3 +14,4 @@ foreach id $tia_rows {
 foreach f {zt_half zin_swap bw_double swing_sense noise_x2 iq_half cm_double psr_sense} { fault xcheck_tia_$f }
 # the TIA bench's gate (checks/gate_tia.tcl): cm_worst keeping the shorter time
 fault gate_tia_cm_minmax
+fault gate_tia_swing_signed

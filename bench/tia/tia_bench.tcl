@@ -317,7 +317,12 @@ namespace eval tia {
         set zt_b [expr {[dict get [rxfit::fit [half $r [tr $dir blkm] $w0 $w1] $tb] amp $fw] / [dict get $fp amp $fw]}]
         set swing [expr {20 * log10($zt_tr / $zt_b)}]
         set vpk [peak [col $r 1 $w0 $w1]]
-        dict set out tia_swing [list $swing "ib=[expr {$ib * 1e3}]mA out_pk=[format %.3f $vpk]V zt_blk=[format %.1f $zt_b] zt_noblk=[format %.1f $zt_tr]"]
+        # the record is the change's magnitude (issue 45): a TIA whose output
+        # clips can read the wanted higher under the blocker (a rise of 9.9 dB
+        # on a copy of the TIA at 1.1 mA), and a signed drop would pass that;
+        # the signed drop is printed beside it and the second route compares
+        # the signed values (a reversed sense stays visible there)
+        dict set out tia_swing [list [expr {abs($swing)}] "drop=[format %+.4f $swing]dB ib=[expr {$ib * 1e3}]mA out_pk=[format %.3f $vpk]V zt_blk=[format %.1f $zt_b] zt_noblk=[format %.1f $zt_tr]"]
         dict set out tia_zt [list [expr {[dict get $a zt] / 1e3}] "f=[expr {$fw / 1e6}]MHz zt_lowf=[format %.3f [expr {[dict get $a zt0] / 1e3}]]k"]
         dict set out tia_bw [list [expr {[dict get $a bw] / 1e6}] ""]
         dict set out tia_zin_if [list [dict get $a zin_if] "f=[expr {$fw / 1e6}]MHz"]
