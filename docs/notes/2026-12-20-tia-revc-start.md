@@ -14,46 +14,91 @@ One change landed: tia_swing is judged either way (below, commit 6ad9f8b).
 ## What the mixer presents at the TIA's pins
 
 The I TIA's input pins were measured in the receiver's own short-form decks
-(`make rx-run.<c>.<t>.<case>` in a clone of 9382d92, each deck copied with a
-diagnostic rx_core: 0 V sources in series with the I TIA's pins, an ideal
-extra differential load across them in a second run). Each case ran twice,
-first with the TIA alone and then with the extra load. Phasors were fitted
-at the wanted IF (0.7 MHz) and the blocker's (10 MHz). From the two loads
-come the mixer's Thevenin impedance Z_m, its short-circuit current I_sc, and
-the current the landed TIA takes. Differential; peak amplitudes:
+(`make rx-write.tt.27.lin` and the other corners' writes in a clone of
+52974d6, then rx_bench.tcl's cold short-form run with CELLDIR set to a
+diagnostic rx_core: 0 V sources in series with both TIAs' pins, and in a
+second run an extra differential load of 200 ohm + 10 nF across the I pins;
+the settledness gate not enforced). Phasors were fitted at the wanted IF
+(0.7 MHz) and at the blocker's (10 MHz), after averaging over one LO period.
+From the two loads come the mixer's Thevenin impedance Z_m, its
+short-circuit current I_sc, and the current the landed TIA takes.
+Differential; peak amplitudes; "-30 dBm" is a weak blocker standing for none:
 
-| corner, case | Z_m at 10 MHz | I_sc at 10 MHz | into the landed TIA | Z_m at 0.7 MHz |
-|---|---|---|---|---|
-| tt 27 lin, blocker -30 dBm | 597 ohm / +9 deg | 61.7 uA | 44.4 uA | 948 ohm / -7 deg |
-| tt 27 nl, blocker -30 dBm | 549 ohm / +9 deg | 33.2 uA | 23.5 uA | 755 ohm / -1 deg |
-| tt 27 lin, 0 dBm (lin_0) | 1056 ohm / -9 deg | 1.29 mA | 1.09 mA | (not resolved) |
-| ss 85 lin_0 | 1134 ohm / 0 deg | 1.13 mA | 1.02 mA | (not resolved) |
-| ff -40 lin_0 | 777 ohm / -19 deg | 1.80 mA | 1.40 mA | (not resolved) |
-| tt 27 nl_0 | 814 ohm / +31 deg | 27.0 uA | 21.8 uA | (not resolved) |
+| corner, case | f | Z_m | I_sc | into the landed TIA | the TIA in circuit |
+|---|---|---|---|---|---|
+| tt 27 lin, -30 dBm | 0.7 MHz | 948 ohm / -7 deg | 3.72 uA | 3.32 uA | 131 ohm / +26 deg |
+| tt 27 lin, -30 dBm | 10 MHz | 597 ohm / +9 deg | 61.7 uA | 44.4 uA | 271 ohm / -28 deg |
+| tt 27 nl, -30 dBm | 0.7 MHz | 755 ohm / -1 deg | 2.02 uA | 1.75 uA | 128 ohm / +28 deg |
+| tt 27 nl, -30 dBm | 10 MHz | 549 ohm / +9 deg | 33.2 uA | 23.5 uA | 268 ohm / -30 deg |
+| tt 27 lin_0 | 10 MHz | 1056 ohm / -9 deg | 1.29 mA | 1.092 mA | 284 ohm / -62 deg |
+| tt 27 nl_0 | 10 MHz | 814 ohm / +31 deg | 27.0 uA | 21.8 uA | 369 ohm / -38 deg |
+| ss 85 lin, -30 dBm | 0.7 MHz | 4034 ohm / -3 deg | 3.41 uA | 3.30 uA | 165 ohm / +27 deg |
+| ss 85 lin, -30 dBm | 10 MHz | 3059 ohm / -2 deg | 56.2 uA | 52.6 uA | 259 ohm / -38 deg |
+| ss 85 lin_0 | 10 MHz | 1134 ohm / 0 deg | 1.13 mA | 1.018 mA | 260 ohm / -67 deg |
+| ff -40 lin_0 | 10 MHz | 777 ohm / -19 deg | 1.80 mA | 1.396 mA | 266 ohm / -56 deg |
 
-"Not resolved" means the 0.7 MHz phasors under the 0 dBm blocker have fit
-residuals 5-15 times the wanted's current. The small-signal rows are the
-wanted's source.
+The block bench's .ac impedance of the same TIA, for comparison: 122 ohm /
++33 deg (tt 27) and 159 ohm / +31 deg (ss 85) at 0.7 MHz; 230 / 263 / 182 ohm
+at 10 MHz (tt 27 / ss 85 / ff -40).
 
-What follows from the table:
-- The block bench's source, 2 kohm // 2 pF per input (4.0 kohm differential
-  at 0.7 MHz, 3.88 kohm at 10 MHz), is 4-7 times the mixer's impedance. That
-  source came from nis_gm's output impedance with the switches held static
-  (docs/notes/2026-12-18-tia-block.md). In the receiver, the switching
-  mixer, the other channel and the RF node's capacitance bring it down to
-  0.55-1.1 kohm.
-- The blocker current into the landed TIA is 1.0-1.4 mA peak at 10 MHz, not
-  the 0.55 mA of the bench (I_blk in spec/table_tia.tcl's header). That
-  figure was read from the landed TIA's output, and that TIA compresses the
-  blocker. On the block bench at tt 27 with 0.55 mA, its output blocker is
-  0.543 V peak differential, where |Zt(10 MHz)| = 1585 ohm predicts 0.87 V.
-  A TIA that stays linear therefore sees 4-6 dB more blocker at its output.
-  That is the variant-5 result of ../shared/notes/MEASURED.md.
-- The wanted's source is about 0.75-0.95 kohm differential at 0.7 MHz. With
-  it, the op-amp's input voltage noise becomes input current noise about 4
-  times as large as on today's bench. tia_noise on a corrected bench will
-  rise, and revision C's input pair must be sized against it.
-- The ss 85 and ff -40 -30 dBm rows were not run.
+Checks and gaps:
+- **A third load confirms the model at 10 MHz.** At tt 27 lin_0, 100 ohm +
+  10 nF: the two-load model predicted 1199 uA and the TIA took 1205 uA. At
+  the blocker's IF the mixer acts as a linear Norton source even under the
+  0 dBm blocker.
+- **Under the 0 dBm blocker, 0.7 MHz was not resolved.** The wanted's current
+  there is 50 dB under the blocker and the fit residual 16-42 uA rms.
+- **Not run:** nonlinear mode at ss 85 and ff -40, the weak-blocker case at
+  ff -40, loading I and Q together, pex.
+- **Not found:** why the small-signal Z_m is 0.95 kohm at tt 27 and
+  4.0 kohm at ss 85.
+
+What follows from it:
+- **The blocker current is twice the bench's.** The landed TIA takes
+  1.0-1.4 mA peak at 10 MHz, not the 0.55 mA of the bench (I_blk in
+  spec/table_tia.tcl's header). I_blk was read from the landed TIA's output,
+  and that TIA compresses:
+  - In the receiver, its 10 MHz transimpedance (output over the current it
+    takes) is 840 ohm at 0 dBm against 2006 ohm at -30 dBm (tt 27; .ac 1676
+    ohm). It is 719 ohm at ss 85 (.ac 1495) and 835 ohm at ff -40 (.ac 1748).
+  - Its pins carry 0.27-0.37 V peak differential at 10 MHz, so its op-amp
+    loses the virtual ground.
+  - On the block bench at 0.55 mA, its output blocker is 0.543 V peak, where
+    .ac predicts 0.87 V.
+
+  Halving the TIA's input impedance against this Z_m raises the current it
+  takes by 0.8-1.2 dB only. Most of the 4-6 dB that variant 5 showed in the
+  receiver (../shared/notes/MEASURED.md) is the landed TIA's compression,
+  which variant 5 does not have.
+- **The source impedance.** The bench's source, 2 kohm // 2 pF per input
+  (3.88 kohm differential at 10 MHz), is 3-5 times Z_m under the 0 dBm
+  blocker. That source came from nis_gm's output impedance with the switches
+  held static (docs/notes/2026-12-18-tia-block.md).
+  - At 10 MHz, 500 ohm // 4 pF per input comes within -0.5 / -1.2 / +2.1 dB
+    of the lin_0 Z_m at tt 27 / ss 85 / ff -40. Each corner takes its own
+    Norton drive, I_sc: 1.29 / 1.13 / 1.80 mA peak.
+  - At 0.7 MHz no single network fits both tt 27 (0.95 kohm) and ss 85 (4.0
+    kohm).
+- **The noise.** Where the wanted's source is about 1 kohm (tt 27), the
+  op-amp's input voltage noise becomes input current noise about 4 times as
+  large as with 4 kohm. The same block bench at tt 27 with 475 ohm per input
+  and a 1.29 mA drive (a copy's wrapper that sets only tia::src and tia::ib)
+  gives:
+
+  | TIA | noise | cm_settle | swing |
+  |---|---|---|---|
+  | landed | 14.46 pA/rtHz (9.06 on today's bench) | 502 ns | 0.70 dB |
+  | variant 7 | 7.83 pA/rtHz (3.70) | 394 ns | 0.30 dB |
+
+  Variant 7 on the same wrapper elsewhere:
+  - ss 85 (567 ohm, 1.13 mA): 8.25 pA/rtHz, 548 ns, 0.31 dB. The wrapper's
+    one resistor is the 10 MHz lin_0 figure. ss 85's small-signal Z_m at
+    0.7 MHz is 4.0 kohm, so this noise is pessimistic there.
+  - ff -40 (389 ohm, 1.80 mA): 7.23 pA/rtHz, 290 ns, 1.30 dB.
+
+  Revision C's op-amp noise must be sized against that source, not today's.
+- **The common-mode source was not measured.** The bench's RSRC also sets
+  the common-mode impedance the input loop sees (hence cm_settle above).
 
 ## tia_swing judged either way (landed, 6ad9f8b)
 
