@@ -151,31 +151,41 @@ foreach {rows w} {
 }
 gate cm_worst [expr {![llength $wrong]}] "the longer of two loads' settling times kept, and the output's largest magnitude, in both orders[expr {[llength $wrong] ? ": [join $wrong {; }]" : ""}]"
 
+# judged {id dir points}: synthetic points {case value expected} of row id
+# written as a plan and records in dir, held against spec/table_tia.tcl by
+# the checker; returns the cases whose verdict is not the expected one
+proc judged {id dir points} {
+    global root
+    file mkdir [file join $dir meas]
+    set pf [open [file join $dir plan.tcl] w]; set mf [open [file join $dir meas case.meas] w]
+    foreach p $points {
+        lassign $p case v exp
+        puts $pf "need $id $case 27 sch"
+        puts $mf "$id corner=$case temp=27 view=sch value=$v source=gate"
+    }
+    close $pf; close $mf
+    catch {exec tclsh [file join $root checks spec_check.tcl] -unmet [file join $root tests cases gate spec unmet_empty.tcl] [file join $dir plan.tcl] [file join $dir meas] 2>@1} out
+    set wrong {}
+    foreach p $points {
+        lassign $p case v exp
+        if {![regexp -line "^SPEC $id corner=$case temp=27 view=sch value=\\S+ \\S+ limit=\\S+ brief=\\S+ (PASS|FAIL)" $out -> vd]} { set vd none }
+        if {$vd ne $exp} { lappend wrong "$case ($v): $vd (want $exp)" }
+    }
+    return $wrong
+}
+
 # --- one load just past the limit, the other inside (through the checker) ---
 lassign [tbl::spec::bound tia_cm_settle] op lim
 # the settling time is the last 2 ns sample past 1 %: tau = ts / ln(100), ts
 # one sample past the limit or one inside
 set tpast [expr {($lim + 3.0) * 1e-9 / log(100.0)}]
 set tin [expr {($lim - 3.0) * 1e-9 / log(100.0)}]
-set cdir [file join $work cm_past]
-file mkdir [file join $cdir meas]
-set pf [open [file join $cdir plan.tcl] w]; set mf [open [file join $cdir meas case.meas] w]
-set want {}
+set pts {}
 foreach {case taus exp} [list hi_past [list $tpast $tin] FAIL lo_past [list $tin $tpast] FAIL both_in [list $tin $tin] PASS] {
     synth [file join $work cm_$case] $taus
-    set v [lindex [dict get [figs [file join $work cm_$case]] tia_cm_settle] 0]
-    puts $pf "need tia_cm_settle $case 27 sch"
-    puts $mf "tia_cm_settle corner=$case temp=27 view=sch value=$v source=gate"
-    lappend want [list $case $exp $v]
+    lappend pts [list $case [lindex [dict get [figs [file join $work cm_$case]] tia_cm_settle] 0] $exp]
 }
-close $pf; close $mf
-catch {exec tclsh [file join $root checks spec_check.tcl] -unmet [file join $root tests cases gate spec unmet_empty.tcl] [file join $cdir plan.tcl] [file join $cdir meas] 2>@1} out
-set wrong {}
-foreach w $want {
-    lassign $w case exp v
-    if {![regexp -line "^SPEC tia_cm_settle corner=$case temp=27 view=sch value=\\S+ \\S+ limit=\\S+ brief=\\S+ (PASS|FAIL)" $out -> vd]} { set vd none }
-    if {$vd ne $exp} { lappend wrong "$case ($v ns): $vd (want $exp)" }
-}
+set wrong [judged tia_cm_settle [file join $work cm_past] $pts]
 gate cm_past [expr {![llength $wrong]}] "one load's step just past [set lim] ns (at the bench's load; with none), the other inside: FAIL; both inside: PASS[expr {[llength $wrong] ? ": [join $wrong {; }]" : ""}]"
 
 # --- the blocker's change of the wanted either way (issue 45): a rise as
@@ -185,30 +195,16 @@ gate cm_past [expr {![llength $wrong]}] "one load's step just past [set lim] ns 
 # swing_cases {dir}: the four synthetic points through tia::figures and the
 # checker, in folder dir; returns the cases judged wrong
 proc swing_cases {dir} {
-    global root
     lassign [tbl::spec::bound tia_swing] op lim
     set gpast [expr {pow(10.0, -($lim + 0.005) / 20.0)}]
     set gin [expr {pow(10.0, -($lim - 0.05) / 20.0)}]
     file delete -force $dir
-    file mkdir [file join $dir meas]
-    set pf [open [file join $dir plan.tcl] w]; set mf [open [file join $dir meas case.meas] w]
-    set want {}
+    set pts {}
     foreach {case g exp} [list drop_past $gpast FAIL rise_past [expr {1.0 / $gpast}] FAIL drop_in $gin PASS rise_in [expr {1.0 / $gin}] PASS] {
         synth [file join $dir sw_$case] {50e-9 40e-9} $g
-        set v [lindex [dict get [figs [file join $dir sw_$case]] tia_swing] 0]
-        puts $pf "need tia_swing $case 27 sch"
-        puts $mf "tia_swing corner=$case temp=27 view=sch value=$v source=gate"
-        lappend want [list $case $exp $v]
+        lappend pts [list $case [lindex [dict get [figs [file join $dir sw_$case]] tia_swing] 0] $exp]
     }
-    close $pf; close $mf
-    catch {exec tclsh [file join $root checks spec_check.tcl] -unmet [file join $root tests cases gate spec unmet_empty.tcl] [file join $dir plan.tcl] [file join $dir meas] 2>@1} out
-    set wrong {}
-    foreach w $want {
-        lassign $w case exp v
-        if {![regexp -line "^SPEC tia_swing corner=$case temp=27 view=sch value=\\S+ \\S+ limit=\\S+ brief=\\S+ (PASS|FAIL)" $out -> vd]} { set vd none }
-        if {$vd ne $exp} { lappend wrong "$case ($v dB): $vd (want $exp)" }
-    }
-    return $wrong
+    return [judged tia_swing $dir $pts]
 }
 lassign [tbl::spec::bound tia_swing] op lim
 set wrong [swing_cases [file join $work swing_sign]]
