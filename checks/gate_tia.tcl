@@ -30,6 +30,15 @@
 #             the tia_swing limit lower (a drop) or higher (a rise): FAIL;
 #             0.05 dB inside either way: PASS (issue 45: the record is the
 #             change's magnitude)
+#   src_x     the XCHECK of the bench's source against the receiver (issue
+#             45; analysis/tia_source.tcl xcheck, bench/tia/plan_source.tcl's
+#             tolerances, through the checker): measurement files equal to
+#             the bench's tia::rx_source at the three CI corners: every record
+#             PASSes; one figure (each of |Z| at 0.7 and 10 MHz, a phase, the
+#             drive) 1.001 x its tolerance past: that XCHECK FAILs, 0.999 x
+#             inside PASSes; a missing file, a garbled one (unbalanced text,
+#             a nan, no 10 MHz figure of the 0 dBm blocker, another corner's)
+#             writes no record and the planned XCHECK FAILs
 # Planted (must get a case wrong): a copy of tia_bench.tcl whose cm_worst
 # keeps the shorter time (tests/cases/patches/gate_tia/cm_minmax.patch):
 # FAULT gate_tia_cm_minmax; a copy that records the signed drop again
@@ -92,7 +101,9 @@ proc synth {dir {taus {50e-9 40e-9}} {drop 0.95}} {
     set zb [expr {$z0 / sqrt(1.0 + pow($tia::fb / $fp, 2))}]
     # the blocker's runs: the wanted, then reversed; the blocker's own
     # output and a slow drift its onset leaves (the same in both runs)
-    foreach {run ab g sg} [list tones $tia::aw 1.0 1 blk $tia::ib $drop 1 blkm $tia::ib $drop -1] {
+    # the blocker's drive of the point figs reads (tt 27's source, tia::deck)
+    set ib [dict get [tia::deck {CORNER tt TEMP 27 VIEW sch LIB tt SEED 1 VDD 1.8} 0] IB]
+    foreach {run ab g sg} [list tones $tia::aw 1.0 1 blk $ib $drop 1 blkm $ib $drop -1] {
         set rows {}
         for {set i 0} {$i <= 1220} {incr i} {
             set t [expr {$i * 2e-9}]
@@ -292,6 +303,104 @@ foreach {name args cause} {
     if {[string first $cause $m] < 0 || [string first $id $m] < 0} { lappend wrong "$name: '$m' (want '$cause', naming $id)" }
 }
 gate table_form [expr {![llength $wrong]}] "8 malformed rows of a block (a brief figure, no derivation, no source row, a source that is not a receiver row, a limit that is no bound, a receiver row with a derivation, a row given again differently) each stop the table naming the row[expr {[llength $wrong] ? ": [join $wrong {; }]" : ""}]"
+
+# --- the bench's source against the receiver (issue 45): the xcheck verb of
+# analysis/tia_source.tcl on synthetic measurement files, its records judged
+# by the checker with bench/tia/plan_source.tcl's tolerances ---
+# srcfile {file corner temp scale}: a measurement file whose figures are the
+# bench's tia::rx_source at the corner, each multiplied (|Z|, the drive) or
+# shifted (a phase, deg) by scale's entry {case fk key factor_or_shift}
+proc srcfile {file c t {mods {}}} {
+    set m ""
+    foreach {k v} $tia::rx_source { if {[lindex $k 0] eq $c && [lindex $k 1] == $t} { set m $v } }
+    lassign [dict get $m small] f1 z1 p1
+    lassign [dict get $m blk] f2 z2 p2
+    set isc [dict get $m isc]
+    set res [dict create lin_m30 [dict create fw [dict create f $f1 zm $z1 zm_deg $p1 isc 1e-6] fb [dict create f $f2 zm 600 zm_deg 9 isc 6e-5]] \
+                         lin_0 [dict create fb [dict create f $f2 zm $z2 zm_deg $p2 isc $isc]]]
+    foreach md $mods {
+        lassign $md case fk key x
+        set v [dict get $res $case $fk $key]
+        dict set res $case $fk $key [expr {$x eq "nan" ? "nan" : ($key eq "zm_deg" ? $v + $x : $v * $x)}]
+    }
+    set fh [open $file w]
+    puts $fh "# synthetic (checks/gate_tia.tcl)"
+    puts $fh [list set src [dict create corner $c temp $t view sch res $res]]
+    close $fh
+}
+# srcx {dir files}: the xcheck verb on each corner's file (files: {c t file});
+# the checker on the records with a plan that sources plan_source.tcl;
+# returns {verdicts out}: verdicts a dict {id c route} -> PASS/FAIL (a missing
+# record: the checker's FAIL), out the xcheck verbs' messages
+proc srcx {dir files} {
+    global root
+    file delete -force $dir; file mkdir [file join $dir meas]
+    set msgs {}
+    foreach f $files {
+        lassign $f c t sf
+        if {[catch {exec tclsh [file join $root analysis tia_source.tcl] xcheck CORNER=$c TEMP=$t SRC=$sf XMEAS=[file join $dir meas tia_source_$c.$t.xcheck] 2>@1} m]} { lappend msgs $m }
+    }
+    set pf [open [file join $dir plan.tcl] w]
+    puts $pf [list set ::plan_root $root]
+    puts $pf {source [file join $::plan_root bench tia plan_source.tcl]}
+    close $pf
+    catch {exec tclsh [file join $root checks spec_check.tcl] -unmet [file join $root tests cases gate spec unmet_empty.tcl] [file join $dir plan.tcl] [file join $dir meas] 2>@1} out
+    set v [dict create]
+    foreach l [split $out \n] {
+        if {[regexp {^XCHECK (\S+) corner=(\S+) temp=(\S+) view=sch route=(\S+) .* (PASS|FAIL)} $l -> id c t rt vd]} { dict set v [list $id $c $t $rt] $vd }
+    }
+    return [list $v $msgs $out]
+}
+set sdir [file join $work src_x]
+file mkdir $sdir
+set wrong {}
+set n 0
+# every corner as the bench: all PASS
+set files {}
+foreach {c t} {tt 27 ss 85 ff -40} { srcfile [file join $sdir $c.tcl] $c $t; lappend files [list $c $t [file join $sdir $c.tcl]] }
+lassign [srcx [file join $sdir same] $files] v msgs
+if {[dict size $v] != 15} { lappend wrong "same: [dict size $v] XCHECK verdicts, not 15 ([join $msgs {; }])" }
+dict for {k vd} $v { incr n; if {$vd ne "PASS"} { lappend wrong "same: $k $vd (want PASS)" } }
+# one figure past (1.001 x the tolerance) and inside (0.999 x) at tt 27
+foreach {name case fk key id route} {
+    z07 lin_m30 fw zm tia_zin_if src_zmag
+    p07 lin_m30 fw zm_deg tia_zin_if src_zdeg
+    z10 lin_0 fb zm tia_zin_blk src_zmag
+    p10 lin_0 fb zm_deg tia_zin_blk src_zdeg
+    isc lin_0 fb isc tia_swing src_drive
+} {
+    foreach {side k exp} {past 1.001 FAIL in 0.999 PASS} {
+        # the receiver's b such that |a - b| = k x tol: tol 10 % of b for a
+        # magnitude (b = a / (1 + 0.1 k)), 10 deg for a phase
+        set x [expr {$key eq "zm_deg" ? -10.0 * $k : 1.0 / (1.0 + 0.1 * $k)}]
+        srcfile [file join $sdir tt_$name.tcl] tt 27 [list [list $case $fk $key $x]]
+        lassign [srcx [file join $sdir ${name}_$side] [lreplace $files 0 0 [list tt 27 [file join $sdir tt_$name.tcl]]]] v msgs
+        set got [expr {[dict exists $v [list $id tt 27 $route]] ? [dict get $v [list $id tt 27 $route]] : "none"}]
+        incr n
+        if {$got ne $exp} { lappend wrong "$name $side: $id $route $got (want $exp)" }
+        dict for {kk vd} $v { if {$kk ne [list $id tt 27 $route] && $vd ne "PASS"} { lappend wrong "$name $side: $kk $vd (want PASS)" } }
+    }
+}
+# a missing file, garbled ones: no record, the planned XCHECK FAILs
+set gfile [file join $sdir tt_garbled.tcl]
+foreach {name plant cause} {
+    missing  {file delete $gfile}                                                                 {is missing}
+    unbalanced {set fh [open $gfile w]; puts $fh "set src \{corner tt temp 27 view sch res \{lin_0"; close $fh} {garbled}
+    nan      {srcfile $gfile tt 27 {{lin_0 fb zm nan}}}                                           {not finite}
+    no_blk   {srcfile $gfile tt 27; set fh [open $gfile]; set tx [read $fh]; close $fh; regsub {lin_0 \{fb \{[^\}]*\}\}} $tx {} tx; set fh [open $gfile w]; puts $fh $tx; close $fh} {has no}
+    corner   {srcfile $gfile ss 85}                                                                {not tt 27}
+} {
+    srcfile $gfile tt 27
+    eval $plant
+    lassign [srcx [file join $sdir g_$name] [lreplace $files 0 0 [list tt 27 $gfile]]] v msgs
+    incr n
+    if {[string first $cause [join $msgs]] < 0} { lappend wrong "$name: the xcheck verb said '[join $msgs {; }]' (want '$cause')" }
+    foreach {id route} {tia_zin_if src_zmag tia_zin_if src_zdeg tia_zin_blk src_zmag tia_zin_blk src_zdeg tia_swing src_drive} {
+        set got [expr {[dict exists $v [list $id tt 27 $route]] ? [dict get $v [list $id tt 27 $route]] : "none"}]
+        if {$got ne "FAIL"} { lappend wrong "$name: $id $route $got (want FAIL)" }
+    }
+}
+gate src_x [expr {![llength $wrong]}] "the bench's source against the receiver: $n cases (as the bench: 15 PASS; |Z| at 0.7 and 10 MHz, a phase, the drive 1.001 x the tolerance past FAIL and 0.999 x inside PASS; a missing or garbled measurement file FAILs every planned XCHECK of its corner)[expr {[llength $wrong] ? ": [join [lrange $wrong 0 5] {; }]" : ""}]"
 
 # --- planted (tests/cases/patches/gate_tia/cm_minmax.patch): cm_worst keeps
 # the shorter time; the copy's tia::cm_worst taken for the cases of cm_worst ---

@@ -114,3 +114,35 @@ FAULT_TARGETS += tia-xfault
 # about 10 s; analysis, not in make test
 tia-noise.%:
 	@$(TCLSH) analysis/tia_noise.tcl CORNER=$(call tia_c,$*) TEMP=$(call tia_t,$*)
+# --- the block bench's source as the receiver sees it (issue 45):
+# analysis/tia_source.tcl on the receiver's own cold short-form RF transients
+# (bench/rx/rx_bench.tcl run, the corner's linear word from rx-write) with a
+# diagnostic copy of rx_core under build/tia_source/ (0 V sources in series
+# with the I TIA's pins; a second run with 200 ohm + 10 nF across them): the
+# mixer's differential Z_m and I_sc at 0.7 and 10 MHz, with a -30 dBm and with
+# the 0 dBm blocker (linear mode), the settledness gate not enforced
+# (diagnostic runs). Then the XCHECK of the bench's source (tia::source)
+# against it, tolerances in bench/tia/plan_source.tcl (make's plan only):
+# records $(B)/meas/long/tia_source_<c>.<t>.xcheck.
+#   make tia-source.<corner>.<temp>        the four runs, the fit and the XCHECK
+#   make tia-source-run.<c>.<t>.<case>.<load>  one run (case lin_m30 | lin_0,
+#                                          load open | load)
+# Measured on this machine (2026-12-20, 3 jobs on a shared 8-core machine):
+# 21-26 min of one core a run, four runs a corner. In make (LONG_TARGETS) at
+# the CI corners; not in make test (the twelve runs are past its budget).
+TSRC_TCL := $(TCLSH) analysis/tia_source.tcl
+TSRC_PVT := $(TIA_TEST_PVT)
+tsrc_k = $(word 3,$(subst ., ,$(1)))
+tsrc_l = $(word 4,$(subst ., ,$(1)))
+# the short form's word (the receiver's cold short-form decks), whatever RXLEN make was given
+tia-source.% tia-source-run.%: RXLEN = short
+.SECONDEXPANSION:
+tia-source-run.%: rx-write.$$(call tia_c,$$*).$$(call tia_t,$$*).lin
+	@mkdir -p $(B)/log
+	@$(TSRC_TCL) run $(call tsrc_k,$*) $(call tsrc_l,$*) CORNER=$(call tia_c,$*) TEMP=$(call tia_t,$*) > $(B)/log/tia-source-run.$*.log 2>&1; rc=$$?; cat $(B)/log/tia-source-run.$*.log; exit $$rc
+tia-source.%: $$(foreach k,lin_m30 lin_0,$$(foreach l,open load,tia-source-run.$$*.$$(k).$$(l)))
+	@mkdir -p $(B)/meas/long $(B)/tia_source
+	@rm -f $(B)/meas/long/tia_source_$*.xcheck
+	@$(TSRC_TCL) fit CORNER=$(call tia_c,$*) TEMP=$(call tia_t,$*) OUT=$(B)/tia_source/src_$*.tcl
+	@$(TSRC_TCL) xcheck CORNER=$(call tia_c,$*) TEMP=$(call tia_t,$*) SRC=$(B)/tia_source/src_$*.tcl XMEAS=$(B)/meas/long/tia_source_$*.xcheck
+LONG_TARGETS += $(addprefix tia-source.,$(TSRC_PVT))

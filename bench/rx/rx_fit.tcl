@@ -30,7 +30,9 @@ namespace eval rxfit {
     # ramp 1: a straight line (t - the window's middle) fitted beside DC, so
     # that a DC level still drifting in the window is not read as a tone (a
     # ramp of r volts over a window of one period of f projects r/pi onto f)
-    # returns dict: amp(f) peak amplitude per frequency, dc, rms residual, rms
+    # returns dict: amp(f) peak amplitude per frequency, cs(f) its cosine and
+    # sine coefficients {c s} (x = c cos(w (t - t0)) + s sin(w (t - t0)), t0
+    # the window's first sample: the phasor c - j s), dc, rms residual, rms
     # signal, and ramp (V over the window) when fitted
     proc fit {rows freqs {ramp 0}} {
         set nb [expr {1 + ($ramp ? 1 : 0) + 2 * [llength $freqs]}]
@@ -103,6 +105,7 @@ namespace eval rxfit {
         set i $k0
         foreach f $freqs {
             dict set out amp $f [expr {hypot($c($i), $c([expr {$i + 1}]))}]
+            dict set out cs $f [list $c($i) $c([expr {$i + 1}])]
             incr i 2
         }
         return $out

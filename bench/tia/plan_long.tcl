@@ -10,3 +10,5 @@ foreach id $tia_rows {
         need $id tt_mm 27 $v tia_bench
     }
 }
+# the bench's source against the receiver (issue 45, mk/tia.mk tia-source.*)
+source [file join $::plan_root bench tia plan_source.tcl]
