@@ -217,7 +217,6 @@ if {[catch {
         "zin frequency"  tia_zin_if    {at the wanted IF, ([0-9.]+) MHz}          1e6  $tia::fw \
         "zin blocker"    tia_zin_blk   {at the blocker's IF, ([0-9.]+) MHz}       1e6  $tia::fb \
         "swing wanted"   tia_swing     {\(([0-9.]+) uA peak at [0-9.]+ MHz\)}     1e-6 $tia::aw \
-        "swing blocker"  tia_swing     {I_blk = ([0-9.]+) mA peak}               1e-3 $tia::ib \
         "swing blocker f" tia_swing    {mA peak at ([0-9.]+) MHz}                1e6  $tia::fb \
         "noise band low"  tia_noise    {IF band ([0-9.]+)-[0-9.]+ MHz}           1e6  [lindex $tia::band 0] \
         "noise band high" tia_noise    {IF band [0-9.]+-([0-9.]+) MHz}           1e6  [lindex $tia::band 1] \
@@ -226,6 +225,41 @@ if {[catch {
         if {![regexp $re [tdef $id] -> x]} { res "tia def $what" 0 "'$re' not in $id's definition"; continue }
         res "tia def $what" [near [expr {$x * $scale}] $want] "$id's definition $x, tia_bench [format %g $want]"
     }
+    # the source and the blocker's drive (issue 45): one place, the bench's
+    # tia::rx_source; spec/table_tia.tcl's header (Z_src, I_blk) and
+    # tia_swing's definition name them per CI corner (as printed: ohm and deg
+    # to the unit, mA to 0.01), the deck takes them (tia::deck), and every
+    # corner of make has a source
+    set ttext [slurp [file join $ROOT spec table_tia.tcl]]
+    foreach {k m} $tia::rx_source {
+        lassign $k c t
+        lassign [dict get $m small] f1 z1 p1
+        lassign [dict get $m blk] f2 z2 p2
+        set isc [dict get $m isc]
+        set re "#\\s+Z_src $c $t: (\\S+) ohm / (\\S+) deg at (\\S+) MHz \\(small signal\\); (\\S+) ohm / (\\S+) deg at (\\S+) MHz \\(the 0 dBm blocker\\); I_blk (\\S+) mA peak"
+        if {![regexp $re $ttext -> a1 b1 g1 a2 b2 g2 ib]} {
+            res "tia source header $c $t" 0 "spec/table_tia.tcl's header has no line 'Z_src $c $t: <ohm> ohm / <deg> deg at <f> MHz (small signal); ... (the 0 dBm blocker); I_blk <mA> mA peak'"
+        } else {
+            set ok [expr {[string is double -strict $a1] && abs($a1 - $z1) <= 0.5 && abs($b1 - $p1) <= 0.5 && [near [expr {$g1 * 1e6}] $f1]
+                       && abs($a2 - $z2) <= 0.5 && abs($b2 - $p2) <= 0.5 && [near [expr {$g2 * 1e6}] $f2] && abs($ib * 1e-3 - $isc) <= 0.5e-5}]
+            res "tia source header $c $t" $ok "spec/table_tia.tcl: $a1 ohm / $b1 deg at $g1 MHz, $a2 ohm / $b2 deg at $g2 MHz, I_blk $ib mA; tia_bench rx_source: $z1 / $p1 at [expr {$f1 / 1e6}], $z2 / $p2 at [expr {$f2 / 1e6}], [expr {$isc * 1e3}] mA"
+        }
+        if {[regexp "I_blk at 10 MHz: \[^)\]*\\m$c $t (\[0-9.\]+) mA" [tdef tia_swing] -> x]} {
+            res "tia def swing blocker $c $t" [expr {abs($x * 1e-3 - $isc) <= 0.5e-5}] "tia_swing's definition $x mA, tia_bench rx_source [expr {$isc * 1e3}] mA"
+        } else { res "tia def swing blocker $c $t" 0 "'I_blk at 10 MHz: ... $c $t <mA> mA' not in tia_swing's definition" }
+        set dd [tia::deck [bench::settings [list CORNER=$c TEMP=$t]] 0]
+        lassign [tia::zsrc [list [dict get $dd RSRC] [dict get $dd CSRC]] $f1] zz1 pp1
+        lassign [tia::zsrc [list [dict get $dd RSRCB] [dict get $dd CSRCB]] $f2] zz2 pp2
+        set ok [expr {abs($zz1 - $z1) <= 1e-4 * $z1 && abs($pp1 - min($p1, 0)) <= 0.01 && abs($zz2 - $z2) <= 1e-4 * $z2 && abs($pp2 - min($p2, 0)) <= 0.01 && [near [dict get $dd IB] $isc]}]
+        res "tia source deck $c $t" $ok "the deck's source [format %.1f $zz1] ohm / [format %.2f $pp1] deg, [format %.1f $zz2] ohm / [format %.2f $pp2] deg, IB [dict get $dd IB]; rx_source $z1 / $p1, $z2 / $p2, $isc"
+    }
+    set miss {}
+    foreach p [makevar TIA_LONG_PVT] {
+        lassign [split $p .] c t
+        if {[catch {tia::source $c $t}]} { lappend miss $p }
+    }
+    if {[catch {tia::source tt_mm 27}]} { lappend miss tt_mm.27 }
+    res "tia source corners" [expr {![llength $miss]}] [expr {[llength $miss] ? "no bench source at [join $miss {, }]" : "every corner of make (TIA_LONG_PVT) and tt_mm 27 has a bench source"}]
 }
 
 # --- 5. corners and supplies ---

@@ -93,7 +93,9 @@ LONG_TARGETS += tia-long
 # folders that must stop the measurement, the blocker's change of the wanted
 # just past the limit as a drop and as a rise; planted cm_worst keeping the
 # shorter time (FAULT gate_tia_cm_minmax) and the signed drop recorded again
-# (FAULT gate_tia_swing_signed). GATE lines, no ngspice, under 10 s
+# (FAULT gate_tia_swing_signed); the XCHECK of the bench's source against the
+# receiver on synthetic measurement files (case src_x, issue 45). GATE lines,
+# no ngspice, 27-37 s on a loaded 8-core machine (2026-12-20)
 .PHONY: gate-tia
 gate-tia:
 	@mkdir -p $(B)/fault
@@ -125,8 +127,8 @@ tia-noise.%:
 # against it, tolerances in bench/tia/plan_source.tcl (make's plan only):
 # records $(B)/meas/long/tia_source_<c>.<t>.xcheck.
 #   make tia-source.<corner>.<temp>        the four runs, the fit and the XCHECK
-#   make tia-source-run.<c>.<t>.<case>.<load>  one run (case lin_m30 | lin_0,
-#                                          load open | load)
+#   make tia-source-run.tt.27.lin_0.open   one run: tia-source-run.<c>.<t>.CASE.LOAD,
+#                                          CASE lin_m30 or lin_0, LOAD open or load
 # Measured on this machine (2026-12-20, 3 jobs on a shared 8-core machine):
 # 21-26 min of one core a run, four runs a corner. In make (LONG_TARGETS) at
 # the CI corners; not in make test (the twelve runs are past its budget).
@@ -134,7 +136,7 @@ TSRC_TCL := $(TCLSH) analysis/tia_source.tcl
 TSRC_PVT := $(TIA_TEST_PVT)
 tsrc_k = $(word 3,$(subst ., ,$(1)))
 tsrc_l = $(word 4,$(subst ., ,$(1)))
-# the short form's word (the receiver's cold short-form decks), whatever RXLEN make was given
+# the short form's word (the receiver's cold short-form decks), whatever RXLEN is set to
 tia-source.% tia-source-run.%: RXLEN = short
 .SECONDEXPANSION:
 tia-source-run.%: rx-write.$$(call tia_c,$$*).$$(call tia_t,$$*).lin

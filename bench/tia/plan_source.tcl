@@ -14,17 +14,19 @@
 #   tia_swing   route src_drive: the blocker's Norton drive IB against the
 #               0 dBm blocker's short-circuit current I_sc at 10 MHz
 # Tolerances and why:
-#   10 % on |Z| and the drive: the bench's figures are the receiver's own
-#     (rounded to 3-4 digits), so a rerun on the same cells agrees within
-#     0.1 %; the fit itself moves by up to 4 % with the fitted tone set
-#     (docs/tia.md "The block bench"); past 10 % the cells (nis_gm, the mixer,
-#     the TIA, the codes) have moved and the bench's source is stale. 10 % of
-#     the source moves the TIA's share of the mixer's current by 10 % of
-#     Zin / (Z_src + Zin), under 0.2 dB at every CI corner, and the blocker's
-#     current into the TIA by under 1 dB.
-#   10 deg on the phase: the same staleness; where the measured Z_m has no
-#     capacitive part (a phase >= 0) the bench takes R alone (0 deg), and
-#     within 10 deg of it the R // C fit stays within 1.5 % in |Z|.
+#   10 % on |Z| and the drive, 10 deg on the phase: the bench's figures are
+#     the receiver's own, taken with the same fit (analysis/tia_source.tcl:
+#     the receiver bench's tone model over the short form's window), and a
+#     rerun on the same cells repeats it to the digits kept (3-4). Past the
+#     tolerance the cells (nis_gm, the mixer, the TIA, the codes) have moved
+#     the source and the bench is stale. The tolerance is not the
+#     measurement's accuracy: other fit models of the same runs moved the
+#     10 MHz figures by up to 3.5 % and 4 deg (the blocker's, tt 27 and
+#     ss 85), the 0.7 MHz small-signal Z_m by a factor of 2 and more, and at
+#     ff -40 both weak-blocker figures far more (docs/tia.md "The source,
+#     measured in the receiver"). 10 % of a source of 1 kohm moves the TIA's
+#     share of the mixer's current by 10 % of Zin / (Z_src + Zin), about
+#     0.1 dB at tt 27, and the blocker's current into the TIA by under 1 dB.
 foreach {c t} {tt 27 ss 85 ff -40} {
     foreach id {tia_zin_if tia_zin_blk} {
         xcheck $id $c $t sch src_zmag tol 10%

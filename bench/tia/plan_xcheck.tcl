@@ -7,6 +7,14 @@ set tia_rows {tia_cm_settle tia_zt tia_bw tia_zin_if tia_zin_blk tia_swing tia_n
 # "Second routes"):
 #   tia_zt, tia_zin_if, tia_zin_blk  .ac against small tones in a transient
 #   tia_bw          .ac's -3 dB against 0.35 / the 10-90 % rise of a small step
+#                   (tolerance 10 % since issue 45: the .ac's figure is the
+#                   output over the current into the pins, the step's over
+#                   the drive, and with the source of about 1 kohm
+#                   differential at tt 27 a share of the step's current
+#                   returns through it, growing with frequency as the TIA's
+#                   input impedance rises: 7.1 % lower at tt 27 on the
+#                   schematic, trial run 2026-12-20; a factor of 2 is still
+#                   caught)
 #   tia_iq          .op against the mean supply current of the tones' transient
 #   tia_noise       .noise's input-referred density against its output density
 #                   over |Zt| of the .ac run
@@ -25,7 +33,7 @@ foreach v {sch pex} {
         xcheck tia_zt $c $t $v tol 0.5%
         xcheck tia_zin_if $c $t $v tol 1%
         xcheck tia_zin_blk $c $t $v tol 1%
-        xcheck tia_bw $c $t $v tol 5%
+        xcheck tia_bw $c $t $v tol 10%
         xcheck tia_iq $c $t $v tol 0.5%
         xcheck tia_noise $c $t $v tol 1%
         xcheck tia_swing $c $t $v tol 5%

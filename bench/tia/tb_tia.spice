@@ -2,10 +2,15 @@
 * Every analysis of one point in one deck, so that the small-signal and the
 * transient routes see the same mismatch sample (.option seed) and the kit is
 * read once.
-* Source at each input (the mixer and nis_gm as a TIA input sees them; derived
-* in the header of bench/tia/tia_bench.tcl): RSRC to VCMR (= vdda/2, the TIA's
-* own input CM target) in parallel with CSRC to ground, and a DC current LOAD
-* drawn out of each input (ILP/ILN: nis_gm's net DC draw). VMP/VMN (0 V)
+* Source at each input (the mixer as the I TIA's pins see it in the receiver,
+* issue 45; derived in the header of bench/tia/tia_bench.tcl, per corner):
+* RSRC to VCMR (= vdda/2, the TIA's own input CM target) in parallel with
+* CSRC to ground (the small-signal source, corner @SRCFROM@'s), and a DC
+* current LOAD drawn out of each input (ILP/ILN: nis_gm's net DC draw). The
+* common-mode runs (ac_cm, cmhi, cm0) and the blocker's (blk, blkm, blk0)
+* alter RSP/RSN/CSP/CSN to RSRCB/CSRCB (the source under the 0 dBm blocker at
+* its IF) and back; the blocker's drive IB is that source's Norton current.
+* VMP/VMN (0 V)
 * measure the current into the TIA's input pins. Each output drives CLOAD
 * to ground (the next stage). The source resistors are noiseless in .noise:
 * the noise is the TIA's own.
@@ -76,6 +81,13 @@ alter VDDA acmag=1
 ac dec 10 1e5 1e7
 wrdata @OUT@/ac_sup.tsv v(outp)-v(outn)
 alter VDDA acmag=0
+* the blocker's source for the common-mode runs (.ac and the steps: the
+* change of nis_gm's draw comes with the blocker; the common-mode impedance
+* itself was not measured, tia_bench.tcl's header)
+alter RSP = @RSRCB@
+alter RSN = @RSRCB@
+alter CSP = @CSRCB@
+alter CSN = @CSRCB@
 alter ICP acmag=1
 alter ICN acmag=1
 ac dec @CMDEC@ 1e3 1e10
@@ -108,6 +120,11 @@ wrdata @OUT@/tr_cm0.tsv vdo vdi vci vco ip idd
 alter ILP dc=@LOAD@
 alter ILN dc=@LOAD@
 alter VCSTP dc=0
+* the small-signal source again
+alter RSP = @RSRC@
+alter RSN = @RSRC@
+alter CSP = @CSRC@
+alter CSN = @CSRC@
 * small tones at FW and FB
 alter VCAW dc=@AW@
 alter VCAB dc=@AW@
@@ -120,6 +137,12 @@ let ip = i(VMP)
 let idd = -i(VDDA)
 linearize vdo vdi vci vco ip idd
 wrdata @OUT@/tr_tones.tsv vdo vdi vci vco ip idd
+* the blocker's source (the mixer under the 0 dBm blocker at its IF) for the
+* runs with the blocker
+alter RSP = @RSRCB@
+alter RSN = @RSRCB@
+alter CSP = @CSRCB@
+alter CSN = @CSRCB@
 * the blocker with the small wanted
 alter VCAB dc=@IB@
 tran @TSTEP@ @TTONEEND@ 0 @TSTEP@
@@ -157,7 +180,14 @@ if xc > 0
   wrdata @OUT@/tr_blk0.tsv vdo vdi vci vco ip idd
   alter VCAW dc=0
   alter VCAB dc=0
-* a small differential step
+* a small differential step, on the small-signal source (opening the source
+* here let the operating point of a mismatch sample, tt_mm 27 seed 9, find
+* its inputs at 1.48 V; the source's share of the step's current is in the
+* route's tolerance, bench/tia/plan_xcheck.tcl)
+  alter RSP = @RSRC@
+  alter RSN = @RSRC@
+  alter CSP = @CSRC@
+  alter CSN = @CSRC@
   alter VCDS dc=@IDSTEP@
   tran @TSTEP@ @TCMEND@ 0 @TSTEP@
   let vdo = v(outp)-v(outn)

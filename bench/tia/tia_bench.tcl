@@ -12,18 +12,32 @@
 #   the cause; nothing is written as a pass.
 #
 # The source and load at the TIA's pins (bench/tia/tb_tia.spice) stand for
-# what the receiver puts there:
-#   RSRC 2 kohm per input, to VCMR = vdda/2: nis_gm's output resistance is
-#     0.99 kohm per side at tt 27 (differential 1.98 kohm, flat to 10 MHz
-#     within 2 %: an AC current into nis_gm's outputs through the static
-#     mixer switches, on a hand-edited copy of the nis-ac deck, linear mode,
-#     2026-12-18, not committed: docs/notes/2026-12-18-tia-block.md); under
-#     4-phase 25 % switching each TIA input is connected to one nis_gm output
-#     or the other half of the time, so the conductance it sees averages to
-#     half: 2 kohm.
-#   CSRC 2 pF per input: nis_gm's output capacitance (0.6 pF per side from
-#     the same run: -4 degrees at 10 MHz) and the mixer switches' drain and
-#     source capacitance, as tb_tia_cm.spice took it.
+# what the receiver puts there (issue 45): the mixer as the I TIA's pins see
+# it in the receiver, measured in the receiver's own cold short-form decks by
+# analysis/tia_source.tcl (make tia-source.<corner>.<temp>; the figures and
+# their runs: tia::rx_source below, docs/tia.md "The block bench"):
+#   the small-signal source: the mixer's differential Thevenin impedance Z_m
+#     at the wanted IF with a weak (-30 dBm) blocker, fitted as RSRC per input
+#     to VCMR = vdda/2 in parallel with CSRC per input to ground (RSRC = the
+#     differential R / 2, CSRC = the differential C x 2; a Z_m without a
+#     capacitive phase takes RSRC alone, CSRC 0). It serves .noise, .op, the
+#     .ac of the differential drive and of vdda, and the small tones (tia_zt,
+#     tia_bw, tia_zin_if, tia_zin_blk, tia_noise, tia_psr, tia_iq).
+#   the blocker's source: Z_m at the blocker's IF with the 0 dBm blocker,
+#     fitted the same way (RSRCB, CSRCB; the deck alters RSP/RSN/CSP/CSN to it
+#     and back), with the Norton drive IB = the measured short-circuit
+#     current I_sc at the blocker's IF: the blocker's runs (tia_swing and its
+#     second route) and the common-mode runs (tia_cm_settle and its second
+#     route: the change of nis_gm's draw the step stands for comes with the
+#     blocker, tia_cm_settle's derivation). The common-mode impedance the
+#     input loop sees was not measured: it is this network's. The step's
+#     figure moves with that choice: at tt 27 (landed TIA, trial runs of this
+#     bench, 2026-12-20) 450 ns on the weak blocker's source (477 ohm // 58 pF
+#     per input), 472 ns on the blocker's, 248 ns on the 2 kohm // 2 pF of
+#     before.
+#   The corners of make that were not measured take a CI corner's source by
+#     process letter (tia::source_of): sf and fs tt 27's, every temperature
+#     of a process its CI corner's, tt_mm tt 27's.
 #   LOAD 300 uA drawn out of each input: nis_gm's net DC draw (its bottom
 #     sinks less its top sources), +130 uA at tt 27 nonlinear, +270 uA
 #     linear with the 0 dBm blocker, up to about +350 uA at ss 85 (docs/tia.md);
@@ -31,12 +45,12 @@
 #     The common-mode step is taken at 0 and at 300 uA.
 #   CLOAD 1 pF per output: the receiver's benches leave the IF outputs open;
 #     1 pF stands for the routing to rx_top's pins (not in any view).
+# Until issue 45 the source was 2 kohm // 2 pF per input (nis_gm's output
+# resistance with the switches held static, docs/notes/2026-12-18-tia-block.md)
+# and the drive 0.55 mA peak (read from the landed TIA's output, which
+# compresses): docs/notes/2026-12-20-tia-revc-start.md.
 # The stimulus: the wanted IF FW = 0.7 MHz (the statement of work's LO+0.7 MHz), the
-# blocker's IF FB = 10 MHz (10 MHz below the LO), the supply tone 1 MHz; the
-# blocker current IB = 0.55 mA peak into inp and out of inn: the tt 27 linear
-# SIR run with the 0 dBm blocker (the clean-clone make test of 32fd697, its
-# run tt_27_sch_lin_0) put 0.886 V peak of blocker on the differential I
-# output, over this bench's 1.68 kohm at 10 MHz.
+# blocker's IF FB = 10 MHz (10 MHz below the LO), the supply tone 1 MHz.
 set ::ROOT [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $::ROOT bench bench.tcl]
 source [file join $::ROOT bench rx rx_fit.tcl]
@@ -44,11 +58,29 @@ source [file join $::ROOT bench rx rx_fit.tcl]
 source [file join $::ROOT bench tia tia_cm_step.tcl]
 
 namespace eval tia {
-    variable src {RSRC 2000 CSRC 2p LOAD 300e-6 CLOAD 1p}
+    # the load at the pins, common to every corner
+    variable src {LOAD 300e-6 CLOAD 1p}
+    # the mixer's source at the I TIA's pins in the receiver (issue 45),
+    # differential, peak, from analysis/tia_source.tcl at the CI corners
+    # (schematic, the corner's linear word, cold short-form runs):
+    #   small  {f |Z_m| deg}: the weak-blocker (-30 dBm) Z_m at the wanted IF
+    #   blk    {f |Z_m| deg}: the 0 dBm blocker's Z_m at the blocker's IF
+    #   isc    the 0 dBm blocker's short-circuit current at its IF (A peak)
+    # The one place these numbers live: the deck's source (tia::source), the
+    # XCHECK against the receiver (analysis/tia_source.tcl xcheck) and
+    # spec/table_tia.tcl's header (checks/spec_test.tcl) read them here.
+    variable rx_source {
+        {tt 27}  {small {0.7e6 954 -7.2} blk {10e6 1035 -7.4} isc 1.288e-3}
+        {ss 85}  {small {0.7e6 4022 -2.5} blk {10e6 1080 0.7} isc 1.133e-3}
+        {ff -40} {small {0.7e6 2219 -78.4} blk {10e6 786 -15.2} isc 1.795e-3}
+    }
+    # the corners make runs that were not measured: the CI corner of their
+    # process letter; sf and fs (no receiver code there, spec/codes.tcl)
+    # take tt 27's, the typical between the two measured extremes
+    variable source_of {tt {tt 27} ss {ss 85} ff {ff -40} sf {tt 27} fs {tt 27}}
     variable fw 700000.0
     variable fb 10000000.0
     variable fs 1000000.0
-    variable ib 0.55e-3
     # small-signal tones of the transient route (A peak), the supply tone (V)
     variable aw 5e-6
     variable as 10e-3
@@ -65,6 +97,45 @@ namespace eval tia {
             error "measurement not finite: $what '$x'"
         }
         return $x
+    }
+    # R // C per input (ohm, F) fitted to a differential impedance {f |Z| deg}:
+    # Z_diff = 2 R / (1 + j w R C); a phase >= 0 (no capacitive part) takes R
+    # alone and C 0
+    proc rcfit {fz} {
+        lassign $fz f mag deg
+        num $f "source frequency"; num $mag "source |Z|"; num $deg "source phase"
+        if {!($mag > 0) || !($f > 0)} { error "source: |Z| $mag ohm at $f Hz is not a source" }
+        if {$deg >= 0} { return [list [expr {$mag / 2.0}] 0.0] }
+        if {$deg <= -89} { error "source: phase $deg deg at $f Hz is not an R // C" }
+        set ph [expr {-$deg * acos(-1.0) / 180.0}]
+        set rd [expr {$mag / cos($ph)}]
+        set cd [expr {tan($ph) / (2 * acos(-1.0) * $f * $rd)}]
+        return [list [expr {$rd / 2.0}] [expr {2.0 * $cd}]]
+    }
+    # the differential impedance {|Z| deg} at f of a per-input {R C}
+    proc zsrc {rc f} {
+        lassign $rc r c
+        set x [expr {2 * acos(-1.0) * $f * $r * $c}]
+        return [list [expr {2.0 * $r / sqrt(1.0 + $x * $x)}] [expr {-atan($x) * 180.0 / acos(-1.0)}]]
+    }
+    # the bench's source at a corner (a mismatch library: its process corner):
+    # dict from {corner temp} (the measured corner it takes), small {R C},
+    # blk {R C IB}, and rx (the receiver's figures)
+    proc source {corner temp} {
+        variable rx_source; variable source_of
+        regsub {_mm$} $corner {} c
+        set key [list $c $temp]
+        set k ""
+        foreach {kk v} $rx_source { if {[lindex $kk 0] eq $c && [lindex $kk 1] == $temp} { set k $kk } }
+        if {$k eq ""} {
+            if {![dict exists $source_of $c]} { error "source: no source for corner '$corner' (tia::source_of)" }
+            set k [dict get $source_of $c]
+        }
+        set m ""
+        foreach {kk v} $rx_source { if {$kk eq $k} { set m $v } }
+        if {$m eq ""} { error "source: corner {$k} has no measured source (tia::rx_source)" }
+        set ib [num [dict get $m isc] "the blocker's drive of {$k}"]
+        return [dict create from $k small [rcfit [dict get $m small]] blk [concat [rcfit [dict get $m blk]] [list $ib]] rx $m]
     }
     # complex column pairs of a wrdata row: {f re im f re im ...} -> magnitude of pair k
     proc mag {r k} { expr {hypot([lindex $r [expr {3 * $k + 1}]], [lindex $r [expr {3 * $k + 2}]])} }
@@ -256,12 +327,18 @@ namespace eval tia {
     proc psr_route {d} { expr {[dict get $d VIEW] eq "pex" || [string match *_mm [dict get $d LIB]]} }
     # the settings of a point's deck
     proc deck {d xcheck} {
-        variable src; variable fw; variable fb; variable fs; variable ib; variable aw; variable as
+        variable src; variable fw; variable fb; variable fs; variable aw; variable as
         variable step; variable tcm; variable tcmend; variable ton; variable trise; variable w0
         set d [dict merge $src $d]
+        # the corner's source (tia::source): the small-signal one, then the
+        # blocker's with its drive
+        set s [source [dict get $d CORNER] [dict get $d TEMP]]
+        lassign [dict get $s small] rs cs
+        lassign [dict get $s blk] rb cb ib
+        set d [dict merge [list RSRC [format %.6g $rs] CSRC [format %.6g $cs] RSRCB [format %.6g $rb] CSRCB [format %.6g $cb] IB [format %.6g $ib] SRCFROM [join [dict get $s from] _]] $d]
         set w1 [expr {$w0 + 1.0 / $fw}]
         return [dict merge $d [list NDEC 20 ACDEC 40 CMDEC 60 STEP $step TCM $tcm TCMEND $tcmend \
-            FW $fw FB $fb FS $fs AW $aw AWN [expr {-$aw}] IB $ib AS $as TON $ton TRISE $trise IDSTEP 2e-6 \
+            FW $fw FB $fb FS $fs AW $aw AWN [expr {-$aw}] AS $as TON $ton TRISE $trise IDSTEP 2e-6 \
             TSTEP 2n TTONEEND [expr {$w1 + 10e-9}] TSUPSTEP 1n TSUPEND [expr {$w0 + 2.0 / $fs + 10e-9}] XC [expr {$xcheck ? 1 : 0}] XS [expr {$xcheck && [psr_route $d] ? 1 : 0}]]]
     }
     # one point: the deck run (build/run/tia_<lib>_<temp>_<view>_s<seed>), then its figures
@@ -280,8 +357,10 @@ namespace eval tia {
     # the figures of a point's run folder: returns {out xs}, out a dict id ->
     # {value extra}, xs the second routes {id a b how} (xcheck)
     proc figures {dir d xcheck} {
-        variable fw; variable fb; variable fs; variable ib; variable aw; variable as
+        variable fw; variable fb; variable fs; variable aw; variable as
         variable step; variable tcm; variable tcmend; variable w0
+        # the blocker's drive of this point (tia::deck: the corner's source)
+        set ib [dict get $d IB]
         set w1 [expr {$w0 + 1.0 / $fw}]
         set out [dict create]; set xs {}
         # --- small signal ---
