@@ -130,7 +130,7 @@ tia-noise.%:
 #   make tia-source-run.tt.27.lin_0.open   one run: tia-source-run.<c>.<t>.CASE.LOAD,
 #                                          CASE lin_m30 or lin_0, LOAD open or load
 # Measured on this machine (2026-12-20, 3 jobs on a shared 8-core machine):
-# 21-26 min of one core a run, four runs a corner. In make (LONG_TARGETS) at
+# 19-32 min of one core a run, four runs a corner. In make (LONG_TARGETS) at
 # the CI corners; not in make test (the twelve runs are past its budget).
 TSRC_TCL := $(TCLSH) analysis/tia_source.tcl
 TSRC_PVT := $(TIA_TEST_PVT)

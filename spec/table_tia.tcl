@@ -33,9 +33,10 @@
 #     checks/spec_test.tcl holds these lines to:
 #     Z_src tt 27: 954 ohm / -7.2 deg at 0.7 MHz (small signal); 1035 ohm / -7.4 deg at 10 MHz (the 0 dBm blocker); I_blk 1.288 mA peak
 #     Z_src ss 85: 4022 ohm / -2.5 deg at 0.7 MHz (small signal); 1080 ohm / +0.7 deg at 10 MHz (the 0 dBm blocker); I_blk 1.133 mA peak
-#     Z_src ff -40: 2219 ohm / -78.4 deg at 0.7 MHz (small signal); 786 ohm / -15.2 deg at 10 MHz (the 0 dBm blocker); I_blk 1.795 mA peak
-#     ff -40's 0.7 MHz figure is not resolved by these runs (other fit
-#     models of the same runs gave 0.28-3.1 kohm, -128 to +68 deg; docs/tia.md).
+#     Z_src ff -40: 2219 ohm / 0 deg at 0.7 MHz (small signal); 786 ohm / -15.2 deg at 10 MHz (the 0 dBm blocker); I_blk 1.795 mA peak
+#     ff -40's 0.7 MHz figure is not resolved by these runs (the fit gave
+#     -78.4 deg; other fit models of the same runs 0.28-3.1 kohm, -128 to
+#     +68 deg; docs/tia.md): the bench takes |Z_m| as R alone (0 deg).
 #     sf and fs take tt 27's (no receiver code there), every other
 #     temperature its process's CI corner's, tt_mm tt 27's.
 #   Until issue 45 the source was 2 kohm // 2 pF per input (4.0 kohm

@@ -155,39 +155,58 @@ bench tb_rx_hr_mc value {not built} issue {none yet} \
     reason {HR3 and HR5 of the hr_gm path (tones at 3 and 5 times the LO against the wanted) over Monte Carlo, the 2:3:2 ratio's mismatch}
 
 # --- the TIA's own rows (issue 33: spec/table_tia.tcl, bench/tia/tia_bench.tcl);
-# measured by make tia-test in a working clone of the issue-33 tree,
-# 2026-12-18 (docs/tia.md, "Figures"). The TIA's redesign is issue 26's
-# ("the TIA as a fully differential amplifier ... a class-AB quiescent
-# current referenced ...", its input shunts redrawn) ---
-figure tia_noise corner tt temp 27 view sch value 9.06 issue 26 \
-    reason {the CM loop's class-AB sources XMSP (39 % of the output noise power at 0.7 MHz) and sinks XMS (22 %) put their drain noise straight into the inputs; the input pair 24 % (make tia-noise.tt.27); twice the 4.35 pA/rtHz the receiver allows}
+# measured on the bench's source of issue 45 (the mixer's source measured in
+# the receiver, per corner: docs/tia.md "The source, measured in the
+# receiver") by make tia-test's 26 points (its targets one by one) in a clone
+# of 5b37ace on branch issue45-src, 2026-12-20 (docs/tia.md, "Figures"). The
+# TIA's redesign is issue 26's ("the TIA as a fully differential amplifier
+# ... a class-AB quiescent current referenced ...", its input shunts
+# redrawn) and issue 45's revision C; the rows that fail only since the
+# source changed carry issue 45 ---
+figure tia_noise corner tt temp 27 view sch value 15.02 issue 26 \
+    reason {on the source measured in the receiver (954 ohm differential at tt 27; 4.0 kohm before) the op-amp's input voltage noise becomes input current noise: 9.06 pA/rtHz on 2 kohm // 2 pF; and the CM loop's class-AB sources XMSP and sinks XMS put their drain noise straight into the inputs (make tia-noise.tt.27 on the earlier bench: 39 % and 22 % of the output noise power, the input pair 24 %); 3.5 times the 4.35 pA/rtHz the receiver allows}
 foreach {c tp v x why} {
-    ss 85 sch 10.0 {as at tt}   ff -40 sch 8.22 {as at tt}   tt_mm 27 sch 9.21 {as at tt; worst of 10 seeds}
-    tt 27 pex 9.35 {as at the schematic}   ss 85 pex 10.3 {as at the schematic}   ff -40 pex 8.46 {as at the schematic}
-    tt_mm 27 pex 9.60 {as at the schematic; worst of 10 seeds}
+    ss 85 sch 10.05 {as at tt; the source 4.0 kohm there}   ff -40 sch 8.858 {as at tt; the source 2.2 kohm there}   tt_mm 27 sch 15.16 {as at tt; worst of 10 seeds}
+    tt 27 pex 15.68 {as at the schematic}   ss 85 pex 10.39 {as at the schematic}   ff -40 pex 9.195 {as at the schematic}
+    tt_mm 27 pex 15.9 {as at the schematic; worst of 10 seeds}
 } { figure tia_noise corner $c temp $tp view $v value $x issue 26 reason $why }
-figure tia_iq corner tt temp 27 view sch value 1.43 issue 26 \
-    reason {at the bench's 300 uA per input: the 0.6 mA the inputs pass on to nis_gm, the op-amp's class-AB output stages and the input CM loop's tails and class-AB path; 0.18 mA over the 1.25 mA share i_rf leaves beside nis_gm}
+figure tia_iq corner tt temp 27 view sch value 1.415 issue 26 \
+    reason {at the bench's 300 uA per input: the 0.6 mA the inputs pass on to nis_gm, the op-amp's class-AB output stages and the input CM loop's tails and class-AB path; 0.17 mA over the 1.25 mA share i_rf leaves beside nis_gm}
 foreach {c tp v x why} {
-    ss 85 sch 1.36 {as at tt}   ff -40 sch 1.47 {as at tt}   tt_mm 27 sch 1.44 {as at tt; worst of 10 seeds}
-    tt 27 pex 1.42 {as at the schematic}   ss 85 pex 1.35 {as at the schematic}   ff -40 pex 1.47 {as at the schematic}
-    tt_mm 27 pex 1.43 {as at the schematic; worst of 10 seeds}
+    ss 85 sch 1.357 {as at tt}   ff -40 sch 1.472 {as at tt}   tt_mm 27 sch 1.435 {as at tt; worst of 10 seeds}
+    tt 27 pex 1.383 {as at the schematic}   ss 85 pex 1.346 {as at the schematic}   ff -40 pex 1.46 {as at the schematic}
+    tt_mm 27 pex 1.395 {as at the schematic; worst of 10 seeds}
 } { figure tia_iq corner $c temp $tp view $v value $x issue 26 reason $why }
-figure tia_zin_blk corner ss temp 85 view sch value 263 issue 26 \
+figure tia_zin_blk corner ss temp 85 view sch value 262.7 issue 26 \
     reason {at 10 MHz the op-amp's loop gain is small and the inputs are held by Cin (~63 pF differential) and the CM caps; slow devices and 1.71 V lower the loop gain further}
-figure tia_zin_blk corner tt_mm temp 27 view sch value 236 issue 26 reason {230 ohm at tt nominal, 235.7 at the worst of 10 seeds}
-figure tia_zin_blk corner tt temp 27 view pex value 309 issue 26 \
-    reason {the extracted wiring adds resistance in series with Cin and the feedback network (the TIA's feedback nets carry R in the extraction, flow/pex.tcl)}
-figure tia_zin_blk corner ss temp 85 view pex value 311 issue 26 reason {as at tt pex}
-figure tia_zin_blk corner ff temp -40 view pex value 279 issue 26 reason {as at tt pex}
-figure tia_zin_blk corner tt_mm temp 27 view pex value 310 issue 26 reason {as at tt pex; worst of 10 seeds}
-figure tia_zin_if corner ss temp 85 view pex value 242 issue 26 \
+figure tia_zin_blk corner tt_mm temp 27 view sch value 236 issue 26 reason {229.5 ohm at tt nominal, 236.0 at the worst of 10 seeds}
+figure tia_zin_blk corner tt temp 27 view pex value 351.7 issue 26 \
+    reason {the extracted wiring adds resistance in series with Cin and the feedback network (the TIA's feedback nets carry R in the extraction, flow/pex.tcl); 308.5 ohm on the 2 kohm // 2 pF source, more with the measured source's lower impedance}
+figure tia_zin_blk corner ss temp 85 view pex value 317.2 issue 26 reason {as at tt pex}
+figure tia_zin_blk corner ff temp -40 view pex value 282.4 issue 26 reason {as at tt pex}
+figure tia_zin_blk corner tt_mm temp 27 view pex value 355.7 issue 26 reason {as at tt pex; worst of 10 seeds}
+figure tia_zin_if corner ss temp 85 view pex value 241.6 issue 26 \
     reason {the loop gain at 0.7 MHz at ss 85 and 1.71 V with the extracted feedback nets' resistance; 159 ohm on the schematic}
-figure tia_cm_settle corner ss temp 85 view sch value 340 issue 26 \
-    reason {the input CM loop with the source's 2 kohm to vdda/2 at each input settles to 1 % in 338-340 ns at ss 85 (248 ns at tt): its ringing tail sits near the 1 % level}
-figure tia_psr corner tt_mm temp 27 view sch value 33.4 issue 26 \
-    reason {vdda reaches the differential output through the mismatch of the two halves (the class-AB sources' gate psrc and the bias currents follow vdda at DC); worst of 10 seeds (seed 2), 272 dB at the nominal corners}
-figure tia_psr corner tt_mm temp 27 view pex value 30.9 issue 26 reason {as at the schematic, and the layout's own asymmetry (45-53 dB at the nominal corners); worst of 10 seeds}
+figure tia_cm_settle corner ss temp 85 view sch value 632 issue 45 \
+    reason {the common-mode runs on the blocker's source measured in the receiver (540 ohm per input to vdda/2 at ss 85, 522 ohm // 4 pF at tt 27; 2 kohm // 2 pF before: 340 ns here, 248 at tt): the input CM loop settles to 1 % in 372-632 ns; the common-mode impedance at the pins was not measured (docs/tia.md)}
+foreach {c tp v x why} {
+    tt 27 sch 472 {as at ss 85}   ff -40 sch 380 {as at ss 85}   tt_mm 27 sch 498 {as at ss 85; worst of 10 seeds}
+    tt 27 pex 434 {as at the schematic}   ss 85 pex 584 {as at the schematic}   ff -40 pex 372 {as at the schematic}
+    tt_mm 27 pex 440 {as at the schematic; worst of 10 seeds}
+} { figure tia_cm_settle corner $c temp $tp view $v value $x issue 45 reason $why }
+figure tia_swing corner tt temp 27 view sch value 0.6765 issue 45 \
+    reason {the blocker's drive is the short-circuit current measured in the receiver, 1.29 mA at tt 27 (0.55 mA before: 0.296 dB), and the landed TIA compresses there (docs/notes/2026-12-20-tia-revc-start.md: its 10 MHz transimpedance in the receiver 840 ohm at 0 dBm against 2006 at -30 dBm)}
+foreach {c tp v x why} {
+    ss 85 sch 0.8149 {as at tt, 1.13 mA}   tt_mm 27 sch 0.7177 {as at tt; worst of 10 seeds}
+    tt 27 pex 0.7959 {as at the schematic; the output reaches 1.50 V peak differential and the wanted reads higher under the blocker (a rise)}
+    ss 85 pex 6.077 {as at tt pex; the output clips}   ff -40 pex 0.9939 {as at tt pex, 1.80 mA (0.437 dB on the schematic)}
+    tt_mm 27 pex 7.484 {as at tt pex; worst of 10 seeds (seed 5; seeds 5 and 9 over 6 dB)}
+} { figure tia_swing corner $c temp $tp view $v value $x issue 45 reason $why }
+figure tia_psr corner tt_mm temp 27 view sch value 27.02 issue 26 \
+    reason {vdda reaches the differential output through the mismatch of the two halves (the class-AB sources' gate psrc and the bias currents follow vdda at DC); worst of 10 seeds, 259-281 dB at the nominal corners (33.4 dB on the 2 kohm // 2 pF source)}
+figure tia_psr corner tt_mm temp 27 view pex value 24.13 issue 26 reason {as at the schematic, and the layout's own asymmetry; worst of 10 seeds}
+figure tia_psr corner tt temp 27 view pex value 35.98 issue 45 \
+    reason {the layout's own asymmetry turns vdda's common-mode path differential; 35.98 dB on the source measured in the receiver (954 ohm differential), 50.0 dB on the 2 kohm // 2 pF source before; ss 85 and ff -40 pex 45.5 and 52.0 dB}
 
 # --- the TIA's rows at make's other corners (bench/tia/plan_long.tcl: every
 # corner and temperature, both views; its 50 tt_mm seeds are make test's keys,

@@ -27,6 +27,10 @@
 #     measured in the receiver"). 10 % of a source of 1 kohm moves the TIA's
 #     share of the mixer's current by 10 % of Zin / (Z_src + Zin), about
 #     0.1 dB at tt 27, and the blocker's current into the TIA by under 1 dB.
+# Known to FAIL: tia_zin_if ff -40 src_zdeg (the bench 0 deg, the receiver
+#   -78.4 deg): the phase is not resolved there and the bench takes |Z_m| as
+#   R alone (bench/tia/tia_bench.tcl tia::rx_source); an XCHECK is never
+#   listed as unmet, so make fails on it until a longer window resolves it.
 foreach {c t} {tt 27 ss 85 ff -40} {
     foreach id {tia_zin_if tia_zin_blk} {
         xcheck $id $c $t sch src_zmag tol 10%

@@ -72,8 +72,15 @@ namespace eval tia {
     variable rx_source {
         {tt 27}  {small {0.7e6 954 -7.2} blk {10e6 1035 -7.4} isc 1.288e-3}
         {ss 85}  {small {0.7e6 4022 -2.5} blk {10e6 1080 0.7} isc 1.133e-3}
-        {ff -40} {small {0.7e6 2219 -78.4} blk {10e6 786 -15.2} isc 1.795e-3}
+        {ff -40} {small {0.7e6 2219 0} blk {10e6 786 -15.2} isc 1.795e-3}
     }
+    # ff -40's small-signal phase: the fit gave -78.4 deg, not resolved (other
+    # fit models of the same runs: 279-3063 ohm, -128 to +68 deg); as fitted,
+    # 5.5 kohm // 201 pF per input slowed the TIA's loops so far that the
+    # transients of a point did not settle (ff -40 pex, 2026-12-20: the
+    # tones' second routes 2-57 % off the .ac). The bench takes |Z_m| as R
+    # alone, and the XCHECK of the phase against the receiver FAILs (a
+    # against -78.4 deg) until a longer fit window resolves it.
     # the corners make runs that were not measured: the CI corner of their
     # process letter; sf and fs (no receiver code there, spec/codes.tcl)
     # take tt 27's, the typical between the two measured extremes

@@ -228,7 +228,13 @@ TIA's input current at the wanted IF (gain_lin 28.09 dB of the clean-clone
 make test of 32fd697 less 20 log10 of this bench's 13.36 kohm); the 0 dBm
 blocker's IF current 0.55 mA peak (0.886 V peak of blocker at the I output in
 that run's linear SIR run with the blocker, over 1.68 kohm at 10 MHz); the
-source's 2 kohm // 2 pF per input.
+source's 2 kohm // 2 pF per input. Since issue 45 the bench's source and
+blocker drive are the ones measured in the receiver (below, "The source,
+measured in the receiver"): the header of `spec/table_tia.tcl` gives them per
+corner, and the derivations say what they would derive (tia_zin_if 57 / 238 /
+131 ohm at tt 27 / ss 85 / ff -40, tia_zin_blk 61 / 64 / 47 ohm); **no limit
+changed**: the limits below are still those derived from 2 kohm // 2 pF and
+0.55 mA.
 
 | row | limit | from | why (spec/table_tia.tcl says it whole) |
 |---|---|---|---|
@@ -255,62 +261,208 @@ blocker alone, a small differential step and the supply tone). Tones rise
 over 0.3 us (a raised cosine): a tone switched on at once left a transient
 through the IF pole in the fit window, which read as 0.02-0.05 dB of drop.
 
-The source and load at the pins, as the receiver sees them (the driver's
-header gives the runs):
+The source and load at the pins, as the receiver sees them (issue 45; the
+driver's header and its `tia::rx_source`, the one place the numbers live):
 
-- 2 kohm per input to vdda/2: nis_gm's output resistance is 0.99 kohm per side
-  at tt 27 (an AC current into its outputs through the static mixer switches,
-  on the nis-ac deck, 2026-12-18), and under 25 % 4-phase switching each TIA
-  input is connected to a nis_gm output half of the time;
-- 2 pF per input: nis_gm's output capacitance (0.6 pF per side, same run)
-  and the switches';
+- the mixer's source at the I TIA's pins, measured in the receiver at each
+  CI corner (below): the small-signal runs (.noise, .op, the .ac of the
+  differential drive and of vdda, the small tones: every row but
+  tia_cm_settle and tia_swing) on the weak blocker's Z_m at 0.7 MHz; the
+  blocker's runs (tia_swing) and the common-mode runs (tia_cm_settle) on the
+  0 dBm blocker's Z_m at 10 MHz, the blocker's drive its Norton current
+  I_sc. Each is R per input to vdda/2 in parallel with C per input to
+  ground, fitted to |Z_m| and its phase (R = the differential R / 2, C = the
+  differential C x 2; a phase >= 0 takes R alone); the deck alters the four
+  elements between its analyses;
 - 300 uA drawn out of each input: nis_gm's net DC draw, the top of the
   range the receiver works in at the CI corners;
 - 1 pF per output: the receiver's benches leave the IF outputs open.
 
+Until issue 45 the source was 2 kohm // 2 pF per input (nis_gm's output
+resistance with the switches held static, docs/notes/2026-12-18-tia-block.md)
+and the blocker's drive 0.55 mA peak (read from the landed TIA's output in
+the receiver, which compresses); docs/notes/2026-12-20-tia-revc-start.md
+showed both were off by 2-5 times.
+
+### The source, measured in the receiver (issue 45)
+
+`make tia-source.<corner>.<temp>` (`analysis/tia_source.tcl`, mk/tia.mk):
+the receiver's own cold short-form RF transient (`bench/rx/rx_bench.tcl
+run`, linear mode, the corner's code read back by `make rx-write`, the real
+LO path, 0.7 + 0.6 us), on a diagnostic copy of rx_core written under
+build/tia_source/ with 0 V sources in series with the I TIA's inp and inn,
+run twice: as it is, and with 200 ohm + 10 nF in series across the I TIA's
+pins. The pin voltage and the differential current are each averaged over
+one LO period and fitted (the receiver bench's own tone model) at 0.7 and
+10 MHz; from the two loads come the mixer's Thevenin impedance Z_m and its
+short-circuit current I_sc. Two cases: a -30 dBm blocker (standing for none)
+and the 0 dBm blocker. The settledness gate is not enforced on these
+diagnostic runs; every one of the twelve passed it anyway.
+
+Runs: `tclsh analysis/tia_source.tcl run <case> <load> CORNER=.. TEMP=..`
+(the make target's recipe; runs rx_tsrc_open_short_<corner>_<temp>_sch_<case>
+and rx_tsrc_load_...) and `tclsh analysis/tia_source.tcl fit`, in a clone of
+5b37ace on branch issue45-src, 2026-12-20, three at a time on a shared
+8-core machine: 19-32 min of one core a run. Differential, peak:
+
+| corner, case | f | Z_m | I_sc | into the landed TIA | the TIA in circuit |
+|---|---|---|---|---|---|
+| tt 27, -30 dBm | 0.7 MHz | 954 ohm / -7.2 deg | 3.71 uA | 3.32 uA | 131 ohm / +26 deg |
+| tt 27, -30 dBm | 10 MHz | 597 ohm / +9.4 deg | 61.6 uA | 44.4 uA | 271 ohm / -28 deg |
+| tt 27, 0 dBm | 10 MHz | 1035 ohm / -7.4 deg | 1.288 mA | 1.091 mA | 284 ohm / -62 deg |
+| ss 85, -30 dBm | 0.7 MHz | 4022 ohm / -2.5 deg | 3.42 uA | 3.30 uA | 164 ohm / +27 deg |
+| ss 85, -30 dBm | 10 MHz | 3058 ohm / -1.6 deg | 56.2 uA | 52.5 uA | 259 ohm / -38 deg |
+| ss 85, 0 dBm | 10 MHz | 1080 ohm / +0.7 deg | 1.133 mA | 1.017 mA | 260 ohm / -67 deg |
+| ff -40, -30 dBm | 0.7 MHz | 2219 ohm / -78.4 deg (not resolved) | 3.85 uA | 3.88 uA | 91 ohm / +27 deg |
+| ff -40, -30 dBm | 10 MHz | 3702 ohm / +21.9 deg (not resolved) | 61.0 uA | 58.7 uA | 172 ohm / -8 deg |
+| ff -40, 0 dBm | 10 MHz | 786 ohm / -15.2 deg | 1.795 mA | 1.409 mA | 263 ohm / -56 deg |
+
+Against the figures of docs/notes/2026-12-20-tia-revc-start.md (the same
+method, scratch scripts then): tt 27 within 0.6 % (weak, 0.7 MHz), 0.1 %
+(weak, 10 MHz), -2.0 % and 1.6 deg (0 dBm, 10 MHz; I_sc -0.2 %); ss 85
+-0.3 % and -0.2 % (weak), -4.8 % in Z_m and +0.3 % in I_sc (0 dBm); ff -40
+(0 dBm only then) +1.2 % and 3.8 deg, I_sc -0.3 %, the current into the TIA
++0.9 %. The weak-blocker case at ff -40 was not run before.
+Under the 0 dBm blocker the 0.7 MHz figures are not resolved (the wanted
+lies about 50 dB under the blocker; tia_source's fit prints them, they are
+not used).
+
+How far the fit model moves them (the same runs refitted, tt 27 and ss 85):
+without the intermodulation tones (m fw + n fb with m = 0, 1 only), with a
+drift term beside DC, or with fewer blocker harmonics, the weak blocker's
+Z_m at 0.7 MHz ranged 883-3665 ohm at tt 27 (phase -35 to +62 deg) and
+3715-4782 ohm at ss 85; at 10 MHz within 0.3 % and 4 deg (weak) and 3.5 %
+and 2 deg (0 dBm); I_sc within 0.6 %. At ff -40 the weak blocker's figures
+are not resolved: 279-3063 ohm and -128 to +68 deg at 0.7 MHz, 3643-4616
+ohm and +22 to +31 deg at 10 MHz; there the mixer's Z_m is over 20 times the
+TIA's input impedance, the current into the TIA is within 1 % of I_sc with
+either load, and the two loads hardly tell Z_m apart. Under the 0 dBm
+blocker ff -40 holds within 5.3 % and 1.2 deg, I_sc 0.9 %. The 0.6 us window holds 0.42 of the
+wanted's period, and the two loads change the TIA's share of the 0.7 MHz
+current by about 10 %, so a 1 % error of a fitted current is a 10 % error of
+Z_m there. **The small-signal source at 0.7 MHz is therefore known to a
+factor of about 2 at tt 27**, the blocker's source and drive to a few %.
+The table above is the receiver bench's own model (rx::tones), which is the
+one that reproduces the earlier figures.
+
+The bench's source per input (`tia::source`, from the figures above; the
+XCHECK below holds the bench to them):
+
+| corner | small signal (0.7 MHz) | the 0 dBm blocker (10 MHz) | drive IB |
+|---|---|---|---|
+| tt 27 | 481 ohm // 59.7 pF | 522 ohm // 4.0 pF | 1.288 mA |
+| ss 85 | 2013 ohm // 4.9 pF | 540 ohm | 1.133 mA |
+| ff -40 | 1110 ohm (R alone: the phase not resolved) | 407 ohm // 10.6 pF | 1.795 mA |
+
+At ff -40 the procedure (R // C fitted to |Z_m| and its phase) gave 5.5 kohm
+// 201 pF per input from the unresolved -78.4 deg. On it the TIA's loops
+slowed so far that a point's transients did not settle (ff -40 pex, make
+tia-pex.ff.-40 in this clone, 2026-12-20: the output common mode 0.87 V at
+the end of the tones' run against 0.96 V on the schematic, the tones' second
+routes 2-57 % off the .ac's, five XCHECKs FAILed). The bench therefore takes
+|Z_m| as R alone at ff -40, and the XCHECK of that phase against the
+receiver FAILs (0 against -78.4 deg) until a longer fit window (one whole
+wanted period, as the nonlinear runs use: each run about 1.6 times as long)
+resolves the 0.7 MHz figures; that was not run.
+
+The corners of make that were not measured take a CI corner's source by
+process letter: tt, ss and ff at every temperature their CI corner's, sf and
+fs tt 27's (the receiver has no code there, spec/codes.tcl, so its decks do
+not run), tt_mm tt 27's. Not measured: the common-mode impedance at the pins
+(the common-mode runs use the blocker's network), the nonlinear mode, VIEW=pex,
+the I and Q TIAs loaded together.
+
+The XCHECK of the bench's source against the receiver (make tia-source at
+the CI corners, in make's plan: `bench/tia/plan_source.tcl`, not in make test,
+whose budget twelve RF transients exceed): |Z| at 0.7 MHz (small signal) and
+at 10 MHz (the blocker's), within 10 %; their phases within 10 deg; the drive
+against I_sc within 10 %. The bench's numbers are the receiver's own, so a
+rerun on the same cells agrees; the tolerance says when the cells (nis_gm,
+the mixer, the TIA, the codes) have moved the source and the bench is stale.
+`make gate-tia` (case src_x) holds the check to synthetic measurement files:
+a figure 1.001 x the tolerance past FAILs, 0.999 x inside PASSes, and a
+missing or garbled file writes no record, so the planned XCHECK FAILs.
+
 ## Figures
 
 Make test's points: the three CI corners and 10 seeds at tt_mm 27, on the
-schematic and at VIEW=pex. Run: `make tia-test` in a working clone of this
-issue's tree, 2026-12-18 (3 jobs; a schematic point 12-18 s of one core, a
-pex point 50-58 s); the clean-clone make test of b779688 (2026-12-18, 2
-cores, exit 0) gave the same 72 figures, and `docs/datasheet.md` is made from
-it. The worst record of each; FAIL (bold) where the limit is not met.
+schematic and at VIEW=pex, on the bench's source of issue 45 (above). Run:
+make tia-test's 26 targets (`make tia-sch.tt.27` and the others of
+TIA_TEST_T, one at a time, three at once) in a clone of 5b37ace on branch
+issue45-src, 2026-12-20, revision B of cells/tia.spice (the landed TIA); ff
+-40 (sch and pex) again after its small-signal source became R alone (the
+section above). A schematic point 30-60 s of one core, a pex point 60-150 s,
+on a shared 8-core machine. The worst record of each; FAIL (bold) where the
+limit is not met.
 
 | row | tt 27 sch / pex | ss 85 sch / pex | ff -40 sch / pex | tt_mm 27 (10 seeds) sch / pex | limit |
 |---|---|---|---|---|---|
-| tia_cm_settle (ns) | 248 / 270 | **340** / 282 | 172 / 230 | 262 / 274 | <= 300 |
-| tia_zt (kohm) | 13.36 / 13.45 | 13.54 / 13.62 | 13.22 / 13.31 | 13.33 / 13.36 | >= 9.4 |
-| tia_bw (MHz) | 1.058 / 0.966 | 1.058 / 0.968 | 1.055 / 0.963 | 1.045 / 0.963 | >= 0.7 |
-| tia_zin_if (ohm) | 121.7 / 200.9 | 159.2 / **241.6** | 91.7 / 168.1 | 123.6 / 203.0 | <= 237 |
-| tia_zin_blk (ohm) | 229.5 / **308.5** | **262.7** / **311.1** | 181.9 / **278.6** | **235.7** / **310.5** | <= 230 |
-| tia_swing (dB) | 0.296 / 0.152 | 0.383 / 0.207 | 0.182 / 0.107 | 0.308 / 0.164 | <= 0.5 |
-| tia_noise (pA/rtHz) | **9.06** / **9.35** | **10.0** / **10.3** | **8.22** / **8.46** | **9.21** / **9.60** | <= 4.35 |
-| tia_psr (dB) | 264 / 50.0 | 282 / 45.5 | 293 / 52.6 | **33.4** / **30.9** | >= 36 |
-| tia_iq (mA) | **1.43** / **1.42** | **1.36** / **1.35** | **1.47** / **1.47** | **1.44** / **1.43** | <= 1.25 |
+| tia_cm_settle (ns) | **472** / **434** | **632** / **584** | **380** / **372** | **498** / **440** | <= 300 |
+| tia_zt (kohm) | 13.36 / 13.15 | 13.54 / 13.62 | 13.22 / 13.23 | 13.34 / 13.06 | >= 9.4 |
+| tia_bw (MHz) | 1.058 / 0.959 | 1.058 / 0.968 | 1.055 / 0.960 | 1.046 / 0.952 | >= 0.7 |
+| tia_zin_if (ohm) | 121.8 / 196.4 | 159.2 / **241.6** | 91.7 / 167.0 | 123.8 / 198.3 | <= 237 |
+| tia_zin_blk (ohm) | 229.5 / **351.7** | **262.7** / **317.2** | 181.9 / **282.4** | **236.0** / **355.7** | <= 230 |
+| tia_swing (dB) | **0.676** / **0.796** | **0.815** / **6.077** | 0.437 / **0.994** | **0.718** / **7.484** | <= 0.5 |
+| tia_noise (pA/rtHz) | **15.02** / **15.68** | **10.05** / **10.39** | **8.86** / **9.19** | **15.16** / **15.90** | <= 4.35 |
+| tia_psr (dB) | 259 / **35.98** | 269 / 45.5 | 281 / 52.0 | **27.0** / **24.1** | >= 36 |
+| tia_iq (mA) | **1.415** / **1.383** | **1.357** / **1.346** | **1.472** / **1.460** | **1.435** / **1.395** | <= 1.25 |
+
+The same points on the 2 kohm // 2 pF source with 0.55 mA (make tia-test,
+2026-12-18; the table of this section until issue 45): cm_settle 172-340 ns,
+zin_blk 182-311 ohm, swing 0.107-0.383 dB, noise 8.22-10.3 pA/rtHz, psr
+30.9-33.4 dB over the seeds and 45.5-52.6 dB at pex, iq 1.35-1.47 mA; zt,
+bw and zin_if within 1 % of today's except at pex (zt -2 %, zin_blk at pex
++14 %). What the measured source changed:
+
+- Noise: at tt 27 the wanted's source is 954 ohm differential, not 4.0
+  kohm, and the op-amp's input voltage noise becomes input current noise
+  over it: 15.0 pA/rtHz against 9.06 (the note of 2026-12-20 had 14.46 with
+  475 ohm per input alone). ss 85 (4.0 kohm) is unchanged at 10.05; ff -40
+  (R alone, 2.2 kohm) 8.86.
+- Swing: the blocker's drive is the measured 1.29 / 1.13 / 1.80 mA, not
+  0.55, and the landed TIA compresses: 0.68 / 0.81 / 0.44 dB on the
+  schematic. At pex its output reaches 1.5 V peak differential and clips:
+  0.80 dB at tt 27 (a rise of the wanted), 6.08 dB at ss 85, and over the
+  seeds at pex 7.48 dB (seed 5; seeds 5 and 9 over 6 dB, four of the ten
+  read the wanted higher under the blocker).
+- Common-mode settling: the common-mode runs are on the blocker's source
+  (about 0.5 kohm per input, not 2 kohm), and the loop settles to 1 % in
+  372-632 ns everywhere (248-340 before). On the weak blocker's source at
+  tt 27 (481 ohm // 60 pF) a trial gave 450 ns: the lower resistance, not
+  the capacitance, is what slows it. The common-mode impedance at the pins
+  was not measured.
+- Supply rejection: 35.98 dB at tt 27 pex (50.0 before), 27.0 / 24.1 dB at
+  the worst seed (33.4 / 30.9).
+- Input impedance at 10 MHz at pex: 282-356 ohm (279-311).
+
+XCHECK: 261 of the 262 second routes of the run passed (checks/spec_check.tcl
+on bench/tia/plan_test.tcl's points); tia_swing at tt_mm 27 pex seed 3 FAILs:
+0.698 dB against 0.628 by the second route (10 %, tolerance 5 %), where the
+output clips under the 1.29 mA blocker and the two routes (the difference of
+the runs with the wanted reversed, and the run less the blocker alone) no
+longer see the same circuit. tia_bw's tolerance is 10 % since issue 45
+(bench/tia/plan_xcheck.tcl): its largest gap in this run 1.8 % (tt 27 pex).
 
 tia_psr over 200 dB at the schematic's nominal corners is the solver's floor:
 without mismatch the two halves are the same and the differential output does
 not move (the record says floor=solver). The failing figures (bold) are on the
-unmet list under issue 26, which redesigns the TIA. Why they fail:
+unmet list under issue 26 (the TIA's redesign) or, where they fail only since
+the source changed (cm_settle but ss 85 sch, swing, psr at tt 27 pex), issue
+45. Why they fail, beyond the above:
 
-- Noise, about twice the limit everywhere. `make tia-noise.tt.27`
-  (analysis/tia_noise.tcl, 2026-12-18) at 0.7 MHz: the input CM loop's
-  class-AB sources XMSP1/2 39 % of the output noise power, the op-amp's input
-  pair XM1/2 24 %, the loop's sinks XMS1/2 22 % (mostly 1/f), the first-stage
-  loads 8 %, the sinks' degeneration 5 %, Rf 1.4 %. The loop's sources and
-  sinks put their drain noise straight into the inputs.
+- Noise: `make tia-noise.tt.27` (analysis/tia_noise.tcl, 2026-12-18, on the
+  2 kohm bench) at 0.7 MHz: the input CM loop's class-AB sources XMSP1/2 39 %
+  of the output noise power, the op-amp's input pair XM1/2 24 %, the loop's
+  sinks XMS1/2 22 % (mostly 1/f), the first-stage loads 8 %, the sinks'
+  degeneration 5 %, Rf 1.4 %. Not re-run on the new source.
 - Supply current, 0.1-0.2 mA over the share: 0.6 mA of it is what the inputs
   pass on to nis_gm at the bench's 300 uA per input; the rest the op-amp's
   class-AB output stages and the loop.
 - Input impedance at 10 MHz: the op-amp's loop gain there is small and Cin
   holds the inputs; the extraction adds resistance in series with Cin and
-  the feedback nets (+48 to +97 ohm at pex). At the wanted IF the same at ss 85 pex.
-- Common-mode settling at ss 85 (schematic): with the source's 2 kohm the
-  loop's response rings near the 1 % level and settles in 340 ns.
+  the feedback nets. At the wanted IF the same at ss 85 pex.
 - Supply rejection over mismatch: the halves' mismatch turns vdda's common-mode
-  path into a differential output (33.4 dB at the worst of 10 seeds); at pex
-  the layout's own asymmetry gives 45-53 dB without mismatch.
+  path into a differential output; at pex the layout's own asymmetry.
 
 ### make (long)
 
