@@ -210,89 +210,134 @@ figure tia_psr corner tt temp 27 view pex value 35.98 issue 45 \
 
 # --- the TIA's rows at make's other corners (bench/tia/plan_long.tcl: every
 # corner and temperature, both views; its 50 tt_mm seeds are make test's keys,
-# listed above): make tia-long in a working clone of the issue-33 tree,
-# 2026-12-18 (docs/tia.md, "make (long)"). The same causes as at the CI
-# corners; the sf corners are the worst for the input impedance, the drop
-# under the blocker and the supply rejection at pex. Issue 26 redesigns the
-# TIA. Each line: row corner temp view value ---
+# listed above): make tia-long's 24 points at the twelve corners that are not
+# CI corners (make tia-long-sch.<c>.<t> and tia-long-pex.<c>.<t>, one at a
+# time) on the bench's source of issue 45 (sf and fs take tt 27's, the
+# other temperatures their process's), in a clone of 5b37ace on branch
+# issue45-src, 2026-12-20 (docs/tia.md, "make (long)"); tia-long's 50 seeds
+# were not run on it. The same causes as at the CI corners. Each line: row
+# corner temp view value ---
 foreach {row c t v x} {
-    tia_zin_if sf -40 sch 254.2
-    tia_zin_if sf -40 pex 359.6
-    tia_zin_if sf 27 pex 309.1
-    tia_zin_if sf 85 pex 279.1
-    tia_zin_blk tt 85 sch 250.8
-    tia_zin_blk ss 27 sch 244.2
-    tia_zin_blk ff 85 sch 236.8
-    tia_zin_blk sf 27 sch 231.6
-    tia_zin_blk sf 85 sch 244.5
-    tia_zin_blk fs 27 sch 230.7
-    tia_zin_blk fs 85 sch 254.6
-    tia_zin_blk tt -40 pex 288.6
-    tia_zin_blk tt 85 pex 316.2
-    tia_zin_blk ss -40 pex 291.4
-    tia_zin_blk ss 27 pex 306.1
-    tia_zin_blk ff 27 pex 303.6
-    tia_zin_blk ff 85 pex 315.1
-    tia_zin_blk sf -40 pex 263.2
-    tia_zin_blk sf 27 pex 277.7
-    tia_zin_blk sf 85 pex 290.8
-    tia_zin_blk fs -40 pex 293.5
-    tia_zin_blk fs 27 pex 316.4
-    tia_zin_blk fs 85 pex 323.2
-    tia_swing sf -40 sch 0.504
-    tia_swing sf 27 sch 0.5042
-    tia_noise tt -40 sch 8.196
-    tia_noise tt 85 sch 9.884
-    tia_noise ss -40 sch 8.217
-    tia_noise ss 27 sch 9.129
-    tia_noise ff 27 sch 9.048
-    tia_noise ff 85 sch 9.823
-    tia_noise sf -40 sch 8.482
-    tia_noise sf 27 sch 9.222
-    tia_noise sf 85 sch 9.948
-    tia_noise fs -40 sch 8.219
-    tia_noise fs 27 sch 9.093
-    tia_noise fs 85 sch 9.927
-    tia_noise tt -40 pex 8.431
-    tia_noise tt 85 pex 10.21
-    tia_noise ss -40 pex 8.451
-    tia_noise ss 27 pex 9.419
-    tia_noise ff 27 pex 9.329
-    tia_noise ff 85 pex 10.14
-    tia_noise sf -40 pex 8.78
-    tia_noise sf 27 pex 9.537
-    tia_noise sf 85 pex 10.29
-    tia_noise fs -40 pex 8.461
-    tia_noise fs 27 pex 9.385
-    tia_noise fs 85 pex 10.26
-    tia_psr sf -40 pex 26.56
-    tia_psr sf 27 pex 30.88
-    tia_psr sf 85 pex 35.58
-    tia_iq tt -40 sch 1.405
-    tia_iq tt 85 sch 1.444
-    tia_iq ss -40 sch 1.325
-    tia_iq ss 27 sch 1.342
-    tia_iq ff 27 sch 1.5
-    tia_iq ff 85 sch 1.523
-    tia_iq sf -40 sch 1.406
-    tia_iq sf 27 sch 1.433
-    tia_iq sf 85 sch 1.456
-    tia_iq fs -40 sch 1.402
-    tia_iq fs 27 sch 1.415
-    tia_iq fs 85 sch 1.43
-    tia_iq tt -40 pex 1.396
-    tia_iq tt 85 pex 1.435
+    tia_cm_settle ff 27 pex 422
+    tia_cm_settle ff 27 sch 478
+    tia_cm_settle ff 85 pex 516
+    tia_cm_settle ff 85 sch 552
+    tia_cm_settle fs -40 pex 388
+    tia_cm_settle fs -40 sch 380
+    tia_cm_settle fs 27 pex 494
+    tia_cm_settle fs 27 sch 480
+    tia_cm_settle fs 85 pex 542
+    tia_cm_settle fs 85 sch 556
+    tia_cm_settle sf -40 sch 386
+    tia_cm_settle sf 27 pex 398
+    tia_cm_settle sf 27 sch 474
+    tia_cm_settle sf 85 pex 454
+    tia_cm_settle sf 85 sch 540
+    tia_cm_settle ss -40 pex 424
+    tia_cm_settle ss -40 sch 462
+    tia_cm_settle ss 27 pex 482
+    tia_cm_settle ss 27 sch 554
+    tia_cm_settle tt -40 pex 338
+    tia_cm_settle tt -40 sch 376
+    tia_cm_settle tt 85 pex 482
+    tia_cm_settle tt 85 sch 544
+    tia_iq ff 27 pex 1.503
+    tia_iq ff 27 sch 1.496
+    tia_iq ff 85 pex 1.506
+    tia_iq ff 85 sch 1.518
+    tia_iq fs -40 pex 1.357
+    tia_iq fs -40 sch 1.393
+    tia_iq fs 27 pex 1.367
+    tia_iq fs 27 sch 1.402
+    tia_iq fs 85 pex 1.378
+    tia_iq fs 85 sch 1.412
+    tia_iq sf -40 pex 1.374
+    tia_iq sf -40 sch 1.405
+    tia_iq sf 27 pex 1.397
+    tia_iq sf 27 sch 1.427
+    tia_iq sf 85 pex 1.418
+    tia_iq sf 85 sch 1.447
     tia_iq ss -40 pex 1.313
+    tia_iq ss -40 sch 1.325
     tia_iq ss 27 pex 1.33
-    tia_iq ff 27 pex 1.494
-    tia_iq ff 85 pex 1.517
-    tia_iq sf -40 pex 1.4
-    tia_iq sf 27 pex 1.427
-    tia_iq sf 85 pex 1.45
-    tia_iq fs -40 pex 1.39
-    tia_iq fs 27 pex 1.404
-    tia_iq fs 85 pex 1.418
+    tia_iq ss 27 sch 1.342
+    tia_iq tt -40 pex 1.366
+    tia_iq tt -40 sch 1.4
+    tia_iq tt 85 pex 1.399
+    tia_iq tt 85 sch 1.431
+    tia_noise ff 27 pex 12.99
+    tia_noise ff 27 sch 9.933
+    tia_noise ff 85 pex 11.36
+    tia_noise ff 85 sch 10.93
+    tia_noise fs -40 pex 13.29
+    tia_noise fs -40 sch 12.67
+    tia_noise fs 27 pex 15.77
+    tia_noise fs 27 sch 15.1
+    tia_noise fs 85 pex 18.01
+    tia_noise fs 85 sch 17.31
+    tia_noise sf -40 pex 14.48
+    tia_noise sf -40 sch 13.68
+    tia_noise sf 27 pex 16.29
+    tia_noise sf 27 sch 15.55
+    tia_noise sf 85 pex 18.1
+    tia_noise sf 85 sch 17.37
+    tia_noise ss -40 pex 8.483
+    tia_noise ss -40 sch 8.248
+    tia_noise ss 27 pex 9.463
+    tia_noise ss 27 sch 9.173
+    tia_noise tt -40 pex 13.25
+    tia_noise tt -40 sch 12.64
+    tia_noise tt 85 pex 17.87
+    tia_noise tt 85 sch 17.17
+    tia_psr sf -40 pex 12.44
+    tia_psr sf 27 pex 15.91
+    tia_psr sf 85 pex 20
+    tia_psr tt -40 pex 33.92
+    tia_swing ff 27 pex 11.66
+    tia_swing ff 27 sch 0.6109
+    tia_swing ff 85 pex 10.17
+    tia_swing ff 85 sch 0.7276
+    tia_swing fs 27 pex 1.752
+    tia_swing fs 85 pex 9.293
+    tia_swing fs 85 sch 0.5
+    tia_swing sf -40 pex 2.196
+    tia_swing sf -40 sch 0.8773
+    tia_swing sf 27 pex 3.47
+    tia_swing sf 27 sch 0.932
+    tia_swing sf 85 pex 5.905
+    tia_swing sf 85 sch 0.9378
+    tia_swing ss -40 pex 1.949
+    tia_swing ss -40 sch 0.8806
+    tia_swing ss 27 pex 3.365
+    tia_swing ss 27 sch 0.8552
+    tia_swing tt -40 pex 1.067
+    tia_swing tt -40 sch 0.6206
+    tia_swing tt 85 pex 8.505
+    tia_swing tt 85 sch 0.6914
+    tia_zin_blk ff 27 pex 367.8
+    tia_zin_blk ff 85 pex 312.1
+    tia_zin_blk ff 85 sch 236.8
+    tia_zin_blk fs -40 pex 341.2
+    tia_zin_blk fs 27 pex 363.5
+    tia_zin_blk fs 27 sch 230.7
+    tia_zin_blk fs 85 pex 362.6
+    tia_zin_blk fs 85 sch 254.6
+    tia_zin_blk sf -40 pex 281.4
+    tia_zin_blk sf 27 pex 299.8
+    tia_zin_blk sf 27 sch 231.6
+    tia_zin_blk sf 85 pex 314.6
+    tia_zin_blk sf 85 sch 244.5
+    tia_zin_blk ss -40 pex 296.2
+    tia_zin_blk ss 27 pex 311.8
+    tia_zin_blk ss 27 sch 244.2
+    tia_zin_blk tt -40 pex 332.3
+    tia_zin_blk tt 85 pex 353.5
+    tia_zin_blk tt 85 sch 250.9
+    tia_zin_if sf -40 pex 354.2
+    tia_zin_if sf -40 sch 254.3
+    tia_zin_if sf 27 pex 304.2
+    tia_zin_if sf 85 pex 274.3
 } {
     figure $row corner $c temp $t view $v value $x issue 26 \
-        reason {make's corners (make tia-long): as at the CI corners, docs/tia.md "make (long)"}
+        reason {make's corners (make tia-long's non-CI corners on the source of issue 45): as at the CI corners, docs/tia.md "make (long)"}
 }

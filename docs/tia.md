@@ -466,28 +466,34 @@ the source changed (cm_settle but ss 85 sch, swing, psr at tt 27 pex), issue
 
 ### make (long)
 
-`make tia-long`, the plan of make (every corner and temperature, each at its
-corner's supply, and 50 tt_mm seeds, on both views; the second routes at the
-CI corners and the seeds), run alone in a working clone of this issue's tree
-on 2026-12-18: 130 points in 14 min on 6 cores. The rest of make was not
-run. Per row, the range over the 15 corners, the worst corner, the corners
-that fail, and the worst of the 50 seeds:
+On the bench's source of issue 45: make tia-long's 24 points at the twelve
+corners that are not CI corners (`make tia-long-sch.tt.-40` and the others,
+schematic and pex, one at a time, three at once), in a clone of 5b37ace on
+branch issue45-src, 2026-12-20, the CI corners from the make test points
+above. **tia-long's 50 tt_mm seeds were not run on the new source** (the
+worst of 10 is above). sf and fs run on tt 27's source, the other
+temperatures on their process's CI corner's. Per row, the range over the 15
+corners, the worst corner and how many of the 15 fail:
 
-| row | sch: 15 corners (worst) | fails at | pex: 15 corners (worst) | fails at | tt_mm 50 seeds sch / pex |
-|---|---|---|---|---|---|
-| tia_cm_settle (ns) | 172-340 (ss 85) | ss 85 | 208-292 (ss 27) | none | 262 / 274 |
-| tia_zt (kohm) | 13.81-12.74 (sf -40) | none | 13.86-12.80 (sf -40) | none | 13.28 / 13.36 |
-| tia_bw (MHz) | 1.105-1.007 (ff 85) | none | 1.006-0.921 (ff 85) | none | 1.042 / 0.952 |
-| tia_zin_if (ohm) | 91.7-254.2 (sf -40) | sf -40 | 168.1-359.6 (sf -40) | ss 85, sf -40, sf 27, sf 85 | 124.7 / 205.2 |
-| tia_zin_blk (ohm) | 181.9-262.7 (ss 85) | 8 of 15 | 263.2-323.2 (fs 85) | all 15 | **236.1** / **313.1** |
-| tia_swing (dB) | 0.120-0.504 (sf 27) | sf -40, sf 27 | -0.001-0.402 (sf 27) | none | 0.335 / 0.182 |
-| tia_noise (pA/rtHz) | 8.20-10.00 (ss 85) | all 15 | 8.43-10.33 (ss 85) | all 15 | **9.29** / **9.60** |
-| tia_psr (dB) | 293-238 (sf -40, the solver's floor) | none | 52.6-26.6 (sf -40) | sf -40, sf 27, sf 85 | **33.4** / **31.0** |
-| tia_iq (mA) | 1.325-1.523 (ff 85) | all 15 | 1.313-1.517 (ff 85) | all 15 | **1.49** / **1.45** |
+| row | sch: 15 corners (worst) | fails | pex: 15 corners (worst) | fails |
+|---|---|---|---|---|
+| tia_cm_settle (ns) | 376-632 (ss 85) | 15 | 290-584 (ss 85) | 14 (not sf -40) |
+| tia_zt (kohm) | 12.74-13.81 (sf -40) | none | 12.50-13.77 (sf -40) | none |
+| tia_bw (MHz) | 1.007-1.105 (ff 85) | none | 0.920-1.006 (ff 85) | none |
+| tia_zin_if (ohm) | 91.7-254.3 (sf -40) | sf -40 | 166.3-354.2 (sf -40) | ss 85, sf -40, sf 27, sf 85 |
+| tia_zin_blk (ohm) | 181.9-262.7 (ss 85) | 8 | 281.4-367.8 (ff 27) | 15 |
+| tia_swing (dB) | 0.359-0.938 (sf 85) | 12 (not ff -40, fs -40, fs 27) | 0.053-11.66 (ff 27) | 14 (not fs -40) |
+| tia_noise (pA/rtHz) | 8.25-17.37 (sf 85) | 15 | 8.48-18.10 (sf 85) | 15 |
+| tia_psr (dB) | 243-281 (the solver's floor) | none | 12.4-52.2 (sf -40) | tt 27, tt -40, sf -40, sf 27, sf 85 |
+| tia_iq (mA) | 1.325-1.518 (ff 85) | 15 | 1.313-1.506 (ff 85) | 15 |
 
-Every XCHECK of that run passed (the 25 % of the common-mode step included,
-over the 50 seeds at pex). The 76 figures that fail at make's other corners
-are on the unmet list with the make test ones (issue 26).
+The figures that fail are on the unmet list (spec/unmet.tcl; the make test
+keys above, the other corners in one block). On the 2 kohm // 2 pF source
+(make tia-long, 2026-12-18, 130 points in 14 min on 6 cores; every XCHECK
+passed then) the same corners gave cm_settle 172-340 ns, swing up to 0.50
+dB, noise 8.20-10.33 pA/rtHz and psr at pex down to 26.6 dB; the rest
+within a few %. The XCHECKs of make's CI corners and seeds were not run
+again beyond make test's points.
 
 ## Second routes
 
@@ -528,13 +534,24 @@ past each side, and five garbled run folders that must stop it.
 
 ## What is open
 
-- The failing rows above (issue 26, the TIA's redesign): noise, supply
-  current, the input impedance at 10 MHz (and at 0.7 MHz at ss 85 pex), the
-  common-mode settling at ss 85, the supply rejection over mismatch.
+- The failing rows above (issue 26, the TIA's redesign, and issue 45's
+  revision C): noise, supply current, the input impedance at 10 MHz (and at
+  0.7 MHz at ss 85 pex), the common-mode settling, the drop under the
+  measured blocker current, the supply rejection over mismatch and at tt 27
+  pex.
+- The source (issue 45): the 0.7 MHz small-signal Z_m is known to a factor
+  of about 2 at tt 27 and not resolved at ff -40 (the bench takes R alone
+  there, and make's XCHECK of that phase FAILs); a fit over one whole wanted
+  period would resolve it (not run). The common-mode impedance at the pins,
+  the nonlinear mode, pex, and the I and Q TIAs loaded together were not
+  measured.
+- tia_swing's second route at tt_mm 27 pex seed 3 (10 % apart, tolerance
+  5 %): under the 1.29 mA blocker the landed TIA clips at pex and the two
+  routes part.
 - The limits' shared numbers (G_front, the blocker's current, nis_gm's
   current) are of the cells as they are: a redesign of nis_gm or the mixer
   moves them, and the derivation then says what the TIA must do.
-- Settling past 0.3 us on the 2 pF bench at the load range's edges (-300 uA,
+- Settling past 0.3 us on the 2 pF bench (tb_tia_cm.spice) at the load range's edges (-300 uA,
   +500 uA): the receiver does not work there at the CI corners.
 - The model of the loop leaves out the PMOS path's mirror pole and the output
   CMFB: it gives a 6 mV peak where 25 mV is measured.
