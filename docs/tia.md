@@ -303,7 +303,10 @@ Runs: `tclsh analysis/tia_source.tcl run <case> <load> CORNER=.. TEMP=..`
 (the make target's recipe; runs rx_tsrc_open_short_<corner>_<temp>_sch_<case>
 and rx_tsrc_load_...) and `tclsh analysis/tia_source.tcl fit`, in a clone of
 5b37ace on branch issue45-src, 2026-12-20, three at a time on a shared
-8-core machine: 19-32 min of one core a run. Differential, peak:
+8-core machine: 19-32 min of one core a run; then `make tia-source.<corner>.<temp>`
+with its four runs marked old (`make -o tia-source-run.tt.27.lin_0.open ...`:
+the fit and the XCHECK only). The whole target, runs included, has not been
+run through make. Differential, peak:
 
 | corner, case | f | Z_m | I_sc | into the landed TIA | the TIA in circuit |
 |---|---|---|---|---|---|
@@ -379,7 +382,8 @@ at 10 MHz (the blocker's), within 10 %; their phases within 10 deg; the drive
 against I_sc within 10 %. The bench's numbers are the receiver's own, so a
 rerun on the same cells agrees; the tolerance says when the cells (nis_gm,
 the mixer, the TIA, the codes) have moved the source and the bench is stale.
-`make gate-tia` (case src_x) holds the check to synthetic measurement files:
+In that run 14 of the 15 records passed; tia_zin_if ff -40 src_zdeg FAILs
+as the section above says. `make gate-tia` (case src_x) holds the check to synthetic measurement files:
 a figure 1.001 x the tolerance past FAILs, 0.999 x inside PASSes, and a
 missing or garbled file writes no record, so the planned XCHECK FAILs.
 
@@ -505,7 +509,7 @@ the 26 points of the run above, and what the tolerance still catches:
 |---|---|---|---|
 | tia_zt | small tones in a transient | 0.04 % | 0.5 % |
 | tia_zin_if, tia_zin_blk | the same tones | 0.15 %, 0.14 % | 1 % |
-| tia_bw | 0.35 / the 10-90 % rise of a small step (one pole) | 2.6 % | 5 % |
+| tia_bw | 0.35 / the 10-90 % rise of a small step (one pole) | 2.6 % (1.8 % on the source of issue 45; 7.1 % at tt 27 sch in a trial of that bench with the 5 % then) | 10 % since issue 45 (bench/tia/plan_xcheck.tcl) |
 | tia_iq | the mean supply current of the tones' transient | 0.001 % | 0.5 % |
 | tia_noise | the output density over \|Zt\| of the .ac run | 0.003 % | 1 % |
 | tia_swing | the run with the wanted less the blocker alone, over the .ac's Zt | 3.3 % | 5 % |
