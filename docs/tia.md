@@ -304,8 +304,9 @@ Runs: `tclsh analysis/tia_source.tcl run <case> <load> CORNER=.. TEMP=..`
 and rx_tsrc_load_...) and `tclsh analysis/tia_source.tcl fit`, in a clone of
 5b37ace on branch issue45-src, 2026-12-20, three at a time on a shared
 8-core machine: 19-32 min of one core a run; then `make tia-source.<corner>.<temp>`
-with its four runs marked old (`make -o tia-source-run.tt.27.lin_0.open ...`:
-the fit and the XCHECK only). The whole target, runs included, has not been
+with each of its four runs marked old by -o (as in `make -o
+tia-source-run.tt.27.lin_0.open tia-source.tt.27`, the three others too: the
+fit and the XCHECK only). The whole target, runs included, has not been
 run through make. Differential, peak:
 
 | corner, case | f | Z_m | I_sc | into the landed TIA | the TIA in circuit |
