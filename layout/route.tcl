@@ -45,6 +45,14 @@ namespace eval lay {
     variable tpad        ;# array net -> extra clearance (um) each side of its tracks
     array unset tpad
     array set tpad {}
+    # options for a cell of several device rows between one pair of channels
+    # (only tia sets them; with the defaults every cell is drawn as before):
+    variable ydev 0.0    ;# y of the next device: its centre (yalign {}), bottom or top edge
+    variable yalign {}   ;# {} | bottom | top
+    variable yc 0.0      ;# centre y of the device lay::place placed last
+    variable gdir up     ;# where a FET's gate leaves: up (top channel) | down
+    variable rdir down   ;# where a guard ring leaves by default
+    variable pack 0      ;# 1: channel tracks shared by nets whose spans do not overlap
 }
 
 # room for n feedthroughs (lay::feedx) at the cursor, 0.9 um apart; returns
@@ -167,10 +175,19 @@ proc lay::place {name gen args} {
     lassign [box values] x1 y1 x2 y2
     set bw [expr {($x2 - $x1) * 0.005}]; set bh [expr {($y2 - $y1) * 0.005}]
     select cell $name
-    move to [q $cursor]um [q [expr {-$bh / 2.0}]]um
+    variable ydev; variable yalign
+    if {$yalign eq "" && $ydev == 0} {
+        move to [q $cursor]um [q [expr {-$bh / 2.0}]]um
+        set ::lay::yc 0.0
+    } else {
+        set yb [expr {$yalign eq "bottom" ? $ydev : ($yalign eq "top" ? $ydev - $bh : $ydev - $bh / 2.0)}]
+        move to [q $cursor]um [q $yb]um
+        set ::lay::yc [expr {[q $yb] + $bh / 2.0}]
+    }
+    set yc $::lay::yc
     set cx [expr {$cursor + $bw / 2.0}]
     set hx [expr {$bw / 2.0}]; set hy [expr {$bh / 2.0}]
-    set top [expr {max($top, $hy)}]; set bot [expr {min($bot, -$hy)}]
+    set top [expr {max($top, $yc + $hy)}]; set bot [expr {min($bot, $yc - $hy)}]
     # the tallest device of the current deep n-well pocket (lay::dnw_begin)
     set ::lay::ghy [expr {max($::lay::ghy, $hy)}]
     set cursor [expr {$cursor + $bw + $::lay::gap}]
@@ -179,12 +196,13 @@ proc lay::place {name gen args} {
 
 # the guard ring (a tap ring on li) leaves on metal2 from the middle of its
 # right side: mcon, metal1, via1; goes to channel dir (down unless told)
-proc lay::ringtap {net cx hx {dir down}} {
+proc lay::ringtap {net cx hx {dir {}} {yc 0}} {
+    if {$dir eq ""} { set dir $::lay::rdir }
     set xb [expr {$cx + $hx - 0.18 - 0.085}]
-    cut mcon $xb 0 0.17
-    rect metal1 [expr {$xb - 0.16}] -0.2 [expr {$xb + 0.16}] 0.2
-    via1 $xb 0
-    lappend ::lay::req [list $dir $net $xb 0 m2]
+    cut mcon $xb $yc 0.17
+    rect metal1 [expr {$xb - 0.16}] [expr {$yc - 0.2}] [expr {$xb + 0.16}] [expr {$yc + 0.2}]
+    via1 $xb $yc
+    lappend ::lay::req [list $dir $net $xb $yc m2]
 }
 
 # place one MOSFET from the kit's generator and ask for its connections.
@@ -200,6 +218,7 @@ proc lay::fet {name type w nf a b g body {adir up} {bdir down} {l 0.15}} {
     set dev [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8
         nlvt sky130_fd_pr__nfet_01v8_lvt plvt sky130_fd_pr__pfet_01v8_lvt} $type]
     lassign [place $name $dev w [q $wf] l $l nf $nf guard 1] cx hx hy
+    set yc $::lay::yc
 
     # the device cell is written once so that its metal1 can be read back
     set def [instance list celldef $name]
@@ -207,11 +226,11 @@ proc lay::fet {name type w nf a b g body {adir up} {bdir down} {l 0.15}} {
     set strips {}; set tpads {}; set bpads {}
     foreach r [m1shapes $def] {
         lassign $r a1 b1 a2 b2
-        set yc [expr {($b1 + $b2) / 2.0}]
-        if {abs($yc) < 0.01} { lappend strips $r } elseif {$yc > 0} { lappend tpads $r } else { lappend bpads $r }
+        set ym [expr {($b1 + $b2) / 2.0}]
+        if {abs($ym) < 0.01} { lappend strips $r } elseif {$ym > 0} { lappend tpads $r } else { lappend bpads $r }
     }
     set strips [lsort -real -index 0 $strips]
-    if {[llength $strips] != $nf + 1} { error "$name: found [llength $strips] source/drain strips, expected [expr {$nf+1}]" }
+    if {[llength $strips] != $nf + 1} { error "$name ($def): found [llength $strips] source/drain strips, expected [expr {$nf+1}]" }
 
     # source/drain columns: via1 on each strip, metal2 stub to the channel
     set k 0
@@ -224,14 +243,14 @@ proc lay::fet {name type w nf a b g body {adir up} {bdir down} {l 0.15}} {
             # via1 cuts along the whole metal1 strip (lay::v1long), and the
             # stub over all of them: the column's current does not crowd
             # through one cut and the middle of the strip
-            set y1 [expr {[lindex $r 1] + 0.2}]; set y2 [expr {[lindex $r 3] - 0.2}]
+            set y1 [expr {$yc + [lindex $r 1] + 0.2}]; set y2 [expr {$yc + [lindex $r 3] - 0.2}]
             rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.035}] [expr {$x + 0.13}] [expr {$y2 + 0.035}]
             rect metal2 [expr {$x - 0.15}] [expr {$y1 - 0.035}] [expr {$x + 0.15}] [expr {$y2 + 0.035}]
             rect m2c [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
             lappend ::lay::req [list $dir $net $x [expr {$dir eq "up" ? $y1 : $y2}] m2]
         } else {
-            via1 $x 0
-            lappend ::lay::req [list $dir $net $x 0 m2]
+            via1 $x $yc
+            lappend ::lay::req [list $dir $net $x $yc m2]
         }
         incr k
     }
@@ -241,16 +260,26 @@ proc lay::fet {name type w nf a b g body {adir up} {bdir down} {l 0.15}} {
     set ylo {}
     foreach pads [list $tpads $bpads] {
         if {![llength $pads]} continue
-        set py1 [lindex $pads 0 1]; set py2 [lindex $pads 0 3]
+        set py1 [expr {$yc + [lindex $pads 0 1]}]; set py2 [expr {$yc + [lindex $pads 0 3]}]
         set px2 -1e9
         foreach p $pads { set px2 [expr {max($px2, $cx + [lindex $p 2])}] }
         rect metal1 [expr {$xg - 0.15}] $py1 $px2 $py2
         lappend ylo $py1
+        lappend yhi $py2
     }
-    set yg [tcl::mathfunc::min {*}$ylo]
-    rect metal1 [expr {$xg - 0.15}] $yg [expr {$xg + 0.15}] [expr {$hy - 0.2}]
-    lappend ::lay::req [list up $g $xg [expr {$hy - 0.2}] m1]
-    ringtap $body $cx $hx
+    gate_exit $g $xg $yc $hy [tcl::mathfunc::min {*}$ylo] [tcl::mathfunc::max {*}$yhi]
+    ringtap $body $cx $hx {} $yc
+}
+# the gate's metal1 vertical left of the ring, from the farthest poly pad rail
+# to the device edge on the side of lay::gdir, and its request
+proc lay::gate_exit {g xg yc hy ylo yhi} {
+    if {$::lay::gdir eq "down"} {
+        rect metal1 [expr {$xg - 0.15}] [expr {$yc - $hy + 0.2}] [expr {$xg + 0.15}] $yhi
+        lappend ::lay::req [list down $g $xg [expr {$yc - $hy + 0.2}] m1]
+    } else {
+        rect metal1 [expr {$xg - 0.15}] $ylo [expr {$xg + 0.15}] [expr {$yc + $hy - 0.2}]
+        lappend ::lay::req [list up $g $xg [expr {$yc + $hy - 0.2}] m1]
+    }
 }
 
 # m copies of one MOSFET in a single generator call (its m parameter): the
@@ -265,6 +294,7 @@ proc lay::fetm {name type w nf m a b g body {adir up} {bdir down} {l 0.15}} {
     set dev [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8
         nlvt sky130_fd_pr__nfet_01v8_lvt plvt sky130_fd_pr__pfet_01v8_lvt} $type]
     lassign [place $name $dev w [q $wf] l $l nf $nf m $m guard 1] cx hx hy
+    set yc $::lay::yc
     set def [instance list celldef $name]
     if {![file exists $def.mag]} { writeall force $def }
     # strips stand upright (taller than wide), gate pads lie flat
@@ -272,7 +302,7 @@ proc lay::fetm {name type w nf m a b g body {adir up} {bdir down} {l 0.15}} {
     foreach r [m1shapes $def] {
         lassign $r a1 b1 a2 b2
         if {$b2 - $b1 > $a2 - $a1} {
-            dict lappend cols [format %.3f [expr {($a1 + $a2) / 2.0}]] [expr {($b1 + $b2) / 2.0}]
+            dict lappend cols [format %.3f [expr {($a1 + $a2) / 2.0}]] [expr {$yc + ($b1 + $b2) / 2.0}]
         } else {
             lappend pads $r
         }
@@ -294,15 +324,15 @@ proc lay::fetm {name type w nf m a b g body {adir up} {bdir down} {l 0.15}} {
         incr k
     }
     set xg [expr {$cx - $hx + 0.18 - 0.45}]
-    set ylo 1e9
+    set ylo 1e9; set yhi -1e9
     foreach p $pads {
         lassign $p a1 b1 a2 b2
+        set b1 [expr {$yc + $b1}]; set b2 [expr {$yc + $b2}]
         rect metal1 [expr {$xg - 0.15}] $b1 [expr {$cx + $a2}] $b2
-        set ylo [expr {min($ylo, $b1)}]
+        set ylo [expr {min($ylo, $b1)}]; set yhi [expr {max($yhi, $b2)}]
     }
-    rect metal1 [expr {$xg - 0.15}] $ylo [expr {$xg + 0.15}] [expr {$hy - 0.2}]
-    lappend ::lay::req [list up $g $xg [expr {$hy - 0.2}] m1]
-    ringtap $body $cx $hx
+    gate_exit $g $xg $yc $hy $ylo $yhi
+    ringtap $body $cx $hx {} $yc
 }
 
 # a poly resistor from the kit's generator, standing upright; its end contacts
@@ -311,17 +341,78 @@ proc lay::fetm {name type w nf m a b g body {adir up} {bdir down} {l 0.15}} {
 #   params the generator's parameters (w l ...)
 proc lay::res {name gen params ntop nbot body} {
     lassign [place $name $gen {*}$params] cx hx hy
+    set yc $::lay::yc
     set def [instance list celldef $name]
     if {![file exists $def.mag]} { writeall force $def }
     set ends [lsort -real -index 1 [m1shapes $def]]
     if {[llength $ends] != 2} { error "$name: found [llength $ends] metal1 ends, expected 2" }
     lassign [lindex $ends 0] a1 b1 a2 b2
-    via1 $cx [expr {$b1 + 0.3}]
-    lappend ::lay::req [list down $nbot $cx [expr {$b1 + 0.3}] m2]
+    via1 $cx [expr {$yc + $b1 + 0.3}]
+    lappend ::lay::req [list down $nbot $cx [expr {$yc + $b1 + 0.3}] m2]
     lassign [lindex $ends 1] a1 b1 a2 b2
-    via1 $cx [expr {$b2 - 0.3}]
-    lappend ::lay::req [list up $ntop $cx [expr {$b2 - 0.3}] m2]
-    ringtap $body $cx $hx
+    via1 $cx [expr {$yc + $b2 - 0.3}]
+    lappend ::lay::req [list up $ntop $cx [expr {$yc + $b2 - 0.3}] m2]
+    ringtap $body $cx $hx {} $yc
+}
+# a straight poly resistor whose two ends both leave towards dir (down: the
+# bottom end straight down, the top end on a metal2 jog to the right of the
+# device and down beside it); for the short ones, which the snake cannot draw
+proc lay::resj {name gen l n1 n2 body dir} {
+    lassign [place $name $gen l $l] cx hx hy
+    set yc $::lay::yc
+    set def [instance list celldef $name]
+    if {![file exists $def.mag]} { writeall force $def }
+    set ends [lsort -real -index 1 [m1shapes $def]]
+    if {[llength $ends] != 2} { error "$name: found [llength $ends] metal1 ends, expected 2" }
+    lassign [lindex $ends 0] a1 b1 a2 b2
+    set yl [expr {$yc + $b1 + 0.3}]
+    lassign [lindex $ends 1] a1 b1 a2 b2
+    set yh [expr {$yc + $b2 - 0.3}]
+    if {$dir eq "down"} { set ys $yl; set yj $yh } else { set ys $yh; set yj $yl }
+    via1 $cx $ys
+    lappend ::lay::req [list $dir $n1 $cx $ys m2]
+    via1 $cx $yj
+    set xj [expr {$cx + $hx + 0.6}]
+    rect metal2 [expr {$cx - 0.15}] [expr {$yj - 0.15}] [expr {$xj + 0.15}] [expr {$yj + 0.15}]
+    lappend ::lay::req [list $dir $n2 $xj $yj m2]
+    set ::lay::cursor [expr {$::lay::cursor + 1.0}]
+    ringtap $body $cx $hx $dir $yc
+}
+# a folded poly resistor (the generator's snake, an even nx): both end
+# contacts on the bottom edge, side by side, both leave towards dir. The
+# generator's l is per segment; the folds add to the extracted length (below)
+proc lay::resu {name gen l nx n1 n2 body dir} {
+    if {$nx % 2} { error "$name: resu needs an even nx" }
+    # measured (Magic 8.3 extraction of the kit's snake, 2026-12-20): segments
+    # on a 0.01 um grid; a fold of two segments adds 0.99 um, more folds add
+    # 0.19 um each
+    set c [expr {$nx == 2 ? 0.99 : ($nx - 1) * 0.19}]
+    set seg [format %.2f [expr {round(($l - $c) / $nx * 100.0) / 100.0}]]
+    lassign [place $name $gen l $seg nx $nx snake 1] cx hx hy
+    set yc $::lay::yc
+    set def [instance list celldef $name]
+    if {![file exists $def.mag]} { writeall force $def }
+    # the snake's end contacts (xpolycontact, on li) get li, mcon, metal1 and via1 here
+    set f [open $def.mag]; set t [read $f]; close $f
+    set ends {}
+    if {[regexp {<< xpolycontact >>\n((?:rect[^\n]*\n)+)} $t -> rs]} {
+        foreach {- a b c d} [regexp -all -inline {rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $rs] {
+            lappend ends [list [expr {$a*0.005}] [expr {$b*0.005}] [expr {$c*0.005}] [expr {$d*0.005}]]
+        }
+    }
+    set ends [lsort -real -index 0 $ends]
+    if {[llength $ends] != 2} { error "$name: found [llength $ends] end contacts, expected 2" }
+    foreach e $ends n [list $n1 $n2] {
+        lassign $e a1 b1 a2 b2
+        set x [expr {$cx + ($a1 + $a2) / 2.0}]
+        set y [expr {$yc + ($b1 + $b2) / 2.0}]
+        rect locali [expr {$cx + $a1}] [expr {$yc + $b1}] [expr {$cx + $a2}] [expr {$yc + $b2}]
+        for {set yy [expr {$yc + $b1 + 0.3}]} {$yy < $yc + $b2 - 0.25} {set yy [expr {$yy + 0.36}]} { cut mcon $x $yy 0.17 }
+        rect metal1 [expr {$x - 0.13}] [expr {$yc + $b1 + 0.15}] [expr {$x + 0.13}] [expr {$yc + $b2 - 0.15}]
+        via1 $x $y
+        lappend ::lay::req [list $dir $n $x $y m2]
+    }
+    ringtap $body $cx $hx $dir $yc
 }
 
 # a MiM capacitor (metal3 bottom plate, capm top plate under metal4) from the
@@ -332,19 +423,20 @@ proc lay::res {name gen params ntop nbot body} {
 # generator clamps w and l to 30 um by default)
 proc lay::mim {name w l ntop nbot args} {
     lassign [place $name sky130_fd_pr__cap_mim_m3_1 w $w l $l {*}$args] cx hx hy
+    set yc $::lay::yc
     set def [instance list celldef $name]
     if {![file exists $def.mag]} { writeall force $def }
     set f [open $def.mag]; set t [read $f]; close $f
     # the metal4 strip over via3: the via3 box
     regexp {<< via3 >>\nrect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $t -> a b c d
     set xs [expr {$cx + ($a + $c) * 0.0025}]
-    set ys [expr {$d * 0.005 - 0.3}]
+    set ys [expr {$yc + $d * 0.005 - 0.3}]
     rect metal4 [expr {$xs - 0.2}] [expr {$ys - 0.3}] [expr {$xs + 0.2}] $ys
     lappend ::lay::req [list up $nbot $xs $ys m4]
     # the top plate: its metal4 reaches to about 0.3 um inside the capm edge
     regexp {<< mimcapcontact >>\nrect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $t -> a b c d
     set xt [expr {$cx + ($a + $c) * 0.0025}]
-    set yt [expr {$d * 0.005 - 0.5}]
+    set yt [expr {$yc + $d * 0.005 - 0.5}]
     lappend ::lay::req [list up $ntop $xt $yt m4]
 }
 
@@ -470,10 +562,53 @@ proc lay::route {pins} {
     set tn $f
     set y0t [expr {$top + 1.5}]
     set y0b [expr {$bot - 1.5}]
+    # lay::pack: the left-edge algorithm, per channel: the nets sorted by the
+    # left end of their span, each on the innermost track whose last span
+    # ends at least 1.3 um before it begins (pins run to the left edge, nets
+    # with a feedthrough to the row's end); tracks tp apart, width tw; the
+    # pins on the innermost tracks, 2 tp apart
+    variable pack
+    if {$pack} {
+        set nfeed 0
+        foreach n $bn { if {$n in $tn} { incr nfeed } }
+        set xend [expr {$cursor + 0.9 * $nfeed}]
+        foreach r $req { lassign $r dir net x; lappend xsp($dir,$net) $x }
+        foreach {ch lst} [list up $tn down $bn] {
+            set iv {}
+            foreach n $lst {
+                set xs [expr {[info exists xsp($ch,$n)] ? $xsp($ch,$n) : {}}]
+                if {$ch eq "up" && $n in $pins} { lappend xs -1.0 }
+                if {$n in $tn && $n in $bn} { lappend xs $xend }
+                lappend iv [list $n [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+            }
+            set ends {}
+            if {$ch eq "up"} {
+                # the pins first, on every second track (a parent's line to
+                # a pin may be wider than a track); the tracks between them
+                # only for nets that begin 0.8 um or more inside the cell
+                set k 0
+                foreach p $pins {
+                    foreach v $iv { if {[lindex $v 0] eq $p} { set b [lindex $v 2] } }
+                    lappend ends $b -0.5
+                    set yt($p) [expr {$y0t + $k * $tp}]
+                    incr k 2
+                }
+            }
+            foreach v [lsort -real -index 1 $iv] {
+                lassign $v n a b
+                if {$ch eq "up" && $n in $pins} continue
+                set k 0
+                while {$k < [llength $ends] && [lindex $ends $k] + 1.3 > $a} { incr k }
+                if {$k == [llength $ends]} { lappend ends $b } else { lset ends $k $b }
+                if {$ch eq "up"} { set yt($n) [expr {$y0t + $k * $tp}] } else { set yb($n) [expr {$y0b - $k * $tp}] }
+            }
+        }
+    }
     # track centres; a wider track (twn) moves the ones beyond it out, so with
     # every width tw this is y0 +- i * tp
     variable tpad
     set y $y0t; set wp {}
+    if {$pack} { set tn0 $tn; set bn0 $bn; set tn {}; set bn {} }
     foreach n $tn {
         set w [expr {([info exists twn($n)] ? $twn($n) : $tw) + 2.0 * ([info exists tpad($n)] ? $tpad($n) : 0.0)}]
         if {$wp ne {}} { set y [expr {$y + $tp + ($wp - $tw) / 2.0}] }
@@ -487,6 +622,7 @@ proc lay::route {pins} {
         set y [expr {$y - ($w - $tw) / 2.0}]
         set yb($n) $y; set wp $w
     }
+    if {$pack} { set tn $tn0; set bn $bn0 }
     # risers: metal4 from the strap to the track, via3 over both overlaps
     foreach r $risers {
         lassign $r net x w dir
@@ -538,6 +674,15 @@ proc lay::route {pins} {
                 set span($net,$dir) [lappend span($net,$dir) $x]
             }
             m1 {
+                if {$dir eq "down"} {
+                    set yy $yb($net)
+                    rect metal1 [expr {$x - 0.15}] [expr {$yy + 0.3}] [expr {$x + 0.15}] $y0
+                    via1 $x [expr {$yy + 0.5}]
+                    rect metal2 [expr {$x - 0.15}] [expr {$yy - 0.15}] [expr {$x + 0.15}] [expr {$yy + 0.6}]
+                    via2 $x $yy
+                    lappend span($net,down) $x
+                    continue
+                }
                 set yy $yt($net)
                 rect metal1 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] [expr {$yy - 0.3}]
                 via1 $x [expr {$yy - 0.5}]
@@ -546,9 +691,21 @@ proc lay::route {pins} {
                 lappend span($net,up) $x
             }
             m4 {
+                if {$dir eq "down"} {
+                    set yy $yb($net)
+                    rect metal4 [expr {$x - 0.5}] [expr {$yy - 0.25}] [expr {$x + 0.5}] $y0
+                    set hp [expr {max(0.16, $tw / 2.0)}]
+                    rect metal3 [expr {$x - 0.25}] [expr {$yy - $hp}] [expr {$x + 0.25}] [expr {$yy + $hp}]
+                    cut via3 $x $yy 0.32
+                    lappend span($net,down) $x
+                    continue
+                }
                 set yy $yt($net)
                 rect metal4 [expr {$x - 0.5}] $y0 [expr {$x + 0.5}] [expr {$yy + 0.25}]
-                rect metal3 [expr {$x - 0.25}] [expr {$yy - 0.25}] [expr {$x + 0.25}] [expr {$yy + 0.25}]
+                # the metal3 pad under via3: as tall as the track (at least
+                # the via3's 0.32 um; 0.5 with the default track width)
+                set hp [expr {max(0.16, $tw / 2.0)}]
+                rect metal3 [expr {$x - 0.25}] [expr {$yy - $hp}] [expr {$x + 0.25}] [expr {$yy + $hp}]
                 cut via3 $x $yy 0.32
                 lappend span($net,up) $x
             }

@@ -194,13 +194,12 @@ foreach {c tp v x why} {
     tt 27 pex 434 {as at the schematic}   ss 85 pex 584 {as at the schematic}   ff -40 pex 372 {as at the schematic}
     tt_mm 27 pex 440 {as at the schematic; worst of 10 seeds}
 } { figure tia_cm_settle corner $c temp $tp view $v value $x issue 45 reason $why }
-figure tia_swing corner tt temp 27 view sch value 0.6765 issue 45 \
-    reason {the blocker's drive is the short-circuit current measured in the receiver, 1.29 mA at tt 27 (0.55 mA before: 0.296 dB), and the landed TIA compresses there (docs/notes/2026-12-20-tia-revc-start.md: its 10 MHz transimpedance in the receiver 840 ohm at 0 dBm against 2006 at -30 dBm)}
+figure tia_swing corner tt temp 27 view sch value 0.7045 issue 45 \
+    reason {the blocker's drive is the short-circuit current measured in the receiver, 1.29 mA at tt 27 (0.55 mA before: 0.296 dB), and the landed TIA compresses there (docs/notes/2026-12-20-tia-revc-start.md: its 10 MHz transimpedance in the receiver 840 ohm at 0 dBm against 2006 at -30 dBm); the wanted's current under the blocker read from the difference of the runs (docs/notes/2026-12-20-tia-revc.md)}
 foreach {c tp v x why} {
-    ss 85 sch 0.8149 {as at tt, 1.13 mA}   tt_mm 27 sch 0.7177 {as at tt; worst of 10 seeds}
-    tt 27 pex 0.7959 {as at the schematic; the output reaches 1.50 V peak differential and the wanted reads higher under the blocker (a rise)}
-    ss 85 pex 6.077 {as at tt pex; the output clips}   ff -40 pex 0.9939 {as at tt pex, 1.80 mA (0.437 dB on the schematic)}
-    tt_mm 27 pex 7.484 {as at tt pex; worst of 10 seeds (seed 5; seeds 5 and 9 over 6 dB)}
+    ss 85 sch 0.8096 {as at tt, 1.13 mA}   ff -40 sch 0.6697 {as at tt, 1.80 mA}   tt_mm 27 sch 0.7454 {as at tt; worst of 10 seeds}
+    ss 85 pex 4.573 {as at the schematic; the output clips}   ff -40 pex 1.077 {as at the schematic}
+    tt_mm 27 pex 5.967 {as at ss 85 pex; worst of 10 seeds (tt 27 pex itself passes: 0.086 dB)}
 } { figure tia_swing corner $c temp $tp view $v value $x issue 45 reason $why }
 figure tia_psr corner tt_mm temp 27 view sch value 27.02 issue 26 \
     reason {vdda reaches the differential output through the mismatch of the two halves (the class-AB sources' gate psrc and the bias currents follow vdda at DC); worst of 10 seeds, 259-281 dB at the nominal corners (33.4 dB on the 2 kohm // 2 pF source)}
@@ -215,8 +214,12 @@ figure tia_psr corner tt temp 27 view pex value 35.98 issue 45 \
 # time) on the bench's source of issue 45 (sf and fs take tt 27's, the
 # other temperatures their process's), in a clone of 5b37ace on branch
 # issue45-src, 2026-12-20 (docs/tia.md, "make (long)"); tia-long's 50 seeds
-# were not run on it. The same causes as at the CI corners. Each line: row
-# corner temp view value ---
+# were not run on it. The same causes as at the CI corners. The tia_swing
+# values below were read with the wanted's current under the blocker fitted on
+# the run with the blocker alone; the bench now takes it from the difference of
+# the runs (docs/notes/2026-12-20-tia-revc.md), which moved make test's points
+# by -0.71 to +0.23 dB; these were not re-run. Each line: row corner temp view
+# value ---
 foreach {row c t v x} {
     tia_cm_settle ff 27 pex 422
     tia_cm_settle ff 27 sch 478

@@ -21,7 +21,14 @@ set tia_rows {tia_cm_settle tia_zt tia_bw tia_zin_if tia_zin_blk tia_swing tia_n
 #   tia_swing       the difference of the runs with the wanted and with it
 #                   reversed over the tones' transimpedance, against the run
 #                   with the wanted less the run with the blocker alone over
-#                   the .ac's
+#                   the .ac's; each route's wanted current under the blocker
+#                   from its own difference of runs (issue 45); 0.1 dB
+#                   absolute, not relative: the figure can be near 0 dB and
+#                   of either sign, and where the output clips (pex, the
+#                   landed TIA under 1.1-1.8 mA) the two routes were measured
+#                   up to 0.055 dB apart (make tia-test, 2026-12-20, the
+#                   bench of docs/notes/2026-12-20-tia-revc.md); a reversed
+#                   sense (1.4 dB at tt 27) or a factor of 2 stays far past it
 #   tia_cm_settle   the transient step at the bench's load against the step
 #                   response computed from the .ac of the input common mode
 #   tia_psr         .ac against a 10 mV supply tone in a transient, where the
@@ -36,7 +43,7 @@ foreach v {sch pex} {
         xcheck tia_bw $c $t $v tol 10%
         xcheck tia_iq $c $t $v tol 0.5%
         xcheck tia_noise $c $t $v tol 1%
-        xcheck tia_swing $c $t $v tol 5%
+        xcheck tia_swing $c $t $v tol 0.1
         xcheck tia_cm_settle $c $t $v tol 25%
         if {$v eq "pex" || $c eq "tt_mm"} { xcheck tia_psr $c $t $v tol 0.5 }
     }

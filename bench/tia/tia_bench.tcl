@@ -287,9 +287,9 @@ namespace eval tia {
     }
     # {t (x - y) / div} of the differential outputs of two runs in the window
     # (the same time grid: TSTEP)
-    proc half {r1 r2 t0 t1 {div 2.0}} {
+    proc half {r1 r2 t0 t1 {div 2.0} {k 1}} {
         set o {}
-        foreach x [col $r1 1 $t0 $t1] y [col $r2 1 $t0 $t1] {
+        foreach x [col $r1 $k $t0 $t1] y [col $r2 $k $t0 $t1] {
             if {$x eq "" || $y eq "" || abs([lindex $x 0] - [lindex $y 0]) > 1e-12} { error "measurement: two runs' time grids differ" }
             lappend o [list [lindex $x 0] [expr {([lindex $x 1] - [lindex $y 1]) / $div}]]
         }
@@ -399,7 +399,12 @@ namespace eval tia {
         # blocker, its products, the drift its onset leaves) ---
         set tb [rxfit::tones $fw $fb {-2 -1 0 1 2} {0 1 2 3}]
         set r [tr $dir blk]
-        set fp [rxfit::fit [col $r 5 $w0 $w1] $tb]
+        # the wanted's current under the blocker from the same difference
+        # (issue 45: fitted on the run with the blocker alone, the 1.1-1.8 mA
+        # at 10 MHz, 51-55 dB above it, leaked into its 0.7 MHz term and moved
+        # the figure by up to 0.8 dB between copies whose outputs agreed to
+        # four digits: docs/notes/2026-12-20-tia-revc.md)
+        set fp [rxfit::fit [half $r [tr $dir blkm] $w0 $w1 2.0 5] $tb]
         set zt_b [expr {[dict get [rxfit::fit [half $r [tr $dir blkm] $w0 $w1] $tb] amp $fw] / [dict get $fp amp $fw]}]
         set swing [expr {20 * log10($zt_tr / $zt_b)}]
         set vpk [peak [col $r 1 $w0 $w1]]
@@ -429,7 +434,8 @@ namespace eval tia {
             lappend xs [list tia_bw [expr {[dict get $a bw] / 1e6}] [expr {0.35 / $trise / 1e6}] ac_vs_step_rise]
             # the blocker's drop from the run with the wanted less the run
             # with the blocker alone, over the .ac's Zt
-            set zt_b2 [expr {[dict get [rxfit::fit [half $r [tr $dir blk0] $w0 $w1 1.0] $tb] amp $fw] / [dict get $fp amp $fw]}]
+            set fp2 [rxfit::fit [half $r [tr $dir blk0] $w0 $w1 1.0 5] $tb]
+            set zt_b2 [expr {[dict get [rxfit::fit [half $r [tr $dir blk0] $w0 $w1 1.0] $tb] amp $fw] / [dict get $fp2 amp $fw]}]
             lappend xs [list tia_swing $swing [expr {20 * log10([dict get $a zt] / $zt_b2)}] plus_less_minus_over_tran_vs_with_less_without_over_ac]
             # the common-mode step from the .ac, at the bench's load
             set s [settle [cm_from_ac $dir $tcm $tcmend 2e-9] $tcm $tcmend]
