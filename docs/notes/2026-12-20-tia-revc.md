@@ -156,3 +156,22 @@ clone of main (5b37ace), the bench's own settledness gate enforced:
   the receiver at ss 85 (its inputs carry nis_gm's draw, 550-680 uA per nis_gm output at ss 85 in
   MEASURED.md's table, against the block bench's 300 uA).
 - ff -40: started, not finished within this session.
+
+## lin0 over one whole period: the branch kept as patches, not landed
+
+The issue's lin0 deliverable was redone on a branch (`issue45-lin0`, four commits on 5b37ace) and did not
+land in this session: its full make test, needed to show the simulation budget paid, had not finished when
+this session's CI had to start. The branch is kept in docs/notes/lin0_window/ as `git format-patch` files
+(0001-0004, to apply with `git am` on 5b37ace's tree), its uncommitted edit of docs/rx.md as a diff, and its
+note as a text file. What it holds:
+- 0001: lin0 and the gain runs fitted over 0.7 + 1.4286 us (spec/conventions.tcl short_twin_w), the spec
+  test and a planted copy (FAULT spec_w_window), gate_settle's synthetic runs, analysis/rx_window.tcl
+  (one run judged over both windows).
+- 0002: nis-fault reads the good cell's supp_blk from make's nis-dc records of the same run instead of
+  simulating the same three decks again (paying part of the +1.0 M iterations).
+- 0003 and 0004: a coarser step for the runs without a blocker, tried and reverted (at tt_mm 27 seeds 6
+  and 7 the cold lin0 still took 660-670 k iterations).
+- Its seeds 6 / 7 / 9 over one whole period: halves 0.055 / 0.075 / 0.061 dB apart (0.142 / 0.222 /
+  0.069 over 0.6 us), the wanted within 0.03 dB between the windows (the text file has the table).
+- Not shown: that make test stays within spec/budget.tcl's receiver (5.393 M) and total (8.823 M)
+  iterations with it.
