@@ -165,8 +165,8 @@ this session's CI had to start. The branch is kept in docs/notes/lin0_window/ as
 (0001-0004, to apply with `git am` on 5b37ace's tree), its uncommitted edit of docs/rx.md as a diff, and its
 note as a text file. What it holds:
 - 0001: lin0 and the gain runs fitted over 0.7 + 1.4286 us (spec/conventions.tcl short_twin_w), the spec
-  test and a planted copy (FAULT spec_w_window), gate_settle's synthetic runs, analysis/rx_window.tcl
-  (one run judged over both windows).
+  test and a planted copy (FAULT spec_w_window), gate_settle's synthetic runs, a script
+  (one run judged over both windows, rx_window.tcl in the analysis folder: in the patch, not in the tree).
 - 0002: nis-fault reads the good cell's supp_blk from make's nis-dc records of the same run instead of
   simulating the same three decks again (paying part of the +1.0 M iterations).
 - 0003 and 0004: a coarser step for the runs without a blocker, tried and reverted (at tt_mm 27 seeds 6
