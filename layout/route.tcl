@@ -339,20 +339,25 @@ proc lay::fetm {name type w nf m a b g body {adir up} {bdir down} {l 0.15}} {
 # are metal1 on the axis; the top end goes up, the bottom end down
 #   gen    sky130_fd_pr__res_generic_po | sky130_fd_pr__res_xhigh_po_0p35 ...
 #   params the generator's parameters (w l ...)
-proc lay::res {name gen params ntop nbot body} {
-    lassign [place $name $gen {*}$params] cx hx hy
-    set yc $::lay::yc
+# the via heights of a placed resistor's two metal1 end contacts: {yl yh}, the
+# bottom end's 0.3 um above its lower edge and the top end's 0.3 um below its
+# upper edge (used by lay::res and lay::resj)
+proc lay::resends {name} {
     set def [instance list celldef $name]
     if {![file exists $def.mag]} { writeall force $def }
     set ends [lsort -real -index 1 [m1shapes $def]]
     if {[llength $ends] != 2} { error "$name: found [llength $ends] metal1 ends, expected 2" }
-    lassign [lindex $ends 0] a1 b1 a2 b2
-    via1 $cx [expr {$yc + $b1 + 0.3}]
-    lappend ::lay::req [list down $nbot $cx [expr {$yc + $b1 + 0.3}] m2]
-    lassign [lindex $ends 1] a1 b1 a2 b2
-    via1 $cx [expr {$yc + $b2 - 0.3}]
-    lappend ::lay::req [list up $ntop $cx [expr {$yc + $b2 - 0.3}] m2]
-    ringtap $body $cx $hx {} $yc
+    set yc $::lay::yc
+    return [list [expr {$yc + [lindex $ends 0 1] + 0.3}] [expr {$yc + [lindex $ends 1 3] - 0.3}]]
+}
+proc lay::res {name gen params ntop nbot body} {
+    lassign [place $name $gen {*}$params] cx hx hy
+    lassign [resends $name] yl yh
+    via1 $cx $yl
+    lappend ::lay::req [list down $nbot $cx $yl m2]
+    via1 $cx $yh
+    lappend ::lay::req [list up $ntop $cx $yh m2]
+    ringtap $body $cx $hx {} $::lay::yc
 }
 # a straight poly resistor whose two ends both leave towards dir (down: the
 # bottom end straight down, the top end on a metal2 jog to the right of the
@@ -360,14 +365,7 @@ proc lay::res {name gen params ntop nbot body} {
 proc lay::resj {name gen l n1 n2 body dir} {
     lassign [place $name $gen l $l] cx hx hy
     set yc $::lay::yc
-    set def [instance list celldef $name]
-    if {![file exists $def.mag]} { writeall force $def }
-    set ends [lsort -real -index 1 [m1shapes $def]]
-    if {[llength $ends] != 2} { error "$name: found [llength $ends] metal1 ends, expected 2" }
-    lassign [lindex $ends 0] a1 b1 a2 b2
-    set yl [expr {$yc + $b1 + 0.3}]
-    lassign [lindex $ends 1] a1 b1 a2 b2
-    set yh [expr {$yc + $b2 - 0.3}]
+    lassign [resends $name] yl yh
     if {$dir eq "down"} { set ys $yl; set yj $yh } else { set ys $yh; set yj $yl }
     via1 $cx $ys
     lappend ::lay::req [list $dir $n1 $cx $ys m2]
