@@ -3,8 +3,9 @@
 **Nothing here is in cells/ or layout/: main still holds revision B.** The candidate and its layout are
 kept beside this note so that the next step starts from them:
 - docs/notes/tia_revc/tia.spice: the candidate netlist (header: each change and its reason);
-- docs/notes/tia_revc/tia_layout.tcl and docs/notes/tia_revc/rx_top_layout.tcl: its layout and rx_top
-  around it (they replace layout/tia.tcl and layout/rx_top.tcl when the candidate lands; the layout is of
+- docs/notes/tia_revc/tia_layout.tcl and docs/notes/tia_revc/rx_top_layout.diff: its layout, and rx_top
+  around it as a diff against layout/rx_top.tcl (`patch layout/rx_top.tcl < ...`; they replace
+  layout/tia.tcl and change layout/rx_top.tcl when the candidate lands; the layout is of
   the netlist without the two 15 x 15 um XCI MIMs, added after it was drawn), described in
   docs/notes/2026-12-20-tia-revc-layout.md. layout/route.tcl's new opt-in options, which it uses, landed:
   every other cell's layout is unchanged by them (revision B's tia.mag included, rebuilt and compared).
